@@ -27,6 +27,8 @@ def read_wrdata(path):
     if len(lines) < 3:
         raise WaveError(f"{path}: fewer than two rows of data")
     names = lines[0].split()
+    if len(set(names)) != len(names):
+        raise WaveError(f"{path}: repeated column names (complex data needs its own reader)")
     try:
         data = np.array([[float(x) for x in line.split()] for line in lines[1:] if line.strip()])
     except ValueError as error:
