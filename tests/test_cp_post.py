@@ -1,0 +1,126 @@
+# ==============================================================================
+# test_cp_post.py  -  checks of the charge-pump figures
+# ==============================================================================
+
+import numpy as np
+import pytest
+
+from incleva import cp_post
+from incleva.waves import WaveError
+
+DC_COLUMNS = ["v-sweep", "iup", "idn", "ifup", "ifdn", "ioff", "idd", "iddoff",
+              "mpt", "mpc", "mpq", "mno", "mnc"]
+
+
+def write_table(path, names, rows):
+    lines = [" ".join(names)] + [" ".join(f"{x:.9e}" for x in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def dc_rows(i_up, i_dn):
+    vctrl = np.linspace(0.5, 1.2, len(i_up))
+    rows = []
+    for k, v in enumerate(vctrl):
+        headroom = [0.2 + 0.01 * k, 0.3, 0.1 - 0.001 * k, 0.15, 0.25]
+        rows.append([v, i_up[k], i_dn[k], 16e-6, 16e-6, 1e-12, 400e-6, 1e-6] + headroom)
+    return rows
+
+
+def write_all(folder, i_up, i_dn):
+    write_table(folder / "cp_dc.txt", DC_COLUMNS, dc_rows(i_up, i_dn))
+    time = np.linspace(0, 8e-9, 801)
+    current = np.where((time >= 1.02e-9) & (time < 1.42e-9), 100e-6, 0.0)
+    current -= np.where((time >= 5.02e-9) & (time < 5.82e-9), 50e-6, 0.0)
+    write_table(folder / "cp_pulse.txt", ["time", "ipump"], zip(time, current))
+    park_time = np.linspace(0, 1.2e-6, 1201)
+    settle = 10.1e-9 + 300e-9
+    lfa = np.where(park_time < settle, 0.4, 0.85)
+    lfb = np.where(park_time < 10.1e-9 + 200e-9, 1.3, 0.85)
+    write_table(folder / "cp_park.txt", ["time", "v(lfa)", "v(lfb)"], zip(park_time, lfa, lfb))
+
+
+# ------------------------------------------------------------------------------
+# Mismatch
+# ------------------------------------------------------------------------------
+
+def test_mismatch_known_worst_in_both_orders():
+    i_up = np.array([100e-6, 104e-6, 100e-6])
+    i_dn = np.array([50e-6, 50e-6, 51e-6])
+    expected = 4 / 104 * 100
+    assert cp_post.mismatch_pct(i_up, i_dn) == pytest.approx(expected, rel=1e-9)
+    assert cp_post.mismatch_pct(i_up[::-1], i_dn[::-1]) == pytest.approx(expected, rel=1e-9)
+
+
+def test_mismatch_catches_swap_and_weighting():
+    i_up = np.array([100e-6, 96e-6])
+    i_dn = np.array([49e-6, 50e-6])
+    good = cp_post.mismatch_pct(i_up, i_dn)
+    assert good == pytest.approx(4 / 96 * 100, rel=1e-9)
+    assert cp_post.mismatch_pct(i_up, i_dn) < 5
+    with pytest.raises(WaveError):
+        cp_post.mismatch_pct(i_dn - i_up, i_up)
+    unweighted = np.max(np.abs(i_up - i_dn) / i_up) * 100
+    assert abs(good - unweighted) > 40
+
+
+def test_static_figures_from_table(tmp_path):
+    i_up = np.full(15, 100e-6)
+    i_dn = np.full(15, 50e-6)
+    i_up[3] = 103e-6
+    i_dn[11] = 51.5e-6
+    write_all(tmp_path, i_up, i_dn)
+    table = cp_post.load(tmp_path, "cp_dc.txt")
+    figures = cp_post.static_figures(table)
+    assert figures["mismatch_pct"] == pytest.approx(3.0, rel=1e-6)
+    assert figures["iup_ua"] == pytest.approx(100.0, rel=1e-6)
+    assert figures["idn_ua"] == pytest.approx(50.0, rel=1e-6)
+    assert figures["ifll_up_ua"] == pytest.approx(16.0, rel=1e-6)
+    assert figures["headroom_mpt_mv"] == pytest.approx(200.0, rel=1e-6)
+    assert figures["headroom_mpq_mv"] == pytest.approx(86.0, rel=1e-6)
+
+
+def test_too_few_sweep_points(tmp_path):
+    write_table(tmp_path / "cp_dc.txt", DC_COLUMNS, dc_rows([100e-6] * 5, [50e-6] * 5))
+    with pytest.raises(WaveError):
+        cp_post.static_figures(cp_post.load(tmp_path, "cp_dc.txt"))
+
+
+# ------------------------------------------------------------------------------
+# Pulse charge and park settling
+# ------------------------------------------------------------------------------
+
+def test_pulse_charge_of_a_known_pulse(tmp_path):
+    write_all(tmp_path, np.full(15, 100e-6), np.full(15, 50e-6))
+    figures = cp_post.transient_figures(cp_post.load(tmp_path, "cp_pulse.txt"),
+                                        cp_post.load(tmp_path, "cp_park.txt"))
+    assert figures["error_charge_fc"] == pytest.approx(40.0, rel=0.03)
+    assert figures["reference_charge_fc"] == pytest.approx(40.0, rel=0.03)
+    assert figures["error_t90_ps"] == pytest.approx(360.0, abs=15)
+    assert figures["park_settle_ns"] == pytest.approx(300.0, abs=2)
+
+
+# ------------------------------------------------------------------------------
+# Bad input
+# ------------------------------------------------------------------------------
+
+def test_missing_file_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert cp_post.main() != 0
+
+
+def test_garbled_file_fails(tmp_path, monkeypatch):
+    write_all(tmp_path, np.full(15, 100e-6), np.full(15, 50e-6))
+    (tmp_path / "cp_dc.txt").write_text(" v-sweep iup idn\n 0.5 1e-4 nan-ish\n 0.6 1e-4 5e-5\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert cp_post.main() != 0
+    with pytest.raises(WaveError):
+        cp_post.load(tmp_path, "cp_dc.txt")
+
+
+def test_good_folder_prints_figures(tmp_path, monkeypatch, capsys):
+    write_all(tmp_path, np.full(15, 100e-6), np.full(15, 50e-6))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert cp_post.main() == 0
+    out = capsys.readouterr().out
+    assert "mismatch_pct = 0" in out
+    assert "park_settle_ns = " in out
