@@ -1,0 +1,96 @@
+* ==============================================================================
+* cml2cmos.spice  -  CML to rail-to-rail CMOS converter
+* ==============================================================================
+
+.subckt cml2cmos inp inn out en vdd vss
+
+* ------------------------------------------------------------------------------
+* Own bias, 50 uA set by a poly resistor
+* ------------------------------------------------------------------------------
+* I = (vdd - Vgs)/R tracks the poly loads, so the swing holds within about 15 %
+XMEIn     enb       en        vss       vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ enable inverter
+XMEIp     enb       en        vdd       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ enable inverter
+XMSW      rtop      enb       vdd       vdd  sky130_fd_pr__pfet_01v8      w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58   $ supply switch, about 80 mV drop
+XRBIAS    rtop      nbias                    sky130_fd_pr__res_generic_po w=0.5   l=176   $ about 19 kohm, 0.95 V / 50 uA at tt
+XMREF     nbias     nbias     vss       vss  sky130_fd_pr__nfet_01v8      w=4     l=0.5         ad=1.16   as=1.16   pd=8.58   ps=8.58   $ unit diode, 50 uA
+XMOFF     nbias     enb       vss       vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ holds the tails off while en is low
+
+* ------------------------------------------------------------------------------
+* CML preamplifier
+* ------------------------------------------------------------------------------
+XMAP      an        inp       atail     vss  sky130_fd_pr__nfet_01v8_lvt  w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58   $ gain about 3 into 3 kohm
+XMAN      ap        inn       atail     vss  sky130_fd_pr__nfet_01v8_lvt  w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58   $ matched to XMAP
+XMAT      atail     nbias     vss       vss  sky130_fd_pr__nfet_01v8      w=4     l=0.5   m=4   ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 4 units, 200 uA
+XRAP      vdd       ap                       sky130_fd_pr__res_generic_po w=1     l=58.5  $ 3 kohm, 0.6 V swing
+XRAN      vdd       an                       sky130_fd_pr__res_generic_po w=1     l=58.5  $ 3 kohm
+
+* ------------------------------------------------------------------------------
+* Level shift to the inverter threshold
+* ------------------------------------------------------------------------------
+XMFP      vdd       ap        gp        vss  sky130_fd_pr__nfet_01v8_lvt  w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58   $ follower, about 0.7 V down
+XMFN      vdd       an        gn        vss  sky130_fd_pr__nfet_01v8_lvt  w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58   $ matched to XMFP
+XMTFP     gp        nbias     vss       vss  sky130_fd_pr__nfet_01v8      w=4     l=0.5         ad=1.16   as=1.16   pd=8.58   ps=8.58   $ unit tail, 50 uA
+XMTFN     gn        nbias     vss       vss  sky130_fd_pr__nfet_01v8      w=4     l=0.5         ad=1.16   as=1.16   pd=8.58   ps=8.58   $ unit tail, 50 uA
+
+* ------------------------------------------------------------------------------
+* Inverters, one per side
+* ------------------------------------------------------------------------------
+XM1Pn     xp        gp        vss       vss  sky130_fd_pr__nfet_01v8_lvt  w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58   $ first gain stage, low threshold
+XM1Pp     xp        gp        vdd       vdd  sky130_fd_pr__pfet_01v8      w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58   $ first gain stage, low threshold
+XM1Nn     xn        gn        vss       vss  sky130_fd_pr__nfet_01v8_lvt  w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58   $ matched to XM1P
+XM1Np     xn        gn        vdd       vdd  sky130_fd_pr__pfet_01v8      w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58   $ matched to XM1P
+XM2Pn     yp        xp        vss       vss  sky130_fd_pr__nfet_01v8      w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58   $ full swing
+XM2Pp     yp        xp        vdd       vdd  sky130_fd_pr__pfet_01v8      w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58   $ full swing
+XM2Nn     yn        xn        vss       vss  sky130_fd_pr__nfet_01v8      w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58   $ matched to XM2P
+XM2Np     yn        xn        vdd       vdd  sky130_fd_pr__pfet_01v8      w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58   $ matched to XM2P
+
+* ------------------------------------------------------------------------------
+* Rising-edge pulses
+* ------------------------------------------------------------------------------
+* Each side's rising edge alone sets or resets the latch, so a common-mode offset against the inverter threshold cannot move the duty cycle
+XMD1Pn    d1p       yp        vss       vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.4         ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ pulse width
+XMD1Pp    d1p       yp        vdd       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.4         ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ pulse width
+XMD2Pn    d2p       d1p       vss       vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.4         ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ pulse width
+XMD2Pp    d2p       d1p       vdd       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.4         ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ pulse width
+XMD3Pn    d3p       d2p       vss       vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.4         ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ pulse width
+XMD3Pp    d3p       d2p       vdd       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.4         ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ pulse width
+XMPGPn1   plp       yp        pmp       vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ low pulse on the rising edge
+XMPGPn2   pmp       d3p       vss       vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ low pulse on the rising edge
+XMPGPp1   plp       yp        vdd       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ low pulse on the rising edge
+XMPGPp2   plp       d3p       vdd       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ low pulse on the rising edge
+XMD1Nn    d1n       yn        vss       vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.4         ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ pulse width
+XMD1Np    d1n       yn        vdd       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.4         ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ pulse width
+XMD2Nn    d2n       d1n       vss       vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.4         ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ pulse width
+XMD2Np    d2n       d1n       vdd       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.4         ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ pulse width
+XMD3Nn    d3n       d2n       vss       vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.4         ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ pulse width
+XMD3Np    d3n       d2n       vdd       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.4         ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ pulse width
+XMPGNn1   pln       yn        pmn       vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ low pulse on the rising edge
+XMPGNn2   pmn       d3n       vss       vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ low pulse on the rising edge
+XMPGNp1   pln       yn        vdd       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ low pulse on the rising edge
+XMPGNp2   pln       d3n       vdd       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ low pulse on the rising edge
+
+* ------------------------------------------------------------------------------
+* Set-reset latch
+* ------------------------------------------------------------------------------
+XMSQn1    q         plp       sqm       vss  sky130_fd_pr__nfet_01v8      w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58   $ set side
+XMSQn2    sqm       qb        vss       vss  sky130_fd_pr__nfet_01v8      w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58   $ set side
+XMSQp1    q         plp       vdd       vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58   $ set side
+XMSQp2    q         qb        vdd       vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58   $ set side
+* en is a third input on the reset side, so the output rests low while the block is off
+XMSBn1    qb        pln       sbm       vss  sky130_fd_pr__nfet_01v8      w=1.5   l=0.15        ad=0.435  as=0.435  pd=3.58   ps=3.58   $ reset side, three in series
+XMSBn2    sbm       q         sbe       vss  sky130_fd_pr__nfet_01v8      w=1.5   l=0.15        ad=0.435  as=0.435  pd=3.58   ps=3.58   $ reset side
+XMSBn3    sbe       en        vss       vss  sky130_fd_pr__nfet_01v8      w=1.5   l=0.15        ad=0.435  as=0.435  pd=3.58   ps=3.58   $ reset side
+XMSBp1    qb        pln       vdd       vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58   $ reset side
+XMSBp2    qb        q         vdd       vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58   $ reset side
+XMSBp3    qb        en        vdd       vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58   $ holds qb high while en is low
+
+* ------------------------------------------------------------------------------
+* Output driver
+* ------------------------------------------------------------------------------
+XMO1n     ob        q         vss       vss  sky130_fd_pr__nfet_01v8      w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58   $ taper
+XMO1p     ob        q         vdd       vdd  sky130_fd_pr__pfet_01v8      w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58   $ taper
+XMO1Dn    obd       qb        vss       vss  sky130_fd_pr__nfet_01v8      w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58   $ dummy, equal load on qb
+XMO1Dp    obd       qb        vdd       vdd  sky130_fd_pr__pfet_01v8      w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58   $ dummy, equal load on qb
+XMO2n     out       ob        vss       vss  sky130_fd_pr__nfet_01v8      w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58   $ sized for about 40 fF of clock load
+XMO2p     out       ob        vdd       vdd  sky130_fd_pr__pfet_01v8      w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58   $ sized for about 40 fF of clock load
+.ends
