@@ -33,10 +33,10 @@ XMBP2     enbsel    selb      bnor      vdd  sky130_fd_pr__pfet_01v8      w=1.68
 * Input pairs
 * ------------------------------------------------------------------------------
 * Both pairs are the same size and share the loads, so both paths have the same delay
-XMA1      yn        ap        sa        vss  sky130_fd_pr__nfet_01v8_lvt  w=8     l=0.15        ad=2.32   as=2.32   pd=16.58  ps=16.58  $ near full steering at 200 mV, 400 uA
-XMA2      yp        an        sa        vss  sky130_fd_pr__nfet_01v8_lvt  w=8     l=0.15        ad=2.32   as=2.32   pd=16.58  ps=16.58  $ matched to XMA1
-XMB1      yn        bp        sb        vss  sky130_fd_pr__nfet_01v8_lvt  w=8     l=0.15        ad=2.32   as=2.32   pd=16.58  ps=16.58  $ same as the a pair
-XMB2      yp        bn        sb        vss  sky130_fd_pr__nfet_01v8_lvt  w=8     l=0.15        ad=2.32   as=2.32   pd=16.58  ps=16.58  $ same as the a pair
+XMA1      yn        ap        sa        vss  sky130_fd_pr__nfet_01v8_lvt  w=24    l=0.15        ad=6.96   as=6.96   pd=48.58  ps=48.58  $ steers 1 mA fully with the ring's swing
+XMA2      yp        an        sa        vss  sky130_fd_pr__nfet_01v8_lvt  w=24    l=0.15        ad=6.96   as=6.96   pd=48.58  ps=48.58  $ matched to XMA1
+XMB1      yn        bp        sb        vss  sky130_fd_pr__nfet_01v8_lvt  w=24    l=0.15        ad=6.96   as=6.96   pd=48.58  ps=48.58  $ same as the a pair
+XMB2      yp        bn        sb        vss  sky130_fd_pr__nfet_01v8_lvt  w=24    l=0.15        ad=6.96   as=6.96   pd=48.58  ps=48.58  $ same as the a pair
 
 * ------------------------------------------------------------------------------
 * Switched tails
@@ -52,14 +52,14 @@ XMGAO     ga        enab      vss       vss  sky130_fd_pr__nfet_01v8      w=0.42
 XMGBN     gb        enbsel    nbias     vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ bias pass gate, static
 XMGBP     gb        enbselb   nbias     vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ bias pass gate, static
 XMGBO     gb        enbselb   vss       vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ tail b off
-XMTA      sa        ga        vss       vss  sky130_fd_pr__nfet_01v8      w=4     l=0.5   m=8   ad=1.16   as=1.16   pd=8.58   ps=8.58   $ eight units, 400 uA
-XMTB      sb        gb        vss       vss  sky130_fd_pr__nfet_01v8      w=4     l=0.5   m=8   ad=1.16   as=1.16   pd=8.58   ps=8.58   $ eight units, 400 uA
+XMTA      sa        ga        vss       vss  sky130_fd_pr__nfet_01v8      w=4     l=0.5   m=20  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ twenty units, 1 mA
+XMTB      sb        gb        vss       vss  sky130_fd_pr__nfet_01v8      w=4     l=0.5   m=20  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ twenty units, 1 mA
 
 * ------------------------------------------------------------------------------
 * Loads
 * ------------------------------------------------------------------------------
-XRLP      vdd       yp                       sky130_fd_pr__res_generic_po w=2     l=20.2  $ 500 ohm, 200 mV at 400 uA
-XRLN      vdd       yn                       sky130_fd_pr__res_generic_po w=2     l=20.2  $ 500 ohm
+XRLP      vdd       yp                       sky130_fd_pr__res_generic_po w=2     l=16.2  $ 400 ohm, 400 mV at 1 mA, so the latch clock pairs steer fully
+XRLN      vdd       yn                       sky130_fd_pr__res_generic_po w=2     l=16.2  $ 400 ohm
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads

@@ -34,18 +34,22 @@ def prbs(order, count, seed=None):
 # Piecewise-linear sources
 # ------------------------------------------------------------------------------
 
-def nrz_points(bits, ui, edge, high, low, start=0.0):
+def nrz_points(bits, ui, edge, high, low, start=0.0, idle=None):
     """Corner points of an NRZ waveform: bit k spans start + k*ui.
 
     Each transition is a linear ramp of length edge centred on the bit
-    boundary, so a 0-1-0 pulse is ui wide at its 50 % points.
+    boundary, so a 0-1-0 pulse is ui wide at its 50 % points. Before start
+    the source holds idle, if given, and otherwise the first bit.
     """
     if edge <= 0 or edge >= ui:
         raise ValueError("the edge must be positive and shorter than a UI")
     if not bits:
         raise ValueError("no bits")
     level = [high if bit else low for bit in bits]
-    points = [(0.0, level[0])]
+    if idle is None:
+        points = [(0.0, level[0])]
+    else:
+        points = [(0.0, idle), (start - edge / 2, idle), (start + edge / 2, level[0])]
     for k in range(1, len(bits)):
         if bits[k] != bits[k - 1]:
             boundary = start + k * ui

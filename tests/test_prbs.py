@@ -61,3 +61,15 @@ def test_noise_is_seeded_and_sized():
     assert np.std(values) == pytest.approx(1e-3, rel=0.1)
     with pytest.raises(ValueError):
         noise_points(1e-3, 0, 1e-9, 1)
+
+
+def test_idle_level_before_the_first_bit():
+    points = nrz_points([1, 0], ui=800e-12, edge=80e-12, high=0.4, low=-0.4, start=200e-12, idle=0.0)
+    times = np.array([t for t, _ in points])
+    values = np.array([v for _, v in points])
+    assert np.interp(100e-12, times, values) == pytest.approx(0.0)
+    assert np.interp(200e-12, times, values) == pytest.approx(0.2)
+    assert np.interp(600e-12, times, values) == pytest.approx(0.4)
+    assert np.interp(1200e-12, times, values) == pytest.approx(-0.4)
+    with pytest.raises(ValueError):
+        nrz_points([1, 0], 800e-12, 80e-12, 0.4, -0.4, start=20e-12, idle=0.0)

@@ -1,0 +1,261 @@
+==================================
+Incleva receive lane: design notes
+==================================
+
+Each design failure met on the way is kept here with its cause and its fix,
+block by block. Figures are from the schematic in ngspice unless a note says
+otherwise.
+
+1 Channel
+=========
+
+1.1 Ladder cutoff inside the band
+---------------------------------
+
+The first ladder had 24 sections over about 1.9 ns of board, which put the
+section cutoff near 4 GHz. Its pulse response rang by 12 % against a
+distributed line with the same per-metre values, and the loss fell off a cliff
+above 3.5 GHz. The board was shortened to 1.1 ns with the same 24 sections,
+which moves the cutoff to about 7 GHz and the difference to about 6 %.
+
+1.2 Crosstalk in a null
+-----------------------
+
+With about 1.55 ns of board, 625 MHz fell in a null of the near-end crosstalk
+ripple and the figure read -35.6 dB. The board delay was set so that 625 MHz
+sits on a ripple peak, and the gap coupling was raised to reach -29 dB.
+
+1.3 Complex tables read as real
+-------------------------------
+
+ngspice's wrdata writes a complex AC vector as two columns under one name, and
+the waveform reader kept only the imaginary part without a complaint. The AC
+tables now have their own reader, and the waveform reader refuses repeated
+column names.
+
+1.4 Transient step
+------------------
+
+With a 20 ps step cap the pulse check read 1.3 %, from the step alone. The
+channel deck caps the step at 5 ps.
+
+2 Front end and bias
+====================
+
+2.1 Bias current in idle
+------------------------
+
+Idle first drew 174 uA, because pulling each amplifier's output to vdd drove
+its input PMOS backwards into the mirror load while vref stayed up. A foot
+switch under each mirror load brings idle to 6 uA, which is the vcm divider.
+
+2.2 Unit current low
+--------------------
+
+IUNIT came out 5.5 % low with a 4 kohm reference resistor, because the copy
+into vbn runs at a lower Vds and the amplifier has a few millivolts of offset.
+The resistor was trimmed to 3.77 kohm.
+
+2.3 vbp unit below the vbn unit
+-------------------------------
+
+The NMOS that feeds the vbp diode runs at Vds equal to vbp, only 0.34 V at
+ss_cold, and gave 3 to 6 % less current. It was made 3 % wider. 2.5 % remains at
+ss_cold.
+
+2.4 CTLE peaking at the wrong frequency
+---------------------------------------
+
+The first CTLE peaked at 2 to 4 GHz with -4 dB at DC. Its degeneration
+capacitor was too small, it had no output pole, and a 40 um pair gave gm/Id of
+only about 9. A 240 um lvt pair, 7.2 pF of degeneration and 0.3 pF across the
+outputs put the peak near 650 MHz at tt.
+
+3 Detector
+==========
+
+3.1 Stacked clock pair without Vds
+----------------------------------
+
+With the clock at the data's common mode, the clock pair's drain sat at or
+below its source, since Vgs is 0.9 to 1.0 V at these currents. Each clock line
+is now shifted down 0.45 V by a res_high_po resistor carrying 25 uA, bypassed by
+a MIM capacitor for the edges. The XOR's lower pairs use the same shifter.
+
+3.2 Latch lost its state in hold
+--------------------------------
+
+At 400 mVppd the hold loop gain at balance was only 1.1 to 1.4, and the
+shifted clock let 10 to 20 % of the tail leak into the tracking pair. A data
+change during hold collapsed or flipped the held value. Wider hold and clock
+pairs, larger shift capacitors and 300 ohm loads fixed it.
+
+3.3 XOR too slow at ss_hot
+--------------------------
+
+With W = 16 upper devices the XOR's falling edge took 62.7 ps at ss_hot,
+against the 60 ps target. W = 12 gives 57.6 ps, at the cost of some swing at tt.
+
+3.4 Latch offset over target
+----------------------------
+
+A 3 um2 tracking pair gave a 3 sigma offset of 15.7 mV in 30 kit mismatch
+samples, more than a 5 mV um estimate predicts. A 4.8 um2 pair gives 12.8 mV,
+and the data input capacitance rose from 30 to 46 fF.
+
+3.5 Bench clock read as phase offset
+------------------------------------
+
+The detector bench's 250 ohm clock source, driving the loaded clock line,
+delayed the clock 31 ps more than the data, which read as static phase offset.
+Phase is now referred to the crossings at the detector's pins.
+
+4 Charge pump
+=============
+
+4.1 Steering pair stole the source's current
+--------------------------------------------
+
+Stealing the up source's current with a steering pair let the stolen node fall
+below the cascode's other side, so the fixed-gate cascode conducted backwards
+and drained the keep-alive. At ss_cold the extra device left no headroom. The
+up switch was moved into the source path of the current source.
+
+4.2 Cascode amplifiers ran to the rail
+--------------------------------------
+
+With no current in a cascode, its amplifier drove to the supply and took
+nanoseconds to recover. A matched 12.5 uA keep-alive now flows through both
+cascodes at all times and cancels on vctrl.
+
+4.3 Mirror error from unequal drain voltages
+--------------------------------------------
+
+The reference diode sat at 1.3 V of Vds against 0.25 V for the up source, which
+gave about 10 % of ratio error. Cascoded references now hold each reference
+drain at the level of the regulated node.
+
+4.4 Amplifier offset
+--------------------
+
+The cascode amplifiers first had 40 to 75 mV of offset, because their load
+levels did not match the next stage. A second stage sized at the load diode's
+current density removed it.
+
+4.5 Current with the pump disabled
+----------------------------------
+
+With en low the pump drew 35 uA, which ran backwards through a floating tail
+node into the comparator pull-downs. The pull-downs now return to vss.
+
+4.6 Bench compared two pump instances
+-------------------------------------
+
+The first cp bench measured the up and down currents on different instances,
+which added about 4 % sigma of reference mismatch. Both are now measured on one
+instance, one DC sweep per switch state.
+
+4.7 Park switch too slow at ss_cold
+-----------------------------------
+
+A W = 20 park switch took 664 ns to settle vctrl at ss_cold. A W = 40 lvt
+device takes 298 ns.
+
+4.8 No response to real pulses
+------------------------------
+
+The first pump converted each CML input to rail levels through a current
+comparator whose node slewed at about 1 V/ns, so a 400 ps Error pulse never
+tripped it and delivered almost no charge. The static rows passed. The
+detector-and-pump bench (pdgain) showed it: the net current stayed flat and
+negative until the clock was 0.17 to 0.37 UI late, and at ss_hot it never
+crossed zero. With an ideal pump the same bench gave 49 to 50 uA/UI. The
+switch drive was redesigned (see below).
+
+5 VCO
+=====
+
+5.1 Triode tuning load
+----------------------
+
+A PMOS triode load in parallel with the poly load tuned 10 % at tt but only 5 %
+at ff_cold, because its diode-set overdrive was close to its own Vsd. Tuning is
+now by current-steered auxiliary pairs, which tune 11 to 12.5 % at every
+corner at a fixed current ratio.
+
+5.2 Control transconductor at ss_cold
+-------------------------------------
+
+With the PMOS threshold at 1.1 to 1.37 V, a long PMOS diode pulled the drain of
+the vctrl device below its source. A short, wide diode fixed it.
+
+5.3 Corner spread wider than planned
+------------------------------------
+
+The passives alone move the frequency by 0.70 at ss_hot to 1.42 at ff_cold.
+Binary-weighted bands gave steps from 4 to 10 %, so the top bands could not
+overlap. The bands are now 15 thermometer-coded segments sized for equal steps
+of 6.5 %, and the tt span is 376 to 1036 MHz.
+
+5.4 Enable pass device
+----------------------
+
+An nfet_01v8 W = 2 passing vbn barely conducted at ss_cold, so the tails
+reached only 1.56 mA and the ring barely oscillated 40 ns after en. An lvt W = 4
+pass device fixed it and also cut pushing at tt from 1.01 to 0.89 %/100 mV.
+
+6 Clocking and demultiplexers
+=============================
+
+6.1 div2 never divided
+----------------------
+
+A perfectly symmetric latch pair stayed at its balanced point in transient,
+and W = 2 pairs had too little regeneration. One master load is now 2 % long,
+with a comment saying why, and the pairs are W = 6.
+
+6.2 Clock mux lost current in its tail switch
+---------------------------------------------
+
+A tail switch in the source path dropped 27 mV and degenerated the mirror. The
+tail gate is now switched through a pass gate with a pull-down.
+
+6.3 AC-coupled inverter as a CML-to-CMOS converter
+--------------------------------------------------
+
+A self-biased inverter forced its output's average to its threshold, which set
+the duty cycle to 37 to 46 %, and gave 600 to 840 ps of delay at ss_cold. It
+also needed 30 ns to settle after the operating point. It was replaced by a
+DC-coupled preamplifier, followers and a pulse set-reset latch.
+
+6.4 Converter dead at ss_cold
+-----------------------------
+
+The follower output sat at 0.63 V against a 0.79 V first-inverter threshold. An
+lvt device in the first inverter and wider followers fixed it.
+
+6.5 Load strobe stuck low
+-------------------------
+
+A NOR's internal node in wdiv had the same name as a buffer node. It was
+renamed.
+
+6.6 Demultiplexer delay line too long
+-------------------------------------
+
+A 650 ps delay on d put the even data 50 ps before the capture edge. About
+370 ps centres both streams.
+
+6.7 Detector latches transparent in both phases
+------------------------------------------------
+
+In the first tt lane run both demultiplexers carried the same bits, the data
+delayed by about 0.45 ns. Every detector latch followed its input in both clock
+phases. The clock mux gave only about 380 mVppd, close to a sine, into the four
+latch clocks, and after the latch's capacitive level shift the clock pairs saw
+too little to steer the tail fully, so the tracking pair kept enough current to
+override the hold pair. The mux now carries 1 mA into 400 ohm loads with wider
+lvt pairs and gives about 620 mVppd at tt, and the second latches hold. Their
+hold is still shallow (the held level dips from 230 to about 90 mV when the
+input changes during hold), so the latch's hold gain is the next thing to
+raise.

@@ -1,0 +1,47 @@
+* ==============================================================================
+* lane.spice  -  Incleva receive lane, top level of the data path
+* ==============================================================================
+
+.subckt lane padp padn rdata0 rdata1 rdata2 rdata3 rdata4 rdata5 rdata6 rdata7 rclk fbclk
++ vctrl b0 b1 b2 b3 half en cp_en sel fll_up fll_dn park vdd vss
+
+* ------------------------------------------------------------------------------
+* Bias and front end
+* ------------------------------------------------------------------------------
+xbias   en vbn vbp vcm vpark vdd vss                                  bias
+xterm   padp padn vcm vdd vss                                         term
+xctle   padp padn dp dn en vbn vdd vss                                ctle
+
+* ------------------------------------------------------------------------------
+* Detector, pump and filter
+* ------------------------------------------------------------------------------
+xpd     dp dn ckp ckn errp errn refp refn evp evn odp odn en vbn vdd vss   detector
+xcp     errp errn refp refn fll_up fll_dn sel vctrl cp_en vbn vbp vdd vss cp
+xlf     vctrl park vpark vss                                          loop_filter
+
+* ------------------------------------------------------------------------------
+* Oscillator and clock selection
+* ------------------------------------------------------------------------------
+xvco    vctrl b0 b1 b2 b3 vcop vcon vcoqp vcoqn en vbn vdd vss         vco
+xdiv2   vcop vcon halfp halfn half vdd vss                            div2
+xmux    vcop vcon halfp halfn half ckp ckn en vdd vss                 clk_mux
+
+* ------------------------------------------------------------------------------
+* CML to CMOS
+* ------------------------------------------------------------------------------
+xc2ceven evp evn even en vdd vss                                      cml2cmos
+xc2codd  odp odn odd en vdd vss                                       cml2cmos
+xc2cck   ckp ckn ckcmos en vdd vss                                    cml2cmos
+xc2cvco  vcop vcon vcocmos en vdd vss                                 cml2cmos
+
+* ------------------------------------------------------------------------------
+* Demultiplexers and dividers
+* ------------------------------------------------------------------------------
+* The odd bit of each pair is captured half a clock period before the even
+* one, so it takes the lower rdata bit and rdata0 is the oldest.
+xdmodd  odd  ckcmos load rdata0 rdata2 rdata4 rdata6 vdd vss          demux
+xdmeven even ckcmos load rdata1 rdata3 rdata5 rdata7 vdd vss          demux
+xwdiv   ckcmos en load rclk vdd vss                                   wdiv
+xfbdiv  vcocmos en fbclk vdd vss                                      fbdiv
+
+.ends lane
