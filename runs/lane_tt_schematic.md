@@ -14,5 +14,5 @@ The eye plot doc/img/eye_tt.png was drawn from this run by tools/plot_eye.py.
 | Run | Result | Cause |
 |---|---|---|
 | 1 | no band chosen | the band search assumed frequency falls with the code; it rises |
-| 2 | 32 errors in 128 bits (25 %) of a shifted stream | the driver held the first bit before the start, so the board's AC-coupling capacitors charged to it and the data sat offset for microseconds |
+| 2 | no figures: the words matched no alignment | the driver held the first bit before the start, so the board's AC-coupling capacitors charged to it and the data sat offset by most of a swing for microseconds |
 | 3 | 32 errors in 128 bits; both demultiplexers carried the same bits | the detector latches followed their inputs in both clock phases, because the clock mux gave only about 380 mVppd |
