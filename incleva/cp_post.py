@@ -13,10 +13,13 @@ from incleva.waves import WaveError, column, read_wrdata
 VCTRL_MIN = 0.5
 VCTRL_MAX = 1.2
 VCTRL_TYPICAL = 0.85
-HEADROOM_DEVICES = ("mpt", "mpc", "mpq", "mno", "mnc")
+HEADROOM_DEVICES = ("mpd", "mpt", "mpc", "mntu", "mpqo", "mno", "mnc", "mntd")
 
-ERROR_WINDOW = (0.8e-9, 4.8e-9)
-REFERENCE_WINDOW = (4.8e-9, 8.0e-9)
+BASELINE_WINDOW = (0.2e-9, 0.9e-9)
+ERROR_WINDOW = (0.8e-9, 6.8e-9)
+ERROR_EDGE = 1.02e-9
+REFERENCE_WINDOW = (6.8e-9, 12.8e-9)
+REFERENCE_EDGE = 7.02e-9
 PARK_EDGE = 10.1e-9
 PARK_VOLTAGE = 0.85
 PARK_BAND = 0.01
@@ -27,12 +30,16 @@ PARK_BAND = 0.01
 # ------------------------------------------------------------------------------
 
 def mismatch_pct(i_up, i_dn):
-    """Worst |I_up - 2 I_dn| / I_up over the sweep, in percent."""
+    """Worst |I_up - 2 I_dn| / |I_up| over the sweep, in percent.
+
+    An up current of the wrong sign gives a figure over 100 %, so a pump
+    that sinks where it should source fails its row with a number.
+    """
     i_up = np.asarray(i_up, dtype=float)
     i_dn = np.asarray(i_dn, dtype=float)
-    if np.any(i_up <= 0):
-        raise WaveError("up current is not positive everywhere")
-    return float(np.max(np.abs(i_up - 2 * i_dn) / i_up) * 100)
+    if np.any(i_up == 0):
+        raise WaveError("up current is zero at some point of the sweep")
+    return float(np.max(np.abs(i_up - 2 * i_dn) / np.abs(i_up)) * 100)
 
 
 def at_vctrl(vctrl, value, target):
@@ -66,10 +73,19 @@ def static_figures(table):
 # Pulse charge and park settling
 # ------------------------------------------------------------------------------
 
-def pulse_charge(time, current, window):
-    """Charge delivered in window and the time by which 90 % of it has arrived."""
+def baseline(time, current, window):
+    """Mean standing current in window, before any pulse."""
     time = np.asarray(time, dtype=float)
-    current = np.asarray(current, dtype=float)
+    keep = (time >= window[0]) & (time <= window[1])
+    if np.count_nonzero(keep) < 10:
+        raise WaveError(f"fewer than 10 samples between {window[0]:g} and {window[1]:g} s")
+    return float(np.mean(np.asarray(current, dtype=float)[keep]))
+
+
+def pulse_charge(time, current, window, standing=0.0):
+    """Charge above the standing current in window and the time by which 90 % of it has arrived."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float) - standing
     keep = (time >= window[0]) & (time <= window[1])
     if np.count_nonzero(keep) < 10:
         raise WaveError(f"fewer than 10 samples between {window[0]:g} and {window[1]:g} s")
@@ -99,16 +115,18 @@ def settle_time(time, value, target, band, start):
 def transient_figures(pulse, park):
     time = column(pulse, pulse["_scale"])
     current = column(pulse, "ipump")
-    q_error, t_error = pulse_charge(time, current, ERROR_WINDOW)
-    q_reference, t_reference = pulse_charge(time, current, REFERENCE_WINDOW)
+    standing = baseline(time, current, BASELINE_WINDOW)
+    q_error, t_error = pulse_charge(time, current, ERROR_WINDOW, standing)
+    q_reference, t_reference = pulse_charge(time, current, REFERENCE_WINDOW, standing)
     park_time = column(park, park["_scale"])
     settle = max(settle_time(park_time, column(park, name), PARK_VOLTAGE, PARK_BAND, PARK_EDGE)
                  for name in ("v(lfa)", "v(lfb)"))
     return {
         "error_charge_fc": q_error * 1e15,
-        "error_t90_ps": (t_error - 1.02e-9) * 1e12,
+        "error_t90_ps": (t_error - ERROR_EDGE) * 1e12,
         "reference_charge_fc": -q_reference * 1e15,
-        "reference_t90_ps": (t_reference - 5.02e-9) * 1e12,
+        "reference_t90_ps": (t_reference - REFERENCE_EDGE) * 1e12,
+        "standing_na": standing * 1e9,
         "park_settle_ns": settle * 1e9,
     }
 
@@ -123,14 +141,19 @@ def load(folder, name):
     return table
 
 
-def main():
+def main(part="static"):
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         print("cp_post: SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
+    if part not in ("static", "pulse"):
+        print(f"cp_post: no part {part!r}; static or pulse", file=sys.stderr)
+        return 2
     try:
-        figures = static_figures(load(folder, "cp_dc.txt"))
-        figures.update(transient_figures(load(folder, "cp_pulse.txt"), load(folder, "cp_park.txt")))
+        if part == "static":
+            figures = static_figures(load(folder, "cp_dc.txt"))
+        else:
+            figures = transient_figures(load(folder, "cp_pulse.txt"), load(folder, "cp_park.txt"))
     except WaveError as error:
         print(f"cp_post: {error}", file=sys.stderr)
         return 1
@@ -144,4 +167,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(*sys.argv[1:2]))

@@ -9,7 +9,7 @@ from incleva import cp_post
 from incleva.waves import WaveError
 
 DC_COLUMNS = ["v-sweep", "iup", "idn", "ifup", "ifdn", "ioff", "idd", "iddoff",
-              "mpt", "mpc", "mpq", "mno", "mnc"]
+              "mpd", "mpt", "mpc", "mntu", "mpqo", "mno", "mnc", "mntd"]
 
 
 def write_table(path, names, rows):
@@ -21,16 +21,17 @@ def dc_rows(i_up, i_dn):
     vctrl = np.linspace(0.5, 1.2, len(i_up))
     rows = []
     for k, v in enumerate(vctrl):
-        headroom = [0.2 + 0.01 * k, 0.3, 0.1 - 0.001 * k, 0.15, 0.25]
+        headroom = [0.12, 0.2 + 0.01 * k, 0.3, 0.4, 0.1 - 0.001 * k, 0.15, 0.25, 0.35]
         rows.append([v, i_up[k], i_dn[k], 16e-6, 16e-6, 1e-12, 400e-6, 1e-6] + headroom)
     return rows
 
 
-def write_all(folder, i_up, i_dn):
+def write_all(folder, i_up, i_dn, standing=0.0):
     write_table(folder / "cp_dc.txt", DC_COLUMNS, dc_rows(i_up, i_dn))
-    time = np.linspace(0, 8e-9, 801)
-    current = np.where((time >= 1.02e-9) & (time < 1.42e-9), 100e-6, 0.0)
-    current -= np.where((time >= 5.02e-9) & (time < 5.82e-9), 50e-6, 0.0)
+    time = np.linspace(0, 13e-9, 1301)
+    current = np.full(len(time), standing)
+    current += np.where((time >= 1.02e-9) & (time < 1.42e-9), 100e-6, 0.0)
+    current -= np.where((time >= 7.02e-9) & (time < 7.82e-9), 50e-6, 0.0)
     write_table(folder / "cp_pulse.txt", ["time", "ipump"], zip(time, current))
     park_time = np.linspace(0, 1.2e-6, 1201)
     settle = 10.1e-9 + 300e-9
@@ -57,8 +58,9 @@ def test_mismatch_catches_swap_and_weighting():
     good = cp_post.mismatch_pct(i_up, i_dn)
     assert good == pytest.approx(4 / 96 * 100, rel=1e-9)
     assert cp_post.mismatch_pct(i_up, i_dn) < 5
+    assert cp_post.mismatch_pct(i_dn - i_up, i_up) > 100
     with pytest.raises(WaveError):
-        cp_post.mismatch_pct(i_dn - i_up, i_up)
+        cp_post.mismatch_pct(np.array([100e-6, 0.0]), i_dn)
     unweighted = np.max(np.abs(i_up - i_dn) / i_up) * 100
     assert abs(good - unweighted) > 40
 
@@ -76,7 +78,8 @@ def test_static_figures_from_table(tmp_path):
     assert figures["idn_ua"] == pytest.approx(50.0, rel=1e-6)
     assert figures["ifll_up_ua"] == pytest.approx(16.0, rel=1e-6)
     assert figures["headroom_mpt_mv"] == pytest.approx(200.0, rel=1e-6)
-    assert figures["headroom_mpq_mv"] == pytest.approx(86.0, rel=1e-6)
+    assert figures["headroom_mpqo_mv"] == pytest.approx(86.0, rel=1e-6)
+    assert figures["headroom_mpd_mv"] == pytest.approx(120.0, rel=1e-6)
 
 
 def test_too_few_sweep_points(tmp_path):
@@ -99,6 +102,22 @@ def test_pulse_charge_of_a_known_pulse(tmp_path):
     assert figures["park_settle_ns"] == pytest.approx(300.0, abs=2)
 
 
+def test_standing_current_is_taken_out(tmp_path):
+    write_all(tmp_path, np.full(15, 100e-6), np.full(15, 50e-6), standing=-2e-6)
+    figures = cp_post.transient_figures(cp_post.load(tmp_path, "cp_pulse.txt"),
+                                        cp_post.load(tmp_path, "cp_park.txt"))
+    assert figures["standing_na"] == pytest.approx(-2000.0, rel=1e-6)
+    assert figures["error_charge_fc"] == pytest.approx(40.0, rel=0.03)
+    assert figures["reference_charge_fc"] == pytest.approx(40.0, rel=0.03)
+    assert figures["reference_t90_ps"] == pytest.approx(720.0, abs=15)
+
+
+def test_pulse_before_the_baseline_ends_is_seen(tmp_path):
+    time = np.linspace(0, 13e-9, 1301)
+    current = np.where((time >= 0.3e-9) & (time < 0.7e-9), 100e-6, 0.0)
+    assert cp_post.baseline(time, current, cp_post.BASELINE_WINDOW) > 10e-6
+
+
 # ------------------------------------------------------------------------------
 # Bad input
 # ------------------------------------------------------------------------------
@@ -106,6 +125,7 @@ def test_pulse_charge_of_a_known_pulse(tmp_path):
 def test_missing_file_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert cp_post.main() != 0
+    assert cp_post.main("pulse") != 0
 
 
 def test_garbled_file_fails(tmp_path, monkeypatch):
@@ -123,4 +143,12 @@ def test_good_folder_prints_figures(tmp_path, monkeypatch, capsys):
     assert cp_post.main() == 0
     out = capsys.readouterr().out
     assert "mismatch_pct = 0" in out
-    assert "park_settle_ns = " in out
+    assert "park_settle_ns" not in out
+    assert cp_post.main("pulse") == 0
+    assert "park_settle_ns = " in capsys.readouterr().out
+
+
+def test_unknown_part_fails(tmp_path, monkeypatch):
+    write_all(tmp_path, np.full(15, 100e-6), np.full(15, 50e-6))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert cp_post.main("both") != 0
