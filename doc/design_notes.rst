@@ -172,6 +172,45 @@ negative until the clock was 0.17 to 0.37 UI late, and at ss_hot it never
 crossed zero. With an ideal pump the same bench gave 49 to 50 uA/UI. The
 switch drive was redesigned (see below).
 
+4.9 Second cut: no room under the mirror diode
+----------------------------------------------
+
+The second cut steers each tail with a CML pair. At ss_cold a PMOS diode sits at
+0.34 to 0.41 V while the steering pair's source sits at 0.73 V or more, so a pair
+cannot feed the diode directly. An lvt level shift with a standing 12.5 uA sits
+between the pair's drain and the mirror gate.
+
+4.10 Mirror drains apart
+------------------------
+
+The mirror cascode at low Vds needed more gate drive than its bias device, so
+the mirror drains sat 60 mV apart and gave 2.5 to 7 % of systematic mismatch.
+Wider cascodes in the mirror fixed it.
+
+4.11 Steering too weak at ss_hot
+--------------------------------
+
+At ss_hot the XOR outputs reach only 80 to 130 mV of differential, so the pairs
+steered 60 to 75 % of their tails and the gain fell to 32 uA/UI. Limiting
+amplifiers on the Error and Reference inputs restore full steering (45 uA/UI at
+ss_hot).
+
+4.12 Slow mirror fall
+---------------------
+
+The level shift can only pull the mirror gate up, so falling steps slewed at
+12.5 uA into about 400 fF, spreading each pulse over 4 ns and losing 15 % of its
+charge. Coupling capacitors across the shift carry the falling steps.
+
+4.13 Mismatch of the fast mirrors
+---------------------------------
+
+The second cut meets the static rows at nominal process (0.37 % at tt, 0.72 %
+at ss_cold), but its worst of 30 mismatch samples at ss_cold is 15.9 %, with 13
+of 30 over 5 %. The fast mirrors run at low overdrive with small gates for
+speed. Larger, longer mirror devices are the fix, and they cost speed, which the
+pulse charge tolerates. It stands in signoff/pending.
+
 5 VCO
 =====
 
@@ -259,3 +298,32 @@ lvt pairs and gives about 620 mVppd at tt, and the second latches hold. Their
 hold is still shallow (the held level dips from 230 to about 90 mV when the
 input changes during hold), so the latch's hold gain is the next thing to
 raise.
+
+7 Lane bench
+============
+
+7.1 Band search direction
+-------------------------
+
+The first lane bench assumed that frequency falls with the band code, and the
+VCO's rises. The bench now compares bands 7 and 8 first and searches in
+whichever direction the bands step.
+
+7.2 Data offset from the coupling capacitors
+--------------------------------------------
+
+The driver held the first bit's level before the start, so the operating point
+charged the board's AC-coupling capacitors to it. The data at the receiver then
+sat offset by most of a swing, decaying over microseconds, and the words matched
+no alignment. The driver now idles at mid-level before the first bit.
+
+7.3 Run time
+------------
+
+A lane run first cost about 10 CPU seconds a bit against the plan's one. The
+operating point alone takes about 75 s (gmin stepping through about 1,400
+devices with the ring held at its snapshot), KLU halves the transient, and a
+noise source with a breakpoint every 25 ps doubled it again. The noise is now
+sampled every 100 ps, which keeps its power flat well past the CTLE's band, and
+the transient step is capped at 10 ps. A tt run costs about 4.9 CPU seconds a
+bit and 18 CPU minutes in all.

@@ -67,7 +67,10 @@ signoff/pending.
      - Start the ring from a snapshot of its steady oscillation and time the
        PRBS from that snapshot.
      - The lane bench characterises the VCO inside the lane, starts from the
-       snapshot and prints start_phase_error_ui.
+       snapshot and prints start_phase_error_ui. The first passing tt run
+       gave 0.065 UI, above the plan's 0.05 UI, because the PRBS is timed for
+       crossings midway between clock edges and not yet for the detector's
+       own zero (signoff/pending, lane_start_phase).
    * - R7
      - The up source's active cascode cannot be biased at ss_cold, where
        pfet_01v8 has a threshold near 1.17 V.
@@ -132,4 +135,29 @@ was worked through against the design as it stands.
 3 Coverage added
 ================
 
-Coverage added for the cases above is listed in the table below.
+The coverage added for the cases of the second reading is listed in the table
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 50 42
+
+   * - Case
+     - Bench or row
+     - State
+   * - C1
+     - Bench pdgain runs the real bias, detector and pump together with vctrl
+       held, sweeps the data phase over +-0.4 UI and prints the net current's
+       slope and zero. Rows pd_gain (35 to 70 uA/UI) and pd_zero_phase (within
+       0.1 UI) hold it at every corner.
+     - The case held: on the first pump the net current was flat and negative
+       up to 0.17 to 0.37 UI of late clock, and never crossed zero at ss_hot,
+       while the pump's static rows passed. The pump's switch drive was
+       redesigned. Handing the curve to the model, and a lane run that starts
+       0.2 UI off, wait for the model and stand in signoff/pending.
+   * - C2
+     - None yet.
+     - Waits for the logic and model (signoff/pending, case_band_drift).
+   * - C3
+     - None yet.
+     - Waits for the logic and model (signoff/pending, case_wake_in_refresh).

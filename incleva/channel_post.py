@@ -2,13 +2,12 @@
 # channel_post.py  -  channel loss, crosstalk and pulse check
 # ==============================================================================
 
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from incleva.waves import WaveError, column, read_wrdata
+from incleva.waves import WaveError, column, read_table, read_wrdata, run_post
 
 REPORT_HZ = 625e6
 FFT_STEP = 2e-12
@@ -24,26 +23,12 @@ def read_ac(path):
     ngspice writes each complex vector as two columns under the same name,
     real part first.
     """
-    path = Path(path)
-    if not path.is_file():
-        raise WaveError(f"{path}: no such AC table")
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise WaveError(f"{path}: fewer than two rows of data")
-    names = lines[0].split()
+    names, data = read_table(path, "AC table")
     if len(names) < 3 or len(names) % 2 == 0:
         raise WaveError(f"{path}: header {names} is not a scale and complex pairs")
     pairs = names[1:]
     if any(pairs[k] != pairs[k + 1] for k in range(0, len(pairs), 2)):
         raise WaveError(f"{path}: header {names} is not a scale and complex pairs")
-    try:
-        data = np.array([[float(x) for x in line.split()] for line in lines[1:]])
-    except ValueError as error:
-        raise WaveError(f"{path}: unreadable number ({error})") from None
-    if data.ndim != 2 or data.shape[1] != len(names):
-        raise WaveError(f"{path}: {len(names)} names but rows of another width")
-    if not np.all(np.isfinite(data)):
-        raise WaveError(f"{path}: NaN or infinity in the data")
     frequency = data[:, 0]
     if np.any(np.diff(frequency) <= 0):
         raise WaveError(f"{path}: frequency does not rise")
@@ -145,18 +130,7 @@ def measure(folder):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("channel_post: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    try:
-        figures = measure(folder)
-    except WaveError as error:
-        print(f"channel_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
-    return 0
+    return run_post("channel_post", measure, digits=4)
 
 
 if __name__ == "__main__":

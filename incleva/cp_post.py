@@ -2,13 +2,12 @@
 # cp_post.py  -  charge-pump figures from the cp bench tables
 # ==============================================================================
 
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from incleva.waves import WaveError, column, read_wrdata
+from incleva.waves import WaveError, column, read_wrdata, run_post
 
 VCTRL_MIN = 0.5
 VCTRL_MAX = 1.2
@@ -141,29 +140,20 @@ def load(folder, name):
     return table
 
 
+def static(folder):
+    return static_figures(load(folder, "cp_dc.txt"))
+
+
+def pulse(folder):
+    return transient_figures(load(folder, "cp_pulse.txt"), load(folder, "cp_park.txt"))
+
+
 def main(part="static"):
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("cp_post: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    if part not in ("static", "pulse"):
+    parts = {"static": static, "pulse": pulse}
+    if part not in parts:
         print(f"cp_post: no part {part!r}; static or pulse", file=sys.stderr)
         return 2
-    try:
-        if part == "static":
-            figures = static_figures(load(folder, "cp_dc.txt"))
-        else:
-            figures = transient_figures(load(folder, "cp_pulse.txt"), load(folder, "cp_park.txt"))
-    except WaveError as error:
-        print(f"cp_post: {error}", file=sys.stderr)
-        return 1
-    bad = [name for name, value in figures.items() if not np.isfinite(value)]
-    if bad:
-        print(f"cp_post: not finite: {', '.join(bad)}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return run_post("cp_post", parts[part])
 
 
 if __name__ == "__main__":

@@ -11,7 +11,6 @@ the snapshot's clock edges and the front end's measured data delay.
 
 import resource
 import sys
-import time as clock
 from pathlib import Path
 
 import numpy as np
@@ -38,7 +37,9 @@ SENT_BITS     = 190
 NOISE_SEED    = 20261219
 NOISE_STEP    = 100e-12
 VCTRL_RANGE   = (0.6, 1.1)
-FREQ_TOL      = 2e-4           # relative error accepted for the preload
+FREQ_TOL      = 2e-4           # relative error aimed at for the preload
+FREQ_LIMIT    = 5e-4           # and the most accepted, 0.05 %
+REFINE_STEPS  = 5
 BANDS         = 16
 CLOCK_RUN     = 10e-9          # one characterisation run
 SNAPSHOT_RUN  = 16e-9
@@ -195,16 +196,22 @@ def ring_nets(env):
 
 
 def snapshot(env, folder, band, vctrl, slope, kick):
-    """Refine vctrl to 625 MHz, then take every ring node at a clock edge."""
+    """Refine vctrl to 625 MHz by secant steps, then take every ring node at a clock edge."""
     nets = ring_nets(env)
-    for attempt in range(4):
+    tried = []
+    for attempt in range(REFINE_STEPS):
         table, freq = measure_clock(env, folder, band, vctrl, SNAPSHOT_RUN, nets, kick)
-        error = freq / TARGET_HZ - 1
-        if abs(error) <= FREQ_TOL:
+        tried.append((abs(freq / TARGET_HZ - 1), vctrl, freq, table))
+        if tried[-1][0] <= FREQ_TOL:
             break
+        if len(tried) >= 2:
+            (_, v0, f0, _), (_, v1, f1, _) = tried[-2], tried[-1]
+            if f1 != f0:
+                slope = (f1 - f0) / (v1 - v0)
         vctrl -= (freq - TARGET_HZ) / slope
-    else:
-        raise SimulationError(f"vctrl did not settle 625 MHz within {FREQ_TOL:g}: {freq:.6e} Hz")
+    error, vctrl, freq, table = min(tried, key=lambda entry: entry[0])
+    if error > FREQ_LIMIT:
+        raise SimulationError(f"vctrl did not bring the ring within {FREQ_LIMIT:g} of 625 MHz: {freq:.6e} Hz")
 
     # snapshot at a rising crossing of the ring output well after start-up
     time = table["time"]

@@ -2,13 +2,11 @@
 # pdgain_post.py  -  detector-plus-pump gain from the phase sweep
 # ==============================================================================
 
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from incleva.waves import WaveError, column, read_wrdata
+from incleva.waves import WaveError, column, read_wrdata, run_post
 
 TABLE = "pdgain.txt"
 MIN_POINTS = 5
@@ -105,18 +103,7 @@ def figures(phase, current):
 # ------------------------------------------------------------------------------
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("pdgain_post: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    try:
-        result = figures(*read_sweep(Path(folder) / TABLE))
-    except WaveError as error:
-        print(f"pdgain_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return run_post("pdgain_post", lambda folder: figures(*read_sweep(folder / TABLE)))
 
 
 if __name__ == "__main__":

@@ -2,6 +2,8 @@
 # waves.py  -  ngspice wrdata reader and edge timing
 # ==============================================================================
 
+import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -15,28 +17,34 @@ class WaveError(ValueError):
 # wrdata tables
 # ------------------------------------------------------------------------------
 
-def read_wrdata(path):
-    """Read a table written with wr_singlescale and wr_vecnames set.
-
-    Returns a dict of column name to array; the first column is the scale.
-    """
+def read_table(path, what="waveform file"):
+    """Header names and a 2-D array of a whitespace table, checked."""
     path = Path(path)
     if not path.is_file():
-        raise WaveError(f"{path}: no such waveform file")
-    lines = path.read_text().splitlines()
+        raise WaveError(f"{path}: no such {what}")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
     if len(lines) < 3:
         raise WaveError(f"{path}: fewer than two rows of data")
     names = lines[0].split()
-    if len(set(names)) != len(names):
-        raise WaveError(f"{path}: repeated column names (complex data needs its own reader)")
     try:
-        data = np.array([[float(x) for x in line.split()] for line in lines[1:] if line.strip()])
+        data = np.array([[float(x) for x in line.split()] for line in lines[1:]])
     except ValueError as error:
         raise WaveError(f"{path}: unreadable number ({error})") from None
     if data.ndim != 2 or data.shape[1] != len(names):
         raise WaveError(f"{path}: {len(names)} names but rows of another width")
     if not np.all(np.isfinite(data)):
         raise WaveError(f"{path}: NaN or infinity in the data")
+    return names, data
+
+
+def read_wrdata(path):
+    """Read a table written with wr_singlescale and wr_vecnames set.
+
+    Returns a dict of column name to array; the first column is the scale.
+    """
+    names, data = read_table(path)
+    if len(set(names)) != len(names):
+        raise WaveError(f"{path}: repeated column names (complex data needs its own reader)")
     return {name: data[:, column] for column, name in enumerate(names)}
 
 
@@ -78,3 +86,31 @@ def frequency(time, value, level=0.0, settle=0.0):
     if len(rises) < 3:
         raise WaveError(f"only {len(rises)} rising crossings after {settle:g} s")
     return (len(rises) - 1) / (rises[-1] - rises[0])
+
+
+# ------------------------------------------------------------------------------
+# Post-script entry point
+# ------------------------------------------------------------------------------
+
+def run_post(name, compute, digits=6):
+    """Figures of compute(run folder) printed as name = value; an exit code.
+
+    The run folder is $SIGNOFF_DIR. A missing folder, an unreadable table or a
+    figure that is not finite fails.
+    """
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print(f"{name}: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        figures = compute(Path(folder))
+    except WaveError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    bad = [key for key, value in figures.items() if not np.isfinite(value)]
+    if bad:
+        print(f"{name}: not finite: {', '.join(bad)}", file=sys.stderr)
+        return 1
+    for key, value in figures.items():
+        print(f"{key} = {value:.{digits}g}")
+    return 0

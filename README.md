@@ -20,7 +20,33 @@ block of the data path is hand-written SPICE on the kit's devices.
 
 ## 2 Results
 
-RESULTS
+Every figure below comes from one whole run of `signoff run signoff/incleva.toml` on 2026-12-20 (recorded in
+runs/signoff_run_1.md), on the schematic of every block (transistors, with estimated wire loads, no layout). No
+figure comes from a model yet: the bit-level model is not built. Limits are the specification's, in
+signoff/incleva.limits.toml, except the three rows marked as the project's own.
+
+| Row | Figure | Limit | Corners | State |
+|---|---|---|---|---|
+| lane_prbs_tt | 0 bit errors in 128 compared bits | 0 | tt | met |
+| lane_prbs | 0 errors in 128 bits at tt, ss_hot and ff_cold | 0 | all four | ss_cold pending |
+| lane_bits | 128 bits after 32 of settling | at least 127 | all four | ss_cold pending |
+| eye_height | 594, 467 and 502 mVppd (tt, ss_hot, ff_cold) | at least 60 | all four | ss_cold pending |
+| eye_width | 0.835, 0.897 and 0.878 UI | at least 0.55 | all four | ss_cold pending |
+| energy | 20.5 pJ/bit | at most 47 | tt | met |
+| channel_loss | 6.153 dB at 625 MHz | 6.0 to 6.3 | tt | met |
+| channel_xtalk | -29.04 dB | -30 to -28 | tt | met |
+| channel_pulse | 0.107 % | at most 5 | tt | met |
+| cp_mismatch | 1.79 % worst (ff_cold) | at most 5 | all four | met |
+| cp_mismatch_mc | 12.9 % worst of 30 samples | at most 5 | tt | pending |
+| vco_cover_low | 544.4 MHz worst (ff_cold) | at most 560 | all four | met on the schematic |
+| vco_cover_high | 733.2 MHz worst (ss_hot) | at least 700 | all four | met on the schematic |
+| vco_pushing | 1.13 %/100 mV worst (ss_cold) | at most 2 | all four | met on the schematic |
+| pd_gain (own) | 45.0 to 64.5 uA/UI | 35 to 70 | all four | met |
+| pd_zero_phase (own) | 0.009 to 0.039 UI | -0.1 to 0.1 | all four | met |
+| demux_order (own) | words in order from all four wdiv states | 1 | tt | met |
+
+The training, tracking, model agreement, logic and flow rows wait for the model, the logic and the flow, and stand
+in signoff/pending with every other open item. The VCO rows hold the schematic until the VCO is drawn.
 
 ## 3 Use
 
