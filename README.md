@@ -21,17 +21,18 @@ block of the data path is hand-written SPICE on the kit's devices.
 ## 2 Results
 
 Every figure below comes from one whole run of `signoff run signoff/incleva.toml` on 2026-12-20 (recorded in
-runs/signoff_run_1.md), on the schematic of every block (transistors, with estimated wire loads, no layout). No
+runs/signoff_run_1.md), except the lane at ss_cold, which comes from a single `make bench BENCH=lane CORNER=ss_cold`
+run after the preload search was mended (same record). All are on the schematic of every block (transistors, with estimated wire loads, no layout). No
 figure comes from a model yet: the bit-level model is not built. Limits are the specification's, in
 signoff/incleva.limits.toml, except the three rows marked as the project's own.
 
 | Row | Figure | Limit | Corners | State |
 |---|---|---|---|---|
 | lane_prbs_tt | 0 bit errors in 128 compared bits | 0 | tt | met |
-| lane_prbs | 0 errors in 128 bits at tt, ss_hot and ff_cold | 0 | all four | ss_cold pending |
-| lane_bits | 128 bits after 32 of settling | at least 127 | all four | ss_cold pending |
-| eye_height | 594, 467 and 502 mVppd (tt, ss_hot, ff_cold) | at least 60 | all four | ss_cold pending |
-| eye_width | 0.835, 0.897 and 0.878 UI | at least 0.55 | all four | ss_cold pending |
+| lane_prbs | 0 errors in 128 bits at every corner | 0 | all four | met |
+| lane_bits | 128 bits after 32 of settling | at least 127 | all four | met |
+| eye_height | 594, 467, 580 and 502 mVppd (tt, ss_hot, ss_cold, ff_cold) | at least 60 | all four | met |
+| eye_width | 0.835, 0.897, 0.835 and 0.878 UI | at least 0.55 | all four | met |
 | energy | 20.5 pJ/bit | at most 47 | tt | met |
 | channel_loss | 6.153 dB at 625 MHz | 6.0 to 6.3 | tt | met |
 | channel_xtalk | -29.04 dB | -30 to -28 | tt | met |

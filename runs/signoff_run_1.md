@@ -38,5 +38,12 @@ Lane bench output per corner (transistors, schematic):
 | cpu_seconds_per_bit | 4.77 | 4.62 | 4.95 |
 | cpu_seconds_total | 1121 | 1100 | 1183 |
 
-The lane costs about 4.8 CPU seconds per simulated bit (190 bits), against the plan's one. The preload search now
-takes secant steps from the second try on.
+The preload search now takes secant steps from the second try on. The lane at ss_cold was then run alone with
+`signoff sim signoff/incleva.toml lane --corner ss_cold`:
+
+    lane ss_cold: bit_errors=0, bits_compared=128, eye_height_mv=580.05, eye_width_ui=0.83536,
+    energy_pj_per_bit=15.844, start_phase_error_ui=0.073124, band=11, vctrl_v=0.77409,
+    preload_error_ppm=-79.527, noise_in_nv_rthz=4.8578, cpu_seconds_per_bit=4.4845, cpu_seconds_total=1088.6
+
+The lane costs 4.5 to 4.9 CPU seconds per simulated bit (190 bits) at the four corners, against the plan's one,
+and 18 to 20 CPU minutes a corner in all.
