@@ -18,12 +18,22 @@ block of the data path is hand-written SPICE on the kit's devices.
    [CML->CMOS x2]-[demux 1:4 x2]-- rdata[7:0], rclk --> logic <-- ref 78.125 MHz      fbclk = VCO/4 <-------+
 ```
 
-## 2 Results
+## 2 Verification of the lane
+
+The lane bench (incleva/lane.py) runs the whole data path on transistors at each corner. It first characterises
+the VCO inside the lane's own clock path, with vctrl forced, to find the band and vctrl for 625 MHz within 0.05 %.
+The ring then starts from a snapshot of that steady oscillation, and the PRBS7 source is timed from the
+snapshot's clock edges and the front end's measured data delay, so 32 bits of settling are enough before 128 bits
+are compared at the demultiplexer outputs. The far-end driver, the aggressor pair, 40 mVpp of 50 MHz ripple
+through the package and seeded input-referred noise sized from the CTLE's .noise run are the bench's only ideal
+sources.
+
+## 3 Results
 
 Every figure below comes from one whole run of `signoff run signoff/incleva.toml` on 2026-12-20 (recorded in
-runs/signoff_run_1.md), except the lane at ss_cold, which comes from a single `make bench BENCH=lane CORNER=ss_cold`
-run after the preload search was mended (same record). All are on the schematic of every block (transistors, with estimated wire loads, no layout). No
-figure comes from a model yet: the bit-level model is not built. Limits are the specification's, in
+runs/signoff_run_1.md), except the lane at ss_cold, which comes from a single `signoff sim signoff/incleva.toml lane --corner
+ss_cold` run after the preload search was mended (same record). All are on the schematic of every block
+(transistors, with estimated wire loads, no layout). No figure comes from a model yet: the bit-level model is not built. Limits are the specification's, in
 signoff/incleva.limits.toml, except the three rows marked as the project's own.
 
 | Row | Figure | Limit | Corners | State |
@@ -49,7 +59,7 @@ signoff/incleva.limits.toml, except the three rows marked as the project's own.
 The training, tracking, model agreement, logic and flow rows wait for the model, the logic and the flow, and stand
 in signoff/pending with every other open item. The VCO rows hold the schematic until the VCO is drawn.
 
-## 3 Use
+## 4 Use
 
 Two commands do all the set-up on a fresh machine with the tools below:
 
@@ -66,7 +76,7 @@ limits in signoff/incleva.limits.toml. Its last line is the verdict, and only SI
 OPEN means that everything that failed stands in signoff/pending with its reason. The project also needs ngspice
 and the SKY130 kit under PDK_ROOT, and Python 3 with the packages of requirements.txt.
 
-## 4 Layout of the repository
+## 5 Layout of the repository
 
 | Folder | Contents |
 |---|---|
