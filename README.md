@@ -30,10 +30,8 @@ sources.
 
 ## 3 Results
 
-Every figure below comes from one whole run of `signoff run signoff/incleva.toml` on 2026-12-20 (recorded in
-runs/signoff_run_1.md), except the lane at ss_cold, which comes from a single `signoff sim signoff/incleva.toml lane --corner
-ss_cold` run after the preload search was mended (same record). All are on the schematic of every block
-(transistors, with estimated wire loads, no layout). No figure comes from a model yet: the bit-level model is not built. Limits are the specification's, in
+Every figure below comes from the clean-clone CI run of 2026-12-20 (`.ci/run`, whole `signoff run`, recorded in
+runs/ci_run_1.md), on the schematic of every block (transistors, with estimated wire loads, no layout). No figure comes from a model yet: the bit-level model is not built. Limits are the specification's, in
 signoff/incleva.limits.toml, except the three rows marked as the project's own.
 
 | Row | Figure | Limit | Corners | State |
