@@ -76,7 +76,7 @@ C8     odn   0  5f
 * ------------------------------------------------------------------------------
 * Each point settles for three pattern periods, then widths are integrated
 * over the next two (12 transitions) from the zero crossings of the
-* differential outputs. The lead is then referred to the detector pins, so
+* differential outputs. The phase lead is then referred to the detector pins, so
 * the 250 ohm fixtures do not enter the offset.
 set leads = ( -320 -240 -160 -80 0 80 160 240 320 )
 setplot new
