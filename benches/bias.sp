@@ -59,6 +59,8 @@ Cfil1  fil   vss  100p
 op
 let iunit_ua    = i(vnd) * 1e6
 let iunitp_ua   = i(vpd) * 1e6
+let vbn_v       = v(vbn)
+let vbp_v       = v(vbp)
 let vcm_v       = v(vcm)
 let vpark_v     = v(vpark)
 let swing_mv    = (v(vdd) - v(load)) * 1000
@@ -66,6 +68,8 @@ let idd_ua      = (-i(vdd) - i(vld)) * 1e6 - iunitp_ua
 let idd_off_ua  = -i(vddoff) * 1e6
 echo "iunit_ua = $&iunit_ua"
 echo "iunitp_ua = $&iunitp_ua"
+echo "vbn_v = $&vbn_v"
+echo "vbp_v = $&vbp_v"
 echo "vcm_v = $&vcm_v"
 echo "vpark_v = $&vpark_v"
 echo "swing_mv = $&swing_mv"

@@ -1,100 +1,218 @@
-vco band sweep: every band at vctrl 0.6, 0.85 and 1.1 V, then vdd +-50 mV
+vco band sweep on the bias cell and the lane's loads, each supply from its own operating point
 * ==============================================================================
 * vco.sp  -  band, tuning and pushing sweep of the ring
 * ==============================================================================
 
 * ------------------------------------------------------------------------------
-* Sweep settings
+* Schedule
 * ------------------------------------------------------------------------------
-* Plateau length and band are set per run from the control block.
-.param code  = 0
-.param tplat = 20n
-.param tedge = 50p
-.param dsup  = 0.05
+* Each transient runs from its own operating point at one supply. A pass
+* steps the band through all 16 codes at one vctrl: up at 0.6 V, down at
+* 0.85 V and up again at 1.1 V, so that vctrl steps only at an end band and
+* never falls (the ring's aux bias settles slowly after a fall). A band lasts
+* tslot times ratio^(15 - band), so every band holds about the same number of
+* periods. The first band of a pass gets tlead more, because the ring takes
+* about 12 ns at ss_hot to settle from its start or from a vctrl step. The
+* control block sets these values.
+.param vsup   = {vdd}
+.param tslot  = 3.6n
+.param tlead  = 15n
+.param ratio  = 1.0646
+.param tedge  = 50p
+.param vpass1 = 0.6
+.param vpass2 = 0.85
+.param vpass3 = 1.1
+
+.param a0  = {tlead}
+.param a1  = {a0  + tslot*pow(ratio, 15)}
+.param a2  = {a1  + tslot*pow(ratio, 14)}
+.param a3  = {a2  + tslot*pow(ratio, 13)}
+.param a4  = {a3  + tslot*pow(ratio, 12)}
+.param a5  = {a4  + tslot*pow(ratio, 11)}
+.param a6  = {a5  + tslot*pow(ratio, 10)}
+.param a7  = {a6  + tslot*pow(ratio,  9)}
+.param a8  = {a7  + tslot*pow(ratio,  8)}
+.param a9  = {a8  + tslot*pow(ratio,  7)}
+.param a10 = {a9  + tslot*pow(ratio,  6)}
+.param a11 = {a10 + tslot*pow(ratio,  5)}
+.param a12 = {a11 + tslot*pow(ratio,  4)}
+.param a13 = {a12 + tslot*pow(ratio,  3)}
+.param a14 = {a13 + tslot*pow(ratio,  2)}
+.param a15 = {a14 + tslot*pow(ratio,  1)}
+.param a16 = {a15 + tslot*pow(ratio,  0)}
+.param tpass = {a16}
 
 * ------------------------------------------------------------------------------
-* Bias fixture and supplies
+* Supply, control voltage and band bits
 * ------------------------------------------------------------------------------
-* the bias fixture and the loads sit on vddl, so supply_ma is the ring alone
-Ibias  vddl  vbn  50u
-XMbias vbn   vbn  0    0  sky130_fd_pr__nfet_01v8  w=4  l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58
+* The band bits are logic levels, so they follow the supply.
+Vsup   vdd   0        {vsup}
+Vring  vdd   vddring  0
+Vctl   vctrl 0        pwl(0 {vpass1} {tpass-tedge} {vpass1} {tpass} {vpass2} {2*tpass-tedge} {vpass2} {2*tpass} {vpass3})
 
-Vsup   vdd   0    pwl(0 {vdd} {3*tplat} {vdd} {3*tplat+tedge} {vdd+dsup}
-+                     {4*tplat} {vdd+dsup} {4*tplat+tedge} {vdd-dsup})
-Vload  vddl  0    {vdd}
-Vctl   vctrl 0    pwl(0 0.6 {tplat} 0.6 {tplat+tedge} 0.85 {2*tplat} 0.85
-+                     {2*tplat+tedge} 1.1 {3*tplat} 1.1 {3*tplat+tedge} 0.85)
-
-* band bits follow the supply so that a logic high stays at vdd
-Eb0    b0    0    vdd  0  {code-2*floor(code/2)}
-Eb1    b1    0    vdd  0  {floor(code/2)-2*floor(code/4)}
-Eb2    b2    0    vdd  0  {floor(code/4)-2*floor(code/8)}
-Eb3    b3    0    vdd  0  {floor(code/8)}
+Vb0    b0    0    pwl(0 0
++ {a1} 0 {a1+tedge} {vsup}  {a2} {vsup} {a2+tedge} 0
++ {a3} 0 {a3+tedge} {vsup}  {a4} {vsup} {a4+tedge} 0
++ {a5} 0 {a5+tedge} {vsup}  {a6} {vsup} {a6+tedge} 0
++ {a7} 0 {a7+tedge} {vsup}  {a8} {vsup} {a8+tedge} 0
++ {a9} 0 {a9+tedge} {vsup}  {a10} {vsup} {a10+tedge} 0
++ {a11} 0 {a11+tedge} {vsup}  {a12} {vsup} {a12+tedge} 0
++ {a13} 0 {a13+tedge} {vsup}  {a14} {vsup} {a14+tedge} 0
++ {a15} 0 {a15+tedge} {vsup}  {2*tpass+tlead-a15} {vsup} {2*tpass+tlead-a15+tedge} 0
++ {2*tpass+tlead-a14} 0 {2*tpass+tlead-a14+tedge} {vsup}  {2*tpass+tlead-a13} {vsup} {2*tpass+tlead-a13+tedge} 0
++ {2*tpass+tlead-a12} 0 {2*tpass+tlead-a12+tedge} {vsup}  {2*tpass+tlead-a11} {vsup} {2*tpass+tlead-a11+tedge} 0
++ {2*tpass+tlead-a10} 0 {2*tpass+tlead-a10+tedge} {vsup}  {2*tpass+tlead-a9} {vsup} {2*tpass+tlead-a9+tedge} 0
++ {2*tpass+tlead-a8} 0 {2*tpass+tlead-a8+tedge} {vsup}  {2*tpass+tlead-a7} {vsup} {2*tpass+tlead-a7+tedge} 0
++ {2*tpass+tlead-a6} 0 {2*tpass+tlead-a6+tedge} {vsup}  {2*tpass+tlead-a5} {vsup} {2*tpass+tlead-a5+tedge} 0
++ {2*tpass+tlead-a4} 0 {2*tpass+tlead-a4+tedge} {vsup}  {2*tpass+tlead-a3} {vsup} {2*tpass+tlead-a3+tedge} 0
++ {2*tpass+tlead-a2} 0 {2*tpass+tlead-a2+tedge} {vsup}  {2*tpass+tlead-a1} {vsup} {2*tpass+tlead-a1+tedge} 0
++ {2*tpass+a1} 0 {2*tpass+a1+tedge} {vsup}  {2*tpass+a2} {vsup} {2*tpass+a2+tedge} 0
++ {2*tpass+a3} 0 {2*tpass+a3+tedge} {vsup}  {2*tpass+a4} {vsup} {2*tpass+a4+tedge} 0
++ {2*tpass+a5} 0 {2*tpass+a5+tedge} {vsup}  {2*tpass+a6} {vsup} {2*tpass+a6+tedge} 0
++ {2*tpass+a7} 0 {2*tpass+a7+tedge} {vsup}  {2*tpass+a8} {vsup} {2*tpass+a8+tedge} 0
++ {2*tpass+a9} 0 {2*tpass+a9+tedge} {vsup}  {2*tpass+a10} {vsup} {2*tpass+a10+tedge} 0
++ {2*tpass+a11} 0 {2*tpass+a11+tedge} {vsup}  {2*tpass+a12} {vsup} {2*tpass+a12+tedge} 0
++ {2*tpass+a13} 0 {2*tpass+a13+tedge} {vsup}  {2*tpass+a14} {vsup} {2*tpass+a14+tedge} 0
++ {2*tpass+a15} 0 {2*tpass+a15+tedge} {vsup}
++ )
+Vb1    b1    0    pwl(0 0
++ {a2} 0 {a2+tedge} {vsup}  {a4} {vsup} {a4+tedge} 0
++ {a6} 0 {a6+tedge} {vsup}  {a8} {vsup} {a8+tedge} 0
++ {a10} 0 {a10+tedge} {vsup}  {a12} {vsup} {a12+tedge} 0
++ {a14} 0 {a14+tedge} {vsup}  {2*tpass+tlead-a14} {vsup} {2*tpass+tlead-a14+tedge} 0
++ {2*tpass+tlead-a12} 0 {2*tpass+tlead-a12+tedge} {vsup}  {2*tpass+tlead-a10} {vsup} {2*tpass+tlead-a10+tedge} 0
++ {2*tpass+tlead-a8} 0 {2*tpass+tlead-a8+tedge} {vsup}  {2*tpass+tlead-a6} {vsup} {2*tpass+tlead-a6+tedge} 0
++ {2*tpass+tlead-a4} 0 {2*tpass+tlead-a4+tedge} {vsup}  {2*tpass+tlead-a2} {vsup} {2*tpass+tlead-a2+tedge} 0
++ {2*tpass+a2} 0 {2*tpass+a2+tedge} {vsup}  {2*tpass+a4} {vsup} {2*tpass+a4+tedge} 0
++ {2*tpass+a6} 0 {2*tpass+a6+tedge} {vsup}  {2*tpass+a8} {vsup} {2*tpass+a8+tedge} 0
++ {2*tpass+a10} 0 {2*tpass+a10+tedge} {vsup}  {2*tpass+a12} {vsup} {2*tpass+a12+tedge} 0
++ {2*tpass+a14} 0 {2*tpass+a14+tedge} {vsup}
++ )
+Vb2    b2    0    pwl(0 0
++ {a4} 0 {a4+tedge} {vsup}  {a8} {vsup} {a8+tedge} 0
++ {a12} 0 {a12+tedge} {vsup}  {2*tpass+tlead-a12} {vsup} {2*tpass+tlead-a12+tedge} 0
++ {2*tpass+tlead-a8} 0 {2*tpass+tlead-a8+tedge} {vsup}  {2*tpass+tlead-a4} {vsup} {2*tpass+tlead-a4+tedge} 0
++ {2*tpass+a4} 0 {2*tpass+a4+tedge} {vsup}  {2*tpass+a8} {vsup} {2*tpass+a8+tedge} 0
++ {2*tpass+a12} 0 {2*tpass+a12+tedge} {vsup}
++ )
+Vb3    b3    0    pwl(0 0
++ {a8} 0 {a8+tedge} {vsup}  {2*tpass+tlead-a8} {vsup} {2*tpass+tlead-a8+tedge} 0
++ {2*tpass+a8} 0 {2*tpass+a8+tedge} {vsup}
++ )
 
 * ------------------------------------------------------------------------------
-* Ring and its lane loads
+* Bias, ring and the lane's loads at full rate
 * ------------------------------------------------------------------------------
-Xvco   vctrl b0 b1 b2 b3 outp outn qp qn vdd vbn vdd 0 vco
+* half = 0: div2 is disabled and the clock mux passes the ring. The
+* quadrature outputs have no load in the lane. The mux output carries the
+* four latch clock pairs. The converter on the mux output is left out to save
+* time, because it sits behind the mux's gain and does not reach the ring.
+Xbias  vdd   vbn   vbp   vcm   vpark  vdd  0  bias
+Xvco   vctrl b0 b1 b2 b3 vcop vcon vcoqp vcoqn vdd vbn vddring 0  vco
+Xdiv2  vcop  vcon  halfp halfn 0     vdd   0                  div2
+Xmux   vcop  vcon  halfp halfn 0     ckp   ckn  vdd  vdd  0   clk_mux
+Xcvco  vcop  vcon  vcocmos vdd vdd   0                        cml2cmos
+Xlck   ckp   ckn   vdd   0   latch_clock_load
+Cw_vcocmos vcocmos 0  10f                                     $ 100 um of met2 to fbdiv
 
-* clock mux input a, div2 clock input and one cml2cmos on outp/outn
-XLmux  outp  outn  vddl  cml_load
-XLdiv  outp  outn  vddl  cml_load
-XLcvt  outp  outn  vddl  cml_load
-XLq    qp    qn    vddl  cml_load
-
-.subckt cml_load inp inn vddl
-XMa    vddl  inp   tail  0  sky130_fd_pr__nfet_01v8_lvt  w=4  l=0.15  ad=1.16  as=1.16  pd=8.58  ps=8.58
-XMb    vddl  inn   tail  0  sky130_fd_pr__nfet_01v8_lvt  w=4  l=0.15  ad=1.16  as=1.16  pd=8.58  ps=8.58
-Itail  tail  0     200u
-Cw_a   inp   0     5f
-Cw_b   inn   0     5f
-.ends cml_load
+* Clock pairs of the four detector latches, as in the clocking bench
+.subckt latch_clock_load ckp ckn vdd vss
+XL1p   vdd   ckp   s1    vss  sky130_fd_pr__nfet_01v8_lvt  w=4  l=0.15  ad=1.16  as=1.16  pd=8.58  ps=8.58
+XL1n   vdd   ckn   s1    vss  sky130_fd_pr__nfet_01v8_lvt  w=4  l=0.15  ad=1.16  as=1.16  pd=8.58  ps=8.58
+XL2p   vdd   ckp   s2    vss  sky130_fd_pr__nfet_01v8_lvt  w=4  l=0.15  ad=1.16  as=1.16  pd=8.58  ps=8.58
+XL2n   vdd   ckn   s2    vss  sky130_fd_pr__nfet_01v8_lvt  w=4  l=0.15  ad=1.16  as=1.16  pd=8.58  ps=8.58
+XL3p   vdd   ckp   s3    vss  sky130_fd_pr__nfet_01v8_lvt  w=4  l=0.15  ad=1.16  as=1.16  pd=8.58  ps=8.58
+XL3n   vdd   ckn   s3    vss  sky130_fd_pr__nfet_01v8_lvt  w=4  l=0.15  ad=1.16  as=1.16  pd=8.58  ps=8.58
+XL4p   vdd   ckp   s4    vss  sky130_fd_pr__nfet_01v8_lvt  w=4  l=0.15  ad=1.16  as=1.16  pd=8.58  ps=8.58
+XL4n   vdd   ckn   s4    vss  sky130_fd_pr__nfet_01v8_lvt  w=4  l=0.15  ad=1.16  as=1.16  pd=8.58  ps=8.58
+I1     s1    vss   0.8m
+I2     s2    vss   0.8m
+I3     s3    vss   0.8m
+I4     s4    vss   0.8m
+.ends latch_clock_load
 
 .option noinit
 
-* start from a rough snapshot of the running ring, 45 degrees a stage
-.ic v(outp)={vdd-0.05} v(outn)={vdd-0.15} v(xvco.s2p)={vdd-0.065} v(xvco.s2n)={vdd-0.135}
-+   v(qp)={vdd-0.1} v(qn)={vdd-0.1} v(xvco.s4p)={vdd-0.135} v(xvco.s4n)={vdd-0.065}
+* rough snapshot of the running ring, 45 degrees a stage
+.ic v(vcop)={vsup-0.05} v(vcon)={vsup-0.15} v(xvco.s2p)={vsup-0.065} v(xvco.s2n)={vsup-0.135}
++   v(vcoqp)={vsup-0.1} v(vcoqn)={vsup-0.1} v(xvco.s4p)={vsup-0.135} v(xvco.s4n)={vsup-0.065}
 
 * ------------------------------------------------------------------------------
-* Sweep
+* Runs
 * ------------------------------------------------------------------------------
 .control
 set wr_singlescale
 set wr_vecnames
 
-* Every plateau lasts 12 periods of the band's ss_hot frequency, so each corner
-* keeps at least 8 periods after the 30 % settling that the post script drops.
-let periods = 12
+* A slot holds 2.5 periods of 1.45 ns (band 15 at ss_hot), and more periods at
+* the faster corners. A band step settles within half a period.
+let periods = 2.5
 let period15 = 1.45e-9
 let ratio = 1.0646
+let tslot = periods*period15
+let tlead = 15e-9
+let tpass = tlead + tslot*(ratio^16 - 1)/(ratio - 1)
+* 100 ps steps moved the frequencies by 1.3 %, so the step is held at 40 ps.
+let maxstep = 40e-12
 
-let band = 0
-while band < 16
-  let plateau = periods*period15*ratio^(15-band)
-  let tstop = 5*plateau
-  alterparam code = $&band
-  alterparam tplat = $&plateau
+* The 100 mV step lies inside the specified 1.71 to 1.89 V: centred on the
+* corner's supply where it fits, otherwise from the corner's supply towards
+* 1.8 V (1.71 to 1.81 V at the slow corners, 1.79 to 1.89 V at ff_cold).
+let vnom = @vsup[dc]
+let vlow = vnom - 0.05
+if vlow lt 1.71
+  let vlow = 1.71
+end
+if vlow gt 1.79
+  let vlow = 1.79
+end
+let vhigh = vlow + 0.1
+
+* Corner supply: every band at vctrl 0.6, 0.85 and 1.1 V
+alterparam tslot = $&tslot
+alterparam tlead = $&tlead
+alterparam ratio = $&ratio
+reset
+let tstop = 3*tpass
+tran $&maxstep $&tstop
+let vdiff = v(vcop) - v(vcon)
+let control = v(vctrl)
+let supply = v(vdd)
+let band = (v(b0) + 2*v(b1) + 4*v(b2) + 8*v(b3)) / v(vdd)
+wrdata vco_sweep vdiff control band supply
+
+* ring current on band 8 at vctrl 0.85 V, in the falling pass
+let start8 = 2*tpass - tslot*(ratio^16 - ratio^7)/(ratio - 1)
+let from8 = start8 + 0.4*tslot*ratio^7
+let to8 = start8 + tslot*ratio^7
+meas tran iring avg i(vring) from=$&from8 to=$&to8
+let ring_ma = 1000*iring
+echo "supply_ma = $&ring_ma"
+
+* Each other end of the step from its own operating point: every band at 0.85 V
+alterparam vpass1 = 0.85
+let tstop = tpass
+if abs(vlow - vnom) gt 1e-3
+  alterparam vsup = $&vlow
   reset
-  tran 40p $&tstop
-
-  let vdiff = v(outp) - v(outn)
-  let supply = v(vdd)
+  tran $&maxstep $&tstop
+  let vdiff = v(vcop) - v(vcon)
   let control = v(vctrl)
-  if band < 10
-    wrdata vco_band0$&band vdiff control supply
-  else
-    wrdata vco_band$&band vdiff control supply
-  end
-
-  if band = 8
-    meas tran isup avg i(vsup) from=$&plateau/2 to=$&plateau
-    let current = -1000*isup
-    set supply_ma = "$&current"
-  end
-  let band = band + 1
+  let supply = v(vdd)
+  let band = (v(b0) + 2*v(b1) + 4*v(b2) + 8*v(b3)) / v(vdd)
+  wrdata vco_step_low vdiff control band supply
+end
+if abs(vhigh - vnom) gt 1e-3
+  alterparam vsup = $&vhigh
+  reset
+  tran $&maxstep $&tstop
+  let vdiff = v(vcop) - v(vcon)
+  let control = v(vctrl)
+  let supply = v(vdd)
+  let band = (v(b0) + 2*v(b1) + 4*v(b2) + 8*v(b3)) / v(vdd)
+  wrdata vco_step_high vdiff control band supply
 end
 
-echo "supply_ma = $supply_ma"
+shell python3 $ROOT/incleva/cputime.py ngspice_cpu
 .endc
 .end

@@ -1,0 +1,51 @@
+# ==============================================================================
+# cputime.py  -  CPU seconds of the calling simulator
+# ==============================================================================
+
+import os
+import sys
+from pathlib import Path
+
+PROC = Path("/proc")
+MAX_DEPTH = 8
+
+
+def process_stat(pid, proc=PROC):
+    """Command name, parent pid and CPU clock ticks (user plus system) of pid."""
+    text = (Path(proc) / str(pid) / "stat").read_text()
+    name = text[text.index("(") + 1:text.rindex(")")]
+    fields = text[text.rindex(")") + 2:].split()
+    if len(fields) < 13:
+        raise ValueError(f"process {pid}: stat has {len(fields)} fields after the name")
+    return name, int(fields[1]), int(fields[11]) + int(fields[12])
+
+
+def ancestor_cpu_seconds(name, pid=None, proc=PROC, ticks_per_second=None):
+    """CPU seconds used so far by the nearest ancestor called name.
+
+    ngspice's shell command runs through sh, so the simulator is the parent
+    or the grandparent of this process.
+    """
+    pid = os.getppid() if pid is None else pid
+    ticks_per_second = ticks_per_second or os.sysconf("SC_CLK_TCK")
+    for _ in range(MAX_DEPTH):
+        command, parent, ticks = process_stat(pid, proc)
+        if command == name:
+            return ticks / ticks_per_second
+        if parent <= 1:
+            break
+        pid = parent
+    raise LookupError(f"no ancestor process named {name}")
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: cputime.py OUTPUT", file=sys.stderr)
+        return 2
+    seconds = ancestor_cpu_seconds("ngspice")
+    Path(argv[1]).write_text(f"{seconds:.2f}\n")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
