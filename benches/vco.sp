@@ -7,16 +7,17 @@ vco band sweep on the bias cell and the lane's loads, each supply from its own o
 * Schedule
 * ------------------------------------------------------------------------------
 * Each transient runs from its own operating point at one supply. A pass
-* steps the band through all 16 codes at one vctrl: up at 0.6 V, down at
-* 0.85 V and up again at 1.1 V, so that vctrl steps only at an end band and
-* never falls (the ring's aux bias settles slowly after a fall). A band lasts
-* tslot times ratio^(15 - band), so every band holds about the same number of
-* periods. The first band of a pass gets tlead more, because the ring takes
-* about 12 ns at ss_hot to settle from its start or from a vctrl step. The
-* control block sets these values.
+* steps the band up from 0 to 15 at one vctrl, and the band bits repeat every
+* pass. vctrl rises by one level at each new pass and never falls, because
+* the ring's aux bias settles slowly after a fall. A band lasts tslot times
+* ratio^(15 - band), so every band holds about the same number of periods.
+* Band 0 gets tlead more, because the ring takes about 14 ns at ss_hot to
+* settle from its start or from the step back to band 0. Every plateau of
+* every run follows the same band step, so that a slow residue of that step
+* cancels in the pushing. The control block sets these values.
 .param vsup   = {vdd}
 .param tslot  = 3.6n
-.param tlead  = 15n
+.param tlead  = 25n
 .param ratio  = 1.0646
 .param tedge  = 50p
 .param vpass1 = 0.6
@@ -51,54 +52,28 @@ Vring  vdd   vddring  0
 Vctl   vctrl 0        pwl(0 {vpass1} {tpass-tedge} {vpass1} {tpass} {vpass2} {2*tpass-tedge} {vpass2} {2*tpass} {vpass3})
 
 Vb0    b0    0    pwl(0 0
-+ {a1} 0 {a1+tedge} {vsup}  {a2} {vsup} {a2+tedge} 0
-+ {a3} 0 {a3+tedge} {vsup}  {a4} {vsup} {a4+tedge} 0
-+ {a5} 0 {a5+tedge} {vsup}  {a6} {vsup} {a6+tedge} 0
-+ {a7} 0 {a7+tedge} {vsup}  {a8} {vsup} {a8+tedge} 0
-+ {a9} 0 {a9+tedge} {vsup}  {a10} {vsup} {a10+tedge} 0
-+ {a11} 0 {a11+tedge} {vsup}  {a12} {vsup} {a12+tedge} 0
-+ {a13} 0 {a13+tedge} {vsup}  {a14} {vsup} {a14+tedge} 0
-+ {a15} 0 {a15+tedge} {vsup}  {2*tpass+tlead-a15} {vsup} {2*tpass+tlead-a15+tedge} 0
-+ {2*tpass+tlead-a14} 0 {2*tpass+tlead-a14+tedge} {vsup}  {2*tpass+tlead-a13} {vsup} {2*tpass+tlead-a13+tedge} 0
-+ {2*tpass+tlead-a12} 0 {2*tpass+tlead-a12+tedge} {vsup}  {2*tpass+tlead-a11} {vsup} {2*tpass+tlead-a11+tedge} 0
-+ {2*tpass+tlead-a10} 0 {2*tpass+tlead-a10+tedge} {vsup}  {2*tpass+tlead-a9} {vsup} {2*tpass+tlead-a9+tedge} 0
-+ {2*tpass+tlead-a8} 0 {2*tpass+tlead-a8+tedge} {vsup}  {2*tpass+tlead-a7} {vsup} {2*tpass+tlead-a7+tedge} 0
-+ {2*tpass+tlead-a6} 0 {2*tpass+tlead-a6+tedge} {vsup}  {2*tpass+tlead-a5} {vsup} {2*tpass+tlead-a5+tedge} 0
-+ {2*tpass+tlead-a4} 0 {2*tpass+tlead-a4+tedge} {vsup}  {2*tpass+tlead-a3} {vsup} {2*tpass+tlead-a3+tedge} 0
-+ {2*tpass+tlead-a2} 0 {2*tpass+tlead-a2+tedge} {vsup}  {2*tpass+tlead-a1} {vsup} {2*tpass+tlead-a1+tedge} 0
-+ {2*tpass+a1} 0 {2*tpass+a1+tedge} {vsup}  {2*tpass+a2} {vsup} {2*tpass+a2+tedge} 0
-+ {2*tpass+a3} 0 {2*tpass+a3+tedge} {vsup}  {2*tpass+a4} {vsup} {2*tpass+a4+tedge} 0
-+ {2*tpass+a5} 0 {2*tpass+a5+tedge} {vsup}  {2*tpass+a6} {vsup} {2*tpass+a6+tedge} 0
-+ {2*tpass+a7} 0 {2*tpass+a7+tedge} {vsup}  {2*tpass+a8} {vsup} {2*tpass+a8+tedge} 0
-+ {2*tpass+a9} 0 {2*tpass+a9+tedge} {vsup}  {2*tpass+a10} {vsup} {2*tpass+a10+tedge} 0
-+ {2*tpass+a11} 0 {2*tpass+a11+tedge} {vsup}  {2*tpass+a12} {vsup} {2*tpass+a12+tedge} 0
-+ {2*tpass+a13} 0 {2*tpass+a13+tedge} {vsup}  {2*tpass+a14} {vsup} {2*tpass+a14+tedge} 0
-+ {2*tpass+a15} 0 {2*tpass+a15+tedge} {vsup}
-+ )
++ {a1-tedge} 0 {a1} {vsup}  {a2-tedge} {vsup} {a2} 0
++ {a3-tedge} 0 {a3} {vsup}  {a4-tedge} {vsup} {a4} 0
++ {a5-tedge} 0 {a5} {vsup}  {a6-tedge} {vsup} {a6} 0
++ {a7-tedge} 0 {a7} {vsup}  {a8-tedge} {vsup} {a8} 0
++ {a9-tedge} 0 {a9} {vsup}  {a10-tedge} {vsup} {a10} 0
++ {a11-tedge} 0 {a11} {vsup}  {a12-tedge} {vsup} {a12} 0
++ {a13-tedge} 0 {a13} {vsup}  {a14-tedge} {vsup} {a14} 0
++ {a15-tedge} 0 {a15} {vsup}  {a16-tedge} {vsup} {a16} 0
++ ) r=0
 Vb1    b1    0    pwl(0 0
-+ {a2} 0 {a2+tedge} {vsup}  {a4} {vsup} {a4+tedge} 0
-+ {a6} 0 {a6+tedge} {vsup}  {a8} {vsup} {a8+tedge} 0
-+ {a10} 0 {a10+tedge} {vsup}  {a12} {vsup} {a12+tedge} 0
-+ {a14} 0 {a14+tedge} {vsup}  {2*tpass+tlead-a14} {vsup} {2*tpass+tlead-a14+tedge} 0
-+ {2*tpass+tlead-a12} 0 {2*tpass+tlead-a12+tedge} {vsup}  {2*tpass+tlead-a10} {vsup} {2*tpass+tlead-a10+tedge} 0
-+ {2*tpass+tlead-a8} 0 {2*tpass+tlead-a8+tedge} {vsup}  {2*tpass+tlead-a6} {vsup} {2*tpass+tlead-a6+tedge} 0
-+ {2*tpass+tlead-a4} 0 {2*tpass+tlead-a4+tedge} {vsup}  {2*tpass+tlead-a2} {vsup} {2*tpass+tlead-a2+tedge} 0
-+ {2*tpass+a2} 0 {2*tpass+a2+tedge} {vsup}  {2*tpass+a4} {vsup} {2*tpass+a4+tedge} 0
-+ {2*tpass+a6} 0 {2*tpass+a6+tedge} {vsup}  {2*tpass+a8} {vsup} {2*tpass+a8+tedge} 0
-+ {2*tpass+a10} 0 {2*tpass+a10+tedge} {vsup}  {2*tpass+a12} {vsup} {2*tpass+a12+tedge} 0
-+ {2*tpass+a14} 0 {2*tpass+a14+tedge} {vsup}
-+ )
++ {a2-tedge} 0 {a2} {vsup}  {a4-tedge} {vsup} {a4} 0
++ {a6-tedge} 0 {a6} {vsup}  {a8-tedge} {vsup} {a8} 0
++ {a10-tedge} 0 {a10} {vsup}  {a12-tedge} {vsup} {a12} 0
++ {a14-tedge} 0 {a14} {vsup}  {a16-tedge} {vsup} {a16} 0
++ ) r=0
 Vb2    b2    0    pwl(0 0
-+ {a4} 0 {a4+tedge} {vsup}  {a8} {vsup} {a8+tedge} 0
-+ {a12} 0 {a12+tedge} {vsup}  {2*tpass+tlead-a12} {vsup} {2*tpass+tlead-a12+tedge} 0
-+ {2*tpass+tlead-a8} 0 {2*tpass+tlead-a8+tedge} {vsup}  {2*tpass+tlead-a4} {vsup} {2*tpass+tlead-a4+tedge} 0
-+ {2*tpass+a4} 0 {2*tpass+a4+tedge} {vsup}  {2*tpass+a8} {vsup} {2*tpass+a8+tedge} 0
-+ {2*tpass+a12} 0 {2*tpass+a12+tedge} {vsup}
-+ )
++ {a4-tedge} 0 {a4} {vsup}  {a8-tedge} {vsup} {a8} 0
++ {a12-tedge} 0 {a12} {vsup}  {a16-tedge} {vsup} {a16} 0
++ ) r=0
 Vb3    b3    0    pwl(0 0
-+ {a8} 0 {a8+tedge} {vsup}  {2*tpass+tlead-a8} {vsup} {2*tpass+tlead-a8+tedge} 0
-+ {2*tpass+a8} 0 {2*tpass+a8+tedge} {vsup}
-+ )
++ {a8-tedge} 0 {a8} {vsup}  {a16-tedge} {vsup} {a16} 0
++ ) r=0
 
 * ------------------------------------------------------------------------------
 * Bias, ring and the lane's loads at full rate
@@ -150,7 +125,7 @@ let periods = 2.5
 let period15 = 1.45e-9
 let ratio = 1.0646
 let tslot = periods*period15
-let tlead = 15e-9
+let tlead = 25e-9
 let tpass = tlead + tslot*(ratio^16 - 1)/(ratio - 1)
 * 100 ps steps moved the frequencies by 1.3 %, so the step is held at 40 ps.
 let maxstep = 40e-12
@@ -181,8 +156,8 @@ let supply = v(vdd)
 let band = (v(b0) + 2*v(b1) + 4*v(b2) + 8*v(b3)) / v(vdd)
 wrdata vco_sweep vdiff control band supply
 
-* ring current on band 8 at vctrl 0.85 V, in the falling pass
-let start8 = 2*tpass - tslot*(ratio^16 - ratio^7)/(ratio - 1)
+* ring current on band 8 at vctrl 0.85 V
+let start8 = tpass + tlead + tslot*(ratio^16 - ratio^8)/(ratio - 1)
 let from8 = start8 + 0.4*tslot*ratio^7
 let to8 = start8 + tslot*ratio^7
 meas tran iring avg i(vring) from=$&from8 to=$&to8

@@ -243,6 +243,58 @@ An nfet_01v8 W = 2 passing vbn barely conducted at ss_cold, so the tails
 reached only 1.56 mA and the ring barely oscillated 40 ns after en. An lvt W = 4
 pass device fixed it and also cut pushing at tt from 1.01 to 0.89 %/100 mV.
 
+5.5 Pushing measured on an ideal bias
+-------------------------------------
+
+The first vco bench fed the ring from an ideal 50 uA on a supply of its own
+and loaded it with ideal current-source pairs. The bias cell holds vref at
+vdd/9, so in the lane every tail current follows the supply by 5.6 % per
+100 mV, and none of that was in the figure (1.13 %/100 mV worst, ss_cold). The
+bench now runs the bias cell, the ring, div2, the clock mux and a CML-to-CMOS
+converter on one supply, each supply value from its own operating point. The
+worst band gives 1.20 to 1.46 %/100 mV over the corners, within the
+specification's 2 % but above the plan's 1 %/100 mV. The ripple jitter of the
+sampling budget grows from 0.016 to about 0.023 UIpp with it.
+
+5.6 Coverage on the real bias
+-----------------------------
+
+IUNIT is vref over a poly resistor, so that the CML swings hold, and it runs
+from 37.7 uA at ss_hot to 65.0 uA at ff_cold. At the same swing the ring runs
+faster with more tail current. On the real bias the bottom of band 0 at
+ff_cold rose from 544.4 to 564.8 MHz, over the 560 MHz limit, and the top of
+band 15 at ss_hot fell from 733.2 to 713.7 MHz. Every band segment was made
+4 % larger, with its switch scaled at 0.06 um per fF. This lowers band 0 by
+2.5 % and band 15 by 0.4 %, to 550.7 MHz at ff_cold and 711.0 MHz at ss_hot.
+Both ends keep less than 2 % of margin, and the smallest ratio of a band's
+tuning span to its step is 1.18 at ss_cold, against the plan's 1.3.
+
+5.7 Slow settling after vctrl falls
+-----------------------------------
+
+In the first version of the new bench vctrl fell from 1.1 to 0.6 V at every
+band change, and the period was still creeping by 0.1 % after 20 ns at 0.6 V,
+because the aux bias diode carries little current there. The sweep now raises
+vctrl only, once per pass of all 16 bands.
+
+5.8 Band-step residue read as pushing
+-------------------------------------
+
+A serpentine sweep (bands up at 0.6 V, down at 0.85 V) measured the corner
+supply's plateaus after a falling band step and the other supply's after a
+rising one. The residue of each step, about 0.1 % of frequency, read as
+pushing that jumped from band to band and was up to 0.6 %/100 mV low at
+ss_hot. Every run now steps the bands upwards, with a 25 ns lead on band 0.
+
+5.9 Bench run time
+------------------
+
+The first rebuilt bench cost 522 CPU s at tt with plateaus of 8 periods. A
+100 ps step limit moved the frequencies by 1.3 % and saved only a fifth of
+the time, and KLU saved nothing. Plateaus of 2.5 periods of 1.45 ns, timed
+from frequencies of zero crossings in both directions, bring a corner to 91
+to 196 CPU s.
+
 6 Clocking and demultiplexers
 =============================
 

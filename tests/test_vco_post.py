@@ -14,7 +14,7 @@ LEVELS = (0.6, 0.85, 1.1)
 # Synthetic runs
 # ------------------------------------------------------------------------------
 
-def write_run(path, plateaus, supply, periods=10, points=24):
+def write_run(path, plateaus, supply, periods=14, points=24):
     """A wrdata table of plateaus (band, vctrl, Hz), each a sine at its own frequency."""
     chunks = []
     time, phase = 0.0, 0.0
@@ -53,7 +53,7 @@ def write_folder(folder, supplies=(1.75, 1.85), nominal=1.8, pushing=lambda band
 # ------------------------------------------------------------------------------
 
 def test_read_sweep_reads_each_plateau(tmp_path):
-    write_run(tmp_path / "run", [(0, 0.6, 500e6), (1, 0.6, 530e6), (1, 0.85, 545e6)], 1.71)
+    write_run(tmp_path / "run", [(0, 0.6, 500e6), (1, 0.6, 530e6), (1, 0.85, 545e6)], 1.71, periods=20)
     points, supply = vco_post.read_sweep(tmp_path / "run")
     assert supply == pytest.approx(1.71)
     assert points[(0, 0.6)] == pytest.approx(500e6, rel=1e-4)
@@ -276,10 +276,10 @@ def test_plateau_frequency_too_short_raises():
 
 
 def test_read_sweep_waits_after_a_vctrl_step(tmp_path):
-    # 11.7 ns at 600 MHz at the start of the 0.85 V plateau, then 700 MHz
+    # 13.3 ns at 600 MHz at the start of the 0.85 V plateau, then 700 MHz
     path = tmp_path / "run"
-    plateaus = [(15, 0.6, 650e6), (15, 0.6, 650e6), (15, 0.85, 600e6), (15, 0.85, 700e6), (14, 0.85, 660e6)]
-    write_run(path, plateaus, 1.8, periods=7)
+    plateaus = [(15, 0.6, 650e6)] * 3 + [(15, 0.85, 600e6)] + [(15, 0.85, 700e6)] * 2 + [(14, 0.85, 660e6)]
+    write_run(path, plateaus, 1.8, periods=8)
     points, _ = vco_post.read_sweep(path)
     assert set(points) == {(15, 0.6), (15, 0.85), (14, 0.85)}
     assert points[(15, 0.85)] == pytest.approx(700e6, rel=1e-4)
