@@ -252,7 +252,7 @@ vdd/9, so in the lane every tail current follows the supply by 5.6 % per
 100 mV, and none of that was in the figure (1.13 %/100 mV worst, ss_cold). The
 bench now runs the bias cell, the ring, div2, the clock mux and a CML-to-CMOS
 converter on one supply, each supply value from its own operating point. The
-worst band gives 1.20 to 1.46 %/100 mV over the corners, within the
+worst band gives 1.28 to 1.46 %/100 mV over the corners, within the
 specification's 2 % but above the plan's 1 %/100 mV. The ripple jitter of the
 sampling budget grows from 0.016 to about 0.023 UIpp with it.
 
@@ -263,11 +263,15 @@ IUNIT is vref over a poly resistor, so that the CML swings hold, and it runs
 from 37.7 uA at ss_hot to 65.0 uA at ff_cold. At the same swing the ring runs
 faster with more tail current. On the real bias the bottom of band 0 at
 ff_cold rose from 544.4 to 564.8 MHz, over the 560 MHz limit, and the top of
-band 15 at ss_hot fell from 733.2 to 713.7 MHz. Every band segment was made
-4 % larger, with its switch scaled at 0.06 um per fF. This lowers band 0 by
-2.5 % and band 15 by 0.4 %, to 550.7 MHz at ff_cold and 711.0 MHz at ss_hot.
-Both ends keep less than 2 % of margin, and the smallest ratio of a band's
-tuning span to its step is 1.18 at ss_cold, against the plan's 1.3.
+band 15 at ss_hot fell from 733.2 to 713.7 MHz. Making every band segment 4 %
+larger (switches scaled at 0.06 um per fF) gave 550.7 and 711.0 MHz, met with
+less than 2 % of margin at both ends, which the capacitance of an extracted
+layout could take at ss_hot.
+The segments are now 7.7 % larger than the first cut and the fixed node
+capacitors 3.2 % smaller, which gives 542.7 MHz at ff_cold and 723.4 MHz at
+ss_hot, about 3 % inside both limits. The bands step by about 7 % instead of 6.5 %,
+so the smallest ratio of a band's tuning span to its step is 1.12 at ss_cold,
+against the plan's 1.3. The bands still overlap at every corner.
 
 5.7 Slow settling after vctrl falls
 -----------------------------------
@@ -292,8 +296,8 @@ ss_hot. Every run now steps the bands upwards, with a 25 ns lead on band 0.
 The first rebuilt bench cost 522 CPU s at tt with plateaus of 8 periods. A
 100 ps step limit moved the frequencies by 1.3 % and saved only a fifth of
 the time, and KLU saved nothing. Plateaus of 2.5 periods of 1.45 ns, timed
-from frequencies of zero crossings in both directions, bring a corner to 91
-to 196 CPU s.
+from frequencies of zero crossings in both directions, bring a corner to 90
+to 270 CPU s, depending on the corner and on the load of the machine.
 
 6 Clocking and demultiplexers
 =============================

@@ -14,60 +14,62 @@ frequency at the corner's supply. CPU is the simulator's own user and system tim
 
 ## 1 Final runs
 
-The table below gives the cell as committed (band segments 4 % larger than the first cut).
+The table below gives the cell as committed: band segments 7.7 % larger and fixed node capacitors 3.2 % smaller
+than the first cut. ss_hot and ff_cold ran together while the machine carried a load average of about 4.5, which
+raised their CPU time by about 40 % against earlier runs of the same length (91 and 196 s, section 2).
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| cover_low_mhz | 365.69 | 245.91 | 290.37 | 550.66 | at most 560 |
-| cover_high_mhz | 1032.7 | 710.99 | 856.34 | 1501.8 | at least 700 |
-| pushing_pct, worst band (%/100 mV) | 1.322 (band 15) | 1.199 (band 15) | 1.462 (band 15) | 1.323 (band 14) | at most 2 |
-| kvco_mhz_per_v on the band holding 625 MHz | 114.88 (band 8) | 113.50 (band 14) | 104.39 (band 11) | 98.60 (band 1) | plan: 60 to 120 |
-| min_overlap_steps | 1.361 | 1.370 | 1.181 | 1.236 | plan: 1.3 |
+| cover_low_mhz | 360.40 | 242.34 | 286.12 | 542.68 | at most 560 |
+| cover_high_mhz | 1052.6 | 723.35 | 873.71 | 1529.1 | at least 700 |
+| pushing_pct, worst band (%/100 mV) | 1.324 (band 15) | 1.281 (band 15) | 1.456 (band 15) | 1.335 (band 15) | at most 2 |
+| kvco_mhz_per_v on the band holding 625 MHz | 115.11 (band 8) | 110.02 (band 13) | 105.35 (band 11) | 103.92 (band 2) | plan: 60 to 120 |
+| min_overlap_steps | 1.296 | 1.327 | 1.121 | 1.184 | plan: 1.3 |
 | supply_ma, ring alone, band 8 at 0.85 V | 3.255 | 2.469 | 2.682 | 4.216 | |
-| cpu_seconds | 157.2 | 90.6 | 129.2 | 196.2 | plan: about 180 |
+| cpu_seconds | 168.3 | 135.1 | 123.5 | 269.3 | plan: about 180 |
 
-Each band's frequency at the ends of the tuning window is shown below (MHz, at the corner's supply). The run folder's
-vco_table.txt also holds 0.85 V, Kvco and the step's two ends.
+Each band's frequency over the tuning window, 0.6 to 1.1 V, is shown below (MHz, at the corner's supply). The run
+folder's vco_table.txt also holds 0.85 V, Kvco and the step's two ends.
 
 | Band | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| 0 | 365.7 to 400.2 | 245.9 to 270.3 | 290.4 to 315.7 | 550.7 to 596.9 |
-| 1 | 390.0 to 426.9 | 262.4 to 288.5 | 310.1 to 337.1 | 586.8 to 636.1 |
-| 2 | 415.9 to 455.3 | 280.0 to 307.9 | 331.1 to 360.1 | 625.2 to 677.8 |
-| 3 | 443.6 to 485.6 | 298.9 to 328.7 | 353.7 to 384.7 | 666.2 to 722.3 |
-| 4 | 473.1 to 517.9 | 319.0 to 350.8 | 378.0 to 411.1 | 709.9 to 769.8 |
-| 5 | 504.6 to 552.3 | 340.6 to 374.6 | 404.0 to 439.4 | 756.4 to 820.1 |
-| 6 | 538.1 to 588.9 | 363.6 to 399.9 | 431.8 to 469.7 | 805.6 to 873.4 |
-| 7 | 573.9 to 627.9 | 388.3 to 426.9 | 461.8 to 502.2 | 857.8 to 929.8 |
-| 8 | 611.9 to 669.3 | 414.5 to 455.5 | 493.8 to 536.9 | 912.9 to 989.1 |
-| 9 | 652.3 to 713.2 | 442.4 to 486.0 | 528.2 to 574.2 | 971.0 to 1051.5 |
-| 10 | 695.4 to 759.9 | 472.2 to 518.4 | 565.0 to 614.1 | 1032.8 to 1118.2 |
-| 11 | 741.0 to 809.0 | 504.2 to 552.9 | 604.4 to 656.6 | 1097.6 to 1189.0 |
-| 12 | 788.9 to 860.8 | 537.4 to 588.9 | 646.6 to 701.9 | 1166.4 to 1261.2 |
-| 13 | 840.0 to 915.5 | 573.0 to 627.5 | 691.6 to 750.4 | 1238.3 to 1340.0 |
-| 14 | 893.5 to 972.8 | 611.1 to 667.8 | 739.9 to 801.9 | 1315.7 to 1417.9 |
-| 15 | 949.8 to 1032.7 | 650.8 to 711.0 | 791.0 to 856.3 | 1393.0 to 1501.8 |
+| 0 | 360.4 to 394.5 | 242.3 to 266.4 | 286.1 to 311.1 | 542.7 to 588.2 |
+| 1 | 384.9 to 421.3 | 258.9 to 284.7 | 305.9 to 332.7 | 579.1 to 627.8 |
+| 2 | 411.1 to 450.0 | 276.7 to 304.3 | 327.2 to 355.9 | 618.1 to 670.0 |
+| 3 | 439.1 to 480.7 | 295.8 to 325.4 | 350.1 to 380.8 | 659.5 to 714.9 |
+| 4 | 469.1 to 513.6 | 316.3 to 347.9 | 374.8 to 407.6 | 703.9 to 763.3 |
+| 5 | 501.3 to 548.8 | 338.3 to 372.1 | 401.2 to 436.4 | 751.5 to 814.8 |
+| 6 | 535.7 to 586.3 | 361.9 to 398.1 | 429.7 to 467.5 | 802.1 to 869.7 |
+| 7 | 572.4 to 626.5 | 387.4 to 426.1 | 460.4 to 500.8 | 855.8 to 927.7 |
+| 8 | 611.7 to 669.2 | 414.3 to 455.4 | 493.5 to 536.7 | 912.8 to 989.3 |
+| 9 | 653.7 to 714.9 | 443.2 to 487.0 | 529.1 to 575.3 | 973.2 to 1054.3 |
+| 10 | 698.5 to 763.5 | 474.4 to 520.9 | 567.6 to 616.8 | 1037.7 to 1123.7 |
+| 11 | 746.3 to 815.2 | 507.6 to 557.1 | 608.8 to 661.5 | 1105.9 to 1197.7 |
+| 12 | 796.9 to 869.7 | 542.7 to 595.0 | 653.1 to 709.2 | 1177.8 to 1273.9 |
+| 13 | 850.7 to 927.6 | 580.9 to 636.0 | 701.1 to 760.4 | 1254.1 to 1355.9 |
+| 14 | 908.0 to 988.5 | 620.7 to 678.9 | 752.1 to 815.3 | 1338.0 to 1440.5 |
+| 15 | 968.4 to 1052.6 | 663.2 to 723.3 | 806.8 to 873.7 | 1419.0 to 1529.1 |
 
 Pushing per band at vctrl 0.85 V (%/100 mV, positive when the frequency rises with the supply) is given below.
 
 | Band | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| 0 | 0.895 | 0.649 | 1.094 | 0.967 |
-| 1 | 0.905 | 0.665 | 1.101 | 0.973 |
-| 2 | 0.916 | 0.673 | 1.107 | 0.990 |
-| 3 | 0.927 | 0.694 | 1.121 | 0.991 |
-| 4 | 0.945 | 0.708 | 1.128 | 0.997 |
-| 5 | 0.961 | 0.723 | 1.133 | 1.023 |
-| 6 | 0.981 | 0.749 | 1.163 | 1.022 |
-| 7 | 0.999 | 0.769 | 1.174 | 1.054 |
-| 8 | 1.024 | 0.817 | 1.202 | 1.074 |
-| 9 | 1.051 | 0.889 | 1.232 | 1.075 |
-| 10 | 1.092 | 0.935 | 1.260 | 1.116 |
-| 11 | 1.149 | 0.923 | 1.276 | 1.150 |
-| 12 | 1.179 | 0.999 | 1.329 | 1.185 |
-| 13 | 1.262 | 1.050 | 1.365 | 1.161 |
-| 14 | 1.280 | 1.131 | 1.387 | 1.323 |
-| 15 | 1.322 | 1.198 | 1.462 | 1.307 |
+| 0 | 0.895 | 0.645 | 1.091 | 0.966 |
+| 1 | 0.905 | 0.654 | 1.097 | 0.967 |
+| 2 | 0.913 | 0.671 | 1.100 | 0.977 |
+| 3 | 0.925 | 0.680 | 1.118 | 0.990 |
+| 4 | 0.936 | 0.706 | 1.137 | 0.996 |
+| 5 | 0.956 | 0.734 | 1.140 | 1.011 |
+| 6 | 0.973 | 0.740 | 1.156 | 1.013 |
+| 7 | 0.998 | 0.765 | 1.170 | 1.052 |
+| 8 | 1.017 | 0.819 | 1.192 | 1.065 |
+| 9 | 1.053 | 0.859 | 1.224 | 1.077 |
+| 10 | 1.089 | 0.897 | 1.260 | 1.121 |
+| 11 | 1.144 | 0.948 | 1.258 | 1.163 |
+| 12 | 1.173 | 1.013 | 1.321 | 1.224 |
+| 13 | 1.204 | 1.083 | 1.381 | 1.158 |
+| 14 | 1.284 | 1.161 | 1.425 | 1.255 |
+| 15 | 1.324 | 1.281 | 1.456 | 1.335 |
 
 ## 2 Runs on the way
 
@@ -87,7 +89,12 @@ The runs below led to the final bench and cell. All are schematic, with the same
 | serpentine sweep, first-cut cell | ff_cold | cover_low 564.8 MHz, missed (limit 560); pushing 1.292 %/100 mV | 248 |
 | serpentine sweep, segments 4 % larger | ss_hot | cover 246.0 to 710.5 MHz, pushing 1.420 %/100 mV, scattered | 101 |
 | serpentine sweep, segments 4 % larger | ff_cold | cover 550.7 to 1501.8 MHz, pushing 1.434 %/100 mV, scattered | 198 |
+| final bench, segments 4 % larger | tt | cover 365.7 to 1032.7 MHz, pushing 1.322 %/100 mV (band 15), Kvco 114.9 MHz/V (band 8) | 157 |
+| final bench, segments 4 % larger | ss_hot | cover 245.9 to 711.0 MHz, pushing 1.199 %/100 mV (band 15), Kvco 113.5 MHz/V (band 14) | 91 |
+| final bench, segments 4 % larger | ss_cold | cover 290.4 to 856.3 MHz, pushing 1.462 %/100 mV (band 15), Kvco 104.4 MHz/V (band 11) | 129 |
+| final bench, segments 4 % larger | ff_cold | cover 550.7 to 1501.8 MHz, pushing 1.323 %/100 mV (band 14), Kvco 98.6 MHz/V (band 1) | 196 |
 
-The first-cut cell misses vco_cover_low at ff_cold on the real bias (564.8 MHz). The serpentine sweep's pushing
-figures are not valid, because the two ends of the step were measured after band steps in opposite directions (see
-the design notes, VCO section). CPU times of runs made two at a time on a shared machine vary by about 20 %.
+The first-cut cell misses vco_cover_low at ff_cold on the real bias (564.8 MHz). Segments 4 % larger meet both
+coverage rows with less than 2 % of margin, and the committed cell widens that to about 3 %. The serpentine sweep's
+pushing figures are not valid, because the two ends of the step were measured after band steps in opposite
+directions (see the design notes, VCO section). CPU times of runs made two at a time on a shared machine vary by up to 40 %.
