@@ -297,7 +297,7 @@ The first rebuilt bench cost 522 CPU s at tt with plateaus of 8 periods. A
 100 ps step limit moved the frequencies by 1.3 % and saved only a fifth of
 the time, and KLU saved nothing. Plateaus of 2.5 periods of 1.45 ns, timed
 from frequencies of zero crossings in both directions, bring a corner to 90
-to 270 CPU s, depending on the corner and on the load of the machine.
+to 190 CPU s, and to 270 CPU s when the machine is loaded.
 
 6 Clocking and demultiplexers
 =============================

@@ -15,8 +15,9 @@ frequency at the corner's supply. CPU is the simulator's own user and system tim
 ## 1 Final runs
 
 The table below gives the cell as committed: band segments 7.7 % larger and fixed node capacitors 3.2 % smaller
-than the first cut. ss_hot and ff_cold ran together while the machine carried a load average of about 4.5, which
-raised their CPU time by about 40 % against earlier runs of the same length (91 and 196 s, section 2).
+than the first cut. tt and ss_cold ran together. ss_hot and ff_cold first ran together at 135 and 269 CPU s, and
+were then run one at a time, with the same figures, at the CPU times shown. The machine carried a load average of
+about 4.5 from other work throughout.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
@@ -26,7 +27,7 @@ raised their CPU time by about 40 % against earlier runs of the same length (91 
 | kvco_mhz_per_v on the band holding 625 MHz | 115.11 (band 8) | 110.02 (band 13) | 105.35 (band 11) | 103.92 (band 2) | plan: 60 to 120 |
 | min_overlap_steps | 1.296 | 1.327 | 1.121 | 1.184 | plan: 1.3 |
 | supply_ma, ring alone, band 8 at 0.85 V | 3.255 | 2.469 | 2.682 | 4.216 | |
-| cpu_seconds | 168.3 | 135.1 | 123.5 | 269.3 | plan: about 180 |
+| cpu_seconds | 168.3 | 90.5 | 123.5 | 190.6 | plan: about 180 |
 
 Each band's frequency over the tuning window, 0.6 to 1.1 V, is shown below (MHz, at the corner's supply). The run
 folder's vco_table.txt also holds 0.85 V, Kvco and the step's two ends.
