@@ -19,8 +19,8 @@ XM2   qp    dn    st    vss  sky130_fd_pr__nfet_01v8  w=32  l=0.15  nf=8  ad=9.2
 * ------------------------------------------------------------------------------
 * Hold pair
 * ------------------------------------------------------------------------------
-XM3   qn    qp    sh    vss  sky130_fd_pr__nfet_01v8  w=48  l=0.15  nf=8  ad=13.92 as=13.92 pd=100.64 ps=100.64  $ 8 uA/um at balance for loop gain near 1.7
-XM4   qp    qn    sh    vss  sky130_fd_pr__nfet_01v8  w=48  l=0.15  nf=8  ad=13.92 as=13.92 pd=100.64 ps=100.64  $ matched to XM3
+XM3   qn    qp    sh    vss  sky130_fd_pr__nfet_01v8  w=96  l=0.15  nf=8  ad=27.84 as=27.84 pd=196.64 ps=196.64  $ 4 uA/um, hold loop gain 1.8 at tt and 105 C
+XM4   qp    qn    sh    vss  sky130_fd_pr__nfet_01v8  w=96  l=0.15  nf=8  ad=27.84 as=27.84 pd=196.64 ps=196.64  $ matched to XM3
 
 * ------------------------------------------------------------------------------
 * Clock pair and tail
