@@ -38,6 +38,7 @@ XMI4P    fdo   fdb   vdd   vdd  sky130_fd_pr__pfet_01v8     w=2     l=0.15 nf=1 
 XMBE1    pge   en    vbp   vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58    ps=2.58    $ passes vbp while enabled
 XMBE2    pge   en    vdd   vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58    ps=2.58    $ holds the gate at vdd when off
 XMBEN    nt    en    vss   vss  sky130_fd_pr__nfet_01v8     w=20    l=0.15 nf=4  ad=5.8    as=5.8    pd=42.32   ps=42.32   $ source switch of the bias legs
+XMPNT    nt    en    vdd   vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58    ps=2.58    $ holds the legs off with nt defined
 
 * ------------------------------------------------------------------------------
 * Cascode and reference bias
@@ -122,6 +123,7 @@ XMUAT    tu2   vbn   nt    vss  sky130_fd_pr__nfet_01v8     w=0.8   l=0.5  nf=1 
 XMUA5    gcu   u1    vdd   vdd  sky130_fd_pr__pfet_01v8     w=16    l=0.15 nf=1  ad=4.64   as=4.64   pd=32.58   ps=32.58   $ density of MUA3, no systematic offset
 XMUA6    gcu   vbn   nt    vss  sky130_fd_pr__nfet_01v8     w=0.8   l=0.5  nf=1  ad=0.232  as=0.232  pd=2.18    ps=2.18    $ 10 uA, pulls the gate down to 0.25 V at ss_cold
 XCUC     gcu   u1               sky130_fd_pr__cap_mim_m3_1  w=5     l=5                                                    $ Miller compensation, 55 fF
+XMPGC    gcu   men   vdd   vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58    ps=2.58    $ holds the cascode off with the main legs
 
 * ------------------------------------------------------------------------------
 * Down mirrors, 50 uA
@@ -151,6 +153,7 @@ XMDA5    gcd   od    vss   vss  sky130_fd_pr__nfet_01v8     w=2     l=1    nf=1 
 XMDA6    gcd   pge   vdd   vdd  sky130_fd_pr__pfet_01v8     w=1.6   l=0.5  nf=1  ad=0.464  as=0.464  pd=3.78    ps=3.78    $ 10 uA
 XMDAT    td2   pge   vdd   vdd  sky130_fd_pr__pfet_01v8     w=1.6   l=0.5  nf=1  ad=0.464  as=0.464  pd=3.78    ps=3.78    $ 10 uA
 XCDC     gcd   od               sky130_fd_pr__cap_mim_m3_1  w=5     l=5                                                    $ Miller compensation, 55 fF
+XMNGC    gcd   menb  vss   vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58    ps=2.58    $ holds the cascode off with the main legs
 
 * ------------------------------------------------------------------------------
 * FLL legs, 16 uA each
