@@ -43,7 +43,7 @@ XMPNT    nt    en    vdd   vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1 
 * ------------------------------------------------------------------------------
 * Cascode and reference bias
 * ------------------------------------------------------------------------------
-XRA      vdd   vru              sky130_fd_pr__res_generic_po w=0.5   l=118                                                 $ 10.4 k, 0.26 V at 25 uA
+XRA      vdd   vru              sky130_fd_pr__res_generic_po w=0.5   l=136                                                 $ 12 k, 0.30 V at 25 uA
 XMPBU    vcu   vcu   vru   vdd  sky130_fd_pr__pfet_01v8     w=4     l=0.15 nf=2  ad=1.16   as=1.16   pd=9.16    ps=9.16    $ finger density of every PMOS cascode at its on current
 XMNBU    vcu   vbn   nt    vss  sky130_fd_pr__nfet_01v8     w=1     l=0.5  nf=1  ad=0.29   as=0.29   pd=2.58    ps=2.58    $ 12.5 uA
 XMNRU    vru   vbn   nt    vss  sky130_fd_pr__nfet_01v8     w=1     l=0.5  nf=1  ad=0.29   as=0.29   pd=2.58    ps=2.58    $ 12.5 uA
@@ -103,19 +103,19 @@ XMNR2    vdd   bn    ed    vss  sky130_fd_pr__nfet_01v8     w=8     l=0.15 nf=1 
 * source, while the gate gu stays low enough for a pfet at ss_cold. The 12.5 uA of MNKU
 * flows through the diode at all times and keeps the mirror biased. MNLU can only pull gu
 * up, so CCU carries the falling steps, which MNKU alone would slew far too slowly.
-XMPD     ku    gu    vdd   vdd  sky130_fd_pr__pfet_01v8     w=64    l=0.5  nf=2  ad=18.56  as=18.56  pd=129.16  ps=129.16  $ fast mirror input
+XMPD     ku    gu    vdd   vdd  sky130_fd_pr__pfet_01v8     w=64    l=1    nf=2  ad=18.56  as=18.56  pd=129.16  ps=129.16  $ fast mirror input, 64 um2 for matching
 XMPDC    du    vcu   ku    vdd  sky130_fd_pr__pfet_01v8     w=100   l=0.15 nf=50 ad=29     as=29     pd=229     ps=229     $ wide, so ku reaches the level of su at its low Vds
 XMNLU    du    du    gu    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 nf=1  ad=4.64   as=4.64   pd=32.58   ps=32.58   $ level shift
 XMNKU    gu    dg    vss   vss  sky130_fd_pr__nfet_01v8     w=8     l=4    nf=1  ad=2.32   as=2.32   pd=16.58   ps=16.58   $ 12.5 uA, one finger of MND
 XCCU     du    gu               sky130_fd_pr__cap_mim_m3_1  w=22    l=22                                                   $ carries fast steps across the level shift
 XMPGU    gu    men   vdd   vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58    ps=2.58    $ holds the mirror off
-XMPT     su    gu    vdd   vdd  sky130_fd_pr__pfet_01v8     w=64    l=0.5  nf=2  ad=18.56  as=18.56  pd=129.16  ps=129.16  $ matched to MPD
-XMPC     vctrl gcu   su    vdd  sky130_fd_pr__pfet_01v8     w=48    l=0.15 nf=1  ad=13.92  as=13.92  pd=96.58   ps=96.58   $ active cascode
+XMPT     su    gu    vdd   vdd  sky130_fd_pr__pfet_01v8     w=64    l=1    nf=2  ad=18.56  as=18.56  pd=129.16  ps=129.16  $ matched to MPD
+XMPC     vctrl gcu   su    vdd  sky130_fd_pr__pfet_01v8     w=144   l=0.15 nf=3  ad=41.76  as=41.76  pd=289.74  ps=289.74  $ active cascode, wide for a low Vdsat at 1.2 V
 
 * ------------------------------------------------------------------------------
 * Up cascode amplifier
 * ------------------------------------------------------------------------------
-XMUA1    u1m   su    tu2   vss  sky130_fd_pr__nfet_01v8     w=2     l=0.5  nf=1  ad=0.58   as=0.58   pd=4.58    ps=4.58    $ NMOS input near vdd - 0.26 V
+XMUA1    u1m   su    tu2   vss  sky130_fd_pr__nfet_01v8     w=2     l=0.5  nf=1  ad=0.58   as=0.58   pd=4.58    ps=4.58    $ NMOS input near vdd - 0.30 V
 XMUA2    u1    vru   tu2   vss  sky130_fd_pr__nfet_01v8     w=2     l=0.5  nf=1  ad=0.58   as=0.58   pd=4.58    ps=4.58
 XMUA3    u1m   u1m   vdd   vdd  sky130_fd_pr__pfet_01v8     w=8     l=0.15 nf=1  ad=2.32   as=2.32   pd=16.58   ps=16.58   $ wide and short, so the diode stays above tu2 at ss_cold
 XMUA4    u1    u1m   vdd   vdd  sky130_fd_pr__pfet_01v8     w=8     l=0.15 nf=1  ad=2.32   as=2.32   pd=16.58   ps=16.58
@@ -128,18 +128,18 @@ XMPGC    gcu   men   vdd   vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1 
 * ------------------------------------------------------------------------------
 * Down mirrors, 50 uA
 * ------------------------------------------------------------------------------
-XMPDD    kd    gd    vdd   vdd  sky130_fd_pr__pfet_01v8     w=32    l=0.5  nf=2  ad=9.28   as=9.28   pd=65.16   ps=65.16   $ half of MPD
+XMPDD    kd    gd    vdd   vdd  sky130_fd_pr__pfet_01v8     w=32    l=1    nf=2  ad=9.28   as=9.28   pd=65.16   ps=65.16   $ half of MPD, 32 um2
 XMPDDC   dx    vcu   kd    vdd  sky130_fd_pr__pfet_01v8     w=50    l=0.15 nf=25 ad=14.5   as=14.5   pd=114.5   ps=114.5   $ half of MPDC
 XMNLD    dx    dx    gd    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 nf=1  ad=4.64   as=4.64   pd=32.58   ps=32.58   $ copy of MNLU
 XMNKD    gd    dg    vss   vss  sky130_fd_pr__nfet_01v8     w=8     l=4    nf=1  ad=2.32   as=2.32   pd=16.58   ps=16.58   $ 12.5 uA, one finger of MND
 XCCD     dx    gd               sky130_fd_pr__cap_mim_m3_1  w=22    l=22                                                   $ copy of CCU
 XMPGD    gd    men   vdd   vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58    ps=2.58    $ holds the mirror off
-XMPQO    ko    gd    vdd   vdd  sky130_fd_pr__pfet_01v8     w=32    l=0.5  nf=2  ad=9.28   as=9.28   pd=65.16   ps=65.16   $ matched to MPDD
+XMPQO    ko    gd    vdd   vdd  sky130_fd_pr__pfet_01v8     w=32    l=1    nf=2  ad=9.28   as=9.28   pd=65.16   ps=65.16   $ matched to MPDD
 XMPQOC   fg    vcu   ko    vdd  sky130_fd_pr__pfet_01v8     w=24    l=0.15 nf=12 ad=6.96   as=6.96   pd=54.96   ps=54.96   $ density of MPBU at 62.5 uA
 XMNMC    fg    vcd   fd    vss  sky130_fd_pr__nfet_01v8     w=20    l=0.25 nf=1  ad=5.8    as=5.8    pd=40.58   ps=40.58   $ holds fd at the level of bd at 62.5 uA
-XMNM     fd    fg    vss   vss  sky130_fd_pr__nfet_01v8     w=32    l=1    nf=1  ad=9.28   as=9.28   pd=64.58   ps=64.58   $ fast mirror input
+XMNM     fd    fg    vss   vss  sky130_fd_pr__nfet_01v8     w=24    l=2    nf=1  ad=6.96   as=6.96   pd=48.58   ps=48.58   $ fast mirror input, 48 um2 at W/L 12 for matching
 XMNGF    fg    menb  vss   vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58    ps=2.58    $ holds the mirror off
-XMNO     bd    fg    vss   vss  sky130_fd_pr__nfet_01v8     w=32    l=1    nf=1  ad=9.28   as=9.28   pd=64.58   ps=64.58   $ matched to MNM
+XMNO     bd    fg    vss   vss  sky130_fd_pr__nfet_01v8     w=24    l=2    nf=1  ad=6.96   as=6.96   pd=48.58   ps=48.58   $ matched to MNM
 XMNC     vctrl gcd   bd    vss  sky130_fd_pr__nfet_01v8     w=16    l=0.25 nf=1  ad=4.64   as=4.64   pd=32.58   ps=32.58   $ active cascode
 
 * ------------------------------------------------------------------------------
@@ -159,7 +159,7 @@ XMNGC    gcd   menb  vss   vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15 nf=1 
 * FLL legs, 16 uA each
 * ------------------------------------------------------------------------------
 XMPFS    sf    fub   vdd   vdd  sky130_fd_pr__pfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58    ps=4.58
-XMPF     af    pge   sf    vdd  sky130_fd_pr__pfet_01v8     w=4.6   l=0.5  nf=1  ad=1.334  as=1.334  pd=9.78    ps=9.78    $ 16 uA, narrow-width effect included
+XMPF     af    pge   sf    vdd  sky130_fd_pr__pfet_01v8     w=4.3   l=0.5  nf=1  ad=1.247  as=1.247  pd=9.18    ps=9.18    $ 15.5 uA at tt, narrow-width effect included
 XMPFC    vctrl vcu   af    vdd  sky130_fd_pr__pfet_01v8     w=1.28  l=0.15 nf=1  ad=0.3712 as=0.3712 pd=3.14    ps=3.14    $ fixed cascode, off the amplifier so it works with the main legs off
 XMNFS    sfd   fdo   vss   vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58    ps=2.58
 XMNF     afd   vbn   sfd   vss  sky130_fd_pr__nfet_01v8     w=1.8   l=0.5  nf=1  ad=0.522  as=0.522  pd=4.18    ps=4.18    $ 16 uA, narrow-width effect included
