@@ -67,8 +67,8 @@ set wr_vecnames
 * with the Error state on the way up and the Reference state on the way down.
 * A dc sweep would cost a gmin-stepped operating point at every one of its 30
 * points, because ngspice cannot continue a sweep from an operating point that
-* needed gmin stepping. Each step settles within 40 ns, and the 2 ns step cap
-* keeps trapezoidal ringing off the cascode nodes.
+* needed gmin stepping. The 2 ns step cap keeps trapezoidal ringing off the
+* cascode nodes. Steps of 20 ns left a numerical ring of 0.2 % on the currents.
 save vc i(vm1) i(vm3) i(vm4) i(vm5) i(vm6) i(vs1) i(vs5) i(vs6)
 + @m.x1.xmpd.msky130_fd_pr__pfet_01v8[vds] @m.x1.xmpd.msky130_fd_pr__pfet_01v8[vdsat]
 + @m.x1.xmpt.msky130_fd_pr__pfet_01v8[vds] @m.x1.xmpt.msky130_fd_pr__pfet_01v8[vdsat]

@@ -110,6 +110,27 @@ The detector bench's 250 ohm clock source, driving the loaded clock line,
 delayed the clock 31 ps more than the data, which read as static phase offset.
 Phase is now referred to the crossings at the detector's pins.
 
+3.6 Retiming latches lost their hold at 105 C
+---------------------------------------------
+
+At the typical process and 105 C, bench pdgain put the zero of the detector
+and pump at -0.25, -0.22 and -0.12 UI at 1.71, 1.80 and 1.89 V. The detector
+bench kept its zero within 0.02 UI at the same point, so the Error and Reference
+widths were not at fault. In the pdgain run the Reference input of the pump was
+high for 17 % of the time instead of 50 %, because the retiming latches L2 and
+L4 did not hold: whenever their input changed during hold, the held output
+drifted to the other level before the next clock edge. With the bias block at
+105 C and 1.71 V the latch tails carry about 12 % less than at 27 C, and the
+hold loop gain at balance (gm of the hold pair times the load) is lowest there,
+1.65 even with an ideal bias against 1.9 at ss_hot, where the loads are high.
+The hold pair was widened from 48 to 96 um, which lifts that gain to 1.84. The
+Reference duty is back to 50 %, it stays at 46 % with the latch tails cut by a
+further 19 %, and the zero is within 0.03 UI over the typical process at both
+temperature ends and every supply. The wider pair slows the latch, whose
+clock-to-output delay rises from 63 to 90 ps at tt, and the Error pulses widen
+by 9 ps, which moves the zero of the detector alone from -0.028 to -0.039 UI at
+tt.
+
 4 Charge pump
 =============
 
@@ -210,6 +231,85 @@ at ss_cold), but its worst of 30 mismatch samples at ss_cold is 15.9 %, with 13
 of 30 over 5 %. The fast mirrors run at low overdrive with small gates for
 speed. Larger, longer mirror devices are the fix, and they cost speed, which the
 pulse charge tolerates. It stands in signoff/pending.
+
+4.14 Operating point held by leakage
+------------------------------------
+
+At every point of the first dc sweep of bench cp, ngspice's dynamic gmin
+stepping failed and true gmin stepping found the point, so one run cost about
+84 CPU s. Two parts of the pump had nodes that only leakage held. With the main
+legs off (FLL mode, or the pump disabled) the mirrors carry no current, so su and
+bd, the nodes that the cascode amplifiers regulate, had no DC path, and each
+amplifier drove its cascode gate to a rail through a loop closed only by
+leakage. With the pump disabled, the source switch MBEN also left nt, the common
+source of the bias legs and of the up amplifier's tail, floating. The cascode
+gates are now held off (gcu at vdd, gcd at vss) whenever the main legs are off,
+and nt is held at vdd while en is low, so every leg is off with its terminals
+defined. Holding su and bd at the rails instead was tried first and rejected,
+because it left each cascode at Vgs = 0 with 1 nA of leakage into vctrl at tt.
+The disabled pump still leaks 1.9 pA into vctrl at tt.
+
+With the main legs on, the operating point from ngspice's default start still
+needs dynamic gmin stepping, which now completes. ngspice does not continue a dc
+sweep from an operating point found by gmin stepping: every further point needed
+gmin stepping again, even when the swept source was not connected to the pump.
+Bench cp therefore steps vctrl through one transient from one operating point,
+with Error on the way up and Reference on the way down, and takes the mean over
+the last 24 ns of each 52 ns step, about one period of the up cascode loop's
+ringing. Over the 30 mismatch samples of the second cut it agrees with the dc
+sweep within 0.03 % of mismatch, so no sample settles in another state. The
+disabled pumps are held at 0.5 V and 1.2 V rather than stepped, because their
+floating nodes take microseconds to follow a step.
+
+4.15 Mismatch of the fast mirrors, three attempts
+-------------------------------------------------
+
+A first-order analysis of bench cp (the change of (I_up - 2 I_dn)/I_up for 1 mV
+on each threshold, times the kit's Pelgrom sigma for that device) gives 4.3 %
+sigma for the second cut. The six fast mirror devices make almost all of it:
+MPDD and MPQO 2.2 % each, MPD and MPT 1.7 %, MNM and MNO 1.25 %. The 12.5 uA
+keep-alive flows through the mirrors and multiplies their error by 1.375. At a
+fixed overdrive a mirror's current error falls as the square root of its area
+while its time constant grows with the area, so halving the error costs four
+times the settling time of the pump's pulses. Fixed sample 13 draws the six
+mirror thresholds with aligned signs, 3.6 sigma of their combined error, and sets
+the worst figure in every attempt below. Meeting 5 % there needs about 1.4 %
+sigma.
+
+The attempts are listed in the table below, with the worst of the 30 fixed
+mismatch samples at tt and the charge that a single 400 ps Error pulse
+(100 uA) and 800 ps Reference pulse (50 uA) deliver within 6 ns at tt (bench
+cp_pulse).
+
+=========  ======================================  =====  =======  ======  ==========
+Design     Change                                  Sigma  Worst    Over    Error/Ref
+                                                          of 30    5 %     charge, fC
+=========  ======================================  =====  =======  ======  ==========
+second     none                                    4.3 %  12.86 %  10      33.2/34.0
+1          PMOS mirrors at twice the area and the  3.1 %  11.27 %  5       31.5/27.9
+           same W/L, NMOS output mirror 24/2
+2          PMOS mirror drain budget 0.26 to        2.5 %  9.11 %   2       31.5/27.2
+           0.30 V, PMOS mirrors at twice the area
+           and half the W/L, up cascode 144 um,
+           NMOS output mirror 24/2
+3          as 2 with every mirror area doubled     n/a    6.43 %   1       22.0/5.5
+           again
+=========  ======================================  =====  =======  ======  ==========
+
+Attempt 2 is kept. It meets cp_mismatch at every corner (0.47 to 0.98 %), keeps
+every device in saturation from 0.5 to 1.2 V (the up cascode keeps 35 mV at
+ss_hot and 1.2 V, against 40 mV before), and leaves the detector-and-pump gain
+and zero unchanged, because a slower mirror spreads each pulse but still
+delivers its charge: with the pulses 20 ns apart, a 400 ps Error pulse
+delivers 34.0 fC and an 800 ps Reference pulse 36.4 fC at tt, as in the second
+cut, and 33.7 and 36.9 fC at ss_hot. It costs pulse speed. The 90 % time of a
+pulse rises from 2.9 to 4.8 ns at tt, at ss_hot the Error charge within 6 ns
+falls from 30.0 to 23.3 fC, and the wider up cascode raises the disabled
+leakage at ss_hot from 0.15 to 0.45 nA. Attempt 3 missed as well and delivered
+most of each Reference pulse later than 6 ns. A drain budget of 0.35 V was also
+tried and put the up cascode out of saturation at ss_hot. The row stays pending.
+Meeting it needs a down path with one fast mirror instead of two, which is a
+change of topology.
 
 5 VCO
 =====
