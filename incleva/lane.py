@@ -4,9 +4,10 @@
 """Command bench `lane`, run by signoff once per corner.
 
 The VCO is characterised at the corner inside the lane itself, with vctrl
-forced, to choose the band and vctrl for 625 MHz. The ring is then started
-from a snapshot of that steady oscillation, and the PRBS source is timed from
-the snapshot's clock edges and the front end's measured data delay.
+forced: one ring start steps through every band, then secant steps on vctrl
+bring the chosen band to 625 MHz. The ring is then started from a snapshot of
+that steady oscillation, and the PRBS source is timed from the snapshot's
+clock edges and the front end's measured data delay.
 """
 
 import resource
@@ -17,9 +18,9 @@ import numpy as np
 
 from incleva.bits import alignment_errors, best_alignment, sample_bits, words_to_stream
 from incleva.eye import eye_height, eye_width, phase_error
-from incleva.prbs import noise_points, nrz_points, prbs, pwl_text
+from incleva.prbs import noise_points, nrz_points, prbs, pwl_function
 from incleva.spice import SimulationError, environment, run_deck, subckt_nets
-from incleva.waves import WaveError, column, crossings, frequency, read_wrdata
+from incleva.waves import WaveError, column, crossings, frequency, frequency_between, read_wrdata
 
 # ------------------------------------------------------------------------------
 # Link and bench constants
@@ -37,13 +38,21 @@ SENT_BITS     = 190
 NOISE_SEED    = 20261219
 NOISE_STEP    = 100e-12
 VCTRL_RANGE   = (0.6, 1.1)
+VCTRL_PARK    = 0.85
+VCTRL_REACH   = 0.05           # a preload may sit this far outside the window
+KVCO_GUESS    = 100e6          # Hz/V, only for the first step on a band
 FREQ_TOL      = 2e-4           # relative error aimed at for the preload
 FREQ_LIMIT    = 5e-4           # and the most accepted, 0.05 %
 REFINE_STEPS  = 5
 BANDS         = 16
-CLOCK_RUN     = 10e-9          # one characterisation run
-SNAPSHOT_RUN  = 16e-9
-MAX_STEP      = 10e-12
+PLATEAU       = 4e-9           # one band of the sweep
+PLATEAU_WAIT  = 1.5e-9         # ring settling after a band change
+BAND_EDGE     = 50e-12
+SNAPSHOT_RUN  = 12e-9
+SNAPSHOT_WAIT = 4e-9           # ring start-up from the kick
+MAX_STEP      = 20e-12
+RING_SWING    = 0.02           # least swing of a ring state node, V
+RING_FLOOR    = 0.1            # nodes behind open band switches sit below this
 
 # rdata bit that carries each serial position of a word, oldest first
 SERIAL_ORDER  = (0, 1, 2, 3, 4, 5, 6, 7)
@@ -79,10 +88,20 @@ def supply(ripple):
 
 
 def controls(band, cp_enable):
-    bits = [(band >> k) & 1 for k in range(4)]
-    lines = ["* static outputs of the logic"]
-    for k, bit in enumerate(bits):
-        lines.append(f"Rb{k} b{k} {'vlogic' if bit else '0'} 1")
+    """Outputs of the logic; band is one code, or a list of codes held PLATEAU each."""
+    lines = ["* outputs of the logic"]
+    if isinstance(band, int):
+        for k in range(4):
+            lines.append(f"Rb{k} b{k} {'vlogic' if (band >> k) & 1 else '0'} 1")
+    else:
+        for k in range(4):
+            points = []
+            for index, code in enumerate(band):
+                level = "{vdd}" if (code >> k) & 1 else "0"
+                begin = index * PLATEAU + (BAND_EDGE if index else 0.0)
+                points.append(f"{begin:.4e} {level} {(index + 1) * PLATEAU:.4e} {level}")
+            lines.append(f"Vb{k} bs{k} 0 pwl({' '.join(points)})")
+            lines.append(f"Rb{k} bs{k} b{k} 1")
     lines += [
         "Ren    en     vlogic 1",
         f"Rcpen  cp_en  {'vlogic' if cp_enable else '0'} 1",
@@ -100,6 +119,7 @@ LANE = ("xlane padp padn rdata0 rdata1 rdata2 rdata3 rdata4 rdata5 rdata6 rdata7
         "+ vctrl b0 b1 b2 b3 half en cp_en sel fll_up fll_dn park vdd 0 lane\n")
 
 RDATA = " ".join(f"v(rdata{k})" for k in range(8))
+LANE_SAVED = f"v(xlane.dp) v(xlane.dn) v(xlane.ckp) v(xlane.ckn) {RDATA} v(rclk) v(vctrl) i(vboard) v(vboard)"
 
 
 # ------------------------------------------------------------------------------
@@ -112,8 +132,9 @@ def clock_deck(env, band, vctrl, stop, snapshot_nets=(), kick=None):
     if kick:
         kick_lines = ".ic " + " ".join(f"v({net})={value:.6f}" for net, value in kick.items()) + "\n"
     vectors = " ".join(f"v({net})" for net in snapshot_nets)
-    return preamble(env, f"* clock characterisation, band {band}, vctrl {vctrl:.4f}") + supply(0) + \
-        controls(band, cp_enable=False) + f"""
+    title = f"* clock characterisation, band {band}, vctrl {vctrl:.4f}" if isinstance(band, int) \
+        else f"* band sweep, vctrl {vctrl:.4f}"
+    return preamble(env, title) + supply(0) + controls(band, cp_enable=False) + f"""
 Vctrl vctrl 0 {vctrl:.6f}
 Vdp   dp    0 {{vdd-0.05}}
 Vdn   dn    0 {{vdd-0.25}}
@@ -136,53 +157,39 @@ wrdata clock.txt v(vcop)-v(vcon) v(ckp)-v(ckn) {vectors}
 """
 
 
-def measure_clock(env, folder, band, vctrl, stop=CLOCK_RUN, snapshot_nets=(), kick=None):
-    run_deck(folder, f"clock_b{band}_{vctrl:.4f}", clock_deck(env, band, vctrl, stop, snapshot_nets, kick),
-             ["clock.txt"])
+def sweep_bands(env, folder, kick):
+    """Frequency of every band at the park voltage, from one ring start."""
+    codes = list(range(BANDS))
+    run_deck(folder, "band_sweep", clock_deck(env, codes, VCTRL_PARK, PLATEAU * BANDS, kick=kick), ["clock.txt"])
     table = read_wrdata(Path(folder) / "clock.txt")
-    names = list(table)
-    return table, frequency(table["time"], table[names[1]], 0.0, settle=stop * 0.4)
+    time, ring = table["time"], table[list(table)[1]]
+    bands = {}
+    for k, code in enumerate(codes):
+        # a band too slow to cross twice in one plateau is far below 625 MHz and
+        # is entered as 0 Hz, which no secant step can bring into the window
+        try:
+            bands[code] = frequency_between(time, ring, k * PLATEAU + PLATEAU_WAIT, (k + 1) * PLATEAU)
+        except WaveError:
+            bands[code] = 0.0
+    if not any(bands.values()):
+        raise SimulationError("the ring did not oscillate in the band sweep")
+    return bands
 
 
-def choose_band(env, folder, kick):
-    """Band and vctrl for 625 MHz: a binary search at 0.85 V, then interpolation."""
-    table = {}
-
-    def f_at(band, vctrl):
-        key = (band, round(vctrl, 4))
-        if key not in table:
-            table[key] = measure_clock(env, folder, band, vctrl, kick=kick)[1]
-        return table[key]
-
-    # bisection on the code, in whichever direction the bands step
-    rising = f_at(8, 0.85) > f_at(7, 0.85)
-    order = list(range(BANDS)) if rising else list(range(BANDS - 1, -1, -1))
-    low, high = 0, BANDS - 1
-    while high - low > 1:
-        middle = (low + high) // 2
-        if f_at(order[middle], 0.85) < TARGET_HZ:
-            low = middle
-        else:
-            high = middle
-    low, high = order[low], order[high]
-    candidates = []
-    for band in (low, high):
-        points = [(v, f_at(band, v)) for v in (VCTRL_RANGE[0], 0.85, VCTRL_RANGE[1])]
-        fs = [f for _, f in points]
-        if min(fs) <= TARGET_HZ <= max(fs):
-            candidates.append((abs(fs[1] - TARGET_HZ), band, points))
-    if not candidates:
-        raise SimulationError(f"no band reaches 625 MHz between {VCTRL_RANGE} V; table {table}")
-    _, band, points = min(candidates)
-    volts = np.array([v for v, _ in points])
-    freqs = np.array([f for _, f in points])
-    fit = np.polyfit(volts, freqs - TARGET_HZ, 2)
-    roots = [r.real for r in np.roots(fit) if abs(r.imag) < 1e-9 and VCTRL_RANGE[0] - 0.05 <= r.real <= VCTRL_RANGE[1] + 0.05]
-    if not roots:
-        raise SimulationError(f"band {band}: no vctrl for 625 MHz in {points}")
-    vctrl = min(roots, key=lambda r: abs(r - 0.85))
-    slope = float(np.polyval(np.polyder(np.polyfit(volts, freqs, 2)), vctrl))
-    return band, float(vctrl), slope, table
+def candidate_bands(bands):
+    """The bands either side of 625 MHz at the park voltage, nearest first."""
+    below = [code for code, f in bands.items() if f <= TARGET_HZ]
+    above = [code for code, f in bands.items() if f > TARGET_HZ]
+    picks = []
+    if below:
+        picks.append(max(below, key=lambda code: bands[code]))
+    if above:
+        picks.append(min(above, key=lambda code: bands[code]))
+    picks.sort(key=lambda code: abs(bands[code] - TARGET_HZ))
+    # a band that needs vctrl far outside the window at the guessed gain goes last
+    reach = (VCTRL_RANGE[1] - VCTRL_RANGE[0]) / 2 + VCTRL_REACH
+    picks.sort(key=lambda code: abs(bands[code] - TARGET_HZ) / KVCO_GUESS > reach)
+    return picks
 
 
 # ------------------------------------------------------------------------------
@@ -195,21 +202,53 @@ def ring_nets(env):
     return [f"xvco.{net}" for net in internal] + ["vcop", "vcon", "vcoqp", "vcoqn"]
 
 
-def snapshot(env, folder, band, vctrl, slope, kick):
-    """Refine vctrl to 625 MHz by secant steps, then take every ring node at a clock edge."""
+def ring_state(table, nets, taken, period):
+    """Ring nodes that carry the oscillation, at the snapshot instant.
+
+    Each .ic costs a scan of every circuit node in each operating-point
+    iteration, so static nodes (bias, band decoder) and the nodes behind open
+    band switches, which ride on their own charge near ground, are left to the
+    operating point.
+    """
+    time = table["time"]
+    window = (time >= taken - period) & (time <= taken)
+    state = {}
+    for net in nets:
+        trace = column(table, f"v({net})")
+        recent = trace[window]
+        if np.ptp(recent) >= RING_SWING and recent.min() >= RING_FLOOR:
+            state[f"xlane.{net}"] = float(np.interp(taken, time, trace))
+    if not any(net.endswith(("vcop", "vcon")) for net in state):
+        raise SimulationError("the ring outputs do not swing in the snapshot run")
+    return state
+
+
+def snapshot(env, folder, bands, kick):
+    """Band and vctrl for 625 MHz by secant steps, then the ring state at a clock edge."""
     nets = ring_nets(env)
     tried = []
-    for attempt in range(REFINE_STEPS):
-        table, freq = measure_clock(env, folder, band, vctrl, SNAPSHOT_RUN, nets, kick)
-        tried.append((abs(freq / TARGET_HZ - 1), vctrl, freq, table))
-        if tried[-1][0] <= FREQ_TOL:
+    for band in candidate_bands(bands):
+        points = [(VCTRL_PARK, bands[band])]
+        vctrl = VCTRL_PARK - (bands[band] - TARGET_HZ) / KVCO_GUESS
+        for _ in range(REFINE_STEPS):
+            if not VCTRL_RANGE[0] - VCTRL_REACH <= vctrl <= VCTRL_RANGE[1] + VCTRL_REACH:
+                break
+            run_deck(folder, f"clock_b{band}_{vctrl:.4f}", clock_deck(env, band, vctrl, SNAPSHOT_RUN, nets, kick),
+                     ["clock.txt"])
+            table = read_wrdata(Path(folder) / "clock.txt")
+            freq = frequency(table["time"], table[list(table)[1]], 0.0, settle=SNAPSHOT_WAIT)
+            tried.append((abs(freq / TARGET_HZ - 1), band, vctrl, freq, table))
+            if tried[-1][0] <= FREQ_TOL:
+                break
+            (v0, f0), (v1, f1) = points[-1], (vctrl, freq)
+            points.append((v1, f1))
+            slope = (f1 - f0) / (v1 - v0) if f1 != f0 and v1 != v0 else KVCO_GUESS
+            vctrl = v1 - (f1 - TARGET_HZ) / slope
+        if tried and tried[-1][1] == band and tried[-1][0] <= FREQ_TOL:
             break
-        if len(tried) >= 2:
-            (_, v0, f0, _), (_, v1, f1, _) = tried[-2], tried[-1]
-            if f1 != f0:
-                slope = (f1 - f0) / (v1 - v0)
-        vctrl -= (freq - TARGET_HZ) / slope
-    error, vctrl, freq, table = min(tried, key=lambda entry: entry[0])
+    if not tried:
+        raise SimulationError(f"no band reaches 625 MHz inside the vctrl window; sweep {bands}")
+    error, band, vctrl, freq, table = min(tried, key=lambda entry: entry[0])
     if error > FREQ_LIMIT:
         raise SimulationError(f"vctrl did not bring the ring within {FREQ_LIMIT:g} of 625 MHz: {freq:.6e} Hz")
 
@@ -218,12 +257,12 @@ def snapshot(env, folder, band, vctrl, slope, kick):
     names = list(table)
     rises = crossings(time, table[names[1]], 0.0, "rise")
     taken = rises[rises > 0.6 * SNAPSHOT_RUN][0]
-    values = {f"xlane.{net}": float(np.interp(taken, time, column(table, f"v({net})"))) for net in nets}
+    state = ring_state(table, nets, taken, 1 / freq)
 
     # detector clock edges after the snapshot, both directions
     edges = crossings(time, table[names[2]], 0.0, "both")
     edges = edges[edges > taken] - taken
-    return vctrl, freq, values, edges
+    return band, vctrl, freq, state, edges, len(tried)
 
 
 # ------------------------------------------------------------------------------
@@ -234,10 +273,10 @@ def driver(name, nodes, points, delay=0.0):
     """Differential source of EMF +-points behind 50 ohm per side."""
     p, n = nodes
     shifted = [(t + delay, v) for t, v in points]
-    body = pwl_text(shifted)
-    negative = pwl_text([(t, -v) for t, v in shifted])
-    return (f"V{name}p {name}_sp 0 pwl(\n{body}\n+ )\nR{name}p {name}_sp {p} 50\n"
-            f"V{name}n {name}_sn 0 pwl(\n{negative}\n+ )\nR{name}n {name}_sn {n} 50\n")
+    body = pwl_function(shifted)
+    negative = pwl_function([(t, -v) for t, v in shifted])
+    return (f"B{name}p {name}_sp 0 v = {body}\nR{name}p {name}_sp {p} 50\n"
+            f"B{name}n {name}_sn 0 v = {negative}\nR{name}n {name}_sn {n} 50\n")
 
 
 def channel_lines(victim_points, aggressor_points, noise=None):
@@ -248,7 +287,7 @@ def channel_lines(victim_points, aggressor_points, noise=None):
     lines.append("xchannel vtp vtn vrp vrn atp atn arp arn channel\n")
     lines.append("xboard vrp vrn boardp boardn rx_board\n")
     if noise:
-        lines.append(f"Vnoise boardp padp pwl(\n{pwl_text(noise)}\n+ )\n")
+        lines.append(f"Bnoise boardp padp v = {pwl_function(noise)}\n")
     else:
         lines.append("Vnoise boardp padp 0\n")
     lines.append("Rpadn boardn padn 1e-3\n")
@@ -349,12 +388,15 @@ def lane_deck(env, band, vctrl, ring, victim_points, aggressor_points, noise, st
 {LANE}
 .ic {nets}
 .ic {held}
+* keeping only the written vectors saves memory and about a tenth of the time
+.save {LANE_SAVED}
 .option klu
 .control
 set wr_singlescale
 set wr_vecnames
 tran 2p {stop:.4e} 0 {MAX_STEP:g}
 wrdata lane.txt v(xlane.dp)-v(xlane.dn) v(xlane.ckp)-v(xlane.ckn) {RDATA} v(rclk) v(vctrl) i(vboard) v(vboard)
+rusage all
 .endc
 .end
 """
@@ -431,8 +473,9 @@ def main():
     started = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     kick = {"vcop": vdd, "vcon": vdd - 0.3}
-    band, vctrl, slope, _ = choose_band(env, folder, kick)
-    vctrl, freq, ring, clock_edges = snapshot(env, folder, band, vctrl, slope, kick)
+    bands = sweep_bands(env, folder, kick)
+    band, vctrl, freq, ring, clock_edges, refine_runs = snapshot(env, folder, bands, kick)
+    search_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started.ru_utime
 
     # PRBS timed so data crossings fall midway between detector clock edges
     victim, aggressor = patterns()
@@ -458,6 +501,8 @@ def main():
         "vctrl_v": vctrl,
         "preload_error_ppm": (freq / TARGET_HZ - 1) * 1e6,
         "noise_in_nv_rthz": density * 1e9,
+        "refine_runs": refine_runs,
+        "cpu_seconds_search": search_cpu,
         "cpu_seconds_per_bit": lane_cpu / (stop / UI),
         "cpu_seconds_total": total_cpu,
     }

@@ -67,6 +67,26 @@ def pwl_text(points):
     return "\n".join(f"+ {t:.6e} {v:.6e}" for t, v in points)
 
 
+def pwl_function(points, hold=1e-9):
+    """A behavioural pwl(time, ...) expression through the points, one pair a line.
+
+    A B source sets no breakpoints, unlike a PWL voltage source, so a noise or
+    data waveform forces no extra time steps. Its pwl() extrapolates the end
+    segments, so the last value is repeated hold seconds later to keep the
+    waveform flat after the last point.
+    """
+    if len(points) < 2:
+        raise ValueError("a pwl needs at least two points")
+    times = [t for t, _ in points]
+    if any(b <= a for a, b in zip(times, times[1:])):
+        raise ValueError("pwl times must rise")
+    if times[0] > 0:
+        raise ValueError("a pwl must start at time zero, or it extrapolates back to it")
+    extended = list(points) + [(times[-1] + hold, points[-1][1])]
+    pairs = ",\n".join(f"+ {t:.6e}, {v:.6e}" for t, v in extended)
+    return f"pwl(time,\n{pairs})"
+
+
 def write_pwl(path, points):
     """A file of time/value pairs for ngspice's pwl(file=...) form."""
     with open(path, "w") as handle:

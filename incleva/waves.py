@@ -88,6 +88,23 @@ def frequency(time, value, level=0.0, settle=0.0):
     return (len(rises) - 1) / (rises[-1] - rises[0])
 
 
+def frequency_between(time, value, start, stop, level=0.0):
+    """Mean frequency from crossings of level, either way, between start and stop.
+
+    Whole periods are counted where there are any, from the first crossing to
+    the last one in the same direction, so a duty-cycle error does not bias
+    the figure. With only two crossings a half period is used.
+    """
+    edges = crossings(time, value, level, "both")
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 2:
+        raise WaveError(f"only {edges.size} crossings between {start:g} and {stop:g} s")
+    if edges.size < 3:
+        return 0.5 / (edges[1] - edges[0])
+    halves = (edges.size - 1) // 2 * 2
+    return (halves / 2) / (edges[halves] - edges[0])
+
+
 # ------------------------------------------------------------------------------
 # Post-script entry point
 # ------------------------------------------------------------------------------

@@ -73,3 +73,26 @@ def test_idle_level_before_the_first_bit():
     assert np.interp(1200e-12, times, values) == pytest.approx(-0.4)
     with pytest.raises(ValueError):
         nrz_points([1, 0], 800e-12, 80e-12, 0.4, -0.4, start=20e-12, idle=0.0)
+
+
+def test_pwl_function_holds_its_ends():
+    from incleva.prbs import pwl_function
+    text = pwl_function([(0.0, 0.0), (1e-9, 0.4), (2e-9, -0.2)], hold=1e-9)
+    assert text.startswith("pwl(time,") and text.endswith(")")
+    pairs = [line.lstrip("+ ").rstrip("),").split(",") for line in text.splitlines()[1:]]
+    numbers = [float(x) for pair in pairs for x in pair]
+    times, values = numbers[0::2], numbers[1::2]
+    assert times == pytest.approx([0.0, 1e-9, 2e-9, 3e-9])
+    # the added last point repeats the last value, so the pwl stays flat
+    assert values == pytest.approx([0.0, 0.4, -0.2, -0.2])
+
+
+def test_pwl_function_rejects_bad_points():
+    from incleva.prbs import pwl_function
+    with pytest.raises(ValueError):
+        pwl_function([(0.0, 0.1)])
+    with pytest.raises(ValueError):
+        pwl_function([(0.0, 0.1), (2e-9, 0.2), (1e-9, 0.3)])
+    # starting after zero would extrapolate back to time zero
+    with pytest.raises(ValueError):
+        pwl_function([(1e-9, 0.1), (2e-9, 0.2)])
