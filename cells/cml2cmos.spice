@@ -48,26 +48,18 @@ XM2Np     yn        xn        vdd       vdd  sky130_fd_pr__pfet_01v8      w=2   
 * Rising-edge pulses
 * ------------------------------------------------------------------------------
 * Each side's rising edge alone sets or resets the latch, so a common-mode offset against the inverter threshold cannot move the duty cycle
-XMD1Pn    d1p       yp        vss       vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.4         ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ pulse width
-XMD1Pp    d1p       yp        vdd       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.4         ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ pulse width
-XMD2Pn    d2p       d1p       vss       vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.4         ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ pulse width
-XMD2Pp    d2p       d1p       vdd       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.4         ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ pulse width
-XMD3Pn    d3p       d2p       vss       vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.4         ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ pulse width
-XMD3Pp    d3p       d2p       vdd       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.4         ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ pulse width
+XMDLPn    dlp       yp        vss       vss  sky130_fd_pr__nfet_01v8      w=0.42  l=1.2         ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ one long inverter sets the pulse width, about 190 ps at tt
+XMDLPp    dlp       yp        vdd       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=1.2         ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ one long inverter sets the pulse width, about 190 ps at tt
 XMPGPn1   plp       yp        pmp       vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ low pulse on the rising edge
-XMPGPn2   pmp       d3p       vss       vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ low pulse on the rising edge
+XMPGPn2   pmp       dlp       vss       vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ low pulse on the rising edge
 XMPGPp1   plp       yp        vdd       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ low pulse on the rising edge
-XMPGPp2   plp       d3p       vdd       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ low pulse on the rising edge
-XMD1Nn    d1n       yn        vss       vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.4         ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ pulse width
-XMD1Np    d1n       yn        vdd       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.4         ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ pulse width
-XMD2Nn    d2n       d1n       vss       vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.4         ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ pulse width
-XMD2Np    d2n       d1n       vdd       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.4         ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ pulse width
-XMD3Nn    d3n       d2n       vss       vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.4         ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ pulse width
-XMD3Np    d3n       d2n       vdd       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.4         ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ pulse width
+XMPGPp2   plp       dlp       vdd       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ low pulse on the rising edge
+XMDLNn    dln       yn        vss       vss  sky130_fd_pr__nfet_01v8      w=0.42  l=1.2         ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ one long inverter sets the pulse width, about 190 ps at tt
+XMDLNp    dln       yn        vdd       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=1.2         ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ one long inverter sets the pulse width, about 190 ps at tt
 XMPGNn1   pln       yn        pmn       vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ low pulse on the rising edge
-XMPGNn2   pmn       d3n       vss       vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ low pulse on the rising edge
+XMPGNn2   pmn       dln       vss       vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ low pulse on the rising edge
 XMPGNp1   pln       yn        vdd       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ low pulse on the rising edge
-XMPGNp2   pln       d3n       vdd       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ low pulse on the rising edge
+XMPGNp2   pln       dln       vdd       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ low pulse on the rising edge
 
 * ------------------------------------------------------------------------------
 * Set-reset latch

@@ -7,15 +7,12 @@
 * ------------------------------------------------------------------------------
 * Data delay
 * ------------------------------------------------------------------------------
-* The data is delayed by about a quarter ck period before the first flop, so a stream changing just after either clock edge is captured mid-bit
-XMDL1n    dl1       d         vss       vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.35        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ slow stage, about 90 ps at tt
-XMDL1p    dl1       d         vdd       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.35        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ slow stage, about 90 ps at tt
-XMDL2n    dl2       dl1       vss       vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.35        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ slow stage, about 90 ps at tt
-XMDL2p    dl2       dl1       vdd       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.35        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ slow stage, about 90 ps at tt
-XMDL3n    dl3       dl2       vss       vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.35        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ slow stage, about 90 ps at tt
-XMDL3p    dl3       dl2       vdd       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.35        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ slow stage, about 90 ps at tt
-XMDL4n    dd        dl3       vss       vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.35        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ slow stage, about 90 ps at tt
-XMDL4p    dd        dl3       vdd       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.35        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ slow stage, about 90 ps at tt
+* The data is delayed by about a quarter ck period before the first flop, so a
+* stream changing just after either clock edge is captured mid-bit
+XMDL1n    dl1       d         vss       vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.57        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ slow stage, about 185 ps at tt
+XMDL1p    dl1       d         vdd       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.57        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ slow stage, about 185 ps at tt
+XMDL2n    dd        dl1       vss       vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.57        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ slow stage, about 185 ps at tt
+XMDL2p    dd        dl1       vdd       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.57        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ slow stage, about 185 ps at tt
 
 * ------------------------------------------------------------------------------
 * Clock buffer
@@ -30,14 +27,13 @@ XMLBp     ldb       ld        vdd       vdd  sky130_fd_pr__pfet_01v8      w=1.68
 * ------------------------------------------------------------------------------
 * Shift register
 * ------------------------------------------------------------------------------
+* ck rests low whenever the clock stops (the converters hold their outputs low
+* while en is low), so every master is transparent at rest and holds for at
+* most half a clock period. The masters carry no keeper; the slaves keep theirs.
 XMS0In    dd        ckb       s0_m      vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ master pass, open while ck is low
 XMS0Ip    dd        ckd       s0_m      vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ master pass, open while ck is low
-XMS0Mn    s0_mb     s0_m      vss       vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ master
-XMS0Mp    s0_mb     s0_m      vdd       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ master
-XMS0MKn   s0_mf     s0_mb     vss       vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ master keeper, weak
-XMS0MKp   s0_mf     s0_mb     vdd       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ master keeper, weak
-XMS0MFn   s0_mf     ckd       s0_m      vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ master feedback
-XMS0MFp   s0_mf     ckb       s0_m      vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ master feedback
+XMS0Mn    s0_mb     s0_m      vss       vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ master, dynamic
+XMS0Mp    s0_mb     s0_m      vdd       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ master, dynamic
 XMS0Sn    s0_mb     ckd       s0_s      vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ slave pass, open while ck is high
 XMS0Sp    s0_mb     ckb       s0_s      vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ slave pass, open while ck is high
 XMS0Qn    s0        s0_s      vss       vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ slave, drives the next stage
@@ -49,12 +45,8 @@ XMS0SFp   s0_sf     ckd       s0_s      vdd  sky130_fd_pr__pfet_01v8      w=0.84
 
 XMS1In    s0        ckb       s1_m      vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ master pass, open while ck is low
 XMS1Ip    s0        ckd       s1_m      vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ master pass, open while ck is low
-XMS1Mn    s1_mb     s1_m      vss       vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ master
-XMS1Mp    s1_mb     s1_m      vdd       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ master
-XMS1MKn   s1_mf     s1_mb     vss       vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ master keeper, weak
-XMS1MKp   s1_mf     s1_mb     vdd       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ master keeper, weak
-XMS1MFn   s1_mf     ckd       s1_m      vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ master feedback
-XMS1MFp   s1_mf     ckb       s1_m      vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ master feedback
+XMS1Mn    s1_mb     s1_m      vss       vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ master, dynamic
+XMS1Mp    s1_mb     s1_m      vdd       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ master, dynamic
 XMS1Sn    s1_mb     ckd       s1_s      vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ slave pass, open while ck is high
 XMS1Sp    s1_mb     ckb       s1_s      vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ slave pass, open while ck is high
 XMS1Qn    s1        s1_s      vss       vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ slave, drives the next stage
@@ -66,12 +58,8 @@ XMS1SFp   s1_sf     ckd       s1_s      vdd  sky130_fd_pr__pfet_01v8      w=0.84
 
 XMS2In    s1        ckb       s2_m      vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ master pass, open while ck is low
 XMS2Ip    s1        ckd       s2_m      vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ master pass, open while ck is low
-XMS2Mn    s2_mb     s2_m      vss       vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ master
-XMS2Mp    s2_mb     s2_m      vdd       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ master
-XMS2MKn   s2_mf     s2_mb     vss       vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ master keeper, weak
-XMS2MKp   s2_mf     s2_mb     vdd       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ master keeper, weak
-XMS2MFn   s2_mf     ckd       s2_m      vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ master feedback
-XMS2MFp   s2_mf     ckb       s2_m      vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ master feedback
+XMS2Mn    s2_mb     s2_m      vss       vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ master, dynamic
+XMS2Mp    s2_mb     s2_m      vdd       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ master, dynamic
 XMS2Sn    s2_mb     ckd       s2_s      vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ slave pass, open while ck is high
 XMS2Sp    s2_mb     ckb       s2_s      vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ slave pass, open while ck is high
 XMS2Qn    s2        s2_s      vss       vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ slave, drives the next stage
@@ -83,12 +71,8 @@ XMS2SFp   s2_sf     ckd       s2_s      vdd  sky130_fd_pr__pfet_01v8      w=0.84
 
 XMS3In    s2        ckb       s3_m      vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ master pass, open while ck is low
 XMS3Ip    s2        ckd       s3_m      vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ master pass, open while ck is low
-XMS3Mn    s3_mb     s3_m      vss       vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ master
-XMS3Mp    s3_mb     s3_m      vdd       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ master
-XMS3MKn   s3_mf     s3_mb     vss       vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ master keeper, weak
-XMS3MKp   s3_mf     s3_mb     vdd       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ master keeper, weak
-XMS3MFn   s3_mf     ckd       s3_m      vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ master feedback
-XMS3MFp   s3_mf     ckb       s3_m      vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ master feedback
+XMS3Mn    s3_mb     s3_m      vss       vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ master, dynamic
+XMS3Mp    s3_mb     s3_m      vdd       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ master, dynamic
 XMS3Sn    s3_mb     ckd       s3_s      vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ slave pass, open while ck is high
 XMS3Sp    s3_mb     ckb       s3_s      vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ slave pass, open while ck is high
 XMS3Qn    s3        s3_s      vss       vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ slave, drives the next stage
@@ -107,12 +91,8 @@ XMW0Hn    q0        ldb       w0        vss  sky130_fd_pr__nfet_01v8      w=0.42
 XMW0Hp    q0        ld        w0        vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ hold path
 XMQ0In    w0        ckb       q0_m      vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ master pass, open while ck is low
 XMQ0Ip    w0        ckd       q0_m      vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ master pass, open while ck is low
-XMQ0Mn    q0_mb     q0_m      vss       vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ master
-XMQ0Mp    q0_mb     q0_m      vdd       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ master
-XMQ0MKn   q0_mf     q0_mb     vss       vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ master keeper, weak
-XMQ0MKp   q0_mf     q0_mb     vdd       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ master keeper, weak
-XMQ0MFn   q0_mf     ckd       q0_m      vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ master feedback
-XMQ0MFp   q0_mf     ckb       q0_m      vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ master feedback
+XMQ0Mn    q0_mb     q0_m      vss       vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ master, dynamic
+XMQ0Mp    q0_mb     q0_m      vdd       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ master, dynamic
 XMQ0Sn    q0_mb     ckd       q0_s      vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ slave pass, open while ck is high
 XMQ0Sp    q0_mb     ckb       q0_s      vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ slave pass, open while ck is high
 XMQ0Qn    q0        q0_s      vss       vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ slave, drives the next stage
@@ -128,12 +108,8 @@ XMW1Hn    q1        ldb       w1        vss  sky130_fd_pr__nfet_01v8      w=0.42
 XMW1Hp    q1        ld        w1        vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ hold path
 XMQ1In    w1        ckb       q1_m      vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ master pass, open while ck is low
 XMQ1Ip    w1        ckd       q1_m      vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ master pass, open while ck is low
-XMQ1Mn    q1_mb     q1_m      vss       vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ master
-XMQ1Mp    q1_mb     q1_m      vdd       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ master
-XMQ1MKn   q1_mf     q1_mb     vss       vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ master keeper, weak
-XMQ1MKp   q1_mf     q1_mb     vdd       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ master keeper, weak
-XMQ1MFn   q1_mf     ckd       q1_m      vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ master feedback
-XMQ1MFp   q1_mf     ckb       q1_m      vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ master feedback
+XMQ1Mn    q1_mb     q1_m      vss       vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ master, dynamic
+XMQ1Mp    q1_mb     q1_m      vdd       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ master, dynamic
 XMQ1Sn    q1_mb     ckd       q1_s      vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ slave pass, open while ck is high
 XMQ1Sp    q1_mb     ckb       q1_s      vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ slave pass, open while ck is high
 XMQ1Qn    q1        q1_s      vss       vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ slave, drives the next stage
@@ -149,12 +125,8 @@ XMW2Hn    q2        ldb       w2        vss  sky130_fd_pr__nfet_01v8      w=0.42
 XMW2Hp    q2        ld        w2        vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ hold path
 XMQ2In    w2        ckb       q2_m      vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ master pass, open while ck is low
 XMQ2Ip    w2        ckd       q2_m      vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ master pass, open while ck is low
-XMQ2Mn    q2_mb     q2_m      vss       vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ master
-XMQ2Mp    q2_mb     q2_m      vdd       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ master
-XMQ2MKn   q2_mf     q2_mb     vss       vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ master keeper, weak
-XMQ2MKp   q2_mf     q2_mb     vdd       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ master keeper, weak
-XMQ2MFn   q2_mf     ckd       q2_m      vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ master feedback
-XMQ2MFp   q2_mf     ckb       q2_m      vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ master feedback
+XMQ2Mn    q2_mb     q2_m      vss       vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ master, dynamic
+XMQ2Mp    q2_mb     q2_m      vdd       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ master, dynamic
 XMQ2Sn    q2_mb     ckd       q2_s      vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ slave pass, open while ck is high
 XMQ2Sp    q2_mb     ckb       q2_s      vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ slave pass, open while ck is high
 XMQ2Qn    q2        q2_s      vss       vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ slave, drives the next stage
@@ -170,12 +142,8 @@ XMW3Hn    q3        ldb       w3        vss  sky130_fd_pr__nfet_01v8      w=0.42
 XMW3Hp    q3        ld        w3        vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ hold path
 XMQ3In    w3        ckb       q3_m      vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ master pass, open while ck is low
 XMQ3Ip    w3        ckd       q3_m      vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ master pass, open while ck is low
-XMQ3Mn    q3_mb     q3_m      vss       vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ master
-XMQ3Mp    q3_mb     q3_m      vdd       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ master
-XMQ3MKn   q3_mf     q3_mb     vss       vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ master keeper, weak
-XMQ3MKp   q3_mf     q3_mb     vdd       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ master keeper, weak
-XMQ3MFn   q3_mf     ckd       q3_m      vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ master feedback
-XMQ3MFp   q3_mf     ckb       q3_m      vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ master feedback
+XMQ3Mn    q3_mb     q3_m      vss       vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ master, dynamic
+XMQ3Mp    q3_mb     q3_m      vdd       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ master, dynamic
 XMQ3Sn    q3_mb     ckd       q3_s      vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ slave pass, open while ck is high
 XMQ3Sp    q3_mb     ckb       q3_s      vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ slave pass, open while ck is high
 XMQ3Qn    q3        q3_s      vss       vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ slave, drives the next stage

@@ -23,6 +23,8 @@ XMCDp     ckd       ckb       vdd       vdd  sky130_fd_pr__pfet_01v8      w=2   
 * ------------------------------------------------------------------------------
 * Johnson counter, states 00 10 11 01
 * ------------------------------------------------------------------------------
+* ck rests low while the clock is stopped, so each master is transparent at
+* rest and holds for at most half a clock period; the masters carry no keeper
 XMNBn     nb        b         vss       vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ feedback inversion
 XMNBp     nb        b         vdd       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ feedback inversion
 XMAIn     nb        ckb       a_m       vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ master pass, open while ck is low
@@ -31,10 +33,6 @@ XMAMn1    a_mb      a_m       am_x      vss  sky130_fd_pr__nfet_01v8      w=0.84
 XMAMn2    am_x      rstb      vss       vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ master, forced high in reset
 XMAMp1    a_mb      a_m       vdd       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ master, forced high in reset
 XMAMp2    a_mb      rstb      vdd       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ master, forced high in reset
-XMAMKn    a_mf      a_mb      vss       vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ master keeper, weak
-XMAMKp    a_mf      a_mb      vdd       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ master keeper, weak
-XMAMFn    a_mf      ckd       a_m       vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ master feedback
-XMAMFp    a_mf      ckb       a_m       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ master feedback
 XMASn     a_mb      ckd       a_s       vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ slave pass, open while ck is high
 XMASp     a_mb      ckb       a_s       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ slave pass, open while ck is high
 XMAQn1    a         a_s       vss       vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ slave, forced low in reset
@@ -52,10 +50,6 @@ XMBMn1    b_mb      b_m       bm_x      vss  sky130_fd_pr__nfet_01v8      w=0.84
 XMBMn2    bm_x      rstb      vss       vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ master, forced high in reset
 XMBMp1    b_mb      b_m       vdd       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ master, forced high in reset
 XMBMp2    b_mb      rstb      vdd       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ master, forced high in reset
-XMBMKn    b_mf      b_mb      vss       vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ master keeper, weak
-XMBMKp    b_mf      b_mb      vdd       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ master keeper, weak
-XMBMFn    b_mf      ckd       b_m       vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ master feedback
-XMBMFp    b_mf      ckb       b_m       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ master feedback
 XMBSn     b_mb      ckd       b_s       vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ slave pass, open while ck is high
 XMBSp     b_mb      ckb       b_s       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ slave pass, open while ck is high
 XMBQn1    b         b_s       vss       vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ slave, forced low in reset
