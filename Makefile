@@ -9,7 +9,7 @@ CORNER  ?= tt
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: deps unit test lane bench corners clean
+.PHONY: deps unit test lane interior bench corners clean
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -34,8 +34,20 @@ test: unit
 # ------------------------------------------------------------------------------
 
 lane: deps
-	$(SIGNOFF) sim $(CONFIG) lane --corner $(CORNER)
-	$(PYTHON) tools/plot_eye.py build/signoff/incleva.sim.lane/spec/lane/$(CORNER) doc/img/eye_$(CORNER).png
+	$(SIGNOFF) sim $(CONFIG) lane --corner $(CORNER) -j 2 --out build/sim/lane_$(CORNER)
+	$(PYTHON) tools/plot_eye.py build/sim/lane_$(CORNER)/spec/lane/$(CORNER) doc/img/eye_$(CORNER).png
+
+# the transistor lane at points inside the corners, recorded under runs/ with failures too
+INTERIOR := tt_105c_1v71:105:1.71 tt_85c_1v80:85:1.80
+
+interior: deps
+	mkdir -p runs
+	for point in $(INTERIOR); do \
+	  name=$${point%%:*}; rest=$${point#*:}; temp=$${rest%%:*}; vdd=$${rest#*:}; \
+	  $(SIGNOFF) sim $(CONFIG) lane --corner tt --at temp=$$temp --at vdd=$$vdd -j 2 \
+	    --out build/sim/lane_$$name > runs/lane_$$name.txt 2>&1; \
+	  echo "exit $$?" >> runs/lane_$$name.txt; \
+	done
 
 bench: deps
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)

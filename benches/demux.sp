@@ -17,11 +17,13 @@ Ven     en       vss      {vdd}
 * ------------------------------------------------------------------------------
 * Rising clock crossings at 0.2 ns + k 1.6 ns. The even stream changes 60 ps after
 * each falling crossing and the odd stream 60 ps after each rising one, which is
-* when the detector's second latches change.
+* when the detector's second latches change. Each stream sits at the other level
+* before its first bit, so the converters' set-reset latches are set by a real
+* edge rather than left in whichever state the operating point chose.
 Vckp    ck_srcp  vss      pulse({vdd-0.2} {vdd} 0.17n 60p 60p 740p 1.6n)
 Vckn    ck_srcn  vss      pulse({vdd} {vdd-0.2} 0.17n 60p 60p 740p 1.6n)
 Vevp  ev_srcp  vss  pwl(
-+ 0 {vdd}  2.630n {vdd}  2.690n {vdd}  4.230n {vdd}  4.290n {vdd}  5.830n {vdd}
++ 0 {vdd-0.2}  2.630n {vdd-0.2}  2.690n {vdd}  4.230n {vdd}  4.290n {vdd}  5.830n {vdd}
 + 5.890n {vdd}  7.430n {vdd}  7.490n {vdd-0.2}  9.030n {vdd-0.2}  9.090n {vdd-0.2}  10.630n {vdd-0.2}
 + 10.690n {vdd-0.2}  12.230n {vdd-0.2}  12.290n {vdd-0.2}  13.830n {vdd-0.2}  13.890n {vdd-0.2}  15.430n {vdd-0.2}
 + 15.490n {vdd-0.2}  17.030n {vdd-0.2}  17.090n {vdd}  18.630n {vdd}  18.690n {vdd-0.2}  20.230n {vdd-0.2}
@@ -34,7 +36,7 @@ Vevp  ev_srcp  vss  pwl(
 + 49.090n {vdd}  50.630n {vdd}  50.690n {vdd}
 + )
 Vevn  ev_srcn  vss  pwl(
-+ 0 {vdd-0.2}  2.630n {vdd-0.2}  2.690n {vdd-0.2}  4.230n {vdd-0.2}  4.290n {vdd-0.2}  5.830n {vdd-0.2}
++ 0 {vdd}  2.630n {vdd}  2.690n {vdd-0.2}  4.230n {vdd-0.2}  4.290n {vdd-0.2}  5.830n {vdd-0.2}
 + 5.890n {vdd-0.2}  7.430n {vdd-0.2}  7.490n {vdd}  9.030n {vdd}  9.090n {vdd}  10.630n {vdd}
 + 10.690n {vdd}  12.230n {vdd}  12.290n {vdd}  13.830n {vdd}  13.890n {vdd}  15.430n {vdd}
 + 15.490n {vdd}  17.030n {vdd}  17.090n {vdd-0.2}  18.630n {vdd-0.2}  18.690n {vdd}  20.230n {vdd}
@@ -47,7 +49,7 @@ Vevn  ev_srcn  vss  pwl(
 + 49.090n {vdd-0.2}  50.630n {vdd-0.2}  50.690n {vdd-0.2}
 + )
 Vodp  od_srcp  vss  pwl(
-+ 0 {vdd}  3.430n {vdd}  3.490n {vdd}  5.030n {vdd}  5.090n {vdd}  6.630n {vdd}
++ 0 {vdd-0.2}  3.430n {vdd-0.2}  3.490n {vdd}  5.030n {vdd}  5.090n {vdd}  6.630n {vdd}
 + 6.690n {vdd-0.2}  8.230n {vdd-0.2}  8.290n {vdd-0.2}  9.830n {vdd-0.2}  9.890n {vdd-0.2}  11.430n {vdd-0.2}
 + 11.490n {vdd}  13.030n {vdd}  13.090n {vdd-0.2}  14.630n {vdd-0.2}  14.690n {vdd-0.2}  16.230n {vdd-0.2}
 + 16.290n {vdd}  17.830n {vdd}  17.890n {vdd-0.2}  19.430n {vdd-0.2}  19.490n {vdd-0.2}  21.030n {vdd-0.2}
@@ -60,7 +62,7 @@ Vodp  od_srcp  vss  pwl(
 + 49.890n {vdd-0.2}  51.430n {vdd-0.2}  51.490n {vdd-0.2}
 + )
 Vodn  od_srcn  vss  pwl(
-+ 0 {vdd-0.2}  3.430n {vdd-0.2}  3.490n {vdd-0.2}  5.030n {vdd-0.2}  5.090n {vdd-0.2}  6.630n {vdd-0.2}
++ 0 {vdd}  3.430n {vdd}  3.490n {vdd-0.2}  5.030n {vdd-0.2}  5.090n {vdd-0.2}  6.630n {vdd-0.2}
 + 6.690n {vdd}  8.230n {vdd}  8.290n {vdd}  9.830n {vdd}  9.890n {vdd}  11.430n {vdd}
 + 11.490n {vdd-0.2}  13.030n {vdd-0.2}  13.090n {vdd}  14.630n {vdd}  14.690n {vdd}  16.230n {vdd}
 + 16.290n {vdd-0.2}  17.830n {vdd-0.2}  17.890n {vdd}  19.430n {vdd}  19.490n {vdd}  21.030n {vdd}
@@ -124,6 +126,14 @@ Crclk3 rclk3 vss 10f
 * ------------------------------------------------------------------------------
 * Analysis and word check
 * ------------------------------------------------------------------------------
+* Only the checked nodes are kept, because the word check's script looks each
+* vector up by name in the plot
+.option klu
+.save v(vdd) i(vdmx) i(vwdv)
+.save v(rclk0) v(rclk1) v(rclk2) v(rclk3) v(o0q0) v(e0q0) v(o0q1) v(e0q1) v(o0q2)
+.save v(e0q2) v(o0q3) v(e0q3) v(o1q0) v(e1q0) v(o1q1) v(e1q1) v(o1q2) v(e1q2)
+.save v(o1q3) v(e1q3) v(o2q0) v(e2q0) v(o2q1) v(e2q1) v(o2q2) v(e2q2) v(o2q3)
+.save v(e2q3) v(o3q0) v(e3q0) v(o3q1) v(e3q1) v(o3q2) v(e3q2) v(o3q3) v(e3q3)
 .control
 set noaskquit
 tran 20p 52n
