@@ -85,6 +85,9 @@ Rodn    od_srcn  odn      500
 * ------------------------------------------------------------------------------
 * Four copies, one for each starting state of the word divider
 * ------------------------------------------------------------------------------
+* Each copy has its own clock converter, loaded as in the lane. One pair of data
+* converters feeds all four copies: four demultiplexer inputs (about 30 fF) stay
+* within the 40 fF their output stage is sized for and only slow the data edges.
 Xck0   ckp ckn ck0 en vdd vss                      cml2cmos
 Xev0   evp evn de0 en vdd vss                      cml2cmos
 Xod0   odp odn do0 en vdd vss                      cml2cmos
@@ -94,27 +97,21 @@ Xdo0   do0 ck0 ld0 o0q0 o0q1 o0q2 o0q3 vdd_dmx vss   demux
 Crclk0 rclk0 vss 10f
 
 Xck1   ckp ckn ck1 en vdd vss                      cml2cmos
-Xev1   evp evn de1 en vdd vss                      cml2cmos
-Xod1   odp odn do1 en vdd vss                      cml2cmos
 Xw1    ck1 en ld1 rclk1 vdd vss                 wdiv
-Xde1   de1 ck1 ld1 e1q0 e1q1 e1q2 e1q3 vdd vss   demux
-Xdo1   do1 ck1 ld1 o1q0 o1q1 o1q2 o1q3 vdd vss   demux
+Xde1   de0 ck1 ld1 e1q0 e1q1 e1q2 e1q3 vdd vss   demux
+Xdo1   do0 ck1 ld1 o1q0 o1q1 o1q2 o1q3 vdd vss   demux
 Crclk1 rclk1 vss 10f
 
 Xck2   ckp ckn ck2 en vdd vss                      cml2cmos
-Xev2   evp evn de2 en vdd vss                      cml2cmos
-Xod2   odp odn do2 en vdd vss                      cml2cmos
 Xw2    ck2 en ld2 rclk2 vdd vss                 wdiv
-Xde2   de2 ck2 ld2 e2q0 e2q1 e2q2 e2q3 vdd vss   demux
-Xdo2   do2 ck2 ld2 o2q0 o2q1 o2q2 o2q3 vdd vss   demux
+Xde2   de0 ck2 ld2 e2q0 e2q1 e2q2 e2q3 vdd vss   demux
+Xdo2   do0 ck2 ld2 o2q0 o2q1 o2q2 o2q3 vdd vss   demux
 Crclk2 rclk2 vss 10f
 
 Xck3   ckp ckn ck3 en vdd vss                      cml2cmos
-Xev3   evp evn de3 en vdd vss                      cml2cmos
-Xod3   odp odn do3 en vdd vss                      cml2cmos
 Xw3    ck3 en ld3 rclk3 vdd vss                 wdiv
-Xde3   de3 ck3 ld3 e3q0 e3q1 e3q2 e3q3 vdd vss   demux
-Xdo3   do3 ck3 ld3 o3q0 o3q1 o3q2 o3q3 vdd vss   demux
+Xde3   de0 ck3 ld3 e3q0 e3q1 e3q2 e3q3 vdd vss   demux
+Xdo3   do0 ck3 ld3 o3q0 o3q1 o3q2 o3q3 vdd vss   demux
 Crclk3 rclk3 vss 10f
 
 * Divider states 00, 10, 11 and 01 (a b), set on the slave nodes
@@ -361,6 +358,7 @@ echo "in_order_all = $&in_order_all"
 echo "idd_demux_pair_ua = $&idd_demux_pair_ua"
 echo "idd_wdiv_ua = $&idd_wdiv_ua"
 echo "failed_measures = $&failed"
+rusage all
 .endc
 
 .end

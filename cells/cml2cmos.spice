@@ -33,8 +33,12 @@ XMTFP     gp        nbias     vss       vss  sky130_fd_pr__nfet_01v8      w=4   
 XMTFN     gn        nbias     vss       vss  sky130_fd_pr__nfet_01v8      w=4     l=0.5         ad=1.16   as=1.16   pd=8.58   ps=8.58   $ unit tail, 50 uA
 
 * ------------------------------------------------------------------------------
-* Inverters, one per side
+* Inverters, one per side, cross-coupled after the second
 * ------------------------------------------------------------------------------
+* Weak cross-coupled inverters tie the two full-swing outputs together, so both
+* sides switch together near the differential crossing. A common-mode offset
+* against the first inverter's threshold then moves both edges alike and leaves
+* the duty cycle.
 XM1Pn     xp        gp        vss       vss  sky130_fd_pr__nfet_01v8_lvt  w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58   $ first gain stage, low threshold
 XM1Pp     xp        gp        vdd       vdd  sky130_fd_pr__pfet_01v8      w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58   $ first gain stage, low threshold
 XM1Nn     xn        gn        vss       vss  sky130_fd_pr__nfet_01v8_lvt  w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58   $ matched to XM1P
@@ -43,46 +47,21 @@ XM2Pn     yp        xp        vss       vss  sky130_fd_pr__nfet_01v8      w=1   
 XM2Pp     yp        xp        vdd       vdd  sky130_fd_pr__pfet_01v8      w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58   $ full swing
 XM2Nn     yn        xn        vss       vss  sky130_fd_pr__nfet_01v8      w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58   $ matched to XM2P
 XM2Np     yn        xn        vdd       vdd  sky130_fd_pr__pfet_01v8      w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58   $ matched to XM2P
-
-* ------------------------------------------------------------------------------
-* Rising-edge pulses
-* ------------------------------------------------------------------------------
-* Each side's rising edge alone sets or resets the latch, so a common-mode offset against the inverter threshold cannot move the duty cycle
-XMDLPn    dlp       yp        vss       vss  sky130_fd_pr__nfet_01v8      w=0.42  l=1.2         ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ one long inverter sets the pulse width, about 190 ps at tt
-XMDLPp    dlp       yp        vdd       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=1.2         ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ one long inverter sets the pulse width, about 190 ps at tt
-XMPGPn1   plp       yp        pmp       vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ low pulse on the rising edge
-XMPGPn2   pmp       dlp       vss       vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ low pulse on the rising edge
-XMPGPp1   plp       yp        vdd       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ low pulse on the rising edge
-XMPGPp2   plp       dlp       vdd       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ low pulse on the rising edge
-XMDLNn    dln       yn        vss       vss  sky130_fd_pr__nfet_01v8      w=0.42  l=1.2         ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ one long inverter sets the pulse width, about 190 ps at tt
-XMDLNp    dln       yn        vdd       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=1.2         ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ one long inverter sets the pulse width, about 190 ps at tt
-XMPGNn1   pln       yn        pmn       vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ low pulse on the rising edge
-XMPGNn2   pmn       dln       vss       vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ low pulse on the rising edge
-XMPGNp1   pln       yn        vdd       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ low pulse on the rising edge
-XMPGNp2   pln       dln       vdd       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ low pulse on the rising edge
-
-* ------------------------------------------------------------------------------
-* Set-reset latch
-* ------------------------------------------------------------------------------
-XMSQn1    q         plp       sqm       vss  sky130_fd_pr__nfet_01v8      w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58   $ set side
-XMSQn2    sqm       qb        vss       vss  sky130_fd_pr__nfet_01v8      w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58   $ set side
-XMSQp1    q         plp       vdd       vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58   $ set side
-XMSQp2    q         qb        vdd       vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58   $ set side
-* en is a third input on the reset side, so the output rests low while the block is off
-XMSBn1    qb        pln       sbm       vss  sky130_fd_pr__nfet_01v8      w=1.5   l=0.15        ad=0.435  as=0.435  pd=3.58   ps=3.58   $ reset side, three in series
-XMSBn2    sbm       q         sbe       vss  sky130_fd_pr__nfet_01v8      w=1.5   l=0.15        ad=0.435  as=0.435  pd=3.58   ps=3.58   $ reset side
-XMSBn3    sbe       en        vss       vss  sky130_fd_pr__nfet_01v8      w=1.5   l=0.15        ad=0.435  as=0.435  pd=3.58   ps=3.58   $ reset side
-XMSBp1    qb        pln       vdd       vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58   $ reset side
-XMSBp2    qb        q         vdd       vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58   $ reset side
-XMSBp3    qb        en        vdd       vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58   $ holds qb high while en is low
+XMKYPn    yn        yp        vss       vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ cross-coupling, weak
+XMKYPp    yn        yp        vdd       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ cross-coupling, weak
+XMKYNn    yp        yn        vss       vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ cross-coupling, weak
+XMKYNp    yp        yn        vdd       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ cross-coupling, weak
 
 * ------------------------------------------------------------------------------
 * Output driver
 * ------------------------------------------------------------------------------
-XMO1n     ob        q         vss       vss  sky130_fd_pr__nfet_01v8      w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58   $ taper
-XMO1p     ob        q         vdd       vdd  sky130_fd_pr__pfet_01v8      w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58   $ taper
-XMO1Dn    obd       qb        vss       vss  sky130_fd_pr__nfet_01v8      w=1     l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58   $ dummy, equal load on qb
-XMO1Dp    obd       qb        vdd       vdd  sky130_fd_pr__pfet_01v8      w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58   $ dummy, equal load on qb
+* en gates the first output stage, so the output rests low while the block is off
+XMO1n1    ob        yp        om        vss  sky130_fd_pr__nfet_01v8      w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58   $ nand with en, two in series
+XMO1n2    om        en        vss       vss  sky130_fd_pr__nfet_01v8      w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58   $ nand with en, two in series
+XMO1p1    ob        yp        vdd       vdd  sky130_fd_pr__pfet_01v8      w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58   $ nand with en
+XMO1p2    ob        en        vdd       vdd  sky130_fd_pr__pfet_01v8      w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58   $ nand with en
+XMO1Dn    obd       yn        vss       vss  sky130_fd_pr__nfet_01v8      w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58   $ dummy, equal load on yn
+XMO1Dp    obd       yn        vdd       vdd  sky130_fd_pr__pfet_01v8      w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58   $ dummy, equal load on yn
 XMO2n     out       ob        vss       vss  sky130_fd_pr__nfet_01v8      w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58   $ sized for about 40 fF of clock load
 XMO2p     out       ob        vdd       vdd  sky130_fd_pr__pfet_01v8      w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58   $ sized for about 40 fF of clock load
 .ends

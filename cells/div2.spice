@@ -35,8 +35,8 @@ XMMX1     mn        mp        mhld      vss  sky130_fd_pr__nfet_01v8_lvt  w=6   
 XMMX2     mp        mn        mhld      vss  sky130_fd_pr__nfet_01v8_lvt  w=6     l=0.15        ad=1.74   as=1.74   pd=12.58  ps=12.58  $ regeneration
 XMMT      mtail     nbias     vss       vss  sky130_fd_pr__nfet_01v8      w=4     l=0.5   m=2   ad=1.16   as=1.16   pd=8.58   ps=8.58   $ two units, 100 uA
 * One master load is 2 % long on purpose, because a perfectly symmetric divider never leaves its balanced point in simulation
-XRMP      vdd       mp                       sky130_fd_pr__res_generic_po w=1     l=39.8  $ 2.04 kohm, start-up offset
-XRMN      vdd       mn                       sky130_fd_pr__res_generic_po w=1     l=39    $ 2 kohm
+XRMP      vdd       mp                       sky130_fd_pr__res_generic_po w=1     l=59.7  $ 3.06 kohm, start-up offset
+XRMN      vdd       mn                       sky130_fd_pr__res_generic_po w=1     l=58.5  $ 3 kohm
 * master takes the slave's inverted output, so the pair divides by two
 
 * ------------------------------------------------------------------------------
@@ -49,8 +49,8 @@ XMSD2     op        mn        strk      vss  sky130_fd_pr__nfet_01v8_lvt  w=6   
 XMSX1     on        op        shld      vss  sky130_fd_pr__nfet_01v8_lvt  w=6     l=0.15        ad=1.74   as=1.74   pd=12.58  ps=12.58  $ regeneration
 XMSX2     op        on        shld      vss  sky130_fd_pr__nfet_01v8_lvt  w=6     l=0.15        ad=1.74   as=1.74   pd=12.58  ps=12.58  $ regeneration
 XMST      stail     nbias     vss       vss  sky130_fd_pr__nfet_01v8      w=4     l=0.5   m=2   ad=1.16   as=1.16   pd=8.58   ps=8.58   $ two units, 100 uA
-XRSP      vdd       op                       sky130_fd_pr__res_generic_po w=1     l=39    $ 2 kohm, 200 mV at 100 uA
-XRSN      vdd       on                       sky130_fd_pr__res_generic_po w=1     l=39    $ 2 kohm
+XRSP      vdd       op                       sky130_fd_pr__res_generic_po w=1     l=58.5  $ 3 kohm, 300 mV at 100 uA, loop gain enough at ss_hot
+XRSN      vdd       on                       sky130_fd_pr__res_generic_po w=1     l=58.5  $ 3 kohm
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads

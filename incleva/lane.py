@@ -45,8 +45,8 @@ FREQ_TOL      = 2e-4           # relative error aimed at for the preload
 FREQ_LIMIT    = 5e-4           # and the most accepted, 0.05 %
 REFINE_STEPS  = 5
 BANDS         = 16
-PLATEAU       = 4e-9           # one band of the sweep
-PLATEAU_WAIT  = 1.5e-9         # ring settling after a band change
+PLATEAU       = 3e-9           # one band of the sweep
+PLATEAU_WAIT  = 1e-9           # ring settling after a band change
 BAND_EDGE     = 50e-12
 SNAPSHOT_RUN  = 12e-9
 SNAPSHOT_WAIT = 4e-9           # ring start-up from the kick
@@ -390,7 +390,10 @@ def lane_deck(env, band, vctrl, ring, victim_points, aggressor_points, noise, st
 .ic {held}
 * keeping only the written vectors saves memory and about a tenth of the time
 .save {LANE_SAVED}
-.option klu
+* 1 Tohm from every node gives the nodes behind open band switches and the
+* keeper-less flip-flop masters a DC path, which halves the operating point at
+* ff_cold; 1 pA/V moves no node by a microvolt in a run
+.option klu rshunt=1e12
 .control
 set wr_singlescale
 set wr_vecnames
