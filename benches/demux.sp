@@ -85,33 +85,39 @@ Rodn    od_srcn  odn      500
 * ------------------------------------------------------------------------------
 * Four copies, one for each starting state of the word divider
 * ------------------------------------------------------------------------------
-* Each copy has its own clock converter, loaded as in the lane. One pair of data
-* converters feeds all four copies: four demultiplexer inputs (about 30 fF) stay
-* within the 40 fF their output stage is sized for and only slow the data edges.
+* Each copy has its own two clock converters, loaded as in the lane: the odd
+* demultiplexer is clocked on the falling crossing, the even one and the divider
+* on the rising one. One pair of data converters feeds all four copies: four
+* demultiplexer inputs (about 30 fF) stay within the 40 fF their output stage is
+* sized for and only slow the data edges.
 Xck0   ckp ckn ck0 en vdd vss                      cml2cmos
+Xckn0  ckn ckp ckn0 en vdd vss                     cml2cmos
 Xev0   evp evn de0 en vdd vss                      cml2cmos
 Xod0   odp odn do0 en vdd vss                      cml2cmos
 Xw0    ck0 en ld0 rclk0 vdd_wdv vss                 wdiv
 Xde0   de0 ck0 ld0 e0q0 e0q1 e0q2 e0q3 vdd_dmx vss   demux
-Xdo0   do0 ck0 ld0 o0q0 o0q1 o0q2 o0q3 vdd_dmx vss   demux
+Xdo0   do0 ckn0 ld0 o0q0 o0q1 o0q2 o0q3 vdd_dmx vss   demux
 Crclk0 rclk0 vss 10f
 
 Xck1   ckp ckn ck1 en vdd vss                      cml2cmos
+Xckn1  ckn ckp ckn1 en vdd vss                     cml2cmos
 Xw1    ck1 en ld1 rclk1 vdd vss                 wdiv
 Xde1   de0 ck1 ld1 e1q0 e1q1 e1q2 e1q3 vdd vss   demux
-Xdo1   do0 ck1 ld1 o1q0 o1q1 o1q2 o1q3 vdd vss   demux
+Xdo1   do0 ckn1 ld1 o1q0 o1q1 o1q2 o1q3 vdd vss   demux
 Crclk1 rclk1 vss 10f
 
 Xck2   ckp ckn ck2 en vdd vss                      cml2cmos
+Xckn2  ckn ckp ckn2 en vdd vss                     cml2cmos
 Xw2    ck2 en ld2 rclk2 vdd vss                 wdiv
 Xde2   de0 ck2 ld2 e2q0 e2q1 e2q2 e2q3 vdd vss   demux
-Xdo2   do0 ck2 ld2 o2q0 o2q1 o2q2 o2q3 vdd vss   demux
+Xdo2   do0 ckn2 ld2 o2q0 o2q1 o2q2 o2q3 vdd vss   demux
 Crclk2 rclk2 vss 10f
 
 Xck3   ckp ckn ck3 en vdd vss                      cml2cmos
+Xckn3  ckn ckp ckn3 en vdd vss                     cml2cmos
 Xw3    ck3 en ld3 rclk3 vdd vss                 wdiv
 Xde3   de0 ck3 ld3 e3q0 e3q1 e3q2 e3q3 vdd vss   demux
-Xdo3   do0 ck3 ld3 o3q0 o3q1 o3q2 o3q3 vdd vss   demux
+Xdo3   do0 ckn3 ld3 o3q0 o3q1 o3q2 o3q3 vdd vss   demux
 Crclk3 rclk3 vss 10f
 
 * Divider states 00, 10, 11 and 01 (a b), set on the slave nodes
@@ -127,13 +133,16 @@ Crclk3 rclk3 vss 10f
 * vector up by name in the plot
 .option klu
 .save v(vdd) i(vdmx) i(vwdv)
+* The oldest bit of a word is sampled about 10.5 ns before its rclk edge, and the
+* odd stream starts at 3.4 ns, so no word is checked before 15 ns; the fifth word
+* comes by 47 ns.
 .save v(rclk0) v(rclk1) v(rclk2) v(rclk3) v(o0q0) v(e0q0) v(o0q1) v(e0q1) v(o0q2)
 .save v(e0q2) v(o0q3) v(e0q3) v(o1q0) v(e1q0) v(o1q1) v(e1q1) v(o1q2) v(e1q2)
 .save v(o1q3) v(e1q3) v(o2q0) v(e2q0) v(o2q1) v(e2q1) v(o2q2) v(e2q2) v(o2q3)
 .save v(e2q3) v(o3q0) v(e3q0) v(o3q1) v(e3q1) v(o3q2) v(e3q2) v(o3q3) v(e3q3)
 .control
 set noaskquit
-tran 20p 52n
+tran 20p 48.5n
 compose serial values 1 1 1 1 1 1 1 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0
 let nserial = length(serial)
 let half = {vdd}/2
@@ -141,13 +150,13 @@ let words_checked = 0
 let in_order_all = 1
 let failed = 0
 
-* state 0: five words on rclk rising after 13 ns, odd q0 first
+* state 0: five words on rclk rising after 15 ns, odd q0 first
 let nword = 0
 let word = vector(40) * 0
 repeat 5
   let rise = nword + 1
   let tsample = 0
-  meas tran tsample when v(rclk0)=half rise=$&rise td=13n
+  meas tran tsample when v(rclk0)=half rise=$&rise td=15n
   let bit = 0
   foreach node o0q0 e0q0 o0q1 e0q1 o0q2 e0q2 o0q3 e0q3
     let level = 0
@@ -192,13 +201,13 @@ end
 let word_errors_s0 = best
 echo "word_errors_s0 = $&best"
 
-* state 1: five words on rclk rising after 13 ns, odd q0 first
+* state 1: five words on rclk rising after 15 ns, odd q0 first
 let nword = 0
 let word = vector(40) * 0
 repeat 5
   let rise = nword + 1
   let tsample = 0
-  meas tran tsample when v(rclk1)=half rise=$&rise td=13n
+  meas tran tsample when v(rclk1)=half rise=$&rise td=15n
   let bit = 0
   foreach node o1q0 e1q0 o1q1 e1q1 o1q2 e1q2 o1q3 e1q3
     let level = 0
@@ -243,13 +252,13 @@ end
 let word_errors_s1 = best
 echo "word_errors_s1 = $&best"
 
-* state 2: five words on rclk rising after 13 ns, odd q0 first
+* state 2: five words on rclk rising after 15 ns, odd q0 first
 let nword = 0
 let word = vector(40) * 0
 repeat 5
   let rise = nword + 1
   let tsample = 0
-  meas tran tsample when v(rclk2)=half rise=$&rise td=13n
+  meas tran tsample when v(rclk2)=half rise=$&rise td=15n
   let bit = 0
   foreach node o2q0 e2q0 o2q1 e2q1 o2q2 e2q2 o2q3 e2q3
     let level = 0
@@ -294,13 +303,13 @@ end
 let word_errors_s2 = best
 echo "word_errors_s2 = $&best"
 
-* state 3: five words on rclk rising after 13 ns, odd q0 first
+* state 3: five words on rclk rising after 15 ns, odd q0 first
 let nword = 0
 let word = vector(40) * 0
 repeat 5
   let rise = nword + 1
   let tsample = 0
-  meas tran tsample when v(rclk3)=half rise=$&rise td=13n
+  meas tran tsample when v(rclk3)=half rise=$&rise td=15n
   let bit = 0
   foreach node o3q0 e3q0 o3q1 e3q1 o3q2 e3q2 o3q3 e3q3
     let level = 0

@@ -7,8 +7,9 @@
 * ------------------------------------------------------------------------------
 * Data delay
 * ------------------------------------------------------------------------------
-* The data is delayed by about a quarter ck period before the first flop, so a
-* stream changing just after either clock edge is captured mid-bit
+* The data is delayed by about a quarter ck period before the first flop. Each
+* demultiplexer is clocked by the edge opposite the one that launches its
+* stream, so it captures every bit near its middle.
 XMDL1n    dl1       d         vss       vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.57        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ slow stage, about 185 ps at tt
 XMDL1p    dl1       d         vdd       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.57        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ slow stage, about 185 ps at tt
 XMDL2n    dd        dl1       vss       vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.57        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ slow stage, about 185 ps at tt

@@ -144,6 +144,7 @@ xdiv2   vcop vcon halfp halfn half vdd 0                            div2
 xmux    vcop vcon halfp halfn half ckp ckn en vdd 0                 clk_mux
 xpd     dp dn ckp ckn errp errn refp refn evp evn odp odn en vbn vdd 0 detector
 xc2cck  ckp ckn ckcmos en vdd 0                                     cml2cmos
+xc2cckn ckn ckp ckcmosn en vdd 0                                    cml2cmos
 xc2cvco vcop vcon vcocmos en vdd 0                                  cml2cmos
 {kick_lines}
 .option klu

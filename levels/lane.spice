@@ -32,14 +32,19 @@ xmux    vcop vcon halfp halfn half ckp ckn en vdd vss                 clk_mux
 xc2ceven evp evn even en vdd vss                                      cml2cmos
 xc2codd  odp odn odd en vdd vss                                       cml2cmos
 xc2cck   ckp ckn ckcmos en vdd vss                                    cml2cmos
+xc2cckn  ckn ckp ckcmosn en vdd vss                                   cml2cmos
 xc2cvco  vcop vcon vcocmos en vdd vss                                 cml2cmos
 
 * ------------------------------------------------------------------------------
 * Demultiplexers and dividers
 * ------------------------------------------------------------------------------
-* The odd bit of each pair is captured half a clock period before the even
-* one, so it takes the lower rdata bit and rdata0 is the oldest.
-xdmodd  odd  ckcmos load rdata0 rdata2 rdata4 rdata6 vdd vss          demux
+* The odd stream leaves the detector on the rising clock edge and is captured on
+* the falling one (ckcmosn), the even stream the other way round, so each is
+* sampled near the middle of its bit even when a retiming latch lets a bit
+* through early at ss_hot. The odd bit of each pair is captured half a clock
+* period before the even one, so it takes the lower rdata bit and rdata0 is the
+* oldest.
+xdmodd  odd  ckcmosn load rdata0 rdata2 rdata4 rdata6 vdd vss         demux
 xdmeven even ckcmos load rdata1 rdata3 rdata5 rdata7 vdd vss          demux
 xwdiv   ckcmos en load rclk vdd vss                                   wdiv
 xfbdiv  vcocmos en fbclk vdd vss                                      fbdiv
