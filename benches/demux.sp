@@ -131,7 +131,9 @@ Crclk3 rclk3 vss 10f
 * ------------------------------------------------------------------------------
 * Only the checked nodes are kept, because the word check's script looks each
 * vector up by name in the plot
-.option klu
+* 1 Tohm from every node gives the keeper-less flip-flop masters a DC path, which
+* spares the operating point its true gmin stepping at the cold corners
+.option klu rshunt=1e12
 .save v(vdd) i(vdmx) i(vwdv)
 * The oldest bit of a word is sampled about 10.5 ns before its rclk edge, and the
 * odd stream starts at 3.4 ns, so no word is checked before 15 ns; the fifth word

@@ -299,6 +299,72 @@ hold is still shallow (the held level dips from 230 to about 90 mV when the
 input changes during hold), so the latch's hold gain is the next thing to
 raise.
 
+6.8 Converter duty cycle over its limit at ss_hot
+--------------------------------------------------
+
+The pulse set-reset latch of the converter set its output through one gate and
+reset it through two, so its duty cycle sat 3 to 6 % high: 53.9 % at tt and
+55.7 % at ss_hot in the clocking bench, over the 55 % limit. Two inverter chains
+whose full-swing outputs are tied by weak cross-coupled inverters now switch
+together near the differential crossing. They give 45.9 to 51.5 % in the
+clocking bench (45.9 % at ss_cold, 0.9 % inside the limit) with 32 devices
+instead of 56. Coupling the first-stage outputs instead gave
+about 1 % better duty cycle but doubled the converter's Newton iterations at
+ff_cold, since those nodes sit in the inverters' high-gain region.
+
+6.9 div2 stuck at its balanced point at ss_hot
+----------------------------------------------
+
+At ss_hot the divider's outputs stayed within 10 mV of balance and the clock
+mux passed 625 MHz in half-speed mode (clocking bench, div2_ok = 0, before and
+after the changes above). The 2 kohm loads left the latches too little loop gain
+at 105 C. 3 kohm loads (300 mV at 100 uA) divide at all four corners, with no
+extra current.
+
+6.10 Converter state before the first edge
+------------------------------------------
+
+After the first change to the converter, the demux bench's first word in three
+of the four divider states had one wrong bit. The even stream opens with seven
+ones, and its converter held the 0 that the operating point had chosen until
+the stream's first rising edge at 17 ns, because the set-reset latch changed
+only on edges. Each bench stream now sits at the other level before its first
+bit. The cross-coupled converter follows its input level, so the case is gone,
+and the bench keeps the edge.
+
+6.11 Demux bench run time
+-------------------------
+
+The demux bench cost 14 CPU minutes at tt: 510 s of transient on the default
+sparse solver, and about 330 s in the word check, whose script looked each
+vector up by name among 11,900 saved vectors. It now uses KLU, saves only the
+checked nodes, and feeds all four copies from one pair of data converters (four
+demultiplexer inputs stay within the 40 fF their output stage is sized for).
+Each copy keeps its own clock converters, loaded as in the lane. A 1 Tohm node
+shunt spares its operating point the true gmin stepping it needed at ff_cold.
+It costs 2.5 to 3.3 CPU minutes a corner, the most at ff_cold, whose CMOS edges
+take about 20 % more Newton iterations than at tt.
+
+6.12 Odd stream errors at ss_hot
+--------------------------------
+
+After the converter change the lane made 16 errors in 128 bits at ss_hot, all
+in the odd stream (rdata0, 2, 4 and 6). Both demultiplexers were clocked on the
+rising crossing, which sampled the odd stream 1.45 to 1.5 ns after the rising
+crossing that launched it. At ss_hot the odd retiming latch lets the next bit
+through during its hold phase, 1.19 to 1.53 ns after that crossing (see 6.7),
+and the late samples caught it. The pulse converter had hidden this, because
+its delay on the latches' small, slow edges was about 250 ps longer than on the
+clock, which sampled near 1.2 ns. A longer delay line could not serve both the
+lane and the demux bench, whose even stream changes exactly 60 ps after the
+falling crossing: the window common to both was about 330 ps at ss_hot.
+
+The odd demultiplexer is now clocked on the falling crossing by a fifth
+converter with its inputs swapped, so each stream is captured on the edge
+opposite the one that launched it. By the delays measured before the change,
+both sampling points now sit about 0.5 ns into their bits at ss_hot, with about
+0.5 ns to spare before the leaking latch's early bits.
+
 7 Lane bench
 ============
 
@@ -327,3 +393,60 @@ noise source with a breakpoint every 25 ps doubled it again. The noise is now
 sampled every 100 ps, which keeps its power flat well past the CTLE's band, and
 the transient step is capped at 10 ps. A tt run costs about 4.9 CPU seconds a
 bit and 18 CPU minutes in all.
+
+7.4 Run time over the budget
+----------------------------
+
+The lane still cost 4.5 CPU s a simulated bit and 17 CPU minutes a corner at
+tt, against 1.5 s and 7 minutes in the budget. ngspice's resource report of
+that run shows where the time went. The table below gives it beside the same
+figures after the fixes, both at tt.
+
+=============================== ===================== =====================
+Item                            Before                After
+=============================== ===================== =====================
+Band and vctrl search           about 135 s, 10 runs  76 s, 3 runs
+Lane operating point            70 s, 193 .ic nodes   16 s, 16 .ic nodes
+Lane time points                20,667                7,527
+Newton iterations               75,236                33,282
+Circuit equations               7,980                 7,156
+MOSFETs in the lane             1,203                 1,051
+=============================== ===================== =====================
+
+Each .ic makes ngspice scan every circuit node in each operating-point
+iteration, so 193 of them cost 98 ms an iteration. Only the ring nodes that
+swing by 20 mV or more, above 0.1 V, now get one. The nodes behind open band
+switches ride on their own charge and the rest are static. A shunt of 1 Tohm
+from every node gives the floating nodes a DC path, which halved the operating
+point at ff_cold (1 pA/V moves no node measurably in 150 ns).
+
+The noise PWL put a breakpoint every 100 ps and the data and aggressor PWLs one
+at each edge corner, about 1,900 in all, and ngspice restarts with a tenth of
+the step after each. The same waveforms now come from pwl() expressions in
+behavioural sources, which set no breakpoints. The noise is still seeded and
+sized from the CTLE's .noise.
+
+With breakpoints gone, the 10 ps step cap bound every step. At 20 ps the ring
+at band 7 and 0.85 V runs 0.04 % slower than at 5 ps (611.05 against 611.37
+MHz), and the characterisation uses the same cap, so the preload keeps its
+0.05 %. The same tt deck at 10 and 20 ps gave the same 128 error-free bits,
+590 and 595 mVppd, 0.828 and 0.830 UI, and 0.075 and 0.066 UI of start phase
+error. A 25 ps cap took more iterations at ff_cold than it saved.
+
+Probes of 40 ns with blocks removed put 48 % of the transient in the
+demultiplexers and dividers and 23 % in the four converters, because their
+CMOS edges need more Newton iterations as well as more devices. The flip-flop
+masters lost their keepers, the converter was redrawn on 32 devices (6.8), and
+the lane deck keeps only the vectors it writes. The fifth converter of 6.12
+adds 32 devices back.
+
+A run now costs 1.53 CPU s a simulated bit and 6.2 CPU minutes in all at tt,
+and 1.72 to 1.77 s and 6.6 to 7.6 minutes at the other three corners, measured
+while other simulations kept the machine's load near 4.5. The 1.5 s of the
+budget is not yet met under that load. Runs of like size took 5.6 to 7.4 ms of device
+evaluation per Newton iteration as that load changed, so the iteration count is
+the steadier measure of what changed.
+
+The band search steps one ring start through all sixteen bands for 3 ns each,
+then takes secant steps on vctrl from the nearer band's park frequency. It
+usually needs two runs of 12 ns.
