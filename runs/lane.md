@@ -61,5 +61,22 @@ All at commit-time states between 806c4b1 and b774ccd, same command form with th
 
 `make interior` runs the lane at the typical process at 105 C and 1.71 V and at 85 C and 1.80 V, writing each
 command's output to runs/lane_tt_105c_1v71.txt and runs/lane_tt_85c_1v80.txt. The run recorded there was made
-at commit b774ccd, before the detector and pump fix for the phase offset at the typical process and 105 C, so
-errors at those points are expected from it.
+with `make -o deps interior` at commit d13004f, before the detector and pump fix for the phase offset at the
+typical process and 105 C, so errors at those points were expected. Its figures:
+
+| Figure | tt, 105 C, 1.71 V | tt, 85 C, 1.80 V |
+|---|---|---|
+| bit_errors | 0 | 0 |
+| bits_compared | 128 | 128 |
+| eye_height_mv | 282.7 | 450.0 |
+| eye_width_ui | 0.813 | 0.869 |
+| energy_pj_per_bit | 17.69 | 20.37 |
+| start_phase_error_ui | 0.181 | 0.185 |
+| band, vctrl_v | 9, 0.814 | 8, 0.977 |
+| cpu_seconds_per_bit | 1.89 | 1.73 |
+| cpu_seconds_total | 440 | 405 |
+
+Each command exits 1 only because model_eye has no value yet. The phase error of 0.18 UI is the detector and
+pump's static offset at these points. That the lane now makes no error there, where a run on the earlier
+demultiplexer timing made 20, is consistent with the capture window of design note 6.12 having caused part of
+those errors; no run of the earlier cells at these points was made here to confirm it.
