@@ -61,7 +61,7 @@ All at commit-time states between 806c4b1 and b774ccd, same command form with th
 
 `make interior` runs the lane at the typical process at 105 C and 1.71 V and at 85 C and 1.80 V, writing each
 command's output to runs/lane_tt_105c_1v71.txt and runs/lane_tt_85c_1v80.txt. The run recorded there was made
-with `make -o deps interior` at commit d13004f, before the detector and pump fix for the phase offset at the
+with `make -o deps interior` on the lane, cells and levels of commit b774ccd, before the detector and pump fix for the phase offset at the
 typical process and 105 C, so errors at those points were expected. Its figures:
 
 | Figure | tt, 105 C, 1.71 V | tt, 85 C, 1.80 V |
@@ -77,6 +77,6 @@ typical process and 105 C, so errors at those points were expected. Its figures:
 | cpu_seconds_total | 440 | 405 |
 
 Each command exits 1 only because model_eye has no value yet. The phase error of 0.18 UI is the detector and
-pump's static offset at these points. That the lane now makes no error there, where a run on the earlier
-demultiplexer timing made 20, is consistent with the capture window of design note 6.12 having caused part of
-those errors; no run of the earlier cells at these points was made here to confirm it.
+pump's static offset at these points. That the lane now makes no error there, where the review's run of the first lane
+made 20 in 128 bits with a clean CTLE output, is consistent with the capture window of design note 6.12 having
+caused part of those errors; no run of the earlier cells at these points was made here to confirm it.
