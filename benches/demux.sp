@@ -17,11 +17,13 @@ Ven     en       vss      {vdd}
 * ------------------------------------------------------------------------------
 * Rising clock crossings at 0.2 ns + k 1.6 ns. The even stream changes 60 ps after
 * each falling crossing and the odd stream 60 ps after each rising one, which is
-* when the detector's second latches change.
+* when the detector's second latches change. Each stream sits at the other level
+* before its first bit, so the converters' set-reset latches are set by a real
+* edge rather than left in whichever state the operating point chose.
 Vckp    ck_srcp  vss      pulse({vdd-0.2} {vdd} 0.17n 60p 60p 740p 1.6n)
 Vckn    ck_srcn  vss      pulse({vdd} {vdd-0.2} 0.17n 60p 60p 740p 1.6n)
 Vevp  ev_srcp  vss  pwl(
-+ 0 {vdd}  2.630n {vdd}  2.690n {vdd}  4.230n {vdd}  4.290n {vdd}  5.830n {vdd}
++ 0 {vdd-0.2}  2.630n {vdd-0.2}  2.690n {vdd}  4.230n {vdd}  4.290n {vdd}  5.830n {vdd}
 + 5.890n {vdd}  7.430n {vdd}  7.490n {vdd-0.2}  9.030n {vdd-0.2}  9.090n {vdd-0.2}  10.630n {vdd-0.2}
 + 10.690n {vdd-0.2}  12.230n {vdd-0.2}  12.290n {vdd-0.2}  13.830n {vdd-0.2}  13.890n {vdd-0.2}  15.430n {vdd-0.2}
 + 15.490n {vdd-0.2}  17.030n {vdd-0.2}  17.090n {vdd}  18.630n {vdd}  18.690n {vdd-0.2}  20.230n {vdd-0.2}
@@ -34,7 +36,7 @@ Vevp  ev_srcp  vss  pwl(
 + 49.090n {vdd}  50.630n {vdd}  50.690n {vdd}
 + )
 Vevn  ev_srcn  vss  pwl(
-+ 0 {vdd-0.2}  2.630n {vdd-0.2}  2.690n {vdd-0.2}  4.230n {vdd-0.2}  4.290n {vdd-0.2}  5.830n {vdd-0.2}
++ 0 {vdd}  2.630n {vdd}  2.690n {vdd-0.2}  4.230n {vdd-0.2}  4.290n {vdd-0.2}  5.830n {vdd-0.2}
 + 5.890n {vdd-0.2}  7.430n {vdd-0.2}  7.490n {vdd}  9.030n {vdd}  9.090n {vdd}  10.630n {vdd}
 + 10.690n {vdd}  12.230n {vdd}  12.290n {vdd}  13.830n {vdd}  13.890n {vdd}  15.430n {vdd}
 + 15.490n {vdd}  17.030n {vdd}  17.090n {vdd-0.2}  18.630n {vdd-0.2}  18.690n {vdd}  20.230n {vdd}
@@ -47,7 +49,7 @@ Vevn  ev_srcn  vss  pwl(
 + 49.090n {vdd-0.2}  50.630n {vdd-0.2}  50.690n {vdd-0.2}
 + )
 Vodp  od_srcp  vss  pwl(
-+ 0 {vdd}  3.430n {vdd}  3.490n {vdd}  5.030n {vdd}  5.090n {vdd}  6.630n {vdd}
++ 0 {vdd-0.2}  3.430n {vdd-0.2}  3.490n {vdd}  5.030n {vdd}  5.090n {vdd}  6.630n {vdd}
 + 6.690n {vdd-0.2}  8.230n {vdd-0.2}  8.290n {vdd-0.2}  9.830n {vdd-0.2}  9.890n {vdd-0.2}  11.430n {vdd-0.2}
 + 11.490n {vdd}  13.030n {vdd}  13.090n {vdd-0.2}  14.630n {vdd-0.2}  14.690n {vdd-0.2}  16.230n {vdd-0.2}
 + 16.290n {vdd}  17.830n {vdd}  17.890n {vdd-0.2}  19.430n {vdd-0.2}  19.490n {vdd-0.2}  21.030n {vdd-0.2}
@@ -60,7 +62,7 @@ Vodp  od_srcp  vss  pwl(
 + 49.890n {vdd-0.2}  51.430n {vdd-0.2}  51.490n {vdd-0.2}
 + )
 Vodn  od_srcn  vss  pwl(
-+ 0 {vdd-0.2}  3.430n {vdd-0.2}  3.490n {vdd-0.2}  5.030n {vdd-0.2}  5.090n {vdd-0.2}  6.630n {vdd-0.2}
++ 0 {vdd}  3.430n {vdd}  3.490n {vdd-0.2}  5.030n {vdd-0.2}  5.090n {vdd-0.2}  6.630n {vdd-0.2}
 + 6.690n {vdd}  8.230n {vdd}  8.290n {vdd}  9.830n {vdd}  9.890n {vdd}  11.430n {vdd}
 + 11.490n {vdd-0.2}  13.030n {vdd-0.2}  13.090n {vdd}  14.630n {vdd}  14.690n {vdd}  16.230n {vdd}
 + 16.290n {vdd-0.2}  17.830n {vdd-0.2}  17.890n {vdd}  19.430n {vdd}  19.490n {vdd}  21.030n {vdd}
@@ -83,36 +85,39 @@ Rodn    od_srcn  odn      500
 * ------------------------------------------------------------------------------
 * Four copies, one for each starting state of the word divider
 * ------------------------------------------------------------------------------
+* Each copy has its own two clock converters, loaded as in the lane: the odd
+* demultiplexer is clocked on the falling crossing, the even one and the divider
+* on the rising one. One pair of data converters feeds all four copies: four
+* demultiplexer inputs (about 30 fF) stay within the 40 fF their output stage is
+* sized for and only slow the data edges.
 Xck0   ckp ckn ck0 en vdd vss                      cml2cmos
+Xckn0  ckn ckp ckn0 en vdd vss                     cml2cmos
 Xev0   evp evn de0 en vdd vss                      cml2cmos
 Xod0   odp odn do0 en vdd vss                      cml2cmos
 Xw0    ck0 en ld0 rclk0 vdd_wdv vss                 wdiv
 Xde0   de0 ck0 ld0 e0q0 e0q1 e0q2 e0q3 vdd_dmx vss   demux
-Xdo0   do0 ck0 ld0 o0q0 o0q1 o0q2 o0q3 vdd_dmx vss   demux
+Xdo0   do0 ckn0 ld0 o0q0 o0q1 o0q2 o0q3 vdd_dmx vss   demux
 Crclk0 rclk0 vss 10f
 
 Xck1   ckp ckn ck1 en vdd vss                      cml2cmos
-Xev1   evp evn de1 en vdd vss                      cml2cmos
-Xod1   odp odn do1 en vdd vss                      cml2cmos
+Xckn1  ckn ckp ckn1 en vdd vss                     cml2cmos
 Xw1    ck1 en ld1 rclk1 vdd vss                 wdiv
-Xde1   de1 ck1 ld1 e1q0 e1q1 e1q2 e1q3 vdd vss   demux
-Xdo1   do1 ck1 ld1 o1q0 o1q1 o1q2 o1q3 vdd vss   demux
+Xde1   de0 ck1 ld1 e1q0 e1q1 e1q2 e1q3 vdd vss   demux
+Xdo1   do0 ckn1 ld1 o1q0 o1q1 o1q2 o1q3 vdd vss   demux
 Crclk1 rclk1 vss 10f
 
 Xck2   ckp ckn ck2 en vdd vss                      cml2cmos
-Xev2   evp evn de2 en vdd vss                      cml2cmos
-Xod2   odp odn do2 en vdd vss                      cml2cmos
+Xckn2  ckn ckp ckn2 en vdd vss                     cml2cmos
 Xw2    ck2 en ld2 rclk2 vdd vss                 wdiv
-Xde2   de2 ck2 ld2 e2q0 e2q1 e2q2 e2q3 vdd vss   demux
-Xdo2   do2 ck2 ld2 o2q0 o2q1 o2q2 o2q3 vdd vss   demux
+Xde2   de0 ck2 ld2 e2q0 e2q1 e2q2 e2q3 vdd vss   demux
+Xdo2   do0 ckn2 ld2 o2q0 o2q1 o2q2 o2q3 vdd vss   demux
 Crclk2 rclk2 vss 10f
 
 Xck3   ckp ckn ck3 en vdd vss                      cml2cmos
-Xev3   evp evn de3 en vdd vss                      cml2cmos
-Xod3   odp odn do3 en vdd vss                      cml2cmos
+Xckn3  ckn ckp ckn3 en vdd vss                     cml2cmos
 Xw3    ck3 en ld3 rclk3 vdd vss                 wdiv
-Xde3   de3 ck3 ld3 e3q0 e3q1 e3q2 e3q3 vdd vss   demux
-Xdo3   do3 ck3 ld3 o3q0 o3q1 o3q2 o3q3 vdd vss   demux
+Xde3   de0 ck3 ld3 e3q0 e3q1 e3q2 e3q3 vdd vss   demux
+Xdo3   do0 ckn3 ld3 o3q0 o3q1 o3q2 o3q3 vdd vss   demux
 Crclk3 rclk3 vss 10f
 
 * Divider states 00, 10, 11 and 01 (a b), set on the slave nodes
@@ -124,9 +129,22 @@ Crclk3 rclk3 vss 10f
 * ------------------------------------------------------------------------------
 * Analysis and word check
 * ------------------------------------------------------------------------------
+* Only the checked nodes are kept, because the word check's script looks each
+* vector up by name in the plot
+* 1 Tohm from every node gives the keeper-less flip-flop masters a DC path, which
+* spares the operating point its true gmin stepping at the cold corners
+.option klu rshunt=1e12
+.save v(vdd) i(vdmx) i(vwdv)
+* The oldest bit of a word is sampled about 10.5 ns before its rclk edge, and the
+* odd stream starts at 3.4 ns, so no word is checked before 15 ns; the fifth word
+* comes by 47 ns.
+.save v(rclk0) v(rclk1) v(rclk2) v(rclk3) v(o0q0) v(e0q0) v(o0q1) v(e0q1) v(o0q2)
+.save v(e0q2) v(o0q3) v(e0q3) v(o1q0) v(e1q0) v(o1q1) v(e1q1) v(o1q2) v(e1q2)
+.save v(o1q3) v(e1q3) v(o2q0) v(e2q0) v(o2q1) v(e2q1) v(o2q2) v(e2q2) v(o2q3)
+.save v(e2q3) v(o3q0) v(e3q0) v(o3q1) v(e3q1) v(o3q2) v(e3q2) v(o3q3) v(e3q3)
 .control
 set noaskquit
-tran 20p 52n
+tran 20p 48.5n
 compose serial values 1 1 1 1 1 1 1 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0
 let nserial = length(serial)
 let half = {vdd}/2
@@ -134,13 +152,13 @@ let words_checked = 0
 let in_order_all = 1
 let failed = 0
 
-* state 0: five words on rclk rising after 13 ns, odd q0 first
+* state 0: five words on rclk rising after 15 ns, odd q0 first
 let nword = 0
 let word = vector(40) * 0
 repeat 5
   let rise = nword + 1
   let tsample = 0
-  meas tran tsample when v(rclk0)=half rise=$&rise td=13n
+  meas tran tsample when v(rclk0)=half rise=$&rise td=15n
   let bit = 0
   foreach node o0q0 e0q0 o0q1 e0q1 o0q2 e0q2 o0q3 e0q3
     let level = 0
@@ -185,13 +203,13 @@ end
 let word_errors_s0 = best
 echo "word_errors_s0 = $&best"
 
-* state 1: five words on rclk rising after 13 ns, odd q0 first
+* state 1: five words on rclk rising after 15 ns, odd q0 first
 let nword = 0
 let word = vector(40) * 0
 repeat 5
   let rise = nword + 1
   let tsample = 0
-  meas tran tsample when v(rclk1)=half rise=$&rise td=13n
+  meas tran tsample when v(rclk1)=half rise=$&rise td=15n
   let bit = 0
   foreach node o1q0 e1q0 o1q1 e1q1 o1q2 e1q2 o1q3 e1q3
     let level = 0
@@ -236,13 +254,13 @@ end
 let word_errors_s1 = best
 echo "word_errors_s1 = $&best"
 
-* state 2: five words on rclk rising after 13 ns, odd q0 first
+* state 2: five words on rclk rising after 15 ns, odd q0 first
 let nword = 0
 let word = vector(40) * 0
 repeat 5
   let rise = nword + 1
   let tsample = 0
-  meas tran tsample when v(rclk2)=half rise=$&rise td=13n
+  meas tran tsample when v(rclk2)=half rise=$&rise td=15n
   let bit = 0
   foreach node o2q0 e2q0 o2q1 e2q1 o2q2 e2q2 o2q3 e2q3
     let level = 0
@@ -287,13 +305,13 @@ end
 let word_errors_s2 = best
 echo "word_errors_s2 = $&best"
 
-* state 3: five words on rclk rising after 13 ns, odd q0 first
+* state 3: five words on rclk rising after 15 ns, odd q0 first
 let nword = 0
 let word = vector(40) * 0
 repeat 5
   let rise = nword + 1
   let tsample = 0
-  meas tran tsample when v(rclk3)=half rise=$&rise td=13n
+  meas tran tsample when v(rclk3)=half rise=$&rise td=15n
   let bit = 0
   foreach node o3q0 e3q0 o3q1 e3q1 o3q2 e3q2 o3q3 e3q3
     let level = 0
@@ -351,6 +369,7 @@ echo "in_order_all = $&in_order_all"
 echo "idd_demux_pair_ua = $&idd_demux_pair_ua"
 echo "idd_wdiv_ua = $&idd_wdiv_ua"
 echo "failed_measures = $&failed"
+rusage all
 .endc
 
 .end
