@@ -33,9 +33,10 @@ test: unit
 # Single benches while designing
 # ------------------------------------------------------------------------------
 
+# the eye is drawn even when a row misses, and the bench's status is kept
 lane: deps
-	$(SIGNOFF) sim $(CONFIG) lane --corner $(CORNER) -j 2 --out build/sim/lane_$(CORNER)
-	$(PYTHON) tools/plot_eye.py build/sim/lane_$(CORNER)/spec/lane/$(CORNER) doc/img/eye_$(CORNER).png
+	$(SIGNOFF) sim $(CONFIG) lane --corner $(CORNER) -j 2 --out build/sim/lane_$(CORNER); status=$$?; \
+	$(PYTHON) tools/plot_eye.py build/sim/lane_$(CORNER)/spec/lane/$(CORNER) doc/img/eye_$(CORNER).png && exit $$status
 
 # the transistor lane at points inside the corners, recorded under runs/ with failures too
 INTERIOR := tt_105c_1v71:105:1.71 tt_85c_1v80:85:1.80
