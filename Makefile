@@ -9,7 +9,7 @@ CORNER  ?= tt
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: deps unit test lane bench corners clean
+.PHONY: deps unit test lane bench corners crossed clean
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -47,6 +47,33 @@ corners: deps
 	  $(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $$corner > runs/$(BENCH)_$$corner.txt 2>&1; \
 	  echo "exit $$?" >> runs/$(BENCH)_$$corner.txt; \
 	done
+
+# ------------------------------------------------------------------------------
+# Crossed corners, recorded under runs/crossed
+# ------------------------------------------------------------------------------
+
+# Every block's shortest bench at the corners of corners/crossed.toml, one run
+# at a time. The demultiplexer costs about 18 CPU minutes a run, so it takes
+# three of the crossings only.
+CROSSED_CORNERS ?= ss_cold_highv ff_hot_lowv tt_cold_lowv tt_cold tt_cold_highv \
+                   tt_hot_lowv tt_hot tt_hot_highv ss_cold_rclow ss_hot_rclow \
+                   ff_hot_rchigh ff_cold_rchigh
+CROSSED_BENCHES ?= bias ctle latch xor cp pdgain vco detector clocking
+CROSSED_DEMUX   ?= tt_hot_lowv ff_hot_lowv ss_cold_rclow
+
+crossed: deps
+	@failed=0; \
+	for bench in $(CROSSED_BENCHES); do \
+	  for corner in $(CROSSED_CORNERS); do \
+	    tools/crossed.sh $$bench $$corner || failed=$$((failed + 1)); \
+	  done; \
+	done; \
+	for corner in $(CROSSED_DEMUX); do \
+	  tools/crossed.sh demux $$corner || failed=$$((failed + 1)); \
+	done; \
+	$(PYTHON) tools/crossed_table.py runs/crossed runs/crossed/figures.md; \
+	echo "crossed: $$failed runs exited non-zero, figures in runs/crossed/figures.md"; \
+	test $$failed -eq 0
 
 clean:
 	rm -rf build
