@@ -45,8 +45,8 @@ def test_corners_in_configured_order():
     records = [("bias", "tt_hot", {"exit": "0", "cpu_s": "2", "i": "5"}),
                ("bias", "ss_cold_highv", {"exit": "0", "cpu_s": "3", "i": "4"}),
                ("bias", "tt", {"exit": "0", "cpu_s": "7", "i": "6"})]
-    order = ["ss_cold_highv", "tt_hot"]
-    text = crossed_table.tables(records, order)
+    order = ["tt", "ss_cold_highv", "tt_hot"]
+    text = crossed_table.tables(records, order, ["ss_cold_highv", "tt_hot"])
     assert "| Figure | tt | ss_cold_highv | tt_hot |" in text
     assert "| i | 6 | 4 | 5 |" in text
     assert "CPU at the crossed corners: 5 s" in text
@@ -63,3 +63,9 @@ def test_garbled_record_fails(tmp_path):
 
 def test_empty_folder_fails(tmp_path):
     assert crossed_table.main(["crossed_table.py", str(tmp_path)]) == 1
+
+
+def test_locked_corners_come_first():
+    order, own = crossed_table.corner_order()
+    assert order[:4] == ["tt", "ss_hot", "ss_cold", "ff_cold"]
+    assert "tt" not in own and "ff_hot_lowv" in own

@@ -48,12 +48,24 @@ def read_record(path):
     return bench, corner, values
 
 
+def corner_names(path):
+    """Corners of a configuration, included files first."""
+    with open(path, "rb") as handle:
+        config = tomllib.load(handle)
+    names = []
+    if "include" in config:
+        names += corner_names(ROOT / config["include"])
+    return names + [corner["name"] for corner in config.get("corner", [])]
+
+
 def corner_order():
+    """Every corner in order, and the crossed ones that the configuration adds itself."""
     with open(CONFIG, "rb") as handle:
-        return [corner["name"] for corner in tomllib.load(handle).get("corner", [])]
+        own = [corner["name"] for corner in tomllib.load(handle).get("corner", [])]
+    return corner_names(CONFIG), own
 
 
-def tables(records, order):
+def tables(records, order, own):
     """Markdown text: one table per bench and the CPU of each bench."""
     benches = {}
     for bench, corner, values in records:
@@ -76,7 +88,7 @@ def tables(records, order):
         cpu = sum(float(runs[corner]["cpu_s"]) for corner in corners)
         out.append(f"\nCPU of {len(corners)} runs: {cpu:.0f} s.\n")
         for corner in corners:
-            if corner in rank:
+            if corner in own:
                 crossed += float(runs[corner]["cpu_s"])
             else:
                 reference += float(runs[corner]["cpu_s"])
@@ -97,7 +109,7 @@ def main(argv):
     except RecordError as error:
         print(f"crossed_table: {error}", file=sys.stderr)
         return 1
-    text = "# Crossed corners: figures by bench\n\n" + tables(records, corner_order())
+    text = "# Crossed corners: figures by bench\n\n" + tables(records, *corner_order())
     if len(argv) > 2:
         Path(argv[2]).write_text(text)
     else:
