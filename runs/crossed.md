@@ -346,7 +346,7 @@ a Reference duty of 33 % in the pdgain probe).
 
 The pdgain bench runs its nine phase points in one ngspice session with alterparam and reset. At tt, each point
 run in its own session gives a net current at the nominal lock phase of +5.9 uA and pd_zero_phase of -0.156 UI,
-where the nine-point session gives -2.0 uA and +0.039 UI. The single-session answer is steady: a point run for
+where the nine-point session gives -2.0 uA and +0.039 UI. The point-by-point answer is steady: a point run for
 42 ns reads +5.99, +6.06 and +6.09 uA over successive pattern periods, and a time step of 10, 5, 2, 1 or 0.5 ps
 changes it by less than 0.4 uA. At ss_hot, ss_cold and ff_cold the two ways agree within 0.02 UI (0.000, 0.008
 and 0.027 UI for separate sessions). The row pd_zero_phase therefore passes at tt only through the start state
