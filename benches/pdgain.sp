@@ -3,7 +3,6 @@ pdgain bench: detector and charge pump net current against data phase
 * pdgain.sp  -  detector and pump net current against phase
 * ==============================================================================
 
-.param phase_ui = 0
 .param ui       = 800p
 .param vlow     = {vdd - 0.2}
 .param vmid     = {vdd - 0.1}
@@ -32,17 +31,32 @@ Rckp   ckps  ckp  500
 Rckn   ckns  ckn  500
 
 * ------------------------------------------------------------------------------
-* CML data 1110 1000 repeated, 50 ohm sources
+* CML data 1110 1000 repeated, 50 ohm sources, phase stepped in one transient
 * ------------------------------------------------------------------------------
-* Four transitions in eight bits (density 0.5), two on each clock phase. At
-* phase_ui = 0 the data crosses midway between clock crossings. A positive
-* phase_ui moves the data earlier, so the clock samples late.
-Vdp    dps   0    pwl(0 {vdd}  1.2n {vdd}  2.37n {vdd}  2.43n {vlow} 3.17n {vlow} 3.23n {vdd}
-+                     3.97n {vdd}  4.03n {vlow} 6.37n {vlow} 6.43n {vdd}  7.6n {vdd})
-+                     r=1.2n td={0.4n - phase_ui * ui}
-Vdn    dns   0    pwl(0 {vlow} 1.2n {vlow} 2.37n {vlow} 2.43n {vdd}  3.17n {vdd}  3.23n {vlow}
-+                     3.97n {vlow} 4.03n {vdd}  6.37n {vdd}  6.43n {vlow} 7.6n {vlow})
-+                     r=1.2n td={0.4n - phase_ui * ui}
+* Four transitions in eight bits (density 0.5), two on each clock phase. The
+* pattern is a function of x = (time - delay) modulo 6.4 ns, with no
+* breakpoints, so every phase step is timed by the 10 ps step limit alone and
+* no step depends on breakpoints left by an earlier analysis. The delay steps
+* through the nine source phases of the sweep, one every 17.4 ns, each step a
+* 1 ns ramp at the start of its window so the data never jumps. At phase 0
+* the data crosses midway between clock crossings; a positive phase moves the
+* data earlier, so the clock samples late.
+* ngspice takes only literal points in a B-source pwl, so the delays are typed
+* out: 0.4 ns - phase * 0.8 ns, with windows of 17.4 ns.
+.func dly(t) {pwl(t, 0, 800p,
++                 17.4n, 800p, 18.4n, 720p,
++                 34.8n, 720p, 35.8n, 640p,
++                 52.2n, 640p, 53.2n, 560p,
++                 69.6n, 560p, 70.6n, 480p,
++                 87n, 480p, 88n, 400p,
++                 104.4n, 400p, 105.4n, 320p,
++                 121.8n, 320p, 122.8n, 240p,
++                 139.2n, 240p, 140.2n, 160p)}
+.func xpat(t) {(t - dly(t)) - 6.4n * floor((t - dly(t)) / 6.4n)}
+.func pat(x)  {pwl(x, 0, 0, 0.03n, 1, 2.37n, 1, 2.43n, -1, 3.17n, -1, 3.23n, 1,
++                     3.97n, 1, 4.03n, -1, 6.37n, -1, 6.4n, 0)}
+Bdp    dps   0    v = {vmid} + 0.1 * pat(xpat(time))
+Bdn    dns   0    v = {vmid} - 0.1 * pat(xpat(time))
 Rdp    dps   dp   50
 Rdn    dns   dn   50
 
@@ -71,51 +85,57 @@ set wr_vecnames
 * ------------------------------------------------------------------------------
 * Phase sweep
 * ------------------------------------------------------------------------------
-* Each point settles for 10 ns from the operating point, then the current is
-* averaged over the next pattern period (6.4 ns, four transitions). The phase
-* is then referred to the detector pins. The clock reaches its pins about
-* 0.1 UI later than the data, so the source phases run from -0.5 to 0.3 UI to
-* cover -0.4 to 0.4 UI at the pins.
+* One transient of nine 17.4 ns windows. In window k the data phase ramps to
+* its step over the first 1 ns; the current is then averaged over one pattern
+* period (6.4 ns, four transitions) after 10 ns of settling, and over the
+* period before, whose difference shows what settling is left. The phase is
+* then referred to the detector pins. The clock reaches its pins about 0.1 UI
+* later than the data, so the source phases run from -0.5 to 0.3 UI to cover
+* -0.4 to 0.4 UI at the pins.
 set phases = ( -0.5 -0.4 -0.3 -0.2 -0.1 0 0.1 0.2 0.3 )
-setplot new
-set sweep = $curplot
+save i(vctl) ckps ckns ckp ckn dps dns dp dn
+tran 10p 156.6n 0 10p
+
+let vcks     = v(ckps) - v(ckns)
+let vckp     = v(ckp) - v(ckn)
+let vds      = v(dps) - v(dns)
+let vdp      = v(dp) - v(dn)
 let phase_ui = vector(9)
 let i_net_ua = vector(9)
 let failed   = 0
 let k        = 0
-save i(vctl) ckps ckns ckp ckn dps dns dp dn
-
 foreach value $phases
-  alterparam phase_ui = $value
-  reset
-  tran 10p 16.4n 0 20p
-
-  * clock and data delays, source to pin
-  let vcks   = v(ckps) - v(ckns)
-  let vckp   = v(ckp) - v(ckn)
-  let vds    = v(dps) - v(dns)
-  let vdp    = v(dp) - v(dn)
+  let t0     = k * 17.4n
+  let tmeas  = t0 + 8n
+  let tavg0  = t0 + 4.6n
+  let tavg1  = t0 + 11n
+  let tavg2  = t0 + 17.4n
   let tcksrc = -1
   let tckpin = -1
   let tdsrc  = -1
   let tdpin  = -1
   let iavg   = 1
-  meas tran tcksrc when vcks=0 rise=1 from=8n
+  let iprev  = 1
+
+  * clock and data delays, source to pin
+  meas tran tcksrc when vcks=0 rise=1 from=$&tmeas
   let ckfrom = tcksrc - 200p
   meas tran tckpin when vckp=0 rise=1 from=$&ckfrom
-  meas tran tdsrc  when vds=0  rise=1 from=8n
+  meas tran tdsrc  when vds=0  rise=1 from=$&tmeas
   let dfrom  = tdsrc - 200p
   meas tran tdpin  when vdp=0  rise=1 from=$&dfrom
-  meas tran iavg   avg i(vctl) from=10n to=16.4n
-  let missing = (tcksrc lt 0) + (tckpin lt 0) + (tdsrc lt 0) + (tdpin lt 0) + (iavg eq 1)
-  let {$sweep}.failed = {$sweep}.failed + missing
+  meas tran iavg   avg i(vctl) from=$&tavg1 to=$&tavg2
+  meas tran iprev  avg i(vctl) from=$&tavg0 to=$&tavg1
+  let missing = (tcksrc lt 0) + (tckpin lt 0) + (tdsrc lt 0) + (tdpin lt 0) + (iavg eq 1) + (iprev eq 1)
+  let failed  = failed + missing
 
   let pinphase = $value + ((tckpin - tcksrc) - (tdpin - tdsrc)) / 800p
   let inet     = iavg * 1e6
-  let {$sweep}.phase_ui[{$sweep}.k] = pinphase
-  let {$sweep}.i_net_ua[{$sweep}.k] = inet
-  echo "phase $value UI at the sources, $&pinphase UI at the pins, net current $&inet uA"
-  let {$sweep}.k = {$sweep}.k + 1
+  let drift    = (iavg - iprev) * 1e6
+  let phase_ui[k] = pinphase
+  let i_net_ua[k] = inet
+  echo "phase $value UI at the sources, $&pinphase UI at the pins, net current $&inet uA, change over the last period $&drift uA"
+  let k = k + 1
 end
 
 * ------------------------------------------------------------------------------
@@ -123,12 +143,18 @@ end
 * ------------------------------------------------------------------------------
 * A point whose measurement failed leaves no table, so the post script fails
 * rather than fitting a stale value.
-setplot $sweep
+set tranplot = $curplot
+setplot new
+let phase_ui = {$tranplot}.phase_ui
+let i_net_ua = {$tranplot}.i_net_ua
+let failed   = {$tranplot}.failed
 if failed > 0
   echo "pdgain: $&failed measurements failed, no table written"
 else
   setscale phase_ui
   wrdata pdgain.txt i_net_ua
 end
+
+shell python3 $ROOT/incleva/cputime.py ngspice_cpu
 .endc
 .end

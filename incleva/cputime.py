@@ -38,6 +38,18 @@ def ancestor_cpu_seconds(name, pid=None, proc=PROC, ticks_per_second=None):
     raise LookupError(f"no ancestor process named {name}")
 
 
+def read_seconds(folder, name="ngspice_cpu"):
+    """CPU seconds that a deck wrote into its run folder."""
+    path = Path(folder) / name
+    try:
+        seconds = float(path.read_text().strip())
+    except (OSError, ValueError) as error:
+        raise ValueError(f"{path}: no CPU time ({error})") from None
+    if not seconds > 0:
+        raise ValueError(f"{path}: CPU time {seconds:g} s")
+    return seconds
+
+
 def main(argv):
     if len(argv) != 2:
         print("usage: cputime.py OUTPUT", file=sys.stderr)

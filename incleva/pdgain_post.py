@@ -6,6 +6,7 @@ import sys
 
 import numpy as np
 
+from incleva import cputime
 from incleva.waves import WaveError, column, read_wrdata, run_post
 
 TABLE = "pdgain.txt"
@@ -102,8 +103,17 @@ def figures(phase, current):
 # Entry point
 # ------------------------------------------------------------------------------
 
+def analyse(folder):
+    results = figures(*read_sweep(folder / TABLE))
+    try:
+        results["cpu_seconds"] = cputime.read_seconds(folder)
+    except ValueError as error:
+        raise PdgainError(str(error)) from None
+    return results
+
+
 def main():
-    return run_post("pdgain_post", lambda folder: figures(*read_sweep(folder / TABLE)))
+    return run_post("pdgain_post", analyse)
 
 
 if __name__ == "__main__":

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from incleva import waves
+from incleva import cputime, waves
 
 BANDS = 16
 TARGET_HZ = 625e6
@@ -182,14 +182,10 @@ def supply_ends(nominal_supply, step_supplies):
 # ------------------------------------------------------------------------------
 
 def read_cpu(folder):
-    path = Path(folder) / "ngspice_cpu"
     try:
-        seconds = float(path.read_text().strip())
-    except (OSError, ValueError) as error:
-        raise VcoError(f"{path}: no CPU time ({error})") from None
-    if seconds <= 0:
-        raise VcoError(f"{path}: CPU time {seconds:g} s")
-    return seconds
+        return cputime.read_seconds(folder)
+    except ValueError as error:
+        raise VcoError(str(error)) from None
 
 
 def analyse(folder, vdd=None):

@@ -43,3 +43,20 @@ def test_garbled_stat_raises(tmp_path):
 def test_missing_process_raises(tmp_path):
     with pytest.raises(OSError):
         cputime.ancestor_cpu_seconds("ngspice", pid=41, proc=tmp_path, ticks_per_second=100)
+
+
+def test_reads_seconds_from_the_run_folder(tmp_path):
+    (tmp_path / "ngspice_cpu").write_text("61.25\n")
+    assert cputime.read_seconds(tmp_path) == pytest.approx(61.25)
+
+
+@pytest.mark.parametrize("text", ["", "61,25", "0", "-3.5", "nan"])
+def test_garbled_or_empty_cpu_time_raises(tmp_path, text):
+    (tmp_path / "ngspice_cpu").write_text(text)
+    with pytest.raises(ValueError):
+        cputime.read_seconds(tmp_path)
+
+
+def test_missing_cpu_time_raises(tmp_path):
+    with pytest.raises(ValueError):
+        cputime.read_seconds(tmp_path)

@@ -12,10 +12,12 @@ from incleva.waves import WaveError
 PHASES = np.round(np.arange(-0.4, 0.41, 0.1), 3)
 
 
-def write_sweep(folder, phase, current):
+def write_sweep(folder, phase, current, cpu="87.5"):
     lines = [" phase_ui          i_net_ua         "]
     lines += [f"{p: .10e} {i: .10e} " for p, i in zip(phase, current)]
     (folder / "pdgain.txt").write_text("\n".join(lines) + "\n")
+    if cpu is not None:
+        (folder / "ngspice_cpu").write_text(cpu + "\n")
 
 
 def run_main(folder, monkeypatch, capsys):
@@ -105,7 +107,8 @@ def test_table_from_folder(tmp_path, monkeypatch, capsys):
     assert code == 0
     assert printed["kpd_ua_per_ui"] == pytest.approx(50, rel=1e-6)
     assert printed["zero_phase_ui"] == pytest.approx(0.03, abs=1e-6)
-    assert set(printed) == {"kpd_ua_per_ui", "zero_phase_ui", "i_lock_ua", "i_span_ua"}
+    assert printed["cpu_seconds"] == pytest.approx(87.5)
+    assert set(printed) == {"kpd_ua_per_ui", "zero_phase_ui", "i_lock_ua", "i_span_ua", "cpu_seconds"}
 
 
 # ------------------------------------------------------------------------------
@@ -116,6 +119,19 @@ def test_missing_table_fails(tmp_path, monkeypatch, capsys):
     code, printed = run_main(tmp_path, monkeypatch, capsys)
     assert code != 0
     assert printed == {}
+
+
+def test_missing_cpu_time_fails(tmp_path, monkeypatch, capsys):
+    write_sweep(tmp_path, PHASES, 50 * PHASES, cpu=None)
+    code, printed = run_main(tmp_path, monkeypatch, capsys)
+    assert code != 0
+    assert printed == {}
+
+
+def test_garbled_cpu_time_fails(tmp_path, monkeypatch, capsys):
+    write_sweep(tmp_path, PHASES, 50 * PHASES, cpu="1:27")
+    code, _ = run_main(tmp_path, monkeypatch, capsys)
+    assert code != 0
 
 
 def test_garbled_table_fails(tmp_path, monkeypatch, capsys):
