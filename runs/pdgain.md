@@ -55,3 +55,48 @@ with that corner's own temperature and supply.
 
 Every point meets pd_gain (35 to 70 uA/UI) and pd_zero_phase (+-0.1 UI). Each of the nine operating points of a run
 needs dynamic gmin stepping, which completes every time (no true gmin stepping).
+
+## 4 Bench in one transient
+
+The figures of sections 1 to 3 came from the earlier deck, which ran its nine phase points in one ngspice session
+with alterparam and reset. On the design before the latch fix that deck was shown to depend on the order of its
+points (runs/crossed/diagnosis.md section 5). The deck now runs one transient of nine 17.4 ns windows: the data
+sources are breakpoint-free functions of time whose delay ramps to the next phase over the first 1 ns of each
+window, the current is averaged over the last 6.4 ns, and the change from the period before is printed beside it.
+It also prints its CPU seconds (cpu_seconds). Every figure below is from the schematic, on main as of commit
+0f37d70 with the new deck.
+
+Commands: `signoff sim signoff/incleva.toml pdgain --corner tt -j 1 --out build/pd/tt1` (tt and five of the six
+tt_range points; the sixth, 105 C and 1.89 V, was rerun alone with `--corner tt --at temp=105 --at vdd=1.89`
+because its post script was changed while it ran), and for each other corner
+`signoff sim signoff/incleva.toml pdgain --corner ss_hot --at temp=105 --at vdd=1.71 -j 1 --out build/pd/ss_hot`
+with that corner's own temperature and supply.
+
+| Point | pd_gain, uA/UI | pd_zero_phase, UI | CPU per run |
+|---|---|---|---|
+| tt | 54.7 | 0.017 | 47 s (7 runs in 326 s) |
+| tt, -40 C, 1.71 / 1.80 / 1.89 V | 52.4 / 56.0 / 58.6 | 0.010 / 0.005 / 0.002 | as above |
+| tt, 105 C, 1.71 / 1.80 / 1.89 V | 47.5 / 52.2 / 56.0 | 0.028 / 0.026 / 0.020 | 49 s for the last |
+| ss_hot | 49.7 | 0.006 | 55 s |
+| ss_cold | 49.5 | -0.008 | 58 s |
+| ff_cold | 64.7 | 0.014 | 52 s |
+
+Every point meets pd_gain (35 to 70 uA/UI) and pd_zero_phase (+-0.1 UI), and the figures agree with section 3
+within 0.03 UI and 3 uA/UI. The three runs at ss_hot, ss_cold and ff_cold shared the machine with seven other
+simulations, so their CPU is some 10 % high.
+
+Checks of the new deck at tt, run once from copies of its run deck in build/pd/ref (ngspice directly, not in CI):
+
+| Check | Net current at source phase -0.2 / -0.1 / 0 / +0.1 UI, uA |
+|---|---|
+| bench, 10 ps step | -6.16 / -0.81 / +4.52 / +10.33 |
+| same deck, 5 ps step | -6.28 / -0.93 / +4.40 / +10.20 |
+| phases in descending order | -6.32 / -0.95 / +4.35 / +10.21 |
+| each point alone in its own session, earlier PWL sources with breakpoints | -6.45 / -1.13 / +4.17 / +9.94 |
+
+Inside +-0.3 UI of the pins the order, the step and the source type move the current by at most 0.4 uA, under
+0.01 UI of phase. The two end points at +-0.4 UI at the pins depend on the order: they read -21.9 and +9.8 uA going
+up, and +4.2 and +20.2 uA going down, and the last window going up still changes by 20 uA between its two periods.
+There the data edges lie 0.1 UI from a clock crossing, where a half-rate detector cannot tell which clock edge is
+late, so its state depends on where it came from. Both points lie outside the fit, which takes the points within
+0.2 UI of the zero.
