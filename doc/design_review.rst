@@ -161,3 +161,266 @@ below.
    * - C3
      - None yet.
      - Waits for the logic and model (signoff/pending, case_wake_in_refresh).
+
+4 Review of the repairs
+=======================
+
+Since section 3 the design has taken repairs that the plan did not foresee. A
+fifth CML-to-CMOS converter clocks the odd demultiplexer on the falling
+crossing, the retiming latch hold pair is 96 um instead of 48 um, the pump's
+fast mirrors are longer and slower, the VCO band segments are 7.7 % larger,
+and the lane bench runs with shortcuts that cut its run time. They were
+reviewed against the cells, the lane top and the recorded runs, together with
+the CPU budget of the parts still to come. Figures quoted from the records are
+from the schematic in ngspice and are marked so. Everything else in a row was
+read or computed for this review, and one bench was run, in G4.
+
+The cases are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - Capturing the two streams on two converters could move the odd capture
+       edge by their duty-cycle error or their skew, or load the odd word on
+       the wrong edge. Neither happens, by reading of the converter, the lane
+       top and the demultiplexer. Each demultiplexer captures on its own
+       converter's rising output, and both converters make that edge through
+       the same chain (ap, gp, xp, yp, ob). The converter's duty error (45.9 to
+       51.5 % in the Clocking bench records, section 1, schematic, up to 66 ps
+       at ss_cold) therefore moves both capture edges alike. Scaled from the
+       latch's measured offset (design notes 3.4, 5.2 mV sigma on 3 um2), the
+       converter's 0.6 um2 input pair has about 12 mV sigma. At the slowest
+       recorded clock (594 mVppd at ss_hot, 1.17 V/ns at the crossing if
+       sinusoidal) that is 10 ps per converter and 14 ps sigma of skew between
+       the two, against about 0.5 ns of capture margin. The odd output
+       register samples ld 0.8 ns after the even edge that moves it and loads
+       once a word. The pairing is unchanged, so rdata0 is still the oldest
+       bit. What did change is that rdata0, 2, 4 and 6 now change 0.8 ns
+       (1.6 ns at half speed) before rdata1, 3, 5 and 7, which leaves the odd
+       half 4.0 ns of setup and 2.4 ns of hold at rclk instead of 3.2 ns each.
+     - low
+     - None needed in the circuit. The flow's input delay on rdata must cover
+       both launch times. The word divider's comment that rclk rises half an
+       rclk period from the word change holds for the even half only.
+     - demux_order, with in_order_all = 1 from all four wdiv states at tt,
+       ss_hot, ss_cold and ff_cold on real converters and wdiv (Demux bench
+       records, section 1, schematic). The flow's rdata constraint is open.
+   * - G2
+     - The odd stream's capture margin is known at ss_hot only, and only for
+       cells that are no longer on main. The lane runs at the four locked
+       corners (Lane bench records, section 1) and the timing of design notes
+       6.12 were made at commit b774ccd, which did not yet have the 96 um hold
+       pair, the second pump attempt or the resized bands. These came in
+       through other merges, and only the two typical-process points inside
+       the corners have run as a lane on the merged cells (0 errors, 0.101 and
+       0.106 UI of start phase error, schematic). At ss_hot the wider pair
+       raises the latch's clock-to-output from 81.5 to 115.9 ps (Detector and
+       latch, section 2, schematic), so each stream leaves the detector 34 ps
+       later and its sampling point moves from about 0.50 to 0.47 ns into its
+       1.6 ns bit, which is sound. At tt, ss_cold and ff_cold no margin is
+       known. The demux bench feeds its data converters from ideal CML sources
+       that change 60 ps after a crossing, not from a retiming latch with 70
+       to 116 ps of clock-to-output and small, slow edges, and the lane only
+       passes or fails 128 bits.
+     - medium
+     - Rerun and record the lane at the four locked corners on main. Have the
+       lane bench print each demultiplexer's capture slack over the compared
+       bits (the least time from the delayed data's last crossing at the
+       first flop to its capturing edge, and from that edge to the next
+       crossing), with a project row of at least 0.2 ns on both sides at every
+       corner.
+     - Open. The ss_hot lane of the converter change met with 0 errors on the
+       48 um latch (Lane bench records, section 1, schematic).
+   * - G3
+     - The wider hold pair slows the latch (clock-to-output 62.8 to 89.7 ps at
+       tt, data-to-output 42.3 to 63.3 ps, schematic). Error, the XOR of L1
+       and L3, exceeds half a UI by about the difference of the two, so it
+       grew from 422.1 to 431.4 ps at tt while Reference stayed at 800 ps
+       (Detector and latch, section 1, schematic). The detector alone now has
+       its zero at -0.039 UI at tt and -0.050 UI at ss_hot, which is the whole
+       0.05 UI that the sampling budget (architecture, section 4) gives to
+       offset from pulse widths. Detector and pump together stay within 0.024
+       UI (Detector and pump gain, section 3, schematic) because the pump
+       loses a similar part of each Error pulse. With pulses 20 ns apart an
+       Error pulse delivers 34.0 fC against 400 ps x 95.58 uA = 38.2 fC at tt
+       (44 ps lost) and a Reference pulse 36.4 fC against 38.0 fC (34 ps
+       lost), and 46 and 18 ps are lost at ss_hot (Charge pump, sections 3 and
+       4, schematic). Computed here, the two together leave 0.008 UI at tt and
+       0.009 UI at ss_hot. Two unrelated delays cancel, so a change to the
+       pump's switching, such as the down path of G6, can uncover up to
+       0.05 UI.
+     - low
+     - None needed in the latch. Rerun detector and pdgain with any change to
+       the pump's switches or mirrors, and judge the pair by pd_zero_phase
+       only, as now.
+     - pd_zero_phase and pd_zero_phase_tt_range (pdgain at the four locked
+       corners and six typical-process points, schematic).
+   * - G4
+     - The hold pair was checked at tt over both temperature ends and every
+       supply and at the locked corners, but not at the crossed 105 C corners
+       where the 48 um latch failed. The crossed sweep ran before the repairs
+       (Crossed corners, section 1). Run for this review: ``signoff sim
+       corners/crossed.toml latch --corner ff_hot_lowv -j 1 --out
+       build/review/latch_ff_hot_lowv`` (13 CPU s, schematic). The latch now
+       keeps its state there (hold_mv 83.5 against -35.1 with 48 um, kept_mv
+       107.5 against 44.7, setup_ps 40 against none, ckq_ps 57.0 against
+       618.9). Its held level still falls to 84 mV of about 188 mV when the
+       input changes during hold, half that of the weakest locked corner
+       (161 mV at ff_cold), and the Reference XOR and the data converters see
+       that dip. With the 48 um latch the same point gave Reference high for
+       4 % of the time instead of 50 % (design notes 8.1).
+     - medium
+     - Rerun latch, detector and pdgain at the six 105 C crossed corners on
+       main. If the Reference duty at ff_hot_lowv falls below 45 %, raise the
+       clock at the latch pins toward the 600 mVppd that restored it on the
+       old latch (design notes 8.1) rather than widen the hold pair again,
+       which would slow the latch further.
+     - The latch run above. pdgain and detector at the crossed 105 C corners
+       are open (make crossed with those benches).
+   * - G5
+     - The slower mirrors keep the pump's charge but delay it. With pulses
+       20 ns apart a pulse still delivers 33.7 and 36.9 fC at ss_hot, as on
+       the second cut, so pd_gain (48.5 to 64.4 uA/UI) and the zero hold and
+       vctrl ripple falls. But at ss_hot only 69 % of an Error pulse's charge
+       and 44 % of a Reference pulse's arrive within 6 ns of its start,
+       against 88 and 85 % on the second cut (Charge pump, section 4,
+       schematic). Taking the early part at about 2 ns and the rest at about
+       9 ns, the mean delay is about 4.2 ns for Error (2.8 ns before) and
+       5.9 ns for Reference. The crossover is 2 Kpd Kvco R = 2 x 52.8 uA/UI x
+       110 MHz/V x 4.8 kohm = 55.8 Mrad/s (8.9 MHz) at ss_hot, so the pump
+       alone takes 13 to 19 degrees of phase margin there (9 on the second
+       cut), and about 7 at tt (50 Mrad/s, 2.3 ns). The plan's 60 to 74
+       degrees counted no pump delay. The model takes the pump as pdgain's
+       static curve, so its jitter transfer, peaking and 5 MHz jitter
+       tolerance would not show this. pdgain also averages from 10 ns after
+       each point starts, which at ss_hot can still hold late Reference
+       charge.
+     - medium
+     - Give the model the pump's measured pulse response at each corner
+       (cp_pulse, as a lag on the net current). Check pdgain at ss_hot with
+       the average also taken over 22.8 to 29.2 ns. If the margin at ss_hot
+       then falls under the plan's 60 degrees, lower the loop bandwidth there
+       or speed the down path (G6).
+     - Open: model jitter transfer, train.jtol_5mhz_uipp and the pdgain window
+       check.
+   * - G6
+     - cp_mismatch_mc stands at 9.11 % in sample 13, with 2 of 30 over 5 %
+       (Charge pump, section 3, schematic). A mismatch m leaves m Iup Tb/2 of
+       net charge per transition at the nominal phase, which the loop cancels
+       by moving the Error pulse by m Tb/2, so sample 13 sits 0.046 UI off.
+       The first-order sigma of 2.5 % puts 5 % at 2 sigma, about 4.6 % of
+       lanes over the limit. Added to the pair's worst systematic zero (0.024
+       UI at tt, 105 C), one side reaches 0.07 UI against the 0.05 UI of the
+       sampling budget.
+     - medium
+     - The down path with one fast mirror named in design notes 4.15. The
+       12.5 uA keep-alive multiplies the mirrors' error by 1.375, so its share
+       should be cut in the same change. Until then, pdgain on sample 13 at tt
+       shows whether the lane sees the 0.046 UI computed here.
+     - cp_mismatch_mc, pending. pdgain on sample 13 is open.
+   * - G7
+     - At ss_cold the bands step by 6.9 to 7.4 % and each tunes 8.3 to 8.8 %
+       over 0.6 to 1.1 V, least ratio 1.12 (VCO bench on the bias cell and the
+       lane's loads, section 1, schematic). With linear tuning one step needs
+       0.5 V / 1.12 = 0.446 V of vctrl, so every frequency can lock with vctrl
+       inside vwin's window only if both thresholds sit within 27 mV of 0.6
+       and 1.1 V, before offset, hysteresis or drift. With thresholds at 0.65
+       and 1.05 V a band covers 0.90 step, and 10 % of each step (0.75 % of
+       frequency, 7 to 9 C at 0.08 to 0.11 %/C) is a gap. A target there makes
+       the FLL run vctrl past a threshold and time out, the band search picks
+       the same band again, and the lane raises no-band instead of locking.
+       With no gap, a lane trained with the target half a step from both park
+       frequencies keeps 0.06 step (0.43 %) of reach, which is 30 to 34 mV of
+       supply at 1.26 to 1.46 %/100 mV or 4 to 5 C. The plan's 1.3 kept 1.1 %
+       (75 to 85 mV, or 10 to 13 C), so a locked lane retrains (second round,
+       F1) after about 40 % of the drift the plan allowed. Whether 0.85 V sits mid-span in frequency
+       is not recorded, so the nearer-band rule may also fall short.
+     - high
+     - Restore 1.3 steps at every corner between vwin's thresholds, not only
+       between 0.6 and 1.1 V. Either widen the tuning at ss_cold, where a band
+       spans 8.3 % against 9.1 to 10 % at ss_hot, or add a fifth band bit (31
+       steps of about 3.3 %, about 2.5 steps of overlap) and keep the 3 %
+       coverage margin. Thresholds outside 0.6 and 1.1 V, inside the pump's
+       0.5 to 1.2 V compliance, help only if the bands are measured there.
+     - vco.min_overlap_steps is printed (1.121 at ss_cold) but judged by no
+       row. Open: a vco figure for the least overlap of neighbouring bands
+       between vwin's thresholds, with a row at every corner, and the logic
+       case of F1.
+   * - G8
+     - None of the shortcuts hides more than a few hundredths of a UI, but the
+       lane's only phase figure cannot tell an offset from an unfinished
+       pull-in. About 7,500 steps of 20 ps fill the 150 ns run, so the cap,
+       not the error control, sets the accuracy. Trapezoidal integration slows
+       a 625 MHz oscillation by about (2 pi x 625 MHz x 20 ps) squared / 12 =
+       0.05 %, close to the ring's recorded 0.04 % (design notes 7.4), and the
+       preload is found at the same cap. The single pdgain point run at
+       several steps converges with the square of the step (6.00, 6.23, 6.29
+       and 6.31 uA at 10, 5, 2 and 1 ps, Crossed corners: diagnostic runs,
+       section 5), so 20 ps is at most about 1.2 uA or 0.025 UI off. The
+       0.2 UI of that section needed nine points in one session after
+       alterparam and reset, since at 2 ps the same session agreed. The lane
+       runs each deck as its own ngspice run. An 80 ps source edge gets at
+       least four points, and losing its corners moves it by at most
+       h squared / (8 t_edge) = 0.6 ps. The 1 Tohm shunts draw 1 pA at 1 V,
+       against 0.45 nA of disabled pump leakage at ss_hot, and move C2 by
+       75 nV in 150 ns. The phase time constant is 1/(2 Kpd Kvco R) = 20 ns,
+       25 bits, at tt, so about 30 % of a start error remains at bits 28 to 34
+       where start_phase_error_ui is taken. The recorded 0.10 to 0.15 UI
+       therefore does not show whether the loop settles at pdgain's zero.
+     - medium
+     - Print the phase error over the last 16 compared bits, which the plan
+       (architecture, section 7) holds under 0.1 UI, from the waveform the
+       lane already writes, and give it a row at every corner. Run the lane
+       once at tt, 105 C and 1.71 V with a 5 ps cap and record both phase
+       figures beside the 20 ps run.
+     - The same tt deck at 10 and 20 ps gave 0 errors, 590 and 595 mVppd and
+       0.828 and 0.830 UI (design notes 7.4, schematic). The settled phase
+       figure is open.
+   * - G9
+     - pdgain still runs its nine phase points in one session with alterparam
+       and reset at a 20 ps maximum step. On the 48 um latch this put the zero
+       at +0.039 UI at tt against -0.156 UI with each point in its own session
+       (Crossed corners: diagnostic runs, section 5), and the two have not
+       been compared on the 96 um latch. The model is to take its
+       detector-and-pump curve from this bench, so an order-dependent curve
+       would train the model, and time the lane's data, against a zero 0.2 UI
+       off.
+     - medium
+     - Run each phase point from its own operating point in its own ngspice
+       run (design notes 8.5). Every point already solves a fresh operating
+       point after reset, so the cost stays near the present 117 to 138 CPU s
+       a corner.
+     - Open. Nine single-point runs at tt, compared once with the bench's
+       figure, would settle it.
+   * - G10
+     - CI now costs about 77 CPU minutes by the records: lane 27 (4 x 6.2 to
+       7.6), pdgain 20 (10 runs of 117 to 138 s), cp 10 (31 runs of 18 s), vco
+       10, demux 3, the pump fault 1 and about 6 for channel and tests. The
+       characterisation planned at 3 CPU minutes a corner does not fit, since
+       its pdgain curve alone takes 117 to 138 s and the lane's band and vctrl
+       search 67 to 124 s, 3.1 to 4.4 minutes before front end, noise and pump
+       legs. At 4 to 5.5 minutes, lane (4 x 10 to 12), train (4 x 5 to 6.5)
+       and the band-cap fault, which reruns train at all four corners, come to
+       about 80 to 100 minutes. With the drawn VCO's checks and ring bench
+       (about 8), logic 3, flow 15, the two other faults 4 and lane_half 11,
+       CI reaches about 170 to 190 CPU minutes, 85 to 96 minutes on two
+       perfectly packed cores. The records were taken while load moved CPU
+       per Newton iteration by up to 30 %, and 30 % more puts the upper end at
+       124 minutes, over the limit.
+     - medium
+     - Have the characterisation print its own CPU seconds and hold it to 3
+       minutes, with five pdgain points around the zero instead of nine
+       (about 55 s a corner) and the VCO only on the bands either side of
+       625 MHz. Move four of the six typical-process pdgain points to make
+       crossed, keeping 105 C at 1.71 V and -40 C at 1.89 V (about 8
+       minutes). Measure the extraction's cost on the vco and lane benches
+       once the VCO is drawn.
+     - Open: a clean-clone CI record on two cores. The last one predates all
+       the repairs above.
