@@ -5,7 +5,7 @@ from ngspice through `signoff sim`. CPU figures are the bench's own (cpu_seconds
 the 188 simulated bits, cpu_seconds_total the whole bench). Other simulations shared the 8-core machine during
 every run, at a load average between 3.5 and 6, and CPU time per Newton iteration moved with it by up to 30 %.
 
-## 1 Final runs
+## 1 Four corners at commit b774ccd
 
 Command: `signoff sim signoff/incleva.toml lane --corner C -j 2 --out build/lane/z_lane_C` at commit b774ccd
 (the ss_hot run was `--out build/lane/f3_lane_ss_hot` with the same lane, cells and bench).
@@ -60,23 +60,29 @@ All at commit-time states between 806c4b1 and b774ccd, same command form with th
 ## 4 Inside the corners
 
 `make interior` runs the lane at the typical process at 105 C and 1.71 V and at 85 C and 1.80 V, writing each
-command's output to runs/lane_tt_105c_1v71.txt and runs/lane_tt_85c_1v80.txt. The run recorded there was made
-with `make -o deps interior` on the lane, cells and levels of commit b774ccd, before the detector and pump fix for the phase offset at the
-typical process and 105 C, so errors at those points were expected. Its figures:
+command's output with its exit status to runs/lane_tt_105c_1v71.txt and runs/lane_tt_85c_1v80.txt. The records
+there were made with `make -o deps interior` on commit 7bdc058, with the 96 um hold
+pair, the second pump attempt and the resized VCO bands. Their figures:
 
 | Figure | tt, 105 C, 1.71 V | tt, 85 C, 1.80 V |
 |---|---|---|
 | bit_errors | 0 | 0 |
 | bits_compared | 128 | 128 |
-| eye_height_mv | 282.7 | 450.0 |
-| eye_width_ui | 0.813 | 0.869 |
-| energy_pj_per_bit | 17.69 | 20.37 |
-| start_phase_error_ui | 0.181 | 0.185 |
-| band, vctrl_v | 9, 0.814 | 8, 0.977 |
-| cpu_seconds_per_bit | 1.89 | 1.73 |
-| cpu_seconds_total | 440 | 405 |
+| eye_height_mv | 525.0 | 560.3 |
+| eye_width_ui | 0.813 | 0.801 |
+| energy_pj_per_bit | 17.71 | 20.13 |
+| start_phase_error_ui | 0.101 | 0.106 |
+| band, vctrl_v | 9, 0.872 | 9, 0.732 |
+| cpu_seconds_per_bit | 1.73 | 1.62 |
+| cpu_seconds_total | 396 | 388 |
 
-Each command exits 1 only because model_eye has no value yet. The phase error of 0.18 UI is the detector and
-pump's static offset at these points. That the lane now makes no error there, where the review's run of the first lane
-made 20 in 128 bits with a clean CTLE output, is consistent with the capture window of design note 6.12 having
-caused part of those errors; no run of the earlier cells at these points was made here to confirm it.
+Each command exits 1 only because model_eye has no value yet (no model). An earlier run of the same target on
+commit b774ccd, before the hold pair was widened, gave no errors either, but 282.7 and 450.0 mVppd and a phase
+error of 0.18 UI at the two points; those records were replaced by the ones above.
+
+## 5 tt on the merged design
+
+Command: `make -o deps lane CORNER=tt` on commit 7bdc058, which also drew doc/img/eye_tt.png. Output:
+bit_errors 0 of 128, eye_height_mv 578.6, eye_width_ui 0.810, energy_pj_per_bit 20.66, start_phase_error_ui
+0.105, band 8, cpu_seconds_per_bit 1.82 and cpu_seconds_total 437 at a load average near 4.5. The four corners of
+the merged design are run by CI, and their figures are in runs/ci_run_2.md.
