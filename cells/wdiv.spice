@@ -79,7 +79,9 @@ XML2p     ld        ldx       vdd       vdd  sky130_fd_pr__pfet_01v8      w=4   
 * ------------------------------------------------------------------------------
 * Word clock
 * ------------------------------------------------------------------------------
-* rclk rises two ck periods after the load edge, half an rclk period from the word change
+* rclk rises two ck periods after the load edge, half an rclk period from the
+* even half's word change; the odd half, loaded on the falling crossing, changes
+* 0.8 ns earlier
 XMR1n     rclk      b         vss       vss  sky130_fd_pr__nfet_01v8      w=2     l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58   $ drives the logic clock tree input
 XMR1p     rclk      b         vdd       vdd  sky130_fd_pr__pfet_01v8      w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58   $ drives the logic clock tree input
 
