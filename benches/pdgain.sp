@@ -19,16 +19,18 @@ Voff   off   0    0
 Xbias  en    vbn  vbp  vcm  vpark  vdd  vss  bias
 
 * ------------------------------------------------------------------------------
-* 625 MHz CML clock behind the clock mux load
+* 625 MHz clock through the lane's clock mux
 * ------------------------------------------------------------------------------
-* The sources stand for the clock mux, whose 500 ohm loads set the impedance
-* that drives the detector and the clock converter. Both start at the common
-* mode, so the latch clock couplings start settled. Crossings fall on every
-* multiple of 0.8 ns from 0.8 ns on.
+* The sources stand for the ring, as in the clocking bench, and the real clock
+* mux drives the detector and both clock converters, so the latches see the
+* lane's clock swing, edges and common mode at every corner. Both sources
+* start at the common mode. Source crossings fall on every multiple of 0.8 ns
+* from 0.8 ns on.
 Vckp   ckps  0    pwl(0 {vmid} 20p {vmid} 80p {vdd}  0.77n {vdd}  0.83n {vlow} 1.57n {vlow} 1.63n {vdd}  2.37n {vdd})  r=0.77n
 Vckn   ckns  0    pwl(0 {vmid} 20p {vmid} 80p {vlow} 0.77n {vlow} 0.83n {vdd}  1.57n {vdd}  1.63n {vlow} 2.37n {vlow}) r=0.77n
-Rckp   ckps  ckp  500
-Rckn   ckns  ckn  500
+Rckp   ckps  ringp  500
+Rckn   ckns  ringn  500
+Xmux   ringp ringn ringp ringn off  ckp  ckn  en  vdd  vss  clk_mux
 
 * ------------------------------------------------------------------------------
 * CML data 1110 1000 repeated, 50 ohm sources, phase stepped in one transient
@@ -67,6 +69,7 @@ Xpd    dp  dn  ckp  ckn  errp  errn  refp  refn  evp  evn  odp  odn  en  vbn  vd
 Xeven  evp   evn   even    en  vdd  vss  cml2cmos
 Xodd   odp   odn   odd     en  vdd  vss  cml2cmos
 Xck    ckp   ckn   ckcmos  en  vdd  vss  cml2cmos
+Xckn   ckn   ckp   ckcmosn en  vdd  vss  cml2cmos
 
 * ------------------------------------------------------------------------------
 * Pump into a held vctrl
@@ -89,9 +92,9 @@ set wr_vecnames
 * its step over the first 1 ns; the current is then averaged over one pattern
 * period (6.4 ns, four transitions) after 10 ns of settling, and over the
 * period before, whose difference shows what settling is left. The phase is
-* then referred to the detector pins. The clock reaches its pins about 0.1 UI
-* later than the data, so the source phases run from -0.5 to 0.3 UI to cover
-* -0.4 to 0.4 UI at the pins.
+* then referred to the detector pins. The clock reaches its pins about 0.12 UI
+* later than the data, so the source phases from -0.5 to 0.3 UI cover about
+* -0.38 to 0.42 UI at the pins.
 set phases = ( -0.5 -0.4 -0.3 -0.2 -0.1 0 0.1 0.2 0.3 )
 save i(vctl) ckps ckns ckp ckn dps dns dp dn
 tran 10p 156.6n 0 10p
