@@ -131,6 +131,29 @@ clock-to-output delay rises from 63 to 90 ps at tt, and the Error pulses widen
 by 9 ps, which moves the zero of the detector alone from -0.028 to -0.039 UI at
 tt.
 
+3.7 Gain bench clock weaker than the lane's
+-------------------------------------------
+
+Bench pdgain ran its nine phase points in one session with alterparam and
+reset, and on the 48 um latch its zero at tt depended on the order of the
+points (8.5). The bench now runs one transient whose data delay steps through
+the nine phases, from breakpoint-free sources. Inside 0.3 UI of the pins the
+order, a 5 ps step and separate sessions agree within 0.4 uA (runs/pdgain.md,
+section 4).
+
+Rerun at the crossed corners, that bench still put the zero at -0.165 UI at
+ff, 1.71 V, 105 C with low passives, while the detector bench there gave
+-0.025 UI. Its clock was an ideal 400 mVppd source behind 500 ohm, standing
+for the clock mux, and fed one clock converter. In the lane the mux gives 541
+to 803 mVppd into the latches (clocking bench, swing_mux_mvppd), and two
+converters load the clock line. The retiming latch's hold at 105 C with low
+passives depends on that swing (8.1). The bench now clocks the detector
+through the real clock mux, driven by the same ring stand-in as the clocking
+bench, with both clock converters as loads. The zero at that corner moved to
++0.016 UI and at tt from +0.017 to -0.008 UI, and a run costs about 75 CPU s
+instead of 55. The latch still needs a clock of about 500 mVppd or more at
+105 C with low passives, which the mux gives at every recorded corner.
+
 4 Charge pump
 =============
 
