@@ -100,3 +100,27 @@ up, and +4.2 and +20.2 uA going down, and the last window going up still changes
 There the data edges lie 0.1 UI from a clock crossing, where a half-rate detector cannot tell which clock edge is
 late, so its state depends on where it came from. Both points lie outside the fit, which takes the points within
 0.2 UI of the zero.
+
+## 5 Clock through the lane's clock mux
+
+The deck of section 4 still missed pd_zero_phase at the crossed corner ff_hot_lowv (-0.165 UI, runs/crossed.md),
+where its ideal 400 mVppd clock behind 500 ohm was weaker than the clock mux's own output. The deck now clocks the
+detector through the real clock mux, driven by the clocking bench's ring stand-in, with both clock converters as
+loads (design notes 3.7). Every figure below is from the schematic, on main as of commit 774dc15 with that deck.
+
+Command: `signoff sim signoff/incleva.toml pdgain -j 3 --out build/pd2/all` (the four rows of the locked corners
+and the six tt_range points, as CI runs them), on a machine at a load average of 7 to 10.
+
+| Point | pd_gain, uA/UI | pd_zero_phase, UI | CPU per run |
+|---|---|---|---|
+| tt | 54.7 | -0.008 | 84 s |
+| ss_hot | 51.2 | -0.017 | 85 s |
+| ss_cold | 49.5 | -0.018 | 82 s |
+| ff_cold | 65.0 | -0.002 | 82 s |
+| tt, -40 C, 1.71 / 1.80 / 1.89 V | 51.8 / 55.4 / 58.9 | -0.007 / -0.010 / -0.013 | 76 to 86 s |
+| tt, 105 C, 1.71 / 1.80 / 1.89 V | 49.8 / 53.7 / 56.9 | -0.003 / -0.008 / -0.013 | 69 to 72 s |
+
+The twelve crossed corners, run with `make crossed CROSSED_BENCHES=pdgain`, give 42.6 to 58.9 uA/UI and -0.020 to
++0.017 UI (runs/crossed.md). The point of ff_hot_lowv is kept as the rows pd_gain_ff_hot_lowv and
+pd_zero_phase_ff_hot_lowv (ff_cold's process and passives at 105 C and 1.71 V): 47.9 uA/UI and +0.016 UI in the
+crossed record.
