@@ -144,8 +144,8 @@ section 4).
 Rerun at the crossed corners, that bench still put the zero at -0.165 UI at
 ff, 1.71 V, 105 C with low passives, while the detector bench there gave
 -0.025 UI. Its clock was an ideal 400 mVppd source behind 500 ohm, standing
-for the clock mux, and fed one clock converter. In the lane the mux gives 541
-to 803 mVppd into the latches (clocking bench, swing_mux_mvppd), and two
+for the clock mux, and fed one clock converter. In the lane the mux gives 544
+to 806 mVppd into the latches (clocking bench, swing_mux_mvppd), and two
 converters load the clock line. The retiming latch's hold at 105 C with low
 passives depends on that swing (8.1). The bench now clocks the detector
 through the real clock mux, driven by the same ring stand-in as the clocking
