@@ -635,39 +635,39 @@ usually needs two runs of 12 ns.
 
 The corners of corners/crossed.toml cross process, passives, supply and
 temperature in the ways the four locked corners leave out. The notes below
-are from their first sweep (make crossed, runs/crossed.md), on the schematic.
-None of the cells was changed for them.
+come from the first sweep (make crossed, runs/crossed.md), on the schematic
+with the 48 um hold pair, the old clock converter and the earlier gain bench.
+Each ends with what the second sweep, on the repaired design, shows.
 
 8.1 Retiming latches follow their input at 105 C
 ------------------------------------------------
 
-pdgain gives pd_zero_phase of -0.12 to -0.37 UI at every crossed corner at
+pdgain gave pd_zero_phase of -0.12 to -0.37 UI at every crossed corner at
 105 C (tt at all three supplies, ff with either set of passives, ss with low
-passives), while the detector bench alone stays within 0.04 UI there. Copies
+passives), while the detector bench alone stayed within 0.04 UI there. Copies
 of the pdgain deck with the bias replaced by an ideal 50 uA fixture, first for
 the detector and then for the pump, left the zero at -0.26 and -0.29 UI, and
-the pump's single Error and Reference pulses (cp_pulse) agree within 2 %. The
-Reference output is high for only 11 % of the time at tt, 1.71 V, 105 C
-(4 % at ff, 105 C) against 50 % at -40 C. The retiming latch L2 follows the
+the pump's single Error and Reference pulses (cp_pulse) agreed within 2 %. The
+Reference output was high for only 11 % of the time at tt, 1.71 V, 105 C
+(4 % at ff, 105 C) against 50 % at -40 C. The retiming latch L2 followed the
 new bit of L1 during its own hold phase, because L1 changes at the edge where
-L2 starts holding. Reference pulses are then shortened, and the net Error
-charge leaves a positive current at the nominal lock phase.
+L2 starts holding. Reference pulses were then shortened, and the net Error
+charge left a positive current at the nominal lock phase.
 
-In the latch bench the clock pair still passes 8 % of the tail to the tracking
-pair during hold at tt and 10 to 12 % at 105 C, since the level-shifted clock
-gives the clock pair only about 170 mV of differential. At ff, 1.71 V, 105 C
-with low passives the held level falls to 180 mV and the bench latch loses
-its state (hold_mv -35), and the detector bench there reads Reference pulses
-of 134 ps and 20 bit errors.
+In the latch bench the clock pair still passed 8 % of the tail to the
+tracking pair during hold at tt and 10 to 12 % at 105 C, since the
+level-shifted clock gives the clock pair only about 170 mV of differential.
+At ff, 1.71 V, 105 C with low passives the held level fell to 180 mV and the
+latch lost its state (hold_mv -35), and the detector bench there read
+Reference pulses of 134 ps and 20 bit errors. A copy of the pdgain deck with
+the clock raised from 400 to 600 mVppd restored 50 % Reference duty.
 
-A copy of the pdgain deck at tt, 1.71 V, 105 C with the clock raised from 400
-to 600 mVppd (the clocking bench gives 590 to 740 mVppd out of the clock mux)
-restores 50 % Reference duty and moves the net current at the nominal lock
-phase from +12.8 to -0.1 uA. The latch therefore has no hold margin at 105 C
-with the 400 mVppd clock of the pdgain and detector benches. Either the latch
-needs more hold loop gain or clock steering, or the clock amplitude at the
-latch pins in the lane must be shown to stay near 600 mVppd with the real
-latch loads.
+The hold pair is now 96 um (3.6) and the gain bench takes its clock from the
+real clock mux (3.7). In the second sweep the latch holds at every corner
+(84 mV held at ff, 1.71 V, 105 C, the lowest), the detector bench makes no
+error anywhere, and the zero lies within -0.020 to +0.017 UI at all sixteen
+corners. The point at ff, 105 C, 1.71 V with low passives is kept as the rows
+pd_gain_ff_hot_lowv and pd_zero_phase_ff_hot_lowv.
 
 8.2 CTLE gain and peaking low when hot with low passives
 --------------------------------------------------------
@@ -676,46 +676,49 @@ At ff, 1.71 V, 105 C with low passives the CTLE gives -0.39 dB at DC and
 4.7 dB of peaking, and with slow transistors at the same point 0.07 dB and
 4.7 dB, against targets of 0 to 2 dB and 5 to 7 dB. Both follow gm of the
 input pair, which falls at 105 C, while the low-passive load and degeneration
-are not made up by the bias current.
+are not made up by the bias current. The cell was not changed. The lane at
+ff, 105 C, 1.71 V carries 128 bits with no error, but with a 221 mVppd eye,
+the smallest recorded. The miss is listed in signoff/pending.
 
 8.3 FLL up leg low with slow transistors and low passives
 ---------------------------------------------------------
 
-The FLL up leg gives 11.3 uA at ss, 1.71 V, -40 C with low passives against
-16 uA. Its source device runs in triode under a fixed cascode whose gate vcu
-hangs from the 10.4 kohm reference resistor. With low passives vcu rises by
-about 70 mV, and the source keeps only 70 mV of Vds.
+The FLL up leg gave 11.3 uA at ss, 1.71 V, -40 C with low passives against
+16 uA. Its source device ran in triode under a fixed cascode whose gate vcu
+hung from the reference resistor. With low passives vcu rose by about 70 mV,
+and the source kept only 70 mV of Vds. The cascode is gone and the source
+drives vctrl through its switch (4.16), so the up leg gives 15.0 to 16.5 uA
+at all sixteen corners of the second sweep.
 
 8.4 div2 does not divide at 1.71 V when hot or with low passives
 ----------------------------------------------------------------
 
-The clocking bench shows div2 stuck near balance (53 to 70 mVppd, no division)
-at tt, ff and ss at 1.71 V and 105 C, and at ss, 1.71 V, -40 C with low
-passives. The locked ss_hot fails too, which no row covers. Started with its
-nodes 200 mV apart it still does not regenerate. Its tails are set from the
-supply through a switch and a 19 kohm resistor and carry 54 to 85 uA against
-the 100 uA of the design, so the latch swing is only 110 to 170 mV, and the
-lower gm at 105 C or the lower load with low passives leaves too little
-regeneration.
+The clocking bench showed div2 stuck near balance (53 to 70 mVppd, no
+division) at tt, ff and ss at 1.71 V and 105 C, and at ss, 1.71 V, -40 C with
+low passives, and at the locked ss_hot too, which no row covers. Its tails
+carried 54 to 85 uA against 100 uA, so the latch swing was only 110 to
+170 mV. With the 3 kohm loads of 6.9 it divides at all sixteen corners of the
+second sweep, with 284 to 598 mVppd.
 
 8.5 pdgain figure depends on the order of its phase points
 ----------------------------------------------------------
 
-At tt the nine-point pdgain session gives pd_zero_phase of +0.039 UI, while
-each point run in its own session gives -0.156 UI, steady over 42 ns and
-within 0.4 uA from a 10 ps to a 0.5 ps step. The other locked corners agree
-within 0.02 UI. The earlier points leave the marginal retiming latch of 8.1
-in a state that hides the offset. Running each phase point from its own
-operating point would make the bench independent of order.
+At tt the nine-point pdgain session gave pd_zero_phase of +0.039 UI, while
+each point run in its own session gave -0.156 UI, steady over 42 ns and
+within 0.4 uA from a 10 ps to a 0.5 ps step. The other locked corners agreed
+within 0.02 UI. The earlier points left the marginal retiming latch of 8.1 in
+a state that hid the offset. The bench now runs one transient with the data
+phase stepped by breakpoint-free sources (3.7), and on the repaired latch its
+figures agree with points run alone within 0.4 uA.
 
 8.6 Converters start in the wrong state when hot or with low passives
 --------------------------------------------------------------------
 
-The demux bench fails demux_order at tt, 1.71 V, 105 C, at ff, 1.71 V, 105 C
+The demux bench failed demux_order at tt, 1.71 V, 105 C, at ff, 1.71 V, 105 C
 and at ss, 1.71 V, -40 C with low passives. The first word of three divider
-states reads all zeros and the later words are right. The bench holds both
-data inputs high from time 0, and the converter's pulse set-reset latch takes
-its state from the operating point, which at these corners is low. It then
-waits for the first input edge. The lane is not affected after its settling
-bits, but the bench should check words only after each stream's first edge,
-or the converter should start from its input level.
+states read all zeros and the later words were right. The old converter's
+pulse set-reset latch took its state from the operating point, which at these
+corners was low, and waited for the first input edge. The rebuilt converter
+(6.8, 6.10) follows its input level, and the demux bench gives every word in
+order at all three corners. The tt point is kept as the row
+demux_order_tt_hot_lowv.

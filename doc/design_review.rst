@@ -282,8 +282,13 @@ The cases are listed in the table below.
        clock at the latch pins toward the 600 mVppd that restored it on the
        old latch (design notes 8.1) rather than widen the hold pair again,
        which would slow the latch further.
-     - The latch run above. pdgain and detector at the crossed 105 C corners
-       are open (make crossed with those benches).
+     - The latch run above, and after this review the second crossed sweep
+       (Crossed corners records, section 3): the latch holds at every corner,
+       the detector makes no error, and pdgain, clocked through the real clock
+       mux, gives -0.020 to +0.017 UI at all sixteen corners; its earlier
+       400 mVppd clock still gave -0.165 UI at ff_hot_lowv (design notes 3.7).
+       Rows pd_gain_ff_hot_lowv and pd_zero_phase_ff_hot_lowv keep that
+       point in CI.
    * - G5
      - The slower mirrors keep the pump's charge but delay it. With pulses
        20 ns apart a pulse still delivers 33.7 and 36.9 fC at ss_hot, as on
@@ -397,8 +402,10 @@ The cases are listed in the table below.
        run (design notes 8.5). Every point already solves a fresh operating
        point after reset, so the cost stays near the present 117 to 138 CPU s
        a corner.
-     - Open. Nine single-point runs at tt, compared once with the bench's
-       figure, would settle it.
+     - Done after this review: the bench runs one transient with the phase
+       stepped by breakpoint-free sources and agrees with single-point
+       sessions within 0.4 uA at tt (Detector and pump gain records, section
+       4, schematic).
    * - G10
      - CI now costs about 77 CPU minutes by the records: lane 27 (4 x 6.2 to
        7.6), pdgain 20 (10 runs of 117 to 138 s), cp 10 (31 runs of 18 s), vco
