@@ -158,9 +158,11 @@ XMNGC    gcd   menb  vss   vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15 nf=1 
 * ------------------------------------------------------------------------------
 * FLL legs, 16 uA each
 * ------------------------------------------------------------------------------
-XMPFS    sf    fub   vdd   vdd  sky130_fd_pr__pfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58    ps=4.58
-XMPF     af    pge   sf    vdd  sky130_fd_pr__pfet_01v8     w=4.3   l=0.5  nf=1  ad=1.247  as=1.247  pd=9.18    ps=9.18    $ 15.5 uA at tt, narrow-width effect included
-XMPFC    vctrl vcu   af    vdd  sky130_fd_pr__pfet_01v8     w=1.28  l=0.15 nf=1  ad=0.3712 as=0.3712 pd=3.14    ps=3.14    $ fixed cascode, off the amplifier so it works with the main legs off
+* The up leg has no cascode. A cascode gate from vcu left MPF in triode, and the
+* 0.51 V between vctrl = 1.2 V and vdd = 1.71 V cannot hold the switch, MPF and a
+* cascode all in saturation over process and temperature.
+XMPFS    sf    fub   vdd   vdd  sky130_fd_pr__pfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58    ps=4.58    $ narrow, so the leak of the off leg into vctrl stays small at 105 C
+XMPF     vctrl pge   sf    vdd  sky130_fd_pr__pfet_01v8     w=3     l=0.5  nf=1  ad=0.87   as=0.87   pd=6.58    ps=6.58    $ 16 uA, L of the vbp unit so the ratio holds over corners, narrow-width effect included
 XMNFS    sfd   fdo   vss   vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58    ps=2.58
 XMNF     afd   vbn   sfd   vss  sky130_fd_pr__nfet_01v8     w=1.8   l=0.5  nf=1  ad=0.522  as=0.522  pd=4.18    ps=4.18    $ 16 uA, narrow-width effect included
 XMNFC    vctrl vcd   afd   vss  sky130_fd_pr__nfet_01v8     w=5.12  l=0.25 nf=1  ad=1.4848 as=1.4848 pd=10.82   ps=10.82

@@ -311,6 +311,35 @@ tried and put the up cascode out of saturation at ss_hot. The row stays pending.
 Meeting it needs a down path with one fast mirror instead of two, which is a
 change of topology.
 
+4.16 FLL up leg in triode
+-------------------------
+
+The FLL up leg gave 12.2 to 18.0 uA against 16 uA over the four locked and
+twelve crossed corners, with 12.2 and 13.0 uA at ss_cold_rclow and
+ss_hot_rclow. Its source MPF ran in triode at every corner (137 mV of Vds
+against 254 mV of Vdsat at tt). The fixed cascode above it took its gate from
+vcu, which sits one diode below the drop across XRA, so the source kept only
+that drop less the amount by which the narrow cascode's Vgs exceeded the
+diode's. With low passives and a fixed bias current the drop across XRA
+shrinks and leaves the source less still.
+
+Between vdd = 1.71 V and vctrl = 1.2 V the leg has 0.51 V for the switch, the
+source and a cascode, while the source alone needs 250 to 320 mV of Vdsat. A
+cascode bias of its own was tried first: a diode at four times the density of
+MPF gave the source 30 to 70 mV and a 128 um cascode 35 mV at ss_hot. That
+cascode, however, put an estimated 0.4 pF on the source node, which swings
+about 0.36 V between the off and on states and would take some 0.14 pC of the
+0.2 pC of a 12.8 ns pulse. With the leg off it also drew up to 0.14 uA from
+vctrl in the cp bench and moved cp_mismatch at ss_hot from 0.98 to 1.04 %.
+
+The cascode was removed. MPF drives vctrl directly at the L of the vbp unit, so
+the mirror ratio holds over corners, and its current changes by about 3 % over
+0.5 to 1.2 V. With the leg off, MPF is cut off for every vctrl in the range
+because its gate sits at vbp. The drop across the switch degenerates MPF, but a
+switch of 8 um instead of 2 um leaked through MPF into vctrl at 105 C and moved
+cp_mismatch by up to 0.07 %, so the switch stays at 2 um and MPF is 3 um wide.
+The main legs and their bias are unchanged. Results are in runs/cp.md.
+
 5 VCO
 =====
 

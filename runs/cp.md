@@ -88,3 +88,56 @@ table below: none is lost.
 `patch -p1 < tests/faults/cp_cascode_slip.patch` on a copy of the worktree under /tmp, then
 `signoff sim signoff/incleva.toml cp --corner tt --samples 0 -j 2`: mismatch_pct = 328 % (iup -678 uA, idn 774 uA),
 row cp_mismatch missed at tt, 17 CPU s. The fault check of `signoff run` was not run.
+
+## 6 FLL up leg
+
+The FLL up leg ran its source MPF in triode under a fixed cascode whose gate hung from vcu (design notes 4.16). The
+cascode was removed, MPF (3/0.5 um) drives vctrl directly, and the switch stays at 2 um. The FLL down leg, the main
+legs and their bias are unchanged, and the planted fault patch still applies.
+
+Commands: `signoff sim signoff/incleva.toml cp --corner CORNER --samples 0 -j 1 --out build/fll/b3_CORNER` for the
+four locked corners, and the same with corners/crossed.toml for the twelve crossed ones, 6 to 9 CPU s a run. The
+figures before the change come from the same commands with the prefix base_. The leg headroom is the least
+Vds - Vdsat over 0.5 to 1.2 V from a scratch dc sweep of the FLL legs alone (build/fll/probe.py, about 2 CPU s a
+corner), since bench cp records only the main-leg devices. The up current range is over the same sweep. The bench
+least is the least of its eight main-leg headroom figures, listed in the table below with the currents at 0.85 V.
+
+| Corner | ifll_up_ua before | ifll_up_ua | Up over 0.5 to 1.2 V, uA | ifll_dn_ua | MPF headroom, mV | Down leg headroom, mV | Bench least, mV |
+|---|---|---|---|---|---|---|---|
+| tt | 15.50 | 15.98 | 15.55 to 16.31 | 16.15 | 308 | 84 (mnf) | 83.3 (mntd) |
+| ss_hot | 15.79 | 15.54 | 15.07 to 15.86 | 15.67 | 182 | 52 (mnfc) | 35.4 (mpc) |
+| ss_cold | 14.90 | 14.99 | 14.55 to 15.30 | 15.53 | 247 | 140 (mnfc) | 98.4 (mpqo) |
+| ff_cold | 15.69 | 16.52 | 16.10 to 16.89 | 16.41 | 432 | 76 (mnf) | 72.5 (mntu) |
+| ss_cold_highv | 16.08 | 15.63 | 15.24 to 15.93 | 15.78 | 427 | 134 (mnfc) | 116.7 (mpqo) |
+| ff_hot_lowv | 14.90 | 16.39 | 15.88 to 16.78 | 16.32 | 189 | 22 (mnf) | 17.6 (mno) |
+| tt_cold_lowv | 14.57 | 15.48 | 15.02 to 15.83 | 15.91 | 250 | 105 (mnf) | 74.5 (mpqo) |
+| tt_cold | 15.26 | 15.80 | 15.38 to 16.14 | 16.03 | 340 | 107 (mnf) | 84.8 (mpqo) |
+| tt_cold_highv | 15.87 | 16.07 | 15.67 to 16.41 | 16.14 | 430 | 109 (mnf) | 95.1 (mpqo) |
+| tt_hot_lowv | 15.32 | 15.97 | 15.48 to 16.33 | 16.05 | 186 | 60 (mnf) | 58.1 (mno) |
+| tt_hot | 15.87 | 16.23 | 15.78 to 16.56 | 16.19 | 275 | 62 (mnf) | 59.2 (mno) |
+| tt_hot_highv | 16.38 | 16.44 | 16.04 to 16.77 | 16.30 | 365 | 64 (mnf) | 60.3 (mno) |
+| ss_cold_rclow | 12.25 | 14.99 | 14.55 to 15.30 | 15.17 | 247 | 79 (mnf) | 30.2 (mpqo) |
+| ss_hot_rclow | 13.03 | 15.54 | 15.07 to 15.86 | 15.20 | 182 | 34 (mnf) | 27.6 (mno) |
+| ff_hot_rchigh | 17.52 | 16.39 | 15.88 to 16.78 | 16.88 | 189 | 76 (mnfc) | 34.5 (mpc) |
+| ff_cold_rchigh | 17.95 | 16.52 | 16.10 to 16.89 | 16.83 | 432 | 141 (mnf) | 139.9 (mnc) |
+
+Both legs stay within 16 uA +-10 % at 0.85 V at all sixteen corners (up 14.99 to 16.52 uA, down 15.17 to 16.88 uA),
+and every device of both legs stays in saturation over 0.5 to 1.2 V. The main-leg headroom figures moved by at most
+0.02 mV. The pump's mismatch figures are given in the table below.
+
+| Row | Before | After | Command |
+|---|---|---|---|
+| cp_mismatch, tt | 0.5435 % | 0.5427 % | b3 runs above |
+| cp_mismatch, ss_hot | 0.9841 % | 0.9833 % | b3 runs above |
+| cp_mismatch, ss_cold | 0.9248 % | 0.9241 % | b3 runs above |
+| cp_mismatch, ff_cold | 0.4679 % | 0.4677 % | b3 runs above |
+| cp_mismatch_mc, worst of 30 at tt | 9.11 % (sample 13), 2 over 5 % | 9.10 % (sample 13), 2 over 5 % | `signoff sim signoff/incleva.toml cp --corner tt -j 2 --out build/fll/cp_mc`, 189 CPU s for 31 runs, 6.1 s each |
+
+Two designs were dropped on the way, each run at the sixteen corners (prefix a1) or at tt and ss_hot (a2). A cascode
+of 128/0.5 um on its own diode bias met the current and headroom targets (15.4 to 16.4 uA, and in the scratch sweep
+source and cascode at least 29 and 36 mV), but the leg's own bias on nt moved the main-leg headroom by 1.3 mV, and with the bias on its own switch
+the off leg still drew up to 0.14 uA from vctrl at ss_hot, which took cp_mismatch there from 0.98 to 1.04 %. The
+design without a cascode but with an 8 um switch moved cp_mismatch by up to 0.07 % at 105 C (ff_hot_lowv 0.925 to
+0.996 %) through the leakage of the off switch. The records of the twelve crossed corners in runs/crossed were
+rewritten with `tools/crossed.sh cp CORNER`, and those of the locked corners there still show the sweep before this
+change.
