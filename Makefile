@@ -66,8 +66,8 @@ corners: deps
 # ------------------------------------------------------------------------------
 
 # Every block's shortest bench at the corners of corners/crossed.toml, one run
-# at a time. The demultiplexer costs about 18 CPU minutes a run, so it takes
-# three of the crossings only.
+# at a time. The demultiplexer costs about 2.5 CPU minutes a run and takes
+# three of the crossings.
 CROSSED_CORNERS ?= ss_cold_highv ff_hot_lowv tt_cold_lowv tt_cold tt_cold_highv \
                    tt_hot_lowv tt_hot tt_hot_highv ss_cold_rclow ss_hot_rclow \
                    ff_hot_rchigh ff_cold_rchigh

@@ -7,7 +7,7 @@ out, and `make crossed` runs each block's shortest bench once at each of them. E
 schematic of every block (no layout is drawn).
 
 The sweep was run twice. The first sweep, on commit 806c4b1, found the misses of section 4. The second, on the
-repaired design (main as of commit 0f37d70, with the gain bench of commit 35dd43c and the pump of section 3.5),
+repaired design (main as of commit 0f37d70, with the gain bench of commit 35dd43c and the pump of commit 701c11e),
 gives the tables of section 3. bias, ctle and xor were not run again, because none of their cells or benches'
 circuits changed between the two sweeps; their tables are from the first sweep.
 
@@ -154,7 +154,32 @@ to 57.6 ps, edge mismatch at most 2.64 ps (the per-corner figures are in figures
 
 ### 3.5 cp
 
-CP_TABLE
+Row cp_mismatch: at most 5 %. Targets: up 100 uA, down 50 uA, FLL legs of 16 uA, every device in saturation over
+0.5 to 1.2 V (each headroom figure is the least Vds - Vdsat of one main-leg device over the sweep; the bench
+records eight). Every run is the pump of commit 701c11e, with the FLL up leg's cascode removed.
+
+| Corner | mismatch_pct | iup_ua | idn_ua | ifll_up_ua | ifll_dn_ua | least headroom, mV | Verdict |
+|---|---|---|---|---|---|---|---|
+| tt | 0.54 | 95.6 | 47.6 | 16.0 | 16.2 | 83.3 (mntd) | locked |
+| ss_hot | 0.98 | 95.3 | 47.2 | 15.5 | 15.7 | 35.4 (mpc) | locked |
+| ss_cold | 0.92 | 93.0 | 46.1 | 15.0 | 15.5 | 98.4 (mpqo) | locked |
+| ff_cold | 0.47 | 96.1 | 48.2 | 16.5 | 16.4 | 72.5 (mntu) | locked |
+| ss_cold_highv | 0.58 | 95.5 | 47.5 | 15.6 | 15.8 | 116.7 (mpqo) | pass |
+| ff_hot_lowv | 0.93 | 94.5 | 46.9 | 16.4 | 16.3 | 17.6 (mno) | pass, little headroom |
+| tt_cold_lowv | 0.84 | 93.2 | 46.2 | 15.5 | 15.9 | 74.5 (mpqo) | pass |
+| tt_cold | 0.55 | 94.6 | 47.0 | 15.8 | 16.0 | 84.8 (mpqo) | pass |
+| tt_cold_highv | 0.30 | 95.8 | 47.8 | 16.1 | 16.1 | 95.1 (mpqo) | pass |
+| tt_hot_lowv | 0.95 | 95.4 | 47.3 | 16.0 | 16.1 | 58.1 (mno) | pass |
+| tt_hot | 0.74 | 96.5 | 47.9 | 16.2 | 16.2 | 59.2 (mno) | pass |
+| tt_hot_highv | 0.55 | 97.5 | 48.5 | 16.4 | 16.3 | 60.3 (mno) | pass |
+| ss_cold_rclow | 1.69 | 92.8 | 45.6 | 15.0 | 15.2 | 30.2 (mpqo) | pass |
+| ss_hot_rclow | 1.96 | 94.8 | 46.5 | 15.5 | 15.2 | 27.6 (mno) | pass |
+| ff_hot_rchigh | 0.40 | 95.6 | 47.6 | 16.4 | 16.9 | 34.5 (mpc) | pass |
+| ff_cold_rchigh | 0.11 | 96.3 | 48.2 | 16.5 | 16.8 | 139.9 (mnc) | pass |
+
+The FLL up leg gave 11.3 and 12.1 uA at ss_cold_rclow and ss_hot_rclow in the first sweep, with its source in
+triode under a cascode. Without the cascode both legs stay within 15.0 to 16.9 uA at every corner (runs/cp.md).
+The down leg's least headroom, from a scratch sweep outside the bench, is 22 mV at ff_hot_lowv.
 
 ### 3.6 pdgain
 
@@ -193,7 +218,7 @@ The bench's own checks: no bit errors in the 126 retimed bits of its nine phase 
 | tt | 431 | 800 | 1.02 | -0.039 | 0 |
 | ss_cold_highv | 438 | 800 | 1.04 | -0.047 | 0 |
 | ff_hot_lowv | 406 | 771 | 0.96 | -0.025 | 0 |
-| tt_cold_lowv | 425 | 800 | 1.00 | -0.032 | 0 |
+| tt_cold_lowv | 433 | 800 | 1.02 | -0.041 | 0 |
 | tt_cold | 433 | 800 | 1.02 | -0.041 | 0 |
 | tt_cold_highv | 432 | 800 | 1.02 | -0.040 | 0 |
 | tt_hot_lowv | 430 | 799 | 1.03 | -0.038 | 0 |
@@ -292,7 +317,7 @@ found their causes are in runs/crossed/diagnosis.md, which was run on the first 
 | div2 does not divide | tt_hot_lowv, ff_hot_lowv, ss_cold_rclow, ss_hot_rclow, and the locked ss_hot | 53 to 70 mVppd | div2 loads 2 to 3 kohm (6.9) | divides everywhere, 284 to 598 mVppd | listed (section 5) |
 | cml2cmos duty over 55 % | ss_hot_rclow, and the locked ss_hot | 55.7 % | converter rebuilt as inverter chains (6.8) | 45.0 to 51.5 % | listed (section 5) |
 | demux_order first word | tt_hot_lowv, ff_hot_lowv, ss_cold_rclow | first word of states 1 to 3 lost | converter rebuilt; fifth converter for the odd demultiplexer (6.10 to 6.12) | in order everywhere | row demux_order_tt_hot_lowv |
-| FLL up leg 16 uA | ss_cold_rclow, ss_hot_rclow | 11.3, 12.1 uA | FLL_FIX | FLL_NOW | FLL_KEPT |
+| FLL up leg 16 uA | ss_cold_rclow, ss_hot_rclow | 11.3, 12.1 uA | up leg cascode removed (design notes 4.16) | 15.0 to 16.5 uA | listed (section 5) |
 | CTLE DC gain and peaking | ff_hot_lowv, ss_hot_rclow | -0.39 dB, 4.66 and 4.72 dB | none | unchanged (cell not changed) | signoff/pending, crossed_ctle |
 | VCO plan targets | see 3.8 | Kvco, overlap, pushing | none for these corners | as in 3.8 | signoff/pending, vco_band_overlap and vco_plan_targets |
 | latch swing 400 mVppd | ss_cold_rclow, ff_hot_lowv, ss_hot_rclow, and the locked ff_cold | 372 to 386 mVppd | none | 374 to 384 mVppd | signoff/pending, crossed_latch_swing |
@@ -301,7 +326,8 @@ found their causes are in runs/crossed/diagnosis.md, which was run on the first 
 
 No row misses at any crossed corner. Against the plan's block targets, the CTLE's gain and peaking at the two hot
 corners with low passives, the latch swing with low passives, and the VCO's pushing, overlap and Kvco targets
-still miss, as listed in signoff/pending. The clock converter's duty at ss_cold_rclow (45.03 %) sits at the edge of
+still miss, as listed in signoff/pending. The FLL legs gained no row: the logic sizes its bursts from the count
+change that each burst makes, so the leg current sets only the number of bursts. The clock converter's duty at ss_cold_rclow (45.03 %) sits at the edge of
 its 45 % target. div2 and the clock converters gained no row at the crossed corners: the full-rate lane does not
 use div2, and the converters' start state is covered by demux_order_tt_hot_lowv.
 
@@ -315,14 +341,14 @@ The CPU of each bench over the twelve crossed corners (demux over three) is give
 | ctle | 12 | 374 | not run | |
 | latch | 12 | 245 | 199 | 17 |
 | xor | 12 | 48 | not run | |
-| cp | 12 | 1231 | CP_CPU | CP_CPU_RUN |
+| cp | 12 | 1231 | 80 | 7 |
 | pdgain | 12 | 1101 | 929 | 77 |
 | vco | 12 | 3094 | 1103 | 92 |
-| detector | 12 | 4142 | 2730 | 228 |
+| detector | 12 | 4142 | 2637 | 220 |
 | clocking | 12 | 3380 | 1332 | 111 |
 | demux | 3 | 2514 | 458 | 153 |
 
-The second sweep's crossed runs took about 2.0 CPU hours where the first took 4.5, mostly because the pump's
+The second sweep's crossed runs took about 1.9 CPU hours where the first took 4.5, mostly because the pump's
 operating point no longer needs gmin stepping, the VCO bench settles each supply from its own operating point, and
 the demux deck was shortened. The detector bench is the largest part, and largely repeats what pdgain shows.
 
