@@ -1,6 +1,8 @@
 # Crossed corners: diagnostic runs
 
-These runs look for the causes of the misses in runs/crossed.md. Each one is a
+These runs looked for the causes of the first sweep's misses (runs/crossed.md,
+section 4), on that sweep's cells: the 48 um hold pair, the old clock converter
+and the earlier gain bench. Each one is a
 copy of a bench's own run deck from build/crossed/BENCH_CORNER/spec (models,
 corner and cells as signoff wrote them), with the control block replaced by
 probes or one fixture line changed, run with `ngspice -b run.sp`. No cell or
