@@ -147,9 +147,10 @@ ff, 1.71 V, 105 C with low passives, while the detector bench there gave
 for the clock mux, and fed one clock converter. In the lane the mux gives 544
 to 806 mVppd into the latches (clocking bench, swing_mux_mvppd), and two
 converters load the clock line. The retiming latch's hold at 105 C with low
-passives depends on that swing (8.1). The bench now clocks the detector
-through the real clock mux, driven by the same ring stand-in as the clocking
-bench, with both clock converters as loads. The zero at that corner moved to
+passives depends on that swing (8.1). The ideal source also stood in for an
+analog block of the lane, which a bench must not do. The bench now clocks the
+detector through the real clock mux, driven by the same ring stand-in as the
+clocking bench, with both clock converters as loads. The zero at that corner moved to
 +0.016 UI and at tt from +0.017 to -0.008 UI, and a run costs about 75 CPU s
 instead of 55. The latch still needs a clock of about 500 mVppd or more at
 105 C with low passives, which the mux gives at every recorded corner.

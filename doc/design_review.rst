@@ -236,8 +236,11 @@ The cases are listed in the table below.
        first flop to its capturing edge, and from that edge to the next
        crossing), with a project row of at least 0.2 ns on both sides at every
        corner.
-     - Open. The ss_hot lane of the converter change met with 0 errors on the
-       48 um latch (Lane bench records, section 1, schematic).
+     - After this review the clean-clone CI of 2026-12-21 ran the lane at the
+       four locked corners on the merged cells: 0 errors in 128 bits, eyes of
+       0.796 to 0.865 UI (Clean-clone CI run, 2026-12-21, section 1,
+       schematic). The printed capture slack and its row are open
+       (signoff/pending, review_capture_slack).
    * - G3
      - The wider hold pair slows the latch (clock-to-output 62.8 to 89.7 ps at
        tt, data-to-output 42.3 to 63.3 ps, schematic). Error, the XOR of L1
@@ -431,3 +434,71 @@ The cases are listed in the table below.
        once the VCO is drawn.
      - Open: a clean-clone CI record on two cores. The last one predates all
        the repairs above.
+
+5 Coverage of the second round and of the first lane's review
+=============================================================
+
+The second round of findings on the plan (F1 to F5) and the review of the
+first transistor lane (L1 to L3) are listed in the table below with the runs
+that now cover them. Every figure named there is from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 50 42
+
+   * - Case
+     - Bench, row or run
+     - State
+   * - F1
+     - None yet: the logic case that moves a locked lane to the VCO table of
+       the other temperature needs the logic and the model.
+     - Open (signoff/pending, logic and model).
+   * - F2
+     - None yet: vwin and the logic's lock rule come with the logic.
+     - Open (signoff/pending, logic and model).
+   * - F3
+     - Every command bench prints its CPU seconds (lane, and the vco and
+       pdgain decks through their post scripts). The records of each bench
+       per corner are in the Lane, VCO, Charge pump, Detector and pump gain,
+       Demux and Crossed corners records, and the whole clean-clone CI in
+       Clean-clone CI run, 2026-12-21: 39 CPU minutes and 350 s on 8 cores,
+       the lane at 0.99 to 1.17 CPU s a bit, and section 4 of that record for
+       two cores.
+     - Covered for the blocks that exist. The characterisation's 3 CPU
+       minutes a corner is open with the model (G10).
+   * - F4
+     - The vco bench runs the ring from the real bias cell with the real
+       clock mux, div2, clock converter and latch-clock loads, all on the
+       stepped supply, each supply value from its own operating point (VCO
+       bench on the bias cell and the lane's loads, section 1; Crossed
+       corners, section 3.8). vco_pushing in CI: 1.28 to 1.45 %/100 mV at the
+       four corners, 0.96 to 1.52 at the crossed ones, against 2.
+     - Covered. ring_pushing of the drawn ring comes with the layout.
+   * - F5
+     - None yet: the end-band cases need the logic.
+     - Open (signoff/pending, logic).
+   * - L1
+     - The retiming latches' hold pair is 96 um (design notes 3.6) and the
+       gain bench runs in one transient with the detector clocked through the
+       real clock mux (3.7). Rows pd_gain_tt_range and pd_zero_phase_tt_range
+       hold the typical process at -40 and 105 C and 1.71, 1.80 and 1.89 V in
+       CI (-0.013 to -0.003 UI); rows pd_gain_ff_hot_lowv and
+       pd_zero_phase_ff_hot_lowv hold the worst crossed point (+0.016 UI). The
+       crossed sweep gives -0.020 to +0.017 UI at all sixteen corners
+       (Crossed corners, section 3.6). make interior ran the transistor lane
+       at the typical process at 105 C, 1.71 V and at 85 C, 1.80 V with no
+       error in 128 bits and 0.101 and 0.106 UI of start phase error (Lane
+       bench records, section 4).
+     - Covered.
+   * - L2
+     - The pump's nodes that only leakage held now have a path when the main
+       legs are off, and the cp bench is one transient staircase (design
+       notes 4.14; Charge pump, section 1). Its one operating point completes
+       in dynamic gmin stepping with no true gmin stepping, a cp run takes
+       about 7 CPU s, and cp_mismatch_mc was rerun on it (9.10 %, pending
+       after three attempts, every sample within 0.03 % of the earlier dc
+       sweep on the second cut).
+     - Covered.
+   * - L3
+     - None yet: the model's ripple and eye agreement need the model.
+     - Open (signoff/pending, model).

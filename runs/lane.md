@@ -61,24 +61,25 @@ All at commit-time states between 806c4b1 and b774ccd, same command form with th
 
 `make interior` runs the lane at the typical process at 105 C and 1.71 V and at 85 C and 1.80 V, writing each
 command's output with its exit status to runs/lane_tt_105c_1v71.txt and runs/lane_tt_85c_1v80.txt. The records
-there were made with `make -o deps interior` on commit 7bdc058, with the 96 um hold
-pair, the second pump attempt and the resized VCO bands. Their figures:
+there were made with `make -o deps interior` on commit d98e79f (the repaired design, with the pump's FLL leg
+change), on an otherwise idle machine. Their figures:
 
 | Figure | tt, 105 C, 1.71 V | tt, 85 C, 1.80 V |
 |---|---|---|
 | bit_errors | 0 | 0 |
 | bits_compared | 128 | 128 |
 | eye_height_mv | 525.0 | 560.3 |
-| eye_width_ui | 0.813 | 0.801 |
+| eye_width_ui | 0.812 | 0.801 |
 | energy_pj_per_bit | 17.71 | 20.13 |
 | start_phase_error_ui | 0.101 | 0.106 |
 | band, vctrl_v | 9, 0.872 | 9, 0.732 |
-| cpu_seconds_per_bit | 1.73 | 1.62 |
-| cpu_seconds_total | 396 | 388 |
+| cpu_seconds_per_bit | 0.53 | 0.73 |
+| cpu_seconds_total | 117 | 170 |
 
-Each command exits 1 only because model_eye has no value yet (no model). An earlier run of the same target on
-commit b774ccd, before the hold pair was widened, gave no errors either, but 282.7 and 450.0 mVppd and a phase
-error of 0.18 UI at the two points; those records were replaced by the ones above.
+Each command exits 1 only because model_eye has no value yet (no model). The same target on commit 7bdc058, before
+the FLL leg change, gave the same figures within their last digit, at 1.73 and 1.62 CPU s a bit on a loaded
+machine. A run on commit b774ccd, before the hold pair was widened, gave no errors either, but 282.7 and 450.0
+mVppd and a phase error of 0.18 UI at the two points.
 
 ## 5 tt on the merged design
 
