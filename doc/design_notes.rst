@@ -572,7 +572,11 @@ The odd demultiplexer is now clocked on the falling crossing by a fifth
 converter with its inputs swapped, so each stream is captured on the edge
 opposite the one that launched it. By the delays measured before the change,
 both sampling points now sit about 0.5 ns into their bits at ss_hot, with about
-0.5 ns to spare before the leaking latch's early bits.
+0.5 ns to spare before the leaking latch's early bits. These delays and the
+lane runs that led to the change were made on the 48 um hold pair. With the
+96 um pair (3.6) the latch's clock-to-output at ss_hot rises from 82 to 116 ps,
+which moves each sampling point about 34 ps earlier in its bit, and the lane
+on the final cells makes no error at any corner (runs/ci_run_2.md).
 
 7 Lane bench
 ============
