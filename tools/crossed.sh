@@ -21,13 +21,11 @@ if [ "$bench" = cp ]; then
   extra=" --samples 0"
 fi
 
-# pdgain's rows over the tt range carry their own points, which --corner would
-# otherwise run at this corner too, so the corner's own point is named
-if [ "$bench" = pdgain ]; then
-  point=$(python3 tools/corner_point.py "$config" "$corner") || exit 2
-  read -r temp vdd <<< "$point"
-  extra=" --at temp=$temp --at vdd=$vdd"
-fi
+# rows with points of their own (pdgain's tt range, demux at 105 C) would also
+# run those points at this corner under --corner, so the corner's own point is named
+point=$(python3 tools/corner_point.py "$config" "$corner") || exit 2
+read -r temp vdd <<< "$point"
+extra="$extra --at temp=$temp --at vdd=$vdd"
 
 command="signoff sim $config $bench --corner $corner -j 2 --out $out$extra"
 mkdir -p runs/crossed build/crossed
@@ -38,9 +36,7 @@ timing=$(mktemp)
 /usr/bin/time -o "$timing" -f "%U %S %e" $command > "$log" 2>&1
 status=$?
 read -r user system wall < <(tail -n 1 "$timing")
-if [ "$bench" = pdgain ]; then
-  run=$(ls -d "$out/spec/$bench/${corner}_temp_"* 2>/dev/null | head -n 1)
-fi
+run=$(ls -d "$out/spec/$bench/${corner}_temp_"* 2>/dev/null | head -n 1)
 cpu=$(awk -v u="$user" -v s="$system" 'BEGIN { printf "%.1f", u + s }')
 
 {

@@ -50,9 +50,12 @@ Each run is `tools/crossed.sh BENCH CORNER`, which calls
 
 and writes runs/crossed/BENCH_CORNER.txt: the command, exit status, CPU seconds of signoff and all that it starts,
 the figures that the bench and its post script print, the phase-sweep lines, signoff's own output and its row
-table. A failed run is recorded in the same way. For pdgain the script adds `--at temp=T --at vdd=V` with the
-corner's own point (tools/corner_point.py reads it from the configuration), because --corner would otherwise
-also run the six points of the tt_range rows at that corner. The target then writes runs/crossed/figures.md, one
+table. A failed run is recorded in the same way. The script adds `--at temp=T --at vdd=V` with the corner's own
+point (tools/corner_point.py reads it from the configuration), because --corner would otherwise also run the
+points that some rows carry of their own (the six of the tt_range rows, and 105 C at 1.71 V for the ff_hot_lowv
+pdgain rows and demux_order_tt_hot_lowv) at that corner. The second sweep's pdgain records were made this way;
+its other records were made before the option was added, when each of their runs was the corner's point alone,
+and a check at tt_hot gave the same cp and xor figures both ways. The target then writes runs/crossed/figures.md, one
 table per bench with a figure a row and a corner a column, so two sweeps compare with `git diff`. The variables
 CROSSED_BENCHES, CROSSED_CORNERS and CROSSED_DEMUX select part of the sweep; for example
 `make crossed CROSSED_BENCHES=pdgain CROSSED_DEMUX=` reruns pdgain alone. signoff sim exits 1 when a row of the
