@@ -11,14 +11,16 @@ class CornerError(Exception):
     pass
 
 
-def corners(config):
-    """Every [[corner]] of config and of the files it includes, by name."""
-    config = Path(config)
-    data = tomllib.loads(config.read_text())
+def corners(config, root="."):
+    """Every [[corner]] of config and of the files it includes, by name.
+
+    Included files come first; their paths are taken from root.
+    """
+    data = tomllib.loads(Path(config).read_text())
     found = {}
     include = data.get("include", [])
     for name in [include] if isinstance(include, str) else include:
-        found.update(corners(name))
+        found.update(corners(Path(root) / name, root))
     for corner in data.get("corner", []):
         found[corner["name"]] = corner
     return found

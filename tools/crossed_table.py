@@ -14,6 +14,9 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+import corner_point  # noqa: E402
+
 CONFIG = ROOT / "corners" / "crossed.toml"
 COMMAND = re.compile(r"^command: signoff sim \S+ (\S+) --corner (\S+) ")
 FIGURE = re.compile(r"^([A-Za-z0-9_]+) = (\S+)$")
@@ -48,21 +51,11 @@ def read_record(path):
     return bench, corner, values
 
 
-def corner_names(path):
-    """Corners of a configuration, included files first."""
-    with open(path, "rb") as handle:
-        config = tomllib.load(handle)
-    names = []
-    if "include" in config:
-        names += corner_names(ROOT / config["include"])
-    return names + [corner["name"] for corner in config.get("corner", [])]
-
-
 def corner_order():
     """Every corner in order, and the crossed ones that the configuration adds itself."""
     with open(CONFIG, "rb") as handle:
         own = [corner["name"] for corner in tomllib.load(handle).get("corner", [])]
-    return corner_names(CONFIG), own
+    return list(corner_point.corners(CONFIG, ROOT)), own
 
 
 def tables(records, order, own):
