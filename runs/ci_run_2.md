@@ -79,3 +79,13 @@ identical to the 8-core run (values.csv of both runs compared). The lane cost 0.
 (201, 168, 172 and 183 s at tt, ss_hot, ss_cold and ff_cold). Both runs put CI far inside the two hours on two
 cores; the parts still to come (characterisation, train, the extracted VCO and the flow) are to be added against
 that margin.
+
+## 5 Final commit
+
+The change was then read once more, and the crossed-corner table was made to read the corner order through
+tools/corner_point.py (commit abca172; records, docs and the crossed-corner script changed in between). The whole
+CI was run again on a fresh clone of commit abca172, 8 cores, with nothing else running:
+`HOME=<empty folder> CI=true /usr/bin/time bash .ci/run`. It took 337 s of wall time and 36.5 CPU minutes (2149 s
+user, 44 s system). 127 unit tests passed, the verdict was SIGNOFF OPEN with exit 0, the fault was caught in 10 s,
+and every row value in the table of section 2 and the lane figures of section 1 came out the same. The lane cost
+0.79 to 1.06 CPU s a bit (203, 185, 222 and 261 s at tt, ss_hot, ss_cold and ff_cold).
