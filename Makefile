@@ -9,7 +9,7 @@ CORNER  ?= tt
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: deps unit test lane interior bench corners crossed clean
+.PHONY: deps model unit test lane interior bench corners crossed clean
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -22,12 +22,45 @@ deps:
 # What CI runs
 # ------------------------------------------------------------------------------
 
-unit: deps
+unit: deps model
 	$(PYTHON) -m pytest -q tests
 
 test: unit
 	$(SIGNOFF) run $(CONFIG); status=$$?; \
 	echo "==== signoff/pending ===="; cat signoff/pending; exit $$status
+
+# ------------------------------------------------------------------------------
+# Bit-level model around the Verilated logic
+# ------------------------------------------------------------------------------
+
+# Packages go first, as Verilator reads them in order. The train bench calls
+# this target itself under a lock, so a patched rtl/ rebuilds before it runs.
+RTL        ?= rtl
+RTL_FILES  := $(filter %_pkg.sv,$(wildcard $(RTL)/*.sv)) $(filter-out %_pkg.sv,$(wildcard $(RTL)/*.sv))
+MODEL_DIR  := build/model
+MODEL_CORE := model/params.cpp model/blocks.cpp model/lane_model.cpp model/scenarios.cpp model/lane_mode.cpp
+MODEL_MAIN := model/main.cpp model/verilated_logic.cpp
+MODEL_HDRS := $(wildcard model/*.h model/tests/*.h)
+MODEL_CXX  := g++ -std=c++17 -O2 -Wall -Wextra
+VERILATOR  ?= verilator
+VL_ROOT     = $(shell $(VERILATOR) --getenv VERILATOR_ROOT)
+
+model: $(MODEL_DIR)/incleva_model $(MODEL_DIR)/model_test
+
+$(MODEL_DIR)/obj/Vincleva_logic__ALL.a: $(RTL_FILES)
+	@test -n "$(RTL_FILES)" || { echo "model: no SystemVerilog in $(RTL)/" >&2; exit 1; }
+	rm -rf $(MODEL_DIR)/obj
+	$(VERILATOR) --cc --build -O2 -Wno-fatal --top-module incleva_logic --Mdir $(MODEL_DIR)/obj \
+	  -CFLAGS "-std=c++17 -O2" -MAKEFLAGS "OPT_FAST=-O2 OPT_SLOW=-O2 OPT_GLOBAL=-O2" $(RTL_FILES)
+
+$(MODEL_DIR)/incleva_model: $(MODEL_CORE) $(MODEL_MAIN) $(MODEL_HDRS) $(MODEL_DIR)/obj/Vincleva_logic__ALL.a
+	$(MODEL_CXX) -I$(MODEL_DIR)/obj -isystem $(VL_ROOT)/include -isystem $(VL_ROOT)/include/vltstd \
+	  $(MODEL_CORE) $(MODEL_MAIN) $(MODEL_DIR)/obj/Vincleva_logic__ALL.a $(MODEL_DIR)/obj/libverilated.a \
+	  -pthread -o $@
+
+$(MODEL_DIR)/model_test: $(MODEL_CORE) model/tests/test_model.cpp $(MODEL_HDRS)
+	mkdir -p $(MODEL_DIR)
+	$(MODEL_CXX) $(MODEL_CORE) model/tests/test_model.cpp -o $@
 
 # ------------------------------------------------------------------------------
 # Single benches while designing

@@ -1,0 +1,384 @@
+// ==============================================================================
+// blocks.cpp  -  front end, pump, filter, VCO and window monitor
+// ==============================================================================
+#include "blocks.h"
+
+#include <algorithm>
+#include <cmath>
+#include <stdexcept>
+
+namespace {
+
+double lerp(double a, double b, double fraction) { return a + (b - a) * fraction; }
+
+uint64_t splitmix(uint64_t& x) {
+    uint64_t z = (x += 0x9E3779B97F4A7C15ull);
+    z          = (z ^ (z >> 30)) * 0xBF58476D1CE4E5B9ull;
+    z          = (z ^ (z >> 27)) * 0x94D049BB133111EBull;
+    return z ^ (z >> 31);
+}
+
+uint64_t rotl(uint64_t x, int k) { return (x << k) | (x >> (64 - k)); }
+
+}  // namespace
+
+// ------------------------------------------------------------------------------
+// Random numbers
+// ------------------------------------------------------------------------------
+
+Rng::Rng(uint64_t seed) {
+    for (uint64_t& word : state_)
+        word = splitmix(seed);
+}
+
+uint64_t Rng::next() {
+    uint64_t result = rotl(state_[1] * 5, 7) * 9;
+    uint64_t t      = state_[1] << 17;
+    state_[2] ^= state_[0];
+    state_[3] ^= state_[1];
+    state_[1] ^= state_[2];
+    state_[0] ^= state_[3];
+    state_[2] ^= t;
+    state_[3] = rotl(state_[3], 45);
+    return result;
+}
+
+double Rng::uniform() { return static_cast<double>(next() >> 11) * 0x1.0p-53; }
+
+double Rng::gaussian() {
+    if (spare_ready_) {
+        spare_ready_ = false;
+        return spare_;
+    }
+    double radius = std::sqrt(-2.0 * std::log(1.0 - uniform()));
+    double angle  = 2.0 * M_PI * uniform();
+    spare_        = radius * std::sin(angle);
+    spare_ready_  = true;
+    return radius * std::cos(angle);
+}
+
+Prbs::Prbs(int order, uint64_t seed) {
+    switch (order) {
+    case 7:  tap_a_ = 7;  tap_b_ = 6;  break;
+    case 9:  tap_a_ = 9;  tap_b_ = 5;  break;
+    case 31: tap_a_ = 31; tap_b_ = 28; break;
+    default: throw std::invalid_argument("no PRBS" + std::to_string(order) + " polynomial");
+    }
+    mask_  = (uint64_t{1} << order) - 1;
+    state_ = seed ? (seed & mask_) : mask_;
+    if (state_ == 0)
+        throw std::invalid_argument("an all-zero LFSR state never leaves zero");
+}
+
+int Prbs::next() {
+    uint64_t bit = ((state_ >> (tap_a_ - 1)) ^ (state_ >> (tap_b_ - 1))) & 1;
+    state_       = ((state_ << 1) | bit) & mask_;
+    return static_cast<int>(bit);
+}
+
+// ------------------------------------------------------------------------------
+// Step response
+// ------------------------------------------------------------------------------
+
+StepResponse::StepResponse(const std::vector<double>& pulse_v, double step_s) : step_s_(step_s) {
+    if (pulse_v.empty())
+        throw std::invalid_argument("empty pulse response");
+    auto pulse = [&](double t) {
+        double x = t / step_s;
+        long   i = static_cast<long>(std::floor(x));
+        if (i < 0 || i >= static_cast<long>(pulse_v.size()))
+            return 0.0;
+        double next = i + 1 < static_cast<long>(pulse_v.size()) ? pulse_v[i + 1] : 0.0;
+        return lerp(pulse_v[i], next, x - i);
+    };
+
+    // past the pulse's end h repeats with the bit period; one period is kept
+    // and h is taken as its mean beyond it
+    long per_ui = static_cast<long>(std::ceil(kPulseUi / step_s));
+    long count  = static_cast<long>(pulse_v.size()) + per_ui + 1;
+    h_v_.resize(count);
+    for (long i = 0; i < count; ++i) {
+        double t = i * step_s;
+        double h = 0;
+        for (double tau = t; tau >= 0; tau -= kPulseUi)
+            h += pulse(tau);
+        h_v_[i] = h;
+    }
+    length_s_  = (count - 1) * step_s;
+    double sum = 0;
+    for (long i = count - per_ui; i < count; ++i)
+        sum += h_v_[i];
+    settled_v_ = sum / per_ui;
+}
+
+double StepResponse::operator()(double t) const {
+    if (t <= 0)
+        return 0;
+    if (t >= length_s_)
+        return settled_v_;
+    double x = t / step_s_;
+    size_t i = static_cast<size_t>(x);
+    return lerp(h_v_[i], h_v_[i + 1], x - i);
+}
+
+double StepResponse::half_rise_s() const {
+    double peak = *std::max_element(h_v_.begin(), h_v_.end());
+    for (size_t i = 1; i < h_v_.size(); ++i)
+        if (h_v_[i] >= peak / 2)
+            return (i - 1 + (peak / 2 - h_v_[i - 1]) / (h_v_[i] - h_v_[i - 1])) * step_s_;
+    return 0;
+}
+
+// ------------------------------------------------------------------------------
+// Bit streams
+// ------------------------------------------------------------------------------
+
+BitStream::BitStream(double origin_s, double ui_s)
+    : levels_(kRing), edges_(kRing), origin_s_(origin_s), ui_s_(ui_s) {}
+
+void BitStream::set_timing(long first_index, double origin_s, double ui_s) {
+    if (first_index <= generated_)
+        throw std::logic_error("bit timing changed under bits already drawn");
+    first_index_ = first_index;
+    origin_s_    = origin_s;
+    ui_s_        = ui_s;
+}
+
+long BitStream::index_at(double t) const {
+    return first_index_ + static_cast<long>(std::floor((t - origin_s_) / ui_s_));
+}
+
+void BitStream::extend(long k) {
+    if (k <= generated_)
+        return;
+    // after a long idle nothing behind the ring is wanted again
+    if (k - generated_ > kRing / 2)
+        generated_ = k - kRing / 4;
+    while (generated_ < k) {
+        ++generated_;
+        long   slot     = generated_ & (kRing - 1);
+        double nominal  = nominal_s(generated_);
+        levels_[slot]   = draw_level(generated_) ? 1 : -1;
+        edges_[slot]    = nominal + draw_offset_s(generated_, nominal);
+    }
+}
+
+int BitStream::level(long k) {
+    if (k < 0)
+        return 0;
+    extend(k);
+    if (k <= generated_ - kRing)
+        throw std::logic_error("bit " + std::to_string(k) + " has left the ring");
+    return levels_[k & (kRing - 1)];
+}
+
+double BitStream::edge_s(long k) {
+    level(k);
+    return edges_[k & (kRing - 1)];
+}
+
+// ------------------------------------------------------------------------------
+// Front end
+// ------------------------------------------------------------------------------
+
+FrontEnd::FrontEnd(const Params& p)
+    : victim_(p.pulse_v, p.pulse_step_s),
+      aggressor_(p.xtalk_v, p.pulse_step_s),
+      limit_v_(p.limit_v),
+      delay_s_(victim_.half_rise_s()) {}
+
+double FrontEnd::sum(BitStream& bits, const StepResponse& response, double t) const {
+    long last = bits.index_at(t) + 2;
+    if (last < 0)
+        return 0;
+    long first = std::max(0L, bits.index_at(t - response.length_s()) - 2);
+    double v   = bits.level(first - 1) * response.settled_v();
+    for (long k = first; k <= last; ++k) {
+        int step = bits.level(k) - bits.level(k - 1);
+        if (step)
+            v += step * response(t - bits.edge_s(k));
+    }
+    return v;
+}
+
+double FrontEnd::linear_v(BitStream& victim, BitStream& aggressor, double t) const {
+    return sum(victim, victim_, t) + sum(aggressor, aggressor_, t);
+}
+
+double FrontEnd::front_end_v(BitStream& victim, BitStream& aggressor, double t, double noise_v) const {
+    return limit_v_ * std::tanh(linear_v(victim, aggressor, t) / limit_v_) + noise_v;
+}
+
+std::optional<FrontEnd::Crossing> FrontEnd::crossing(BitStream& victim, BitStream& aggressor, long k) const {
+    int before = victim.level(k - 1);
+    int after  = victim.level(k);
+    if (before == 0 || before == after)
+        return std::nullopt;
+
+    // scan 1.2 UI about the step's half-rise point for a crossing towards the
+    // new level, then bisect the nearest one
+    constexpr int kScan   = 12;
+    double        centre  = victim.edge_s(k) + delay_s_;
+    double        span    = 0.6 * victim.ui_s();
+    double        spacing = 2 * span / kScan;
+    double        best    = -1;
+    double        t_prev  = centre - span;
+    double        v_prev  = after * linear_v(victim, aggressor, t_prev);
+    for (int i = 1; i <= kScan; ++i) {
+        double t = centre - span + i * spacing;
+        double v = after * linear_v(victim, aggressor, t);
+        if (v_prev <= 0 && v > 0 && (best < 0 || std::fabs(t_prev - centre) < std::fabs(best - centre)))
+            best = t_prev;
+        t_prev = t;
+        v_prev = v;
+    }
+    if (best < 0)
+        return std::nullopt;
+
+    double low = best, high = best + spacing;
+    double v_low = after * linear_v(victim, aggressor, low);
+    double v_high = after * linear_v(victim, aggressor, high);
+    for (int i = 0; i < 6; ++i) {
+        double middle = (low + high) / 2;
+        double v      = after * linear_v(victim, aggressor, middle);
+        if (v > 0) {
+            high   = middle;
+            v_high = v;
+        } else {
+            low   = middle;
+            v_low = v;
+        }
+    }
+    double slope = (v_high - v_low) / (high - low);
+    return Crossing{low - v_low / slope, after * slope};
+}
+
+// ------------------------------------------------------------------------------
+// Detector and pump, FLL legs, leakage
+// ------------------------------------------------------------------------------
+
+double DetectorPump::charge_c(double phase_ui) const {
+    if (phase_ui <= curve_.front().phase_ui)
+        return curve_.front().charge_c;
+    if (phase_ui >= curve_.back().phase_ui)
+        return curve_.back().charge_c;
+    auto upper = std::upper_bound(curve_.begin(), curve_.end(), phase_ui,
+                                  [](double x, const PdPoint& point) { return x < point.phase_ui; });
+    auto lower = upper - 1;
+    return lerp(lower->charge_c, upper->charge_c,
+                (phase_ui - lower->phase_ui) / (upper->phase_ui - lower->phase_ui));
+}
+
+double fll_legs_a(const Params& p, bool fll_up, bool fll_dn) {
+    return (fll_up ? p.fll_up_a : 0.0) - (fll_dn ? p.fll_dn_a : 0.0);
+}
+
+double idle_droop_a(const Params& p) { return p.idle_droop_v_per_s * (p.filter_c1_f + p.filter_c2_f); }
+
+// ------------------------------------------------------------------------------
+// Loop filter
+// ------------------------------------------------------------------------------
+
+LoopFilter::LoopFilter(double r_ohm, double c1_f, double c2_f)
+    : r_ohm_(r_ohm), c1_f_(c1_f), c2_f_(c2_f), tau_s_(r_ohm * c1_f * c2_f / (c1_f + c2_f)) {}
+
+void LoopFilter::step(double dt_s, double i_a) {
+    if (dt_s <= 0)
+        return;
+    double charge     = c1_f_ * vc1_v_ + c2_f_ * vctrl_v_ + i_a * dt_s;
+    double across     = vctrl_v_ - vc1_v_;
+    double across_end = i_a * tau_s_ / c2_f_;
+    across            = across_end + (across - across_end) * std::exp(-dt_s / tau_s_);
+    vc1_v_            = (charge - c2_f_ * across) / (c1_f_ + c2_f_);
+    vctrl_v_          = vc1_v_ + across;
+}
+
+void LoopFilter::inject(double q_c) { vctrl_v_ += q_c / c2_f_; }
+
+void LoopFilter::park(double dt_s, double vpark_v) {
+    vctrl_v_ = vpark_v;
+    vc1_v_   = vpark_v + (vc1_v_ - vpark_v) * std::exp(-dt_s / (r_ohm_ * c1_f_));
+}
+
+void LoopFilter::set(double vctrl_v, double vc1_v) {
+    vctrl_v_ = vctrl_v;
+    vc1_v_   = vc1_v;
+}
+
+void LoopFilter::clamp(double low_v, double high_v) {
+    vctrl_v_ = std::clamp(vctrl_v_, low_v, high_v);
+    vc1_v_   = std::clamp(vc1_v_, low_v, high_v);
+}
+
+// ------------------------------------------------------------------------------
+// VCO
+// ------------------------------------------------------------------------------
+
+Vco::Vco(const Params& p) {
+    for (const VcoPoint& point : p.vco) {
+        Curve& c = curves_[point.band];
+        auto   at = std::upper_bound(c.vctrl_v.begin(), c.vctrl_v.end(), point.vctrl_v);
+        c.freq_hz.insert(c.freq_hz.begin() + (at - c.vctrl_v.begin()), point.freq_hz);
+        c.vctrl_v.insert(at, point.vctrl_v);
+    }
+
+    auto nearest = [](int band, auto&& has) {
+        for (int distance = 0; distance < kBands; ++distance)
+            for (int candidate : {band - distance, band + distance})
+                if (candidate >= 0 && candidate < kBands && has(candidate))
+                    return candidate;
+        throw std::logic_error("no band to borrow from");
+    };
+    for (int band = 0; band < kBands; ++band) {
+        shape_[band]    = nearest(band, [&](int b) { return curves_[b].vctrl_v.size() >= 2; });
+        double own_park = interpolate(curves_[band], kParkV);
+        scale_[band]    = shape_[band] == band ? 1.0 : own_park / interpolate(curves_[shape_[band]], kParkV);
+        int source      = nearest(band, [&](int b) { return p.vco_pushing_pct_per_100mv.count(b) > 0; });
+        pushing_[band]  = p.vco_pushing_pct_per_100mv.at(source);
+    }
+}
+
+double Vco::interpolate(const Curve& curve, double vctrl_v) {
+    const auto& v = curve.vctrl_v;
+    const auto& f = curve.freq_hz;
+    if (v.size() == 1)
+        return f[0];
+    size_t upper = std::upper_bound(v.begin(), v.end(), vctrl_v) - v.begin();
+    upper        = std::clamp<size_t>(upper, 1, v.size() - 1);
+    return lerp(f[upper - 1], f[upper], (vctrl_v - v[upper - 1]) / (v[upper] - v[upper - 1]));
+}
+
+double Vco::freq_hz(int band, double vctrl_v) const {
+    band = std::clamp(band, 0, kBands - 1);
+    return std::max(1e6, scale_[band] * interpolate(curves_[shape_[band]], vctrl_v));
+}
+
+double Vco::freq_hz(int band, double vctrl_v, double supply_delta_v) const {
+    band = std::clamp(band, 0, kBands - 1);
+    return freq_hz(band, vctrl_v) * (1.0 + pushing_[band] / 100.0 * supply_delta_v / 0.1);
+}
+
+double Vco::pushing_pct_per_100mv(int band) const { return pushing_[std::clamp(band, 0, kBands - 1)]; }
+
+double Vco::kvco_hz_per_v(int band, double vctrl_v) const {
+    return (freq_hz(band, vctrl_v + 1e-3) - freq_hz(band, vctrl_v - 1e-3)) / 2e-3;
+}
+
+// ------------------------------------------------------------------------------
+// Window monitor
+// ------------------------------------------------------------------------------
+
+Vwin::Vwin(const Params& p)
+    : low_assert_v_(p.vwin_low_assert_v),
+      low_release_v_(p.vwin_low_release_v),
+      high_assert_v_(p.vwin_high_assert_v),
+      high_release_v_(p.vwin_high_release_v) {}
+
+void Vwin::update(double vctrl_v, bool en) {
+    if (!en) {
+        vlow_ = vhigh_ = false;
+        return;
+    }
+    vlow_  = vlow_ ? vctrl_v < low_release_v_ : vctrl_v < low_assert_v_;
+    vhigh_ = vhigh_ ? vctrl_v > high_release_v_ : vctrl_v > high_assert_v_;
+}

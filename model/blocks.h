@@ -1,0 +1,209 @@
+// ==============================================================================
+// blocks.h  -  analog blocks of the lane as measured equations
+// ==============================================================================
+#pragma once
+
+#include <cstdint>
+#include <optional>
+#include <vector>
+
+#include "params.h"
+
+constexpr double kPulseUi = 800e-12;   // bit width of the measured pulse responses
+constexpr double kXtalkUi = 0.37;      // aggressor bit start after the victim's, in UI
+
+// ------------------------------------------------------------------------------
+// Seeded random numbers and PRBS
+// ------------------------------------------------------------------------------
+
+class Rng {
+public:
+    explicit Rng(uint64_t seed);
+    double uniform();
+    double gaussian();
+
+private:
+    uint64_t next();
+    uint64_t state_[4];
+    bool     spare_ready_ = false;
+    double   spare_       = 0;
+};
+
+// Fibonacci LFSR x^a + x^b + 1 from all ones, the same sequence as incleva/prbs.py.
+class Prbs {
+public:
+    explicit Prbs(int order, uint64_t seed = 0);
+    int next();
+
+private:
+    int      tap_a_;
+    int      tap_b_;
+    uint64_t mask_;
+    uint64_t state_;
+};
+
+// ------------------------------------------------------------------------------
+// Front end: channel, pads, termination and CTLE to the latch input
+// ------------------------------------------------------------------------------
+
+// Step response of a -1 to +1 edge, halved: h(t) = sum_m pulse(t - m * 800 ps), so a
+// bit stream of edges at t_k sums to sum_k (b_k - b_k-1) h(t - t_k) at any data rate.
+class StepResponse {
+public:
+    StepResponse(const std::vector<double>& pulse_v, double step_s);
+    double operator()(double t) const;
+    double settled_v() const { return settled_v_; }
+    double length_s() const { return length_s_; }
+    double half_rise_s() const;   // first time h reaches half its peak
+
+private:
+    std::vector<double> h_v_;
+    double              step_s_;
+    double              length_s_;
+    double              settled_v_;
+};
+
+// Bits of one source with the times of their leading edges, kept in a ring.
+class BitStream {
+public:
+    BitStream(double origin_s, double ui_s);
+    virtual ~BitStream() = default;
+
+    void   set_timing(long first_index, double origin_s, double ui_s);
+    double ui_s() const { return ui_s_; }
+    double nominal_s(long k) const { return origin_s_ + (k - first_index_) * ui_s_; }
+    long   index_at(double t) const;   // the nominal bit holding time t
+
+    int    level(long k);             // +1 or -1, 0 before the first bit
+    double edge_s(long k);
+    long   drawn() const { return generated_; }
+
+protected:
+    // the level of bit k and its edge's offset from nominal, drawn once in order
+    virtual int    draw_level(long k)                   = 0;
+    virtual double draw_offset_s(long k, double nominal) = 0;
+
+private:
+    void extend(long k);
+
+    static constexpr long kRing = 1 << 14;
+    std::vector<int8_t>   levels_;
+    std::vector<double>   edges_;
+    long                  generated_ = -1;
+    long                  first_index_ = 0;
+    double                origin_s_;
+    double                ui_s_;
+};
+
+class FrontEnd {
+public:
+    explicit FrontEnd(const Params& p);
+
+    // limit_v * tanh((sum b_k pulse + sum a_k xtalk) / limit_v) + noise
+    double linear_v(BitStream& victim, BitStream& aggressor, double t) const;
+    double front_end_v(BitStream& victim, BitStream& aggressor, double t, double noise_v) const;
+
+    struct Crossing {
+        double time_s;
+        double slope_v_per_s;
+    };
+    // zero crossing of the latch input for victim edge k, if the waveform makes one
+    std::optional<Crossing> crossing(BitStream& victim, BitStream& aggressor, long k) const;
+
+    double delay_s() const { return delay_s_; }
+    double limit_v() const { return limit_v_; }
+
+private:
+    double sum(BitStream& bits, const StepResponse& response, double t) const;
+
+    StepResponse victim_;
+    StepResponse aggressor_;
+    double       limit_v_;
+    double       delay_s_;
+};
+
+// ------------------------------------------------------------------------------
+// Detector and pump, FLL legs, loop filter
+// ------------------------------------------------------------------------------
+
+// Net pump charge into vctrl per data transition against data phase, from bench
+// pdgain; held at its end values outside the sweep.
+class DetectorPump {
+public:
+    explicit DetectorPump(const Params& p) : curve_(p.pd_charge) {}
+    double charge_c(double phase_ui) const;
+
+private:
+    std::vector<PdPoint> curve_;
+};
+
+double fll_legs_a(const Params& p, bool fll_up, bool fll_dn);
+double idle_droop_a(const Params& p);
+
+// Series R with C1 from vctrl, C2 from vctrl to ground.
+class LoopFilter {
+public:
+    LoopFilter(double r_ohm, double c1_f, double c2_f);
+
+    void step(double dt_s, double i_a);          // exact for a constant current
+    void inject(double q_c);                      // charge into vctrl at once
+    void park(double dt_s, double vpark_v);       // vctrl held, C1 charging through R
+    void set(double vctrl_v, double vc1_v);
+    void clamp(double low_v, double high_v);
+
+    double vctrl_v() const { return vctrl_v_; }
+    double vc1_v() const { return vc1_v_; }
+    double tau_s() const { return tau_s_; }
+
+private:
+    double r_ohm_;
+    double c1_f_;
+    double c2_f_;
+    double tau_s_;
+    double vctrl_v_ = 0;
+    double vc1_v_   = 0;
+};
+
+// ------------------------------------------------------------------------------
+// VCO and window monitor
+// ------------------------------------------------------------------------------
+
+// f(band, vctrl) by interpolation of the measured table. A band measured only at
+// 0.85 V takes the shape of the nearest band with a curve, scaled to its own point.
+class Vco {
+public:
+    explicit Vco(const Params& p);
+
+    double freq_hz(int band, double vctrl_v) const;
+    double freq_hz(int band, double vctrl_v, double supply_delta_v) const;
+    double pushing_pct_per_100mv(int band) const;
+    double kvco_hz_per_v(int band, double vctrl_v) const;
+
+private:
+    struct Curve {
+        std::vector<double> vctrl_v;
+        std::vector<double> freq_hz;
+    };
+    static double interpolate(const Curve& curve, double vctrl_v);
+
+    Curve  curves_[kBands];
+    int    shape_[kBands];
+    double scale_[kBands];
+    double pushing_[kBands];
+};
+
+class Vwin {
+public:
+    explicit Vwin(const Params& p);
+    void update(double vctrl_v, bool en);
+    bool vlow() const { return vlow_; }
+    bool vhigh() const { return vhigh_; }
+
+private:
+    double low_assert_v_;
+    double low_release_v_;
+    double high_assert_v_;
+    double high_release_v_;
+    bool   vlow_  = false;
+    bool   vhigh_ = false;
+};

@@ -1,0 +1,168 @@
+// ==============================================================================
+// lane_mode.cpp  -  trained state and waveform for the transistor lane
+// ==============================================================================
+//
+// PATTERN, one record a line, '#' starts a comment:
+//
+//   start_phase_ui  0.2            data phase at the pattern's start, from the detector's zero
+//   victim          0110 1011 ...  victim bits, oldest first; lines add up, spaces are ignored
+//   aggressor       1100 0101 ...  the same number of aggressor bits
+//
+// OUT, written after the pattern has run:
+//
+//   band            8              code at lock
+//   vctrl_v         0.7331         mean over the 2 us before the pattern
+//   lock_us         38.21          from reset release
+//   pd_zero_ui      -0.008
+//   data_phase_ui   0.003          mean data phase over those 2 us, from pd_zero_ui
+//   start_phase_ui  0.2
+//   ui_s            8e-10
+//   bits            190
+//   step_s          4e-11
+//   noise_v_rms     0.002          left out of the waveform below
+//   rj_ps_rms       1.5            in the data edges, and so in the waveform
+//   clock           1.2034e-09     one line a detector clock crossing
+//   wave            0 -0.2311      time and latch-input voltage, differential
+//
+// Times are from the start of the pattern's first victim bit at the far-end
+// source, with the start phase applied.
+
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <sstream>
+#include <stdexcept>
+
+#include "scenarios.h"
+
+namespace {
+
+struct Pattern {
+    double           start_phase_ui = 0;
+    bool             has_phase      = false;
+    std::vector<int> victim;
+    std::vector<int> aggressor;
+};
+
+Pattern read_pattern(const std::string& path) {
+    std::ifstream file(path);
+    if (!file)
+        throw std::runtime_error(path + ": cannot be opened");
+    Pattern     pattern;
+    std::string raw;
+    int         number = 0;
+    while (std::getline(file, raw)) {
+        ++number;
+        std::istringstream words(raw.substr(0, raw.find('#')));
+        std::string        key;
+        if (!(words >> key))
+            continue;
+        auto fail = [&](const std::string& what) {
+            throw std::runtime_error(path + ":" + std::to_string(number) + ": " + what);
+        };
+        if (key == "start_phase_ui") {
+            std::string value, extra;
+            if (pattern.has_phase || !(words >> value) || (words >> extra))
+                fail("start_phase_ui takes one value, once");
+            char*  end   = nullptr;
+            double phase = std::strtod(value.c_str(), &end);
+            if (*end != '\0' || !std::isfinite(phase) || std::fabs(phase) >= 0.5)
+                fail("start_phase_ui must be a number inside +-0.5");
+            pattern.start_phase_ui = phase;
+            pattern.has_phase      = true;
+        } else if (key == "victim" || key == "aggressor") {
+            auto& bits = key == "victim" ? pattern.victim : pattern.aggressor;
+            for (std::string group; words >> group;)
+                for (char c : group) {
+                    if (c != '0' && c != '1')
+                        fail(std::string("'") + c + "' is not a bit");
+                    bits.push_back(c - '0');
+                }
+        } else {
+            fail("unknown key " + key);
+        }
+    }
+    if (!pattern.has_phase)
+        throw std::runtime_error(path + ": no start_phase_ui");
+    if (pattern.victim.empty() || pattern.victim.size() != pattern.aggressor.size())
+        throw std::runtime_error(path + ": victim and aggressor must have the same number of bits, at least one");
+    return pattern;
+}
+
+}  // namespace
+
+void lane(const Params& p, const LogicFactory& factory, const std::string& pattern_path, const std::string& out_path,
+          Report& report) {
+    Pattern    pattern = read_pattern(pattern_path);
+    Stimulus   s;
+    Session    session(p, factory, s);
+    LaneModel& lane = *session.lane;
+
+    lane.reset(4 / kRefHz);
+    auto rise = await_stable_lock(lane, 150e-6, 30e-6);
+    if (!rise)
+        throw std::runtime_error("lane: no lock from reset within 150 us");
+
+    // state over the last 2 us before the pattern
+    double phase_sum = 0, vctrl_sum = 0;
+    long   phases = 0, clocks = 0;
+    lane.on_phase = [&](double phase) { phase_sum += phase; ++phases; };
+    lane.on_clock = [&](double) { vctrl_sum += lane.vctrl_v(); ++clocks; };
+    lane.run_for(2e-6);
+    lane.on_phase = nullptr;
+    if (phases == 0 || clocks == 0)
+        throw std::runtime_error("lane: no data transition reached the pump after lock");
+    int    band       = lane.outputs().band;
+    double vctrl_v    = vctrl_sum / clocks;
+    double data_phase = phase_sum / phases - p.pd_zero_ui;
+
+    // the pattern, from a bit not yet drawn
+    double ui     = lane.ui_s();
+    long   first  = lane.set_pattern(pattern.victim, pattern.aggressor, pattern.start_phase_ui);
+    double origin = lane.victim().nominal_s(first) - pattern.start_phase_ui * ui;
+    double stop   = origin + pattern.victim.size() * ui + lane.front_end().delay_s() + 2 * ui;
+    std::vector<double> instants;
+    lane.on_clock = [&](double c) {
+        if (c >= origin)
+            instants.push_back(c - origin);
+    };
+    lane.run_for(stop - lane.now_s());
+    lane.on_clock = nullptr;
+
+    std::ofstream out(out_path);
+    if (!out)
+        throw std::runtime_error(out_path + ": cannot be written");
+    char line[96];
+    auto put = [&](const char* key, double value) {
+        std::snprintf(line, sizeof line, "%-15s %.9g\n", key, value);
+        out << line;
+    };
+    out << "# written by incleva_model lane from " << pattern_path << "\n";
+    put("band", band);
+    put("vctrl_v", vctrl_v);
+    put("lock_us", (*rise - lane.release_s()) * 1e6);
+    put("pd_zero_ui", p.pd_zero_ui);
+    put("data_phase_ui", data_phase);
+    put("start_phase_ui", pattern.start_phase_ui);
+    put("ui_s", ui);
+    put("bits", static_cast<double>(pattern.victim.size()));
+    put("step_s", p.pulse_step_s);
+    put("noise_v_rms", p.noise_v_rms);
+    put("rj_ps_rms", s.rj_s_rms * 1e12);
+    for (double c : instants)
+        put("clock", c);
+    for (double t = 0; origin + t <= stop; t += p.pulse_step_s) {
+        double v = lane.front_end().front_end_v(lane.victim(), lane.aggressor(), origin + t, 0.0);
+        std::snprintf(line, sizeof line, "wave            %.9g %.9g\n", t, v);
+        out << line;
+    }
+    if (!out)
+        throw std::runtime_error(out_path + ": write failed");
+
+    report.figure("band", band);
+    report.figure("vctrl_v", vctrl_v);
+    report.figure("lock_us", (*rise - lane.release_s()) * 1e6);
+    report.figure("data_phase_ui", data_phase);
+    report.figure("pattern_bits", static_cast<double>(pattern.victim.size()));
+    report.figure("clock_instants", static_cast<double>(instants.size()));
+}

@@ -1,0 +1,499 @@
+// ==============================================================================
+// scenarios.cpp  -  training, tracking and jitter runs of the model
+// ==============================================================================
+#include "scenarios.h"
+
+#include <algorithm>
+#include <array>
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <sstream>
+#include <stdexcept>
+
+namespace {
+
+constexpr double kTargetHz     = 625e6;
+constexpr double kLockTimeout  = 150e-6;
+constexpr double kHold         = 30e-6;     // two 1024-cycle lock checks and margin
+constexpr double kResetHold    = 4 / kRefHz;
+constexpr double kWakeTimeout  = 50e-6;
+constexpr long   kTrackBits    = 1000000;
+constexpr double kPpm          = 300e-6;
+constexpr double kJtolHz       = 5e6;
+constexpr long   kJtolBits     = 50000;
+constexpr double kJtolStart    = 0.1;
+constexpr double kJtolStep     = 1.5;
+constexpr double kJtolMax      = 4.0;
+constexpr int    kJtolHalvings = 4;
+constexpr double kJtfUiPp      = 0.1;
+
+constexpr std::array<double, 3> kIdles         = {0.5e-3, 1.5e-3, 10e-3};
+constexpr std::array<double, 5> kRefreshPoints = {0.1, 0.3, 0.5, 0.7, 0.9};
+constexpr std::array<double, 18> kJtfHz        = {0.1e6, 0.3e6, 0.6e6, 1e6, 1.5e6, 2e6, 3e6, 4e6, 5e6,
+                                                  6e6,   7e6,   8e6,   10e6, 12e6, 15e6, 20e6, 25e6, 30e6};
+
+std::string format(const char* pattern, double value) {
+    char text[256];
+    std::snprintf(text, sizeof text, pattern, value);
+    return text;
+}
+
+std::string assumptions(const Params& p, const Stimulus& s) {
+    return format("noise %.2f mV rms", p.noise_v_rms * 1e3) + format(", random jitter %.2f ps rms", s.rj_s_rms * 1e12) +
+           format(", ripple %.0f mVpp", s.ripple_v_pp * 1e3) + format(" at %.0f MHz", s.ripple_hz / 1e6) +
+           format(", seed %.0f", static_cast<double>(s.seed));
+}
+
+struct Tally {
+    long bits = 0;
+    void add(const Session& session) { bits += session.lane->bits(); }
+};
+
+bool locked(LaneModel& lane) { return lane.outputs().lock; }
+
+// ------------------------------------------------------------------------------
+// Least-squares fit of the clock phase for one jitter frequency
+// ------------------------------------------------------------------------------
+
+class SineFit {
+public:
+    explicit SineFit(double freq_hz) : freq_hz_(freq_hz) {}
+
+    void add(double t, double y) {
+        double w = 2 * M_PI * freq_hz_ * t;
+        double basis[4] = {1.0, t * freq_hz_, std::sin(w), std::cos(w)};
+        for (int i = 0; i < 4; ++i) {
+            for (int j = 0; j < 4; ++j)
+                normal_[i][j] += basis[i] * basis[j];
+            right_[i] += basis[i] * y;
+        }
+    }
+
+    // amplitude of the fitted sinusoid, with offset and drift removed
+    double amplitude() const {
+        double a[4][5];
+        for (int i = 0; i < 4; ++i) {
+            for (int j = 0; j < 4; ++j)
+                a[i][j] = normal_[i][j];
+            a[i][4] = right_[i];
+        }
+        for (int col = 0; col < 4; ++col) {
+            int pivot = col;
+            for (int row = col + 1; row < 4; ++row)
+                if (std::fabs(a[row][col]) > std::fabs(a[pivot][col]))
+                    pivot = row;
+            if (std::fabs(a[pivot][col]) < 1e-300)
+                throw std::runtime_error("jitter transfer: singular fit");
+            std::swap(a[col], a[pivot]);
+            for (int row = 0; row < 4; ++row) {
+                if (row == col)
+                    continue;
+                double factor = a[row][col] / a[col][col];
+                for (int k = col; k < 5; ++k)
+                    a[row][k] -= factor * a[col][k];
+            }
+        }
+        return std::hypot(a[2][4] / a[2][2], a[3][4] / a[3][3]);
+    }
+
+private:
+    double freq_hz_;
+    double normal_[4][4] = {};
+    double right_[4]     = {};
+};
+
+// ------------------------------------------------------------------------------
+// Lock from reset
+// ------------------------------------------------------------------------------
+
+void lock_times(const Params& p, const LogicFactory& factory, Report& report, Tally& tally) {
+    Vco    vco(p);
+    int    band = band_holding(vco, kTargetHz);
+    double park = vco.freq_hz(band, kParkV);
+    struct Target {
+        std::string name;
+        double      hz;
+    };
+    std::vector<Target> targets = {
+        {"at_0v60", vco.freq_hz(band, 0.6)}, {"at_0v85", park}, {"at_1v10", vco.freq_hz(band, 1.1)}};
+    if (band + 1 < kBands)
+        targets.push_back({"between_above", (park + vco.freq_hz(band + 1, kParkV)) / 2});
+    if (band > 0)
+        targets.push_back({"between_below", (park + vco.freq_hz(band - 1, kParkV)) / 2});
+
+    double worst    = 0;
+    int    unlocked = 0;
+    for (const Target& target : targets) {
+        Stimulus s;
+        s.ref_hz    = target.hz / 8;
+        s.data_ui_s = 1 / (2 * target.hz);
+        Session session(p, factory, s);
+        session.lane->reset(kResetHold);
+        auto   rise = await_stable_lock(*session.lane, kLockTimeout, kHold);
+        double us   = rise ? (*rise - session.lane->release_s()) * 1e6 : kLockTimeout * 1e6;
+        if (!rise) {
+            ++unlocked;
+            report.note("lock: no lock within " + format("%.0f us", kLockTimeout * 1e6) + " for the target " +
+                        target.name + format(" (%.3f MHz); its figure is that bound", target.hz / 1e6));
+        }
+        report.figure("lock_us_" + target.name, us);
+        report.figure("lock_band_" + target.name, session.lane->outputs().band);
+        worst = std::max(worst, us);
+        tally.add(session);
+    }
+    report.figure("lock_us", worst);
+    report.figure("lock_targets", static_cast<double>(targets.size()));
+    report.figure("unlocked_targets", unlocked);
+    report.note(format("lock: from reset release to a lock that held %.0f us, worst of the targets at 0.6, 0.85 and", kHold * 1e6) +
+                format(" 1.1 V of band %.0f and midway to its neighbours' park points, the reference at", band) +
+                " target/8 and the data at 16 times it, model");
+}
+
+// ------------------------------------------------------------------------------
+// Idle and wake
+// ------------------------------------------------------------------------------
+
+struct Wake {
+    std::optional<double> relock_s;
+    double                drift_v;   // of C1, which holds the loop's frequency
+};
+
+Wake wake(LaneModel& lane, double vc1_before_v, Report& report) {
+    if (locked(lane))
+        report.note("relock: lock was still high at the wake request");
+    lane.apb_write(reg::kCtrl, reg::kEnable);
+    double requested = lane.now_s();
+    double drift_v   = lane.vc1_v() - vc1_before_v;
+    auto   rise      = await_stable_lock(lane, kWakeTimeout, kHold);
+    return {rise ? std::optional<double>(*rise - requested) : std::nullopt, drift_v};
+}
+
+// Idles for idle_s and wakes; the first whole refresh seen gives its length.
+Wake idle_and_wake(LaneModel& lane, double idle_s, double& refresh_s, Report& report) {
+    double vc1_v = lane.vc1_v();
+    lane.apb_write(reg::kCtrl, reg::kEnable | reg::kIdle);
+    double end  = lane.now_s() + idle_s;
+    bool   en   = lane.outputs().en;
+    double rose = -1;
+    while (lane.now_s() < end) {
+        if (!lane.run_until([&] { return lane.outputs().en != en; }, end - lane.now_s()))
+            break;
+        en = lane.outputs().en;
+        if (en)
+            rose = lane.now_s();
+        else if (rose >= 0 && refresh_s == 0)
+            refresh_s = lane.now_s() - rose;
+    }
+    return wake(lane, vc1_v, report);
+}
+
+void relock_times(const Params& p, const LogicFactory& factory, Report& report, Tally& tally) {
+    Stimulus s;
+    Session  session(p, factory, s);
+    LaneModel& lane = *session.lane;
+    lane.reset(kResetHold);
+    if (!await_stable_lock(lane, kLockTimeout, kHold)) {
+        report.note("relock: the lane did not lock from reset at 625 MHz, so no wake was run");
+        tally.add(session);
+        return;
+    }
+    report.figure("lock_band", lane.outputs().band);
+    report.figure("lock_vctrl_v", lane.vctrl_v());
+
+    double worst = 0, drift = 0, refresh_s = 0;
+    int    wakes = 0, failed = 0;
+    auto   record = [&](const Wake& w, const std::string& name) {
+        ++wakes;
+        drift = std::max(drift, std::fabs(w.drift_v));
+        double us = w.relock_s ? *w.relock_s * 1e6 : kWakeTimeout * 1e6;
+        if (!w.relock_s) {
+            ++failed;
+            report.note("relock: no lock within " + format("%.0f us", kWakeTimeout * 1e6) + " of the wake " + name +
+                        "; its figure is that bound");
+        }
+        worst = std::max(worst, us);
+        return us;
+    };
+
+    for (double idle_s : kIdles) {
+        double us = record(idle_and_wake(lane, idle_s, refresh_s, report), format("after %.1f ms", idle_s * 1e3));
+        report.figure(format("relock_us_idle_%.1fms", idle_s * 1e3), us);
+    }
+
+    int refresh_wakes = 0;
+    if (refresh_s <= 0) {
+        report.note("relock: no idle refresh was seen, so no wake was requested during one");
+    } else {
+        report.figure("refresh_us", refresh_s * 1e6);
+        for (double point : kRefreshPoints) {
+            double vc1_v = lane.vc1_v();
+            lane.apb_write(reg::kCtrl, reg::kEnable | reg::kIdle);
+            lane.run_until([&] { return !lane.outputs().en; }, 10e-6);
+            if (!lane.run_until([&] { return lane.outputs().en; }, 1e-3)) {
+                report.note("relock: no refresh came within 1 ms of idle entry");
+                break;
+            }
+            lane.run_for(point * refresh_s);
+            double us = record(wake(lane, vc1_v, report), format("at %.0f %% of a refresh", point * 100));
+            report.figure(format("relock_us_refresh_%.0fpct", point * 100), us);
+            ++refresh_wakes;
+        }
+    }
+    report.figure("relock_us", worst);
+    report.figure("relock_wakes", wakes);
+    report.figure("relock_refresh_wakes", refresh_wakes);
+    report.figure("relock_failures", failed);
+    report.figure("idle_drift_mv", drift * 1e3);
+    report.note("relock: from the write that ends idle to a lock that held " + format("%.0f us", kHold * 1e6) +
+                ", longest over idles of 0.5, 1.5 and 10 ms and wakes through a refresh, " + assumptions(p, s) +
+                ", model");
+    tally.add(session);
+}
+
+// ------------------------------------------------------------------------------
+// Tracking at +-300 ppm
+// ------------------------------------------------------------------------------
+
+void tracking(const Params& p, const LogicFactory& factory, Report& report, Tally& tally) {
+    long tracked = kTrackBits;
+    for (int sign : {+1, -1}) {
+        std::string name = sign > 0 ? "plus300ppm" : "minus300ppm";
+        Stimulus    s;
+        s.data_ui_s   = kUi / (1 + sign * kPpm);
+        s.victim_prbs = 31;
+        Session    session(p, factory, s);
+        LaneModel& lane = *session.lane;
+        lane.reset(kResetHold);
+        lane.apb_write(reg::kCtrl, reg::kEnable | reg::kPrbs31);
+        if (!lane.run_until([&] { return locked(lane); }, kLockTimeout))
+            report.note("tracking " + name + ": no lock within " + format("%.0f us", kLockTimeout * 1e6) +
+                        ", so the errors are counted from then");
+
+        lane.start_count();
+        long falls = lane.lock_falls();
+        lane.apb_write(reg::kPrbsErrors, 0);
+        lane.run_until([&] { return lane.count().compared >= kTrackBits; }, 2 * kTrackBits * s.data_ui_s);
+        ErrorCount count = lane.count();
+        lane.stop_count();
+        uint32_t logic_errors = lane.apb_read(reg::kPrbsErrors);
+
+        report.figure("errors_" + name, count.errors);
+        report.figure("slips_" + name, count.slips);
+        report.figure("lock_falls_" + name, lane.lock_falls() - falls);
+        report.figure("logic_prbs_errors_" + name, logic_errors);
+        tracked = std::min(tracked, count.compared);
+        tally.add(session);
+        if (sign > 0)
+            report.note("tracking: model estimate of bit errors from lock on, PRBS31 data 300 ppm off the "
+                        "reference, " + assumptions(p, s) + "; a slip counts as an error");
+    }
+    report.figure("tracked_bits", tracked);
+}
+
+// ------------------------------------------------------------------------------
+// Sinusoidal jitter tolerance at 5 MHz
+// ------------------------------------------------------------------------------
+
+void jitter_tolerance(const Params& p, const LogicFactory& factory, Report& report, Tally& tally) {
+    Stimulus s;
+    s.victim_prbs = 31;
+    std::unique_ptr<Session> session;
+    long                     fewest = kJtolBits * 2;
+    int                      trials = 0;
+
+    auto fresh = [&] {
+        if (session)
+            tally.add(*session);
+        session = std::make_unique<Session>(p, factory, s);
+        session->lane->reset(kResetHold);
+        bool ok = session->lane->run_until([&] { return locked(*session->lane); }, kLockTimeout);
+        session->lane->run_for(5e-6);
+        return ok;
+    };
+    auto trial = [&](double amplitude) {
+        if (!session || !locked(*session->lane))
+            if (!fresh())
+                return false;
+        LaneModel& lane   = *session->lane;
+        double     cycles = std::ceil(kJtolBits * lane.ui_s() * kJtolHz);
+        lane.set_sinusoid(amplitude, kJtolHz);
+        lane.start_count();
+        lane.run_for(cycles / kJtolHz);
+        ErrorCount count = lane.count();
+        lane.stop_count();
+        lane.set_sinusoid(0, kJtolHz);
+        lane.run_for(5e-6);
+        ++trials;
+        fewest = std::min(fewest, count.compared);
+        return count.errors == 0 && count.compared > 0;
+    };
+
+    double good = 0, bad = -1;
+    for (double a = kJtolStart; a <= kJtolMax; a *= kJtolStep) {
+        if (!trial(a)) {
+            bad = a;
+            break;
+        }
+        good = a;
+    }
+    if (bad < 0)
+        report.note(format("jitter tolerance: no error up to %.2f UIpp, where the search stops", good));
+    else
+        for (int i = 0; i < kJtolHalvings; ++i) {
+            double middle = (good + bad) / 2;
+            (trial(middle) ? good : bad) = middle;
+        }
+    if (session)
+        tally.add(*session);
+
+    report.figure("jtol_5mhz_uipp", good);
+    report.figure("jtol_first_failing_uipp", bad);
+    report.figure("jtol_bits", fewest);
+    report.figure("jtol_trials", trials);
+    report.note("jitter tolerance: largest 5 MHz sinusoid with no error over each trial's bits, PRBS31, " +
+                assumptions(p, s) + ", model estimate");
+}
+
+// ------------------------------------------------------------------------------
+// Jitter transfer
+// ------------------------------------------------------------------------------
+
+void jitter_transfer(const Params& p, const LogicFactory& factory, Report& report, Tally& tally) {
+    Stimulus   s;
+    Session    session(p, factory, s);
+    LaneModel& lane = *session.lane;
+    lane.reset(kResetHold);
+    if (!await_stable_lock(lane, kLockTimeout, kHold)) {
+        report.note("jitter transfer: the lane did not lock from reset, so no transfer was measured");
+        tally.add(session);
+        return;
+    }
+
+    std::vector<double> gains;
+    long                bits = 0;
+    for (double f : kJtfHz) {
+        double ui = lane.ui_s();
+        lane.set_sinusoid(kJtfUiPp, f);
+        double start = lane.now_s();
+        lane.run_for(std::ceil(std::max(2.0, 2e-6 * f)) / f);
+
+        SineFit fit(f);
+        double  previous = 0;
+        bool    first    = true;
+        lane.on_clock    = [&](double c) {
+            double x = c / ui;
+            double y = first ? x - std::round(x) : x - std::round(x - previous);
+            first    = false;
+            previous = y;
+            fit.add(c - start, y);
+            ++bits;
+        };
+        lane.run_for(std::ceil(std::max(5.0, 5e-6 * f)) / f);
+        lane.on_clock = nullptr;
+        lane.set_sinusoid(0, f);
+        gains.push_back(fit.amplitude() / (kJtfUiPp / 2));
+        lane.run_for(2e-6);
+    }
+
+    std::vector<double> db;
+    for (double g : gains)
+        db.push_back(20 * std::log10(g / gains.front()));
+    double peaking   = *std::max_element(db.begin(), db.end());
+    double bandwidth = kJtfHz.back();
+    bool   found     = false;
+    for (size_t i = 1; i < db.size() && !found; ++i)
+        if (db[i] < -3) {
+            double fraction = (-3 - db[i - 1]) / (db[i] - db[i - 1]);
+            bandwidth       = kJtfHz[i - 1] * std::pow(kJtfHz[i] / kJtfHz[i - 1], fraction);
+            found           = true;
+        }
+    if (!found)
+        report.note(format("jitter transfer: no point 3 dB down up to %.0f MHz; the bandwidth is printed as that", bandwidth / 1e6));
+
+    report.figure("jtf_bandwidth_mhz", bandwidth / 1e6);
+    report.figure("jtf_peaking_db", peaking);
+    report.figure("jtf_low_gain_db", 20 * std::log10(gains.front()));
+    for (size_t i = 0; i < db.size(); ++i)
+        report.figure(format("jtf_db_%.1fmhz", kJtfHz[i] / 1e6), db[i]);
+    report.figure("jtf_bits", bits);
+    report.note(format("jitter transfer: data phase to recovered clock phase, %.2f UIpp sinusoids on PRBS7,", kJtfUiPp) +
+                " gain against the lowest frequency's, " + assumptions(p, s) + ", model");
+    tally.add(session);
+}
+
+}  // namespace
+
+// ------------------------------------------------------------------------------
+// Report
+// ------------------------------------------------------------------------------
+
+void Report::figure(const std::string& name, double value) { lines_.push_back({true, name, value}); }
+
+void Report::note(const std::string& text) { lines_.push_back({false, text, 0}); }
+
+std::optional<double> Report::find(const std::string& name) const {
+    for (const Line& line : lines_)
+        if (line.is_figure && line.name == name)
+            return line.value;
+    return std::nullopt;
+}
+
+void Report::print(std::ostream& out) const {
+    for (const Line& line : lines_) {
+        bool whole = std::fabs(line.value) < 1e15 && line.value == std::floor(line.value);
+        if (line.is_figure)
+            out << line.name << " = " << format(whole ? "%.0f" : "%.6g", line.value) << "\n";
+        else
+            out << line.name << "\n";
+    }
+}
+
+// ------------------------------------------------------------------------------
+// Shared steps
+// ------------------------------------------------------------------------------
+
+std::optional<double> await_stable_lock(LaneModel& lane, double timeout_s, double hold_s) {
+    double deadline = lane.now_s() + timeout_s;
+    for (;;) {
+        if (!locked(lane) && !lane.run_until([&] { return locked(lane); }, deadline - lane.now_s()))
+            return std::nullopt;
+        double rise = lane.lock_rise_s();
+        if (!lane.run_until([&] { return !locked(lane); }, hold_s))
+            return rise;
+        if (lane.now_s() >= deadline)
+            return std::nullopt;
+    }
+}
+
+int band_holding(const Vco& vco, double freq_hz) {
+    int    best     = 0;
+    double distance = 1e300;
+    bool   inside   = false;
+    for (int band = 0; band < kBands; ++band) {
+        bool   holds = vco.freq_hz(band, 0.6) <= freq_hz && freq_hz <= vco.freq_hz(band, 1.1);
+        double d     = std::fabs(vco.freq_hz(band, kParkV) - freq_hz);
+        if ((holds && !inside) || (holds == inside && d < distance)) {
+            best     = band;
+            distance = d;
+            inside   = holds;
+        }
+    }
+    return best;
+}
+
+void train(const Params& p, const LogicFactory& factory, Report& report) {
+    Tally tally;
+    lock_times(p, factory, report, tally);
+    relock_times(p, factory, report, tally);
+    tracking(p, factory, report, tally);
+    jitter_tolerance(p, factory, report, tally);
+    jitter_transfer(p, factory, report, tally);
+
+    Stimulus s;
+    report.figure("noise_v_rms", p.noise_v_rms);
+    report.figure("rj_ps_rms", s.rj_s_rms * 1e12);
+    report.figure("ripple_mvpp", s.ripple_v_pp * 1e3);
+    report.figure("seed", static_cast<double>(s.seed));
+    report.figure("bits", tally.bits);
+}
