@@ -136,16 +136,8 @@ double StepResponse::half_rise_s() const {
 BitStream::BitStream(double origin_s, double ui_s)
     : levels_(kRing), edges_(kRing), origin_s_(origin_s), ui_s_(ui_s) {}
 
-void BitStream::set_timing(long first_index, double origin_s, double ui_s) {
-    if (first_index <= generated_)
-        throw std::logic_error("bit timing changed under bits already drawn");
-    first_index_ = first_index;
-    origin_s_    = origin_s;
-    ui_s_        = ui_s;
-}
-
 long BitStream::index_at(double t) const {
-    return first_index_ + static_cast<long>(std::floor((t - origin_s_) / ui_s_));
+    return static_cast<long>(std::floor((t - origin_s_) / ui_s_));
 }
 
 void BitStream::extend(long k) {
@@ -187,22 +179,40 @@ FrontEnd::FrontEnd(const Params& p)
       limit_v_(p.limit_v),
       delay_s_(victim_.half_rise_s()) {}
 
-double FrontEnd::sum(BitStream& bits, const StepResponse& response, double t) const {
-    long last = bits.index_at(t) + 2;
+void FrontEnd::gather(BitStream& bits, const StepResponse& response, double first_s, double last_s,
+                      Terms& terms) const {
+    terms.step.clear();
+    terms.edge_s.clear();
+    terms.settled_v = 0;
+    long last       = bits.index_at(last_s) + 2;
     if (last < 0)
-        return 0;
-    long first = std::max(0L, bits.index_at(t - response.length_s()) - 2);
-    double v   = bits.level(first - 1) * response.settled_v();
+        return;
+    long first      = std::max(0L, bits.index_at(first_s - response.length_s()) - 2);
+    terms.settled_v = bits.level(first - 1) * response.settled_v();
     for (long k = first; k <= last; ++k) {
         int step = bits.level(k) - bits.level(k - 1);
-        if (step)
-            v += step * response(t - bits.edge_s(k));
+        if (step) {
+            terms.step.push_back(step);
+            terms.edge_s.push_back(bits.edge_s(k));
+        }
     }
+}
+
+double FrontEnd::evaluate(const Terms& terms, const StepResponse& response, double t) const {
+    double v = terms.settled_v;
+    for (size_t i = 0; i < terms.step.size(); ++i)
+        v += terms.step[i] * response(t - terms.edge_s[i]);
     return v;
 }
 
+double FrontEnd::window_v(double t) const {
+    return evaluate(victim_terms_, victim_, t) + evaluate(aggressor_terms_, aggressor_, t);
+}
+
 double FrontEnd::linear_v(BitStream& victim, BitStream& aggressor, double t) const {
-    return sum(victim, victim_, t) + sum(aggressor, aggressor_, t);
+    gather(victim, victim_, t, t, victim_terms_);
+    gather(aggressor, aggressor_, t, t, aggressor_terms_);
+    return window_v(t);
 }
 
 double FrontEnd::front_end_v(BitStream& victim, BitStream& aggressor, double t, double noise_v) const {
@@ -216,41 +226,53 @@ std::optional<FrontEnd::Crossing> FrontEnd::crossing(BitStream& victim, BitStrea
         return std::nullopt;
 
     // scan 1.2 UI about the step's half-rise point for a crossing towards the
-    // new level, then bisect the nearest one
-    constexpr int kScan   = 12;
+    // new level, then narrow the nearest one by false position
+    constexpr int kScan   = 6;
     double        centre  = victim.edge_s(k) + delay_s_;
     double        span    = 0.6 * victim.ui_s();
     double        spacing = 2 * span / kScan;
-    double        best    = -1;
-    double        t_prev  = centre - span;
-    double        v_prev  = after * linear_v(victim, aggressor, t_prev);
+    gather(victim, victim_, centre - span, centre + span, victim_terms_);
+    gather(aggressor, aggressor_, centre - span, centre + span, aggressor_terms_);
+
+    double low = 0, high = 0, v_low = 0, v_high = 0;
+    bool   found  = false;
+    double t_prev = centre - span;
+    double v_prev = after * window_v(t_prev);
     for (int i = 1; i <= kScan; ++i) {
         double t = centre - span + i * spacing;
-        double v = after * linear_v(victim, aggressor, t);
-        if (v_prev <= 0 && v > 0 && (best < 0 || std::fabs(t_prev - centre) < std::fabs(best - centre)))
-            best = t_prev;
+        double v = after * window_v(t);
+        if (v_prev <= 0 && v > 0 && (!found || std::fabs(t_prev - centre) < std::fabs(low - centre))) {
+            low = t_prev, high = t, v_low = v_prev, v_high = v;
+            found = true;
+        }
         t_prev = t;
         v_prev = v;
     }
-    if (best < 0)
+    if (!found)
         return std::nullopt;
 
-    double low = best, high = best + spacing;
-    double v_low = after * linear_v(victim, aggressor, low);
-    double v_high = after * linear_v(victim, aggressor, high);
-    for (int i = 0; i < 6; ++i) {
-        double middle = (low + high) / 2;
-        double v      = after * linear_v(victim, aggressor, middle);
+    // Illinois steps: an end kept twice running has its value halved, so a
+    // curved bracket still closes from both sides
+    int    moved = 0;
+    double t     = low;
+    for (int i = 0; i < 8 && high - low > 0.2e-12; ++i) {
+        t        = low - v_low * (high - low) / (v_high - v_low);
+        double v = after * window_v(t);
+        if (v == 0)
+            break;
         if (v > 0) {
-            high   = middle;
-            v_high = v;
+            high = t, v_high = v;
+            v_low /= moved == 1 ? 2 : 1;
+            moved = 1;
         } else {
-            low   = middle;
-            v_low = v;
+            low = t, v_low = v;
+            v_high /= moved == -1 ? 2 : 1;
+            moved = -1;
         }
     }
-    double slope = (v_high - v_low) / (high - low);
-    return Crossing{low - v_low / slope, after * slope};
+    constexpr double kDelta = 1e-12;
+    double           slope  = (window_v(t + kDelta) - window_v(t - kDelta)) / (2 * kDelta);
+    return Crossing{t - window_v(t) / slope, slope};
 }
 
 // ------------------------------------------------------------------------------
@@ -298,11 +320,6 @@ void LoopFilter::inject(double q_c) { vctrl_v_ += q_c / c2_f_; }
 void LoopFilter::park(double dt_s, double vpark_v) {
     vctrl_v_ = vpark_v;
     vc1_v_   = vpark_v + (vc1_v_ - vpark_v) * std::exp(-dt_s / (r_ohm_ * c1_f_));
-}
-
-void LoopFilter::set(double vctrl_v, double vc1_v) {
-    vctrl_v_ = vctrl_v;
-    vc1_v_   = vc1_v;
 }
 
 void LoopFilter::clamp(double low_v, double high_v) {

@@ -69,9 +69,8 @@ public:
     BitStream(double origin_s, double ui_s);
     virtual ~BitStream() = default;
 
-    void   set_timing(long first_index, double origin_s, double ui_s);
     double ui_s() const { return ui_s_; }
-    double nominal_s(long k) const { return origin_s_ + (k - first_index_) * ui_s_; }
+    double nominal_s(long k) const { return origin_s_ + k * ui_s_; }
     long   index_at(double t) const;   // the nominal bit holding time t
 
     int    level(long k);             // +1 or -1, 0 before the first bit
@@ -90,7 +89,6 @@ private:
     std::vector<int8_t>   levels_;
     std::vector<double>   edges_;
     long                  generated_ = -1;
-    long                  first_index_ = 0;
     double                origin_s_;
     double                ui_s_;
 };
@@ -111,10 +109,21 @@ public:
     std::optional<Crossing> crossing(BitStream& victim, BitStream& aggressor, long k) const;
 
     double delay_s() const { return delay_s_; }
-    double limit_v() const { return limit_v_; }
 
 private:
-    double sum(BitStream& bits, const StepResponse& response, double t) const;
+    // the edges that can move the latch input between two times, so that a
+    // crossing search reads the bit streams once
+    struct Terms {
+        double              settled_v = 0;
+        std::vector<double> step;
+        std::vector<double> edge_s;
+    };
+    void   gather(BitStream& bits, const StepResponse& response, double first_s, double last_s, Terms& terms) const;
+    double evaluate(const Terms& terms, const StepResponse& response, double t) const;
+    double window_v(double t) const;
+
+    mutable Terms victim_terms_;
+    mutable Terms aggressor_terms_;
 
     StepResponse victim_;
     StepResponse aggressor_;
@@ -148,7 +157,6 @@ public:
     void step(double dt_s, double i_a);          // exact for a constant current
     void inject(double q_c);                      // charge into vctrl at once
     void park(double dt_s, double vpark_v);       // vctrl held, C1 charging through R
-    void set(double vctrl_v, double vc1_v);
     void clamp(double low_v, double high_v);
 
     double vctrl_v() const { return vctrl_v_; }

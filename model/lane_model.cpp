@@ -71,7 +71,6 @@ LaneModel::LaneModel(const Params& p, std::unique_ptr<Logic> logic, const Stimul
       victim_(s),
       aggressor_(s.data_ui_s),
       noise_(s.seed * 0x9E3779B97F4A7C15ull + 1),
-      pd_zero_ui_(p.pd_zero_ui),
       next_ref_s_(0.5 / s.ref_hz) {
     eval();
 }

@@ -106,7 +106,6 @@ public:
     long                lock_falls() const { return lock_falls_; }
     long                bits() const { return bits_; }
     double              ui_s() const { return victim_.ui_s(); }
-    double              pd_zero_ui() const { return pd_zero_ui_; }
     VictimStream&       victim() { return victim_; }
     AggressorStream&    aggressor() { return aggressor_; }
     const FrontEnd&     front_end() const { return front_; }
@@ -143,7 +142,6 @@ private:
     VictimStream           victim_;
     AggressorStream        aggressor_;
     Rng                    noise_;
-    double                 pd_zero_ui_;
 
     LogicInputs  in_;
     LogicOutputs out_;

@@ -49,26 +49,17 @@ public:
 using LogicFactory = std::function<std::unique_ptr<Logic>()>;
 
 // ------------------------------------------------------------------------------
-// Register map
+// Registers the model writes
 // ------------------------------------------------------------------------------
 
 namespace reg {
-constexpr uint8_t  kCtrl        = 0x00;
-constexpr uint8_t  kStatus      = 0x04;
-constexpr uint8_t  kBand        = 0x08;
-constexpr uint8_t  kFreqError   = 0x0C;
-constexpr uint8_t  kPrbsErrors  = 0x10;
-constexpr uint8_t  kLockTime    = 0x14;
+constexpr uint8_t  kCtrl       = 0x00;
+constexpr uint8_t  kStatus     = 0x04;
+constexpr uint8_t  kPrbsErrors = 0x10;
 
-constexpr uint32_t kEnable      = 1u << 0;
-constexpr uint32_t kHalf        = 1u << 1;
-constexpr uint32_t kIdle        = 1u << 2;
-constexpr uint32_t kPrbs31      = 1u << 3;
+constexpr uint32_t kEnable     = 1u << 0;
+constexpr uint32_t kIdle       = 1u << 2;
+constexpr uint32_t kPrbs31     = 1u << 3;
 
-constexpr uint32_t kLock        = 1u << 0;
-constexpr uint32_t kCalDone     = 1u << 1;
-constexpr uint32_t kNoBand      = 1u << 2;
-constexpr uint32_t kFllTimeout  = 1u << 3;
-constexpr uint32_t kLostLock    = 1u << 4;
-constexpr uint32_t kPrbsSync    = 1u << 5;
+constexpr uint32_t kPrbsSync   = 1u << 5;
 }  // namespace reg

@@ -200,6 +200,7 @@ void relock_times(const Params& p, const LogicFactory& factory, Report& report, 
     }
     report.figure("lock_band", lane.outputs().band);
     report.figure("lock_vctrl_v", lane.vctrl_v());
+    report.figure("lock_kvco_mhz_per_v", Vco(p).kvco_hz_per_v(lane.outputs().band, lane.vctrl_v()) / 1e6);
 
     double worst = 0, drift = 0, refresh_s = 0;
     int    wakes = 0, failed = 0;
@@ -277,11 +278,13 @@ void tracking(const Params& p, const LogicFactory& factory, Report& report, Tall
         ErrorCount count = lane.count();
         lane.stop_count();
         uint32_t logic_errors = lane.apb_read(reg::kPrbsErrors);
+        uint32_t status       = lane.apb_read(reg::kStatus);
 
         report.figure("errors_" + name, count.errors);
         report.figure("slips_" + name, count.slips);
         report.figure("lock_falls_" + name, lane.lock_falls() - falls);
         report.figure("logic_prbs_errors_" + name, logic_errors);
+        report.figure("logic_prbs_sync_" + name, (status & reg::kPrbsSync) ? 1 : 0);
         tracked = std::min(tracked, count.compared);
         tally.add(session);
         if (sign > 0)
@@ -431,13 +434,6 @@ void jitter_transfer(const Params& p, const LogicFactory& factory, Report& repor
 void Report::figure(const std::string& name, double value) { lines_.push_back({true, name, value}); }
 
 void Report::note(const std::string& text) { lines_.push_back({false, text, 0}); }
-
-std::optional<double> Report::find(const std::string& name) const {
-    for (const Line& line : lines_)
-        if (line.is_figure && line.name == name)
-            return line.value;
-    return std::nullopt;
-}
 
 void Report::print(std::ostream& out) const {
     for (const Line& line : lines_) {

@@ -16,7 +16,6 @@ public:
     void figure(const std::string& name, double value);
     void note(const std::string& text);
     void print(std::ostream& out) const;
-    std::optional<double> find(const std::string& name) const;
 
 private:
     struct Line {
