@@ -48,6 +48,7 @@ std::string assumptions(const Params& p, const Stimulus& s) {
 struct Tally {
     long bits = 0;
     void add(const Session& session) { bits += session.lane->bits(); }
+    std::string since(long start) const { return format(", %.0f bits simulated", static_cast<double>(bits - start)); }
 };
 
 bool locked(LaneModel& lane) { return lane.outputs().lock; }
@@ -108,6 +109,7 @@ private:
 // ------------------------------------------------------------------------------
 
 void lock_times(const Params& p, const LogicFactory& factory, Report& report, Tally& tally) {
+    long   start = tally.bits;
     Vco    vco(p);
     int    band = band_holding(vco, kTargetHz);
     double park = vco.freq_hz(band, kParkV);
@@ -147,7 +149,7 @@ void lock_times(const Params& p, const LogicFactory& factory, Report& report, Ta
     report.figure("unlocked_targets", unlocked);
     report.note(format("lock: from reset release to a lock that held %.0f us, worst of the targets at 0.6, 0.85 and", kHold * 1e6) +
                 format(" 1.1 V of band %.0f and midway to its neighbours' park points, the reference at", band) +
-                " target/8 and the data at 16 times it, model");
+                " target/8 and the data at 16 times it, " + assumptions(p, Stimulus()) + tally.since(start) + ", model");
 }
 
 // ------------------------------------------------------------------------------
@@ -189,6 +191,7 @@ Wake idle_and_wake(LaneModel& lane, double idle_s, double& refresh_s, Report& re
 }
 
 void relock_times(const Params& p, const LogicFactory& factory, Report& report, Tally& tally) {
+    long     start = tally.bits;
     Stimulus s;
     Session  session(p, factory, s);
     LaneModel& lane = *session.lane;
@@ -246,10 +249,10 @@ void relock_times(const Params& p, const LogicFactory& factory, Report& report, 
     report.figure("relock_refresh_wakes", refresh_wakes);
     report.figure("relock_failures", failed);
     report.figure("idle_drift_mv", drift * 1e3);
+    tally.add(session);
     report.note("relock: from the write that ends idle to a lock that held " + format("%.0f us", kHold * 1e6) +
                 ", longest over idles of 0.5, 1.5 and 10 ms and wakes through a refresh, " + assumptions(p, s) +
-                ", model");
-    tally.add(session);
+                tally.since(start) + ", model");
 }
 
 // ------------------------------------------------------------------------------
@@ -257,11 +260,12 @@ void relock_times(const Params& p, const LogicFactory& factory, Report& report, 
 // ------------------------------------------------------------------------------
 
 void tracking(const Params& p, const LogicFactory& factory, Report& report, Tally& tally) {
-    long tracked = kTrackBits;
+    long     start   = tally.bits;
+    long     tracked = kTrackBits;
+    Stimulus s;
     for (int sign : {+1, -1}) {
         std::string name = sign > 0 ? "plus300ppm" : "minus300ppm";
-        Stimulus    s;
-        s.data_ui_s   = kUi / (1 + sign * kPpm);
+        s.data_ui_s      = kUi / (1 + sign * kPpm);
         s.victim_prbs = 31;
         Session    session(p, factory, s);
         LaneModel& lane = *session.lane;
@@ -287,11 +291,11 @@ void tracking(const Params& p, const LogicFactory& factory, Report& report, Tall
         report.figure("logic_prbs_sync_" + name, (status & reg::kPrbsSync) ? 1 : 0);
         tracked = std::min(tracked, count.compared);
         tally.add(session);
-        if (sign > 0)
-            report.note("tracking: model estimate of bit errors from lock on, PRBS31 data 300 ppm off the "
-                        "reference, " + assumptions(p, s) + "; a slip counts as an error");
     }
     report.figure("tracked_bits", tracked);
+    report.note(format("tracking: model estimate of bit errors over %.0f bits from lock on, PRBS31 data 300 ppm", tracked) +
+                " off the reference either way, " + assumptions(p, s) + tally.since(start) +
+                "; a slip counts as an error");
 }
 
 // ------------------------------------------------------------------------------
@@ -299,6 +303,7 @@ void tracking(const Params& p, const LogicFactory& factory, Report& report, Tall
 // ------------------------------------------------------------------------------
 
 void jitter_tolerance(const Params& p, const LogicFactory& factory, Report& report, Tally& tally) {
+    long     start = tally.bits;
     Stimulus s;
     s.victim_prbs = 31;
     std::unique_ptr<Session> session;
@@ -354,8 +359,8 @@ void jitter_tolerance(const Params& p, const LogicFactory& factory, Report& repo
     report.figure("jtol_first_failing_uipp", bad);
     report.figure("jtol_bits", fewest);
     report.figure("jtol_trials", trials);
-    report.note("jitter tolerance: largest 5 MHz sinusoid with no error over each trial's bits, PRBS31, " +
-                assumptions(p, s) + ", model estimate");
+    report.note(format("jitter tolerance: largest 5 MHz sinusoid with no error over %.0f bits, PRBS31, ", fewest) +
+                assumptions(p, s) + tally.since(start) + ", model estimate");
 }
 
 // ------------------------------------------------------------------------------
@@ -363,6 +368,7 @@ void jitter_tolerance(const Params& p, const LogicFactory& factory, Report& repo
 // ------------------------------------------------------------------------------
 
 void jitter_transfer(const Params& p, const LogicFactory& factory, Report& report, Tally& tally) {
+    long       start = tally.bits;
     Stimulus   s;
     Session    session(p, factory, s);
     LaneModel& lane = *session.lane;
@@ -420,9 +426,10 @@ void jitter_transfer(const Params& p, const LogicFactory& factory, Report& repor
     for (size_t i = 0; i < db.size(); ++i)
         report.figure(format("jtf_db_%.1fmhz", kJtfHz[i] / 1e6), db[i]);
     report.figure("jtf_bits", bits);
-    report.note(format("jitter transfer: data phase to recovered clock phase, %.2f UIpp sinusoids on PRBS7,", kJtfUiPp) +
-                " gain against the lowest frequency's, " + assumptions(p, s) + ", model");
     tally.add(session);
+    report.note(format("jitter transfer: data phase to recovered clock phase, %.2f UIpp sinusoids on PRBS7,", kJtfUiPp) +
+                format(" gain against the lowest frequency's, %.0f bits fitted, ", bits) + assumptions(p, s) +
+                tally.since(start) + ", model");
 }
 
 }  // namespace
