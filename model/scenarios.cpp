@@ -381,29 +381,8 @@ void jitter_transfer(const Params& p, const LogicFactory& factory, Report& repor
 
     std::vector<double> gains;
     long                bits = 0;
-    for (double f : kJtfHz) {
-        double ui = lane.ui_s();
-        lane.set_sinusoid(kJtfUiPp, f);
-        double start = lane.now_s();
-        lane.run_for(std::ceil(std::max(2.0, 2e-6 * f)) / f);
-
-        SineFit fit(f);
-        double  previous = 0;
-        bool    first    = true;
-        lane.on_clock    = [&](double c) {
-            double x = c / ui;
-            double y = first ? x - std::round(x) : x - std::round(x - previous);
-            first    = false;
-            previous = y;
-            fit.add(c - start, y);
-            ++bits;
-        };
-        lane.run_for(std::ceil(std::max(5.0, 5e-6 * f)) / f);
-        lane.on_clock = nullptr;
-        lane.set_sinusoid(0, f);
-        gains.push_back(fit.amplitude() / (kJtfUiPp / 2));
-        lane.run_for(2e-6);
-    }
+    for (double f : kJtfHz)
+        gains.push_back(transfer_gain(lane, f, kJtfUiPp, bits));
 
     std::vector<double> db;
     for (double g : gains)
@@ -455,6 +434,32 @@ void Report::print(std::ostream& out) const {
 // ------------------------------------------------------------------------------
 // Shared steps
 // ------------------------------------------------------------------------------
+
+// The recovered clock's phase is fitted with an offset, a drift and the
+// jitter's sinusoid over whole cycles, after at least 2 us of settling.
+double transfer_gain(LaneModel& lane, double freq_hz, double amplitude_ui_pp, long& bits) {
+    double ui = lane.ui_s();
+    lane.set_sinusoid(amplitude_ui_pp, freq_hz);
+    double start = lane.now_s();
+    lane.run_for(std::ceil(std::max(2.0, 2e-6 * freq_hz)) / freq_hz);
+
+    SineFit fit(freq_hz);
+    double  previous = 0;
+    bool    first    = true;
+    lane.on_clock    = [&](double c) {
+        double x = c / ui;
+        double y = first ? x - std::round(x) : x - std::round(x - previous);
+        first    = false;
+        previous = y;
+        fit.add(c - start, y);
+        ++bits;
+    };
+    lane.run_for(std::ceil(std::max(5.0, 5e-6 * freq_hz)) / freq_hz);
+    lane.on_clock = nullptr;
+    lane.set_sinusoid(0, freq_hz);
+    lane.run_for(2e-6);
+    return fit.amplitude() / (amplitude_ui_pp / 2);
+}
 
 std::optional<double> await_stable_lock(LaneModel& lane, double timeout_s, double hold_s) {
     double deadline = lane.now_s() + timeout_s;

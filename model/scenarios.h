@@ -38,6 +38,9 @@ std::optional<double> await_stable_lock(LaneModel& lane, double timeout_s, doubl
 // band whose 0.6 to 1.1 V span holds freq_hz, nearest its park point
 int band_holding(const Vco& vco, double freq_hz);
 
+// recovered clock phase over data phase for a small sinusoid, from lock
+double transfer_gain(LaneModel& lane, double freq_hz, double amplitude_ui_pp, long& bits);
+
 void train(const Params& p, const LogicFactory& factory, Report& report);
 void lane(const Params& p, const LogicFactory& factory, const std::string& pattern_path,
           const std::string& out_path, Report& report);

@@ -2,6 +2,7 @@
 // test_model.cpp  -  known answers of the model's blocks and harness
 // ==============================================================================
 #include <cmath>
+#include <complex>
 #include <cstdio>
 #include <fstream>
 #include <functional>
@@ -274,6 +275,25 @@ void harness(const Params& p) {
         point.charge_c = 0;
     count = track(silent, 300, 40000, locked);
     expect(count.errors > 100, "a silent detector makes errors, " + std::to_string(count.errors));
+
+    // the loop of the architecture, L = 2 Kpd Kvco Z / s counting 2 UI a VCO
+    // cycle, with Kpd the curve's slope at half the transitions and Z the
+    // filter; the detector's charge comes about a UI after the data edge
+    LaneModel loop(p, std::make_unique<StandinLogic>(), Stimulus());
+    loop.reset(4 / kRefHz);
+    expect(loop.run_until([&] { return loop.outputs().lock; }, 60e-6), "locks for the transfer");
+    loop.run_for(5e-6);
+    double kvco = Vco(p).kvco_hz_per_v(loop.outputs().band, loop.vctrl_v());
+    double kpd  = (9.45e-15 - (-8.05e-15)) / 0.2 * 0.5 / kUi;
+    for (double f : {1e6, 10e6, 20e6}) {
+        std::complex<double> s(0, 2 * M_PI * f);
+        double               r = p.filter_r_ohm, c1 = p.filter_c1_f, c2 = p.filter_c2_f;
+        auto z    = (1.0 + s * r * c1) / (s * (c1 + c2) * (1.0 + s * r * c1 * c2 / (c1 + c2)));
+        auto gain = 2 * kpd * kvco * z / s * std::exp(-s * kUi);
+        long bits = 0;
+        near(20 * std::log10(transfer_gain(loop, f, 0.1, bits)), 20 * std::log10(std::abs(gain / (1.0 + gain))), 0.3,
+             "jitter transfer at " + std::to_string(f / 1e6) + " MHz against the linear loop");
+    }
 
     // idle keeps vctrl within the droop, and wake relocks
     LaneModel lane(p, std::make_unique<StandinLogic>(), Stimulus());
