@@ -1,0 +1,334 @@
+// ==============================================================================
+// incleva_fll.sv  -  charge-pump bursts to the target frequency
+// ==============================================================================
+
+module incleva_fll
+  import incleva_pkg::*;
+(
+  input  logic                       clk_i,
+  input  logic                       rst_ni,
+  input  logic                       run_i,
+  input  logic                       single_i,
+  input  logic                       nominal_i,
+  input  logic                       meter_done_i,
+  input  logic signed [CountWidth:0] meter_error_i,
+  output logic                       meter_start_o,
+  output logic                       up_o,
+  output logic                       dn_o,
+  output logic                       done_o,
+  output logic                       timeout_o
+);
+
+  typedef enum logic [3:0] {
+    FllIdle,
+    FllMeasureFirst,
+    FllMeasureSecond,
+    FllUpdate,
+    FllDivide,
+    FllClamp,
+    FllSize,
+    FllBurst,
+    FllGap,
+    FllDone,
+    FllHold
+  } fll_state_e;
+
+  // errors are kept in counts of a 512-cycle window (0.098 % each)
+  localparam int unsigned ErrorWidth = 16;
+  localparam int          DeltaMin   = 4;
+
+  fll_state_e                    state_q, state_d;
+  logic signed [CountWidth:0]    first_q, first_d;
+  logic signed [ErrorWidth-1:0]  current_q, current_d;
+  logic signed [ErrorWidth-1:0]  previous_q, previous_d;
+  logic                          previous_valid_q, previous_valid_d;
+  logic                          last_q, last_d;
+  logic                          up_q, up_d;
+  logic [BurstWidth-1:0]         burst_q, burst_d;
+  logic [BurstWidth-1:0]         remaining_q, remaining_d;
+  logic [GainWidth-1:0]          gain_q, gain_d;
+  logic [TimerWidth-1:0]         timer_q, timer_d;
+  logic [TimerWidth-1:0]         elapsed_q, elapsed_d;
+  logic [11:0]                   numerator_q, numerator_d;
+  logic [11:0]                   quotient_q, quotient_d;
+  logic [7:0]                    remainder_q, remainder_d;
+  logic [7:0]                    divisor_q, divisor_d;
+  logic [3:0]                    steps_q, steps_d;
+
+  // ----------------------------------------------------------------------------
+  // Window results
+  // ----------------------------------------------------------------------------
+
+  logic signed [ErrorWidth-1:0] single_error;
+  logic signed [ErrorWidth-1:0] double_error;
+  logic                         first_small;
+  logic                         double_small;
+  logic                         secant;
+
+  assign single_error = ErrorWidth'(meter_error_i) <<< 1;
+  assign double_error = ErrorWidth'(first_q) + ErrorWidth'(meter_error_i);
+  assign first_small  = (magnitude(meter_error_i) <= (CountWidth + 1)'(1));
+  assign double_small = (double_error <= ErrorWidth'(FllTolerance)) &&
+                        (double_error >= -ErrorWidth'(FllTolerance));
+
+  // ----------------------------------------------------------------------------
+  // Secant gain from the previous burst
+  // ----------------------------------------------------------------------------
+
+  logic signed [ErrorWidth:0] change;
+  logic signed [ErrorWidth:0] delta;
+  logic [GainWidth:0]         gain_double;
+  logic [GainWidth-1:0]       gain_half;
+  logic [GainWidth:0]         gain_low;
+  logic [GainWidth:0]         gain_high;
+  logic [8:0]                 partial;
+  logic [GainWidth-1:0]       gain_up;
+  logic [GainWidth-1:0]       gain_down;
+  logic [GainWidth-1:0]       gain_fit;
+  logic [7:0]                 divisor;
+  logic [7:0]                 taken;
+  logic                       fits;
+  logic [11:0]                quotient;
+  logic [7:0]                 remainder;
+
+  assign change      = (ErrorWidth + 1)'(current_q) - (ErrorWidth + 1)'(previous_q);
+  assign delta       = up_q ? change : -change;
+  assign gain_double = {gain_q, 1'b0};
+  assign gain_half   = gain_q >> 1;
+  assign gain_low    = (gain_half < GainMin) ? {1'b0, GainMin} : {1'b0, gain_half};
+  assign gain_high   = (gain_double > {1'b0, GainMax}) ? {1'b0, GainMax} : gain_double;
+  assign partial     = {remainder_q, numerator_q[11]};
+  assign gain_up     = gain_high[GainWidth-1:0];
+  assign gain_down   = gain_low[GainWidth-1:0];
+  assign divisor     = (delta > $signed((ErrorWidth + 1)'(255))) ? 8'd255 : 8'(delta);
+  assign taken       = 8'(partial - {1'b0, divisor_q});
+  assign fits        = (partial >= {1'b0, divisor_q});
+  assign quotient    = {quotient_q[10:0], fits};
+  assign remainder   = fits ? taken : partial[7:0];
+  assign gain_fit    = (quotient_q < {2'b00, gain_low})  ? gain_down :
+                       (quotient_q > {2'b00, gain_high}) ? gain_up   : quotient_q[GainWidth-1:0];
+  assign secant      = previous_valid_q && (delta >= $signed((ErrorWidth + 1)'(DeltaMin)));
+
+  // ----------------------------------------------------------------------------
+  // Burst length
+  // ----------------------------------------------------------------------------
+
+  logic                  current_negative;
+  logic [ErrorWidth-1:0] current_size;
+  logic [6:0]            clipped;
+  logic [11:0]           scaled;
+  logic [BurstWidth-1:0] length;
+
+  assign current_negative = current_q[ErrorWidth-1];
+  assign current_size     = current_negative ? $unsigned(-current_q) : $unsigned(current_q);
+  assign clipped      = (current_size > 16'd127) ? 7'd127 : current_size[6:0];
+  assign scaled       = 12'((16'(clipped) * 16'(gain_q) + 16'd8) >> 4);
+  assign length       = (scaled[11:8] != 4'd0) ? 8'd255 :
+                        (scaled[7:0] == 8'd0)  ? 8'd1   : scaled[7:0];
+
+  // ----------------------------------------------------------------------------
+  // Steps
+  // ----------------------------------------------------------------------------
+
+  always_comb begin
+    state_d          = state_q;
+    first_d          = first_q;
+    current_d        = current_q;
+    previous_d       = previous_q;
+    previous_valid_d = previous_valid_q;
+    last_d           = last_q;
+    up_d             = up_q;
+    burst_d          = burst_q;
+    remaining_d      = remaining_q;
+    gain_d           = gain_q;
+    timer_d          = timer_q;
+    elapsed_d        = elapsed_q;
+    numerator_d      = numerator_q;
+    quotient_d       = quotient_q;
+    remainder_d      = remainder_q;
+    divisor_d        = divisor_q;
+    steps_d          = steps_q;
+    meter_start_o    = 1'b0;
+    done_o           = 1'b0;
+    timeout_o        = 1'b0;
+
+    if ((state_q != FllIdle) && (state_q != FllHold) && (state_q != FllDone)) begin
+      elapsed_d = elapsed_q + TimerWidth'(1);
+    end
+
+    case (state_q)
+      FllIdle: begin
+        if (run_i) begin
+          elapsed_d        = '0;
+          previous_valid_d = 1'b0;
+          last_d           = 1'b0;
+          meter_start_o    = 1'b1;
+          state_d          = FllMeasureFirst;
+        end
+      end
+
+      FllMeasureFirst: begin
+        if (meter_done_i) begin
+          if (single_i) begin
+            current_d = single_error;
+            last_d    = 1'b1;
+            if (meter_error_i == '0) begin
+              state_d = FllDone;
+            end else begin
+              state_d = FllSize;
+            end
+          end else if (first_small) begin
+            first_d       = meter_error_i;
+            meter_start_o = 1'b1;
+            state_d       = FllMeasureSecond;
+          end else begin
+            current_d = single_error;
+            state_d   = FllUpdate;
+          end
+        end
+      end
+
+      FllMeasureSecond: begin
+        if (meter_done_i) begin
+          if (double_small) begin
+            state_d = FllDone;
+          end else begin
+            current_d = double_error;
+            state_d   = FllUpdate;
+          end
+        end
+      end
+
+      FllUpdate: begin
+        if (secant) begin
+          numerator_d = {burst_q, 4'b0000};
+          divisor_d   = divisor;
+          remainder_d = '0;
+          quotient_d  = '0;
+          steps_d     = 4'd12;
+          state_d     = FllDivide;
+        end else begin
+          // a burst that should have moved the count by 8 or more and did not
+          // means the gain is far lower than the estimate
+          if (previous_valid_q && ({1'b0, burst_q, 1'b0} >= {1'b0, gain_q})) begin
+            gain_d = gain_up;
+          end
+          state_d = FllSize;
+        end
+      end
+
+      FllDivide: begin
+        numerator_d = numerator_q << 1;
+        remainder_d = remainder;
+        quotient_d  = quotient;
+        steps_d     = steps_q - 4'd1;
+        if (steps_q == 4'd1) begin
+          state_d = FllClamp;
+        end
+      end
+
+      FllClamp: begin
+        gain_d  = gain_fit;
+        state_d = FllSize;
+      end
+
+      FllSize: begin
+        up_d             = current_negative;
+        previous_d       = current_q;
+        previous_valid_d = 1'b1;
+        burst_d          = length;
+        remaining_d      = length;
+        state_d          = FllBurst;
+      end
+
+      FllBurst: begin
+        remaining_d = remaining_q - BurstWidth'(1);
+        if (remaining_q == BurstWidth'(1)) begin
+          timer_d = GapCycles;
+          state_d = FllGap;
+        end
+      end
+
+      FllGap: begin
+        if (timer_q == '0) begin
+          if (last_q) begin
+            state_d = FllDone;
+          end else begin
+            meter_start_o = 1'b1;
+            state_d       = FllMeasureFirst;
+          end
+        end else begin
+          timer_d = timer_q - TimerWidth'(1);
+        end
+      end
+
+      FllDone: begin
+        done_o  = 1'b1;
+        state_d = FllHold;
+      end
+
+      FllHold: ;
+
+      default: state_d = FllIdle;
+    endcase
+
+    if ((state_q != FllIdle) && (state_q != FllHold) && (state_q != FllDone) &&
+        (elapsed_q >= FllTimeout - TimerWidth'(1))) begin
+      timeout_o     = 1'b1;
+      meter_start_o = 1'b0;
+      state_d       = FllHold;
+    end
+
+    if (nominal_i) begin
+      gain_d = GainNominal;
+    end
+
+    if (!run_i) begin
+      state_d = FllIdle;
+    end
+  end
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      state_q          <= FllIdle;
+      first_q          <= '0;
+      current_q        <= '0;
+      previous_q       <= '0;
+      previous_valid_q <= 1'b0;
+      last_q           <= 1'b0;
+      up_q             <= 1'b0;
+      burst_q          <= '0;
+      remaining_q      <= '0;
+      gain_q           <= GainNominal;
+      timer_q          <= '0;
+      elapsed_q        <= '0;
+      numerator_q      <= '0;
+      quotient_q       <= '0;
+      remainder_q      <= '0;
+      divisor_q        <= '0;
+      steps_q          <= '0;
+    end else begin
+      state_q          <= state_d;
+      first_q          <= first_d;
+      current_q        <= current_d;
+      previous_q       <= previous_d;
+      previous_valid_q <= previous_valid_d;
+      last_q           <= last_d;
+      up_q             <= up_d;
+      burst_q          <= burst_d;
+      remaining_q      <= remaining_d;
+      gain_q           <= gain_d;
+      timer_q          <= timer_d;
+      elapsed_q        <= elapsed_d;
+      numerator_q      <= numerator_d;
+      quotient_q       <= quotient_d;
+      remainder_q      <= remainder_d;
+      divisor_q        <= divisor_d;
+      steps_q          <= steps_d;
+    end
+  end
+
+  assign up_o = (state_q == FllBurst) && up_q;
+  assign dn_o = (state_q == FllBurst) && !up_q;
+
+endmodule

@@ -1,0 +1,81 @@
+// ==============================================================================
+// incleva_pkg.sv  -  training logic constants and types
+// ==============================================================================
+
+package incleva_pkg;
+
+  // Each module uses only some of these constants.
+  /* verilator lint_off UNUSEDPARAM */
+
+  // ----------------------------------------------------------------------------
+  // Counter and window widths
+  // ----------------------------------------------------------------------------
+
+  localparam int unsigned CountWidth = 14;
+  localparam int unsigned WindowWidth = 4;
+
+  // windows are given as log2 of their length in ref_clk cycles
+  localparam logic [WindowWidth-1:0] WindowWake   = 4'd6;
+  localparam logic [WindowWidth-1:0] WindowSearch = 4'd7;
+  localparam logic [WindowWidth-1:0] WindowFll    = 4'd8;
+  localparam logic [WindowWidth-1:0] WindowLock   = 4'd10;
+
+  // ----------------------------------------------------------------------------
+  // Sequence timing in ref_clk cycles of 12.8 ns
+  // ----------------------------------------------------------------------------
+
+  localparam int unsigned TimerWidth = 16;
+
+  localparam logic [TimerWidth-1:0] PowerUpCycles  = 16'd79;     // 1.01 us
+  localparam logic [TimerWidth-1:0] SettleCycles   = 16'd16;     // 0.20 us
+  localparam logic [TimerWidth-1:0] HandoverCycles = 16'd79;     // 1.01 us
+  localparam logic [TimerWidth-1:0] TailCycles     = 16'd24;     // 0.31 us
+  localparam logic [TimerWidth-1:0] PullInCycles   = 16'd40;     // 0.51 us
+  localparam logic [TimerWidth-1:0] StepCycles     = 16'd2;      // idle entry and exit steps
+  localparam logic [TimerWidth-1:0] RefreshCycles  = 16'd39063;  // 0.50 ms
+  localparam logic [TimerWidth-1:0] FllTimeout     = 16'd1563;   // 20.0 us
+  localparam logic [TimerWidth-1:0] OutsideCycles  = 16'd64;     // vctrl out of the window
+  localparam logic [TimerWidth-1:0] GapCycles      = 16'd4;      // after an FLL burst
+
+  // ----------------------------------------------------------------------------
+  // Frequency tolerances in counts of their own window
+  // ----------------------------------------------------------------------------
+
+  localparam int LockTolerance = 2;   // 1024 cycles, 0.1 %
+  localparam int WakeTolerance = 1;   // 64 cycles, 1 %
+  localparam int FllTolerance  = 2;   // 512 cycles, 0.2 %
+
+  // ----------------------------------------------------------------------------
+  // FLL gain in pulses per count of a 512-cycle window, four fraction bits
+  // ----------------------------------------------------------------------------
+
+  localparam int unsigned GainWidth = 9;
+
+  // 3 pulses a count is 0.033 % of frequency a pulse, near 100 MHz/V at 625 MHz
+  localparam logic [GainWidth-1:0] GainNominal = 9'd48;
+  localparam logic [GainWidth-1:0] GainMin     = 9'd16;
+  localparam logic [GainWidth-1:0] GainMax     = 9'd256;
+
+  localparam int unsigned BurstWidth    = 8;
+  localparam int unsigned LockFailLimit = 3;
+
+  /* verilator lint_on UNUSEDPARAM */
+
+  // ----------------------------------------------------------------------------
+  // Helpers
+  // ----------------------------------------------------------------------------
+
+  function automatic logic [CountWidth:0] magnitude(logic signed [CountWidth:0] value);
+    return value[CountWidth] ? $unsigned(-value) : $unsigned(value);
+  endfunction
+
+  function automatic logic [CountWidth-1:0] gray_to_binary(logic [CountWidth-1:0] gray);
+    logic [CountWidth-1:0] binary;
+    binary[CountWidth-1] = gray[CountWidth-1];
+    for (int i = CountWidth - 2; i >= 0; i--) begin
+      binary[i] = binary[i+1] ^ gray[i];
+    end
+    return binary;
+  endfunction
+
+endpackage

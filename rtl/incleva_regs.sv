@@ -1,0 +1,179 @@
+// ==============================================================================
+// incleva_regs.sv  -  APB control and status registers
+// ==============================================================================
+
+module incleva_regs
+  import incleva_pkg::*;
+(
+  input  logic                       clk_i,
+  input  logic                       rst_ni,
+  input  logic                       psel_i,
+  input  logic                       penable_i,
+  input  logic                       pwrite_i,
+  input  logic [5:0]                 paddr_i,
+  input  logic [31:0]                pwdata_i,
+  output logic [31:0]                prdata_o,
+  output logic                       pready_o,
+  output logic                       pslverr_o,
+  output logic                       enable_o,
+  output logic                       half_o,
+  output logic                       idle_o,
+  output logic                       prbs_sel_o,
+  output logic                       restart_o,
+  output logic                       band_override_o,
+  output logic [3:0]                 band_value_o,
+  input  logic                       lock_i,
+  input  logic                       cal_done_i,
+  input  logic                       no_band_set_i,
+  input  logic                       fll_timeout_set_i,
+  input  logic                       lost_lock_set_i,
+  input  logic                       prbs_sync_i,
+  input  logic [3:0]                 band_i,
+  input  logic                       meter_done_i,
+  input  logic signed [CountWidth:0] meter_error_i,
+  input  logic                       errors_valid_i,
+  input  logic [7:0]                 errors_i,
+  input  logic [23:0]                lock_time_i
+);
+
+  localparam logic [5:0] AddrCtrl       = 6'h00;
+  localparam logic [5:0] AddrStatus     = 6'h04;
+  localparam logic [5:0] AddrBand       = 6'h08;
+  localparam logic [5:0] AddrFreqError  = 6'h0C;
+  localparam logic [5:0] AddrPrbsErrors = 6'h10;
+  localparam logic [5:0] AddrLockTime   = 6'h14;
+
+  logic access;
+  logic write;
+  logic mapped;
+
+  assign access = psel_i && penable_i;
+  assign write  = access && pwrite_i;
+
+  always_comb begin
+    case (paddr_i)
+      AddrCtrl, AddrStatus, AddrBand, AddrFreqError, AddrPrbsErrors, AddrLockTime: mapped = 1'b1;
+      default: mapped = 1'b0;
+    endcase
+  end
+
+  assign pready_o  = 1'b1;
+  assign pslverr_o = access && !mapped;
+
+  // ----------------------------------------------------------------------------
+  // Control
+  // ----------------------------------------------------------------------------
+
+  logic       enable_q;
+  logic       half_q;
+  logic       idle_q;
+  logic       prbs_sel_q;
+  logic       restart_q;
+  logic       band_override_q;
+  logic [3:0] band_value_q;
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      enable_q        <= 1'b1;
+      half_q          <= 1'b0;
+      idle_q          <= 1'b0;
+      prbs_sel_q      <= 1'b0;
+      restart_q       <= 1'b0;
+      band_override_q <= 1'b0;
+      band_value_q    <= 4'b1000;
+    end else begin
+      restart_q <= 1'b0;
+      if (write && (paddr_i == AddrCtrl)) begin
+        enable_q        <= pwdata_i[0];
+        half_q          <= pwdata_i[1];
+        idle_q          <= pwdata_i[2];
+        prbs_sel_q      <= pwdata_i[3];
+        restart_q       <= pwdata_i[4];
+        band_override_q <= pwdata_i[5];
+        band_value_q    <= pwdata_i[11:8];
+      end
+    end
+  end
+
+  assign enable_o        = enable_q;
+  assign half_o          = half_q;
+  assign idle_o          = idle_q;
+  assign prbs_sel_o      = prbs_sel_q;
+  assign restart_o       = restart_q;
+  assign band_override_o = band_override_q;
+  assign band_value_o    = band_value_q;
+
+  // ----------------------------------------------------------------------------
+  // Sticky status, write 1 to clear; a new event wins over the clear
+  // ----------------------------------------------------------------------------
+
+  logic no_band_q;
+  logic fll_timeout_q;
+  logic lost_lock_q;
+  logic status_write;
+
+  assign status_write = write && (paddr_i == AddrStatus);
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      no_band_q     <= 1'b0;
+      fll_timeout_q <= 1'b0;
+      lost_lock_q   <= 1'b0;
+    end else begin
+      no_band_q     <= no_band_set_i     || (no_band_q     && !(status_write && pwdata_i[2]));
+      fll_timeout_q <= fll_timeout_set_i || (fll_timeout_q && !(status_write && pwdata_i[3]));
+      lost_lock_q   <= lost_lock_set_i   || (lost_lock_q   && !(status_write && pwdata_i[4]));
+    end
+  end
+
+  // ----------------------------------------------------------------------------
+  // Frequency error and PRBS error count
+  // ----------------------------------------------------------------------------
+
+  logic signed [CountWidth:0] freq_error_q;
+  logic [31:0]                prbs_errors_q;
+  logic [32:0]                prbs_sum;
+
+  assign prbs_sum = {1'b0, prbs_errors_q} + {25'd0, errors_i};
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      freq_error_q  <= '0;
+      prbs_errors_q <= '0;
+    end else begin
+      if (meter_done_i) begin
+        freq_error_q <= meter_error_i;
+      end
+      if (write && (paddr_i == AddrPrbsErrors)) begin
+        prbs_errors_q <= '0;
+      end else if (errors_valid_i) begin
+        prbs_errors_q <= prbs_sum[32] ? 32'hFFFF_FFFF : prbs_sum[31:0];
+      end
+    end
+  end
+
+  // ----------------------------------------------------------------------------
+  // Read data
+  // ----------------------------------------------------------------------------
+
+  always_comb begin
+    prdata_o = 32'd0;
+    if (psel_i) begin
+      case (paddr_i)
+        AddrCtrl:       prdata_o = {20'd0, band_value_q, 2'b00, band_override_q, 1'b0,
+                                    prbs_sel_q, idle_q, half_q, enable_q};
+        AddrStatus:     prdata_o = {26'd0, prbs_sync_i, lost_lock_q, fll_timeout_q, no_band_q,
+                                    cal_done_i, lock_i};
+        AddrBand:       prdata_o = {28'd0, band_i};
+        AddrFreqError:  prdata_o = 32'(freq_error_q);
+        AddrPrbsErrors: prdata_o = prbs_errors_q;
+        AddrLockTime:   prdata_o = {8'd0, lock_time_i};
+        default:        prdata_o = 32'd0;
+      endcase
+    end
+  end
+
+  logic unused_pwdata;
+  assign unused_pwdata = ^{pwdata_i[31:12], pwdata_i[7:6]};
+
+endmodule

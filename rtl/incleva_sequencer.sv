@@ -1,0 +1,430 @@
+// ==============================================================================
+// incleva_sequencer.sv  -  training, lock, idle and wake sequence
+// ==============================================================================
+
+module incleva_sequencer
+  import incleva_pkg::*;
+(
+  input  logic                       clk_i,
+  input  logic                       rst_ni,
+  input  logic                       enable_i,
+  input  logic                       idle_i,
+  input  logic                       half_i,
+  input  logic                       restart_i,
+  input  logic                       outside_i,
+  output logic                       search_run_o,
+  input  logic                       search_done_i,
+  input  logic [3:0]                 search_band_i,
+  output logic                       fll_run_o,
+  output logic                       fll_single_o,
+  output logic                       fll_nominal_o,
+  input  logic                       fll_done_i,
+  input  logic                       fll_timeout_i,
+  input  logic                       fll_up_i,
+  input  logic                       fll_dn_i,
+  output logic                       lock_run_o,
+  input  logic                       lock_pass_i,
+  input  logic                       lock_fail_i,
+  input  logic                       lock_outside_i,
+  output logic                       meter_start_o,
+  input  logic                       meter_done_i,
+  input  logic signed [CountWidth:0] meter_error_i,
+  output logic [3:0]                 band_o,
+  output logic                       half_o,
+  output logic                       en_o,
+  output logic                       cp_en_o,
+  output logic                       sel_o,
+  output logic                       fll_up_o,
+  output logic                       fll_dn_o,
+  output logic                       park_o,
+  output logic                       lock_o,
+  output logic                       cal_done_o,
+  output logic                       no_band_o,
+  output logic                       fll_timeout_o,
+  output logic                       lost_lock_o,
+  output logic [23:0]                lock_time_o
+);
+
+  typedef enum logic [4:0] {
+    SeqOff,
+    SeqPowerUp,
+    SeqSearch,
+    SeqFll,
+    SeqHandover,
+    SeqLockCheck,
+    SeqLocked,
+    SeqNoBand,
+    SeqIdleEntry,
+    SeqIdle,
+    SeqRefreshSettle,
+    SeqRefreshFll,
+    SeqRefreshExit,
+    SeqWakeSettle,
+    SeqWakeCount,
+    SeqWakePull
+  } seq_state_e;
+
+  seq_state_e            state_q, state_d;
+  logic [TimerWidth-1:0] timer_q, timer_d;
+  logic                  retry_q, retry_d;
+  logic [3:0]            timeout_band_q, timeout_band_d;
+  logic                  timeout_outside_q, timeout_outside_d;
+  logic [1:0]            lock_fails_q, lock_fails_d;
+  logic                  cal_done_q, cal_done_d;
+  logic                  timing_q, timing_d;
+  logic [23:0]           lock_time_q, lock_time_d;
+
+  logic [3:0] band_q, band_d;
+  logic       half_q, half_d;
+  logic       en_q, en_d;
+  logic       cp_en_q, cp_en_d;
+  logic       sel_q, sel_d;
+  logic       fll_up_q, fll_up_d;
+  logic       fll_dn_q, fll_dn_d;
+  logic       park_q, park_d;
+  logic       lock_q, lock_d;
+
+  logic wake_good;
+  logic idle_allowed;
+  logic give_up;
+
+  assign wake_good = (magnitude(meter_error_i) <= (CountWidth + 1)'(WakeTolerance));
+  assign give_up   = retry_q && timeout_outside_q && (search_band_i == timeout_band_q);
+
+  always_comb begin
+    case (state_q)
+      SeqPowerUp, SeqSearch, SeqFll, SeqHandover, SeqLockCheck, SeqLocked,
+      SeqWakeSettle, SeqWakeCount, SeqWakePull: idle_allowed = 1'b1;
+      default:                                  idle_allowed = 1'b0;
+    endcase
+  end
+
+  // ----------------------------------------------------------------------------
+  // Next state
+  // ----------------------------------------------------------------------------
+
+  always_comb begin
+    state_d           = state_q;
+    timer_d           = (timer_q == '0) ? timer_q : timer_q - TimerWidth'(1);
+    retry_d           = retry_q;
+    timeout_band_d    = timeout_band_q;
+    timeout_outside_d = timeout_outside_q;
+    lock_fails_d      = lock_fails_q;
+    cal_done_d        = cal_done_q;
+    no_band_o         = 1'b0;
+    fll_timeout_o     = 1'b0;
+    lost_lock_o       = 1'b0;
+    fll_nominal_o     = 1'b0;
+
+    case (state_q)
+      SeqOff: begin
+        if (enable_i) begin
+          state_d = SeqPowerUp;
+        end
+      end
+
+      SeqPowerUp: begin
+        if (timer_q == '0) begin
+          state_d = SeqSearch;
+        end
+      end
+
+      SeqSearch: begin
+        if (search_done_i && give_up) begin
+          no_band_o = 1'b1;
+          state_d   = SeqNoBand;
+        end else if (search_done_i) begin
+          state_d = SeqFll;
+        end
+      end
+
+      SeqFll: begin
+        if (fll_done_i) begin
+          cal_done_d = 1'b1;
+          timer_d    = HandoverCycles;
+          state_d    = SeqHandover;
+        end else if (fll_timeout_i) begin
+          fll_timeout_o     = 1'b1;
+          retry_d           = 1'b1;
+          timeout_band_d    = band_q;
+          timeout_outside_d = outside_i;
+          state_d           = SeqSearch;
+        end
+      end
+
+      SeqHandover: begin
+        if (timer_q == '0) begin
+          state_d = SeqLockCheck;
+        end
+      end
+
+      SeqLockCheck: begin
+        if (lock_pass_i) begin
+          retry_d      = 1'b0;
+          lock_fails_d = '0;
+          state_d      = SeqLocked;
+        end else if (lock_fail_i || lock_outside_i) begin
+          // repeated failures are handled as an FLL time-out
+          if (lock_fails_q == 2'(LockFailLimit - 1)) begin
+            fll_timeout_o     = 1'b1;
+            retry_d           = 1'b1;
+            timeout_band_d    = band_q;
+            timeout_outside_d = outside_i;
+            lock_fails_d      = '0;
+            state_d           = SeqSearch;
+          end else begin
+            lock_fails_d = lock_fails_q + 2'd1;
+            state_d      = SeqFll;
+          end
+        end
+      end
+
+      SeqLocked: begin
+        if (lock_fail_i || lock_outside_i) begin
+          lost_lock_o = 1'b1;
+          retry_d     = 1'b0;
+          state_d     = SeqSearch;
+        end
+      end
+
+      SeqNoBand: ;
+
+      SeqIdleEntry: begin
+        if (timer_q == TimerWidth'(1)) begin
+          timer_d = RefreshCycles;
+          state_d = SeqIdle;
+        end
+      end
+
+      SeqIdle: begin
+        if (!idle_i) begin
+          timer_d = TailCycles;
+          state_d = SeqWakeSettle;
+        end else if (timer_q == '0) begin
+          timer_d = TailCycles;
+          state_d = SeqRefreshSettle;
+        end
+      end
+
+      SeqRefreshSettle: begin
+        if (!idle_i) begin
+          state_d = SeqWakeSettle;
+        end else if (timer_q == '0) begin
+          state_d = SeqRefreshFll;
+        end
+      end
+
+      SeqRefreshFll: begin
+        // a wake request stops the correction at once; the tails are already on
+        if (!idle_i) begin
+          state_d = SeqWakeCount;
+        end else if (fll_done_i || fll_timeout_i) begin
+          timer_d = StepCycles;
+          state_d = SeqRefreshExit;
+        end
+      end
+
+      SeqRefreshExit: begin
+        if (!idle_i) begin
+          state_d = SeqWakeCount;
+        end else if (timer_q == '0) begin
+          timer_d = RefreshCycles;
+          state_d = SeqIdle;
+        end
+      end
+
+      SeqWakeSettle: begin
+        if (timer_q == '0) begin
+          state_d = SeqWakeCount;
+        end
+      end
+
+      SeqWakeCount: begin
+        if (meter_done_i && wake_good) begin
+          timer_d = PullInCycles;
+          state_d = SeqWakePull;
+        end else if (meter_done_i) begin
+          state_d = SeqFll;
+        end
+      end
+
+      SeqWakePull: begin
+        if (timer_q == '0) begin
+          state_d = SeqLocked;
+        end
+      end
+
+      default: state_d = SeqOff;
+    endcase
+
+    if (idle_i && idle_allowed) begin
+      timer_d = TimerWidth'(4);
+      state_d = SeqIdleEntry;
+    end
+
+    if (restart_i) begin
+      state_d = SeqPowerUp;
+    end
+
+    if (!enable_i) begin
+      state_d = SeqOff;
+    end
+
+    // entry into power-up from any state
+    if ((state_d == SeqPowerUp) && (state_q != SeqPowerUp || restart_i)) begin
+      timer_d           = PowerUpCycles;
+      retry_d           = 1'b0;
+      lock_fails_d      = '0;
+      fll_nominal_o     = 1'b1;
+    end
+
+    if ((state_d == SeqSearch) && (state_q != SeqSearch)) begin
+      cal_done_d   = 1'b0;
+      lock_fails_d = '0;
+    end
+
+    if (state_d == SeqOff) begin
+      cal_done_d = 1'b0;
+    end
+  end
+
+  // ----------------------------------------------------------------------------
+  // Engines and the wake count
+  // ----------------------------------------------------------------------------
+
+  assign search_run_o  = (state_q == SeqSearch);
+  assign fll_run_o     = (state_q == SeqFll) || (state_q == SeqRefreshFll);
+  assign fll_single_o  = (state_q == SeqRefreshFll);
+  assign lock_run_o    = (state_q == SeqLockCheck) || (state_q == SeqLocked);
+  assign meter_start_o = (state_d == SeqWakeCount) && (state_q != SeqWakeCount);
+
+  // ----------------------------------------------------------------------------
+  // Lock time
+  // ----------------------------------------------------------------------------
+
+  always_comb begin
+    timing_d    = timing_q;
+    lock_time_d = lock_time_q;
+
+    if (timing_q && (lock_time_q != 24'hFFFFFF)) begin
+      lock_time_d = lock_time_q + 24'd1;
+    end
+
+    if (((state_d == SeqPowerUp) && (state_q != SeqPowerUp || restart_i)) ||
+        ((state_q == SeqLocked) && (state_d == SeqSearch)) ||
+        ((state_d == SeqWakeSettle) && (state_q != SeqWakeSettle)) ||
+        ((state_d == SeqWakeCount) && (state_q == SeqRefreshFll || state_q == SeqRefreshExit))) begin
+      timing_d    = 1'b1;
+      lock_time_d = '0;
+    end
+
+    case (state_d)
+      SeqOff, SeqLocked, SeqNoBand, SeqIdleEntry, SeqIdle: timing_d = 1'b0;
+      default: ;
+    endcase
+  end
+
+  // ----------------------------------------------------------------------------
+  // Analog controls, registered
+  // ----------------------------------------------------------------------------
+
+  always_comb begin
+    en_d     = 1'b1;
+    park_d   = 1'b0;
+    sel_d    = 1'b0;
+    cp_en_d  = 1'b0;
+    band_d   = (state_q == SeqSearch) ? search_band_i : band_q;
+    lock_d   = (state_d == SeqLocked);
+    fll_up_d = 1'b0;
+    fll_dn_d = 1'b0;
+
+    case (state_d)
+      SeqOff: begin
+        en_d   = 1'b0;
+        park_d = 1'b1;
+      end
+      SeqPowerUp, SeqSearch, SeqNoBand: begin
+        park_d = 1'b1;
+      end
+      SeqFll, SeqRefreshFll: begin
+        sel_d    = 1'b1;
+        cp_en_d  = 1'b1;
+        fll_up_d = fll_up_i;
+        fll_dn_d = fll_dn_i;
+      end
+      SeqHandover, SeqLockCheck, SeqLocked, SeqWakePull: begin
+        cp_en_d = 1'b1;
+      end
+      SeqIdleEntry: begin
+        // lock falls first, the pump two cycles later, the tails last
+        cp_en_d = cp_en_q && (timer_d > TimerWidth'(2));
+      end
+      SeqIdle: begin
+        en_d = 1'b0;
+      end
+      default: ;
+    endcase
+
+    // half moves only while en is low and stays low
+    half_d = (!en_q && !en_d) ? half_i : half_q;
+  end
+
+  // ----------------------------------------------------------------------------
+  // Registers
+  // ----------------------------------------------------------------------------
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      state_q           <= SeqOff;
+      timer_q           <= '0;
+      retry_q           <= 1'b0;
+      timeout_band_q    <= 4'b1000;
+      timeout_outside_q <= 1'b0;
+      lock_fails_q      <= '0;
+      cal_done_q        <= 1'b0;
+      timing_q          <= 1'b0;
+      lock_time_q       <= '0;
+      band_q            <= 4'b1000;
+      half_q            <= 1'b0;
+      en_q              <= 1'b0;
+      cp_en_q           <= 1'b0;
+      sel_q             <= 1'b0;
+      fll_up_q          <= 1'b0;
+      fll_dn_q          <= 1'b0;
+      park_q            <= 1'b1;
+      lock_q            <= 1'b0;
+    end else begin
+      state_q           <= state_d;
+      timer_q           <= timer_d;
+      retry_q           <= retry_d;
+      timeout_band_q    <= timeout_band_d;
+      timeout_outside_q <= timeout_outside_d;
+      lock_fails_q      <= lock_fails_d;
+      cal_done_q        <= cal_done_d;
+      timing_q          <= timing_d;
+      lock_time_q       <= lock_time_d;
+      band_q            <= band_d;
+      half_q            <= half_d;
+      en_q              <= en_d;
+      cp_en_q           <= cp_en_d;
+      sel_q             <= sel_d;
+      fll_up_q          <= fll_up_d;
+      fll_dn_q          <= fll_dn_d;
+      park_q            <= park_d;
+      lock_q            <= lock_d;
+    end
+  end
+
+  assign band_o      = band_q;
+  assign half_o      = half_q;
+  assign en_o        = en_q;
+  assign cp_en_o     = cp_en_q;
+  assign sel_o       = sel_q;
+  assign fll_up_o    = fll_up_q;
+  assign fll_dn_o    = fll_dn_q;
+  assign park_o      = park_q;
+  assign lock_o      = lock_q;
+  assign cal_done_o  = cal_done_q;
+  assign lock_time_o = lock_time_q;
+
+endmodule
