@@ -60,8 +60,6 @@ module incleva_band_search
     fourth_band_d     = fourth_band_q;
     fourth_distance_d = fourth_distance_q;
     timer_d           = timer_q;
-    meter_start_o     = 1'b0;
-    done_o            = 1'b0;
 
     case (state_q)
       SearchIdle: begin
@@ -80,8 +78,7 @@ module incleva_band_search
 
       SearchSettle: begin
         if (timer_q == '0) begin
-          meter_start_o = 1'b1;
-          state_d       = SearchMeasure;
+          state_d = SearchMeasure;
         end else begin
           timer_d = timer_q - TimerWidth'(1);
         end
@@ -115,7 +112,6 @@ module incleva_band_search
       end
 
       SearchDone: begin
-        done_o  = 1'b1;
         state_d = SearchHold;
       end
 
@@ -151,6 +147,8 @@ module incleva_band_search
     end
   end
 
-  assign band_o = band_q;
+  assign band_o        = band_q;
+  assign done_o        = run_i && (state_q == SearchDone);
+  assign meter_start_o = run_i && (state_q == SearchSettle) && (timer_q == '0);
 
 endmodule

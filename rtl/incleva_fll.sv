@@ -127,6 +127,26 @@ module incleva_fll
                         (scaled[7:0] == 8'd0)  ? 8'd1   : scaled[7:0];
 
   // ----------------------------------------------------------------------------
+  // Outputs
+  // ----------------------------------------------------------------------------
+
+  // Outputs are decoded from registers and inputs alone, outside the step
+  // logic, to avoid a zero-delay loop through the sequencer in event-driven
+  // simulators.
+
+  logic active;
+
+  assign active        = (state_q != FllIdle) && (state_q != FllHold) && (state_q != FllDone);
+  assign timeout_o     = run_i && active && (elapsed_q >= FllTimeout - TimerWidth'(1));
+  assign done_o        = run_i && (state_q == FllDone);
+  assign up_o          = (state_q == FllBurst) && up_q;
+  assign dn_o          = (state_q == FllBurst) && !up_q;
+  assign meter_start_o = run_i && !timeout_o &&
+                         (((state_q == FllIdle)) ||
+                          ((state_q == FllMeasureFirst) && meter_done_i && !single_i && first_small) ||
+                          ((state_q == FllGap) && (timer_q == '0) && !last_q));
+
+  // ----------------------------------------------------------------------------
   // Steps
   // ----------------------------------------------------------------------------
 
@@ -148,11 +168,8 @@ module incleva_fll
     remainder_d      = remainder_q;
     divisor_d        = divisor_q;
     steps_d          = steps_q;
-    meter_start_o    = 1'b0;
-    done_o           = 1'b0;
-    timeout_o        = 1'b0;
 
-    if ((state_q != FllIdle) && (state_q != FllHold) && (state_q != FllDone)) begin
+    if (active) begin
       elapsed_d = elapsed_q + TimerWidth'(1);
     end
 
@@ -162,7 +179,6 @@ module incleva_fll
           elapsed_d        = '0;
           previous_valid_d = 1'b0;
           last_d           = 1'b0;
-          meter_start_o    = 1'b1;
           state_d          = FllMeasureFirst;
         end
       end
@@ -178,9 +194,8 @@ module incleva_fll
               state_d = FllSize;
             end
           end else if (first_small) begin
-            first_d       = meter_error_i;
-            meter_start_o = 1'b1;
-            state_d       = FllMeasureSecond;
+            first_d = meter_error_i;
+            state_d = FllMeasureSecond;
           end else begin
             current_d = single_error;
             state_d   = FllUpdate;
@@ -254,8 +269,7 @@ module incleva_fll
           if (last_q) begin
             state_d = FllDone;
           end else begin
-            meter_start_o = 1'b1;
-            state_d       = FllMeasureFirst;
+            state_d = FllMeasureFirst;
           end
         end else begin
           timer_d = timer_q - TimerWidth'(1);
@@ -263,7 +277,6 @@ module incleva_fll
       end
 
       FllDone: begin
-        done_o  = 1'b1;
         state_d = FllHold;
       end
 
@@ -272,11 +285,8 @@ module incleva_fll
       default: state_d = FllIdle;
     endcase
 
-    if ((state_q != FllIdle) && (state_q != FllHold) && (state_q != FllDone) &&
-        (elapsed_q >= FllTimeout - TimerWidth'(1))) begin
-      timeout_o     = 1'b1;
-      meter_start_o = 1'b0;
-      state_d       = FllHold;
+    if (timeout_o) begin
+      state_d = FllHold;
     end
 
     if (nominal_i) begin
@@ -327,8 +337,5 @@ module incleva_fll
       steps_q          <= steps_d;
     end
   end
-
-  assign up_o = (state_q == FllBurst) && up_q;
-  assign dn_o = (state_q == FllBurst) && !up_q;
 
 endmodule

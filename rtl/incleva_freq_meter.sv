@@ -9,6 +9,7 @@ module incleva_freq_meter
   input  logic                         rst_ni,
   input  logic [CountWidth-1:0]        fb_gray_i,
   input  logic                         start_i,
+  input  logic                         stop_i,
   input  logic [WindowWidth-1:0]       window_i,
   output logic                         done_o,
   output logic signed [CountWidth:0]   error_o
@@ -64,6 +65,8 @@ module incleva_freq_meter
       timer_q  <= 10'd0;
       window_q <= WindowSearch;
       origin_q <= '0;
+    end else if (stop_i) begin
+      busy_q   <= 1'b0;
     end else if (start_i) begin
       busy_q   <= 1'b1;
       timer_q  <= length;

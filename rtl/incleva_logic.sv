@@ -80,6 +80,7 @@ module incleva_logic
   // ----------------------------------------------------------------------------
 
   logic                       meter_start;
+  logic                       meter_stop;
   logic [WindowWidth-1:0]     meter_window;
   logic                       meter_done;
   logic signed [CountWidth:0] meter_error;
@@ -106,6 +107,7 @@ module incleva_logic
     .rst_ni    (ref_rst_n),
     .fb_gray_i (fb_gray),
     .start_i   (meter_start),
+    .stop_i    (meter_stop),
     .window_i  (meter_window),
     .done_o    (meter_done),
     .error_o   (meter_error)
@@ -246,6 +248,7 @@ module incleva_logic
     .lock_fail_i    (lock_fail),
     .lock_outside_i (lock_outside),
     .meter_start_o  (wake_start),
+    .meter_stop_o   (meter_stop),
     .meter_done_i   (meter_done),
     .meter_error_i  (meter_error),
     .band_o         (band_o),

@@ -27,6 +27,7 @@ module incleva_sequencer
   input  logic                       lock_fail_i,
   input  logic                       lock_outside_i,
   output logic                       meter_start_o,
+  output logic                       meter_stop_o,
   input  logic                       meter_done_i,
   input  logic signed [CountWidth:0] meter_error_i,
   output logic [3:0]                 band_o,
@@ -114,7 +115,6 @@ module incleva_sequencer
     no_band_o         = 1'b0;
     fll_timeout_o     = 1'b0;
     lost_lock_o       = 1'b0;
-    fll_nominal_o     = 1'b0;
 
     case (state_q)
       SeqOff: begin
@@ -275,7 +275,6 @@ module incleva_sequencer
       timer_d           = PowerUpCycles;
       retry_d           = 1'b0;
       lock_fails_d      = '0;
-      fll_nominal_o     = 1'b1;
     end
 
     if ((state_d == SeqSearch) && (state_q != SeqSearch)) begin
@@ -292,11 +291,17 @@ module incleva_sequencer
   // Engines and the wake count
   // ----------------------------------------------------------------------------
 
+  // a new band has its own gain, so the FLL starts again from the nominal one
+  assign fll_nominal_o = search_run_o;
   assign search_run_o  = (state_q == SeqSearch);
   assign fll_run_o     = (state_q == SeqFll) || (state_q == SeqRefreshFll);
   assign fll_single_o  = (state_q == SeqRefreshFll);
   assign lock_run_o    = (state_q == SeqLockCheck) || (state_q == SeqLocked);
   assign meter_start_o = (state_d == SeqWakeCount) && (state_q != SeqWakeCount);
+
+  // a window left running by a step that has ended would post a stale error
+  assign meter_stop_o  = !(search_run_o || fll_run_o || lock_run_o || (state_q == SeqWakeCount)) &&
+                         !meter_start_o;
 
   // ----------------------------------------------------------------------------
   // Lock time
