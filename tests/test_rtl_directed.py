@@ -56,3 +56,12 @@ def test_case(image, name):
 def test_unknown_case_fails(image):
     with pytest.raises(RuntimeError):
         logic.run_vvp(image, "+case=absent")
+
+
+def test_meter_counts_fbclk_up_to_365_mhz(tmp_path):
+    image = tmp_path / "meter.vvp"
+    logic.compile_icarus(logic.rtl_sources() + [logic.ROOT / "tests" / "rtl" / "meter_tb.sv"], image)
+    text = logic.run_vvp(image)
+    results = re.findall(r"^check (\S+) = (PASS|FAIL)", text, re.MULTILINE)
+    assert len(results) == 7, text
+    assert all(verdict == "PASS" for _, verdict in results), text
