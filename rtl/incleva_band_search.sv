@@ -12,6 +12,7 @@ module incleva_band_search
   input  logic [3:0]                 override_band_i,
   input  logic                       meter_done_i,
   input  logic signed [CountWidth:0] meter_error_i,
+  input  logic [CountWidth:0]        meter_magnitude_i,
   output logic                       meter_start_o,
   output logic [3:0]                 band_o,
   output logic                       done_o
@@ -43,8 +44,8 @@ module incleva_band_search
   logic [3:0]          kept;
 
   // a band whose count is at or below the target keeps its bit
-  assign keep     = meter_error_i[CountWidth] || (meter_error_i == '0);
-  assign distance = magnitude(meter_error_i);
+  assign keep     = meter_error_i[CountWidth] || (meter_magnitude_i == '0);
+  assign distance = meter_magnitude_i;
   assign kept     = keep ? band_q : result_q;
 
   // ----------------------------------------------------------------------------

@@ -12,6 +12,7 @@ module incleva_fll
   input  logic                       nominal_i,
   input  logic                       meter_done_i,
   input  logic signed [CountWidth:0] meter_error_i,
+  input  logic [CountWidth:0]        meter_magnitude_i,
   output logic                       meter_start_o,
   output logic                       up_o,
   output logic                       dn_o,
@@ -23,10 +24,13 @@ module incleva_fll
     FllIdle,
     FllMeasureFirst,
     FllMeasureSecond,
+    FllJudge,
+    FllDelta,
     FllUpdate,
     FllDivide,
     FllClamp,
-    FllSize,
+    FllMagnitude,
+    FllMultiply,
     FllBurst,
     FllGap,
     FllDone,
@@ -37,23 +41,27 @@ module incleva_fll
   localparam int unsigned ErrorWidth = 16;
   localparam int          DeltaMin   = 4;
 
-  fll_state_e                    state_q, state_d;
-  logic signed [CountWidth:0]    first_q, first_d;
-  logic signed [ErrorWidth-1:0]  current_q, current_d;
-  logic signed [ErrorWidth-1:0]  previous_q, previous_d;
-  logic                          previous_valid_q, previous_valid_d;
-  logic                          last_q, last_d;
-  logic                          up_q, up_d;
-  logic [BurstWidth-1:0]         burst_q, burst_d;
-  logic [BurstWidth-1:0]         remaining_q, remaining_d;
-  logic [GainWidth-1:0]          gain_q, gain_d;
-  logic [TimerWidth-1:0]         timer_q, timer_d;
-  logic [TimerWidth-1:0]         elapsed_q, elapsed_d;
-  logic [11:0]                   numerator_q, numerator_d;
-  logic [11:0]                   quotient_q, quotient_d;
-  logic [7:0]                    remainder_q, remainder_d;
-  logic [7:0]                    divisor_q, divisor_d;
-  logic [3:0]                    steps_q, steps_d;
+  fll_state_e                   state_q, state_d;
+  logic signed [CountWidth:0]   first_q, first_d;
+  logic signed [ErrorWidth-1:0] current_q, current_d;
+  logic signed [ErrorWidth-1:0] previous_q, previous_d;
+  logic signed [ErrorWidth:0]   delta_q, delta_d;
+  logic                         previous_valid_q, previous_valid_d;
+  logic                         last_q, last_d;
+  logic                         up_q, up_d;
+  logic [BurstWidth-1:0]        burst_q, burst_d;
+  logic [BurstWidth-1:0]        remaining_q, remaining_d;
+  logic [GainWidth-1:0]         gain_q, gain_d;
+  logic [TimerWidth-1:0]        timer_q, timer_d;
+  logic [TimerWidth-1:0]        elapsed_q, elapsed_d;
+  logic [11:0]                  numerator_q, numerator_d;
+  logic [11:0]                  quotient_q, quotient_d;
+  logic [7:0]                   remainder_q, remainder_d;
+  logic [7:0]                   divisor_q, divisor_d;
+  logic [3:0]                   steps_q, steps_d;
+  logic [6:0]                   size_q, size_d;
+  logic [15:0]                  addend_q, addend_d;
+  logic [15:0]                  product_q, product_d;
 
   // ----------------------------------------------------------------------------
   // Window results
@@ -62,69 +70,62 @@ module incleva_fll
   logic signed [ErrorWidth-1:0] single_error;
   logic signed [ErrorWidth-1:0] double_error;
   logic                         first_small;
-  logic                         double_small;
-  logic                         secant;
+  logic                         current_small;
 
-  assign single_error = ErrorWidth'(meter_error_i) <<< 1;
-  assign double_error = ErrorWidth'(first_q) + ErrorWidth'(meter_error_i);
-  assign first_small  = (magnitude(meter_error_i) <= (CountWidth + 1)'(1));
-  assign double_small = (double_error <= ErrorWidth'(FllTolerance)) &&
-                        (double_error >= -ErrorWidth'(FllTolerance));
+  assign single_error  = ErrorWidth'(meter_error_i) <<< 1;
+  assign double_error  = ErrorWidth'(first_q) + ErrorWidth'(meter_error_i);
+  assign first_small   = (meter_magnitude_i <= (CountWidth + 1)'(1));
+  assign current_small = (current_q <= ErrorWidth'(FllTolerance)) &&
+                         (current_q >= -ErrorWidth'(FllTolerance));
 
   // ----------------------------------------------------------------------------
   // Secant gain from the previous burst
   // ----------------------------------------------------------------------------
 
-  logic signed [ErrorWidth:0] change;
-  logic signed [ErrorWidth:0] delta;
-  logic [GainWidth:0]         gain_double;
-  logic [GainWidth-1:0]       gain_half;
-  logic [GainWidth:0]         gain_low;
-  logic [GainWidth:0]         gain_high;
-  logic [8:0]                 partial;
-  logic [GainWidth-1:0]       gain_up;
-  logic [GainWidth-1:0]       gain_down;
-  logic [GainWidth-1:0]       gain_fit;
-  logic [7:0]                 divisor;
-  logic [7:0]                 taken;
-  logic                       fits;
-  logic [11:0]                quotient;
-  logic [7:0]                 remainder;
+  logic [GainWidth:0]   gain_double;
+  logic [GainWidth-1:0] gain_half;
+  logic [GainWidth:0]   gain_low;
+  logic [GainWidth:0]   gain_high;
+  logic                 secant;
+  logic [7:0]           divisor;
+  logic [8:0]           partial;
+  logic                 fits;
+  logic [GainWidth-1:0] gain_fit;
+  logic [GainWidth-1:0] gain_up;
+  logic [7:0]           remainder_next;
+  logic [11:0]          quotient_next;
 
-  assign change      = (ErrorWidth + 1)'(current_q) - (ErrorWidth + 1)'(previous_q);
-  assign delta       = up_q ? change : -change;
   assign gain_double = {gain_q, 1'b0};
   assign gain_half   = gain_q >> 1;
   assign gain_low    = (gain_half < GainMin) ? {1'b0, GainMin} : {1'b0, gain_half};
   assign gain_high   = (gain_double > {1'b0, GainMax}) ? {1'b0, GainMax} : gain_double;
+  assign secant      = previous_valid_q && (delta_q >= $signed((ErrorWidth + 1)'(DeltaMin)));
+  assign divisor     = (delta_q > $signed((ErrorWidth + 1)'(255))) ? 8'd255 : 8'(delta_q);
   assign partial     = {remainder_q, numerator_q[11]};
-  assign gain_up     = gain_high[GainWidth-1:0];
-  assign gain_down   = gain_low[GainWidth-1:0];
-  assign divisor     = (delta > $signed((ErrorWidth + 1)'(255))) ? 8'd255 : 8'(delta);
-  assign taken       = 8'(partial - {1'b0, divisor_q});
   assign fits        = (partial >= {1'b0, divisor_q});
-  assign quotient    = {quotient_q[10:0], fits};
-  assign remainder   = fits ? taken : partial[7:0];
-  assign gain_fit    = (quotient_q < {2'b00, gain_low})  ? gain_down :
-                       (quotient_q > {2'b00, gain_high}) ? gain_up   : quotient_q[GainWidth-1:0];
-  assign secant      = previous_valid_q && (delta >= $signed((ErrorWidth + 1)'(DeltaMin)));
+  assign gain_up        = gain_high[GainWidth-1:0];
+  assign remainder_next = fits ? 8'(partial - {1'b0, divisor_q}) : partial[7:0];
+  assign quotient_next  = {quotient_q[10:0], fits};
+  assign gain_fit    = (quotient_q < {2'b00, gain_low})  ? gain_low[GainWidth-1:0]  :
+                       (quotient_q > {2'b00, gain_high}) ? gain_high[GainWidth-1:0] :
+                                                           quotient_q[GainWidth-1:0];
 
   // ----------------------------------------------------------------------------
-  // Burst length
+  // Burst length, pulses = |error| times gain, by shift and add
   // ----------------------------------------------------------------------------
 
   logic                  current_negative;
   logic [ErrorWidth-1:0] current_size;
-  logic [6:0]            clipped;
-  logic [11:0]           scaled;
   logic [BurstWidth-1:0] length;
+  logic [6:0]            size_clipped;
+  logic                  size_bit;
 
   assign current_negative = current_q[ErrorWidth-1];
   assign current_size     = current_negative ? $unsigned(-current_q) : $unsigned(current_q);
-  assign clipped      = (current_size > 16'd127) ? 7'd127 : current_size[6:0];
-  assign scaled       = 12'((16'(clipped) * 16'(gain_q) + 16'd8) >> 4);
-  assign length       = (scaled[11:8] != 4'd0) ? 8'd255 :
-                        (scaled[7:0] == 8'd0)  ? 8'd1   : scaled[7:0];
+  assign size_clipped     = (current_size > 16'd127) ? 7'd127 : current_size[6:0];
+  assign size_bit         = size_q[0];
+  assign length           = (product_q[15:12] != 4'd0) ? 8'd255 :
+                            (product_q[11:4] == 8'd0)  ? 8'd1   : product_q[11:4];
 
   // ----------------------------------------------------------------------------
   // Outputs
@@ -142,9 +143,7 @@ module incleva_fll
   assign up_o          = (state_q == FllBurst) && up_q;
   assign dn_o          = (state_q == FllBurst) && !up_q;
   assign meter_start_o = run_i && !timeout_o &&
-                         (((state_q == FllIdle)) ||
-                          ((state_q == FllMeasureFirst) && meter_done_i && !single_i && first_small) ||
-                          ((state_q == FllGap) && (timer_q == '0) && !last_q));
+                         ((state_q == FllIdle) || ((state_q == FllGap) && (timer_q == '0) && !last_q));
 
   // ----------------------------------------------------------------------------
   // Steps
@@ -155,6 +154,7 @@ module incleva_fll
     first_d          = first_q;
     current_d        = current_q;
     previous_d       = previous_q;
+    delta_d          = delta_q;
     previous_valid_d = previous_valid_q;
     last_d           = last_q;
     up_d             = up_q;
@@ -168,6 +168,9 @@ module incleva_fll
     remainder_d      = remainder_q;
     divisor_d        = divisor_q;
     steps_d          = steps_q;
+    size_d           = size_q;
+    addend_d         = addend_q;
+    product_d        = product_q;
 
     if (active) begin
       elapsed_d = elapsed_q + TimerWidth'(1);
@@ -183,35 +186,46 @@ module incleva_fll
         end
       end
 
+      // a small first count waits for the next window, which the meter has
+      // already begun, and the two make one 512-cycle count
       FllMeasureFirst: begin
         if (meter_done_i) begin
+          current_d = single_error;
           if (single_i) begin
-            current_d = single_error;
-            last_d    = 1'b1;
-            if (meter_error_i == '0) begin
+            last_d = 1'b1;
+            if (meter_magnitude_i == '0) begin
               state_d = FllDone;
             end else begin
-              state_d = FllSize;
+              state_d = FllMagnitude;
             end
           end else if (first_small) begin
             first_d = meter_error_i;
             state_d = FllMeasureSecond;
           end else begin
-            current_d = single_error;
-            state_d   = FllUpdate;
+            state_d = FllDelta;
           end
         end
       end
 
       FllMeasureSecond: begin
         if (meter_done_i) begin
-          if (double_small) begin
-            state_d = FllDone;
-          end else begin
-            current_d = double_error;
-            state_d   = FllUpdate;
-          end
+          current_d = double_error;
+          state_d   = FllJudge;
         end
+      end
+
+      FllJudge: begin
+        if (current_small) begin
+          state_d = FllDone;
+        end else begin
+          state_d = FllDelta;
+        end
+      end
+
+      FllDelta: begin
+        delta_d = up_q ? (ErrorWidth + 1)'(current_q) - (ErrorWidth + 1)'(previous_q)
+                       : (ErrorWidth + 1)'(previous_q) - (ErrorWidth + 1)'(current_q);
+        state_d = FllUpdate;
       end
 
       FllUpdate: begin
@@ -228,14 +242,14 @@ module incleva_fll
           if (previous_valid_q && ({1'b0, burst_q, 1'b0} >= {1'b0, gain_q})) begin
             gain_d = gain_up;
           end
-          state_d = FllSize;
+          state_d = FllMagnitude;
         end
       end
 
       FllDivide: begin
         numerator_d = numerator_q << 1;
-        remainder_d = remainder;
-        quotient_d  = quotient;
+        remainder_d = remainder_next;
+        quotient_d  = quotient_next;
         steps_d     = steps_q - 4'd1;
         if (steps_q == 4'd1) begin
           state_d = FllClamp;
@@ -244,16 +258,34 @@ module incleva_fll
 
       FllClamp: begin
         gain_d  = gain_fit;
-        state_d = FllSize;
+        state_d = FllMagnitude;
       end
 
-      FllSize: begin
-        up_d             = current_negative;
-        previous_d       = current_q;
-        previous_valid_d = 1'b1;
-        burst_d          = length;
-        remaining_d      = length;
-        state_d          = FllBurst;
+      // the product starts at 8 so that its top bits are the rounded length
+      FllMagnitude: begin
+        size_d    = size_clipped;
+        addend_d  = {7'd0, gain_q};
+        product_d = 16'd8;
+        steps_d   = 4'd7;
+        state_d   = FllMultiply;
+      end
+
+      FllMultiply: begin
+        if (size_bit) begin
+          product_d = product_q + addend_q;
+        end
+        size_d   = size_q >> 1;
+        addend_d = addend_q << 1;
+        steps_d  = steps_q - 4'd1;
+        if (steps_q == 4'd0) begin
+          up_d             = current_negative;
+          previous_d       = current_q;
+          previous_valid_d = 1'b1;
+          burst_d          = length;
+          remaining_d      = length;
+          product_d        = product_q;
+          state_d          = FllBurst;
+        end
       end
 
       FllBurst: begin
@@ -304,6 +336,7 @@ module incleva_fll
       first_q          <= '0;
       current_q        <= '0;
       previous_q       <= '0;
+      delta_q          <= '0;
       previous_valid_q <= 1'b0;
       last_q           <= 1'b0;
       up_q             <= 1'b0;
@@ -317,11 +350,15 @@ module incleva_fll
       remainder_q      <= '0;
       divisor_q        <= '0;
       steps_q          <= '0;
+      size_q           <= '0;
+      addend_q         <= '0;
+      product_q        <= '0;
     end else begin
       state_q          <= state_d;
       first_q          <= first_d;
       current_q        <= current_d;
       previous_q       <= previous_d;
+      delta_q          <= delta_d;
       previous_valid_q <= previous_valid_d;
       last_q           <= last_d;
       up_q             <= up_d;
@@ -335,6 +372,9 @@ module incleva_fll
       remainder_q      <= remainder_d;
       divisor_q        <= divisor_d;
       steps_q          <= steps_d;
+      size_q           <= size_d;
+      addend_q         <= addend_d;
+      product_q        <= product_d;
     end
   end
 

@@ -1,5 +1,5 @@
 // ==============================================================================
-// incleva_freq_meter.sv  -  fbclk count over a ref_clk window
+// incleva_freq_meter.sv  -  fbclk count over ref_clk windows
 // ==============================================================================
 
 module incleva_freq_meter
@@ -12,7 +12,8 @@ module incleva_freq_meter
   input  logic                         stop_i,
   input  logic [WindowWidth-1:0]       window_i,
   output logic                         done_o,
-  output logic signed [CountWidth:0]   error_o
+  output logic signed [CountWidth:0]   error_o,
+  output logic [CountWidth:0]          magnitude_o
 );
 
   // ----------------------------------------------------------------------------
@@ -20,7 +21,6 @@ module incleva_freq_meter
   // ----------------------------------------------------------------------------
 
   logic [CountWidth-1:0] gray_sync;
-  logic [CountWidth-1:0] binary;
   logic [CountWidth-1:0] sample_q;
 
   // fbclk_i's domain holds only the Gray counter, so this is its one crossing
@@ -33,31 +33,28 @@ module incleva_freq_meter
     .q_o    (gray_sync)
   );
 
-  assign binary = gray_to_binary(gray_sync);
-
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       sample_q <= '0;
     end else begin
-      sample_q <= binary;
+      sample_q <= gray_to_binary(gray_sync);
     end
   end
 
   // ----------------------------------------------------------------------------
-  // Window
+  // Windows, back to back until stopped or restarted
   // ----------------------------------------------------------------------------
 
-  // A start in the cycle that ends a window takes the same sample as its
-  // origin, so back-to-back windows lose no fbclk edge.
+  // Each window ends on the sample that starts the next, so a step that wants
+  // a longer count can add consecutive windows without losing an fbclk edge.
 
   logic                   busy_q;
   logic [9:0]             timer_q;
   logic [WindowWidth-1:0] window_q;
   logic [CountWidth-1:0]  origin_q;
-  logic [9:0]             length;
+  logic                   ending;
 
-  assign length = 10'((11'd1 << window_i) - 11'd1);
-  assign done_o = busy_q && (timer_q == 10'd0);
+  assign ending = busy_q && (timer_q == 10'd0);
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
@@ -69,25 +66,62 @@ module incleva_freq_meter
       busy_q   <= 1'b0;
     end else if (start_i) begin
       busy_q   <= 1'b1;
-      timer_q  <= length;
+      timer_q  <= window_length(window_i);
       window_q <= window_i;
       origin_q <= sample_q;
-    end else if (done_o) begin
-      busy_q   <= 1'b0;
+    end else if (ending) begin
+      timer_q  <= window_length(window_q);
+      origin_q <= sample_q;
     end else if (busy_q) begin
       timer_q  <= timer_q - 10'd1;
     end
   end
 
   // ----------------------------------------------------------------------------
-  // Count against its target of two counts a cycle
+  // Count, then its error against two counts a cycle
   // ----------------------------------------------------------------------------
 
-  logic [CountWidth-1:0] count;
-  logic [CountWidth:0]   target;
+  // A start or a stop drops a result still in the pipeline, so no step sees
+  // the count of a window that another step began.
 
-  assign count   = sample_q - origin_q;
-  assign target  = (15'd2 << window_q);
-  assign error_o = $signed({1'b0, count}) - $signed(target);
+  logic                       ended_q;
+  logic                       done_q;
+  logic [CountWidth-1:0]      count_q;
+  logic [WindowWidth-1:0]     counted_q;
+  logic signed [CountWidth:0] error_q;
+  logic [CountWidth:0]        magnitude_q;
+  logic [CountWidth:0]        target;
+  logic [CountWidth:0]        above;
+  logic [CountWidth:0]        below;
+
+  assign target = 15'd2 << counted_q;
+  assign above  = {1'b0, count_q} - target;
+  assign below  = target - {1'b0, count_q};
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      ended_q     <= 1'b0;
+      done_q      <= 1'b0;
+      count_q     <= '0;
+      counted_q   <= WindowSearch;
+      error_q     <= '0;
+      magnitude_q <= '0;
+    end else begin
+      ended_q <= ending && !start_i && !stop_i;
+      done_q  <= ended_q && !start_i && !stop_i;
+      if (ending) begin
+        count_q   <= sample_q - origin_q;
+        counted_q <= window_q;
+      end
+      if (ended_q) begin
+        error_q     <= $signed(above);
+        magnitude_q <= above[CountWidth] ? below : above;
+      end
+    end
+  end
+
+  assign done_o      = done_q;
+  assign error_o     = error_q;
+  assign magnitude_o = magnitude_q;
 
 endmodule

@@ -10,7 +10,7 @@ module incleva_lock_monitor
   input  logic                       run_i,
   input  logic                       outside_i,
   input  logic                       meter_done_i,
-  input  logic signed [CountWidth:0] meter_error_i,
+  input  logic [CountWidth:0]        meter_magnitude_i,
   output logic                       meter_start_o,
   output logic                       pass_o,
   output logic                       fail_o,
@@ -37,14 +37,14 @@ module incleva_lock_monitor
   end
 
   // ----------------------------------------------------------------------------
-  // Back-to-back 1024-cycle counts
+  // Back-to-back 1024-cycle counts, started once
   // ----------------------------------------------------------------------------
 
   logic running_q;
   logic count_good;
 
-  assign count_good    = (magnitude(meter_error_i) <= (CountWidth + 1)'(LockTolerance));
-  assign meter_start_o = run_i && (!running_q || meter_done_i);
+  assign count_good    = (meter_magnitude_i <= (CountWidth + 1)'(LockTolerance));
+  assign meter_start_o = run_i && !running_q;
   assign pass_o        = running_q && meter_done_i && count_good && !outside_i &&
                          !outside_seen_q && !outside_long_o;
   assign fail_o        = running_q && meter_done_i && !pass_o;
@@ -55,7 +55,7 @@ module incleva_lock_monitor
       outside_seen_q <= 1'b0;
     end else begin
       running_q <= run_i;
-      if (meter_start_o) begin
+      if (meter_start_o || meter_done_i) begin
         outside_seen_q <= 1'b0;
       end else if (outside_long_o) begin
         outside_seen_q <= 1'b1;

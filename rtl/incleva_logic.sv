@@ -84,6 +84,7 @@ module incleva_logic
   logic [WindowWidth-1:0]     meter_window;
   logic                       meter_done;
   logic signed [CountWidth:0] meter_error;
+  logic [CountWidth:0]        meter_magnitude;
   logic                       search_start;
   logic                       fll_start;
   logic                       lock_start;
@@ -103,14 +104,15 @@ module incleva_logic
   end
 
   incleva_freq_meter u_meter (
-    .clk_i     (ref_clk_i),
-    .rst_ni    (ref_rst_n),
-    .fb_gray_i (fb_gray),
-    .start_i   (meter_start),
-    .stop_i    (meter_stop),
-    .window_i  (meter_window),
-    .done_o    (meter_done),
-    .error_o   (meter_error)
+    .clk_i       (ref_clk_i),
+    .rst_ni      (ref_rst_n),
+    .fb_gray_i   (fb_gray),
+    .start_i     (meter_start),
+    .stop_i      (meter_stop),
+    .window_i    (meter_window),
+    .done_o      (meter_done),
+    .error_o     (meter_error),
+    .magnitude_o (meter_magnitude)
   );
 
   // ----------------------------------------------------------------------------
@@ -185,86 +187,88 @@ module incleva_logic
   logic       lock_outside;
 
   incleva_band_search u_search (
-    .clk_i           (ref_clk_i),
-    .rst_ni          (ref_rst_n),
-    .run_i           (search_run),
-    .override_i      (band_override),
-    .override_band_i (band_value),
-    .meter_done_i    (meter_done),
-    .meter_error_i   (meter_error),
-    .meter_start_o   (search_start),
-    .band_o          (search_band),
-    .done_o          (search_done)
+    .clk_i             (ref_clk_i),
+    .rst_ni            (ref_rst_n),
+    .run_i             (search_run),
+    .override_i        (band_override),
+    .override_band_i   (band_value),
+    .meter_done_i      (meter_done),
+    .meter_error_i     (meter_error),
+    .meter_magnitude_i (meter_magnitude),
+    .meter_start_o     (search_start),
+    .band_o            (search_band),
+    .done_o            (search_done)
   );
 
   incleva_fll u_fll (
-    .clk_i         (ref_clk_i),
-    .rst_ni        (ref_rst_n),
-    .run_i         (fll_run),
-    .single_i      (fll_single),
-    .nominal_i     (fll_nominal),
-    .meter_done_i  (meter_done),
-    .meter_error_i (meter_error),
-    .meter_start_o (fll_start),
-    .up_o          (fll_up),
-    .dn_o          (fll_dn),
-    .done_o        (fll_done),
-    .timeout_o     (fll_timeout)
+    .clk_i             (ref_clk_i),
+    .rst_ni            (ref_rst_n),
+    .run_i             (fll_run),
+    .single_i          (fll_single),
+    .nominal_i         (fll_nominal),
+    .meter_done_i      (meter_done),
+    .meter_error_i     (meter_error),
+    .meter_magnitude_i (meter_magnitude),
+    .meter_start_o     (fll_start),
+    .up_o              (fll_up),
+    .dn_o              (fll_dn),
+    .done_o            (fll_done),
+    .timeout_o         (fll_timeout)
   );
 
   incleva_lock_monitor u_lock (
-    .clk_i          (ref_clk_i),
-    .rst_ni         (ref_rst_n),
-    .run_i          (lock_run),
-    .outside_i      (outside),
-    .meter_done_i   (meter_done),
-    .meter_error_i  (meter_error),
-    .meter_start_o  (lock_start),
-    .pass_o         (lock_pass),
-    .fail_o         (lock_fail),
-    .outside_long_o (lock_outside)
+    .clk_i             (ref_clk_i),
+    .rst_ni            (ref_rst_n),
+    .run_i             (lock_run),
+    .outside_i         (outside),
+    .meter_done_i      (meter_done),
+    .meter_magnitude_i (meter_magnitude),
+    .meter_start_o     (lock_start),
+    .pass_o            (lock_pass),
+    .fail_o            (lock_fail),
+    .outside_long_o    (lock_outside)
   );
 
   incleva_sequencer u_sequencer (
-    .clk_i          (ref_clk_i),
-    .rst_ni         (ref_rst_n),
-    .enable_i       (enable),
-    .idle_i         (idle),
-    .half_i         (half_request),
-    .restart_i      (restart),
-    .outside_i      (outside),
-    .search_run_o   (search_run),
-    .search_done_i  (search_done),
-    .search_band_i  (search_band),
-    .fll_run_o      (fll_run),
-    .fll_single_o   (fll_single),
-    .fll_nominal_o  (fll_nominal),
-    .fll_done_i     (fll_done),
-    .fll_timeout_i  (fll_timeout),
-    .fll_up_i       (fll_up),
-    .fll_dn_i       (fll_dn),
-    .lock_run_o     (lock_run),
-    .lock_pass_i    (lock_pass),
-    .lock_fail_i    (lock_fail),
-    .lock_outside_i (lock_outside),
-    .meter_start_o  (wake_start),
-    .meter_stop_o   (meter_stop),
-    .meter_done_i   (meter_done),
-    .meter_error_i  (meter_error),
-    .band_o         (band_o),
-    .half_o         (half_o),
-    .en_o           (en_o),
-    .cp_en_o        (cp_en_o),
-    .sel_o          (sel_o),
-    .fll_up_o       (fll_up_o),
-    .fll_dn_o       (fll_dn_o),
-    .park_o         (park_o),
-    .lock_o         (lock_o),
-    .cal_done_o     (cal_done),
-    .no_band_o      (no_band_set),
-    .fll_timeout_o  (fll_timeout_set),
-    .lost_lock_o    (lost_lock_set),
-    .lock_time_o    (lock_time)
+    .clk_i             (ref_clk_i),
+    .rst_ni            (ref_rst_n),
+    .enable_i          (enable),
+    .idle_i            (idle),
+    .half_i            (half_request),
+    .restart_i         (restart),
+    .outside_i         (outside),
+    .search_run_o      (search_run),
+    .search_done_i     (search_done),
+    .search_band_i     (search_band),
+    .fll_run_o         (fll_run),
+    .fll_single_o      (fll_single),
+    .fll_nominal_o     (fll_nominal),
+    .fll_done_i        (fll_done),
+    .fll_timeout_i     (fll_timeout),
+    .fll_up_i          (fll_up),
+    .fll_dn_i          (fll_dn),
+    .lock_run_o        (lock_run),
+    .lock_pass_i       (lock_pass),
+    .lock_fail_i       (lock_fail),
+    .lock_outside_i    (lock_outside),
+    .meter_start_o     (wake_start),
+    .meter_stop_o      (meter_stop),
+    .meter_done_i      (meter_done),
+    .meter_magnitude_i (meter_magnitude),
+    .band_o            (band_o),
+    .half_o            (half_o),
+    .en_o              (en_o),
+    .cp_en_o           (cp_en_o),
+    .sel_o             (sel_o),
+    .fll_up_o          (fll_up_o),
+    .fll_dn_o          (fll_dn_o),
+    .park_o            (park_o),
+    .lock_o            (lock_o),
+    .cal_done_o        (cal_done),
+    .no_band_o         (no_band_set),
+    .fll_timeout_o     (fll_timeout_set),
+    .lost_lock_o       (lost_lock_set),
+    .lock_time_o       (lock_time)
   );
 
   // ----------------------------------------------------------------------------

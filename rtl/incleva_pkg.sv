@@ -65,8 +65,9 @@ package incleva_pkg;
   // Helpers
   // ----------------------------------------------------------------------------
 
-  function automatic logic [CountWidth:0] magnitude(logic signed [CountWidth:0] value);
-    return value[CountWidth] ? $unsigned(-value) : $unsigned(value);
+  // window length less one, the meter's timer load
+  function automatic logic [9:0] window_length(logic [WindowWidth-1:0] window);
+    return 10'((11'd1 << window) - 11'd1);
   endfunction
 
   function automatic logic [CountWidth-1:0] gray_to_binary(logic [CountWidth-1:0] gray);

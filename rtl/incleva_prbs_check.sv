@@ -36,18 +36,17 @@ module incleva_prbs_check (
   endfunction
 
   logic [38:0] predicted;
-  logic [7:0]  mismatch;
+  logic [7:0]  mismatch_q;
+  logic        zero_q;
+  logic [3:0]  errors_q;
   logic [3:0]  count;
-  logic        seed_zero;
 
   assign predicted = extend(sync_q ? local_q : history_q, long_i);
-  assign mismatch  = predicted[38:31] ^ data_i;
-  assign seed_zero = long_i ? (history_q == 31'd0) : (history_q[30:24] == 7'd0);
 
   always_comb begin
     count = 4'd0;
     for (int i = 0; i < 8; i++) begin
-      count = count + {3'd0, mismatch[i]};
+      count = count + {3'd0, mismatch_q[i]};
     end
   end
 
@@ -56,19 +55,27 @@ module incleva_prbs_check (
   // ----------------------------------------------------------------------------
 
   // Unlocked, each beat is predicted from the received bits. Eight clean beats
-  // in a row switch to the local register, so a bit error counts once.
+  // in a row switch to the local register, so a bit error counts once. The
+  // mismatches are registered before they are counted, so the sync decision
+  // lags the prediction by one beat.
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      history_q <= 31'd0;
-      local_q   <= 31'd0;
-      sync_q    <= 1'b0;
-      long_q    <= 1'b0;
-      clean_q   <= 3'd0;
+      history_q  <= 31'd0;
+      local_q    <= 31'd0;
+      mismatch_q <= 8'd0;
+      zero_q     <= 1'b1;
+      errors_q   <= 4'd0;
+      sync_q     <= 1'b0;
+      long_q     <= 1'b0;
+      clean_q    <= 3'd0;
     end else begin
-      history_q <= {data_i, history_q[30:8]};
-      local_q   <= predicted[38:8];
-      long_q    <= long_i;
+      history_q  <= {data_i, history_q[30:8]};
+      local_q    <= predicted[38:8];
+      mismatch_q <= predicted[38:31] ^ data_i;
+      zero_q     <= long_i ? (history_q == 31'd0) : (history_q[30:24] == 7'd0);
+      long_q     <= long_i;
+      errors_q   <= sync_q ? count : 4'd0;
       if (!enable_i || (long_i != long_q)) begin
         sync_q  <= 1'b0;
         clean_q <= 3'd0;
@@ -77,7 +84,7 @@ module incleva_prbs_check (
           sync_q  <= 1'b0;
           clean_q <= 3'd0;
         end
-      end else if ((count != 4'd0) || seed_zero) begin
+      end else if ((count != 4'd0) || zero_q) begin
         clean_q <= 3'd0;
       end else if (clean_q == SyncBeats) begin
         sync_q <= 1'b1;
@@ -92,6 +99,6 @@ module incleva_prbs_check (
   assign unused_predicted = ^predicted[7:0];
 
   assign sync_o   = sync_q;
-  assign errors_o = sync_q ? count : 4'd0;
+  assign errors_o = errors_q;
 
 endmodule

@@ -130,24 +130,36 @@ module incleva_regs
   // Frequency error and PRBS error count
   // ----------------------------------------------------------------------------
 
+  // The count is added in two halves over two cycles and written whole, so a
+  // read never sees half an update. The handshake gives at least four cycles
+  // between additions.
+
   logic signed [CountWidth:0] freq_error_q;
   logic [31:0]                prbs_errors_q;
-  logic [32:0]                prbs_sum;
+  logic [16:0]                low_sum_q;
+  logic                       adding_q;
+  logic [16:0]                high_sum;
+  logic                       errors_clear;
 
-  assign prbs_sum = {1'b0, prbs_errors_q} + {25'd0, errors_i};
+  assign errors_clear = write && (paddr_i == AddrPrbsErrors);
+  assign high_sum     = {1'b0, prbs_errors_q[31:16]} + {16'd0, low_sum_q[16]};
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       freq_error_q  <= '0;
       prbs_errors_q <= '0;
+      low_sum_q     <= '0;
+      adding_q      <= 1'b0;
     end else begin
       if (meter_done_i) begin
         freq_error_q <= meter_error_i;
       end
-      if (write && (paddr_i == AddrPrbsErrors)) begin
+      adding_q  <= errors_valid_i && !errors_clear;
+      low_sum_q <= {1'b0, prbs_errors_q[15:0]} + {9'd0, errors_i};
+      if (errors_clear) begin
         prbs_errors_q <= '0;
-      end else if (errors_valid_i) begin
-        prbs_errors_q <= prbs_sum[32] ? 32'hFFFF_FFFF : prbs_sum[31:0];
+      end else if (adding_q) begin
+        prbs_errors_q <= high_sum[16] ? 32'hFFFF_FFFF : {high_sum[15:0], low_sum_q[15:0]};
       end
     end
   end

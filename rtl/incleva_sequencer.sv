@@ -29,7 +29,7 @@ module incleva_sequencer
   output logic                       meter_start_o,
   output logic                       meter_stop_o,
   input  logic                       meter_done_i,
-  input  logic signed [CountWidth:0] meter_error_i,
+  input  logic [CountWidth:0]        meter_magnitude_i,
   output logic [3:0]                 band_o,
   output logic                       half_o,
   output logic                       en_o,
@@ -89,7 +89,7 @@ module incleva_sequencer
   logic idle_allowed;
   logic give_up;
 
-  assign wake_good = (magnitude(meter_error_i) <= (CountWidth + 1)'(WakeTolerance));
+  assign wake_good = (meter_magnitude_i <= (CountWidth + 1)'(WakeTolerance));
   assign give_up   = retry_q && timeout_outside_q && (search_band_i == timeout_band_q);
 
   always_comb begin
