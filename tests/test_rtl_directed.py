@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import re
+import subprocess
 
 import pytest
 
@@ -65,3 +66,18 @@ def test_meter_counts_fbclk_up_to_365_mhz(tmp_path):
     results = re.findall(r"^check (\S+) = (PASS|FAIL)", text, re.MULTILINE)
     assert len(results) == 7, text
     assert all(verdict == "PASS" for _, verdict in results), text
+
+
+def test_band_search_slip_is_caught_by_the_train_case(tmp_path):
+    patch = logic.ROOT / "tests" / "faults" / "band_search_slip.patch"
+    assert patch.read_text().startswith("Deliberate test bug")
+    (tmp_path / "rtl").mkdir()
+    for path in logic.rtl_sources():
+        (tmp_path / "rtl" / path.name).write_text(path.read_text())
+    result = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    sources = [tmp_path / "rtl" / path.name for path in logic.rtl_sources()]
+    image = tmp_path / "train.vvp"
+    logic.compile_icarus(sources + [BENCH], image)
+    with pytest.raises(RuntimeError, match=r"check train\.band = FAIL"):
+        logic.run_vvp(image, "+case=train")
