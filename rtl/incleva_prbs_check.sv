@@ -12,7 +12,7 @@ module incleva_prbs_check (
   output logic [3:0] errors_o
 );
 
-  // data_i[0] is the oldest bit; history bit 0 is the oldest of the last 31
+  // data_i[0] is the oldest bit, and history bit 0 the oldest of the last 31
   localparam logic [2:0] SyncBeats = 3'd7;
   localparam logic [3:0] LossBits  = 4'd4;
 

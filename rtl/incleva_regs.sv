@@ -104,7 +104,7 @@ module incleva_regs
   assign band_value_o    = band_value_q;
 
   // ----------------------------------------------------------------------------
-  // Sticky status, write 1 to clear; a new event wins over the clear
+  // Sticky status, write 1 to clear, a new event winning over the clear
   // ----------------------------------------------------------------------------
 
   logic no_band_q;

@@ -215,7 +215,7 @@ module incleva_sequencer
       end
 
       SeqRefreshFll: begin
-        // a wake request stops the correction at once; the tails are already on
+        // a wake request stops the correction at once, with the tails already on
         if (!idle_i) begin
           state_d = SeqWakeCount;
         end else if (fll_done_i || fll_timeout_i) begin
@@ -258,7 +258,7 @@ module incleva_sequencer
     endcase
 
     if (idle_i && idle_allowed) begin
-      timer_d = TimerWidth'(4);
+      timer_d = StepCycles + StepCycles;
       state_d = SeqIdleEntry;
     end
 
@@ -362,7 +362,7 @@ module incleva_sequencer
       end
       SeqIdleEntry: begin
         // lock falls first, the pump two cycles later, the tails last
-        cp_en_d = cp_en_q && (timer_d > TimerWidth'(2));
+        cp_en_d = cp_en_q && (timer_d > StepCycles);
       end
       SeqIdle: begin
         en_d = 1'b0;
