@@ -78,6 +78,7 @@ module meter_tb;
     int   expected;
     int   count;
     int   worst;
+    int   waited;
     fb_period = period;
     window    = code;
     worst     = 0;
@@ -86,8 +87,12 @@ module meter_tb;
       // back-to-back windows restart in the cycle that ends the last one
       @(negedge ref_clk) start = 1'b1;
       @(negedge ref_clk) start = 1'b0;
-      while (!done) @(negedge ref_clk);
-      count    = int'(error) + (2 << code);
+      waited = 0;
+      while (!done && waited < 2000) begin
+        @(negedge ref_clk);
+        waited++;
+      end
+      count    = done ? int'(error) + (2 << code) : -1;
       expected = $rtoi(((1 << code) * RefPeriod / period) + 0.5);
       if ((count - expected > worst) || (expected - count > worst)) worst = (count > expected) ? count - expected : expected - count;
     end
