@@ -33,10 +33,10 @@ test: unit
 # Bit-level model around the Verilated logic
 # ------------------------------------------------------------------------------
 
-# Packages go first, as Verilator reads them in order. The train bench calls
-# this target itself under a lock, so a patched rtl/ rebuilds before it runs.
-RTL        ?= rtl
-RTL_FILES  := $(filter %_pkg.sv,$(wildcard $(RTL)/*.sv)) $(filter-out %_pkg.sv,$(wildcard $(RTL)/*.sv))
+# rtl/files.f lists the logic in the order Verilator must read it. The train
+# bench calls this target itself under a lock, so a patched rtl/ rebuilds
+# before it runs.
+RTL_FILES  := $(shell cat rtl/files.f 2>/dev/null)
 MODEL_DIR  := build/model
 MODEL_CORE := model/params.cpp model/blocks.cpp model/lane_model.cpp model/scenarios.cpp model/lane_mode.cpp
 MODEL_MAIN := model/main.cpp model/verilated_logic.cpp
@@ -47,9 +47,8 @@ VL_ROOT     = $(shell $(VERILATOR) --getenv VERILATOR_ROOT)
 
 model: $(MODEL_DIR)/incleva_model $(MODEL_DIR)/model_test
 
-$(MODEL_DIR)/obj/Vincleva_logic__ALL.a: $(RTL_FILES)
-	@test -n "$(RTL_FILES)" || { echo "model: no SystemVerilog in $(RTL)/" >&2; exit 1; }
-	rm -rf $(MODEL_DIR)/obj
+$(MODEL_DIR)/obj/Vincleva_logic__ALL.a: rtl/files.f $(RTL_FILES)
+	rm -rf $(MODEL_DIR)/obj && mkdir -p $(MODEL_DIR)/obj
 	$(VERILATOR) --cc --build -O2 -Wno-fatal --top-module incleva_logic --Mdir $(MODEL_DIR)/obj \
 	  -CFLAGS "-std=c++17 -O2" -MAKEFLAGS "OPT_FAST=-O2 OPT_SLOW=-O2 OPT_GLOBAL=-O2" $(RTL_FILES)
 
