@@ -116,7 +116,7 @@ def controls(band, cp_enable):
 
 
 LANE = ("xlane padp padn rdata0 rdata1 rdata2 rdata3 rdata4 rdata5 rdata6 rdata7 rclk fbclk\n"
-        "+ vctrl b0 b1 b2 b3 half en cp_en sel fll_up fll_dn park vdd 0 lane\n")
+        "+ vctrl b0 b1 b2 b3 half en cp_en sel fll_up fll_dn park vlow vhigh vdd 0 lane\nCvlow vlow 0 2f\nCvhigh vhigh 0 2f\n")
 
 RDATA = " ".join(f"v(rdata{k})" for k in range(8))
 LANE_SAVED = f"v(xlane.dp) v(xlane.dn) v(xlane.ckp) v(xlane.ckn) {RDATA} v(rclk) v(vctrl) i(vboard) v(vboard)"

@@ -3,7 +3,7 @@
 * ==============================================================================
 
 .subckt lane padp padn rdata0 rdata1 rdata2 rdata3 rdata4 rdata5 rdata6 rdata7 rclk fbclk
-+ vctrl b0 b1 b2 b3 half en cp_en sel fll_up fll_dn park vdd vss
++ vctrl b0 b1 b2 b3 half en cp_en sel fll_up fll_dn park vlow vhigh vdd vss
 
 * ------------------------------------------------------------------------------
 * Bias and front end
@@ -18,6 +18,7 @@ xctle   padp padn dp dn en vbn vdd vss                                ctle
 xpd     dp dn ckp ckn errp errn refp refn evp evn odp odn en vbn vdd vss   detector
 xcp     errp errn refp refn fll_up fll_dn sel vctrl cp_en vbn vbp vdd vss cp
 xlf     vctrl park vpark vss                                          loop_filter
+xvwin   vctrl en vlow vhigh vbn vdd vss                               vwin
 
 * ------------------------------------------------------------------------------
 * Oscillator and clock selection
