@@ -16,12 +16,12 @@ XMOFF   vbl    enb    vss    vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15   
 * Output hold after enable
 * ------------------------------------------------------------------------------
 * The reference starts from 0 V, so vctrl would read as above the window for
-* about a microsecond after en rises. rdyb holds both outputs low for 1.3 us
-* at tt (1.0 us at ff_cold, 1.8 us at ss_hot), at least 0.3 us longer than the
-* reference takes to settle within 1 mV.
+* up to a microsecond after en rises. rdyb holds both outputs low for 1.0 us
+* at tt (0.8 us at ff_cold, 1.4 us at ss_hot), at least 0.2 us longer than
+* the reference takes to settle within 1 mV.
 XMDC    rcs    enb    vdd    vdd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.15        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ charges the delay only while enabled
 XRDLY   rcs    rc     vss         sky130_fd_pr__res_high_po    w=0.5   l=597                                                 $ 400 kohm
-XCDLY   rc     vss                sky130_fd_pr__cap_mim_m3_1   w=38.7  l=38.7                                                $ 3 pF, 1.2 us with XRDLY
+XCDLY   rc     vss                sky130_fd_pr__cap_mim_m3_1   w=33.54 l=33.54                                               $ 2.25 pF, 0.9 us with XRDLY
 XMDR    rc     enb    vss    vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ empties the delay within 40 ns of en falling
 XMDS1   dp1    rc     vdd    vdd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.15        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ Schmitt trigger on the slow ramp
 XMDS2   rdyb   rc     dp1    vdd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.15        ad=0.1218 as=0.1218 pd=1.42   ps=1.42
@@ -33,18 +33,19 @@ XMDS6   dn1    rdyb   vdd    vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15   
 * ------------------------------------------------------------------------------
 * Reference amplifier
 * ------------------------------------------------------------------------------
-* Both inputs run in weak inversion at current densities 24 apart (6 in width,
-* 4 in the mirror), so fb settles n kT/q ln 24 above vbn, about 118 mV at
-* 27 C. That rise cancels the fall of vbn with temperature, and every
+* Both inputs run near weak inversion at current densities 24 apart (6 in
+* width, 4 in the mirror), so fb settles about n kT/q ln 24 above vbn (124 mV
+* at 27 C). That offset grows with temperature as fast as vbn falls, and every
 * threshold below is a resistor ratio of fb.
 XMR1    xo     vbn    so     vss  sky130_fd_pr__nfet_01v8_lvt  w=48    l=1     nf=12 ad=13.92  as=13.92  pd=102.96 ps=102.96 $ vbn side, six times XMR2
 XMR2    d2     fb     so     vss  sky130_fd_pr__nfet_01v8_lvt  w=8     l=1     nf=2  ad=2.32   as=2.32   pd=17.16  ps=17.16  $ feedback side
-XMRT    so     vbl    vss    vss  sky130_fd_pr__nfet_01v8      w=0.42  l=4           ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ about 1 uA
+XMRT    so     vbl    vss    vss  sky130_fd_pr__nfet_01v8      w=0.84  l=4           ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ about 2 uA, enough to slew XCC within the output hold
 XMRD    d2     d2     vdd    vdd  sky130_fd_pr__pfet_01v8      w=12    l=3     nf=4  ad=3.48   as=3.48   pd=26.32  ps=26.32  $ four times XMRC, so XMR2 carries four times XMR1
 XMRC    xo     d2     vdd    vdd  sky130_fd_pr__pfet_01v8      w=3     l=3           ad=0.87   as=0.87   pd=6.58   ps=6.58   $ 9 um2 because its error adds straight to fb
-XMRO    ha     xo     vdd    vdd  sky130_fd_pr__pfet_01v8      w=21    l=3     nf=7  ad=6.09   as=6.09   pd=46.06  ps=46.06  $ string driver at the mirror's density, so XMRC's Vds matches XMRD's
+XMRO    ha     xo     vdd    vdd  sky130_fd_pr__pfet_01v8      w=7     l=1           ad=2.03   as=2.03   pd=14.58  ps=14.58  $ string driver, near the mirror's density with a ninth of its gate
 XMRU    xo     en     vdd    vdd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.15        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ string driver off while disabled
-XCC     ha     xo                 sky130_fd_pr__cap_mim_m3_1   w=10    l=10                                                  $ 0.2 pF Miller
+XCC     hz     xo                 sky130_fd_pr__cap_mim_m3_1   w=14.14 l=14.14                                               $ 0.4 pF Miller
+XRZ     ha     hz     vss         sky130_fd_pr__res_high_po    w=0.5   l=88.78                                               $ 60 kohm zero, the mirror pole took the phase margin
 
 * ------------------------------------------------------------------------------
 * Threshold string
@@ -53,8 +54,8 @@ XCC     ha     xo                 sky130_fd_pr__cap_mim_m3_1   w=10    l=10     
 * the supply into fb and takes that slope off the upper taps, which move about
 * 3 mV from 1.71 to 1.89 V. The lower taps keep about 9 mV of it.
 XRB     ha     hr     vss         sky130_fd_pr__res_high_po    w=0.5   l=12.9                                                $ 9.3 kohm, vhigh hysteresis
-XRC     hr     fb     vss         sky130_fd_pr__res_high_po    w=0.5   l=143.9                                               $ 96.6 kohm
-XRD     fb     lr     vss         sky130_fd_pr__res_high_po    w=0.5   l=257.9                                               $ 173 kohm
+XRC     hr     fb     vss         sky130_fd_pr__res_high_po    w=0.5   l=135.6                                               $ 91.3 kohm
+XRD     fb     lr     vss         sky130_fd_pr__res_high_po    w=0.5   l=262.4                                               $ 176 kohm
 XRE     lr     la     vss         sky130_fd_pr__res_high_po    w=0.5   l=7.94                                                $ 6 kohm, vlow hysteresis
 XRF     la     vss    vss         sky130_fd_pr__res_high_po    w=0.5   l=448.1                                               $ 300 kohm, 2 uA
 XMI     vi     enb    vdd    vdd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.15        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ no string current while disabled
