@@ -54,9 +54,9 @@ Over the four corners vlow asserts within 5.5 mV of 0.6 V and vhigh within 7.4 m
 ## 3 Crossed corners
 
 Command: `tools/crossed.sh vwin CORNER` for each corner of corners/crossed.toml, one after another, at commit
-7bcab71 with comment changes only in the cell. The records are runs/crossed/vwin_CORNER.txt. That script copies
-figures only from a deck's run.log and post.log, so for this command bench the records carry the rows but no
-figures, and the table below is taken from each run's command.log under build/crossed/.
+7bcab71 with comment changes only in the cell. The records are runs/crossed/vwin_CORNER.txt. That script fills
+its figures section only from a deck's run.log and post.log, so for this command bench the section is empty and the
+figures stand in each record's signoff section. They are given in the table below.
 
 | Corner | low assert, V | low release, V | high assert, V | high release, V | low hyst., mV | high hyst., mV | supply, uA | off, nA | vctrl load, fF | CPU, s |
 |---|---|---|---|---|---|---|---|---|---|---|
