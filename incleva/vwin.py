@@ -89,7 +89,7 @@ def deck(env, plan):
 .include {env['SIGNOFF_HEADER']}
 .include {env['SIGNOFF_NETLIST']}
 
-* one supply; each monitor has its own ammeter
+* one supply, an ammeter for each monitor
 Vdd     vdd     0       {{vdd}}
 Vlogic  vlogic  0       {{vdd}}
 Von     vdd     vddon   0
@@ -102,7 +102,7 @@ Renoff  enoff   0       1
 Vwen    wenx    0       pwl(0 0 {WAKE_AT:.3e} 0 {WAKE_AT + 50e-9:.3e} {{vdd}})
 Rwen    wenx    enwake  1
 
-* vctrl through the loop filter's R and C2; the cell pin has its own ammeter
+* vctrl through the loop filter's R and C2, with an ammeter at the cell pin
 Vsweep  src     0       dc {PARK} ac 1 pwl({pwl})
 Rsrc    src     vctrl   {SOURCE_OHMS:g}
 Csrc    vctrl   0       {SOURCE_FARADS:g}
@@ -156,7 +156,7 @@ def window_thresholds(time, vctrl, drive, vlow, vhigh, level):
     """Assert and release levels of both outputs from one sweep down, up and down again.
 
     vlow must assert while the drive falls and release while it rises, and
-    vhigh the other way round; anything else is a swapped or inverted output.
+    vhigh the other way round. Anything else is a swapped or inverted output.
     The direction is read from the drive because the cell's own switching
     kicks vctrl by a few microvolts, which can turn its local slope round.
     """
@@ -181,7 +181,7 @@ def hold_means(time, signal, holds, settle):
 
 
 def worst(values):
-    """The largest of several readings; none at all fails."""
+    """The largest of several readings, failing when there are none."""
     if not values:
         raise WaveError("no readings to take the worst of")
     return max(values)
@@ -248,7 +248,7 @@ def analyse(folder, plan, vdd):
 # ------------------------------------------------------------------------------
 
 def run(env, folder):
-    """Write and run the sweep deck in folder; the figures of analyse()."""
+    """Write and run the sweep deck in folder, and return the figures of analyse()."""
     plan = sweep()
     run_deck(folder, "vwin", deck(env, plan), [SWEEP_FILE, SCALAR_FILE])
     return analyse(folder, plan, float(env["SIGNOFF_VDD"]))

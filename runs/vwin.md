@@ -54,7 +54,7 @@ Over the four corners vlow asserts within 5.5 mV of 0.6 V and vhigh within 7.4 m
 ## 3 Crossed corners
 
 Command: `tools/crossed.sh vwin CORNER` for each corner of corners/crossed.toml, one after another, at commit
-7bcab71 with comment changes only in the cell. The records are runs/crossed/vwin_CORNER.txt. That script fills
+7bcab71. The records are runs/crossed/vwin_CORNER.txt. That script fills
 its figures section only from a deck's run.log and post.log, so for this command bench the section is empty and the
 figures stand in each record's signoff section. They are given in the table below.
 
