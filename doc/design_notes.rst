@@ -756,3 +756,99 @@ corners was low, and waited for the first input edge. The rebuilt converter
 (6.8, 6.10) follows its input level, and the demux bench gives every word in
 order at all three corners. The tt point is kept as the row
 demux_order_tt_hot_lowv.
+
+9 Window monitor
+================
+
+9.1 Comparator output stuck half-way
+------------------------------------
+
+With vctrl creeping at a few mV/us, the comparator output crossed the next
+gate's threshold so slowly that the gate sat half on and left the hysteresis
+switches half open. The reference input then floated and followed vctrl, so
+the output never settled. A Schmitt trigger now follows each comparator.
+
+9.2 False vhigh at wake
+-----------------------
+
+The threshold reference starts from 0 V when en rises, so vhigh read high for
+about 0.5 us. An RC delay (400 kohm, 2.25 pF) into a Schmitt trigger holds
+both outputs low until the reference has settled, 0.8 to 1.4 us after en.
+Wake raises lock 1.6 us after en, so the logic reads a settled window there.
+
+9.3 Slow, ringing reference
+---------------------------
+
+After the reference mirror was enlarged for matching, the reference took up to
+1.55 us to settle with 100 mV of overshoot. A 7/1 string driver, a 2 uA tail
+and a 0.4 pF Miller capacitor with a 60 kohm zero settle it in 0.46 to 0.98 us
+with no overshoot on a small step, and the hold of 9.2 still ends at least
+0.23 us later.
+
+9.4 Comparator delay
+--------------------
+
+A 2 um by 2 um gain-stage PMOS gave 0.75 us of delay at 2 mV/us of vctrl,
+which the bench read as a threshold error. A 1/1 device brings the error
+under 0.5 mV an edge.
+
+9.5 Bench read kickback as a change of direction
+------------------------------------------------
+
+At an output edge the kickback reversed vctrl's local slope, and the bench,
+which took the sweep direction from vctrl, read the crossing backwards. The
+bench now takes the direction from its drive source and leaves out the first
+microsecond of each slow span, where the RC lag behind the fast ramps had
+read as 0.4 mV of kickback.
+
+9.6 One mismatch draw for a multiplied device
+---------------------------------------------
+
+ngspice's m= on a kit device draws one mismatch value for all its units with
+the sigma of one unit, 3.1 % of current against 1.4 % for the same area
+drawn as one device. The cell's matched devices are single wide devices with
+nf. The other cells still use m= in places, so their mismatch runs overstate
+the spread there.
+
+10 Training logic
+=================
+
+10.1 Zero-delay loop in Icarus
+------------------------------
+
+The FLL and the sequencer each set an output to a default and then overrode
+it inside always_comb, and at the FLL time-out the two blocks woke each other
+forever. Their outputs are now continuous assignments from registers and
+inputs only.
+
+10.2 Slow-corner timing of the first cut
+----------------------------------------
+
+The first cut had a 20.6 ns ref_clk path at ss_100C_1v60: the meter's
+subtraction, then the magnitude, then the FLL's and sequencer's decisions,
+besides a 33-bit PRBS error sum and a popcount into an adder on rclk. The
+meter's count, error and magnitude are registered, the FLL's count change has
+its own cycle and its multiplication is shift-and-add over 7 cycles, and the
+PRBS sum takes two cycles. A scratch synthesis to sky130hd then gave positive
+setup slack in every domain with ideal clocks (not a flow run).
+
+10.3 Stale count after idle entry
+---------------------------------
+
+A lock window still running at idle entry finished on a stopped fbclk and
+posted -1423 counts as the frequency error. The meter now stops when no step
+uses it, and a start or stop drops any result still in its pipeline.
+
+10.4 FLL gain carried to a new band
+-----------------------------------
+
+On a pinned band the secant gain doubled to 8 pulses a count and made an
+81-pulse overshoot on the next band. The gain returns to its nominal value at
+every band search.
+
+10.5 Icarus 13 differences
+--------------------------
+
+Icarus 13 returned 11 from $countones of a one-bit difference, so the meter
+testbench counts bits itself. It also needs if and else in place of a
+ternary on an enumerated type, and part-selects outside always_comb.
