@@ -101,7 +101,8 @@ def bench(tmp_path, monkeypatch, model_text, status=0):
     folder = tmp_path / "run"
     folder.mkdir()
     for name, value in {"SIGNOFF_HEADER": "h.sp", "SIGNOFF_NETLIST": "n.sp", "SIGNOFF_DIR": str(folder),
-                        "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27"}.items():
+                        "SIGNOFF_CORNER": "tt", "SIGNOFF_PROCESS": "tt", "SIGNOFF_VDD": "1.8",
+                        "SIGNOFF_TEMP": "27"}.items():
         monkeypatch.setenv(name, value)
     (tmp_path / "figures.txt").write_text(model_text)
     binary = tmp_path / "incleva_model"
