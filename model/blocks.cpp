@@ -355,13 +355,18 @@ Vco::Vco(const Params& p) {
     }
 }
 
+// Outside its measured points a curve is held at its end values. Below the
+// lowest point the control transconductor is off, and the ring's tuning there
+// is nearly flat; extrapolating the first segment would reach frequencies that
+// the ring never gives.
 double Vco::interpolate(const Curve& curve, double vctrl_v) {
     const auto& v = curve.vctrl_v;
     const auto& f = curve.freq_hz;
-    if (v.size() == 1)
-        return f[0];
+    if (vctrl_v <= v.front())
+        return f.front();
+    if (vctrl_v >= v.back())
+        return f.back();
     size_t upper = std::upper_bound(v.begin(), v.end(), vctrl_v) - v.begin();
-    upper        = std::clamp<size_t>(upper, 1, v.size() - 1);
     return lerp(f[upper - 1], f[upper], (vctrl_v - v[upper - 1]) / (v[upper] - v[upper - 1]));
 }
 

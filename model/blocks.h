@@ -176,8 +176,9 @@ private:
 // VCO and window monitor
 // ------------------------------------------------------------------------------
 
-// f(band, vctrl) by interpolation of the measured table. A band measured only at
-// 0.85 V takes the shape of the nearest band with a curve, scaled to its own point.
+// f(band, vctrl) by interpolation of the measured table, held at the ends. A band
+// measured only at 0.85 V takes the shape of the nearest band with a curve,
+// scaled to its own point.
 class Vco {
 public:
     explicit Vco(const Params& p);

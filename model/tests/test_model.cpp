@@ -85,7 +85,8 @@ void vco_interpolation(const Params& p) {
     Vco vco(p);
     near(vco.freq_hz(8, 0.85), 640.5e6, 1, "band 8 at its park point");
     near(vco.freq_hz(8, 0.725), (611.7e6 + 640.5e6) / 2, 1, "band 8 midway between 0.6 and 0.85 V");
-    near(vco.freq_hz(8, 1.3), 680.0e6 + (680.0e6 - 669.2e6), 1, "band 8 extrapolated past 1.2 V");
+    near(vco.freq_hz(8, 1.3), 680.0e6, 1, "band 8 held past 1.2 V");
+    near(vco.freq_hz(8, 0.4), 599.2e6, 1, "band 8 held below 0.5 V");
     near(vco.freq_hz(5, 0.85), 525.1e6, 1, "band 5 at its one point");
     near(vco.freq_hz(5, 1.1), 525.1e6 * 626.5e6 / 599.5e6, 1, "band 5 takes band 7's shape");
     near(vco.freq_hz(12, 0.6), 833.3e6 * 653.7e6 / 684.3e6, 1, "band 12 takes band 9's shape");
