@@ -1,11 +1,11 @@
 # ==============================================================================
-# test_lane.py  -  band choice and ring snapshot of the lane bench
+# test_clock.py  -  band choice and ring snapshot
 # ==============================================================================
 
 import numpy as np
 import pytest
 
-from incleva.lane import candidate_bands, ring_state
+from incleva.clock import candidate_bands, ring_state
 from incleva.spice import SimulationError
 
 

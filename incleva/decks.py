@@ -1,0 +1,167 @@
+# ==============================================================================
+# decks.py  -  deck pieces shared by the lane and characterisation
+# ==============================================================================
+
+from pathlib import Path
+
+from incleva.prbs import nrz_points, pwl_function
+from incleva.spice import subckt_nets
+
+# ------------------------------------------------------------------------------
+# Link constants
+# ------------------------------------------------------------------------------
+
+UI            = 800e-12        # 1.25 Gb/s
+TARGET_HZ     = 625e6          # half-rate clock
+EDGE          = 80e-12         # driver 0-100 % edge
+SWING         = 0.4            # source EMF per side, V (800 mVppd into a matched load)
+AGGRESSOR_LAG = 0.37           # aggressor bits start this many UI after the victim's
+RIPPLE        = 0.02           # 40 mVpp board ripple
+RIPPLE_HZ     = 50e6
+PLATEAU       = 3e-9           # one band of a band sweep
+BAND_EDGE     = 50e-12
+MAX_STEP      = 20e-12
+
+ROOT = Path.cwd()
+
+LANE = ("xlane padp padn rdata0 rdata1 rdata2 rdata3 rdata4 rdata5 rdata6 rdata7 rclk fbclk\n"
+        "+ vctrl b0 b1 b2 b3 half en cp_en sel fll_up fll_dn park vdd 0 lane\n")
+
+RDATA = " ".join(f"v(rdata{k})" for k in range(8))
+LANE_SAVED = f"v(xlane.dp) v(xlane.dn) v(xlane.ckp) v(xlane.ckn) {RDATA} v(rclk) v(vctrl) i(vboard) v(vboard)"
+
+
+# ------------------------------------------------------------------------------
+# Preamble, supply and logic outputs
+# ------------------------------------------------------------------------------
+
+def preamble(env, title):
+    return "\n".join([
+        title,
+        f".include {env['SIGNOFF_HEADER']}",
+        f".include {env['SIGNOFF_NETLIST']}",
+        f".include {ROOT / 'levels' / 'detector.spice'}",
+        f".include {ROOT / 'levels' / 'lane.spice'}",
+        f".include {ROOT / 'benches' / 'channel_ladder.spice'}",
+        "",
+    ])
+
+
+def supply(ripple, raise_v=0.0):
+    """Board supply through the package, raise_v above the corner's; the logic stays at the corner's."""
+    level = f"{{vdd+{raise_v:g}}}" if raise_v else "{vdd}"
+    return "\n".join([
+        "* board supply through the package",
+        f"Vboard vboard 0 dc {level} sin({level} {ripple if ripple else 0} {RIPPLE_HZ:g})",
+        "Lpkg   vboard vpkg 1n",
+        "Rpkg   vpkg   vdd  0.2",
+        "Vlogic vlogic 0    {vdd}",
+        "",
+    ])
+
+
+def staircase(levels, plateau, edge=BAND_EDGE):
+    """PWL body holding each level for one plateau, with edge-long steps between."""
+    points = []
+    for index, level in enumerate(levels):
+        begin = index * plateau + (edge if index else 0.0)
+        points.append(f"{begin:.4e} {level} {(index + 1) * plateau:.4e} {level}")
+    return " ".join(points)
+
+
+def controls(band, cp_enable, plateau=PLATEAU):
+    """Outputs of the logic; band is one code, or a list of codes held one plateau each."""
+    lines = ["* outputs of the logic"]
+    if isinstance(band, int):
+        for k in range(4):
+            lines.append(f"Rb{k} b{k} {'vlogic' if (band >> k) & 1 else '0'} 1")
+    else:
+        for k in range(4):
+            levels = ["{vdd}" if (code >> k) & 1 else "0" for code in band]
+            lines.append(f"Vb{k} bs{k} 0 pwl({staircase(levels, plateau)})")
+            lines.append(f"Rb{k} bs{k} b{k} 1")
+    lines += [
+        "Ren    en     vlogic 1",
+        f"Rcpen  cp_en  {'vlogic' if cp_enable else '0'} 1",
+        "Rhalf  half   0 1",
+        "Rsel   sel    0 1",
+        "Rfup   fll_up 0 1",
+        "Rfdn   fll_dn 0 1",
+        "Rpark  park   0 1",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def initial_conditions(values):
+    """One .ic line setting each net to its value."""
+    if not values:
+        return ""
+    return ".ic " + " ".join(f"v({net})={value:.6f}" for net, value in values.items()) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Sources, channel and pads
+# ------------------------------------------------------------------------------
+
+def driver(name, nodes, points):
+    """Differential source of EMF +-points behind 50 ohm per side."""
+    p, n = nodes
+    body = pwl_function(points)
+    negative = pwl_function([(t, -v) for t, v in points])
+    return (f"B{name}p {name}_sp 0 v = {body}\nR{name}p {name}_sp {p} 50\n"
+            f"B{name}n {name}_sn 0 v = {negative}\nR{name}n {name}_sn {n} 50\n")
+
+
+def source_points(victim, aggressor, start, swing=SWING, idle=0.0):
+    """NRZ points of the victim from start and of the aggressor AGGRESSOR_LAG UI later."""
+    return (nrz_points(victim, UI, EDGE, swing, -swing, start, idle=idle),
+            nrz_points(aggressor, UI, EDGE, swing, -swing, start + AGGRESSOR_LAG * UI, idle=idle))
+
+
+def channel_lines(victim_points, aggressor_points, noise=None):
+    """Driver, ladder, board capacitors and pads up to the lane's pins."""
+    lines = [driver("tx", ("vtp", "vtn"), victim_points)]
+    lines.append(driver("ag", ("arp", "arn"), aggressor_points))
+    lines.append("Ratp atp 0 50\nRatn atn 0 50\n")
+    lines.append("xchannel vtp vtn vrp vrn atp atn arp arn channel\n")
+    lines.append("xboard vrp vrn boardp boardn rx_board\n")
+    if noise:
+        lines.append(f"Bnoise boardp padp v = {pwl_function(noise)}\n")
+    else:
+        lines.append("Vnoise boardp padp 0\n")
+    lines.append("Rpadn boardn padn 1e-3\n")
+    lines.append("xpad padp padn rx_pad\n")
+    return "".join(lines)
+
+
+# ------------------------------------------------------------------------------
+# The lane
+# ------------------------------------------------------------------------------
+
+def filter_nets(env):
+    netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
+    _, internal = subckt_nets(netlist, "loop_filter")
+    return ["vctrl"] + [f"xlane.xlf.{net}" for net in internal]
+
+
+def lane_deck(env, band, vctrl, ring, victim_points, aggressor_points, noise, start, stop):
+    held = {net: vctrl for net in filter_nets(env)}
+    return preamble(env, f"* Incleva lane, band {band}, vctrl {vctrl:.4f}, start {start:.6e}") + supply(RIPPLE) + \
+        controls(band, cp_enable=True) + channel_lines(victim_points, aggressor_points, noise) + f"""
+{LANE}
+{initial_conditions(ring)}{initial_conditions(held)}* keeping only the written vectors saves memory and about a tenth of the time
+.save {LANE_SAVED}
+* 1 Tohm from every node gives the nodes behind open band switches and the
+* keeper-less flip-flop masters a DC path, which halves the operating point at
+* ff_cold; 1 pA/V moves no node by a microvolt in a run
+.option klu rshunt=1e12
+.control
+set wr_singlescale
+set wr_vecnames
+tran 2p {stop:.4e} 0 {MAX_STEP:g}
+wrdata lane.txt v(xlane.dp)-v(xlane.dn) v(xlane.ckp)-v(xlane.ckn) {RDATA} v(rclk) v(vctrl) i(vboard) v(vboard)
+rusage all
+.endc
+.end
+"""

@@ -1,0 +1,53 @@
+# ==============================================================================
+# test_decks.py  -  shared deck pieces
+# ==============================================================================
+
+import pytest
+
+from incleva.decks import UI, controls, driver, initial_conditions, source_points, staircase, supply
+
+
+def test_initial_conditions_one_line_in_order():
+    line = initial_conditions({"vcop": 1.8, "xlane.xvco.s2p": 1.65})
+    assert line == ".ic v(vcop)=1.800000 v(xlane.xvco.s2p)=1.650000\n"
+    assert initial_conditions({}) == ""
+    assert initial_conditions(None) == ""
+
+
+def test_staircase_holds_each_level_one_plateau():
+    body = staircase(["0", "{vdd}", "0"], 3e-9, edge=50e-12)
+    assert body == "0.0000e+00 0 3.0000e-09 0 3.0500e-09 {vdd} 6.0000e-09 {vdd} 6.0500e-09 0 9.0000e-09 0"
+
+
+def test_band_codes_drive_their_own_bits():
+    text = controls([1, 2], cp_enable=False, plateau=4e-9)
+    # bit 0 is high in the first plateau only, bit 1 in the second only
+    assert "Vb0 bs0 0 pwl(0.0000e+00 {vdd} 4.0000e-09 {vdd} 4.0500e-09 0 8.0000e-09 0)" in text
+    assert "Vb1 bs1 0 pwl(0.0000e+00 0 4.0000e-09 0 4.0500e-09 {vdd} 8.0000e-09 {vdd})" in text
+    fixed = controls(5, cp_enable=True)
+    assert "Rb0 b0 vlogic 1" in fixed and "Rb1 b1 0 1" in fixed and "Rb2 b2 vlogic 1" in fixed
+    assert "Rcpen  cp_en  vlogic 1" in fixed
+
+
+def test_supply_raised_only_on_the_board():
+    raised = supply(0, 0.1)
+    assert "Vboard vboard 0 dc {vdd+0.1} sin({vdd+0.1} 0 5e+07)" in raised
+    assert "Vlogic vlogic 0    {vdd}" in raised
+    assert "dc {vdd} sin({vdd} 0.02 5e+07)" in supply(0.02)
+
+
+def test_aggressor_lags_the_victim():
+    victim, aggressor = source_points([1, 0, 1], [0, 1, 1], 2e-9)
+    # the first transition of each pattern is centred on its own bit boundary
+    assert victim[2][0] == pytest.approx(2e-9 + 40e-12)
+    assert aggressor[2][0] == pytest.approx(2e-9 + 0.37 * UI + 40e-12)
+    assert victim[2][1] == pytest.approx(0.4) and aggressor[2][1] == pytest.approx(-0.4)
+
+
+def test_driver_sides_are_opposite():
+    text = driver("tx", ("vtp", "vtn"), [(0.0, 0.4), (1e-9, -0.4)])
+    positive, negative = text.split("Btxn")
+    assert "4.000000e-01" in positive and "-4.000000e-01" in negative.split("\n")[1]
+    assert "Rtxp tx_sp vtp 50" in text and "Rtxn tx_sn vtn 50" in text
+    with pytest.raises(ValueError):
+        driver("tx", ("vtp", "vtn"), [(0.0, 0.4)])
