@@ -6,7 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
-from incleva.decks import MAX_STEP, PLATEAU, TARGET_HZ, controls, initial_conditions, preamble, staircase, supply
+from incleva.decks import MAX_STEP, PLATEAU, TARGET_HZ, controls, held_levels, initial_conditions, preamble, supply
+from incleva.prbs import pwl_function
 from incleva.spice import SimulationError, run_deck, subckt_nets
 from incleva.waves import WaveError, column, crossings, frequency, frequency_between, read_wrdata
 
@@ -33,25 +34,9 @@ RING_FLOOR    = 0.1            # nodes behind open band switches sit below this
 # Clock path deck
 # ------------------------------------------------------------------------------
 
-def clock_deck(env, band, vctrl, stop, snapshot_nets=(), kick=None, plateau=PLATEAU, raise_v=0.0,
-               feedback_divider=False):
-    """The clock path as the lane loads it, vctrl forced, data held still.
-
-    band and vctrl are one value each, or lists held one plateau each.
-    """
-    if isinstance(vctrl, (int, float)):
-        control = f"Vctrl vctrl 0 {vctrl:.6f}"
-        title = f"* clock characterisation, band {band}, vctrl {vctrl:.4f}" if isinstance(band, int) \
-            else f"* band sweep, vctrl {vctrl:.4f}"
-    else:
-        control = f"Vctrl vctrl 0 pwl({staircase([f'{v:.6f}' for v in vctrl], plateau)})"
-        title = f"* vco plateaus, supply {raise_v * 1e3:+.0f} mV"
-    divider = "xfbdiv  vcocmos en fbclk vdd 0                                   fbdiv\n" if feedback_divider else ""
-    vectors = " ".join(f"v({net})" for net in snapshot_nets)
-    return preamble(env, title) + supply(0, raise_v) + controls(band, cp_enable=False, plateau=plateau) + f"""
-{control}
-Vdp   dp    0 {{vdd-0.05}}
-Vdn   dn    0 {{vdd-0.25}}
+CLOCK_PATH = """
+Vdp   dp    0 {vdd-0.05}
+Vdn   dn    0 {vdd-0.25}
 xbias   en vbn vbp vcm vpark vdd 0                                  bias
 xvco    vctrl b0 b1 b2 b3 vcop vcon vcoqp vcoqn en vbn vdd 0        vco
 xdiv2   vcop vcon halfp halfn half vdd 0                            div2
@@ -60,8 +45,14 @@ xpd     dp dn ckp ckn errp errn refp refn evp evn odp odn en vbn vdd 0 detector
 xc2cck  ckp ckn ckcmos en vdd 0                                     cml2cmos
 xc2cckn ckn ckp ckcmosn en vdd 0                                    cml2cmos
 xc2cvco vcop vcon vcocmos en vdd 0                                  cml2cmos
-{divider}{initial_conditions(kick)}
-.option klu
+"""
+
+FEEDBACK_DIVIDER = "xfbdiv  vcocmos en fbclk vdd 0                                   fbdiv\n"
+
+
+def clock_run(stop, vectors, options="klu"):
+    return f"""
+.option {options}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -71,6 +62,40 @@ wrdata clock.txt v(vcop)-v(vcon) v(ckp)-v(ckn) {vectors}
 .end
 """
 
+
+def clock_deck(env, band, vctrl, stop, snapshot_nets=(), kick=None):
+    """The clock path as the lane loads it, vctrl forced, data held still."""
+    vectors = " ".join(f"v({net})" for net in snapshot_nets)
+    title = f"* clock characterisation, band {band}, vctrl {vctrl:.4f}" if isinstance(band, int) \
+        else f"* band sweep, vctrl {vctrl:.4f}"
+    return preamble(env, title) + supply(0) + controls(band, cp_enable=False) + f"""
+Vctrl vctrl 0 {vctrl:.6f}""" + CLOCK_PATH + initial_conditions(kick) + clock_run(stop, vectors)
+
+
+def plateau_deck(env, steps, durations, logic_v, kick, raise_v=0.0):
+    """The clock path with fbdiv, stepping (band, vctrl) through plateaus of one ring start.
+
+    The steps come from B sources, which set no breakpoints. Breakpoints of
+    PWL sources every few nanoseconds once left a time point 1e-23 s short of
+    one, and the run stopped with its time step too small.
+    """
+    lines = []
+    for k in range(4):
+        bits = [logic_v if (band >> k) & 1 else 0.0 for band, _ in steps]
+        lines.append(f"Bb{k} bs{k} 0 v = {pwl_function(held_levels(bits, durations))}")
+        lines.append(f"Rb{k} bs{k} b{k} 1")
+    control = pwl_function(held_levels([vctrl for _, vctrl in steps], durations))
+    lines.append(f"Bctrl vctrl 0 v = {control}")
+    title = f"* vco plateaus, supply {raise_v * 1e3:+.0f} mV"
+    # 1 Tohm from every node gives fbdiv's keeper-less masters a DC path, so
+    # the operating point needs no true gmin stepping at ff_cold
+    return preamble(env, title) + supply(0, raise_v) + controls(None, cp_enable=False) + "\n".join(lines) + \
+        CLOCK_PATH + FEEDBACK_DIVIDER + initial_conditions(kick) + clock_run(sum(durations), "", "klu rshunt=1e12")
+
+
+# ------------------------------------------------------------------------------
+# Band sweep and the lane's own search
+# ------------------------------------------------------------------------------
 
 def plateau_frequencies(time, ring, count, plateau, wait=PLATEAU_WAIT):
     """Ring frequency over each plateau after wait; 0 Hz where it crosses fewer than twice."""
@@ -83,15 +108,10 @@ def plateau_frequencies(time, ring, count, plateau, wait=PLATEAU_WAIT):
     return result
 
 
-# ------------------------------------------------------------------------------
-# Band sweep and the lane's own search
-# ------------------------------------------------------------------------------
-
-def sweep_bands(env, folder, kick, feedback_divider=False):
+def sweep_bands(env, folder, kick):
     """Frequency of every band at the park voltage, from one ring start."""
     codes = list(range(BANDS))
-    run_deck(folder, "band_sweep", clock_deck(env, codes, VCTRL_PARK, PLATEAU * BANDS, kick=kick,
-                                              feedback_divider=feedback_divider), ["clock.txt"])
+    run_deck(folder, "band_sweep", clock_deck(env, codes, VCTRL_PARK, PLATEAU * BANDS, kick=kick), ["clock.txt"])
     table = read_wrdata(Path(folder) / "clock.txt")
     time, ring = table["time"], table[list(table)[1]]
     # a band too slow to cross twice in one plateau is far below 625 MHz and
@@ -189,3 +209,129 @@ def snapshot(env, folder, bands, kick):
     edges = crossings(time, table[names[2]], 0.0, "both")
     edges = edges[edges > taken] - taken
     return band, vctrl, freq, state, edges, len(tried)
+
+
+# ------------------------------------------------------------------------------
+# Characterisation plateaus
+# ------------------------------------------------------------------------------
+
+LEAD            = 4e-9         # ring start-up from the kick
+PROBE_BAND      = 8
+PROBE_WINDOW    = 2.5e-9
+BAND_RATIO      = 1.068        # the bands are weighted for equal steps in percent
+PERIOD_MARGIN   = 1.1          # a band may run this much slower than equal steps from the probe predict
+SWEEP_WAIT      = 0.5          # periods after a band step
+SWEEP_WINDOW    = 1.05         # periods measured
+LOW_LEVEL       = 0.5
+LOW_SHARE       = 0.93         # least frequency at LOW_LEVEL against the park voltage
+LOW_SPREAD      = 2            # bands either side of the predicted one measured at LOW_LEVEL
+CURVE_LEVELS    = (0.65, 0.75, 0.95, 1.2)
+LEVEL_WAIT      = 3.5e-9       # after each vctrl step
+CURVE_WAIT      = 1e-9         # after a band step at the same vctrl
+CURVE_WINDOW    = 1.9e-9       # a period of the lowest band near 625 MHz
+
+# Below about 0.8 V the VCO's control transconductor carries little current
+# and its mirror node settles slowly after a vctrl step: 10 ns at 0.65 V left
+# the ring 0.6 % slow. Each run therefore starts from its operating point at
+# its lowest vctrl and only steps upwards from there.
+
+
+class Plateaus:
+    """(band, vctrl) steps of one ring start, each with a wait and a measured window."""
+
+    def __init__(self):
+        self.steps, self.durations, self.windows = [], [], []
+
+    def add(self, band, vctrl, wait, window):
+        """The first plateau waits for the ring to start instead."""
+        wait = wait if self.steps else LEAD
+        begin = sum(self.durations) + wait
+        self.steps.append((band, vctrl))
+        self.durations.append(wait + window)
+        self.windows.append((begin, begin + window))
+
+    def level(self, bands, vctrl, window=lambda band: CURVE_WINDOW):
+        """Each band at vctrl, rising; the first one waits for the vctrl step.
+
+        A band step downwards switches in a capacitor whose node sat near
+        ground, and the ring then runs about 0.1 % fast for two periods.
+        """
+        for index, band in enumerate(sorted(bands)):
+            self.add(band, vctrl, LEVEL_WAIT if index == 0 else CURVE_WAIT, window(band))
+
+
+def probe_plateaus():
+    """One band at the park voltage, to size the sweep's plateaus."""
+    plateaus = Plateaus()
+    plateaus.add(PROBE_BAND, VCTRL_PARK, 0.0, PROBE_WINDOW)
+    return plateaus
+
+
+def predicted_bands(probe_hz, spread=LOW_SPREAD):
+    """The band nearest 625 MHz by equal steps from the probe, and spread bands either side."""
+    nearest = min(range(BANDS), key=lambda band: abs(probe_hz * BAND_RATIO ** (band - PROBE_BAND) - TARGET_HZ))
+    low = min(max(nearest - spread, 0), BANDS - 1 - 2 * spread)
+    return list(range(low, low + 2 * spread + 1))
+
+
+def sweep_plateaus(probe_hz):
+    """The predicted bands at LOW_LEVEL, then every band at the park voltage, each sized from the probe."""
+    def period(band):
+        return PERIOD_MARGIN / (probe_hz * BAND_RATIO ** (band - PROBE_BAND))
+
+    plateaus = Plateaus()
+    plateaus.level(predicted_bands(probe_hz), LOW_LEVEL, lambda band: SWEEP_WINDOW * period(band) / LOW_SHARE)
+    for band in range(BANDS):
+        plateaus.add(band, VCTRL_PARK, (LEVEL_WAIT if band == 0 else 0.0) + SWEEP_WAIT * period(band),
+                     SWEEP_WINDOW * period(band))
+    return plateaus
+
+
+def curve_plateaus(bands, levels=CURVE_LEVELS):
+    """Every band at each vctrl, vctrl rising."""
+    plateaus = Plateaus()
+    for level in levels:
+        plateaus.level(bands, level)
+    return plateaus
+
+
+def window_frequency(time, ring, begin, end):
+    """Mean frequency over whole periods between begin and end, or over one half period.
+
+    A half period of the differential ring output was within 0.03 % of the
+    whole period in every settled window.
+    """
+    edges = crossings(time, ring, 0.0, "both")
+    edges = edges[(edges >= begin) & (edges <= end)]
+    if edges.size < 2:
+        raise SimulationError(f"only {edges.size} ring crossings between {begin:.4g} and {end:.4g} s")
+    if edges.size < 3:
+        return 0.5 / (edges[1] - edges[0])
+    halves = (edges.size - 1) // 2 * 2
+    return (halves / 2) / (edges[halves] - edges[0])
+
+
+def run_plateaus(env, folder, name, plateaus, logic_v, kick, raise_v=0.0):
+    """Ring frequency of every plateau, and the run's table."""
+    deck = plateau_deck(env, plateaus.steps, plateaus.durations, logic_v, kick, raise_v)
+    run_deck(folder, name, deck, ["clock.txt"])
+    table = read_wrdata(Path(folder) / "clock.txt")
+    ring = table[list(table)[1]]
+    return [window_frequency(table["time"], ring, *window) for window in plateaus.windows], table
+
+
+def clock_delay(time, ring, clock, begin, end, period):
+    """Mean delay from each ring crossing to the next detector clock crossing the same way."""
+    delays = []
+    for edge in ("rise", "fall"):
+        source = crossings(time, ring, 0.0, edge)
+        target = crossings(time, clock, 0.0, edge)
+        source = source[(source >= begin) & (source <= end)]
+        following = np.searchsorted(target, source)
+        usable = following < target.size
+        delays += list(target[following[usable]] - source[usable])
+    delays = np.array(delays)
+    if delays.size < 2 or np.ptp(delays) > 0.1 * period or delays.mean() > 0.25 * period:
+        raise SimulationError(f"{delays.size} clock delays from {delays.min(initial=0):.3g} to "
+                              f"{delays.max(initial=0):.3g} s are not one path delay within a quarter period")
+    return float(delays.mean())

@@ -4,7 +4,7 @@
 
 from pathlib import Path
 
-from incleva.prbs import nrz_points, pwl_function
+from incleva.prbs import nrz_points, prbs, pwl_function
 from incleva.spice import subckt_nets
 
 # ------------------------------------------------------------------------------
@@ -70,12 +70,12 @@ def staircase(levels, plateau, edge=BAND_EDGE):
 
 
 def controls(band, cp_enable, plateau=PLATEAU):
-    """Outputs of the logic; band is one code, or a list of codes held one plateau each."""
+    """Outputs of the logic; band is one code, a list of codes held one plateau each, or None for none."""
     lines = ["* outputs of the logic"]
     if isinstance(band, int):
         for k in range(4):
             lines.append(f"Rb{k} b{k} {'vlogic' if (band >> k) & 1 else '0'} 1")
-    else:
+    elif band is not None:
         for k in range(4):
             levels = ["{vdd}" if (code >> k) & 1 else "0" for code in band]
             lines.append(f"Vb{k} bs{k} 0 pwl({staircase(levels, plateau)})")
@@ -91,6 +91,22 @@ def controls(band, cp_enable, plateau=PLATEAU):
         "",
     ]
     return "\n".join(lines)
+
+
+def held_levels(levels, durations, edge=BAND_EDGE):
+    """Points of a waveform that holds each level for its duration, stepping in edge."""
+    if len(levels) != len(durations) or not levels:
+        raise ValueError("one duration is needed for every level")
+    if any(duration <= edge for duration in durations):
+        raise ValueError(f"every duration must exceed the {edge:g} s edge")
+    points = [(0.0, levels[0])]
+    end = 0.0
+    for index, (level, duration) in enumerate(zip(levels, durations)):
+        if index:
+            points.append((end + edge, level))
+        end += duration
+        points.append((end, level))
+    return points
 
 
 def initial_conditions(values):
@@ -111,6 +127,11 @@ def driver(name, nodes, points):
     negative = pwl_function([(t, -v) for t, v in points])
     return (f"B{name}p {name}_sp 0 v = {body}\nR{name}p {name}_sp {p} 50\n"
             f"B{name}n {name}_sn 0 v = {negative}\nR{name}n {name}_sn {n} 50\n")
+
+
+def patterns(count):
+    """Victim PRBS7 and aggressor PRBS9 bits."""
+    return prbs(7, count), prbs(9, count, seed=0x1AB)
 
 
 def source_points(victim, aggressor, start, swing=SWING, idle=0.0):

@@ -17,22 +17,16 @@ from pathlib import Path
 import numpy as np
 
 from incleva.clock import snapshot, sweep_bands
-from incleva.decks import TARGET_HZ, UI, lane_deck, source_points
+from incleva.decks import TARGET_HZ, UI, lane_deck, patterns, source_points
 from incleva.frontend import data_delay, noise_density
 from incleva.lane_analysis import analyse
-from incleva.prbs import noise_points, prbs
+from incleva.prbs import noise_points
 from incleva.spice import SimulationError, environment, run_deck
 from incleva.waves import WaveError, read_wrdata
 
 SENT_BITS  = 190
 NOISE_SEED = 20261219
 NOISE_STEP = 100e-12
-
-
-def patterns():
-    victim = prbs(7, SENT_BITS)
-    aggressor = prbs(9, SENT_BITS, seed=0x1AB)
-    return victim, aggressor
 
 
 def main():
@@ -47,7 +41,7 @@ def main():
     search_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started.ru_utime
 
     # PRBS timed so data crossings fall midway between detector clock edges
-    victim, aggressor = patterns()
+    victim, aggressor = patterns(SENT_BITS)
     delay = data_delay(env, folder, victim, aggressor, start=2 * UI)
     first_edge = clock_edges[0]
     start = (first_edge + UI / 2 - delay) % UI + UI

@@ -94,7 +94,8 @@ def subckt_nets(text, name):
 
 def environment():
     """The signoff command-bench settings, failing when one is missing."""
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP"]
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD",
+             "SIGNOFF_TEMP"]
     missing = [n for n in names if not os.environ.get(n)]
     if missing:
         raise SimulationError("not run by signoff: " + ", ".join(missing) + " unset")

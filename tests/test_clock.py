@@ -55,3 +55,64 @@ def test_ring_state_fails_on_a_stopped_ring():
         ring_state(table, ["vcop", "vcon"], 3.2e-9, 1.6e-9)
     with pytest.raises(Exception):
         ring_state(table, ["vcop", "missing"], 3.2e-9, 1.6e-9)
+
+
+# ------------------------------------------------------------------------------
+# Characterisation plateaus
+# ------------------------------------------------------------------------------
+
+from incleva import clock  # noqa: E402
+
+
+def test_plateaus_hold_their_windows_in_order():
+    plateaus = clock.curve_plateaus([9, 7, 8])
+    assert plateaus.steps[:4] == [(7, 0.65), (8, 0.65), (9, 0.65), (7, 0.75)]
+    end = 0.0
+    for (begin, stop), duration in zip(plateaus.windows, plateaus.durations):
+        assert end < begin < stop == pytest.approx(end + duration)
+        end += duration
+    # the ring starts on the first plateau, and each vctrl step waits longest
+    assert plateaus.windows[0][0] == pytest.approx(clock.LEAD)
+    assert plateaus.windows[3][0] - sum(plateaus.durations[:3]) == pytest.approx(clock.LEVEL_WAIT)
+    assert plateaus.windows[4][0] - sum(plateaus.durations[:4]) == pytest.approx(clock.CURVE_WAIT)
+
+
+def test_sweep_plateaus_follow_the_probe():
+    slow, fast = clock.sweep_plateaus(430e6), clock.sweep_plateaus(960e6)
+    band5 = [plateaus.durations[plateaus.steps.index((5, clock.VCTRL_PARK))] for plateaus in (slow, fast)]
+    assert band5[0] / band5[1] == pytest.approx(960 / 430)
+    parked = [step for step in fast.steps if step[1] == clock.VCTRL_PARK]
+    assert parked == [(band, clock.VCTRL_PARK) for band in range(16)]
+    # each window holds a period of its band at the probe's frequency
+    for (band, vctrl), (begin, stop) in zip(fast.steps, fast.windows):
+        if vctrl == clock.VCTRL_PARK:
+            assert stop - begin > 1 / (960e6 * clock.BAND_RATIO ** (band - clock.PROBE_BAND))
+
+
+def test_predicted_bands_centre_on_625_mhz():
+    assert clock.predicted_bands(640e6) == [6, 7, 8, 9, 10]
+    # a slow ring puts 625 MHz on a high band, kept inside the code range
+    assert clock.predicted_bands(430e6) == [11, 12, 13, 14, 15]
+    assert clock.predicted_bands(1000e6) == [0, 1, 2, 3, 4]
+
+
+def test_window_frequency_whole_and_half_periods():
+    time = np.linspace(0, 10e-9, 20001)
+    ring = np.sin(2 * np.pi * 625e6 * time + 0.3)
+    assert clock.window_frequency(time, ring, 1e-9, 5e-9) == pytest.approx(625e6, rel=1e-5)
+    # one period long: two crossings at least, a half period
+    assert clock.window_frequency(time, ring, 1e-9, 2.6e-9) == pytest.approx(625e6, rel=1e-4)
+    with pytest.raises(SimulationError):
+        clock.window_frequency(time, ring, 1e-9, 1.5e-9)
+
+
+def test_clock_delay_from_ring_to_clock():
+    time = np.linspace(0, 10e-9, 50001)
+    ring = np.sin(2 * np.pi * 625e6 * time)
+    late = np.sin(2 * np.pi * 625e6 * (time - 90e-12))
+    assert clock.clock_delay(time, ring, late, 2e-9, 8e-9, 1.6e-9) == pytest.approx(90e-12, abs=0.5e-12)
+    # the clock leading the ring is no path delay
+    with pytest.raises(SimulationError):
+        clock.clock_delay(time, late, ring, 2e-9, 8e-9, 1.6e-9)
+    with pytest.raises(SimulationError):
+        clock.clock_delay(time, ring, np.full_like(time, 1.0), 2e-9, 8e-9, 1.6e-9)

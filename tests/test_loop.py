@@ -1,0 +1,107 @@
+# ==============================================================================
+# test_loop.py  -  detector curve, FLL legs and loop filter fit
+# ==============================================================================
+
+import numpy as np
+import pytest
+
+from incleva import loop
+
+ENV = {"SIGNOFF_HEADER": "/corner/header.spice", "SIGNOFF_NETLIST": "/corner/cells.spice", "SIGNOFF_VDD": "1.8"}
+
+
+# ------------------------------------------------------------------------------
+# pdgain deck
+# ------------------------------------------------------------------------------
+
+def test_pdgain_deck_takes_its_own_phases():
+    text = loop.pdgain_text(loop.PDGAIN_DECK.read_text(), (-0.3, 0.0, 0.3), ENV)
+    assert text.splitlines()[1] == ".include /corner/header.spice"
+    assert text.splitlines()[2] == ".include /corner/cells.spice"
+    assert "set phases = ( -0.3 0 0.3 )" in text
+    # delays are 0.4 ns minus the phase in UI, one window of 17.4 ns each
+    assert ".func dly(t) {pwl(t, 0, 640p,\n+ 17.4n, 640p, 18.4n, 400p,\n+ 34.8n, 400p, 35.8n, 160p)}" in text
+    assert "tran 10p 52.2n 0 10p" in text
+    assert text.count("vector(3)") == 2 and "vector(9)" not in text
+    assert "cputime.py" not in text and ".include levels/" not in text
+
+
+def test_pdgain_deck_that_changed_fails():
+    original = loop.PDGAIN_DECK.read_text()
+    with pytest.raises(loop.LoopError):
+        loop.pdgain_text(original.replace("set phases", "set angles"), (0.0, 0.1), ENV)
+    with pytest.raises(loop.LoopError):
+        loop.pdgain_text(original + "\ntran 10p 1n 0 10p\n", (0.0, 0.1), ENV)
+
+
+def test_charge_is_current_over_one_transition_interval():
+    # 10 uA over a 6.4 ns pattern with four transitions is 16 fC each
+    assert loop.charge_per_transition([10.0, -5.0]) == pytest.approx([16e-15, -8e-15])
+
+
+# ------------------------------------------------------------------------------
+# FLL legs and leakage
+# ------------------------------------------------------------------------------
+
+def test_fll_legs_are_magnitudes():
+    assert loop.fll_legs({"fll_up": 16e-6, "fll_dn": -15e-6, "idle": 1e-11}) == pytest.approx((16e-6, 15e-6))
+    assert loop.fll_legs({"fll_up": 15e-6, "fll_dn": -16e-6, "idle": 1e-11}) == pytest.approx((15e-6, 16e-6))
+
+
+def test_fll_leg_driving_the_wrong_way_fails():
+    with pytest.raises(loop.LoopError):
+        loop.fll_legs({"fll_up": -16e-6, "fll_dn": -16e-6, "idle": 0.0})
+    with pytest.raises(loop.LoopError):
+        loop.fll_legs({"fll_up": 16e-6, "fll_dn": 16e-6, "idle": 0.0})
+
+
+def test_vctrl_deck_alters_every_switch_per_condition():
+    text = loop.vctrl_deck(ENV)
+    assert text.count("\nop\n") == 3
+    assert "alter @vfup[dc] = 0\nalter @vfdn[dc] = 1.8" in text
+    assert "Vhold  vctrl  0 0.8500" in text
+
+
+def test_currents_table_of_another_length_fails(tmp_path):
+    path = tmp_path / "vctrl.txt"
+    path.write_text("condition currents\n0 1e-5\n1 -1e-5\n")
+    with pytest.raises(loop.LoopError):
+        loop.read_currents(path)
+    path.write_text("condition currents\n0 1e-5\n1 -1e-5\n2 -6e-11\n")
+    assert loop.read_currents(path) == {"fll_up": 1e-5, "fll_dn": -1e-5, "idle": -6e-11}
+
+
+# ------------------------------------------------------------------------------
+# Filter
+# ------------------------------------------------------------------------------
+
+FREQUENCY = np.logspace(3, 8, 51)
+
+
+def test_filter_fit_recovers_its_values():
+    admittance = loop.series_rc_shunt_c(2 * np.pi * FREQUENCY, 4000.0, 100e-12, 2e-12)
+    r, c1, c2 = loop.fit_filter(FREQUENCY, admittance)
+    assert r == pytest.approx(4000.0, rel=1e-6)
+    assert c1 == pytest.approx(100e-12, rel=1e-6)
+    assert c2 == pytest.approx(2e-12, rel=1e-6)
+
+
+def test_filter_fit_tells_c1_from_c2():
+    admittance = loop.series_rc_shunt_c(2 * np.pi * FREQUENCY, 2000.0, 50e-12, 4e-12)
+    assert loop.fit_filter(FREQUENCY, admittance) == pytest.approx((2000.0, 50e-12, 4e-12), rel=1e-6)
+
+
+def test_filter_fit_fails_on_another_network_or_bad_data():
+    admittance = loop.series_rc_shunt_c(2 * np.pi * FREQUENCY, 4000.0, 100e-12, 2e-12)
+    # conductance and susceptance swapped
+    with pytest.raises(loop.LoopError):
+        loop.fit_filter(FREQUENCY, admittance.imag + 1j * admittance.real)
+    # a plain capacitor has no series branch
+    with pytest.raises(loop.LoopError):
+        loop.fit_filter(FREQUENCY, 1j * 2 * np.pi * FREQUENCY * 1e-10)
+    broken = admittance.copy()
+    broken[10] = np.nan
+    with pytest.raises(loop.LoopError):
+        loop.fit_filter(FREQUENCY, broken)
+    with pytest.raises(loop.LoopError):
+        loop.fit_filter(FREQUENCY[:3], admittance[:3])
