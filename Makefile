@@ -9,7 +9,7 @@ CORNER  ?= tt
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: deps unit test lane interior bench corners crossed clean
+.PHONY: deps unit test lane interior bench corners characterise crossed clean
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -59,6 +59,16 @@ corners: deps
 	for corner in tt ss_hot ss_cold ff_cold; do \
 	  $(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $$corner > runs/$(BENCH)_$$corner.txt 2>&1; \
 	  echo "exit $$?" >> runs/$(BENCH)_$$corner.txt; \
+	done
+
+# the model's parameters at every locked corner, one run at a time, recorded
+# under runs/characterise with each run's printed figures
+characterise: deps
+	mkdir -p runs/characterise
+	for corner in tt ss_hot ss_cold ff_cold; do \
+	  $(SIGNOFF) sim $(CONFIG) characterise --corner $$corner -j 1 --out build/sim/characterise_$$corner \
+	    > runs/characterise/$$corner.txt 2>&1 || exit 1; \
+	  cp build/sim/characterise_$$corner/spec/characterise/$$corner/model.params runs/characterise/$$corner.params; \
 	done
 
 # ------------------------------------------------------------------------------

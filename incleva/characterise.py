@@ -148,12 +148,20 @@ def tuning_point(curve, target=TARGET_HZ):
                           f"does not rise through {target:.4g} Hz")
 
 
-def pushing(nominal, raised, steps):
-    """Per band, the mean relative frequency change over its plateaus, % per 100 mV."""
+def pushing(nominal, raised, steps, vctrl):
+    """Per band, the relative frequency change at vctrl, % per 100 mV, from the plateaus either side."""
     change = {}
-    for (band, _), low, high in zip(steps, nominal, raised):
-        change.setdefault(band, []).append((high / low - 1) * 100 * 0.1 / PUSH_STEP)
-    return {band: float(np.mean(values)) for band, values in change.items()}
+    for (band, level), low, high in zip(steps, nominal, raised):
+        change.setdefault(band, []).append((level, (high / low - 1) * 100 * 0.1 / PUSH_STEP))
+    return {band: float(np.interp(vctrl, *zip(*sorted(points)))) for band, points in change.items()}
+
+
+def pushing_levels(levels, vctrl):
+    """The two levels either side of vctrl, or the end level nearest it."""
+    above = [index for index, level in enumerate(levels) if level >= vctrl]
+    if not above:
+        return (levels[-1],)
+    return tuple(levels[max(above[0] - 1, 0):above[0] + 1])
 
 
 # ------------------------------------------------------------------------------
@@ -169,7 +177,6 @@ def characterise(env, folder, figures=None):
     folder = Path(folder)
     figures = {} if figures is None else figures
     vdd = float(env["SIGNOFF_VDD"])
-    kick = {"vcop": vdd, "vcon": vdd - 0.3}
     params = {
         "corner": env["SIGNOFF_CORNER"],
         "process": env["SIGNOFF_PROCESS"],
@@ -186,21 +193,30 @@ def characterise(env, folder, figures=None):
         return result
 
     # VCO: a probe sizes the sweep of every band at park, then three bands over vctrl at two supplies
-    (probe,), _ = timed("vco_probe", clock.run_plateaus, env, folder, "vco_probe", clock.probe_plateaus(), vdd, kick)
+    nets = clock.ring_nets(env)
+    (probe,), probed = timed("vco_probe", clock.run_plateaus, env, folder, "vco_probe", clock.probe_plateaus(), vdd,
+                             clock.ring_kick(vdd), nets=nets)
+    start = clock.steady_state(probed, nets)
     sweep = clock.sweep_plateaus(probe)
-    swept, _ = timed("vco_sweep", clock.run_plateaus, env, folder, "vco_sweep", sweep, vdd, kick)
+    swept, _ = timed("vco_sweep", clock.run_plateaus, env, folder, "vco_sweep", sweep, vdd, start)
     parked = {band: freq for (band, vctrl), freq in zip(sweep.steps, swept) if vctrl == clock.VCTRL_PARK}
     holding, bands = curve_bands(parked)
     low = {band: freq for (band, vctrl), freq in zip(sweep.steps, swept) if vctrl == clock.LOW_LEVEL}
     if not set(bands) <= set(low):
         raise SimulationError(f"bands {bands} near 625 MHz lie outside the probe's prediction {sorted(low)}")
     curves = clock.curve_plateaus(bands)
-    nominal, table = timed("vco_curves", clock.run_plateaus, env, folder, "vco_curves", curves, vdd, kick)
-    raised, _ = timed("vco_pushing", clock.run_plateaus, env, folder, "vco_pushing", curves, vdd, kick, PUSH_STEP)
+    nominal, table = timed("vco_curves", clock.run_plateaus, env, folder, "vco_curves", curves, vdd, start)
     params["vco"] = [(band, clock.VCTRL_PARK, freq) for band, freq in sorted(parked.items())]
     params["vco"] += [(band, clock.LOW_LEVEL, low[band]) for band in bands]
     params["vco"] += [(band, vctrl, freq) for (band, vctrl), freq in zip(curves.steps, nominal)]
-    params["vco_pushing"] = sorted(pushing(nominal, raised, curves.steps).items())
+
+    # pushing on the same plateaus either side of the holding band's 625 MHz point
+    locked, _ = tuning_point(band_curve(params["vco"], holding))
+    pushed = clock.curve_plateaus(bands, pushing_levels(clock.CURVE_LEVELS, locked))
+    raised, _ = timed("vco_pushing", clock.run_plateaus, env, folder, "vco_pushing", pushed, vdd,
+                      clock.steady_state(probed, nets, PUSH_STEP), PUSH_STEP)
+    same = [nominal[curves.steps.index(step)] for step in pushed.steps]
+    params["vco_pushing"] = sorted(pushing(same, raised, pushed.steps, locked).items())
 
     # ring to detector clock, on the holding band's plateau nearest 625 MHz
     nearest = min((k for k, (band, _) in enumerate(curves.steps) if band == holding),

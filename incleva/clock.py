@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from incleva.decks import MAX_STEP, PLATEAU, TARGET_HZ, controls, held_levels, initial_conditions, preamble, supply
+from incleva.decks import BAND_EDGE, MAX_STEP, PLATEAU, TARGET_HZ, controls, held_levels, initial_conditions, preamble, supply
 from incleva.prbs import pwl_function
 from incleva.spice import SimulationError, run_deck, subckt_nets
 from incleva.waves import WaveError, column, crossings, frequency, frequency_between, read_wrdata
@@ -72,7 +72,7 @@ def clock_deck(env, band, vctrl, stop, snapshot_nets=(), kick=None):
 Vctrl vctrl 0 {vctrl:.6f}""" + CLOCK_PATH + initial_conditions(kick) + clock_run(stop, vectors)
 
 
-def plateau_deck(env, steps, durations, logic_v, kick, raise_v=0.0):
+def plateau_deck(env, steps, durations, logic_v, kick, raise_v=0.0, edge=BAND_EDGE, vectors=""):
     """The clock path with fbdiv, stepping (band, vctrl) through plateaus of one ring start.
 
     The steps come from B sources, which set no breakpoints. Breakpoints of
@@ -82,15 +82,15 @@ def plateau_deck(env, steps, durations, logic_v, kick, raise_v=0.0):
     lines = []
     for k in range(4):
         bits = [logic_v if (band >> k) & 1 else 0.0 for band, _ in steps]
-        lines.append(f"Bb{k} bs{k} 0 v = {pwl_function(held_levels(bits, durations))}")
+        lines.append(f"Bb{k} bs{k} 0 v = {pwl_function(held_levels(bits, durations, edge))}")
         lines.append(f"Rb{k} bs{k} b{k} 1")
-    control = pwl_function(held_levels([vctrl for _, vctrl in steps], durations))
+    control = pwl_function(held_levels([vctrl for _, vctrl in steps], durations, edge))
     lines.append(f"Bctrl vctrl 0 v = {control}")
     title = f"* vco plateaus, supply {raise_v * 1e3:+.0f} mV"
     # 1 Tohm from every node gives fbdiv's keeper-less masters a DC path, so
     # the operating point needs no true gmin stepping at ff_cold
     return preamble(env, title) + supply(0, raise_v) + controls(None, cp_enable=False) + "\n".join(lines) + \
-        CLOCK_PATH + FEEDBACK_DIVIDER + initial_conditions(kick) + clock_run(sum(durations), "", "klu rshunt=1e12")
+        CLOCK_PATH + FEEDBACK_DIVIDER + initial_conditions(kick) + clock_run(sum(durations), vectors, "klu rshunt=1e12")
 
 
 # ------------------------------------------------------------------------------
@@ -148,7 +148,7 @@ def ring_nets(env):
     return [f"xvco.{net}" for net in internal] + ["vcop", "vcon", "vcoqp", "vcoqn"]
 
 
-def ring_state(table, nets, taken, period):
+def ring_state(table, nets, taken, period, prefix="xlane."):
     """Ring nodes that carry the oscillation, at the snapshot instant.
 
     Each .ic costs a scan of every circuit node in each operating-point
@@ -163,7 +163,7 @@ def ring_state(table, nets, taken, period):
         trace = column(table, f"v({net})")
         recent = trace[window]
         if np.ptp(recent) >= RING_SWING and recent.min() >= RING_FLOOR:
-            state[f"xlane.{net}"] = float(np.interp(taken, time, trace))
+            state[f"{prefix}{net}"] = float(np.interp(taken, time, trace))
     if not any(net.endswith(("vcop", "vcon")) for net in state):
         raise SimulationError("the ring outputs do not swing in the snapshot run")
     return state
@@ -215,21 +215,29 @@ def snapshot(env, folder, bands, kick):
 # Characterisation plateaus
 # ------------------------------------------------------------------------------
 
-LEAD            = 4e-9         # ring start-up from the kick
+LEAD            = 3e-9         # ring start-up from the kick
 PROBE_BAND      = 8
 PROBE_WINDOW    = 2.5e-9
 BAND_RATIO      = 1.068        # the bands are weighted for equal steps in percent
 PERIOD_MARGIN   = 1.1          # a band may run this much slower than equal steps from the probe predict
 SWEEP_WAIT      = 0.5          # periods after a band step
+NEAR_WAIT       = 1.0          # and on the bands near 625 MHz, whose 0.85 V points join their curves
 SWEEP_WINDOW    = 1.05         # periods measured
 LOW_LEVEL       = 0.5
 LOW_SHARE       = 0.93         # least frequency at LOW_LEVEL against the park voltage
-LOW_SPREAD      = 2            # bands either side of the predicted one measured at LOW_LEVEL
 CURVE_LEVELS    = (0.65, 0.75, 0.95, 1.2)
 LEVEL_WAIT      = 3.5e-9       # after each vctrl step
-CURVE_WAIT      = 1e-9         # after a band step at the same vctrl
+CURVE_WAIT      = 1.8e-9       # after a band step at the same vctrl
 CURVE_WINDOW    = 1.9e-9       # a period of the lowest band near 625 MHz
 
+# The first period after a band step runs up to 0.3 % fast at ss_hot, so a
+# band is measured from its second period on.
+#
+# The nodes behind open band switches float and keep the charge that the
+# ring's start put on them, which moved a band by up to 0.3 % at ss_hot. Every
+# run after the probe therefore starts from the probe's steady ring, as the
+# lane starts from a snapshot, and leaves those nodes to the operating point.
+#
 # Below about 0.8 V the VCO's control transconductor carries little current
 # and its mirror node settles slowly after a vctrl step: 10 ns at 0.65 V left
 # the ring 0.6 % slow. Each run therefore starts from its operating point at
@@ -267,11 +275,14 @@ def probe_plateaus():
     return plateaus
 
 
-def predicted_bands(probe_hz, spread=LOW_SPREAD):
-    """The band nearest 625 MHz by equal steps from the probe, and spread bands either side."""
-    nearest = min(range(BANDS), key=lambda band: abs(probe_hz * BAND_RATIO ** (band - PROBE_BAND) - TARGET_HZ))
-    low = min(max(nearest - spread, 0), BANDS - 1 - 2 * spread)
-    return list(range(low, low + 2 * spread + 1))
+def predicted_bands(probe_hz):
+    """The two bands that bracket 625 MHz by equal steps from the probe, and one more either side.
+
+    Whichever of the two is nearer, it and its neighbours are among the four.
+    """
+    below = [band for band in range(BANDS) if probe_hz * BAND_RATIO ** (band - PROBE_BAND) <= TARGET_HZ]
+    first = min(max((max(below) if below else -1) - 1, 0), BANDS - 4)
+    return list(range(first, first + 4))
 
 
 def sweep_plateaus(probe_hz):
@@ -279,12 +290,32 @@ def sweep_plateaus(probe_hz):
     def period(band):
         return PERIOD_MARGIN / (probe_hz * BAND_RATIO ** (band - PROBE_BAND))
 
+    near = predicted_bands(probe_hz)
     plateaus = Plateaus()
-    plateaus.level(predicted_bands(probe_hz), LOW_LEVEL, lambda band: SWEEP_WINDOW * period(band) / LOW_SHARE)
+    plateaus.level(near, LOW_LEVEL, lambda band: SWEEP_WINDOW * period(band) / LOW_SHARE)
     for band in range(BANDS):
-        plateaus.add(band, VCTRL_PARK, (LEVEL_WAIT if band == 0 else 0.0) + SWEEP_WAIT * period(band),
-                     SWEEP_WINDOW * period(band))
+        wait = (NEAR_WAIT if band in near else SWEEP_WAIT) * period(band)
+        plateaus.add(band, VCTRL_PARK, (CURVE_WAIT if band == 0 else 0.0) + wait, SWEEP_WINDOW * period(band))
     return plateaus
+
+
+def steady_state(table, nets, raise_v=0.0):
+    """Ring nodes at the last rising crossing of a run, moved by raise_v for another supply.
+
+    Every ring node hangs from vdd through its load, so a raised supply lifts
+    each by the same step.
+    """
+    rises = crossings(table["time"], table[list(table)[1]], 0.0, "rise")
+    if rises.size < 2:
+        raise SimulationError("the ring did not run two periods")
+    state = ring_state(table, nets, rises[-1], rises[-1] - rises[-2], prefix="")
+    return {net: value + raise_v for net, value in state.items()}
+
+
+def ring_kick(vdd):
+    """A rough state of the running ring, 45 degrees a stage, so that it starts within two periods."""
+    return {"vcop": vdd - 0.05, "vcon": vdd - 0.15, "xvco.s2p": vdd - 0.065, "xvco.s2n": vdd - 0.135,
+            "vcoqp": vdd - 0.1, "vcoqn": vdd - 0.1, "xvco.s4p": vdd - 0.135, "xvco.s4n": vdd - 0.065}
 
 
 def curve_plateaus(bands, levels=CURVE_LEVELS):
@@ -311,9 +342,10 @@ def window_frequency(time, ring, begin, end):
     return (halves / 2) / (edges[halves] - edges[0])
 
 
-def run_plateaus(env, folder, name, plateaus, logic_v, kick, raise_v=0.0):
-    """Ring frequency of every plateau, and the run's table."""
-    deck = plateau_deck(env, plateaus.steps, plateaus.durations, logic_v, kick, raise_v)
+def run_plateaus(env, folder, name, plateaus, logic_v, start, raise_v=0.0, nets=()):
+    """Ring frequency of every plateau, and the run's table with the nets asked for."""
+    vectors = " ".join(f"v({net})" for net in nets)
+    deck = plateau_deck(env, plateaus.steps, plateaus.durations, logic_v, start, raise_v, vectors=vectors)
     run_deck(folder, name, deck, ["clock.txt"])
     table = read_wrdata(Path(folder) / "clock.txt")
     ring = table[list(table)[1]]

@@ -107,10 +107,23 @@ def test_tuning_point_on_a_rising_curve():
         ch.tuning_point([(0.65, 640e6), (0.75, 610e6)])
 
 
-def test_pushing_is_signed_per_band():
+def test_pushing_is_signed_per_band_at_the_locked_vctrl():
     steps = [(7, 0.65), (8, 0.65), (7, 0.75), (8, 0.75)]
     nominal = [600e6, 640e6, 610e6, 650e6]
     raised = [606e6, 633.6e6, 616.1e6, 643.5e6]
-    result = ch.pushing(nominal, raised, steps)
+    result = ch.pushing(nominal, raised, steps, 0.7)
     assert result[7] == pytest.approx(1.0)
     assert result[8] == pytest.approx(-1.0)
+    # 2 % at 0.75 V, 1 % at 0.65 V
+    raised[2] = 622.2e6
+    assert ch.pushing(nominal, raised, steps, 0.72)[7] == pytest.approx(1.7)
+    assert ch.pushing(nominal, raised, steps, 0.9)[7] == pytest.approx(2.0)
+
+
+def test_pushing_levels_bracket_the_locked_vctrl():
+    levels = (0.65, 0.75, 0.95, 1.2)
+    assert ch.pushing_levels(levels, 0.73) == (0.65, 0.75)
+    assert ch.pushing_levels(levels, 0.75) == (0.65, 0.75)
+    assert ch.pushing_levels(levels, 0.97) == (0.95, 1.2)
+    assert ch.pushing_levels(levels, 0.6) == (0.65,)
+    assert ch.pushing_levels(levels, 1.3) == (1.2,)

@@ -89,11 +89,13 @@ def test_sweep_plateaus_follow_the_probe():
             assert stop - begin > 1 / (960e6 * clock.BAND_RATIO ** (band - clock.PROBE_BAND))
 
 
-def test_predicted_bands_centre_on_625_mhz():
-    assert clock.predicted_bands(640e6) == [6, 7, 8, 9, 10]
-    # a slow ring puts 625 MHz on a high band, kept inside the code range
-    assert clock.predicted_bands(430e6) == [11, 12, 13, 14, 15]
-    assert clock.predicted_bands(1000e6) == [0, 1, 2, 3, 4]
+def test_predicted_bands_bracket_625_mhz():
+    # band 7 would run at 599 MHz and band 8 at 640 MHz
+    assert clock.predicted_bands(640e6) == [6, 7, 8, 9]
+    # a slow ring puts 625 MHz on high bands, kept inside the code range
+    assert clock.predicted_bands(430e6) == [12, 13, 14, 15]
+    assert clock.predicted_bands(1000e6) == [0, 1, 2, 3]
+    assert clock.predicted_bands(2000e6) == [0, 1, 2, 3]
 
 
 def test_window_frequency_whole_and_half_periods():
