@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from incleva import clock, frontend, loop, pdgain_post
+from incleva import clock, frontend, loop, pdgain_post, vwin
 from incleva.decks import TARGET_HZ, patterns
 from incleva.spice import SimulationError, environment
 from incleva.waves import WaveError
@@ -19,13 +19,13 @@ from incleva.waves import WaveError
 # ------------------------------------------------------------------------------
 
 PUSH_STEP = 0.1                # supply raise of the pushing run, V
-LIMIT_BITS = 48
+LIMIT_BITS = 32
 
 SCALARS = ("corner", "process", "vdd_v", "temp_c", "pd_zero_ui", "fll_up_a", "fll_dn_a", "idle_droop_v_per_s",
            "filter_r_ohm", "filter_c1_f", "filter_c2_f", "pulse_step_s", "limit_v", "noise_v_rms", "clock_delay_s")
 RECORDS = {"vco": 3, "vco_pushing": 2, "pd_charge": 2, "vwin_low_v": 2, "vwin_high_v": 2}
 SERIES = ("pulse_v", "xtalk_v")
-OPTIONAL = ("vwin_low_v", "vwin_high_v")
+ONE_RECORD = ("vwin_low_v", "vwin_high_v")
 LEAST = {"vco_pushing": 1, "pd_charge": 2, "pulse_v": 2, "xtalk_v": 2}
 TEXT = ("corner", "process")
 KEY_WIDTH = 19
@@ -47,11 +47,11 @@ def check_params(params):
     """Every required key once, no unknown key, and the records the model relies on."""
     known = set(SCALARS) | set(RECORDS) | set(SERIES)
     unknown = sorted(set(params) - known)
-    missing = sorted(known - set(OPTIONAL) - set(params))
+    missing = sorted(known - set(params))
     if unknown or missing:
         raise ParamsError(f"unknown keys {unknown}, missing keys {missing}")
-    for key in OPTIONAL:
-        if key in params and len(params[key]) != 1:
+    for key in ONE_RECORD:
+        if len(params[key]) != 1:
             raise ParamsError(f"{key} takes exactly one record")
     for key, width in RECORDS.items():
         for record in params.get(key, []):
@@ -248,6 +248,11 @@ def characterise(env, folder, figures=None):
     params["limit_v"] = frontend.fit_limit(linear, np.interp(grid, time, data))
     spectrum = timed("noise", frontend.noise_table, env, folder, stop=frontend.NOISE_WIDE)
     params["noise_v_rms"] = frontend.output_rms(spectrum)
+
+    # window monitor
+    window = timed("vwin", vwin.thresholds, env, folder)
+    params["vwin_low_v"] = [(window.low_assert, window.low_release)]
+    params["vwin_high_v"] = [(window.high_assert, window.high_release)]
     return params
 
 
@@ -279,6 +284,8 @@ def summary(params, figures):
         "limit_mv": params["limit_v"] * 1e3,
         "noise_uv_rms": params["noise_v_rms"] * 1e6,
         "clock_delay_ps": params["clock_delay_s"] * 1e12,
+        "vwin_low_assert_v": params["vwin_low_v"][0][0],
+        "vwin_high_assert_v": params["vwin_high_v"][0][0],
     } | figures | {"cpu_seconds": sum(value for name, value in figures.items() if name.startswith("cpu_seconds_"))}
 
 

@@ -122,6 +122,9 @@ xpd    dp dn ckp ckn errp errn refp refn evp evn odp odn en vbn vdd 0 detector
 xcp    errp errn refp refn fll_up fll_dn sel vctrl cp_en vbn vbp vdd 0 cp
 xlf    vctrl park vpark 0                                             loop_filter
 xvco   vctrl b0 b1 b2 b3 vcop vcon vcoqp vcoqn en vbn vdd 0           vco
+xvwin  vctrl en vlow vhigh vbn vdd 0                                  vwin
+Cvlow  vlow   0 2f
+Cvhigh vhigh  0 2f
 .control
 set wr_singlescale
 set wr_vecnames

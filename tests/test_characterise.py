@@ -19,6 +19,7 @@ def params():
         "filter_r_ohm": 3997.3, "filter_c1_f": 99.8e-12, "filter_c2_f": 2.05e-12,
         "pulse_step_s": 40e-12, "pulse_v": [0.0, 0.2, 0.46, 0.1], "xtalk_v": [0.0, -0.02, 0.01, 0.0],
         "limit_v": 0.39, "noise_v_rms": 2.6e-4, "clock_delay_s": 99.5e-12,
+        "vwin_low_v": [(0.600, 0.613)], "vwin_high_v": [(1.100, 1.087)],
     }
 
 
@@ -37,12 +38,12 @@ def test_file_lines_in_the_interface_format(tmp_path):
     assert "vco_pushing        7 0.98" in lines
     assert "pulse_v            0 0.2 0.46 0.1" in lines
     assert "pd_charge          -0.2 -1.5e-14" in lines
-    assert not any(line.startswith("vwin") for line in lines)
+    assert "vwin_high_v        1.1 1.087" in lines
 
 
 def test_file_reads_back_as_written(tmp_path):
     path = tmp_path / "model.params"
-    written = params() | {"vwin_low_v": [(0.62, 0.64)], "vwin_high_v": [(1.08, 1.06)]}
+    written = params() | {"vwin_high_v": [(1.08, 1.06)]}
     ch.write_params(path, written)
     back = ch.read_params(path)
     assert back["corner"] == "ss_hot" and back["temp_c"] == 105
@@ -60,6 +61,8 @@ def test_file_reads_back_as_written(tmp_path):
     lambda p: p.update(vco=p["vco"] + [(8, 0.65, 617e6)]),
     lambda p: p.update(pd_charge=[(0.0, 1e-16)]),
     lambda p: p.update(vwin_low_v=[(0.62,)]),
+    lambda p: p.update(vwin_low_v=[(0.60, 0.61), (0.62, 0.63)]),
+    lambda p: p.pop("vwin_high_v"),
     lambda p: p.update(corner="ss hot"),
     lambda p: p.update(fll_up_a="16u"),
 ])
