@@ -149,7 +149,7 @@ def tuning_point(curve, target=TARGET_HZ):
 
 
 def pushing(nominal, raised, steps, vctrl):
-    """Per band, the relative frequency change at vctrl, % per 100 mV, from the plateaus either side."""
+    """Per band, the relative frequency change at vctrl, % per 100 mV, between its plateaus."""
     change = {}
     for (band, level), low, high in zip(steps, nominal, raised):
         change.setdefault(band, []).append((level, (high / low - 1) * 100 * 0.1 / PUSH_STEP))
@@ -157,11 +157,8 @@ def pushing(nominal, raised, steps, vctrl):
 
 
 def pushing_levels(levels, vctrl):
-    """The two levels either side of vctrl, or the end level nearest it."""
-    above = [index for index, level in enumerate(levels) if level >= vctrl]
-    if not above:
-        return (levels[-1],)
-    return tuple(levels[max(above[0] - 1, 0):above[0] + 1])
+    """The level nearest vctrl."""
+    return (min(levels, key=lambda level: abs(level - vctrl)),)
 
 
 # ------------------------------------------------------------------------------
@@ -210,7 +207,7 @@ def characterise(env, folder, figures=None):
     params["vco"] += [(band, clock.LOW_LEVEL, low[band]) for band in bands]
     params["vco"] += [(band, vctrl, freq) for (band, vctrl), freq in zip(curves.steps, nominal)]
 
-    # pushing on the same plateaus either side of the holding band's 625 MHz point
+    # pushing on the same plateaus at the level nearest the holding band's 625 MHz point
     locked, _ = tuning_point(band_curve(params["vco"], holding))
     pushed = clock.curve_plateaus(bands, pushing_levels(clock.CURVE_LEVELS, locked))
     raised, _ = timed("vco_pushing", clock.run_plateaus, env, folder, "vco_pushing", pushed, vdd,

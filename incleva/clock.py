@@ -225,7 +225,7 @@ NEAR_WAIT       = 1.0          # and on the bands near 625 MHz, whose 0.85 V poi
 SWEEP_WINDOW    = 1.05         # periods measured
 LOW_LEVEL       = 0.5
 LOW_SHARE       = 0.93         # least frequency at LOW_LEVEL against the park voltage
-CURVE_LEVELS    = (0.65, 0.75, 0.95, 1.2)
+CURVE_LEVELS    = (0.7, 0.75, 0.95, 1.2)
 LEVEL_WAIT      = 3.5e-9       # after each vctrl step
 CURVE_WAIT      = 1.8e-9       # after a band step at the same vctrl
 CURVE_WINDOW    = 1.9e-9       # a period of the lowest band near 625 MHz
@@ -241,7 +241,9 @@ CURVE_WINDOW    = 1.9e-9       # a period of the lowest band near 625 MHz
 # Below about 0.8 V the VCO's control transconductor carries little current
 # and its mirror node settles slowly after a vctrl step: 10 ns at 0.65 V left
 # the ring 0.6 % slow. Each run therefore starts from its operating point at
-# its lowest vctrl and only steps upwards from there.
+# its lowest vctrl and only steps upwards from there. The curves start at
+# 0.7 V, where the transconductor turns on and the lock points lie, and 0.5 V
+# comes from the sweep's own operating point.
 
 
 class Plateaus:
@@ -299,6 +301,14 @@ def sweep_plateaus(probe_hz):
     return plateaus
 
 
+def curve_plateaus(bands, levels=CURVE_LEVELS):
+    """Every band at each vctrl, vctrl rising."""
+    plateaus = Plateaus()
+    for level in levels:
+        plateaus.level(bands, level)
+    return plateaus
+
+
 def steady_state(table, nets, raise_v=0.0):
     """Ring nodes at the last rising crossing of a run, moved by raise_v for another supply.
 
@@ -316,14 +326,6 @@ def ring_kick(vdd):
     """A rough state of the running ring, 45 degrees a stage, so that it starts within two periods."""
     return {"vcop": vdd - 0.05, "vcon": vdd - 0.15, "xvco.s2p": vdd - 0.065, "xvco.s2n": vdd - 0.135,
             "vcoqp": vdd - 0.1, "vcoqn": vdd - 0.1, "xvco.s4p": vdd - 0.135, "xvco.s4n": vdd - 0.065}
-
-
-def curve_plateaus(bands, levels=CURVE_LEVELS):
-    """Every band at each vctrl, vctrl rising."""
-    plateaus = Plateaus()
-    for level in levels:
-        plateaus.level(bands, level)
-    return plateaus
 
 
 def window_frequency(time, ring, begin, end):

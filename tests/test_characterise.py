@@ -123,10 +123,10 @@ def test_pushing_is_signed_per_band_at_the_locked_vctrl():
     assert ch.pushing(nominal, raised, steps, 0.9)[7] == pytest.approx(2.0)
 
 
-def test_pushing_levels_bracket_the_locked_vctrl():
-    levels = (0.65, 0.75, 0.95, 1.2)
-    assert ch.pushing_levels(levels, 0.73) == (0.65, 0.75)
-    assert ch.pushing_levels(levels, 0.75) == (0.65, 0.75)
-    assert ch.pushing_levels(levels, 0.97) == (0.95, 1.2)
-    assert ch.pushing_levels(levels, 0.6) == (0.65,)
+def test_pushing_level_nearest_the_locked_vctrl():
+    levels = (0.7, 0.75, 0.95, 1.2)
+    assert ch.pushing_levels(levels, 0.73) == (0.75,)
+    assert ch.pushing_levels(levels, 0.72) == (0.7,)
+    assert ch.pushing_levels(levels, 0.97) == (0.95,)
+    assert ch.pushing_levels(levels, 0.6) == (0.7,)
     assert ch.pushing_levels(levels, 1.3) == (1.2,)

@@ -66,7 +66,7 @@ from incleva import clock  # noqa: E402
 
 def test_plateaus_hold_their_windows_in_order():
     plateaus = clock.curve_plateaus([9, 7, 8])
-    assert plateaus.steps[:4] == [(7, 0.65), (8, 0.65), (9, 0.65), (7, 0.75)]
+    assert plateaus.steps[:4] == [(7, 0.7), (8, 0.7), (9, 0.7), (7, 0.75)]
     end = 0.0
     for (begin, stop), duration in zip(plateaus.windows, plateaus.durations):
         assert end < begin < stop == pytest.approx(end + duration)
