@@ -190,10 +190,9 @@ def characterise(env, folder, figures=None):
         return result
 
     # VCO: a probe sizes the sweep of every band at park, then three bands over vctrl at two supplies
-    nets = clock.ring_nets(env)
     (probe,), probed = timed("vco_probe", clock.run_plateaus, env, folder, "vco_probe", clock.probe_plateaus(), vdd,
-                             clock.ring_kick(vdd), nets=nets)
-    start = clock.steady_state(probed, nets)
+                             clock.ring_kick(vdd), nets=clock.RING_OUTPUTS)
+    start = clock.steady_state(probed)
     sweep = clock.sweep_plateaus(probe)
     swept, _ = timed("vco_sweep", clock.run_plateaus, env, folder, "vco_sweep", sweep, vdd, start)
     parked = {band: freq for (band, vctrl), freq in zip(sweep.steps, swept) if vctrl == clock.VCTRL_PARK}
@@ -211,7 +210,7 @@ def characterise(env, folder, figures=None):
     locked, _ = tuning_point(band_curve(params["vco"], holding))
     pushed = clock.curve_plateaus(bands, pushing_levels(clock.CURVE_LEVELS, locked))
     raised, _ = timed("vco_pushing", clock.run_plateaus, env, folder, "vco_pushing", pushed, vdd,
-                      clock.steady_state(probed, nets, PUSH_STEP), PUSH_STEP)
+                      clock.steady_state(probed, PUSH_STEP), PUSH_STEP)
     same = [nominal[curves.steps.index(step)] for step in pushed.steps]
     params["vco_pushing"] = sorted(pushing(same, raised, pushed.steps, locked).items())
 

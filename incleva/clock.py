@@ -309,16 +309,23 @@ def curve_plateaus(bands, levels=CURVE_LEVELS):
     return plateaus
 
 
-def steady_state(table, nets, raise_v=0.0):
-    """Ring nodes at the last rising crossing of a run, moved by raise_v for another supply.
+RING_OUTPUTS = ("vcop", "vcon", "xvco.s2p", "xvco.s2n", "vcoqp", "vcoqn", "xvco.s4p", "xvco.s4n")
 
-    Every ring node hangs from vdd through its load, so a raised supply lifts
-    each by the same step.
+
+def steady_state(table, raise_v=0.0):
+    """The four stage outputs at the last rising crossing of a run, moved by raise_v for another supply.
+
+    Only the stage outputs are taken, because the tail and mirror nodes
+    follow vctrl, and a mirror node carried over from another vctrl settles
+    slowly. Every output hangs from vdd through its load, so a raised supply
+    lifts each by the same step.
     """
     rises = crossings(table["time"], table[list(table)[1]], 0.0, "rise")
     if rises.size < 2:
         raise SimulationError("the ring did not run two periods")
-    state = ring_state(table, nets, rises[-1], rises[-1] - rises[-2], prefix="")
+    state = ring_state(table, RING_OUTPUTS, rises[-1], rises[-1] - rises[-2], prefix="")
+    if len(state) != len(RING_OUTPUTS):
+        raise SimulationError(f"only {sorted(state)} of the ring outputs swing")
     return {net: value + raise_v for net, value in state.items()}
 
 

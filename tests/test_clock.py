@@ -118,3 +118,30 @@ def test_clock_delay_from_ring_to_clock():
         clock.clock_delay(time, late, ring, 2e-9, 8e-9, 1.6e-9)
     with pytest.raises(SimulationError):
         clock.clock_delay(time, ring, np.full_like(time, 1.0), 2e-9, 8e-9, 1.6e-9)
+
+
+def test_steady_state_of_the_stage_outputs_at_the_last_rise():
+    time = np.linspace(0, 6e-9, 6001)
+    table = {"time": time, "v(vcop)-v(vcon)": 0.2 * np.sin(2 * np.pi * 625e6 * time)}
+    for stage, net in enumerate(clock.RING_OUTPUTS):
+        side = -1 if stage % 2 else 1
+        table[f"v({net})"] = 1.7 + side * 0.1 * np.sin(2 * np.pi * 625e6 * time - np.pi / 4 * (stage // 2))
+    state = clock.steady_state(table)
+    # the last rising crossing is at 4.8 ns, where vcop crosses its mid level
+    assert sorted(state) == sorted(clock.RING_OUTPUTS)
+    assert state["vcop"] == pytest.approx(1.7, abs=1e-3)
+    assert state["xvco.s2p"] == pytest.approx(1.7 - 0.1 * np.sin(np.pi / 4), abs=1e-3)
+    lifted = clock.steady_state(table, 0.1)
+    assert lifted["vcon"] == pytest.approx(state["vcon"] + 0.1)
+
+
+def test_steady_state_fails_on_a_short_or_still_ring():
+    time = np.linspace(0, 6e-9, 6001)
+    table = {"time": time, "v(vcop)-v(vcon)": 0.2 * np.sin(2 * np.pi * 625e6 * time)}
+    for net in clock.RING_OUTPUTS:
+        table[f"v({net})"] = 1.7 + 0.1 * np.sin(2 * np.pi * 625e6 * time)
+    with pytest.raises(SimulationError):
+        clock.steady_state({key: value[:500] for key, value in table.items()})
+    table["v(vcoqp)"] = np.full_like(time, 1.7)
+    with pytest.raises(SimulationError):
+        clock.steady_state(table)
