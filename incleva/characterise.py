@@ -168,8 +168,7 @@ def pushing_levels(levels, vctrl):
 def characterise(env, folder, figures=None):
     """Every parameter of the model measured at the corner of env.
 
-    figures, if given, receives the CPU seconds of each step and the checks
-    that are not model parameters.
+    figures, if given, receives the CPU seconds of each step.
     """
     folder = Path(folder)
     figures = {} if figures is None else figures
@@ -235,12 +234,12 @@ def characterise(env, folder, figures=None):
 
     # front end at the latch input
     victim, aggressor = patterns(LIMIT_BITS)
-    pulse, xtalk, (time, data, start) = timed("front_end", frontend.front_end_responses, env, folder,
-                                              victim, aggressor)
+    pulse, xtalk, (time, data, trains) = timed("front_end", frontend.front_end_responses, env, folder,
+                                               victim, aggressor)
     params["pulse_step_s"] = frontend.PULSE_STEP
     params["pulse_v"], params["xtalk_v"] = list(pulse), list(xtalk)
-    grid = np.arange(start, time[-1], frontend.PULSE_STEP)
-    linear = frontend.superpose(grid, victim, aggressor, start, pulse, xtalk)
+    grid = np.arange(trains, time[-1], frontend.PULSE_STEP)
+    linear = frontend.superpose(grid, victim, aggressor, trains, pulse, xtalk)
     params["limit_v"] = frontend.fit_limit(linear, np.interp(grid, time, data))
     spectrum = timed("noise", frontend.noise_table, env, folder, stop=frontend.NOISE_WIDE)
     params["noise_v_rms"] = frontend.output_rms(spectrum)

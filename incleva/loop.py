@@ -9,7 +9,7 @@ import numpy as np
 
 from incleva import pdgain_post
 from incleva.decks import ROOT, preamble, supply
-from incleva.spice import SimulationError, run_deck
+from incleva.spice import run_deck
 from incleva.waves import WaveError, column, read_wrdata
 
 # ------------------------------------------------------------------------------
