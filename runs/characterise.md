@@ -7,8 +7,8 @@ package. The four files runs/characterise/CORNER.params were written by it, one 
 
     signoff sim signoff/incleva.toml characterise --corner CORNER -j 1 --out build/characterise/CORNER
 
-at commit 150c0a2, and runs/characterise/CORNER.txt holds what each run printed. `make characterise` runs the same four and copies the
-files. The bench has no rows, so `signoff run` does not run it.
+at commit 150c0a2, and runs/characterise/CORNER.txt holds what each run printed. `make characterise` runs the
+same four and copies the files. The bench has no rows, so `signoff run` does not run it.
 
 ## 1 Measurements
 
