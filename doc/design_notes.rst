@@ -852,3 +852,61 @@ every band search.
 Icarus 13 returned 11 from $countones of a one-bit difference, so the meter
 testbench counts bits itself. It also needs if and else in place of a
 ternary on an enumerated type, and part-selects outside always_comb.
+
+11 Characterisation for the model
+=================================
+
+11.1 Time step too small at PWL plateaus
+----------------------------------------
+
+PWL sources stepping every few nanoseconds stopped runs at 72 and 130 ns,
+with a time point 2.5e-23 s short of a breakpoint. The band and vctrl
+plateaus now come from B-source staircases, which set no breakpoints.
+
+11.2 Slow vctrl settling below 0.8 V
+------------------------------------
+
+Below about 0.8 V the VCO's control transconductor settles slowly. After a
+step of vctrl from 0.5 to 0.65 V the ring was still 0.6 % slow at 10 ns and
+0.06 % slow at 20 ns. Each run now starts from its operating point at its
+lowest vctrl and only steps upwards, and the 0.5 V points come from the band
+sweep's own operating point.
+
+11.3 Band-step transients
+-------------------------
+
+The first period after a band step up ran up to 0.3 % fast at ss_hot, and a
+step down about 0.1 % fast for two periods. Bands now rise within each vctrl
+level, with 1.8 ns of wait after each step.
+
+11.4 Charge left on the band-segment nodes
+------------------------------------------
+
+The nodes behind open band switches keep the charge of the ring's start, so
+band 13 at 0.95 V (ss_hot) measured 620.5 MHz after a gentle kick from the
+operating point, 621.7 MHz after the lane search's harder kick and 622.5 MHz
+when started from a snapshot. Every characterisation run now starts from the
+probe's steady ring, carrying only the eight stage outputs, because carrying
+the mirror nodes from 0.85 V into a 0.5 V run left it 0.4 % fast. A weak
+leaker on those nodes would remove the start dependence; it is not fitted.
+
+11.5 Maximum time step
+----------------------
+
+A 40 ps maximum step ran the ring 0.18 % slower than 20 ps, so the lane's
+20 ps is kept.
+
+11.6 Interpolation across the transconductor's turn-on
+------------------------------------------------------
+
+Linear interpolation across the turn-on between 0.65 and 0.75 V put 625 MHz
+15 mV low at ff_cold. The curve levels are now 0.7, 0.75, 0.95 and 1.2 V, with
+0.5 and 0.85 V from the sweep.
+
+11.7 Single-bit response runs
+-----------------------------
+
+With a toggling bench clock the detector latches sat metastable on the zero
+input and kicked about 0.5 mV onto the latch input once a clock period, so
+the clock is held in these runs. A lone bit at 0.1 of the swing came out
+about 1 % compressed, so the linear response is taken at 0.05 of the swing.
