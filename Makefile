@@ -9,7 +9,7 @@ CORNER  ?= tt
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: deps unit test lane interior bench corners characterise crossed clean
+.PHONY: deps model unit test lane interior bench corners characterise crossed clean
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -22,12 +22,44 @@ deps:
 # What CI runs
 # ------------------------------------------------------------------------------
 
-unit: deps
+unit: deps model
 	$(PYTHON) -m pytest -q tests
 
 test: unit
 	$(SIGNOFF) run $(CONFIG); status=$$?; \
 	echo "==== signoff/pending ===="; cat signoff/pending; exit $$status
+
+# ------------------------------------------------------------------------------
+# Bit-level model around the Verilated logic
+# ------------------------------------------------------------------------------
+
+# rtl/files.f lists the logic in the order Verilator must read it. The train
+# bench calls this target itself under a lock, so a patched rtl/ rebuilds
+# before it runs.
+RTL_FILES  := $(shell cat rtl/files.f 2>/dev/null)
+MODEL_DIR  := build/model
+MODEL_CORE := model/params.cpp model/blocks.cpp model/lane_model.cpp model/scenarios.cpp model/lane_mode.cpp
+MODEL_MAIN := model/main.cpp model/verilated_logic.cpp
+MODEL_HDRS := $(wildcard model/*.h model/tests/*.h)
+MODEL_CXX  := g++ -std=c++17 -O2 -Wall -Wextra
+VERILATOR  ?= verilator
+VL_ROOT     = $(shell $(VERILATOR) --getenv VERILATOR_ROOT)
+
+model: $(MODEL_DIR)/incleva_model $(MODEL_DIR)/model_test
+
+$(MODEL_DIR)/obj/Vincleva_logic__ALL.a: rtl/files.f $(RTL_FILES)
+	rm -rf $(MODEL_DIR)/obj && mkdir -p $(MODEL_DIR)/obj
+	$(VERILATOR) --cc --build -O2 -Wno-fatal --top-module incleva_logic --Mdir $(MODEL_DIR)/obj \
+	  -CFLAGS "-std=c++17 -O2" -MAKEFLAGS "OPT_FAST=-O2 OPT_SLOW=-O2 OPT_GLOBAL=-O2" $(RTL_FILES)
+
+$(MODEL_DIR)/incleva_model: $(MODEL_CORE) $(MODEL_MAIN) $(MODEL_HDRS) $(MODEL_DIR)/obj/Vincleva_logic__ALL.a
+	$(MODEL_CXX) -I$(MODEL_DIR)/obj -isystem $(VL_ROOT)/include -isystem $(VL_ROOT)/include/vltstd \
+	  $(MODEL_CORE) $(MODEL_MAIN) $(MODEL_DIR)/obj/Vincleva_logic__ALL.a $(MODEL_DIR)/obj/libverilated.a \
+	  -pthread -o $@
+
+$(MODEL_DIR)/model_test: $(MODEL_CORE) model/tests/test_model.cpp $(MODEL_HDRS)
+	mkdir -p $(MODEL_DIR)
+	$(MODEL_CXX) $(MODEL_CORE) model/tests/test_model.cpp -o $@
 
 # ------------------------------------------------------------------------------
 # Single benches while designing
