@@ -38,7 +38,7 @@ test: unit
 # before it runs.
 RTL_FILES  := $(shell cat rtl/files.f 2>/dev/null)
 MODEL_DIR  := build/model
-MODEL_CORE := model/params.cpp model/blocks.cpp model/lane_model.cpp model/scenarios.cpp model/lane_mode.cpp
+MODEL_CORE := model/params.cpp model/blocks.cpp model/lane_model.cpp model/scenarios.cpp model/lane_mode.cpp model/cases.cpp
 MODEL_MAIN := model/main.cpp model/verilated_logic.cpp
 MODEL_HDRS := $(wildcard model/*.h model/tests/*.h)
 MODEL_CXX  := g++ -std=c++17 -O2 -Wall -Wextra
@@ -60,6 +60,10 @@ $(MODEL_DIR)/incleva_model: $(MODEL_CORE) $(MODEL_MAIN) $(MODEL_HDRS) $(MODEL_DI
 $(MODEL_DIR)/model_test: $(MODEL_CORE) model/tests/test_model.cpp $(MODEL_HDRS)
 	mkdir -p $(MODEL_DIR)
 	$(MODEL_CXX) $(MODEL_CORE) model/tests/test_model.cpp -o $@
+
+$(MODEL_DIR)/cases_test: $(MODEL_CORE) model/tests/test_cases.cpp $(MODEL_HDRS)
+	mkdir -p $(MODEL_DIR)
+	$(MODEL_CXX) $(MODEL_CORE) model/tests/test_cases.cpp -o $@
 
 # ------------------------------------------------------------------------------
 # Single benches while designing

@@ -149,7 +149,15 @@ double LaneModel::supply_delta_v(double t) const {
 }
 
 double LaneModel::ring_hz(const LoopFilter& filter, double t) const {
+    if (ring_hz_at)
+        return ring_hz_at(out_.band, filter.vctrl_v(), t);
     return vco_.freq_hz(out_.band, filter.vctrl_v(), supply_delta_v(t));
+}
+
+void LaneModel::limit(LoopFilter& filter) const {
+    filter.clamp(0.0, p_.vdd_v);
+    if (vctrl_pin_v)
+        filter.clamp(*vctrl_pin_v, *vctrl_pin_v);
 }
 
 void LaneModel::integrate(LoopFilter& filter, double dt_s) const {
@@ -157,6 +165,7 @@ void LaneModel::integrate(LoopFilter& filter, double dt_s) const {
         return;
     if (out_.park) {
         filter.park(dt_s, kVparkV);
+        limit(filter);
         return;
     }
     double i_a = 0;
@@ -165,7 +174,7 @@ void LaneModel::integrate(LoopFilter& filter, double dt_s) const {
     if (!out_.en)
         i_a += idle_droop_a(p_);
     filter.step(dt_s, i_a);
-    filter.clamp(0.0, p_.vdd_v);
+    limit(filter);
 }
 
 // One event: the next ring half cycle or reference edge, whichever comes
@@ -300,7 +309,7 @@ void LaneModel::detect(double c, bool pump_on) {
         if (on_phase)
             on_phase(phase);
         filter_.inject(pump_.charge_c(phase));
-        filter_.clamp(0.0, p_.vdd_v);
+        limit(filter_);
     }
     last_crossing_s_ = c;
 }
@@ -351,6 +360,8 @@ void LaneModel::ref_edge() {
 void LaneModel::eval() {
     logic_->eval(in_, out_);
     apply_outputs();
+    if (on_outputs)
+        on_outputs(out_);
 }
 
 void LaneModel::apply_outputs() {

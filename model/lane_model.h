@@ -6,6 +6,7 @@
 #include <deque>
 #include <functional>
 #include <memory>
+#include <optional>
 #include <vector>
 
 #include "blocks.h"
@@ -118,9 +119,16 @@ public:
     std::function<void(double)> on_clock;
     std::function<void(double)> on_phase;
 
+    // logic bench hooks: outputs after every evaluation, a ring frequency that
+    // replaces the table and the ripple, and vctrl held with C1 at one voltage
+    std::function<void(const LogicOutputs&)>                  on_outputs;
+    std::function<double(int band, double vctrl_v, double t)> ring_hz_at;
+    std::optional<double>                                     vctrl_pin_v;
+
 private:
     void   event(double limit_s);
     void   integrate(LoopFilter& filter, double dt_s) const;
+    void   limit(LoopFilter& filter) const;
     double supply_delta_v(double t) const;
     double ring_hz(const LoopFilter& filter, double t) const;
     void   ring_half();

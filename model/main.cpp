@@ -6,6 +6,7 @@
 #include <iostream>
 #include <string>
 
+#include "cases.h"
 #include "scenarios.h"
 #include "verilated_logic.h"
 
@@ -13,7 +14,8 @@ namespace {
 
 int usage() {
     std::cerr << "usage: incleva_model train PARAMS\n"
-                 "       incleva_model lane PARAMS PATTERN OUT\n";
+                 "       incleva_model lane PARAMS PATTERN OUT\n"
+                 "       incleva_model case CASEFILE\n";
     return 2;
 }
 
@@ -26,6 +28,12 @@ int main(int argc, char** argv) {
     LogicFactory factory = [] { return std::make_unique<VerilatedLogic>(); };
     Report       report;
     try {
+        if (mode == "case" && argc == 3) {
+            int failed = run_case(CaseFile::read(argv[2]), factory, report);
+            report.figure("cpu_seconds_model", static_cast<double>(std::clock()) / CLOCKS_PER_SEC);
+            report.print(std::cout);
+            return failed == 0 ? 0 : 1;
+        }
         Params p = read_params(argv[2]);
         if (mode == "train" && argc == 3)
             train(p, factory, report);

@@ -1,0 +1,903 @@
+// ==============================================================================
+// cases.cpp  -  logic bench cases closed around the model
+// ==============================================================================
+//
+// CASEFILE, one record a line, '#' starts a comment:
+//
+//   case       lock_tt              name printed with the case's checks
+//   scenario   train                what is run; it sets the keys below that the file must give
+//   params     lock_tt.params       parameter file, beside the case file
+//   expect     lock                 train: lock or no_band
+//
+// Times are in microseconds and voltages in volts. Each check prints one line,
+// 'check NAME pass' or 'check NAME FAIL', and the run ends with checks,
+// failures and no_band_case.
+
+#include "cases.h"
+
+#include <algorithm>
+#include <array>
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <functional>
+#include <set>
+#include <sstream>
+
+namespace {
+
+constexpr double kTargetHz  = 8 * kRefHz;
+constexpr double kRefCycle  = 1 / kRefHz;
+constexpr double kResetHold = 4 * kRefCycle;
+constexpr double kHold      = 30e-6;      // two 1024-cycle lock checks and margin
+constexpr double kPoll      = 1e-6;
+constexpr long   kMinWords  = 200;
+
+namespace addr {
+constexpr uint8_t kBand       = 0x08;
+constexpr uint8_t kFreqError  = 0x0C;
+constexpr uint8_t kLockTime   = 0x14;
+}  // namespace addr
+
+std::string format(const char* pattern, double value) {
+    char text[160];
+    std::snprintf(text, sizeof text, pattern, value);
+    return text;
+}
+
+std::string us(double seconds) { return format("%.2f us", seconds * 1e6); }
+
+// ------------------------------------------------------------------------------
+// Checks and status
+// ------------------------------------------------------------------------------
+
+class Checks {
+public:
+    explicit Checks(Report& report) : report_(report) {}
+
+    bool operator()(const std::string& name, bool good, const std::string& detail) {
+        ++count_;
+        if (!good)
+            ++failed_;
+        char head[64];
+        std::snprintf(head, sizeof head, "check %-28s %s", name.c_str(), good ? "pass" : "FAIL");
+        report_.note(std::string(head) + "  " + detail);
+        return good;
+    }
+
+    int count() const { return count_; }
+    int failed() const { return failed_; }
+
+private:
+    Report& report_;
+    int     count_  = 0;
+    int     failed_ = 0;
+};
+
+struct Status {
+    bool lock, cal_done, no_band, fll_timeout, lost_lock, prbs_sync;
+};
+
+Status read_status(LaneModel& lane) {
+    uint32_t word = lane.apb_read(reg::kStatus);
+    return {(word & 1u) != 0,        (word & 2u) != 0,         (word & 4u) != 0,
+            (word & 8u) != 0,        (word & 16u) != 0,        (word & 32u) != 0};
+}
+
+std::string describe(const Status& s) {
+    std::string text;
+    auto put = [&](const char* name, bool bit) { text += std::string(text.empty() ? "" : ", ") + name + (bit ? " 1" : " 0"); };
+    put("lock", s.lock);
+    put("cal_done", s.cal_done);
+    put("no_band", s.no_band);
+    put("fll_timeout", s.fll_timeout);
+    put("lost_lock", s.lost_lock);
+    put("prbs_sync", s.prbs_sync);
+    return "STATUS " + text;
+}
+
+// the bands whose span between vwin's assert levels holds the target
+std::vector<int> covering_bands(const Params& p, double target_hz) {
+    Vco              vco(p);
+    std::vector<int> bands;
+    for (int band = 0; band < kBands; ++band)
+        if (vco.freq_hz(band, p.vwin_low_assert_v) <= target_hz && target_hz <= vco.freq_hz(band, p.vwin_high_assert_v))
+            bands.push_back(band);
+    return bands;
+}
+
+std::string reach(const Params& p, int band) {
+    Vco vco(p);
+    return "band " + std::to_string(band) + format(" spans %.1f", vco.freq_hz(band, p.vwin_low_assert_v) / 1e6) +
+           format(" to %.1f MHz", vco.freq_hz(band, p.vwin_high_assert_v) / 1e6) +
+           format(" between vwin's assert levels (%.1f MHz at 0.85 V)", vco.freq_hz(band, kParkV) / 1e6);
+}
+
+// ------------------------------------------------------------------------------
+// Monitor of the logic's outputs
+// ------------------------------------------------------------------------------
+
+// A word counts when rx_word_clk rises with rx_valid high, so a word that
+// rx_valid drops at the same edge is never judged.
+class Monitor {
+public:
+    explicit Monitor(LaneModel& lane) : lane_(lane), previous_(lane.outputs()) {
+        lane_.on_outputs = [this](const LogicOutputs& out) { observe(out); };
+    }
+    ~Monitor() { lane_.on_outputs = nullptr; }
+
+    std::vector<double> lock_rises, lock_falls, valid_falls, cp_en_rises, cp_en_falls, en_rises, en_falls, park_rises;
+
+    long      valid_without_lock = 0;
+    long      half_moves         = 0;
+    long      half_moves_enabled = 0;
+    long      valid_highs        = 0;
+    WordCheck words;
+    double    first_bad_word_s   = -1;
+    double    last_valid_word_s  = -1;
+
+    std::string words_detail() const {
+        std::string text = std::to_string(words.words) + " valid words checked against the PRBS7 sent, " +
+                           std::to_string(words.wrong) + " wrong, " + std::to_string(words.slipped) +
+                           " of them slipped";
+        if (first_bad_word_s >= 0)
+            text += ", the first at " + us(first_bad_word_s);
+        return text;
+    }
+
+private:
+    static void edge(bool now, bool before, double t, std::vector<double>* rises, std::vector<double>* falls) {
+        if (now && !before && rises)
+            rises->push_back(t);
+        if (!now && before && falls)
+            falls->push_back(t);
+    }
+
+    void observe(const LogicOutputs& out) {
+        double t = lane_.now_s();
+        edge(out.lock, previous_.lock, t, &lock_rises, &lock_falls);
+        edge(out.rx_valid, previous_.rx_valid, t, nullptr, &valid_falls);
+        edge(out.cp_en, previous_.cp_en, t, &cp_en_rises, &cp_en_falls);
+        edge(out.en, previous_.en, t, &en_rises, &en_falls);
+        edge(out.park, previous_.park, t, &park_rises, nullptr);
+        if (out.rx_valid && !previous_.rx_valid)
+            ++valid_highs;
+        if (out.rx_valid && !out.lock)
+            ++valid_without_lock;
+        if (out.half != previous_.half) {
+            ++half_moves;
+            if (out.en || previous_.en)
+                ++half_moves_enabled;
+        }
+
+        if (!out.rx_valid)
+            words.restart();
+        if (out.rx_word_clk && !previous_.rx_word_clk && out.rx_valid) {
+            last_valid_word_s = t;
+            if (!words.check(out.rx_word) && first_bad_word_s < 0)
+                first_bad_word_s = t;
+        }
+        previous_ = out;
+    }
+
+    LaneModel&   lane_;
+    LogicOutputs previous_;
+};
+
+// times of the events in list that fall inside [from, to)
+long count_between(const std::vector<double>& list, double from, double to) {
+    return std::count_if(list.begin(), list.end(), [&](double t) { return t >= from && t < to; });
+}
+
+// ------------------------------------------------------------------------------
+// Shared steps
+// ------------------------------------------------------------------------------
+
+struct Run {
+    Run(const Params& params, const LogicFactory& factory, const Stimulus& stimulus)
+        : p(params), s(stimulus), session(p, factory, s), lane(*session.lane), monitor(lane) {}
+    Params     p;
+    Stimulus   s;
+    Session    session;
+    LaneModel& lane;
+    Monitor    monitor;
+};
+
+double ripple_v(const Stimulus& s, double t) { return s.ripple_v_pp / 2 * std::sin(2 * M_PI * s.ripple_hz * t); }
+
+// the first lock from reset, which must come within bound_s and hold
+bool first_lock(Run& run, double bound_s, Checks& check) {
+    run.lane.reset(kResetHold);
+    auto rise = await_stable_lock(run.lane, bound_s, kHold);
+    double t  = rise ? *rise - run.lane.release_s() : -1;
+    return check("lock_from_reset", rise.has_value(),
+                 rise ? "lock " + us(t) + " after reset release, held " + us(kHold) + ", bound " + us(bound_s)
+                      : "no lock that held " + us(kHold) + " within " + us(bound_s) + " of reset release");
+}
+
+// a lock after a request at request_s, within bound_s and held
+bool relock(Run& run, const std::string& name, double request_s, double bound_s, Checks& check) {
+    double left = request_s + bound_s - run.lane.now_s();
+    auto   rise = left > 0 ? await_stable_lock(run.lane, left, kHold) : std::nullopt;
+    return check(name, rise.has_value(),
+                 rise ? "lock " + us(*rise - request_s) + " after the request, held " + us(kHold) + ", bound " + us(bound_s)
+                      : "no lock that held " + us(kHold) + " within " + us(bound_s) + " of the request");
+}
+
+void words_clean(Run& run, Checks& check, long at_least) {
+    const Monitor& m = run.monitor;
+    check("valid_words", m.words.words >= at_least && m.words.wrong == 0,
+          m.words_detail() + ", at least " + std::to_string(at_least) + " needed");
+}
+
+void invariants(Run& run, Checks& check) {
+    const Monitor& m = run.monitor;
+    check("valid_only_with_lock", m.valid_without_lock == 0,
+          std::to_string(m.valid_without_lock) + " evaluations with rx_valid high and lock low");
+    check("half_still_while_enabled", m.half_moves_enabled == 0,
+          std::to_string(m.half_moves_enabled) + " of " + std::to_string(m.half_moves) +
+              " changes of half_o came with en_o high");
+}
+
+// the logic's own PRBS checker over a locked stretch
+void logic_prbs(Run& run, double span_s, Checks& check) {
+    run.lane.apb_write(reg::kPrbsErrors, 0);
+    run.lane.run_for(span_s);
+    uint32_t errors = run.lane.apb_read(reg::kPrbsErrors);
+    Status   status = read_status(run.lane);
+    check("logic_prbs_checker", status.prbs_sync && errors == 0,
+          "prbs_sync " + std::to_string(status.prbs_sync) + ", PRBS_ERRORS " + std::to_string(errors) + " over " +
+              us(span_s) + " after a clear");
+}
+
+// polls STATUS until pick holds, for at most bound_s; the time found or none
+std::optional<double> poll_status(Run& run, double bound_s, const std::function<bool(const Status&)>& pick) {
+    double end = run.lane.now_s() + bound_s;
+    while (run.lane.now_s() < end) {
+        if (pick(read_status(run.lane)))
+            return run.lane.now_s();
+        run.lane.run_for(std::min(kPoll, end - run.lane.now_s()));
+    }
+    if (pick(read_status(run.lane)))
+        return run.lane.now_s();
+    return std::nullopt;
+}
+
+bool run_until_output(Run& run, const std::function<bool(const LogicOutputs&)>& done, double bound_s) {
+    if (done(run.lane.outputs()))
+        return true;
+    return run.lane.run_until([&] { return done(run.lane.outputs()); }, bound_s);
+}
+
+// ------------------------------------------------------------------------------
+// Training from reset: lock, or no-band where no band covers the target
+// ------------------------------------------------------------------------------
+
+void locked_checks(Run& run, Checks& check) {
+    LaneModel& lane   = run.lane;
+    Status     status = read_status(lane);
+    check("status_locked", status.lock && status.cal_done, describe(status));
+    check("no_sticky_bit", !status.no_band && !status.fll_timeout && !status.lost_lock, describe(status));
+
+    int      band     = lane.outputs().band;
+    uint32_t register_band = lane.apb_read(addr::kBand);
+    check("band_register", register_band == static_cast<uint32_t>(band),
+          "BAND " + std::to_string(register_band) + ", band_o " + std::to_string(band) + "; " + reach(run.p, band));
+
+    double v = lane.vctrl_v();
+    check("vctrl_inside_window", run.p.vwin_low_assert_v < v && v < run.p.vwin_high_assert_v,
+          format("vctrl %.3f V", v) + format(", window %.3f", run.p.vwin_low_assert_v) +
+              format(" to %.3f V", run.p.vwin_high_assert_v));
+
+    uint32_t cycles   = lane.apb_read(addr::kLockTime);
+    double   measured = lane.lock_rise_s() - lane.release_s();
+    check("lock_time_register", std::fabs(cycles * kRefCycle - measured) <= 0.1e-6,
+          "LOCK_TIME " + std::to_string(cycles) + " cycles (" + us(cycles * kRefCycle) + ") against " + us(measured) +
+              " seen from reset release, within 0.1 us");
+}
+
+void train_case(const CaseFile& c, const LogicFactory& factory, Checks& check, Report& report, bool& no_band_case) {
+    Params      p      = read_params(c.file("params"));
+    std::string expect = c.word("expect");
+    double      bound  = c.number("within_us") * 1e-6;
+    if (expect != "lock" && expect != "no_band")
+        throw CaseError(c.path() + ": expect must be lock or no_band, not " + expect);
+
+    std::vector<int> covering = covering_bands(p, kTargetHz);
+    report.note("target 625 MHz; " + reach(p, 0) + "; " + reach(p, kBands - 1));
+
+    Run run(p, factory, Stimulus());
+    if (expect == "lock") {
+        if (first_lock(run, bound, check)) {
+            locked_checks(run, check);
+            logic_prbs(run, 10e-6, check);
+            words_clean(run, check, kMinWords);
+        }
+    } else {
+        no_band_case = true;
+        check("no_band_covers_target", covering.empty(),
+              covering.empty() ? "no band spans 625 MHz between vwin's assert levels"
+                               : std::to_string(covering.size()) + " bands span 625 MHz, the first " + reach(p, covering[0]));
+        run.lane.reset(kResetHold);
+        auto flagged = poll_status(run, bound, [](const Status& s) { return s.no_band; });
+        check("no_band_raised", flagged.has_value(),
+              flagged ? "STATUS no_band set " + us(*flagged - run.lane.release_s()) + " after reset release, bound " + us(bound)
+                      : "STATUS no_band not set within " + us(bound));
+        double after = run.lane.now_s();
+        run.lane.run_for(kHold);
+        const LogicOutputs& out    = run.lane.outputs();
+        Status              status = read_status(run.lane);
+        long                pumps  = count_between(run.monitor.cp_en_rises, after, run.lane.now_s());
+        check("pump_off", flagged && !out.cp_en && !out.sel && pumps == 0,
+              "cp_en " + std::to_string(out.cp_en) + ", sel " + std::to_string(out.sel) + ", " + std::to_string(pumps) +
+                  " cp_en rises in the " + us(kHold) + " after the flag");
+        check("lock_never", run.monitor.lock_rises.empty() && run.monitor.valid_highs == 0 && !status.lock,
+              std::to_string(run.monitor.lock_rises.size()) + " lock rises, " + std::to_string(run.monitor.valid_highs) +
+                  " rx_valid rises; " + describe(status));
+        check("no_band_sticky", status.no_band, describe(status));
+    }
+    invariants(run, check);
+    report.figure("bits", run.lane.bits());
+}
+
+// ------------------------------------------------------------------------------
+// FLL that times out on a band that covers the target
+// ------------------------------------------------------------------------------
+
+void fll_timeout_case(const CaseFile& c, const LogicFactory& factory, Checks& check, Report& report) {
+    Params p     = read_params(c.file("params"));
+    double bound = c.number("within_us") * 1e-6;
+    double span  = c.number("run_us") * 1e-6;
+
+    std::vector<int> covering = covering_bands(p, kTargetHz);
+    check("band_covers_target", !covering.empty(),
+          covering.empty() ? "no band spans 625 MHz between vwin's assert levels" : reach(p, covering[0]));
+
+    Run run(p, factory, Stimulus());
+    run.lane.reset(kResetHold);
+    double release = run.lane.release_s();
+    auto   flagged = poll_status(run, bound, [](const Status& s) { return s.fll_timeout; });
+    check("fll_timeout_raised", flagged.has_value(),
+          flagged ? "STATUS fll_timeout set " + us(*flagged - release) + " after reset release, bound " + us(bound)
+                  : "STATUS fll_timeout not set within " + us(bound));
+
+    run.lane.run_for(release + span - run.lane.now_s());
+    Status status = read_status(run.lane);
+    check("search_reruns", !run.monitor.park_rises.empty(),
+          std::to_string(run.monitor.park_rises.size()) + " band searches after an FLL in " + us(span));
+    check("lock_never", run.monitor.lock_rises.empty() && run.monitor.valid_highs == 0 && !status.lock,
+          std::to_string(run.monitor.lock_rises.size()) + " lock rises, " + std::to_string(run.monitor.valid_highs) +
+              " rx_valid rises in " + us(span));
+    check("no_band_clear", !status.no_band, describe(status) + format("; vctrl %.3f V", run.lane.vctrl_v()));
+    invariants(run, check);
+    report.figure("bits", run.lane.bits());
+}
+
+// ------------------------------------------------------------------------------
+// Drift after lock from one VCO table to another, with the supply
+// ------------------------------------------------------------------------------
+
+double ramp(double t, double start_s, double span_s) { return std::clamp((t - start_s) / span_s, 0.0, 1.0); }
+
+void drift_case(const CaseFile& c, const LogicFactory& factory, Checks& check, Report& report) {
+    Params              p       = read_params(c.file("params"));
+    Params              q       = read_params(c.file("drift_params"));
+    std::vector<double> supply  = c.numbers("supply_v");
+    double              span    = c.number("ramp_us") * 1e-6;
+    double              bound   = c.number("lock_within_us") * 1e-6;
+    double              rebound = c.number("relock_within_us") * 1e-6;
+    if (supply.size() != 2)
+        throw CaseError(c.path() + ": supply_v takes a start and an end");
+
+    Run    run(p, factory, Stimulus());
+    Vco    from(p), to(q);
+    double start = 1e300;
+    run.lane.ring_hz_at = [&](int band, double vctrl_v, double t) {
+        double x  = ramp(t, start, span);
+        double v  = supply[0] + (supply[1] - supply[0]) * x + ripple_v(run.s, t);
+        double fa = from.freq_hz(band, vctrl_v, v - p.vdd_v);
+        double fb = to.freq_hz(band, vctrl_v, v - q.vdd_v);
+        return fa * std::pow(fb / fa, x);
+    };
+    report.note("drift: " + p.corner + format(" at %.2f V", supply[0]) + " to " + q.corner + format(" at %.2f V", supply[1]) +
+                " over " + us(span) + "; before: " + reach(p, band_holding(from, kTargetHz)) + "; after: " +
+                reach(q, band_holding(to, kTargetHz)));
+
+    if (!first_lock(run, bound, check)) {
+        invariants(run, check);
+        return;
+    }
+    int first_band = run.lane.outputs().band;
+    start          = run.lane.now_s();
+    run.lane.run_for(span + rebound + kHold);
+    double end = run.lane.now_s();
+
+    const Monitor& m     = run.monitor;
+    long           falls = count_between(m.lock_falls, start, end);
+    check("lock_falls_in_drift", falls >= 1,
+          std::to_string(falls) + " lock falls during the drift, from band " + std::to_string(first_band) + " to band " +
+              std::to_string(run.lane.outputs().band));
+
+    double worst = 0;
+    bool   all   = true;
+    for (double fall : m.lock_falls) {
+        if (fall < start)
+            continue;
+        auto rise = std::upper_bound(m.lock_rises.begin(), m.lock_rises.end(), fall);
+        if (rise == m.lock_rises.end()) {
+            all = false;
+            continue;
+        }
+        worst = std::max(worst, *rise - fall);
+        all   = all && *rise - fall <= rebound;
+    }
+    check("relock_after_each_fall", falls >= 1 && all,
+          "longest relock " + us(worst) + " from a lock fall to the next rise, bound " + us(rebound));
+
+    bool   held   = run.lane.outputs().lock && run.lane.lock_rise_s() <= end - kHold;
+    Status status = read_status(run.lane);
+    check("locked_at_end", held, "lock " + std::to_string(run.lane.outputs().lock) + ", last rise " +
+                                     us(run.lane.lock_rise_s() - start) + " into the drift, held " + us(kHold) + " at the end");
+    check("lost_lock_sticky", status.lost_lock && !status.no_band, describe(status));
+    check("valid_fell_with_lock", count_between(m.valid_falls, start, end) >= falls,
+          std::to_string(count_between(m.valid_falls, start, end)) + " rx_valid falls for " + std::to_string(falls) +
+              " lock falls");
+    words_clean(run, check, kMinWords);
+    invariants(run, check);
+    report.figure("lock_falls", falls);
+    report.figure("relock_us_worst", worst * 1e6);
+    report.figure("bits", run.lane.bits());
+}
+
+// ------------------------------------------------------------------------------
+// vctrl held at the end of its range while the data runs off
+// ------------------------------------------------------------------------------
+
+// The ring is set to run at the reference rate with vctrl held, so the
+// counts stay in tolerance while the data, offset by data_ppm, slips past
+// the clock. Only the window monitor can clear lock.
+void pinned_case(const CaseFile& c, const LogicFactory& factory, Checks& check, Report& report) {
+    Params p       = read_params(c.file("params"));
+    double pin_v   = c.number("pin_v");
+    double ppm     = c.number("data_ppm");
+    double clear   = c.number("clear_within_us") * 1e-6;
+    double bound   = c.number("lock_within_us") * 1e-6;
+    double rebound = c.number("relock_within_us") * 1e-6;
+
+    Stimulus s;
+    s.data_ui_s = kUi / (1 + ppm * 1e-6);
+    Run run(p, factory, s);
+    if (!first_lock(run, bound, check)) {
+        invariants(run, check);
+        return;
+    }
+
+    Vco    vco(p);
+    int    band  = run.lane.outputs().band;
+    double scale = kTargetHz / vco.freq_hz(band, pin_v);
+    run.lane.ring_hz_at = [&](int b, double vctrl_v, double t) { return scale * vco.freq_hz(b, vctrl_v, ripple_v(run.s, t)); };
+    run.lane.vctrl_pin_v = pin_v;
+    double pinned        = run.lane.now_s();
+    long   words_before  = run.monitor.words.words;
+    long   bad_before    = run.monitor.words.wrong;
+    report.note(format("vctrl held at %.3f V", pin_v) + " on band " + std::to_string(band) +
+                format(", ring at the reference rate, data %+.0f ppm", ppm));
+
+    bool   cleared = run_until_output(run, [](const LogicOutputs& out) { return !out.lock; }, clear + 10e-6);
+    double after   = run.lane.now_s() - pinned;
+    check("lock_clears", cleared && after <= clear,
+          cleared ? "lock fell " + us(after) + " after vctrl was held, bound " + us(clear)
+                  : "lock still high " + us(clear + 10e-6) + " after vctrl was held");
+    check("valid_clears", !run.lane.outputs().rx_valid, "rx_valid " + std::to_string(run.lane.outputs().rx_valid) +
+                                                            " when lock fell");
+    Status status = read_status(run.lane);
+    check("lost_lock_sticky", status.lost_lock, describe(status));
+
+    // Wrong words between the pin and the lock fall are printed, not judged:
+    // vctrl jumps to the rail here, where a drift would first cross the window
+    // threshold with the loop still tracking, as the drift cases show.
+    const Monitor& m     = run.monitor;
+    long           wrong = m.words.wrong - bad_before;
+    check("valid_words_before_pin", words_before >= kMinWords && bad_before == 0,
+          std::to_string(words_before) + " valid words before vctrl was held, " + std::to_string(bad_before) + " wrong");
+    report.note(std::to_string(wrong) + " of the " + std::to_string(m.words.words - words_before) +
+                " valid words between the pin and the lock fall were wrong");
+    report.figure("clear_us", after * 1e6);
+    report.figure("wrong_words_after_pin", wrong);
+
+    run.lane.vctrl_pin_v.reset();
+    run.lane.ring_hz_at = nullptr;
+    long words_pinned = m.words.words;
+    long bad_pinned   = m.words.wrong;
+    relock(run, "relock_after_release", run.lane.now_s(), rebound, check);
+    check("valid_words_after_relock", m.words.words - words_pinned >= kMinWords && m.words.wrong == bad_pinned,
+          std::to_string(m.words.words - words_pinned) + " valid words after the relock, " +
+              std::to_string(m.words.wrong - bad_pinned) + " wrong");
+    invariants(run, check);
+    report.figure("bits", run.lane.bits());
+}
+
+// ------------------------------------------------------------------------------
+// Idle and wake
+// ------------------------------------------------------------------------------
+
+bool enter_idle(Run& run, double bound_s, uint32_t control = reg::kEnable | reg::kIdle) {
+    run.lane.apb_write(reg::kCtrl, control);
+    return run_until_output(run, [](const LogicOutputs& out) { return !out.en; }, bound_s);
+}
+
+void wake_in_refresh_case(const CaseFile& c, const LogicFactory& factory, Checks& check, Report& report) {
+    Params              p         = read_params(c.file("params"));
+    std::vector<double> fractions = c.numbers("wake_fractions");
+    double              bound     = c.number("lock_within_us") * 1e-6;
+    double              rebound   = c.number("relock_within_us") * 1e-6;
+
+    Run run(p, factory, Stimulus());
+    if (!first_lock(run, bound, check)) {
+        invariants(run, check);
+        return;
+    }
+
+    // one whole refresh gives its length
+    LaneModel& lane    = run.lane;
+    double     refresh = 0;
+    if (enter_idle(run, 2e-6) && run_until_output(run, [](const LogicOutputs& o) { return o.en; }, 1e-3)) {
+        double rose = lane.now_s();
+        if (run_until_output(run, [](const LogicOutputs& o) { return !o.en; }, 50e-6))
+            refresh = lane.now_s() - rose;
+    }
+    if (!check("refresh_seen", refresh > 0, refresh > 0 ? "an idle refresh lasts " + us(refresh)
+                                                        : "no whole idle refresh within 1 ms of idle entry")) {
+        invariants(run, check);
+        return;
+    }
+    lane.apb_write(reg::kCtrl, reg::kEnable);
+    relock(run, "relock_after_refresh", lane.now_s(), rebound, check);
+
+    double worst = 0;
+    for (double fraction : fractions) {
+        std::string name = format("wake_at_%.0fpct_of_refresh", fraction * 100);
+        bool        in   = enter_idle(run, 2e-6) &&
+                    run_until_output(run, [](const LogicOutputs& o) { return o.en; }, 1e-3);
+        lane.run_for(fraction * refresh);
+        if (!in || !lane.outputs().en) {
+            check(name, false, "no refresh was running at the wake request");
+            continue;
+        }
+        lane.apb_write(reg::kCtrl, reg::kEnable);
+        double request = lane.now_s();
+        auto   rise    = await_stable_lock(lane, rebound, kHold);
+        if (rise)
+            worst = std::max(worst, *rise - request);
+        check(name, rise.has_value(),
+              rise ? "lock " + us(*rise - request) + " after the wake request, held " + us(kHold) + ", bound " + us(rebound)
+                   : "no lock that held " + us(kHold) + " within " + us(rebound) + " of the wake request");
+        if (!rise && !await_stable_lock(lane, 60e-6, kHold))
+            break;
+    }
+    words_clean(run, check, kMinWords);
+    invariants(run, check);
+    report.figure("refresh_us", refresh * 1e6);
+    report.figure("relock_us_worst", worst * 1e6);
+    report.figure("bits", lane.bits());
+}
+
+void idle_in_training_case(const CaseFile& c, const LogicFactory& factory, Checks& check, Report& report) {
+    Params                   p       = read_params(c.file("params"));
+    std::vector<std::string> phases  = c.words("idle_during");
+    double                   idle    = c.number("idle_us") * 1e-6;
+    double                   bound   = c.number("lock_within_us") * 1e-6;
+    long                     bits    = 0;
+
+    using Pick = std::function<bool(const LogicOutputs&)>;
+    const std::map<std::string, Pick> picks = {
+        {"search", [](const LogicOutputs& o) { return o.en && o.park; }},
+        {"fll", [](const LogicOutputs& o) { return o.en && o.sel; }},
+        {"lock_check", [](const LogicOutputs& o) { return o.en && o.cp_en && !o.sel && !o.lock; }},
+    };
+    for (const std::string& phase : phases) {
+        auto pick = picks.find(phase);
+        if (pick == picks.end())
+            throw CaseError(c.path() + ": idle_during: no training step " + phase);
+
+        Run        run(p, factory, Stimulus());
+        LaneModel& lane = run.lane;
+        lane.reset(kResetHold);
+        if (phase == "search")
+            lane.run_for(2e-6);
+        bool reached = run_until_output(run, pick->second, 60e-6);
+        lane.run_for(1e-6);
+        if (!check("idle_in_" + phase, reached && pick->second(lane.outputs()) && !lane.outputs().lock,
+                   reached ? "idle requested " + us(lane.now_s() - lane.release_s()) + " after reset release"
+                           : "the training never reached its " + phase + " step")) {
+            bits += lane.bits();
+            continue;
+        }
+
+        double request = lane.now_s();
+        bool   down    = enter_idle(run, 1e-6);
+        double entered = lane.now_s();
+        lane.run_for(idle);
+        const Monitor& m     = run.monitor;
+        bool           quiet = count_between(m.cp_en_rises, entered, lane.now_s()) == 0 &&
+                     count_between(m.en_rises, entered, lane.now_s()) == 0 && !lane.outputs().lock;
+        check("idle_entered_from_" + phase, down && quiet,
+              down ? "en fell " + us(entered - request) + " after the request, then " + us(idle) +
+                         " with en, cp_en and lock low"
+                   : "en still high 1 us after the idle request");
+
+        lane.apb_write(reg::kCtrl, reg::kEnable);
+        relock(run, "lock_after_wake_from_" + phase, lane.now_s(), bound, check);
+        Status status = read_status(lane);
+        check("no_band_clear_after_" + phase, !status.no_band, describe(status));
+        const Monitor& after = run.monitor;
+        check("valid_words_after_" + phase, after.words.words >= kMinWords && after.words.wrong == 0,
+              after.words_detail());
+        invariants(run, check);
+        bits += lane.bits();
+    }
+    report.figure("bits", bits);
+}
+
+void half_while_enabled_case(const CaseFile& c, const LogicFactory& factory, Checks& check, Report& report) {
+    Params p       = read_params(c.file("params"));
+    double idle    = c.number("idle_us") * 1e-6;
+    double bound   = c.number("lock_within_us") * 1e-6;
+    double rebound = c.number("relock_within_us") * 1e-6;
+    constexpr uint32_t kHalf = 1u << 1;
+
+    Run        run(p, factory, Stimulus());
+    LaneModel& lane = run.lane;
+    lane.reset(kResetHold);
+    lane.run_for(3e-6);
+    lane.apb_write(reg::kCtrl, reg::kEnable | kHalf);
+    bool trained = relock(run, "lock_with_half_requested", lane.release_s(), bound, check);
+    check("half_held_in_training", !lane.outputs().half && run.monitor.half_moves == 0,
+          "half_o " + std::to_string(lane.outputs().half) + " with half requested from 3 us after reset release");
+
+    if (trained) {
+        lane.run_for(5e-6);
+        bool steady = lane.outputs().lock && !lane.outputs().half;
+        check("half_held_while_locked", steady, "half_o " + std::to_string(lane.outputs().half) + ", lock " +
+                                                    std::to_string(lane.outputs().lock) + " with half still requested");
+
+        bool down = enter_idle(run, 2e-6, reg::kEnable | kHalf | reg::kIdle);
+        lane.run_for(idle);
+        check("half_follows_in_idle", down && lane.outputs().half && !lane.outputs().en,
+              "half_o " + std::to_string(lane.outputs().half) + " after " + us(idle) + " of idle");
+        lane.apb_write(reg::kCtrl, reg::kEnable | reg::kIdle);
+        lane.run_for(1e-6);
+        check("half_returns_in_idle", !lane.outputs().half && !lane.outputs().en,
+              "half_o " + std::to_string(lane.outputs().half) + " 1 us after half was cleared");
+        lane.apb_write(reg::kCtrl, reg::kEnable);
+        relock(run, "relock_at_full_rate", lane.now_s(), rebound, check);
+        words_clean(run, check, kMinWords);
+    }
+    invariants(run, check);
+    report.figure("bits", lane.bits());
+}
+
+void idle_entry_case(const CaseFile& c, const LogicFactory& factory, Checks& check, Report& report) {
+    Params p       = read_params(c.file("params"));
+    double idle    = c.number("idle_us") * 1e-6;
+    double bound   = c.number("lock_within_us") * 1e-6;
+    double rebound = c.number("relock_within_us") * 1e-6;
+
+    Run        run(p, factory, Stimulus());
+    LaneModel& lane = run.lane;
+    if (!first_lock(run, bound, check)) {
+        invariants(run, check);
+        return;
+    }
+    int    band    = lane.outputs().band;
+    double request = lane.now_s();
+    bool   down    = enter_idle(run, 2e-6);
+    bool   valid   = lane.outputs().rx_valid;
+
+    const Monitor& m = run.monitor;
+    auto first_after = [&](const std::vector<double>& list) {
+        auto it = std::lower_bound(list.begin(), list.end(), request);
+        return it == list.end() ? -1.0 : *it;
+    };
+    double lock_fall  = first_after(m.lock_falls);
+    double valid_fall = first_after(m.valid_falls);
+    double pump_fall  = first_after(m.cp_en_falls);
+    double en_fall    = first_after(m.en_falls);
+    auto   since      = [&](double t) { return t < 0 ? std::string("never") : us(t - request); };
+
+    check("valid_low_before_rclk_stops", down && !valid && valid_fall >= 0 && valid_fall < en_fall,
+          "after the idle request rx_valid fell at " + since(valid_fall) + " and en (which stops rclk) at " +
+              since(en_fall));
+    check("idle_entry_order", lock_fall >= 0 && valid_fall == lock_fall && lock_fall < pump_fall && pump_fall < en_fall,
+          "lock fell at " + since(lock_fall) + ", rx_valid at " + since(valid_fall) + ", cp_en at " + since(pump_fall) +
+              ", en at " + since(en_fall));
+    check("no_valid_word_after_lock_fell", lock_fall >= 0 && m.last_valid_word_s < lock_fall,
+          "last valid word at " + since(m.last_valid_word_s));
+
+    lane.run_for(idle);
+    check("band_held_in_idle", lane.outputs().band == band && !lane.outputs().en,
+          "band " + std::to_string(band) + " before idle, " + std::to_string(lane.outputs().band) + " after " + us(idle));
+    lane.apb_write(reg::kCtrl, reg::kEnable);
+    relock(run, "relock_after_idle", lane.now_s(), rebound, check);
+    words_clean(run, check, kMinWords);
+    invariants(run, check);
+    report.figure("bits", lane.bits());
+}
+
+// ------------------------------------------------------------------------------
+// Scenario table
+// ------------------------------------------------------------------------------
+
+using Runner = std::function<void(const CaseFile&, const LogicFactory&, Checks&, Report&, bool&)>;
+
+struct Scenario {
+    std::set<std::string> keys;
+    Runner                run;
+};
+
+template <typename F>
+Runner plain(F f) {
+    return [f](const CaseFile& c, const LogicFactory& factory, Checks& check, Report& report, bool&) {
+        f(c, factory, check, report);
+    };
+}
+
+const std::map<std::string, Scenario>& scenarios() {
+    static const std::map<std::string, Scenario> table = {
+        {"train", {{"expect", "within_us"}, train_case}},
+        {"fll_timeout", {{"within_us", "run_us"}, plain(fll_timeout_case)}},
+        {"drift",
+         {{"drift_params", "supply_v", "ramp_us", "lock_within_us", "relock_within_us"}, plain(drift_case)}},
+        {"pinned",
+         {{"pin_v", "data_ppm", "clear_within_us", "lock_within_us", "relock_within_us"}, plain(pinned_case)}},
+        {"wake_in_refresh", {{"wake_fractions", "lock_within_us", "relock_within_us"}, plain(wake_in_refresh_case)}},
+        {"idle_in_training", {{"idle_during", "idle_us", "lock_within_us"}, plain(idle_in_training_case)}},
+        {"half_while_enabled",
+         {{"idle_us", "lock_within_us", "relock_within_us"}, plain(half_while_enabled_case)}},
+        {"idle_entry", {{"idle_us", "lock_within_us", "relock_within_us"}, plain(idle_entry_case)}},
+    };
+    return table;
+}
+
+}  // namespace
+
+// ------------------------------------------------------------------------------
+// Words against the PRBS7 sent
+// ------------------------------------------------------------------------------
+
+WordCheck::WordCheck() {
+    Prbs             prbs(7);
+    std::vector<int> bits(kPeriod);
+    for (int& bit : bits)
+        bit = prbs.next();
+    phase_of_.fill(-1);
+    for (int phase = 0; phase < kPeriod; ++phase) {
+        uint16_t word = 0;
+        for (int i = 0; i < 16; ++i)
+            word = static_cast<uint16_t>(word | bits[(phase + i) % kPeriod] << i);
+        window_[phase]  = word;
+        phase_of_[word] = phase;
+    }
+}
+
+bool WordCheck::check(uint16_t word) {
+    ++words;
+    int  found = phase_of_[word];
+    bool good  = expected_ >= 0 ? word == window_[expected_] : found >= 0;
+    if (!good) {
+        ++wrong;
+        if (expected_ >= 0 && found >= 0)
+            ++slipped;
+    }
+    expected_ = found >= 0 ? (found + 16) % kPeriod : -1;
+    return good;
+}
+
+// ------------------------------------------------------------------------------
+// Case file
+// ------------------------------------------------------------------------------
+
+CaseFile CaseFile::read(const std::string& path) {
+    std::ifstream file(path);
+    if (!file)
+        throw CaseError(path + ": cannot be opened");
+    return parse(file, path);
+}
+
+CaseFile CaseFile::parse(std::istream& text, const std::string& path) {
+    CaseFile c;
+    c.path_         = path;
+    size_t slash    = path.find_last_of('/');
+    c.folder_       = slash == std::string::npos ? "" : path.substr(0, slash + 1);
+    std::string raw;
+    int         number = 0;
+    while (std::getline(text, raw)) {
+        ++number;
+        std::istringstream split(raw.substr(0, raw.find('#')));
+        std::string        key;
+        if (!(split >> key))
+            continue;
+        std::vector<std::string> values;
+        for (std::string word; split >> word;)
+            values.push_back(word);
+        std::string where = path + ":" + std::to_string(number) + ": " + key;
+        if (values.empty())
+            throw CaseError(where + ": no value");
+        if (!c.records_.emplace(key, values).second)
+            throw CaseError(where + ": given twice");
+    }
+
+    for (const char* key : {"case", "scenario", "params"})
+        if (!c.records_.count(key))
+            throw CaseError(path + ": no " + key);
+    auto found = scenarios().find(c.scenario());
+    if (found == scenarios().end())
+        throw CaseError(path + ": unknown scenario " + c.scenario());
+    std::set<std::string> allowed = found->second.keys;
+    allowed.insert({"case", "scenario", "params"});
+    for (const auto& [key, values] : c.records_)
+        if (!allowed.count(key))
+            throw CaseError(path + ": " + key + ": unknown key for scenario " + c.scenario());
+    for (const std::string& key : allowed)
+        if (!c.records_.count(key))
+            throw CaseError(path + ": scenario " + c.scenario() + " needs " + key);
+    return c;
+}
+
+void CaseFile::fail(const std::string& key, const std::string& what) const {
+    throw CaseError(path_ + ": " + key + ": " + what);
+}
+
+const std::vector<std::string>& CaseFile::values(const std::string& key) const {
+    auto found = records_.find(key);
+    if (found == records_.end())
+        fail(key, "missing");
+    return found->second;
+}
+
+std::string CaseFile::word(const std::string& key) const {
+    const auto& v = values(key);
+    if (v.size() != 1)
+        fail(key, "takes one value");
+    return v[0];
+}
+
+std::vector<std::string> CaseFile::words(const std::string& key) const { return values(key); }
+
+std::string CaseFile::file(const std::string& key) const { return folder_ + word(key); }
+
+std::vector<double> CaseFile::numbers(const std::string& key) const {
+    std::vector<double> out;
+    for (const std::string& w : values(key)) {
+        char*  end = nullptr;
+        double x   = std::strtod(w.c_str(), &end);
+        if (end == w.c_str() || *end != '\0' || !std::isfinite(x))
+            fail(key, "'" + w + "' is not a finite number");
+        out.push_back(x);
+    }
+    return out;
+}
+
+double CaseFile::number(const std::string& key) const {
+    std::vector<double> v = numbers(key);
+    if (v.size() != 1)
+        fail(key, "takes one value");
+    return v[0];
+}
+
+// ------------------------------------------------------------------------------
+// Running a case
+// ------------------------------------------------------------------------------
+
+int run_case(const CaseFile& c, const LogicFactory& factory, Report& report) {
+    Checks check(report);
+    bool   no_band_case = false;
+    report.note("case " + c.name() + ", scenario " + c.scenario() + ", model");
+    scenarios().at(c.scenario()).run(c, factory, check, report, no_band_case);
+    if (check.count() == 0)
+        throw CaseError(c.path() + ": the case made no check");
+    report.figure("checks", check.count());
+    report.figure("failures", check.failed());
+    report.figure("no_band_case", no_band_case ? 1 : 0);
+    return check.failed();
+}
