@@ -1,0 +1,196 @@
+# ==============================================================================
+# test_make_cases.py  -  logic bench case generator
+# ==============================================================================
+
+import filecmp
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+import make_cases  # noqa: E402
+from make_cases import CaseError  # noqa: E402
+
+TEMPLATE = ROOT / "tests" / "cases" / "model_tt.params"
+STEP = 1.06
+BASE_HZ = 400e6
+
+
+def park_hz(band):
+    return BASE_HZ * STEP ** band
+
+
+def synthetic(folder, corner="tt", step=STEP):
+    """The template with every band parked on exact steps of the given ratio."""
+    lines = [line for line in TEMPLATE.read_text().splitlines() if not line.startswith("vco ")]
+    lines = [f"corner {corner}" if line.startswith("corner ") else line for line in lines]
+    for band in range(16):
+        park = BASE_HZ * step ** band
+        lines.append(f"vco {band} 0.85 {park:.10g}")
+        if band in (7, 8, 9):
+            lines += [f"vco {band} 0.6 {park * 0.955:.10g}", f"vco {band} 1.1 {park * 1.045:.10g}"]
+    path = Path(folder) / f"{corner}.params"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.fixture
+def written(tmp_path):
+    folder = tmp_path / "src"
+    folder.mkdir()
+    sources = {corner: synthetic(folder, corner) for corner in make_cases.CORNERS}
+    out = tmp_path / "cases"
+    names = make_cases.make_cases(sources, out)
+    return out, names
+
+
+def park(path, band):
+    return make_cases.park_table(make_cases.read_params(path))[band]
+
+
+def fields(path):
+    return {key: " ".join(words) for key, words in make_cases.read_params(path)}
+
+
+# ------------------------------------------------------------------------------
+# Where the target lies
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("steps", [0.6, 0.8, 1.1])
+def test_target_beyond_the_top_band(written, steps):
+    out, _ = written
+    name = f"end_top_{steps:.1f}".replace(".", "p")
+    assert park(out / f"{name}.params", 15) * STEP ** steps == pytest.approx(625e6, rel=1e-9)
+    assert park(out / f"{name}.params", 14) * STEP ** (steps + 1) == pytest.approx(625e6, rel=1e-9)
+
+
+@pytest.mark.parametrize("steps", [0.6, 0.8, 1.1])
+def test_target_beyond_the_bottom_band(written, steps):
+    out, _ = written
+    name = f"end_bottom_{steps:.1f}".replace(".", "p")
+    assert park(out / f"{name}.params", 0) / STEP ** steps == pytest.approx(625e6, rel=1e-9)
+
+
+def test_end_cases_expect_lock_inside_a_step_and_no_band_beyond(written):
+    out, _ = written
+    assert fields(out / "end_top_0p6.case")["expect"] == "lock"
+    assert fields(out / "end_bottom_0p8.case")["expect"] == "lock"
+    assert fields(out / "end_top_1p1.case")["expect"] == "no_band"
+    assert fields(out / "end_bottom_1p1.case")["expect"] == "no_band"
+
+
+def test_far_case_puts_the_top_band_three_steps_below(written):
+    out, _ = written
+    assert park(out / "no_band_far.params", 15) * STEP ** 3 == pytest.approx(625e6, rel=1e-9)
+    assert fields(out / "no_band_far.case")["expect"] == "no_band"
+
+
+def test_scaling_keeps_the_curve_shape(written):
+    out, _ = written
+    records = make_cases.read_params(out / "end_top_0p6.params")
+    curve = {float(words[1]): float(words[2]) for key, words in records if key == "vco" and words[0] == "8"}
+    assert curve[1.1] / curve[0.85] == pytest.approx(1.045, rel=1e-9)
+    assert curve[0.6] / curve[0.85] == pytest.approx(0.955, rel=1e-9)
+
+
+def test_weak_legs_are_a_hundredth(written):
+    out, _ = written
+    weak, base = fields(out / "fll_weak.params"), fields(TEMPLATE)
+    assert float(weak["fll_up_a"]) == pytest.approx(0.01 * float(base["fll_up_a"]), rel=1e-9)
+    assert float(weak["fll_dn_a"]) == pytest.approx(0.01 * float(base["fll_dn_a"]), rel=1e-9)
+    assert park(out / "fll_weak.params", 8) == pytest.approx(park_hz(8), rel=1e-9)
+
+
+def test_drifts_pair_the_slow_corners_with_the_supply_reversed(written):
+    out, _ = written
+    warm, cool = fields(out / "drift_cold_to_hot.case"), fields(out / "drift_hot_to_cold.case")
+    assert (warm["params"], warm["drift_params"]) == ("corner_ss_cold.params", "corner_ss_hot.params")
+    assert (cool["params"], cool["drift_params"]) == ("corner_ss_hot.params", "corner_ss_cold.params")
+    assert warm["supply_v"] == "1.89 1.71" and cool["supply_v"] == "1.71 1.89"
+
+
+def test_corner_copies_keep_their_corner(written):
+    out, _ = written
+    for corner in make_cases.CORNERS:
+        assert fields(out / f"corner_{corner}.params")["corner"] == corner
+        assert fields(out / f"lock_{corner}.case")["params"] == f"corner_{corner}.params"
+
+
+# ------------------------------------------------------------------------------
+# Files
+# ------------------------------------------------------------------------------
+
+def test_every_file_says_it_was_generated(written):
+    out, names = written
+    for path in out.iterdir():
+        assert "# Written by tools/make_cases.py from " in path.read_text(), path.name
+
+
+def test_list_names_every_case_once(written):
+    out, names = written
+    listed = [line for line in (out / make_cases.LIST_NAME).read_text().splitlines()
+              if line and not line.startswith("#")]
+    assert listed == names
+    assert len(set(listed)) == len(listed) == 20
+    assert sorted(listed) == sorted(path.name for path in out.glob("*.case"))
+    for name in listed:
+        assert (out / fields(out / name)["params"]).is_file()
+
+
+# ------------------------------------------------------------------------------
+# Bad sources
+# ------------------------------------------------------------------------------
+
+def test_missing_record_is_named(tmp_path):
+    synthetic(tmp_path, "tt")
+    with pytest.raises(CaseError, match="ss_hot"):
+        make_cases.source_files(tmp_path)
+
+
+def test_stand_in_fills_the_missing_corners_and_says_so(tmp_path):
+    tt = synthetic(tmp_path, "tt")
+    sources, stand_ins = make_cases.source_files(tmp_path, stand_in=TEMPLATE)
+    assert sources["tt"] == tt and sources["ss_cold"] == TEMPLATE
+    assert stand_ins == {"ss_hot", "ss_cold", "ff_cold"}
+    make_cases.make_cases(sources, tmp_path / "out", stand_ins)
+    assert "A stand-in for the ss_cold" in (tmp_path / "out" / "corner_ss_cold.params").read_text()
+    assert "The tt characterisation" in (tmp_path / "out" / "corner_tt.params").read_text()
+
+
+def test_band_without_a_park_point_fails(tmp_path):
+    path = synthetic(tmp_path)
+    path.write_text(path.read_text().replace("vco 12 0.85", "vco 12 0.80"))
+    with pytest.raises(CaseError, match=r"\[12\]"):
+        make_cases.make_cases({corner: path for corner in make_cases.CORNERS}, tmp_path / "out")
+
+
+@pytest.mark.parametrize("line", ["vco 3 0.85 4.1e8x", "vco 3 0.85", "vco 16 0.85 4e8", "vco 3 0.85 -4e8"])
+def test_garbled_vco_record_fails(tmp_path, line):
+    path = synthetic(tmp_path)
+    path.write_text(path.read_text() + line + "\n")
+    with pytest.raises(CaseError):
+        make_cases.park_table(make_cases.read_params(path))
+
+
+def test_missing_source_file_fails(tmp_path):
+    with pytest.raises(CaseError):
+        make_cases.read_params(tmp_path / "absent.params")
+
+
+# ------------------------------------------------------------------------------
+# Committed cases
+# ------------------------------------------------------------------------------
+
+def test_committed_cases_are_what_the_generator_writes(tmp_path):
+    folder = ROOT / "runs" / "characterise"
+    try:
+        sources, stand_ins = make_cases.source_files(folder)
+    except CaseError:
+        sources, stand_ins = make_cases.source_files(folder, stand_in=TEMPLATE)
+    names = make_cases.make_cases(sources, tmp_path, stand_ins)
+    committed = ROOT / "tests" / "cases"
+    for path in tmp_path.iterdir():
+        assert filecmp.cmp(path, committed / path.name, shallow=False), f"{path.name} is out of date"
+    assert len(names) == 20
