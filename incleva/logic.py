@@ -1,18 +1,24 @@
 # ==============================================================================
-# logic.py  -  logic bench: Icarus reset test
+# logic.py  -  logic bench: Icarus reset test and model cases
 # ==============================================================================
 
+import fcntl
 import os
 import re
 import resource
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 FILE_LIST = ROOT / "rtl" / "files.f"
 RESET_BENCH = ROOT / "tests" / "rtl" / "reset_tb.sv"
 RESET_FIGURES = ("reset_unknown_bits", "reset_checked_bits")
+CASE_LIST = ROOT / "tests" / "cases" / "logic_cases.list"
+MODEL = Path("build") / "model" / "incleva_model"
+BUILD_LOCK = Path("build") / "model.lock"
+CASE_FIGURES = ("checks", "failures", "no_band_case")
 
 # ------------------------------------------------------------------------------
 # Sources and Icarus
@@ -98,6 +104,107 @@ def reset_test(folder, sources=None, bench=None):
 
 
 # ------------------------------------------------------------------------------
+# Model cases
+# ------------------------------------------------------------------------------
+
+
+def build_model(root=ROOT):
+    """make model in root under an exclusive lock on build/model.lock.
+
+    The train bench takes the same lock, so benches started together build
+    once, and a tree patched by a planted fault rebuilds before it runs.
+    """
+    root = Path(root)
+    lock = root / BUILD_LOCK
+    lock.parent.mkdir(parents=True, exist_ok=True)
+    with open(lock, "w") as handle:
+        fcntl.flock(handle, fcntl.LOCK_EX)
+        result = subprocess.run(["make", "--no-print-directory", "model"], cwd=root,
+                                capture_output=True, text=True)
+    if result.returncode != 0:
+        tail = (result.stdout + result.stderr).strip().splitlines()[-5:]
+        raise RuntimeError("make model failed: " + " | ".join(tail))
+    binary = root / MODEL
+    if not binary.is_file():
+        raise RuntimeError(f"make model left no {binary}")
+    return binary
+
+
+def case_files(listing=None):
+    """The case files named one a line in listing, each beside it."""
+    listing = Path(CASE_LIST if listing is None else listing)
+    if not listing.is_file():
+        raise FileNotFoundError(f"no case list at {listing}")
+    names = [line.split("#", 1)[0].strip() for line in listing.read_text().splitlines()]
+    names = [name for name in names if name]
+    if not names:
+        raise ValueError(f"{listing}: no cases listed")
+    if len(set(names)) != len(names):
+        raise ValueError(f"{listing}: a case is listed twice")
+    return [listing.parent / name for name in names]
+
+
+@dataclass
+class CaseResult:
+    name: str
+    checks: int
+    failures: int
+    no_band: bool
+    ran: bool
+
+
+def read_case(text, returncode):
+    """Checks, failures and no_band_case of one case's output.
+
+    The figures must each be printed once as whole numbers, and the exit code
+    must agree with the failures: 0 with none, 1 with some.
+    """
+    figures = read_figures(text, CASE_FIGURES)
+    checks = [line for line in text.splitlines() if line.startswith("check ")]
+    failed = [line for line in checks if re.match(r"check \S+\s+FAIL\b", line)]
+    if figures["checks"] == 0 or figures["checks"] != len(checks):
+        raise ValueError(f"checks = {figures['checks']} but {len(checks)} check lines")
+    if figures["failures"] != len(failed):
+        raise ValueError(f"failures = {figures['failures']} but {len(failed)} FAIL lines")
+    if figures["no_band_case"] > 1:
+        raise ValueError("no_band_case is not 0 or 1")
+    if returncode != (1 if figures["failures"] else 0):
+        raise ValueError(f"exit {returncode} with failures = {figures['failures']}")
+    return figures
+
+
+def run_case(binary, path, folder):
+    """One case through the model; its output is kept as NAME.log in folder.
+
+    A case whose output cannot be read counts as one failure and did not run.
+    """
+    path = Path(path)
+    name = path.name.removesuffix(".case")
+    if not path.is_file():
+        return CaseResult(name, 0, 1, False, False), f"no case file {path}"
+    result = subprocess.run([str(binary), "case", str(path)], capture_output=True, text=True)
+    (Path(folder) / f"{name}.log").write_text(result.stdout + result.stderr)
+    try:
+        figures = read_case(result.stdout, result.returncode)
+    except ValueError as error:
+        reason = result.stderr.strip().splitlines()[-1:] or [str(error)]
+        return CaseResult(name, 0, 1, False, False), reason[0]
+    return CaseResult(name, figures["checks"], figures["failures"], figures["no_band_case"] == 1, True), ""
+
+
+def summarise(results):
+    """Bench figures over all cases, and the names of the cases that missed."""
+    missed = [result.name for result in results if result.failures]
+    return {
+        "cases": len(results),
+        "checks": sum(result.checks for result in results),
+        "failures": sum(result.failures for result in results),
+        "no_band_cases": sum(1 for result in results if result.no_band and result.ran and not result.failures),
+        "missed_cases": len(missed),
+    }, missed
+
+
+# ------------------------------------------------------------------------------
 # Command
 # ------------------------------------------------------------------------------
 
@@ -118,12 +225,30 @@ def main(argv):
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic" / "bench"))
     try:
         figures = reset_test(folder / "reset")
+        binary = build_model()
+        cases = case_files()
     except (OSError, RuntimeError, ValueError) as error:
         print(f"logic bench: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
+
+    logs = folder / "cases"
+    logs.mkdir(parents=True, exist_ok=True)
+    results = []
+    for path in cases:
+        result, reason = run_case(binary, path, logs)
+        results.append(result)
+        state = "ran" if result.ran else f"did not run: {reason}"
+        print(f"case {result.name}: {result.checks} checks, {result.failures} failed, {state}")
+    totals, missed = summarise(results)
+
+    for name, value in {**figures, **totals}.items():
         print(f"{name} = {value}")
+    print("missed cases: " + (", ".join(missed) if missed else "none"))
     print(f"cpu_seconds = {cpu_seconds():.2f}")
+    crashed = [result.name for result in results if not result.ran]
+    if crashed:
+        print(f"logic bench: no result from {', '.join(crashed)}", file=sys.stderr)
+        return 1
     return 0
 
 
