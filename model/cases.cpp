@@ -26,17 +26,18 @@
 
 namespace {
 
-constexpr double kTargetHz  = 8 * kRefHz;
-constexpr double kRefCycle  = 1 / kRefHz;
-constexpr double kResetHold = 4 * kRefCycle;
-constexpr double kHold      = 30e-6;      // two 1024-cycle lock checks and margin
-constexpr double kPoll      = 1e-6;
-constexpr long   kMinWords  = 200;
+constexpr double kTargetHz   = 8 * kRefHz;
+constexpr double kRefCycle   = 1 / kRefHz;
+constexpr double kResetHold  = 4 * kRefCycle;
+constexpr double kHold       = 30e-6;   // two 1024-cycle lock checks and margin
+constexpr double kPoll       = 1e-6;
+constexpr long   kMinWords   = 200;
+constexpr int    kLockCounts = 2;       // 0.1 % of a 1024-cycle count
 
 namespace addr {
-constexpr uint8_t kBand       = 0x08;
-constexpr uint8_t kFreqError  = 0x0C;
-constexpr uint8_t kLockTime   = 0x14;
+constexpr uint8_t kBand      = 0x08;
+constexpr uint8_t kFreqError = 0x0C;
+constexpr uint8_t kLockTime  = 0x14;
 }  // namespace addr
 
 std::string format(const char* pattern, double value) {
@@ -490,6 +491,13 @@ void pinned_case(const CaseFile& c, const LogicFactory& factory, Checks& check, 
                   : "lock still high " + us(clear + 10e-6) + " after vctrl was held");
     check("valid_clears", !run.lane.outputs().rx_valid, "rx_valid " + std::to_string(run.lane.outputs().rx_valid) +
                                                             " when lock fell");
+
+    // the search's first window ends well after this read, so FREQ_ERROR
+    // still holds the lock check's last count
+    auto error = static_cast<int32_t>(run.lane.apb_read(addr::kFreqError));
+    check("count_in_tolerance", cleared && std::abs(error) <= kLockCounts,
+          "FREQ_ERROR " + std::to_string(error) + " counts of 2048 when lock fell, tolerance " +
+              std::to_string(kLockCounts) + ", so the window monitor cleared lock");
     Status status = read_status(run.lane);
     check("lost_lock_sticky", status.lost_lock, describe(status));
 
@@ -892,7 +900,13 @@ double CaseFile::number(const std::string& key) const {
 int run_case(const CaseFile& c, const LogicFactory& factory, Report& report) {
     Checks check(report);
     bool   no_band_case = false;
-    report.note("case " + c.name() + ", scenario " + c.scenario() + ", model");
+    Stimulus s;
+    Params   p = read_params(c.file("params"));
+    report.note("case " + c.name() + ", scenario " + c.scenario() + ", model with " +
+                format("noise %.2f mV rms", p.noise_v_rms * 1e3) +
+                format(", random jitter %.2f ps rms", s.rj_s_rms * 1e12) +
+                format(", ripple %.0f mVpp", s.ripple_v_pp * 1e3) + format(" at %.0f MHz", s.ripple_hz / 1e6) +
+                format(", seed %.0f", static_cast<double>(s.seed)));
     scenarios().at(c.scenario()).run(c, factory, check, report, no_band_case);
     if (check.count() == 0)
         throw CaseError(c.path() + ": the case made no check");
