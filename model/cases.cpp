@@ -185,7 +185,7 @@ private:
     LogicOutputs previous_;
 };
 
-// times of the events in list that fall inside [from, to)
+// events in list inside [from, to)
 long count_between(const std::vector<double>& list, double from, double to) {
     return std::count_if(list.begin(), list.end(), [&](double t) { return t >= from && t < to; });
 }
@@ -280,7 +280,7 @@ void locked_checks(Run& run, Checks& check) {
     check("status_locked", status.lock && status.cal_done, describe(status));
     check("no_sticky_bit", !status.no_band && !status.fll_timeout && !status.lost_lock, describe(status));
 
-    int      band     = lane.outputs().band;
+    int      band          = lane.outputs().band;
     uint32_t register_band = lane.apb_read(addr::kBand);
     check("band_register", register_band == static_cast<uint32_t>(band),
           "BAND " + std::to_string(register_band) + ", band_o " + std::to_string(band) + "; " + reach(run.p, band));
@@ -305,7 +305,11 @@ void train_case(const CaseFile& c, const LogicFactory& factory, Checks& check, R
         throw CaseError(c.path() + ": expect must be lock or no_band, not " + expect);
 
     std::vector<int> covering = covering_bands(p, kTargetHz);
-    report.note("target 625 MHz; " + reach(p, 0) + "; " + reach(p, kBands - 1));
+    std::string      bands;
+    for (int band : covering)
+        bands += (bands.empty() ? "" : ", ") + std::to_string(band);
+    report.note("target 625 MHz; " + reach(p, 0) + "; " + reach(p, kBands - 1) + "; " +
+                (covering.empty() ? std::string("no band spans the target") : "bands " + bands + " span the target"));
 
     Run run(p, factory, Stimulus());
     if (expect == "lock") {
