@@ -93,16 +93,6 @@ def scaled(records, vco_scale=1.0, leg_scale=1.0):
     return out
 
 
-def scalar(records, key, source="parameters"):
-    found = [words for name, words in records if name == key]
-    if len(found) != 1 or len(found[0]) != 1:
-        raise CaseError(f"{source}: {key} must be given once with one value")
-    try:
-        return float(found[0][0])
-    except ValueError:
-        raise CaseError(f"{source}: {key} is not a number") from None
-
-
 # ------------------------------------------------------------------------------
 # Where the target lies
 # ------------------------------------------------------------------------------
