@@ -98,11 +98,12 @@ std::string describe(const Status& s) {
 }
 
 // the bands whose span between vwin's assert levels holds the target
-std::vector<int> covering_bands(const Params& p, double target_hz) {
+std::vector<int> covering_bands(const Params& p, double target_hz, double supply_delta_v = 0) {
     Vco              vco(p);
     std::vector<int> bands;
     for (int band = 0; band < kBands; ++band)
-        if (vco.freq_hz(band, p.vwin_low_assert_v) <= target_hz && target_hz <= vco.freq_hz(band, p.vwin_high_assert_v))
+        if (vco.freq_hz(band, p.vwin_low_assert_v, supply_delta_v) <= target_hz &&
+            target_hz <= vco.freq_hz(band, p.vwin_high_assert_v, supply_delta_v))
             bands.push_back(band);
     return bands;
 }
@@ -112,6 +113,22 @@ std::string reach(const Params& p, int band) {
     return "band " + std::to_string(band) + format(" spans %.1f", vco.freq_hz(band, p.vwin_low_assert_v) / 1e6) +
            format(" to %.1f MHz", vco.freq_hz(band, p.vwin_high_assert_v) / 1e6) +
            format(" between vwin's assert levels (%.1f MHz at 0.85 V)", vco.freq_hz(band, kParkV) / 1e6);
+}
+
+// where each covering band meets the target, by bisection of its table
+std::string covering_note(const Params& p, double supply_delta_v = 0) {
+    Vco         vco(p);
+    std::string text;
+    for (int band : covering_bands(p, kTargetHz, supply_delta_v)) {
+        double low = p.vwin_low_assert_v, high = p.vwin_high_assert_v;
+        for (int i = 0; i < 30; ++i) {
+            double middle = (low + high) / 2;
+            (vco.freq_hz(band, middle, supply_delta_v) < kTargetHz ? low : high) = middle;
+        }
+        text += (text.empty() ? "" : ", ") + std::string("band ") + std::to_string(band) + format(" at %.3f V", low);
+    }
+    return text.empty() ? "no band reaches 625 MHz between vwin's assert levels"
+                        : "625 MHz is reached between vwin's assert levels on " + text;
 }
 
 // ------------------------------------------------------------------------------
@@ -305,11 +322,7 @@ void train_case(const CaseFile& c, const LogicFactory& factory, Checks& check, R
         throw CaseError(c.path() + ": expect must be lock or no_band, not " + expect);
 
     std::vector<int> covering = covering_bands(p, kTargetHz);
-    std::string      bands;
-    for (int band : covering)
-        bands += (bands.empty() ? "" : ", ") + std::to_string(band);
-    report.note("target 625 MHz; " + reach(p, 0) + "; " + reach(p, kBands - 1) + "; " +
-                (covering.empty() ? std::string("no band spans the target") : "bands " + bands + " span the target"));
+    report.note(reach(p, 0) + "; " + reach(p, kBands - 1) + "; " + covering_note(p));
 
     Run run(p, factory, Stimulus());
     if (expect == "lock") {
@@ -405,8 +418,8 @@ void drift_case(const CaseFile& c, const LogicFactory& factory, Checks& check, R
         return fa * std::pow(fb / fa, x);
     };
     report.note("drift: " + p.corner + format(" at %.2f V", supply[0]) + " to " + q.corner + format(" at %.2f V", supply[1]) +
-                " over " + us(span) + "; before: " + reach(p, band_holding(from, kTargetHz)) + "; after: " +
-                reach(q, band_holding(to, kTargetHz)));
+                " over " + us(span) + "; before, " + covering_note(p, supply[0] - p.vdd_v) + "; after, " +
+                covering_note(q, supply[1] - q.vdd_v));
 
     if (!first_lock(run, bound, check)) {
         invariants(run, check);
