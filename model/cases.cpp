@@ -450,7 +450,8 @@ void drift_case(const CaseFile& c, const LogicFactory& factory, Checks& check, R
         all   = all && *rise - fall <= rebound;
     }
     check("relock_after_each_fall", falls >= 1 && all,
-          "longest relock " + us(worst) + " from a lock fall to the next rise, bound " + us(rebound));
+          falls >= 1 ? "longest relock " + us(worst) + " from a lock fall to the next rise, bound " + us(rebound)
+                     : std::string("no lock fell, so no relock was timed"));
 
     bool   held   = run.lane.outputs().lock && run.lane.lock_rise_s() <= end - kHold;
     Status status = read_status(run.lane);
