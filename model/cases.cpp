@@ -407,6 +407,7 @@ void drift_case(const CaseFile& c, const LogicFactory& factory, Checks& check, R
     if (supply.size() != 2)
         throw CaseError(c.path() + ": supply_v takes a start and an end");
 
+    // the filter, pump and vwin keep the first corner's values throughout
     Run    run(p, factory, Stimulus());
     Vco    from(p), to(q);
     double start = 1e300;
