@@ -756,3 +756,157 @@ corners was low, and waited for the first input edge. The rebuilt converter
 (6.8, 6.10) follows its input level, and the demux bench gives every word in
 order at all three corners. The tt point is kept as the row
 demux_order_tt_hot_lowv.
+
+9 Window monitor
+================
+
+9.1 Comparator output stuck half-way
+------------------------------------
+
+With vctrl creeping at a few mV/us, the comparator output crossed the next
+gate's threshold so slowly that the gate sat half on and left the hysteresis
+switches half open. The reference input then floated and followed vctrl, so
+the output never settled. A Schmitt trigger now follows each comparator.
+
+9.2 False vhigh at wake
+-----------------------
+
+The threshold reference starts from 0 V when en rises, so vhigh read high for
+about 0.5 us. An RC delay (400 kohm, 2.25 pF) into a Schmitt trigger holds
+both outputs low until the reference has settled, 0.8 to 1.4 us after en.
+Wake raises lock 1.6 us after en, so the logic reads a settled window there.
+
+9.3 Slow, ringing reference
+---------------------------
+
+After the reference mirror was enlarged for matching, the reference took up to
+1.55 us to settle with 100 mV of overshoot. A 7/1 string driver, a 2 uA tail
+and a 0.4 pF Miller capacitor with a 60 kohm zero settle it in 0.46 to 0.98 us
+with no overshoot on a small step, and the hold of 9.2 still ends at least
+0.23 us later.
+
+9.4 Comparator delay
+--------------------
+
+A 2 um by 2 um gain-stage PMOS gave 0.75 us of delay at 2 mV/us of vctrl,
+which the bench read as a threshold error. A 1/1 device brings the error
+under 0.5 mV an edge.
+
+9.5 Bench read kickback as a change of direction
+------------------------------------------------
+
+At an output edge the kickback reversed vctrl's local slope, and the bench,
+which took the sweep direction from vctrl, read the crossing backwards. The
+bench now takes the direction from its drive source and leaves out the first
+microsecond of each slow span, where the RC lag behind the fast ramps had
+read as 0.4 mV of kickback.
+
+9.6 One mismatch draw for a multiplied device
+---------------------------------------------
+
+ngspice's m= on a kit device draws one mismatch value for all its units with
+the sigma of one unit, 3.1 % of current against 1.4 % for the same area
+drawn as one device. The cell's matched devices are single wide devices with
+nf. The other cells still use m= in places, so their mismatch runs overstate
+the spread there.
+
+10 Training logic
+=================
+
+10.1 Zero-delay loop in Icarus
+------------------------------
+
+The FLL and the sequencer each set an output to a default and then overrode
+it inside always_comb, and at the FLL time-out the two blocks woke each other
+forever. Their outputs are now continuous assignments from registers and
+inputs only.
+
+10.2 Slow-corner timing of the first cut
+----------------------------------------
+
+The first cut had a 20.6 ns ref_clk path at ss_100C_1v60: the meter's
+subtraction, then the magnitude, then the FLL's and sequencer's decisions,
+besides a 33-bit PRBS error sum and a popcount into an adder on rclk. The
+meter's count, error and magnitude are registered, the FLL's count change has
+its own cycle and its multiplication is shift-and-add over 7 cycles, and the
+PRBS sum takes two cycles. A scratch synthesis to sky130hd then gave positive
+setup slack in every domain with ideal clocks (not a flow run).
+
+10.3 Stale count after idle entry
+---------------------------------
+
+A lock window still running at idle entry finished on a stopped fbclk and
+posted -1423 counts as the frequency error. The meter now stops when no step
+uses it, and a start or stop drops any result still in its pipeline.
+
+10.4 FLL gain carried to a new band
+-----------------------------------
+
+On a pinned band the secant gain doubled to 8 pulses a count and made an
+81-pulse overshoot on the next band. The gain returns to its nominal value at
+every band search.
+
+10.5 Icarus 13 differences
+--------------------------
+
+Icarus 13 returned 11 from $countones of a one-bit difference, so the meter
+testbench counts bits itself. It also needs if and else in place of a
+ternary on an enumerated type, and part-selects outside always_comb.
+
+11 Characterisation for the model
+=================================
+
+11.1 Time step too small at PWL plateaus
+----------------------------------------
+
+PWL sources stepping every few nanoseconds stopped runs at 72 and 130 ns,
+with a time point 2.5e-23 s short of a breakpoint. The band and vctrl
+plateaus now come from B-source staircases, which set no breakpoints.
+
+11.2 Slow vctrl settling below 0.8 V
+------------------------------------
+
+Below about 0.8 V the VCO's control transconductor settles slowly. After a
+step of vctrl from 0.5 to 0.65 V the ring was still 0.6 % slow at 10 ns and
+0.06 % slow at 20 ns. Each run now starts from its operating point at its
+lowest vctrl and only steps upwards, and the 0.5 V points come from the band
+sweep's own operating point.
+
+11.3 Band-step transients
+-------------------------
+
+The first period after a band step up ran up to 0.3 % fast at ss_hot, and a
+step down about 0.1 % fast for two periods. Bands now rise within each vctrl
+level, with 1.8 ns of wait after each step.
+
+11.4 Charge left on the band-segment nodes
+------------------------------------------
+
+The nodes behind open band switches keep the charge of the ring's start, so
+band 13 at 0.95 V (ss_hot) measured 620.5 MHz after a gentle kick from the
+operating point, 621.7 MHz after the lane search's harder kick and 622.5 MHz
+when started from a snapshot. Every characterisation run now starts from the
+probe's steady ring, carrying only the eight stage outputs, because carrying
+the mirror nodes from 0.85 V into a 0.5 V run left it 0.4 % fast. A weak
+leaker on those nodes would remove the start dependence; it is not fitted.
+
+11.5 Maximum time step
+----------------------
+
+A 40 ps maximum step ran the ring 0.18 % slower than 20 ps, so the lane's
+20 ps is kept.
+
+11.6 Interpolation across the transconductor's turn-on
+------------------------------------------------------
+
+Linear interpolation across the turn-on between 0.65 and 0.75 V put 625 MHz
+15 mV low at ff_cold. The curve levels are now 0.7, 0.75, 0.95 and 1.2 V, with
+0.5 and 0.85 V from the sweep.
+
+11.7 Single-bit response runs
+-----------------------------
+
+With a toggling bench clock the detector latches sat metastable on the zero
+input and kicked about 0.5 mV onto the latch input once a clock period, so
+the clock is held in these runs. A lone bit at 0.1 of the swing came out
+about 1 % compressed, so the linear response is taken at 0.05 of the swing.
