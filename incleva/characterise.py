@@ -193,12 +193,27 @@ def characterise(env, folder, figures=None):
                              clock.ring_kick(vdd), nets=clock.RING_OUTPUTS)
     start = clock.steady_state(probed)
     sweep = clock.sweep_plateaus(probe)
-    swept, _ = timed("vco_sweep", clock.run_plateaus, env, folder, "vco_sweep", sweep, vdd, start)
+    try:
+        swept, _ = timed("vco_sweep", clock.run_plateaus, env, folder, "vco_sweep", sweep, vdd, start)
+    except SimulationError as error:
+        # a band far slower than equal steps from the probe outruns its
+        # window, so the sweep runs again with room for it
+        print(f"characterise: {error}; sweeping again with wider windows", file=sys.stderr)
+        sweep = clock.sweep_plateaus(probe, clock.WIDE_MARGIN)
+        swept, _ = timed("vco_sweep_wide", clock.run_plateaus, env, folder, "vco_sweep", sweep, vdd, start)
     parked = {band: freq for (band, vctrl), freq in zip(sweep.steps, swept) if vctrl == clock.VCTRL_PARK}
     holding, bands = curve_bands(parked)
     low = {band: freq for (band, vctrl), freq in zip(sweep.steps, swept) if vctrl == clock.LOW_LEVEL}
-    if not set(bands) <= set(low):
-        raise SimulationError(f"bands {bands} near 625 MHz lie outside the probe's prediction {sorted(low)}")
+
+    # a band table far from equal steps puts 625 MHz outside the probe's
+    # prediction, so the missing low points get a run of their own
+    missing = [band for band in bands if band not in low]
+    if missing:
+        extra = clock.Plateaus()
+        extra.level(missing, clock.LOW_LEVEL,
+                    lambda band: max(clock.CURVE_WINDOW, 1.2 / (clock.LOW_SHARE * parked[band])))
+        measured, _ = timed("vco_low", clock.run_plateaus, env, folder, "vco_low", extra, vdd, start)
+        low.update(zip(sorted(missing), measured))
     curves = clock.curve_plateaus(bands)
     nominal, table = timed("vco_curves", clock.run_plateaus, env, folder, "vco_curves", curves, vdd, start)
     params["vco"] = [(band, clock.VCTRL_PARK, freq) for band, freq in sorted(parked.items())]

@@ -220,6 +220,7 @@ PROBE_BAND      = 8
 PROBE_WINDOW    = 2.5e-9
 BAND_RATIO      = 1.068        # the bands are weighted for equal steps in percent
 PERIOD_MARGIN   = 1.05         # a band may run this much slower than equal steps from the probe predict
+WIDE_MARGIN     = 2.0          # the same for a table far from equal steps, in a second sweep
 SWEEP_WAIT      = 0.4          # periods after a band step
 NEAR_WAIT       = 1.0          # and on the bands near 625 MHz, whose 0.85 V points join their curves
 SWEEP_WINDOW    = 1.05         # periods measured
@@ -287,10 +288,10 @@ def predicted_bands(probe_hz):
     return list(range(first, first + 4))
 
 
-def sweep_plateaus(probe_hz):
+def sweep_plateaus(probe_hz, margin=PERIOD_MARGIN):
     """The predicted bands at LOW_LEVEL, then every band at the park voltage, each sized from the probe."""
     def period(band):
-        return PERIOD_MARGIN / (probe_hz * BAND_RATIO ** (band - PROBE_BAND))
+        return margin / (probe_hz * BAND_RATIO ** (band - PROBE_BAND))
 
     near = predicted_bands(probe_hz)
     plateaus = Plateaus()
