@@ -1,23 +1,140 @@
 # ==============================================================================
-# lane_analysis.py  -  bit errors, eye and power of a lane run
+# lane_analysis.py  -  bit errors, eye, phase and power of a lane run
 # ==============================================================================
+
+import math
+from pathlib import Path
 
 import numpy as np
 
 from incleva.bits import alignment_errors, best_alignment, sample_bits, words_to_stream
 from incleva.decks import UI
-from incleva.eye import eye_height, eye_width, phase_error
+from incleva.eye import crossing_offsets, eye_height, eye_width
 from incleva.spice import SimulationError
-from incleva.waves import column, crossings
+from incleva.waves import WaveError, column, crossings
 
 SETTLE_BITS   = 32
 COMPARE_BITS  = 127
+END_BITS      = 16
+ALIGN_SKIP    = 8
+ALIGN_SPAN    = 32
 
 # rdata bit that carries each serial position of a word, oldest first
 SERIAL_ORDER  = (0, 1, 2, 3, 4, 5, 6, 7)
 
 
-def analyse(table, victim, start, vdd):
+class LaneError(ValueError):
+    """A lane or model result that cannot be measured from what was given."""
+
+
+# ------------------------------------------------------------------------------
+# Sampling instants and their bits
+# ------------------------------------------------------------------------------
+
+def instant_bits(time, data, instants, sent, skip=ALIGN_SKIP, span=ALIGN_SPAN):
+    """Index into sent of the bit sampled at each instant.
+
+    The signs at instants skip to skip + span are matched against sent. A
+    match with more than a quarter of those bits wrong is no alignment.
+    """
+    instants = np.asarray(instants, dtype=float)
+    if instants.size < skip + span:
+        raise LaneError(f"{instants.size} sampling instants, fewer than the {skip + span} needed to align")
+    signs = (np.interp(instants, time, data) > 0).astype(int)
+    where, errors = best_alignment(signs[skip:skip + span], list(sent))
+    if errors > span // 4:
+        raise LaneError(f"the sampled bits match the sent pattern with {errors} of {span} wrong at best")
+    return where - skip + np.arange(instants.size)
+
+
+def compared(index, first=SETTLE_BITS, count=COMPARE_BITS):
+    """Mask of the instants whose bits are the compared ones."""
+    mask = (index >= first) & (index < first + count)
+    if np.count_nonzero(mask) < count:
+        raise LaneError(f"only {np.count_nonzero(mask)} of the {count} compared bits were sampled")
+    return mask
+
+
+def data_phase(time, data, instants, zero_ui, ui=UI):
+    """Data phase against the detector's zero, in UI.
+
+    As in bench pdgain, a positive phase is early data, so the clock samples
+    late. Each crossing counts from the midpoint of the instants around it.
+    """
+    since, until = crossing_offsets(time, data, instants)
+    return float(((until - since) / 2).mean() / ui - zero_ui)
+
+
+def eye_figures(time, data, instants, sent, zero_ui):
+    """Height, width and end phase of the latch-input eye over the compared bits."""
+    instants = np.asarray(instants, dtype=float)
+    index = instant_bits(time, data, instants, sent)
+    inside = compared(index)
+    chosen = instants[inside]
+    bits = np.asarray(sent)[index[inside]]
+    return {
+        "eye_height_mv": eye_height(np.interp(chosen, time, data), bits) * 1e3,
+        "eye_width_ui": eye_width(time, data, chosen, UI),
+        "phase_error_end_ui": data_phase(time, data, chosen[-END_BITS:], zero_ui),
+    }
+
+
+def model_eye_error(model_width, lane_width):
+    """|model - transistors| / transistors, in percent."""
+    if not (math.isfinite(model_width) and math.isfinite(lane_width)) or lane_width <= 0:
+        raise LaneError(f"no eye-width error from a model width {model_width} and a transistor width {lane_width}")
+    return abs(model_width - lane_width) / lane_width * 100
+
+
+# ------------------------------------------------------------------------------
+# Model output
+# ------------------------------------------------------------------------------
+
+MODEL_KEYS = ("band", "vctrl_v", "lock_us", "pd_zero_ui", "data_phase_ui", "start_phase_ui", "ui_s", "bits",
+              "step_s", "noise_v_rms", "rj_ps_rms")
+
+
+def read_model_lane(path):
+    """Figures, clock instants and waveform of the model's lane output."""
+    path = Path(path)
+    if not path.is_file():
+        raise WaveError(f"{path}: no model lane output")
+    figures, clock, wave = {}, [], []
+    for number, raw in enumerate(path.read_text().splitlines(), 1):
+        words = raw.split("#", 1)[0].split()
+        if not words:
+            continue
+        key, values = words[0], words[1:]
+        try:
+            numbers = [float(value) for value in values]
+        except ValueError:
+            raise WaveError(f"{path}:{number}: unreadable number in {raw!r}") from None
+        if not all(math.isfinite(value) for value in numbers):
+            raise WaveError(f"{path}:{number}: NaN or infinity")
+        if key == "clock" and len(numbers) == 1:
+            clock.append(numbers[0])
+        elif key == "wave" and len(numbers) == 2:
+            wave.append(numbers)
+        elif key in MODEL_KEYS and len(numbers) == 1 and key not in figures:
+            figures[key] = numbers[0]
+        else:
+            raise WaveError(f"{path}:{number}: unexpected record {raw!r}")
+    missing = [key for key in MODEL_KEYS if key not in figures]
+    if missing:
+        raise WaveError(f"{path}: no " + ", ".join(missing))
+    if len(wave) < 2 or len(clock) < 2:
+        raise WaveError(f"{path}: {len(wave)} waveform points and {len(clock)} clock instants")
+    wave = np.array(wave)
+    if np.any(np.diff(wave[:, 0]) <= 0) or np.any(np.diff(clock) <= 0):
+        raise WaveError(f"{path}: times do not rise")
+    return figures, np.array(clock), wave[:, 0], wave[:, 1]
+
+
+# ------------------------------------------------------------------------------
+# Transistor run
+# ------------------------------------------------------------------------------
+
+def analyse(table, victim, start, vdd, zero_ui):
     time = table["time"]
     names = list(table)
     data, ck = table[names[1]], table[names[2]]
@@ -43,26 +160,18 @@ def analyse(table, victim, start, vdd):
     first_index = max(causal) - (len(stream) - tail)
     index = first_index + np.arange(len(stream))
     usable = (index >= SETTLE_BITS) & (index < len(sent))
-    compared = np.nonzero(usable)[0][:((COMPARE_BITS + 7) // 8) * 8]
-    if compared.size < COMPARE_BITS:
-        raise SimulationError(f"only {compared.size} bits after settling reached the demultiplexers")
-    errors = int(np.count_nonzero(np.array(stream)[compared] != sent[index[compared]]))
+    chosen = np.nonzero(usable)[0][:((COMPARE_BITS + 7) // 8) * 8]
+    if chosen.size < COMPARE_BITS:
+        raise SimulationError(f"only {chosen.size} bits after settling reached the demultiplexers")
+    errors = int(np.count_nonzero(np.array(stream)[chosen] != sent[index[chosen]]))
 
-    # latch-input eye at the detector clock edges over the compared bits
+    # latch-input eye and phase at the detector clock edges
     edges = crossings(time, ck, 0.0, "both")
-    instants = edges[(edges > start + (SETTLE_BITS + 2) * UI) & (edges < time[-1] - 2 * UI)]
-    samples = np.interp(instants, time, data)
-    signs = (samples > 0).astype(int)
-    where, _ = best_alignment(signs[8:40], list(sent))
-    sample_index = where - 8 + np.arange(len(samples))
-    sample_bits_sent = sent[np.clip(sample_index, 0, len(sent) - 1)]
-    inside = (sample_index >= SETTLE_BITS) & (sample_index < SETTLE_BITS + COMPARE_BITS)
-    height = eye_height(samples[inside], sample_bits_sent[inside])
-    width = eye_width(time, data, instants[inside], UI)
-
-    # phase over bits 28 to 32
-    early = edges[(edges > start + 27 * UI) & (edges < start + 34 * UI)]
-    phase = phase_error(time, data, early, UI) if early.size >= 2 else float("nan")
+    instants = edges[(edges > start + 2 * UI) & (edges < time[-1] - 2 * UI)]
+    figures = eye_figures(time, data, instants, sent, zero_ui)
+    index = instant_bits(time, data, instants, sent)
+    early = instants[(index >= ALIGN_SKIP) & (index < ALIGN_SKIP + END_BITS)]
+    phase_start = data_phase(time, data, early, zero_ui)
 
     # board power over the compared bits
     span = (time >= start + SETTLE_BITS * UI) & (time <= start + (SETTLE_BITS + COMPARE_BITS) * UI)
@@ -70,9 +179,8 @@ def analyse(table, victim, start, vdd):
         / (time[span][-1] - time[span][0])
     return {
         "bit_errors": errors,
-        "bits_compared": int(compared.size),
-        "eye_height_mv": height * 1e3,
-        "eye_width_ui": width,
+        "bits_compared": int(chosen.size),
+    } | figures | {
         "energy_pj_per_bit": power / 1.25e9 * 1e12,
-        "start_phase_error_ui": phase,
+        "phase_error_start_ui": phase_start,
     }

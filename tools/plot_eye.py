@@ -18,7 +18,8 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from incleva.lane import COMPARE_BITS, SETTLE_BITS, UI  # noqa: E402
+from incleva.decks import UI  # noqa: E402
+from incleva.lane_analysis import COMPARE_BITS, SETTLE_BITS  # noqa: E402
 from incleva.waves import crossings, read_wrdata  # noqa: E402
 
 
