@@ -149,7 +149,7 @@ def tuning_point(curve, target=TARGET_HZ):
 
 
 def pushing(nominal, raised, steps, vctrl):
-    """Per band, the relative frequency change at vctrl, % per 100 mV, from the plateaus either side."""
+    """Per band, the relative frequency change at vctrl, % per 100 mV, between its plateaus."""
     change = {}
     for (band, level), low, high in zip(steps, nominal, raised):
         change.setdefault(band, []).append((level, (high / low - 1) * 100 * 0.1 / PUSH_STEP))
@@ -157,11 +157,8 @@ def pushing(nominal, raised, steps, vctrl):
 
 
 def pushing_levels(levels, vctrl):
-    """The two levels either side of vctrl, or the end level nearest it."""
-    above = [index for index, level in enumerate(levels) if level >= vctrl]
-    if not above:
-        return (levels[-1],)
-    return tuple(levels[max(above[0] - 1, 0):above[0] + 1])
+    """The level nearest vctrl."""
+    return (min(levels, key=lambda level: abs(level - vctrl)),)
 
 
 # ------------------------------------------------------------------------------
@@ -171,8 +168,7 @@ def pushing_levels(levels, vctrl):
 def characterise(env, folder, figures=None):
     """Every parameter of the model measured at the corner of env.
 
-    figures, if given, receives the CPU seconds of each step and the checks
-    that are not model parameters.
+    figures, if given, receives the CPU seconds of each step.
     """
     folder = Path(folder)
     figures = {} if figures is None else figures
@@ -193,10 +189,9 @@ def characterise(env, folder, figures=None):
         return result
 
     # VCO: a probe sizes the sweep of every band at park, then three bands over vctrl at two supplies
-    nets = clock.ring_nets(env)
     (probe,), probed = timed("vco_probe", clock.run_plateaus, env, folder, "vco_probe", clock.probe_plateaus(), vdd,
-                             clock.ring_kick(vdd), nets=nets)
-    start = clock.steady_state(probed, nets)
+                             clock.ring_kick(vdd), nets=clock.RING_OUTPUTS)
+    start = clock.steady_state(probed)
     sweep = clock.sweep_plateaus(probe)
     swept, _ = timed("vco_sweep", clock.run_plateaus, env, folder, "vco_sweep", sweep, vdd, start)
     parked = {band: freq for (band, vctrl), freq in zip(sweep.steps, swept) if vctrl == clock.VCTRL_PARK}
@@ -210,11 +205,11 @@ def characterise(env, folder, figures=None):
     params["vco"] += [(band, clock.LOW_LEVEL, low[band]) for band in bands]
     params["vco"] += [(band, vctrl, freq) for (band, vctrl), freq in zip(curves.steps, nominal)]
 
-    # pushing on the same plateaus either side of the holding band's 625 MHz point
+    # pushing on the same plateaus at the level nearest the holding band's 625 MHz point
     locked, _ = tuning_point(band_curve(params["vco"], holding))
     pushed = clock.curve_plateaus(bands, pushing_levels(clock.CURVE_LEVELS, locked))
     raised, _ = timed("vco_pushing", clock.run_plateaus, env, folder, "vco_pushing", pushed, vdd,
-                      clock.steady_state(probed, nets, PUSH_STEP), PUSH_STEP)
+                      clock.steady_state(probed, PUSH_STEP), PUSH_STEP)
     same = [nominal[curves.steps.index(step)] for step in pushed.steps]
     params["vco_pushing"] = sorted(pushing(same, raised, pushed.steps, locked).items())
 
@@ -239,12 +234,12 @@ def characterise(env, folder, figures=None):
 
     # front end at the latch input
     victim, aggressor = patterns(LIMIT_BITS)
-    pulse, xtalk, (time, data, start) = timed("front_end", frontend.front_end_responses, env, folder,
-                                              victim, aggressor)
+    pulse, xtalk, (time, data, trains) = timed("front_end", frontend.front_end_responses, env, folder,
+                                               victim, aggressor)
     params["pulse_step_s"] = frontend.PULSE_STEP
     params["pulse_v"], params["xtalk_v"] = list(pulse), list(xtalk)
-    grid = np.arange(start, time[-1], frontend.PULSE_STEP)
-    linear = frontend.superpose(grid, victim, aggressor, start, pulse, xtalk)
+    grid = np.arange(trains, time[-1], frontend.PULSE_STEP)
+    linear = frontend.superpose(grid, victim, aggressor, trains, pulse, xtalk)
     params["limit_v"] = frontend.fit_limit(linear, np.interp(grid, time, data))
     spectrum = timed("noise", frontend.noise_table, env, folder, stop=frontend.NOISE_WIDE)
     params["noise_v_rms"] = frontend.output_rms(spectrum)
