@@ -87,3 +87,82 @@ Command: `make -o deps lane CORNER=tt` on commit 7bdc058, which also drew doc/im
 bit_errors 0 of 128, eye_height_mv 578.6, eye_width_ui 0.810, energy_pj_per_bit 20.66, start_phase_error_ui
 0.105, band 8, cpu_seconds_per_bit 1.82 and cpu_seconds_total 437 at a load average near 4.5. The four corners of
 the merged design are run by CI, and their figures are in runs/ci_run_2.md.
+
+## 6 Codes from the model's training
+
+The lane bench now characterises the blocks at the corner, trains the model from reset (`incleva_model lane`) and
+takes the band and vctrl that the logic holds at lock. No VCO search runs in the lane any more. The ring starts from
+one clock-path run at those codes, and the PRBS source is timed so that the data starts 0.2 UI from pdgain's zero,
+early at tt and ss_cold and late at ss_hot and ff_cold. The model runs the same pattern from the same offset, and
+its latch-input eye is measured by the same code over the same bits.
+
+Command: `signoff sim signoff/incleva.toml lane --corner C -j 1 --out build/lane/C` at commit 6c9624b, one corner
+at a time, at a load average near 2.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| bit_errors | 0 | 0 | 0 | 0 |
+| bits_compared | 128 | 128 | 128 | 128 |
+| eye_height_mv | 609.2 | 444.4 | 575.5 | 501.2 |
+| eye_width_ui | 0.902 | 0.641 | 0.865 | 0.721 |
+| energy_pj_per_bit | 20.67 | 15.15 | 16.10 | 28.45 |
+| phase_error_end_ui | 0.075 | 0.075 | 0.015 | **0.130** |
+| phase_error_start_ui (bits 8 to 23) | 0.142 | -0.241 | 0.102 | -0.185 |
+| model_eye_error_pct | 9.5 | 16.9 | 1.1 | 13.2 |
+| model_eye_width_ui | 0.817 | 0.749 | 0.855 | 0.816 |
+| model_eye_height_mv | 542.4 | 558.6 | 579.0 | 482.8 |
+| model_phase_error_end_ui | -0.008 | 0.024 | -0.001 | 0.017 |
+| model_lock_us | 39.6 | 39.6 | 35.2 | 69.0 |
+| band | 8 | 13 | 11 | 2 |
+| vctrl_v | 0.724 | 0.974 | 0.801 | 0.693 |
+| start_phase_offset_ui | +0.2 | -0.2 | +0.2 | -0.2 |
+| preload_error_ppm | -2299 | -2965 | -84 | -2230 |
+| cpu_seconds_characterise | 181 | 144 | 185 | 224 |
+| cpu_seconds_model | 0.4 | 0.4 | 0.2 | 0.5 |
+| cpu_seconds_snapshot | 9.5 | 10.1 | 8.5 | 12.5 |
+| cpu_seconds_lane | 337 | 250 | 268 | 297 |
+| cpu_seconds | 528 | 405 | 463 | 534 |
+| lane deck: Newton iterations, time points | 36,149, 7,520 | 34,254, 7,499 | 35,135, 7,522 | 37,975, 7,569 |
+
+Every row of the lane is met at tt, ss_hot and ss_cold, model_eye and lane_phase_end included. At ff_cold every row
+is met but lane_phase_end, which misses at 0.130 UI against its 0.1 UI. The model took 69.0 us to lock there, above
+the 50 us of the specification, which is the train bench's figure and is only recorded here.
+
+The phase over the run, in 16-bit windows from the start of the pattern, shows the pull-in on both sides. The table
+below gives it for the transistors and the model, from the same waveforms as the figures above.
+
+| Bits | tt | tt model | ss_hot | ss_hot model | ss_cold | ss_cold model | ff_cold | ff_cold model |
+|---|---|---|---|---|---|---|---|---|
+| 0 to 15 | 0.165 | 0.196 | -0.244 | -0.185 | 0.135 | 0.181 | -0.199 | -0.187 |
+| 32 to 47 | 0.058 | 0.062 | -0.127 | -0.092 | -0.017 | 0.013 | -0.082 | -0.101 |
+| 64 to 79 | 0.046 | -0.004 | 0.127 | -0.008 | -0.031 | -0.028 | 0.068 | -0.031 |
+| 96 to 111 | 0.055 | -0.009 | 0.115 | 0.014 | 0.000 | 0.002 | 0.109 | -0.005 |
+| 144 to 159 | 0.075 | -0.008 | 0.075 | 0.024 | 0.015 | -0.001 | 0.130 | 0.017 |
+
+At tt and ss_hot the transistor lane settles near 0.075 UI, at ff_cold near 0.13 UI, and the model near zero. The
+cause is the ring's frequency at the model's codes. The snapshot run at the model's band and vctrl gives 623.56 MHz
+at tt, 623.17 MHz at ss_hot and 623.61 MHz at ff_cold, 0.22 to 0.30 % below 625 MHz, and the loop must raise vctrl
+to make that up. Its integral path (R C1 = 400 ns, 500 bits) is far slower than the run, so the proportional path
+carries the difference as a standing phase error of about 0.07 UI, and more at ff_cold, where vctrl sits at 0.69 V
+and the ring's gain is lower. At ss_cold, where the model's vctrl sits at 0.80 V, the snapshot is 84 ppm low and the
+lane ends at 0.015 UI. The same offset also bends the transistors' phase away from the model's over the compared
+bits, which widens the gap between the two eye widths at ss_hot.
+
+Runs of the clock-path deck at fixed band and vctrl from a steady ring (24 ns, frequency over 4 to 12, 8 to 16 and
+16 to 24 ns, which agree within 0.01 %) set beside the model's parameter file of the same run show where the
+difference comes from. The characterisation's points near 625 MHz read fast against a steady ring, by more at
+lower vctrl.
+
+| Corner, band | vctrl | Characterised | Steady ring | Difference |
+|---|---|---|---|---|
+| tt, 8 | 0.65 V | 617.91 MHz | 615.97 MHz | +3150 ppm |
+| tt, 8 | 0.75 V | 627.51 MHz | 626.77 MHz | +1180 ppm |
+| ss_hot, 13 | 0.95 V | 622.94 MHz | 620.51 MHz | +3900 ppm |
+
+At tt the model's straight line between the 0.65 and 0.75 V points adds about +530 ppm at 0.724 V, since the curve
+is convex there. The steady-ring runs were also made with the lane's 1 Tohm shunts and gave the same frequency
+within 10 ppm.
+
+The bench cost 405 to 528 CPU s a corner against the 420 s of architecture section 4. The lane deck made as many
+Newton iterations as the tt run with vwin in runs/vwin.md (35,027), which took 1.30 CPU s a bit against 1.79 here,
+so the excess at tt is the machine's load and not the deck.
