@@ -195,4 +195,4 @@ from 0.130 to 0.078 UI, so lane_phase_end is now met there. The transistor phase
 way in (0.008 against -0.067 UI over bits 64 to 79, 0.078 against 0.024 at the end), which the preload error alone
 does not explain. At tt the characterised 0.75 V point on band 8 (627.64 MHz) still reads 1400 ppm above the steady
 ring's 626.77 MHz, and the preload error is -1646 ppm. ss_hot and ss_cold were not run again on the merged
-characterisation.
+characterisation. doc/img/eye_tt.png is drawn from the tt run of this section.
