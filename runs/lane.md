@@ -173,26 +173,28 @@ Main's characterisation, which starts the VCO curves at 0.7 V and carries only t
 later runs, was merged at commit 72e7db5. The lane code did not change. Command as in section 6, with the folders
 named below.
 
-| Figure | tt (build/lane/tt_merged) | ff_cold (build/lane/ff_cold_merged) |
-|---|---|---|
-| bit_errors, bits_compared | 0 of 128 | 0 of 128 |
-| eye_height_mv | 607.4 | 502.3 |
-| eye_width_ui | 0.896 | 0.718 |
-| energy_pj_per_bit | 20.67 | 28.45 |
-| phase_error_end_ui | 0.062 | 0.078 |
-| phase_error_start_ui | 0.128 | -0.220 |
-| model_eye_error_pct | 6.7 | 9.5 |
-| model_eye_width_ui | 0.836 | 0.786 |
-| model_phase_error_end_ui | -0.010 | 0.024 |
-| model_lock_us | 39.6 | 72.7 |
-| band, vctrl_v | 8, 0.727 | 2, 0.707 |
-| preload_error_ppm | -1646 | -444 |
-| cpu_seconds (characterise, model, snapshot, lane) | 476 (187, 0.3, 9.5, 279) | 582 (236, 0.4, 15.0, 330) |
-| lane deck: Newton iterations, time points | 35,590, 7,520 | 37,916, 7,555 |
+| Figure | tt (build/lane/tt_merged) | ss_hot (build/lane/ss_hot_merged) | ff_cold (build/lane/ff_cold_merged) |
+|---|---|---|---|
+| bit_errors, bits_compared | 0 of 128 | 0 of 128 | 0 of 128 |
+| eye_height_mv | 607.4 | 432.5 | 502.3 |
+| eye_width_ui | 0.896 | 0.634 | 0.718 |
+| energy_pj_per_bit | 20.67 | 15.16 | 28.45 |
+| phase_error_end_ui | 0.062 | 0.068 | 0.078 |
+| phase_error_start_ui | 0.128 | -0.248 | -0.220 |
+| model_eye_error_pct | 6.7 | 17.8 | 9.5 |
+| model_eye_width_ui | 0.836 | 0.747 | 0.786 |
+| model_phase_error_end_ui | -0.010 | 0.024 | 0.024 |
+| model_lock_us | 39.6 | 39.6 | 72.7 |
+| band, vctrl_v | 8, 0.727 | 13, 0.976 | 2, 0.707 |
+| preload_error_ppm | -1646 | -2607 | -444 |
+| cpu_seconds (characterise, model, snapshot, lane) | 476 (187, 0.3, 9.5, 279) | 509 (198, 0.4, 10.0, 301) | 582 (236, 0.4, 15.0, 330) |
+| lane deck: Newton iterations, time points | 35,590, 7,520 | 32,999, 7,498 | 37,916, 7,555 |
 
-Every lane row is met at both corners. At ff_cold the preload error fell from -2230 to -444 ppm and the end phase
-from 0.130 to 0.078 UI, so lane_phase_end is now met there. The transistor phase still overshoots the model's on the
-way in (0.008 against -0.067 UI over bits 64 to 79, 0.078 against 0.024 at the end), which the preload error alone
-does not explain. At tt the characterised 0.75 V point on band 8 (627.64 MHz) still reads 1400 ppm above the steady
-ring's 626.77 MHz, and the preload error is -1646 ppm. ss_hot and ss_cold were not run again on the merged
-characterisation. doc/img/eye_tt.png is drawn from the tt run of this section.
+Every lane row is met at the three corners. At ff_cold the preload error fell from -2230 to -444 ppm and the end
+phase from 0.130 to 0.078 UI, so lane_phase_end is now met there. The transistor phase still overshoots the model's
+on the way in (0.008 against -0.067 UI over bits 64 to 79, 0.078 against 0.024 at the end), which the preload error
+alone does not explain. At tt the characterised 0.75 V point on band 8 (627.64 MHz) still reads 1400 ppm above the
+steady ring's 626.77 MHz, and the preload error is -1646 ppm. At ss_hot it is -2607 ppm, and model_eye stands at
+17.8 % of its 20 %, because the transistors' phase swings through the compared bits while the model's settles.
+ss_cold was not run again on the merged characterisation. doc/img/eye_tt.png is drawn from the tt run of this
+section.
