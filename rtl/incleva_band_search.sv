@@ -48,6 +48,26 @@ module incleva_band_search
   assign distance = meter_magnitude_i;
   assign kept     = keep ? band_q : result_q;
 
+  // A band reaches about a fifth less below its park point than above it,
+  // because its curve flattens towards the bottom of the window, so the
+  // band above the target is kept only when it is under 3/4 of the other's
+  // distance away.
+
+  logic                fourth_above;
+  logic [CountWidth:0] above_distance;
+  logic [CountWidth:0] below_distance;
+  logic [CountWidth+2:0] above_weighted;
+  logic [CountWidth+2:0] below_weighted;
+  logic                prefer_fourth;
+
+  assign fourth_above   = (band_q < fourth_band_q);
+  assign above_distance = fourth_above ? fourth_distance_q : distance;
+  assign below_distance = fourth_above ? distance : fourth_distance_q;
+  assign above_weighted = {above_distance, 2'b00};
+  assign below_weighted = {1'b0, below_distance, 1'b0} + {2'b00, below_distance};
+  assign prefer_fourth  = fourth_above ? (above_weighted < below_weighted)
+                                       : (above_weighted >= below_weighted);
+
   // ----------------------------------------------------------------------------
   // Steps
   // ----------------------------------------------------------------------------
@@ -87,9 +107,7 @@ module incleva_band_search
 
       SearchMeasure: begin
         if (meter_done_i && fifth_q) begin
-          if (distance >= fourth_distance_q) begin
-            band_d = fourth_band_q;
-          end
+          band_d  = prefer_fourth ? fourth_band_q : band_q;
           state_d = SearchDone;
         end else if (meter_done_i && (bit_q != 2'd0)) begin
           result_d = kept;

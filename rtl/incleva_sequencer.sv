@@ -11,7 +11,8 @@ module incleva_sequencer
   input  logic                       idle_i,
   input  logic                       half_i,
   input  logic                       restart_i,
-  input  logic                       outside_i,
+  input  logic                       vlow_i,
+  input  logic                       vhigh_i,
   output logic                       search_run_o,
   input  logic                       search_done_i,
   input  logic [3:0]                 search_band_i,
@@ -51,6 +52,7 @@ module incleva_sequencer
     SeqPowerUp,
     SeqSearch,
     SeqFll,
+    SeqStep,
     SeqHandover,
     SeqLockCheck,
     SeqLocked,
@@ -74,6 +76,9 @@ module incleva_sequencer
   logic                  cal_done_q, cal_done_d;
   logic                  timing_q, timing_d;
   logic [23:0]           lock_time_q, lock_time_d;
+  logic [TimerWidth-1:0] edge_count_q, edge_count_d;
+  logic                  stepped_down_q, stepped_down_d;
+  logic                  stepped_up_q, stepped_up_d;
 
   logic [3:0] band_q, band_d;
   logic       half_q, half_d;
@@ -88,13 +93,56 @@ module incleva_sequencer
   logic wake_good;
   logic idle_allowed;
   logic give_up;
+  logic outside;
 
   assign wake_good = (meter_magnitude_i <= (CountWidth + 1)'(WakeTolerance));
   assign give_up   = retry_q && timeout_outside_q && (search_band_i == timeout_band_q);
+  assign outside   = vlow_i || vhigh_i;
+
+  // ----------------------------------------------------------------------------
+  // Neighbour band step
+  // ----------------------------------------------------------------------------
+
+  // Neighbouring bands overlap by more than a step over the window, so a
+  // target beyond one end of this band's window lies inside the next band's.
+  // The step is taken without waiting for the FLL's time-out, when a count
+  // taken with vctrl held past an end still asks for a burst outwards or
+  // finds the frequency already right. The lock budget has room for only one
+  // more FLL. Steps after a search go one way only, to avoid trading between
+  // two bands.
+
+  logic edge_held;
+  logic down_allowed;
+  logic up_allowed;
+  logic step_down;
+  logic step_up;
+  logic stepping;
+
+  assign edge_held    = (edge_count_q == OutsideCycles);
+  assign down_allowed = (band_q != 4'd0) && !stepped_up_q;
+  assign up_allowed   = (band_q != 4'd15) && !stepped_down_q;
+
+  always_comb begin
+    step_down = 1'b0;
+    step_up   = 1'b0;
+    if (state_q == SeqFll) begin
+      step_down = down_allowed && edge_held && vlow_i && ((fll_dn_i && !fll_dn_q) || fll_done_i);
+      step_up   = up_allowed && edge_held && vhigh_i && ((fll_up_i && !fll_up_q) || fll_done_i);
+    end else if (state_q == SeqLockCheck) begin
+      step_down = down_allowed && lock_outside_i && vlow_i;
+      step_up   = up_allowed && lock_outside_i && vhigh_i;
+    end
+  end
+
+  assign stepping      = (state_d == SeqStep) && (state_q != SeqStep);
+  // a burst lifts vctrl by its current through the filter resistor, so the
+  // count of cycles at an end restarts on every pulse
+  assign edge_count_d  = (!outside || fll_up_i || fll_dn_i) ? '0 :
+                         edge_held ? edge_count_q : edge_count_q + TimerWidth'(1);
 
   always_comb begin
     case (state_q)
-      SeqPowerUp, SeqSearch, SeqFll, SeqHandover, SeqLockCheck, SeqLocked,
+      SeqPowerUp, SeqSearch, SeqFll, SeqStep, SeqHandover, SeqLockCheck, SeqLocked,
       SeqWakeSettle, SeqWakeCount, SeqWakePull: idle_allowed = 1'b1;
       default:                                  idle_allowed = 1'b0;
     endcase
@@ -112,6 +160,8 @@ module incleva_sequencer
     timeout_outside_d = timeout_outside_q;
     lock_fails_d      = lock_fails_q;
     cal_done_d        = cal_done_q;
+    stepped_down_d    = stepped_down_q;
+    stepped_up_d      = stepped_up_q;
     no_band_o         = 1'b0;
     fll_timeout_o     = 1'b0;
     lost_lock_o       = 1'b0;
@@ -139,7 +189,10 @@ module incleva_sequencer
       end
 
       SeqFll: begin
-        if (fll_done_i) begin
+        if (step_down || step_up) begin
+          timer_d = SettleCycles;
+          state_d = SeqStep;
+        end else if (fll_done_i) begin
           cal_done_d = 1'b1;
           timer_d    = HandoverCycles;
           state_d    = SeqHandover;
@@ -147,8 +200,14 @@ module incleva_sequencer
           fll_timeout_o     = 1'b1;
           retry_d           = 1'b1;
           timeout_band_d    = band_q;
-          timeout_outside_d = outside_i;
+          timeout_outside_d = outside;
           state_d           = SeqSearch;
+        end
+      end
+
+      SeqStep: begin
+        if (timer_q == '0) begin
+          state_d = SeqFll;
         end
       end
 
@@ -163,13 +222,17 @@ module incleva_sequencer
           retry_d      = 1'b0;
           lock_fails_d = '0;
           state_d      = SeqLocked;
+        end else if (step_down || step_up) begin
+          lock_fails_d = '0;
+          timer_d      = SettleCycles;
+          state_d      = SeqStep;
         end else if (lock_fail_i || lock_outside_i) begin
           // repeated failures are handled as an FLL time-out
           if (lock_fails_q == 2'(LockFailLimit - 1)) begin
             fll_timeout_o     = 1'b1;
             retry_d           = 1'b1;
             timeout_band_d    = band_q;
-            timeout_outside_d = outside_i;
+            timeout_outside_d = outside;
             lock_fails_d      = '0;
             state_d           = SeqSearch;
           end else begin
@@ -233,9 +296,12 @@ module incleva_sequencer
         end
       end
 
+      // a band left half searched by the idle is no start for the FLL
       SeqWakeSettle: begin
-        if (timer_q == '0) begin
+        if (timer_q == '0 && cal_done_q) begin
           state_d = SeqWakeCount;
+        end else if (timer_q == '0) begin
+          state_d = SeqSearch;
         end
       end
 
@@ -275,11 +341,20 @@ module incleva_sequencer
       timer_d           = PowerUpCycles;
       retry_d           = 1'b0;
       lock_fails_d      = '0;
+      stepped_down_d    = 1'b0;
+      stepped_up_d      = 1'b0;
+    end
+
+    if (stepping) begin
+      stepped_down_d = stepped_down_q || step_down;
+      stepped_up_d   = stepped_up_q || step_up;
     end
 
     if ((state_d == SeqSearch) && (state_q != SeqSearch)) begin
-      cal_done_d   = 1'b0;
-      lock_fails_d = '0;
+      cal_done_d     = 1'b0;
+      lock_fails_d   = '0;
+      stepped_down_d = 1'b0;
+      stepped_up_d   = 1'b0;
     end
 
     if (state_d == SeqOff) begin
@@ -292,7 +367,7 @@ module incleva_sequencer
   // ----------------------------------------------------------------------------
 
   // a new band has its own gain, so the FLL starts again from the nominal one
-  assign fll_nominal_o = search_run_o;
+  assign fll_nominal_o = search_run_o || (state_q == SeqStep);
   assign search_run_o  = (state_q == SeqSearch);
   assign fll_run_o     = (state_q == SeqFll) || (state_q == SeqRefreshFll);
   assign fll_single_o  = (state_q == SeqRefreshFll);
@@ -339,6 +414,11 @@ module incleva_sequencer
     sel_d    = 1'b0;
     cp_en_d  = 1'b0;
     band_d   = (state_q == SeqSearch) ? search_band_i : band_q;
+    if (stepping && step_down) begin
+      band_d = band_q - 4'd1;
+    end else if (stepping && step_up) begin
+      band_d = band_q + 4'd1;
+    end
     lock_d   = (state_d == SeqLocked);
     fll_up_d = 1'b0;
     fll_dn_d = 1'b0;
@@ -348,7 +428,7 @@ module incleva_sequencer
         en_d   = 1'b0;
         park_d = 1'b1;
       end
-      SeqPowerUp, SeqSearch, SeqNoBand: begin
+      SeqPowerUp, SeqSearch, SeqStep, SeqNoBand: begin
         park_d = 1'b1;
       end
       SeqFll, SeqRefreshFll: begin
@@ -389,6 +469,9 @@ module incleva_sequencer
       cal_done_q        <= 1'b0;
       timing_q          <= 1'b0;
       lock_time_q       <= '0;
+      edge_count_q      <= '0;
+      stepped_down_q    <= 1'b0;
+      stepped_up_q      <= 1'b0;
       band_q            <= 4'b1000;
       half_q            <= 1'b0;
       en_q              <= 1'b0;
@@ -408,6 +491,9 @@ module incleva_sequencer
       cal_done_q        <= cal_done_d;
       timing_q          <= timing_d;
       lock_time_q       <= lock_time_d;
+      edge_count_q      <= edge_count_d;
+      stepped_down_q    <= stepped_down_d;
+      stepped_up_q      <= stepped_up_d;
       band_q            <= band_d;
       half_q            <= half_d;
       en_q              <= en_d;
