@@ -53,12 +53,12 @@ module incleva_band_search
   // band above the target is kept only when it is under 3/4 of the other's
   // distance away.
 
-  logic                fourth_above;
-  logic [CountWidth:0] above_distance;
-  logic [CountWidth:0] below_distance;
+  logic                  fourth_above;
+  logic [CountWidth:0]   above_distance;
+  logic [CountWidth:0]   below_distance;
   logic [CountWidth+2:0] above_weighted;
   logic [CountWidth+2:0] below_weighted;
-  logic                prefer_fourth;
+  logic                  prefer_fourth;
 
   assign fourth_above   = (band_q < fourth_band_q);
   assign above_distance = fourth_above ? fourth_distance_q : distance;

@@ -94,8 +94,8 @@ module incleva_fll
   logic [GainWidth-1:0] gain_up;
   logic [7:0]           remainder_next;
   logic [11:0]          quotient_next;
-  logic signed [ErrorWidth-1:0] previous_size;
   logic                 short_step;
+  logic signed [ErrorWidth-1:0] previous_size;
 
   assign gain_double = {gain_q, 1'b0};
   assign gain_half   = gain_q >> 1;
@@ -108,9 +108,9 @@ module incleva_fll
   assign gain_up        = gain_high[GainWidth-1:0];
   assign remainder_next = fits ? 8'(partial - {1'b0, divisor_q}) : partial[7:0];
   assign quotient_next  = {quotient_q[10:0], fits};
-  assign previous_size = previous_q[ErrorWidth-1] ? -previous_q : previous_q;
-  assign short_step    = (previous_q[ErrorWidth-1] == current_q[ErrorWidth-1]) &&
-                         ((delta_q <<< 1) < $signed({1'b0, previous_size}));
+  assign previous_size  = previous_q[ErrorWidth-1] ? -previous_q : previous_q;
+  assign short_step     = (previous_q[ErrorWidth-1] == current_q[ErrorWidth-1]) &&
+                          ((delta_q <<< 1) < $signed({1'b0, previous_size}));
   assign gain_fit    = (quotient_q < {2'b00, gain_low})  ? gain_low[GainWidth-1:0]  :
                        (quotient_q > {2'b00, gain_high}) ? gain_high[GainWidth-1:0] :
                                                            quotient_q[GainWidth-1:0];

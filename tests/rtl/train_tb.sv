@@ -511,8 +511,8 @@ module train_tb;
     check_invariants();
   endtask
 
-  // the ring slows during the FLL beyond its band's reach, so the FLL times out
-  // and a second band search must find another band
+  // the ring slows during the FLL beyond its band's reach, so the logic must
+  // step to the neighbouring band with no FLL time-out
   task automatic case_drift_in_fll;
     int          cycles;
     logic [31:0] value;
@@ -530,12 +530,12 @@ module train_tb;
     check("new_band", band == 4'd10, $sformatf("band %0d", band));
     wait_cycles(200);
     apb_read(AddrStatus, value);
-    check("timeout_without_no_band", value[5:0] == 6'b101011, $sformatf("STATUS %06b", value[5:0]));
+    check("no_timeout_no_band", value[5:0] == 6'b100011, $sformatf("STATUS %06b", value[5:0]));
     check_invariants();
   endtask
 
-  // the same drift while idle: the wake count fails, the FLL times out, and
-  // the band search runs again
+  // the same drift while idle: the wake count fails and the FLL steps to the
+  // neighbouring band
   task automatic case_wake_band_drift;
     int cycles;
     reset_and_lock(LockLimit, cycles);
@@ -550,7 +550,7 @@ module train_tb;
     check("relock", cycles > 0, $sformatf("%0d cycles, %.2f us, band %0d", cycles, micro(cycles), band));
     check("new_band", band == 4'd10, $sformatf("band %0d", band));
     wait_cycles(200);
-    check_status("status", 6'b101011);
+    check_status("status", 6'b100011);
     check_invariants();
   endtask
 
