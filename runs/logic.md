@@ -102,3 +102,79 @@ Before the characterisations were recorded, the cases were generated with `--sta
 tests/cases/model_tt.params`, so every corner ran on the hand-written tt parameters. At commit 2699174 that
 run gave failures = 5 and no_band_cases = 3, missing end_top_0p8, end_bottom_0p8 and drift_hot_to_cold
 (the last only because both of its tables were the stand-in), in 11.3 CPU s with the model built.
+
+## 5 Training logic repairs
+
+The logic was changed in four ways, and the model was run before (commit 22ef7c5) and after on the four
+recorded characterisations and on the logic bench.
+
+- Neighbour step. During the FLL the sequencer moves to the neighbouring band and restarts the FLL from
+  the park point and the nominal gain when a count taken with vlow (vhigh) held for 64 cycles still asks
+  for a lower (higher) frequency, or finds it already within 0.2 %. The lock check takes the same step
+  when it fails on vctrl outside the window. The held count restarts on every FLL pulse, because a burst
+  lifts vctrl by its current through R. After a search the steps go one way only. At code 0 or 15 there
+  is no step, and F5's no-band rule is unchanged.
+- Band pick. The fifth count of the search keeps the band above the target only when its distance is
+  under 3/4 of the band below's, because a band reaches about a fifth less below its park point than
+  above it.
+- FLL gain. A burst that takes off less than half the error it was sized for, with the error keeping its
+  sign, doubles the gain. Before, only a burst sized for 8 or more counts could raise it, so below the
+  knee bursts sized for 4 counts moved the count by about 1 and crept to the time-out (the cause of
+  lock_ff_cold's 0.11 % miss at 0.700 V).
+- Wake before calibration. A wake while cal_done is low restarts the band search instead of running the
+  FLL on a half-searched band.
+
+The train figures came from `make model && build/model/incleva_model train runs/characterise/CORNER.params`
+for each corner. Each target's lock time is given below in us, with 150 for no lock.
+
+| Corner | Commit | 0.6 V | 0.85 V | 1.1 V | Midway above | Midway below | lock_us | relock_us |
+|---|---|---|---|---|---|---|---|---|
+| tt | before | 40.22 | 30.52 | 39.83 | 34.04 | 40.24 | 40.24 | 1.70 |
+| tt | after | 40.22 | 30.52 | 39.83 | 34.04 | 40.24 | 40.24 | 1.70 |
+| ss_hot | before | 42.45 | 32.00 | 39.08 | 39.89 | 42.35 | 42.45 | 1.70 |
+| ss_hot | after | 42.45 | 32.00 | 39.08 | 39.89 | 42.55 | 42.55 | 1.70 |
+| ss_cold | before | 150 | 30.91 | 37.42 | 38.24 | 150 | 150 | 1.70 |
+| ss_cold | after | 41.00 | 30.91 | 37.42 | 38.24 | 41.01 | 41.01 | 1.70 |
+| ff_cold | before | 150 | 30.52 | 36.62 | 150 | 40.46 | 150 | 1.70 |
+| ff_cold | after | 40.60 | 30.52 | 36.62 | 37.99 | 40.46 | 40.60 | 1.70 |
+
+After the change the ss_cold targets at 0.6 V and midway below lock on band 10, and the ff_cold targets at
+0.6 V and midway above lock on bands 1 and 2. Each train run took 14.6 to 18.4 CPU s.
+
+The logic bench was run before with `python3 -m incleva.logic` and after with
+
+    signoff sim signoff/incleva.toml logic --corner tt -j 1 --out build/logicfix/logic
+
+Its figures are given below.
+
+| Figure | Before | After |
+|---|---|---|
+| checks | 168 | 175 |
+| failures | 5 | 3 |
+| no_band_cases | 3 | 3 |
+| missed_cases | 5 | 3 |
+| cpu_seconds, model already built | 18.3 | 21.2 |
+
+The cases whose figures changed are listed below (times in us).
+
+| Case | Before | After |
+|---|---|---|
+| lock_ff_cold | no lock in 50 | lock 43.36 |
+| drift_hot_to_cold | longest relock 68.43 | longest relock 38.91 |
+| idle_in_training, wake from the search | 59.79 on the half-searched band | 68.24 after a new search, sticky time-out bit set |
+| idle_in_training, wake from the FLL | 30.34 | 38.92 after a new search |
+
+end_top_0p8, end_bottom_0p6 and end_bottom_0p8 still miss for the cause given in section 2, which no
+change of the logic can mend because no band beyond an end band exists. They stay as misses for the VCO.
+
+The wake from the search now restarts the search, but the FLL that follows on band 8 at tt times out. Its
+target lies at 0.725 V, just above the knee, and the first burst overshoots below the knee. Two iterations
+of two 256-cycle counts each then use the whole 20 us before the doubled gain can finish, so the second
+search and FLL lock 68.24 us after the wake. The case's bound of 70 us (WAKE_TRAIN_US in
+tools/make_cases.py) was left as it is, because it cannot come down to 50 us until this is mended. Sizing
+the first burst at 3/4 of its estimate brought this wake to 34.82 us but left ss_hot's targets at 1.1 V and
+midway unlocked within 150 us, so it was not kept.
+
+tests/faults/band_search_slip.patch still applies to these files. Applied with `patch -p1` to an export of
+the branch under build/logicfix/slip, it gave failures = 29, missed_cases = 19 and no_band_cases = 0 (40.2
+CPU s with the model already built), so the slip is still caught.
