@@ -148,6 +148,24 @@ def tuning_point(curve, target=TARGET_HZ):
                           f"does not rise through {target:.4g} Hz")
 
 
+def nearest_point(curve, target=TARGET_HZ):
+    """tuning_point, or the end of the curve nearest target where the band never reaches it.
+
+    A VCO whose bands leave a gap at 625 MHz still gets a parameter file, so
+    the model shows the training that fails on it.
+    """
+    try:
+        return tuning_point(curve, target)
+    except SimulationError:
+        if abs(curve[0][1] - target) <= abs(curve[-1][1] - target):
+            (v0, f0), (v1, f1) = curve[0], curve[1]
+            end = v0
+        else:
+            (v0, f0), (v1, f1) = curve[-2], curve[-1]
+            end = v1
+        return end, (f1 - f0) / (v1 - v0)
+
+
 def pushing(nominal, raised, steps, vctrl):
     """Per band, the relative frequency change at vctrl, % per 100 mV, between its plateaus."""
     change = {}
@@ -221,7 +239,7 @@ def characterise(env, folder, figures=None):
     params["vco"] += [(band, vctrl, freq) for (band, vctrl), freq in zip(curves.steps, nominal)]
 
     # pushing on the same plateaus at the level nearest the holding band's 625 MHz point
-    locked, _ = tuning_point(band_curve(params["vco"], holding))
+    locked, _ = nearest_point(band_curve(params["vco"], holding))
     pushed = clock.curve_plateaus(bands, pushing_levels(clock.CURVE_LEVELS, locked))
     raised, _ = timed("vco_pushing", clock.run_plateaus, env, folder, "vco_pushing", pushed, vdd,
                       clock.steady_state(probed, PUSH_STEP), PUSH_STEP)
@@ -273,7 +291,7 @@ def characterise(env, folder, figures=None):
 def summary(params, figures):
     sweep = {band: freq for band, vctrl, freq in params["vco"] if vctrl == clock.VCTRL_PARK}
     holding, _ = curve_bands(sweep)
-    vctrl, kvco = tuning_point(band_curve(params["vco"], holding))
+    vctrl, kvco = nearest_point(band_curve(params["vco"], holding))
     phase, charge = (np.array(column) for column in zip(*params["pd_charge"]))
     current = charge / (loop.PD_PATTERN / loop.PD_TRANSITIONS) * 1e6
     return {

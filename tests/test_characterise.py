@@ -130,3 +130,17 @@ def test_pushing_level_nearest_the_locked_vctrl():
     assert ch.pushing_levels(levels, 0.97) == (0.95,)
     assert ch.pushing_levels(levels, 0.6) == (0.7,)
     assert ch.pushing_levels(levels, 1.3) == (1.2,)
+
+
+def test_nearest_point_inside_the_curve_is_the_tuning_point():
+    curve = [(0.65, 616e6), (0.75, 627e6), (0.85, 640e6)]
+    assert ch.nearest_point(curve) == ch.tuning_point(curve)
+
+
+def test_nearest_point_takes_the_end_nearer_the_target_either_way():
+    above = [(0.7, 653e6), (0.95, 700e6), (1.2, 728e6)]
+    vctrl, slope = ch.nearest_point(above)
+    assert vctrl == 0.7 and abs(slope - 188e6) < 1e3
+    below = [(0.7, 560e6), (0.95, 590e6), (1.2, 610e6)]
+    vctrl, slope = ch.nearest_point(below)
+    assert vctrl == 1.2 and abs(slope - 80e6) < 1e3
