@@ -19,6 +19,7 @@ CASE_LIST = ROOT / "tests" / "cases" / "logic_cases.list"
 MODEL = Path("build") / "model" / "incleva_model"
 BUILD_LOCK = Path("build") / "model.lock"
 CASE_FIGURES = ("checks", "failures", "no_band_case")
+LOCK_CASE = "lock_"          # training from reset on one corner's recorded parameters
 
 # ------------------------------------------------------------------------------
 # Sources and Icarus
@@ -201,6 +202,7 @@ def summarise(results):
         "failures": sum(result.failures for result in results),
         "no_band_cases": sum(1 for result in results if result.no_band and result.ran and not result.failures),
         "missed_cases": len(missed),
+        "lock_case_failures": sum(result.failures for result in results if result.name.startswith(LOCK_CASE)),
     }, missed
 
 

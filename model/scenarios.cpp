@@ -195,7 +195,9 @@ void relock_times(const Params& p, const LogicFactory& factory, Report& report, 
     LaneModel& lane = *session.lane;
     lane.reset(kResetHold);
     if (!await_stable_lock(lane, kLockTimeout, kHold)) {
-        report.note("relock: the lane did not lock from reset at 625 MHz, so no wake was run");
+        report.note("relock: the lane did not lock from reset at 625 MHz, so no wake was run; its figure is the" +
+                    format(" %.0f us bound of a wake", kWakeTimeout * 1e6));
+        report.figure("relock_us", kWakeTimeout * 1e6);
         tally.add(session);
         return;
     }

@@ -117,13 +117,20 @@ def test_totals_in_either_order():
     third = ("no_band_far", 7, 0, True, True)
     for rows in ([first, second, third], [third, second, first]):
         totals, missed = logic.summarise(results(*rows))
-        assert totals == {"cases": 3, "checks": 20, "failures": 1, "no_band_cases": 1, "missed_cases": 1}
+        assert totals == {"cases": 3, "checks": 20, "failures": 1, "no_band_cases": 1, "missed_cases": 1,
+                          "lock_case_failures": 0}
         assert missed == ["end_top_0p8"]
 
 
 def test_no_band_case_counts_only_when_it_passed():
     totals, missed = logic.summarise(results(("end_top_1p1", 7, 2, True, True), ("no_band_far", 7, 0, True, True)))
     assert totals["no_band_cases"] == 1 and totals["failures"] == 2 and missed == ["end_top_1p1"]
+
+
+def test_lock_case_failures_count_only_the_lock_cases():
+    totals, _ = logic.summarise(results(("lock_tt", 9, 2, False, True), ("end_top_0p8", 7, 1, False, True),
+                                        ("lock_ss_hot", 9, 1, False, True)))
+    assert totals["lock_case_failures"] == 3 and totals["failures"] == 4
 
 
 def test_case_that_did_not_run_is_a_failure_and_a_miss():

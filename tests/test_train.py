@@ -42,7 +42,7 @@ def test_figures_are_read_with_their_values():
     assert len(figures) == 14
 
 
-@pytest.mark.parametrize("name", ["relock_us", "tracked_bits", "jtf_peaking_db", "cpu_seconds_model"])
+@pytest.mark.parametrize("name", ["relock_us", "tracked_bits", "errors_minus300ppm", "cpu_seconds_model"])
 def test_a_missing_figure_fails(name):
     text = "\n".join(line for line in GOOD.splitlines() if not line.startswith(name + " "))
     with pytest.raises(TrainError, match=name):
