@@ -115,8 +115,10 @@ void lock_times(const Params& p, const LogicFactory& factory, Report& report, Ta
         std::string name;
         double      hz;
     };
-    std::vector<Target> targets = {
-        {"at_0v60", vco.freq_hz(band, 0.6)}, {"at_0v85", park}, {"at_1v10", vco.freq_hz(band, 1.1)}};
+    std::vector<Target> targets = {{"at_625mhz", kTargetHz},
+                                   {"at_0v60", vco.freq_hz(band, 0.6)},
+                                   {"at_0v85", park},
+                                   {"at_1v10", vco.freq_hz(band, 1.1)}};
     if (band + 1 < kBands)
         targets.push_back({"between_above", (park + vco.freq_hz(band + 1, kParkV)) / 2});
     if (band > 0)
@@ -145,8 +147,8 @@ void lock_times(const Params& p, const LogicFactory& factory, Report& report, Ta
     report.figure("lock_us", worst);
     report.figure("lock_targets", static_cast<double>(targets.size()));
     report.figure("unlocked_targets", unlocked);
-    report.note(format("lock: from reset release to a lock that held %.0f us, worst of the targets at 0.6, 0.85 and", kHold * 1e6) +
-                format(" 1.1 V of band %.0f and midway to its neighbours' park points, the reference at", band) +
+    report.note(format("lock: from reset release to a lock that held %.0f us, worst of the targets 625 MHz, 0.6, 0.85", kHold * 1e6) +
+                format(" and 1.1 V of band %.0f and midway to its neighbours' park points, the reference at", band) +
                 " target/8 and the data at 16 times it, " + assumptions(p, Stimulus()) + tally.since(start) + ", model");
 }
 
