@@ -853,6 +853,56 @@ Icarus 13 returned 11 from $countones of a one-bit difference, so the meter
 testbench counts bits itself. It also needs if and else in place of a
 ternary on an enumerated type, and part-selects outside always_comb.
 
+10.6 Targets at the bottom of a band's window
+--------------------------------------------
+
+The model showed that the VCO's curve is nearly flat below 0.7 V, where the
+control transconductor turns on (28 MHz/V from 0.5 to 0.7 V against 90 to
+136 MHz/V above). At ss_cold the train bench's targets at 0.6 V of band 11 and
+midway to band 10 never locked: the band search kept band 11, the FLL drove
+vctrl to the window's bottom and timed out, and the second search agreed,
+while band 10 reaches those targets near 1.0 V. The sequencer now steps to
+the neighbouring band and restarts the FLL when vlow (or vhigh) has been held
+for 64 cycles and the next count still asks for a lower (higher) frequency or
+already reads within 0.2 %. Steps after a search go one way only, and codes 0
+and 15 never step, so the no-band rule is unchanged.
+
+10.7 FLL creeping near the knee
+-------------------------------
+
+At ff_cold the target sits at 0.707 V on band 2, and the FLL timed out with
+vctrl at 0.700 V, 0.11 % low, because its gain could rise only after a burst
+sized for 8 counts or more. Below the knee, bursts sized for 4 counts moved
+the count by about one. A burst that removes less than half of its error with
+the sign unchanged now doubles the gain. Lock from reset at ff_cold went from
+69 us to 40.6 us on the model.
+
+10.8 False band steps from the burst kick
+-----------------------------------------
+
+During a burst the FLL leg's current through R lifts vctrl by up to 64 mV,
+which tripped vwin and made the first neighbour step fire on a band that was
+right. The held-cycle count now restarts on every pulse, and a step needs a
+count taken after the burst.
+
+10.9 Half-searched band after a wake
+------------------------------------
+
+An idle entered during the band search, and then woken, resumed the FLL on a
+half-searched band, took 59.8 us and set the sticky time-out bit with no real
+fault. A wake before calibration is done now restarts the band search. The
+FLL that follows on band 8 at tt can still overshoot below the knee and time
+out once (68.2 us, signoff/pending, wake_in_search).
+
+10.10 Reach of the end bands
+----------------------------
+
+Inside vwin's window band 15 reaches only 0.70 of a step above its park point
+and band 0 only 0.50 below it, against the 0.85 to 0.96 step that the plan
+counted over 0.5 to 1.2 V. The logic bench's targets 0.6 and 0.8 step beyond
+an end band therefore cannot lock, and the logic correctly gives no lock and
+no false no-band there. More reach needs the VCO's end bands widened.
+
 11 Characterisation for the model
 =================================
 
@@ -910,3 +960,35 @@ With a toggling bench clock the detector latches sat metastable on the zero
 input and kicked about 0.5 mV onto the latch input once a clock period, so
 the clock is held in these runs. A lone bit at 0.1 of the swing came out
 about 1 % compressed, so the linear response is taken at 0.05 of the swing.
+
+11.8 A VCO with a gap stopped the characterisation
+--------------------------------------------------
+
+With the planted band-capacitor slip, bands 0 to 8 ran about 30 % slower than
+equal steps from the probe band predict. The characterisation first stopped
+because the bands near 625 MHz lay outside the probe's prediction, then
+because such a band outran its sweep window, and then because no band's curve
+passed through 625 MHz. A parameter file is the model's input even for a bad
+VCO, so the characterisation now sweeps again with windows twice as wide when
+a band outruns its window, measures missing low points in a run of their own,
+and takes the curve end nearest 625 MHz where no band reaches it. The model
+then shows the lane failing to train.
+
+12 Lane on the model's codes
+============================
+
+12.1 Standing phase at the end of the run
+-----------------------------------------
+
+Started 0.2 UI from the detector's zero, the transistor lane pulls in to
+about 0.06 to 0.08 UI and stays there, while the model settles near zero. At
+the model's band and vctrl the transistor ring runs 0.16 to 0.30 % below
+625 MHz, and the loop's integral path (R C1 = 400 ns, about 500 bits) is far
+slower than the 190-bit run, so the proportional path carries the frequency
+difference as a standing phase. A steady ring at fixed codes reads 1200 to
+3900 ppm below the characterised points (tt band 8 at 0.65 and 0.75 V, ss_hot
+band 13 at 0.95 V), and the model's straight-line interpolation of the convex
+curve adds about 530 ppm at tt. At ss_cold, where the preload error is only
+84 ppm, the lane ends at 0.015 UI. The cure is in the characterisation
+(settle each curve plateau from a steady ring) and is listed in
+signoff/pending (model_vco_points).
