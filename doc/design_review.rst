@@ -502,3 +502,122 @@ that now cover them. Every figure named there is from the schematic.
    * - L3
      - None yet: the model's ripple and eye agreement need the model.
      - Open (signoff/pending, model).
+
+6 Coverage by the logic, the model and the trained lane
+=======================================================
+
+The findings that waited for the logic and the model are listed in the table
+below with the cases and rows that now cover them. Figures marked model come
+from the bit-level model on parameters characterised from the schematic; the
+logic bench runs on the characterisations recorded at the four corners
+(Characterisation record), the train and lane benches characterise again in
+their own runs. The figures are those of the clean-clone CI of 2026-12-21
+(Clean-clone CI run 3), where the two agree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 50 42
+
+   * - Case
+     - Bench, case or row
+     - State
+   * - R1
+     - train.lock_us at every corner, the worst over the target at 0.6, 0.85
+       and 1.1 V of the band that holds 625 MHz, midway to both neighbours'
+       park points and at 625 MHz itself (row lock_time), with the FLL on its
+       own 16 uA legs and secant bursts. The model showed targets at the
+       window's bottom that never locked and an FLL that crept near the
+       VCO's knee; both were mended in the logic (design notes 10.6, 10.7).
+     - Covered: 40.2, 42.5, 41.0 and 43.4 us (tt, ss_hot, ss_cold, ff_cold,
+       model) against 50.
+   * - R2
+     - The band search keeps the nearer band after a fifth count. Logic
+       bench cases with the target 0.6, 0.8 and 1.1 step beyond band 15 and
+       band 0, and far from every band.
+     - The far target and both 1.1-step targets raise no-band with the pump
+       off and lock low. The 0.8-step targets, and 0.6 step below band 0,
+       cannot lock, because inside vwin's window the end bands reach only
+       0.70 and 0.50 of a step (design notes 10.10). They stay as listed
+       misses of logic_failures (signoff/pending).
+   * - R3
+     - One wdiv for both demultiplexers (demux bench from all four divider
+       states, rows demux_order and demux_order_tt_hot_lowv). Logic bench
+       case half_while_enabled: half_o never changes while en_o is high.
+     - Covered. The flow's input delay on rdata comes with the flow.
+   * - R5
+     - train.jtf_bandwidth_mhz and train.jtf_peaking_db at every corner, from
+       the corner's measured pump curve, filter and Kvco at lock (rows
+       jtf_bandwidth, 4 to 13 MHz, and jtf_peaking, at most 1.1 dB, of the
+       project's own).
+     - Peaking 0.38 to 0.58 dB holds. The bandwidth is 7.8 to 11.9 MHz but
+       13.5 MHz at ss_cold, where Kvco at lock is 136 MHz/V against the
+       plan's 120 (signoff/pending).
+   * - R8
+     - train.relock_us, the longest over wakes after idles of 0.5, 1.5 and
+       10 ms at each corner's measured leakage and wakes requested through a
+       refresh (row relock_time). Logic bench case idle_entry: rx_valid falls
+       0.04 us after the idle request, before cp_en (0.07 us) and en
+       (0.09 us), so it is low before rclk stops.
+     - Covered: 1.70 us at every corner (model) against 2. A transistor wake
+       run printing vctrl across idle entry and wake is not built.
+   * - C1
+     - Rows pd_gain and pd_zero_phase; the model takes pdgain's measured net
+       charge against phase at its own corner. The transistor lane starts
+       0.2 UI from that curve's zero (early at tt and ss_cold, late at ss_hot
+       and ff_cold) and prints phase_error_end_ui over its last 16 compared
+       bits (row lane_phase_end, within 0.1 UI, of the project's own).
+     - Covered. The lane pulls in to 0.06 to 0.08 UI and holds a standing
+       phase there, whose cause is listed (design notes 12.1).
+   * - C2
+     - The logic reruns the band search after an FLL time-out and now steps
+       to the neighbouring band at a window end. Logic bench cases
+       drift_cold_to_hot and drift_hot_to_cold move a locked lane between
+       the ss_cold and ss_hot VCO tables with the supply over 1.71 to 1.89 V.
+     - Covered: lock falls, the lane retrains and relocks within 38.9 us.
+   * - C3
+     - A wake request aborts an idle refresh. Logic bench case
+       wake_in_refresh, and the train bench's wakes requested at points
+       throughout a refresh.
+     - Covered: 1.38 to 1.70 us.
+   * - F1
+     - Logic bench drift cases (as C2): lock and rx_valid fall, the sticky
+       lost-lock bit is set, the lane relocks within 50 us, and every rx_word
+       marked valid is checked against the sent PRBS7.
+     - Covered: no wrong word in 78,612 valid words, relock within 38.9 us.
+   * - F2
+     - vwin (rows vwin_low, vwin_high and their hysteresis at every corner).
+       Lock needs the count within 0.1 % and vctrl inside the window. Logic
+       bench cases pinned_high and pinned_low hold vctrl at 1.2 and 0.5 V
+       with the data 0.05 % off.
+     - Covered: lock clears 0.85 us after the pin (bound 1 us). With vctrl
+       jumped straight to a rail, 7 to 8 wrong words pass as valid in that
+       time, which a real drift through the window's level does not give.
+   * - F5
+     - At code 0 or 15 the FLL still runs, and no-band needs a time-out with
+       vctrl outside the window and a second search that agrees. Logic bench
+       end-band cases (as R2).
+     - The no-band side is covered. The must-lock side misses for the VCO's
+       end-band reach (as R2).
+   * - L3
+     - The model carries the pump's charge through R and C2 and the lane
+       compares the model's latch-input eye width with the transistors' over
+       the same bits (row model_eye, at most 20 %).
+     - Covered: model_eye within 20 % at every corner.
+   * - G7
+     - vwin's thresholds sit within 25 mV of 0.6 and 1.1 V at every locked
+       corner (rows vwin_low and vwin_high), and the neighbour step uses the
+       bands' overlap at the window's ends.
+     - Covered at the locked corners. Four crossed corners miss the rows
+       (signoff/pending, crossed_vwin).
+   * - G10
+     - The characterisation prints its CPU seconds by step.
+     - Open: 135 to 209 CPU s a corner against 180 (Characterisation record),
+       and the lane 7.9 to 9.7 CPU minutes against 7 (signoff/pending,
+       cpu_budget).
+
+The plan's lock budget of 44.3 us with the FLL ending at its time-out holds
+only if the FLL finishes just at 20 us: a real time-out reruns the band
+search, which makes about 70 us. The neighbour step of design notes 10.6
+keeps every train target out of that path, and the one case that still takes
+it (a wake after an idle entered during the search, 68.2 us) is listed in
+signoff/pending (wake_in_search).
