@@ -29,7 +29,7 @@ signoff/pending.
      - Separate FLL legs of +-16 uA, secant burst sizing, a 512-cycle done
        count, five band-search counts, 20 us FLL time-out.
      - The pump's FLL legs exist and the cp bench prints ifll_up_ua and
-       ifll_dn_ua. train.lock_us on the model is open (no model yet).
+       ifll_dn_ua. train.lock_us on the model: section 6.
    * - R2
      - The band search keeps the bracketing band, not the nearer one, so a
        target 25 MHz from the kept band is out of reach about a third of the
@@ -37,7 +37,7 @@ signoff/pending.
      - high
      - A fifth count of the band on the other side; the nearer band is kept;
        no-band only at code 0 or 15 with a residual over half a step.
-     - Open: logic bench cases (no logic yet).
+     - Logic bench cases: section 6.
    * - R3
      - Two free-running /4 dividers power up in one of four relative phases,
        and three of them pair even and odd bits from different words.
@@ -45,7 +45,7 @@ signoff/pending.
      - One divider (wdiv), reset while en is low, drives both demultiplexers
        and rclk; half may change only while en is low.
      - demux bench from each of the four wdiv states; the lane top has one
-       wdiv. The logic case that changes half during lock is open.
+       wdiv. The logic case that changes half while enabled: section 6.
    * - R4
      - The lowest band cannot reach 560 MHz at ff_cold once poly resistance
        and MIM fall.
@@ -59,7 +59,7 @@ signoff/pending.
      - medium
      - Kvco 60 to 120 MHz/V, R = 4 kohm, C1 = 100 pF, C2 = 2 pF.
      - loop_filter holds those values and the vco bench prints Kvco on the
-       625 MHz band. Model jitter transfer is open.
+       625 MHz band. Model jitter transfer: section 6.
    * - R6
      - A lane preloaded only with band and vctrl shows errors the design does
        not make, since 46 % of a start error remains after 32 bits.
@@ -85,7 +85,7 @@ signoff/pending.
      - A separate cp_en raised after a wake count; idle clears lock and
        rx_valid first; vctrl refreshed every 0.5 ms of idle.
      - The pump has its own enable. Model relock and the logic's rx_valid
-       case are open.
+       case: section 6.
 
 2 Findings of the second reading
 ================================
@@ -119,8 +119,7 @@ was worked through against the design as it stands.
      - Rerun the band search after an FLL time-out; size each band's range for
        half a step plus full supply and temperature drift; test drift after
        lock.
-     - Open: the logic and model are not built. The rule is part of their
-       description in signoff/pending.
+     - Section 6.
    * - C3
      - A wake request that arrives just after an idle refresh has started
        waits for the 4 us correction to finish, so relock takes about 5.5 us
@@ -129,8 +128,7 @@ was worked through against the design as it stands.
      - A wake request aborts the refresh at once and continues with the tails
        already on; the train bench requests wakes throughout a refresh and
        reports the longest relock.
-     - Open: the logic and model are not built. The rule is part of their
-       description in signoff/pending.
+     - Section 6.
 
 3 Coverage added
 ================
@@ -156,11 +154,12 @@ below.
        redesigned. Handing the curve to the model, and a lane run that starts
        0.2 UI off, wait for the model and stand in signoff/pending.
    * - C2
-     - None yet.
-     - Waits for the logic and model (signoff/pending, case_band_drift).
+     - Logic bench drift cases (section 6).
+     - Covered.
    * - C3
-     - None yet.
-     - Waits for the logic and model (signoff/pending, case_wake_in_refresh).
+     - Logic bench case wake_in_refresh and the train bench's wakes through
+       a refresh (section 6).
+     - Covered.
 
 4 Review of the repairs
 =======================
@@ -452,10 +451,10 @@ that now cover them. Every figure named there is from the schematic.
    * - F1
      - None yet: the logic case that moves a locked lane to the VCO table of
        the other temperature needs the logic and the model.
-     - Open (signoff/pending, logic and model).
+     - Section 6.
    * - F2
      - None yet: vwin and the logic's lock rule come with the logic.
-     - Open (signoff/pending, logic and model).
+     - Section 6.
    * - F3
      - Every command bench prints its CPU seconds (lane, and the vco and
        pdgain decks through their post scripts). The records of each bench
@@ -476,7 +475,7 @@ that now cover them. Every figure named there is from the schematic.
      - Covered. ring_pushing of the drawn ring comes with the layout.
    * - F5
      - None yet: the end-band cases need the logic.
-     - Open (signoff/pending, logic).
+     - Section 6.
    * - L1
      - The retiming latches' hold pair is 96 um (design notes 3.6) and the
        gain bench runs in one transient with the detector clocked through the
@@ -501,7 +500,7 @@ that now cover them. Every figure named there is from the schematic.
      - Covered.
    * - L3
      - None yet: the model's ripple and eye agreement need the model.
-     - Open (signoff/pending, model).
+     - Section 6.
 
 6 Coverage by the logic, the model and the trained lane
 =======================================================
