@@ -66,11 +66,10 @@ signoff/pending.
      - medium
      - Start the ring from a snapshot of its steady oscillation and time the
        PRBS from that snapshot.
-     - The lane bench characterises the VCO inside the lane, starts from the
-       snapshot and prints start_phase_error_ui. The first passing tt run
-       gave 0.065 UI, above the plan's 0.05 UI, because the PRBS is timed for
-       crossings midway between clock edges and not yet for the detector's
-       own zero (signoff/pending, lane_start_phase).
+     - The lane starts the ring from a snapshot at the model's band and
+       vctrl and times the PRBS from it. The second round replaced the
+       plan's 0.05 UI at bits 28 to 32 by a start 0.2 UI from the detector's
+       zero that must pull in (C1, section 6, row lane_phase_end).
    * - R7
      - The up source's active cascode cannot be biased at ss_cold, where
        pfet_01v8 has a threshold near 1.17 V.
@@ -151,8 +150,8 @@ below.
      - The case held: on the first pump the net current was flat and negative
        up to 0.17 to 0.37 UI of late clock, and never crossed zero at ss_hot,
        while the pump's static rows passed. The pump's switch drive was
-       redesigned. Handing the curve to the model, and a lane run that starts
-       0.2 UI off, wait for the model and stand in signoff/pending.
+       redesigned. The model takes the curve, and the lane starts 0.2 UI
+       off (section 6).
    * - C2
      - Logic bench drift cases (section 6).
      - Covered.
