@@ -1,0 +1,103 @@
+# Train bench records
+
+The train bench (incleva/train.py) measures every block at the corner with incleva/characterise.py, writes the
+parameter file into its run folder, builds the model with `make model` under build/model.lock and runs
+`incleva_model train` on that file. Every figure below is from the bit-level model around the Verilated logic, on
+parameters measured from the schematic of every block (transistors with estimated wire loads, no layout) at the same
+corner in the same run. Error counts and the jitter tolerance are model estimates that assume the latch-input noise
+of the corner's characterisation (0.23 to 0.26 mV rms), 1.5 ps rms of random jitter on the data edges, 40 mVpp of
+50 MHz supply ripple through the pushing of each band, and seed 20261219. CPU is the bench's own cpu_seconds on a
+machine shared with other simulations.
+
+## 1 Four corners
+
+Command: `signoff sim signoff/incleva.toml train --corner C -j 1 --out build/model/C` at commit fdc5694, one corner
+after another. The same runs at commit 2341b86, before the last merge of main, gave every model figure below to
+its last digit. The figures and the rows that judge them are given in the table below.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | Row |
+|---|---|---|---|---|---|
+| lock_us | 40.24 | 42.45 | **150** (bound) | **150** (bound) | lock_time, at most 50 |
+| relock_us | 1.702 | 1.702 | 1.702 | 1.702 | relock_time, at most 2 |
+| errors_plus300ppm | 0 | 0 | 0 | 0 | track_plus, at most 0 |
+| errors_minus300ppm | 0 | 0 | 0 | 0 | track_minus, at most 0 |
+| tracked_bits | 1000000 | 1000000 | 1000000 | 1000000 | track_bits, at least 1000000 |
+| jtol_5mhz_uipp | 0.554 | 0.712 | 0.783 | 0.475 | jitter_tolerance (stretch), at least 0.4 |
+| jtf_bandwidth_mhz | 11.94 | 8.92 | **13.53** | 7.74 | jtf_bandwidth, 4 to 13 |
+| jtf_peaking_db | 0.405 | 0.381 | 0.492 | 0.555 | jtf_peaking, at most 1.1 |
+| lock_band, lock_vctrl_v at 625 MHz | 8, 0.725 | 13, 0.975 | 11, 0.791 | 2, 0.707 | |
+| lock_kvco_mhz_per_v | 116.2 | 86.3 | 136.3 | 90.7 | plan: 60 to 120 |
+| idle_drift_mv, largest over the idles | 3.85 | 3.96 | 0.13 | 0.24 | |
+| logic_prbs_errors, both offsets | 0 | 0 | 0 | 0 | |
+| bits simulated | 4250765 | 4126421 | 4459786 | 4693737 | |
+
+Every row is met at tt and ss_hot. lock_time misses at ss_cold and ff_cold and jtf_bandwidth misses at ss_cold
+(section 3). The logic's own PRBS31 checker was in sync and counted no error in either tracking run at every corner.
+Every relock took 1.702 us after idles of 0.5, 1.5 and 10 ms and 1.382 us after wakes at 10 to 90 % of a 3.69 us
+refresh, with no failed wake.
+
+## 2 Lock from reset by target
+
+Each target sets the reference to an eighth of it and the data to 16 times the reference. Lock time runs from
+reset release to a lock that then holds 30 us, in us, with the band that locked; 150 is the time-out and means no
+lock.
+
+| Target | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| 625 MHz | 39.65 (8) | 39.62 (13) | 35.24 (11) | **72.67** (2) |
+| 0.6 V of the band holding 625 MHz | 40.22 (7) | 42.45 (12) | **150** (11) | **150** (2) |
+| 0.85 V of that band | 30.52 (8) | 32.00 (13) | 30.91 (11) | 30.52 (2) |
+| 1.1 V of that band | 39.83 (9) | 39.08 (14) | 37.42 (12) | 36.62 (3) |
+| midway to the park point above | 34.04 (9) | 39.89 (13) | 38.24 (11) | **150** (3) |
+| midway to the park point below | 40.24 (7) | 42.35 (13) | **150** (11) | 40.46 (1) |
+
+## 3 Misses
+
+Each miss comes from the shape of the ring's tuning curve at the cold corners, which the characterisation measures
+nearly flat below 0.7 V, where the control transconductor turns on. On band 11 at ss_cold the frequency rises only
+3.9 MHz from 0.5 to 0.7 V and then 13.6 MHz from 0.75 to 0.85 V. On band 2 at ff_cold the slope is 28 MHz/V below
+0.7 V and 91 MHz/V above.
+
+- Targets low in a band. The band search keeps the band whose park point is nearer the target, so the targets at
+  0.6 V of band 11 (612.66 MHz) and midway between bands 10 and 11 (610.92 MHz) at ss_cold stay on band 11, as do
+  0.6 V of band 2 (621.51 MHz) and midway between bands 2 and 3 (662.06 MHz, kept on band 3) at ff_cold. There the
+  FLL brings vctrl to about 0.60 V, at or below vwin's lower assert level (0.601 V at ss_cold, 0.606 V at ff_cold),
+  and the lock check refuses it. The logic repeats the FLL and the band search, keeps the same band each time, and
+  never locks. The band below would hold each of these targets at 1.02 to 1.06 V, inside the window.
+- 625 MHz at ff_cold. The target lies at 0.707 V on band 2, at the knee. The FLL's bursts carry vctrl into the flat
+  part, and its secant sizing does not bring the 512-cycle count within 0.2 % before the 20 us time-out. The second
+  band search keeps band 2 and the lane locks 72.67 us after reset release.
+- jtf_bandwidth at ss_cold. The lock point (band 11, 0.791 V) lies on the steep part of the curve, where Kvco is
+  136 MHz/V against the plan's 60 to 120. The linear loop L(s) = 2 Kpd Kvco Z(s)/s with the measured detector slope
+  (49.6 uA/UI), that Kvco, the measured filter and one UI of detector delay gives 13.7 MHz, against the model's 13.53.
+
+## 4 CPU
+
+The bench's CPU at commit fdc5694 is given in the table below, in CPU seconds. The model was already built in
+these runs. A clean `make model` (Verilator and both model binaries) costs 31.3 CPU s, paid by the first corner
+that runs in a fresh copy, so the first corner costs about 30 s more.
+
+| Part | tt | ss_hot | ss_cold | ff_cold | Plan |
+|---|---|---|---|---|---|
+| characterisation | 162.4 | 166.2 | 138.4 | 164.3 | |
+| model | 17.0 | 13.0 | 15.4 | 13.0 | 30 |
+| whole bench | 179.8 | 179.6 | 154.1 | 177.6 | 180 |
+| wall, s | 181.2 | 180.9 | 155.3 | 179.1 | |
+
+The model's CPU is spent mostly in the front end: every data transition's crossing is found on the latch-input
+waveform summed over the 32 UI pulse response, and the tracking runs alone hold about half of the 4.1 to 4.7 million
+bits simulated.
+
+## 5 Runs on the way
+
+- The model was first developed on the hand-written parameters of tests/cases/model_tt.params. There its jitter
+  transfer gave 11.6 MHz and 0.43 dB, against 11.3 MHz and 0.39 dB from the linear loop with no detector delay, and
+  every row was met in 7 to 20 CPU s.
+- Before the characterisation reached main, the bench was run at each corner in a scratch clone of this branch merged
+  with the characterisation's branch (commit f7ed58e, curves down to 0.5 V in coarse steps, VCO curves extrapolated
+  beyond their end points, and no 625 MHz target yet). It missed lock_time at ss_cold on the same two targets and at
+  ff_cold midway between bands 2 and 3, and jtf_bandwidth at ss_cold with 15.10 MHz and Kvco 152.9 MHz/V. tt and
+  ss_hot met every row.
+- The planted band-search slip (tests/faults/band_search_slip.patch) was applied to a copy and the model run on the
+  hand-written parameters: no target locked (lock_us 150 at all five) and each tracking run made over 620000 errors
+  in its 10^6 bits.
