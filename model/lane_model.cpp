@@ -291,6 +291,7 @@ void LaneModel::detect(double c, bool pump_on) {
             break;
         if (pump_on) {
             if (auto x = front_.crossing(victim_, aggressor_, next_edge_)) {
+                // latch-input noise moves the crossing by its voltage over the slope
                 double t = x->time_s;
                 if (stimulus_.noise && p_.noise_v_rms > 0)
                     t += std::clamp(-p_.noise_v_rms * noise_.gaussian() / x->slope_v_per_s, -0.25 * ui, 0.25 * ui);
