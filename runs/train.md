@@ -101,3 +101,11 @@ bits simulated.
 - The planted band-search slip (tests/faults/band_search_slip.patch) was applied to a copy and the model run on the
   hand-written parameters: no target locked (lock_us 150 at all five) and each tracking run made over 620000 errors
   in its 10^6 bits.
+
+## 6 After the logic repairs, in CI
+
+The misses of sections 1 to 5 came from targets at the bottom of a band's window and from an FLL that crept near
+the VCO's knee. Both were mended in the logic (design notes 10.6 and 10.7). In the clean-clone CI at commit 9d1d1ee
+(Clean-clone CI run 3, section 3) lock_us is 40.24, 42.55, 41.01 and 43.36 us at tt, ss_hot, ss_cold and ff_cold,
+every other locked train row holds at every corner, and jtf_bandwidth still misses at ss_cold (13.53 MHz against 13),
+where Kvco at lock is 136.3 MHz/V. The bench cost 117 to 138 CPU s a corner there, 11.5 to 12.4 s of it the model.
