@@ -22,56 +22,81 @@ block of the data path is hand-written SPICE on the kit's devices.
 
 ## 2 Verification of the lane
 
-The lane bench (incleva/lane.py) runs the whole data path on transistors at each corner. It first characterises
-the VCO inside the lane's own clock path, with vctrl forced, to find the band and vctrl for 625 MHz within 0.05 %.
-The ring then starts from a snapshot of that steady oscillation, and the PRBS7 source is timed from the
-snapshot's clock edges and the front end's measured data delay, so 32 bits of settling are enough before 128 bits
-are compared at the demultiplexer outputs. The far-end driver, the aggressor pair, 40 mVpp of 50 MHz ripple
-through the package and seeded input-referred noise sized from the CTLE's .noise run are the bench's only ideal
-sources.
+The lane is verified in three layers. Block benches judge each block at the four corners. A bit-level C++ model
+(model/) steps one bit at a time around the Verilated training logic (rtl/), on parameters that incleva/characterise.py
+measures from the transistors at the same corner in the same run: the VCO's frequency over band and vctrl on the real
+bias and loads with its pushing, the detector and pump as net charge per data transition against phase, the FLL
+legs, the filter, vwin's thresholds, vctrl's leakage in idle, and the front end's pulse and crosstalk responses,
+limiting and noise. The train bench trains the lane from reset on the model, wakes it from idle and tracks data
+300 ppm off. The lane bench characterises and trains again, takes the band and vctrl at which the logic locked on
+the model, starts the transistor ring from a snapshot of its steady oscillation at those codes, and times the PRBS7
+source so that the data starts 0.2 UI from the detector's zero. The loop must pull that phase in during 32 bits of
+settling, and then 128 bits are compared at the demultiplexer outputs. The far-end driver, the aggressor pair,
+40 mVpp of 50 MHz ripple through the package and seeded input-referred noise are the bench's only ideal sources. The
+logic bench runs the Icarus reset test and 20 self-checking cases that close the logic's loops around the model on
+the characterisations recorded at the four corners (runs/characterise/).
 
 ## 3 Results
 
-Every figure below comes from the clean-clone CI run of 2026-12-21 (`.ci/run`, whole `signoff run`, recorded in
-runs/ci_run_2.md), on the schematic of every block (transistors, with estimated wire loads, no layout). No figure
-comes from a model yet: the bit-level model is not built. Limits are the specification's, in
-signoff/incleva.limits.toml, except the rows marked as the project's own.
+Every figure below comes from the clean-clone CI run of 2026-12-21 at commit 9d1d1ee (`.ci/run`, whole
+`signoff run`, recorded in runs/ci_run_3.md). Figures marked model come from the bit-level model on parameters
+characterised from the schematic in the same bench run; every other figure comes from the schematic of every block
+(transistors, with estimated wire loads, no layout). Limits are the specification's, in signoff/incleva.limits.toml,
+except the rows marked as the project's own. Error counts from the model are estimates, with 1.5 ps rms of random
+jitter, the corner's measured noise (0.23 to 0.26 mV rms at the latch input) and the lane's ripple assumed.
 
-| Row | Figure | Limit | Corners | State |
-|---|---|---|---|---|
-| lane_prbs_tt | 0 bit errors in 128 compared bits | 0 | tt | met |
-| lane_prbs | 0 errors in 128 bits at every corner | 0 | all four | met |
-| lane_bits | 128 bits after 32 of settling | at least 127 | all four | met |
-| eye_height | 579, 514, 562 and 503 mVppd (tt, ss_hot, ss_cold, ff_cold) | at least 60 | all four | met |
-| eye_width | 0.810, 0.796, 0.822 and 0.865 UI | at least 0.55 | all four | met |
-| energy | 20.7 pJ/bit | at most 47 | tt | met |
-| channel_loss | 6.153 dB at 625 MHz | 6.0 to 6.3 | tt | met |
-| channel_xtalk | -29.04 dB | -30 to -28 | tt | met |
-| channel_pulse | 0.107 % | at most 5 | tt | met |
-| cp_mismatch | 0.98 % worst (ss_hot) | at most 5 | all four | met |
-| cp_mismatch_mc | 9.10 % worst of 30 samples, after three recorded attempts | at most 5 | tt | pending |
-| vco_cover_low | 542.6 MHz worst (ff_cold) | at most 560 | all four | met on the schematic |
-| vco_cover_high | 723.3 MHz worst (ss_hot) | at least 700 | all four | met on the schematic |
-| vco_pushing | 1.45 %/100 mV worst (ss_cold), on the real bias and loads | at most 2 | all four | met on the schematic |
-| pd_gain (own) | 49.5 to 65.0 uA/UI | 35 to 70 | all four | met |
-| pd_zero_phase (own) | -0.018 to -0.002 UI | -0.1 to 0.1 | all four | met |
-| pd_gain_tt_range (own) | 49.8 to 58.9 uA/UI | 35 to 70 | tt at -40 and 105 C, 1.71 to 1.89 V | met |
-| pd_zero_phase_tt_range (own) | -0.013 to -0.003 UI | -0.1 to 0.1 | as above | met |
-| pd_gain_ff_hot_lowv (own) | 47.9 uA/UI | 35 to 70 | ff_cold's process and passives at 105 C, 1.71 V | met |
-| pd_zero_phase_ff_hot_lowv (own) | +0.016 UI | -0.1 to 0.1 | as above | met |
-| demux_order (own) | words in order from all four wdiv states | 1 | tt | met |
-| demux_order_tt_hot_lowv (own) | words in order from all four wdiv states | 1 | tt at 105 C, 1.71 V | met |
+| Row | Figure | Limit | Corners | Source | State |
+|---|---|---|---|---|---|
+| lane_prbs_tt | 0 bit errors in 128 compared bits | 0 | tt | schematic | met |
+| lane_prbs | 0 errors in 128 bits at every corner, on the model's codes, from a 0.2 UI start | 0 | all four | schematic | met |
+| lane_bits | 128 bits after 32 of settling | at least 127 | all four | schematic | met |
+| eye_height | 607, 433, 586 and 502 mVppd (tt, ss_hot, ss_cold, ff_cold) | at least 60 | all four | schematic | met |
+| eye_width | 0.896, 0.634, 0.876 and 0.720 UI | at least 0.55 | all four | schematic | met |
+| energy | 20.7 pJ/bit | at most 47 | tt | schematic | met |
+| model_eye | 6.7, 17.8, 3.8 and 8.4 % | at most 20 | all four | model and schematic | met |
+| lane_phase_end (own) | 0.062, 0.068, 0.039 and 0.078 UI | within 0.1 | all four | schematic | met |
+| lock_time | 40.2, 42.5, 41.0 and 43.4 us | at most 50 | all four | model | met |
+| relock_time | 1.70 us after idles of 0.5, 1.5 and 10 ms and wakes through a refresh | at most 2 | all four | model | met |
+| track_plus, track_minus | 0 errors in 1e6 bits at +300 and -300 ppm | 0 | all four | model estimate | met |
+| track_bits | 1e6 | at least 1e6 | all four | model | met |
+| jitter_tolerance (stretch) | 0.554, 0.712, 0.783 and 0.485 UIpp at 5 MHz | at least 0.4 | all four | model estimate | met |
+| jtf_bandwidth (own) | 11.9, 8.9, 13.5 and 7.8 MHz | 4 to 13 | all four | model | pending (ss_cold) |
+| jtf_peaking (own) | 0.40, 0.38, 0.49 and 0.58 dB | at most 1.1 | all four | model | met |
+| logic_failures | 3 failed checks of 175 in 20 cases | 0 | tt | model | pending |
+| logic_no_band | 3 cases raise no-band correctly | at least 1 | tt | model | met |
+| logic_lock_cases (own) | 0 failed checks in the four lock cases | 0 | tt | model | met |
+| reset_unknown, reset_checked | 0 unknown of 64 output bits | 0, at least 30 | tt | Icarus | met |
+| vwin_low, vwin_high (own) | 0.595 to 0.606 V and 1.093 to 1.107 V | 0.575 to 0.625, 1.075 to 1.125 | all four | schematic | met |
+| vwin hysteresis and supply (own) | 12.4 to 13.8 mV, at most 8.9 uA | 5 to 30 mV, at most 50 uA | all four | schematic | met |
+| channel_loss | 6.153 dB at 625 MHz | 6.0 to 6.3 | tt | channel model | met |
+| channel_xtalk | -29.04 dB | -30 to -28 | tt | channel model | met |
+| channel_pulse | 0.107 % | at most 5 | tt | channel model | met |
+| cp_mismatch | 0.98 % worst (ss_hot) | at most 5 | all four | schematic | met |
+| cp_mismatch_mc | 9.10 % worst of 30 samples, after three recorded attempts | at most 5 | tt | schematic | pending |
+| vco_cover_low | 542.6 MHz worst (ff_cold) | at most 560 | all four | schematic | met on the schematic |
+| vco_cover_high | 723.3 MHz worst (ss_hot) | at least 700 | all four | schematic | met on the schematic |
+| vco_pushing | 1.45 %/100 mV worst (ss_cold), on the real bias and loads | at most 2 | all four | schematic | met on the schematic |
+| pd_gain (own) | 49.5 to 65.0 uA/UI | 35 to 70 | all four | schematic | met |
+| pd_zero_phase (own) | -0.018 to -0.002 UI | -0.1 to 0.1 | all four | schematic | met |
+| pd_gain_tt_range (own) | 49.8 to 58.9 uA/UI | 35 to 70 | tt at -40 and 105 C, 1.71 to 1.89 V | schematic | met |
+| pd_zero_phase_tt_range (own) | -0.013 to -0.003 UI | -0.1 to 0.1 | as above | schematic | met |
+| pd_gain_ff_hot_lowv (own) | 47.9 uA/UI | 35 to 70 | ff_cold's process and passives at 105 C, 1.71 V | schematic | met |
+| pd_zero_phase_ff_hot_lowv (own) | +0.016 UI | -0.1 to 0.1 | as above | schematic | met |
+| demux_order (own) | words in order from all four wdiv states | 1 | tt | schematic | met |
+| demux_order_tt_hot_lowv (own) | words in order from all four wdiv states | 1 | tt at 105 C, 1.71 V | schematic | met |
 
-The training, tracking, model agreement, logic and flow rows wait for the model, the logic and the flow, and stand
-in signoff/pending with every other open item. The VCO rows hold the schematic until the VCO is drawn.
+The three failed logic checks are targets 0.6 and 0.8 step beyond an end band, which inside vwin's window the end
+bands cannot reach, and the jitter-transfer bandwidth misses at ss_cold where Kvco at lock is 136 MHz/V. Both stand
+in signoff/pending with every other open item, as do the flow rows. The VCO rows hold the schematic until the VCO is
+drawn. The three planted faults (a pump cascode slip, a band-search comparison slip and a VCO band-capacitor slip)
+are each caught by their row.
 
 Each block's shortest bench was also run at twelve crossed corners that mix process, passives, supply and
-temperature beyond the locked four (runs/crossed.md). Every row holds there; the CTLE's peaking and the latch swing
-with low passives, and the VCO's overlap, pushing and Kvco targets, miss the plan's block targets and are listed in
-signoff/pending.
+temperature beyond the locked four (runs/crossed.md, runs/vwin.md). Every row holds there except vwin's thresholds
+at four of them; those and the plan targets that miss are listed in signoff/pending.
 
-The whole CI costs 39 CPU minutes and 350 s of wall time on 8 cores, and 32 CPU minutes and 16 minutes of wall
-time on two; the lane costs 0.73 to 1.17 CPU s a bit (runs/ci_run_2.md).
+The whole CI costs 52 CPU minutes and 733 s of wall time on 8 cores. A corner of the lane costs 213 to 248 CPU s,
+of the train bench 117 to 138 CPU s (runs/ci_run_3.md).
 
 ## 4 Use
 
@@ -82,6 +107,9 @@ Two commands do all the set-up on a fresh machine with the tools below:
 | `make lane` | the lane at tt on transistors, printing its figures and writing doc/img/eye_tt.png |
 | `make test` | what CI runs: the unit tests, `signoff run signoff/incleva.toml` whole, then signoff/pending |
 
+`make model` builds the bit-level model (build/model/incleva_model) from rtl/ and model/ with Verilator and g++, and
+`build/model/incleva_model train runs/characterise/tt.params` runs the train figures on a recorded characterisation
+in about 15 CPU s. `make characterise` records the characterisation at the four corners under runs/characterise/.
 `make bench BENCH=vco CORNER=ss_cold` runs one bench at one corner, and `make corners BENCH=vco` records a bench at
 every corner under runs/. `make crossed` runs each block's shortest bench at the twelve crossed corners of
 corners/crossed.toml and records them under runs/crossed/ (about 2 CPU hours; runs/crossed.md), and `make interior`
@@ -91,7 +119,8 @@ under runs/.
 The project needs `signoff`, the sign-off command of this machine, which judges every figure against the locked
 limits in signoff/incleva.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed stands in signoff/pending with its reason. The project also needs ngspice
-and the SKY130 kit under PDK_ROOT, and Python 3 with the packages of requirements.txt.
+and the SKY130 kit under PDK_ROOT, Verilator, Icarus Verilog, Yosys and g++ for the logic and the model, and
+Python 3 with the packages of requirements.txt.
 
 ## 5 Layout of the repository
 
@@ -100,8 +129,10 @@ and the SKY130 kit under PDK_ROOT, and Python 3 with the packages of requirement
 | cells/ | leaf blocks, one subcircuit a file |
 | levels/ | the detector and the lane top, levels above the cells |
 | benches/ | ngspice decks of the block benches, and the channel fixture |
-| incleva/ | measurement code and the lane bench |
-| tests/ | unit tests of the measurement code, and planted faults |
+| rtl/ | the training logic, SystemVerilog, one module a file |
+| model/ | the bit-level C++ model around the Verilated logic |
+| incleva/ | measurement code, the characterisation, and the train, lane, vwin and logic benches |
+| tests/ | unit tests, testbenches of the logic, generated logic-bench cases and planted faults |
 | tools/ | plot generators and the crossed-corner sweep |
 | corners/ | the crossed corners, a configuration that includes the sign-off one |
 | doc/ | design review, design notes and plots |
