@@ -6,8 +6,12 @@ Reference pulses drive a glitch-free charge pump into a series-RC loop filter. T
 ring VCO at 625 MHz with sixteen switched-capacitor bands. The detector's second latches give the retimed even and
 odd bits, which CML-to-CMOS converters and two 1:4 demultiplexers hand to the logic as 8 bits at 156.25 MHz. The
 even demultiplexer is clocked on the rising crossing of the 625 MHz clock and the odd one on the falling crossing,
-each from its own converter, so five converters sit on the clock, data and VCO lines. Every
-block of the data path is hand-written SPICE on the kit's devices.
+each from its own converter, so five converters sit on the clock, data and VCO lines. A window monitor (vwin)
+tells the logic when vctrl leaves 0.6 to 1.1 V. Every block of the data path is hand-written SPICE on the kit's
+devices. The SystemVerilog logic trains the lane against the 78.125 MHz reference (a binary band search with a
+fifth count, FLL bursts on the pump's own 16 uA legs to within 0.2 %, then the detector), keeps a lock that needs
+both the count within 0.1 % and vctrl inside the window, runs idle and wake with a refresh every 0.5 ms, checks
+PRBS7 and PRBS31, and hands out 16-bit words on a 78.125 MHz word clock with APB registers and sticky errors.
 
 ## 1 Block diagram
 
