@@ -2,7 +2,6 @@
 # logic.py  -  logic bench: Icarus reset test and model cases
 # ==============================================================================
 
-import fcntl
 import os
 import re
 import resource
@@ -11,13 +10,13 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from incleva.train import build_model
+
 ROOT = Path(__file__).resolve().parents[1]
 FILE_LIST = ROOT / "rtl" / "files.f"
 RESET_BENCH = ROOT / "tests" / "rtl" / "reset_tb.sv"
 RESET_FIGURES = ("reset_unknown_bits", "reset_checked_bits")
 CASE_LIST = ROOT / "tests" / "cases" / "logic_cases.list"
-MODEL = Path("build") / "model" / "incleva_model"
-BUILD_LOCK = Path("build") / "model.lock"
 CASE_FIGURES = ("checks", "failures", "no_band_case")
 LOCK_CASE = "lock_"          # training from reset on one corner's recorded parameters
 
@@ -107,28 +106,6 @@ def reset_test(folder, sources=None, bench=None):
 # ------------------------------------------------------------------------------
 # Model cases
 # ------------------------------------------------------------------------------
-
-
-def build_model(root=ROOT):
-    """make model in root under an exclusive lock on build/model.lock.
-
-    The train bench takes the same lock, so benches started together build
-    once, and a tree patched by a planted fault rebuilds before it runs.
-    """
-    root = Path(root)
-    lock = root / BUILD_LOCK
-    lock.parent.mkdir(parents=True, exist_ok=True)
-    with open(lock, "w") as handle:
-        fcntl.flock(handle, fcntl.LOCK_EX)
-        result = subprocess.run(["make", "--no-print-directory", "model"], cwd=root,
-                                capture_output=True, text=True)
-    if result.returncode != 0:
-        tail = (result.stdout + result.stderr).strip().splitlines()[-5:]
-        raise RuntimeError("make model failed: " + " | ".join(tail))
-    binary = root / MODEL
-    if not binary.is_file():
-        raise RuntimeError(f"make model left no {binary}")
-    return binary
 
 
 def case_files(listing=None):
@@ -227,7 +204,7 @@ def main(argv):
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic" / "bench"))
     try:
         figures = reset_test(folder / "reset")
-        binary = build_model()
+        binary = build_model(ROOT)
         cases = case_files()
     except (OSError, RuntimeError, ValueError) as error:
         print(f"logic bench: {error}", file=sys.stderr)

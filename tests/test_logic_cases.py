@@ -44,7 +44,7 @@ def make(target):
 
 @pytest.fixture(scope="module")
 def model():
-    return logic.build_model()
+    return logic.build_model(logic.ROOT)
 
 
 @pytest.fixture(scope="module")
