@@ -75,4 +75,8 @@ logic_lock_cases, and the VCO band-capacitor slip by lock_time.
 
 ## 5 Commits after the run
 
-The commits after 9103041's parent 9d1d1ee change documents and records, and one comment in model/lane_model.cpp.
+The commits after 9d1d1ee change documents and records, one comment in model/lane_model.cpp, and one piece of code:
+the logic bench now builds the model through the train bench's build_model instead of its own copy of it. After
+that change the logic bench's unit tests, the train bench's and the Icarus bench tests passed (61 tests), and
+`python3 -m incleva.logic` gave the same figures as in this run (20 cases, 175 checks, 3 failures, 3 no-band cases,
+0 lock-case failures). The whole CI was not run again on the final commit.
