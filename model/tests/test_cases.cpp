@@ -8,19 +8,9 @@
 
 #include "../blocks.h"
 #include "../cases.h"
+#include "expect.h"
 
 namespace {
-
-int failures = 0;
-int checks   = 0;
-
-void expect(bool good, const std::string& what) {
-    ++checks;
-    if (!good) {
-        ++failures;
-        std::printf("FAIL %s\n", what.c_str());
-    }
-}
 
 // ------------------------------------------------------------------------------
 // Word check
@@ -151,6 +141,5 @@ int main() {
     words_in_order();
     slip_and_error();
     case_file();
-    std::printf("%d of %d checks failed\n", failures, checks);
-    return failures == 0 ? 0 : 1;
+    return summary();
 }

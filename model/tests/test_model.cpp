@@ -15,19 +15,9 @@
 #include "../params.h"
 #include "../scenarios.h"
 #include "standin_logic.h"
+#include "expect.h"
 
 namespace {
-
-int failures = 0;
-int checks   = 0;
-
-void expect(bool good, const std::string& what) {
-    ++checks;
-    if (!good) {
-        ++failures;
-        std::printf("FAIL %s\n", what.c_str());
-    }
-}
 
 void near(double got, double want, double tolerance, const std::string& what) {
     expect(std::fabs(got - want) <= tolerance,
@@ -336,6 +326,5 @@ int main(int argc, char** argv) {
     window_and_prbs(p);
     garbled(text);
     harness(p);
-    std::printf("%d of %d checks failed\n", failures, checks);
-    return failures ? 1 : 0;
+    return summary();
 }
