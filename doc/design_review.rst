@@ -609,10 +609,11 @@ their own runs. The figures are those of the clean-clone CI of 2026-12-21
        (signoff/pending, crossed_vwin).
    * - G10
      - The characterisation prints its CPU seconds by step.
-     - Covered in CI: the characterisation takes 92 to 108 CPU s a corner
-       against 180, the train bench 117 to 138 s and the lane 213 to 248 s
-       against 420 (Clean-clone CI run 3, section 2). Run one at a time on a
-       loaded machine the same benches gave up to twice that.
+     - Open: in one clean-clone run the characterisation took 92 to 108 CPU s
+       a corner against 180, the train bench 117 to 138 s and the lane 213 to
+       248 s against 420, and in the next run the same benches took about
+       twice that, the lane 439 to 594 s (Clean-clone CI run 3, sections 2 and
+       6; signoff/pending, cpu_budget).
 
 The plan's lock budget of 44.3 us with the FLL ending at its time-out holds
 only if the FLL finishes just at 20 us: a real time-out reruns the band

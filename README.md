@@ -99,8 +99,9 @@ Each block's shortest bench was also run at twelve crossed corners that mix proc
 temperature beyond the locked four (runs/crossed.md, runs/vwin.md). Every row holds there except vwin's thresholds
 at four of them; those and the plan targets that miss are listed in signoff/pending.
 
-The whole CI costs 52 CPU minutes and 733 s of wall time on 8 cores. A corner of the lane costs 213 to 248 CPU s,
-of the train bench 117 to 138 CPU s (runs/ci_run_3.md).
+The whole CI cost 52 CPU minutes and 733 s of wall time on 8 cores in one run and 99 CPU minutes and 1446 s in the
+next, with the same figures. A corner of the lane costs 213 to 594 CPU s and of the train bench 117 to 190 CPU s
+(runs/ci_run_3.md), against the plan's 420 and 180.
 
 ## 4 Use
 

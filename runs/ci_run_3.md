@@ -80,3 +80,20 @@ the logic bench now builds the model through the train bench's build_model inste
 that change the logic bench's unit tests, the train bench's and the Icarus bench tests passed (61 tests), and
 `python3 -m incleva.logic` gave the same figures as in this run (20 cases, 175 checks, 3 failures, 3 no-band cases,
 0 lock-case failures). The whole CI was not run again on the final commit.
+
+## 6 Second whole run, on the final code
+
+The whole CI was run once more on a clean clone at commit d6605be, after the logic bench's build change and the
+model tests' shared check counter. It exited 0 with SIGNOFF OPEN, every row gave the same figure as in section 3,
+and the three faults were caught. It took 1446 s of wall time and 5797 s user, 119 s system (98.6 CPU minutes) on
+8 cores: the spec check 743 s and the faults 534 s. The same benches cost about twice the CPU seconds of the first
+run, with nothing else running on the machine but one stray build of an aborted run in its first seconds.
+
+| Bench | tt | ss_hot | ss_cold | ff_cold | Budget |
+|---|---|---|---|---|---|
+| train | 165.6 | 158.9 | 180.5 | 190.2 | 180 |
+| lane | 497.9 | 439.2 | 465.7 | 593.8 | 420 |
+| logic | 20.0 | | | | 180 |
+
+The CPU seconds of a bench therefore vary by a factor of two between runs on this machine. On the second run the lane
+is over its budget at every corner and the train bench at ss_cold and ff_cold (signoff/pending, cpu_budget).
