@@ -4,14 +4,16 @@ cp bench: charge-pump static currents and headroom
 * ==============================================================================
 
 * ------------------------------------------------------------------------------
-* Bias fixture (stands in for the bias block)
+* Bias cell
 * ------------------------------------------------------------------------------
+* One bias cell feeds all five pumps, which draw no DC current from vbn or vbp.
 vsup  vdd   0     {vdd}
-ibn   vdd   vbn   50u
-xbn   vbn   vbn   0     0     sky130_fd_pr__nfet_01v8  w=4  l=0.5  ad=1.16  as=1.16  pd=8.58   ps=8.58
-ibp   vbp   0     50u
-xbp   vbp   vbp   vdd   vdd   sky130_fd_pr__pfet_01v8  w=8  l=0.5  ad=2.32  as=2.32  pd=16.58  ps=16.58
-vpk   vpark 0     0.85
+xbias en    vbn   vbp   vcm   vpark vdd   0     bias
+
+* unit probe, drain held at its gate as in a diode
+eun   unx   0     vbn   0     1
+vun   unx   un    0
+xun   un    vbn   0     0     sky130_fd_pr__nfet_01v8  w=4  l=0.5  ad=1.16  as=1.16  pd=8.58   ps=8.58
 
 * ------------------------------------------------------------------------------
 * Static levels
@@ -69,7 +71,7 @@ set wr_vecnames
 * points, because ngspice cannot continue a sweep from an operating point that
 * needed gmin stepping. The 2 ns step cap keeps trapezoidal ringing off the
 * cascode nodes. Steps of 20 ns left a numerical ring of 0.2 % on the currents.
-save vc i(vm1) i(vm3) i(vm4) i(vm5) i(vm6) i(vs1) i(vs5) i(vs6)
+save vc i(vm1) i(vm3) i(vm4) i(vm5) i(vm6) i(vs1) i(vs5) i(vs6) i(vun)
 + @m.x1.xmpd.msky130_fd_pr__pfet_01v8[vds] @m.x1.xmpd.msky130_fd_pr__pfet_01v8[vdsat]
 + @m.x1.xmpt.msky130_fd_pr__pfet_01v8[vds] @m.x1.xmpt.msky130_fd_pr__pfet_01v8[vdsat]
 + @m.x1.xmpc.msky130_fd_pr__pfet_01v8[vds] @m.x1.xmpc.msky130_fd_pr__pfet_01v8[vdsat]
@@ -85,6 +87,7 @@ let ifdn1  = -i(vm4)
 let ioff1  = (vc lt 0.85) * i(vm5) + (vc ge 0.85) * i(vm6)
 let idd1   = -i(vs1)
 let iddoff1 = -(vc lt 0.85) * i(vs5) - (vc ge 0.85) * i(vs6)
+let iunit1 = i(vun)
 let mpd1  = abs(@m.x1.xmpd.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.x1.xmpd.msky130_fd_pr__pfet_01v8[vdsat])
 let mpt1  = abs(@m.x1.xmpt.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.x1.xmpt.msky130_fd_pr__pfet_01v8[vdsat])
 let mpc1  = abs(@m.x1.xmpc.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.x1.xmpc.msky130_fd_pr__pfet_01v8[vdsat])
@@ -93,7 +96,7 @@ let mpqo1 = abs(@m.x1.xmpqo.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.x1.xmpqo.msk
 let mno1  = @m.x1.xmno.msky130_fd_pr__nfet_01v8[vds] - @m.x1.xmno.msky130_fd_pr__nfet_01v8[vdsat]
 let mnc1  = @m.x1.xmnc.msky130_fd_pr__nfet_01v8[vds] - @m.x1.xmnc.msky130_fd_pr__nfet_01v8[vdsat]
 let mntd1 = @m.x1.xmntd.msky130_fd_pr__nfet_01v8[vds] - @m.x1.xmntd.msky130_fd_pr__nfet_01v8[vdsat]
-linearize vc i1 ifup1 ifdn1 ioff1 idd1 iddoff1 mpd1 mpt1 mpc1 mntu1 mpqo1 mno1 mnc1 mntd1
+linearize vc i1 ifup1 ifdn1 ioff1 idd1 iddoff1 iunit1 mpd1 mpt1 mpc1 mntu1 mpqo1 mno1 mnc1 mntd1
 
 * ------------------------------------------------------------------------------
 * Means over the last 24 ns of each step
@@ -103,7 +106,7 @@ linearize vc i1 ifup1 ifdn1 ioff1 idd1 iddoff1 mpd1 mpt1 mpc1 mntu1 mpqo1 mno1 m
 * rising half, down-side figures from the falling half, listed here in rising
 * vctrl.
 let vctrl = vector(15)
-foreach name iup ifup ifdn ioff idd iddoff mpd mpt mpc mntu idn mpqo mno mnc mntd
+foreach name iup ifup ifdn ioff idd iddoff iunit mpd mpt mpc mntu idn mpqo mno mnc mntd
   let $name = vector(15)
 end
 let k = 0
@@ -116,6 +119,7 @@ foreach n 39 91 143 195 247 299 351 403 455 507 559 611 663 715 767
   let ioff[k]   = mean(ioff1[m, $n])
   let idd[k]    = mean(idd1[m, $n])
   let iddoff[k] = mean(iddoff1[m, $n])
+  let iunit[k]  = mean(iunit1[m, $n])
   let mpd[k]    = mean(mpd1[m, $n])
   let mpt[k]    = mean(mpt1[m, $n])
   let mpc[k]    = mean(mpc1[m, $n])
@@ -133,7 +137,9 @@ foreach n 1695 1643 1591 1539 1487 1435 1383 1331 1279 1227 1175 1123 1071 1019 
   let k = k + 1
 end
 setscale vctrl
-wrdata cp_dc.txt iup idn ifup ifdn ioff idd iddoff mpd mpt mpc mntu mpqo mno mnc mntd
+wrdata cp_dc.txt iup idn ifup ifdn ioff idd iddoff iunit mpd mpt mpc mntu mpqo mno mnc mntd
+
+shell python3 $ROOT/incleva/cputime.py ngspice_cpu
 
 .endc
 .end

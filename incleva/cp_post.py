@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from incleva import cputime
 from incleva.waves import WaveError, column, read_wrdata, run_post
 
 VCTRL_MIN = 0.5
@@ -15,13 +16,13 @@ VCTRL_TYPICAL = 0.85
 HEADROOM_DEVICES = ("mpd", "mpt", "mpc", "mntu", "mpqo", "mno", "mnc", "mntd")
 
 BASELINE_WINDOW = (0.2e-9, 0.9e-9)
-ERROR_WINDOW = (0.8e-9, 6.8e-9)
+ERROR_WINDOW = (0.8e-9, 40.8e-9)
 ERROR_EDGE = 1.02e-9
-REFERENCE_WINDOW = (6.8e-9, 12.8e-9)
-REFERENCE_EDGE = 7.02e-9
-PARK_EDGE = 10.1e-9
-PARK_VOLTAGE = 0.85
+REFERENCE_WINDOW = (40.8e-9, 80.8e-9)
+REFERENCE_EDGE = 41.02e-9
+PARK_EDGE = 100.1e-9
 PARK_BAND = 0.01
+PARK_PAIRS = (("v(lfa)", "v(vparka)"), ("v(lfb)", "v(vparkb)"))
 
 
 # ------------------------------------------------------------------------------
@@ -60,6 +61,7 @@ def static_figures(table):
         "ifll_up_ua": at_vctrl(vctrl, column(table, "ifup")[inside], VCTRL_TYPICAL) * 1e6,
         "ifll_dn_ua": at_vctrl(vctrl, column(table, "ifdn")[inside], VCTRL_TYPICAL) * 1e6,
         "idd_ua": at_vctrl(vctrl, column(table, "idd")[inside], VCTRL_TYPICAL) * 1e6,
+        "iunit_ua": at_vctrl(vctrl, column(table, "iunit")[inside], VCTRL_TYPICAL) * 1e6,
         "idd_off_ua": float(np.max(column(table, "iddoff")[inside])) * 1e6,
         "leak_off_na": float(np.max(np.abs(column(table, "ioff")[inside]))) * 1e9,
     }
@@ -118,8 +120,9 @@ def transient_figures(pulse, park):
     q_error, t_error = pulse_charge(time, current, ERROR_WINDOW, standing)
     q_reference, t_reference = pulse_charge(time, current, REFERENCE_WINDOW, standing)
     park_time = column(park, park["_scale"])
-    settle = max(settle_time(park_time, column(park, name), PARK_VOLTAGE, PARK_BAND, PARK_EDGE)
-                 for name in ("v(lfa)", "v(lfb)"))
+    targets = [float(column(park, source)[-1]) for _, source in PARK_PAIRS]
+    settle = max(settle_time(park_time, column(park, filter_node), target, PARK_BAND, PARK_EDGE)
+                 for (filter_node, _), target in zip(PARK_PAIRS, targets))
     return {
         "error_charge_fc": q_error * 1e15,
         "error_t90_ps": (t_error - ERROR_EDGE) * 1e12,
@@ -127,6 +130,7 @@ def transient_figures(pulse, park):
         "reference_t90_ps": (t_reference - REFERENCE_EDGE) * 1e12,
         "standing_na": standing * 1e9,
         "park_settle_ns": settle * 1e9,
+        "vpark_v": min(targets),
     }
 
 
@@ -140,12 +144,20 @@ def load(folder, name):
     return table
 
 
+def cpu_seconds(folder):
+    try:
+        return cputime.read_seconds(folder)
+    except ValueError as error:
+        raise WaveError(str(error)) from None
+
+
 def static(folder):
-    return static_figures(load(folder, "cp_dc.txt"))
+    return static_figures(load(folder, "cp_dc.txt")) | {"cpu_seconds": cpu_seconds(folder)}
 
 
 def pulse(folder):
-    return transient_figures(load(folder, "cp_pulse.txt"), load(folder, "cp_park.txt"))
+    figures = transient_figures(load(folder, "cp_pulse.txt"), load(folder, "cp_park.txt"))
+    return figures | {"cpu_seconds": cpu_seconds(folder)}
 
 
 def main(part="static"):
