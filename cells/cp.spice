@@ -43,16 +43,16 @@ XMPNT    nt    en    vdd   vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1 
 * ------------------------------------------------------------------------------
 * Cascode and reference bias
 * ------------------------------------------------------------------------------
-XRA      vdd   vru              sky130_fd_pr__res_generic_po w=0.5   l=136                                                 $ 12 k, 0.30 V at 25 uA
-XMPBU    vcu   vcu   vru   vdd  sky130_fd_pr__pfet_01v8     w=4     l=0.15 nf=2  ad=1.16   as=1.16   pd=9.16    ps=9.16    $ finger density of every PMOS cascode at its on current
-XMNBU    vcu   vbn   nt    vss  sky130_fd_pr__nfet_01v8     w=1     l=0.5  nf=1  ad=0.29   as=0.29   pd=2.58    ps=2.58    $ 12.5 uA
-XMNRU    vru   vbn   nt    vss  sky130_fd_pr__nfet_01v8     w=1     l=0.5  nf=1  ad=0.29   as=0.29   pd=2.58    ps=2.58    $ 12.5 uA
-XMPBD    vcd   pge   vdd   vdd  sky130_fd_pr__pfet_01v8     w=1.6   l=0.5  nf=1  ad=0.464  as=0.464  pd=3.78    ps=3.78    $ 10 uA
-XMNBD    vcd   vcd   vrd   vss  sky130_fd_pr__nfet_01v8     w=3.2   l=0.25 nf=1  ad=0.928  as=0.928  pd=6.98    ps=6.98    $ density of every NMOS cascode at its on current
-XRD      vrd   vss              sky130_fd_pr__res_generic_po w=0.5   l=214                                                 $ 26 k, down amplifier target 0.26 V
+XRA      vdd   vru              sky130_fd_pr__res_generic_po w=0.5   l=136                                                 $ 14.8 kohm without heads, 0.31 V at 21 uA
+XMPBU    vcu   vcu   vru   vdd  sky130_fd_pr__pfet_01v8     w=4     l=0.15 nf=2  ad=1.16   as=1.16   pd=9.16    ps=9.16    $ current density of MPRC, MPQC and MPQOC
+XMNBU    vcu   vbn   nt    vss  sky130_fd_pr__nfet_01v8     w=1     l=0.5  nf=1  ad=0.29   as=0.29   pd=2.58    ps=2.58    $ 10.2 uA
+XMNRU    vru   vbn   nt    vss  sky130_fd_pr__nfet_01v8     w=1     l=0.5  nf=1  ad=0.29   as=0.29   pd=2.58    ps=2.58    $ 11.0 uA
+XMPBD    vcd   pge   vdd   vdd  sky130_fd_pr__pfet_01v8     w=1.6   l=0.5  nf=1  ad=0.464  as=0.464  pd=3.78    ps=3.78    $ 11.5 uA
+XMNBD    vcd   vcd   vrd   vss  sky130_fd_pr__nfet_01v8     w=3.2   l=0.25 nf=1  ad=0.928  as=0.928  pd=6.98    ps=6.98    $ 3.6 uA/um, near the 3.0 uA/um of the NMOS cascodes
+XRD      vrd   vss              sky130_fd_pr__res_generic_po w=0.5   l=214                                                 $ 23.2 kohm without heads, 0.27 V at 11.5 uA, target of the down amplifier
 
 * ------------------------------------------------------------------------------
-* Pump reference, 50 uA
+* Pump reference, 48 uA
 * ------------------------------------------------------------------------------
 XMNPR    pr    vbn   nm    vss  sky130_fd_pr__nfet_01v8     w=4     l=0.5  nf=1  ad=1.16   as=1.16   pd=8.58    ps=8.58    $ one bias unit
 XMNMS    nm    men   vss   vss  sky130_fd_pr__nfet_01v8     w=16    l=0.15 nf=2  ad=4.64   as=4.64   pd=33.16   ps=33.16   $ main legs follow en and not sel
@@ -62,24 +62,24 @@ XMPRC    pr    vcu   kr    vdd  sky130_fd_pr__pfet_01v8     w=16    l=0.15 nf=8 
 XMPQ     kq    pr    vdd   vdd  sky130_fd_pr__pfet_01v8     w=128   l=2    nf=4  ad=37.12  as=37.12  pd=258.32  ps=258.32  $ matched to MPR
 XMPQC    dg    vcu   kq    vdd  sky130_fd_pr__pfet_01v8     w=16    l=0.15 nf=8  ad=4.64   as=4.64   pd=36.64   ps=36.64
 XMNDC    dg    vcd   dd    vss  sky130_fd_pr__nfet_01v8     w=16    l=0.25 nf=1  ad=4.64   as=4.64   pd=32.58   ps=32.58   $ holds dd at the level of the tail cascode sources
-XMND     dd    dg    vss   vss  sky130_fd_pr__nfet_01v8     w=32    l=4    nf=4  ad=9.28   as=9.28   pd=66.32   ps=66.32   $ 12.5 uA a finger, long for matching
+XMND     dd    dg    vss   vss  sky130_fd_pr__nfet_01v8     w=32    l=4    nf=4  ad=9.28   as=9.28   pd=66.32   ps=66.32   $ 12 uA a finger, long for matching
 XMNDO    dg    menb  vss   vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58    ps=2.58    $ stops every tail with the main legs
 
 * ------------------------------------------------------------------------------
 * Input amplifiers
 * ------------------------------------------------------------------------------
 * The detector pulses reach only 80 to 130 mV at ss_hot, too little to steer a tail
-* completely, so each input is amplified to a 400 mV limited swing first.
-XMNA1    an    errp  ta    vss  sky130_fd_pr__nfet_01v8     w=16    l=0.15 nf=2  ad=4.64   as=4.64   pd=33.16   ps=33.16   $ gain of 3 into 4 k
+* completely, so each input is amplified to a 0.42 V limited swing first.
+XMNA1    an    errp  ta    vss  sky130_fd_pr__nfet_01v8     w=16    l=0.15 nf=2  ad=4.64   as=4.64   pd=33.16   ps=33.16   $ small-signal gain of 6 into 4.9 kohm
 XMNA2    ap    errn  ta    vss  sky130_fd_pr__nfet_01v8     w=16    l=0.15 nf=2  ad=4.64   as=4.64   pd=33.16   ps=33.16
-XRA1     vdd   ap               sky130_fd_pr__res_generic_po w=0.5   l=45                                                  $ 4 k, 400 mV at 100 uA
+XRA1     vdd   ap               sky130_fd_pr__res_generic_po w=0.5   l=45                                                  $ 4.9 kohm without heads, 0.42 V swing from the 92 uA tail
 XRA2     vdd   an               sky130_fd_pr__res_generic_po w=0.5   l=45
-XMNAT    ta    vbn   na    vss  sky130_fd_pr__nfet_01v8     w=8     l=0.5  nf=2  ad=2.32   as=2.32   pd=17.16   ps=17.16   $ 100 uA, two bias units
+XMNAT    ta    vbn   na    vss  sky130_fd_pr__nfet_01v8     w=8     l=0.5  nf=2  ad=2.32   as=2.32   pd=17.16   ps=17.16   $ 92 uA, two bias units
 XMNB1    bn    refp  tb    vss  sky130_fd_pr__nfet_01v8     w=16    l=0.15 nf=2  ad=4.64   as=4.64   pd=33.16   ps=33.16   $ copy of MNA1
 XMNB2    bp    refn  tb    vss  sky130_fd_pr__nfet_01v8     w=16    l=0.15 nf=2  ad=4.64   as=4.64   pd=33.16   ps=33.16
 XRB1     vdd   bp               sky130_fd_pr__res_generic_po w=0.5   l=45
 XRB2     vdd   bn               sky130_fd_pr__res_generic_po w=0.5   l=45
-XMNBT    tb    vbn   na    vss  sky130_fd_pr__nfet_01v8     w=8     l=0.5  nf=2  ad=2.32   as=2.32   pd=17.16   ps=17.16   $ 100 uA, two bias units
+XMNBT    tb    vbn   na    vss  sky130_fd_pr__nfet_01v8     w=8     l=0.5  nf=2  ad=2.32   as=2.32   pd=17.16   ps=17.16   $ 92 uA, two bias units
 XMNAS    na    men   vss   vss  sky130_fd_pr__nfet_01v8     w=16    l=0.15 nf=2  ad=4.64   as=4.64   pd=33.16   ps=33.16   $ amplifiers follow the main legs
 
 * ------------------------------------------------------------------------------
@@ -87,26 +87,26 @@ XMNAS    na    men   vss   vss  sky130_fd_pr__nfet_01v8     w=16    l=0.15 nf=2 
 * ------------------------------------------------------------------------------
 * Both tails run at all times and only their destination changes, so the pulse edges
 * are set by the amplified pulses alone.
-XMNTU    tu    dg    vss   vss  sky130_fd_pr__nfet_01v8     w=64    l=4    nf=8  ad=18.56  as=18.56  pd=132.64  ps=132.64  $ 100 uA, twice MND
+XMNTU    tu    dg    vss   vss  sky130_fd_pr__nfet_01v8     w=64    l=4    nf=8  ad=18.56  as=18.56  pd=132.64  ps=132.64  $ 96 uA, twice MND
 XMNTUC   eu    vcd   tu    vss  sky130_fd_pr__nfet_01v8     w=32    l=0.25 nf=2  ad=9.28   as=9.28   pd=65.16   ps=65.16
-XMNE1    du    ap    eu    vss  sky130_fd_pr__nfet_01v8     w=16    l=0.15 nf=2  ad=4.64   as=4.64   pd=33.16   ps=33.16   $ switches fully on the 400 mV swing
+XMNE1    du    ap    eu    vss  sky130_fd_pr__nfet_01v8     w=16    l=0.15 nf=2  ad=4.64   as=4.64   pd=33.16   ps=33.16   $ switches fully on the 0.42 V swing
 XMNE2    vdd   an    eu    vss  sky130_fd_pr__nfet_01v8     w=16    l=0.15 nf=2  ad=4.64   as=4.64   pd=33.16   ps=33.16
-XMNTD    td    dg    vss   vss  sky130_fd_pr__nfet_01v8     w=32    l=4    nf=4  ad=9.28   as=9.28   pd=66.32   ps=66.32   $ 50 uA, copy of MND
+XMNTD    td    dg    vss   vss  sky130_fd_pr__nfet_01v8     w=32    l=4    nf=4  ad=9.28   as=9.28   pd=66.32   ps=66.32   $ 48 uA, copy of MND
 XMNTDC   ed    vcd   td    vss  sky130_fd_pr__nfet_01v8     w=16    l=0.25 nf=1  ad=4.64   as=4.64   pd=32.58   ps=32.58
 XMNR1    dx    bp    ed    vss  sky130_fd_pr__nfet_01v8     w=8     l=0.15 nf=1  ad=2.32   as=2.32   pd=16.58   ps=16.58   $ half of MNE1
 XMNR2    vdd   bn    ed    vss  sky130_fd_pr__nfet_01v8     w=8     l=0.15 nf=1  ad=2.32   as=2.32   pd=16.58   ps=16.58
 
 * ------------------------------------------------------------------------------
-* Up mirror, 100 uA
+* Up mirror, 96 uA
 * ------------------------------------------------------------------------------
 * The mirror diode is level-shifted by MNLU so that its drain du sits above the pair
-* source, while the gate gu stays low enough for a pfet at ss_cold. The 12.5 uA of MNKU
+* source, while the gate gu stays low enough for a pfet at ss_cold. The 12.3 uA of MNKU
 * flows through the diode at all times and keeps the mirror biased. MNLU can only pull gu
 * up, so CCU carries the falling steps, which MNKU alone would slew far too slowly.
 XMPD     ku    gu    vdd   vdd  sky130_fd_pr__pfet_01v8     w=64    l=1    nf=2  ad=18.56  as=18.56  pd=129.16  ps=129.16  $ fast mirror input, 64 um2 for matching
 XMPDC    du    vcu   ku    vdd  sky130_fd_pr__pfet_01v8     w=100   l=0.15 nf=50 ad=29     as=29     pd=229     ps=229     $ wide, so ku reaches the level of su at its low Vds
 XMNLU    du    du    gu    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 nf=1  ad=4.64   as=4.64   pd=32.58   ps=32.58   $ level shift
-XMNKU    gu    dg    vss   vss  sky130_fd_pr__nfet_01v8     w=8     l=4    nf=1  ad=2.32   as=2.32   pd=16.58   ps=16.58   $ 12.5 uA, one finger of MND
+XMNKU    gu    dg    vss   vss  sky130_fd_pr__nfet_01v8     w=8     l=4    nf=1  ad=2.32   as=2.32   pd=16.58   ps=16.58   $ 12.3 uA, one finger of MND
 XCCU     du    gu               sky130_fd_pr__cap_mim_m3_1  w=22    l=22                                                   $ carries fast steps across the level shift
 XMPGU    gu    men   vdd   vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58    ps=2.58    $ holds the mirror off
 XMPT     su    gu    vdd   vdd  sky130_fd_pr__pfet_01v8     w=64    l=1    nf=2  ad=18.56  as=18.56  pd=129.16  ps=129.16  $ matched to MPD
@@ -115,28 +115,28 @@ XMPC     vctrl gcu   su    vdd  sky130_fd_pr__pfet_01v8     w=144   l=0.15 nf=3 
 * ------------------------------------------------------------------------------
 * Up cascode amplifier
 * ------------------------------------------------------------------------------
-XMUA1    u1m   su    tu2   vss  sky130_fd_pr__nfet_01v8     w=2     l=0.5  nf=1  ad=0.58   as=0.58   pd=4.58    ps=4.58    $ NMOS input near vdd - 0.30 V
+XMUA1    u1m   su    tu2   vss  sky130_fd_pr__nfet_01v8     w=2     l=0.5  nf=1  ad=0.58   as=0.58   pd=4.58    ps=4.58    $ NMOS input near vdd - 0.31 V
 XMUA2    u1    vru   tu2   vss  sky130_fd_pr__nfet_01v8     w=2     l=0.5  nf=1  ad=0.58   as=0.58   pd=4.58    ps=4.58
 XMUA3    u1m   u1m   vdd   vdd  sky130_fd_pr__pfet_01v8     w=8     l=0.15 nf=1  ad=2.32   as=2.32   pd=16.58   ps=16.58   $ wide and short, so the diode stays above tu2 at ss_cold
 XMUA4    u1    u1m   vdd   vdd  sky130_fd_pr__pfet_01v8     w=8     l=0.15 nf=1  ad=2.32   as=2.32   pd=16.58   ps=16.58
-XMUAT    tu2   vbn   nt    vss  sky130_fd_pr__nfet_01v8     w=0.8   l=0.5  nf=1  ad=0.232  as=0.232  pd=2.18    ps=2.18    $ 10 uA
+XMUAT    tu2   vbn   nt    vss  sky130_fd_pr__nfet_01v8     w=0.8   l=0.5  nf=1  ad=0.232  as=0.232  pd=2.18    ps=2.18    $ 8.3 uA
 XMUA5    gcu   u1    vdd   vdd  sky130_fd_pr__pfet_01v8     w=16    l=0.15 nf=1  ad=4.64   as=4.64   pd=32.58   ps=32.58   $ density of MUA3, no systematic offset
-XMUA6    gcu   vbn   nt    vss  sky130_fd_pr__nfet_01v8     w=0.8   l=0.5  nf=1  ad=0.232  as=0.232  pd=2.18    ps=2.18    $ 10 uA, pulls the gate down to 0.25 V at ss_cold
-XCUC     gcu   u1               sky130_fd_pr__cap_mim_m3_1  w=5     l=5                                                    $ Miller compensation, 55 fF
+XMUA6    gcu   vbn   nt    vss  sky130_fd_pr__nfet_01v8     w=0.8   l=0.5  nf=1  ad=0.232  as=0.232  pd=2.18    ps=2.18    $ 8.3 uA, pulls gcu down to 0.42 V at ss_cold and vctrl = 1.2 V
+XCUC     gcu   u1               sky130_fd_pr__cap_mim_m3_1  w=5     l=5                                                    $ Miller compensation, 53 fF
 XMPGC    gcu   men   vdd   vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58    ps=2.58    $ holds the cascode off with the main legs
 
 * ------------------------------------------------------------------------------
-* Down mirrors, 50 uA
+* Down mirrors, 48 uA
 * ------------------------------------------------------------------------------
 XMPDD    kd    gd    vdd   vdd  sky130_fd_pr__pfet_01v8     w=32    l=1    nf=2  ad=9.28   as=9.28   pd=65.16   ps=65.16   $ half of MPD, 32 um2
 XMPDDC   dx    vcu   kd    vdd  sky130_fd_pr__pfet_01v8     w=50    l=0.15 nf=25 ad=14.5   as=14.5   pd=114.5   ps=114.5   $ half of MPDC
 XMNLD    dx    dx    gd    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 nf=1  ad=4.64   as=4.64   pd=32.58   ps=32.58   $ copy of MNLU
-XMNKD    gd    dg    vss   vss  sky130_fd_pr__nfet_01v8     w=8     l=4    nf=1  ad=2.32   as=2.32   pd=16.58   ps=16.58   $ 12.5 uA, one finger of MND
+XMNKD    gd    dg    vss   vss  sky130_fd_pr__nfet_01v8     w=8     l=4    nf=1  ad=2.32   as=2.32   pd=16.58   ps=16.58   $ 12.3 uA, one finger of MND
 XCCD     dx    gd               sky130_fd_pr__cap_mim_m3_1  w=22    l=22                                                   $ copy of CCU
 XMPGD    gd    men   vdd   vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58    ps=2.58    $ holds the mirror off
 XMPQO    ko    gd    vdd   vdd  sky130_fd_pr__pfet_01v8     w=32    l=1    nf=2  ad=9.28   as=9.28   pd=65.16   ps=65.16   $ matched to MPDD
-XMPQOC   fg    vcu   ko    vdd  sky130_fd_pr__pfet_01v8     w=24    l=0.15 nf=12 ad=6.96   as=6.96   pd=54.96   ps=54.96   $ density of MPBU at 62.5 uA
-XMNMC    fg    vcd   fd    vss  sky130_fd_pr__nfet_01v8     w=20    l=0.25 nf=1  ad=5.8    as=5.8    pd=40.58   ps=40.58   $ holds fd at the level of bd at 62.5 uA
+XMPQOC   fg    vcu   ko    vdd  sky130_fd_pr__pfet_01v8     w=24    l=0.15 nf=12 ad=6.96   as=6.96   pd=54.96   ps=54.96   $ density of MPBU at 60 uA
+XMNMC    fg    vcd   fd    vss  sky130_fd_pr__nfet_01v8     w=20    l=0.25 nf=1  ad=5.8    as=5.8    pd=40.58   ps=40.58   $ holds fd at the level of bd at 60 uA
 XMNM     fd    fg    vss   vss  sky130_fd_pr__nfet_01v8     w=24    l=2    nf=1  ad=6.96   as=6.96   pd=48.58   ps=48.58   $ fast mirror input, 48 um2 at W/L 12 for matching
 XMNGF    fg    menb  vss   vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58    ps=2.58    $ holds the mirror off
 XMNO     bd    fg    vss   vss  sky130_fd_pr__nfet_01v8     w=24    l=2    nf=1  ad=6.96   as=6.96   pd=48.58   ps=48.58   $ matched to MNM
@@ -145,19 +145,21 @@ XMNC     vctrl gcd   bd    vss  sky130_fd_pr__nfet_01v8     w=16    l=0.25 nf=1 
 * ------------------------------------------------------------------------------
 * Down cascode amplifier
 * ------------------------------------------------------------------------------
-XMDA1    od    vrd   td2   vdd  sky130_fd_pr__pfet_01v8     w=8     l=0.3  nf=1  ad=2.32   as=2.32   pd=16.58   ps=16.58   $ PMOS input at 0.3 V
+XMDA1    od    vrd   td2   vdd  sky130_fd_pr__pfet_01v8     w=8     l=0.3  nf=1  ad=2.32   as=2.32   pd=16.58   ps=16.58   $ PMOS input at 0.27 V
 XMDA2    d1m   bd    td2   vdd  sky130_fd_pr__pfet_01v8     w=8     l=0.3  nf=1  ad=2.32   as=2.32   pd=16.58   ps=16.58
 XMDA3    d1m   d1m   vss   vss  sky130_fd_pr__nfet_01v8     w=1     l=1    nf=1  ad=0.29   as=0.29   pd=2.58    ps=2.58
 XMDA4    od    d1m   vss   vss  sky130_fd_pr__nfet_01v8     w=1     l=1    nf=1  ad=0.29   as=0.29   pd=2.58    ps=2.58
 XMDA5    gcd   od    vss   vss  sky130_fd_pr__nfet_01v8     w=2     l=1    nf=1  ad=0.58   as=0.58   pd=4.58    ps=4.58    $ density of MDA3, no systematic offset
-XMDA6    gcd   pge   vdd   vdd  sky130_fd_pr__pfet_01v8     w=1.6   l=0.5  nf=1  ad=0.464  as=0.464  pd=3.78    ps=3.78    $ 10 uA
-XMDAT    td2   pge   vdd   vdd  sky130_fd_pr__pfet_01v8     w=1.6   l=0.5  nf=1  ad=0.464  as=0.464  pd=3.78    ps=3.78    $ 10 uA
-XCDC     gcd   od               sky130_fd_pr__cap_mim_m3_1  w=5     l=5                                                    $ Miller compensation, 55 fF
+XMDA6    gcd   pge   vdd   vdd  sky130_fd_pr__pfet_01v8     w=1.6   l=0.5  nf=1  ad=0.464  as=0.464  pd=3.78    ps=3.78    $ 11.6 uA
+XMDAT    td2   pge   vdd   vdd  sky130_fd_pr__pfet_01v8     w=1.6   l=0.5  nf=1  ad=0.464  as=0.464  pd=3.78    ps=3.78    $ 11.1 uA
+XCDC     gcd   od               sky130_fd_pr__cap_mim_m3_1  w=5     l=5                                                    $ Miller compensation, 53 fF
 XMNGC    gcd   menb  vss   vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58    ps=2.58    $ holds the cascode off with the main legs
 
 * ------------------------------------------------------------------------------
 * FLL legs, 16 uA each
 * ------------------------------------------------------------------------------
+* Both legs are ratioed to the bias unit and follow it over corners, from 12 uA at
+* ss_hot to 21 uA at ff_cold.
 * The up leg has no cascode. A cascode gate from vcu left MPF in triode, and the
 * 0.51 V between vctrl = 1.2 V and vdd = 1.71 V cannot hold the switch, MPF and a
 * cascode all in saturation over process and temperature.
@@ -170,15 +172,15 @@ XMNFC    vctrl vcd   afd   vss  sky130_fd_pr__nfet_01v8     w=5.12  l=0.25 nf=1 
 * ------------------------------------------------------------------------------
 * Estimated wire loads
 * ------------------------------------------------------------------------------
-Cwerrp   errp  vss   2f                                                                                                    $ 20 um of met1 from the detector
-Cwerrn   errn  vss   2f                                                                                                    $ 20 um of met1 from the detector
-Cwrefp   refp  vss   2f                                                                                                    $ 20 um of met1 from the detector
-Cwrefn   refn  vss   2f                                                                                                    $ 20 um of met1 from the detector
-Cwap     ap    vss   2f                                                                                                    $ 20 um of met1
-Cwan     an    vss   2f                                                                                                    $ 20 um of met1
-Cwbp     bp    vss   2f                                                                                                    $ 20 um of met1
-Cwbn     bn    vss   2f                                                                                                    $ 20 um of met1
-Cwvctrl  vctrl vss   5f                                                                                                    $ 50 um of met2 to the filter
-Cwgu     gu    vss   2f                                                                                                    $ 20 um of met1 between the mirror halves
-Cwfg     fg    vss   2f                                                                                                    $ 20 um of met1 between the mirror halves
+Cw_errp  errp  vss   2f                                                                                                    $ 20 um of met1 from the detector
+Cw_errn  errn  vss   2f                                                                                                    $ 20 um of met1 from the detector
+Cw_refp  refp  vss   2f                                                                                                    $ 20 um of met1 from the detector
+Cw_refn  refn  vss   2f                                                                                                    $ 20 um of met1 from the detector
+Cw_ap    ap    vss   2f                                                                                                    $ 20 um of met1
+Cw_an    an    vss   2f                                                                                                    $ 20 um of met1
+Cw_bp    bp    vss   2f                                                                                                    $ 20 um of met1
+Cw_bn    bn    vss   2f                                                                                                    $ 20 um of met1
+Cw_vctrl vctrl vss   5f                                                                                                    $ 50 um of met2 to the filter
+Cw_gu    gu    vss   2f                                                                                                    $ 20 um of met1 between the mirror halves
+Cw_fg    fg    vss   2f                                                                                                    $ 20 um of met1 between the mirror halves
 .ends
