@@ -364,6 +364,60 @@ switch of 8 um instead of 2 um leaked through MPF into vctrl at 105 C and moved
 cp_mismatch by up to 0.07 %, so the switch stays at 2 um and MPF is 3 um wide.
 The main legs and their bias are unchanged. Results are in runs/cp.md.
 
+4.17 Pump benches on an ideal bias
+----------------------------------
+
+Benches cp and cp_pulse fed the pump from an ideal 50 uA bias. The bias cell
+sets its unit from vref over a poly resistor, so the unit is 37.7 uA at ss_hot
+and 65.0 uA at ff_cold, and every current of the pump follows it. The fixture
+hid that spread. On it the FLL legs read 15.0 to 16.9 uA over the sixteen
+corners (4.16 and 8.3 were measured that way). From the bias cell they give
+12.4 and 11.8 uA at ss_hot and 20.5 and 21.4 uA at ff_cold, the figures that
+the characterisation had already found. Every leg stays within 6 % of 16 uA
+per 50 uA of unit current, so the legs copy the unit correctly and the spread
+is the unit's. With the characterisation's filter and Kvco, one 12.8 ns pulse
+of the down leg at ff_cold moves vctrl by 3.0 mV (0.044 % of frequency) and
+kicks it by 72 mV through R, against the plan's 2 mV, 0.04 % and 64 mV. That
+is still far inside the FLL's 0.2 % window, and the model already ran with
+these legs.
+
+Both benches now take vbn and vbp from the bias cell. cp_pulse pulses into the
+loop filter instead of a held vctrl, and parks each of its two filters from a
+bias cell of its own, because two filters on one vpark trade their charge and
+hide the park buffer. On the fixture at tt vctrl reached the park voltage
+within 1 ns. From the bias cell it takes up to 0.90 us from 1.3 V at the slow
+corners, where a single unit of the park buffer sinks the charge of C1. The
+pump was not changed. cp_mismatch holds at every corner (0.10 to 1.20 %).
+
+4.18 Pulse windows shorter than the mirror tail
+-----------------------------------------------
+
+Bench cp_pulse counted the charge of each pulse over 6 ns. From the bias cell
+at ss_hot the mirrors deliver only 55 % of an Error pulse within 6 ns of its
+edge, 90 % after 17.7 ns and the rest over about 35 ns, so the late Error
+charge fell into the Reference window and the figures read 12.9 and 4.4 fC.
+The pulses are now 40 ns apart and each is counted over 40 ns. The whole charge
+follows the unit current (24.8 and 27.7 fC at ss_hot and 44.7 and 46.8 fC at
+ff_cold, against 34.0 and 36.5 fC at tt). On the fixture at ss_hot 90 % of the
+Error charge arrived after 13.2 ns, so the real bias lengthens the pump delay
+that stands open in signoff/pending by about 4.5 ns.
+
+4.19 Mismatch samples redrawn by the bias cell
+----------------------------------------------
+
+The mismatch draws of a sample depend on the order of the devices in the deck,
+so putting the bias cell in place of the two fixture devices drew new values
+for every device of the pump. The worst of the 30 samples at tt is now 6.32 %
+(sample 8), and with the bias cell placed after the pumps in a scratch copy of
+the deck it is 6.99 % (sample 3), each with one sample over 5 %, against
+9.10 % (sample 13) before. The pump is the same in all three runs, and the RMS
+of the 30 figures (2.4, 2.5 and 3.1 %) agrees with the first-order sigma of
+2.5 % in 4.15. The lower worst comes from the new draws and not from the
+design, and cp_mismatch_mc stays open. Seven of the 30 samples (ten on the ideal
+bias) still need true gmin stepping for their operating point, although their
+currents are in line with the other samples. The node that needs it was not
+found.
+
 5 VCO
 =====
 

@@ -2,7 +2,8 @@
 
 Every figure below is from the schematic (transistors with estimated wire loads, no layout), from `signoff sim` in
 the worktree unless a scratch configuration under build/ is named. CPU is the user time of the command divided by
-its runs, on a machine shared with three other designers, so single figures move by some 20 %.
+its runs, on a machine shared with three other designers, so single figures move by some 20 %. Sections 1 to 6
+ran on the benches' former ideal 50 uA bias, and section 7 on the bias cell.
 
 ## 1 Operating point and run cost
 
@@ -141,3 +142,154 @@ design without a cascode but with an 8 um switch moved cp_mismatch by up to 0.07
 0.996 %) through the leakage of the off switch. The records of the twelve crossed corners in runs/crossed were
 rewritten with `tools/crossed.sh cp CORNER`, and those of the locked corners there still show the sweep before this
 change.
+
+## 7 Benches on the bias cell
+
+Both benches take vbn and vbp from the bias cell (design notes 4.17). Bench cp feeds its five pumps from one bias
+cell and also prints iunit_ua, the current of a 4/0.5 um unit on vbn with its drain held at its gate. Bench
+cp_pulse pulses into the loop filter, parks each of its two filters from a bias cell of its own, and counts each
+pulse over 40 ns (4.18). Both print cpu_seconds, the CPU of the ngspice process. The runs were made one at a time
+with `-j 1` on the benches of commit 0dbefd1 and the cell of commit afcbaa1, whose changes are comments and names
+only. The commands are listed below.
+
+    signoff sim signoff/incleva.toml cp --corner CORNER --samples 0 -j 1 --out build/sim/cp_CORNER
+    signoff sim signoff/incleva.toml cp_pulse --corner CORNER -j 1 --out build/sim/cp_pulse_CORNER
+    signoff sim signoff/incleva.toml cp --corner tt --samples 30 -j 1 --out build/sim/cp_mc_tt
+
+### 7.1 Static figures
+
+The static figures of bench cp are given in the table below, at vctrl = 0.85 V where no range is named. Headroom is
+the least Vds - Vdsat of the eight main-leg devices over 0.5 to 1.2 V. No run needed true gmin stepping.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| mismatch_pct (row cp_mismatch, at most 5) | 0.539 | 1.205 | 1.042 | 0.102 |
+| iunit_ua | 49.98 | 37.71 | 42.20 | 65.01 |
+| iup_ua / idn_ua | 95.54 / 47.53 | 72.37 / 35.76 | 78.83 / 39.01 | 124.32 / 62.16 |
+| ifll_up_ua / ifll_dn_ua | 15.99 / 16.15 | 12.36 / 11.82 | 12.78 / 13.06 | 20.48 / 21.45 |
+| FLL legs per 50 uA of unit, uA | 15.99 / 16.15 | 16.39 / 15.67 | 15.14 / 15.47 | 15.75 / 16.50 |
+| idd_ua | 639.9 | 482.6 | 526.0 | 841.6 |
+| idd_off_ua | 0.0010 | 0.0091 | 0.0001 | 0.0003 |
+| leak_off_na | 0.0017 | 0.438 | 0.0016 | 0.0023 |
+| least headroom, mV | 83.6 (mntd) | 60.3 (mpqo) | 68.8 (mpqo) | 105.4 (mntu) |
+| cpu_seconds | 7.0 | 8.8 | 9.1 | 12.9 |
+| command user time, s | 7.9 | 9.9 | 10.2 | 13.8 |
+
+### 7.2 FLL legs
+
+The architecture asks for legs of 16 uA. The table below sets the legs from the bias cell beside the characterisation
+(vctrl run, runs/characterise.md section 2) and the ideal 50 uA bias (section 6).
+
+| Corner | Bias cell, up / down uA | Characterisation, up / down uA | Ideal 50 uA bias, up / down uA | Against 16 uA |
+|---|---|---|---|---|
+| tt | 15.99 / 16.15 | 15.97 / 16.12 | 15.98 / 16.15 | 0 / +1 % |
+| ss_hot | 12.36 / 11.82 | 12.34 / 11.81 | 15.54 / 15.67 | -23 / -26 % |
+| ss_cold | 12.78 / 13.06 | 12.76 / 13.04 | 14.99 / 15.53 | -20 / -18 % |
+| ff_cold | 20.48 / 21.45 | 20.45 / 21.41 | 16.52 / 16.41 | +28 / +34 % |
+
+The characterisation's figures are right. Its vctrl run takes the bias from the bias cell with every block on the
+held vctrl, and this bench now agrees with it within 0.04 uA. The 15.0 to 16.9 uA came from this bench on the ideal
+50 uA bias over the sixteen corners (section 6 and runs/crossed.md), not from the characterisation. Per 50 uA of
+unit current the legs stay at 15.1 to 16.5 uA, so they are correct ratios of a unit that itself moves from 37.7 to
+65.0 uA with vdd/9 over the corner's poly. No row covers the legs. The crossed corners were not rerun on the bias
+cell.
+
+### 7.3 Mismatch
+
+cp_mismatch is met at all four corners (table 7.1). cp_mismatch_mc is missed: the worst of 30 samples at tt is
+6.32 % (sample 8), one over 5 %, against 9.10 % (sample 13) on the ideal bias. The 30 values are 3.40 0.25 3.64
+2.77 0.23 2.80 0.23 6.32 2.28 0.42 1.68 3.18 2.64 0.39 1.34 3.72 3.42 2.24 2.46 0.63 1.48 1.42 0.17 1.37 2.11 2.05
+2.72 0.90 1.29 2.16 (%), with a median of 2.08 % and an RMS of 2.41 %. The samples cost 6.3 to 11.7 CPU s each
+(244 CPU s for 30), and the command 251 s of user time for 31 runs. Samples 1, 2, 4, 5, 18, 20 and 30 needed true
+gmin stepping for their operating point, with iunit, iup and idn in line with the other samples (48.1 to 51.7,
+92.7 to 102.5 and 45.7 to 52.3 uA).
+
+The former deck on the ideal bias, rerun on a copy of commit e82f244 with
+`signoff sim signoff/incleva.toml cp --corner tt --samples 30 -j 1 --out build/sim/base_cp_mc_tt` (190 s of user
+time), gave 9.10 % (sample 13), two over 5 %, as in section 6, and ten of its 30 samples needed true gmin stepping
+as well.
+
+The bias cell draws new mismatch values for every device of the pump (design notes 4.19). A scratch copy of the
+deck with the bias cell after the pumps (build/scratch/cp_bias_last.sp, through a scratch configuration that
+includes signoff/incleva.toml) gave 6.99 % (sample 3), one over 5 %, a median of 1.58 % and an RMS of 2.50 %, for
+215 s of user time. The values are 0.45 3.55 6.99 3.41 1.03 2.95 0.42 0.49 1.97 0.30 0.90 2.49 4.28 2.56 1.62 0.57
+1.45 1.55 0.36 1.19 2.72 2.61 0.64 0.50 2.61 3.37 0.15 0.06 3.49 3.78 (%). The committed deck keeps the bias cell
+first, as the other benches do.
+
+### 7.4 Pulses and park
+
+The pulse and park figures of bench cp_pulse are given in the table below. Charges are over 40 ns from each edge,
+above the standing current, and t50 and t90 are the times from the edge at which half and 90 % of that charge have
+arrived. Park settling is the time after park rises until vctrl stays within 10 mV of its own bias cell's vpark.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| Error charge, fC | 33.98 | 24.79 | 27.42 | 44.66 |
+| Error t50 / t90, ns | 3.05 / 5.81 | 5.60 / 17.67 | 3.06 / 5.54 | 1.94 / 4.04 |
+| Reference charge, fC | 36.49 | 27.71 | 30.05 | 46.80 |
+| Reference t50 / t90, ns | 3.81 / 8.06 | 5.84 / 12.33 | 3.87 / 8.22 | 2.77 / 5.67 |
+| Error / Reference charge within 6 ns, % | 91 / 78 | 55 / 52 | 94 / 80 | 95 / 95 |
+| standing_na | 51.8 | 84.9 | 58.7 | 41.2 |
+| vpark_v | 0.848 | 0.808 | 0.797 | 0.889 |
+| Park settling from 0.4 V / 1.3 V, ns | 69 / 544 | 137 / 892 | 80 / 895 | 39 / 313 |
+| cpu_seconds | 6.2 | 5.7 | 6.2 | 15.4 |
+| command user time, s | 7.3 | 7.0 | 7.3 | 16.4 |
+
+An intermediate state of the deck, with the bias cell and the filter but still the 6 ns windows, was run at the
+four corners. Its Error and Reference charges read 30.50 and
+25.71 fC at tt, 12.91 and 4.41 fC at ss_hot, 25.26 and 22.52 fC at ss_cold and 41.98 and 41.60 fC at ff_cold (4.3
+to 12.6 CPU s), because the windows cut the tail. A scratch copy of the deck with 40 ns windows
+(build/scratch/cp_pulse_long.sp) showed the tail at ss_hot, and a scratch copy of the former deck on the ideal bias
+with the same windows (build/scratch/cp_pulse_fixture_long.sp) gave the comparison in the table below. Both ran
+through the scratch configuration of section 7.3 for 3.4 to 14.0 s of user time each, and their charges were
+summed by a scratch script over the same windows as incleva/cp_post.py.
+
+| Corner | Ideal 50 uA bias: Error fC, t50 / t90 ns | Bias cell: Error fC, t50 / t90 ns | Ideal bias: Reference fC, t50 / t90 ns | Bias cell: Reference fC, t50 / t90 ns |
+|---|---|---|---|---|
+| tt | 33.97, 2.96 / 5.41 | 33.98, 3.05 / 5.81 | 36.70, 3.73 / 7.75 | 36.49, 3.81 / 8.06 |
+| ss_hot | 33.58, 4.36 / 13.18 | 24.79, 5.60 / 17.67 | 37.01, 5.03 / 10.09 | 27.71, 5.84 / 12.33 |
+
+On the ideal bias the park switch tied vctrl to a source, and vctrl settled within 1 ns at tt (0.89 ns, former
+deck, `signoff sim` on a copy of commit e82f244). From the bias cell the charge of C1 comes through the park buffer,
+whose sink is a single bias unit, so vctrl falls from 1.3 V in 0.31 to 0.90 us, inside the 1 us power-up step of
+the plan. The park run is 2.5 us long, so that the slow corners settle well inside it.
+
+### 7.5 Sizing comments of the cell
+
+The comments of cells/cp.spice were checked against a scratch operating-point deck at tt (build/scratch/make_op.py,
+the pump on the bias cell with vctrl held at 0.85 V, in the Error, Reference, idle and both FLL states), and at
+ss_cold with vctrl = 1.2 V for the up cascode gate. Resistors are the kit's res_generic_po, which adds no head
+resistance unless one is passed. The comments that were wrong are listed in the table below.
+
+| Device | Former comment | Operating point |
+|---|---|---|
+| XRA | 12 k, 0.30 V at 25 uA | 14.76 kohm, 21.2 uA, 0.313 V |
+| XRD | 26 k, target 0.26 V | 23.23 kohm, 11.5 uA, 0.267 V |
+| XRA1, XRA2, XRB1, XRB2 | 4 k, 400 mV at 100 uA | 4.885 kohm, 88.8 and 3.3 uA, 0.42 V swing |
+| XMNA1 | gain of 3 into 4 k | small-signal gain 5.9 at balance |
+| XMNAT, XMNBT | 100 uA | 92.1 uA |
+| XMNBU, XMNRU | 12.5 uA | 10.2 and 11.0 uA |
+| XMPBD | 10 uA | 11.5 uA |
+| XMNBD | density of every NMOS cascode | 3.6 uA/um against 3.0 uA/um in MNDC, MNTUC, MNTDC and MNMC |
+| XMPBU | density of every PMOS cascode | 2.55 uA/um, as MPRC and MPQC (3.0) and MPQOC (2.5), while MPDC, MPDDC and MPC run at 0.7 to 1.2 uA/um |
+| XMND | 12.5 uA a finger | 11.9 uA a finger (47.8 uA) |
+| XMNTU, XMNTD | 100 and 50 uA | 95.6 and 47.8 uA |
+| XMNKU, XMNKD | 12.5 uA | 12.2 to 12.3 uA |
+| XMUAT, XMUA6 | 10 uA | 8.3 uA |
+| XMUA6 | gate down to 0.25 V at ss_cold | gcu 0.42 V at ss_cold, vctrl = 1.2 V, Error on |
+| XMDA6, XMDAT | 10 uA | 11.6 and 11.1 uA |
+| XMPQOC, XMNMC | at 62.5 uA | 60.0 uA |
+| XMDA1, XMUA1 | 0.3 V, vdd - 0.30 V | vrd 0.267 V, vru vdd - 0.313 V |
+| XCUC, XCDC | 55 fF | 53.0 fF |
+| section titles | reference 50 uA, up 100 uA, down 50 uA | 47.8, 95.5 and 47.5 uA |
+
+The wire loads were renamed from Cwerrp and the like to Cw_errp, with no change of value. The FLL legs' section now
+notes that the legs follow the unit current.
+
+### 7.6 Planted fault
+
+The fault patch was rebuilt on the new comment lines and applies with `git apply --check`. On a copy of the worktree
+under /tmp with `patch -p1 < tests/faults/cp_cascode_slip.patch`, then
+`signoff sim signoff/incleva.toml cp --corner tt --samples 0 -j 1 --out build/sim/fault_cp_tt`, it gave
+mismatch_pct = 328.12 % (iup -678.9 uA, idn 774.4 uA), row cp_mismatch missed at tt, 8.2 CPU s. The fault check of
+`signoff run` was not run.
