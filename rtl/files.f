@@ -8,6 +8,7 @@ rtl/incleva_fll.sv
 rtl/incleva_lock_monitor.sv
 rtl/incleva_sequencer.sv
 rtl/incleva_regs.sv
+rtl/incleva_ref_monitor.sv
 rtl/incleva_gearbox.sv
 rtl/incleva_prbs_check.sv
 rtl/incleva_count_xfer.sv

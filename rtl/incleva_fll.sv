@@ -37,7 +37,8 @@ module incleva_fll
     FllHold
   } fll_state_e;
 
-  // errors are kept in counts of a 512-cycle window (0.098 % each)
+  // errors are kept in counts of a 512-cycle window (0.098 % each), or of
+  // the 1024-cycle window in a single correction
   localparam int unsigned ErrorWidth = 16;
   localparam int          DeltaMin   = 4;
 
@@ -72,7 +73,7 @@ module incleva_fll
   logic                         first_small;
   logic                         current_small;
 
-  assign single_error  = ErrorWidth'(meter_error_i) <<< 1;
+  assign single_error  = single_i ? ErrorWidth'(meter_error_i) : ErrorWidth'(meter_error_i) <<< 1;
   assign double_error  = ErrorWidth'(first_q) + ErrorWidth'(meter_error_i);
   assign first_small   = (meter_magnitude_i <= (CountWidth + 1)'(1));
   assign current_small = (current_q <= ErrorWidth'(FllTolerance)) &&
@@ -129,8 +130,10 @@ module incleva_fll
   assign current_size     = current_negative ? $unsigned(-current_q) : $unsigned(current_q);
   assign size_clipped     = (current_size > 16'd127) ? 7'd127 : current_size[6:0];
   assign size_bit         = size_q[0];
-  assign length           = (product_q[15:12] != 4'd0) ? 8'd255 :
-                            (product_q[11:4] == 8'd0)  ? 8'd1   : product_q[11:4];
+  assign length           = single_i ? ((product_q[15:13] != 3'd0) ? 8'd255 :
+                                        (product_q[12:5] == 8'd0)  ? 8'd1   : product_q[12:5])
+                                     : ((product_q[15:12] != 4'd0) ? 8'd255 :
+                                        (product_q[11:4] == 8'd0)  ? 8'd1   : product_q[11:4]);
 
   // ----------------------------------------------------------------------------
   // Outputs
@@ -269,11 +272,13 @@ module incleva_fll
         state_d = FllMagnitude;
       end
 
-      // the product starts at 8 so that its top bits are the rounded length
+      // The product starts at half a pulse so that its top bits are the
+      // rounded length. A refresh counts 1024 cycles, whose counts are half
+      // those of the gain, so its length sits one bit higher.
       FllMagnitude: begin
         size_d    = size_clipped;
         addend_d  = {7'd0, gain_q};
-        product_d = 16'd8;
+        product_d = single_i ? 16'd16 : 16'd8;
         steps_d   = 4'd7;
         state_d   = FllMultiply;
       end

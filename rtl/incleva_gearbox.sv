@@ -6,6 +6,7 @@ module incleva_gearbox (
   input  logic        clk_i,
   input  logic        rst_ni,
   input  logic        lock_i,
+  input  logic        quiet_i,
   input  logic [7:0]  rdata_i,
   output logic [15:0] word_o,
   output logic        word_clk_o,
@@ -44,9 +45,12 @@ module incleva_gearbox (
 
   // lock_i is a ref_clk register. Its fall clears valid at once, whether or
   // not rclk is running, and its rise reaches valid through two rclk flops.
+  // A stopped reference clears valid too and holds it low until lock has
+  // fallen, because lock_i itself is frozen while ref_clk is stopped.
 
   logic locked;
   logic valid_q;
+  logic blocked_q;
 
   incleva_rst_sync u_lock_sync (
     .clk_i  (clk_i),
@@ -56,9 +60,17 @@ module incleva_gearbox (
 
   always_ff @(posedge clk_i or negedge lock_i) begin
     if (!lock_i) begin
-      valid_q <= 1'b0;
-    end else if (word_clk_q) begin
-      valid_q <= locked;
+      valid_q   <= 1'b0;
+      blocked_q <= 1'b0;
+    end else begin
+      if (quiet_i) begin
+        blocked_q <= 1'b1;
+      end
+      if (quiet_i || blocked_q) begin
+        valid_q <= 1'b0;
+      end else if (word_clk_q) begin
+        valid_q <= locked;
+      end
     end
   end
 

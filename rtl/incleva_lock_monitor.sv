@@ -45,8 +45,9 @@ module incleva_lock_monitor
 
   assign count_good    = (meter_magnitude_i <= (CountWidth + 1)'(LockTolerance));
   assign meter_start_o = run_i && !running_q;
-  assign pass_o        = running_q && meter_done_i && count_good && !outside_i &&
-                         !outside_seen_q && !outside_long_o;
+  // vctrl is judged only through the 64-cycle count, never the sample at the
+  // window's end, because pattern ripple crosses vwin's thresholds
+  assign pass_o        = running_q && meter_done_i && count_good && !outside_seen_q && !outside_long_o;
   assign fail_o        = running_q && meter_done_i && !pass_o;
 
   always_ff @(posedge clk_i or negedge rst_ni) begin

@@ -87,16 +87,19 @@ module incleva_logic
   logic [CountWidth:0]        meter_magnitude;
   logic                       search_start;
   logic                       fll_start;
+  logic                       fll_single;
   logic                       lock_start;
   logic                       wake_start;
 
-  // the wake count wins, because it may start in the cycle that aborts a refresh
+  // The wake count wins, because it may start in the cycle that aborts a
+  // refresh. A refresh counts as long as the lock check, to see the drift
+  // that it corrects.
   always_comb begin
     meter_start  = wake_start || lock_start || fll_start || search_start;
     meter_window = WindowSearch;
     if (wake_start) begin
       meter_window = WindowWake;
-    end else if (lock_start) begin
+    end else if (lock_start || (fll_start && fll_single)) begin
       meter_window = WindowLock;
     end else if (fll_start) begin
       meter_window = WindowFll;
@@ -130,6 +133,8 @@ module incleva_logic
   logic        no_band_set;
   logic        fll_timeout_set;
   logic        lost_lock_set;
+  logic        cal_fail_set;
+  logic        ref_lost_set;
   logic        prbs_sync_ref;
   logic        errors_valid;
   logic [7:0]  errors;
@@ -158,6 +163,8 @@ module incleva_logic
     .no_band_set_i     (no_band_set),
     .fll_timeout_set_i (fll_timeout_set),
     .lost_lock_set_i   (lost_lock_set),
+    .cal_fail_set_i    (cal_fail_set),
+    .ref_lost_set_i    (ref_lost_set),
     .prbs_sync_i       (prbs_sync_ref),
     .band_i            (band_o),
     .meter_done_i      (meter_done),
@@ -175,7 +182,6 @@ module incleva_logic
   logic       search_done;
   logic [3:0] search_band;
   logic       fll_run;
-  logic       fll_single;
   logic       fll_nominal;
   logic       fll_done;
   logic       fll_timeout;
@@ -236,6 +242,7 @@ module incleva_logic
     .idle_i            (idle),
     .half_i            (half_request),
     .restart_i         (restart),
+    .ref_lost_i        (ref_lost_set),
     .vlow_i            (vlow),
     .vhigh_i           (vhigh),
     .search_run_o      (search_run),
@@ -269,6 +276,7 @@ module incleva_logic
     .no_band_o         (no_band_set),
     .fll_timeout_o     (fll_timeout_set),
     .lost_lock_o       (lost_lock_set),
+    .cal_fail_o        (cal_fail_set),
     .lock_time_o       (lock_time)
   );
 
@@ -276,14 +284,25 @@ module incleva_logic
   // rclk domain
   // ----------------------------------------------------------------------------
 
+  logic       ref_quiet;
   logic       prbs_long_r;
   logic       prbs_sync;
   logic [3:0] beat_errors;
+
+  incleva_ref_monitor u_ref_monitor (
+    .ref_clk_i  (ref_clk_i),
+    .ref_rst_ni (ref_rst_n),
+    .rclk_i     (rclk_i),
+    .r_rst_ni   (r_rst_n),
+    .quiet_o    (ref_quiet),
+    .lost_o     (ref_lost_set)
+  );
 
   incleva_gearbox u_gearbox (
     .clk_i      (rclk_i),
     .rst_ni     (r_rst_n),
     .lock_i     (lock_o),
+    .quiet_i    (ref_quiet),
     .rdata_i    (rdata_i),
     .word_o     (rx_word_o),
     .word_clk_o (rx_word_clk_o),

@@ -38,6 +38,15 @@ package incleva_pkg;
   localparam logic [TimerWidth-1:0] GapCycles      = 16'd4;      // after an FLL burst
 
   // ----------------------------------------------------------------------------
+  // Reference activity in rclk cycles
+  // ----------------------------------------------------------------------------
+
+  // The reference toggle seen in rclk changes every 25.6 ns, which is 9.3
+  // cycles of the fastest rclk (365 MHz in the band search at ff_cold).
+  localparam int unsigned QuietWidth     = 6;
+  localparam logic [QuietWidth-1:0] RefQuietCycles = 6'd32;
+
+  // ----------------------------------------------------------------------------
   // Frequency tolerances in counts of their own window
   // ----------------------------------------------------------------------------
 
@@ -58,6 +67,7 @@ package incleva_pkg;
 
   localparam int unsigned BurstWidth    = 8;
   localparam int unsigned LockFailLimit = 3;
+  localparam int unsigned FllFailLimit  = 3;   // failed FLLs since reset or lost lock
 
   /* verilator lint_on UNUSEDPARAM */
 

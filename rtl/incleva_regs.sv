@@ -27,6 +27,8 @@ module incleva_regs
   input  logic                       no_band_set_i,
   input  logic                       fll_timeout_set_i,
   input  logic                       lost_lock_set_i,
+  input  logic                       cal_fail_set_i,
+  input  logic                       ref_lost_set_i,
   input  logic                       prbs_sync_i,
   input  logic [3:0]                 band_i,
   input  logic                       meter_done_i,
@@ -110,6 +112,8 @@ module incleva_regs
   logic no_band_q;
   logic fll_timeout_q;
   logic lost_lock_q;
+  logic cal_fail_q;
+  logic ref_lost_q;
   logic status_write;
 
   assign status_write = write && (paddr_i == AddrStatus);
@@ -119,10 +123,14 @@ module incleva_regs
       no_band_q     <= 1'b0;
       fll_timeout_q <= 1'b0;
       lost_lock_q   <= 1'b0;
+      cal_fail_q    <= 1'b0;
+      ref_lost_q    <= 1'b0;
     end else begin
       no_band_q     <= no_band_set_i     || (no_band_q     && !(status_write && pwdata_i[2]));
       fll_timeout_q <= fll_timeout_set_i || (fll_timeout_q && !(status_write && pwdata_i[3]));
       lost_lock_q   <= lost_lock_set_i   || (lost_lock_q   && !(status_write && pwdata_i[4]));
+      cal_fail_q    <= cal_fail_set_i    || (cal_fail_q    && !(status_write && pwdata_i[6]));
+      ref_lost_q    <= ref_lost_set_i    || (ref_lost_q    && !(status_write && pwdata_i[7]));
     end
   end
 
@@ -174,8 +182,8 @@ module incleva_regs
       case (paddr_i)
         AddrCtrl:       prdata_o = {20'd0, band_value_q, 2'b00, band_override_q, 1'b0,
                                     prbs_sel_q, idle_q, half_q, enable_q};
-        AddrStatus:     prdata_o = {26'd0, prbs_sync_i, lost_lock_q, fll_timeout_q, no_band_q,
-                                    cal_done_i, lock_i};
+        AddrStatus:     prdata_o = {24'd0, ref_lost_q, cal_fail_q, prbs_sync_i, lost_lock_q,
+                                    fll_timeout_q, no_band_q, cal_done_i, lock_i};
         AddrBand:       prdata_o = {28'd0, band_i};
         AddrFreqError:  prdata_o = 32'(freq_error_q);
         AddrPrbsErrors: prdata_o = prbs_errors_q;

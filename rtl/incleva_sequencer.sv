@@ -11,6 +11,7 @@ module incleva_sequencer
   input  logic                       idle_i,
   input  logic                       half_i,
   input  logic                       restart_i,
+  input  logic                       ref_lost_i,
   input  logic                       vlow_i,
   input  logic                       vhigh_i,
   output logic                       search_run_o,
@@ -44,6 +45,7 @@ module incleva_sequencer
   output logic                       no_band_o,
   output logic                       fll_timeout_o,
   output logic                       lost_lock_o,
+  output logic                       cal_fail_o,
   output logic [23:0]                lock_time_o
 );
 
@@ -56,7 +58,7 @@ module incleva_sequencer
     SeqHandover,
     SeqLockCheck,
     SeqLocked,
-    SeqNoBand,
+    SeqStopped,
     SeqIdleEntry,
     SeqIdle,
     SeqRefreshSettle,
@@ -69,10 +71,15 @@ module incleva_sequencer
 
   seq_state_e            state_q, state_d;
   logic [TimerWidth-1:0] timer_q, timer_d;
-  logic                  retry_q, retry_d;
-  logic [3:0]            timeout_band_q, timeout_band_d;
-  logic                  timeout_outside_q, timeout_outside_d;
   logic [1:0]            lock_fails_q, lock_fails_d;
+  logic                  was_locked_q, was_locked_d;
+  logic [15:0]           failed_q, failed_d;
+  logic [15:0]           failed_high_q, failed_high_d;
+  logic [15:0]           failed_low_q, failed_low_d;
+  logic [1:0]            failures_q, failures_d;
+  logic                  last_chance_q, last_chance_d;
+  logic                  held_high_q, held_high_d;
+  logic                  held_low_q, held_low_d;
   logic                  cal_done_q, cal_done_d;
   logic                  timing_q, timing_d;
   logic [23:0]           lock_time_q, lock_time_d;
@@ -92,11 +99,9 @@ module incleva_sequencer
 
   logic wake_good;
   logic idle_allowed;
-  logic give_up;
   logic outside;
 
   assign wake_good = (meter_magnitude_i <= (CountWidth + 1)'(WakeTolerance));
-  assign give_up   = retry_q && timeout_outside_q && (search_band_i == timeout_band_q);
   assign outside   = vlow_i || vhigh_i;
 
   // ----------------------------------------------------------------------------
@@ -149,22 +154,68 @@ module incleva_sequencer
   end
 
   // ----------------------------------------------------------------------------
+  // Failed bands since reset or lost lock
+  // ----------------------------------------------------------------------------
+
+  // A band fails when its FLL times out, when its lock check fails three
+  // times, or when it is left by a neighbour step. The side is where vctrl
+  // was held, judged only through the 64-cycle counts. A search that returns
+  // a failed band runs the FLL on its neighbour on that side, once; with no
+  // neighbour there, no band covers the target.
+
+  logic [3:0] found;
+  logic       found_failed;
+  logic       found_high;
+  logic       found_low;
+  logic       no_band;
+  logic       neighbour_up;
+  logic       neighbour_down;
+  logic       failing;
+  logic       fail_high;
+  logic       fail_low;
+  logic       stop;
+  logic       observing;
+  logic       side_high;
+  logic       side_low;
+
+  assign found          = search_band_i;
+  assign found_failed   = failed_q[found];
+  assign found_high     = found_failed && failed_high_q[found];
+  assign found_low      = found_failed && failed_low_q[found];
+  assign no_band        = (found_high && (found == 4'd15)) || (found_low && (found == 4'd0));
+  assign neighbour_up   = found_high && (found != 4'd15);
+  assign neighbour_down = found_low && (found != 4'd0);
+  assign stop           = last_chance_q || (failures_q == 2'(FllFailLimit - 1));
+  assign observing      = (state_q == SeqFll && edge_held) || (state_q == SeqLockCheck && lock_outside_i);
+  assign side_high      = held_high_q || (observing && vhigh_i);
+  assign side_low       = held_low_q || (observing && vlow_i);
+
+  // ----------------------------------------------------------------------------
   // Next state
   // ----------------------------------------------------------------------------
 
   always_comb begin
     state_d           = state_q;
     timer_d           = (timer_q == '0) ? timer_q : timer_q - TimerWidth'(1);
-    retry_d           = retry_q;
-    timeout_band_d    = timeout_band_q;
-    timeout_outside_d = timeout_outside_q;
     lock_fails_d      = lock_fails_q;
+    was_locked_d      = was_locked_q;
+    failed_d          = failed_q;
+    failed_high_d     = failed_high_q;
+    failed_low_d      = failed_low_q;
+    failures_d        = failures_q;
+    last_chance_d     = last_chance_q;
+    held_high_d       = held_high_q;
+    held_low_d        = held_low_q;
+    failing           = 1'b0;
+    fail_high         = 1'b0;
+    fail_low          = 1'b0;
     cal_done_d        = cal_done_q;
     stepped_down_d    = stepped_down_q;
     stepped_up_d      = stepped_up_q;
     no_band_o         = 1'b0;
     fll_timeout_o     = 1'b0;
     lost_lock_o       = 1'b0;
+    cal_fail_o        = 1'b0;
 
     case (state_q)
       SeqOff: begin
@@ -180,28 +231,32 @@ module incleva_sequencer
       end
 
       SeqSearch: begin
-        if (search_done_i && give_up) begin
+        if (search_done_i && no_band) begin
           no_band_o = 1'b1;
-          state_d   = SeqNoBand;
+          state_d   = SeqStopped;
         end else if (search_done_i) begin
-          state_d = SeqFll;
+          last_chance_d = neighbour_up || neighbour_down;
+          state_d       = SeqFll;
         end
       end
 
       SeqFll: begin
         if (step_down || step_up) begin
-          timer_d = SettleCycles;
-          state_d = SeqStep;
+          failing   = 1'b1;
+          fail_high = step_up;
+          fail_low  = step_down;
+          timer_d   = SettleCycles;
+          state_d   = SeqStep;
         end else if (fll_done_i) begin
           cal_done_d = 1'b1;
           timer_d    = HandoverCycles;
           state_d    = SeqHandover;
         end else if (fll_timeout_i) begin
-          fll_timeout_o     = 1'b1;
-          retry_d           = 1'b1;
-          timeout_band_d    = band_q;
-          timeout_outside_d = outside;
-          state_d           = SeqSearch;
+          fll_timeout_o = 1'b1;
+          failing       = 1'b1;
+          fail_high     = side_high && !side_low;
+          fail_low      = side_low && !side_high;
+          state_d       = SeqSearch;
         end
       end
 
@@ -219,22 +274,24 @@ module incleva_sequencer
 
       SeqLockCheck: begin
         if (lock_pass_i) begin
-          retry_d      = 1'b0;
           lock_fails_d = '0;
           state_d      = SeqLocked;
         end else if (step_down || step_up) begin
+          failing      = 1'b1;
+          fail_high    = step_up;
+          fail_low     = step_down;
           lock_fails_d = '0;
           timer_d      = SettleCycles;
           state_d      = SeqStep;
         end else if (lock_fail_i || lock_outside_i) begin
           // repeated failures are handled as an FLL time-out
           if (lock_fails_q == 2'(LockFailLimit - 1)) begin
-            fll_timeout_o     = 1'b1;
-            retry_d           = 1'b1;
-            timeout_band_d    = band_q;
-            timeout_outside_d = outside;
-            lock_fails_d      = '0;
-            state_d           = SeqSearch;
+            fll_timeout_o = 1'b1;
+            failing       = 1'b1;
+            fail_high     = side_high && !side_low;
+            fail_low      = side_low && !side_high;
+            lock_fails_d  = '0;
+            state_d       = SeqSearch;
           end else begin
             lock_fails_d = lock_fails_q + 2'd1;
             state_d      = SeqFll;
@@ -245,12 +302,11 @@ module incleva_sequencer
       SeqLocked: begin
         if (lock_fail_i || lock_outside_i) begin
           lost_lock_o = 1'b1;
-          retry_d     = 1'b0;
           state_d     = SeqSearch;
         end
       end
 
-      SeqNoBand: ;
+      SeqStopped: ;
 
       SeqIdleEntry: begin
         if (timer_q == TimerWidth'(1)) begin
@@ -259,11 +315,12 @@ module incleva_sequencer
         end
       end
 
+      // only a lane that was locked at idle entry is refreshed
       SeqIdle: begin
         if (!idle_i) begin
           timer_d = TailCycles;
           state_d = SeqWakeSettle;
-        end else if (timer_q == '0) begin
+        end else if (timer_q == '0 && was_locked_q) begin
           timer_d = TailCycles;
           state_d = SeqRefreshSettle;
         end
@@ -296,9 +353,11 @@ module incleva_sequencer
         end
       end
 
-      // a band left half searched by the idle is no start for the FLL
+      // Only a lane that was locked at idle entry may skip the search and FLL.
+      // Any other wake trains again, because its band may be half searched
+      // and its lock check was never passed.
       SeqWakeSettle: begin
-        if (timer_q == '0 && cal_done_q) begin
+        if (timer_q == '0 && was_locked_q) begin
           state_d = SeqWakeCount;
         end else if (timer_q == '0) begin
           state_d = SeqSearch;
@@ -323,6 +382,38 @@ module incleva_sequencer
       default: state_d = SeqOff;
     endcase
 
+    // failed band and the stop after too many
+    if (failing) begin
+      failed_d[band_q]      = 1'b1;
+      failed_high_d[band_q] = fail_high;
+      failed_low_d[band_q]  = fail_low;
+      failures_d            = failures_q + 2'd1;
+      if (stop) begin
+        cal_fail_o = 1'b1;
+        state_d    = SeqStopped;
+      end
+    end
+
+    // Every count since the reference stopped is wrong. A lock is checked
+    // again, training starts again, and a refresh ends with the lane marked
+    // unlocked so that its wake trains.
+    if (ref_lost_i) begin
+      case (state_q)
+        SeqHandover, SeqLockCheck, SeqLocked, SeqWakePull: begin
+          timer_d = HandoverCycles;
+          state_d = SeqHandover;
+        end
+        SeqPowerUp, SeqSearch, SeqFll, SeqStep, SeqWakeSettle, SeqWakeCount: begin
+          state_d = SeqPowerUp;
+        end
+        SeqRefreshSettle, SeqRefreshFll: begin
+          timer_d = StepCycles;
+          state_d = SeqRefreshExit;
+        end
+        default: ;
+      endcase
+    end
+
     if (idle_i && idle_allowed) begin
       timer_d = StepCycles + StepCycles;
       state_d = SeqIdleEntry;
@@ -337,15 +428,43 @@ module incleva_sequencer
     end
 
     // entry into power-up from any state
-    if ((state_d == SeqPowerUp) && (state_q != SeqPowerUp || restart_i)) begin
-      timer_d           = PowerUpCycles;
-      retry_d           = 1'b0;
-      lock_fails_d      = '0;
-      stepped_down_d    = 1'b0;
-      stepped_up_d      = 1'b0;
+    if ((state_d == SeqPowerUp) && (state_q != SeqPowerUp || restart_i || ref_lost_i)) begin
+      timer_d        = PowerUpCycles;
+      lock_fails_d   = '0;
+      stepped_down_d = 1'b0;
+      stepped_up_d   = 1'b0;
     end
 
-    if (stepping) begin
+    // tallies of failure start again from reset, a lost lock or a lock
+    if (state_d == SeqPowerUp || state_d == SeqOff || state_d == SeqLocked || lost_lock_o) begin
+      failed_d      = '0;
+      failed_high_d = '0;
+      failed_low_d  = '0;
+      failures_d    = '0;
+      last_chance_d = 1'b0;
+    end
+
+    // the flag that lets a wake skip training
+    case (state_d)
+      SeqLocked: was_locked_d = 1'b1;
+      SeqIdleEntry, SeqIdle, SeqRefreshSettle, SeqRefreshFll, SeqRefreshExit,
+      SeqWakeSettle, SeqWakeCount, SeqWakePull: ;
+      default: was_locked_d = 1'b0;
+    endcase
+    if (ref_lost_i) begin
+      was_locked_d = 1'b0;
+    end
+
+    // side of the window where vctrl is held, for the current FLL or lock check
+    if ((state_d == SeqFll && state_q != SeqFll) || (state_d == SeqLockCheck && state_q != SeqLockCheck)) begin
+      held_high_d = 1'b0;
+      held_low_d  = 1'b0;
+    end else begin
+      held_high_d = side_high;
+      held_low_d  = side_low;
+    end
+
+    if ((state_d == SeqStep) && (state_q != SeqStep)) begin
       stepped_down_d = stepped_down_q || step_down;
       stepped_up_d   = stepped_up_q || step_up;
     end
@@ -391,7 +510,7 @@ module incleva_sequencer
     end
 
     if (((state_d == SeqPowerUp) && (state_q != SeqPowerUp || restart_i)) ||
-        ((state_q == SeqLocked) && (state_d == SeqSearch)) ||
+        ((state_q == SeqLocked) && (state_d == SeqSearch || state_d == SeqHandover)) ||
         ((state_d == SeqWakeSettle) && (state_q != SeqWakeSettle)) ||
         ((state_d == SeqWakeCount) && (state_q == SeqRefreshFll || state_q == SeqRefreshExit))) begin
       timing_d    = 1'b1;
@@ -399,7 +518,7 @@ module incleva_sequencer
     end
 
     case (state_d)
-      SeqOff, SeqLocked, SeqNoBand, SeqIdleEntry, SeqIdle: timing_d = 1'b0;
+      SeqOff, SeqLocked, SeqStopped, SeqIdleEntry, SeqIdle: timing_d = 1'b0;
       default: ;
     endcase
   end
@@ -414,7 +533,11 @@ module incleva_sequencer
     sel_d    = 1'b0;
     cp_en_d  = 1'b0;
     band_d   = (state_q == SeqSearch) ? search_band_i : band_q;
-    if (stepping && step_down) begin
+    if (state_q == SeqSearch && search_done_i && neighbour_up) begin
+      band_d = search_band_i + 4'd1;
+    end else if (state_q == SeqSearch && search_done_i && neighbour_down) begin
+      band_d = search_band_i - 4'd1;
+    end else if (stepping && step_down) begin
       band_d = band_q - 4'd1;
     end else if (stepping && step_up) begin
       band_d = band_q + 4'd1;
@@ -428,7 +551,7 @@ module incleva_sequencer
         en_d   = 1'b0;
         park_d = 1'b1;
       end
-      SeqPowerUp, SeqSearch, SeqStep, SeqNoBand: begin
+      SeqPowerUp, SeqSearch, SeqStep, SeqStopped: begin
         park_d = 1'b1;
       end
       SeqFll, SeqRefreshFll: begin
@@ -462,10 +585,15 @@ module incleva_sequencer
     if (!rst_ni) begin
       state_q           <= SeqOff;
       timer_q           <= '0;
-      retry_q           <= 1'b0;
-      timeout_band_q    <= 4'b1000;
-      timeout_outside_q <= 1'b0;
       lock_fails_q      <= '0;
+      was_locked_q      <= 1'b0;
+      failed_q          <= '0;
+      failed_high_q     <= '0;
+      failed_low_q      <= '0;
+      failures_q        <= '0;
+      last_chance_q     <= 1'b0;
+      held_high_q       <= 1'b0;
+      held_low_q        <= 1'b0;
       cal_done_q        <= 1'b0;
       timing_q          <= 1'b0;
       lock_time_q       <= '0;
@@ -484,10 +612,15 @@ module incleva_sequencer
     end else begin
       state_q           <= state_d;
       timer_q           <= timer_d;
-      retry_q           <= retry_d;
-      timeout_band_q    <= timeout_band_d;
-      timeout_outside_q <= timeout_outside_d;
       lock_fails_q      <= lock_fails_d;
+      was_locked_q      <= was_locked_d;
+      failed_q          <= failed_d;
+      failed_high_q     <= failed_high_d;
+      failed_low_q      <= failed_low_d;
+      failures_q        <= failures_d;
+      last_chance_q     <= last_chance_d;
+      held_high_q       <= held_high_d;
+      held_low_q        <= held_low_d;
       cal_done_q        <= cal_done_d;
       timing_q          <= timing_d;
       lock_time_q       <= lock_time_d;
