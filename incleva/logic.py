@@ -15,7 +15,7 @@ from incleva.train import build_model
 ROOT = Path(__file__).resolve().parents[1]
 FILE_LIST = ROOT / "rtl" / "files.f"
 RESET_BENCH = ROOT / "tests" / "rtl" / "reset_tb.sv"
-RESET_FIGURES = ("reset_unknown_bits", "reset_checked_bits")
+RESET_FIGURES = ("reset_samples", "reset_unknown_bits", "reset_checked_bits")
 CASE_LIST = ROOT / "tests" / "cases" / "logic_cases.list"
 CASE_FIGURES = ("checks", "failures", "no_band_case")
 LOCK_CASE = "lock_"          # training from reset on one corner's recorded parameters
@@ -85,8 +85,8 @@ def read_figures(text, names):
 # ------------------------------------------------------------------------------
 
 
-def reset_test(folder, sources=None, bench=None):
-    """Unknown and checked output bits after reset, with every clock running."""
+def reset_test(folder, sources=None, bench=None, arguments=()):
+    """Samples taken, and unknown and checked output bits after reset, with every clock running."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     sources = rtl_sources() if sources is None else list(sources)
@@ -95,11 +95,11 @@ def reset_test(folder, sources=None, bench=None):
         raise FileNotFoundError(f"no reset testbench at {bench}")
     image = folder / "reset.vvp"
     compile_icarus(sources + [bench], image)
-    text = run_vvp(image)
+    text = run_vvp(image, *arguments)
     (folder / "reset.log").write_text(text)
     figures = read_figures(text, RESET_FIGURES)
-    if figures["reset_checked_bits"] == 0:
-        raise ValueError("the reset test checked no output bit")
+    if figures["reset_samples"] == 0 or figures["reset_checked_bits"] == 0:
+        raise ValueError("the reset test sampled or checked no output bit")
     return figures
 
 

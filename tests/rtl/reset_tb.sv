@@ -90,15 +90,21 @@ module reset_tb;
   localparam int Bits = 64;
 
   logic [Bits-1:0] outputs;
-  logic [Bits-1:0] unknown = '0;
+  int unsigned     known [Bits];
+  int unsigned     samples  = 0;
   logic            checking = 1'b0;
 
   assign outputs = {band, half, en, cp_en, sel, fll_up, fll_dn, park, rx_word, rx_word_clk,
                     rx_valid, lock, prdata, pready, pslverr};
 
+  initial begin
+    for (int i = 0; i < Bits; i++) known[i] = 0;
+  end
+
   task automatic sample;
+    samples++;
     for (int i = 0; i < Bits; i++) begin
-      if ((outputs[i] === 1'bx) || (outputs[i] === 1'bz)) unknown[i] = 1'b1;
+      if ((outputs[i] === 1'b0) || (outputs[i] === 1'b1)) known[i]++;
     end
   endtask
 
@@ -110,18 +116,24 @@ module reset_tb;
   // Reset, release, then read every register in turn
   // ----------------------------------------------------------------------------
 
+  // +unknown_output forces lock to x, to show that the count sees it
   initial begin
-    int count;
+    int          cycles;
+    int unsigned unknown;
+    int unsigned checked;
+
+    if (!$value$plusargs("check_cycles=%d", cycles)) cycles = CheckCycles;
+    if ($test$plusargs("unknown_output")) force lock = 1'bx;
 
     #1.0 rst_n = 1'b0;
     repeat (HoldCycles) @(posedge ref_clk);
     @(negedge ref_clk) rst_n = 1'b1;
     checking = 1'b1;
 
-    for (int cycle = 0; cycle < CheckCycles; cycle += 3) begin
+    for (int cycle = 0; cycle < cycles; cycle += 3) begin
       @(posedge ref_clk);
       psel  <= 1'b1;
-      paddr <= 6'((cycle / 3) % 6 * 4);
+      paddr <= 6'((cycle / 3) % 8 * 4);
       @(posedge ref_clk);
       penable <= 1'b1;
       @(posedge ref_clk);
@@ -130,13 +142,16 @@ module reset_tb;
     end
     checking = 1'b0;
 
-    count = 0;
+    // a bit is checked when every sample saw it at 0 or 1
+    unknown = 0;
+    checked = 0;
     for (int i = 0; i < Bits; i++) begin
-      if (unknown[i]) count++;
+      if (known[i] != samples) unknown++;
+      else if (samples != 0) checked++;
     end
-    $display("unknown_mask = %016h", unknown);
-    $display("reset_unknown_bits = %0d", count);
-    $display("reset_checked_bits = %0d", Bits);
+    $display("reset_samples = %0d", samples);
+    $display("reset_unknown_bits = %0d", unknown);
+    $display("reset_checked_bits = %0d", checked);
     $finish;
   end
 
