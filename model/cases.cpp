@@ -76,13 +76,13 @@ private:
 };
 
 struct Status {
-    bool lock, cal_done, no_band, fll_timeout, lost_lock, prbs_sync;
+    bool lock, cal_done, no_band, fll_timeout, lost_lock, prbs_sync, cal_fail, ref_lost;
 };
 
 Status read_status(LaneModel& lane) {
     uint32_t word = lane.apb_read(reg::kStatus);
-    return {(word & 1u) != 0,        (word & 2u) != 0,         (word & 4u) != 0,
-            (word & 8u) != 0,        (word & 16u) != 0,        (word & 32u) != 0};
+    return {(word & 1u) != 0,  (word & 2u) != 0,  (word & 4u) != 0,  (word & 8u) != 0,
+            (word & 16u) != 0, (word & 32u) != 0, (word & 64u) != 0, (word & 128u) != 0};
 }
 
 std::string describe(const Status& s) {
@@ -94,6 +94,8 @@ std::string describe(const Status& s) {
     put("fll_timeout", s.fll_timeout);
     put("lost_lock", s.lost_lock);
     put("prbs_sync", s.prbs_sync);
+    put("cal_fail", s.cal_fail);
+    put("ref_lost", s.ref_lost);
     return "STATUS " + text;
 }
 
@@ -213,12 +215,22 @@ long count_between(const std::vector<double>& list, double from, double to) {
 
 struct Run {
     Run(const Params& params, const LogicFactory& factory, const Stimulus& stimulus)
-        : p(params), s(stimulus), session(p, factory, s), lane(*session.lane), monitor(lane) {}
-    Params     p;
-    Stimulus   s;
-    Session    session;
-    LaneModel& lane;
-    Monitor    monitor;
+        : p(params), s(stimulus), session(p, probed(factory), s), lane(*session.lane), monitor(lane) {}
+
+    LogicFactory probed(const LogicFactory& factory) {
+        return [this, factory] {
+            auto logic = std::make_unique<LogicProbe>(factory());
+            probe      = logic.get();
+            return std::unique_ptr<Logic>(std::move(logic));
+        };
+    }
+
+    Params      p;
+    Stimulus    s;
+    LogicProbe* probe = nullptr;
+    Session     session;
+    LaneModel&  lane;
+    Monitor     monitor;
 };
 
 double ripple_v(const Stimulus& s, double t) { return s.ripple_v_pp / 2 * std::sin(2 * M_PI * s.ripple_hz * t); }
@@ -387,7 +399,56 @@ void fll_timeout_case(const CaseFile& c, const LogicFactory& factory, Checks& ch
           std::to_string(run.monitor.lock_rises.size()) + " lock rises, " + std::to_string(run.monitor.valid_highs) +
               " rx_valid rises in " + us(span));
     check("no_band_clear", !status.no_band, describe(status) + format("; vctrl %.3f V", run.lane.vctrl_v()));
+    const LogicOutputs& out = run.lane.outputs();
+    check("training_stops", status.cal_fail && !out.cp_en && !out.sel,
+          "cal_fail " + std::to_string(status.cal_fail) + ", cp_en " + std::to_string(out.cp_en) + ", sel " +
+              std::to_string(out.sel) + " after " + std::to_string(run.monitor.park_rises.size()) + " band searches");
     invariants(run, check);
+    report.figure("bits", run.lane.bits());
+}
+
+// ------------------------------------------------------------------------------
+// A gap in the band table
+// ------------------------------------------------------------------------------
+
+// No band reaches the target, and the bands either side of it are interior,
+// so no-band's end-band rule cannot apply and the failed-band rule must stop
+// training.
+void gap_case(const CaseFile& c, const LogicFactory& factory, Checks& check, Report& report, bool& no_band_case) {
+    Params p     = read_params(c.file("params"));
+    double bound = c.number("within_us") * 1e-6;
+    double hold  = c.number("hold_us") * 1e-6;
+    no_band_case = true;
+
+    std::vector<int> covering = covering_bands(p, kTargetHz);
+    report.note(reach(p, 7) + "; " + reach(p, 8));
+    check("no_band_covers_target", covering.empty(),
+          covering.empty() ? "no band spans 625 MHz between vwin's assert levels"
+                           : std::to_string(covering.size()) + " bands span 625 MHz, the first " + reach(p, covering[0]));
+
+    Run run(p, factory, Stimulus());
+    run.lane.reset(kResetHold);
+    double release = run.lane.release_s();
+    auto   stopped = poll_status(run, bound, [](const Status& s) { return s.cal_fail; });
+    check("training_stops", stopped.has_value(),
+          stopped ? "STATUS cal_fail set " + us(*stopped - release) + " after reset release, bound " + us(bound)
+                  : "STATUS cal_fail not set within " + us(bound));
+
+    double after = run.lane.now_s();
+    run.lane.run_for(hold);
+    const LogicOutputs& out    = run.lane.outputs();
+    Status              status = read_status(run.lane);
+    long                pumps  = count_between(run.monitor.cp_en_rises, after, run.lane.now_s());
+    check("pump_off", stopped && !out.cp_en && !out.sel && pumps == 0,
+          "cp_en " + std::to_string(out.cp_en) + ", sel " + std::to_string(out.sel) + ", " + std::to_string(pumps) +
+              " cp_en rises in the " + us(hold) + " after the flag, band " + std::to_string(out.band));
+    check("lock_never", run.monitor.lock_rises.empty() && run.monitor.valid_highs == 0 && !status.lock,
+          std::to_string(run.monitor.lock_rises.size()) + " lock rises, " + std::to_string(run.monitor.valid_highs) +
+              " rx_valid rises; " + describe(status));
+    check("cal_fail_sticky", status.cal_fail, describe(status));
+    invariants(run, check);
+    if (stopped)
+        report.figure("stop_us", (*stopped - release) * 1e6);
     report.figure("bits", run.lane.bits());
 }
 
@@ -751,6 +812,179 @@ void idle_entry_case(const CaseFile& c, const LogicFactory& factory, Checks& che
     report.figure("bits", lane.bits());
 }
 
+// Idle entered during the first lock check, with data too far off to lock.
+// Only a lane that was locked at idle entry may be refreshed or skip
+// training at its wake, so lock must stay low whenever the wake comes.
+void idle_in_lock_check_case(const CaseFile& c, const LogicFactory& factory, Checks& check, Report& report) {
+    Params              p     = read_params(c.file("params"));
+    double              ppm   = c.number("data_ppm");
+    std::vector<double> wakes = c.numbers("wake_after_us");
+    double              watch = c.number("watch_us") * 1e-6;
+    long                bits  = 0;
+
+    Stimulus s;
+    s.data_ui_s = kUi / (1 + ppm * 1e-6);
+    auto in_check = [](const LogicOutputs& o) { return o.en && o.cp_en && !o.sel && !o.lock; };
+
+    for (double wake_us : wakes) {
+        std::string name = format("after_%.0fus", wake_us);
+        Run         run(p, factory, s);
+        LaneModel&  lane = run.lane;
+        lane.reset(kResetHold);
+
+        // the handover lasts 1 us, so 2 us later the lock check is counting
+        bool reached = run_until_output(run, in_check, 60e-6);
+        if (reached)
+            lane.run_for(2e-6);
+        if (!check("idle_in_first_check_" + name, reached && in_check(lane.outputs()),
+                   reached ? "idle requested " + us(lane.now_s() - lane.release_s()) + " after reset release" +
+                                 format(", data %+.0f ppm", ppm)
+                           : "the training never reached its lock check")) {
+            bits += lane.bits();
+            continue;
+        }
+
+        bool   down    = enter_idle(run, 1e-6);
+        double entered = lane.now_s();
+        lane.run_for(wake_us * 1e-6);
+        const Monitor& m        = run.monitor;
+        long           refreshes = count_between(m.en_rises, entered, lane.now_s());
+        check("no_refresh_" + name, down && refreshes == 0 && !lane.outputs().en,
+              std::to_string(refreshes) + " refreshes in " + us(lane.now_s() - entered) + " of idle");
+
+        lane.apb_write(reg::kCtrl, reg::kEnable);
+        double woke = lane.now_s();
+        lane.run_for(watch);
+        long   rises  = count_between(m.lock_rises, woke, lane.now_s());
+        Status status = read_status(lane);
+        check("lock_stays_low_" + name, rises == 0 && m.valid_highs == 0 && !status.lock,
+              std::to_string(rises) + " lock rises and " + std::to_string(m.valid_highs) + " rx_valid rises in the " +
+                  us(watch) + " after the wake; " + describe(status));
+        invariants(run, check);
+        bits += lane.bits();
+    }
+    report.figure("bits", bits);
+}
+
+// ------------------------------------------------------------------------------
+// Reference stopped while locked
+// ------------------------------------------------------------------------------
+
+void ref_stop_case(const CaseFile& c, const LogicFactory& factory, Checks& check, Report& report) {
+    Params p       = read_params(c.file("params"));
+    double stop    = c.number("stop_us") * 1e-6;
+    double cycles  = c.number("valid_within_cycles");
+    double bound   = c.number("lock_within_us") * 1e-6;
+    double rebound = c.number("relock_within_us") * 1e-6;
+
+    Run run(p, factory, Stimulus());
+    if (!first_lock(run, bound, check)) {
+        invariants(run, check);
+        return;
+    }
+    LaneModel&     lane  = run.lane;
+    LogicProbe&    probe = *run.probe;
+    const Monitor& m     = run.monitor;
+
+    probe.hold_reference(true);
+    lane.run_until([&] { return probe.reference_held(); }, 1e-6);
+    double stopped = lane.now_s();
+    long   start   = probe.rclk_rises();
+    long   highs   = m.valid_highs;
+    bool   fell    = run_until_output(run, [](const LogicOutputs& o) { return !o.rx_valid; }, 1e-6);
+    long   taken   = probe.rclk_rises() - start;
+    check("valid_clears", fell && taken <= cycles,
+          fell ? "rx_valid fell " + std::to_string(taken) + " rclk cycles after the reference's last edge, bound " +
+                     format("%.0f", cycles)
+               : "rx_valid still high 1 us after the reference stopped");
+
+    lane.run_for(stopped + stop - lane.now_s());
+    bool frozen = lane.outputs().lock;
+    check("valid_stays_low", m.valid_highs == highs && !lane.outputs().rx_valid,
+          std::to_string(m.valid_highs - highs) + " rx_valid rises in " + us(stop) + " with the reference stopped, lock " +
+              std::to_string(frozen) + " (a ref_clk register, held while ref_clk is stopped)");
+
+    probe.hold_reference(false);
+    double restarted = lane.now_s();
+    bool   dropped   = run_until_output(run, [](const LogicOutputs& o) { return !o.lock; }, 1e-6);
+    check("lock_checked_again", dropped, dropped ? "lock fell " + us(lane.now_s() - restarted) + " after the restart"
+                                                 : "lock still high 1 us after the reference restarted");
+    Status status = read_status(lane);
+    check("ref_lost_sticky", status.ref_lost && !status.lost_lock, describe(status));
+    relock(run, "relock_after_restart", restarted, rebound, check);
+    words_clean(run, check, kMinWords);
+    invariants(run, check);
+    report.figure("valid_clear_cycles", taken);
+    report.figure("bits", lane.bits());
+}
+
+// ------------------------------------------------------------------------------
+// vctrl rippling across a window edge while locked
+// ------------------------------------------------------------------------------
+
+// vctrl is held to a sinusoid about the middle of one of vwin's hysteresis
+// bands, while the ring runs at exactly the data rate, so only the window
+// monitor sees the ripple. Lock must hold through it.
+void window_ripple_case(const CaseFile& c, const LogicFactory& factory, Checks& check, Report& report) {
+    Params              p         = read_params(c.file("params"));
+    std::vector<double> swings    = c.numbers("ripple_mv_pp");
+    double              ripple_hz = c.number("ripple_mhz") * 1e6;
+    double              hold      = c.number("hold_us") * 1e-6;
+    double              bound     = c.number("lock_within_us") * 1e-6;
+    constexpr double    kStep     = 1e-9;
+
+    Run run(p, factory, Stimulus());
+    if (!first_lock(run, bound, check)) {
+        invariants(run, check);
+        return;
+    }
+    LaneModel&     lane     = run.lane;
+    const Monitor& m        = run.monitor;
+    double         locked_v = lane.vctrl_v();
+    lane.ring_hz_at         = [](int, double, double) { return kTargetHz; };
+
+    struct Edge {
+        const char* name;
+        double      assert_v;
+        double      release_v;
+    };
+    const Edge edges[] = {{"high", p.vwin_high_assert_v, p.vwin_high_release_v},
+                          {"low", p.vwin_low_assert_v, p.vwin_low_release_v}};
+    for (const Edge& edge : edges) {
+        double centre = (edge.assert_v + edge.release_v) / 2;
+        for (double swing_mv : swings) {
+            std::string name    = "ripple_" + std::string(edge.name) + format("_%.0fmv", swing_mv);
+            double      start   = lane.now_s();
+            long        changes = run.probe->window_changes();
+            while (lane.now_s() < start + hold) {
+                double t         = lane.now_s() - start;
+                lane.vctrl_pin_v = centre + swing_mv * 1e-3 / 2 * std::sin(2 * M_PI * ripple_hz * t);
+                lane.run_for(kStep);
+            }
+            changes = run.probe->window_changes() - changes;
+            long falls = count_between(m.lock_falls, start, lane.now_s());
+            check(name, changes >= hold * ripple_hz && falls == 0 && lane.outputs().lock,
+                  format("vctrl %.3f V", centre) + format(" +- %.0f mV", swing_mv / 2) +
+                      format(" at %.2f MHz", ripple_hz / 1e6) + " for " + us(hold) + ", " + std::to_string(changes) +
+                      " changes of vwin's outputs, " + std::to_string(falls) + " lock falls");
+        }
+    }
+
+    // C1 goes back to its locked voltage before the loop takes over again
+    lane.vctrl_pin_v = locked_v;
+    lane.run_for(0.2e-6);
+    lane.vctrl_pin_v.reset();
+    lane.ring_hz_at = nullptr;
+    double released = lane.now_s();
+    lane.run_for(kHold);
+    long falls = count_between(m.lock_falls, released, lane.now_s());
+    check("lock_after_ripple", falls == 0 && lane.outputs().lock,
+          std::to_string(falls) + format(" lock falls in the %.0f us after vctrl was released", kHold * 1e6));
+    words_clean(run, check, kMinWords);
+    invariants(run, check);
+    report.figure("bits", lane.bits());
+}
+
 // ------------------------------------------------------------------------------
 // Scenario table
 // ------------------------------------------------------------------------------
@@ -782,11 +1016,40 @@ const std::map<std::string, Scenario>& scenarios() {
         {"half_while_enabled",
          {{"idle_us", "lock_within_us", "relock_within_us"}, plain(half_while_enabled_case)}},
         {"idle_entry", {{"idle_us", "lock_within_us", "relock_within_us"}, plain(idle_entry_case)}},
+        {"gap", {{"within_us", "hold_us"}, gap_case}},
+        {"idle_in_lock_check", {{"data_ppm", "wake_after_us", "watch_us"}, plain(idle_in_lock_check_case)}},
+        {"ref_stop",
+         {{"stop_us", "valid_within_cycles", "lock_within_us", "relock_within_us"}, plain(ref_stop_case)}},
+        {"window_ripple",
+         {{"ripple_mv_pp", "ripple_mhz", "hold_us", "lock_within_us"}, plain(window_ripple_case)}},
     };
     return table;
 }
 
 }  // namespace
+
+// ------------------------------------------------------------------------------
+// Probe between the lane and the logic
+// ------------------------------------------------------------------------------
+
+void LogicProbe::hold_reference(bool hold) {
+    hold_ = hold;
+    if (!hold)
+        held_ = false;
+}
+
+void LogicProbe::eval(const LogicInputs& in, LogicOutputs& out) {
+    LogicInputs seen = in;
+    if (hold_ && !in.ref_clk)
+        held_ = true;
+    if (held_)
+        seen.ref_clk = false;
+    if (seen.rclk && !last_.rclk)
+        ++rclk_rises_;
+    window_changes_ += (seen.vlow != last_.vlow) + (seen.vhigh != last_.vhigh);
+    last_ = seen;
+    inner_->eval(seen, out);
+}
 
 // ------------------------------------------------------------------------------
 // Words against the PRBS7 sent

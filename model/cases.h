@@ -6,6 +6,7 @@
 #include <array>
 #include <cstdint>
 #include <map>
+#include <memory>
 #include <string>
 #include <vector>
 
@@ -60,6 +61,28 @@ private:
     std::array<uint16_t, kPeriod> window_{};
     std::array<int, 65536>        phase_of_{};
     int                           expected_ = -1;
+};
+
+// The logic as the lane drives it, with the reference that it sees held low
+// on request and a count of the rclk edges and vwin changes it was given.
+class LogicProbe : public Logic {
+public:
+    explicit LogicProbe(std::unique_ptr<Logic> inner) : inner_(std::move(inner)) {}
+    void eval(const LogicInputs& in, LogicOutputs& out) override;
+
+    // the hold starts at the next evaluation with ref_clk low
+    void hold_reference(bool hold);
+    bool reference_held() const { return held_; }
+    long rclk_rises() const { return rclk_rises_; }
+    long window_changes() const { return window_changes_; }
+
+private:
+    std::unique_ptr<Logic> inner_;
+    LogicInputs            last_;
+    bool                   hold_           = false;
+    bool                   held_           = false;
+    long                   rclk_rises_     = 0;
+    long                   window_changes_ = 0;
 };
 
 // Runs the case and prints each check; returns the number that failed.

@@ -25,13 +25,23 @@ LIST_NAME = "logic_cases.list"
 LOCK_US = 50            # lock from reset, the specification's
 RELOCK_US = 2           # relock from idle, the specification's
 RETRAIN_US = 50         # relock after lost lock, as from reset
-WAKE_TRAIN_US = 70      # training plus the FLL time-out that a half-searched band can cost
 NO_BAND_US = 100        # two band searches, an FLL time-out and margin
 FLL_TIMEOUT_US = 40     # power-up, band search, the 20 us time-out and margin
 CLEAR_US = 1            # 64 cycles of vctrl outside the window, synchroniser and margin
+GAP_US = 65             # two searches, one FLL time-out, the neighbour's retry and margin
+RECHECK_US = 20         # handover and one 1024-cycle lock check after the reference returns
+VALID_CYCLES = 40       # 32 quiet rclk cycles, the toggle's period and its synchroniser
 IDLE_US = 20
 DRIFT_US = 1000
 DATA_PPM = 500
+FAR_PPM = 1500          # beyond the lock check's 0.1 %
+WAKE_AFTER_US = (20, 505)   # before the first refresh of a locked lane, and inside it
+WATCH_US = 60
+STOP_US = 5
+RIPPLE_MV_PP = (40, 60)
+RIPPLE_MHZ = 9.84       # PRBS7's pattern rate at 1.25 Gb/s
+RIPPLE_US = 40          # three 1024-cycle lock counts
+GAP_SCALE = (0.9, 1.1)  # bands 0 to 7, and 8 to 15
 WEAK_LEGS = 0.01
 END_STEPS = (0.6, 0.8, 1.1)
 FAR_STEPS = 3.0
@@ -81,12 +91,16 @@ def park_table(records, source="parameters"):
     return table
 
 
-def scaled(records, vco_scale=1.0, leg_scale=1.0):
-    """The records with every VCO frequency and both FLL legs scaled."""
+def scaled(records, vco_scale=1.0, leg_scale=1.0, band_scale=None):
+    """The records with every VCO frequency and both FLL legs scaled.
+
+    band_scale, where given, maps a band to a further scale of its own.
+    """
     out = []
     for key, words in records:
         if key == "vco":
-            words = [words[0], words[1], f"{float(words[2]) * vco_scale:.10g}"]
+            scale = vco_scale * (band_scale(int(words[0])) if band_scale else 1.0)
+            words = [words[0], words[1], f"{float(words[2]) * scale:.10g}"]
         elif key in ("fll_up_a", "fll_dn_a"):
             words = [f"{float(words[0]) * leg_scale:.10g}"]
         out.append((key, list(words)))
@@ -211,7 +225,19 @@ def make_cases(sources, folder, stand_ins=()):
         ("scenario", "fll_timeout"), ("params", "fll_weak.params"), ("within_us", FLL_TIMEOUT_US),
         ("run_us", 2 * NO_BAND_US)], base_source,
         ["An FLL too weak to reach the target must time out and rerun the band search, never lock,",
-         "and raise no no-band while a band covers the target."]))
+         "raise no no-band while a band covers the target, and stop training after its third failure."]))
+
+    # a gap in the middle of the band table
+    low, high = GAP_SCALE
+    write_params(folder, "gap.params",
+                 scaled(base, band_scale=lambda band: low if band < BANDS // 2 else high), base_source,
+                 [f"Bands 0 to 7 times {low:g} and bands 8 to 15 times {high:g}, so 625 MHz falls between",
+                  "two interior bands."])
+    cases.append(write_case(folder, "gap_mid", [
+        ("scenario", "gap"), ("params", "gap.params"), ("within_us", GAP_US), ("hold_us", IDLE_US)],
+        base_source,
+        ["A gap between two interior bands must stop training with the sticky cal_fail bit,",
+         "the pump off and lock low."]))
 
     # temperature and supply drift after lock
     for name, first, second, supply in (("drift_cold_to_hot", "ss_cold", "ss_hot", SUPPLY_V[::-1]),
@@ -242,9 +268,15 @@ def make_cases(sources, folder, stand_ins=()):
         ("relock_within_us", RELOCK_US)], [origin[BASE]],
         ["Wake requests at points through an idle refresh must each relock within 2 us."]))
     cases.append(write_case(folder, "idle_in_training", [("scenario", "idle_in_training")] + common + [
-        ("idle_during", "search fll lock_check"), ("idle_us", IDLE_US), ("lock_within_us", WAKE_TRAIN_US)],
+        ("idle_during", "search fll lock_check"), ("idle_us", IDLE_US), ("lock_within_us", LOCK_US)],
         [origin[BASE]],
         ["Idle requested in each training step must idle cleanly and train to lock after the wake."]))
+    cases.append(write_case(folder, "idle_in_lock_check", [("scenario", "idle_in_lock_check")] + common + [
+        ("data_ppm", FAR_PPM), ("wake_after_us", " ".join(str(wake) for wake in WAKE_AFTER_US)),
+        ("watch_us", WATCH_US)], [origin[BASE]],
+        [f"Idle entered during the first lock check with the data {FAR_PPM} ppm off, woken before the first",
+         "refresh of a locked lane would start and while it would run: no refresh, and lock and rx_valid",
+         "stay low."]))
     cases.append(write_case(folder, "half_while_enabled", [("scenario", "half_while_enabled")] + common + [
         ("idle_us", IDLE_US), ("lock_within_us", LOCK_US), ("relock_within_us", RELOCK_US)],
         [origin[BASE]],
@@ -253,6 +285,17 @@ def make_cases(sources, folder, stand_ins=()):
         ("idle_us", IDLE_US), ("lock_within_us", LOCK_US), ("relock_within_us", RELOCK_US)],
         [origin[BASE]],
         ["rx_valid must be low before rclk stops at idle entry."]))
+
+    # reference and window faults while locked
+    cases.append(write_case(folder, "ref_stop", [("scenario", "ref_stop")] + common + [
+        ("stop_us", STOP_US), ("valid_within_cycles", VALID_CYCLES), ("lock_within_us", LOCK_US),
+        ("relock_within_us", RECHECK_US)], [origin[BASE]],
+        [f"The reference stopped for {STOP_US} us while locked: rx_valid low within {VALID_CYCLES} rclk cycles,",
+         "the sticky ref_lost bit set, and lock checked again once the reference runs."]))
+    cases.append(write_case(folder, "window_ripple", [("scenario", "window_ripple")] + common + [
+        ("ripple_mv_pp", " ".join(str(swing) for swing in RIPPLE_MV_PP)), ("ripple_mhz", RIPPLE_MHZ),
+        ("hold_us", RIPPLE_US), ("lock_within_us", LOCK_US)], [origin[BASE]],
+        ["vctrl rippling across each of vwin's thresholds and its hysteresis while locked: lock must hold."]))
 
     listing = header(LIST_NAME, sorted(set(origin.values())), ["Every logic bench case, one a line."])
     (folder / LIST_NAME).write_text(listing + "".join(f"{case}\n" for case in cases))
