@@ -176,6 +176,29 @@ def test_held_vctrl_with_data_off_gives_wrong_words(model, cases, tmp_path):
     assert figures["wrong_words_after_pin"] >= 1
 
 
+def figures_of(text):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines() if " = " in line}
+
+
+def test_gap_stops_training_with_the_pump_off(model, cases, tmp_path):
+    result, reason, text = run(model, cases, "gap_mid", tmp_path)
+    assert result.failures == 0 and result.no_band and result.ran, reason + text
+    assert 40 < figures_of(text)["stop_us"] < 65
+
+
+def test_stopped_reference_clears_valid_within_its_count(model, cases, tmp_path):
+    result, reason, text = run(model, cases, "ref_stop", tmp_path)
+    assert result.failures == 0 and result.ran, reason + text
+    assert 32 <= figures_of(text)["valid_clear_cycles"] <= 40
+    assert "ref_lost 1" in text
+
+
+def test_idle_in_the_lock_check_gives_no_lock(model, cases, tmp_path):
+    result, reason, text = run(model, cases, "idle_in_lock_check", tmp_path)
+    assert result.failures == 0 and result.ran, reason + text
+    assert "0 refreshes in 505.00 us of idle" in text
+
+
 def test_garbled_case_file_does_not_run(model, cases, tmp_path):
     garbled = tmp_path / "garbled.case"
     garbled.write_text((cases / "lock_tt.case").read_text().replace("within_us", "within_ms"))

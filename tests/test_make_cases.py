@@ -103,6 +103,35 @@ def test_weak_legs_are_a_hundredth(written):
     assert park(out / "fll_weak.params", 8) == pytest.approx(park_hz(8), rel=1e-9)
 
 
+def test_gap_scales_the_two_halves_of_the_table_apart(written):
+    out, _ = written
+    assert park(out / "gap.params", 7) == pytest.approx(0.9 * park_hz(7), rel=1e-9)
+    assert park(out / "gap.params", 8) == pytest.approx(1.1 * park_hz(8), rel=1e-9)
+    assert park(out / "gap.params", 0) == pytest.approx(0.9 * park_hz(0), rel=1e-9)
+    assert park(out / "gap.params", 15) == pytest.approx(1.1 * park_hz(15), rel=1e-9)
+    records = make_cases.read_params(out / "gap.params")
+    curve = {float(words[1]): float(words[2]) for key, words in records if key == "vco" and words[0] == "8"}
+    assert curve[1.1] / curve[0.85] == pytest.approx(1.045, rel=1e-9)
+    gap = fields(out / "gap_mid.case")
+    assert gap["scenario"] == "gap" and gap["params"] == "gap.params"
+
+
+def test_idle_in_the_lock_check_wakes_before_and_inside_a_refresh(written):
+    out, _ = written
+    case = fields(out / "idle_in_lock_check.case")
+    wakes = [float(word) for word in case["wake_after_us"].split()]
+    assert wakes[0] < 500 < wakes[1] < 510
+    assert float(case["data_ppm"]) == 1500
+
+
+def test_reference_and_ripple_cases(written):
+    out, _ = written
+    stop, ripple = fields(out / "ref_stop.case"), fields(out / "window_ripple.case")
+    assert stop["valid_within_cycles"] == "40" and stop["params"] == "corner_tt.params"
+    assert ripple["ripple_mv_pp"] == "40 60"
+    assert fields(out / "idle_in_training.case")["lock_within_us"] == "50"
+
+
 def test_drifts_pair_the_slow_corners_with_the_supply_reversed(written):
     out, _ = written
     warm, cool = fields(out / "drift_cold_to_hot.case"), fields(out / "drift_hot_to_cold.case")
@@ -133,7 +162,7 @@ def test_list_names_every_case_once(written):
     listed = [line for line in (out / make_cases.LIST_NAME).read_text().splitlines()
               if line and not line.startswith("#")]
     assert listed == names
-    assert len(set(listed)) == len(listed) == 20
+    assert len(set(listed)) == len(listed) == 24
     assert sorted(listed) == sorted(path.name for path in out.glob("*.case"))
     for name in listed:
         assert (out / fields(out / name)["params"]).is_file()
@@ -193,4 +222,4 @@ def test_committed_cases_are_what_the_generator_writes(tmp_path):
     committed = ROOT / "tests" / "cases"
     for path in tmp_path.iterdir():
         assert filecmp.cmp(path, committed / path.name, shallow=False), f"{path.name} is out of date"
-    assert len(names) == 20
+    assert len(names) == 24

@@ -2,6 +2,7 @@
 // test_cases.cpp  -  known answers of the case file and word check
 // ==============================================================================
 #include <cstdio>
+#include <memory>
 #include <sstream>
 #include <string>
 #include <vector>
@@ -135,11 +136,62 @@ void case_file() {
     expect(refused, "a garbled number is refused when read");
 }
 
+// ------------------------------------------------------------------------------
+// Probe between the lane and the logic
+// ------------------------------------------------------------------------------
+
+// remembers what it was given and counts its reference rises
+class Recorder : public Logic {
+public:
+    void eval(const LogicInputs& in, LogicOutputs&) override {
+        if (in.ref_clk && !last.ref_clk)
+            ++ref_rises;
+        last = in;
+    }
+    LogicInputs last;
+    long        ref_rises = 0;
+};
+
+void probe() {
+    auto         owned    = std::make_unique<Recorder>();
+    Recorder&    recorder = *owned;
+    LogicProbe   probe(std::move(owned));
+    LogicInputs  in;
+    LogicOutputs out;
+
+    // ten reference cycles with rclk at twice the rate, the hold asked for at a rise
+    for (int half = 0; half < 40; ++half) {
+        in.rclk = !in.rclk;
+        if (half % 2 == 0)
+            in.ref_clk = !in.ref_clk;
+        if (half == 20)
+            probe.hold_reference(true);
+        probe.eval(in, out);
+    }
+    expect(recorder.ref_rises == 6, "the hold starts at the next fall: 6 rises, got " + std::to_string(recorder.ref_rises));
+    expect(probe.reference_held() && !recorder.last.ref_clk, "the reference stays low while held");
+    expect(probe.rclk_rises() == 20, "20 rclk rises counted, got " + std::to_string(probe.rclk_rises()));
+
+    probe.hold_reference(false);
+    in.ref_clk = true;
+    probe.eval(in, out);
+    expect(!probe.reference_held() && recorder.last.ref_clk && recorder.ref_rises == 7, "released at once");
+
+    in.vhigh = true;
+    probe.eval(in, out);
+    in.vhigh = false;
+    in.vlow  = true;
+    probe.eval(in, out);
+    expect(probe.window_changes() == 3, "vhigh up, down and vlow up are 3 changes, got " +
+                                            std::to_string(probe.window_changes()));
+}
+
 }  // namespace
 
 int main() {
     words_in_order();
     slip_and_error();
     case_file();
+    probe();
     return summary();
 }
