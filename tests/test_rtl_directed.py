@@ -34,6 +34,9 @@ CASES = [
     "prbs31",
     "override",
     "restart",
+    "idle_in_check",
+    "ref_stop",
+    "gap",
 ]
 
 

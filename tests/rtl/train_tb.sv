@@ -25,12 +25,14 @@ module train_tb;
 
   real gain_per_volt = 0.20;               // relative frequency change a volt
   real scale         = 1.0;                // moves every band, as temperature does
+  real gap           = 0.0;                // bands 0 to 7 down and 8 to 15 up by this share
   real ppm           = 0.0;                // data rate offset
   real droop         = -10.0;              // V/s with the pump off
   real vctrl         = ParkVolts;
   real vco_hz;
 
   logic ref_clk = 1'b0;
+  logic ref_run = 1'b1;
   logic fbclk   = 1'b0;
   logic rclk    = 1'b0;
   logic rst_n   = 1'b1;
@@ -90,10 +92,10 @@ module train_tb;
     .pslverr_o     (pslverr)
   );
 
-  always #(RefPeriod / 2.0) ref_clk = !ref_clk;
+  always #(RefPeriod / 2.0) ref_clk = ref_run && !ref_clk;
 
   function automatic real band_hz(input logic [3:0] code);
-    band_hz = BandBase * (BandRatio ** code) * scale;
+    band_hz = BandBase * (BandRatio ** code) * scale * (code[3] ? 1.0 + gap : 1.0 - gap);
   endfunction
 
   function automatic real ring_hz(input logic [3:0] code, input real volts);
@@ -243,6 +245,8 @@ module train_tb;
   localparam int StatusFllTimeout = 3;
   localparam int StatusLostLock   = 4;
   localparam int StatusPrbsSync   = 5;
+  localparam int StatusCalFail    = 6;
+  localparam int StatusRefLost    = 7;
 
   task automatic apb_write(input logic [5:0] address, input logic [31:0] data);
     @(posedge ref_clk);
@@ -582,6 +586,84 @@ module train_tb;
     check_invariants();
   endtask
 
+  // data too far off to lock, idle during the first lock check, woken after
+  // the time of a locked lane's first refresh
+  task automatic case_idle_in_check;
+    int cycles;
+    int rises;
+    int lock_rises;
+    ppm = 1500.0;
+    rst_n = 1'b0;
+    wait_cycles(8);
+    @(negedge ref_clk) rst_n = 1'b1;
+    cycles = 0;
+    while ((dut.u_sequencer.state_q != dut.u_sequencer.SeqLockCheck) && cycles < LockLimit) begin
+      @(posedge ref_clk);
+      cycles++;
+    end
+    check("reached_lock_check", lock === 1'b0 && cycles < LockLimit, $sformatf("%0d cycles", cycles));
+    wait_cycles(200);
+    rises = en_rises;
+    apb_write(AddrCtrl, 32'h0000_0805);
+    wait_cycles(40000);
+    check("no_refresh", en_rises == rises, $sformatf("%0d refreshes", en_rises - rises));
+    apb_write(AddrCtrl, 32'h0000_0801);
+    lock_rises = 0;
+    repeat (5000) begin
+      @(posedge ref_clk);
+      if (lock) lock_rises++;
+    end
+    check("lock_stays_low", lock_rises == 0, $sformatf("%0d cycles with lock high", lock_rises));
+    check_invariants();
+  endtask
+
+  // reference stopped while locked
+  task automatic case_ref_stop;
+    int          cycles;
+    logic [31:0] value;
+    reset_and_lock(LockLimit, cycles);
+    check("first_lock", cycles > 0, $sformatf("%0d cycles", cycles));
+    wait_cycles(300);
+    check("valid_before", rx_valid === 1'b1, "");
+    @(negedge ref_clk) ref_run = 1'b0;
+    cycles = 0;
+    while (rx_valid && cycles < 200) begin
+      @(posedge rclk);
+      cycles++;
+    end
+    check("valid_clears", (rx_valid === 1'b0) && (cycles <= 40), $sformatf("%0d rclk cycles", cycles));
+    repeat (400) @(posedge rclk);
+    check("valid_stays_low", rx_valid === 1'b0, "");
+    ref_run = 1'b1;
+    wait_cycles(10);
+    check("lock_checked_again", lock === 1'b0, "");
+    apb_read(AddrStatus, value);
+    check("ref_lost_sticky", value[StatusRefLost] === 1'b1, $sformatf("STATUS %08b", value[7:0]));
+    wait_lock(LockLimit, cycles);
+    check("relock", (cycles > 0) && (cycles < 1300), $sformatf("%0d cycles", cycles));
+    wait_cycles(200);
+    check("valid_again", rx_valid === 1'b1, "");
+    apb_write(AddrStatus, 32'h0000_0080);
+    apb_read(AddrStatus, value);
+    check("ref_lost_cleared", value[StatusRefLost] === 1'b0, $sformatf("STATUS %08b", value[7:0]));
+    check_invariants();
+  endtask
+
+  // a gap between bands 7 and 8 stops training, never loops
+  task automatic case_gap;
+    int          cycles;
+    logic [31:0] value;
+    gap = 0.1;
+    reset_and_lock(5078, cycles);
+    check("no_lock", cycles < 0, $sformatf("%0d", cycles));
+    apb_read(AddrStatus, value);
+    check("cal_fail", value[StatusCalFail] === 1'b1, $sformatf("STATUS %08b", value[7:0]));
+    check("pump_off", (cp_en === 1'b0) && (sel === 1'b0), $sformatf("cp_en %b sel %b", cp_en, sel));
+    wait_cycles(5000);
+    check("stays_stopped", (lock === 1'b0) && (cp_en === 1'b0), "");
+    check_invariants();
+  endtask
+
   task automatic case_half;
     int cycles;
     reset_and_lock(LockLimit, cycles);
@@ -684,6 +766,9 @@ module train_tb;
         else if (case_name == "prbs31")          case_prbs31();
         else if (case_name == "override")        case_override();
         else if (case_name == "restart")         case_restart();
+        else if (case_name == "idle_in_check")   case_idle_in_check();
+        else if (case_name == "ref_stop")        case_ref_stop();
+        else if (case_name == "gap")             case_gap();
         else begin
           $display("error: unknown case %s", case_name);
           $finish_and_return(2);
