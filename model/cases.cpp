@@ -31,6 +31,7 @@ constexpr double kRefCycle   = 1 / kRefHz;
 constexpr double kResetHold  = 4 * kRefCycle;
 constexpr double kHold       = 30e-6;   // two 1024-cycle lock checks and margin
 constexpr double kPoll       = 1e-6;
+constexpr double kLate       = 150e-6;  // wait for a missed lock, from its start
 constexpr long   kMinWords   = 200;
 constexpr int    kLockCounts = 2;       // 0.1 % of a 1024-cycle count
 
@@ -235,14 +236,23 @@ struct Run {
 
 double ripple_v(const Stimulus& s, double t) { return s.ripple_v_pp / 2 * std::sin(2 * M_PI * s.ripple_hz * t); }
 
+// A missed lock is waited for up to kLate from its start, so that the miss
+// is printed with the time the lock did come.
+std::string late_lock(LaneModel& lane, double from_s) {
+    double left = from_s + kLate - lane.now_s();
+    auto   rise = left > 0 ? await_stable_lock(lane, left, kHold) : std::nullopt;
+    return rise ? "; a lock that held came " + us(*rise - from_s) : "; none that held within " + us(kLate);
+}
+
 // the first lock from reset, which must come within bound_s and hold
 bool first_lock(Run& run, double bound_s, Checks& check) {
     run.lane.reset(kResetHold);
-    auto rise = await_stable_lock(run.lane, bound_s, kHold);
-    double t  = rise ? *rise - run.lane.release_s() : -1;
+    double release = run.lane.release_s();
+    auto   rise    = await_stable_lock(run.lane, bound_s, kHold);
     return check("lock_from_reset", rise.has_value(),
-                 rise ? "lock " + us(t) + " after reset release, held " + us(kHold) + ", bound " + us(bound_s)
-                      : "no lock that held " + us(kHold) + " within " + us(bound_s) + " of reset release");
+                 rise ? "lock " + us(*rise - release) + " after reset release, held " + us(kHold) + ", bound " + us(bound_s)
+                      : "no lock that held " + us(kHold) + " within " + us(bound_s) + " of reset release" +
+                            late_lock(run.lane, release));
 }
 
 // a lock after a request at request_s, within bound_s and held
@@ -251,7 +261,8 @@ bool relock(Run& run, const std::string& name, double request_s, double bound_s,
     auto   rise = left > 0 ? await_stable_lock(run.lane, left, kHold) : std::nullopt;
     return check(name, rise.has_value(),
                  rise ? "lock " + us(*rise - request_s) + " after the request, held " + us(kHold) + ", bound " + us(bound_s)
-                      : "no lock that held " + us(kHold) + " within " + us(bound_s) + " of the request");
+                      : "no lock that held " + us(kHold) + " within " + us(bound_s) + " of the request" +
+                            late_lock(run.lane, request_s));
 }
 
 void words_clean(Run& run, Checks& check, long at_least) {
