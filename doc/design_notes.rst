@@ -854,7 +854,7 @@ testbench counts bits itself. It also needs if and else in place of a
 ternary on an enumerated type, and part-selects outside always_comb.
 
 10.6 Targets at the bottom of a band's window
---------------------------------------------
+---------------------------------------------
 
 The model showed that the VCO's curve is nearly flat below 0.7 V, where the
 control transconductor turns on (28 MHz/V from 0.5 to 0.7 V against 90 to
@@ -902,6 +902,109 @@ and band 0 only 0.50 below it, against the 0.85 to 0.96 step that the plan
 counted over 0.5 to 1.2 V. The logic bench's targets 0.6 and 0.8 step beyond
 an end band therefore cannot lock, and the logic correctly gives no lock and
 no false no-band there. More reach needs the VCO's end bands widened.
+
+10.11 Lock raised by the wake of an unlocked lane
+-------------------------------------------------
+
+Idle was allowed in the handover and the lock check, and a wake skipped
+training whenever the FLL had finished. A lane idled in its first lock check
+with the data 1500 ppm off raised lock and rx_valid 1.7 us after a wake, and
+its refresh at 0.5 ms ran too. A flag is now set on entering the locked
+state, kept through idle and its wake, and cleared by every other state.
+Only a lane with the flag set is refreshed or may skip the search and FLL
+at its wake. The case idle_in_lock_check wakes such a lane at 20 us and at
+505 us of idle, and lock stays low in both.
+
+10.12 Loop on a gap between two interior bands
+----------------------------------------------
+
+With bands 0 to 7 scaled by 0.9 and 8 to 15 by 1.1 the search kept band 7,
+the FLL stepped up to band 8, band 8 timed out, and the retry search kept
+band 7 again, forever and with the pump on. The sequencer now records each
+band whose FLL fails (a time-out, a third failed lock check, or a neighbour
+step away from it) with the side where vctrl was held, judged through the
+64-cycle counts. A search that returns a failed band runs the FLL on its
+neighbour on that side. A failure there, or a third failure since reset,
+lost lock or a passed lock check, parks vctrl, turns the pump off and sets
+the sticky cal_fail bit. The no-band rule is the same test at code 0 or 15,
+where that neighbour does not exist. The gap case stops 61.2 us after reset,
+and the weak-FLL case stops after its third time-out.
+
+10.13 Stopped reference
+-----------------------
+
+The sequencer, the lock monitor and the window synchronisers all run on
+ref_clk, so a stopped reference froze lock and rx_valid high. A toggle at a
+quarter of ref_clk is synchronised into rclk, and 32 rclk cycles without a
+change clear rx_valid and hold it low until lock has fallen. Because rclk
+reaches 365 MHz in the band search, the count leaves 3.4 toggle periods of
+margin there. Each stop flips an event toggle, which ref_clk sees once it runs
+again. The logic then sets ref_lost and checks lock again from the handover,
+restarts training from power-up, or ends a refresh with the lane marked
+unlocked. rx_valid falls within 40 rclk cycles of the reference's last edge
+(33 in the model, 37 in the Icarus case). lock_o is a ref_clk register and
+keeps its value while ref_clk is stopped.
+
+10.14 One window sample ending a lock
+-------------------------------------
+
+The lock check passed only if vwin's output was inside at the last cycle of
+its count, so pattern ripple across a threshold ended a lock on one sample.
+The pass now uses only the 64-cycle excursion count. With 40 and 60 mVpp at
+9.84 MHz about the middle of either hysteresis band, vwin changes about 790
+times in 40 us and lock holds.
+
+10.15 Reset count that could not fail
+-------------------------------------
+
+The reset testbench printed 64 checked bits whatever it sampled. It now
+counts its samples and, for each output bit, the samples at 0 or 1. A bit is
+checked when every sample saw it known. With lock forced unknown the test
+gives 3 unknown bits (lock, rx_valid and STATUS bit 0) and 61 checked, and
+with no sample it fails.
+
+10.16 Refresh that could not see its drift
+------------------------------------------
+
+The refresh corrected vctrl from a 256-cycle count (0.2 % a count), coarser
+than the 5 mV it corrects. It now counts 1024 cycles (0.05 %) and sizes its
+burst for counts half as large. The refresh lasts 13.5 us, and the model holds
+the frequency within 0.083 % over idles up to 10 ms (ss_hot, where one burst
+is up to 3 pulses).
+
+10.17 FLL after a wake from the search
+--------------------------------------
+
+A wake from an idle in the search retrains, and at tt the FLL on band 8
+overshoots below the knee at 0.70 V, its doubled gain overshoots back, and
+it times out (lock 68.2 us after the wake, against 50). From reset the same
+FLL reads one count less after its first burst and finishes. Three logic
+changes were tried. A first burst sized at 3/4 locked the wake in 34.8 us
+but left the ss_hot targets at 1.1 V and midway above and below at 68 to
+150 us, because the curve flattens there. Letting a running count finish
+before the time-out changed no figure. Both together locked the wake in
+34.8 us and the ss_hot targets in 70 to 77 us. None was kept, and the case
+stays a listed miss until the VCO's knee is removed.
+
+10.18 Status bits
+-----------------
+
+The STATUS register (address 0x04) holds the bits in the table below. The
+sticky bits are cleared by writing 1 to them, and a new event wins over a
+clear in the same cycle.
+
+===  ===========  ======  ================================================
+Bit  Name         Sticky  Set by
+===  ===========  ======  ================================================
+0    lock         no      a passed lock check, or a locked lane's wake
+1    cal_done     no      an FLL that finished, cleared by a new search
+2    no_band      yes     a failed end band returned again by the search
+3    fll_timeout  yes     an FLL time-out or a third failed lock check
+4    lost_lock    yes     a lock check failing while locked
+5    prbs_sync    no      the selected PRBS checker in sync
+6    cal_fail     yes     training stopped after repeated FLL failures
+7    ref_lost     yes     ref_clk stopped for 32 rclk cycles
+===  ===========  ======  ================================================
 
 11 Characterisation for the model
 =================================

@@ -178,3 +178,122 @@ midway unlocked within 150 us, so it was not kept.
 tests/faults/band_search_slip.patch still applies to these files. Applied with `patch -p1` to an export of
 the branch under build/logicfix/slip, it gave failures = 29, missed_cases = 19 and no_band_cases = 0 (40.2
 CPU s with the model already built), so the slip is still caught.
+
+## 6 Lock, no-band, reference and refresh repairs
+
+The training logic was changed in six ways, and the logic bench gained four cases. Lock now rises only
+from a passed lock check, or from the wake count and pull-in of a lane that was locked when idle was
+entered, and only such a lane is refreshed in idle. A search that returns a band whose FLL has failed
+runs the FLL on its neighbour on the side where vctrl was held, and a failure there, or a third failed
+FLL since reset or lost lock, stops training with the new sticky bit cal_fail and the pump off. A
+reference monitor in the rclk domain clears rx_valid when ref_clk stops and sets the new sticky bit
+ref_lost. The lock check judges vctrl only through the filtered 64-cycle count. The idle refresh counts
+1024 cycles. The reset test counts its samples and the bits seen known in every sample.
+
+The cases were generated with `python3 tools/make_cases.py` from the recorded characterisations, and the
+bench ran at commit b46d2bf with
+
+    signoff sim signoff/incleva.toml logic -j 1 --out build/sim/logic
+
+The bench figures are given below. The reset figures are from Icarus, every other figure is from the
+model around the Verilated logic.
+
+| Figure | Value | Row |
+|---|---|---|
+| reset_samples | 6161 | |
+| reset_unknown_bits | 0 | at most 0, met |
+| reset_checked_bits | 64, counted | at least 30, met |
+| cases | 24 | |
+| checks | 211 | |
+| failures | 4 | at most 0, missed |
+| no_band_cases | 4 | at least 1, met |
+| missed_cases | 4 | |
+| lock_case_failures | 0 | at most 0, met |
+| cpu_seconds, model already built | 25.8 (26.7 s of the process) | |
+
+The new cases and those whose result changed are listed below (times in us, from the model). Every other
+case gave the figures of section 5.
+
+| Case | Checks | Failed | Result |
+|---|---|---|---|
+| fll_timeout | 8 | 0 | time-out 31.14 after reset release, cal_fail set after the third failed FLL, pump off, no lock, no no-band |
+| gap_mid | 7 | 0 | cal_fail set 61.20 after reset release (bound 65), pump off, no lock; bands 7 and 8 span 519.1 to 563.6 and 678.1 to 736.3 MHz |
+| idle_in_training | 21 | 1 | wakes from the FLL and from the lock check lock 38.92 after the request; the wake from the search misses its bound of 50 and locks at 68.24 |
+| idle_in_lock_check | 10 | 0 | data +1500 ppm, idle from 27.48 after reset release, no refresh in 20 or 505 of idle, no lock rise in the 60 after either wake |
+| ref_stop | 9 | 0 | rx_valid fell 33 rclk cycles after the reference's last edge (bound 40), ref_lost set, lock checked again and back 14.20 after the restart, 0 wrong in 4700 valid words |
+| window_ripple | 9 | 0 | vctrl 40 and 60 mVpp at 9.84 MHz about 1.090 and 0.606 V for 40 each, 786 to 788 changes of vwin's outputs, no lock fall, 0 wrong in 17202 valid words |
+
+idle_in_training's lock_check step now retrains after the wake (38.92 us) where it raised lock in 1.70 us
+before, which was the fault of a lane that never passed its lock check. The misses are end_top_0p8,
+end_bottom_0p6 and end_bottom_0p8 (section 2, the VCO's reach) and the wake from the search (section 8).
+A missed lock is now printed with the time it came within 150 us of its start.
+
+## 7 The new cases on the earlier logic
+
+The four new cases were run on the logic of commit e82f244 (an export under build/scratch/old with the
+new cases.cpp and case files, model rebuilt) to show that each catches the fault it was written for. Each
+result is given below.
+
+| Case | Failed checks | What happened |
+|---|---|---|
+| gap_mid | 3 | no sticky bit within 65 us, and the training was still running (band 6) at the end |
+| idle_in_lock_check | 3 | lock and rx_valid rose after the wake at 20 us, and a refresh ran in the 505 us idle and the wake after it raised lock too |
+| ref_stop | 5 | rx_valid still high 1 us after the reference stopped, and lock never checked again |
+| window_ripple | 3 | lock fell once during 40 mVpp of ripple about vwin's upper levels |
+
+## 8 Wake after an idle in the band search
+
+A wake after an idle entered during the search trains again from the search (commit f73e8f7), as the new
+lock rule requires. At tt the FLL on band 8 then starts from 0.85 V, its first burst of 78 pulses takes
+vctrl to 0.692 V, below the curve's knee (the target is at 0.725 V), the doubled gain of the third burst
+overshoots back above it, and the FLL times out at 20 us. The second search and FLL lock 68.24 us after
+the wake. From reset the same FLL reads -3 counts after its first burst instead of -2 and finishes in
+15 us, so the miss depends on one count of quantisation. Three changes of the logic were tried, each run
+on the logic bench case and on `build/model/incleva_model train runs/characterise/CORNER.params` at the
+four corners. None was kept. The results are given below (times in us from the model, 150 for no lock).
+
+| Attempt | Wake from the search | tt lock_us | ss_hot 1.1 V | ss_hot midway above | ss_hot midway below |
+|---|---|---|---|---|---|
+| kept logic | 68.24 | 40.24 | 39.08 | 39.89 | 42.55 |
+| first burst sized at 3/4 | 34.82 | 39.99 | 67.97 | 150 | 104.92 |
+| time-out only at the end of a running count | 70.3 | 40.24 | 39.08 | 39.89 | 42.55 |
+| both | 34.82 | 39.99 | 70.19 | 75.28 | 76.52 |
+
+At ss_hot the curve flattens towards 1.1 V (86 MHz/V at lock), so a first burst sized short leaves three
+small bursts, and the 20 us time-out falls during the second window of the last count. Under the new
+failure rule the FLL then fails the same way three times and stops training, which is why the midway
+target above gives no lock at all. Letting a running count finish costs at most 3.3 us and changed no
+train target. The wake time of the third row was read from a traced run of the same case (a scratch
+Verilator build with public signals), because the case then printed no late lock. The knee is a property of the VCO's control stage and its removal is planned. The best
+figure of the kept logic is 68.24 us against 50.
+
+## 9 Idle refresh on a 1024-cycle count
+
+The refresh now corrects vctrl from one 1024-cycle count (0.05 % a count) and lasts 13.5 to 13.7 us
+instead of 3.69 us. The train figures of the model, from `build/model/incleva_model train
+runs/characterise/CORNER.params` on the logic of commit f73e8f7, are given below. idle_drift_mv is the
+largest change of C1 from idle entry to a wake over idles of 0.5, 1.5 and 10 ms and wakes through a
+refresh, and the frequency column is that change times Kvco at lock.
+
+| Corner | idle_drift_mv before | idle_drift_mv after | Kvco at lock, MHz/V | Frequency held, % | relock_us | refresh_us | lock_us | CPU s |
+|---|---|---|---|---|---|---|---|---|
+| tt | 3.85 | 0.98 | 116.2 | 0.018 | 1.70 | 13.52 | 40.24 | 12.2 |
+| ss_hot | 3.96 | 6.00 | 86.3 | 0.083 | 1.70 | 13.72 | 42.55 | 12.3 |
+| ss_cold | 0.13 | 0.13 | 136.3 | 0.003 | 1.70 | 13.52 | 41.01 | 14.2 |
+| ff_cold | 0.24 | 0.21 | 90.7 | 0.003 | 1.70 | 13.52 | 43.36 | 15.1 |
+
+The frequency is held within 0.1 % at every corner and relock_us stays at 1.70 us. At ss_hot the droop
+(7.8 V/s) moves the ring by one to two counts each 0.5 ms, and the refresh burst, sized with the gain
+that training ended with, is two or three pulses (4 to 6 mV). The lock times are those of section 5.
+
+## 10 Planted fault and directed tests
+
+tests/faults/band_search_slip.patch still applies. Applied with `patch -p1` to an export of commit b46d2bf
+under build/scratch/slip, with the model rebuilt (42.4 CPU s), the bench gave failures = 33,
+missed_cases = 22, no_band_cases = 1 and lock_case_failures = 4 (12.3 CPU s with the model built), so
+logic_lock_cases catches the slip. The only case still passing a no-band check is gap_mid.
+
+The Icarus directed cases (tests/test_rtl_directed.py) gained idle_in_check, ref_stop and gap on the
+testbench's behavioural ring. All 23 cases pass, with rx_valid falling 37 rclk cycles after ref_clk
+stopped. The reset test with lock forced unknown (`+unknown_output`) counts 3 unknown bits (lock, rx_valid
+and bit 0 of STATUS) and 61 checked, on as many samples as the clean run.
