@@ -43,7 +43,7 @@ package incleva_pkg;
 
   // The reference toggle seen in rclk changes every 25.6 ns, which is 9.3
   // cycles of the fastest rclk (365 MHz in the band search at ff_cold).
-  localparam int unsigned QuietWidth     = 6;
+  localparam int unsigned           QuietWidth     = 6;
   localparam logic [QuietWidth-1:0] RefQuietCycles = 6'd32;
 
   // ----------------------------------------------------------------------------
