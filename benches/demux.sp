@@ -87,13 +87,17 @@ Rodn    od_srcn  odn      500
 * ------------------------------------------------------------------------------
 * Each copy has its own two clock converters, loaded as in the lane: the odd
 * demultiplexer is clocked on the falling crossing, the even one and the divider
-* on the rising one. One pair of data converters feeds all four copies: four
-* demultiplexer inputs (about 30 fF) stay within the 40 fF their output stage is
-* sized for and only slow the data edges.
+* on the rising one. One pair of data converters feeds all four copies. Four
+* demultiplexer inputs (about 30 fF) and the lane's 6 fF of wire stay within the
+* 40 fF their output stage is sized for and only slow the data edges.
 Xck0   ckp ckn ck0 en vdd vss                      cml2cmos
 Xckn0  ckn ckp ckn0 en vdd vss                     cml2cmos
+Cw_ck0   ck0   vss  15f                            $ 150 um of met2, as ckcmos in the lane
+Cw_ckn0  ckn0  vss  10f                            $ 100 um of met2, as ckcmosn in the lane
 Xev0   evp evn de0 en vdd vss                      cml2cmos
 Xod0   odp odn do0 en vdd vss                      cml2cmos
+Cw_de0   de0   vss  6f                             $ 60 um of met2, as in the lane
+Cw_do0   do0   vss  6f                             $ 60 um of met2, as in the lane
 Xw0    ck0 en ld0 rclk0 vdd_wdv vss                 wdiv
 Xde0   de0 ck0 ld0 e0q0 e0q1 e0q2 e0q3 vdd_dmx vss   demux
 Xdo0   do0 ckn0 ld0 o0q0 o0q1 o0q2 o0q3 vdd_dmx vss   demux
@@ -101,6 +105,8 @@ Crclk0 rclk0 vss 10f
 
 Xck1   ckp ckn ck1 en vdd vss                      cml2cmos
 Xckn1  ckn ckp ckn1 en vdd vss                     cml2cmos
+Cw_ck1   ck1   vss  15f                            $ 150 um of met2, as ckcmos in the lane
+Cw_ckn1  ckn1  vss  10f                            $ 100 um of met2, as ckcmosn in the lane
 Xw1    ck1 en ld1 rclk1 vdd vss                 wdiv
 Xde1   de0 ck1 ld1 e1q0 e1q1 e1q2 e1q3 vdd vss   demux
 Xdo1   do0 ckn1 ld1 o1q0 o1q1 o1q2 o1q3 vdd vss   demux
@@ -108,6 +114,8 @@ Crclk1 rclk1 vss 10f
 
 Xck2   ckp ckn ck2 en vdd vss                      cml2cmos
 Xckn2  ckn ckp ckn2 en vdd vss                     cml2cmos
+Cw_ck2   ck2   vss  15f                            $ 150 um of met2, as ckcmos in the lane
+Cw_ckn2  ckn2  vss  10f                            $ 100 um of met2, as ckcmosn in the lane
 Xw2    ck2 en ld2 rclk2 vdd vss                 wdiv
 Xde2   de0 ck2 ld2 e2q0 e2q1 e2q2 e2q3 vdd vss   demux
 Xdo2   do0 ckn2 ld2 o2q0 o2q1 o2q2 o2q3 vdd vss   demux
@@ -115,6 +123,8 @@ Crclk2 rclk2 vss 10f
 
 Xck3   ckp ckn ck3 en vdd vss                      cml2cmos
 Xckn3  ckn ckp ckn3 en vdd vss                     cml2cmos
+Cw_ck3   ck3   vss  15f                            $ 150 um of met2, as ckcmos in the lane
+Cw_ckn3  ckn3  vss  10f                            $ 100 um of met2, as ckcmosn in the lane
 Xw3    ck3 en ld3 rclk3 vdd vss                 wdiv
 Xde3   de0 ck3 ld3 e3q0 e3q1 e3q2 e3q3 vdd vss   demux
 Xdo3   do0 ckn3 ld3 o3q0 o3q1 o3q2 o3q3 vdd vss   demux
