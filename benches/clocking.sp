@@ -3,30 +3,35 @@ Incleva clocking testbench
 * clocking.sp  -  divider, clock mux and CML-to-CMOS testbench
 * ==============================================================================
 
+.include levels/detector.spice
+
 * ------------------------------------------------------------------------------
-* Fixtures
+* Next stages of a clock mux, as in the lane
 * ------------------------------------------------------------------------------
-* Four detector latch clock pairs, nfet_01v8_lvt W=4 L=0.15 per side, each on a 0.8 mA tail
-.subckt latch_clock_load ckp ckn vdd vss
-XL1p vdd ckp s1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XL1n vdd ckn s1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XL2p vdd ckp s2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XL2n vdd ckn s2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XL3p vdd ckp s3 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XL3n vdd ckn s3 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XL4p vdd ckp s4 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XL4n vdd ckn s4 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-I1 s1 vss 0.8m
-I2 s2 vss 0.8m
-I3 s3 vss 0.8m
-I4 s4 vss 0.8m
+* The detector's four latches take the clock through their 18 kohm and 390 fF
+* level shift onto nfet_01v8 W=48 clock pairs, on tails from the bias cell.
+* Its data input is held at the CML levels through 500 ohm. Both clock
+* converters carry the lane's wire loads and the demultiplexers' clock buffers.
+.subckt mux_load ckp ckn ckcmos ckcmosn en vbn vdd vss
+Vdp         dps      vss   {vdd}
+Vdn         dns      vss   {vdd-0.2}
+Rdp         dps      dp    500
+Rdn         dns      dn    500
+Xpd         dp dn ckp ckn errp errn refp refn evp evn odp odn en vbn vdd vss   detector
+Xck         ckp ckn ckcmos en vdd vss                                         cml2cmos
+Xckn        ckn ckp ckcmosn en vdd vss                                        cml2cmos
+Cw_ckcmos   ckcmos   vss   15f                                     $ 150 um of met2, as in the lane
+Cw_ckcmosn  ckcmosn  vss   10f                                     $ 100 um of met2, as in the lane
+Xbufeven    ckcmos   vdd   vss   clock_buffer
+Xbufodd     ckcmosn  vdd   vss   clock_buffer
 .ends
 
-* Two demux clock inputs, the divider and 100 um of wire on the CMOS clock
-.subckt cmos_clock_load a vdd vss
-XN1 b a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XP1 b a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-C1 a vss 20f
+* The two inverters at the clock input of demux, wdiv and fbdiv
+.subckt clock_buffer ck vdd vss
+XMCBn  ckb  ck   vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMCBp  ckb  ck   vdd  vdd  sky130_fd_pr__pfet_01v8  w=2  l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMCDn  ckd  ckb  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMCDp  ckd  ckb  vdd  vdd  sky130_fd_pr__pfet_01v8  w=2  l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58
 .ends
 
 * ------------------------------------------------------------------------------
@@ -39,7 +44,6 @@ Vmuxa   vdd_mxa  vss      {vdd}
 Vmuxb   vdd_mxb  vss      {vdd}
 Vmuxh   vdd_mxh  vss      {vdd}
 Vc2c    vdd_c2c  vss      {vdd}
-Vc2cp   vdd_c2p  vss      {vdd}
 Vfbd    vdd_fbd  vss      {vdd}
 Ven     en       vss      {vdd}
 Vsel1   sel1     vss      {vdd}
@@ -55,12 +59,12 @@ Rckn    srcn     ckn      500
 * ------------------------------------------------------------------------------
 * Blocks under test
 * ------------------------------------------------------------------------------
+Xbias   en vbn vbp vcm vpark vdd vss                    bias
 Xdiv    ckp ckn d2p d2n en vdd_div vss                      div2
 Xmuxa   ckp ckn d2p d2n vss ya_p ya_n en vdd_mxa vss        clk_mux
 Xmuxb   ckn ckp ckp ckn sel1 yb_p yb_n en vdd_mxb vss       clk_mux
 Xmuxh   ckp ckn d2p d2n sel1 yh_p yh_n en vdd_mxh vss       clk_mux
 Xc2c    ckp ckn vco_ck en vdd_c2c vss                       cml2cmos
-Xc2cpd  ya_p ya_n pd_ck en vdd_c2p vss                      cml2cmos
 Xfbd    vco_ck en fbclk vdd_fbd vss                         fbdiv
 Xwdv    pd_ck en wld wrclk vdd vss                          wdiv
 Cfbclk  fbclk vss 10f
@@ -70,15 +74,14 @@ Cwld    wld vss 30f
 * ------------------------------------------------------------------------------
 * Next-stage loads
 * ------------------------------------------------------------------------------
-Xlda    ya_p ya_n vdd vss   latch_clock_load
-Xldb    yb_p yb_n vdd vss   latch_clock_load
-Xldh    yh_p yh_n vdd vss   latch_clock_load
-Xc2cb   yb_p yb_n ck_b en vdd vss cml2cmos
-Xc2ch   yh_p yh_n ck_h en vdd vss cml2cmos
-Xclv    vco_ck vdd vss  cmos_clock_load
-Xclp    pd_ck  vdd vss  cmos_clock_load
-Xclb    ck_b   vdd vss  cmos_clock_load
-Xclh    ck_h   vdd vss  cmos_clock_load
+* Mux a's clock converter (pd_ck) drives the real wdiv, as ckcmos does in the
+* lane; the b and h converters drive a copy of wdiv's clock buffer instead.
+Xlda        ya_p ya_n pd_ck pd_ckn en vbn vdd vss           mux_load
+Xldb        yb_p yb_n ck_b ck_bn en vbn vdd vss             mux_load
+Xldh        yh_p yh_n ck_h ck_hn en vbn vdd vss             mux_load
+Xbufb       ck_b  vdd vss                                   clock_buffer
+Xbufh       ck_h  vdd vss                                   clock_buffer
+Cw_vcocmos  vco_ck  vss  20f                                $ 200 um of met2 to fbdiv, as in the lane
 
 * ------------------------------------------------------------------------------
 * Input capacitance, AC on a copy of each block at the CML common mode
@@ -92,6 +95,7 @@ Vcap3n  ccn vss dc {vdd-0.1} ac -1
 Xcdiv   cdp cdn cd_op cd_on en vdd vss                 div2
 Xcmux   cmp cmn vss vss vss cm_yp cm_yn en vdd vss     clk_mux
 Xcc2c   ccp ccn cc_out en vdd vss                      cml2cmos
+Cw_cc_out  cc_out  vss  15f                            $ 150 um of met2, the longer lane clock route
 
 * ------------------------------------------------------------------------------
 * Analyses and figures
