@@ -11,27 +11,42 @@ from incleva.prbs import nrz_points
 from incleva.spice import SimulationError, run_deck
 from incleva.waves import WaveError, column, crossings, read_wrdata
 
-# The detector latches load the CTLE as in the lane. Their clock is a bench
-# source, since only the data is wanted here.
-BENCH_CLOCK = """Vckp ckp 0 pulse({vdd} {vdd-0.2} 0 50p 50p 750p 1.6n)
-Vckn ckn 0 pulse({vdd-0.2} {vdd} 0 50p 50p 750p 1.6n)
+# A 625 MHz CML source behind 500 ohm with 60 ps edges stands for the ring, and
+# the lane's clock mux drives the detector and both clock converters, so the
+# latches load the CTLE with the lane's clock swing, edges and common mode. The
+# source starts at its common mode, which leaves the latches' level shifts
+# settled, and crosses on every multiple of 0.8 ns from 0.8 ns on.
+RING_CLOCK = """Vringp ringsp 0 pwl(0 {vdd-0.1} 20p {vdd-0.1} 80p {vdd} 0.77n {vdd} 0.83n {vdd-0.2} 1.57n {vdd-0.2}
++ 1.63n {vdd} 2.37n {vdd}) r=0.77n
+Vringn ringsn 0 pwl(0 {vdd-0.1} 20p {vdd-0.1} 80p {vdd-0.2} 0.77n {vdd-0.2} 0.83n {vdd} 1.57n {vdd}
++ 1.63n {vdd-0.2} 2.37n {vdd-0.2}) r=0.77n
 """
 
-# A held clock leaves one input latch tracking and the other holding, as at
-# every instant in the lane, without the kick that each clock edge gives the
-# latch inputs.
-HELD_CLOCK = """Vckp ckp 0 {vdd}
-Vckn ckn 0 {vdd-0.2}
+# The single-bit runs hold the same source, so the mux holds its real output
+# levels. One input latch then tracks and the other holds, as at every instant
+# in the lane. A running clock kicks the latch inputs by about 1 mV with a sign
+# that follows each latch's last decision, which no linear response can carry.
+RING_HELD = """Vringp ringsp 0 {vdd}
+Vringn ringsn 0 {vdd-0.2}
 """
 
 
-def front_end(clock):
+def front_end(ring):
     return f"""
-Ren en vlogic 1
-xbias en vbn vbp vcm vpark vdd 0 bias
-xterm padp padn vcm vdd 0 term
-xctle padp padn dp dn en vbn vdd 0 ctle
-{clock}xpd dp dn ckp ckn errp errn refp refn evp evn odp odn en vbn vdd 0 detector
+Ren     en      vlogic 1
+Rhalf   half    0 1
+xbias   en vbn vbp vcm vpark vdd 0 bias
+xterm   padp padn vcm vdd 0 term
+xctle   padp padn dp dn en vbn vdd 0 ctle
+{ring}Rringp  ringsp  ringp 500
+Rringn  ringsn  ringn 500
+xdiv2   ringp ringn halfp halfn half vdd 0 div2
+xmux    ringp ringn halfp halfn half ckp ckn en vdd 0 clk_mux
+xpd     dp dn ckp ckn errp errn refp refn evp evn odp odn en vbn vdd 0 detector
+xc2cck  ckp ckn ckcmos en vdd 0 cml2cmos
+xc2cckn ckn ckp ckcmosn en vdd 0 cml2cmos
+Cw_ckcmos   ckcmos   0 15f
+Cw_ckcmosn  ckcmosn  0 10f
 """
 
 
@@ -66,7 +81,7 @@ def data_run(env, folder, victim, aggressor, start):
     """CTLE output over the first 44 UI of the patterns, sources at 0 V before start."""
     victim_points, aggressor_points = source_points(victim[:48], aggressor[:48], start)
     stop = start + 44 * UI
-    deck = preamble(env, "* front-end data delay") + supply(0) + front_end(BENCH_CLOCK) + \
+    deck = preamble(env, "* front-end data delay") + supply(0) + front_end(RING_CLOCK) + \
         channel_lines(victim_points, aggressor_points) + f"""
 .option klu
 .control
@@ -171,7 +186,7 @@ def response_deck(env, victim, aggressor):
     victim_points = lone_bit_then_train(victim_at, PULSE_SCALE * SWING, victim, start)
     aggressor_points = lone_bit_then_train(aggressor_at, SWING, aggressor, start + AGGRESSOR_LAG * UI)
     return preamble(env, "* front-end single-bit responses and bit trains") + supply(0) + \
-        front_end(HELD_CLOCK) + channel_lines(victim_points, aggressor_points) + f"""
+        front_end(RING_HELD) + channel_lines(victim_points, aggressor_points) + f"""
 .option klu
 .control
 set wr_singlescale

@@ -129,3 +129,22 @@ def test_crossing_phase_within_the_ui():
     assert phase == pytest.approx(0.3 * UI, abs=1e-13)
     phase = frontend.crossing_phase(time, np.sin(np.pi * (time - 2.7 * UI) / UI), 2 * UI)
     assert phase == pytest.approx(0.7 * UI, abs=1e-13)
+
+
+# ------------------------------------------------------------------------------
+# Clock through the mux
+# ------------------------------------------------------------------------------
+
+ENV = {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice"}
+
+
+def test_runs_clock_the_detector_through_the_mux():
+    victim, aggressor = [1, 0, 1, 1, 0, 0, 1, 0], [0, 1, 1, 0, 1, 0, 0, 1]
+    response = frontend.response_deck(ENV, victim, aggressor)
+    for deck in (response, frontend.front_end(frontend.RING_CLOCK)):
+        assert "xmux    ringp ringn halfp halfn half ckp ckn en vdd 0 clk_mux" in deck
+        assert "xpd     dp dn ckp ckn" in deck
+        assert "Rringp  ringsp  ringp 500" in deck
+        assert "Vckp" not in deck
+    assert "Vringp ringsp 0 {vdd}\n" in response
+    assert "r=0.77n" in frontend.RING_CLOCK and "r=0.77n" not in response
