@@ -4,7 +4,9 @@
 
 from pathlib import Path
 
-from incleva.prbs import nrz_points, prbs, pwl_function
+import numpy as np
+
+from incleva.prbs import nrz_points, prbs, pwl_function, pwl_text
 from incleva.spice import subckt_nets
 
 # ------------------------------------------------------------------------------
@@ -28,7 +30,8 @@ LANE = ("xlane padp padn rdata0 rdata1 rdata2 rdata3 rdata4 rdata5 rdata6 rdata7
         "+ vctrl b0 b1 b2 b3 half en cp_en sel fll_up fll_dn park vlow vhigh vdd 0 lane\nCvlow vlow 0 2f\nCvhigh vhigh 0 2f\n")
 
 RDATA = " ".join(f"v(rdata{k})" for k in range(8))
-LANE_SAVED = f"v(xlane.dp) v(xlane.dn) v(xlane.ckp) v(xlane.ckn) {RDATA} v(rclk) v(vctrl) i(vboard) v(vboard)"
+CAPTURE = "v(xlane.xdmodd.dd) v(xlane.xdmodd.ckd) v(xlane.xdmeven.dd) v(xlane.xdmeven.ckd)"
+LANE_SAVED = f"v(xlane.dp) v(xlane.dn) v(xlane.ckp) v(xlane.ckn) {RDATA} v(rclk) v(vctrl) i(vboard) v(vboard) {CAPTURE}"
 
 
 # ------------------------------------------------------------------------------
@@ -182,7 +185,87 @@ set wr_singlescale
 set wr_vecnames
 tran 2p {stop:.4e} 0 {MAX_STEP:g}
 wrdata lane.txt v(xlane.dp)-v(xlane.dn) v(xlane.ckp)-v(xlane.ckn) {RDATA} v(rclk) v(vctrl) i(vboard) v(vboard)
++ {CAPTURE}
 rusage all
 .endc
 .end
 """
+
+
+# ------------------------------------------------------------------------------
+# Capture flop setup and hold
+# ------------------------------------------------------------------------------
+
+CAPTURE_PERIOD   = 2 * UI
+CAPTURE_FIRST    = 4e-9           # first swept clock crossing at the source
+CAPTURE_EDGE     = 60e-12
+# Data crossing less clock crossing at the sources, one step a clock period.
+# The data path's delay line puts the flop's sampling point 150 to 650 ps
+# after the clock at the sources, so the sweep runs well past both sides. The
+# edge at which the capture changes sides leaves the output where it was and
+# shows no delay, so the sweep runs out and back and each side is seen whole
+# on the way towards it.
+CAPTURE_SWEEP    = np.arange(-900e-12, 101e-12, 20e-12)
+CAPTURE_OFFSETS  = np.concatenate([CAPTURE_SWEEP, CAPTURE_SWEEP[::-1]])
+CAPTURE_NODES    = "v(xdm.dd) v(xdm.ckd) v(xdm.s0)"
+
+
+def capture_points(vdd, offsets=CAPTURE_OFFSETS):
+    """CML data toggling once a clock period, offsets[k] from the k-th clock crossing."""
+    high, low = vdd, vdd - 0.2
+    level = low
+    points = [(0.0, level)]
+    for k, offset in enumerate(offsets):
+        cross = CAPTURE_FIRST + k * CAPTURE_PERIOD + offset
+        points.append((cross - CAPTURE_EDGE / 2, level))
+        level = high if level == low else low
+        points.append((cross + CAPTURE_EDGE / 2, level))
+    times = [t for t, _ in points]
+    if times[1] <= 0 or any(b <= a for a, b in zip(times, times[1:])):
+        raise ValueError("the capture sweep's data edges overlap or start before zero")
+    return points
+
+
+def capture_deck(env, offsets=CAPTURE_OFFSETS):
+    """The demultiplexer's first flop under a sweep of data edges against its clock.
+
+    Clock and data come through their own converters with the lane's wire
+    loads, as in the lane, and the timing is read at the flop's pins.
+    """
+    vdd = float(env["SIGNOFF_VDD"])
+    data = capture_points(vdd, offsets)
+    inverse = [(t, 2 * vdd - 0.2 - v) for t, v in data]
+    delay = CAPTURE_FIRST - CAPTURE_EDGE / 2
+    stop = CAPTURE_FIRST + (len(offsets) + 1) * CAPTURE_PERIOD
+    return "\n".join([
+        "* demultiplexer capture flop, data edge swept against the clock",
+        f".include {env['SIGNOFF_HEADER']}",
+        f".include {env['SIGNOFF_NETLIST']}",
+        "Vdd    vdd   0  {vdd}",
+        "Ven    en    0  {vdd}",
+        f"Vckp   ckps  0  pulse({{vdd-0.2}} {{vdd}} {delay:.4e} {CAPTURE_EDGE:g} {CAPTURE_EDGE:g} "
+        f"{CAPTURE_PERIOD / 2 - CAPTURE_EDGE:.4e} {CAPTURE_PERIOD:.4e})",
+        f"Vckn   ckns  0  pulse({{vdd}} {{vdd-0.2}} {delay:.4e} {CAPTURE_EDGE:g} {CAPTURE_EDGE:g} "
+        f"{CAPTURE_PERIOD / 2 - CAPTURE_EDGE:.4e} {CAPTURE_PERIOD:.4e})",
+        "Rckp   ckps  ckp  500",
+        "Rckn   ckns  ckn  500",
+        f"Vdp    dps   0  pwl(\n{pwl_text(data)})",
+        f"Vdn    dns   0  pwl(\n{pwl_text(inverse)})",
+        "Rdp    dps   dp   500",
+        "Rdn    dns   dn   500",
+        "xck    ckp ckn ck en vdd 0 cml2cmos",
+        "xdt    dp dn d en vdd 0 cml2cmos",
+        "Cw_ck  ck    0  15f",
+        "Cw_d   d     0  6f",
+        "xdm    d ck 0 q0 q1 q2 q3 vdd 0 demux",
+        ".option klu rshunt=1e12",
+        f".save {CAPTURE_NODES}",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran 2p {stop:.4e} 0 10p",
+        f"wrdata capture.txt {CAPTURE_NODES}",
+        ".endc",
+        ".end",
+        "",
+    ])

@@ -11,13 +11,13 @@ import numpy as np
 
 from incleva import clock
 from incleva.characterise import characterise, write_params
-from incleva.decks import TARGET_HZ, UI, lane_deck, patterns, source_points
+from incleva.decks import TARGET_HZ, UI, capture_deck, lane_deck, patterns, source_points
 from incleva.frontend import data_delay, noise_density
-from incleva.lane_analysis import analyse, eye_figures, model_eye_error, read_model_lane
+from incleva.lane_analysis import analyse, capture_figures, eye_figures, flop_timing, model_eye_error, read_model_lane
 from incleva.prbs import noise_points
 from incleva.spice import SimulationError, environment, run_deck
 from incleva.train import PARAMS, TrainError, build_model
-from incleva.waves import WaveError, crossings, frequency, read_wrdata
+from incleva.waves import WaveError, column, crossings, frequency, read_wrdata
 
 SENT_BITS    = 190
 NOISE_SEED   = 20261219
@@ -75,6 +75,14 @@ def steady_ring(env, folder, band, vctrl):
     return freq, state, edges[edges > taken] - taken
 
 
+def capture_timing(env, folder):
+    """Setup and hold of the demultiplexers' capture flop at the corner, in seconds."""
+    run_deck(folder, "capture", capture_deck(env), ["capture.txt"])
+    table = read_wrdata(Path(folder) / "capture.txt")
+    return flop_timing(table["time"], column(table, "v(xdm.dd)"), column(table, "v(xdm.ckd)"),
+                       column(table, "v(xdm.s0)"), float(env["SIGNOFF_VDD"]) / 2)
+
+
 # ------------------------------------------------------------------------------
 # Bench
 # ------------------------------------------------------------------------------
@@ -115,6 +123,9 @@ def main():
     freq, ring, clock_edges = steady_ring(env, folder, band, vctrl)
     lap("snapshot")
 
+    setup, hold = capture_timing(env, folder)
+    lap("capture")
+
     # PRBS timed so the data crossings sit phase UI early of the detector's zero
     delay = data_delay(env, folder, victim, aggressor, start=2 * UI)
     target = 0.5 - params["pd_zero_ui"] - phase
@@ -127,7 +138,9 @@ def main():
 
     run_deck(folder, "lane", lane_deck(env, band, vctrl, ring, victim_points, aggressor_points, noise, start, stop),
              ["lane.txt"])
-    figures = analyse(read_wrdata(folder / "lane.txt"), victim, start, vdd, params["pd_zero_ui"])
+    table = read_wrdata(folder / "lane.txt")
+    figures = analyse(table, victim, start, vdd, params["pd_zero_ui"])
+    figures |= capture_figures(table, victim, start, vdd, setup, hold)
     lap("lane")
 
     own = resource.getrusage(resource.RUSAGE_SELF)

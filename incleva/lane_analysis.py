@@ -184,3 +184,150 @@ def analyse(table, victim, start, vdd, zero_ui):
         "energy_pj_per_bit": power / 1.25e9 * 1e12,
         "phase_error_start_ui": phase_start,
     }
+
+
+# ------------------------------------------------------------------------------
+# Demultiplexer capture timing
+# ------------------------------------------------------------------------------
+
+PUSH_OUT       = 0.10          # clock-to-output growth that bounds setup and hold
+REFERENCE_AWAY = 200e-12       # data this far from the last capture leaves clock-to-output settled
+LATENCY_BITS   = 24            # longest delay from the source to a capture flop, in bits
+DEMUXES        = ("xdmodd", "xdmeven")
+
+
+def sweep_points(time, data, clock, output, level):
+    """Data change less clock edge, clock to output and output level of each edge of a sweep.
+
+    Each clock edge must see at most one data change within half a period.
+    Edges that caught the new data go to the first list, edges that kept the
+    old data to the second. An edge whose output did not move is the one
+    where the capture changed sides, and is left out. An output that crosses
+    more than once after an edge has an infinite delay.
+    """
+    edges = crossings(time, clock, level, "rise")
+    changes = crossings(time, data, level, "both")
+    moves = crossings(time, output, level, "both")
+    if edges.size < 3 or changes.size < 2:
+        raise LaneError(f"{edges.size} clock edges and {changes.size} data changes in the sweep")
+    caught, kept = [], []
+    for edge, following in zip(edges, edges[1:]):
+        half = (following - edge) / 2
+        near = changes[np.abs(changes - edge) < half]
+        if near.size > 1:
+            raise LaneError(f"{near.size} data changes within half a period of the clock edge at {edge:.4e} s")
+        after = moves[(moves > edge) & (moves < following)]
+        if near.size == 0 or after.size == 0:
+            continue
+        new = np.interp(near[0] + half / 2, time, data) > level
+        held = np.interp(following, time, output) > level
+        delay = after[0] - edge if after.size == 1 else math.inf
+        (caught if held == new else kept).append((near[0] - edge, delay, int(held)))
+    return caught, kept
+
+
+def push_out_point(points, push=PUSH_OUT):
+    """Offset at which clock-to-output first exceeds (1 + push) times its settled value.
+
+    points run from the data change farthest from the clock edge to the
+    nearest. The settled value is the median delay of the points at least
+    REFERENCE_AWAY from the nearest one. Where no point exceeds the limit
+    the nearest offset is returned, which can only overstate setup or hold.
+    """
+    if len(points) < 2:
+        raise LaneError(f"{len(points)} sweep points on one side of the capture; the sweep misses the flop")
+    offsets = np.array([point[0] for point in points])
+    delays = np.array([point[1] for point in points])
+    far = np.abs(offsets - offsets[-1]) >= REFERENCE_AWAY
+    if np.count_nonzero(far) < 3 or not np.all(np.isfinite(delays[far])):
+        raise LaneError("fewer than three settled sweep points on one side of the capture")
+    limit = (1 + push) * float(np.median(delays[far]))
+    over = np.nonzero(delays > limit)[0]
+    if over.size == 0:
+        return float(offsets[-1])
+    k = int(over[0])
+    if k == 0:
+        raise LaneError("the farthest sweep point already exceeds the clock-to-output limit")
+    if not math.isfinite(delays[k]):
+        return float(offsets[k - 1])
+    share = (limit - delays[k - 1]) / (delays[k] - delays[k - 1])
+    return float(offsets[k - 1] + share * (offsets[k] - offsets[k - 1]))
+
+
+def flop_timing(time, data, clock, output, level, push=PUSH_OUT):
+    """Setup and hold of a flop, in seconds, from a sweep of its data edge against its clock.
+
+    Setup is how long before the clock edge the data must change, hold how
+    long after it the data must stay, each where the clock-to-output delay
+    has grown by push. Rising and falling outputs differ in delay, so each
+    is judged on its own and the larger setup and hold are kept.
+    """
+    caught, kept = sweep_points(time, data, clock, output, level)
+    setup, hold = [], []
+    for value in (0, 1):
+        setup.append(-push_out_point(sorted(point[:2] for point in caught if point[2] == value), push))
+        hold.append(push_out_point(sorted((point[:2] for point in kept if point[2] == value), reverse=True), push))
+    return max(setup), max(hold)
+
+
+def capture_index(time, data, edges, level, sent, start, ui=UI, latency=LATENCY_BITS):
+    """Index into sent of the bit that each clock edge captures.
+
+    One edge captures every second bit. Of the lags up to latency bits after
+    the edge's own bit at the source, the one whose captured levels best
+    match sent is taken; more than a quarter wrong is no alignment.
+    """
+    edges = np.asarray(edges, dtype=float)
+    sent = np.asarray(sent, dtype=int)
+    if edges.size < SETTLE_BITS:
+        raise LaneError(f"only {edges.size} capture edges")
+    values = (np.interp(edges, time, data) > level).astype(int)
+    count = np.arange(edges.size)
+    latest = int(math.floor((edges[0] - start) / ui))
+    best = None
+    for lag in range(latency + 1):
+        index = latest - lag + 2 * count
+        valid = (index >= 0) & (index < sent.size)
+        if np.count_nonzero(valid) < SETTLE_BITS:
+            continue
+        errors = np.count_nonzero(values[valid] != sent[index[valid]]) / np.count_nonzero(valid)
+        if best is None or errors < best[0]:
+            best = (errors, index)
+    if best is None or best[0] > 0.25:
+        raise LaneError("the captured levels match the sent pattern at no lag")
+    return best[1]
+
+
+def capture_margins(time, data, clock, level, sent, start, setup, hold, first=SETTLE_BITS, count=COMPARE_BITS):
+    """Least setup and least hold slack of one capture flop over the compared bits, in seconds.
+
+    Setup slack is the time from the last data change to the clock edge less
+    the flop's setup, hold slack the time from the edge to the next change
+    less its hold.
+    """
+    edges = crossings(time, clock, level, "rise")
+    changes = crossings(time, data, level, "both")
+    index = capture_index(time, data, edges, level, sent, start)
+    chosen = edges[(index >= first) & (index < first + count)]
+    if chosen.size < count // 4:
+        raise LaneError(f"only {chosen.size} capture edges fall on the compared bits")
+    after = np.searchsorted(changes, chosen)
+    if after.min() == 0 or after.max() == changes.size:
+        raise LaneError("a compared capture edge has no data change before or after it")
+    return float((chosen - changes[after - 1]).min() - setup), float((changes[after] - chosen).min() - hold)
+
+
+def capture_figures(table, victim, start, vdd, setup, hold):
+    """Least setup and hold slack over both demultiplexers' capture flops, in ps."""
+    time = table["time"]
+    margins = [capture_margins(time, column(table, f"v(xlane.{name}.dd)"), column(table, f"v(xlane.{name}.ckd)"),
+                               vdd / 2, victim, start, setup, hold) for name in DEMUXES]
+    setup_slack = min(margin[0] for margin in margins)
+    hold_slack = min(margin[1] for margin in margins)
+    return {
+        "capture_slack_ps": min(setup_slack, hold_slack) * 1e12,
+        "capture_setup_slack_ps": setup_slack * 1e12,
+        "capture_hold_slack_ps": hold_slack * 1e12,
+        "capture_setup_ps": setup * 1e12,
+        "capture_hold_ps": hold * 1e12,
+    }

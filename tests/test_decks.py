@@ -2,9 +2,11 @@
 # test_decks.py  -  shared deck pieces
 # ==============================================================================
 
+from pathlib import Path
+
 import pytest
 
-from incleva.decks import UI, controls, driver, initial_conditions, source_points, staircase, supply
+from incleva.decks import UI, controls, driver, initial_conditions, lane_deck, source_points, staircase, supply
 
 
 def test_initial_conditions_one_line_in_order():
@@ -51,3 +53,11 @@ def test_driver_sides_are_opposite():
     assert "Rtxp tx_sp vtp 50" in text and "Rtxn tx_sn vtn 50" in text
     with pytest.raises(ValueError):
         driver("tx", ("vtp", "vtn"), [(0.0, 0.4)])
+
+
+def test_lane_writes_both_capture_flops():
+    netlist = Path(__file__).resolve().parent.parent / "cells" / "loop_filter.spice"
+    env = {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": str(netlist)}
+    deck = lane_deck(env, 8, 0.8, {}, [(0.0, 0.0), (1e-9, 0.4)], [(0.0, 0.0), (1e-9, 0.4)], None, 2e-9, 10e-9)
+    for net in ("xlane.xdmodd.dd", "xlane.xdmodd.ckd", "xlane.xdmeven.dd", "xlane.xdmeven.ckd"):
+        assert deck.count(f"v({net})") == 2
