@@ -200,11 +200,11 @@ CAPTURE_PERIOD   = 2 * UI
 CAPTURE_FIRST    = 4e-9           # first swept clock crossing at the source
 CAPTURE_EDGE     = 60e-12
 # Data crossing less clock crossing at the sources, one step a clock period.
-# The data path's delay line puts the flop's sampling point 150 to 650 ps
-# after the clock at the sources, so the sweep runs well past both sides. The
-# edge at which the capture changes sides leaves the output where it was and
-# shows no delay, so the sweep runs out and back and each side is seen whole
-# on the way towards it.
+# Behind the data path's delay line the flop samples data that leads the
+# clock at the sources by 250 ps (ff_cold) to 425 ps (ss_hot, ss_cold), so the
+# sweep runs well past both sides. The edge at which the capture changes sides
+# leaves the output where it was and shows no delay, so the sweep runs out and
+# back and each side is seen whole on the way towards it.
 CAPTURE_SWEEP    = np.arange(-900e-12, 101e-12, 20e-12)
 CAPTURE_OFFSETS  = np.concatenate([CAPTURE_SWEEP, CAPTURE_SWEEP[::-1]])
 CAPTURE_NODES    = "v(xdm.dd) v(xdm.ckd) v(xdm.s0)"

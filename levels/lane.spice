@@ -53,9 +53,9 @@ xfbdiv  vcocmos en fbclk vdd vss                                      fbdiv
 * ------------------------------------------------------------------------------
 * Estimated wire loads on the converter outputs
 * ------------------------------------------------------------------------------
-* Floorplan: the five converters stand in a column on the detector's output
-* side, the demultiplexers and wdiv in a row 60 to 100 um beyond them at the
-* logic's edge, and fbdiv at the end of that row, 200 um from the VCO's
+* In the floorplan the five converters stand in a column on the detector's
+* output side, the demultiplexers and wdiv in a row 60 to 100 um beyond them at
+* the logic's edge, and fbdiv at the end of that row, 200 um from the VCO's
 * converter beside the ring. Routes are met2 at 0.1 fF/um.
 Cw_even     even     vss   6f                                         $ 60 um of met2 to the even demultiplexer
 Cw_odd      odd      vss   6f                                         $ 60 um of met2 to the odd demultiplexer
