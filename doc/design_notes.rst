@@ -578,6 +578,67 @@ lane runs that led to the change were made on the 48 um hold pair. With the
 which moves each sampling point about 34 ps earlier in its bit, and the lane
 on the final cells makes no error at any corner (runs/ci_run_2.md).
 
+6.13 Converter outputs without wire loads
+-----------------------------------------
+
+The five converters in the lane top drove their next stages with no wire
+between them, although the two clock converters set the instants at which the
+demultiplexers capture. In the floorplan the converters stand in a column on
+the detector's output side, the demultiplexers and wdiv in a row 60 to 100 um
+beyond them at the logic's edge, and fbdiv at the end of that row, 200 um from
+the VCO's converter beside the ring. Routes are met2 at 0.1 fF/um. The table
+below gives the loads, which the lane top, the clocking and demux benches and
+the lane's capture sweep carry alike.
+
+=========  ==========================================  =====
+Net        Route                                       Load
+=========  ==========================================  =====
+even       60 um to the even demultiplexer             6 fF
+odd        60 um to the odd demultiplexer              6 fF
+ckcmos     150 um, branching to the even demux, wdiv   15 fF
+ckcmosn    100 um to the odd demultiplexer             10 fF
+vcocmos    200 um to fbdiv                             20 fF
+=========  ==========================================  =====
+
+6.14 Clock mux loaded by a stand-in in the clocking bench
+---------------------------------------------------------
+
+The clocking bench loaded each clock mux with four lvt W=4 pairs on ideal
+0.8 mA tails and called them the detector latches' clock pairs. The latch
+takes its clock through an 18 kohm and 390 fF level shift onto nfet_01v8 W=48
+pairs whose tail comes from vbn. Each mux in the bench now drives the detector
+itself, biased from the bias cell, and both clock converters with their wire
+loads. The detector clock's duty cycle fell to 46.2 % at ss_hot and 46.4 % at
+ss_cold, still inside 45 to 55 % (Clocking bench records, section 4).
+
+6.15 Setup and hold of the capture flop
+---------------------------------------
+
+The first flop of each demultiplexer closes its master as ckb falls, one
+inverter before ckd rises, so it samples 90 ps ahead of the ckd crossing at tt
+and about 140 ps ahead at ss_hot. The lane bench measures the flop's setup and
+hold at its corner on a copy of the demultiplexer fed through two converters
+with the lane's wire loads. The data edge steps by 20 ps a clock period from
+900 ps before to 100 ps after the clock at the sources, and back again. The
+edge at which the capture changes sides leaves the output unchanged and shows
+no delay, so each side is read on the pass that approaches it. Setup and hold
+are taken where the clock-to-output delay has grown by 10 %, and the rising
+and falling outputs are judged apart because their delays differ (84 and 51 ps
+at tt).
+
+The falling output's delay creeps by 2 to 5 ps as the data comes within 250 ps
+of the edge, so the 10 % point lies well ahead of the sampling point. The
+table below gives the figures of the capture sweep at each corner.
+
+=========  ======  ======  ==================
+Corner     Setup   Hold    Run
+=========  ======  ======  ==================
+tt         217 ps  -14 ps  lane bench at tt
+ss_hot     294 ps  7 ps    lane bench at ss_hot
+ss_cold    271 ps  12 ps   capture deck alone
+ff_cold    158 ps  -12 ps  capture deck alone
+=========  ======  ======  ==================
+
 7 Lane bench
 ============
 
@@ -663,6 +724,23 @@ the steadier measure of what changed.
 The band search steps one ring start through all sixteen bands for 3 ns each,
 then takes secant steps on vctrl from the nearer band's park frequency. It
 usually needs two runs of 12 ns.
+
+7.5 Capture slack
+-----------------
+
+The lane compared bits at the demultiplexers' outputs but printed no timing
+margin at their capture flops, so a shrinking margin showed only once bits
+were wrong. The bench now writes the data at each capture flop's D (dd) and
+its local clock (ckd). Each rising ckd edge is tied to the bit it captures by
+matching the captured levels with the sent pattern. For the edges that capture
+a compared bit, setup slack is the time from the last change of dd to the edge
+less the flop's setup, and hold slack the time from the edge to the next change
+less its hold, both from the same corner's sweep (6.15). The least of the two
+over both demultiplexers is lane.capture_slack_ps.
+
+Its row, review_capture_slack, asks for at least 25 ps at every corner. A
+transient run carries no random jitter, and 25 ps is the random-jitter share of
+the plan's sampling budget (0.03 UI).
 
 8 Crossed corners
 =================
@@ -992,3 +1070,26 @@ curve adds about 530 ppm at tt. At ss_cold, where the preload error is only
 84 ppm, the lane ends at 0.015 UI. The cure is in the characterisation
 (settle each curve plateau from a steady ring) and is listed in
 signoff/pending (model_vco_points).
+
+12.2 Front end on the clock mux
+-------------------------------
+
+The characterisation clocked the detector that loads the CTLE from ideal
+sources with 200 mV of swing per side, while the mux gives about 330 mV per
+side into the latches at a lower common mode. The detector is now clocked
+through the lane's clock mux from a source with 60 ps edges behind 500 ohm,
+with div2 and both clock converters on it as in the lane.
+
+With the clock running, the latch inputs carry a kick at every clock edge. A
+second run with no data was taken off the response, but the aggressor's
+single-bit response still ended at 0.95 mV against a peak of 23 mV and failed
+its decay check. Once a bit has passed, each latch kicks its input by about
+1 mV with the sign of its last decision, while with no data the latches sit
+undecided, so the difference keeps a decision-dependent part that no linear
+response can carry. A lone victim bit at a twentieth of the swing would scale
+it twentyfold. The single-bit runs therefore hold the source, and the mux
+holds its real output levels. The data-delay run keeps the running clock.
+
+Both versions of the front end were run alone at tt. The pulse peak moved from
+466.3 to 472.9 mV, the limit from 403.3 to 389.8 mV and the data delay from
+599.9 to 598.9 ps, while the crosstalk peak stayed at 23.1 mV.

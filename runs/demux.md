@@ -42,3 +42,26 @@ Command: `signoff sim signoff/incleva.toml demux --corner tt -j 2 --out build/la
 | final2_demux_ss_hot | ss_hot | trial of a 600 ps data delay | **missed** in every state: the even stream was caught one clock late |
 | f3_demux_ss_hot | ss_hot | odd demultiplexer on the falling crossing, check from 15 ns | met, 2.9 CPU min |
 | z_demux_ff_cold | ff_cold | as the final runs, before the node shunt | met, 3.1 CPU min, true gmin stepping in the operating point |
+
+## 4 Converter wire loads
+
+Every converter output in the bench now carries the lane's wire load: 15 fF on each even-side clock (ck0 to ck3),
+10 fF on each odd-side clock (ckn0 to ckn3) and 6 fF on each of the two data converters, which also drive four
+demultiplexer inputs as before.
+
+Command: `signoff sim signoff/incleva.toml demux --corner C -j 1 --out build/sim/demux_C` at commit 75496f0, one
+ngspice process at a time. At tt the command also runs demux_order_tt_hot_lowv's point (105 C, 1.71 V), and
+`--corner tt --at temp=105 --at vdd=1.71 --out build/sim/demux_tt_hot_lowv` ran that point alone. Every figure is
+from the schematic in ngspice. CPU is the user time of the command.
+
+| Figure | tt | tt, 105 C, 1.71 V | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| word_errors_s0 to s3 | 0 0 0 0 | 0 0 0 0 | 0 0 0 0 | 0 0 0 0 | 0 0 0 0 |
+| in_order_all | 1 (demux_order) | 1 (demux_order_tt_hot_lowv) | 1 | 1 | 1 |
+| words_checked | 20 | 20 | 20 | 20 | 20 |
+| failed_measures | 0 | 0 | 0 | 0 | 0 |
+| idd_demux_pair_ua | 156.7 | 154.8 | 151.8 | 141.9 | 161.5 |
+| idd_wdiv_ua | 56.4 | 56.2 | 55.8 | 52.0 | 55.9 |
+| CPU, s | 169 (both points) | 100 (alone) | 159 | 186 | 173 |
+
+Both rows are met, and the words are in order from every divider state at the other three corners.

@@ -198,3 +198,74 @@ steady ring's 626.77 MHz, and the preload error is -1646 ppm. At ss_hot it is -2
 17.8 % of its 20 %, because the transistors' phase swings through the compared bits while the model's settles.
 ss_cold was not run again on the merged characterisation. doc/img/eye_tt.png is drawn from the tt run of this
 section.
+
+## 8 Wire loads, capture slack and the front end on the clock mux
+
+The lane top now carries a wire load on each of its five converter outputs (6, 6, 15, 10 and 20 fF). The bench
+measures the capture flop's setup and hold at its corner in a sweep of its own, writes the data and local clock of
+both demultiplexers' capture flops, and prints their least slack. The characterisation clocks the detector on the
+CTLE through the clock mux. Other blocks are those of commit e82f244, so these figures are for this change on that
+day's VCO, loop filter and characterisation.
+
+Command: `signoff sim signoff/incleva.toml lane --corner C -j 1 --out build/sim/lane_C` at commit 9a165d6, one
+ngspice process at a time while other engineers' simulations shared the machine. Every figure is from the schematic
+of every block, and the model's figures are from the bit-level model on the same run's parameters.
+
+| Figure | tt | ss_hot |
+|---|---|---|
+| bit_errors, bits_compared | 0 of 128 | 0 of 128 |
+| eye_height_mv | 607.4 | 431.8 |
+| eye_width_ui | 0.896 | 0.634 |
+| energy_pj_per_bit | 20.75 | 15.23 |
+| phase_error_end_ui | 0.062 | 0.068 |
+| phase_error_start_ui | 0.127 | -0.249 |
+| capture_slack_ps (review_capture_slack, at least 25) | 248.8 | 85.7 |
+| capture_setup_slack_ps | 248.8 | 85.7 |
+| capture_hold_slack_ps | 1089.6 | 1048.3 |
+| capture_setup_ps, capture_hold_ps (the flop's own) | 217.0, -14.0 | 293.8, 6.6 |
+| model_eye_error_pct | 4.3 | 17.7 |
+| model_eye_width_ui, model_eye_height_mv | 0.858, 525.5 | 0.747, 555.6 |
+| model_phase_error_end_ui | -0.009 | 0.023 |
+| model_lock_us | 39.6 | 39.6 |
+| band, vctrl_v | 8, 0.727 | 13, 0.976 |
+| preload_error_ppm | -1646 | -2608 |
+| noise_in_nv_rthz | 6.30 | 6.51 |
+| pulse peak, limit (model.params) | 472.9 mV, 389.8 mV | 535.9 mV, 365.7 mV |
+| cpu_seconds (characterise, model, snapshot, capture, lane) | 394 (131, 18.3, 5.6, 27.4, 212) | 383 (132, 0.4, 6.8, 30.9, 213) |
+| cpu_seconds_per_bit | 1.13 | 1.14 |
+
+Every lane row is met at both corners, review_capture_slack included. The margin is set by setup at both corners:
+the last change of the data at D comes 466 ps (tt) and 379 ps (ss_hot) before the capture edge, against 1076 and
+1055 ps from the edge to the next change, so the capture edge sits early in each 1.6 ns bit at D. At tt
+cpu_seconds_model (18.3 s against 0.4 s at ss_hot) includes make model, which rebuilt the model's test program during
+that run. ss_cold and ff_cold were not run on the lane.
+
+The capture deck was also run alone at ss_cold and ff_cold, and at ss_hot as a check, through a short script that
+writes the bench's capture deck (incleva.decks.capture_deck) under signoff's corner header from the clocking runs of
+section 4 of the Clocking bench records, with the cells of commit e82f244, and reads it with
+incleva.lane_analysis.flop_timing.
+
+| Corner | Setup | Hold | CPU |
+|---|---|---|---|
+| ss_hot | 293.8 ps | 6.6 ps | 40.3 s |
+| ss_cold | 271.2 ps | 11.9 ps | 31.3 s |
+| ff_cold | 157.6 ps | -12.3 ps | 26.0 s |
+
+The same script ran the characterisation's single-bit and data-delay runs at tt on the front end of commit e82f244
+(ideal held and running clock sources on the detector) and of commit 180fc98 (through the clock mux). The front end's
+single-bit runs cost 5.4 and 8.7 CPU s.
+
+| Figure at tt | Ideal clock | Through clk_mux |
+|---|---|---|
+| pulse peak | 466.3 mV | 472.9 mV |
+| crosstalk peak | 23.1 mV | 23.2 mV |
+| limit | 403.3 mV | 389.8 mV |
+| data delay modulo one UI | 599.9 ps | 598.9 ps |
+
+A first version ran the single-bit runs on the running mux clock and took off a run with no data. Its aggressor
+response ended at 0.95 mV against a 23 mV peak and failed the decay check, so those runs now hold the source (design
+notes, section 12.2).
+
+The first reading of the tt sweep took one settled delay for rising and falling outputs together (84 and 51 ps) and
+stopped with "the farthest sweep point already exceeds the clock-to-output limit". The two directions are now judged
+apart and the larger setup and hold kept.
