@@ -70,6 +70,10 @@ Xeven  evp   evn   even    en  vdd  vss  cml2cmos
 Xodd   odp   odn   odd     en  vdd  vss  cml2cmos
 Xck    ckp   ckn   ckcmos  en  vdd  vss  cml2cmos
 Xckn   ckn   ckp   ckcmosn en  vdd  vss  cml2cmos
+Cw_even     even     vss   6f                   $ 60 um of met2, as in the lane
+Cw_odd      odd      vss   6f                   $ 60 um of met2, as in the lane
+Cw_ckcmos   ckcmos   vss   15f                  $ 150 um of met2, as in the lane
+Cw_ckcmosn  ckcmosn  vss   10f                  $ 100 um of met2, as in the lane
 
 * ------------------------------------------------------------------------------
 * Pump into a held vctrl

@@ -124,3 +124,18 @@ The twelve crossed corners, run with `make crossed CROSSED_BENCHES=pdgain`, give
 +0.017 UI (runs/crossed.md). The point of ff_hot_lowv is kept as the rows pd_gain_ff_hot_lowv and
 pd_zero_phase_ff_hot_lowv (ff_cold's process and passives at 105 C and 1.71 V): 47.9 uA/UI and +0.016 UI in the
 crossed record.
+
+## Converter wire loads
+
+The four converters of the deck now carry the lane top's estimated wire loads (Cw_even, Cw_odd 6 fF, Cw_ckcmos
+15 fF, Cw_ckcmosn 10 fF). Command: `signoff sim signoff/incleva.toml pdgain --corner tt -j 1 --out build/sim/pdgain_tt`,
+which runs the tt row and, with the corner forced to tt, the at-points of the other rows at tt's process and passives.
+Every figure is from the schematic.
+
+| Point | pd_gain, uA/UI | pd_zero_phase, UI | CPU per run |
+|---|---|---|---|
+| tt | 54.67 | -0.008 | 47 s |
+| tt, -40 C, 1.71 / 1.80 / 1.89 V | 51.85 / 55.40 / 58.86 | -0.007 / -0.010 / -0.013 | 49 to 61 s |
+| tt, 105 C, 1.71 / 1.80 / 1.89 V | 49.81 / 53.67 / 56.91 | -0.003 / -0.008 / -0.013 | 55 to 70 s |
+
+The loads moved no figure by more than 0.05 uA/UI or 0.001 UI. The other corners run in CI.
