@@ -98,13 +98,16 @@ corners: deps
 	done
 
 # the model's parameters at every locked corner, one run at a time, recorded
-# under runs/characterise with each run's printed figures
+# under runs/characterise with each run's printed figures; each file's first
+# line names its generator and the digest of the circuits it was made from
 characterise: deps
-	mkdir -p runs/characterise
+	mkdir -p runs/characterise build/sim
 	for corner in tt ss_hot ss_cold ff_cold; do \
 	  $(SIGNOFF) sim $(CONFIG) characterise --corner $$corner -j 1 --out build/sim/characterise_$$corner \
-	    > runs/characterise/$$corner.txt 2>&1 || exit 1; \
-	  cp build/sim/characterise_$$corner/spec/characterise/$$corner/model.params runs/characterise/$$corner.params; \
+	    > build/sim/characterise_$$corner.txt 2>&1 || exit 1; \
+	  $(PYTHON) -m incleva.characterise record $$corner \
+	    build/sim/characterise_$$corner/spec/characterise/$$corner/model.params \
+	    build/sim/characterise_$$corner.txt runs/characterise || exit 1; \
 	done
 
 # ------------------------------------------------------------------------------

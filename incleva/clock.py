@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from incleva.decks import BAND_EDGE, MAX_STEP, TARGET_HZ, controls, held_levels, initial_conditions, preamble, supply
+from incleva.decks import BAND_EDGE, MAX_STEP, controls, held_levels, initial_conditions, preamble, supply
 from incleva.prbs import pwl_function
 from incleva.spice import SimulationError, run_deck, subckt_nets
 from incleva.waves import column, crossings, read_wrdata
@@ -19,8 +19,62 @@ VCTRL_PARK    = 0.85
 BANDS         = 16
 SNAPSHOT_RUN  = 12e-9
 SNAPSHOT_WAIT = 4e-9           # ring start-up from the kick
+STEADY_RUN    = 24e-9
+STEADY_WAIT   = 8e-9
 RING_SWING    = 0.02           # least swing of a ring state node, V
 RING_FLOOR    = 0.1            # nodes behind open band switches sit below this
+
+RING_PAIRS    = (("vcop", "vcon"), ("xvco.s2p", "xvco.s2n"), ("vcoqp", "vcoqn"), ("xvco.s4p", "xvco.s4n"))
+RING_OUTPUTS  = tuple(net for pair in RING_PAIRS for net in pair)
+
+
+# ------------------------------------------------------------------------------
+# Ring start
+# ------------------------------------------------------------------------------
+
+class Kick(dict):
+    """Levels of the eight stage outputs at the start of a run, of which only each pair's difference is used.
+
+    The deck puts each pair's common mode on the pair's own operating point.
+    The nodes behind open band switches have no DC path, so they follow the
+    outputs' common mode through their capacitors as the ring settles and keep
+    that charge for microseconds. A kick 0.07 V above the running common mode
+    left them 0.12 V lower and band 8 at tt 0.15 % slow for the whole of a 40 ns
+    run.
+    """
+
+    def offsets(self):
+        missing = [net for net in RING_OUTPUTS if net not in self]
+        if missing:
+            raise SimulationError(f"a kick needs every stage output; {missing} are missing")
+        shift = {}
+        for positive, negative in RING_PAIRS:
+            middle = (self[positive] + self[negative]) / 2
+            shift[positive], shift[negative] = self[positive] - middle, self[negative] - middle
+        return shift
+
+
+def ring_kick(vdd):
+    """A rough state of the running ring, 45 degrees a stage, so that it starts within two periods."""
+    return Kick({"vcop": vdd - 0.05, "vcon": vdd - 0.15, "xvco.s2p": vdd - 0.065, "xvco.s2n": vdd - 0.135,
+                 "vcoqp": vdd - 0.1, "vcoqn": vdd - 0.1, "xvco.s4p": vdd - 0.135, "xvco.s4n": vdd - 0.065})
+
+
+def start_lines(start):
+    """Deck lines and control lines that start the ring from a Kick, or .ic lines for fixed levels.
+
+    A Kick needs one operating point without it, whose output levels then
+    become the .ic values through parameters, and a reset.
+    """
+    if not isinstance(start, Kick):
+        return initial_conditions(start), ""
+    shift = start.offsets()
+    deck = "".join(f".param kick{k}=0\n" for k in range(len(RING_OUTPUTS)))
+    deck += ".ic " + " ".join(f"v({net})={{kick{k}}}" for k, net in enumerate(RING_OUTPUTS)) + "\n"
+    control = ["op"]
+    for k, net in enumerate(RING_OUTPUTS):
+        control += [f"let kick{k} = v({net}) + {shift[net]:.6f}", f"alterparam kick{k} = $&kick{k}"]
+    return deck, "\n".join(control + ["reset", ""])
 
 
 # ------------------------------------------------------------------------------
@@ -42,16 +96,20 @@ xc2cvco vcop vcon vcocmos en vdd 0                                  cml2cmos
 
 FEEDBACK_DIVIDER = "xfbdiv  vcocmos en fbclk vdd 0                                   fbdiv\n"
 
+SAVED = "v(vcop)-v(vcon) v(ckp)-v(ckn)"
 
-def clock_run(stop, vectors, options="klu"):
+
+def transient(stop, output, vectors):
+    return f"tran 2p {stop:.4e} 0 {MAX_STEP:g}\nwrdata {output} {SAVED} {vectors}\n"
+
+
+def control(body, options="klu"):
     return f"""
 .option {options}
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2p {stop:.4e} 0 {MAX_STEP:g}
-wrdata clock.txt v(vcop)-v(vcon) v(ckp)-v(ckn) {vectors}
-.endc
+{body}.endc
 .end
 """
 
@@ -59,29 +117,70 @@ wrdata clock.txt v(vcop)-v(vcon) v(ckp)-v(ckn) {vectors}
 def clock_deck(env, band, vctrl, stop, snapshot_nets=(), kick=None):
     """The clock path as the lane loads it, vctrl forced, data held still."""
     vectors = " ".join(f"v({net})" for net in snapshot_nets)
-    return preamble(env, f"* clock path, band {band}, vctrl {vctrl:.4f}") + supply(0) + controls(band, cp_enable=False) + f"""
-Vctrl vctrl 0 {vctrl:.6f}""" + CLOCK_PATH + initial_conditions(kick) + clock_run(stop, vectors)
+    start, begin = start_lines(kick)
+    return preamble(env, f"* clock path, band {band}, vctrl {vctrl:.4f}") + supply(0) + controls(band, cp_enable=False) + \
+        f"Vctrl vctrl 0 {vctrl:.6f}" + CLOCK_PATH + start + control(begin + transient(stop, "clock.txt", vectors))
 
 
-def plateau_deck(env, steps, durations, logic_v, kick, raise_v=0.0, edge=BAND_EDGE, vectors=""):
-    """The clock path with fbdiv, stepping (band, vctrl) through plateaus of one ring start.
+def raised_supply(raise_name):
+    """The board supply of decks.supply with raise_name, a deck parameter, added to vdd."""
+    lines = supply(0).splitlines()
+    board = [index for index, line in enumerate(lines) if line.startswith("Vboard ")]
+    if len(board) != 1 or lines[board[0]].count("{vdd}") != 2:
+        raise SimulationError("the board supply line is not in the form this deck raises")
+    lines[board[0]] = lines[board[0]].replace("{vdd}", f"{{vdd+{raise_name}}}")
+    return "\n".join(lines) + "\n"
 
-    The steps come from B sources, which set no breakpoints. Breakpoints of
-    PWL sources every few nanoseconds once left a time point 1e-23 s short of
-    one, and the run stopped with its time step too small.
+
+def level_deck(env, plateaus, conditions, logic_v, kick, edge=BAND_EDGE, vectors=""):
+    """The clock path with fbdiv, stepping the bands of plateaus at each (vctrl, supply raise, speed) in turn.
+
+    A condition's plateaus run speed times faster than written, for a ring
+    faster than the one they were sized for. Each condition is a transient of its own from its own operating point, so
+    neither vctrl nor the supply steps inside a run. Below about 0.8 V the
+    control transconductor took 8 ns to settle a 50 mV step of vctrl to
+    0.01 %, and the bias takes 59 ns to follow the supply. The bands step in B
+    sources, which set no breakpoints. PWL sources stepping every few
+    nanoseconds once left a time point 1e-23 s short of a breakpoint, and the
+    run stopped with its time step too small.
     """
     lines = []
     for k in range(4):
-        bits = [logic_v if (band >> k) & 1 else 0.0 for band, _ in steps]
-        lines.append(f"Bb{k} bs{k} 0 v = {pwl_function(held_levels(bits, durations, edge))}")
+        bits = [logic_v if (band >> k) & 1 else 0.0 for band in plateaus.bands]
+        staircase = pwl_function(held_levels(bits, plateaus.durations, edge))
+        if not staircase.startswith("pwl(time,"):
+            raise SimulationError("the band staircase is not a pwl of time")
+        lines.append(f"Bb{k} bs{k} 0 v = pwl(time*{{speed}}," + staircase[len("pwl(time,"):])
         lines.append(f"Rb{k} bs{k} b{k} 1")
-    control = pwl_function(held_levels([vctrl for _, vctrl in steps], durations, edge))
-    lines.append(f"Bctrl vctrl 0 v = {control}")
-    title = f"* vco plateaus, supply {raise_v * 1e3:+.0f} mV"
+    level, raise_v, speed = conditions[0]
+    lines.append(f".param level={level:.6f} raise={raise_v:g} speed={speed:.6f}")
+    lines.append("Vctrl vctrl 0 {level}")
+    start, begin = start_lines(kick)
+    body = ""
+    for index, (level, raise_v, speed) in enumerate(conditions):
+        if index:
+            body += f"alterparam level = {level:.6f}\nalterparam raise = {raise_v:g}\n"
+            body += f"alterparam speed = {speed:.6f}\nreset\n"
+        body += begin + transient(sum(plateaus.durations) / speed, f"clock_{index}.txt", vectors)
+    title = "* vco plateaus at vctrl and supply raise " + ", ".join(f"{level:g} {raise_v:+g}"
+                                                                    for level, raise_v, _ in conditions)
     # 1 Tohm from every node gives fbdiv's keeper-less masters a DC path, so
     # the operating point needs no true gmin stepping at ff_cold
-    return preamble(env, title) + supply(0, raise_v) + controls(None, cp_enable=False) + "\n".join(lines) + \
-        CLOCK_PATH + FEEDBACK_DIVIDER + initial_conditions(kick) + clock_run(sum(durations), vectors, "klu rshunt=1e12")
+    return preamble(env, title) + raised_supply("raise") + controls(None, cp_enable=False) + "\n".join(lines) + \
+        CLOCK_PATH + FEEDBACK_DIVIDER + start + control(body, "klu rshunt=1e12")
+
+
+def steady_hz(env, folder, band, vctrl):
+    """Frequency of the ring held at one band and vctrl from its own operating point, after STEADY_WAIT."""
+    kick = ring_kick(float(env["SIGNOFF_VDD"]))
+    name = f"steady_b{band}_{vctrl:.4f}"
+    run_deck(folder, name, clock_deck(env, band, vctrl, STEADY_RUN, (), kick), ["clock.txt"])
+    table = read_wrdata(Path(folder) / "clock.txt")
+    rises = crossings(table["time"], table[list(table)[1]], 0.0, "rise")
+    rises = rises[rises >= STEADY_WAIT]
+    if rises.size < 3:
+        raise SimulationError(f"{name}: only {rises.size} rising crossings after {STEADY_WAIT:g} s")
+    return (rises.size - 1) / (rises[-1] - rises[0])
 
 
 # ------------------------------------------------------------------------------
@@ -119,125 +218,88 @@ def ring_state(table, nets, taken, period, prefix="xlane."):
 # Characterisation plateaus
 # ------------------------------------------------------------------------------
 
-LEAD            = 3e-9         # ring start-up from the kick
+LEAD            = 3.3          # periods of ring start-up from the kick
 PROBE_BAND      = 8
 PROBE_WINDOW    = 2.5e-9
+PROBE_PERIOD    = 1.5e-9       # the lead of a ring near 625 MHz
 BAND_RATIO      = 1.068        # the bands are weighted for equal steps in percent
 PERIOD_MARGIN   = 1.05         # a band may run this much slower than equal steps from the probe predict
 WIDE_MARGIN     = 2.0          # the same for a table far from equal steps, in a second sweep
-SWEEP_WAIT      = 0.4          # periods after a band step
-NEAR_WAIT       = 1.0          # and on the bands near 625 MHz, whose 0.85 V points join their curves
-SWEEP_WINDOW    = 1.05         # periods measured
-LOW_LEVEL       = 0.5
-LOW_SHARE       = 0.93         # least frequency at LOW_LEVEL against the park voltage
-CURVE_LEVELS    = (0.7, 0.75, 0.95, 1.2)
-LEVEL_WAIT      = 3.5e-9       # after each vctrl step
-CURVE_WAIT      = 1.8e-9       # after a band step at the same vctrl
-CURVE_WINDOW    = 1.9e-9       # a period of the lowest band near 625 MHz
+SLOW_SHARE      = 0.9          # least frequency at 0.6 V against the park voltage
+UP_WAIT         = 1.5e-9       # after a band step up
+DOWN_WAIT       = 2.5          # periods after a band step down
+WINDOW          = 1.05         # periods measured, so at least one half period
+CHUNK           = 4            # bands stepped upwards between steps down
+SWEEP_LEVELS    = (0.6, VCTRL_PARK, 1.1)
+CURVE_OFFSETS   = (-0.05, 0.0, 0.05)   # about the holding band's 625 MHz point on its swept curve
+CURVE_GRID      = 0.005
+CURVE_CLEARANCE = 0.02         # from a swept level
 
-# The first period after a band step runs up to 0.3 % fast at ss_hot, so a
-# band is measured from its second period on.
-#
-# The nodes behind open band switches float and keep the charge that the
-# ring's start put on them, which moved a band by up to 0.3 % at ss_hot. Every
-# run after the probe therefore starts from the probe's steady ring, as the
-# lane starts from a snapshot, and leaves those nodes to the operating point.
-#
-# Below about 0.8 V the VCO's control transconductor carries little current
-# and its mirror node settles slowly after a vctrl step: 10 ns at 0.65 V left
-# the ring 0.6 % slow. Each run therefore starts from its operating point at
-# its lowest vctrl and only steps upwards from there. The curves start at
-# 0.7 V, where the transconductor turns on and the lock points lie, and 0.5 V
-# comes from the sweep's own operating point.
+# A band step up opens a segment switch, whose channel charge leaves the
+# segment node about 90 mV below its operating point, and every segment opened
+# in a run slowed the ring by about 55 ppm. The lane starts with every open
+# segment at its operating point. A step down closes a switch and clears its
+# node, but the ring then runs fast for three periods, against under two after a
+# step up. The sweep therefore steps up through four bands at a time and down
+# between those groups, which holds the charge error under 170 ppm.
 
 
 class Plateaus:
-    """(band, vctrl) steps of one ring start, each with a wait and a measured window."""
+    """Bands held in turn within one ring start, each with a wait and a measured window."""
 
     def __init__(self):
-        self.steps, self.durations, self.windows = [], [], []
+        self.bands, self.durations, self.windows = [], [], []
 
-    def add(self, band, vctrl, wait, window):
-        """The first plateau waits for the ring to start instead."""
-        wait = wait if self.steps else LEAD
+    def add(self, band, wait, window, period):
+        """The first plateau waits LEAD periods for the ring to start instead."""
+        wait = wait if self.bands else LEAD * period
         begin = sum(self.durations) + wait
-        self.steps.append((band, vctrl))
+        self.bands.append(band)
         self.durations.append(wait + window)
         self.windows.append((begin, begin + window))
-
-    def level(self, bands, vctrl, window=lambda band: CURVE_WINDOW):
-        """Each band at vctrl, rising; the first one waits for the vctrl step.
-
-        A band step downwards switches in a capacitor whose node sat near
-        ground, and the ring then runs about 0.1 % fast for two periods.
-        """
-        for index, band in enumerate(sorted(bands)):
-            self.add(band, vctrl, LEVEL_WAIT if index == 0 else CURVE_WAIT, window(band))
 
 
 def probe_plateaus():
     """One band at the park voltage, to size the sweep's plateaus."""
     plateaus = Plateaus()
-    plateaus.add(PROBE_BAND, VCTRL_PARK, 0.0, PROBE_WINDOW)
+    plateaus.add(PROBE_BAND, 0.0, PROBE_WINDOW, PROBE_PERIOD)
     return plateaus
 
 
-def predicted_bands(probe_hz):
-    """The two bands that bracket 625 MHz by equal steps from the probe, and one more either side.
-
-    Whichever of the two is nearer, it and its neighbours are among the four.
-    """
-    below = [band for band in range(BANDS) if probe_hz * BAND_RATIO ** (band - PROBE_BAND) <= TARGET_HZ]
-    first = min(max((max(below) if below else -1) - 1, 0), BANDS - 4)
-    return list(range(first, first + 4))
+def predicted_hz(probe_hz):
+    """Every band's park frequency by equal steps from the probe band."""
+    return {band: probe_hz * BAND_RATIO ** (band - PROBE_BAND) for band in range(BANDS)}
 
 
-def sweep_plateaus(probe_hz, margin=PERIOD_MARGIN):
-    """The predicted bands at LOW_LEVEL, then every band at the park voltage, each sized from the probe."""
-    def period(band):
-        return margin / (probe_hz * BAND_RATIO ** (band - PROBE_BAND))
-
-    near = predicted_bands(probe_hz)
+def ordered_plateaus(order, hz, margin=PERIOD_MARGIN):
+    """The bands in the given order, each plateau sized for the band at the given frequency."""
     plateaus = Plateaus()
-    plateaus.level(near, LOW_LEVEL, lambda band: SWEEP_WINDOW * period(band) / LOW_SHARE)
-    for band in range(BANDS):
-        wait = (NEAR_WAIT if band in near else SWEEP_WAIT) * period(band)
-        plateaus.add(band, VCTRL_PARK, (CURVE_WAIT if band == 0 else 0.0) + wait, SWEEP_WINDOW * period(band))
+    for index, band in enumerate(order):
+        period = margin / hz[band]
+        wait = UP_WAIT if index and band > order[index - 1] else DOWN_WAIT * period
+        plateaus.add(band, wait, WINDOW * period, period)
     return plateaus
 
 
-def curve_plateaus(bands, levels=CURVE_LEVELS):
-    """Every band at each vctrl, vctrl rising."""
-    plateaus = Plateaus()
-    for level in levels:
-        plateaus.level(bands, level)
-    return plateaus
+def sweep_order():
+    """Every band, CHUNK at a time upwards, the groups from the top down."""
+    return [band for first in range(BANDS - CHUNK, -1, -CHUNK) for band in range(first, first + CHUNK)]
 
 
-RING_OUTPUTS = ("vcop", "vcon", "xvco.s2p", "xvco.s2n", "vcoqp", "vcoqn", "xvco.s4p", "xvco.s4n")
+def curve_levels(estimate):
+    """Finer levels about the estimated 625 MHz point, inside the sweep, on a 5 mV grid, none on a swept level."""
+    levels = []
+    for offset in CURVE_OFFSETS:
+        level = round((estimate + offset) / CURVE_GRID) * CURVE_GRID
+        level = min(max(level, SWEEP_LEVELS[0] + CURVE_CLEARANCE), SWEEP_LEVELS[-1] - CURVE_CLEARANCE)
+        if all(abs(level - other) >= CURVE_CLEARANCE for other in list(SWEEP_LEVELS) + levels):
+            levels.append(round(level, 3))
+    return levels
 
 
-def steady_state(table, raise_v=0.0):
-    """The four stage outputs at the last rising crossing of a run, moved by raise_v for another supply.
-
-    Only the stage outputs are taken, because the tail and mirror nodes
-    follow vctrl, and a mirror node carried over from another vctrl settles
-    slowly. Every output hangs from vdd through its load, so a raised supply
-    lifts each by the same step.
-    """
-    rises = crossings(table["time"], table[list(table)[1]], 0.0, "rise")
-    if rises.size < 2:
-        raise SimulationError("the ring did not run two periods")
-    state = ring_state(table, RING_OUTPUTS, rises[-1], rises[-1] - rises[-2], prefix="")
-    if len(state) != len(RING_OUTPUTS):
-        raise SimulationError(f"only {sorted(state)} of the ring outputs swing")
-    return {net: value + raise_v for net, value in state.items()}
-
-
-def ring_kick(vdd):
-    """A rough state of the running ring, 45 degrees a stage, so that it starts within two periods."""
-    return {"vcop": vdd - 0.05, "vcon": vdd - 0.15, "xvco.s2p": vdd - 0.065, "xvco.s2n": vdd - 0.135,
-            "vcoqp": vdd - 0.1, "vcoqn": vdd - 0.1, "xvco.s4p": vdd - 0.135, "xvco.s4n": vdd - 0.065}
+def curve_order(holding):
+    """The holding band and its neighbours, rising."""
+    return [band for band in (holding - 1, holding, holding + 1) if 0 <= band < BANDS]
 
 
 def window_frequency(time, ring, begin, end):
@@ -256,14 +318,21 @@ def window_frequency(time, ring, begin, end):
     return (halves / 2) / (edges[halves] - edges[0])
 
 
-def run_plateaus(env, folder, name, plateaus, logic_v, start, raise_v=0.0, nets=()):
-    """Ring frequency of every plateau, and the run's table with the nets asked for."""
+def run_levels(env, folder, name, plateaus, conditions, logic_v, start, nets=()):
+    """Ring frequency of every plateau by band, and the table, for each (vctrl, supply raise, speed) in turn."""
     vectors = " ".join(f"v({net})" for net in nets)
-    deck = plateau_deck(env, plateaus.steps, plateaus.durations, logic_v, start, raise_v, vectors=vectors)
-    run_deck(folder, name, deck, ["clock.txt"])
-    table = read_wrdata(Path(folder) / "clock.txt")
-    ring = table[list(table)[1]]
-    return [window_frequency(table["time"], ring, *window) for window in plateaus.windows], table
+    outputs = [f"clock_{index}.txt" for index in range(len(conditions))]
+    run_deck(folder, name, level_deck(env, plateaus, conditions, logic_v, start, vectors=vectors), outputs)
+    frequencies, tables, windows = [], [], []
+    for (_, _, speed), output in zip(conditions, outputs):
+        table = read_wrdata(Path(folder) / output)
+        ring = table[list(table)[1]]
+        scaled = [(begin / speed, end / speed) for begin, end in plateaus.windows]
+        frequencies.append({band: window_frequency(table["time"], ring, *window)
+                            for band, window in zip(plateaus.bands, scaled)})
+        tables.append(table)
+        windows.append(scaled)
+    return frequencies, tables, windows
 
 
 def clock_delay(time, ring, clock, begin, end, period):

@@ -21,7 +21,7 @@ NAME = re.compile(r"^[a-z][a-z0-9_.]*$")
 # The jitter transfer needs a lane that locks at 625 MHz. Where none does, the
 # model prints no transfer and its rows read as not measured, while lock_us
 # shows the failure.
-REQUIRED = ("lock_us", "relock_us", "errors_plus300ppm", "errors_minus300ppm", "tracked_bits",
+REQUIRED = ("lock_us", "relock_us", "idle_drift_pct", "errors_plus300ppm", "errors_minus300ppm", "tracked_bits",
             "jtol_5mhz_uipp", "noise_v_rms", "rj_ps_rms", "seed", "bits", "cpu_seconds_model")
 
 

@@ -338,20 +338,10 @@ Vco::Vco(const Params& p) {
         c.freq_hz.insert(c.freq_hz.begin() + (at - c.vctrl_v.begin()), point.freq_hz);
         c.vctrl_v.insert(at, point.vctrl_v);
     }
-
-    auto nearest = [](int band, auto&& has) {
-        for (int distance = 0; distance < kBands; ++distance)
-            for (int candidate : {band - distance, band + distance})
-                if (candidate >= 0 && candidate < kBands && has(candidate))
-                    return candidate;
-        throw std::logic_error("no band to borrow from");
-    };
     for (int band = 0; band < kBands; ++band) {
-        shape_[band]    = nearest(band, [&](int b) { return curves_[b].vctrl_v.size() >= 2; });
-        double own_park = interpolate(curves_[band], kParkV);
-        scale_[band]    = shape_[band] == band ? 1.0 : own_park / interpolate(curves_[shape_[band]], kParkV);
-        int source      = nearest(band, [&](int b) { return p.vco_pushing_pct_per_100mv.count(b) > 0; });
-        pushing_[band]  = p.vco_pushing_pct_per_100mv.at(source);
+        if (curves_[band].vctrl_v.size() < 2 || !p.vco_pushing_pct_per_100mv.count(band))
+            throw std::invalid_argument("vco: band " + std::to_string(band) + " has no measured curve and pushing");
+        pushing_[band] = p.vco_pushing_pct_per_100mv.at(band);
     }
 }
 
@@ -372,7 +362,7 @@ double Vco::interpolate(const Curve& curve, double vctrl_v) {
 
 double Vco::freq_hz(int band, double vctrl_v) const {
     band = std::clamp(band, 0, kBands - 1);
-    return std::max(1e6, scale_[band] * interpolate(curves_[shape_[band]], vctrl_v));
+    return std::max(1e6, interpolate(curves_[band], vctrl_v));
 }
 
 double Vco::freq_hz(int band, double vctrl_v, double supply_delta_v) const {

@@ -176,9 +176,8 @@ private:
 // VCO and window monitor
 // ------------------------------------------------------------------------------
 
-// f(band, vctrl) by interpolation of the measured table, held at the ends. A band
-// measured only at 0.85 V takes the shape of the nearest band with a curve,
-// scaled to its own point.
+// f(band, vctrl) by interpolation of each band's own measured curve, held at
+// its ends, with that band's own pushing.
 class Vco {
 public:
     explicit Vco(const Params& p);
@@ -196,8 +195,6 @@ private:
     static double interpolate(const Curve& curve, double vctrl_v);
 
     Curve  curves_[kBands];
-    int    shape_[kBands];
-    double scale_[kBands];
     double pushing_[kBands];
 };
 

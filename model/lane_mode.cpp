@@ -20,7 +20,7 @@
 //   bits            190
 //   step_s          4e-11
 //   noise_v_rms     0.002          left out of the waveform below
-//   rj_ps_rms       1.5            in the data edges, and so in the waveform
+//   rj_ps_rms       (assumed)      random jitter of the data edges, in the waveform
 //   clock           1.2034e-09     one line a detector clock crossing
 //   wave            0 -0.2311      time and latch-input voltage, differential
 //

@@ -17,11 +17,16 @@ constexpr double kRefHz    = 78.125e6;
 constexpr double kUi       = 800e-12;
 constexpr double kVparkV   = kParkV;
 
+// Random jitter of the data edges, an assumption rather than a measurement:
+// the sampling budget allows 0.03 UI of it at 14 sigma, and 14 times this is
+// 21 ps, 0.026 UI. Every figure's printed assumptions read it from here.
+constexpr double kRandomJitterS = 1.5e-12;
+
 struct Stimulus {
     double   ref_hz      = kRefHz;
     double   data_ui_s   = kUi;
     int      victim_prbs = 7;
-    double   rj_s_rms    = 1.5e-12;
+    double   rj_s_rms    = kRandomJitterS;
     double   ripple_v_pp = 0.040;
     double   ripple_hz   = 50e6;
     bool     noise       = true;

@@ -85,20 +85,20 @@ void check_vco(const Params& p, const std::string& name) {
         check(point.vctrl_v > 0 && point.vctrl_v < 2, name, "vco: vctrl outside 0 to 2 V");
         bands[point.band].push_back(point);
     }
-    bool curve = false;
     for (int band = 0; band < kBands; ++band) {
         const auto& points = bands[band];
-        bool park = std::any_of(points.begin(), points.end(),
-                                [](const VcoPoint& q) { return std::fabs(q.vctrl_v - kParkV) < 1e-3; });
-        check(park, name, "vco: band " + std::to_string(band) + " has no 0.85 V point");
+        for (double level : kSweepV) {
+            bool held = std::any_of(points.begin(), points.end(),
+                                    [&](const VcoPoint& q) { return std::fabs(q.vctrl_v - level) < 1e-3; });
+            check(held, name, "vco: band " + std::to_string(band) + " has no " + std::to_string(level).substr(0, 4) +
+                                  " V point");
+        }
         std::set<double> seen;
         for (const VcoPoint& q : points)
             check(seen.insert(q.vctrl_v).second, name, "vco: band " + std::to_string(band) + " repeats a vctrl");
-        if (points.size() >= 2)
-            curve = true;
+        check(p.vco_pushing_pct_per_100mv.count(band) == 1, name,
+              "vco_pushing: band " + std::to_string(band) + " has no pushing");
     }
-    check(curve, name, "vco: no band has a curve of two or more points");
-    check(!p.vco_pushing_pct_per_100mv.empty(), name, "vco_pushing: no band");
 }
 
 void check_pd(Params& p, const std::string& name) {

@@ -60,5 +60,8 @@ struct Params {
 constexpr int    kBands  = 16;
 constexpr double kParkV  = 0.85;
 
+// every band is measured at these, the ends and middle of vwin's window
+constexpr double kSweepV[] = {0.6, kParkV, 1.1};
+
 Params parse_params(std::istream& text, const std::string& name);
 Params read_params(const std::string& path);

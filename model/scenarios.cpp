@@ -26,8 +26,10 @@ constexpr double kJtolMax      = 4.0;
 constexpr int    kJtolHalvings = 4;
 constexpr double kJtfUiPp      = 0.1;
 
-constexpr std::array<double, 3> kIdles         = {0.5e-3, 1.5e-3, 10e-3};
+constexpr std::array<double, 4> kIdles         = {0.5e-3, 1.5e-3, 3e-3, 10e-3};
 constexpr std::array<double, 5> kRefreshPoints = {0.1, 0.3, 0.5, 0.7, 0.9};
+constexpr double                kAroundRefresh = 0.5e-6;    // wake before a refresh starts and after it ends
+constexpr double                kNoDriftPct    = 100;       // printed when no wake could be run
 constexpr std::array<double, 18> kJtfHz        = {0.1e6, 0.3e6, 0.6e6, 1e6, 1.5e6, 2e6, 3e6, 4e6, 5e6,
                                                   6e6,   7e6,   8e6,   10e6, 12e6, 15e6, 20e6, 25e6, 30e6};
 
@@ -158,36 +160,56 @@ void lock_times(const Params& p, const LogicFactory& factory, Report& report, Ta
 
 struct Wake {
     std::optional<double> relock_s;
-    double                drift_v;   // of C1, which holds the loop's frequency
+    double                drift_v;     // of C1, which holds the loop's frequency
+    double                error_pct;   // ring against the target as the wake count starts
 };
 
-Wake wake(LaneModel& lane, double vc1_before_v, Report& report) {
+// The first refresh of an idle: when it starts after idle entry, and how long it runs.
+struct Refresh {
+    double start_s  = 0;
+    double length_s = 0;
+};
+
+Wake wake(LaneModel& lane, const Vco& vco, double vc1_before_v, Report& report) {
     if (locked(lane))
         report.note("relock: lock was still high at the wake request");
     lane.apb_write(reg::kCtrl, reg::kEnable);
     double requested = lane.now_s();
     double drift_v   = lane.vc1_v() - vc1_before_v;
+    double error_pct = (vco.freq_hz(lane.outputs().band, lane.vctrl_v()) / (8 * kRefHz) - 1) * 100;
     auto   rise      = await_stable_lock(lane, kWakeTimeout, kHold);
-    return {rise ? std::optional<double>(*rise - requested) : std::nullopt, drift_v};
+    return {rise ? std::optional<double>(*rise - requested) : std::nullopt, drift_v, error_pct};
 }
 
-// Idles for idle_s and wakes; the first whole refresh seen gives its length.
-Wake idle_and_wake(LaneModel& lane, double idle_s, double& refresh_s, Report& report) {
-    double vc1_v = lane.vc1_v();
+// Idle entry, then the time en falls; none if en stays high.
+std::optional<double> enter_idle(LaneModel& lane) {
     lane.apb_write(reg::kCtrl, reg::kEnable | reg::kIdle);
+    if (!lane.run_until([&] { return !lane.outputs().en; }, 10e-6))
+        return std::nullopt;
+    return lane.now_s();
+}
+
+// Idles for idle_s and wakes; the first whole refresh seen gives the refresh timing.
+Wake idle_and_wake(LaneModel& lane, const Vco& vco, double idle_s, Refresh& refresh, Report& report) {
+    double vc1_v = lane.vc1_v();
+    auto   idle  = enter_idle(lane);
+    if (!idle)
+        throw std::runtime_error("relock: en stayed high 10 us after idle entry");
     double end  = lane.now_s() + idle_s;
-    bool   en   = lane.outputs().en;
+    bool   en   = false;
     double rose = -1;
     while (lane.now_s() < end) {
         if (!lane.run_until([&] { return lane.outputs().en != en; }, end - lane.now_s()))
             break;
         en = lane.outputs().en;
-        if (en)
+        if (en && rose < 0)
             rose = lane.now_s();
-        else if (rose >= 0 && refresh_s == 0)
-            refresh_s = lane.now_s() - rose;
+        else if (!en && refresh.length_s == 0) {
+            refresh.start_s  = rose - *idle;
+            refresh.length_s = lane.now_s() - rose;
+        }
     }
-    return wake(lane, vc1_v, report);
+    return wake(lane, vco, vc1_v, report);
 }
 
 void relock_times(const Params& p, const LogicFactory& factory, Report& report, Tally& tally) {
@@ -195,23 +217,27 @@ void relock_times(const Params& p, const LogicFactory& factory, Report& report, 
     Stimulus s;
     Session  session(p, factory, s);
     LaneModel& lane = *session.lane;
+    Vco        vco(p);
     lane.reset(kResetHold);
     if (!await_stable_lock(lane, kLockTimeout, kHold)) {
-        report.note("relock: the lane did not lock from reset at 625 MHz, so no wake was run; its figure is the" +
-                    format(" %.0f us bound of a wake", kWakeTimeout * 1e6));
+        report.note("relock: the lane did not lock from reset at 625 MHz, so no wake was run; its figures are the" +
+                    format(" %.0f us bound of a wake", kWakeTimeout * 1e6) + format(" and a drift of %.0f %%", kNoDriftPct));
         report.figure("relock_us", kWakeTimeout * 1e6);
+        report.figure("idle_drift_pct", kNoDriftPct);
         tally.add(session);
         return;
     }
     report.figure("lock_band", lane.outputs().band);
     report.figure("lock_vctrl_v", lane.vctrl_v());
-    report.figure("lock_kvco_mhz_per_v", Vco(p).kvco_hz_per_v(lane.outputs().band, lane.vctrl_v()) / 1e6);
+    report.figure("lock_kvco_mhz_per_v", vco.kvco_hz_per_v(lane.outputs().band, lane.vctrl_v()) / 1e6);
 
-    double worst = 0, drift = 0, refresh_s = 0;
-    int    wakes = 0, failed = 0;
-    auto   record = [&](const Wake& w, const std::string& name) {
+    double  worst = 0, drift = 0, error = 0;
+    int     wakes = 0, failed = 0;
+    Refresh refresh;
+    auto    record = [&](const Wake& w, const std::string& name) {
         ++wakes;
         drift = std::max(drift, std::fabs(w.drift_v));
+        error = std::max(error, std::fabs(w.error_pct));
         double us = w.relock_s ? *w.relock_s * 1e6 : kWakeTimeout * 1e6;
         if (!w.relock_s) {
             ++failed;
@@ -223,26 +249,36 @@ void relock_times(const Params& p, const LogicFactory& factory, Report& report, 
     };
 
     for (double idle_s : kIdles) {
-        double us = record(idle_and_wake(lane, idle_s, refresh_s, report), format("after %.1f ms", idle_s * 1e3));
+        Wake   w    = idle_and_wake(lane, vco, idle_s, refresh, report);
+        double us   = record(w, format("after %.1f ms", idle_s * 1e3));
         report.figure(format("relock_us_idle_%.1fms", idle_s * 1e3), us);
+        report.figure(format("idle_drift_pct_idle_%.1fms", idle_s * 1e3), std::fabs(w.error_pct));
     }
 
+    // wakes requested before a refresh starts, at points through it, and after it ends
     int refresh_wakes = 0;
-    if (refresh_s <= 0) {
-        report.note("relock: no idle refresh was seen, so no wake was requested during one");
+    if (refresh.length_s <= 0) {
+        report.note("relock: no idle refresh was seen, so no wake was requested around one");
     } else {
-        report.figure("refresh_us", refresh_s * 1e6);
-        for (double point : kRefreshPoints) {
+        report.figure("refresh_us", refresh.length_s * 1e6);
+        report.figure("refresh_start_us", refresh.start_s * 1e6);
+        std::vector<std::pair<std::string, double>> points = {
+            {"before_refresh", refresh.start_s - kAroundRefresh}};
+        for (double point : kRefreshPoints)
+            points.push_back({format("refresh_%.0fpct", point * 100), refresh.start_s + point * refresh.length_s});
+        points.push_back({"after_refresh", refresh.start_s + refresh.length_s + kAroundRefresh});
+        for (const auto& [name, after_s] : points) {
             double vc1_v = lane.vc1_v();
-            lane.apb_write(reg::kCtrl, reg::kEnable | reg::kIdle);
-            lane.run_until([&] { return !lane.outputs().en; }, 10e-6);
-            if (!lane.run_until([&] { return lane.outputs().en; }, 1e-3)) {
-                report.note("relock: no refresh came within 1 ms of idle entry");
+            auto   idle  = enter_idle(lane);
+            if (!idle) {
+                report.note("relock: en stayed high 10 us after idle entry");
                 break;
             }
-            lane.run_for(point * refresh_s);
-            double us = record(wake(lane, vc1_v, report), format("at %.0f %% of a refresh", point * 100));
-            report.figure(format("relock_us_refresh_%.0fpct", point * 100), us);
+            lane.run_for(after_s);
+            Wake   w  = wake(lane, vco, vc1_v, report);
+            double us = record(w, name);
+            report.figure("relock_us_" + name, us);
+            report.figure("idle_drift_pct_" + name, std::fabs(w.error_pct));
             ++refresh_wakes;
         }
     }
@@ -251,10 +287,12 @@ void relock_times(const Params& p, const LogicFactory& factory, Report& report, 
     report.figure("relock_refresh_wakes", refresh_wakes);
     report.figure("relock_failures", failed);
     report.figure("idle_drift_mv", drift * 1e3);
+    report.figure("idle_drift_pct", error);
     tally.add(session);
     report.note("relock: from the write that ends idle to a lock that held " + format("%.0f us", kHold * 1e6) +
-                ", longest over idles of 0.5, 1.5 and 10 ms and wakes through a refresh, " + assumptions(p, s) +
-                tally.since(start) + ", model");
+                ", longest over idles of 0.5, 1.5, 3 and 10 ms and wakes before, through and after a refresh; "
+                "idle_drift_pct is the ring's frequency error against the target at each wake request, largest, "
+                "from the VCO table at the band and vctrl then, " + assumptions(p, s) + tally.since(start) + ", model");
 }
 
 // ------------------------------------------------------------------------------
@@ -501,6 +539,8 @@ void train(const Params& p, const LogicFactory& factory, Report& report) {
     jitter_transfer(p, factory, report, tally);
 
     Stimulus s;
+    report.note(format("assumption: random jitter of %.2f ps rms on every data edge, not measured;", s.rj_s_rms * 1e12) +
+                format(" 14 times it is %.3f UI, inside the sampling budget's 0.03 UI", 14 * s.rj_s_rms / kUi));
     report.figure("noise_v_rms", p.noise_v_rms);
     report.figure("rj_ps_rms", s.rj_s_rms * 1e12);
     report.figure("ripple_mvpp", s.ripple_v_pp * 1e3);

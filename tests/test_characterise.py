@@ -2,18 +2,25 @@
 # test_characterise.py  -  model parameter file and VCO figures
 # ==============================================================================
 
+from pathlib import Path
+
 import pytest
 
 from incleva import characterise as ch
 from incleva.spice import SimulationError
 
+ROOT = Path(__file__).resolve().parents[1]
+RECORDED = ROOT / "runs" / "characterise"
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+
 
 def params():
-    vco = [(band, 0.85, 400e6 * 1.068 ** band) for band in range(16)]
-    vco += [(8, 0.5, 610e6), (8, 0.65, 616e6), (8, 0.75, 627e6), (8, 0.95, 653e6), (8, 1.2, 680e6)]
+    vco = [(band, level, 400e6 * 1.068 ** band * (1 + 0.2 * (level - 0.85))) for band in range(16)
+           for level in (0.6, 0.85, 1.1)]
+    vco += [(8, 0.65, 616e6), (8, 0.75, 627e6), (8, 0.95, 653e6)]
     return {
         "corner": "ss_hot", "process": "ss", "vdd_v": 1.71, "temp_c": 105,
-        "vco": vco, "vco_pushing": [(8, 1.05), (7, 0.98)],
+        "vco": vco, "vco_pushing": [(band, 0.9 + 0.01 * band) for band in range(16)],
         "pd_charge": [(-0.2, -1.5e-14), (0.0, 1e-16), (0.2, 1.6e-14)], "pd_zero_ui": -0.001,
         "fll_up_a": 16e-6, "fll_dn_a": 16.1e-6, "idle_droop_v_per_s": -0.62,
         "filter_r_ohm": 3997.3, "filter_c1_f": 99.8e-12, "filter_c2_f": 2.05e-12,
@@ -35,7 +42,7 @@ def test_file_lines_in_the_interface_format(tmp_path):
     assert "corner             ss_hot" in lines
     assert "temp_c             105" in lines
     assert "vco                8 0.65 616000000" in lines
-    assert "vco_pushing        7 0.98" in lines
+    assert "vco_pushing        7 0.97" in lines
     assert "pulse_v            0 0.2 0.46 0.1" in lines
     assert "pd_charge          -0.2 -1.5e-14" in lines
     assert "vwin_high_v        1.1 1.087" in lines
@@ -58,6 +65,10 @@ def test_file_reads_back_as_written(tmp_path):
     lambda p: p.update(gain_db=3.0),
     lambda p: p.update(noise_v_rms=float("nan")),
     lambda p: p.update(vco=[point for point in p["vco"] if point[:2] != (3, 0.85)]),
+    lambda p: p.update(vco=[point for point in p["vco"] if point[:2] != (0, 0.6)]),
+    lambda p: p.update(vco=[point for point in p["vco"] if point[:2] != (15, 1.1)]),
+    lambda p: p.update(vco_pushing=p["vco_pushing"][:-1]),
+    lambda p: p.update(vco_pushing=p["vco_pushing"] + [(4, 1.0)]),
     lambda p: p.update(vco=p["vco"] + [(8, 0.65, 617e6)]),
     lambda p: p.update(pd_charge=[(0.0, 1e-16)]),
     lambda p: p.update(vwin_low_v=[(0.62,)]),
@@ -77,7 +88,7 @@ def test_garbled_file_fails(tmp_path):
     path = tmp_path / "model.params"
     ch.write_params(path, params())
     text = path.read_text()
-    for bad in (text + "gain_db 3\n", text + "limit_v 0.4\n", text.replace("vco                8 0.5", "vco 8.5 0.5"),
+    for bad in (text + "gain_db 3\n", text + "limit_v 0.4\n", text.replace("vco                8 0.6 ", "vco 8.5 0.6 "),
                 text.replace("limit_v            0.39", "limit_v            0.39 V")):
         path.write_text(bad)
         with pytest.raises(ch.ParamsError):
@@ -110,26 +121,13 @@ def test_tuning_point_on_a_rising_curve():
         ch.tuning_point([(0.65, 640e6), (0.75, 610e6)])
 
 
-def test_pushing_is_signed_per_band_at_the_locked_vctrl():
-    steps = [(7, 0.65), (8, 0.65), (7, 0.75), (8, 0.75)]
-    nominal = [600e6, 640e6, 610e6, 650e6]
-    raised = [606e6, 633.6e6, 616.1e6, 643.5e6]
-    result = ch.pushing(nominal, raised, steps, 0.7)
-    assert result[7] == pytest.approx(1.0)
-    assert result[8] == pytest.approx(-1.0)
-    # 2 % at 0.75 V, 1 % at 0.65 V
-    raised[2] = 622.2e6
-    assert ch.pushing(nominal, raised, steps, 0.72)[7] == pytest.approx(1.7)
-    assert ch.pushing(nominal, raised, steps, 0.9)[7] == pytest.approx(2.0)
-
-
-def test_pushing_level_nearest_the_locked_vctrl():
-    levels = (0.7, 0.75, 0.95, 1.2)
-    assert ch.pushing_levels(levels, 0.73) == (0.75,)
-    assert ch.pushing_levels(levels, 0.72) == (0.7,)
-    assert ch.pushing_levels(levels, 0.97) == (0.95,)
-    assert ch.pushing_levels(levels, 0.6) == (0.7,)
-    assert ch.pushing_levels(levels, 1.3) == (1.2,)
+def test_pushing_is_signed_per_band():
+    nominal = {7: 600e6, 8: 640e6}
+    result = ch.pushing(nominal, {7: 606e6, 8: 627.2e6})
+    # 100 mV raised: +1 % on band 7, -2 % on band 8
+    assert result == {7: pytest.approx(1.0), 8: pytest.approx(-2.0)}
+    with pytest.raises(KeyError):
+        ch.pushing(nominal, {7: 606e6})
 
 
 def test_nearest_point_inside_the_curve_is_the_tuning_point():
@@ -144,3 +142,93 @@ def test_nearest_point_takes_the_end_nearer_the_target_either_way():
     below = [(0.7, 560e6), (0.95, 590e6), (1.2, 610e6)]
     vctrl, slope = ch.nearest_point(below)
     assert vctrl == 1.2 and abs(slope - 80e6) < 1e3
+
+
+# ------------------------------------------------------------------------------
+# Circuit digest and recorded characterisations
+# ------------------------------------------------------------------------------
+
+def tree(folder, cells=None):
+    for name, text in (cells or {"cells/vco.spice": "* ring\n", "cells/cp.spice": "* pump\n",
+                                 "levels/lane.spice": "* lane\n", "benches/channel_ladder.spice": "* ladder\n",
+                                 "benches/pdgain.sp": "* gain\n"}).items():
+        path = folder / name
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+    return folder
+
+
+def test_digest_follows_every_circuit_source(tmp_path):
+    base = ch.circuit_digest(tree(tmp_path / "a"))
+    assert base == ch.circuit_digest(tree(tmp_path / "b"))
+    for name in ("cells/vco.spice", "levels/lane.spice", "benches/channel_ladder.spice", "benches/pdgain.sp"):
+        changed = tree(tmp_path / name.replace("/", "_"))
+        (changed / name).write_text("* changed\n")
+        assert ch.circuit_digest(changed) != base, name
+    added = tree(tmp_path / "added")
+    (added / "cells" / "div2.spice").write_text("* divider\n")
+    assert ch.circuit_digest(added) != base
+    # a file that no deck reads does not count
+    unread = tree(tmp_path / "unread")
+    (unread / "cells" / "notes.txt").write_text("notes\n")
+    assert ch.circuit_digest(unread) == base
+    # the same text under another name is another circuit
+    renamed = tree(tmp_path / "renamed", {"cells/ring.spice": "* ring\n", "cells/cp.spice": "* pump\n",
+                                          "levels/lane.spice": "* lane\n",
+                                          "benches/channel_ladder.spice": "* ladder\n",
+                                          "benches/pdgain.sp": "* gain\n"})
+    assert ch.circuit_digest(renamed) != base
+
+
+def test_digest_of_no_circuits_fails(tmp_path):
+    with pytest.raises(ch.ParamsError):
+        ch.circuit_digest(tmp_path)
+
+
+def test_written_file_names_its_generator_and_circuits(tmp_path):
+    path = tmp_path / "model.params"
+    ch.write_params(path, params())
+    first = path.read_text().splitlines()[0]
+    assert first.startswith("# Generated by incleva/characterise.py at corner ss_hot from circuits sha256 ")
+    assert ch.recorded_digest(path) == ch.circuit_digest(ROOT)
+
+
+@pytest.mark.parametrize("first", ["", "# Generated by incleva/characterise.py at corner tt",
+                                   "corner tt", "# Generated by hand sha256"])
+def test_a_file_without_its_digest_fails(tmp_path, first):
+    path = tmp_path / "tt.params"
+    path.write_text(first + "\ncorner tt\n")
+    with pytest.raises(ch.ParamsError):
+        ch.recorded_digest(path)
+
+
+def test_record_copies_with_the_header_and_refuses_a_stale_run(tmp_path):
+    source = tmp_path / "model.params"
+    ch.write_params(source, params())
+    printed = tmp_path / "printed.txt"
+    printed.write_text("characterise ss_hot: band=13\n")
+    ch.record("ss_hot", source, printed, tmp_path / "runs")
+    text = (tmp_path / "runs" / "ss_hot.txt").read_text().splitlines()
+    assert ch.recorded_digest(tmp_path / "runs" / "ss_hot.txt") == ch.circuit_digest(ROOT)
+    assert text[1] == "characterise ss_hot: band=13"
+    assert (tmp_path / "runs" / "ss_hot.params").read_text() == source.read_text()
+    stale = source.read_text().replace(ch.circuit_digest(ROOT), "0" * 16, 1)
+    source.write_text(stale)
+    with pytest.raises(ch.ParamsError, match="changed"):
+        ch.record("ss_hot", source, printed, tmp_path / "again")
+
+
+def test_recorded_characterisations_match_the_circuits():
+    """Fails until make characterise has been run on the circuits as they stand."""
+    files = [RECORDED / f"{corner}.{kind}" for corner in CORNERS for kind in ("params", "txt")]
+    missing = [path.name for path in files if not path.is_file()]
+    assert not missing, f"no recorded characterisation {missing}"
+    digest = ch.circuit_digest(ROOT)
+    stale = []
+    for path in files:
+        try:
+            if ch.recorded_digest(path) != digest:
+                stale.append(path.name)
+        except ch.ParamsError:
+            stale.append(path.name)
+    assert not stale, f"{stale} were made from other circuits than these ({digest}); run make characterise"

@@ -36,44 +36,107 @@ def test_ring_state_fails_on_a_stopped_ring():
 
 
 # ------------------------------------------------------------------------------
-# Characterisation plateaus
+# Ring start
 # ------------------------------------------------------------------------------
 
 from incleva import clock  # noqa: E402
 
 
-def test_plateaus_hold_their_windows_in_order():
-    plateaus = clock.curve_plateaus([9, 7, 8])
-    assert plateaus.steps[:4] == [(7, 0.7), (8, 0.7), (9, 0.7), (7, 0.75)]
-    end = 0.0
-    for (begin, stop), duration in zip(plateaus.windows, plateaus.durations):
-        assert end < begin < stop == pytest.approx(end + duration)
-        end += duration
-    # the ring starts on the first plateau, and each vctrl step waits longest
-    assert plateaus.windows[0][0] == pytest.approx(clock.LEAD)
-    assert plateaus.windows[3][0] - sum(plateaus.durations[:3]) == pytest.approx(clock.LEVEL_WAIT)
-    assert plateaus.windows[4][0] - sum(plateaus.durations[:4]) == pytest.approx(clock.CURVE_WAIT)
+def test_kick_keeps_only_each_pair_difference():
+    kick = clock.ring_kick(1.8)
+    shift = kick.offsets()
+    assert shift["vcop"] == pytest.approx(0.05) and shift["vcon"] == pytest.approx(-0.05)
+    assert shift["xvco.s4p"] == pytest.approx(-0.035) and shift["xvco.s4n"] == pytest.approx(0.035)
+    assert shift["vcoqp"] == pytest.approx(0.0)
+    # the same shape at another supply starts the ring the same way
+    assert clock.ring_kick(1.71).offsets() == pytest.approx(shift)
+    with pytest.raises(SimulationError):
+        clock.Kick({"vcop": 1.7, "vcon": 1.6}).offsets()
 
 
-def test_sweep_plateaus_follow_the_probe():
-    slow, fast = clock.sweep_plateaus(430e6), clock.sweep_plateaus(960e6)
-    band5 = [plateaus.durations[plateaus.steps.index((5, clock.VCTRL_PARK))] for plateaus in (slow, fast)]
-    assert band5[0] / band5[1] == pytest.approx(960 / 430)
-    parked = [step for step in fast.steps if step[1] == clock.VCTRL_PARK]
-    assert parked == [(band, clock.VCTRL_PARK) for band in range(16)]
-    # each window holds a period of its band at the probe's frequency
-    for (band, vctrl), (begin, stop) in zip(fast.steps, fast.windows):
-        if vctrl == clock.VCTRL_PARK:
-            assert stop - begin > 1 / (960e6 * clock.BAND_RATIO ** (band - clock.PROBE_BAND))
+def test_kick_lines_set_each_output_from_its_operating_point():
+    deck, control = clock.start_lines(clock.ring_kick(1.8))
+    assert "v(vcop)={kick0}" in deck and "v(xvco.s4n)={kick7}" in deck
+    lines = control.splitlines()
+    assert lines[0] == "op" and lines[-1] == "reset"
+    assert "let kick0 = v(vcop) + 0.050000" in lines
+    assert "let kick1 = v(vcon) + -0.050000" in lines
+    assert "alterparam kick7 = $&kick7" in lines
 
 
-def test_predicted_bands_bracket_625_mhz():
-    # band 7 would run at 599 MHz and band 8 at 640 MHz
-    assert clock.predicted_bands(640e6) == [6, 7, 8, 9]
-    # a slow ring puts 625 MHz on high bands, kept inside the code range
-    assert clock.predicted_bands(430e6) == [12, 13, 14, 15]
-    assert clock.predicted_bands(1000e6) == [0, 1, 2, 3]
-    assert clock.predicted_bands(2000e6) == [0, 1, 2, 3]
+def test_fixed_levels_are_plain_initial_conditions():
+    deck, control = clock.start_lines({"xlane.vcop": 1.62})
+    assert deck.startswith(".ic v(xlane.vcop)=1.620000") and control == ""
+    assert clock.start_lines(None) == ("", "")
+
+
+# ------------------------------------------------------------------------------
+# Characterisation plateaus
+# ------------------------------------------------------------------------------
+
+def test_sweep_order_steps_up_in_groups_from_the_top():
+    order = clock.sweep_order()
+    assert sorted(order) == list(range(16))
+    assert order[:5] == [12, 13, 14, 15, 8]
+    downs = [index for index in range(1, 16) if order[index] < order[index - 1]]
+    assert downs == [4, 8, 12]
+
+
+def test_plateaus_wait_longer_after_a_step_down():
+    hz = {band: 600e6 for band in range(16)}
+    plateaus = clock.ordered_plateaus([3, 4, 0], hz)
+    period = clock.PERIOD_MARGIN / 600e6
+    waits = [begin - sum(plateaus.durations[:index]) for index, (begin, _) in enumerate(plateaus.windows)]
+    assert waits[0] == pytest.approx(clock.LEAD * period)
+    assert waits[1] == pytest.approx(clock.UP_WAIT)
+    assert waits[2] == pytest.approx(clock.DOWN_WAIT * period)
+    for (begin, stop), duration, end in zip(plateaus.windows, plateaus.durations, np.cumsum(plateaus.durations)):
+        assert stop == pytest.approx(end) and stop - begin == pytest.approx(clock.WINDOW * period)
+
+
+def test_plateaus_follow_each_band_frequency():
+    slow = clock.ordered_plateaus([5, 6], {5: 430e6, 6: 500e6})
+    fast = clock.ordered_plateaus([5, 6], {5: 960e6, 6: 1000e6})
+    width = [[stop - begin for begin, stop in plateaus.windows] for plateaus in (slow, fast)]
+    assert width[0][0] / width[1][0] == pytest.approx(960 / 430)
+    assert width[0][1] / width[1][1] == pytest.approx(1000 / 500)
+
+
+def test_predicted_frequencies_by_equal_steps():
+    hz = clock.predicted_hz(640e6)
+    assert hz[clock.PROBE_BAND] == 640e6
+    assert hz[9] / hz[8] == pytest.approx(clock.BAND_RATIO) and hz[0] < hz[15]
+
+
+def test_curve_levels_about_the_estimate_clear_of_the_sweep():
+    assert clock.curve_levels(0.7271) == [0.675, 0.725, 0.775]
+    assert clock.curve_levels(0.976) == [0.925, 0.975, 1.025]
+    # a level on a swept one is left out, and the ends stay inside the sweep
+    assert clock.curve_levels(0.85) == [0.8, 0.9]
+    assert clock.curve_levels(0.55) == [0.62]
+    assert clock.curve_levels(1.2) == [1.08]
+
+
+def test_curve_order_rises_inside_the_code_range():
+    assert clock.curve_order(8) == [7, 8, 9]
+    assert clock.curve_order(0) == [0, 1]
+    assert clock.curve_order(15) == [14, 15]
+
+
+def test_level_deck_runs_each_condition_from_its_own_operating_point(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    env = {"SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(netlist)}
+    plateaus = clock.ordered_plateaus([3, 4], {3: 500e6, 4: 530e6})
+    conditions = [(0.6, 0.0, 1.0), (0.85, 0.1, 1.25)]
+    deck = clock.level_deck(env, plateaus, conditions, 1.8, clock.ring_kick(1.8))
+    assert "Vboard vboard 0 dc {vdd+raise} sin({vdd+raise}" in deck
+    assert ".param level=0.600000 raise=0 speed=1.000000" in deck
+    assert deck.count("v = pwl(time*{speed},") == 4
+    assert "alterparam level = 0.850000\nalterparam raise = 0.1\nalterparam speed = 1.250000\nreset" in deck
+    stop = sum(plateaus.durations)
+    assert f"tran 2p {stop:.4e} 0" in deck and f"tran 2p {stop / 1.25:.4e} 0" in deck
+    assert deck.count("\nop\n") == 2 and "wrdata clock_1.txt" in deck
 
 
 def test_window_frequency_whole_and_half_periods():
@@ -96,30 +159,3 @@ def test_clock_delay_from_ring_to_clock():
         clock.clock_delay(time, late, ring, 2e-9, 8e-9, 1.6e-9)
     with pytest.raises(SimulationError):
         clock.clock_delay(time, ring, np.full_like(time, 1.0), 2e-9, 8e-9, 1.6e-9)
-
-
-def test_steady_state_of_the_stage_outputs_at_the_last_rise():
-    time = np.linspace(0, 6e-9, 6001)
-    table = {"time": time, "v(vcop)-v(vcon)": 0.2 * np.sin(2 * np.pi * 625e6 * time)}
-    for stage, net in enumerate(clock.RING_OUTPUTS):
-        side = -1 if stage % 2 else 1
-        table[f"v({net})"] = 1.7 + side * 0.1 * np.sin(2 * np.pi * 625e6 * time - np.pi / 4 * (stage // 2))
-    state = clock.steady_state(table)
-    # the last rising crossing is at 4.8 ns, where vcop crosses its mid level
-    assert sorted(state) == sorted(clock.RING_OUTPUTS)
-    assert state["vcop"] == pytest.approx(1.7, abs=1e-3)
-    assert state["xvco.s2p"] == pytest.approx(1.7 - 0.1 * np.sin(np.pi / 4), abs=1e-3)
-    lifted = clock.steady_state(table, 0.1)
-    assert lifted["vcon"] == pytest.approx(state["vcon"] + 0.1)
-
-
-def test_steady_state_fails_on_a_short_or_still_ring():
-    time = np.linspace(0, 6e-9, 6001)
-    table = {"time": time, "v(vcop)-v(vcon)": 0.2 * np.sin(2 * np.pi * 625e6 * time)}
-    for net in clock.RING_OUTPUTS:
-        table[f"v({net})"] = 1.7 + 0.1 * np.sin(2 * np.pi * 625e6 * time)
-    with pytest.raises(SimulationError):
-        clock.steady_state({key: value[:500] for key, value in table.items()})
-    table["v(vcoqp)"] = np.full_like(time, 1.7)
-    with pytest.raises(SimulationError):
-        clock.steady_state(table)

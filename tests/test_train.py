@@ -13,6 +13,7 @@ from incleva.train import TrainError, parse_figures
 
 GOOD = """lock_us = 39.75
 relock_us = 1.6768
+idle_drift_pct = 0.0914
 errors_plus300ppm = 0
 errors_minus300ppm = 3
 tracked_bits = 1000000
@@ -21,7 +22,7 @@ jtf_bandwidth_mhz = 11.63
 jtf_peaking_db = 0.43
 jtf_db_0.1mhz = 0
 noise_v_rms = 0.002
-rj_ps_rms = 1.5
+rj_ps_rms = 2.25
 seed = 20261219
 bits = 4150163
 cpu_seconds_model = 14.8
@@ -39,10 +40,12 @@ def test_figures_are_read_with_their_values():
     assert figures["errors_minus300ppm"] == 3
     assert figures["tracked_bits"] == 1e6
     assert figures["jtf_db_0.1mhz"] == 0
-    assert len(figures) == 14
+    assert figures["idle_drift_pct"] == 0.0914
+    assert len(figures) == 15
 
 
-@pytest.mark.parametrize("name", ["relock_us", "tracked_bits", "errors_minus300ppm", "cpu_seconds_model"])
+@pytest.mark.parametrize("name", ["relock_us", "idle_drift_pct", "tracked_bits", "errors_minus300ppm",
+                                  "cpu_seconds_model"])
 def test_a_missing_figure_fails(name):
     text = "\n".join(line for line in GOOD.splitlines() if not line.startswith(name + " "))
     with pytest.raises(TrainError, match=name):

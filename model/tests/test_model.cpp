@@ -77,12 +77,24 @@ void vco_interpolation(const Params& p) {
     near(vco.freq_hz(8, 0.725), (611.7e6 + 640.5e6) / 2, 1, "band 8 midway between 0.6 and 0.85 V");
     near(vco.freq_hz(8, 1.3), 680.0e6, 1, "band 8 held past 1.2 V");
     near(vco.freq_hz(8, 0.4), 599.2e6, 1, "band 8 held below 0.5 V");
-    near(vco.freq_hz(5, 0.85), 525.1e6, 1, "band 5 at its one point");
-    near(vco.freq_hz(5, 1.1), 525.1e6 * 626.5e6 / 599.5e6, 1, "band 5 takes band 7's shape");
-    near(vco.freq_hz(12, 0.6), 833.3e6 * 653.7e6 / 684.3e6, 1, "band 12 takes band 9's shape");
+    near(vco.freq_hz(5, 0.85), 525.1e6, 1, "band 5 at its park point");
+    near(vco.freq_hz(5, 0.975), (525.1e6 + 548.7e6) / 2, 1, "band 5 midway along its own curve");
+    near(vco.freq_hz(12, 0.6), 796.0e6, 1, "band 12 at its own 0.6 V point");
     near(vco.freq_hz(8, 0.85, 0.1), 640.5e6 * 1.01017, 1, "pushing for +100 mV");
     near(vco.freq_hz(8, 0.85, -0.05), 640.5e6 * (1 - 0.005085), 1, "pushing for -50 mV");
-    near(vco.pushing_pct_per_100mv(2), 0.998, 1e-12, "band 2 takes band 7's pushing");
+    near(vco.pushing_pct_per_100mv(2), 0.998, 1e-12, "band 2 has its own pushing");
+
+    // each band reads its own table: moving one band's points moves no other band
+    Params moved = p;
+    for (VcoPoint& point : moved.vco)
+        if (point.band == 12)
+            point.freq_hz *= 1.01;
+    moved.vco_pushing_pct_per_100mv[12] = 2.0;
+    Vco other(moved);
+    near(other.freq_hz(12, 0.6), 796.0e6 * 1.01, 1, "band 12 moved by 1 %");
+    near(other.freq_hz(11, 0.6), vco.freq_hz(11, 0.6), 1e-6, "band 11 unmoved");
+    near(other.freq_hz(13, 1.1), vco.freq_hz(13, 1.1), 1e-6, "band 13 unmoved");
+    near(other.pushing_pct_per_100mv(13), vco.pushing_pct_per_100mv(13), 1e-12, "band 13 keeps its pushing");
     near(vco.kvco_hz_per_v(8, 0.7), (640.5e6 - 611.7e6) / 0.25, 1e3, "Kvco on band 8");
     expect(band_holding(vco, 625e6) == 8, "625 MHz is held by band 8");
 }
@@ -193,10 +205,11 @@ void window_and_prbs(const Params& p) {
 // ------------------------------------------------------------------------------
 
 void garbled(const std::string& good) {
-    expect(parse(good).vco.size() == 28, "the good file reads");
+    expect(parse(good).vco.size() == 80, "the good file reads");
     auto replace = [&](const std::string& from, const std::string& to) {
         std::string text = good;
         size_t      at   = text.find(from);
+        expect(at != std::string::npos, "the good file holds '" + from + "'");
         if (at == std::string::npos)
             return std::string("missing-anchor");
         return text.replace(at, from.size(), to);
@@ -208,6 +221,9 @@ void garbled(const std::string& good) {
         {"not a number", replace("limit_v            0.35", "limit_v            0.35V")},
         {"band 16", replace("vco 15  0.85", "vco 16  0.85")},
         {"band without its 0.85 V point", replace("vco 12  0.85  833.3e6", "vco 12  0.80  833.3e6")},
+        {"band without its 0.6 V point", replace("vco  3  0.60", "vco  3  0.65")},
+        {"band without its 1.1 V point", replace("vco 15  1.10", "vco 15  1.15")},
+        {"band without its pushing", replace("vco_pushing  4  0.998", "")},
         {"repeated phase", replace("pd_charge   0.1", "pd_charge   0.0")},
         {"negative resistance", replace("filter_r_ohm       4000", "filter_r_ohm       -4000")},
         {"missing value", replace("fll_up_a           16.0e-6", "fll_up_a")},
