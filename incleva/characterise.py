@@ -241,40 +241,43 @@ def characterise(env, folder, figures=None):
     faster = 1 / clock.SLOW_SHARE
     conditions = [(clock.SWEEP_LEVELS[0], 0.0, 1.0)] + [(level, 0.0, faster) for level in clock.SWEEP_LEVELS[1:]]
     conditions.append((clock.VCTRL_PARK, PUSH_STEP, faster))
-    sweep = clock.ordered_plateaus(clock.sweep_order(), slowest)
+    sweep = clock.sweep_plateaus(slowest)
     try:
         swept, _, _ = timed("vco_sweep", clock.run_levels, env, folder, "vco_sweep", sweep, conditions, vdd, kick)
     except SimulationError as error:
         # a band far slower than equal steps from the probe outruns its
         # window, so the sweep runs again with room for it
         print(f"characterise: {error}; sweeping again with wider windows", file=sys.stderr)
-        sweep = clock.ordered_plateaus(clock.sweep_order(), slowest, clock.WIDE_MARGIN)
+        sweep = clock.sweep_plateaus(slowest, clock.WIDE_MARGIN)
         swept, _, _ = timed("vco_sweep_wide", clock.run_levels, env, folder, "vco_sweep", sweep, conditions, vdd,
                             kick)
     *levels, raised = swept
     points = {(band, level): freq for level, measured in zip(clock.SWEEP_LEVELS, levels)
               for band, freq in measured.items()}
     parked = {band: points[(band, clock.VCTRL_PARK)] for band in range(clock.BANDS)}
-    params["vco_pushing"] = sorted(pushing(parked, raised).items())
+    pushed = pushing(parked, raised)
 
-    # finer levels about the 625 MHz point of the band nearest it, on it and its neighbours
+    # the band nearest 625 MHz again, alone at every level from its own operating point, with finer levels
+    # about its 625 MHz point and the supply raised
     holding, _ = curve_bands(parked)
     estimate, _ = nearest_point(band_curve([(band, level, freq) for (band, level), freq in points.items()], holding))
-    fine_levels = clock.curve_levels(estimate)
-    curves = clock.ordered_plateaus(clock.curve_order(holding), levels[0])
-    fine, tables, windows = timed("vco_curves", clock.run_levels, env, folder, "vco_curves", curves,
-                                  [(level, 0.0, 1.0) for level in fine_levels], vdd, kick)
-    for level, measured in zip(fine_levels, fine):
-        points |= {(band, level): freq for band, freq in measured.items()}
+    holding_levels = sorted(set(clock.SWEEP_LEVELS) | set(clock.curve_levels(estimate)))
+    held = clock.holding_plateaus(holding, levels[0][holding])
+    measured, tables, windows = timed("vco_holding", clock.run_levels, env, folder, "vco_holding", held,
+                                      [(level, 0.0, 1.0) for level in holding_levels] + [(clock.VCTRL_PARK, PUSH_STEP,
+                                                                                        1.0)], vdd, kick)
+    *on_levels, on_raised = measured
+    points |= {(holding, level): freq[holding] for level, freq in zip(holding_levels, on_levels)}
+    pushed |= pushing({holding: points[(holding, clock.VCTRL_PARK)]}, on_raised)
     params["vco"] = [(band, level, freq) for (band, level), freq in sorted(points.items())]
+    params["vco_pushing"] = sorted(pushed.items())
 
-    # ring to detector clock, on the holding band's plateau nearest 625 MHz
-    nearest = min(range(len(fine_levels)), key=lambda index: abs(fine[index][holding] - TARGET_HZ))
+    # ring to detector clock, on the holding band's level nearest 625 MHz
+    nearest = min(range(len(holding_levels)), key=lambda index: abs(on_levels[index][holding] - TARGET_HZ))
     table = tables[nearest]
     names = list(table)
-    window = windows[nearest][curves.bands.index(holding)]
-    params["clock_delay_s"] = clock.clock_delay(table["time"], table[names[1]], table[names[2]], *window,
-                                                1 / fine[nearest][holding])
+    params["clock_delay_s"] = clock.clock_delay(table["time"], table[names[1]], table[names[2]], *windows[nearest][0],
+                                                1 / on_levels[nearest][holding])
 
     # detector and pump
     phase, current = timed("pdgain", loop.pd_curve, env, folder)

@@ -227,21 +227,23 @@ PERIOD_MARGIN   = 1.05         # a band may run this much slower than equal step
 WIDE_MARGIN     = 2.0          # the same for a table far from equal steps, in a second sweep
 SLOW_SHARE      = 0.9          # least frequency at 0.6 V against the park voltage
 UP_WAIT         = 1.5e-9       # after a band step up
-DOWN_WAIT       = 2.5          # periods after a band step down
 WINDOW          = 1.05         # periods measured, so at least one half period
-CHUNK           = 4            # bands stepped upwards between steps down
 SWEEP_LEVELS    = (0.6, VCTRL_PARK, 1.1)
+HOLD_LEAD       = 4.5          # periods of start-up on the holding band
+HOLD_WINDOW     = 1.6          # periods, so at least one whole period
 CURVE_OFFSETS   = (-0.05, 0.0, 0.05)   # about the holding band's 625 MHz point on its swept curve
 CURVE_GRID      = 0.005
 CURVE_CLEARANCE = 0.02         # from a swept level
 
-# A band step up opens a segment switch, whose channel charge leaves the
-# segment node about 90 mV below its operating point, and every segment opened
-# in a run slowed the ring by about 55 ppm. The lane starts with every open
-# segment at its operating point. A step down closes a switch and clears its
-# node, but the ring then runs fast for three periods, against under two after a
-# step up. The sweep therefore steps up through four bands at a time and down
-# between those groups, which holds the charge error under 170 ppm.
+# The sweep steps up through every band in one ring start, because a step up
+# settles fastest: in 1.5 ns at tt but 4.5 ns at ss_hot, where the band
+# decoder's gates are slow. Each step up opens a segment switch, whose channel
+# charge leaves the segment node about 90 mV below its operating point, and
+# each segment so opened slowed the ring by about 55 ppm (band 15 at tt 980
+# ppm). The lane starts with every open segment at its operating point. The
+# sweep's points are therefore good to about 0.2 %, enough for the band search
+# and the FLL, and the band nearest 625 MHz is measured again at every level
+# from its own operating point.
 
 
 class Plateaus:
@@ -250,9 +252,9 @@ class Plateaus:
     def __init__(self):
         self.bands, self.durations, self.windows = [], [], []
 
-    def add(self, band, wait, window, period):
-        """The first plateau waits LEAD periods for the ring to start instead."""
-        wait = wait if self.bands else LEAD * period
+    def add(self, band, wait, window, period, lead=LEAD):
+        """The first plateau waits lead periods for the ring to start instead."""
+        wait = wait if self.bands else lead * period
         begin = sum(self.durations) + wait
         self.bands.append(band)
         self.durations.append(wait + window)
@@ -271,19 +273,21 @@ def predicted_hz(probe_hz):
     return {band: probe_hz * BAND_RATIO ** (band - PROBE_BAND) for band in range(BANDS)}
 
 
-def ordered_plateaus(order, hz, margin=PERIOD_MARGIN):
-    """The bands in the given order, each plateau sized for the band at the given frequency."""
+def sweep_plateaus(hz, margin=PERIOD_MARGIN):
+    """Every band rising, each plateau sized for the band at the given frequency."""
     plateaus = Plateaus()
-    for index, band in enumerate(order):
+    for band in range(BANDS):
         period = margin / hz[band]
-        wait = UP_WAIT if index and band > order[index - 1] else DOWN_WAIT * period
-        plateaus.add(band, wait, WINDOW * period, period)
+        plateaus.add(band, UP_WAIT, WINDOW * period, period)
     return plateaus
 
 
-def sweep_order():
-    """Every band, CHUNK at a time upwards, the groups from the top down."""
-    return [band for first in range(BANDS - CHUNK, -1, -CHUNK) for band in range(first, first + CHUNK)]
+def holding_plateaus(band, hz, margin=PERIOD_MARGIN):
+    """One band alone, started from its operating point and measured over a whole period."""
+    plateaus = Plateaus()
+    period = margin / hz
+    plateaus.add(band, 0.0, HOLD_WINDOW * period, period, HOLD_LEAD)
+    return plateaus
 
 
 def curve_levels(estimate):
@@ -295,11 +299,6 @@ def curve_levels(estimate):
         if all(abs(level - other) >= CURVE_CLEARANCE for other in list(SWEEP_LEVELS) + levels):
             levels.append(round(level, 3))
     return levels
-
-
-def curve_order(holding):
-    """The holding band and its neighbours, rising."""
-    return [band for band in (holding - 1, holding, holding + 1) if 0 <= band < BANDS]
 
 
 def window_frequency(time, ring, begin, end):

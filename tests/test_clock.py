@@ -74,32 +74,33 @@ def test_fixed_levels_are_plain_initial_conditions():
 # Characterisation plateaus
 # ------------------------------------------------------------------------------
 
-def test_sweep_order_steps_up_in_groups_from_the_top():
-    order = clock.sweep_order()
-    assert sorted(order) == list(range(16))
-    assert order[:5] == [12, 13, 14, 15, 8]
-    downs = [index for index in range(1, 16) if order[index] < order[index - 1]]
-    assert downs == [4, 8, 12]
-
-
-def test_plateaus_wait_longer_after_a_step_down():
+def test_sweep_rises_through_every_band_and_waits_after_each_step():
     hz = {band: 600e6 for band in range(16)}
-    plateaus = clock.ordered_plateaus([3, 4, 0], hz)
+    plateaus = clock.sweep_plateaus(hz)
+    assert plateaus.bands == list(range(16))
     period = clock.PERIOD_MARGIN / 600e6
     waits = [begin - sum(plateaus.durations[:index]) for index, (begin, _) in enumerate(plateaus.windows)]
     assert waits[0] == pytest.approx(clock.LEAD * period)
-    assert waits[1] == pytest.approx(clock.UP_WAIT)
-    assert waits[2] == pytest.approx(clock.DOWN_WAIT * period)
-    for (begin, stop), duration, end in zip(plateaus.windows, plateaus.durations, np.cumsum(plateaus.durations)):
+    assert waits[1:] == pytest.approx([clock.UP_WAIT] * 15)
+    for (begin, stop), end in zip(plateaus.windows, np.cumsum(plateaus.durations)):
         assert stop == pytest.approx(end) and stop - begin == pytest.approx(clock.WINDOW * period)
 
 
 def test_plateaus_follow_each_band_frequency():
-    slow = clock.ordered_plateaus([5, 6], {5: 430e6, 6: 500e6})
-    fast = clock.ordered_plateaus([5, 6], {5: 960e6, 6: 1000e6})
+    slow = clock.sweep_plateaus({band: 430e6 * 1.07 ** band for band in range(16)})
+    fast = clock.sweep_plateaus({band: 960e6 * 1.05 ** band for band in range(16)})
     width = [[stop - begin for begin, stop in plateaus.windows] for plateaus in (slow, fast)]
     assert width[0][0] / width[1][0] == pytest.approx(960 / 430)
-    assert width[0][1] / width[1][1] == pytest.approx(1000 / 500)
+    assert width[0][5] / width[1][5] == pytest.approx(960 * 1.05 ** 5 / (430 * 1.07 ** 5))
+
+
+def test_holding_band_waits_longer_and_holds_a_whole_period():
+    plateaus = clock.holding_plateaus(13, 580e6)
+    period = clock.PERIOD_MARGIN / 580e6
+    (begin, stop), = plateaus.windows
+    assert plateaus.bands == [13]
+    assert begin == pytest.approx(clock.HOLD_LEAD * period) and clock.HOLD_LEAD > clock.LEAD
+    assert stop - begin == pytest.approx(clock.HOLD_WINDOW * period) and clock.HOLD_WINDOW > 1.5
 
 
 def test_predicted_frequencies_by_equal_steps():
@@ -117,17 +118,11 @@ def test_curve_levels_about_the_estimate_clear_of_the_sweep():
     assert clock.curve_levels(1.2) == [1.08]
 
 
-def test_curve_order_rises_inside_the_code_range():
-    assert clock.curve_order(8) == [7, 8, 9]
-    assert clock.curve_order(0) == [0, 1]
-    assert clock.curve_order(15) == [14, 15]
-
-
 def test_level_deck_runs_each_condition_from_its_own_operating_point(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text("* cells\n")
     env = {"SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(netlist)}
-    plateaus = clock.ordered_plateaus([3, 4], {3: 500e6, 4: 530e6})
+    plateaus = clock.sweep_plateaus({band: 500e6 * 1.06 ** band for band in range(16)})
     conditions = [(0.6, 0.0, 1.0), (0.85, 0.1, 1.25)]
     deck = clock.level_deck(env, plateaus, conditions, 1.8, clock.ring_kick(1.8))
     assert "Vboard vboard 0 dc {vdd+raise} sin({vdd+raise}" in deck
