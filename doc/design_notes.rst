@@ -974,6 +974,55 @@ a band outruns its window, measures missing low points in a run of their own,
 and takes the curve end nearest 625 MHz where no band reaches it. The model
 then shows the lane failing to train.
 
+11.9 Steady-ring reference slowed by its kick
+--------------------------------------------
+
+The characterised points read 0.1 to 0.4 % fast against a steady ring at the
+same band and vctrl (tt band 8 at 0.75 V: 627.64 against 626.77 MHz). The
+steady ring was the one at fault. Its kick set the stage outputs about 70 mV
+above the running ring's common mode, and as the common mode settled the
+nodes behind open band switches followed it down through their capacitors to
+about -0.12 V. With no DC path they stay there for microseconds, and the ring
+ran 0.15 % slow for the whole of a 40 ns run. The lane starts its ring with
+those nodes at their operating point, and a ring restarted that way from the
+kicked snapshot ran at 627.70 MHz for 160 ns. The kick now sets only each
+stage pair's difference, about the pair's own operating point, in every deck
+that starts the ring (the lane's snapshot run included), and a ring started
+this way ran at 627.75 MHz.
+
+11.10 Band steps in one ring start
+----------------------------------
+
+A band step up opens a segment switch, whose channel charge leaves the
+segment node about 90 mV low, and each segment opened in a run slowed the
+ring by about 55 ppm: a sweep rising through all sixteen bands read band 8
+430 ppm and band 15 980 ppm slow at 0.85 V at tt. A step down leaves no such
+charge but needs three periods to settle. The ring settled in 1.5 ns after a
+step up at tt but in 4.5 ns at ss_hot, where the minimum-size band decoder
+switches the segment gates slowly, so the first sweep read band 13 at ss_hot
+0.15 % fast. The sweep therefore keeps short waits and is good to about
+0.2 %, and the band nearest 625 MHz is measured again at every level from
+its own operating point, which its lead of 4.5 periods settles to 0.01 %.
+
+11.11 vctrl steps inside one run
+--------------------------------
+
+After a step of vctrl from 0.7 to 0.75 V the ring needed 8 ns to settle to
+0.01 %, and the plateau measured 3.5 ns after the step read band 7 940 ppm
+slow. Every vctrl level, and the raised supply for the pushing, is now a
+transient of its own from its own operating point, run in one ngspice
+session with alterparam and reset.
+
+11.12 Every band at three levels
+--------------------------------
+
+The model now takes every band's curve from its own points at 0.6, 0.85 and
+1.1 V and its own pushing, where it used to scale the nearest of three
+measured bands. The finer levels of the holding band sit 50 mV either side of
+its 625 MHz point on its swept curve. A fixed set (0.7, 0.75 and 0.95 V) left
+the ss_hot lock point (0.976 V) on a 150 mV chord, and the curve bends away
+from such a chord by up to 860 ppm (tt band 8 from 0.85 to 1.1 V).
+
 12 Lane on the model's codes
 ============================
 

@@ -1,38 +1,154 @@
 # Model characterisation records
 
 The characterise bench (incleva/characterise.py) measures the blocks at one corner through the corner's own header
-and netlist and writes the parameter file of the bit-level model. Every figure here is from the schematic of every
-block (transistors with estimated wire loads, no layout), on the real bias cell and one board supply through the
-package. The four files runs/characterise/CORNER.params were written by it, one corner at a time, with
+and netlist and writes the parameter file of the bit-level model. The train and lane benches call the same code in
+their own runs. Every figure here is from the schematic of every block (transistors with estimated wire loads, no
+layout), on the real bias cell and one board supply through the package. `make characterise` runs the bench at the
+four corners and records runs/characterise/CORNER.params and CORNER.txt. The first line of each recorded file names
+its generator, the corner and a SHA-256 digest of the circuit sources the characterisation reads (cells/*.spice,
+levels/*.spice, benches/channel_ladder.spice and benches/pdgain.sp). The unit test
+test_recorded_characterisations_match_the_circuits fails when a recorded file carries another digest or none.
 
-    signoff sim signoff/incleva.toml characterise --corner CORNER -j 1 --out build/characterise/CORNER
-
-at commit 150c0a2, and runs/characterise/CORNER.txt holds what each run printed. `make characterise` runs the
-same four and copies the files. The bench has no rows, so `signoff run` does not run it.
+The files now under runs/characterise are those of commit 150c0a2 (section 6). They carry no digest, measure only
+three bands over vctrl, and the model refuses them, so that test and the logic bench fail until `make characterise`
+is run again on the final circuits and tools/make_cases.py rewrites tests/cases from them. They were not
+regenerated here, because the circuits are still changing.
 
 ## 1 Measurements
 
-Each parameter comes from the run listed below. The VCO runs carry the lane's clock path (clock mux, detector with
-its data held, the three clock converters and fbdiv) at a 20 ps step, as the lane does.
+Each VCO parameter comes from the run listed below. Every VCO run carries the lane's clock path (clock mux,
+detector with its data held, the three clock converters and fbdiv) at a 20 ps step, as the lane does, and starts
+the ring from a kick about its own operating point (design notes, 11.9). The other parameters are measured as in
+section 6.
 
 | Parameter | Run | Method |
 |---|---|---|
-| vco, 0.85 V points | vco_probe, vco_sweep | A probe on band 8 sizes the sweep. The sweep starts from the probe's steady ring and steps every band upwards at 0.85 V in one ring start. |
-| vco, curves | vco_sweep, vco_curves | The two bands that bracket 625 MHz by the probe's estimate, and one more either side, are measured at 0.5 V from the sweep's operating point. The band nearest 625 MHz at 0.85 V and its two neighbours are measured at 0.7, 0.75, 0.95 and 1.2 V in one ring start, vctrl rising. |
-| vco_pushing | vco_pushing | The same three bands at the curve level nearest the holding band's 625 MHz point, with the board supply 100 mV higher, from its own operating point. |
-| clock_delay_s | vco_curves | Ring output crossing to detector clock crossing, on the holding band's plateau nearest 625 MHz. |
-| pd_charge, pd_zero_ui | pdgain | The pdgain bench deck at source phases -0.5, -0.3, -0.1, 0.1 and 0.3 UI, its mean current over a 6.4 ns pattern times 1.6 ns. pd_zero_ui is pdgain_post's zero_phase. |
-| fll_up_a, fll_dn_a | vctrl | Operating points with vctrl held at 0.85 V and each leg on in turn, every block on vctrl in place. |
-| idle_droop_v_per_s | vctrl, filter | Current into the held vctrl with en and cp_en low, over C1 + C2. |
-| filter_r_ohm, filter_c1_f, filter_c2_f | filter | AC admittance of the loop_filter cell from 1 kHz to 100 MHz, fitted to R in series with C1 beside C2 within 1 %. |
-| pulse_v, xtalk_v | front_end | Lone bits through driver, channel, pads, termination and CTLE, the detector on the CTLE output with its clock held. The victim bit is a twentieth of the swing and is scaled up, so the response is the linear one. |
-| limit_v | front_end | 32 bits of the lane's PRBS7 and aggressor pattern at full swing, fitted to limit_v tanh(linear / limit_v) on the superposed responses. |
-| noise_v_rms | noise | The lane's front-end .noise, output spectrum integrated from 10 MHz to 20 GHz. |
-| vwin_low_v, vwin_high_v | vwin | incleva.vwin.thresholds. |
+| vco, every band at 0.6, 0.85 and 1.1 V | vco_probe, vco_sweep | A probe on band 8 at 0.85 V sizes the plateaus. The sweep steps every band upwards in one ring start, 1.5 ns of wait and a half period measured, once at each level from its own operating point. |
+| vco_pushing, every band | vco_sweep | The same plateaus at 0.85 V with the board supply 100 mV higher, from its own operating point, against the 0.85 V level. |
+| vco, holding band | vco_holding | The band nearest 625 MHz at 0.85 V alone, 4.5 periods after a start from its operating point, one whole period measured, at 0.6, 0.85 and 1.1 V and at three finer levels 50 mV apart about its 625 MHz point on the swept curve. These points replace the sweep's. |
+| vco_pushing, holding band | vco_holding | The same at 0.85 V with the supply 100 mV higher. |
+| clock_delay_s | vco_holding | Ring output crossing to detector clock crossing, at the holding band's level nearest 625 MHz. |
 
-## 2 Figures
+## 2 Agreement with a steady ring
 
-The summary that each run printed is given below.
+`python3 -m incleva.characterise check FOLDER BAND:VCTRL ...` runs a steady ring at each point from the run
+folder's header, netlist and parameter file (the clock path without fbdiv, vctrl from a source, kicked about its
+operating point, 24 ns, frequency from the rising crossings after 8 ns) and prints it beside the model's value,
+interpolated as the model interpolates. The lane's snapshot run starts its ring the same way. A ring restarted from
+such a snapshot, with the nodes behind open band switches at their operating point as the lane leaves them, ran at
+627.70 MHz at tt band 8 and 0.75 V over 160 ns, and the kicked ring at 627.75 MHz.
+
+The figures below are from `check` on the final characterisations at tt (build/sim/train_tt_v2) and ss_hot
+(build/sim/char_ss_hot_v2), in ppm of the steady ring.
+
+The table below gives the model's frequency, the steady ring's and their difference.
+
+| Corner | Band | vctrl, V | Model, MHz | Steady ring, MHz | Difference, ppm | Source of the model's point |
+|---|---|---|---|---|---|---|
+| tt | 8 | 0.725 | 624.769 | 624.702 | +108 | holding band, between 0.705 and 0.755 V |
+| tt | 8 | 0.6 | 613.660 | 613.660 | +0 | holding band |
+| tt | 8 | 0.85 | 640.761 | 640.756 | +8 | holding band |
+| tt | 8 | 1.1 | 671.718 | 671.722 | -5 | holding band |
+| tt | 0 | 0.6 | 360.734 | 360.729 | +12 | sweep |
+| tt | 12 | 0.85 | 834.894 | 835.549 | -784 | sweep |
+| tt | 15 | 1.1 | 1059.865 | 1060.937 | -1011 | sweep |
+| ss_hot | 13 | 0.9672 | 624.442 | 624.466 | -38 | holding band, between 0.93 and 0.98 V |
+| ss_hot | 13 | 0.95 | 622.519 | 622.543 | -39 | holding band, between 0.93 and 0.98 V |
+| ss_hot | 13 | 0.6 | 582.273 | 582.261 | +20 | holding band |
+| ss_hot | 13 | 0.85 | 610.756 | 610.751 | +8 | holding band |
+| ss_hot | 13 | 1.1 | 637.550 | 637.559 | -14 | holding band |
+| ss_hot | 12 | 0.975 | 584.170 | 585.180 | -1726 | sweep, between 0.85 and 1.1 V |
+| ss_hot | 14 | 0.925 | 661.244 | 661.860 | -931 | sweep, between 0.85 and 1.1 V |
+| ss_hot | 0 | 0.6 | 242.455 | 242.485 | -123 | sweep |
+| ss_hot | 8 | 0.85 | 436.144 | 436.259 | -262 | sweep |
+| ss_hot | 15 | 1.1 | 726.359 | 725.892 | +644 | sweep |
+
+Every point of the holding band lies within 40 ppm at ss_hot and 110 ppm at tt, the model's 625 MHz point
+included. The other bands come from the sweep. Its segments opened on the way up leave the top bands at tt up to
+0.1 % slow, its short waits leave up to 650 ppm at ss_hot, and between swept levels the model's chord adds up to
+0.17 % there (band 12 at 0.975 V).
+
+The former characterisation read 0.1 to 0.4 % fast against a steady ring that was started from a kick 70 mV above
+the ring's common mode, which leaves the floating band-segment nodes 0.12 V low for microseconds (design notes,
+11.9). That ring ran band 8 at tt and 0.75 V at 626.77 MHz, where the former characterisation gave 627.64 MHz
+(+1390 ppm) and both the ring started the lane's way and the kicked ring of this change give 627.70 to 627.75 MHz.
+At ss_hot band 13 at 0.85 V the first version of this change read +1475 ppm, because a band step settles in
+4.5 ns there and the sweep waited 1.5 ns (section 5).
+
+## 3 Figures
+
+The summary that each final run printed is given below.
+
+| Figure | tt (train_tt_v2) | ss_hot (char_ss_hot_v2) |
+|---|---|---|
+| band holding 625 MHz | 8 | 13 |
+| vctrl at 625 MHz, V | 0.7269 | 0.9722 |
+| Kvco there, MHz/V | 120.5 | 111.8 |
+| levels of the holding band, V | 0.6, 0.655, 0.705, 0.755, 0.85, 1.1 | 0.6, 0.85, 0.93, 0.98, 1.03, 1.1 |
+| band 0 at 0.6 V, band 15 at 1.1 V, MHz | 360.73, 1059.86 | 242.46, 726.36 |
+| pushing of the holding band, largest of all bands, %/100 mV | 1.040, 1.360 | 1.129, 1.334 |
+| clock delay, ps | 99.6 | 126.3 |
+
+kpd, pd_zero_ui, the FLL legs, the droop, the filter, the pulse, crosstalk, limiting, noise and vwin come from
+unchanged code and equal the figures of section 6.1 at both corners.
+
+## 4 CPU
+
+The table below gives each step's CPU seconds as the bench printed them. Other engineers' simulations shared the
+machine, at a load average of 3.7 to 5.6 during the runs of this change and about 0.5 during the base run of the
+former method (build/sim/char_tt_base, commit e82f244). The steps that did not change (pdgain to vwin) show the
+load: they cost 49.4 s in the base run and 57.6 to 77.2 s in the runs of this change.
+
+| Step | tt, former (char_tt_base) | tt (char_tt_new3) | tt (train_tt_v2) | ss_hot (char_ss_hot_v2) |
+|---|---|---|---|---|
+| vco_probe | 5.8 | 8.7 | 8.9 | 8.2 |
+| vco_sweep (every band, three levels and the raised supply) | 25.9 (every band at 0.85 V) | 116.9 | 101.8 | 162.7 |
+| vco_holding | | | 52.9 | 88.3 |
+| vco_curves, three bands | 14.3 | 26.8 | | |
+| vco_pushing, three bands | 7.6 | | | |
+| pdgain | 28.5 | 34.8 | 34.6 | 50.8 |
+| vctrl, filter, front_end, noise | 9.7 | 11.8 | 10.8 | 10.7 |
+| vwin | 11.2 | 16.6 | 12.2 | 15.7 |
+| total | 103.1 | 215.7 | 223.9 | 336.3 |
+
+Scaled by the unchanged steps to the base run's conditions, the final characterisation costs about 190 CPU s at tt
+and 215 CPU s at ss_hot, against 103 s for the former one at tt, so it misses the plan's 180 CPU s by about 6 % at
+tt and 20 % at ss_hot, where the slower ring lengthens every plateau. Two cuts were not taken, because each costs the
+holding band's accuracy: measuring the holding band only at its finer levels and 0.85 V (2 of its 7 runs, about
+30 s at ss_hot), and shorter plateaus in the sweep.
+
+## 5 Runs on the way
+
+Every run below is `signoff sim signoff/incleva.toml BENCH --corner C -j 1 --out build/sim/FOLDER` on this branch.
+
+| Folder | Code | Result |
+|---|---|---|
+| char_tt_base | commit e82f244, former method | figures of section 6 to the last digit at tt; 103.1 CPU s (VCO 53.7) |
+| char_tt_new1 | every band at three levels and pushing, bands rising with 1.8 ns waits, finer levels fixed | band 8 at 0.75 V 627.74 MHz, lock point 0.7269 V; 266 CPU s (VCO 173), load 5.6 |
+| char_tt_new2 | bands four at a time upwards, raised supply in the same session | 204 CPU s (VCO 149) |
+| char_tt_new3, first try | plateaus paced by a deck parameter | ngspice refused speed without braces in the B source; fixed |
+| char_tt_new3 | finer levels about the 625 MHz point, commit 70644df | 216 CPU s (VCO 152); check at tt within +180 ppm at 14 points, lock point +119 ppm |
+| train_tt, train_ss_hot | commit 70644df | every row met at both (runs/train.md, section 7); check at ss_hot +553 to +2396 ppm at 11 points, at tt +93 ppm at the lock point |
+| char_ss_hot_v2 | commit 6b9a5af | section 2 and 3 figures at ss_hot; 336 CPU s (VCO 259), load 3.8 |
+| train_tt_v2 | commit 6b9a5af | section 2 and 3 figures at tt |
+
+Scratch decks at tt and ss_hot, each one ngspice run at a time, located the causes: a 40 ns steady ring from the
+former kick against one from a kick about the operating point and against a restart from the lane's snapshot; plateaus
+of 6 periods after every band step up and down at 0.85 V at tt, which give the settling and the 55 ppm a segment;
+and band steps at ss_hot with 12 ns plateaus, which give the 4.5 ns settling there.
+
+## 6 Recorded characterisations of commit 150c0a2
+
+The four files runs/characterise/CORNER.params were written by the former method, one corner at a time, with
+
+    signoff sim signoff/incleva.toml characterise --corner CORNER -j 1 --out build/characterise/CORNER
+
+at commit 150c0a2, and runs/characterise/CORNER.txt holds what each run printed. That method measured every band at
+0.85 V, three bands over vctrl and their pushing at one level, and vctrl stepped inside one ring start.
+
+### 6.1 Figures
+
+The summary that each recorded run printed is given below.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -54,9 +170,9 @@ The summary that each run printed is given below.
 | clock delay, ps | 99.6 | 126.6 | 111.1 | 76.5 |
 | vwin low assert, high assert, V | 0.5997, 1.0961 | 0.5945, 1.0934 | 0.6013, 1.1073 | 0.6055, 1.1007 |
 
-## 3 CPU
+### 6.2 CPU
 
-The table below gives each run's CPU seconds as the bench printed them. Other simulations shared the machine
+The table below gives each recorded run's CPU seconds as the bench printed them. Other simulations shared the machine
 throughout, with a load average of 0.5 to 2.8, and the same deck cost up to 1.9 times as much from one run to the
 next: the pdgain run took 30 to 59 s at ss_cold and ff_cold across the runs made while the bench was built.
 
@@ -77,7 +193,7 @@ next: the pdgain run took 30 to 59 s at ss_cold and ff_cold across the runs made
 The architecture's budget is 180 CPU s a corner. These records meet it at three corners and miss it by 16 % at
 ff_cold, where the pdgain deck cost 52 s against 30 s in a quieter earlier run of the same deck.
 
-## 4 Checks against other records
+### 6.3 Checks against other records
 
 The characterised VCO was compared with ring runs started the way the lane starts its ring, from a snapshot of the
 stage outputs of a steady run with every other node at its operating point. On the holding band the curve gives
@@ -90,7 +206,7 @@ The pdgain run gives the same gain and zero as the nine-point pdgain bench in CI
 bench's fixed 50 uA bias (15.0 to 16.5 uA): they run 15 to 25 % low at the slow corners and 24 to 31 % high at
 ff_cold. Pushing of the holding band lies within 0.16 %/100 mV of the vco bench's figure for that band at 0.85 V.
 
-## 5 Lane after the split of incleva/lane.py
+### 6.4 Lane after the split of incleva/lane.py
 
 The lane was run once at tt after the split, with vwin in the lane from main:
 

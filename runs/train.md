@@ -109,3 +109,45 @@ the VCO's knee. Both were mended in the logic (design notes 10.6 and 10.7). In t
 (Clean-clone CI run 3, section 3) lock_us is 40.24, 42.55, 41.01 and 43.36 us at tt, ss_hot, ss_cold and ff_cold,
 every other locked train row holds at every corner, and jtf_bandwidth still misses at ss_cold (13.53 MHz against 13),
 where Kvco at lock is 136.3 MHz/V. The bench cost 117 to 138 CPU s a corner there, 11.5 to 12.4 s of it the model.
+
+## 7 Every band measured, and the refresh's drift
+
+Command: `signoff sim signoff/incleva.toml train --corner C -j 1 --out build/sim/FOLDER`, one run at a time. The
+characterisation measures every band at 0.6, 0.85 and 1.1 V with its own pushing and the holding band again from
+its own operating point (runs/characterise.md), and the model reads each band's own curve. The model now also wakes
+after an idle of 3 ms, and before a refresh starts and after it ends besides the five points through it, and prints
+idle_drift_pct, the largest frequency error of the ring against the target at a wake request, from the VCO table at
+the band and vctrl then. The logic's refresh still counts 256 cycles. `signoff sim` ran each corner a second time at
+the crossing point of relock_time_ff_hot_lowv (105 C, 1.71 V), which at ss_hot is ss_hot itself, with the same
+figures.
+
+The figures and the rows that judge them are given in the table below (model, on parameters measured from the
+schematic at the same corner).
+
+| Figure | tt, commit 6b9a5af (train_tt_v2) | tt, commit 70644df (train_tt) | ss_hot, commit 70644df (train_ss_hot) | Row |
+|---|---|---|---|---|
+| lock_us | 40.28 | 43.48 | 42.29 | lock_time and lock_time_tt, at most 50 |
+| relock_us | 1.702 | 1.702 | 1.702 | relock_time, at most 2 |
+| idle_drift_pct | 0.0721 | 0.0727 | 0.0731 | idle_refresh_drift, at most 0.1 |
+| errors_plus300ppm, errors_minus300ppm | 0, 0 | 0, 0 | 0, 0 | track_plus, track_minus, at most 0 |
+| tracked_bits | 1000000 | 1000000 | 1000000 | track_bits, at least 1000000 |
+| jtol_5mhz_uipp | 0.664 | 0.601 | 0.712 | jitter_tolerance (stretch), at least 0.4 |
+| jtf_bandwidth_mhz, jtf_peaking_db | 12.39, 0.402 | 12.30, 0.397 | 11.98, 0.363 | 4 to 13 MHz, at most 1.1 dB |
+| lock_band, lock_vctrl_v | 8, 0.7257 | 8, 0.7250 | 13, 0.9672 | |
+| lock_kvco_mhz_per_v | 120.5 | 120.1 | 114.6 | |
+| worst lock target | midway to band 7 (40.28) | 0.6 V of band 8 (43.48) | midway to band 12 (42.29) | |
+| bits simulated | 4339535 | 4347995 | 4267299 | |
+| CPU s: characterisation, model, whole | 223.9, 17.2, 241.5 | 224.5, 15.2, 240.0 | 267.9, 18.1, 286.3 | plan: 180 |
+
+Every row is met at both corners. The relock took 1.677 to 1.702 us after idles of 0.5 to 10 ms, before a refresh
+and after one, and 1.382 us at 10 to 90 % of a 3.69 us refresh, with no failed wake. The refresh starts 500 us after
+idle entry.
+
+The drift the refresh leaves differs between the corners. At tt (droop 0.62 mV/ms) no refresh corrects vctrl, and
+the error grows with the idle: 0.007, 0.018, 0.036 and 0.072 % after 0.5, 1.5, 3 and 10 ms. At ss_hot (7.8 mV/ms)
+the error stands near 0.071 to 0.073 % at every wake but one, the 10 ms idle, where a refresh had just corrected it
+to 0.005 %. A 256-cycle count resolves 0.2 %, so the figure can reach about 0.2 % where the droop is faster or the
+corrections land less kindly; the 1024-cycle refresh of the plan holds it to about 0.05 %.
+
+Not run here: ss_cold, ff_cold and the crossing of relock_time_ff_hot_lowv at ff_cold (section 8 holds that
+run if it finished), and the planted band-capacitor slip on lock_time_tt.
