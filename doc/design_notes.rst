@@ -1023,6 +1023,16 @@ its 625 MHz point on its swept curve. A fixed set (0.7, 0.75 and 0.95 V) left
 the ss_hot lock point (0.976 V) on a 150 mV chord, and the curve bends away
 from such a chord by up to 860 ppm (tt band 8 from 0.85 to 1.1 V).
 
+11.13 Relock at the fast process and 105 C
+-----------------------------------------
+
+With fast transistors and low passives at 105 C and 1.71 V the characterisation
+measures 89.4 mV/ms of droop on vctrl in idle, against the plan's 10 mV/ms.
+Between two refreshes 0.5 ms apart the ring slows about 0.98 %, so a wake at
+the edge of its 1 % count reruns the FLL, and the model relocks in up to
+29.6 us against the 2 us of relock_time_ff_hot_lowv. The leakage belongs to the
+park path of the loop filter, and no change of the refresh's count mends it.
+
 12 Lane on the model's codes
 ============================
 

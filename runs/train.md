@@ -149,5 +149,29 @@ the error stands near 0.071 to 0.073 % at every wake but one, the 10 ms idle, wh
 to 0.005 %. A 256-cycle count resolves 0.2 %, so the figure can reach about 0.2 % where the droop is faster or the
 corrections land less kindly; the 1024-cycle refresh of the plan holds it to about 0.05 %.
 
-Not run here: ss_cold, ff_cold and the crossing of relock_time_ff_hot_lowv at ff_cold (section 8 holds that
-run if it finished), and the planted band-capacitor slip on lock_time_tt.
+Not run here: ss_cold and ff_cold at their own temperature and supply, and the planted band-capacitor slip on
+lock_time_tt.
+
+## 8 Fast process at 105 C and 1.71 V
+
+Command: `signoff sim signoff/incleva.toml train --corner ff_cold --at temp=105 --at vdd=1.71 -j 1 --out
+build/sim/train_ff_hot_lowv` at commit 6b9a5af, the crossing of relock_time_ff_hot_lowv. The characterisation
+measured an idle droop of 89.4 mV/ms there, against the plan's 10 mV/ms. The figures are given in the table below
+(model).
+
+| Figure | Value | Row |
+|---|---|---|
+| lock_us | 41.44 | lock_time, at most 50 (met) |
+| relock_us | **29.64** | relock_time_ff_hot_lowv, at most 2 (missed) |
+| idle_drift_pct | **0.980** | idle_refresh_drift, at most 0.1 (missed; the row judges the four corners, not this crossing) |
+| relock_us after 0.5, 1.5, 3 and 10 ms | 29.64, 25.66, 1.70, 1.70 | |
+| relock_us before a refresh, at 10 to 90 % of it, after it | 25.72; 1.38, 1.38, 1.38, 25.40, 1.38; 1.70 | |
+| idle_drift_pct at those wakes | 0.68 to 0.98, 0.017 after a refresh | |
+| idle_drift_mv | 44.7 | |
+| lock_band, lock_vctrl_v, lock_kvco_mhz_per_v | 4, 0.8565, 137.1 | |
+| errors at +-300 ppm, jtol_5mhz_uipp, jtf | 0 and 0, 0.617, 10.91 MHz and 0.445 dB | |
+| CPU s: characterisation, model, whole | 288.3, 16.6, 305.3 | |
+
+In 0.5 ms of idle vctrl droops 45 mV and the ring slows about 0.98 %, at the edge of the wake's 1 % count. Where
+the count falls outside it the wake reruns the FLL and relocks in 25 to 30 us. A refresh every 0.5 ms corrects too
+late for this droop whatever its count length. The cause is the leakage of vctrl in idle (design notes, 11.13).
