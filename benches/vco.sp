@@ -16,13 +16,15 @@ vco band sweep on the bias cell and the lane's loads, each supply from its own o
 * every run follows the same band step, so that a slow residue of that step
 * cancels in the pushing. The control block sets these values.
 .param vsup   = {vdd}
-.param tslot  = 3.6n
-.param tlead  = 25n
-.param ratio  = 1.0646
+.param tslot  = 4n
+.param tlead  = 20n
+.param ratio  = 1.063
 .param tedge  = 50p
 .param vpass1 = 0.6
-.param vpass2 = 0.85
-.param vpass3 = 1.1
+.param vpass2 = 0.725
+.param vpass3 = 0.85
+.param vpass4 = 0.975
+.param vpass5 = 1.1
 
 .param a0  = {tlead}
 .param a1  = {a0  + tslot*pow(ratio, 15)}
@@ -49,7 +51,8 @@ vco band sweep on the bias cell and the lane's loads, each supply from its own o
 * The band bits are logic levels, so they follow the supply.
 Vsup   vdd   0        {vsup}
 Vring  vdd   vddring  0
-Vctl   vctrl 0        pwl(0 {vpass1} {tpass-tedge} {vpass1} {tpass} {vpass2} {2*tpass-tedge} {vpass2} {2*tpass} {vpass3})
+Vctl   vctrl 0        pwl(0 {vpass1} {tpass-tedge} {vpass1} {tpass} {vpass2} {2*tpass-tedge} {vpass2} {2*tpass} {vpass3}
++                         {3*tpass-tedge} {vpass3} {3*tpass} {vpass4} {4*tpass-tedge} {vpass4} {4*tpass} {vpass5})
 
 Vb0    b0    0    pwl(0 0
 + {a1-tedge} 0 {a1} {vsup}  {a2-tedge} {vsup} {a2} 0
@@ -79,32 +82,27 @@ Vb3    b3    0    pwl(0 0
 * Bias, ring and the lane's loads at full rate
 * ------------------------------------------------------------------------------
 * half = 0: div2 is disabled and the clock mux passes the ring. The
-* quadrature outputs have no load in the lane. The mux output carries the
-* four latch clock pairs. The converter on the mux output is left out to save
-* time, because it sits behind the mux's gain and does not reach the ring.
+* quadrature outputs have no load in the lane. The converter on the mux output
+* is left out to save time, because it sits behind the mux's gain and does not
+* reach the ring.
 Xbias  vdd   vbn   vbp   vcm   vpark  vdd  0  bias
 Xvco   vctrl b0 b1 b2 b3 vcop vcon vcoqp vcoqn vdd vbn vddring 0  vco
 Xdiv2  vcop  vcon  halfp halfn 0     vdd   0                  div2
 Xmux   vcop  vcon  halfp halfn 0     ckp   ckn  vdd  vdd  0   clk_mux
 Xcvco  vcop  vcon  vcocmos vdd vdd   0                        cml2cmos
-Xlck   ckp   ckn   vdd   0   latch_clock_load
 Cw_vcocmos vcocmos 0  10f                                     $ 100 um of met2 to fbdiv
 
-* Clock pairs of the four detector latches, as in the clocking bench
-.subckt latch_clock_load ckp ckn vdd vss
-XL1p   vdd   ckp   s1    vss  sky130_fd_pr__nfet_01v8_lvt  w=4  l=0.15  ad=1.16  as=1.16  pd=8.58  ps=8.58
-XL1n   vdd   ckn   s1    vss  sky130_fd_pr__nfet_01v8_lvt  w=4  l=0.15  ad=1.16  as=1.16  pd=8.58  ps=8.58
-XL2p   vdd   ckp   s2    vss  sky130_fd_pr__nfet_01v8_lvt  w=4  l=0.15  ad=1.16  as=1.16  pd=8.58  ps=8.58
-XL2n   vdd   ckn   s2    vss  sky130_fd_pr__nfet_01v8_lvt  w=4  l=0.15  ad=1.16  as=1.16  pd=8.58  ps=8.58
-XL3p   vdd   ckp   s3    vss  sky130_fd_pr__nfet_01v8_lvt  w=4  l=0.15  ad=1.16  as=1.16  pd=8.58  ps=8.58
-XL3n   vdd   ckn   s3    vss  sky130_fd_pr__nfet_01v8_lvt  w=4  l=0.15  ad=1.16  as=1.16  pd=8.58  ps=8.58
-XL4p   vdd   ckp   s4    vss  sky130_fd_pr__nfet_01v8_lvt  w=4  l=0.15  ad=1.16  as=1.16  pd=8.58  ps=8.58
-XL4n   vdd   ckn   s4    vss  sky130_fd_pr__nfet_01v8_lvt  w=4  l=0.15  ad=1.16  as=1.16  pd=8.58  ps=8.58
-I1     s1    vss   0.8m
-I2     s2    vss   0.8m
-I3     s3    vss   0.8m
-I4     s4    vss   0.8m
-.ends latch_clock_load
+* The detector's four latches, wired as in the detector, on the bias cell's
+* vbn. Their data inputs sit at a static level, so the clock sees the latches'
+* real clock inputs and level shifts while they hold one state.
+Vdp    dp    0    {vsup-0.1}
+Vdn    dn    0    {vsup-0.3}
+XL1    dp    dn    ckp   ckn   q1p   q1n   vdd  vbn  vdd  0  cml_latch
+XL3    dp    dn    ckn   ckp   q3p   q3n   vdd  vbn  vdd  0  cml_latch
+XL2    q1p   q1n   ckn   ckp   evp   evn   vdd  vbn  vdd  0  cml_latch
+XL4    q3p   q3n   ckp   ckn   odp   odn   vdd  vbn  vdd  0  cml_latch
+Cw_ckp ckp   0    8f                                          $ 80 um of met1 to four latches
+Cw_ckn ckn   0    8f                                          $ 80 um of met1 to four latches
 
 .option noinit
 
@@ -119,14 +117,12 @@ I4     s4    vss   0.8m
 set wr_singlescale
 set wr_vecnames
 
-* A slot holds 2.5 periods of 1.45 ns (band 15 at ss_hot), and more periods at
-* the faster corners. A band step settles within half a period.
+* A slot holds 2.5 periods of the band, sized from the period of band 0 at
+* 0.6 V, the slowest plateau, measured on a probe run of one lead. A band step
+* settles within half a period.
 let periods = 2.5
-let period15 = 1.45e-9
-let ratio = 1.0646
-let tslot = periods*period15
-let tlead = 25e-9
-let tpass = tlead + tslot*(ratio^16 - 1)/(ratio - 1)
+let ratio = 1.063
+let tlead = 20e-9
 * 100 ps steps moved the frequencies by 1.3 %, so the step is held at 40 ps.
 let maxstep = 40e-12
 
@@ -143,12 +139,37 @@ if vlow gt 1.79
 end
 let vhigh = vlow + 0.1
 
-* Corner supply: every band at vctrl 0.6, 0.85 and 1.1 V
-alterparam tslot = $&tslot
+* Probe of band 0 at 0.6 V
 alterparam tlead = $&tlead
 alterparam ratio = $&ratio
 reset
-let tstop = 3*tpass
+tran $&maxstep $&tlead
+let vdiff = v(vcop) - v(vcon)
+let rise1 = -1
+let rise2 = -1
+meas tran rise1 when vdiff=0 rise=1 td=8n
+meas tran rise2 when vdiff=0 rise=2 td=8n
+let period0 = rise2 - rise1
+if rise1 lt 0
+  let period0 = -1
+end
+let probe_ns = 1e9*period0
+echo "probe_period_ns = $&probe_ns"
+if period0 le 0
+  echo "vco: the probe found no period of band 0, so no sweep is run"
+  quit
+end
+
+* The schedule lives in the const plot, which every later run can read.
+set period0 = $&period0
+setplot const
+let tslot = periods*$period0/ratio^15
+let tpass = tlead + tslot*(ratio^16 - 1)/(ratio - 1)
+
+* Corner supply: every band at the five vctrl levels
+alterparam tslot = $&tslot
+reset
+let tstop = 5*tpass
 tran $&maxstep $&tstop
 let vdiff = v(vcop) - v(vcon)
 let control = v(vctrl)
@@ -156,8 +177,8 @@ let supply = v(vdd)
 let band = (v(b0) + 2*v(b1) + 4*v(b2) + 8*v(b3)) / v(vdd)
 wrdata vco_sweep vdiff control band supply
 
-* ring current on band 8 at vctrl 0.85 V
-let start8 = tpass + tlead + tslot*(ratio^16 - ratio^8)/(ratio - 1)
+* ring current on band 8 at vctrl 0.85 V, the third pass
+let start8 = 2*tpass + tlead + tslot*(ratio^16 - ratio^8)/(ratio - 1)
 let from8 = start8 + 0.4*tslot*ratio^7
 let to8 = start8 + tslot*ratio^7
 meas tran iring avg i(vring) from=$&from8 to=$&to8
