@@ -1,5 +1,5 @@
 # ==============================================================================
-# vco_post.py  -  band table, coverage and pushing of the ring
+# vco_post.py  -  band table, tuning, coverage and pushing of the ring
 # ==============================================================================
 
 import os
@@ -12,9 +12,8 @@ from incleva import cputime, waves
 
 BANDS = 16
 TARGET_HZ = 625e6
-WINDOW_LOW = 0.6
 WINDOW_MID = 0.85
-WINDOW_HIGH = 1.1
+LEVELS = (0.6, 0.725, 0.85, 0.975, 1.1)
 SUPPLY_STEP = 0.1
 STEP_TOLERANCE = 2e-3
 SETTLE_FRACTION = 0.3
@@ -22,6 +21,11 @@ SETTLE_LEAD = 20e-9
 LEVEL_TOLERANCE = 1e-3
 BAND_TOLERANCE = 0.01
 MIN_POINTS = 10
+START_LEVEL = 0.9
+EARLY_LEVEL = 0.1
+STEADY_WINDOW = 30e-9
+STEADY_TOLERANCE = 0.02
+MIN_HALF_PERIODS = 10
 
 
 class VcoError(ValueError):
@@ -143,29 +147,67 @@ def pushing_pct(nominal, at_high, at_low, supply_step):
     return (at_high - at_low) / nominal * 100 * (SUPPLY_STEP / supply_step)
 
 
-def band_nearest(mid, target=TARGET_HZ):
-    """Code whose mid-range frequency is nearest target."""
-    return int(np.argmin(np.abs(np.asarray(mid, dtype=float) - target)))
-
-
-def kvco_band(low, mid, high, target=TARGET_HZ):
-    """Code of the band holding target nearest its mid-range, or None."""
+def lock_band(low, mid, high, target=TARGET_HZ):
+    """Code of the band that holds target inside the window nearest its park frequency, or None."""
     holding = [code for code in range(len(mid)) if min(low[code], high[code]) <= target <= max(low[code], high[code])]
     if not holding:
         return None
     return min(holding, key=lambda code: abs(mid[code] - target))
 
 
-def min_overlap_steps(low, mid, high):
-    """Smallest ratio of a band's tuning range to the step to a neighbour."""
-    ratios = []
-    for code in range(len(mid)):
-        span = abs(high[code] - low[code])
-        for neighbour in (code - 1, code + 1):
-            if 0 <= neighbour < len(mid):
-                step = abs(mid[neighbour] - mid[code])
-                ratios.append(np.inf if step == 0 else span / step)
-    return min(ratios)
+def segment_slopes(curve, levels=LEVELS):
+    """Slope of each segment of one band's curve, Hz/V."""
+    return np.diff(np.asarray(curve, dtype=float)) / np.diff(np.asarray(levels, dtype=float))
+
+
+def kvco_ratio(curves, levels=LEVELS):
+    """Largest over the bands of the steepest segment over the flattest, and its band."""
+    worst, worst_code = None, None
+    for code, curve in enumerate(curves):
+        slopes = segment_slopes(curve, levels)
+        if np.min(slopes) <= 0:
+            raise VcoError(f"band {code} does not rise over every vctrl segment ({np.round(slopes / 1e6, 1)} MHz/V)")
+        ratio = float(np.max(slopes) / np.min(slopes))
+        if worst is None or ratio > worst:
+            worst, worst_code = ratio, code
+    return worst, worst_code
+
+
+def largest_step_pct(curves, levels=LEVELS, park=WINDOW_MID):
+    """Largest change between the park frequencies of neighbouring bands, in percent, and the lower band."""
+    mid = np.asarray(curves, dtype=float)[:, [round(level, 3) for level in levels].index(round(park, 3))]
+    steps = np.abs(mid[1:] / mid[:-1] - 1) * 100
+    return float(np.max(steps)), int(np.argmax(steps))
+
+
+def least_reach(curves, levels=LEVELS, park=WINDOW_MID):
+    """Least reach, in steps, beyond the park frequency inside the window, on each side.
+
+    A side's step is the distance to the neighbour's park frequency on that
+    side; an end band's outer step is the one to its only neighbour. Returns
+    {"below": (steps, band), "above": (steps, band)}.
+    """
+    curves = np.asarray(curves, dtype=float)
+    index = [round(level, 3) for level in levels].index(round(park, 3))
+    mid = curves[:, index]
+    steps = np.diff(mid)
+    if np.min(steps) <= 0:
+        code = int(np.argmin(steps))
+        raise VcoError(f"band {code + 1} is not above band {code} at {park} V")
+    below = [(mid[code] - curve.min()) / (steps[code - 1] if code > 0 else steps[0]) for code, curve in enumerate(curves)]
+    above = [(curve.max() - mid[code]) / (steps[code] if code < len(steps) else steps[-1]) for code, curve in enumerate(curves)]
+    return {side: (float(np.min(reach)), int(np.argmin(reach))) for side, reach in (("below", below), ("above", above))}
+
+
+def lock_point(curve, levels=LEVELS, target=TARGET_HZ):
+    """vctrl at which one band's curve crosses target, and the slope of that segment."""
+    curve = np.asarray(curve, dtype=float)
+    for first in range(len(levels) - 1):
+        low, high = curve[first], curve[first + 1]
+        if min(low, high) <= target <= max(low, high) and high != low:
+            slope = (high - low) / (levels[first + 1] - levels[first])
+            return levels[first] + (target - low) / slope, slope
+    raise VcoError(f"the band does not cross {target / 1e6:g} MHz inside the window")
 
 
 def supply_ends(nominal_supply, step_supplies):
@@ -188,10 +230,25 @@ def read_cpu(folder):
         raise VcoError(str(error)) from None
 
 
+def write_table(path, curves, at_mid, nominal_supply, supply_low, supply_high, pushing):
+    mid = curves[:, LEVELS.index(WINDOW_MID)]
+    with open(path, "w") as table:
+        table.write(f"# corner supply {nominal_supply:.3f} V, step {supply_low:.3f} to {supply_high:.3f} V\n")
+        table.write("band" + "".join("  f_" + f"{level:.3f}".replace(".", "v") + "_mhz" for level in LEVELS)
+                    + "  kvco_ratio  step_up_pct  f_low_mhz  f_high_mhz  pushing_pct\n")
+        for code in range(BANDS):
+            slopes = segment_slopes(curves[code])
+            ratio = slopes.max() / slopes.min() if slopes.min() > 0 else np.inf
+            step_up = (mid[code + 1] / mid[code] - 1) * 100 if code + 1 < BANDS else np.nan
+            table.write(f"{code:4d}" + "".join(f"  {value / 1e6:12.3f}" for value in curves[code])
+                        + f"  {ratio:10.3f}  {step_up:11.3f}  {at_mid[supply_low][code] / 1e6:9.3f}"
+                        f"  {at_mid[supply_high][code] / 1e6:10.3f}  {pushing[code]:11.3f}\n")
+
+
 def analyse(folder, vdd=None):
     folder = Path(folder)
     sweep, nominal_supply = read_sweep(folder / "vco_sweep")
-    expect_plateaus(folder / "vco_sweep", sweep, (WINDOW_LOW, WINDOW_MID, WINDOW_HIGH))
+    expect_plateaus(folder / "vco_sweep", sweep, LEVELS)
     if vdd is not None and abs(nominal_supply - vdd) > LEVEL_TOLERANCE:
         raise VcoError(f"sweep ran at {nominal_supply:.4f} V, not the corner's {vdd:.4f} V")
 
@@ -207,55 +264,151 @@ def analyse(folder, vdd=None):
         at_mid[supply] = [points[(code, WINDOW_MID)] for code in range(BANDS)]
     supply_low, supply_high = supply_ends(nominal_supply, [s for s in at_mid if s != nominal_supply])
 
-    low = [sweep[(code, WINDOW_LOW)] for code in range(BANDS)]
-    mid = at_mid[nominal_supply]
-    high = [sweep[(code, WINDOW_HIGH)] for code in range(BANDS)]
+    # band curves over the window
+    curves = np.array([[sweep[(code, level)] for level in LEVELS] for code in range(BANDS)])
+    low, mid, high = curves.min(axis=1), curves[:, LEVELS.index(WINDOW_MID)], curves.max(axis=1)
     pushing = pushing_pct(mid, at_mid[supply_high], at_mid[supply_low], supply_high - supply_low)
-    kvco = [(high[code] - low[code]) / (WINDOW_HIGH - WINDOW_LOW) for code in range(BANDS)]
-    cover_low, cover_high = coverage(list(zip(low, high)))
-    kvco_code = kvco_band(low, mid, high)
+    write_table(folder / "vco_table.txt", curves, at_mid, nominal_supply, supply_low, supply_high, pushing)
 
-    with open(folder / "vco_table.txt", "w") as table:
-        table.write(f"# corner supply {nominal_supply:.3f} V, step {supply_low:.3f} to {supply_high:.3f} V\n")
-        table.write("band  f_0v60_mhz  f_0v85_mhz  f_1v10_mhz  kvco_mhz_per_v  f_low_mhz  f_high_mhz  pushing_pct\n")
-        for code in range(BANDS):
-            table.write(f"{code:4d}  {low[code] / 1e6:10.3f}  {mid[code] / 1e6:10.3f}  {high[code] / 1e6:10.3f}  "
-                        f"{kvco[code] / 1e6:14.2f}  {at_mid[supply_low][code] / 1e6:9.3f}  "
-                        f"{at_mid[supply_high][code] / 1e6:10.3f}  {pushing[code]:11.3f}\n")
+    cover_low, cover_high = coverage(list(zip(low, high)))
+    ratio, ratio_code = kvco_ratio(curves)
+    step, step_code = largest_step_pct(curves)
+    reach = least_reach(curves)
+    reach_side = min(reach, key=lambda side: reach[side][0])
+
+    # lock point, which a broken band table may not have
+    lock_code = lock_band(low, mid, high)
+    lock_vctrl, lock_kvco = (np.nan, np.nan) if lock_code is None else lock_point(curves[lock_code])
 
     return {
         "cover_low_mhz": cover_low / 1e6,
         "cover_high_mhz": cover_high / 1e6,
         "pushing_pct": float(np.max(np.abs(pushing))),
         "pushing_band": int(np.argmax(np.abs(pushing))),
-        "kvco_mhz_per_v": np.nan if kvco_code is None else kvco[kvco_code] / 1e6,
-        "kvco_band": -1 if kvco_code is None else kvco_code,
-        "min_overlap_steps": min_overlap_steps(low, mid, high),
-        "band_625": band_nearest(mid),
+        "reach_steps": reach[reach_side][0],
+        "reach_band": reach[reach_side][1],
+        "reach_below_steps": reach["below"][0],
+        "reach_below_band": reach["below"][1],
+        "reach_above_steps": reach["above"][0],
+        "reach_above_band": reach["above"][1],
+        "kvco_ratio": ratio,
+        "kvco_ratio_band": ratio_code,
+        "step_pct": step,
+        "step_band": step_code,
+        "kvco_625_mhz_per_v": lock_kvco / 1e6,
+        "vctrl_625_v": lock_vctrl,
+        "band_625": -1 if lock_code is None else lock_code,
         "supply_low_v": supply_low,
         "supply_high_v": supply_high,
         "cpu_seconds": read_cpu(folder),
     }
 
 
-def main():
+# ------------------------------------------------------------------------------
+# Start-up from en
+# ------------------------------------------------------------------------------
+
+def half_period_peaks(time, vdiff):
+    """Time and size of the largest |vdiff| between each pair of neighbouring zero crossings."""
+    edges = waves.crossings(time, vdiff, 0.0, "both")
+    peaks = []
+    for start, end in zip(edges[:-1], edges[1:]):
+        inside = np.nonzero((time > start) & (time < end))[0]
+        if len(inside):
+            top = inside[np.argmax(np.abs(vdiff[inside]))]
+            peaks.append((time[top], abs(vdiff[top])))
+    return np.array(peaks, dtype=float).reshape(-1, 2)
+
+
+def steady_amplitude(time, vdiff):
+    """Mean half-period peak of vdiff over the last STEADY_WINDOW, checked against the window before."""
+    peaks = half_period_peaks(time, vdiff)
+    end = time[-1]
+    last = peaks[peaks[:, 0] >= end - STEADY_WINDOW, 1]
+    before = peaks[(peaks[:, 0] >= end - 2 * STEADY_WINDOW) & (peaks[:, 0] < end - STEADY_WINDOW), 1]
+    if len(last) < MIN_HALF_PERIODS or len(before) < MIN_HALF_PERIODS:
+        raise VcoError(f"the ring does not oscillate at the end of the run ({len(before)} and {len(last)} "
+                       f"half periods in the last two {STEADY_WINDOW * 1e9:g} ns)")
+    amplitude, previous = float(np.mean(last)), float(np.mean(before))
+    if abs(amplitude / previous - 1) > STEADY_TOLERANCE:
+        raise VcoError(f"the amplitude still moves at the end of the run ({previous * 1e3:.1f} to {amplitude * 1e3:.1f} mV)")
+    return amplitude
+
+
+def first_reaching(time, vdiff, level, after):
+    """First time after `after` at which |vdiff| reaches level, interpolated."""
+    size = np.abs(vdiff)
+    index = np.nonzero((time > after) & (size >= level))[0]
+    if not len(index):
+        raise VcoError(f"|vdiff| never reaches {level * 1e3:.1f} mV")
+    k = index[0]
+    if time[k - 1] <= after or size[k - 1] >= level:
+        return float(time[k])
+    return float(time[k - 1] + (time[k] - time[k - 1]) * (level - size[k - 1]) / (size[k] - size[k - 1]))
+
+
+def first_holding(time, vdiff, level, after):
+    """Time of the first half-period peak after `after` from which every later peak is at least level."""
+    peaks = half_period_peaks(time, vdiff)
+    peaks = peaks[peaks[:, 0] > after]
+    low = np.nonzero(peaks[:, 1] < level)[0]
+    first = 0 if not len(low) else low[-1] + 1
+    if first >= len(peaks):
+        raise VcoError(f"the swing falls below {level * 1e3:.1f} mV at the end of the run")
+    return float(peaks[first, 0])
+
+
+def start_figures(time, vdiff, enable):
+    """en's rising edge, the steady amplitude, the time from en to EARLY_LEVEL of it and the time
+    from en after which the swing holds START_LEVEL of it."""
+    high = float(enable[-1])
+    if not high > 0:
+        raise VcoError(f"en ends at {high:g} V, not high")
+    rises = waves.crossings(time, enable, high / 2, "rise")
+    if not len(rises):
+        raise VcoError("en never rises")
+    edge = float(rises[0])
+    if np.max(np.abs(vdiff[time <= edge])) >= EARLY_LEVEL * np.max(np.abs(vdiff)):
+        raise VcoError("the ring swings before en rises")
+    amplitude = steady_amplitude(time, vdiff)
+    early = first_reaching(time, vdiff, EARLY_LEVEL * amplitude, edge)
+    full = first_holding(time, vdiff, START_LEVEL * amplitude, edge)
+    return {"en_ns": edge * 1e9, "amplitude_mv": amplitude * 1e3,
+            "start_early_ns": (early - edge) * 1e9, "start_ns": (full - edge) * 1e9}
+
+
+def analyse_start(folder):
+    folder = Path(folder)
+    table = waves.read_wrdata(folder / "vco_start")
+    figures = start_figures(waves.column(table, "time"), waves.column(table, "vdiff"), waves.column(table, "enable"))
+    figures["cpu_seconds"] = read_cpu(folder)
+    return figures
+
+
+def main(argv):
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         print("vco_post: SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
+    if argv not in ([], ["start"]):
+        print("usage: vco_post [start]", file=sys.stderr)
+        return 2
     vdd = os.environ.get("SIGNOFF_VDD")
     try:
-        figures = analyse(folder, None if vdd is None else float(vdd))
+        if argv:
+            figures = analyse_start(folder)
+        else:
+            figures = analyse(folder, None if vdd is None else float(vdd))
     except (VcoError, waves.WaveError) as error:
         print(f"vco_post: {error}", file=sys.stderr)
         return 1
-    if not np.isfinite(figures["kvco_mhz_per_v"]):
-        print("vco_post: no band holds 625 MHz, so Kvco has no band", file=sys.stderr)
-        return 1
     for name, value in figures.items():
+        if isinstance(value, float) and not np.isfinite(value):
+            print(f"vco_post: {name} has no value, because no band holds 625 MHz inside the window", file=sys.stderr)
+            continue
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))
