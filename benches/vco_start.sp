@@ -6,16 +6,16 @@ vco start-up from en on the bias cell and the lane's loads, no initial condition
 * ------------------------------------------------------------------------------
 * Supply, control voltage, band and enable
 * ------------------------------------------------------------------------------
-* Band 0 at vctrl 0.6 V is the slowest point of the ring, so it starts last.
+* Band 0 at vctrl 0.6 V is the slowest point of the ring.
 * en comes from a register of the logic, so it rises through two inverters.
-.param ten = 10n
+.param edge = 10n
 Vsup   vdd    0   {vdd}
 Vctl   vctrl  0   0.6
 Vb0    b0     0   0
 Vb1    b1     0   0
 Vb2    b2     0   0
 Vb3    b3     0   0
-Vreg   enreg  0   pwl(0 0 {ten} 0 {ten+100p} {vdd})
+Vreg   enreg  0   pwl(0 0 {edge} 0 {edge+100p} {vdd})
 XIn1   enb    enreg  0    0    sky130_fd_pr__nfet_01v8  w=1  l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
 XIp1   enb    enreg  vdd  vdd  sky130_fd_pr__pfet_01v8  w=2  l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58
 XIn2   en     enb    0    0    sky130_fd_pr__nfet_01v8  w=2  l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58

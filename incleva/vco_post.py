@@ -1,5 +1,5 @@
 # ==============================================================================
-# vco_post.py  -  band table, tuning, coverage and pushing of the ring
+# vco_post.py  -  band table, tuning, pushing and start-up of the ring
 # ==============================================================================
 
 import os
