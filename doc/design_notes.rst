@@ -452,6 +452,91 @@ the time, and KLU saved nothing. Plateaus of 2.5 periods of 1.45 ns, timed
 from frequencies of zero crossings in both directions, bring a corner to 90
 to 190 CPU s, and to 270 CPU s when the machine is loaded.
 
+5.10 Control pair balanced off centre
+-------------------------------------
+
+The first control stage compared vctrl with vbn on a degenerated lvt pair with
+a tail unit under each side. At vctrl 0.6 V the source of the vctrl side sat
+at 0.14 V at tt and 0.09 V at ss_cold, so its tail left saturation, and the
+two drains saw a PMOS diode on one side and vdd on the other. In a DC sweep of
+the stage on the bias cell the control current at tt was 3.7, 38 and 78 uA at
+0.6, 0.85 and 1.1 V, and 0.4, 25 and 61 uA at ss_cold. The stage is now a
+single lvt device with an 8.1 kohm generic poly resistor to ground and no
+tail. Its current, (vctrl - Vgs)/R, is mirrored at 7/4 into each aux tail,
+and the ring's frequency follows the aux current in a straight line, so the
+Kvco ratio over the window is 1.12 to 1.21 at the four corners.
+
+5.11 Standard device in the control stage
+-----------------------------------------
+
+A standard nfet_01v8 of the same size in place of the lvt device conducts
+1.7 uA at vctrl 0.6 V at ss_cold against 6.6 uA, and the slope of its current
+over the four segments of the window varies by 1.63 at ss_cold and 1.50 at
+ff_cold (DC sweep of the stage, 8.3 kohm). The lvt device is kept for that
+headroom.
+
+5.12 Ring loads without their heads
+-----------------------------------
+
+The ring's poly loads carried no contact heads, so they simulated at 446 ohm
+at tt, and would have been 504 ohm as drawn with five licons a head, not the
+470 ohm of their comment. The loads are now 4 um wide with two heads of ten
+licons in the netlist and sized for 446 ohm at tt. The heads spread far more
+than the body over the passive corners (sw_rcp1 runs from 61 to 229 ohm), so
+the wider loads keep them to 6.5 % of the resistance instead of 13 %. The
+loads still move from 354 ohm at ff_cold to 570 ohm at ss_hot, against 364
+and 560 ohm before, which widens the ring's corner spread by about 5 %.
+
+5.13 Band steps over 7 % at the slow corners
+--------------------------------------------
+
+With the new control stage and the old band segments (run a1) the steps
+reached 7.41 % at ss_cold between bands 14 and 15 and 7.08 % at ss_hot, and
+band 15 at ss_cold reached only 0.91 step below its park point, while ff_cold
+stepped 6.24 % at the top. The kit adds a fixed edge (0.15 um, 0.245 um at the
+high corner) to every side of a MIM capacitor, so the small top segments grow
+most against the fixed capacitor at the slow corners. The segments are now
+sized from the steps measured at ss_cold for 6.8 % there, which gives largest
+steps of 6.59 to 6.83 % at the four corners.
+
+5.14 Coverage after the smaller steps
+-------------------------------------
+
+The smaller steps shortened the span by about 6 %, and cover_low at ff_cold
+rose to 559.1 MHz (run a2), inside its limit by 0.2 %. Every MIM capacitor
+was then enlarged so that every band fell by about 3 %, which gave 542.8 MHz
+at ff_cold and 715.5 MHz at ss_hot (run a3). The control resistor was last
+lengthened by 2.6 %, which moved Kvco at lock from 180 to 190 MHz/V down to
+177 to 187 MHz/V, and the capacitors were trimmed back by 0.8 %. The committed cell
+covers 547.8 MHz at ff_cold and 718.8 MHz at ss_hot, 2.2 and 2.7 % inside
+the limits.
+
+5.15 Bench time with five levels and the latches
+------------------------------------------------
+
+Five vctrl levels and the four detector latches on the clock mux took the
+bench from 67 CPU s at tt to 137 CPU s, and to 215 CPU s at ff_cold on a
+loaded machine (runs a1 to a3). The latches alone cost about 36 % of a pass.
+Slots of two periods failed at ss_hot, where band 2 at 0.6 V left only two
+zero crossings after the settling time. The bench now measures the period of
+band 0 at 0.6 V on a probe run of one lead and sizes every slot for 2.5
+periods of its band, so the fast corners no longer run the schedule of the
+slowest one. A corner costs 77 to 137 CPU s in the runs with the probe,
+ff_cold the most.
+
+5.16 Start-up read at its first crossing of 90 %
+------------------------------------------------
+
+The first start-up figure was the time from en to the first half period at
+90 % of the steady amplitude, 15 ns at ff_cold. The swing overshoots, then
+falls to 84 % as the bias cell recovers from the charge that the tail gates
+draw when en connects vbt to vbn, and holds 90 % only 63 ns after en. The
+figure is now the time after which every half-period peak holds 90 %. It is
+slowest at ss_hot (142 ns), which the plan did not name, so the row vco_start
+holds at all four corners. The simulated ring starts from the numerical
+imbalance of its loads, far below thermal noise, and grows by e in about
+0.5 ns, so a real ring starts a few ns earlier.
+
 6 Clocking and demultiplexers
 =============================
 

@@ -1,20 +1,226 @@
-# VCO bench on the bias cell and the lane's loads
+# VCO benches on the bias cell and the lane's loads
 
-Every figure here is from the schematic (transistors with estimated wire loads, no layout), one run per corner with
+Every figure here is from the schematic (transistors with estimated wire loads, no layout). The final runs are one
+run per corner, one simulator at a time, with
 
-    signoff sim signoff/incleva.toml vco --corner CORNER -j 2 --out build/bias/vco_CORNER
+    signoff sim signoff/incleva.toml vco --corner CORNER -j 1 --out build/sim/final_CORNER
+    signoff sim signoff/incleva.toml vco_start --corner CORNER -j 1 --out build/sim/fstart_CORNER
 
-The bench (benches/vco.sp) runs the bias cell, the ring, div2 (disabled, as at full rate), the clock mux (input a,
-with the four detector latch clock pairs on its output) and the CML-to-CMOS converter on vcop/vcon, all on one
-supply. The quadrature outputs carry no load, as in the lane. Each supply value is a transient of its own from its
-own operating point. The corner's supply runs every band at vctrl 0.6, 0.85 and 1.1 V, and the other end of the
-100 mV step runs every band at 0.85 V. The step lies inside 1.71 to 1.89 V: 1.75 to 1.85 V at tt, 1.71 to 1.81 V at
-the slow corners and 1.79 to 1.89 V at ff_cold. Pushing is the frequency change over the step divided by the
-frequency at the corner's supply. CPU is the simulator's own user and system time, printed by the bench.
+The vco bench (benches/vco.sp) runs the bias cell, the ring, div2 (disabled, as at full rate), the clock mux
+(input a) with the detector's four cml_latch instances on its output, wired as in the detector and biased from the
+bias cell's vbn, and the CML-to-CMOS converter on vcop/vcon, all on one supply. The quadrature outputs carry no load,
+as in the lane. Each supply value is a transient of its own from its own operating point. A probe run of one lead
+measures the period of band 0 at 0.6 V and sizes the slots for 2.5 periods of each band. The corner's supply then
+runs every band at vctrl 0.6, 0.725, 0.85, 0.975 and 1.1 V, and the other end of the 100 mV step runs every band at
+0.85 V. The step lies inside 1.71 to 1.89 V: 1.75 to 1.85 V at tt, 1.71 to 1.81 V at the slow corners and 1.79 to
+1.89 V at ff_cold. Pushing is the frequency change over the step divided by the frequency at the corner's supply.
+
+Reach is the tuning of a band beyond its park frequency (0.85 V) inside the window, in steps to the park frequency of
+its neighbour on that side, and an end band's outer step is the one to its only neighbour. The Kvco ratio is the
+steepest over the flattest of a band's four segment slopes. The band step is the change between neighbouring park
+frequencies. Kvco and vctrl at 625 MHz are read on the band that holds 625 MHz nearest its park frequency, on the
+segment that crosses 625 MHz.
+
+The vco_start bench (benches/vco_start.sp) has no initial condition. Its operating point has en low, and en rises at
+10 ns through two inverters from a 100 ps edge. Band 0 is set at vctrl 0.6 V, the ring's slowest point, with the same
+loads as the vco bench, all enabled by en. The start-up time runs from en's half-swing crossing to the half-period
+peak of vdiff from which every later peak holds 90 % of the steady amplitude, which is the mean peak over the last
+30 ns of the 420 ns run and must agree within 2 % with the 30 ns before.
+
+CPU is the simulator's own user and system time, printed by each bench. The machine was shared with other work, at
+a load average of 2.6 to 5 during these runs, and CPU seconds of the same deck moved by up to 40 % with the load.
 
 ## 1 Final runs
 
-The table below gives the cell as committed: band segments 7.7 % larger and fixed node capacitors 3.2 % smaller
+The table below gives the cell as committed (commit f9adb0b), run with the committed benches. The load average was
+about 3 during these runs.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
+|---|---|---|---|---|---|
+| cover_low_mhz | 357.52 | 238.14 | 275.66 | 547.82 | at most 560 |
+| cover_high_mhz | 1053.7 | 718.84 | 848.79 | 1563.8 | at least 700 |
+| pushing_pct, worst band (%/100 mV) | 1.085 (band 15) | 0.968 (band 15) | 1.265 (band 15) | 1.076 (band 13) | at most 2 |
+| reach_steps, least (band, side) | 1.061 (0, below) | 1.112 (0, below) | 0.959 (0, below) | 1.038 (0, below) | at least 0.85 |
+| reach_above_steps, least (band) | 1.143 (0) | 1.187 (14) | 1.043 (14) | 1.122 (0) | |
+| kvco_ratio, worst band | 1.128 (band 7) | 1.115 (band 6) | 1.208 (band 4) | 1.137 (band 10) | at most 1.5 |
+| step_pct, largest (lower band) | 6.689 (0) | 6.744 (0) | 6.828 (6) | 6.591 (0) | at most 7 |
+| kvco_625_mhz_per_v (band) | 186.6 (8) | 183.3 (14) | 176.5 (11) | 177.3 (1) | plan: 150 to 200 |
+| vctrl_625_v | 0.763 | 0.823 | 0.939 | 0.840 | |
+| supply_ma, ring alone, band 8 at 0.85 V | 3.189 | 2.432 | 2.594 | 4.129 | |
+| cpu_seconds | 87.0 | 85.1 | 114.9 | 137.3 | at most 180 |
+
+Each band's frequency at vctrl 0.6, 0.85 and 1.1 V is shown below (MHz, at the corner's supply). The run folder's
+vco_table.txt also holds 0.725 and 0.975 V, the Kvco ratio and step of each band and the step's two ends.
+
+| Band | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| 0 | 357.5 / 384.8 / 414.2 | 238.1 / 257.5 / 278.1 | 275.7 / 294.9 / 316.6 | 547.8 / 588.0 / 631.5 |
+| 1 | 381.4 / 410.6 / 442.0 | 254.2 / 274.8 / 296.9 | 294.4 / 315.1 / 338.3 | 583.9 / 626.8 / 673.2 |
+| 2 | 406.7 / 437.9 / 471.5 | 271.2 / 293.3 / 317.0 | 314.5 / 336.6 / 361.4 | 622.0 / 668.0 / 717.3 |
+| 3 | 433.7 / 467.0 / 502.8 | 289.5 / 313.1 / 338.3 | 335.9 / 359.6 / 386.1 | 662.9 / 711.7 / 764.5 |
+| 4 | 462.4 / 497.9 / 536.0 | 308.9 / 334.1 / 361.0 | 358.8 / 384.1 / 412.5 | 706.0 / 758.1 / 814.4 |
+| 5 | 492.9 / 530.7 / 571.3 | 329.6 / 356.4 / 385.2 | 383.3 / 410.3 / 440.7 | 751.7 / 807.0 / 867.0 |
+| 6 | 525.3 / 565.5 / 608.8 | 351.6 / 380.2 / 410.9 | 409.4 / 438.3 / 470.7 | 799.9 / 858.8 / 922.5 |
+| 7 | 559.6 / 602.3 / 648.5 | 375.0 / 405.6 / 438.1 | 437.3 / 468.2 / 502.8 | 850.6 / 913.1 / 980.4 |
+| 8 | 595.9 / 641.3 / 690.1 | 399.8 / 432.2 / 466.8 | 467.2 / 500.1 / 537.0 | 904.0 / 970.4 / 1041.9 |
+| 9 | 634.5 / 682.7 / 734.5 | 426.3 / 460.7 / 497.3 | 499.1 / 534.2 / 573.5 | 960.0 / 1030.7 / 1105.9 |
+| 10 | 675.4 / 726.3 / 781.0 | 454.3 / 490.7 / 529.6 | 533.1 / 570.6 / 612.5 | 1020.0 / 1094.2 / 1173.7 |
+| 11 | 718.5 / 772.5 / 830.0 | 484.1 / 522.6 / 563.6 | 569.5 / 609.4 / 653.9 | 1082.2 / 1160.6 / 1244.6 |
+| 12 | 764.1 / 821.1 / 881.8 | 515.6 / 556.2 / 599.2 | 608.3 / 650.8 / 697.8 | 1148.1 / 1230.8 / 1318.9 |
+| 13 | 812.4 / 872.3 / 936.1 | 549.3 / 591.9 / 637.1 | 650.0 / 694.9 / 745.1 | 1216.6 / 1304.9 / 1397.0 |
+| 14 | 863.5 / 927.0 / 993.9 | 584.6 / 629.9 / 676.9 | 694.4 / 742.3 / 795.1 | 1290.3 / 1382.3 / 1478.1 |
+| 15 | 917.4 / 984.5 / 1053.7 | 622.4 / 669.5 / 718.8 | 742.1 / 792.9 / 848.8 | 1366.0 / 1461.8 / 1563.8 |
+
+The step from each band to the next at 0.85 V (%) is given below.
+
+| Band | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| 0 | 6.69 | 6.74 | 6.82 | 6.59 |
+| 1 | 6.65 | 6.73 | 6.82 | 6.57 |
+| 2 | 6.65 | 6.74 | 6.83 | 6.54 |
+| 3 | 6.62 | 6.70 | 6.83 | 6.51 |
+| 4 | 6.58 | 6.70 | 6.82 | 6.46 |
+| 5 | 6.56 | 6.67 | 6.83 | 6.42 |
+| 6 | 6.52 | 6.67 | 6.83 | 6.32 |
+| 7 | 6.47 | 6.57 | 6.80 | 6.28 |
+| 8 | 6.46 | 6.60 | 6.82 | 6.21 |
+| 9 | 6.39 | 6.52 | 6.80 | 6.16 |
+| 10 | 6.36 | 6.49 | 6.80 | 6.07 |
+| 11 | 6.29 | 6.43 | 6.80 | 6.05 |
+| 12 | 6.24 | 6.41 | 6.79 | 6.02 |
+| 13 | 6.26 | 6.43 | 6.81 | 5.93 |
+| 14 | 6.21 | 6.29 | 6.81 | 5.75 |
+
+Pushing per band at vctrl 0.85 V (%/100 mV, positive when the frequency rises with the supply) is given below.
+
+| Band | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| 0 | 0.591 | 0.300 | 0.879 | 0.717 |
+| 1 | 0.597 | 0.313 | 0.895 | 0.724 |
+| 2 | 0.611 | 0.323 | 0.901 | 0.764 |
+| 3 | 0.626 | 0.338 | 0.910 | 0.763 |
+| 4 | 0.638 | 0.364 | 0.922 | 0.734 |
+| 5 | 0.670 | 0.386 | 0.938 | 0.751 |
+| 6 | 0.694 | 0.418 | 0.945 | 0.802 |
+| 7 | 0.719 | 0.414 | 0.950 | 0.813 |
+| 8 | 0.717 | 0.489 | 0.989 | 0.827 |
+| 9 | 0.784 | 0.515 | 1.022 | 0.863 |
+| 10 | 0.797 | 0.579 | 1.054 | 0.901 |
+| 11 | 0.860 | 0.637 | 1.077 | 0.897 |
+| 12 | 0.904 | 0.711 | 1.115 | 0.934 |
+| 13 | 0.968 | 0.775 | 1.168 | 1.076 |
+| 14 | 0.963 | 0.794 | 1.225 | 1.032 |
+| 15 | 1.085 | 0.968 | 1.264 | 1.032 |
+
+## 2 Start-up
+
+The table below gives the start-up runs of the committed cell. The ring grows by e in about 0.5 ns once its tails
+are on, so the time is set by the bias. The swing overshoots after it starts, falls back to 80 to 92 % of its steady
+amplitude while the bias cell recovers from the charge drawn by the tail gates, and then creeps up.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
+|---|---|---|---|---|---|
+| start_ns, swing holds 90 % | 89.1 | 141.6 | 34.6 | 63.0 | at most 300 |
+| start_early_ns, first 10 % | 21.8 | 32.4 | 32.7 | 14.7 | |
+| amplitude_mv, steady differential peak | 195.0 | 170.2 | 193.8 | 203.6 | |
+| cpu_seconds | 82.8 | 86.8 | 77.6 | 132.3 | |
+
+These runs are of commit f9adb0b. The deck's enable parameter was renamed after them, and a rerun at ss_cold on the
+renamed deck (fstart2_ss_cold, 65.9 CPU s) gave the same figures.
+
+## 3 Runs of the redesign
+
+Each run below is one corner of the vco bench with `--out build/sim/NAME_CORNER`. The cell changes are those of the
+design notes (VCO section, notes 5.10 to 5.15).
+
+| Run | Cell or bench | Corner | Result | CPU s |
+|---|---|---|---|---|
+| base | first-cut cell, old bench (three levels, lvt clock pairs on ideal tails) | tt | cover 360.4 to 1052.5 MHz, pushing 1.315, Kvco 115.3 MHz/V (band 8), least overlap 1.30 steps | 67.2 |
+| a1 | new control stage (8.3 kohm, mirror 7/4, one keep-alive unit), heads on 2 um loads, old segments; new bench, 2.5 periods of 1.45 ns | tt | cover 343.4 to 1064.8, pushing 1.072, reach 1.019, ratio 1.124, step 6.93 (all levels), Kvco 179.8 | 137.5 |
+| a1 | the same | ff_cold | cover 543.5 to 1627.9, pushing 1.053, reach 1.004, ratio 1.131, step 6.78, Kvco 179.3 | 148.3 |
+| a1 | the same | ss_hot | cover 223.2 to 712.4, reach 1.038, ratio 1.117, step 7.21 at 0.6 V (7.08 at 0.85 V), missed | 74.9 |
+| a1 | the same | ss_cold | cover 258.9 to 841.7, pushing 1.286, reach 0.905, ratio 1.208, step 7.49 at 0.6 V (7.41 at 0.85 V), missed | 100.4 |
+| a2 | 4 um loads, 7.9 kohm, segments sized for 6.8 % at ss_cold | ss_hot | cover 243.2 to 738.2, reach 1.134, ratio 1.117, step 6.78, Kvco 192.6 | 82.5 |
+| a2 | the same | ff_cold | cover_low 559.1 (0.2 % inside), reach 1.059, step 6.64, Kvco 185.9 | 215.1 |
+| a3 | every MIM capacitor larger, for 2.6 % lower bands | ss_hot | cover 236.1 to 715.5, reach 1.135, ratio 1.197, step 6.74, Kvco 190.3 | 90.3 |
+| a3 | the same | ff_cold | cover 542.8 to 1550.7, reach 1.057, ratio 1.133, step 6.61, Kvco 185.6 | 215.8 |
+| a3s50 | a3 with 50 ps steps | ff_cold | frequencies 0.09 to 0.56 % low against 40 ps, not kept | 167.2 |
+| a3p2 | a3 with slots of 2 periods and a 20 ns lead | ff_cold | frequencies within 0.06 % of a3 | 121.2 |
+| a3p2 | the same | ss_hot | no figures: band 2 at 0.6 V had two zero crossings after settling | |
+| a4 | a3 with the probe of band 0 sizing the slots, 20 ns lead | ss_hot | cover 236.1 to 713.8, reach 1.136, ratio 1.115, step 6.75, Kvco 189.5 | 96.0 |
+| a4 | the same | ff_cold | cover 542.8 to 1553.1, reach 1.062, ratio 1.143, step 6.61, Kvco 187.1 | 115.1 |
+| a4 | the same | tt | cover 354.4 to 1045.9, reach 1.085, ratio 1.130, step 6.69, Kvco 189.9 | 93.5 |
+| a4 | the same | ss_cold | cover 273.1 to 841.7, reach 0.979, ratio 1.210, step 6.84, Kvco 180.4 | 77.1 |
+| a5 | 8.1 kohm, every MIM capacitor 0.8 % smaller: the committed cell | all four | the figures of section 1 | 104.4, 107.9, 95.5, 101.4 |
+
+The start-up runs on the way are listed below.
+
+| Run | Definition | Corner | start_ns | CPU s |
+|---|---|---|---|---|
+| s1 | first time the swing reaches 90 % | ss_cold | 34.2 | 45.5 |
+| s1 | the same | ff_cold | 15.0, then the swing fell to 84 % until 63 ns after en | 79.5 |
+| s2 | swing holds 90 % | ss_cold, ff_cold, tt, ss_hot | 34.6, 63.0, 89.1, 141.6 | 65.8, 115.0, 100.7, 92.4 |
+
+## 4 Control stage alone
+
+These are DC sweeps of the control stage on its own with the kit's models at the four corners, and not benches; each
+took under a second. The figure is the largest over the smallest slope of the control current over the four
+segments of 0.6 to 1.1 V. The first-cut pair gave 3.7, 38 and 78 uA at 0.6, 0.85 and 1.1 V at tt and 0.4, 25 and
+61 uA at ss_cold. The candidates are listed in the table below.
+
+| Candidate | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| lvt W 20 L 0.5, 4.0 kohm, PMOS diode W 40 L 0.25 | 1.24 | 1.23 | 1.36 | 1.27 |
+| lvt W 80 L 0.5, 4.0 kohm, lvt PMOS diode | 1.17 | 1.16 | 1.22 | 1.18 |
+| lvt W 40 L 0.5, 8.3 kohm, PMOS diode W 40 L 0.25 (kept) | 1.17 | 1.16 | 1.23 | 1.18 |
+| lvt W 40 L 0.25, 8.3 kohm | 1.19 | 1.18 | 1.28 | 1.20 |
+| lvt W 40 L 1, 8.3 kohm | 1.17 | 1.16 | 1.23 | 1.19 |
+| nfet_01v8 W 40 L 0.5, 8.3 kohm | 1.37 | 1.29 | 1.63 | 1.50 |
+
+A scratch transient fed the aux bias diode from an ideal current, only to see the shape of the ring's tuning. The
+ring moved 19.3 to 19.5 MHz for each 25 uA at tt on band 8 and 21.4 to 21.7 MHz for each 30 uA at ss_cold, a
+straight line, so the Kvco ratio follows the control current's.
+
+## 5 Band-capacitor slip on a copy
+
+The planted fault tests/faults/vco_band_cap_slip.patch applies to the committed cell (`patch -p1 --dry-run`). On a
+copy of the worktree with the patch applied, the vco bench at tt (run fault2_tt, 100.1 CPU s) gives the band table
+below. Band 8 falls 27.9 % below band 9, no band holds 625 MHz, and vco_cover_low (625 MHz), vco_cover_high
+(625 MHz), vco_reach (0.33 step) and vco_step (27.9 %) miss. The first run of the copy (fault_tt) stopped in the post
+before the post printed the figures that it can still give without a lock band.
+
+| Band | 0.6 V | 0.85 V | 1.1 V | Step to next at 0.85 V (%) |
+|---|---|---|---|---|
+| 0 | 303.6 | 329.7 | 358.6 | 6.10 |
+| 1 | 321.7 | 349.8 | 380.9 | 6.11 |
+| 2 | 340.9 | 371.1 | 405.0 | 6.18 |
+| 3 | 361.3 | 394.1 | 430.8 | 6.18 |
+| 4 | 383.0 | 418.4 | 458.6 | 6.16 |
+| 5 | 405.9 | 444.2 | 488.4 | 6.36 |
+| 6 | 430.4 | 472.4 | 520.7 | 6.28 |
+| 7 | 456.0 | 502.1 | 555.6 | 6.50 |
+| 8 | 484.5 | 534.7 | 594.5 | 27.86 |
+| 9 | 634.9 | 683.7 | 735.4 | 6.21 |
+| 10 | 675.2 | 726.2 | 780.8 | 6.35 |
+| 11 | 718.4 | 772.3 | 830.0 | 6.29 |
+| 12 | 763.8 | 820.8 | 881.5 | 6.25 |
+| 13 | 812.2 | 872.1 | 935.8 | 6.22 |
+| 14 | 863.3 | 926.3 | 993.0 | 6.13 |
+| 15 | 917.0 | 983.2 | 1053.1 |  |
+
+## 6 What was not run
+
+The vco bench was not run at the crossed corners, with mismatch samples or on an extracted layout. The start-up was
+run at band 0 and vctrl 0.6 V only.
+
+## 7 First-cut control stage
+
+The record below is of the first-cut control stage (a pair compared with vbn), before the redesign above. Its
+commands used `-j 2 --out build/bias/vco_CORNER`.
+
+### 7.1 Final runs of the first-cut control stage
+
+The table below gives that cell: band segments 7.7 % larger and fixed node capacitors 3.2 % smaller
 than the first cut. tt and ss_cold ran together. ss_hot and ff_cold first ran together at 135 and 269 CPU s, and
 were then run one at a time, with the same figures, at the CPU times shown. The machine carried a load average of
 about 4.5 from other work throughout.
@@ -72,7 +278,7 @@ Pushing per band at vctrl 0.85 V (%/100 mV, positive when the frequency rises wi
 | 14 | 1.284 | 1.161 | 1.425 | 1.255 |
 | 15 | 1.324 | 1.281 | 1.456 | 1.335 |
 
-## 2 Runs on the way
+### 7.2 Runs on the way to the first-cut control stage
 
 The runs below led to the final bench and cell. All are schematic, with the same command.
 
