@@ -1,5 +1,5 @@
 * ==============================================================================
-* loop_filter.spice  -  series-RC loop filter with park switch
+* loop_filter.spice  -  series-RC loop filter with park switches
 * ==============================================================================
 
 .subckt loop_filter vctrl park vpark vss
@@ -7,19 +7,24 @@
 * ------------------------------------------------------------------------------
 * Series RC and shunt capacitor
 * ------------------------------------------------------------------------------
-XR1      vctrl mid   vss        sky130_fd_pr__res_high_po    w=1.41  l=16.15                                           $ 4 kohm with its heads
-XC1      mid   vss              sky130_fd_pr__cap_mim_m3_1   w=28    l=28    m=63                                      $ 63 units of 1.58 pF, 100 pF
-XC2      vctrl vss              sky130_fd_pr__cap_mim_m3_1   w=22.3  l=22.3  m=2                                       $ 2 pF
+XR1      vctrl mid   vss        sky130_fd_pr__res_high_po    w=1.41  l=9.21                                            $ 2.4 kohm with its head
+XC1      mid   vss              sky130_fd_pr__cap_mim_m3_1   w=28    l=28    m=105                                     $ 105 units of 1.58 pF, 166 pF
+XC2      vctrl vss              sky130_fd_pr__cap_mim_m3_1   w=40.5  l=40.5                                            $ 3.3 pF
 
 * ------------------------------------------------------------------------------
-* Park switch
+* Park switches
 * ------------------------------------------------------------------------------
-* An lvt device is used because a standard nfet at ss_cold has almost no overdrive at 0.85 V,
-* and the block has no supply for a PMOS half.
-XMPK     vctrl park  vpark vss  sky130_fd_pr__nfet_01v8_lvt  w=40    l=0.15 nf=8  ad=11.6   as=11.6   pd=84.64   ps=84.64 $ about 100 ohm at ss_cold
+* XMPK1 holds vctrl and XMPK2 charges C1 beside R, so vctrl settles within
+* 0.75 us of en at every corner. A single switch on C1 let the bias cell's park
+* buffer ring for up to 1.9 us, and one on vctrl left C1 to charge through R.
+* Standard-threshold devices keep the droop in idle low at 105 C. Fingers stay
+* at 10 um because the kit's models give fingers under 7 um about ten times the
+* leakage per micron.
+XMPK1    vctrl park  vpark vss  sky130_fd_pr__nfet_01v8      w=20    l=0.15 nf=2  ad=5.8    as=5.8    pd=41.16   ps=41.16  $ 0.7 kohm at ss_cold, 0.1 nA off at ff and 105 C
+XMPK2    mid   park  vpark vss  sky130_fd_pr__nfet_01v8      w=10    l=0.15 nf=1  ad=2.9    as=2.9    pd=20.58   ps=20.58  $ 1.4 kohm at ss_cold, charges C1
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads
 * ------------------------------------------------------------------------------
-Cwvctrl  vctrl vss   10f                                                                                                     $ 100 um of met2 to the VCO
+Cw_vctrl vctrl vss   10f                                                                                                     $ 100 um of met2 to the VCO
 .ends
