@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import re
+from collections import namedtuple
 from pathlib import Path
 
 import numpy as np
@@ -27,6 +28,13 @@ PD_TRANSITIONS = 4
 VCTRL_HELD    = 0.85
 FILTER_FIT_TOLERANCE = 0.01                    # largest admittance error of the fitted R, C1, C2
 FIT_ITERATIONS = 30
+
+KPD           = 50e-6                          # A/UI, detector and pump at transition density 0.5
+UI_PER_CYCLE  = 2                              # half-rate clock
+JTF_FREQUENCY = np.logspace(4, 9, 2001)        # Hz
+
+
+Transfer = namedtuple("Transfer", "bandwidth_hz peaking_db margin_deg")
 
 
 class LoopError(WaveError):
@@ -91,6 +99,21 @@ VCTRL_CONDITIONS = (
     ("idle",   0, 0, 0, 0, 0),
 )
 
+# every block with a pin on vctrl, the detector feeding the pump
+VCTRL_BLOCKS = """Vdp    dp     0 {vdd-0.05}
+Vdn    dn     0 {vdd-0.25}
+Vckp   ckp    0 {vdd}
+Vckn   ckn    0 {vdd-0.2}
+xbias  en vbn vbp vcm vpark vdd 0                                     bias
+xpd    dp dn ckp ckn errp errn refp refn evp evn odp odn en vbn vdd 0 detector
+xcp    errp errn refp refn fll_up fll_dn sel vctrl cp_en vbn vbp vdd 0 cp
+xlf    vctrl park vpark 0                                             loop_filter
+xvco   vctrl b0 b1 b2 b3 vcop vcon vcoqp vcoqn en vbn vdd 0           vco
+xvwin  vctrl en vlow vhigh vbn vdd 0                                  vwin
+Cvlow  vlow   0 2f
+Cvhigh vhigh  0 2f
+"""
+
 
 def vctrl_deck(env, held=VCTRL_HELD):
     """Every block on vctrl, held by a source, one operating point a condition."""
@@ -113,18 +136,7 @@ Rb1    b1     0 1
 Rb2    b2     0 1
 Rb3    b3     0 1
 Vhold  vctrl  0 {held:.4f}
-Vdp    dp     0 {{vdd-0.05}}
-Vdn    dn     0 {{vdd-0.25}}
-Vckp   ckp    0 {{vdd}}
-Vckn   ckn    0 {{vdd-0.2}}
-xbias  en vbn vbp vcm vpark vdd 0                                     bias
-xpd    dp dn ckp ckn errp errn refp refn evp evn odp odn en vbn vdd 0 detector
-xcp    errp errn refp refn fll_up fll_dn sel vctrl cp_en vbn vbp vdd 0 cp
-xlf    vctrl park vpark 0                                             loop_filter
-xvco   vctrl b0 b1 b2 b3 vcop vcon vcoqp vcoqn en vbn vdd 0           vco
-xvwin  vctrl en vlow vhigh vbn vdd 0                                  vwin
-Cvlow  vlow   0 2f
-Cvhigh vhigh  0 2f
+{VCTRL_BLOCKS}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -229,3 +241,45 @@ def fit_filter(frequency, admittance):
         raise LoopError(f"R {r:.4g}, C1 {c1:.4g}, C2 {c2:.4g} miss the sweep by {error.max():.2%} "
                         f"at {frequency[worst]:.3g} Hz")
     return float(r), float(c1), float(c2)
+
+
+# ------------------------------------------------------------------------------
+# Jitter transfer of the linear loop
+# ------------------------------------------------------------------------------
+
+def loop_gain(frequency, r, c1, c2, kvco, kpd=KPD):
+    """L(s) = 2 Kpd Kvco Z(s) / s, with Kvco in Hz/V and Kpd in A/UI."""
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    impedance = 1.0 / series_rc_shunt_c(s.imag, r, c1, c2)
+    return UI_PER_CYCLE * kpd * kvco * impedance / s
+
+
+def jitter_transfer(r, c1, c2, kvco, kpd=KPD, frequency=JTF_FREQUENCY):
+    """Bandwidth, peaking and phase margin of data phase to recovered clock phase.
+
+    The bandwidth is where the gain falls 3 dB below its value at the lowest
+    frequency, as the model's jitter-transfer row reads it.
+    """
+    values = np.array([r, c1, c2, kvco, kpd], dtype=float)
+    if not np.all(np.isfinite(values)) or np.any(values[[0, 1, 3, 4]] <= 0) or c2 < 0:
+        raise LoopError(f"no loop with R {r:.4g}, C1 {c1:.4g}, C2 {c2:.4g}, Kvco {kvco:.4g}, Kpd {kpd:.4g}")
+    frequency = np.asarray(frequency, dtype=float)
+    gain = loop_gain(frequency, r, c1, c2, kvco, kpd)
+    closed_db = 20 * np.log10(np.abs(gain / (1 + gain)))
+    relative = closed_db - closed_db[0]
+
+    peak = int(np.argmax(relative))
+    below = np.nonzero(relative[peak:] < -3.0103)[0]
+    if below.size == 0:
+        raise LoopError("the jitter transfer does not fall 3 dB inside the sweep")
+    k = peak + int(below[0])
+    log_f = np.interp(-3.0103, relative[[k, k - 1]], np.log10(frequency[[k, k - 1]]))
+
+    open_db = 20 * np.log10(np.abs(gain))
+    cross = np.nonzero(open_db < 0)[0]
+    if cross.size == 0 or cross[0] == 0:
+        raise LoopError("the loop gain does not cross unity inside the sweep")
+    j = int(cross[0])
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    margin = 180 + np.interp(0.0, open_db[[j, j - 1]], phase[[j, j - 1]])
+    return Transfer(float(10 ** log_f), float(relative[peak]), float(margin))

@@ -105,3 +105,53 @@ def test_filter_fit_fails_on_another_network_or_bad_data():
         loop.fit_filter(FREQUENCY, broken)
     with pytest.raises(loop.LoopError):
         loop.fit_filter(FREQUENCY[:3], admittance[:3])
+
+
+# ------------------------------------------------------------------------------
+# Jitter transfer
+# ------------------------------------------------------------------------------
+
+def second_order(r, c1, kvco, kpd=loop.KPD):
+    """Bandwidth, peaking and margin of the loop without C2, in closed form."""
+    k = 2 * kpd * kvco
+    wn = np.sqrt(k / c1)
+    zeta = k * r / (2 * wn)
+    a = 1 + 2 * zeta ** 2
+    bandwidth = wn * np.sqrt(a + np.sqrt(a ** 2 + 1)) / (2 * np.pi)
+    wp2 = wn ** 2 * (np.sqrt(1 + 8 * zeta ** 2) - 1) / (4 * zeta ** 2)
+    peak2 = (wn ** 4 + 4 * zeta ** 2 * wn ** 2 * wp2) / ((wn ** 2 - wp2) ** 2 + 4 * zeta ** 2 * wn ** 2 * wp2)
+    b = (k * r) ** 2
+    wc = np.sqrt((b + np.sqrt(b ** 2 + 4 * k ** 2 / c1 ** 2)) / 2)
+    return bandwidth, 10 * np.log10(peak2), np.degrees(np.arctan(wc * r * c1))
+
+
+@pytest.mark.parametrize("r, c1, kvco", [(2400.0, 167e-12, 150e6), (800.0, 167e-12, 200e6), (4000.0, 100e-12, 60e6)])
+def test_jitter_transfer_matches_the_second_order_loop(r, c1, kvco):
+    bandwidth, peaking, margin = second_order(r, c1, kvco)
+    found = loop.jitter_transfer(r, c1, 0.0, kvco)
+    assert found.bandwidth_hz == pytest.approx(bandwidth, rel=2e-3)
+    assert found.peaking_db == pytest.approx(peaking, abs=2e-3)
+    assert found.margin_deg == pytest.approx(margin, abs=0.05)
+
+
+def test_jitter_transfer_follows_kpd_times_kvco():
+    halved = loop.jitter_transfer(2400.0, 167e-12, 3.3e-12, 75e6, kpd=100e-6)
+    assert tuple(loop.jitter_transfer(2400.0, 167e-12, 3.3e-12, 150e6)) == pytest.approx(tuple(halved))
+    # one UI a cycle would be the loop at half the gain
+    one_ui, _, _ = second_order(2400.0, 167e-12, 75e6)
+    assert loop.jitter_transfer(2400.0, 167e-12, 0.0, 150e6).bandwidth_hz > 1.3 * one_ui
+
+
+def test_shunt_capacitor_takes_phase_margin():
+    without = loop.jitter_transfer(2400.0, 167e-12, 0.0, 200e6)
+    with_c2 = loop.jitter_transfer(2400.0, 167e-12, 3.3e-12, 200e6)
+    assert with_c2.margin_deg < without.margin_deg - 5
+
+
+def test_jitter_transfer_of_no_loop_fails():
+    with pytest.raises(loop.LoopError):
+        loop.jitter_transfer(-2400.0, 167e-12, 3.3e-12, 150e6)
+    with pytest.raises(loop.LoopError):
+        loop.jitter_transfer(2400.0, float("nan"), 3.3e-12, 150e6)
+    with pytest.raises(loop.LoopError):
+        loop.jitter_transfer(2400.0, 167e-12, 3.3e-12, 150e6, frequency=np.logspace(4, 6, 50))

@@ -1,0 +1,272 @@
+# ==============================================================================
+# droop.py  -  vctrl in idle and the park path
+# ==============================================================================
+
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from incleva import loop
+from incleva.decks import preamble, supply
+from incleva.spice import SimulationError, environment, run_deck
+from incleva.waves import WaveError, column, read_wrdata
+
+# ------------------------------------------------------------------------------
+# Constants
+# ------------------------------------------------------------------------------
+
+IDLE_LEVELS   = (0.85, 0.6, 1.1)   # V, park level first, then the window ends
+LEVEL_MATCH   = 1e-4               # V, held level read back from the run
+KVCO_RANGE    = (150e6, 200e6)     # Hz/V on the band that holds 625 MHz
+
+PARK_BAND     = 8
+PARK_START    = 20e-9              # en and park rise here
+PARK_EDGE     = 1e-9
+PARK_STOP     = 1.5e-6
+PARK_STEP     = 100e-12           # about 16 points a ring period
+PARK_TOLERANCE = 2e-3              # V, an eighth of a band-search count at 200 MHz/V
+PARK_CHECK    = 1.2e-6             # power-up and the first search step's settling
+PARK_FINAL    = 0.2e-6             # end of the run that gives vpark's final level
+PARK_PROBE    = 5e-3               # V either side of vpark for the on-resistance
+
+IDLE_FILE     = "idle.txt"
+PARK_FILE     = "park.txt"
+PROBE_FILE    = "park_probe.txt"
+
+
+class DroopError(WaveError):
+    """A droop or park figure that cannot be taken from what a run left."""
+
+
+# ------------------------------------------------------------------------------
+# Idle current into a held vctrl
+# ------------------------------------------------------------------------------
+
+def idle_deck(env, levels=IDLE_LEVELS):
+    """Every block on vctrl with en, cp_en, sel, fll_up, fll_dn and park low."""
+    runs = []
+    for index, level in enumerate(levels):
+        if index:
+            runs.append(f"alter @vhold[dc] = {level:g}")
+        runs += ["op", "let current = i(vhold)", "let held = v(vctrl)"]
+    gather = "\n".join(f"let held[{k}] = op{k + 1}.held\nlet currents[{k}] = op{k + 1}.current"
+                       for k in range(len(levels)))
+    return preamble(env, "* idle current into a held vctrl") + supply(0) + f"""
+* outputs of the logic in idle, band kept
+Ren    en     0 1
+Rcpen  cp_en  0 1
+Rsel   sel    0 1
+Rfup   fll_up 0 1
+Rfdn   fll_dn 0 1
+Rpark  park   0 1
+Rb0    b0     0 1
+Rb1    b1     0 1
+Rb2    b2     0 1
+Rb3    b3     vlogic 1
+Vhold  vctrl  0 {levels[0]:g}
+{loop.VCTRL_BLOCKS}
+.control
+set wr_singlescale
+set wr_vecnames
+{chr(10).join(runs)}
+setplot new
+let held = vector({len(levels)})
+let currents = vector({len(levels)})
+{gather}
+setscale held
+wrdata {IDLE_FILE} currents
+.endc
+.end
+"""
+
+
+def read_idle(path, levels=IDLE_LEVELS):
+    """Current into vctrl at each held level, A, checked against the levels asked for."""
+    table = read_wrdata(path)
+    held, currents = column(table, "held"), column(table, "currents")
+    if held.size != len(levels) or np.any(np.abs(held - np.asarray(levels)) > LEVEL_MATCH):
+        raise DroopError(f"{path}: held at {list(held)} V, not {list(levels)} V")
+    return dict(zip(levels, currents.tolist()))
+
+
+def droop_mv_per_ms(current_a, c1_f, c2_f):
+    """Drift of vctrl in idle, either way, as a magnitude in mV/ms (equal to V/s)."""
+    farads = c1_f + c2_f
+    if not (np.isfinite(current_a) and np.isfinite(farads) and farads > 0):
+        raise DroopError(f"no droop from {current_a!r} A on {farads!r} F")
+    return abs(current_a) / farads
+
+
+def droop_figures(currents, r, c1, c2):
+    figures = {
+        "idle_current_na": currents[IDLE_LEVELS[0]] * 1e9,
+        "droop_mv_per_ms": droop_mv_per_ms(currents[IDLE_LEVELS[0]], c1, c2),
+        "droop_window_mv_per_ms": max(droop_mv_per_ms(current, c1, c2) for current in currents.values()),
+        "filter_r_kohm": r / 1e3,
+        "filter_c1_pf": c1 * 1e12,
+        "filter_c2_pf": c2 * 1e12,
+    }
+    for kvco in KVCO_RANGE:
+        transfer = loop.jitter_transfer(r, c1, c2, kvco)
+        tag = f"kvco{kvco / 1e6:.0f}"
+        figures[f"jtf_bandwidth_mhz_{tag}"] = transfer.bandwidth_hz / 1e6
+        figures[f"jtf_peaking_db_{tag}"] = transfer.peaking_db
+        figures[f"phase_margin_deg_{tag}"] = transfer.margin_deg
+    return figures
+
+
+def droop(env, folder):
+    run_deck(folder, "idle", idle_deck(env), [IDLE_FILE])
+    currents = read_idle(Path(folder) / IDLE_FILE)
+    r, c1, c2 = loop.filter_values(env, folder)
+    return droop_figures(currents, r, c1, c2)
+
+
+# ------------------------------------------------------------------------------
+# Park path: settling from an empty filter and on-resistance
+# ------------------------------------------------------------------------------
+
+def band_lines(code):
+    return "\n".join(f"Rb{k}    b{k}     {'vlogic' if (code >> k) & 1 else '0'} 1" for k in range(4))
+
+
+def park_deck(env):
+    """Power-up with the filter empty: en and park rise together, the pump stays off."""
+    rise = f"pwl(0 0 {PARK_START:.4e} 0 {PARK_START + PARK_EDGE:.4e} {{vdd}})"
+    return preamble(env, "* park settling from an empty filter") + supply(0) + f"""
+* outputs of the logic at power-up
+Vctl   ctl    0 {rise}
+Ren    en     ctl 1
+Rpark  park   ctl 1
+Rcpen  cp_en  0 1
+Rsel   sel    0 1
+Rfup   fll_up 0 1
+Rfdn   fll_dn 0 1
+{band_lines(PARK_BAND)}
+{loop.VCTRL_BLOCKS}
+.ic v(vctrl)=0 v(xlf.mid)=0
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vctrl) v(xlf.mid) v(vpark)
+tran 1n {PARK_STOP:.4e} 0 {PARK_STEP:g}
+wrdata {PARK_FILE} v(vctrl) v(xlf.mid) v(vpark)
+.endc
+.end
+"""
+
+
+def probe_deck(env, levels):
+    """vctrl held either side of vpark with the park path on."""
+    runs = []
+    for index, level in enumerate(levels):
+        if index:
+            runs.append(f"alter @vhold[dc] = {level:.5f}")
+        runs += ["op", "let current = i(vhold)", "let across = v(vctrl) - v(vpark)"]
+    gather = "\n".join(f"let currents[{k}] = op{k + 1}.current\nlet across[{k}] = op{k + 1}.across"
+                       for k in range(len(levels)))
+    return preamble(env, "* park path on-resistance") + supply(0) + f"""
+* outputs of the logic in the band search
+Ren    en     vlogic 1
+Rpark  park   vlogic 1
+Rcpen  cp_en  0 1
+Rsel   sel    0 1
+Rfup   fll_up 0 1
+Rfdn   fll_dn 0 1
+{band_lines(PARK_BAND)}
+Vhold  vctrl  0 {levels[0]:.5f}
+{loop.VCTRL_BLOCKS}
+.control
+set wr_singlescale
+set wr_vecnames
+{chr(10).join(runs)}
+setplot new
+let point = vector({len(levels)})
+let currents = vector({len(levels)})
+let across = vector({len(levels)})
+{gather}
+setscale point
+wrdata {PROBE_FILE} currents across
+.endc
+.end
+"""
+
+
+def settle_time(time, value, target, tolerance, start):
+    """Time after start from which value stays within tolerance of target."""
+    error = np.abs(np.asarray(value, dtype=float) - target)
+    after = np.asarray(time, dtype=float) >= start
+    outside = np.nonzero(after & (error > tolerance))[0]
+    if outside.size == 0:
+        return 0.0
+    if outside[-1] == len(time) - 1:
+        raise DroopError(f"vctrl is still {error[-1] * 1e3:.3g} mV from vpark at the end of the run")
+    return float(time[outside[-1] + 1] - start)
+
+
+def park_figures(table):
+    time = column(table, "time")
+    vctrl, c1_top, vpark = column(table, "v(vctrl)"), column(table, "v(xlf.mid)"), column(table, "v(vpark)")
+    if time[-1] < PARK_STOP * 0.999:
+        raise DroopError(f"the park run ends at {time[-1]:g} s, not {PARK_STOP:g} s")
+    final = float(np.mean(vpark[time >= time[-1] - PARK_FINAL]))
+    return {
+        "vpark_v": final,
+        "settle_us": settle_time(time, vctrl, final, PARK_TOLERANCE, PARK_START) * 1e6,
+        "vctrl_error_mv": float(np.interp(PARK_START + PARK_CHECK, time, vctrl) - final) * 1e3,
+        "c1_error_mv": float(np.interp(PARK_START + PARK_CHECK, time, c1_top) - final) * 1e3,
+    }
+
+
+def on_resistance(table):
+    """Resistance from vctrl to vpark with the park switches on, from two held levels."""
+    currents, across = column(table, "currents"), column(table, "across")
+    if currents.size != 2:
+        raise DroopError(f"{currents.size} probe points, not two")
+    change = currents[1] - currents[0]
+    if change == 0:
+        raise DroopError("the probe current did not change")
+    ohms = -(across[1] - across[0]) / change
+    if not ohms > 0:
+        raise DroopError(f"the park path reads {ohms:.4g} ohm")
+    return float(ohms)
+
+
+def park(env, folder):
+    folder = Path(folder)
+    run_deck(folder, "park", park_deck(env), [PARK_FILE])
+    figures = park_figures(read_wrdata(folder / PARK_FILE))
+    levels = (figures["vpark_v"] - PARK_PROBE, figures["vpark_v"] + PARK_PROBE)
+    run_deck(folder, "park_probe", probe_deck(env, levels), [PROBE_FILE])
+    figures["park_ohms"] = on_resistance(read_wrdata(folder / PROBE_FILE))
+    return figures
+
+
+# ------------------------------------------------------------------------------
+# Command bench
+# ------------------------------------------------------------------------------
+
+MODES = {"droop": droop, "park": park}
+
+
+def main(argv):
+    if len(argv) > 2 or (len(argv) == 2 and argv[1] not in MODES):
+        raise SimulationError(f"usage: droop.py [{'|'.join(MODES)}]")
+    measure = MODES[argv[1] if len(argv) == 2 else "droop"]
+    env = environment()
+    started = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures = measure(env, Path(env["SIGNOFF_DIR"]))
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_seconds"] = (used.ru_utime - started.ru_utime) + (used.ru_stime - started.ru_stime)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except (SimulationError, WaveError, ValueError) as error:
+        print(f"droop: {error}", file=sys.stderr)
+        sys.exit(1)
