@@ -9,7 +9,7 @@
 * ------------------------------------------------------------------------------
 XMEIn   enb    en     vss    vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ enable inverter
 XMEIp   enb    en     vdd    vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ enable inverter
-XMPASS  vbn    en     vbl    vss  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ lvt, as in the VCO, so vbn passes at ss_cold
+XMPASS  vbn    en     vbl    vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ no DC load, so vbn passes below threshold at ss_cold
 XMOFF   vbl    enb    vss    vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ holds every tail off while en is low
 
 * ------------------------------------------------------------------------------
@@ -37,8 +37,8 @@ XMDS6   dn1    rdyb   vdd    vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15   
 * width, 4 in the mirror), so fb settles about n kT/q ln 24 above vbn (124 mV
 * at 27 C). That offset grows with temperature as fast as vbn falls, and every
 * threshold below is a resistor ratio of fb.
-XMR1    xo     vbn    so     vss  sky130_fd_pr__nfet_01v8_lvt  w=48    l=1     nf=12 ad=13.92  as=13.92  pd=102.96 ps=102.96 $ vbn side, six times XMR2
-XMR2    d2     fb     so     vss  sky130_fd_pr__nfet_01v8_lvt  w=8     l=1     nf=2  ad=2.32   as=2.32   pd=17.16  ps=17.16  $ feedback side
+XMR1    xo     vbn    so     vss  sky130_fd_pr__nfet_01v8      w=48    l=1     nf=12 ad=13.92  as=13.92  pd=102.96 ps=102.96 $ vbn side, six times XMR2
+XMR2    d2     fb     so     vss  sky130_fd_pr__nfet_01v8      w=8     l=1     nf=2  ad=2.32   as=2.32   pd=17.16  ps=17.16  $ feedback side
 XMRT    so     vbl    vss    vss  sky130_fd_pr__nfet_01v8      w=0.84  l=4           ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ about 2 uA, enough to slew XCC within the output hold
 XMRD    d2     d2     vdd    vdd  sky130_fd_pr__pfet_01v8      w=12    l=3     nf=4  ad=3.48   as=3.48   pd=26.32  ps=26.32  $ four times XMRC, so XMR2 carries four times XMR1
 XMRC    xo     d2     vdd    vdd  sky130_fd_pr__pfet_01v8      w=3     l=3           ad=0.87   as=0.87   pd=6.58   ps=6.58   $ 9 um2 because its error adds straight to fb
@@ -64,7 +64,7 @@ XRI     vi     fb     vss         sky130_fd_pr__res_high_po    w=0.5   l=1780.4 
 * ------------------------------------------------------------------------------
 * Low comparator
 * ------------------------------------------------------------------------------
-XMLP1   dl     vctrl  sl     vss  sky130_fd_pr__nfet_01v8_lvt  w=2     l=3           ad=0.58   as=0.58   pd=4.58   ps=4.58   $ lvt leaves the tail some Vds at 0.6 V, 6 um2 for matching
+XMLP1   dl     vctrl  sl     vss  sky130_fd_pr__nfet_01v8_lvt  w=2     l=3           ad=0.58   as=0.58   pd=4.58   ps=4.58   $ lvt leaves the tail 65 mV at 0.6 V at ss_cold (a standard pair 14 mV), 6 um2 for matching
 XMLP2   xl     rl     sl     vss  sky130_fd_pr__nfet_01v8_lvt  w=2     l=3           ad=0.58   as=0.58   pd=4.58   ps=4.58   $ matched to XMLP1
 XMLT    sl     vbl    vss    vss  sky130_fd_pr__nfet_01v8      w=0.42  l=4           ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ about 1 uA
 XMLD    dl     dl     vdd    vdd  sky130_fd_pr__pfet_01v8      w=3     l=3           ad=0.87   as=0.87   pd=6.58   ps=6.58   $ 9 um2, its error refers to the input almost one for one in weak inversion
@@ -126,9 +126,9 @@ XMHI4   vhigh  vhighb vdd    vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15   
 
 * Threshold switches, ha while vhigh is low and hr while it is high. Neither
 * half of a gate conducts well at 1.1 V at ss_cold, so both halves are kept.
-XMHAN   rh     vhighb ha     vss  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15        ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMHAN   rh     vhighb ha     vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15        ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 XMHAP   rh     vhigh  ha     vdd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.15        ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMHBN   rh     vhigh  hr     vss  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15        ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMHBN   rh     vhigh  hr     vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15        ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 XMHBP   rh     vhighb hr     vdd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.15        ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 
 * ------------------------------------------------------------------------------

@@ -28,8 +28,8 @@ FIRST_HOLD    = 4e-6
 HOLD          = 3e-6
 SETTLE        = 1e-6           # start of each hold left out of the current
 MAX_STEP      = 50e-9
-SOURCE_OHMS   = 4e3            # loop filter R
-SOURCE_FARADS = 2e-12          # loop filter C2
+SOURCE_OHMS   = 2.4e3          # loop filter R
+SOURCE_FARADS = 3.3e-12        # loop filter C2
 LOGIC_FARADS  = 2e-15          # one logic input
 CAP_HZ        = 1e6
 
@@ -224,7 +224,7 @@ def analyse(folder, plan, vdd):
     wake = (time >= WAKE_AT) & (time <= FIRST_HOLD)
     wake_outputs = max(np.max(column(table, "v(vloww)")[wake]), np.max(column(table, "v(vhighw)")[wake]))
 
-    # the lag behind a fast ramp through 4 kohm and 2 pF is left out with each span's start
+    # the lag behind a fast ramp through the filter's R and C2 is left out with each span's start
     slow = np.zeros(time.shape, dtype=bool)
     for start, end in plan.slow:
         slow |= (time >= start + SETTLE) & (time <= end)
