@@ -22,6 +22,7 @@ LEVEL_MATCH   = 1e-4               # V, held level read back from the run
 KVCO_RANGE    = (150e6, 200e6)     # Hz/V on the band that holds 625 MHz
 
 PARK_BAND     = 8
+PARK_STARTS   = {"up": 0.0, "down": 1.2}   # V on vctrl and C1: after idle with en low, and pinned high
 PARK_START    = 20e-9              # en and park rise here
 PARK_EDGE     = 1e-9
 PARK_STOP     = 1.5e-6
@@ -32,7 +33,7 @@ PARK_FINAL    = 0.2e-6             # end of the run that gives vpark's final lev
 PARK_PROBE    = 5e-3               # V either side of vpark for the on-resistance
 
 IDLE_FILE     = "idle.txt"
-PARK_FILE     = "park.txt"
+PARK_FILE     = "park_{}.txt"
 PROBE_FILE    = "park_probe.txt"
 
 
@@ -132,10 +133,10 @@ def band_lines(code):
     return "\n".join(f"Rb{k}    b{k}     {'vlogic' if (code >> k) & 1 else '0'} 1" for k in range(4))
 
 
-def park_deck(env):
-    """Power-up with the filter empty: en and park rise together, the pump stays off."""
+def park_deck(env, start_v, output):
+    """Power-up with vctrl and C1 at start_v: en and park rise together, the pump stays off."""
     rise = f"pwl(0 0 {PARK_START:.4e} 0 {PARK_START + PARK_EDGE:.4e} {{vdd}})"
-    return preamble(env, "* park settling from an empty filter") + supply(0) + f"""
+    return preamble(env, f"* park settling from {start_v:g} V") + supply(0) + f"""
 * outputs of the logic at power-up
 Vctl   ctl    0 {rise}
 Ren    en     ctl 1
@@ -146,13 +147,13 @@ Rfup   fll_up 0 1
 Rfdn   fll_dn 0 1
 {band_lines(PARK_BAND)}
 {loop.VCTRL_BLOCKS}
-.ic v(vctrl)=0 v(xlf.mid)=0
+.ic v(vctrl)={start_v:g} v(xlf.mid)={start_v:g}
 .control
 set wr_singlescale
 set wr_vecnames
 save v(vctrl) v(xlf.mid) v(vpark)
 tran 1n {PARK_STOP:.4e} 0 {PARK_STEP:g}
-wrdata {PARK_FILE} v(vctrl) v(xlf.mid) v(vpark)
+wrdata {output} v(vctrl) v(xlf.mid) v(vpark)
 .endc
 .end
 """
@@ -206,17 +207,17 @@ def settle_time(time, value, target, tolerance, start):
     return float(time[outside[-1] + 1] - start)
 
 
-def park_figures(table):
+def park_figures(table, prefix=""):
     time = column(table, "time")
     vctrl, c1_top, vpark = column(table, "v(vctrl)"), column(table, "v(xlf.mid)"), column(table, "v(vpark)")
     if time[-1] < PARK_STOP * 0.999:
         raise DroopError(f"the park run ends at {time[-1]:g} s, not {PARK_STOP:g} s")
     final = float(np.mean(vpark[time >= time[-1] - PARK_FINAL]))
     return {
-        "vpark_v": final,
-        "settle_us": settle_time(time, vctrl, final, PARK_TOLERANCE, PARK_START) * 1e6,
-        "vctrl_error_mv": float(np.interp(PARK_START + PARK_CHECK, time, vctrl) - final) * 1e3,
-        "c1_error_mv": float(np.interp(PARK_START + PARK_CHECK, time, c1_top) - final) * 1e3,
+        f"{prefix}vpark_v": final,
+        f"{prefix}settle_us": settle_time(time, vctrl, final, PARK_TOLERANCE, PARK_START) * 1e6,
+        f"{prefix}vctrl_error_mv": float(np.interp(PARK_START + PARK_CHECK, time, vctrl) - final) * 1e3,
+        f"{prefix}c1_error_mv": float(np.interp(PARK_START + PARK_CHECK, time, c1_top) - final) * 1e3,
     }
 
 
@@ -236,9 +237,13 @@ def on_resistance(table):
 
 def park(env, folder):
     folder = Path(folder)
-    run_deck(folder, "park", park_deck(env), [PARK_FILE])
-    figures = park_figures(read_wrdata(folder / PARK_FILE))
-    levels = (figures["vpark_v"] - PARK_PROBE, figures["vpark_v"] + PARK_PROBE)
+    figures = {}
+    for name, start_v in PARK_STARTS.items():
+        output = PARK_FILE.format(name)
+        run_deck(folder, f"park_{name}", park_deck(env, start_v, output), [output])
+        figures |= park_figures(read_wrdata(folder / output), f"{name}_")
+    vpark = figures["up_vpark_v"]
+    levels = (vpark - PARK_PROBE, vpark + PARK_PROBE)
     run_deck(folder, "park_probe", probe_deck(env, levels), [PROBE_FILE])
     figures["park_ohms"] = on_resistance(read_wrdata(folder / PROBE_FILE))
     return figures

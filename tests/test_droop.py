@@ -107,6 +107,13 @@ def test_park_settling_of_a_known_exponential():
     assert droop.park_figures(park_table(tau=200e-9))["settle_us"] == pytest.approx(0.2 * np.log(400), abs=1e-3)
 
 
+def test_park_settling_from_above():
+    table = park_table(tau=100e-9)
+    table["v(vctrl)"] = 1.2 - 0.5 * table["v(vctrl)"]
+    # 1.2 V down to 0.8 V within 2 mV takes ln(200) time constants
+    assert droop.park_figures(table)["settle_us"] == pytest.approx(0.1 * np.log(200), abs=1e-3)
+
+
 def test_park_that_never_settles_or_stops_early_fails():
     with pytest.raises(WaveError):
         droop.park_figures(park_table(tau=1e-6))
@@ -133,6 +140,18 @@ def test_on_resistance_of_the_wrong_sign_or_shape_fails():
         droop.on_resistance({"currents": np.array([1e-5, 1e-5]), "across": np.array([-5e-3, 5e-3])})
     with pytest.raises(WaveError):
         droop.on_resistance({"currents": np.array([1e-5]), "across": np.array([-5e-3])})
+
+
+def test_park_deck_starts_from_its_level():
+    text = droop.park_deck(ENV, 1.2, "park_down.txt")
+    assert ".ic v(vctrl)=1.2 v(xlf.mid)=1.2" in text
+    assert "wrdata park_down.txt v(vctrl) v(xlf.mid) v(vpark)" in text
+    assert "Ren    en     ctl 1" in text and "Rpark  park   ctl 1" in text and "Rcpen  cp_en  0 1" in text
+
+
+def test_park_figures_carry_their_direction():
+    figures = droop.park_figures(park_table(), "down_")
+    assert sorted(figures) == ["down_c1_error_mv", "down_settle_us", "down_vctrl_error_mv", "down_vpark_v"]
 
 
 def test_probe_deck_turns_the_park_path_on():
