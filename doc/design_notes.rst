@@ -810,6 +810,19 @@ drawn as one device. The cell's matched devices are single wide devices with
 nf. The other cells still use m= in places, so their mismatch runs overstate
 the spread there.
 
+9.7 lvt devices kept only for headroom
+--------------------------------------
+
+The vbn pass gate, the reference pair and the n halves of the vhigh threshold
+switches were lvt for headroom alone. They are now standard devices. The vbn
+pass gate carries no DC current, so vbn passes below threshold, and the
+reference tail keeps 278 to 377 mV of Vds. Every threshold moved up by about
+0.6 %, because a standard pair sets fb a little higher above vbn, and every
+vwin row still holds at the four locked corners. A standard low comparator
+pair also passed the rows, but at vctrl = 0.6 V and ss_cold its tail kept
+14.5 mV of Vds and 91 nA of its 1 uA, so that pair stays lvt (65 mV and
+361 nA).
+
 10 Training logic
 =================
 
@@ -992,3 +1005,86 @@ curve adds about 530 ppm at tt. At ss_cold, where the preload error is only
 84 ppm, the lane ends at 0.015 UI. The cure is in the characterisation
 (settle each curve plateau from a steady ring) and is listed in
 signoff/pending (model_vco_points).
+
+13 Loop filter and idle
+=======================
+
+13.1 lvt park switch drained vctrl in idle
+------------------------------------------
+
+The park switch was one nfet_01v8_lvt of 40 um in 5 um fingers at L = 0.15 um.
+With the bias off, park low and vctrl held at 0.85 V it leaked 8.5 nA at ff,
+105 C and 1.71 V, and the bench droop read 89 mV/ms on the 90 pF of that
+corner (27 mV/ms at tt and 105 C, 7.8 mV/ms at ss_hot). The same device drawn
+as one 40 um finger leaks 32 nA, because the kit's models are binned by finger
+width. Both park switches are now standard-threshold devices in 10 um fingers,
+which leak 5 pA/um at ff and 105 C. Fingers under 7 um leak about ten times as
+much per micron in the kit's models, so the finger width is part of the design.
+
+13.2 Filter for Kvco of 150 to 200 MHz/V
+----------------------------------------
+
+R is 2.4 kohm of res_high_po, C1 166 pF (105 units of 28 um by 28 um) and C2
+3.3 pF of cap_mim_m3_1. The values at each corner are fitted to the filter's
+admittance by the droop bench, and the jitter transfer is computed from them
+with L(s) = 2 Kpd Kvco Z(s)/s and Kpd = 50 uA/UI. The results are listed in the
+table below, at 150 MHz/V (first three figures) and 200 MHz/V (last three), from
+the schematic values and the linear loop, not from the model.
+
+=================  ======  ======  =====  ======  ======  ======  ======  ======  ======
+Corner             R,      C1,     C2,    BW,     Peak,   PM,     BW,     Peak,   PM,
+                   kohm    pF      pF     MHz     dB      deg     MHz     dB      deg
+=================  ======  ======  =====  ======  ======  ======  ======  ======  ======
+tt                 2.399   166.4   3.37   7.81    0.51    70.7    10.72   0.41    67.4
+ss_hot             2.823   186.8   3.78   9.53    0.37    65.3    12.57   0.39    60.6
+ss_cold            2.637   186.8   3.77   8.85    0.41    67.2    11.86   0.34    62.9
+ff_cold            2.012   147.1   2.99   6.24    0.73    73.6    8.54    0.59    72.2
+ff, 105 C, 1.71 V  2.154   147.1   2.99   6.75    0.66    73.1    9.29    0.53    71.1
+=================  ======  ======  =====  ======  ======  ======  ======  ======  ======
+
+Over the four locked corners the bandwidth spans 6.24 to 12.57 MHz, the
+peaking is at most 0.73 dB and the phase margin is 60.6 to 73.6 degrees.
+These figures leave out the pump's delay, and the rows jtf_bandwidth and
+jtf_peaking are judged on the model.
+
+13.3 Park switch on C1 let the park buffer ring
+-----------------------------------------------
+
+With one 80 um standard switch from C1 to vpark, C1 charged through about
+160 ohm, and the bias cell's park buffer, which then drove 166 pF almost
+directly, rang for 1.1 to 1.9 us before vctrl stayed within 2 mV. With the
+same switch on vctrl, C1 charged through R and took 0.7 to 1.8 us. The filter
+now has a switch on each node. XMPK1 holds vctrl and XMPK2 (1.4 kohm at
+ss_cold) charges C1 beside R, and vctrl settles within 2 mV in 0.55 us at
+ss_cold from an empty filter.
+
+13.4 Standard switch weak above vpark
+-------------------------------------
+
+With vctrl above vpark the source of the switch is vpark, so a standard
+device keeps only about 0.86 V of Vgs at ss_cold and carries 2.5 to 5 uA/um. A
+20 um XMPK1 with an ideal vpark took 2.7 us to bring vctrl from 1.3 V to
+within 10 mV at ss_cold. XMPK1 is now 80 um (0.17 kohm at ss_cold, 0.4 nA off
+at ff and 105 C), which takes 1.1 us there. An lvt switch at L = 0.25 um leaks
+a thirteenth of one at L = 0.15 um in 10 um fingers, but was no faster with the
+real bias (13.5).
+
+13.5 Park from above vpark limited by the park buffer
+------------------------------------------------------
+
+The park buffer in the bias cell sources current through its PMOS output but
+sinks only its unit current. From vctrl and C1 at 1.2 V the filter holds vpark
+near 0.87 V for the first 0.4 us at ss_cold, and vctrl comes within 2 mV of the
+final vpark after 1.65 us (the previous filter, 100 pF behind 4 kohm, took
+0.62 us). The old lvt switch on the new filter takes 1.25 us there, so the
+limit is the filter's 75 pC against the buffer's sink, not the switch. A
+stronger sink in the park buffer is needed for a park from the top of the
+range within the 1 us of power-up, and this stays open.
+
+13.6 Pump leakage is now the largest idle current
+-------------------------------------------------
+
+At ff, 105 C and 1.71 V the disabled pump pushes 0.40 nA into vctrl and the
+two park switches take 0.45 nA out, so the bench reads -0.05 nA (0.36 mV/ms).
+The switches alone would give 3.0 mV/ms and the pump alone 2.6 mV/ms, both
+inside the 10 mV/ms budget.

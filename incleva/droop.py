@@ -17,24 +17,24 @@ from incleva.waves import WaveError, column, read_wrdata
 # Constants
 # ------------------------------------------------------------------------------
 
-IDLE_LEVELS   = (0.85, 0.6, 1.1)   # V, park level first, then the window ends
-LEVEL_MATCH   = 1e-4               # V, held level read back from the run
-KVCO_RANGE    = (150e6, 200e6)     # Hz/V on the band that holds 625 MHz
+IDLE_LEVELS    = (0.85, 0.6, 1.1)   # V, park level first, then the window ends
+LEVEL_MATCH    = 1e-4               # V, held level read back from the run
+KVCO_RANGE     = (150e6, 200e6)     # Hz/V on the band that holds 625 MHz
 
-PARK_BAND     = 8
-PARK_STARTS   = {"up": 0.0, "down": 1.2}   # V on vctrl and C1: after idle with en low, and pinned high
-PARK_START    = 20e-9              # en and park rise here
-PARK_EDGE     = 1e-9
-PARK_STOP     = 3.0e-6
-PARK_STEP     = 200e-12           # eight points a ring period; no limit moved the settling by 0.3 ns
-PARK_TOLERANCE = 2e-3              # V, an eighth of a band-search count at 200 MHz/V
-PARK_CHECK    = 1.2e-6             # power-up and the first search step's settling
-PARK_FINAL    = 0.2e-6             # end of the run that gives vpark's final level
-PARK_PROBE    = 5e-3               # V either side of vpark for the on-resistance
+PARK_BAND      = 8
+PARK_STARTS    = {"up": 0.0, "down": 1.2}   # V on vctrl and C1: discharged while off, pinned at the top
+PARK_START     = 20e-9              # en and park rise here
+PARK_EDGE      = 1e-9
+PARK_STOP      = 3.0e-6
+PARK_STEP      = 200e-12            # eight points a ring period; no limit moved the settling by 0.3 ns
+PARK_TOLERANCE = 2e-3               # V, a sixth of a band-search count at 200 MHz/V
+PARK_CHECK     = 1.2e-6             # power-up and the first search step's settling
+PARK_FINAL     = 0.2e-6             # end of the run that gives vpark's final level
+PARK_PROBE     = 5e-3               # V either side of vpark for the on-resistance
 
-IDLE_FILE     = "idle.txt"
-PARK_FILE     = "park_{}.txt"
-PROBE_FILE    = "park_probe.txt"
+IDLE_FILE      = "idle.txt"
+PARK_FILE      = "park_{}.txt"
+PROBE_FILE     = "park_probe.txt"
 
 
 class DroopError(WaveError):

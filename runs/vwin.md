@@ -8,7 +8,8 @@ own cpu_seconds (the ngspice runs below the command), on a machine shared with o
 ## 1 Bench
 
 The bench is one ngspice deck, written by incleva/vwin.py on one supply with the real bias cell. vctrl is driven
-through 4 kohm and 2 pF, standing for the loop filter's R and C2, from 0.85 V down to 0.5 V, up to 1.2 V and back
+through 2.4 kohm and 3.3 pF, standing for the loop filter's R and C2 (4 kohm and 2 pF in sections 2 to 6, before the
+filter was re-sized), from 0.85 V down to 0.5 V, up to 1.2 V and back
 to 0.85 V. Each threshold span (0.55 to 0.67 V and 1.02 to 1.18 V) is crossed both ways at 2 mV/us and the rest at
 50 mV/us, with a 3 us hold at 0.5, 1.2 and 0.85 V. Each output is read at vdd/2 and vctrl is read at the cell's pin.
 The same deck holds a second monitor with en low and a third whose en and bias start 0.5 us into the run, and an AC
@@ -158,3 +159,61 @@ CI record without vwin (runs/ci_run_2.md, commit d98e79f, an otherwise idle mach
 
 The rows lane_prbs_tt, lane_prbs, lane_bits, eye_height, eye_width and energy are met. model_eye gives no value, as
 before (no model yet), so the command exits 1. The lane deck neither saves nor checks vlow and vhigh.
+
+## 7 Standard devices where lvt gave only headroom
+
+Command: `signoff sim signoff/incleva.toml vwin --corner C -j 1 --out build/sim/vwin_C` in the worktree at commit
+b72a194, one corner after another, and `--corner ff_cold --at temp=105 --at vdd=1.71` for the fast process when hot.
+The vbn pass gate (XMPASS), the reference pair (XMR1, XMR2) and the n halves of the vhigh threshold switches (XMHAN,
+XMHBN) are nfet_01v8 there. The bench source is the new filter's 2.4 kohm and 3.3 pF, which changes only the lag
+behind the fast ramps. The figures are given in the table below, beside section 2 (all lvt, 4 kohm and 2 pF).
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | ff, 105 C, 1.71 V |
+|---|---|---|---|---|---|
+| low_assert_v | 0.6041 (0.5997) | 0.6008 (0.5945) | 0.6046 (0.6013) | 0.6084 (0.6055) | 0.5994 |
+| low_release_v | 0.6174 | 0.6143 | 0.6179 | 0.6216 | 0.6124 |
+| high_assert_v | 1.1053 (1.0961) | 1.1063 (1.0934) | 1.1143 (1.1074) | 1.1067 (1.1007) | 1.1043 |
+| high_release_v | 1.0920 | 1.0922 | 1.1001 | 1.0941 | 1.0906 |
+| low_hysteresis_mv | 13.28 | 13.45 | 13.29 | 13.16 | 13.02 |
+| high_hysteresis_mv | 13.25 | 14.06 | 14.19 | 12.52 | 13.64 |
+| supply_ua | 6.76 | 5.20 | 5.76 | 8.92 | 7.61 |
+| supply_off_na | 0.654 | 5.73 | 0.0952 | 0.174 | 131.6 |
+| off_output_v | 5.6e-07 | 7.4e-06 | 5.8e-09 | 5.6e-08 | 1.1e-04 |
+| wake_output_v | 1.8e-05 | 3.1e-05 | 1.4e-05 | 2.0e-05 | 1.4e-04 |
+| vctrl_cap_ff | 32.7 | 32.7 | 30.8 | 32.6 | 34.4 |
+| vctrl_kick_mv | 0.095 | 0.079 | 0.096 | 0.136 | 0.088 |
+| cpu_seconds | 15.2 | 14.4 | 13.9 | 14.9 | 15.2 |
+
+Every vwin row is met at the four locked corners. Every threshold moved up by about 0.6 %, because the standard
+reference pair sets fb a little higher above vbn than the lvt pair did. vhigh now asserts 4 to 14 mV above 1.1 V,
+and the least margin to a row is 10.7 mV (vwin_high at ss_cold, against 17.6 mV before).
+
+A first attempt also made the low comparator's input pair standard (runs build/sim/vwin_C_std at the same point).
+Its rows held too (vlow 0.6001 to 0.6076 V, hysteresis 13.2 to 16.2 mV), but an operating point of the bench's
+ss_cold deck with vctrl held at 0.6 V left the comparator's tail XMLT 14.5 mV of Vds and 91 nA of its 1 uA, so the
+comparator ran on a tenth of its current at the bottom of the window. With the lvt pair the same point gives 65 mV and
+361 nA, and at the other corners 80 to 152 mV. The low pair therefore stays lvt. The reference tail XMRT keeps 278 to
+377 mV of Vds (Vdsat 204 to 305 mV) with the standard pair at the four corners and at ff and tt, 105 C, 1.71 V.
+
+The crossed corners were run with `signoff sim corners/crossed.toml vwin --corner C --at temp=T --at vdd=V -j 1 --out
+build/sim/crossed/vwin_C` at the same commit (not through tools/crossed.sh, which runs with -j 2, so
+runs/crossed/vwin_*.txt still hold the lvt design). The four corners whose passives are set against the transistors
+still miss vwin_high, as in section 3. The results are given in the table below, with section 3's figure in brackets.
+
+| Corner | low assert, V | high assert, V | low hyst., mV | high hyst., mV | CPU, s |
+|---|---|---|---|---|---|
+| ss_cold_highv | 0.6117 | 1.1140 | 13.6 | 13.0 | 13.0 |
+| ff_hot_lowv | 0.5994 | 1.1043 | 13.0 | 13.6 | 14.9 |
+| tt_cold_lowv | 0.6022 | 1.1088 | 13.1 | 13.6 | 20.9 |
+| tt_cold | 0.6063 | 1.1098 | 13.2 | 13.2 | 16.0 |
+| tt_cold_highv | 0.6101 | 1.1104 | 13.4 | 12.8 | 17.2 |
+| tt_hot_lowv | 0.6002 | 1.1051 | 13.3 | 13.8 | 19.7 |
+| tt_hot | 0.6052 | 1.1080 | 13.3 | 13.4 | 18.2 |
+| tt_hot_highv | 0.6102 | 1.1106 | 13.4 | 13.0 | 20.1 |
+| ss_cold_rclow | 0.6244 | 1.1553 (1.1487) | 13.5 | 15.0 | 20.3 |
+| ss_hot_rclow | 0.6252 | 1.1571 (1.1445) | 13.9 | 14.9 | 15.0 |
+| ff_hot_rchigh | 0.5753 (0.5694) | 1.0543 (1.0421) | 12.7 | 12.7 | 20.2 |
+| ff_cold_rchigh | 0.5879 | 1.0637 (1.0575) | 12.8 | 11.7 | 19.0 |
+
+vlow at ff_hot_rchigh is now inside vwin_low by 0.3 mV. vhigh moved 6 to 13 mV further out at the two low-resistance
+corners and 6 to 12 mV back in at the two high-resistance corners.
