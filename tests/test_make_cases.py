@@ -29,8 +29,7 @@ def synthetic(folder, corner="tt", step=STEP):
     for band in range(16):
         park = BASE_HZ * step ** band
         lines.append(f"vco {band} 0.85 {park:.10g}")
-        if band in (7, 8, 9):
-            lines += [f"vco {band} 0.6 {park * 0.955:.10g}", f"vco {band} 1.1 {park * 1.045:.10g}"]
+        lines += [f"vco {band} 0.6 {park * 0.955:.10g}", f"vco {band} 1.1 {park * 1.045:.10g}"]
     path = Path(folder) / f"{corner}.params"
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -79,6 +78,20 @@ def test_end_cases_expect_lock_inside_a_step_and_no_band_beyond(written):
     assert fields(out / "end_bottom_0p8.case")["expect"] == "lock"
     assert fields(out / "end_top_1p1.case")["expect"] == "no_band"
     assert fields(out / "end_bottom_1p1.case")["expect"] == "no_band"
+
+
+def test_beyond_cases_lie_past_the_window_ends(written):
+    out, _ = written
+    assert park(out / "end_top_beyond.params", 15) * 1.045 * STEP ** 0.3 == pytest.approx(625e6, rel=1e-9)
+    assert park(out / "end_bottom_beyond.params", 0) * 0.955 / STEP ** 0.3 == pytest.approx(625e6, rel=1e-9)
+    assert fields(out / "end_top_beyond.case")["expect"] == "no_band"
+    assert fields(out / "end_bottom_beyond.case")["expect"] == "no_band"
+
+
+def test_end_band_without_its_window_point_fails(tmp_path):
+    records = [("vco", ["15", "0.85", "6e8"])]
+    with pytest.raises(CaseError, match="no 1.1 V point for band 15"):
+        make_cases.window_end(records, 15, 1.1)
 
 
 def test_far_case_puts_the_top_band_three_steps_below(written):
@@ -162,7 +175,7 @@ def test_list_names_every_case_once(written):
     listed = [line for line in (out / make_cases.LIST_NAME).read_text().splitlines()
               if line and not line.startswith("#")]
     assert listed == names
-    assert len(set(listed)) == len(listed) == 24
+    assert len(set(listed)) == len(listed) == 26
     assert sorted(listed) == sorted(path.name for path in out.glob("*.case"))
     for name in listed:
         assert (out / fields(out / name)["params"]).is_file()
@@ -222,4 +235,4 @@ def test_committed_cases_are_what_the_generator_writes(tmp_path):
     committed = ROOT / "tests" / "cases"
     for path in tmp_path.iterdir():
         assert filecmp.cmp(path, committed / path.name, shallow=False), f"{path.name} is out of date"
-    assert len(names) == 24
+    assert len(names) == 26

@@ -44,6 +44,8 @@ RIPPLE_US = 40          # three 1024-cycle lock counts
 GAP_SCALE = (0.9, 1.1)  # bands 0 to 7, and 8 to 15
 WEAK_LEGS = 0.01
 END_STEPS = (0.6, 0.8, 1.1)
+BEYOND_STEPS = 0.3      # past the end band's frequency at the window's end
+WINDOW_V = (0.6, 1.1)
 FAR_STEPS = 3.0
 
 
@@ -122,6 +124,25 @@ def end_scale(table, end, steps):
     if end == "bottom":
         step = table[1] / table[0]
         return TARGET_HZ * step ** steps / table[0]
+    raise CaseError(f"no end {end}")
+
+
+def window_end(records, band, vctrl, source="parameters"):
+    """Frequency of one band at one end of vwin's window, from its own record."""
+    for key, words in records:
+        if key == "vco" and int(words[0]) == band and abs(float(words[1]) - vctrl) < 1e-3:
+            return float(words[2])
+    raise CaseError(f"{source}: no {vctrl:g} V point for band {band}")
+
+
+def beyond_scale(table, records, end, steps):
+    """VCO scale that puts 625 MHz the given number of band steps past what an end band reaches inside the window."""
+    if end == "top":
+        step = table[BANDS - 1] / table[BANDS - 2]
+        return TARGET_HZ / (window_end(records, BANDS - 1, WINDOW_V[1]) * step ** steps)
+    if end == "bottom":
+        step = table[1] / table[0]
+        return TARGET_HZ * step ** steps / window_end(records, 0, WINDOW_V[0])
     raise CaseError(f"no end {end}")
 
 
@@ -217,6 +238,20 @@ def make_cases(sources, folder, stand_ins=()):
                 [f"The target {steps:g} step {side} band {band}: "
                  + ("the end band's FLL must lock with no sticky bit." if expect == "lock"
                     else "no-band with the pump off and lock low.")]))
+
+    # targets past what an end band reaches inside the window
+    for end, band in (("top", BANDS - 1), ("bottom", 0)):
+        name = f"end_{end}_beyond"
+        scale = beyond_scale(table, base, end, BEYOND_STEPS)
+        side, level = ("above", WINDOW_V[1]) if end == "top" else ("below", WINDOW_V[0])
+        write_params(folder, f"{name}.params", scaled(base, vco_scale=scale), base_source,
+                     [f"Every VCO frequency times {scale:.6f}, so 625 MHz lies {BEYOND_STEPS:g} step {side} "
+                      f"band {band}'s frequency at {level:g} V."])
+        cases.append(write_case(folder, name, [
+            ("scenario", "train"), ("params", f"{name}.params"), ("expect", "no_band"),
+            ("within_us", NO_BAND_US)], base_source,
+            [f"The target {BEYOND_STEPS:g} step {side} what band {band} reaches inside the window: "
+             "no-band with the pump off and lock low."]))
 
     # FLL legs that give almost no current
     write_params(folder, "fll_weak.params", scaled(base, leg_scale=WEAK_LEGS), base_source,

@@ -297,3 +297,28 @@ The Icarus directed cases (tests/test_rtl_directed.py) gained idle_in_check, ref
 testbench's behavioural ring. All 23 cases pass, with rx_valid falling 37 rclk cycles after ref_clk
 stopped. The reset test with lock forced unknown (`+unknown_output`) counts 3 unknown bits (lock, rx_valid
 and bit 0 of STATUS) and 61 checked, on as many samples as the clean run.
+
+## 11 Run on the characterisations of the repaired circuits
+
+The recorded characterisations were made again on the merged circuits (linear VCO control stage, the re-sized
+filter with its standard-threshold park path, the converters' wire loads, the front end on the clock mux), four
+corners in parallel with `signoff sim signoff/incleva.toml characterise --corner CORNER -j 1` and recorded with
+`python3 -m incleva.characterise record`; the cases were then written again by tools/make_cases.py. Command:
+`signoff sim signoff/incleva.toml logic -j 1 --out build/sim/logic` (24.9 CPU s, model, reset figures from
+Icarus).
+
+| Figure | Value |
+|---|---|
+| cases, checks | 26, 246 |
+| failures | 10 (end_top_1p1 and end_bottom_1p1, 5 each) |
+| no_band_cases | 4 |
+| lock_case_failures | 0 |
+| reset_unknown_bits, reset_checked_bits | 0, 64 |
+
+The end-band cases at 0.6 and 0.8 step, which missed on the earlier VCO, now lock with no sticky bit, and
+idle_in_training's wake from the search now locks within its 50 us bound. The two 1.1-step cases are listed
+misses of the case, not of the logic: the new control stage reaches more than 1.1 step beyond an end band
+inside the window (at tt band 15 reaches 625 MHz at 1.088 V, under vwin's 1.10 V), so the premise check
+no_band_covers_target fails and the logic locks, which is the right outcome for a reachable target. They stay in
+as listed. Two cases were added whose targets lie 0.3 step beyond what the end band reaches at 0.6 or 1.1 V
+(end_top_beyond, end_bottom_beyond); both raise no-band with the pump off and lock low.
