@@ -1408,6 +1408,20 @@ Both versions of the front end were run alone at tt. The pulse peak moved from
 466.3 to 472.9 mV, the limit from 403.3 to 389.8 mV and the data delay from
 599.9 to 598.9 ps, while the crosstalk peak stayed at 23.1 mV.
 
+12.3 Standing phase with the ring's points mended
+-------------------------------------------------
+
+With the characterised VCO points mended (11.9), the lane's ring starts within
+16 ppm of the model's point at ss_hot (it started 2607 ppm slow before), but
+the lane still ends 0.073 UI from the detector's zero while the model ends at
+0.010 UI (Lane bench record, section 9). The frequency error was therefore not
+the cause of the standing phase. The remaining candidates are a difference
+between the detector's zero in the pdgain bench and in the lane (clock edges
+from the ring rather than from the bench's source, the data through the
+channel rather than from a 50 ohm source), and the pump's delay at ss_hot
+(review_pump_delay), which the model's static charge curve leaves out. This
+stays open in signoff/pending (lane_standing_phase).
+
 13 Loop filter and idle
 =======================
 

@@ -269,3 +269,25 @@ notes, section 12.2).
 The first reading of the tt sweep took one settled delay for rising and falling outputs together (84 and 51 ps) and
 stopped with "the farthest sweep point already exceeds the clock-to-output limit". The two directions are now judged
 apart and the larger setup and hold kept.
+
+## 9 ss_hot on the repaired circuits
+
+One lane run at ss_hot on main after the VCO's linear control stage, the re-sized filter with its
+standard-threshold park path, the characterisation of every band and the logic repairs were merged (commit
+5f079ca): `signoff sim signoff/incleva.toml lane --corner ss_hot -j 1 --out build/sim/lane_ss_hot`. Figures are
+from the schematic; model_eye and the codes come from the model in the same run.
+
+| Figure | Value |
+|---|---|
+| bit errors, bits compared | 0 in 128 |
+| band, vctrl from the model | 14, 0.819 V |
+| preload error of the ring's snapshot | -15.6 ppm |
+| eye height, eye width | 452.9 mVppd, 0.646 UI |
+| energy | 15.06 pJ/bit (the row is judged at tt) |
+| model_eye | 17.7 % |
+| phase error at the start, at the end | -0.228 UI, 0.073 UI (the model ends at 0.010 UI) |
+| capture slack (setup side), hold slack | 77.0 ps, 1062.8 ps |
+| CPU | 588 s (characterisation 324 s, transistor lane 225 s, 1.21 s a bit, capture sweep 31 s) |
+
+The ring now starts within 16 ppm of the model's point, where it started 1200 to 3900 ppm slow before, but the
+lane still ends 0.073 UI from the detector's zero (design notes 12.3).
