@@ -45,15 +45,24 @@ class DroopError(WaveError):
 # Idle current into a held vctrl
 # ------------------------------------------------------------------------------
 
-def idle_deck(env, levels=IDLE_LEVELS):
-    """Every block on vctrl with en, cp_en, sel, fll_up, fll_dn and park low."""
+def held_points(levels, measures):
+    """One operating point per vctrl level, and the lines that gather each measure into a vector.
+
+    measures maps a vector name to the expression taken at every point.
+    """
     runs = []
     for index, level in enumerate(levels):
         if index:
-            runs.append(f"alter @vhold[dc] = {level:g}")
-        runs += ["op", "let current = i(vhold)", "let held = v(vctrl)"]
-    gather = "\n".join(f"let held[{k}] = op{k + 1}.held\nlet currents[{k}] = op{k + 1}.current"
-                       for k in range(len(levels)))
+            runs.append(f"alter @vhold[dc] = {level:.5f}")
+        runs.append("op")
+        runs += [f"let {name}_at = {expression}" for name, expression in measures.items()]
+    gather = [f"let {name}[{k}] = op{k + 1}.{name}_at" for k in range(len(levels)) for name in measures]
+    return "\n".join(runs), "\n".join(gather)
+
+
+def idle_deck(env, levels=IDLE_LEVELS):
+    """Every block on vctrl with en, cp_en, sel, fll_up, fll_dn and park low."""
+    runs, gather = held_points(levels, {"held": "v(vctrl)", "currents": "i(vhold)"})
     return preamble(env, "* idle current into a held vctrl") + supply(0) + f"""
 * outputs of the logic in idle, band kept
 Ren    en     0 1
@@ -71,7 +80,7 @@ Vhold  vctrl  0 {levels[0]:g}
 .control
 set wr_singlescale
 set wr_vecnames
-{chr(10).join(runs)}
+{runs}
 setplot new
 let held = vector({len(levels)})
 let currents = vector({len(levels)})
@@ -161,13 +170,7 @@ wrdata {output} v(vctrl) v(xlf.mid) v(vpark)
 
 def probe_deck(env, levels):
     """vctrl held either side of vpark with the park path on."""
-    runs = []
-    for index, level in enumerate(levels):
-        if index:
-            runs.append(f"alter @vhold[dc] = {level:.5f}")
-        runs += ["op", "let current = i(vhold)", "let across = v(vctrl) - v(vpark)"]
-    gather = "\n".join(f"let currents[{k}] = op{k + 1}.current\nlet across[{k}] = op{k + 1}.across"
-                       for k in range(len(levels)))
+    runs, gather = held_points(levels, {"currents": "i(vhold)", "across": "v(vctrl) - v(vpark)"})
     return preamble(env, "* park path on-resistance") + supply(0) + f"""
 * outputs of the logic in the band search
 Ren    en     vlogic 1
@@ -182,7 +185,7 @@ Vhold  vctrl  0 {levels[0]:.5f}
 .control
 set wr_singlescale
 set wr_vecnames
-{chr(10).join(runs)}
+{runs}
 setplot new
 let point = vector({len(levels)})
 let currents = vector({len(levels)})

@@ -58,7 +58,7 @@ def test_idle_deck_holds_every_logic_output_low():
     for node in ("en", "cp_en", "sel", "fll_up", "fll_dn", "park"):
         assert any(line.split()[1:3] == [node, "0"] for line in lines if line.startswith("R"))
     assert "Vhold  vctrl  0 0.85" in text
-    assert "alter @vhold[dc] = 0.6\nop" in text and "alter @vhold[dc] = 1.1\nop" in text
+    assert "alter @vhold[dc] = 0.60000\nop" in text and "alter @vhold[dc] = 1.10000\nop" in text
     cells = sorted(line.split()[-1] for line in lines if line.startswith("x"))
     assert cells == ["bias", "cp", "detector", "loop_filter", "vco", "vwin"]
 
