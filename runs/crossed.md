@@ -305,6 +305,35 @@ CPU s a bit. Its exit status is 1 only because model_eye has no value (no model 
 smallest of any recorded lane run (221 against 450 to 594 mVppd), which follows the CTLE's low gain there
 (section 3.2).
 
+### 3.12 vco and vco_start on the linear control stage
+
+The VCO with its linear control stage and the start-up bench were run at the twelve crossings with
+`make crossed CROSSED_BENCHES="vco vco_start" CROSSED_DEMUX=` on main at commit 8a1bd0b (runs/crossed/vco_*.txt and
+vco_start_*.txt; the four locked corners of the earlier cell in the same folder were not rerun). Every figure is from
+the schematic. Rows: vco_cover_low, vco_cover_high, vco_pushing as above, and the project's own vco_reach (at least
+0.85 step), vco_kvco_ratio (at most 1.5), vco_step (at most 7 %) and vco_start (at most 300 ns).
+
+| Corner | cover_low, MHz | cover_high, MHz | pushing, %/100 mV | reach, steps | Kvco ratio | step, % | Kvco at 625 MHz, MHz/V | band | start, ns |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_highv | 281.2 | 863.7 | 1.19 | 0.894 | 1.187 | 6.91 | 165.1 | 11 | 81.2 |
+| ff_hot_lowv | 476.9 | 1327.6 | 0.51 | 1.380 | 1.091 | 6.38 | 225.0 | 3 | 128.2 |
+| tt_cold | 383.7 | 1139.2 | 1.23 | 0.981 | 1.180 | 6.73 | 174.9 | 6 | 63.2 |
+| tt_cold_lowv | 379.8 | 1128.8 | 1.27 | 1.017 | 1.179 | 6.72 | 183.4 | 7 | 26.7 |
+| tt_cold_highv | 387.4 | 1148.4 | 1.15 | 0.950 | 1.174 | 6.73 | 169.8 | 6 | 72.0 |
+| tt_hot_lowv | 329.7 | 958.8 | 0.86 | 1.197 | 1.099 | 6.60 | 200.2 | 9 | 129.9 |
+| tt_hot | 331.2 | 964.6 | 0.85 | 1.139 | 1.112 | 6.62 | 193.6 | 9 | 127.0 |
+| tt_hot_highv | 333.0 | 968.2 | 0.80 | 1.090 | 1.096 | 6.63 | 185.3 | 9 | 126.1 |
+| ss_cold_rclow | 489.2 | 1366.2 | 1.23 | 1.016 | 1.232 | 6.52 | 177.4 | 3 | 31.9 |
+| ss_hot_rclow | 426.3 | 1163.3 | 0.83 | 1.202 | 1.412 | 6.40 | 197.4 | 5 | 104.5 |
+| ff_hot_rchigh | 265.2 | 817.3 | 0.59 | 1.271 | 1.093 | 6.72 | 211.2 | 12 | 165.6 |
+| ff_cold_rchigh | 308.9 | 968.9 | 1.10 | 0.994 | 1.130 | 7.02 | 176.5 | 9 | 88.3 |
+
+Every locked row holds at every crossing. vco_step misses at ff_cold_rchigh by 0.018 % (7.018 %, between bands 13 and
+14), where the band segments are at their largest against the fast transistors' small fixed capacitance; this run is
+the one non-zero exit of the sweep. Kvco on the band that holds 625 MHz reaches 211 to 225 MHz/V at ff_hot_rchigh and
+ff_hot_lowv, above the 150 to 200 MHz/V for which the filter was sized; the jitter transfer was not run there. Both
+stand in signoff/pending (crossed_vco).
+
 ## 4 What the first sweep found and what became of it
 
 The first sweep's misses are listed in the table below with their fate on the repaired design. The probes that
