@@ -308,7 +308,7 @@ smallest of any recorded lane run (221 against 450 to 594 mVppd), which follows 
 ### 3.12 vco and vco_start on the linear control stage
 
 The VCO with its linear control stage and the start-up bench were run at the twelve crossings with
-`make crossed CROSSED_BENCHES="vco vco_start" CROSSED_DEMUX=` on main at commit 8a1bd0b (runs/crossed/vco_*.txt and
+`make crossed CROSSED_BENCHES="vco vco_start" CROSSED_DEMUX=` on main at commit 17aed7f, whose cells are those of every later commit of this round (runs/crossed/vco_*.txt and
 vco_start_*.txt; the four locked corners of the earlier cell in the same folder were not rerun). Every figure is from
 the schematic. Rows: vco_cover_low, vco_cover_high, vco_pushing as above, and the project's own vco_reach (at least
 0.85 step), vco_kvco_ratio (at most 1.5), vco_step (at most 7 %) and vco_start (at most 300 ns).
