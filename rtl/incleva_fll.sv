@@ -95,8 +95,6 @@ module incleva_fll
   logic [GainWidth-1:0] gain_up;
   logic [7:0]           remainder_next;
   logic [11:0]          quotient_next;
-  logic                 short_step;
-  logic signed [ErrorWidth-1:0] previous_size;
 
   assign gain_double = {gain_q, 1'b0};
   assign gain_half   = gain_q >> 1;
@@ -109,9 +107,6 @@ module incleva_fll
   assign gain_up        = gain_high[GainWidth-1:0];
   assign remainder_next = fits ? 8'(partial - {1'b0, divisor_q}) : partial[7:0];
   assign quotient_next  = {quotient_q[10:0], fits};
-  assign previous_size  = previous_q[ErrorWidth-1] ? -previous_q : previous_q;
-  assign short_step     = (previous_q[ErrorWidth-1] == current_q[ErrorWidth-1]) &&
-                          ((delta_q <<< 1) < $signed({1'b0, previous_size}));
   assign gain_fit    = (quotient_q < {2'b00, gain_low})  ? gain_low[GainWidth-1:0]  :
                        (quotient_q > {2'b00, gain_high}) ? gain_high[GainWidth-1:0] :
                                                            quotient_q[GainWidth-1:0];
@@ -144,9 +139,14 @@ module incleva_fll
   // simulators.
 
   logic active;
+  logic judging;
 
+  // The time-out waits for a 512-cycle count whose first half already read
+  // within one count, so it can come up to one 256-cycle window late. Cut,
+  // that count threw away an FLL that had finished.
   assign active        = (state_q != FllIdle) && (state_q != FllHold) && (state_q != FllDone);
-  assign timeout_o     = run_i && active && (elapsed_q >= FllTimeout - TimerWidth'(1));
+  assign judging       = (state_q == FllMeasureSecond) || (state_q == FllJudge);
+  assign timeout_o     = run_i && active && !judging && (elapsed_q >= FllTimeout - TimerWidth'(1));
   assign done_o        = run_i && (state_q == FllDone);
   assign up_o          = (state_q == FllBurst) && up_q;
   assign dn_o          = (state_q == FllBurst) && !up_q;
@@ -246,11 +246,10 @@ module incleva_fll
           state_d     = FllDivide;
         end else begin
           // A burst that should have moved the count by 8 or more and did
-          // not, or one that took off less than half the error it was sized
-          // for, means the gain is far lower than the estimate. The second
-          // holds near the knee of the tuning curve, where small bursts
-          // otherwise creep towards the time-out.
-          if (previous_valid_q && (({1'b0, burst_q, 1'b0} >= {1'b0, gain_q}) || short_step)) begin
+          // not means the gain is far lower than the estimate. A smaller
+          // burst is not judged, because two 256-cycle readings can each be
+          // a count off and hide a change of up to four.
+          if (previous_valid_q && ({1'b0, burst_q, 1'b0} >= {1'b0, gain_q})) begin
             gain_d = gain_up;
           end
           state_d = FllMagnitude;

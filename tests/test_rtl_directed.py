@@ -40,6 +40,22 @@ CASES = [
 ]
 
 
+FLL_BENCH = logic.ROOT / "tests" / "rtl" / "fll_tb.sv"
+
+# The FLL alone against set counts: its gain after a burst, and its time-out
+# during the last 512-cycle count.
+FLL_CASES = [
+    "quantised_step",
+    "resolved_step",
+    "last_count_passes",
+    "last_count_fails",
+]
+
+
+def checks_of(text):
+    return re.findall(r"^check (\S+) = (PASS|FAIL)", text, re.MULTILINE)
+
+
 @pytest.fixture(scope="module")
 def image(tmp_path_factory):
     path = tmp_path_factory.mktemp("train") / "train.vvp"
@@ -50,11 +66,31 @@ def image(tmp_path_factory):
 @pytest.mark.parametrize("name", CASES)
 def test_case(image, name):
     text = logic.run_vvp(image, f"+case={name}")
-    results = re.findall(r"^check (\S+) = (PASS|FAIL)", text, re.MULTILINE)
+    results = checks_of(text)
     failed = [check for check, verdict in results if verdict == "FAIL"]
     assert results, text
     assert not failed, text
     assert re.search(r"^failures = 0$", text, re.MULTILINE), text
+
+
+@pytest.fixture(scope="module")
+def fll_image(tmp_path_factory):
+    path = tmp_path_factory.mktemp("fll") / "fll.vvp"
+    logic.compile_icarus(logic.rtl_sources() + [FLL_BENCH], path)
+    return path
+
+
+@pytest.mark.parametrize("name", FLL_CASES)
+def test_fll_case(fll_image, name):
+    text = logic.run_vvp(fll_image, f"+case={name}")
+    results = checks_of(text)
+    assert len(results) == 4, text
+    assert all(verdict == "PASS" for _, verdict in results), text
+
+
+def test_fll_unknown_case_fails(fll_image):
+    with pytest.raises(RuntimeError):
+        logic.run_vvp(fll_image, "+case=absent")
 
 
 def test_unknown_case_fails(image):
@@ -66,7 +102,7 @@ def test_meter_counts_fbclk_up_to_365_mhz(tmp_path):
     image = tmp_path / "meter.vvp"
     logic.compile_icarus(logic.rtl_sources() + [logic.ROOT / "tests" / "rtl" / "meter_tb.sv"], image)
     text = logic.run_vvp(image)
-    results = re.findall(r"^check (\S+) = (PASS|FAIL)", text, re.MULTILINE)
+    results = checks_of(text)
     assert len(results) == 7, text
     assert all(verdict == "PASS" for _, verdict in results), text
 
