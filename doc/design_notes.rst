@@ -1236,6 +1236,47 @@ Bit  Name         Sticky  Set by
 7    ref_lost     yes     ref_clk stopped for 32 rclk cycles
 ===  ===========  ======  ================================================
 
+10.19 FLL time-out on a target inside the window
+------------------------------------------------
+
+At ss_cold the train bench's target at 1.1 V of band 11 (655.25 MHz) locked
+61.49 us after reset, against 50 us. Band 12 reaches that frequency at
+0.868 V, well inside vwin's window, and the band search kept band 12 at once.
+vwin never asserted during the run, so neither the window nor its filtered
+count had a part in the delay. The FLL on band 12 timed out although it had
+reached the target.
+
+Its first 256-cycle count read 2 low (0.39 %). A burst of 12 pulses moved
+vctrl from 0.850 to 0.860 V, and the next count again read 2 low, which lies
+within the one count that each reading can be off. The gain rule of note 10.7 took
+this for a burst that had done less than half of its work and doubled the
+gain, so the 24 pulses that followed overshot to 3 counts high on a 512-cycle
+count. A third burst brought the next reading within one count, but the
+time-out fell 1.1 us before the end of the 512-cycle count that would have
+ended the FLL. The band was marked failed with no side held, so the retry search
+returned band 12 again, and the second FLL, the handover and the lock check
+ended at 61.49 us. Other targets inside the bands met the same sequence, and
+two at ss_cold repeated it three times and stopped training with cal_fail.
+
+Two changes were made in the FLL. A short step no longer doubles the gain.
+Two 256-cycle readings can each be a count off, so their difference is known
+only to within 4 counts of a 512-cycle window (0.39 %), and a burst sized for
+fewer than 8 such counts cannot show a short step. A burst sized for 8 or more that moves the
+count by less than 4 still doubles the gain, and the knee that the rule was
+written for has gone with the linear control stage. The time-out also waits
+for a 512-cycle count whose first half read within one count, so the FLL can
+end up to one 256-cycle window (3.3 us) after its 20 us. The worst lock from
+reset with an FLL that ends at its time-out becomes 47.6 us (1 us of power-up,
+9.2 us of search, 23.3 us of FLL, 1 us of handover and 13.1 us of lock check).
+
+The target now locks in 36.81 us on band 12 (model). Every other train figure
+at the four recorded corners and every check of the logic bench are
+unchanged. The FLL testbench checks both changes on set counts. When a third
+burst is needed the lock still ends close to 50 us, and the worst target of
+a sweep through the bands at ss_cold locked in 50.03 us (model, 587.80 MHz on
+band 10, with the reference at an eighth of it). The runs are recorded in the
+logic bench records, section 12.
+
 11 Characterisation for the model
 =================================
 

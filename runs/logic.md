@@ -322,3 +322,135 @@ inside the window (at tt band 15 reaches 625 MHz at 1.088 V, under vwin's 1.10 V
 no_band_covers_target fails and the logic locks, which is the right outcome for a reachable target. They stay in
 as listed. Two cases were added whose targets lie 0.3 step beyond what the end band reaches at 0.6 or 1.1 V
 (end_top_beyond, end_bottom_beyond); both raise no-band with the pump off and lock low.
+
+## 12 FLL time-out at the top of band 11 at ss_cold
+
+On the merged design the train bench's target at 1.1 V of band 11 at ss_cold (655.25 MHz, the reference at
+81.9 MHz) locked 61.49 us after reset. The FLL was changed in two ways (commit a92f5a7): a burst sized for
+fewer than 8 counts of a 512-cycle window no longer doubles the gain when the next reading seems short, and
+the time-out waits for a 512-cycle count whose first half read within one count. The cause is given in
+the design notes, section 10.19. Every figure below is from the model around the Verilated logic, with the
+assumptions stated at the top of this record.
+
+### 12.1 Sequence of the ss_cold target
+
+The sequence was read from a scratch build of the model with the logic's signals made public (Verilator
+`--public-flat-rw`) and a driver that prints each count, burst and state change of the train bench's
+lock run. Neither is part of the project. Counts are the meter's error in its own window, so one count of a
+256-cycle window is 0.195 %. The events of the logic of commit 5f079ca are listed below.
+
+| Time, us | Event |
+|---|---|
+| 1.01 to 10.00 | band search: bands 8, 12, 14 and 13 read -60, -2, +35 and +16, the fifth count of band 12 reads -2, and band 12 is kept |
+| 13.15 | first FLL count -2; burst of 12 pulses up, vctrl 0.850 to 0.860 V |
+| 16.65 | count -2 again; gain doubled; burst of 24 pulses up, vctrl to 0.879 V |
+| 20.28, 23.41 | counts +1 and +2, so the 512-cycle count is +3, outside 2; burst of 10 pulses down, vctrl to 0.871 V |
+| 27.05 | count +1, within one count, and the second half begins |
+| 29.10 | FLL time-out (1562 reference cycles), 1.1 us before the second half would have ended; band 12 marked failed with no side held |
+| 29.12 to 38.10 | second band search, band 12 again |
+| 38.10 to 47.97 | second FLL: count -3, burst of 18 pulses, counts 0 and -1, done |
+| 48.95 to 61.49 | handover, then the lock check passes |
+
+vctrl stayed between 0.850 and 0.880 V, and vwin's outputs never changed in the run (its high threshold is
+1.114 V). With the changed logic the first two events are the same, but the second burst keeps the
+nominal gain (12 pulses, vctrl to 0.870 V), the counts +1 and 0 end the FLL at 23.30 us, and the lock check
+passes at 36.81 us.
+
+### 12.2 Train figures
+
+Command, for each corner, before (commit 5f079ca) and after (commit a92f5a7):
+
+    make model && build/model/incleva_model train runs/characterise/CORNER.params
+
+The lock time of each target is given below in us.
+
+| Corner | Logic | 625 MHz | 0.6 V | 0.85 V | 1.1 V | Midway above | Midway below | lock_us | relock_us | CPU s |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | before | 39.98 | 36.90 | 30.42 | 31.84 | 33.93 | 39.96 | 39.98 | 1.70 | 17.2 |
+| tt | after | 39.98 | 36.90 | 30.42 | 31.84 | 33.93 | 39.96 | 39.98 | 1.70 | 16.8 |
+| ss_hot | before | 39.07 | 41.78 | 30.99 | 30.74 | 38.50 | 40.88 | 41.78 | 1.70 | 16.2 |
+| ss_hot | after | 39.07 | 41.78 | 30.99 | 30.74 | 38.50 | 40.88 | 41.78 | 1.70 | 13.1 |
+| ss_cold | before | 39.69 | 34.27 | 32.02 | 61.49 | 39.92 | 42.35 | 61.49 | 1.70 | 17.3 |
+| ss_cold | after | 39.69 | 34.27 | 32.02 | 36.81 | 39.92 | 42.35 | 42.35 | 1.70 | 12.8 |
+| ff_cold | before | 34.94 | 41.57 | 31.13 | 39.03 | 38.60 | 41.35 | 41.57 | 1.70 | 15.5 |
+| ff_cold | after | 34.94 | 41.57 | 31.13 | 39.03 | 38.60 | 41.35 | 41.57 | 1.70 | 13.9 |
+
+Only the ss_cold target at 1.1 V changed. Every other printed figure (relock, refresh, idle drift, tracking
+with 0 errors in 1000000 bits either way, jitter tolerance and jitter transfer) is the same before and after
+at every corner, apart from the count of bits simulated.
+
+### 12.3 Sweep through the bands
+
+To see whether the fault was one target's alone, a scratch driver linked with the model ran the train
+bench's lock from reset for 241 targets spaced evenly from the park frequency of the band below the one
+holding 625 MHz to that of the band above, with the reference at an eighth of each target as in the train
+bench. The results are given below (times in us, 150 for no lock).
+
+| Corner | Before: worst | Before: over 50 us | After: worst | After: over 50 us | CPU s, before and after |
+|---|---|---|---|---|---|
+| tt | 43.32 | 0 | 43.32 | 0 | 58.1, 76.6 |
+| ss_hot | 66.68 | 4 | 45.53 | 0 | 66.4, 82.3 |
+| ss_cold | 150 | 8, of which 2 never locked | 50.03 | 1 | 77.9, 82.3 |
+| ff_cold | 42.12 | 0 | 42.12 | 0 | 70.8, 84.1 |
+
+Before, each of the twelve targets over 50 us had its first FLL time out during a 512-cycle count whose
+first half had read within one count (traced as in 12.1). In eleven of them the second burst was sized
+with a gain raised to 1.4 to 2 times the nominal from two readings a few counts apart, and overshot. At
+605.91 and 615.97 MHz (ss_cold, band 11) the same FLL failed three times and training stopped with
+cal_fail. After the change the one target over 50 us is 587.80 MHz at
+ss_cold (band 10 at 0.95 V), which needs three bursts and ends its FLL on the deferred time-out's count.
+Its reference runs 6 % slow, and scaled to a 78.125 MHz reference the same sequence would take about
+47 us.
+
+Other changes were tried on the sweep at ss_hot and ss_cold (their CPU time was not recorded). They are
+listed below as worst lock time and targets over 50 us.
+
+| Logic | ss_hot | ss_cold |
+|---|---|---|
+| before | 66.68, 4 | 150, 8 |
+| short step judged only beyond 4 counts, time-out unchanged | 66.68, 1 | 150, 6 |
+| time-out waits for the last count, short-step rule unchanged | 45.81, 0 | 50.03, 1 |
+| both changes (kept, with the short-step rule removed) | 45.53, 0 | 50.03, 1 |
+| kept, and a first count within 2 read as a 512-cycle count | 45.53, 0 | 74.49, 2 |
+| kept, and the secant gain only from a change of 8 or more | 45.89, 0 | 50.03, 1 |
+
+The last two rows were built on a first form of the kept change, in which a short step still doubled the
+gain when it fell short by more than 4 counts. That form gave the same figures as the kept one at all four
+corners, because any burst large enough to show such a step is already judged by the rule for bursts
+sized for 8 or more, so the rule was removed. The time-out change alone left the ss_cold target at 1.1 V
+at 43.72 us.
+
+### 12.4 Logic bench
+
+Command, before and after:
+
+    signoff sim signoff/incleva.toml logic -j 1 --out build/sim/logic
+
+Its figures are given below.
+
+| Figure | Before | After |
+|---|---|---|
+| cases, checks | 26, 246 | 26, 246 |
+| failures | 10 (end_top_1p1 and end_bottom_1p1, 5 each) | 10, the same checks |
+| no_band_cases | 4 | 4 |
+| lock_case_failures | 0 | 0 |
+| reset_unknown_bits, reset_checked_bits | 0, 64 | 0, 64 |
+| cpu_seconds, model already built | 21.0 | 22.9 |
+
+Every check line of every case, with its printed times, is the same before and after.
+
+### 12.5 FLL testbench and planted faults
+
+tests/rtl/fll_tb.sv drives the FLL alone from a meter stand-in that gives set counts. Its four cases pass
+in Icarus on the changed logic. On the FLL of commit 5f079ca, quantised_step fails (a second burst of 24
+pulses after a count that read no change, against 12), last_count_passes fails three checks (time-out at
+cycle 1563 during the last count, no done) and last_count_fails fails two, while resolved_step passes on
+both (the gain still doubles, to a burst of 84 pulses, when a 48-pulse burst moves the count by 2).
+
+tests/faults/band_search_slip.patch still applies. Applied with `patch -p1` to a copy of the branch under
+build/scratch/slip, with the model rebuilt (46.9 CPU s), the logic bench gave failures = 41,
+missed_cases = 24, no_band_cases = 1 and lock_case_failures = 4 (14.8 CPU s), so logic_lock_cases still
+catches it. tests/faults/vco_band_cap_slip.patch was applied to another copy with the changed FLL, and
+`signoff sim signoff/incleva.toml train --corner tt -j 1 --out build/sim/capslip_tt` (characterisation of
+the patched schematic and the model, 470 CPU s) gave lock_us = 150 with three targets unlocked, so
+lock_time_tt still misses there.
