@@ -1406,6 +1406,8 @@ Between two refreshes 0.5 ms apart the ring slows about 0.98 %, so a wake at
 the edge of its 1 % count reruns the FLL, and the model relocks in up to
 29.6 us against the 2 us of relock_time_ff_hot_lowv. The leakage belongs to the
 park path of the loop filter, and no change of the refresh's count mends it.
+With the standard-threshold park path of 13.1 the droop there is 0.36 mV/ms
+and the model relocks in 1.70 us (Clean-clone CI run 4).
 
 12 Lane on the model's codes
 ============================

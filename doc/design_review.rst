@@ -621,3 +621,131 @@ search, which makes about 70 us. The neighbour step of design notes 10.6
 keeps every train target out of that path, and the one case that still takes
 it (a wake after an idle entered during the search, 68.2 us) is listed in
 signoff/pending (wake_in_search).
+
+7 Coverage of the review of the trained lane
+============================================
+
+The findings of the review of the trained lane (M1 to M12) and of its
+repairs to the plan (P1 to P5) are listed in the table below with the bench,
+case or row that now covers each. Figures are from the schematic unless
+marked model, and come from Clean-clone CI run 4 unless another record is
+named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 50 42
+
+   * - Case
+     - Bench, case or row
+     - State
+   * - M1
+     - The cp and cp_pulse benches run the pump from the bias cell and
+       print the FLL legs; the vco bench loads the clock mux with four
+       cml_latch instances on the bias cell; the characterisation's front
+       end is clocked through clk_mux; bench vco_start starts the ring from
+       en with no initial condition (row vco_start, own).
+     - Covered. The legs follow the bias cell's unit current: 15.99/16.15,
+       12.36/11.82, 12.78/13.06 and 20.48/21.45 uA (tt, ss_hot, ss_cold,
+       ff_cold; Charge pump record, section 7). vco_start: 89, 142, 35 and 63
+       ns from en with no initial condition (tt, ss_hot, ss_cold, ff_cold;
+       limit 300 ns), and 27 to 166 ns at the twelve crossed corners (Crossed-
+       corner record, section 3.12).
+   * - M2
+     - A standard-threshold park path (design notes 13.1 to 13.4); bench
+       droop with rows idle_droop (every corner) and
+       idle_droop_ff_hot_lowv (own); the characterisation measures the
+       droop at every corner it runs; row relock_time_ff_hot_lowv (own,
+       model) wakes at every refresh point after idles of 0.5 to 10 ms.
+     - Covered: 0.025, 0.72, 0.009 and 0.008 mV/ms at the four corners and 0.36
+       mV/ms with fast transistors and low passives at 105 C and 1.71 V,
+       against 10 (the lvt switch gave 89 mV/ms there, Idle record, section 3);
+       relock 1.70 us there (model).
+   * - M3
+     - Cw_* loads on every converter output in the lane top and in the
+       clocking, demux and pdgain benches; the lane prints the
+       demultiplexers' capture slack (row review_capture_slack, own, at
+       least 25 ps).
+     - Covered: 246, 77, 134 and 383 ps against 25 ps, limited by setup at
+       every corner.
+   * - M4
+     - The VCO's control stage is one degenerated lvt device whose current
+       is mirrored into the aux tails (design notes 5.10 to 5.16). Rows
+       vco_reach, vco_kvco_ratio and vco_step (own) at every corner.
+     - Covered: reach 1.06, 1.11, 0.96 and 1.04 steps, Kvco ratio 1.13 to 1.21,
+       steps 6.59 to 6.83 %, Kvco at 625 MHz 176 to 187 MHz/V, with
+       vco_cover_low 547.8 MHz and vco_cover_high 718.8 MHz worst and pushing
+       1.26 %/100 mV worst. The crossed corners hold reach and linearity; the
+       step misses at ff_cold_rchigh by 0.018 % (Crossed-corner record,
+       section 3.12; signoff/pending, crossed_vco).
+   * - M5
+     - cp_mismatch_mc on the bias cell.
+     - Open by plan until the specification is built: 6.32 % worst of 30
+       samples (signoff/pending).
+   * - M6
+     - Lock is raised only by a passed lock check or by the wake of a lane
+       that was locked at idle entry. Logic bench case
+       idle_in_lock_check: data 1500 ppm off, woken before and inside a
+       refresh.
+     - Covered: lock and rx_valid stay low.
+   * - M7
+     - A retry search that returns a failed band runs the FLL on its
+       neighbour; a failure there or a third failure stops training with
+       the sticky cal_fail bit. Logic bench case gap_mid.
+     - Covered: cal_fail set 61.2 us after reset release (bound 65 us), the
+       pump off and lock low.
+   * - M8
+     - Reference-activity monitor in the rclk domain
+       (rtl/incleva_ref_monitor.sv); logic bench case ref_stop.
+     - Covered: rx_valid falls 33 rclk cycles after the reference's last edge
+       (bound 40), ref_lost is set, and lock is checked again and returns 14.2
+       us after the reference restarts.
+   * - M9
+     - The lock check judges vwin only through the 64-cycle filtered
+       excursion count. Logic bench case window_ripple, 40 and 60 mVpp
+       across both thresholds; pinned_high and pinned_low still clear lock.
+     - Covered: lock holds through the ripple; the pinned cases clear lock
+       in 0.85 us.
+   * - M10
+     - The characterisation measures every band at 0.6, 0.85 and 1.1 V
+       with its pushing; the random jitter is stated once in the model
+       (1.5 ps rms, the sampling budget's share); the recorded
+       characterisations name their generator and circuit digest, and a
+       unit test fails when they are stale.
+     - Covered. The recorded characterisations were made again on the
+       repaired circuits (Logic bench record, section 11).
+   * - M11
+     - The reset test counts its samples and the bits seen known; a unit
+       test forces one output unknown.
+     - Covered: 64 bits checked and none unknown on the clean logic; with one
+       output forced unknown the count falls to 61 and 3 bits read unknown
+       (Logic bench record, section 10).
+   * - M12
+     - The README marks every lane and VCO row met on the schematic and
+       names each figure's run.
+     - Covered.
+   * - P1
+     - As M4; the filter re-sized to 2.4 kohm, 166 pF and 3.3 pF for Kvco
+       of 150 to 200 MHz/V; rows jtf_bandwidth and jtf_peaking (own,
+       model).
+     - Covered: jitter-transfer bandwidth 11.3, 11.6, 10.8 and 10.8 MHz and
+       peaking 0.38 to 0.51 dB (model). Kvco reaches 211 to 225 MHz/V at two
+       crossed corners, where the transfer was not run (signoff/pending,
+       crossed_vco).
+   * - P2
+     - Only a lane locked at idle entry is refreshed; case
+       idle_in_lock_check (as M6); relock_time unchanged.
+     - Covered: relock_time 1.70 us at every corner (model), and a lane idled
+       during its first lock check is never refreshed and never raises lock.
+   * - P3
+     - As M7.
+     - Covered (case gap_mid).
+   * - P4
+     - The band-capacitor slip is aimed at row lock_time_tt (own, train at
+       tt only).
+     - Covered: the slip gives 150 us at tt and is caught for 246 CPU s of one
+       corner; the faults took 248 s of wall time in all.
+   * - P5
+     - The refresh counts 1024 cycles; row idle_refresh_drift (own, model)
+       prints the largest frequency error at a wake.
+     - Covered: 0.008, 0.031, 0.002 and 0.003 % at the four corners and 0.022 %
+       at 105 C and 1.71 V with fast transistors (model).

@@ -37,49 +37,60 @@ the model, starts the transistor ring from a snapshot of its steady oscillation 
 source so that the data starts 0.2 UI from the detector's zero. The loop must pull that phase in during 32 bits of
 settling, and then 128 bits are compared at the demultiplexer outputs. The far-end driver, the aggressor pair,
 40 mVpp of 50 MHz ripple through the package and seeded input-referred noise are the bench's only ideal sources. The
-logic bench runs the Icarus reset test and 20 self-checking cases that close the logic's loops around the model on
+logic bench runs the Icarus reset test and 26 self-checking cases that close the logic's loops around the model on
 the characterisations recorded at the four corners (runs/characterise/).
 
 ## 3 Results
 
-Every figure below comes from the clean-clone CI run of 2026-12-21 at commit 9d1d1ee (`.ci/run`, whole
-`signoff run`, recorded in runs/ci_run_3.md). Figures marked model come from the bit-level model on parameters
-characterised from the schematic in the same bench run; every other figure comes from the schematic of every block
-(transistors, with estimated wire loads, no layout). Limits are the specification's, in signoff/incleva.limits.toml,
-except the rows marked as the project's own. Error counts from the model are estimates, with 1.5 ps rms of random
-jitter, the corner's measured noise (0.23 to 0.26 mV rms at the latch input) and the lane's ripple assumed.
+Every figure below comes from the clean-clone CI run of 2026-12-21 at commit 0bcbe9a (`.ci/run`, whole
+`signoff run`, recorded in runs/ci_run_4.md), unless the row names another record. Figures marked model come from the
+bit-level model on parameters characterised from the schematic in the same bench run; every other figure comes from
+the schematic of every block (transistors, with estimated wire loads). Nothing is drawn yet, so the rows that the
+specification judges on the extracted VCO (the VCO and lane rows) are met on the schematic only. Limits are the
+specification's, in signoff/incleva.limits.toml, except the rows marked as the project's own. Error counts from the
+model are estimates, with the model's stated random jitter (1.5 ps rms), the corner's measured noise at the latch
+input and the lane's ripple assumed. Corners are given in the order tt, ss_hot, ss_cold, ff_cold.
 
 | Row | Figure | Limit | Corners | Source | State |
 |---|---|---|---|---|---|
-| lane_prbs_tt | 0 bit errors in 128 compared bits | 0 | tt | schematic | met |
-| lane_prbs | 0 errors in 128 bits at every corner, on the model's codes, from a 0.2 UI start | 0 | all four | schematic | met |
-| lane_bits | 128 bits after 32 of settling | at least 127 | all four | schematic | met |
-| eye_height | 607, 433, 586 and 502 mVppd (tt, ss_hot, ss_cold, ff_cold) | at least 60 | all four | schematic | met |
-| eye_width | 0.896, 0.634, 0.876 and 0.720 UI | at least 0.55 | all four | schematic | met |
-| energy | 20.7 pJ/bit | at most 47 | tt | schematic | met |
-| model_eye | 6.7, 17.8, 3.8 and 8.4 % | at most 20 | all four | model and schematic | met |
-| lane_phase_end (own) | 0.062, 0.068, 0.039 and 0.078 UI | within 0.1 | all four | schematic | met |
-| lock_time | 40.2, 42.5, 41.0 and 43.4 us | at most 50 | all four | model | met |
-| relock_time | 1.70 us after idles of 0.5, 1.5 and 10 ms and wakes through a refresh | at most 2 | all four | model | met |
+| lane_prbs_tt, lane_prbs | 0 errors in 128 compared bits at every corner, on the model's codes, from a 0.2 UI start | 0 | all four | schematic | met on the schematic |
+| lane_bits | 128 bits after 32 of settling | at least 127 | all four | schematic | met on the schematic |
+| eye_height | 609, 453, 588 and 502 mVppd | at least 60 | all four | schematic | met on the schematic |
+| eye_width | 0.901, 0.646, 0.894 and 0.773 UI | at least 0.55 | all four | schematic | met on the schematic |
+| energy | 20.9 pJ/bit | at most 47 | tt | schematic | met on the schematic |
+| model_eye | 6.5, 17.7, 8.5 and 11.0 % | at most 20 | all four | model and schematic | met on the schematic |
+| lane_phase_end (own) | 0.058, 0.073, 0.038 and 0.063 UI | within 0.1 | all four | schematic | met |
+| review_capture_slack (own) | 246, 77, 134 and 383 ps | at least 25 | all four | schematic | met |
+| lock_time | 40.0, 41.8, 42.4 and 41.6 us | at most 50 | all four | model | met |
+| lock_time_tt (own) | 40.0 us | at most 50 | tt | model | met |
+| relock_time | 1.70 us after idles of 0.5 to 10 ms and wakes before, through and after a refresh | at most 2 | all four | model | met |
+| relock_time_ff_hot_lowv (own) | 1.70 us | at most 2 | ff_cold's process and passives at 105 C, 1.71 V | model | met |
+| idle_refresh_drift (own) | 0.008, 0.031, 0.002 and 0.003 % | at most 0.1 | all four | model | met |
 | track_plus, track_minus | 0 errors in 1e6 bits at +300 and -300 ppm | 0 | all four | model estimate | met |
 | track_bits | 1e6 | at least 1e6 | all four | model | met |
-| jitter_tolerance (stretch) | 0.554, 0.712, 0.783 and 0.485 UIpp at 5 MHz | at least 0.4 | all four | model estimate | met |
-| jtf_bandwidth (own) | 11.9, 8.9, 13.5 and 7.8 MHz | 4 to 13 | all four | model | pending (ss_cold) |
-| jtf_peaking (own) | 0.40, 0.38, 0.49 and 0.58 dB | at most 1.1 | all four | model | met |
-| logic_failures | 3 failed checks of 175 in 20 cases | 0 | tt | model | pending |
-| logic_no_band | 3 cases raise no-band correctly | at least 1 | tt | model | met |
+| jitter_tolerance (stretch) | 0.664, 0.712, 0.664 and 0.585 UIpp at 5 MHz | at least 0.4 | all four | model estimate | met |
+| jtf_bandwidth (own) | 11.3, 11.6, 10.8 and 10.8 MHz | 4 to 13 | all four | model | met |
+| jtf_peaking (own) | 0.38, 0.40, 0.38 and 0.51 dB | at most 1.1 | all four | model | met |
+| logic_failures | 10 failed checks of 246 in 26 cases | 0 | tt | model | pending |
+| logic_no_band | 4 cases raise no-band correctly | at least 1 | tt | model | met |
 | logic_lock_cases (own) | 0 failed checks in the four lock cases | 0 | tt | model | met |
-| reset_unknown, reset_checked | 0 unknown of 64 output bits | 0, at least 30 | tt | Icarus | met |
-| vwin_low, vwin_high (own) | 0.595 to 0.606 V and 1.093 to 1.107 V | 0.575 to 0.625, 1.075 to 1.125 | all four | schematic | met |
-| vwin hysteresis and supply (own) | 12.4 to 13.8 mV, at most 8.9 uA | 5 to 30 mV, at most 50 uA | all four | schematic | met |
+| reset_unknown, reset_checked | 0 unknown of 64 output bits checked | 0, at least 30 | tt | Icarus | met |
+| vco_cover_low | 547.8 MHz worst (ff_cold) | at most 560 | all four | schematic | met on the schematic |
+| vco_cover_high | 718.8 MHz worst (ss_hot) | at least 700 | all four | schematic | met on the schematic |
+| vco_pushing | 1.26 %/100 mV worst (ss_cold), on the real bias and loads | at most 2 | all four | schematic | met on the schematic |
+| vco_reach (own) | 1.06, 1.11, 0.96 and 1.04 steps | at least 0.85 | all four | schematic | met on the schematic |
+| vco_kvco_ratio (own) | 1.13, 1.12, 1.21 and 1.14 | at most 1.5 | all four | schematic | met on the schematic |
+| vco_step (own) | 6.69, 6.74, 6.83 and 6.59 % | at most 7 | all four | schematic | met on the schematic |
+| vco_start (own) | 89, 142, 35 and 63 ns from en, no initial condition | at most 300 | all four | schematic | met on the schematic |
+| idle_droop (own) | 0.025, 0.72, 0.009 and 0.008 mV/ms | at most 10 | all four | schematic | met |
+| idle_droop_ff_hot_lowv (own) | 0.36 mV/ms | at most 10 | ff_cold's process and passives at 105 C, 1.71 V | schematic | met |
+| vwin_low, vwin_high (own) | 0.601 to 0.608 V and 1.105 to 1.114 V | 0.575 to 0.625, 1.075 to 1.125 | all four | schematic | met |
+| vwin hysteresis and supply (own) | 12.5 to 14.2 mV, at most 8.9 uA | 5 to 30 mV, at most 50 uA | all four | schematic | met |
 | channel_loss | 6.153 dB at 625 MHz | 6.0 to 6.3 | tt | channel model | met |
 | channel_xtalk | -29.04 dB | -30 to -28 | tt | channel model | met |
 | channel_pulse | 0.107 % | at most 5 | tt | channel model | met |
-| cp_mismatch | 0.98 % worst (ss_hot) | at most 5 | all four | schematic | met |
-| cp_mismatch_mc | 9.10 % worst of 30 samples, after three recorded attempts | at most 5 | tt | schematic | pending |
-| vco_cover_low | 542.6 MHz worst (ff_cold) | at most 560 | all four | schematic | met on the schematic |
-| vco_cover_high | 723.3 MHz worst (ss_hot) | at least 700 | all four | schematic | met on the schematic |
-| vco_pushing | 1.45 %/100 mV worst (ss_cold), on the real bias and loads | at most 2 | all four | schematic | met on the schematic |
+| cp_mismatch | 1.20 % worst (ss_hot), pump on the bias cell | at most 5 | all four | schematic | met |
+| cp_mismatch_mc | 6.32 % worst of 30 samples, after three recorded attempts | at most 5 | tt | schematic | pending |
 | pd_gain (own) | 49.5 to 65.0 uA/UI | 35 to 70 | all four | schematic | met |
 | pd_zero_phase (own) | -0.018 to -0.002 UI | -0.1 to 0.1 | all four | schematic | met |
 | pd_gain_tt_range (own) | 49.8 to 58.9 uA/UI | 35 to 70 | tt at -40 and 105 C, 1.71 to 1.89 V | schematic | met |
@@ -89,19 +100,22 @@ jitter, the corner's measured noise (0.23 to 0.26 mV rms at the latch input) and
 | demux_order (own) | words in order from all four wdiv states | 1 | tt | schematic | met |
 | demux_order_tt_hot_lowv (own) | words in order from all four wdiv states | 1 | tt at 105 C, 1.71 V | schematic | met |
 
-The three failed logic checks are targets 0.6 and 0.8 step beyond an end band, which inside vwin's window the end
-bands cannot reach, and the jitter-transfer bandwidth misses at ss_cold where Kvco at lock is 136 MHz/V. Both stand
-in signoff/pending with every other open item, as do the flow rows. The VCO rows hold the schematic until the VCO is
-drawn. The three planted faults (a pump cascode slip, a band-search comparison slip and a VCO band-capacitor slip)
-are each caught by their row.
+The ten failed logic checks are the two cases that put the target 1.1 step beyond an end band and expect no-band:
+the linear control stage now reaches more than 1.1 step beyond an end band inside vwin's window, so the target is
+reachable and the logic locks on it. They stay in as listed misses, and the cases 0.3 step beyond what an end band
+reaches at the window's ends raise no-band. The flow rows are not built. Both stand in signoff/pending with every
+other open item. The three planted faults (a pump cascode slip, a band-search comparison slip and a VCO band-capacitor
+slip) are each caught by their row.
 
 Each block's shortest bench was also run at twelve crossed corners that mix process, passives, supply and
-temperature beyond the locked four (runs/crossed.md, runs/vwin.md). Every row holds there except vwin's thresholds
-at four of them; those and the plan targets that miss are listed in signoff/pending.
+temperature beyond the locked four (runs/crossed.md, runs/vwin.md, runs/idle.md). The VCO with its linear control
+stage holds every locked row there, and its band step misses the project's 7 % by 0.018 % at one crossing; the
+earlier blocks' figures there, vwin's thresholds at four crossings and the plan targets that miss are listed in
+signoff/pending.
 
-The whole CI cost 52 CPU minutes and 733 s of wall time on 8 cores in one run and 99 CPU minutes and 1446 s in the
-next, with the same figures. A corner of the lane costs 213 to 594 CPU s and of the train bench 117 to 190 CPU s
-(runs/ci_run_3.md), against the plan's 420 and 180.
+The whole CI cost 108 CPU minutes and 1200 s of wall time on 8 cores (runs/ci_run_4.md). A corner of the lane costs
+527 to 608 CPU s and of the train bench 306 to 361 CPU s, against the plan's 420 and 180, because the
+characterisation now measures every band (signoff/pending, cpu_budget).
 
 ## 4 Use
 
@@ -114,7 +128,9 @@ Two commands do all the set-up on a fresh machine with the tools below:
 
 `make model` builds the bit-level model (build/model/incleva_model) from rtl/ and model/ with Verilator and g++, and
 `build/model/incleva_model train runs/characterise/tt.params` runs the train figures on a recorded characterisation
-in about 15 CPU s. `make characterise` records the characterisation at the four corners under runs/characterise/.
+in about 15 CPU s. `make characterise` records the characterisation at the four corners under runs/characterise/, each file headed
+with the digest of the circuits it was made from, and `python3 tools/make_cases.py` then writes the logic bench's
+cases from it; a unit test fails while the records are older than the circuits.
 `make bench BENCH=vco CORNER=ss_cold` runs one bench at one corner, and `make corners BENCH=vco` records a bench at
 every corner under runs/. `make crossed` runs each block's shortest bench at the twelve crossed corners of
 corners/crossed.toml and records them under runs/crossed/ (about 2 CPU hours; runs/crossed.md), and `make interior`
