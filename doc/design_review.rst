@@ -749,3 +749,13 @@ named.
        prints the largest frequency error at a wake.
      - Covered: 0.008, 0.031, 0.002 and 0.003 % at the four corners and 0.022 %
        at 105 C and 1.71 V with fast transistors (model).
+
+With the linear control stage the must-lock side of R2 and F5 is covered too:
+the targets 0.6 and 0.8 step beyond an end band now lock with no sticky bit.
+The two cases at 1.1 step expected no-band, but the end bands now reach more
+than 1.1 step inside vwin's window, so those targets are reachable and the
+logic locks on them. They stay in as listed misses of logic_failures
+(signoff/pending), and two cases whose targets lie 0.3 step beyond what an
+end band reaches at 0.6 or 1.1 V raise no-band with the pump off and lock
+low. The wake after an idle entered during the band search, open since
+section 6, now locks within 50 us (35.4 us on the model).
