@@ -77,19 +77,7 @@ Rb2    b2     0 1
 Rb3    b3     vlogic 1
 Vhold  vctrl  0 {levels[0]:g}
 {loop.VCTRL_BLOCKS}
-.control
-set wr_singlescale
-set wr_vecnames
-{runs}
-setplot new
-let held = vector({len(levels)})
-let currents = vector({len(levels)})
-{gather}
-setscale held
-wrdata {IDLE_FILE} currents
-.endc
-.end
-"""
+""" + loop.points_control(runs, gather, len(levels), "held", ("currents",), IDLE_FILE)
 
 
 def read_idle(path, levels=IDLE_LEVELS):
@@ -182,20 +170,7 @@ Rfdn   fll_dn 0 1
 {band_lines(PARK_BAND)}
 Vhold  vctrl  0 {levels[0]:.5f}
 {loop.VCTRL_BLOCKS}
-.control
-set wr_singlescale
-set wr_vecnames
-{runs}
-setplot new
-let point = vector({len(levels)})
-let currents = vector({len(levels)})
-let across = vector({len(levels)})
-{gather}
-setscale point
-wrdata {PROBE_FILE} currents across
-.endc
-.end
-"""
+""" + loop.points_control(runs, gather, len(levels), "point", ("currents", "across"), PROBE_FILE)
 
 
 def settle_time(time, value, target, tolerance, start):

@@ -115,6 +115,23 @@ Cvhigh vhigh  0 2f
 """
 
 
+def points_control(runs, gather, count, scale, written, file):
+    """The .control block that runs a deck's operating points and writes the gathered vectors."""
+    declared = "\n".join(f"let {name} = vector({count})" for name in (scale, *(n for n in written if n != scale)))
+    return f""".control
+set wr_singlescale
+set wr_vecnames
+{runs}
+setplot new
+{declared}
+{gather}
+setscale {scale}
+wrdata {file} {' '.join(written)}
+.endc
+.end
+"""
+
+
 def vctrl_deck(env, held=VCTRL_HELD):
     """Every block on vctrl, held by a source, one operating point a condition."""
     vdd = float(env["SIGNOFF_VDD"])
@@ -137,19 +154,7 @@ Rb2    b2     0 1
 Rb3    b3     0 1
 Vhold  vctrl  0 {held:.4f}
 {VCTRL_BLOCKS}
-.control
-set wr_singlescale
-set wr_vecnames
-{runs_text}
-setplot new
-let condition = vector({len(VCTRL_CONDITIONS)})
-let currents = vector({len(VCTRL_CONDITIONS)})
-{gather}
-setscale condition
-wrdata vctrl.txt currents
-.endc
-.end
-"""
+""" + points_control(runs_text, gather, len(VCTRL_CONDITIONS), "condition", ("currents",), "vctrl.txt")
 
 
 def vctrl_currents(env, folder):
