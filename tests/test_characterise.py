@@ -168,6 +168,10 @@ def test_digest_follows_every_circuit_source(tmp_path):
     added = tree(tmp_path / "added")
     (added / "cells" / "div2.spice").write_text("* divider\n")
     assert ch.circuit_digest(added) != base
+    drawn = tree(tmp_path / "drawn")
+    (drawn / "layout").mkdir()
+    (drawn / "layout" / "vco.py").write_text("# drawing\n")
+    assert ch.circuit_digest(drawn) != base
     # a file that no deck reads does not count
     unread = tree(tmp_path / "unread")
     (unread / "cells" / "notes.txt").write_text("notes\n")
