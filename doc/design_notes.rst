@@ -591,6 +591,16 @@ holds at all four corners. The simulated ring starts from the numerical
 imbalance of its loads, far below thermal noise, and grows by e in about
 0.5 ns, so a real ring starts a few ns earlier.
 
+5.17 CPU figure lost in the ring bench's shell line
+---------------------------------------------------
+
+The first ring bench printed its CPU figure with sed after the CPU script on
+one shell line. ngspice passed the && to sh as a stray character, so the line
+failed, and it also joins the words of a shell line with single spaces and
+drops backslashes, so a sed pattern could not print "cpu_seconds = ". The
+CPU script now runs on a line of its own, and a Python one-liner prints the
+figure, with no space inside its quoted text.
+
 6 Clocking and demultiplexers
 =============================
 
