@@ -4,6 +4,7 @@
 # ==============================================================================
 
 import math
+import re
 import sys
 
 import gdstk
@@ -33,17 +34,21 @@ def snap_up(value):
 # ------------------------------------------------------------------------------
 
 class Canvas:
-    def __init__(self, cell, dx=0.0, dy=0.0, sy=1):
+    def __init__(self, cell, dx=0.0, dy=0.0, matrix=(1, 0, 0, 1)):
         self.cell = cell
         self.dx = dx
         self.dy = dy
-        self.sy = sy
+        self.matrix = matrix
 
     def at(self, x, y):
-        return self.dx + x, self.dy + self.sy * y
+        a, b, c, d = self.matrix
+        return self.dx + a * x + b * y, self.dy + c * x + d * y
 
-    def sub(self, dx, dy, flip=False):
-        return Canvas(self.cell, self.dx + dx, self.dy + self.sy * dy, -self.sy if flip else self.sy)
+    def sub(self, dx, dy, matrix=(1, 0, 0, 1)):
+        a, b, c, d = self.matrix
+        e, f, g, h = matrix
+        ox, oy = self.at(dx, dy)
+        return Canvas(self.cell, ox, oy, (a * e + b * g, a * f + b * h, c * e + d * g, c * f + d * h))
 
     def box(self, layer, x0, y0, x1, y1):
         ax, ay = self.at(x0, y0)
@@ -79,9 +84,10 @@ def vwire(cv, layer, x, y0, y1, width=None):
     cv.box(layer, x - half, min(y0, y1), x + half, max(y0, y1))
 
 
-def via1(cv, x, y):
+def via1(cv, x, y, pad=True):
     cv.square("via1", x, y, 0.075)
-    cv.box("met1", x - 0.145, y - 0.16, x + 0.145, y + 0.16)
+    if pad:
+        cv.box("met1", x - 0.145, y - 0.16, x + 0.145, y + 0.16)
     cv.box("met2", x - 0.16, y - 0.13, x + 0.16, y + 0.13)
 
 
@@ -286,3 +292,226 @@ def polyres(cv, x, y, w, l):
         cv.box("met1", cx - 0.145, low, cx + 0.145, high)
         ends.append((cx, low, high))
     return ends
+
+
+# ------------------------------------------------------------------------------
+# Schematic sizes
+# ------------------------------------------------------------------------------
+
+MIRROR_X = (-1, 0, 0, 1)
+FLIP_Y = (1, 0, 0, -1)
+TURN = (0, -1, 1, 0)
+
+# Head resistance of res_generic_po at tt (rcp1 145.28 ohm per head pair term,
+# rp1 48.2 ohm/sq): Magic's C-only extraction drops the schematic's r, so the
+# body is drawn longer by this many squares to keep the extracted load.
+RCP1 = 145.28
+RSHEET = 48.2
+
+
+def read_schematic(path):
+    devices = {}
+    for line in open(path):
+        line = line.split("$")[0].strip()
+        if not line.startswith("X"):
+            continue
+        words = line.split()
+        params = dict(word.split("=", 1) for word in words if "=" in word)
+        nodes = [word for word in words[1:] if "=" not in word]
+        devices[words[0]] = {"nodes": nodes[:-1], "model": nodes[-1], "params": params}
+    return devices
+
+
+def number(device, key, default=None):
+    value = device["params"].get(key)
+    return default if value is None else float(value)
+
+
+# ------------------------------------------------------------------------------
+# Stage: centre band, two mirrored halves
+# ------------------------------------------------------------------------------
+
+BAND = 3.6           # half width of the centre band
+STAGE_H = 34.0       # stage pitch in y
+ROW_Y0 = 13.4        # first met3 row across the band
+ROW_PITCH = 0.8
+TRACK_X = [snap(-3.15 + 0.9 * k) for k in range(8)]   # ring tracks on met4
+VBT_X, VBA_X, VSS_X = -2.6, -3.05, 2.895
+TM_X, TA_X = 1.4, -0.6
+ROW = {"tm": 0, "ta": 1}
+
+
+def row_y(index):
+    return snap(ROW_Y0 + ROW_PITCH * index)
+
+
+def tail_row(cv, stage):
+    """The 21 tail units of one stage as one interdigitated row, turned along y."""
+    units = []
+    for kind in ["M", "A", "M", "A", "M", "M", "A", "M", "A", "M"]:
+        units.append(kind)
+    gates = []
+    drains = []
+    first_aux = True
+    for kind in units:
+        if kind == "M":
+            gates += ["vbt", "vbt"]
+            drains.append("tm")
+        else:
+            gates += ["vbt", "vba"] if first_aux else ["vba", "vba"]
+            first_aux = False
+            drains.append("ta")
+    gates.append("vbt")
+    drains.append("tm")
+
+    w = number(stage["tm"], "w")
+    l = number(stage["tm"], "l")
+    local = cv.sub(2.4, 1.0, TURN)
+    fet = mosfet(local, 0, 0, w, l, gates)
+    tap(local, 0, -0.7, fet.x1, -0.29)
+    track = {"vbt": 5.0, "vba": 5.45}
+    for k, net in enumerate(gates):
+        gate(local, fet, k, track[net])
+    drain_track = {"tm": 2.4 - TM_X, "ta": 2.4 - TA_X}
+    for k in range(len(gates) + 1):
+        if k % 2 == 0:
+            strip(local, fet, k, -0.495, via=False)
+        else:
+            strip(local, fet, k, drain_track[drains[k // 2]])
+    for k in range(0, int((fet.x1 - 1.2) / 2) + 1):
+        via1(local, snap(0.6 + 2.0 * k), -0.495, pad=False)
+    return fet
+
+
+def band(cv, stage):
+    fet = tail_row(cv, stage)
+    for x in (VBT_X, VBA_X, VSS_X):
+        vwire(cv, "met2", x, 0, STAGE_H)
+    vwire(cv, "met2", TM_X, 1.0, 1.0 + fet.x1, width=0.3)
+    vwire(cv, "met2", TA_X, 1.0, 1.0 + fet.x1, width=0.3)
+    via2(cv, TM_X, row_y(ROW["tm"]))
+    via2(cv, TA_X, row_y(ROW["ta"]))
+
+
+def half(cv, stage, side, rows):
+    """One output side of a stage: pair, load, band segments. x runs outward from the band."""
+    n_pair = stage["in" if side == "p" else "ip"]
+    a_pair = stage["an" if side == "p" else "ap"]
+    nf_main = int(number(n_pair, "nf", 1))
+    nf_aux = int(number(a_pair, "nf", 1))
+    l_pair = number(n_pair, "l")
+
+    # input pair
+    main = mosfet(cv, 1.0, 2.0, number(n_pair, "w") / nf_main, l_pair, ["B"] * nf_main)
+    aux = mosfet(cv, 3.7, 2.0, number(a_pair, "w") / nf_aux, l_pair, ["D"] * nf_aux)
+    cv.box("lvtn", 0.8, 1.8, aux.x1 + 0.2, main.y1 + 0.6)
+    riser = {"tm": 5.3, "ta": 5.8, "op": 6.3}
+    track = {"tm": 3.0, "ta": 4.0, "op": 7.0}
+    for k in range(nf_main + 1):
+        strip(cv, main, k, track["op"] if k % 2 else track["tm"])
+    for k in range(nf_aux + 1):
+        strip(cv, aux, k, track["op"] if k % 2 else track["ta"])
+    hwire(cv, "met2", track["tm"], main.x0, riser["tm"] + 0.16)
+    hwire(cv, "met2", track["ta"], aux.x0, riser["ta"] + 0.16)
+
+    # risers and rows across the band
+    for net in ("tm", "ta"):
+        y = row_y(ROW[net])
+        via1(cv, riser[net], track[net])
+        vwire(cv, "met1", riser[net], track[net], y)
+        stack(cv, riser[net], y, "met1", "met3")
+        hwire(cv, "met3", y, -BAND, riser[net])
+    far = -2 * BAND + 0.25
+    gate(cv, main, nf_main // 2, row_y(rows["B"]))
+    gate(cv, aux, nf_aux // 2, row_y(rows["D"]))
+    via2(cv, main.gate_x[nf_main // 2], row_y(rows["B"]))
+    via2(cv, aux.gate_x[nf_aux // 2], row_y(rows["D"]))
+    hwire(cv, "met3", row_y(rows["B"]), far, main.gate_x[nf_main // 2])
+    hwire(cv, "met3", row_y(rows["D"]), far, aux.gate_x[nf_aux // 2])
+    op_top = 20.6
+    via1(cv, riser["op"], track["op"])
+    vwire(cv, "met1", riser["op"], track["op"], op_top)
+    stack(cv, riser["op"], row_y(rows["op"]), "met1", "met3")
+    hwire(cv, "met3", row_y(rows["op"]), far, riser["op"])
+    stack(cv, riser["op"], op_top, "met1", "met4")
+
+    # load resistor, op end next to the pair
+    load = stage["rp" if side == "p" else "rn"]
+    w_load = number(load, "w")
+    l_load = snap(number(load, "l") + 0.2 * RCP1 / RSHEET * w_load)
+    ends = polyres(cv, 8.825, 1.0, w_load, l_load)
+    (left_x, _, left_top), (right_x, right_low, _) = ends
+    vwire(cv, "met1", left_x, left_top - 0.1, track["op"] + 0.16)
+    via1(cv, left_x, track["op"])
+    hwire(cv, "met2", track["op"], main.x0, left_x)
+    vdd_y = 0.4
+    vwire(cv, "met1", right_x, vdd_y - 0.16, right_low + 0.1)
+    via1(cv, right_x, vdd_y)
+
+    # band segments: fixed cap first, then segment 0 outward
+    y_mim = 19.5
+    fixed = stage["cfp" if side == "p" else "cfn"]
+    x = 9.0
+    fixed_side = snap(number(fixed, "w"))
+    tab_fixed = mim(cv, x, y_mim, fixed_side)
+    x = snap(x + fixed_side + 1.5)
+    vss_y = 19.605
+    gate_y = [snap(6.0 + 0.45 * j) for j in range(15)]
+    for j in range(15):
+        cap = stage[f"c{side}{j}"]
+        switch = stage[f"s{side}{j}"]
+        side_j = snap(number(cap, "w"))
+        tab_x, tab_y = mim(cv, x, y_mim, side_j)
+        w_switch = number(switch, "w")
+        # switch with its gate head down toward the g bus, drain under the tab
+        flipped = cv.sub(snap(tab_x - 0.29 - number(switch, "l") - 0.145), snap(13.4 + w_switch), FLIP_Y)
+        fet = mosfet(flipped, 0, 0, w_switch, number(switch, "l"), ["g"])
+        strip(flipped, fet, 0, snap(13.4 + w_switch - 19.59), via=False)
+        strip(flipped, fet, 1, snap(13.4 + w_switch - tab_y))
+        via2(cv, tab_x, tab_y)
+        gate(flipped, fet, 0, snap(13.4 + w_switch - gate_y[j]))
+        x = snap(x + side_j + 1.5)
+    edge = snap(x + 0.5)
+
+    # strip of substrate taps under the caps, tied to vss
+    tap(cv, 9.0, 19.4, edge - 0.6, 19.81)
+    hwire(cv, "met2", vss_y, 9.0, edge + 9.2)
+    for k in range(int((edge - 10.0) / 2.0)):
+        via1(cv, snap(9.6 + 2.0 * k), vss_y, pad=False)
+    via2(cv, tab_fixed[0], tab_fixed[1])
+    vwire(cv, "met2", tab_fixed[0], tab_fixed[1], vss_y, width=0.28)
+
+    # top plates join on met4 along the bottom of the row
+    cv.box("met4", riser["op"] - 0.25, y_mim, x - 1.5, y_mim + 0.8)
+    cv.box("met4", riser["op"] - 0.25, op_top - 0.25, riser["op"] + 0.25, y_mim + 0.8)
+
+    # edge column: g links on met1, vdd and vss straps on met3
+    for j in range(15):
+        link = snap(edge + 0.5 * j)
+        hwire(cv, "met2", gate_y[j], 9.0, link)
+        vwire(cv, "met1", link, 0, STAGE_H)
+        via1(cv, link, gate_y[j])
+    hwire(cv, "met2", vdd_y, right_x, edge + 8.0)
+    for x_strap, y in ((edge + 8.0, vdd_y), (edge + 9.2, vss_y)):
+        vwire(cv, "met3", x_strap, 0, STAGE_H, width=0.8)
+        via2(cv, x_strap, y)
+    return edge
+
+
+def stage_cell(lib, devices):
+    stage = {}
+    for name, device in devices.items():
+        if name.startswith("XM1") and name[3:] in ("ip", "in", "ap", "an", "tm", "ta", "tv"):
+            stage[name[3:]] = device
+        elif name.startswith("XR1") and name[3:] in ("p", "n"):
+            stage["r" + name[3:]] = device
+        elif name in ("XC1fp", "XC1fn"):
+            stage["c" + name[3:]] = device
+        elif re.fullmatch(r"X[CS]1[pn]\d+", name):
+            stage[name[1].lower() + name[3:]] = device
+    cell = lib.new_cell("vco_stage")
+    cv = Canvas(cell)
+    band(cv, stage)
+    edge = half(cv.sub(BAND, 0), stage, "p", {"B": 2, "D": 3, "op": 4})
+    half(cv.sub(-BAND, 0, MIRROR_X), stage, "n", {"B": 5, "D": 6, "op": 7})
+    return cell, snap(BAND + edge)
