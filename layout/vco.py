@@ -438,7 +438,7 @@ def half(cv, stage, side, rows):
     # load resistor, op end next to the pair
     load = stage["rp" if side == "p" else "rn"]
     w_load = number(load, "w")
-    l_load = snap(number(load, "l") + 0.2 * RCP1 / RSHEET * w_load)
+    l_load = snap(number(load, "l"))
     ends = polyres(cv, 8.825, 1.0, w_load, l_load)
     (left_x, _, left_top), (right_x, right_low, _) = ends
     vwire(cv, "met1", left_x, left_top - 0.1, track["op"] + 0.16)
