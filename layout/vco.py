@@ -515,3 +515,92 @@ def stage_cell(lib, devices):
     edge = half(cv.sub(BAND, 0), stage, "p", {"B": 2, "D": 3, "op": 4})
     half(cv.sub(-BAND, 0, MIRROR_X), stage, "n", {"B": 5, "D": 6, "op": 7})
     return cell, snap(BAND + edge)
+
+
+# ------------------------------------------------------------------------------
+# Band decoder: one column per device, nfets below the code bus, pfets above
+# ------------------------------------------------------------------------------
+
+CODE_Y = [1.4, 1.9, 2.4, 2.9]      # b0..b3
+P_ROW_Y = 4.2
+PITCH = 1.0
+
+
+def decoder(cv, devices, g_tracks):
+    """Draws the decoder from its n row at y = 0; g_tracks maps g index to the y of its long output track."""
+    groups = []
+    for j in range(15):
+        members = [(name, device) for name, device in devices.items() if re.fullmatch(rf"XD[np]{j}_\d+", name)]
+        groups.append(members)
+
+    x = 0.0
+    vss_y = None
+    n_tracks_y = lambda t: snap(-0.7 - 0.45 * t)
+    p_tracks_y = lambda t: snap(P_ROW_Y + 0.84 + 0.7 + 0.45 * t)
+    deepest_n = max(len({n for _, d in group if d["model"].endswith("nfet_01v8")
+                         for n in (d["nodes"][0], d["nodes"][2]) if n not in ("vss",)}) for group in groups)
+    deepest_p = max(len({n for _, d in group if d["model"].endswith("pfet_01v8")
+                         for n in (d["nodes"][0], d["nodes"][2]) if n not in ("vdd",)}) for group in groups)
+    ptap_y = snap(n_tracks_y(deepest_n - 1) - 0.7)
+    ntap_y = snap(p_tracks_y(deepest_p - 1) + 0.5)
+    spans = []
+    for j, group in enumerate(groups):
+        start = x
+        local = {"n": {}, "p": {}}
+        links = []
+        for name, device in group:
+            nmos = device["model"].endswith("nfet_01v8")
+            drain, gate_net, source, _ = device["nodes"]
+            w, l = number(device, "w"), number(device, "l")
+            if nmos:
+                fet = mosfet(cv, x, 0.0, w, l, [gate_net])
+                gate(cv, fet, 0, CODE_Y[int(gate_net[1])])
+            else:
+                flipped = cv.sub(x, snap(P_ROW_Y + w), FLIP_Y)
+                fet = mosfet(flipped, 0, 0.0, w, l, [gate_net], nmos=False)
+                gate(flipped, fet, 0, snap(P_ROW_Y + w - CODE_Y[int(gate_net[1])]))
+            side = "n" if nmos else "p"
+            rail = "vss" if nmos else "vdd"
+            for k, net in ((0, drain), (1, source)):
+                if net == rail:
+                    target = ptap_y + 0.225 if nmos else ntap_y + 0.185
+                    if nmos:
+                        strip(cv, fet, k, target, via=False)
+                    else:
+                        strip(flipped, fet, k, snap(P_ROW_Y + w - target), via=False)
+                    continue
+                slots = local[side]
+                if net not in slots:
+                    slots[net] = len(slots)
+                y = n_tracks_y(slots[net]) if nmos else p_tracks_y(slots[net])
+                if nmos:
+                    strip(cv, fet, k, y)
+                else:
+                    strip(flipped, fet, k, snap(P_ROW_Y + w - y))
+                links.append((side, net, fet.sd_x[k] if nmos else x + (fet.sd_x[k])))
+            x = snap(x + PITCH)
+        link_x = snap(x + 0.2)
+        end = snap(link_x + 0.6)
+        # local tracks
+        for side, slots in local.items():
+            for net, slot in slots.items():
+                y = n_tracks_y(slot) if side == "n" else p_tracks_y(slot)
+                xs = [px for s, n, px in links if s == side and n == net]
+                if net == f"g{j}":
+                    xs.append(link_x)
+                    via1(cv, link_x, y)
+                hwire(cv, "met2", y, min(xs) - 0.16, max(xs) + 0.16)
+        # output link down to the long track
+        top = p_tracks_y(local["p"][f"g{j}"]) if f"g{j}" in local["p"] else n_tracks_y(local["n"][f"g{j}"])
+        vwire(cv, "met1", link_x, g_tracks[j] - 0.16, top + 0.16)
+        via1(cv, link_x, g_tracks[j])
+        # taps for this group
+        tap(cv, start - 0.1, ptap_y, link_x - 0.45, ptap_y + 0.41)
+        tap(cv, start - 0.1, ntap_y, link_x - 0.45, ntap_y + 0.41, ptap=False)
+        spans.append((start, end))
+        x = snap(end + 0.4)
+    width = x
+    cv.box("nwell", -0.5, P_ROW_Y - 0.8, width, ntap_y + 0.41 + 0.3)
+    cv.box("nsdm", -0.125, -0.125, width - 0.4, 0.545)
+    cv.box("psdm", -0.125, P_ROW_Y - 0.125, width - 0.4, P_ROW_Y + 0.965)
+    return {"width": width, "ptap_y": snap(ptap_y + 0.205), "ntap_y": snap(ntap_y + 0.205), "spans": spans}
