@@ -604,3 +604,165 @@ def decoder(cv, devices, g_tracks):
     cv.box("nsdm", -0.125, -0.125, width - 0.4, 0.545)
     cv.box("psdm", -0.125, P_ROW_Y - 0.125, width - 0.4, P_ROW_Y + 0.965)
     return {"width": width, "ptap_y": snap(ptap_y + 0.205), "ntap_y": snap(ntap_y + 0.205), "spans": spans}
+
+
+# ------------------------------------------------------------------------------
+# Control and bias: nfets below a gate channel, pfets above it
+# ------------------------------------------------------------------------------
+
+class Item:
+    def __init__(self, device, sd, lvt=False):
+        self.nmos = "nfet" in device["model"]
+        self.lvt = lvt or device["model"].endswith("_lvt")
+        fingers = int(number(device, "nf", 1)) * int(number(device, "m", 1))
+        self.w = snap(number(device, "w") / int(number(device, "nf", 1)))
+        self.l = number(device, "l")
+        self.gates = [device["nodes"][1]] * fingers
+        self.sd = sd
+        assert len(sd) == fingers + 1
+
+
+def two_rows(cv, items, n_order, gate_order, p_order, link_nets):
+    """Places the items left to right and wires them to one met2 track per net and region.
+
+    Returns the y of every track as {(region, net): y} and the block's right edge.
+    """
+    n_height = max(item.w for item in items if item.nmos)
+    p_height = max(item.w for item in items if not item.nmos)
+    channel = snap(n_height + 1.0)
+    p_row = snap(channel + 0.45 * (len(gate_order) - 1) + 1.0)
+    ys = {}
+    for i, net in enumerate(n_order):
+        ys[("n", net)] = snap(-0.7 - 0.45 * i)
+    for i, net in enumerate(gate_order):
+        ys[("g", net)] = snap(channel + 0.45 * i)
+    for i, net in enumerate(p_order):
+        ys[("p", net)] = snap(p_row + p_height + 0.7 + 0.45 * i)
+    ptap_y = snap(-0.7 - 0.45 * (len(n_order) - 1) - 0.7)
+    ntap_y = snap(p_row + p_height + 0.7 + 0.45 * (len(p_order) - 1) + 0.5)
+    reach = {}
+
+    def touch(region, net, x):
+        low, high = reach.get((region, net), (x, x))
+        reach[(region, net)] = (min(low, x), max(high, x))
+
+    x = 0.0
+    for item in items:
+        if not item.nmos:
+            # every pfet gets an nwell tap beside it to meet the 15 um latch-up reach
+            tap(cv, x, p_row, x + 0.41, snap(p_row + item.w), ptap=False)
+            vwire(cv, "met1", snap(x + 0.205), p_row + 0.5, ntap_y + 0.2)
+            x = snap(x + 1.0)
+        if item.nmos:
+            frame = cv.sub(x, 0.0)
+            to_local = lambda y: y
+        else:
+            frame = cv.sub(x, snap(p_row + item.w), FLIP_Y)
+            to_local = lambda y, w=item.w: snap(p_row + w - y)
+        fet = mosfet(frame, 0.0, 0.0, item.w, item.l, item.gates, nmos=item.nmos)
+        if item.lvt:
+            frame.box("lvtn", -0.18, -0.18, fet.x1 + 0.18, item.w + 0.6)
+        region = "n" if item.nmos else "p"
+        rail = "vss" if item.nmos else "vdd"
+        for k, net in enumerate(item.sd):
+            if net == rail:
+                strip(frame, fet, k, to_local(ptap_y + 0.225 if item.nmos else ntap_y + 0.185), via=False)
+            else:
+                strip(frame, fet, k, to_local(ys[(region, net)]))
+                touch(region, net, x + fet.sd_x[k])
+        picks = [len(item.gates) // 2] if len(set(item.gates)) == 1 else range(len(item.gates))
+        for k in picks:
+            gate(frame, fet, k, to_local(ys[("g", item.gates[k])]))
+            touch("g", item.gates[k], x + fet.gate_x[k])
+        x = snap(x + fet.x1 + 1.0)
+
+    # links between regions of one net
+    right = x
+    for i, net in enumerate(link_nets):
+        link_x = snap(right + 0.6 * i)
+        points = [ys[key] for key in ys if key[1] == net]
+        vwire(cv, "met1", link_x, min(points) - 0.16, max(points) + 0.16)
+        for key in ys:
+            if key[1] == net:
+                via1(cv, link_x, ys[key])
+                touch(key[0], net, link_x)
+    for key, (low, high) in reach.items():
+        hwire(cv, "met2", ys[key], low - 0.16, high + 0.16)
+
+    # taps and well
+    tap(cv, -0.5, ptap_y, x - 0.5, ptap_y + 0.41)
+    tap(cv, -0.5, ntap_y, x - 0.5, ntap_y + 0.41, ptap=False)
+    cv.box("nwell", -0.8, p_row - 0.8, x - 0.2, ntap_y + 0.71)
+    return ys, reach, snap(ptap_y + 0.205), snap(ntap_y + 0.205), snap(right + 0.6 * len(link_nets)), x - 0.5
+
+
+def via2_wide(cv, x, y):
+    cv.square("via2", x, y, 0.1)
+    cv.box("met2", x - 0.185, y - 0.14, x + 0.185, y + 0.14)
+    cv.square("met3", x, y, 0.25)
+
+
+def control(cv, devices):
+    """Enable, control transconductor and aux bias, drawn from x = 0 rightward."""
+    d = devices
+    items = [
+        Item(d["XMenbp"], ["enb", "vdd"]),
+        Item(d["XMenbn"], ["enb", "vss"]),
+        Item(d["XMoff"], ["vbt", "vss"]),
+        Item(d["XMdoff"], ["vba", "vss"]),
+        Item(d["XMpass"], ["vbn", "vbt"]),
+        Item(d["XMven"], ["xe", "vss"]),
+        Item(d["XMvi"], ["xs", "pma", "xs", "pma", "xs"]),
+        Item(d["XMpa"], ["vdd", "pma", "vdd"]),
+        Item(d["XMpb"], ["vdd", "vba", "vdd", "vba", "vdd"]),
+        Item(d["XMda"], ["vss", "vba"] * 4 + ["vss"]),
+    ]
+    n_order = ["vbt", "vba", "pma", "enb", "xs", "xe", "vbn"]
+    gate_order = ["en", "enb", "vctrl", "vba", "pma"]
+    p_order = ["enb", "pma", "vba"]
+    ys, reach, ptap, ntap, right, tap_end = two_rows(cv, items, n_order, gate_order, p_order, ["enb", "pma", "vba"])
+
+    # control resistor folded in four equal segments below the taps
+    resistor = d["XRvi"]
+    w_res = number(resistor, "w")
+    l_segment = snap(number(resistor, "l") / 4)
+    x_right = snap(right + 1.5)
+    heads = []
+    for k in range(4):
+        y = snap(ptap - 1.3 - 2.0 * k - w_res)
+        heads.append(polyres(cv, snap(x_right - 0.83 - l_segment), y, w_res, l_segment))
+    for k in range(3):
+        (xa, lowa, higha), (xb, lowb, highb) = heads[k][k % 2], heads[k + 1][k % 2]
+        vwire(cv, "met1", xa, lowb, higha)
+    x_head, low, high = heads[0][1]
+    vwire(cv, "met1", x_head, low, ys[("n", "xs")] + 0.16)
+    via1(cv, x_head, ys[("n", "xs")])
+    hwire(cv, "met2", ys[("n", "xs")], reach[("n", "xs")][0], x_head + 0.16)
+    x_head, low, high = heads[3][1]
+    jog = snap(heads[0][1][0] + 1.0)
+    hwire(cv, "met1", snap((low + high) / 2), x_head - 0.145, jog + 0.145)
+    vwire(cv, "met1", jog, snap((low + high) / 2) - 0.145, ys[("n", "xe")] + 0.16)
+    via1(cv, jog, ys[("n", "xe")])
+    hwire(cv, "met2", ys[("n", "xe")], reach[("n", "xe")][0], jog + 0.16)
+
+    # decoupling caps left of the devices, bottom plates to the substrate taps
+    x = -1.9
+    y_mim = 1.2
+    for name, net in (("XCvba", "vba"), ("XCvbt", "vbt")):
+        side = snap(number(d[name], "w"))
+        x0 = snap(x - side)
+        tab_x, _ = mim(cv, x0, y_mim, side, tab_x=snap(x0 + 0.6))
+        cv.box("met3", tab_x - 0.3, ptap - 0.3, tab_x + 0.3, y_mim)
+        via2(cv, tab_x, ptap)
+        via1(cv, tab_x, ptap, pad=False)
+        land = snap(x0 + side - 0.6)
+        cv.box("met4", land - 0.25, ys[("n", net)] - 0.25, land + 0.25, y_mim + 1.0)
+        via3(cv, land, ys[("n", net)])
+        via2_wide(cv, land, ys[("n", net)])
+        hwire(cv, "met2", ys[("n", net)], land - 0.2, reach[("n", net)][0])
+        x = snap(x0 - 2.0)
+    left = snap(x + 0.5)
+    tap(cv, left, ptap - 0.205, -0.5, ptap + 0.205)
+    return {"tracks": ys, "reach": reach, "taps": (left, tap_end), "ptap": ptap, "ntap": ntap, "left": left,
+            "right": snap(jog + 0.5),
+            "bottom": snap(ptap - 1.3 - 2.0 * 3 - w_res - 0.5)}
