@@ -766,3 +766,124 @@ def control(cv, devices):
     return {"tracks": ys, "reach": reach, "taps": (left, tap_end), "ptap": ptap, "ntap": ntap, "left": left,
             "right": snap(jog + 0.5),
             "bottom": snap(ptap - 1.3 - 2.0 * 3 - w_res - 0.5)}
+
+
+# ------------------------------------------------------------------------------
+# Top: four stages stacked on the ring tracks, control and decoder below
+# ------------------------------------------------------------------------------
+
+RING = ["outp", "s2p", "qp", "s4p", "s4n", "qn", "s2n", "outn"]
+
+# stage k: its outputs (op, on) and the nets on its main (B, A) and aux (D, C) gates
+STAGE_NETS = [
+    {"op": "outp", "on": "outn", "B": "s4p", "A": "s4n", "D": "qp", "C": "qn"},
+    {"op": "s2p", "on": "s2n", "B": "outn", "A": "outp", "D": "s4p", "C": "s4n"},
+    {"op": "qp", "on": "qn", "B": "s2n", "A": "s2p", "D": "outn", "C": "outp"},
+    {"op": "s4p", "on": "s4n", "B": "qn", "A": "qp", "D": "s2n", "C": "s2p"},
+]
+PORT_ROW = {"B": 2, "D": 3, "op": 4, "A": 5, "C": 6, "on": 7}
+
+VDD_Y = -2.5
+G_Y0 = -51.8
+
+
+def build(lib, devices):
+    stage, edge = stage_cell(lib, devices)
+    top = lib.new_cell("vco")
+    cv = Canvas(top)
+    height = 4 * STAGE_H
+
+    # ring
+    for k in range(4):
+        top.add(gdstk.Reference(stage, (0, k * STAGE_H)))
+        for port, net in STAGE_NETS[k].items():
+            via3(cv, TRACK_X[RING.index(net)], snap(k * STAGE_H + row_y(PORT_ROW[port])))
+    for x, net in zip(TRACK_X, RING):
+        vwire(cv, "met4", x, 0, height)
+        cv.label("met4", net, x, height - 2.0)
+
+    # bias lines down from the band
+    vwire(cv, "met2", VBT_X, -1.2, 0)
+    hwire(cv, "met2", -1.2, VBT_X - 0.13, -1.6)
+    vwire(cv, "met2", VBA_X, -0.7, 0)
+    vwire(cv, "met2", VSS_X, -0.7, 0)
+    via2(cv, -1.6, -1.2)
+    via2(cv, VBA_X, -0.5)
+    via2(cv, VSS_X, -0.5)
+
+    # control block left of the band
+    probe = gdstk.Library().new_cell("probe")
+    sizes = control(Canvas(probe), devices)
+    x_ctl = snap(-4.0 - sizes["right"])
+    y_ctl = snap(VDD_Y - sizes["ntap"])
+    ctl = control(cv.sub(x_ctl, y_ctl), devices)
+    tracks = {key: snap(y_ctl + y) for key, y in ctl["tracks"].items()}
+    reach = {key: (snap(x_ctl + a), snap(x_ctl + b)) for key, (a, b) in ctl["reach"].items()}
+    for net, x in (("vbt", -1.6), ("vba", VBA_X)):
+        y = tracks[("n", net)]
+        vwire(cv, "met3", x, y, -0.5 if net == "vba" else -1.2, width=0.3)
+        via2_wide(cv, x, y)
+        hwire(cv, "met2", y, reach[("n", net)][1], x)
+    ctl_vss = snap(y_ctl + ctl["ptap"])
+
+    # decoder right of the band, its outputs on long tracks below everything
+    g_y = [snap(G_Y0 - 0.45 * j) for j in range(15)]
+    x_dec = 5.0
+    y_dec = snap(G_Y0 + 0.5 - (-3.3))
+    dec = decoder(cv.sub(x_dec, y_dec), devices, [snap(y - y_dec) for y in g_y])
+    for k, y in enumerate(CODE_Y):
+        hwire(cv, "met2", snap(y_dec + y), x_dec - 1.0, x_dec + dec["width"])
+        cv.label("met2", f"b{k}", x_dec - 0.8, snap(y_dec + y))
+    dec_vss = snap(y_dec + dec["ptap_y"])
+    dec_vdd = snap(y_dec + dec["ntap_y"])
+
+    # supplies: edge straps of the stages run down to the block's lines
+    vdd_strap = snap(edge + 8.0)
+    vss_strap = snap(edge + 9.2)
+    hwire(cv, "met2", VDD_Y, -vdd_strap - 0.3, vdd_strap + 0.3)
+    hwire(cv, "met2", dec_vdd, x_dec - 0.5, vdd_strap + 0.3)
+    hwire(cv, "met2", ctl_vss, -vss_strap - 0.3, VSS_X + 0.3)
+    hwire(cv, "met2", dec_vss, VSS_X - 0.3, vss_strap + 0.3)
+    vwire(cv, "met3", VSS_X, dec_vss, -0.5, width=0.3)
+    for y in (ctl_vss, dec_vss):
+        via2(cv, VSS_X, y)
+    for x, low in ((-vdd_strap, VDD_Y), (vdd_strap, dec_vdd), (-vss_strap, ctl_vss), (vss_strap, dec_vss)):
+        vwire(cv, "met3", x, low - 0.4, 0, width=0.8)
+        via2(cv, x, low)
+    via2(cv, vdd_strap, VDD_Y)
+    left, tap_end = ctl["taps"]
+    for y, a, b in ((VDD_Y, x_ctl, x_ctl + tap_end), (ctl_vss, x_ctl + left, x_ctl + tap_end)):
+        for k in range(int((b - a - 2.0) / 3.0) + 1):
+            via1(cv, snap(a + 1.0 + 3.0 * k), y, pad=False)
+    for start, end in dec["spans"]:
+        for y in (dec_vss, dec_vdd):
+            via1(cv, snap(x_dec + start + 1.0), y, pad=False)
+    cv.label("met2", "vdd", 0.0, VDD_Y)
+    cv.label("met2", "vss", snap(x_ctl + left + 0.5), ctl_vss)
+
+    # band code on the long tracks, fed from both edge columns
+    for j, y in enumerate(g_y):
+        link = snap(edge + 0.5 * j)
+        hwire(cv, "met2", y, -link - 0.16, link + 0.16)
+        for x in (-link, link):
+            vwire(cv, "met1", x, y - 0.16, 0.0)
+            via1(cv, x, y)
+
+    # control ports
+    for region, net in (("g", "en"), ("g", "vctrl"), ("n", "vbn")):
+        a, b = reach[(region, net)]
+        cv.label("met2", net, snap((a + b) / 2), tracks[(region, net)])
+    return top
+
+
+def main(argv):
+    out = argv[1] if len(argv) > 1 else "build/gds/vco.gds"
+    root = __file__.rsplit("/layout/", 1)[0] if "/layout/" in __file__ else "."
+    devices = read_schematic(f"{root}/cells/vco.spice")
+    lib = gdstk.Library()
+    build(lib, devices)
+    lib.write_gds(out)
+
+
+if __name__ == "__main__":
+    main(sys.argv)
