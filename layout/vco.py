@@ -331,11 +331,11 @@ def number(device, key, default=None):
 # Stage: centre band, two mirrored halves
 # ------------------------------------------------------------------------------
 
-BAND = 3.6           # half width of the centre band
-STAGE_H = 34.0       # stage pitch in y
+BAND = 5.4           # half width of the centre band
+STAGE_H = 27.0       # stage pitch in y
 ROW_Y0 = 13.4        # first met3 row across the band
 ROW_PITCH = 0.8
-TRACK_X = [snap(-3.15 + 0.9 * k) for k in range(8)]   # ring tracks on met4
+TRACK_X = [snap(-4.9 + 1.4 * k) for k in range(8)]    # ring tracks on met4
 VBT_X, VBA_X, VSS_X = -2.6, -3.05, 2.895
 TM_X, TA_X = 1.4, -0.6
 ROW = {"tm": 0, "ta": 1}
@@ -448,12 +448,16 @@ def half(cv, stage, side, rows):
     vwire(cv, "met1", right_x, vdd_y - 0.16, right_low + 0.1)
     via1(cv, right_x, vdd_y)
 
-    # band segments: fixed cap first, then segment 0 outward
+    # band segments beside the fixed cap, which sits lower over the load and the g bus
     y_mim = 19.5
     fixed = stage["cfp" if side == "p" else "cfn"]
-    x = 9.0
     fixed_side = snap(number(fixed, "w"))
-    tab_fixed = mim(cv, x, y_mim, fixed_side)
+    x = 9.0
+    y_fixed = 1.5
+    mim(cv, x, y_fixed, fixed_side, tab_x=snap(x + 0.6))
+    cv.box("met3", x + 0.3, y_fixed + fixed_side, x + 0.9, y_fixed + fixed_side + 0.8)
+    tab_fixed = (snap(x + 0.6), snap(y_fixed + fixed_side + 0.5))
+    cv.box("met4", x + fixed_side - 1.0, y_fixed + fixed_side - 0.5, x + fixed_side, y_mim + 0.8)
     x = snap(x + fixed_side + 1.5)
     vss_y = 19.605
     gate_y = [snap(6.0 + 0.45 * j) for j in range(15)]
@@ -772,7 +776,7 @@ def control(cv, devices):
 # Top: four stages stacked on the ring tracks, control and decoder below
 # ------------------------------------------------------------------------------
 
-RING = ["outp", "s2p", "qp", "s4p", "s4n", "qn", "s2n", "outn"]
+RING = ["outp", "s2p", "qp", "s4p", "outn", "s2n", "qn", "s4n"]
 
 # stage k: its outputs (op, on) and the nets on its main (B, A) and aux (D, C) gates
 STAGE_NETS = [
