@@ -332,7 +332,7 @@ def number(device, key, default=None):
 # ------------------------------------------------------------------------------
 
 BAND = 5.4           # half width of the centre band
-STAGE_H = 27.0       # stage pitch in y
+STAGE_H = 21.5       # stage pitch in y
 ROW_Y0 = 13.4        # first met3 row across the band
 ROW_PITCH = 0.8
 TRACK_X = [snap(-4.9 + 1.4 * k) for k in range(8)]    # ring tracks on met4
@@ -428,12 +428,11 @@ def half(cv, stage, side, rows):
     via2(cv, aux.gate_x[nf_aux // 2], row_y(rows["D"]))
     hwire(cv, "met3", row_y(rows["B"]), far, main.gate_x[nf_main // 2])
     hwire(cv, "met3", row_y(rows["D"]), far, aux.gate_x[nf_aux // 2])
-    op_top = 20.6
+    op_row = row_y(rows["op"])
     via1(cv, riser["op"], track["op"])
-    vwire(cv, "met1", riser["op"], track["op"], op_top)
-    stack(cv, riser["op"], row_y(rows["op"]), "met1", "met3")
-    hwire(cv, "met3", row_y(rows["op"]), far, riser["op"])
-    stack(cv, riser["op"], op_top, "met1", "met4")
+    vwire(cv, "met1", riser["op"], track["op"], op_row)
+    stack(cv, riser["op"], op_row, "met1", "met4")
+    hwire(cv, "met3", op_row, far, riser["op"])
 
     # load resistor, op end next to the pair
     load = stage["rp" if side == "p" else "rn"]
@@ -448,8 +447,8 @@ def half(cv, stage, side, rows):
     vwire(cv, "met1", right_x, vdd_y - 0.16, right_low + 0.1)
     via1(cv, right_x, vdd_y)
 
-    # band segments beside the fixed cap, which sits lower over the load and the g bus
-    y_mim = 19.5
+    # band segments over their switches, the fixed cap over the load and the g bus
+    y_mim = 14.1
     fixed = stage["cfp" if side == "p" else "cfn"]
     fixed_side = snap(number(fixed, "w"))
     x = 9.0
@@ -457,7 +456,6 @@ def half(cv, stage, side, rows):
     mim(cv, x, y_fixed, fixed_side, tab_x=snap(x + 0.6))
     cv.box("met3", x + 0.3, y_fixed + fixed_side, x + 0.9, y_fixed + fixed_side + 0.8)
     tab_fixed = (snap(x + 0.6), snap(y_fixed + fixed_side + 0.5))
-    cv.box("met4", x + fixed_side - 1.0, y_fixed + fixed_side - 0.5, x + fixed_side, y_mim + 0.8)
     x = snap(x + fixed_side + 1.5)
     vss_y = 19.605
     gate_y = [snap(6.0 + 0.45 * j) for j in range(15)]
@@ -487,7 +485,7 @@ def half(cv, stage, side, rows):
 
     # top plates join on met4 along the bottom of the row
     cv.box("met4", riser["op"] - 0.25, y_mim, x - 1.5, y_mim + 0.8)
-    cv.box("met4", riser["op"] - 0.25, op_top - 0.25, riser["op"] + 0.25, y_mim + 0.8)
+    cv.box("met4", riser["op"] - 0.25, y_mim, riser["op"] + 0.25, op_row + 0.25)
 
     # edge column: g links on met1, vdd and vss straps on met3
     for j in range(15):
