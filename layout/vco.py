@@ -624,78 +624,59 @@ class Item:
         assert len(sd) == fingers + 1
 
 
-def two_rows(cv, items, n_order, gate_order, p_order, link_nets):
-    """Places the items left to right and wires them to one met2 track per net and region.
+def one_row(cv, items, sd_order, gate_order):
+    """Places nfets then pfets in one row, gate heads up to a channel, sources and drains down.
 
-    Returns the y of every track as {(region, net): y} and the block's right edge.
+    Returns the y of every track as {net: y}, their reach in x, the tap centre y,
+    the x ranges of the ptap and the ntap, and the row's right edge.
     """
-    n_height = max(item.w for item in items if item.nmos)
-    p_height = max(item.w for item in items if not item.nmos)
-    channel = snap(n_height + 1.0)
-    p_row = snap(channel + 0.45 * (len(gate_order) - 1) + 1.0)
-    ys = {}
-    for i, net in enumerate(n_order):
-        ys[("n", net)] = snap(-0.7 - 0.45 * i)
-    for i, net in enumerate(gate_order):
-        ys[("g", net)] = snap(channel + 0.45 * i)
-    for i, net in enumerate(p_order):
-        ys[("p", net)] = snap(p_row + p_height + 0.7 + 0.45 * i)
-    ptap_y = snap(-0.7 - 0.45 * (len(n_order) - 1) - 0.7)
-    ntap_y = snap(p_row + p_height + 0.7 + 0.45 * (len(p_order) - 1) + 0.5)
+    height = max(item.w for item in items)
+    channel = snap(height + 1.0)
+    ys = {("g", net): snap(channel + 0.45 * i) for i, net in enumerate(gate_order)}
+    ys.update({("s", net): snap(-0.7 - 0.45 * i) for i, net in enumerate(sd_order)})
+    tap_y = snap(-0.7 - 0.45 * (len(sd_order) - 1) - 0.7)
+    tap_mid = snap(tap_y + 0.205)
     reach = {}
 
-    def touch(region, net, x):
-        low, high = reach.get((region, net), (x, x))
-        reach[(region, net)] = (min(low, x), max(high, x))
+    def touch(key, x):
+        low, high = reach.get(key, (x, x))
+        reach[key] = (min(low, x), max(high, x))
 
     x = 0.0
+    n_end = None
     for item in items:
         if not item.nmos:
+            if n_end is None:
+                n_end = x
+                x = snap(x + 1.5)
             # every pfet gets an nwell tap beside it to meet the 15 um latch-up reach
-            tap(cv, x, p_row, x + 0.41, snap(p_row + item.w), ptap=False)
-            vwire(cv, "met1", snap(x + 0.205), p_row + 0.5, ntap_y + 0.2)
+            tap(cv, x, 0.0, x + 0.41, item.w, ptap=False)
+            vwire(cv, "met1", snap(x + 0.205), tap_mid - 0.125, snap(item.w / 2))
             x = snap(x + 1.0)
-        if item.nmos:
-            frame = cv.sub(x, 0.0)
-            to_local = lambda y: y
-        else:
-            frame = cv.sub(x, snap(p_row + item.w), FLIP_Y)
-            to_local = lambda y, w=item.w: snap(p_row + w - y)
-        fet = mosfet(frame, 0.0, 0.0, item.w, item.l, item.gates, nmos=item.nmos)
+        fet = mosfet(cv, x, 0.0, item.w, item.l, item.gates, nmos=item.nmos)
         if item.lvt:
-            frame.box("lvtn", -0.18, -0.18, fet.x1 + 0.18, item.w + 0.6)
-        region = "n" if item.nmos else "p"
+            cv.box("lvtn", x - 0.18, -0.18, fet.x1 + 0.18, item.w + 0.6)
         rail = "vss" if item.nmos else "vdd"
         for k, net in enumerate(item.sd):
             if net == rail:
-                strip(frame, fet, k, to_local(ptap_y + 0.225 if item.nmos else ntap_y + 0.185), via=False)
+                strip(cv, fet, k, tap_mid + 0.02, via=False)
             else:
-                strip(frame, fet, k, to_local(ys[(region, net)]))
-                touch(region, net, x + fet.sd_x[k])
+                strip(cv, fet, k, ys[("s", net)])
+                touch(("s", net), fet.sd_x[k])
         picks = [len(item.gates) // 2] if len(set(item.gates)) == 1 else range(len(item.gates))
         for k in picks:
-            gate(frame, fet, k, to_local(ys[("g", item.gates[k])]))
-            touch("g", item.gates[k], x + fet.gate_x[k])
-        x = snap(x + fet.x1 + 1.0)
-
-    # links between regions of one net
-    right = x
-    for i, net in enumerate(link_nets):
-        link_x = snap(right + 0.6 * i)
-        points = [ys[key] for key in ys if key[1] == net]
-        vwire(cv, "met1", link_x, min(points) - 0.16, max(points) + 0.16)
-        for key in ys:
-            if key[1] == net:
-                via1(cv, link_x, ys[key])
-                touch(key[0], net, link_x)
+            gate(cv, fet, k, ys[("g", item.gates[k])])
+            touch(("g", item.gates[k]), fet.gate_x[k])
+        x = snap(fet.x1 + 1.0)
     for key, (low, high) in reach.items():
         hwire(cv, "met2", ys[key], low - 0.16, high + 0.16)
 
     # taps and well
-    tap(cv, -0.5, ptap_y, x - 0.5, ptap_y + 0.41)
-    tap(cv, -0.5, ntap_y, x - 0.5, ntap_y + 0.41, ptap=False)
-    cv.box("nwell", -0.8, p_row - 0.8, x - 0.2, ntap_y + 0.71)
-    return ys, reach, snap(ptap_y + 0.205), snap(ntap_y + 0.205), snap(right + 0.6 * len(link_nets)), x - 0.5
+    tap(cv, -0.5, tap_y, n_end - 0.5, tap_y + 0.41)
+    p_start = snap(n_end + 1.5)
+    tap(cv, p_start, tap_y, x - 0.5, tap_y + 0.41, ptap=False)
+    cv.box("nwell", p_start - 0.5, tap_y - 0.3, x - 0.2, height + 0.6)
+    return ys, reach, tap_mid, (-0.5, n_end - 0.5), (p_start, x - 0.5), snap(x)
 
 
 def via2_wide(cv, x, y):
@@ -708,44 +689,51 @@ def control(cv, devices):
     """Enable, control transconductor and aux bias, drawn from x = 0 rightward."""
     d = devices
     items = [
-        Item(d["XMenbp"], ["enb", "vdd"]),
         Item(d["XMenbn"], ["enb", "vss"]),
         Item(d["XMoff"], ["vbt", "vss"]),
         Item(d["XMdoff"], ["vba", "vss"]),
         Item(d["XMpass"], ["vbn", "vbt"]),
         Item(d["XMven"], ["xe", "vss"]),
         Item(d["XMvi"], ["xs", "pma", "xs", "pma", "xs"]),
+        Item(d["XMda"], ["vss", "vba"] * 4 + ["vss"]),
+        Item(d["XMenbp"], ["enb", "vdd"]),
         Item(d["XMpa"], ["vdd", "pma", "vdd"]),
         Item(d["XMpb"], ["vdd", "vba", "vdd", "vba", "vdd"]),
-        Item(d["XMda"], ["vss", "vba"] * 4 + ["vss"]),
     ]
-    n_order = ["vbt", "vba", "pma", "enb", "xs", "xe", "vbn"]
+    sd_order = ["vbt", "vba", "pma", "enb", "xs", "xe", "vbn"]
     gate_order = ["en", "enb", "vctrl", "vba", "pma"]
-    p_order = ["enb", "pma", "vba"]
-    ys, reach, ptap, ntap, right, tap_end = two_rows(cv, items, n_order, gate_order, p_order, ["enb", "pma", "vba"])
+    ys, reach, tap_mid, ptap_span, ntap_span, right = one_row(cv, items, sd_order, gate_order)
 
-    # control resistor folded in four equal segments below the taps
+    # nets that are both gates and sources or drains
+    for i, net in enumerate(["enb", "vba", "pma"]):
+        link = snap(right + 0.6 * i)
+        vwire(cv, "met1", link, ys[("s", net)] - 0.16, ys[("g", net)] + 0.16)
+        for region in ("s", "g"):
+            via1(cv, link, ys[(region, net)])
+            hwire(cv, "met2", ys[(region, net)], reach[(region, net)][1], link + 0.16)
+    right = snap(right + 1.8)
+
+    # control resistor folded in two segments below the taps
     resistor = d["XRvi"]
     w_res = number(resistor, "w")
-    l_segment = snap(number(resistor, "l") / 4)
-    x_right = snap(right + 1.5)
+    l_segment = snap(number(resistor, "l") / 2)
+    x_right = snap(right + 0.5)
     heads = []
-    for k in range(4):
-        y = snap(ptap - 1.3 - 2.0 * k - w_res)
+    for k in range(2):
+        y = snap(tap_mid - 1.5 - 2.0 * k - w_res)
         heads.append(polyres(cv, snap(x_right - 0.83 - l_segment), y, w_res, l_segment))
-    for k in range(3):
-        (xa, lowa, higha), (xb, lowb, highb) = heads[k][k % 2], heads[k + 1][k % 2]
-        vwire(cv, "met1", xa, lowb, higha)
+    (xa, lowa, higha), (xb, lowb, highb) = heads[0][0], heads[1][0]
+    vwire(cv, "met1", xa, lowb, higha)
     x_head, low, high = heads[0][1]
-    vwire(cv, "met1", x_head, low, ys[("n", "xs")] + 0.16)
-    via1(cv, x_head, ys[("n", "xs")])
-    hwire(cv, "met2", ys[("n", "xs")], reach[("n", "xs")][0], x_head + 0.16)
-    x_head, low, high = heads[3][1]
+    vwire(cv, "met1", x_head, low, ys[("s", "xs")] + 0.16)
+    via1(cv, x_head, ys[("s", "xs")])
+    hwire(cv, "met2", ys[("s", "xs")], reach[("s", "xs")][0], x_head + 0.16)
+    x_head, low, high = heads[1][1]
     jog = snap(heads[0][1][0] + 1.0)
     hwire(cv, "met1", snap((low + high) / 2), x_head - 0.145, jog + 0.145)
-    vwire(cv, "met1", jog, snap((low + high) / 2) - 0.145, ys[("n", "xe")] + 0.16)
-    via1(cv, jog, ys[("n", "xe")])
-    hwire(cv, "met2", ys[("n", "xe")], reach[("n", "xe")][0], jog + 0.16)
+    vwire(cv, "met1", jog, snap((low + high) / 2) - 0.145, ys[("s", "xe")] + 0.16)
+    via1(cv, jog, ys[("s", "xe")])
+    hwire(cv, "met2", ys[("s", "xe")], reach[("s", "xe")][0], jog + 0.16)
 
     # decoupling caps left of the devices, bottom plates to the substrate taps
     x = -1.9
@@ -754,20 +742,20 @@ def control(cv, devices):
         side = snap(number(d[name], "w"))
         x0 = snap(x - side)
         tab_x, _ = mim(cv, x0, y_mim, side, tab_x=snap(x0 + 0.6))
-        cv.box("met3", tab_x - 0.3, ptap - 0.3, tab_x + 0.3, y_mim)
-        via2(cv, tab_x, ptap)
-        via1(cv, tab_x, ptap, pad=False)
+        cv.box("met3", tab_x - 0.3, tap_mid - 0.3, tab_x + 0.3, y_mim)
+        via2(cv, tab_x, tap_mid)
+        via1(cv, tab_x, tap_mid, pad=False)
         land = snap(x0 + side - 0.6)
-        cv.box("met4", land - 0.25, ys[("n", net)] - 0.25, land + 0.25, y_mim + 1.0)
-        via3(cv, land, ys[("n", net)])
-        via2_wide(cv, land, ys[("n", net)])
-        hwire(cv, "met2", ys[("n", net)], land - 0.2, reach[("n", net)][0])
+        cv.box("met4", land - 0.25, ys[("s", net)] - 0.25, land + 0.25, y_mim + 1.0)
+        via3(cv, land, ys[("s", net)])
+        via2_wide(cv, land, ys[("s", net)])
+        hwire(cv, "met2", ys[("s", net)], land - 0.2, reach[("s", net)][0])
         x = snap(x0 - 2.0)
     left = snap(x + 0.5)
-    tap(cv, left, ptap - 0.205, -0.5, ptap + 0.205)
-    return {"tracks": ys, "reach": reach, "taps": (left, tap_end), "ptap": ptap, "ntap": ntap, "left": left,
-            "right": snap(jog + 0.5),
-            "bottom": snap(ptap - 1.3 - 2.0 * 3 - w_res - 0.5)}
+    tap(cv, left, tap_mid - 0.205, -0.5, tap_mid + 0.205)
+    return {"tracks": ys, "reach": reach, "tap": tap_mid, "ptap": (left, ptap_span[1]), "ntap": ntap_span,
+            "left": min(left, snap(x_right - 1.66 - l_segment)), "right": snap(jog + 0.5),
+            "top": snap(ys[("g", gate_order[-1])] + 0.3), "bottom": snap(tap_mid - 1.5 - 2.0 - 2 * w_res - 0.3)}
 
 
 # ------------------------------------------------------------------------------
@@ -785,8 +773,6 @@ STAGE_NETS = [
 ]
 PORT_ROW = {"B": 2, "D": 3, "op": 4, "A": 5, "C": 6, "on": 7}
 
-VDD_Y = -2.5
-G_Y0 = -51.8
 
 
 def build(lib, devices):
@@ -813,25 +799,25 @@ def build(lib, devices):
     via2(cv, VBA_X, -0.5)
     via2(cv, VSS_X, -0.5)
 
-    # control block left of the band
+    # control block left of the band, its channel just under the stages
     probe = gdstk.Library().new_cell("probe")
     sizes = control(Canvas(probe), devices)
     x_ctl = snap(-4.0 - sizes["right"])
-    y_ctl = snap(VDD_Y - sizes["ntap"])
+    y_ctl = snap(-2.0 - sizes["top"])
     ctl = control(cv.sub(x_ctl, y_ctl), devices)
     tracks = {key: snap(y_ctl + y) for key, y in ctl["tracks"].items()}
     reach = {key: (snap(x_ctl + a), snap(x_ctl + b)) for key, (a, b) in ctl["reach"].items()}
     for net, x in (("vbt", -1.6), ("vba", VBA_X)):
-        y = tracks[("n", net)]
+        y = tracks[("s", net)]
         vwire(cv, "met3", x, y, -0.5 if net == "vba" else -1.2, width=0.3)
         via2_wide(cv, x, y)
-        hwire(cv, "met2", y, reach[("n", net)][1], x)
-    ctl_vss = snap(y_ctl + ctl["ptap"])
+        hwire(cv, "met2", y, reach[("s", net)][1], x)
+    ctl_tap = snap(y_ctl + ctl["tap"])
 
     # decoder right of the band, its outputs on long tracks below everything
-    g_y = [snap(G_Y0 - 0.45 * j) for j in range(15)]
+    g_y = [snap(y_ctl + ctl["bottom"] - 1.0 - 0.45 * j) for j in range(15)]
     x_dec = 5.0
-    y_dec = snap(G_Y0 + 0.5 - (-3.3))
+    y_dec = snap(-2.0 - 8.3)
     dec = decoder(cv.sub(x_dec, y_dec), devices, [snap(y - y_dec) for y in g_y])
     for k, y in enumerate(CODE_Y):
         hwire(cv, "met2", snap(y_dec + y), x_dec - 1.0, x_dec + dec["width"])
@@ -839,29 +825,39 @@ def build(lib, devices):
     dec_vss = snap(y_dec + dec["ptap_y"])
     dec_vdd = snap(y_dec + dec["ntap_y"])
 
-    # supplies: edge straps of the stages run down to the block's lines
+    # supplies: the stages' edge straps run down to rails under the code tracks
     vdd_strap = snap(edge + 8.0)
     vss_strap = snap(edge + 9.2)
-    hwire(cv, "met2", VDD_Y, -vdd_strap - 0.3, vdd_strap + 0.3)
-    hwire(cv, "met2", dec_vdd, x_dec - 0.5, vdd_strap + 0.3)
-    hwire(cv, "met2", ctl_vss, -vss_strap - 0.3, VSS_X + 0.3)
+    vdd_rail = snap(g_y[-1] - 0.8)
+    vss_rail = snap(g_y[-1] - 1.4)
+    drop = 0.6
+    hwire(cv, "met2", vdd_rail, -vdd_strap - 0.4, vdd_strap + 0.4, width=0.4)
+    hwire(cv, "met2", vss_rail, -vss_strap - 0.4, vss_strap + 0.4, width=0.4)
+    for x, rail in ((vdd_strap, vdd_rail), (-vdd_strap, vdd_rail), (vss_strap, vss_rail), (-vss_strap, vss_rail)):
+        vwire(cv, "met3", x, rail - 0.4, 0, width=0.8)
+        via2(cv, x, rail)
+    hwire(cv, "met2", dec_vdd, drop - 0.3, vdd_strap + 0.3)
     hwire(cv, "met2", dec_vss, VSS_X - 0.3, vss_strap + 0.3)
+    via2(cv, vdd_strap, dec_vdd)
+    via2(cv, vss_strap, dec_vss)
     vwire(cv, "met3", VSS_X, dec_vss, -0.5, width=0.3)
-    for y in (ctl_vss, dec_vss):
-        via2(cv, VSS_X, y)
-    for x, low in ((-vdd_strap, VDD_Y), (vdd_strap, dec_vdd), (-vss_strap, ctl_vss), (vss_strap, dec_vss)):
-        vwire(cv, "met3", x, low - 0.4, 0, width=0.8)
-        via2(cv, x, low)
-    via2(cv, vdd_strap, VDD_Y)
-    left, tap_end = ctl["taps"]
-    for y, a, b in ((VDD_Y, x_ctl, x_ctl + tap_end), (ctl_vss, x_ctl + left, x_ctl + tap_end)):
+    via2(cv, VSS_X, dec_vss)
+    ptap_left, ptap_right = (snap(x_ctl + value) for value in ctl["ptap"])
+    ntap_left, ntap_right = (snap(x_ctl + value) for value in ctl["ntap"])
+    hwire(cv, "met2", ctl_tap, -vss_strap - 0.3, ptap_right - 0.3)
+    via2(cv, -vss_strap, ctl_tap)
+    hwire(cv, "met2", ctl_tap, ntap_left + 0.3, drop + 0.3)
+    vwire(cv, "met3", drop, ctl_tap, dec_vdd, width=0.3)
+    via2(cv, drop, ctl_tap)
+    via2(cv, drop, dec_vdd)
+    for a, b in ((ptap_left, ptap_right), (ntap_left, ntap_right)):
         for k in range(int((b - a - 2.0) / 3.0) + 1):
-            via1(cv, snap(a + 1.0 + 3.0 * k), y, pad=False)
+            via1(cv, snap(a + 1.0 + 3.0 * k), ctl_tap, pad=False)
     for start, end in dec["spans"]:
         for y in (dec_vss, dec_vdd):
             via1(cv, snap(x_dec + start + 1.0), y, pad=False)
-    cv.label("met2", "vdd", 0.0, VDD_Y)
-    cv.label("met2", "vss", snap(x_ctl + left + 0.5), ctl_vss)
+    cv.label("met2", "vdd", snap(x_dec + 1.0), dec_vdd)
+    cv.label("met2", "vss", snap(ptap_left + 0.5), ctl_tap)
 
     # band code on the long tracks, fed from both edge columns
     for j, y in enumerate(g_y):
@@ -872,9 +868,9 @@ def build(lib, devices):
             via1(cv, x, y)
 
     # control ports
-    for region, net in (("g", "en"), ("g", "vctrl"), ("n", "vbn")):
-        a, b = reach[(region, net)]
-        cv.label("met2", net, snap((a + b) / 2), tracks[(region, net)])
+    for key in (("g", "en"), ("g", "vctrl"), ("s", "vbn")):
+        a, b = reach[key]
+        cv.label("met2", key[1], snap((a + b) / 2), tracks[key])
     return top
 
 
