@@ -135,14 +135,14 @@ class Fet:
     pass
 
 
-def mosfet(cv, x, y, w, l, gates, nmos=True, lvt=False, sd=None):
+def mosfet(cv, x, y, w, l, gates, nmos=True, lvt=False, sd=None, merge=True):
     """Fingers left to right, diffusion from (x, y), gate heads above it.
 
     Every source and drain strip carries met1 down to y; the caller extends
     the strips and the gate stubs to its tracks.
     """
     count = len(gates)
-    merged = count > 1 and len(set(gates)) == 1
+    merged = merge and count > 1 and len(set(gates)) == 1
     head = max(l, 0.27)
     if sd is None:
         sd = 0.29 if merged or count == 1 else max(0.29, snap_up(head + 0.21 - l))
@@ -345,15 +345,34 @@ def row_y(index):
     return snap(ROW_Y0 + ROW_PITCH * index)
 
 
+def unit_row(cv, y, w, l, gates, drains, drain_track):
+    """Units of a current mirror in one row turned along y, in the frame of the band.
+
+    Sources go to the substrate tap beside the row, gates to the vbt and vba
+    lines, drains to their own lines over the diffusion.
+    """
+    local = cv.sub(2.4, y, TURN)
+    fet = mosfet(local, 0, 0, w, l, gates, merge=False)
+    tap(local, 0, -0.7, fet.x1, -0.29)
+    track = {"vbt": 2.4 - VBT_X, "vba": 2.4 - VBA_X}
+    for k, net in enumerate(gates):
+        gate(local, fet, k, track[net])
+    for k in range(len(gates) + 1):
+        if k % 2 == 0:
+            strip(local, fet, k, -0.495, via=False)
+        else:
+            strip(local, fet, k, snap(2.4 - drain_track[drains[k // 2]]))
+    for k in range(0, int((fet.x1 - 1.2) / 2) + 1):
+        via1(local, snap(0.6 + 2.0 * k), -0.495, pad=False)
+    return fet
+
+
 def tail_row(cv, stage):
-    """The 21 tail units of one stage as one interdigitated row, turned along y."""
-    units = []
-    for kind in ["M", "A", "M", "A", "M", "M", "A", "M", "A", "M"]:
-        units.append(kind)
+    """The 21 tail units of one stage, interdigitated."""
     gates = []
     drains = []
     first_aux = True
-    for kind in units:
+    for kind in ["M", "A", "M", "A", "M", "M", "A", "M", "A", "M"]:
         if kind == "M":
             gates += ["vbt", "vbt"]
             drains.append("tm")
@@ -363,24 +382,9 @@ def tail_row(cv, stage):
             drains.append("ta")
     gates.append("vbt")
     drains.append("tm")
-
     w = number(stage["tm"], "w")
     l = number(stage["tm"], "l")
-    local = cv.sub(2.4, 1.0, TURN)
-    fet = mosfet(local, 0, 0, w, l, gates)
-    tap(local, 0, -0.7, fet.x1, -0.29)
-    track = {"vbt": 5.0, "vba": 5.45}
-    for k, net in enumerate(gates):
-        gate(local, fet, k, track[net])
-    drain_track = {"tm": 2.4 - TM_X, "ta": 2.4 - TA_X}
-    for k in range(len(gates) + 1):
-        if k % 2 == 0:
-            strip(local, fet, k, -0.495, via=False)
-        else:
-            strip(local, fet, k, drain_track[drains[k // 2]])
-    for k in range(0, int((fet.x1 - 1.2) / 2) + 1):
-        via1(local, snap(0.6 + 2.0 * k), -0.495, pad=False)
-    return fet
+    return unit_row(cv, 1.0, w, l, gates, drains, {"tm": TM_X, "ta": TA_X})
 
 
 def band(cv, stage):
@@ -695,17 +699,16 @@ def control(cv, devices):
         Item(d["XMpass"], ["vbn", "vbt"]),
         Item(d["XMven"], ["xe", "vss"]),
         Item(d["XMvi"], ["xs", "pma", "xs", "pma", "xs"]),
-        Item(d["XMda"], ["vss", "vba"] * 4 + ["vss"]),
         Item(d["XMenbp"], ["enb", "vdd"]),
         Item(d["XMpa"], ["vdd", "pma", "vdd"]),
         Item(d["XMpb"], ["vdd", "vba", "vdd", "vba", "vdd"]),
     ]
     sd_order = ["vbt", "vba", "pma", "enb", "xs", "xe", "vbn"]
-    gate_order = ["en", "enb", "vctrl", "vba", "pma"]
+    gate_order = ["en", "enb", "vctrl", "pma"]
     ys, reach, tap_mid, ptap_span, ntap_span, right = one_row(cv, items, sd_order, gate_order)
 
     # nets that are both gates and sources or drains
-    for i, net in enumerate(["enb", "vba", "pma"]):
+    for i, net in enumerate(["enb", "pma"]):
         link = snap(right + 0.6 * i)
         vwire(cv, "met1", link, ys[("s", net)] - 0.16, ys[("g", net)] + 0.16)
         for region in ("s", "g"):
@@ -790,26 +793,36 @@ def build(lib, devices):
         vwire(cv, "met4", x, 0, height)
         cv.label("met4", net, x, height - 2.0)
 
+    # aux bias diode under the first stage's tails, in their frame and unit
+    diode = devices["XMda"]
+    units = int(number(diode, "m"))
+    y_diode = -7.3
+    fet = unit_row(cv, y_diode, number(diode, "w"), number(diode, "l"), ["vba"] * units,
+                   ["vba"] * (units // 2), {"vba": TM_X})
+    vwire(cv, "met2", TM_X, -7.6, snap(y_diode + fet.x1), width=0.3)
+    via2(cv, TM_X, -7.6)
+    hwire(cv, "met3", -7.6, VBA_X, TM_X)
+
     # bias lines down from the band
-    vwire(cv, "met2", VBT_X, -1.2, 0)
-    hwire(cv, "met2", -1.2, VBT_X - 0.13, -1.6)
-    vwire(cv, "met2", VBA_X, -0.7, 0)
-    vwire(cv, "met2", VSS_X, -0.7, 0)
-    via2(cv, -1.6, -1.2)
-    via2(cv, VBA_X, -0.5)
-    via2(cv, VSS_X, -0.5)
+    vwire(cv, "met2", VBT_X, -8.4, 0)
+    hwire(cv, "met2", -8.4, VBT_X - 0.13, -1.6)
+    vwire(cv, "met2", VBA_X, -7.6, 0)
+    vwire(cv, "met2", VSS_X, -8.0, 0)
+    via2(cv, -1.6, -8.4)
+    via2(cv, VBA_X, -7.6)
+    via2(cv, VSS_X, -8.0)
 
     # control block left of the band, its channel just under the stages
     probe = gdstk.Library().new_cell("probe")
     sizes = control(Canvas(probe), devices)
     x_ctl = snap(-4.0 - sizes["right"])
-    y_ctl = snap(-2.0 - sizes["top"])
+    y_ctl = snap(-9.0 - sizes["top"])
     ctl = control(cv.sub(x_ctl, y_ctl), devices)
     tracks = {key: snap(y_ctl + y) for key, y in ctl["tracks"].items()}
     reach = {key: (snap(x_ctl + a), snap(x_ctl + b)) for key, (a, b) in ctl["reach"].items()}
     for net, x in (("vbt", -1.6), ("vba", VBA_X)):
         y = tracks[("s", net)]
-        vwire(cv, "met3", x, y, -0.5 if net == "vba" else -1.2, width=0.3)
+        vwire(cv, "met3", x, y, -7.6 if net == "vba" else -8.4, width=0.3)
         via2_wide(cv, x, y)
         hwire(cv, "met2", y, reach[("s", net)][1], x)
     ctl_tap = snap(y_ctl + ctl["tap"])
@@ -817,7 +830,7 @@ def build(lib, devices):
     # decoder right of the band, its outputs on long tracks below everything
     g_y = [snap(y_ctl + ctl["bottom"] - 1.0 - 0.45 * j) for j in range(15)]
     x_dec = 5.0
-    y_dec = snap(-2.0 - 8.3)
+    y_dec = snap(-9.0 - 8.3)
     dec = decoder(cv.sub(x_dec, y_dec), devices, [snap(y - y_dec) for y in g_y])
     for k, y in enumerate(CODE_Y):
         hwire(cv, "met2", snap(y_dec + y), x_dec - 1.0, x_dec + dec["width"])
@@ -840,7 +853,7 @@ def build(lib, devices):
     hwire(cv, "met2", dec_vss, VSS_X - 0.3, vss_strap + 0.3)
     via2(cv, vdd_strap, dec_vdd)
     via2(cv, vss_strap, dec_vss)
-    vwire(cv, "met3", VSS_X, dec_vss, -0.5, width=0.3)
+    vwire(cv, "met3", VSS_X, dec_vss, -8.0, width=0.3)
     via2(cv, VSS_X, dec_vss)
     ptap_left, ptap_right = (snap(x_ctl + value) for value in ctl["ptap"])
     ntap_left, ntap_right = (snap(x_ctl + value) for value in ctl["ntap"])
