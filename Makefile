@@ -9,7 +9,7 @@ CORNER  ?= tt
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: deps model unit test lane interior bench corners characterise crossed clean
+.PHONY: deps model unit test gds lane interior bench corners characterise crossed clean
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -28,6 +28,14 @@ unit: deps model
 test: unit
 	$(SIGNOFF) run $(CONFIG); status=$$?; \
 	echo "==== signoff/pending ===="; cat signoff/pending; exit $$status
+
+# ------------------------------------------------------------------------------
+# VCO layout, judged by signoff/vco.toml
+# ------------------------------------------------------------------------------
+
+gds: deps
+	mkdir -p build/gds
+	$(PYTHON) layout/vco.py build/gds/vco.gds
 
 # ------------------------------------------------------------------------------
 # Bit-level model around the Verilated logic

@@ -33,6 +33,11 @@ def snap_up(value):
 # Drawing surface with offset and mirror
 # ------------------------------------------------------------------------------
 
+MIRROR_X = (-1, 0, 0, 1)
+FLIP_Y = (1, 0, 0, -1)
+TURN = (0, -1, 1, 0)
+
+
 class Canvas:
     def __init__(self, cell, dx=0.0, dy=0.0, matrix=(1, 0, 0, 1)):
         self.cell = cell
@@ -94,6 +99,12 @@ def via1(cv, x, y, pad=True):
 def via2(cv, x, y):
     cv.square("via2", x, y, 0.1)
     cv.box("met2", x - 0.14, y - 0.185, x + 0.14, y + 0.185)
+    cv.square("met3", x, y, 0.25)
+
+
+def via2_wide(cv, x, y):
+    cv.square("via2", x, y, 0.1)
+    cv.box("met2", x - 0.185, y - 0.14, x + 0.185, y + 0.14)
     cv.square("met3", x, y, 0.25)
 
 
@@ -298,17 +309,6 @@ def polyres(cv, x, y, w, l):
 # Schematic sizes
 # ------------------------------------------------------------------------------
 
-MIRROR_X = (-1, 0, 0, 1)
-FLIP_Y = (1, 0, 0, -1)
-TURN = (0, -1, 1, 0)
-
-# Head resistance of res_generic_po at tt (rcp1 145.28 ohm per head pair term,
-# rp1 48.2 ohm/sq): Magic's C-only extraction drops the schematic's r, so the
-# body is drawn longer by this many squares to keep the extracted load.
-RCP1 = 145.28
-RSHEET = 48.2
-
-
 def read_schematic(path):
     devices = {}
     for line in open(path):
@@ -369,6 +369,9 @@ def unit_row(cv, y, w, l, gates, drains, drain_track):
 
 def tail_row(cv, stage):
     """The 21 tail units of one stage, interdigitated."""
+    units = [int(number(stage[name], "m", 1)) for name in ("tm", "ta", "tv")]
+    if units != [13, 1, 7]:
+        raise ValueError(f"tail units {units} do not fit the drawn pattern of 13, 1 and 7")
     gates = []
     drains = []
     first_aux = True
@@ -438,7 +441,10 @@ def half(cv, stage, side, rows):
     stack(cv, riser["op"], op_row, "met1", "met4")
     hwire(cv, "met3", op_row, far, riser["op"])
 
-    # load resistor, op end next to the pair
+    # load resistor, op end next to the pair. It keeps the schematic's length
+    # because LVS compares resistor length within 1 %, while Magic's C-only
+    # extraction drops the head term r, so the extracted load is about 29 ohm
+    # (6 %) low at tt.
     load = stage["rp" if side == "p" else "rn"]
     w_load = number(load, "w")
     l_load = snap(number(load, "l"))
@@ -504,20 +510,35 @@ def half(cv, stage, side, rows):
     return edge
 
 
-def stage_cell(lib, devices):
+def stage_devices(devices, k):
     stage = {}
     for name, device in devices.items():
-        if name.startswith("XM1") and name[3:] in ("ip", "in", "ap", "an", "tm", "ta", "tv"):
+        if name.startswith(f"XM{k}") and name[3:] in ("ip", "in", "ap", "an", "tm", "ta", "tv"):
             stage[name[3:]] = device
-        elif name.startswith("XR1") and name[3:] in ("p", "n"):
+        elif name in (f"XR{k}p", f"XR{k}n"):
             stage["r" + name[3:]] = device
-        elif name in ("XC1fp", "XC1fn"):
+        elif name in (f"XC{k}fp", f"XC{k}fn"):
             stage["c" + name[3:]] = device
-        elif re.fullmatch(r"X[CS]1[pn]\d+", name):
+        elif re.fullmatch(rf"X[CS]{k}[pn]\d+", name):
             stage[name[1].lower() + name[3:]] = device
+    return stage
+
+
+def stage_cell(lib, devices):
+    stage = stage_devices(devices, 1)
+    if len(stage) != 71:
+        raise ValueError(f"stage 1 has {len(stage)} devices in the schematic, 71 are drawn")
+
+    # one cell serves all four stages, so their sizes must agree
+    for k in (2, 3, 4):
+        other = stage_devices(devices, k)
+        for key, device in stage.items():
+            if key not in other or other[key]["params"] != device["params"]:
+                raise ValueError(f"stage {k} differs from stage 1 at {key}")
     cell = lib.new_cell("vco_stage")
     cv = Canvas(cell)
     band(cv, stage)
+    # the n side's rows carry its main gate (A), aux gate (C) and output (on)
     edge = half(cv.sub(BAND, 0), stage, "p", {"B": 2, "D": 3, "op": 4})
     half(cv.sub(-BAND, 0, MIRROR_X), stage, "n", {"B": 5, "D": 6, "op": 7})
     return cell, snap(BAND + edge)
@@ -532,23 +553,34 @@ P_ROW_Y = 4.2
 PITCH = 1.0
 
 
+def n_track(slot):
+    return snap(-0.7 - 0.45 * slot)
+
+
+def p_track(slot):
+    return snap(P_ROW_Y + 0.84 + 0.7 + 0.45 * slot)
+
+
 def decoder(cv, devices, g_tracks):
-    """Draws the decoder from its n row at y = 0; g_tracks maps g index to the y of its long output track."""
+    """Draws the decoder from its n row at y = 0.
+
+    g_tracks gives, for every band, the y of the long output track that the
+    decoder's link reaches down to.
+    """
     groups = []
     for j in range(15):
         members = [(name, device) for name, device in devices.items() if re.fullmatch(rf"XD[np]{j}_\d+", name)]
         groups.append(members)
 
+    # local tracks a group needs on each side, rails excepted
+    def depth(model, rail):
+        return max(len({net for _, device in group if device["model"].endswith(model)
+                        for net in (device["nodes"][0], device["nodes"][2]) if net != rail})
+                   for group in groups)
+
+    ptap_y = snap(n_track(depth("nfet_01v8", "vss") - 1) - 0.7)
+    ntap_y = snap(p_track(depth("pfet_01v8", "vdd") - 1) + 0.5)
     x = 0.0
-    vss_y = None
-    n_tracks_y = lambda t: snap(-0.7 - 0.45 * t)
-    p_tracks_y = lambda t: snap(P_ROW_Y + 0.84 + 0.7 + 0.45 * t)
-    deepest_n = max(len({n for _, d in group if d["model"].endswith("nfet_01v8")
-                         for n in (d["nodes"][0], d["nodes"][2]) if n not in ("vss",)}) for group in groups)
-    deepest_p = max(len({n for _, d in group if d["model"].endswith("pfet_01v8")
-                         for n in (d["nodes"][0], d["nodes"][2]) if n not in ("vdd",)}) for group in groups)
-    ptap_y = snap(n_tracks_y(deepest_n - 1) - 0.7)
-    ntap_y = snap(p_tracks_y(deepest_p - 1) + 0.5)
     spans = []
     for j, group in enumerate(groups):
         start = x
@@ -578,26 +610,26 @@ def decoder(cv, devices, g_tracks):
                 slots = local[side]
                 if net not in slots:
                     slots[net] = len(slots)
-                y = n_tracks_y(slots[net]) if nmos else p_tracks_y(slots[net])
+                y = n_track(slots[net]) if nmos else p_track(slots[net])
                 if nmos:
                     strip(cv, fet, k, y)
                 else:
                     strip(flipped, fet, k, snap(P_ROW_Y + w - y))
-                links.append((side, net, fet.sd_x[k] if nmos else x + (fet.sd_x[k])))
+                links.append((side, net, fet.sd_x[k] if nmos else x + fet.sd_x[k]))
             x = snap(x + PITCH)
         link_x = snap(x + 0.2)
         end = snap(link_x + 0.6)
         # local tracks
         for side, slots in local.items():
             for net, slot in slots.items():
-                y = n_tracks_y(slot) if side == "n" else p_tracks_y(slot)
+                y = n_track(slot) if side == "n" else p_track(slot)
                 xs = [px for s, n, px in links if s == side and n == net]
                 if net == f"g{j}":
                     xs.append(link_x)
                     via1(cv, link_x, y)
                 hwire(cv, "met2", y, min(xs) - 0.16, max(xs) + 0.16)
         # output link down to the long track
-        top = p_tracks_y(local["p"][f"g{j}"]) if f"g{j}" in local["p"] else n_tracks_y(local["n"][f"g{j}"])
+        top = p_track(local["p"][f"g{j}"]) if f"g{j}" in local["p"] else n_track(local["n"][f"g{j}"])
         vwire(cv, "met1", link_x, g_tracks[j] - 0.16, top + 0.16)
         via1(cv, link_x, g_tracks[j])
         # taps for this group
@@ -613,19 +645,20 @@ def decoder(cv, devices, g_tracks):
 
 
 # ------------------------------------------------------------------------------
-# Control and bias: nfets below a gate channel, pfets above it
+# Control and bias: one row, gate channel above, tracks below
 # ------------------------------------------------------------------------------
 
 class Item:
-    def __init__(self, device, sd, lvt=False):
+    def __init__(self, device, sd):
         self.nmos = "nfet" in device["model"]
-        self.lvt = lvt or device["model"].endswith("_lvt")
+        self.lvt = device["model"].endswith("_lvt")
         fingers = int(number(device, "nf", 1)) * int(number(device, "m", 1))
         self.w = snap(number(device, "w") / int(number(device, "nf", 1)))
         self.l = number(device, "l")
         self.gates = [device["nodes"][1]] * fingers
         self.sd = sd
-        assert len(sd) == fingers + 1
+        if len(sd) != fingers + 1:
+            raise ValueError(f"{len(sd)} source and drain nets for {fingers} fingers")
 
 
 def one_row(cv, items, sd_order, gate_order):
@@ -681,12 +714,6 @@ def one_row(cv, items, sd_order, gate_order):
     tap(cv, p_start, tap_y, x - 0.5, tap_y + 0.41, ptap=False)
     cv.box("nwell", p_start - 0.5, tap_y - 0.3, x - 0.2, height + 0.6)
     return ys, reach, tap_mid, (-0.5, n_end - 0.5), (p_start, x - 0.5), snap(x)
-
-
-def via2_wide(cv, x, y):
-    cv.square("via2", x, y, 0.1)
-    cv.box("met2", x - 0.185, y - 0.14, x + 0.185, y + 0.14)
-    cv.square("met3", x, y, 0.25)
 
 
 def control(cv, devices):
