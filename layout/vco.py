@@ -794,15 +794,13 @@ def control(cv, devices):
 
 RING = ["outp", "s2p", "qp", "s4p", "outn", "s2n", "qn", "s4n"]
 
-# stage k: its outputs (op, on) and the nets on its main (B, A) and aux (D, C) gates
-STAGE_NETS = [
-    {"op": "outp", "on": "outn", "B": "s4p", "A": "s4n", "D": "qp", "C": "qn"},
-    {"op": "s2p", "on": "s2n", "B": "outn", "A": "outp", "D": "s4p", "C": "s4n"},
-    {"op": "qp", "on": "qn", "B": "s2n", "A": "s2p", "D": "outn", "C": "outp"},
-    {"op": "s4p", "on": "s4n", "B": "qn", "A": "qp", "D": "s2n", "C": "s2p"},
-]
 PORT_ROW = {"B": 2, "D": 3, "op": 4, "A": 5, "C": 6, "on": 7}
 
+
+def stage_nets(devices, k):
+    """Ring nets on stage k's outputs (op, on), main gates (B, A) and aux gates (D, C)."""
+    pins = {"op": ("in", 0), "B": ("in", 1), "on": ("ip", 0), "A": ("ip", 1), "D": ("an", 1), "C": ("ap", 1)}
+    return {port: devices[f"XM{k}{name}"]["nodes"][pin] for port, (name, pin) in pins.items()}
 
 
 def build(lib, devices):
@@ -814,7 +812,7 @@ def build(lib, devices):
     # ring
     for k in range(4):
         top.add(gdstk.Reference(stage, (0, k * STAGE_H)))
-        for port, net in STAGE_NETS[k].items():
+        for port, net in stage_nets(devices, k + 1).items():
             via3(cv, TRACK_X[RING.index(net)], snap(k * STAGE_H + row_y(PORT_ROW[port])))
     for x, net in zip(TRACK_X, RING):
         vwire(cv, "met4", x, 0, height)
