@@ -1547,3 +1547,110 @@ At ff, 105 C and 1.71 V the disabled pump pushes 0.40 nA into vctrl and the
 two park switches take 0.45 nA out, so the bench reads -0.05 nA (0.36 mV/ms).
 The switches alone would give 3.0 mV/ms and the pump alone 2.6 mV/ms, both
 inside the 10 mV/ms budget.
+
+14 VCO layout
+=============
+
+14.1 Floorplan and sign-off figures
+-----------------------------------
+
+layout/vco.py draws cells/vco.spice with gdstk and writes build/gds/vco.gds
+(make gds). One stage cell is placed four times, stacked at a 21.5 um pitch,
+and eight met4 ring tracks run the height of the stack in a band at its centre.
+Every stage has its 21 tail units in one interdigitated row under that band (13
+main, 1 keep-alive and 7 aux units of W 4 um and L 0.5 um), and two mirrored
+halves. A half holds the input pair next to the band, the load resistor, the
+fixed cap over the load, and the 15 band segments, each MIM over its own switch.
+The ring tracks are in phase order (outp, s2p, qp, s4p, outn, s2n, qn, s4n), so
+neighbouring tracks are 45 degrees apart and no net runs beside its complement.
+XMda is drawn under the first stage's tails in the same unit and orientation.
+The control, bias and decoupling devices sit in one row below the stack, left of
+the band, and the decoder sits to its right, its outputs on long met2 tracks
+that both edge columns of the stack reach.
+
+.. image:: img/vco_layout.png
+
+The sign-off figures below come from `signoff run signoff/vco.toml --only
+drc,lvs,pex` on the layout of this section's commit.
+
+=======================  ==================================
+Check                    Result
+=======================  ==================================
+KLayout deck DRC         no violation
+Magic full DRC           no violation
+LVS (Magic and netgen)   395 devices and 13 ports match
+vco.area_um2             38828
+vco.wiring_fF            4573.7
+=======================  ==================================
+
+The extracted wiring capacitance of each ring net is listed below in fF, from
+build/extracted/vco.spice (Magic, C only). Segment nodes are the bottom plates
+of the net's own band segments, and tail nodes are the t*m and t*a nets.
+
+=====  =====  =====  ========  =========  =====  =====
+Net    Total  vss    Segment   Other      Tail   Rest
+                     nodes     ring nets  nodes
+=====  =====  =====  ========  =========  =====  =====
+outp   110.5  33.5   41.8      18.2       14.9   2.3
+outn   113.4  31.8   41.8      20.9       16.4   2.6
+s2p    113.3  31.3   41.8      23.0       14.5   2.8
+s2n    113.4  32.0   41.8      21.1       16.1   2.5
+qp     113.7  31.0   41.8      22.9       14.8   3.3
+qn     112.9  32.3   41.8      21.2       15.5   2.2
+s4p    113.4  31.2   41.8      21.7       16.4   2.4
+s4n    110.5  34.7   41.8      17.4       14.7   2.0
+=====  =====  =====  ========  =========  =====  =====
+
+The former wire loads were 6 fF a node, so the extracted ring will run slower
+than the schematic. Magic adds about 0.085 fF/um2 between the plates of every
+MIM beside the device itself (8.8 fF on a lone 10 um cap, and 8.3 fF with its
+met4 cut to a comb), so the segment column is that term on the segments, and
+about 16 fF of the vss column is that term on the fixed cap. Every MIM therefore
+extracts about 4 % larger than drawn. No simulation of the extracted ring was
+run here.
+
+14.2 Load resistors keep the schematic's length
+-----------------------------------------------
+
+The loads were first drawn 2.41 um longer (36.56 um) to stand for the head
+term r = 0.2 sw_rcp1, about 29 ohm at tt, that Magic's C-only extraction drops.
+LVS compares resistor length within 1 % and refused them. They are drawn at
+34.15 um, so the extracted load is about 29 ohm (6 %) below the schematic's at
+tt. XRvi keeps its 156 um as four equal segments and loses its sw_rcp1 head term
+the same way.
+
+14.3 Notches at vias on narrow lines
+------------------------------------
+
+A via2 pad (0.28 um) on the 0.26 um t_a line of the tails, and via1 pads
+(0.32 um tall) on the 0.29 um met1 of a tap, left steps that met2.2 and met1.2
+flagged against the neighbouring pads and source strips. The tail's t_m and t_a
+lines are 0.3 um wide and cover the whole row, via1 on a tap uses the tap's own
+met1 with no pad of its own, and source strips end inside the tap's met1.
+
+14.4 Implants between minimum devices
+-------------------------------------
+
+The decoder's minimum devices at a 1 um pitch left 0.02 um between their nsdm
+and psdm boxes (nsdm.1 and psdm.1). One implant box now covers each decoder row.
+
+14.5 Latch-up reach of the 20 um pfets
+--------------------------------------
+
+XMpa and XMpb have 20 um fingers, and with one ntap row the far end of their
+diffusion lay more than 15 um from a tap (LU.3 in Magic's full rules). Every
+pfet of the control row now has a contacted ntap beside it.
+
+14.6 Resistor segments shorted at a shared column
+-------------------------------------------------
+
+With XRvi in four segments the link from the last segment's end ran up through
+the column of the joined heads and shorted xe to the middle joint. The link now
+steps 1 um right of the heads before it rises.
+
+14.7 Switch drain against its gate head
+---------------------------------------
+
+With the segment caps moved over their switches, the drain via under each cap's
+tab came 0.06 um from the switch's gate head on met1. The caps sit 0.2 um higher,
+which leaves 0.26 um.
