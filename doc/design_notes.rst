@@ -1604,8 +1604,8 @@ s4n    110.5  34.7   41.8      17.4       14.7   2.0
 The former wire loads were 6 fF a node, so the extracted ring will run slower
 than the schematic. Magic adds about 0.085 fF/um2 between the plates of every
 MIM beside the device itself (8.8 fF on a lone 10 um cap, and 8.3 fF with its
-met4 cut to a comb), so the segment column is that term on the segments, and
-about 16 fF of the vss column is that term on the fixed cap. Every MIM therefore
+met4 cut to a comb), so most of the segment column is that term on the
+segments, and about 16 fF of the vss column is that term on the fixed cap. Every MIM therefore
 extracts about 4 % larger than drawn. No simulation of the extracted ring was
 run here.
 
@@ -1616,8 +1616,8 @@ The loads were first drawn 2.41 um longer (36.56 um) to stand for the head
 term r = 0.2 sw_rcp1, about 29 ohm at tt, that Magic's C-only extraction drops.
 LVS compares resistor length within 1 % and refused them. They are drawn at
 34.15 um, so the extracted load is about 29 ohm (6 %) below the schematic's at
-tt. XRvi keeps its 156 um as four equal segments and loses its sw_rcp1 head term
-the same way.
+tt. XRvi keeps its 156 um as two equal segments and loses its sw_rcp1 head term
+(about 145 ohm of 7.7 kohm) the same way.
 
 14.3 Notches at vias on narrow lines
 ------------------------------------
