@@ -153,6 +153,7 @@ Python 3 with the packages of requirements.txt.
 | rtl/ | the training logic, SystemVerilog, one module a file |
 | model/ | the bit-level C++ model around the Verilated logic |
 | incleva/ | measurement code, the characterisation, and the train, lane, vwin and logic benches |
+| layout/ | the VCO's layout generator (gdstk), run by make gds into build/gds |
 | tests/ | unit tests, testbenches of the logic, generated logic-bench cases and planted faults |
 | tools/ | plot generators and the crossed-corner sweep |
 | corners/ | the crossed corners, a configuration that includes the sign-off one |
