@@ -114,12 +114,6 @@ def via3(cv, x, y):
     cv.square("met4", x, y, 0.25)
 
 
-def mcon(cv, x, y):
-    cv.square("mcon", x, y, 0.085)
-    cv.box("li", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
-    cv.box("met1", x - 0.115, y - 0.145, x + 0.115, y + 0.145)
-
-
 def stack(cv, x, y, low, high):
     order = ["met1", "met2", "met3", "met4"]
     makers = {"met1": via1, "met2": via2, "met3": via3}
@@ -143,14 +137,14 @@ def column(span, size, pitch, margin):
 # ------------------------------------------------------------------------------
 
 class Fet:
-    pass
+    """Where a drawn MOSFET row's strips, gates and heads lie."""
 
 
-def mosfet(cv, x, y, w, l, gates, nmos=True, lvt=False, sd=None, merge=True):
+def mosfet(cv, x, y, w, l, gates, nmos=True, sd=None, merge=True):
     """Fingers left to right, diffusion from (x, y), gate heads above it.
 
-    Every source and drain strip carries met1 down to y; the caller extends
-    the strips and the gate stubs to its tracks.
+    Every source and drain strip gets met1 over its contacts, and strip() and
+    gate() take them on to the caller's tracks. The caller draws lvtn.
     """
     count = len(gates)
     merged = merge and count > 1 and len(set(gates)) == 1
@@ -161,11 +155,9 @@ def mosfet(cv, x, y, w, l, gates, nmos=True, lvt=False, sd=None, merge=True):
     width = snap(count * pitch + sd)
     top = snap(y + w)
 
-    # diffusion, implant, threshold
+    # diffusion and implant
     cv.box("diff", x, y, x + width, top)
     cv.box("nsdm" if nmos else "psdm", x - 0.125, y - 0.125, x + width + 0.125, top + 0.125)
-    if lvt:
-        cv.box("lvtn", x - 0.18, y - 0.18, x + width + 0.18, top + 0.6)
 
     # source and drain contacts
     fet = Fet()
