@@ -1566,7 +1566,8 @@ neighbouring tracks are 45 degrees apart and no net runs beside its complement.
 XMda is drawn under the first stage's tails in the same unit and orientation.
 The control, bias and decoupling devices sit in one row below the stack, left of
 the band, and the decoder sits to its right, its outputs on long met2 tracks
-that both edge columns of the stack reach.
+that both edge columns of the stack reach. The plot below is made by
+tools/plot_layout.py from build/gds/vco.gds.
 
 .. image:: img/vco_layout.png
 
