@@ -1,0 +1,917 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# vco.py  -  banded CML ring oscillator layout in SKY130
+# ==============================================================================
+
+import math
+import re
+import sys
+
+import gdstk
+
+GRID = 0.005
+
+LAYER = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
+    "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
+    "via3": (70, 44), "met4": (71, 20), "capm": (89, 44), "nsdm": (93, 44),
+    "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44), "polyres": (66, 13),
+}
+TEXT = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 4)
+
+
+def snap_up(value):
+    return round(math.ceil(value / GRID - 1e-6) * GRID, 4)
+
+
+# ------------------------------------------------------------------------------
+# Drawing surface with offset and mirror
+# ------------------------------------------------------------------------------
+
+MIRROR_X = (-1, 0, 0, 1)
+FLIP_Y = (1, 0, 0, -1)
+TURN = (0, -1, 1, 0)
+
+
+class Canvas:
+    def __init__(self, cell, dx=0.0, dy=0.0, matrix=(1, 0, 0, 1)):
+        self.cell = cell
+        self.dx = dx
+        self.dy = dy
+        self.matrix = matrix
+
+    def at(self, x, y):
+        a, b, c, d = self.matrix
+        return self.dx + a * x + b * y, self.dy + c * x + d * y
+
+    def sub(self, dx, dy, matrix=(1, 0, 0, 1)):
+        a, b, c, d = self.matrix
+        e, f, g, h = matrix
+        ox, oy = self.at(dx, dy)
+        return Canvas(self.cell, ox, oy, (a * e + b * g, a * f + b * h, c * e + d * g, c * f + d * h))
+
+    def box(self, layer, x0, y0, x1, y1):
+        ax, ay = self.at(x0, y0)
+        bx, by = self.at(x1, y1)
+        layer_number, datatype = LAYER[layer]
+        self.cell.add(gdstk.rectangle((snap(min(ax, bx)), snap(min(ay, by))),
+                                      (snap(max(ax, bx)), snap(max(ay, by))),
+                                      layer=layer_number, datatype=datatype))
+
+    def square(self, layer, cx, cy, half):
+        self.box(layer, cx - half, cy - half, cx + half, cy + half)
+
+    def label(self, layer, text, x, y):
+        ax, ay = self.at(x, y)
+        layer_number, datatype = TEXT[layer]
+        self.cell.add(gdstk.Label(text, (snap(ax), snap(ay)), layer=layer_number, texttype=datatype))
+
+
+# ------------------------------------------------------------------------------
+# Wires and vias
+# ------------------------------------------------------------------------------
+
+WIDTH = {"li": 0.17, "met1": 0.29, "met2": 0.26, "met3": 0.4, "met4": 0.4}
+
+
+def hwire(cv, layer, y, x0, x1, width=None):
+    half = (width or WIDTH[layer]) / 2
+    cv.box(layer, min(x0, x1), y - half, max(x0, x1), y + half)
+
+
+def vwire(cv, layer, x, y0, y1, width=None):
+    half = (width or WIDTH[layer]) / 2
+    cv.box(layer, x - half, min(y0, y1), x + half, max(y0, y1))
+
+
+def via1(cv, x, y, pad=True):
+    cv.square("via1", x, y, 0.075)
+    if pad:
+        cv.box("met1", x - 0.145, y - 0.16, x + 0.145, y + 0.16)
+    cv.box("met2", x - 0.16, y - 0.13, x + 0.16, y + 0.13)
+
+
+def via2(cv, x, y):
+    cv.square("via2", x, y, 0.1)
+    cv.box("met2", x - 0.14, y - 0.185, x + 0.14, y + 0.185)
+    cv.square("met3", x, y, 0.25)
+
+
+def via2_wide(cv, x, y):
+    cv.square("via2", x, y, 0.1)
+    cv.box("met2", x - 0.185, y - 0.14, x + 0.185, y + 0.14)
+    cv.square("met3", x, y, 0.25)
+
+
+def via3(cv, x, y):
+    cv.square("via3", x, y, 0.1)
+    cv.box("met3", x - 0.19, y - 0.16, x + 0.19, y + 0.16)
+    cv.square("met4", x, y, 0.25)
+
+
+def stack(cv, x, y, low, high):
+    order = ["met1", "met2", "met3", "met4"]
+    makers = {"met1": via1, "met2": via2, "met3": via3}
+    for layer in order[order.index(low):order.index(high)]:
+        makers[layer](cv, x, y)
+
+
+def column(span, size, pitch, margin):
+    """Centres of cuts of `size` at `pitch` inside a span, `margin` from both ends."""
+    start, end = span
+    count = int(math.floor((end - start - 2 * margin - size) / pitch + 1e-6)) + 1
+    if count < 1:
+        raise ValueError(f"no room for a cut in {span}")
+    used = (count - 1) * pitch + size
+    first = snap(start + (end - start - used) / 2 + size / 2)
+    return [snap(first + k * pitch) for k in range(count)]
+
+
+# ------------------------------------------------------------------------------
+# MOSFET row
+# ------------------------------------------------------------------------------
+
+class Fet:
+    """Where a drawn MOSFET row's strips, gates and heads lie."""
+
+
+def mosfet(cv, x, y, w, l, gates, nmos=True, sd=None, merge=True):
+    """Fingers left to right, diffusion from (x, y), gate heads above it.
+
+    Every source and drain strip gets met1 over its contacts, and strip() and
+    gate() take them on to the caller's tracks. The caller draws lvtn.
+    """
+    count = len(gates)
+    merged = merge and count > 1 and len(set(gates)) == 1
+    head = max(l, 0.27)
+    if sd is None:
+        sd = 0.29 if merged or count == 1 else max(0.29, snap_up(head + 0.21 - l))
+    pitch = snap(l + sd)
+    width = snap(count * pitch + sd)
+    top = snap(y + w)
+
+    # diffusion and implant
+    cv.box("diff", x, y, x + width, top)
+    cv.box("nsdm" if nmos else "psdm", x - 0.125, y - 0.125, x + width + 0.125, top + 0.125)
+
+    # source and drain contacts
+    fet = Fet()
+    fet.sd_x = []
+    licons = column((y, top), 0.17, 0.34, 0.06)
+    mcons = column((licons[0] - 0.085, licons[-1] + 0.085), 0.17, 0.36, 0.0)
+    fet.strip = (snap(mcons[0] - 0.145), snap(mcons[-1] + 0.145))
+    for k in range(count + 1):
+        cx = snap(x + k * pitch + sd / 2)
+        fet.sd_x.append(cx)
+        for cy in licons:
+            cv.square("licon", cx, cy, 0.085)
+        cv.box("li", cx - 0.085, licons[0] - 0.165, cx + 0.085, licons[-1] + 0.165)
+        for cy in mcons:
+            cv.square("mcon", cx, cy, 0.085)
+        cv.box("met1", cx - 0.145, fet.strip[0], cx + 0.145, fet.strip[1])
+
+    # gates and their heads
+    fet.gate_x = []
+    for k in range(count):
+        gx = snap(x + sd + k * pitch)
+        fet.gate_x.append(snap(gx + l / 2))
+        cv.box("poly", gx, y - 0.13, gx + l, top + 0.2)
+    head_y = (top + 0.28, top + 0.45)
+    fet.head = (snap(top + 0.22), snap(top + 0.51))
+    if merged:
+        first, last = fet.gate_x[0], fet.gate_x[-1]
+        cv.box("poly", x + sd - 0.06, top + 0.2, x + width - sd + 0.06, top + 0.53)
+        cv.box("li", first - 0.165, head_y[0], last + 0.165, head_y[1])
+        cv.box("met1", first - 0.145, fet.head[0], last + 0.145, fet.head[1])
+    for gx in fet.gate_x:
+        cv.box("licon", gx - 0.085, head_y[0], gx + 0.085, head_y[1])
+        cv.box("mcon", gx - 0.085, head_y[0], gx + 0.085, head_y[1])
+        if not merged:
+            cv.box("poly", gx - head / 2, top + 0.2, gx + head / 2, top + 0.53)
+            cv.box("li", gx - 0.085, top + 0.19, gx + 0.085, top + 0.54)
+            cv.box("met1", gx - 0.145, fet.head[0], gx + 0.145, fet.head[1])
+    cv.box("npc", fet.gate_x[0] - 0.185, top + 0.18, fet.gate_x[-1] + 0.185, top + 0.55)
+
+    fet.x0, fet.x1, fet.y0, fet.y1 = x, snap(x + width), y, top
+    fet.pitch = pitch
+    return fet
+
+
+def strip(cv, fet, k, y_track, via=True):
+    """Extend source/drain strip k to a met2 track, with its via1."""
+    cx = fet.sd_x[k]
+    low = min(y_track - 0.16, fet.strip[0])
+    high = max(y_track + 0.16, fet.strip[1])
+    cv.box("met1", cx - 0.145, low, cx + 0.145, high)
+    if via:
+        via1(cv, cx, y_track)
+
+
+def gate(cv, fet, k, y_track, via=True):
+    """Extend gate head k upward to a met2 track, with its via1."""
+    cx = fet.gate_x[k]
+    cv.box("met1", cx - 0.145, fet.head[0], cx + 0.145, max(y_track + 0.16, fet.head[1]))
+    if via:
+        via1(cv, cx, y_track)
+
+
+# ------------------------------------------------------------------------------
+# Taps
+# ------------------------------------------------------------------------------
+
+def tap(cv, x0, y0, x1, y1, ptap=True):
+    """A contacted tap strip with li and met1 over its contacts."""
+    cv.box("tap", x0, y0, x1, y1)
+    cv.box("psdm" if ptap else "nsdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    horizontal = (x1 - x0) >= (y1 - y0)
+    if horizontal:
+        cy = snap((y0 + y1) / 2)
+        xs = column((x0, x1), 0.17, 0.34, 0.12)
+        for cx in xs:
+            cv.square("licon", cx, cy, 0.085)
+        cv.box("li", xs[0] - 0.165, cy - 0.085, xs[-1] + 0.165, cy + 0.085)
+        ms = column((xs[0] - 0.085, xs[-1] + 0.085), 0.17, 0.36, 0.0)
+        for cx in ms:
+            cv.square("mcon", cx, cy, 0.085)
+        cv.box("met1", ms[0] - 0.145, cy - 0.145, ms[-1] + 0.145, cy + 0.145)
+    else:
+        cx = snap((x0 + x1) / 2)
+        ys = column((y0, y1), 0.17, 0.34, 0.12)
+        for cy in ys:
+            cv.square("licon", cx, cy, 0.085)
+        cv.box("li", cx - 0.085, ys[0] - 0.165, cx + 0.085, ys[-1] + 0.165)
+        ms = column((ys[0] - 0.085, ys[-1] + 0.085), 0.17, 0.36, 0.0)
+        for cy in ms:
+            cv.square("mcon", cx, cy, 0.085)
+        cv.box("met1", cx - 0.145, ms[0] - 0.145, cx + 0.145, ms[-1] + 0.145)
+
+
+# ------------------------------------------------------------------------------
+# MIM capacitor and poly resistor
+# ------------------------------------------------------------------------------
+
+def mim(cv, x, y, side, tab_x=None):
+    """cap_mim_m3_1 with its top plate on met4 and a met3 tab below for the bottom plate.
+
+    Returns the centre of the bottom plate's via2 landing.
+    """
+    side = snap(side)
+    cv.box("capm", x, y, x + side, y + side)
+    cv.box("met3", x - 0.14, y - 0.14, x + side + 0.14, y + side + 0.14)
+    cv.box("met4", x, y, x + side, y + side)
+    for cx in column((x, x + side), 0.2, 0.8, 0.14):
+        for cy in column((y, y + side), 0.2, 0.8, 0.14):
+            cv.square("via3", cx, cy, 0.1)
+    tab_x = snap(x + side / 2) if tab_x is None else tab_x
+    cv.box("met3", tab_x - 0.3, y - 0.8, tab_x + 0.3, y)
+    return tab_x, snap(y - 0.5)
+
+
+def polyres(cv, x, y, w, l):
+    """res_generic_po along x with contacted heads at both ends.
+
+    Returns the met1 head strips as (x centre, y0, y1) for the left and right ends.
+    """
+    reach = 0.575
+    head = snap(reach + 0.17 + 0.08)
+    cv.box("poly", x - head, y, x + l + head, y + w)
+    cv.box("polyres", x, y, x + l, y + w)
+    ends = []
+    for cx in (snap(x - reach - 0.085), snap(x + l + reach + 0.085)):
+        ys = column((y, y + w), 0.17, 0.34, 0.08)
+        for cy in ys:
+            cv.square("licon", cx, cy, 0.085)
+        cv.box("npc", cx - 0.185, ys[0] - 0.185, cx + 0.185, ys[-1] + 0.185)
+        cv.box("li", cx - 0.085, ys[0] - 0.165, cx + 0.085, ys[-1] + 0.165)
+        ms = column((ys[0] - 0.085, ys[-1] + 0.085), 0.17, 0.36, 0.0)
+        for cy in ms:
+            cv.square("mcon", cx, cy, 0.085)
+        low, high = snap(ms[0] - 0.145), snap(ms[-1] + 0.145)
+        cv.box("met1", cx - 0.145, low, cx + 0.145, high)
+        ends.append((cx, low, high))
+    return ends
+
+
+# ------------------------------------------------------------------------------
+# Schematic sizes
+# ------------------------------------------------------------------------------
+
+def read_schematic(path):
+    devices = {}
+    for line in open(path):
+        line = line.split("$")[0].strip()
+        if not line.startswith("X"):
+            continue
+        words = line.split()
+        params = dict(word.split("=", 1) for word in words if "=" in word)
+        nodes = [word for word in words[1:] if "=" not in word]
+        devices[words[0]] = {"nodes": nodes[:-1], "model": nodes[-1], "params": params}
+    return devices
+
+
+def number(device, key, default=None):
+    value = device["params"].get(key)
+    return default if value is None else float(value)
+
+
+# ------------------------------------------------------------------------------
+# Stage: centre band, two mirrored halves
+# ------------------------------------------------------------------------------
+
+BAND = 5.4           # half width of the centre band
+STAGE_H = 21.5       # stage pitch in y
+ROW_Y0 = 13.4        # first met3 row across the band
+ROW_PITCH = 0.8
+TRACK_X = [snap(-4.9 + 1.4 * k) for k in range(8)]    # ring tracks on met4
+VBT_X, VBA_X, VSS_X = -2.6, -3.05, 2.895
+TM_X, TA_X = 1.4, -0.6
+ROW = {"tm": 0, "ta": 1}
+
+
+def row_y(index):
+    return snap(ROW_Y0 + ROW_PITCH * index)
+
+
+def unit_row(cv, y, w, l, gates, drains, drain_track):
+    """Units of a current mirror in one row turned along y, in the frame of the band.
+
+    Sources go to the substrate tap beside the row, gates to the vbt and vba
+    lines, drains to their own lines over the diffusion.
+    """
+    local = cv.sub(2.4, y, TURN)
+    fet = mosfet(local, 0, 0, w, l, gates, merge=False)
+    tap(local, 0, -0.7, fet.x1, -0.29)
+    track = {"vbt": 2.4 - VBT_X, "vba": 2.4 - VBA_X}
+    for k, net in enumerate(gates):
+        gate(local, fet, k, track[net])
+    for k in range(len(gates) + 1):
+        if k % 2 == 0:
+            strip(local, fet, k, -0.495, via=False)
+        else:
+            strip(local, fet, k, snap(2.4 - drain_track[drains[k // 2]]))
+    for k in range(0, int((fet.x1 - 1.2) / 2) + 1):
+        via1(local, snap(0.6 + 2.0 * k), -0.495, pad=False)
+    return fet
+
+
+def tail_row(cv, stage):
+    """The 21 tail units of one stage, interdigitated."""
+    units = [int(number(stage[name], "m", 1)) for name in ("tm", "ta", "tv")]
+    if units != [13, 1, 7]:
+        raise ValueError(f"tail units {units} do not fit the drawn pattern of 13, 1 and 7")
+    gates = []
+    drains = []
+    first_aux = True
+    for kind in ["M", "A", "M", "A", "M", "M", "A", "M", "A", "M"]:
+        if kind == "M":
+            gates += ["vbt", "vbt"]
+            drains.append("tm")
+        else:
+            gates += ["vbt", "vba"] if first_aux else ["vba", "vba"]
+            first_aux = False
+            drains.append("ta")
+    gates.append("vbt")
+    drains.append("tm")
+    w = number(stage["tm"], "w")
+    l = number(stage["tm"], "l")
+    return unit_row(cv, 1.0, w, l, gates, drains, {"tm": TM_X, "ta": TA_X})
+
+
+def band(cv, stage):
+    fet = tail_row(cv, stage)
+    for x in (VBT_X, VBA_X, VSS_X):
+        vwire(cv, "met2", x, 0, STAGE_H)
+    vwire(cv, "met2", TM_X, 1.0, 1.0 + fet.x1, width=0.3)
+    vwire(cv, "met2", TA_X, 1.0, 1.0 + fet.x1, width=0.3)
+    via2(cv, TM_X, row_y(ROW["tm"]))
+    via2(cv, TA_X, row_y(ROW["ta"]))
+
+
+def half(cv, stage, side, rows):
+    """One output side of a stage: pair, load, band segments. x runs outward from the band."""
+    n_pair = stage["in" if side == "p" else "ip"]
+    a_pair = stage["an" if side == "p" else "ap"]
+    nf_main = int(number(n_pair, "nf", 1))
+    nf_aux = int(number(a_pair, "nf", 1))
+    l_pair = number(n_pair, "l")
+
+    # input pair
+    main = mosfet(cv, 1.0, 2.0, number(n_pair, "w") / nf_main, l_pair, ["B"] * nf_main)
+    aux = mosfet(cv, 3.7, 2.0, number(a_pair, "w") / nf_aux, l_pair, ["D"] * nf_aux)
+    cv.box("lvtn", 0.8, 1.8, aux.x1 + 0.2, main.y1 + 0.6)
+    riser = {"tm": 5.3, "ta": 5.8, "op": 6.3}
+    track = {"tm": 3.0, "ta": 4.0, "op": 7.0}
+    for k in range(nf_main + 1):
+        strip(cv, main, k, track["op"] if k % 2 else track["tm"])
+    for k in range(nf_aux + 1):
+        strip(cv, aux, k, track["op"] if k % 2 else track["ta"])
+    hwire(cv, "met2", track["tm"], main.x0, riser["tm"] + 0.16)
+    hwire(cv, "met2", track["ta"], aux.x0, riser["ta"] + 0.16)
+
+    # risers and rows across the band
+    for net in ("tm", "ta"):
+        y = row_y(ROW[net])
+        via1(cv, riser[net], track[net])
+        vwire(cv, "met1", riser[net], track[net], y)
+        stack(cv, riser[net], y, "met1", "met3")
+        hwire(cv, "met3", y, -BAND, riser[net])
+    far = -2 * BAND + 0.25
+    gate(cv, main, nf_main // 2, row_y(rows["B"]))
+    gate(cv, aux, nf_aux // 2, row_y(rows["D"]))
+    via2(cv, main.gate_x[nf_main // 2], row_y(rows["B"]))
+    via2(cv, aux.gate_x[nf_aux // 2], row_y(rows["D"]))
+    hwire(cv, "met3", row_y(rows["B"]), far, main.gate_x[nf_main // 2])
+    hwire(cv, "met3", row_y(rows["D"]), far, aux.gate_x[nf_aux // 2])
+    op_row = row_y(rows["op"])
+    via1(cv, riser["op"], track["op"])
+    vwire(cv, "met1", riser["op"], track["op"], op_row)
+    stack(cv, riser["op"], op_row, "met1", "met4")
+    hwire(cv, "met3", op_row, far, riser["op"])
+
+    # load resistor, op end next to the pair. It keeps the schematic's length
+    # because LVS compares resistor length within 1 %, while Magic's C-only
+    # extraction drops the head term r, so the extracted load is about 29 ohm
+    # (6 %) low at tt.
+    load = stage["rp" if side == "p" else "rn"]
+    w_load = number(load, "w")
+    l_load = snap(number(load, "l"))
+    ends = polyres(cv, 8.825, 1.0, w_load, l_load)
+    (left_x, _, left_top), (right_x, right_low, _) = ends
+    vwire(cv, "met1", left_x, left_top - 0.1, track["op"] + 0.16)
+    via1(cv, left_x, track["op"])
+    hwire(cv, "met2", track["op"], main.x0, left_x)
+    vdd_y = 0.4
+    vwire(cv, "met1", right_x, vdd_y - 0.16, right_low + 0.1)
+    via1(cv, right_x, vdd_y)
+
+    # band segments over their switches, the fixed cap over the load and the g bus
+    y_mim = 14.1
+    fixed = stage["cfp" if side == "p" else "cfn"]
+    fixed_side = snap(number(fixed, "w"))
+    x = 9.0
+    y_fixed = 1.5
+    mim(cv, x, y_fixed, fixed_side, tab_x=snap(x + 0.6))
+    cv.box("met3", x + 0.3, y_fixed + fixed_side, x + 0.9, y_fixed + fixed_side + 0.8)
+    tab_fixed = (snap(x + 0.6), snap(y_fixed + fixed_side + 0.5))
+    x = snap(x + fixed_side + 1.5)
+    vss_y = 19.605
+    gate_y = [snap(6.0 + 0.45 * j) for j in range(15)]
+    for j in range(15):
+        cap = stage[f"c{side}{j}"]
+        switch = stage[f"s{side}{j}"]
+        side_j = snap(number(cap, "w"))
+        tab_x, tab_y = mim(cv, x, y_mim, side_j)
+        w_switch = number(switch, "w")
+        # switch with its gate head down toward the g bus, drain under the tab
+        flipped = cv.sub(snap(tab_x - 0.29 - number(switch, "l") - 0.145), snap(13.4 + w_switch), FLIP_Y)
+        fet = mosfet(flipped, 0, 0, w_switch, number(switch, "l"), ["g"])
+        strip(flipped, fet, 0, snap(13.4 + w_switch - 19.59), via=False)
+        strip(flipped, fet, 1, snap(13.4 + w_switch - tab_y))
+        via2(cv, tab_x, tab_y)
+        gate(flipped, fet, 0, snap(13.4 + w_switch - gate_y[j]))
+        x = snap(x + side_j + 1.5)
+    edge = snap(x + 0.5)
+
+    # strip of substrate taps under the caps, tied to vss
+    tap(cv, 9.0, 19.4, edge - 0.6, 19.81)
+    hwire(cv, "met2", vss_y, 9.0, edge + 9.2)
+    for k in range(int((edge - 10.0) / 2.0)):
+        via1(cv, snap(9.6 + 2.0 * k), vss_y, pad=False)
+    via2(cv, tab_fixed[0], tab_fixed[1])
+    vwire(cv, "met2", tab_fixed[0], tab_fixed[1], vss_y, width=0.28)
+
+    # top plates join on met4 along the bottom of the row
+    cv.box("met4", riser["op"] - 0.25, y_mim, x - 1.5, y_mim + 0.8)
+    cv.box("met4", riser["op"] - 0.25, y_mim, riser["op"] + 0.25, op_row + 0.25)
+
+    # edge column: g links on met1, vdd and vss straps on met3
+    for j in range(15):
+        link = snap(edge + 0.5 * j)
+        hwire(cv, "met2", gate_y[j], 9.0, link)
+        vwire(cv, "met1", link, 0, STAGE_H)
+        via1(cv, link, gate_y[j])
+    hwire(cv, "met2", vdd_y, right_x, edge + 8.0)
+    for x_strap, y in ((edge + 8.0, vdd_y), (edge + 9.2, vss_y)):
+        vwire(cv, "met3", x_strap, 0, STAGE_H, width=0.8)
+        via2(cv, x_strap, y)
+    return edge
+
+
+def stage_devices(devices, k):
+    stage = {}
+    for name, device in devices.items():
+        if name.startswith(f"XM{k}") and name[3:] in ("ip", "in", "ap", "an", "tm", "ta", "tv"):
+            stage[name[3:]] = device
+        elif name in (f"XR{k}p", f"XR{k}n"):
+            stage["r" + name[3:]] = device
+        elif name in (f"XC{k}fp", f"XC{k}fn"):
+            stage["c" + name[3:]] = device
+        elif re.fullmatch(rf"X[CS]{k}[pn]\d+", name):
+            stage[name[1].lower() + name[3:]] = device
+    return stage
+
+
+def stage_cell(lib, devices):
+    stage = stage_devices(devices, 1)
+    if len(stage) != 71:
+        raise ValueError(f"stage 1 has {len(stage)} devices in the schematic, 71 are drawn")
+
+    # one cell serves all four stages, so their sizes must agree
+    for k in (2, 3, 4):
+        other = stage_devices(devices, k)
+        for key, device in stage.items():
+            if key not in other or other[key]["params"] != device["params"]:
+                raise ValueError(f"stage {k} differs from stage 1 at {key}")
+    cell = lib.new_cell("vco_stage")
+    cv = Canvas(cell)
+    band(cv, stage)
+    # the n side's rows carry its main gate (A), aux gate (C) and output (on)
+    edge = half(cv.sub(BAND, 0), stage, "p", {"B": 2, "D": 3, "op": 4})
+    half(cv.sub(-BAND, 0, MIRROR_X), stage, "n", {"B": 5, "D": 6, "op": 7})
+    return cell, snap(BAND + edge)
+
+
+# ------------------------------------------------------------------------------
+# Band decoder: one column per device, nfets below the code bus, pfets above
+# ------------------------------------------------------------------------------
+
+CODE_Y = [1.4, 1.9, 2.4, 2.9]      # b0..b3
+P_ROW_Y = 4.2
+PITCH = 1.0
+
+
+def n_track(slot):
+    return snap(-0.7 - 0.45 * slot)
+
+
+def p_track(slot):
+    return snap(P_ROW_Y + 0.84 + 0.7 + 0.45 * slot)
+
+
+def decoder(cv, devices, g_tracks):
+    """Draws the decoder from its n row at y = 0.
+
+    g_tracks gives, for every band, the y of the long output track that the
+    decoder's link reaches down to.
+    """
+    groups = []
+    for j in range(15):
+        members = [(name, device) for name, device in devices.items() if re.fullmatch(rf"XD[np]{j}_\d+", name)]
+        groups.append(members)
+
+    # local tracks a group needs on each side, rails excepted
+    def depth(model, rail):
+        return max(len({net for _, device in group if device["model"].endswith(model)
+                        for net in (device["nodes"][0], device["nodes"][2]) if net != rail})
+                   for group in groups)
+
+    ptap_y = snap(n_track(depth("nfet_01v8", "vss") - 1) - 0.7)
+    ntap_y = snap(p_track(depth("pfet_01v8", "vdd") - 1) + 0.5)
+    x = 0.0
+    spans = []
+    for j, group in enumerate(groups):
+        start = x
+        local = {"n": {}, "p": {}}
+        links = []
+        for name, device in group:
+            nmos = device["model"].endswith("nfet_01v8")
+            drain, gate_net, source, _ = device["nodes"]
+            w, l = number(device, "w"), number(device, "l")
+            if nmos:
+                fet = mosfet(cv, x, 0.0, w, l, [gate_net])
+                gate(cv, fet, 0, CODE_Y[int(gate_net[1])])
+            else:
+                flipped = cv.sub(x, snap(P_ROW_Y + w), FLIP_Y)
+                fet = mosfet(flipped, 0, 0.0, w, l, [gate_net], nmos=False)
+                gate(flipped, fet, 0, snap(P_ROW_Y + w - CODE_Y[int(gate_net[1])]))
+            side = "n" if nmos else "p"
+            rail = "vss" if nmos else "vdd"
+            for k, net in ((0, drain), (1, source)):
+                if net == rail:
+                    target = ptap_y + 0.225 if nmos else ntap_y + 0.185
+                    if nmos:
+                        strip(cv, fet, k, target, via=False)
+                    else:
+                        strip(flipped, fet, k, snap(P_ROW_Y + w - target), via=False)
+                    continue
+                slots = local[side]
+                if net not in slots:
+                    slots[net] = len(slots)
+                y = n_track(slots[net]) if nmos else p_track(slots[net])
+                if nmos:
+                    strip(cv, fet, k, y)
+                else:
+                    strip(flipped, fet, k, snap(P_ROW_Y + w - y))
+                links.append((side, net, fet.sd_x[k] if nmos else x + fet.sd_x[k]))
+            x = snap(x + PITCH)
+        link_x = snap(x + 0.2)
+        end = snap(link_x + 0.6)
+        # local tracks
+        for side, slots in local.items():
+            for net, slot in slots.items():
+                y = n_track(slot) if side == "n" else p_track(slot)
+                xs = [px for s, n, px in links if s == side and n == net]
+                if net == f"g{j}":
+                    xs.append(link_x)
+                    via1(cv, link_x, y)
+                hwire(cv, "met2", y, min(xs) - 0.16, max(xs) + 0.16)
+        # output link down to the long track
+        top = p_track(local["p"][f"g{j}"]) if f"g{j}" in local["p"] else n_track(local["n"][f"g{j}"])
+        vwire(cv, "met1", link_x, g_tracks[j] - 0.16, top + 0.16)
+        via1(cv, link_x, g_tracks[j])
+        # taps for this group
+        tap(cv, start - 0.1, ptap_y, link_x - 0.45, ptap_y + 0.41)
+        tap(cv, start - 0.1, ntap_y, link_x - 0.45, ntap_y + 0.41, ptap=False)
+        spans.append((start, end))
+        x = snap(end + 0.4)
+    width = x
+    cv.box("nwell", -0.5, P_ROW_Y - 0.8, width, ntap_y + 0.41 + 0.3)
+    cv.box("nsdm", -0.125, -0.125, width - 0.4, 0.545)
+    cv.box("psdm", -0.125, P_ROW_Y - 0.125, width - 0.4, P_ROW_Y + 0.965)
+    return {"width": width, "ptap_y": snap(ptap_y + 0.205), "ntap_y": snap(ntap_y + 0.205), "spans": spans}
+
+
+# ------------------------------------------------------------------------------
+# Control and bias: one row, gate channel above, tracks below
+# ------------------------------------------------------------------------------
+
+class Item:
+    def __init__(self, device, sd):
+        self.nmos = "nfet" in device["model"]
+        self.lvt = device["model"].endswith("_lvt")
+        fingers = int(number(device, "nf", 1)) * int(number(device, "m", 1))
+        self.w = snap(number(device, "w") / int(number(device, "nf", 1)))
+        self.l = number(device, "l")
+        self.gates = [device["nodes"][1]] * fingers
+        self.sd = sd
+        if len(sd) != fingers + 1:
+            raise ValueError(f"{len(sd)} source and drain nets for {fingers} fingers")
+
+
+def one_row(cv, items, sd_order, gate_order):
+    """Places nfets then pfets in one row, gate heads up to a channel, sources and drains down.
+
+    Returns the y of every track as {net: y}, their reach in x, the tap centre y,
+    the x ranges of the ptap and the ntap, and the row's right edge.
+    """
+    height = max(item.w for item in items)
+    channel = snap(height + 1.0)
+    ys = {("g", net): snap(channel + 0.45 * i) for i, net in enumerate(gate_order)}
+    ys.update({("s", net): snap(-0.7 - 0.45 * i) for i, net in enumerate(sd_order)})
+    tap_y = snap(-0.7 - 0.45 * (len(sd_order) - 1) - 0.7)
+    tap_mid = snap(tap_y + 0.205)
+    reach = {}
+
+    def touch(key, x):
+        low, high = reach.get(key, (x, x))
+        reach[key] = (min(low, x), max(high, x))
+
+    x = 0.0
+    n_end = None
+    for item in items:
+        if not item.nmos:
+            if n_end is None:
+                n_end = x
+                x = snap(x + 1.5)
+            # every pfet gets an nwell tap beside it to meet the 15 um latch-up reach
+            tap(cv, x, 0.0, x + 0.41, item.w, ptap=False)
+            vwire(cv, "met1", snap(x + 0.205), tap_mid - 0.125, snap(item.w / 2))
+            x = snap(x + 1.0)
+        fet = mosfet(cv, x, 0.0, item.w, item.l, item.gates, nmos=item.nmos)
+        if item.lvt:
+            cv.box("lvtn", x - 0.18, -0.18, fet.x1 + 0.18, item.w + 0.6)
+        rail = "vss" if item.nmos else "vdd"
+        for k, net in enumerate(item.sd):
+            if net == rail:
+                strip(cv, fet, k, tap_mid + 0.02, via=False)
+            else:
+                strip(cv, fet, k, ys[("s", net)])
+                touch(("s", net), fet.sd_x[k])
+        picks = [len(item.gates) // 2] if len(set(item.gates)) == 1 else range(len(item.gates))
+        for k in picks:
+            gate(cv, fet, k, ys[("g", item.gates[k])])
+            touch(("g", item.gates[k]), fet.gate_x[k])
+        x = snap(fet.x1 + 1.0)
+    for key, (low, high) in reach.items():
+        hwire(cv, "met2", ys[key], low - 0.16, high + 0.16)
+
+    # taps and well
+    tap(cv, -0.5, tap_y, n_end - 0.5, tap_y + 0.41)
+    p_start = snap(n_end + 1.5)
+    tap(cv, p_start, tap_y, x - 0.5, tap_y + 0.41, ptap=False)
+    cv.box("nwell", p_start - 0.5, tap_y - 0.3, x - 0.2, height + 0.6)
+    return ys, reach, tap_mid, (-0.5, n_end - 0.5), (p_start, x - 0.5), snap(x)
+
+
+def control(cv, devices):
+    """Enable, control transconductor and aux bias, drawn from x = 0 rightward."""
+    d = devices
+    items = [
+        Item(d["XMenbn"], ["enb", "vss"]),
+        Item(d["XMoff"], ["vbt", "vss"]),
+        Item(d["XMdoff"], ["vba", "vss"]),
+        Item(d["XMpass"], ["vbn", "vbt"]),
+        Item(d["XMven"], ["xe", "vss"]),
+        Item(d["XMvi"], ["xs", "pma", "xs", "pma", "xs"]),
+        Item(d["XMenbp"], ["enb", "vdd"]),
+        Item(d["XMpa"], ["vdd", "pma", "vdd"]),
+        Item(d["XMpb"], ["vdd", "vba", "vdd", "vba", "vdd"]),
+    ]
+    sd_order = ["vbt", "vba", "pma", "enb", "xs", "xe", "vbn"]
+    gate_order = ["en", "enb", "vctrl", "pma"]
+    ys, reach, tap_mid, ptap_span, ntap_span, right = one_row(cv, items, sd_order, gate_order)
+
+    # nets that are both gates and sources or drains
+    for i, net in enumerate(["enb", "pma"]):
+        link = snap(right + 0.6 * i)
+        vwire(cv, "met1", link, ys[("s", net)] - 0.16, ys[("g", net)] + 0.16)
+        for region in ("s", "g"):
+            via1(cv, link, ys[(region, net)])
+            hwire(cv, "met2", ys[(region, net)], reach[(region, net)][1], link + 0.16)
+    right = snap(right + 1.8)
+
+    # control resistor folded in two segments below the taps
+    resistor = d["XRvi"]
+    w_res = number(resistor, "w")
+    l_segment = snap(number(resistor, "l") / 2)
+    x_right = snap(right + 0.5)
+    heads = []
+    for k in range(2):
+        y = snap(tap_mid - 1.5 - 2.0 * k - w_res)
+        heads.append(polyres(cv, snap(x_right - 0.83 - l_segment), y, w_res, l_segment))
+    (xa, lowa, higha), (xb, lowb, highb) = heads[0][0], heads[1][0]
+    vwire(cv, "met1", xa, lowb, higha)
+    x_head, low, high = heads[0][1]
+    vwire(cv, "met1", x_head, low, ys[("s", "xs")] + 0.16)
+    via1(cv, x_head, ys[("s", "xs")])
+    hwire(cv, "met2", ys[("s", "xs")], reach[("s", "xs")][0], x_head + 0.16)
+    x_head, low, high = heads[1][1]
+    jog = snap(heads[0][1][0] + 1.0)
+    hwire(cv, "met1", snap((low + high) / 2), x_head - 0.145, jog + 0.145)
+    vwire(cv, "met1", jog, snap((low + high) / 2) - 0.145, ys[("s", "xe")] + 0.16)
+    via1(cv, jog, ys[("s", "xe")])
+    hwire(cv, "met2", ys[("s", "xe")], reach[("s", "xe")][0], jog + 0.16)
+
+    # decoupling caps left of the devices, bottom plates to the substrate taps
+    x = -1.9
+    y_mim = 1.2
+    for name, net in (("XCvba", "vba"), ("XCvbt", "vbt")):
+        side = snap(number(d[name], "w"))
+        x0 = snap(x - side)
+        tab_x, _ = mim(cv, x0, y_mim, side, tab_x=snap(x0 + 0.6))
+        cv.box("met3", tab_x - 0.3, tap_mid - 0.3, tab_x + 0.3, y_mim)
+        via2(cv, tab_x, tap_mid)
+        via1(cv, tab_x, tap_mid, pad=False)
+        land = snap(x0 + side - 0.6)
+        cv.box("met4", land - 0.25, ys[("s", net)] - 0.25, land + 0.25, y_mim + 1.0)
+        via3(cv, land, ys[("s", net)])
+        via2_wide(cv, land, ys[("s", net)])
+        hwire(cv, "met2", ys[("s", net)], land - 0.2, reach[("s", net)][0])
+        x = snap(x0 - 2.0)
+    left = snap(x + 0.5)
+    tap(cv, left, tap_mid - 0.205, -0.5, tap_mid + 0.205)
+    return {"tracks": ys, "reach": reach, "tap": tap_mid, "ptap": (left, ptap_span[1]), "ntap": ntap_span,
+            "left": min(left, snap(x_right - 1.66 - l_segment)), "right": snap(jog + 0.5),
+            "top": snap(ys[("g", gate_order[-1])] + 0.3), "bottom": snap(tap_mid - 1.5 - 2.0 - 2 * w_res - 0.3)}
+
+
+# ------------------------------------------------------------------------------
+# Top: four stages stacked on the ring tracks, control and decoder below
+# ------------------------------------------------------------------------------
+
+RING = ["outp", "s2p", "qp", "s4p", "outn", "s2n", "qn", "s4n"]
+
+PORT_ROW = {"B": 2, "D": 3, "op": 4, "A": 5, "C": 6, "on": 7}
+
+
+def stage_nets(devices, k):
+    """Ring nets on stage k's outputs (op, on), main gates (B, A) and aux gates (D, C)."""
+    pins = {"op": ("in", 0), "B": ("in", 1), "on": ("ip", 0), "A": ("ip", 1), "D": ("an", 1), "C": ("ap", 1)}
+    return {port: devices[f"XM{k}{name}"]["nodes"][pin] for port, (name, pin) in pins.items()}
+
+
+def build(lib, devices):
+    stage, edge = stage_cell(lib, devices)
+    top = lib.new_cell("vco")
+    cv = Canvas(top)
+    height = 4 * STAGE_H
+
+    # ring
+    for k in range(4):
+        top.add(gdstk.Reference(stage, (0, k * STAGE_H)))
+        for port, net in stage_nets(devices, k + 1).items():
+            via3(cv, TRACK_X[RING.index(net)], snap(k * STAGE_H + row_y(PORT_ROW[port])))
+    for x, net in zip(TRACK_X, RING):
+        vwire(cv, "met4", x, 0, height)
+        cv.label("met4", net, x, height - 2.0)
+
+    # aux bias diode under the first stage's tails, in their frame and unit
+    diode = devices["XMda"]
+    units = int(number(diode, "m"))
+    y_diode = -7.3
+    fet = unit_row(cv, y_diode, number(diode, "w"), number(diode, "l"), ["vba"] * units,
+                   ["vba"] * (units // 2), {"vba": TM_X})
+    vwire(cv, "met2", TM_X, -7.6, snap(y_diode + fet.x1), width=0.3)
+    via2(cv, TM_X, -7.6)
+    hwire(cv, "met3", -7.6, VBA_X, TM_X)
+
+    # bias lines down from the band
+    vwire(cv, "met2", VBT_X, -8.4, 0)
+    hwire(cv, "met2", -8.4, VBT_X - 0.13, -1.6)
+    vwire(cv, "met2", VBA_X, -7.6, 0)
+    vwire(cv, "met2", VSS_X, -8.0, 0)
+    via2(cv, -1.6, -8.4)
+    via2(cv, VBA_X, -7.6)
+    via2(cv, VSS_X, -8.0)
+
+    # control block left of the band, its channel just under the stages
+    probe = gdstk.Library().new_cell("probe")
+    sizes = control(Canvas(probe), devices)
+    x_ctl = snap(-4.0 - sizes["right"])
+    y_ctl = snap(-9.0 - sizes["top"])
+    ctl = control(cv.sub(x_ctl, y_ctl), devices)
+    tracks = {key: snap(y_ctl + y) for key, y in ctl["tracks"].items()}
+    reach = {key: (snap(x_ctl + a), snap(x_ctl + b)) for key, (a, b) in ctl["reach"].items()}
+    for net, x in (("vbt", -1.6), ("vba", VBA_X)):
+        y = tracks[("s", net)]
+        vwire(cv, "met3", x, y, -7.6 if net == "vba" else -8.4, width=0.3)
+        via2_wide(cv, x, y)
+        hwire(cv, "met2", y, reach[("s", net)][1], x)
+    ctl_tap = snap(y_ctl + ctl["tap"])
+
+    # decoder right of the band, its outputs on long tracks below everything
+    g_y = [snap(y_ctl + ctl["bottom"] - 1.0 - 0.45 * j) for j in range(15)]
+    x_dec = 5.0
+    y_dec = snap(-9.0 - 8.3)
+    dec = decoder(cv.sub(x_dec, y_dec), devices, [snap(y - y_dec) for y in g_y])
+    for k, y in enumerate(CODE_Y):
+        hwire(cv, "met2", snap(y_dec + y), x_dec - 1.0, x_dec + dec["width"])
+        cv.label("met2", f"b{k}", x_dec - 0.8, snap(y_dec + y))
+    dec_vss = snap(y_dec + dec["ptap_y"])
+    dec_vdd = snap(y_dec + dec["ntap_y"])
+
+    # supplies: the stages' edge straps run down to rails under the code tracks
+    vdd_strap = snap(edge + 8.0)
+    vss_strap = snap(edge + 9.2)
+    vdd_rail = snap(g_y[-1] - 0.8)
+    vss_rail = snap(g_y[-1] - 1.4)
+    drop = 0.6
+    hwire(cv, "met2", vdd_rail, -vdd_strap - 0.4, vdd_strap + 0.4, width=0.4)
+    hwire(cv, "met2", vss_rail, -vss_strap - 0.4, vss_strap + 0.4, width=0.4)
+    for x, rail in ((vdd_strap, vdd_rail), (-vdd_strap, vdd_rail), (vss_strap, vss_rail), (-vss_strap, vss_rail)):
+        vwire(cv, "met3", x, rail - 0.4, 0, width=0.8)
+        via2(cv, x, rail)
+    hwire(cv, "met2", dec_vdd, drop - 0.3, vdd_strap + 0.3)
+    hwire(cv, "met2", dec_vss, VSS_X - 0.3, vss_strap + 0.3)
+    via2(cv, vdd_strap, dec_vdd)
+    via2(cv, vss_strap, dec_vss)
+    vwire(cv, "met3", VSS_X, dec_vss, -8.0, width=0.3)
+    via2(cv, VSS_X, dec_vss)
+    ptap_left, ptap_right = (snap(x_ctl + value) for value in ctl["ptap"])
+    ntap_left, ntap_right = (snap(x_ctl + value) for value in ctl["ntap"])
+    hwire(cv, "met2", ctl_tap, -vss_strap - 0.3, ptap_right - 0.3)
+    via2(cv, -vss_strap, ctl_tap)
+    hwire(cv, "met2", ctl_tap, ntap_left + 0.3, drop + 0.3)
+    vwire(cv, "met3", drop, ctl_tap, dec_vdd, width=0.3)
+    via2(cv, drop, ctl_tap)
+    via2(cv, drop, dec_vdd)
+    for a, b in ((ptap_left, ptap_right), (ntap_left, ntap_right)):
+        for k in range(int((b - a - 2.0) / 3.0) + 1):
+            via1(cv, snap(a + 1.0 + 3.0 * k), ctl_tap, pad=False)
+    for start, end in dec["spans"]:
+        for y in (dec_vss, dec_vdd):
+            via1(cv, snap(x_dec + start + 1.0), y, pad=False)
+    cv.label("met2", "vdd", snap(x_dec + 1.0), dec_vdd)
+    cv.label("met2", "vss", snap(ptap_left + 0.5), ctl_tap)
+
+    # band code on the long tracks, fed from both edge columns
+    for j, y in enumerate(g_y):
+        link = snap(edge + 0.5 * j)
+        hwire(cv, "met2", y, -link - 0.16, link + 0.16)
+        for x in (-link, link):
+            vwire(cv, "met1", x, y - 0.16, 0.0)
+            via1(cv, x, y)
+
+    # control ports
+    for key in (("g", "en"), ("g", "vctrl"), ("s", "vbn")):
+        a, b = reach[key]
+        cv.label("met2", key[1], snap((a + b) / 2), tracks[key])
+    return top
+
+
+def main(argv):
+    out = argv[1] if len(argv) > 1 else "build/gds/vco.gds"
+    root = __file__.rsplit("/layout/", 1)[0] if "/layout/" in __file__ else "."
+    devices = read_schematic(f"{root}/cells/vco.spice")
+    lib = gdstk.Library()
+    build(lib, devices)
+    lib.write_gds(out)
+
+
+if __name__ == "__main__":
+    main(sys.argv)
