@@ -9,7 +9,7 @@ CORNER  ?= tt
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: deps model unit test gds lane interior bench corners characterise crossed clean
+.PHONY: deps model unit test gds pex lane interior bench corners characterise crossed clean
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -25,9 +25,12 @@ deps:
 unit: deps model
 	$(PYTHON) -m pytest -q tests
 
-test: unit
+# the drawn ring alone first, then the lane; both verdicts count
+test: unit pex
+	$(SIGNOFF) run signoff/vco.toml; ring=$$?; \
 	$(SIGNOFF) run $(CONFIG); status=$$?; \
-	echo "==== signoff/pending ===="; cat signoff/pending; exit $$status
+	echo "==== signoff/pending ===="; cat signoff/pending; \
+	if [ $$ring -ne 0 ]; then exit $$ring; fi; exit $$status
 
 # ------------------------------------------------------------------------------
 # VCO layout, judged by signoff/vco.toml
@@ -36,6 +39,11 @@ test: unit
 gds: deps
 	mkdir -p build/gds
 	$(PYTHON) layout/vco.py build/gds/vco.gds
+
+# C-only extraction with the poly resistor heads that Magic leaves out
+pex: gds
+	$(SIGNOFF) extract signoff/vco.toml vco -D heads=
+	$(PYTHON) -m incleva.pex_heads vco cells/vco.spice build/extracted/vco.spice build/pex/vco.spice
 
 # ------------------------------------------------------------------------------
 # Bit-level model around the Verilated logic
