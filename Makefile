@@ -86,14 +86,14 @@ $(MODEL_DIR)/cases_test: $(MODEL_CORE) model/tests/test_cases.cpp $(MODEL_HDRS)
 # ------------------------------------------------------------------------------
 
 # the eye is drawn even when a row misses, and the bench's status is kept
-lane: deps
+lane: deps pex
 	$(SIGNOFF) sim $(CONFIG) lane --corner $(CORNER) -j 2 --out build/sim/lane_$(CORNER); status=$$?; \
 	$(PYTHON) tools/plot_eye.py build/sim/lane_$(CORNER)/spec/lane/$(CORNER) doc/img/eye_$(CORNER).png && exit $$status
 
 # the transistor lane at points inside the corners, recorded under runs/ with failures too
 INTERIOR := tt_105c_1v71:105:1.71 tt_85c_1v80:85:1.80
 
-interior: deps
+interior: deps pex
 	mkdir -p runs
 	for point in $(INTERIOR); do \
 	  name=$${point%%:*}; rest=$${point#*:}; temp=$${rest%%:*}; vdd=$${rest#*:}; \
@@ -102,11 +102,11 @@ interior: deps
 	  echo "exit $$?" >> runs/lane_$$name.txt; \
 	done
 
-bench: deps
+bench: deps pex
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # every corner of one bench, recorded under runs/ with failures too
-corners: deps
+corners: deps pex
 	mkdir -p runs
 	for corner in tt ss_hot ss_cold ff_cold; do \
 	  $(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $$corner > runs/$(BENCH)_$$corner.txt 2>&1; \
@@ -116,7 +116,7 @@ corners: deps
 # the model's parameters at every locked corner, one run at a time, recorded
 # under runs/characterise with each run's printed figures; each file's first
 # line names its generator and the digest of the circuits it was made from
-characterise: deps
+characterise: deps pex
 	mkdir -p runs/characterise build/sim
 	for corner in tt ss_hot ss_cold ff_cold; do \
 	  $(SIGNOFF) sim $(CONFIG) characterise --corner $$corner -j 1 --out build/sim/characterise_$$corner \
@@ -139,7 +139,7 @@ CROSSED_CORNERS ?= ss_cold_highv ff_hot_lowv tt_cold_lowv tt_cold tt_cold_highv 
 CROSSED_BENCHES ?= bias ctle latch xor cp pdgain vco detector clocking
 CROSSED_DEMUX   ?= tt_hot_lowv ff_hot_lowv ss_cold_rclow
 
-crossed: deps
+crossed: deps pex
 	@failed=0; \
 	for bench in $(CROSSED_BENCHES); do \
 	  for corner in $(CROSSED_CORNERS); do \
