@@ -735,27 +735,12 @@ def control(cv, devices):
             hwire(cv, "met2", ys[(region, net)], reach[(region, net)][1], link + 0.16)
     right = snap(right + 1.8)
 
-    # control resistor folded in two segments below the taps
-    resistor = d["XRvi"]
-    w_res = number(resistor, "w")
-    l_segment = snap(number(resistor, "l") / 2)
-    x_right = snap(right + 0.5)
-    heads = []
-    for k in range(2):
-        y = snap(tap_mid - 1.5 - 2.0 * k - w_res)
-        heads.append(polyres(cv, snap(x_right - 0.83 - l_segment), y, w_res, l_segment))
-    (xa, lowa, higha), (xb, lowb, highb) = heads[0][0], heads[1][0]
-    vwire(cv, "met1", xa, lowb, higha)
-    x_head, low, high = heads[0][1]
-    vwire(cv, "met1", x_head, low, ys[("s", "xs")] + 0.16)
-    via1(cv, x_head, ys[("s", "xs")])
-    hwire(cv, "met2", ys[("s", "xs")], reach[("s", "xs")][0], x_head + 0.16)
-    x_head, low, high = heads[1][1]
-    jog = snap(heads[0][1][0] + 1.0)
-    hwire(cv, "met1", snap((low + high) / 2), x_head - 0.145, jog + 0.145)
-    vwire(cv, "met1", jog, snap((low + high) / 2) - 0.145, ys[("s", "xe")] + 0.16)
-    via1(cv, jog, ys[("s", "xe")])
-    hwire(cv, "met2", ys[("s", "xe")], reach[("s", "xe")][0], jog + 0.16)
+    # links down to the control resistor, which build() draws under the rails
+    links = {"xs": snap(right + 0.33)}
+    links["xe"] = snap(links["xs"] + 1.0)
+    for net, link in links.items():
+        via1(cv, link, ys[("s", net)])
+        hwire(cv, "met2", ys[("s", net)], reach[("s", net)][0], link + 0.16)
 
     # decoupling caps left of the devices, bottom plates to the substrate taps
     x = -1.9
@@ -776,8 +761,8 @@ def control(cv, devices):
     left = snap(x + 0.5)
     tap(cv, left, tap_mid - 0.205, -0.5, tap_mid + 0.205)
     return {"tracks": ys, "reach": reach, "tap": tap_mid, "ptap": (left, ptap_span[1]), "ntap": ntap_span,
-            "left": min(left, snap(x_right - 1.66 - l_segment)), "right": snap(jog + 0.5),
-            "top": snap(ys[("g", gate_order[-1])] + 0.3), "bottom": snap(tap_mid - 1.5 - 2.0 - 2 * w_res - 0.3)}
+            "links": links, "right": snap(links["xe"] + 0.5),
+            "top": snap(ys[("g", gate_order[-1])] + 0.3), "bottom": snap(tap_mid - 0.8)}
 
 
 # ------------------------------------------------------------------------------
@@ -886,6 +871,21 @@ def build(lib, devices):
     for start, end in dec["spans"]:
         for y in (dec_vss, dec_vdd):
             via1(cv, snap(x_dec + start + 1.0), y, pad=False)
+    # control resistor in one straight piece under the rails, so that it has
+    # exactly the schematic's two heads; xs and xe come back on met2 below it
+    resistor = devices["XRvi"]
+    w_res = number(resistor, "w")
+    l_res = snap(number(resistor, "l"))
+    y_res = snap(vss_rail - 1.2 - w_res)
+    y_back = snap(y_res - 0.8)
+    ends = polyres(cv, snap(-l_res / 2), y_res, w_res, l_res)
+    for net, (head_x, head_low, _) in zip(("xs", "xe"), ends):
+        link = snap(x_ctl + ctl["links"][net])
+        vwire(cv, "met1", link, y_back - 0.16, tracks[("s", net)] + 0.16)
+        vwire(cv, "met1", head_x, y_back - 0.16, head_low + 0.1)
+        via1(cv, link, y_back)
+        via1(cv, head_x, y_back)
+        hwire(cv, "met2", y_back, min(link, head_x) - 0.16, max(link, head_x) + 0.16)
     cv.label("met2", "vdd", snap(x_dec + 1.0), dec_vdd)
     cv.label("met2", "vss", snap(ptap_left + 0.5), ctl_tap)
 
