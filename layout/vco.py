@@ -454,7 +454,7 @@ def half(cv, stage, side, rows):
     fixed = stage["cfp" if side == "p" else "cfn"]
     fixed_side = snap(number(fixed, "w"))
     x = 9.0
-    y_fixed = 1.5
+    y_fixed = snap(y_mim + 1.05 - fixed_side)
     mim(cv, x, y_fixed, fixed_side, tab_x=snap(x + 0.6))
     cv.box("met3", x + 0.3, y_fixed + fixed_side, x + 0.9, y_fixed + fixed_side + 0.8)
     tab_fixed = (snap(x + 0.6), snap(y_fixed + fixed_side + 0.5))
