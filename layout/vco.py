@@ -461,6 +461,7 @@ def half(cv, stage, side, rows):
     x = snap(x + fixed_side + 1.5)
     vss_y = 19.605
     gate_y = [snap(6.0 + 0.45 * j) for j in range(15)]
+    switch_x = []
     for j in range(15):
         cap = stage[f"c{side}{j}"]
         switch = stage[f"s{side}{j}"]
@@ -474,6 +475,7 @@ def half(cv, stage, side, rows):
         strip(flipped, fet, 1, snap(13.4 + w_switch - tab_y))
         via2(cv, tab_x, tab_y)
         gate(flipped, fet, 0, snap(13.4 + w_switch - gate_y[j]))
+        switch_x.append(snap(tab_x - 0.29 - number(switch, "l") - 0.145 + fet.gate_x[0]))
         x = snap(x + side_j + 1.5)
     edge = snap(x + 0.5)
 
@@ -492,7 +494,7 @@ def half(cv, stage, side, rows):
     # edge column: g links on met1, vdd and vss straps on met3
     for j in range(15):
         link = snap(edge + 0.5 * j)
-        hwire(cv, "met2", gate_y[j], 9.0, link)
+        hwire(cv, "met2", gate_y[j], snap(switch_x[j] - 0.16), link)
         vwire(cv, "met1", link, 0, STAGE_H)
         via1(cv, link, gate_y[j])
     hwire(cv, "met2", vdd_y, right_x, edge + 8.0)
