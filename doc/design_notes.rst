@@ -1576,7 +1576,8 @@ neighbouring tracks are 45 degrees apart and no net runs beside its complement.
 XMda is drawn under the first stage's tails in the same unit and orientation.
 The control, bias and decoupling devices sit in one row below the stack, left of
 the band, and the decoder sits to its right, its outputs on long met2 tracks
-that both edge columns of the stack reach. The plot below is made by
+that both edge columns of the stack reach. XRvi runs as one straight poly piece
+under the supply rails, centred on the cell. The plot below is made by
 tools/plot_layout.py from build/gds/vco.gds.
 
 .. image:: img/vco_layout.png
@@ -1590,8 +1591,8 @@ Check                    Result
 KLayout deck DRC         no violation
 Magic full DRC           no violation
 LVS (Magic and netgen)   395 devices and 13 ports match
-vco.area_um2             38828
-vco.wiring_fF            4573.7
+vco.area_um2             37404
+vco.wiring_fF            3482.1
 =======================  ==================================
 
 The extracted wiring capacitance of each ring net is listed below in fF, from
@@ -1602,23 +1603,22 @@ of the net's own band segments, and tail nodes are the t*m and t*a nets.
 Net    Total  vss    Segment   Other      Tail   Rest
                      nodes     ring nets  nodes
 =====  =====  =====  ========  =========  =====  =====
-outp   110.5  33.5   41.8      18.2       14.9   2.3
-outn   113.4  31.8   41.8      20.9       16.4   2.6
-s2p    113.3  31.3   41.8      23.0       14.5   2.8
-s2n    113.4  32.0   41.8      21.1       16.1   2.5
-qp     113.7  31.0   41.8      22.9       14.8   3.3
-qn     112.9  32.3   41.8      21.2       15.5   2.2
-s4p    113.4  31.2   41.8      21.7       16.4   2.4
-s4n    110.5  34.7   41.8      17.4       14.7   2.0
+outp   105.6  31.4   40.2      18.0       14.9   1.2
+outn   108.5  29.6   40.2      20.8       16.4   1.5
+s2p    108.5  29.4   40.2      22.7       14.5   1.7
+s2n    108.6  30.1   40.2      20.8       16.1   1.4
+qp     108.8  29.1   40.2      22.6       14.8   2.2
+qn     108.0  30.4   40.2      20.9       15.5   1.1
+s4p    108.5  29.1   40.2      21.6       16.4   1.4
+s4n    105.5  32.5   40.2      17.2       14.7   0.9
 =====  =====  =====  ========  =========  =====  =====
 
-The former wire loads were 6 fF a node, so the extracted ring will run slower
-than the schematic. Magic adds about 0.085 fF/um2 between the plates of every
-MIM beside the device itself (8.8 fF on a lone 10 um cap, and 8.3 fF with its
-met4 cut to a comb), so most of the segment column is that term on the
-segments, and about 16 fF of the vss column is that term on the fixed cap. Every MIM therefore
-extracts about 4 % larger than drawn. No simulation of the extracted ring was
-run here.
+Magic adds about 0.085 fF/um2 between the plates of every MIM beside the device
+itself (8.8 fF on a lone 10 um cap, and 8.3 fF with its met4 cut to a comb), so
+most of the segment column is that term on the segments, and about 13 fF of the
+vss column is that term on the fixed cap. The fixed caps (12.38 um) and the band
+segments (97.94 % of their schematic side) are sized for this extraction, as
+14.9 explains. runs/vco.md section 8 has the simulations of the extracted ring.
 
 14.2 Load resistors keep the schematic's length
 -----------------------------------------------
@@ -1627,8 +1627,9 @@ The loads were first drawn 2.41 um longer (36.56 um) to stand for the head
 term r = 0.2 sw_rcp1, about 29 ohm at tt, that Magic's C-only extraction drops.
 LVS compares resistor length within 1 % and refused them. They are drawn at
 34.15 um, so the extracted load is about 29 ohm (6 %) below the schematic's at
-tt. XRvi keeps its 156 um as two equal segments and loses its sw_rcp1 head term
-(about 145 ohm of 7.7 kohm) the same way.
+tt. XRvi loses its sw_rcp1 head term (about 145 ohm of 7.7 kohm) the same way.
+make pex puts every head term back (incleva.pex_heads), so the benches see the
+schematic's resistance.
 
 14.3 Notches at vias on narrow lines
 ------------------------------------
@@ -1665,3 +1666,44 @@ steps 1 um right of the heads before it rises.
 With the segment caps moved over their switches, the drain via under each cap's
 tab came 0.06 um from the switch's gate head on met1. The caps sit 0.2 um higher,
 which leaves 0.26 um.
+
+14.8 Control resistor drawn in two pieces
+-----------------------------------------
+
+XRvi was drawn as two 78 um pieces, and each drawn piece carries its own two
+heads, so the drawing had twice the schematic's head resistance and make pex
+stopped at an extracted resistor of l 78 with no schematic counterpart. XRvi is
+now one straight 156 um piece under the supply rails, with xs and xe brought
+back to the control row on met2 below it and met1 links up beside the row.
+
+14.9 Extracted ring 9 % slow
+----------------------------
+
+With the heads restored, band 8 at vctrl 0.85 V ran 9.2 % slow at tt and 8.4 %
+slow at ss_hot on the ring bench, because Magic puts about 110 fF on each ring
+node that the schematic did not have. The fixed caps were cut from 13.65 to
+12.38 um for the 55 fF of real wiring and their own plate-to-plate term, and the
+band segments were cut to 97.94 % of their side (4 % in area) for that term.
+Band 8 then came within 0.11 % of the schematic at tt, +0.98 % at ss_hot,
++1.38 % at ss_cold and -1.03 % at ff_cold. The wiring does not follow the kit's
+MIM corner, which sets that spread. Band 0 came out 1.66 % fast at tt, so the
+segment cut was larger than the extraction needs.
+
+14.10 Fixed cap left off the met4 bar
+-------------------------------------
+
+The smaller fixed cap, still placed from y = 1.5 um, ended below the met4 bar
+that joins the top plates, and LVS found four ring nets without it. The fixed cap
+is now placed from its top edge, 1.05 um above the bottom of the bar.
+
+14.11 Band lines too heavy for the decoder
+------------------------------------------
+
+Every band line ran along the whole segment row of all eight halves, so each g
+net carried 240 to 340 fF of extracted wiring against about 60 fF of switch
+gates. The minimum-size decoder then took about 3.6 ns to pull a line to 10 %,
+and the vco bench, which allows half a period after a band step, read bands 3,
+5 to 7 and 9 to 13 while their segments were still switching. Each band line now
+stops at its own switch, which leaves 120 to 250 fF. That is still too slow, and
+the vco rows miss on the extraction. The decoder's output stage must be made
+stronger (or buffered) for the extracted load, and the bench rerun.

@@ -1,6 +1,7 @@
 # VCO benches on the bias cell and the lane's loads
 
-Every figure here is from the schematic (transistors with estimated wire loads, no layout). The final runs are one
+Every figure in sections 1 to 7 is from the schematic (transistors with estimated wire loads, no layout). Section 8
+is from the extracted layout. The final runs are one
 run per corner, one simulator at a time, with
 
     signoff sim signoff/incleva.toml vco --corner CORNER -j 1 --out build/sim/final_CORNER
@@ -305,3 +306,108 @@ The first-cut cell misses vco_cover_low at ff_cold on the real bias (564.8 MHz).
 coverage rows with less than 2 % of margin, and the committed cell widens that to about 3 %. The serpentine sweep's
 pushing figures are not valid, because the two ends of the step were measured after band steps in opposite
 directions (see the design notes, VCO section). CPU times of runs made two at a time on a shared machine vary by up to 40 %.
+
+## 8 Extracted ring
+
+The vco cell is simulated here as Magic's C-only extraction of layout/vco.py with the kit's poly head terms put back
+(`make pex`, build/pex/vco.spice). The drawn cell was re-centred on that netlist in three commits: XRvi drawn as one
+straight 156 um piece (5891132), fixed caps cut from 13.65 to 12.38 um and band segments cut to 97.94 % of their side
+(7df8a70), and each band line of a stage ending at its own switch (fae0659). DRC and LVS are clean on fae0659
+(`signoff run signoff/vco.toml --only drc,lvs,pex -v`).
+
+### 8.1 Area and wiring
+
+The area and total wiring from `signoff run signoff/vco.toml --only drc,lvs,pex` are given below.
+
+| Commit | vco.area_um2 | vco.wiring_fF |
+|---|---|---|
+| ef0687d (as drawn, XRvi in two pieces) | 38828 | 4573.7 |
+| 5891132 (XRvi straight) | 38191 | 4564.9 |
+| 7df8a70 (smaller fixed caps and segments) | 37404 | 4463.5 |
+| fae0659 (band lines cut at their switches) | 37404 | 3482.1 |
+
+The wiring on each ring net (fF, `python3 -m incleva.extracted build/extracted/vco.spice`) is listed below, split by
+the other node. Segment nodes are the bottom plates of the net's own band segments, and tail nodes are the t*m and
+t*a nets. The figures before are those of ef0687d.
+
+| Net | Total before | Total after | vss | Segment nodes | Other ring nets | Tail nodes | Rest |
+|---|---|---|---|---|---|---|---|
+| outp | 110.5 | 105.6 | 31.4 | 40.2 | 18.0 | 14.9 | 1.2 |
+| outn | 113.4 | 108.5 | 29.6 | 40.2 | 20.8 | 16.4 | 1.5 |
+| s2p | 113.3 | 108.5 | 29.4 | 40.2 | 22.7 | 14.5 | 1.7 |
+| s2n | 113.4 | 108.6 | 30.1 | 40.2 | 20.8 | 16.1 | 1.4 |
+| qp | 113.7 | 108.8 | 29.1 | 40.2 | 22.6 | 14.8 | 2.2 |
+| qn | 112.9 | 108.0 | 30.4 | 40.2 | 20.9 | 15.5 | 1.1 |
+| s4p | 113.4 | 108.5 | 29.1 | 40.2 | 21.6 | 16.4 | 1.4 |
+| s4n | 110.5 | 105.5 | 32.5 | 40.2 | 17.2 | 14.7 | 0.9 |
+
+The drop of about 5 fF comes from the smaller caps' plate-to-plate term (0.085 fF/um2), not from shorter wiring. Of
+the rest, about 55 fF a net is real wiring: the ring tracks and the met3 rows in the centre band (other ring nets and
+vss), and the input pair's drain strips beside their source strips (tail nodes). The segment row itself costs about
+0.1 fF per um of row, measured as the change of the extraction when the gaps between segments were cut from 1.5 to
+1.0 um on a scratch copy (110.5 to 109.7 fF on outp), so packing the segments in two rows would save under 1 fF a net
+and was not done.
+
+### 8.2 Ring bench
+
+Band 8 at vctrl 0.85 V on the ring bench, at the low end of its supply step (1.75 V at tt, 1.71 V at the slow corners,
+1.79 V at ff_cold), is given below in MHz. The schematic column is `--schematic`. The extracted columns are 5891132
+(heads restored, nothing re-centred) and 7df8a70. Commands were
+`make pex && signoff sim signoff/vco.toml ring --corner C -j 1 --out build/sim/ring_C`.
+
+| Corner | Schematic | Extracted, 5891132 | Extracted, 7df8a70 | Shift, 7df8a70 | ring_pushing, 7df8a70 (%/100 mV) | CPU s (schematic, extracted) |
+|---|---|---|---|---|---|---|
+| tt | 645.11 | 585.59 | 645.82 | +0.11 % | 0.503 | 6.2, 11.4 |
+| ss_hot | 434.88 | 398.19 | 439.14 | +0.98 % | 0.461 | 5.8, 11.3 |
+| ss_cold | 503.73 | | 510.67 | +1.38 % | 0.530 | 7.5, 11.6 |
+| ff_cold | 976.84 | | 966.79 | -1.03 % | 0.507 | 8.3, 15.8 |
+
+The spread over the corners follows from the wiring, which does not move with the kit's MIM corner (+11.5 % at the
+slow corners, -11 % at ff_cold). A copy of the tt decks with all band bits low (band 0, built in build/ and not kept)
+gave 392.52 MHz extracted against 386.11 MHz on the schematic (+1.66 %), so the extracted bands are closer together
+than the schematic's. Band 8 was not rerun on fae0659, whose change moved each ring net by under 0.4 fF.
+
+### 8.3 vco bench
+
+The vco rows on the extraction of fae0659 are given below, with the schematic's figures of section 1 in brackets. Each
+run is `signoff sim signoff/incleva.toml vco --corner C -j 1 --out build/sim/NAME`, two at a time.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
+|---|---|---|---|---|---|
+| cover_low_mhz | 365.03 (357.52) | 244.34 (238.14) | 283.44 (275.66) | 555.49 (547.82) | at most 560 |
+| cover_high_mhz | 1004.7 (1053.7) | 691.85 (718.84), missed | 832.91 (848.79) | 1497.8 (1563.8) | at least 700 |
+| pushing_pct, worst band | 2.153 (3), missed | 2.013 (3), missed | 2.453 (14), missed | 2.754 (14), missed | at most 2 |
+| reach_steps, least (band) | 0.753 (15), missed | 0.721 (11), missed | 0.773 (7), missed | 0.771 (8), missed | at least 0.85 |
+| kvco_ratio, worst band | 3.236 (11), missed | 2.790 (9), missed | 5.107 (13), missed | 2.750 (11), missed | at most 1.5 |
+| step_pct, largest (lower band) | 10.084 (7), missed | 11.832 (11), missed | 7.960 (7), missed | 9.923 (7), missed | at most 7 |
+| kvco_625_mhz_per_v | 185.4 | 182.1 | 85.5 | 182.5 | |
+| band 0 at 0.85 V, MHz | 393.1 (384.8), +2.2 % | 264.2 (257.5), +2.6 % | 303.4 (294.9), +2.9 % | 596.8 (588.0), +1.5 % | |
+| band 8 at 0.85 V, MHz | 649.0 (641.3), +1.2 % | 441.6 (432.2), +2.2 % | 512.2 (500.1), +2.4 % | 972.2 (970.4), +0.2 % | |
+| cpu_seconds | 104.4 | 101.3 | 98.8 | 115.2 | at most 180 |
+| run | vco2_tt | vco_ss_hot | vco_ss_cold | vco_ff_cold | |
+
+The band tables are not monotonic: bands 3, 5, 6, 7 and 9 to 13 scatter by several percent, their Kvco ratios reach
+2 to 5 and some pushing figures are negative, while bands 0, 1, 4 and 8 look like the schematic's. The band lines are
+the cause. Each g line carries 120 to 250 fF of extracted wiring on fae0659 (240 to 340 fF on 7df8a70) against about
+60 fF of switch gates on the schematic, and the minimum-size decoder cannot settle it within the half period that
+the bench allows after a band step. On a copy of the tt ring deck of 7df8a70 stepped from band 7 to band 8 (build/,
+not kept), g7 fell to half swing 1.57 ns and to 10 % 3.57 ns after a 100 ps bit edge, and g6 dipped to -0.16 V. Band
+15 is the last plateau of a pass and the shortest, so cover_high is read on an unsettled band as well. The first tt
+run (vco_tt, 7df8a70) gave the same pattern.
+
+### 8.4 Start-up
+
+The start-up on the extraction of fae0659 is given below with `signoff sim signoff/incleva.toml vco_start --corner C
+-j 1 --out build/sim/start_C`.
+
+| Figure | ss_hot | ss_cold | Limit |
+|---|---|---|---|
+| start_ns | 140.6 (141.6) | 29.5 (34.6) | at most 300 |
+| start_early_ns | 26.7 (32.4) | 27.2 (32.7) | |
+| amplitude_mv | 168.6 (170.2) | 192.2 (193.8) | |
+| cpu_seconds | 56.9 | 65.1 | |
+
+### 8.5 What was not run
+
+vco_start was run at ss_hot and ss_cold only. The vco bench was not run at the crossed corners or with mismatch
+samples, and runs/characterise was not regenerated.
