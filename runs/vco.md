@@ -397,8 +397,8 @@ run (vco_tt, 7df8a70) gave the same pattern.
 
 ### 8.4 Start-up
 
-The start-up on the extraction of fae0659 is given below with `signoff sim signoff/incleva.toml vco_start --corner C
--j 1 --out build/sim/start_C`.
+The start-up on the extraction of fae0659 is given below, with the schematic's figures of section 2 in brackets. Each
+run is `signoff sim signoff/incleva.toml vco_start --corner C -j 1 --out build/sim/start_C`.
 
 | Figure | ss_hot | ss_cold | Limit |
 |---|---|---|---|
