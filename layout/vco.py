@@ -545,6 +545,7 @@ def stage_cell(lib, devices):
 CODE_Y = [1.4, 1.9, 2.4, 2.9]      # b0..b3
 P_ROW_Y = 4.2
 PITCH = 1.0
+N_W, P_W = 0.84, 1.68              # every decoder nfet and pfet
 
 
 def n_track(slot):
@@ -552,14 +553,14 @@ def n_track(slot):
 
 
 def p_track(slot):
-    return snap(P_ROW_Y + 0.84 + 0.7 + 0.45 * slot)
+    return snap(P_ROW_Y + P_W + 0.7 + 0.45 * slot)
 
 
-def decoder(cv, devices, g_tracks):
+def decoder(cv, devices, link_ends):
     """Draws the decoder from its n row at y = 0.
 
-    g_tracks gives, for every band, the y of the long output track that the
-    decoder's link reaches down to.
+    link_ends gives, for every band, the y where the output link ends on its
+    line driver's input.
     """
     groups = []
     for j in range(15):
@@ -576,6 +577,7 @@ def decoder(cv, devices, g_tracks):
     ntap_y = snap(p_track(depth("pfet_01v8", "vdd") - 1) + 0.5)
     x = 0.0
     spans = []
+    outputs = []
     for j, group in enumerate(groups):
         start = x
         local = {"n": {}, "p": {}}
@@ -584,6 +586,8 @@ def decoder(cv, devices, g_tracks):
             nmos = device["model"].endswith("nfet_01v8")
             drain, gate_net, source, _ = device["nodes"]
             w, l = number(device, "w"), number(device, "l")
+            if w != (N_W if nmos else P_W):
+                raise ValueError(f"{name} is {w} um wide, the decoder rows are drawn for {N_W} and {P_W} um")
             if nmos:
                 fet = mosfet(cv, x, 0.0, w, l, [gate_net])
                 gate(cv, fet, 0, CODE_Y[int(gate_net[1])])
@@ -618,24 +622,113 @@ def decoder(cv, devices, g_tracks):
             for net, slot in slots.items():
                 y = n_track(slot) if side == "n" else p_track(slot)
                 xs = [px for s, n, px in links if s == side and n == net]
-                if net == f"g{j}":
+                if net == f"gin{j}":
                     xs.append(link_x)
                     via1(cv, link_x, y)
                 hwire(cv, "met2", y, min(xs) - 0.16, max(xs) + 0.16)
-        # output link down to the long track
-        top = p_track(local["p"][f"g{j}"]) if f"g{j}" in local["p"] else n_track(local["n"][f"g{j}"])
-        vwire(cv, "met1", link_x, g_tracks[j] - 0.16, top + 0.16)
-        via1(cv, link_x, g_tracks[j])
+        # output link down to the line driver
+        output = f"gin{j}"
+        top = p_track(local["p"][output]) if output in local["p"] else n_track(local["n"][output])
+        vwire(cv, "met1", link_x, link_ends[j] - 0.16, top + 0.16)
+        via1(cv, link_x, link_ends[j])
         # taps for this group
         tap(cv, start - 0.1, ptap_y, link_x - 0.45, ptap_y + 0.41)
         tap(cv, start - 0.1, ntap_y, link_x - 0.45, ntap_y + 0.41, ptap=False)
         spans.append((start, end))
+        outputs.append(link_x)
         x = snap(end + 0.4)
     width = x
     cv.box("nwell", -0.5, P_ROW_Y - 0.8, width, ntap_y + 0.41 + 0.3)
-    cv.box("nsdm", -0.125, -0.125, width - 0.4, 0.545)
-    cv.box("psdm", -0.125, P_ROW_Y - 0.125, width - 0.4, P_ROW_Y + 0.965)
-    return {"width": width, "ptap_y": snap(ptap_y + 0.205), "ntap_y": snap(ntap_y + 0.205), "spans": spans}
+    cv.box("nsdm", -0.125, -0.125, width - 0.4, N_W + 0.125)
+    cv.box("psdm", -0.125, P_ROW_Y - 0.125, width - 0.4, P_ROW_Y + P_W + 0.125)
+    return {"width": width, "ptap_y": snap(ptap_y + 0.205), "ntap_y": snap(ntap_y + 0.205), "spans": spans,
+            "outputs": outputs}
+
+
+# ------------------------------------------------------------------------------
+# Band line drivers: an inverter pair a band, in one row under the decoder
+# ------------------------------------------------------------------------------
+
+DRIVE_P_Y = 4.8      # bottom edge of the pfet diffusions
+DRIVE_JOG_Y = 3.9    # gate jogs between the rows
+DRIVE_LOW_Y = -0.7   # output tracks under the nfets
+DRIVE_PITCH = 7.7
+
+# x of each column inside one driver
+DRIVE_X = {"out": 0.3, "last": 0.8, "mid": 3.35, "first": 3.95, "in": 5.35, "end": 5.85}
+
+
+def inverter(cv, x, n_device, p_device):
+    """nfet at y = 0 with its gate head up, pfet above with its head down, gates joined at the jog.
+
+    Returns the gate column's x and, for each fet, its frame, the fet, the map from
+    y in cv to y in that frame, and the frame's x offset.
+    """
+    sides = []
+    columns = set()
+    for device, nmos in ((n_device, True), (p_device, False)):
+        fingers = int(number(device, "nf", 1))
+        w = snap(number(device, "w") / fingers)
+        top = snap(DRIVE_P_Y + w)
+        frame = cv.sub(x, 0) if nmos else cv.sub(x, top, FLIP_Y)
+        local = (lambda y: y) if nmos else (lambda y, top=top: snap(top - y))
+        fet = mosfet(frame, 0, 0.0, w, number(device, "l"), ["in"] * fingers, nmos=nmos)
+        gate(frame, fet, fingers // 2, local(DRIVE_JOG_Y), via=nmos)
+        columns.add(snap(x + fet.gate_x[fingers // 2]))
+        sides.append((frame, fet, local, x))
+    if len(columns) != 1:
+        raise ValueError("the inverter's nfet and pfet gate columns do not line up")
+    return columns.pop(), sides
+
+
+def driver(cv, devices, j, high_y, ptap_y, ntap_y):
+    """Band j's driver from x = 0: output column, driver, middle column, first inverter, input column."""
+    last_gate, last = inverter(cv, DRIVE_X["last"], devices[f"XBn{j}_2"], devices[f"XBp{j}_2"])
+    first_gate, first = inverter(cv, DRIVE_X["first"], devices[f"XBn{j}_1"], devices[f"XBp{j}_1"])
+
+    # sources to the taps, drains to the tracks of their output column
+    for sides, column in ((last, DRIVE_X["out"]), (first, DRIVE_X["mid"])):
+        for nmos, (frame, fet, local, offset) in zip((True, False), sides):
+            rail = ptap_y + 0.225 if nmos else ntap_y + 0.185
+            track = DRIVE_LOW_Y if nmos else high_y
+            ends = [column]
+            for k, x in enumerate(fet.sd_x):
+                if k % 2 == 0:
+                    strip(frame, fet, k, local(rail), via=False)
+                else:
+                    strip(frame, fet, k, local(track))
+                    ends.append(snap(offset + x))
+            hwire(cv, "met2", track, min(ends) - 0.16, max(ends) + 0.16)
+        vwire(cv, "met2", column, DRIVE_LOW_Y, high_y)
+
+    # gate jogs: middle column to the driver, input column to the first inverter
+    hwire(cv, "met2", DRIVE_JOG_Y, last_gate - 0.16, DRIVE_X["mid"])
+    hwire(cv, "met2", DRIVE_JOG_Y, first_gate - 0.16, DRIVE_X["in"] + 0.16)
+    via1(cv, DRIVE_X["in"], DRIVE_JOG_Y)
+
+    # taps, clear of the output link below and the input link above
+    tap(cv, DRIVE_X["out"] + 0.45, ptap_y, DRIVE_X["end"], ptap_y + 0.41)
+    tap(cv, 0.0, ntap_y, DRIVE_X["in"] - 0.45, ntap_y + 0.41, ptap=False)
+
+
+def drivers(cv, devices):
+    """All fifteen drivers from x = 0, nfet row at y = 0. Returns the rows' tap centres and each driver's x."""
+    p_width = max(number(devices[f"XBp{j}_{k}"], "w") / number(devices[f"XBp{j}_{k}"], "nf", 1)
+                  for j in range(15) for k in (1, 2))
+    n_width = max(number(devices[f"XBn{j}_{k}"], "w") / number(devices[f"XBn{j}_{k}"], "nf", 1)
+                  for j in range(15) for k in (1, 2))
+    if n_width + 0.51 + 0.21 > DRIVE_P_Y - 0.53:
+        raise ValueError(f"driver nfets of {n_width} um reach the pfet gate heads")
+    high_y = snap(DRIVE_P_Y + p_width + 0.7)
+    ptap_y = snap(DRIVE_LOW_Y - 0.7)
+    ntap_y = snap(high_y + 0.5)
+    xs = [snap(DRIVE_PITCH * j) for j in range(15)]
+    for j, x in enumerate(xs):
+        driver(cv.sub(x, 0), devices, j, high_y, ptap_y, ntap_y)
+    width = snap(xs[-1] + DRIVE_X["end"] + 0.5)
+    cv.box("nwell", -0.5, DRIVE_P_Y - 0.8, width, ntap_y + 0.41 + 0.3)
+    return {"ptap_y": snap(ptap_y + 0.205), "ntap_y": snap(ntap_y + 0.205), "x": xs,
+            "top": snap(ntap_y + 0.41 + 0.3), "bottom": snap(ptap_y - 0.3)}
 
 
 # ------------------------------------------------------------------------------
@@ -831,11 +924,35 @@ def build(lib, devices):
         hwire(cv, "met2", y, reach[("s", net)][1], x)
     ctl_tap = snap(y_ctl + ctl["tap"])
 
-    # decoder right of the band, its outputs on long tracks below everything
-    g_y = [snap(y_ctl + ctl["bottom"] - 1.0 - 0.45 * j) for j in range(15)]
+    # decoder right of the band, its outputs through a channel of jogs to the
+    # line drivers under it, and their outputs on long tracks below everything
     x_dec = 5.0
     y_dec = snap(-9.0 - 8.3)
-    dec = decoder(cv.sub(x_dec, y_dec), devices, [snap(y - y_dec) for y in g_y])
+    channel_y = [snap(y_dec - 3.6 - 0.45 * j) for j in range(15)]
+    dec = decoder(cv.sub(x_dec, y_dec), devices, [snap(y - y_dec) for y in channel_y])
+    sizes = drivers(Canvas(gdstk.Library().new_cell("probe")), devices)
+    y_drive = snap(channel_y[-1] - 0.6 - sizes["top"])
+    drive = drivers(cv.sub(x_dec, y_drive), devices)
+    g_top = min(y_ctl + ctl["bottom"] - 1.0, y_drive + drive["bottom"] - 0.6)
+    g_y = [snap(g_top - 0.45 * j) for j in range(15)]
+    inputs = [snap(x_dec + x + DRIVE_X["in"]) for x in drive["x"]]
+    outputs = [snap(x_dec + x) for x in dec["outputs"]]
+    for j, x in enumerate(inputs):
+        for i, other in enumerate(outputs):
+            if i > j and abs(x - other) < 0.5:
+                raise ValueError(f"input link of driver {j} runs beside the decoder output of band {i}")
+    for j, y in enumerate(channel_y):
+        # an input right under its decoder output joins it on met1, clear of the other via
+        if abs(inputs[j] - outputs[j]) < 0.5:
+            hwire(cv, "met1", y, min(inputs[j], outputs[j]) - 0.145, max(inputs[j], outputs[j]) + 0.145, width=0.32)
+        else:
+            hwire(cv, "met2", y, min(inputs[j], outputs[j]) - 0.16, max(inputs[j], outputs[j]) + 0.16)
+            via1(cv, inputs[j], y)
+        vwire(cv, "met1", inputs[j], snap(y_drive + DRIVE_JOG_Y), y)
+        out_x = snap(x_dec + drive["x"][j] + DRIVE_X["out"])
+        via1(cv, out_x, snap(y_drive + DRIVE_LOW_Y))
+        vwire(cv, "met1", out_x, g_y[j] - 0.16, snap(y_drive + DRIVE_LOW_Y))
+        via1(cv, out_x, g_y[j])
     for k, y in enumerate(CODE_Y):
         hwire(cv, "met2", snap(y_dec + y), x_dec - 1.0, x_dec + dec["width"])
         cv.label("met2", f"b{k}", x_dec - 0.8, snap(y_dec + y))
@@ -873,6 +990,17 @@ def build(lib, devices):
     for start, end in dec["spans"]:
         for y in (dec_vss, dec_vdd):
             via1(cv, snap(x_dec + start + 1.0), y, pad=False)
+
+    # driver rails to the same straps
+    drive_vss = snap(y_drive + drive["ptap_y"])
+    drive_vdd = snap(y_drive + drive["ntap_y"])
+    hwire(cv, "met2", drive_vss, x_dec, vss_strap + 0.3)
+    hwire(cv, "met2", drive_vdd, x_dec, vdd_strap + 0.3)
+    via2(cv, vss_strap, drive_vss)
+    via2(cv, vdd_strap, drive_vdd)
+    for x in drive["x"]:
+        via1(cv, snap(x_dec + x + 3.0), drive_vss, pad=False)
+        via1(cv, snap(x_dec + x + 2.0), drive_vdd, pad=False)
     # control resistor in one straight piece under the rails, so that it has
     # exactly the schematic's two heads; xs and xe come back on met2 below it
     resistor = devices["XRvi"]
