@@ -1575,8 +1575,9 @@ The ring tracks are in phase order (outp, s2p, qp, s4p, outn, s2n, qn, s4n), so
 neighbouring tracks are 45 degrees apart and no net runs beside its complement.
 XMda is drawn under the first stage's tails in the same unit and orientation.
 The control, bias and decoupling devices sit in one row below the stack, left of
-the band, and the decoder sits to its right, its outputs on long met2 tracks
-that both edge columns of the stack reach. XRvi runs as one straight poly piece
+the band, and the decoder sits to its right. Its outputs jog through a channel
+of met2 tracks to a row of fifteen line drivers under it, and each driver's
+output runs on a long met2 track that both edge columns of the stack reach. XRvi runs as one straight poly piece
 under the supply rails, centred on the cell. The plot below is made by
 tools/plot_layout.py from build/gds/vco.gds.
 
@@ -1590,9 +1591,9 @@ Check                    Result
 =======================  ==================================
 KLayout deck DRC         no violation
 Magic full DRC           no violation
-LVS (Magic and netgen)   395 devices and 13 ports match
-vco.area_um2             37404
-vco.wiring_fF            3482.1
+LVS (Magic and netgen)   455 devices and 13 ports match
+vco.area_um2             38794
+vco.wiring_fF            3848.4
 =======================  ==================================
 
 The extracted wiring capacitance of each ring net is listed below in fF, from
@@ -1603,22 +1604,22 @@ of the net's own band segments, and tail nodes are the t*m and t*a nets.
 Net    Total  vss    Segment   Other      Tail   Rest
                      nodes     ring nets  nodes
 =====  =====  =====  ========  =========  =====  =====
-outp   105.6  31.4   40.2      18.0       14.9   1.2
-outn   108.5  29.6   40.2      20.8       16.4   1.5
-s2p    108.5  29.4   40.2      22.7       14.5   1.7
-s2n    108.6  30.1   40.2      20.8       16.1   1.4
-qp     108.8  29.1   40.2      22.6       14.8   2.2
-qn     108.0  30.4   40.2      20.9       15.5   1.1
-s4p    108.5  29.1   40.2      21.6       16.4   1.4
-s4n    105.5  32.5   40.2      17.2       14.7   0.9
+outp   107.1  31.3   41.8      18.0       14.9   0.7
+outn   110.0  29.5   41.8      20.8       16.4   1.0
+s2p    110.0  29.3   41.8      22.7       14.5   1.2
+s2n    110.0  30.0   41.8      20.8       16.1   0.8
+qp     110.3  29.0   41.8      22.6       14.8   1.7
+qn     109.5  30.3   41.8      20.9       15.5   0.5
+s4p    110.0  29.0   41.8      21.6       16.4   0.9
+s4n    107.0  32.5   41.8      17.2       14.7   0.4
 =====  =====  =====  ========  =========  =====  =====
 
 Magic adds about 0.085 fF/um2 between the plates of every MIM beside the device
 itself (8.8 fF on a lone 10 um cap, and 8.3 fF with its met4 cut to a comb), so
 most of the segment column is that term on the segments, and about 13 fF of the
-vss column is that term on the fixed cap. The fixed caps (12.38 um) and the band
-segments (97.94 % of their schematic side) are sized for this extraction, as
-14.9 explains. runs/vco.md section 8 has the simulations of the extracted ring.
+vss column is that term on the fixed cap. The fixed caps (12.26 um) are sized
+for this extraction and the band segments keep their schematic sizes, as 14.9
+and 14.14 explain. runs/vco.md section 8 has the simulations of the extracted ring.
 
 14.2 Load resistors keep the schematic's length
 -----------------------------------------------
@@ -1707,3 +1708,39 @@ and the vco bench, which allows half a period after a band step, read bands 3,
 stops at its own switch, which leaves 120 to 250 fF. That is still too slow, and
 the vco rows miss on the extraction. The decoder's output stage must be made
 stronger (or buffered) for the extracted load, and the bench rerun.
+
+14.12 Band line drivers
+-----------------------
+
+Every band line now has its own inverter pair (W 1.5 and 3 um, then 8 and
+16 um in four fingers, L 0.15 um) in a row under the decoder. Behind the
+minimum-size decoder the pair was still too slow: with all four bits stepped
+at once at ss_hot on the extraction, g0 rose in 415 ps (10 to 90 %) and settled
+1.12 ns after the bit edge, because its input is pulled up through four
+0.84 um pfets in series, and g14 fell in 296 ps through four 0.42 um nfets.
+The decoder devices are now twice the minimum width (0.84 and 1.68 um), which
+gives 298 ps and 0.80 ns on g0 and 201 ps on g14. That step only occurs from
+band 15 to band 0, which is followed by the longest plateau of the vco bench.
+The decoder is still static and draws no DC current.
+
+14.13 Driver input under its decoder output
+-------------------------------------------
+
+The first drawing of the driver row failed via.2 at two bands, where a
+driver's input column fell 0.1 um from its own decoder output link and the two
+via1 cuts on the channel track nearly touched. A column within 0.5 um of its
+link is now joined to it on met1 with the decoder's via alone, and the
+generator stops if an input column runs beside another band's output link.
+
+14.14 Span re-centred with the drivers fitted
+---------------------------------------------
+
+With the bands settled, band 0 at vctrl 0.85 V ran 2.6 % fast at ss_hot and
+1.5 % fast at ff_cold, while band 15 was 0.4 % fast and 2.0 % slow. The
+segments had been cut for a plate-to-plate term that every band carries
+anyway, so the span had become too narrow. The segments are back at their
+schematic sizes and the fixed caps are cut from 12.38 to 12.26 um. Band 0 now
+lies within 0.8 % of the schematic at every corner and band 15 within
+-1.2 to +2.0 %, a spread set by the wiring, which does not follow the kit's
+MIM corner. At ss_cold every band step is 6.88 to 6.97 %, so vco_step keeps
+only 0.03 % of margin there, and a smaller fixed cap would take it over.

@@ -72,3 +72,27 @@ def test_missing_schematic_fails(tmp_path):
     run = subprocess.run([sys.executable, str(script), str(tmp_path / "out.gds")], capture_output=True)
     assert run.returncode != 0
     assert not (tmp_path / "out.gds").exists()
+
+
+def run_on_changed_schematic(tmp_path, old, new):
+    (tmp_path / "layout").mkdir()
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "layout" / "vco.py").write_text((ROOT / "layout" / "vco.py").read_text())
+    text = (ROOT / "cells" / "vco.spice").read_text()
+    assert old in text
+    (tmp_path / "cells" / "vco.spice").write_text(text.replace(old, new, 1))
+    return subprocess.run([sys.executable, str(tmp_path / "layout" / "vco.py"), str(tmp_path / "out.gds")],
+                          capture_output=True, text=True)
+
+
+def test_decoder_width_off_its_rows_fails(tmp_path):
+    run = run_on_changed_schematic(tmp_path, "XDn3_1   gin3    b3  vss     vss  sky130_fd_pr__nfet_01v8 w=0.84",
+                                   "XDn3_1   gin3    b3  vss     vss  sky130_fd_pr__nfet_01v8 w=0.42")
+    assert run.returncode != 0 and "XDn3_1" in run.stderr
+    assert not (tmp_path / "out.gds").exists()
+
+
+def test_band_line_without_driver_fails(tmp_path):
+    run = run_on_changed_schematic(tmp_path, "XBn9_2 ", "XBq9_2 ")
+    assert run.returncode != 0 and "XBn9_2" in run.stderr
+    assert not (tmp_path / "out.gds").exists()

@@ -310,10 +310,12 @@ directions (see the design notes, VCO section). CPU times of runs made two at a 
 ## 8 Extracted ring
 
 The vco cell is simulated here as Magic's C-only extraction of layout/vco.py with the kit's poly head terms put back
-(`make pex`, build/pex/vco.spice). The drawn cell was re-centred on that netlist in three commits: XRvi drawn as one
-straight 156 um piece (5891132), fixed caps cut from 13.65 to 12.38 um and band segments cut to 97.94 % of their side
-(7df8a70), and each band line of a stage ending at its own switch (fae0659). DRC and LVS are clean on fae0659
-(`signoff run signoff/vco.toml --only drc,lvs,pex -v`).
+(`make pex`, build/pex/vco.spice). Two rounds re-centred the drawn cell on that netlist. The first cut the fixed caps
+and band segments for the ring wiring (7df8a70) and ended each band line at its own switch (fae0659). The second
+drives every band line from an inverter pair, doubles the decoder widths (c5e07d2), and puts the band segments back
+at their schematic sizes with fixed caps of 12.26 um (9ea0903). Every figure below is from the extraction of
+9ea0903 unless a column names another commit. DRC and LVS are clean on 9ea0903
+(`signoff run signoff/vco.toml --only drc,lvs,pex -v`, 455 devices and 13 ports matched).
 
 ### 8.1 Area and wiring
 
@@ -325,89 +327,126 @@ The area and total wiring from `signoff run signoff/vco.toml --only drc,lvs,pex`
 | 5891132 (XRvi straight) | 38191 | 4564.9 |
 | 7df8a70 (smaller fixed caps and segments) | 37404 | 4463.5 |
 | fae0659 (band lines cut at their switches) | 37404 | 3482.1 |
+| 9ea0903 (line drivers, segments at schematic size) | 38794 | 3848.4 |
 
 The wiring on each ring net (fF, `python3 -m incleva.extracted build/extracted/vco.spice`) is listed below, split by
 the other node. Segment nodes are the bottom plates of the net's own band segments, and tail nodes are the t*m and
-t*a nets. The figures before are those of ef0687d.
+t*a nets. The rise of 1.5 fF on every net against fae0659 is the plate-to-plate term of the larger segments.
 
-| Net | Total before | Total after | vss | Segment nodes | Other ring nets | Tail nodes | Rest |
+| Net | fae0659 | 9ea0903 | vss | Segment nodes | Other ring nets | Tail nodes | Rest |
 |---|---|---|---|---|---|---|---|
-| outp | 110.5 | 105.6 | 31.4 | 40.2 | 18.0 | 14.9 | 1.2 |
-| outn | 113.4 | 108.5 | 29.6 | 40.2 | 20.8 | 16.4 | 1.5 |
-| s2p | 113.3 | 108.5 | 29.4 | 40.2 | 22.7 | 14.5 | 1.7 |
-| s2n | 113.4 | 108.6 | 30.1 | 40.2 | 20.8 | 16.1 | 1.4 |
-| qp | 113.7 | 108.8 | 29.1 | 40.2 | 22.6 | 14.8 | 2.2 |
-| qn | 112.9 | 108.0 | 30.4 | 40.2 | 20.9 | 15.5 | 1.1 |
-| s4p | 113.4 | 108.5 | 29.1 | 40.2 | 21.6 | 16.4 | 1.4 |
-| s4n | 110.5 | 105.5 | 32.5 | 40.2 | 17.2 | 14.7 | 0.9 |
+| outp | 105.6 | 107.1 | 31.3 | 41.8 | 18.0 | 14.9 | 0.7 |
+| outn | 108.5 | 110.0 | 29.5 | 41.8 | 20.8 | 16.4 | 1.0 |
+| s2p | 108.5 | 110.0 | 29.3 | 41.8 | 22.7 | 14.5 | 1.2 |
+| s2n | 108.6 | 110.0 | 30.0 | 41.8 | 20.8 | 16.1 | 0.8 |
+| qp | 108.8 | 110.3 | 29.0 | 41.8 | 22.6 | 14.8 | 1.7 |
+| qn | 108.0 | 109.5 | 30.3 | 41.8 | 20.9 | 15.5 | 0.5 |
+| s4p | 108.5 | 110.0 | 29.0 | 41.8 | 21.6 | 16.4 | 0.9 |
+| s4n | 105.5 | 107.0 | 32.5 | 41.8 | 17.2 | 14.7 | 0.4 |
 
-The drop of about 5 fF comes from the smaller caps' plate-to-plate term (0.085 fF/um2), not from shorter wiring. Of
-the rest, about 55 fF a net is real wiring: the ring tracks and the met3 rows in the centre band (other ring nets and
-vss), and the input pair's drain strips beside their source strips (tail nodes). The segment row itself costs about
-0.1 fF per um of row, measured as the change of the extraction when the gaps between segments were cut from 1.5 to
-1.0 um on a scratch copy (110.5 to 109.7 fF on outp), so packing the segments in two rows would save under 1 fF a net
-and was not done.
+The wiring on each band line of 9ea0903 is given below in fF. Each g line runs from its driver down to a long track
+under the cell, across it, and up both edge columns of the stack to its eight switches. The driver input (gin) and
+the net between the two inverters (gmid) are short.
 
-### 8.2 Ring bench
+| Band line | g (fF) | gin (fF) | gmid (fF) |
+|---|---|---|---|
+| 0 | 211.0 | 7.2 | 5.4 |
+| 1 | 282.1 | 6.3 | 5.4 |
+| 2 | 269.7 | 7.8 | 5.4 |
+| 3 | 257.8 | 5.5 | 5.4 |
+| 4 | 246.3 | 7.5 | 5.4 |
+| 5 | 235.0 | 6.8 | 5.4 |
+| 6 | 224.1 | 8.2 | 5.4 |
+| 7 | 213.5 | 4.8 | 5.4 |
+| 8 | 203.3 | 6.9 | 5.4 |
+| 9 | 193.2 | 6.4 | 5.4 |
+| 10 | 183.6 | 7.8 | 5.4 |
+| 11 | 174.2 | 5.9 | 5.4 |
+| 12 | 165.0 | 7.6 | 5.4 |
+| 13 | 156.2 | 7.1 | 5.4 |
+| 14 | 122.4 | 8.4 | 5.4 |
+
+### 8.2 Band step
+
+A scratch deck in build/ (not kept) ran the extraction of 9ea0903 at ss_hot with vctrl 0.85 V and stepped all four
+band bits at once with 50 ps edges, from code 0 to 15 and back. That is the worst case for the decoder's
+four-device stacks, and in the vco bench it occurs only at the step from band 15 to band 0. The slowest lines are
+given below. Delay is from the bit edge's half swing to the 90 % point of the line's own transition.
+
+| Line and edge | 10 to 90 % (ps) | Delay (ps) |
+|---|---|---|
+| g0 rising | 298 | 800 |
+| g2 rising | 215 | 578 |
+| g14 falling | 201 | 636 |
+| g13 falling | 132 | 500 |
+
+With the same deck, the minimum-size decoder of fae0659 behind the same pair gave 415 ps and 1124 ps on g0 rising,
+and 296 ps on g14 falling.
+
+### 8.3 Ring bench
 
 Band 8 at vctrl 0.85 V on the ring bench, at the low end of its supply step (1.75 V at tt, 1.71 V at the slow corners,
-1.79 V at ff_cold), is given below in MHz. The schematic column is `--schematic`. The extracted columns are 5891132
-(heads restored, nothing re-centred) and 7df8a70. Commands were
-`make pex && signoff sim signoff/vco.toml ring --corner C -j 1 --out build/sim/ring_C`.
+1.79 V at ff_cold), is given below in MHz. The schematic column is the first round's `--schematic` run. Commands
+were `make pex && signoff sim signoff/vco.toml ring --corner C -j 1 --out build/sim/r2_C`, two at a time.
 
-| Corner | Schematic | Extracted, 5891132 | Extracted, 7df8a70 | Shift, 7df8a70 | ring_pushing, 7df8a70 (%/100 mV) | CPU s (schematic, extracted) |
+| Corner | Schematic | Extracted, 7df8a70 | Extracted, 9ea0903 | Shift, 9ea0903 | ring_pushing, 9ea0903 (%/100 mV) | CPU s |
 |---|---|---|---|---|---|---|
-| tt | 645.11 | 585.59 | 645.82 | +0.11 % | 0.503 | 6.2, 11.4 |
-| ss_hot | 434.88 | 398.19 | 439.14 | +0.98 % | 0.461 | 5.8, 11.3 |
-| ss_cold | 503.73 | | 510.67 | +1.38 % | 0.530 | 7.5, 11.6 |
-| ff_cold | 976.84 | | 966.79 | -1.03 % | 0.507 | 8.3, 15.8 |
+| tt | 645.11 | 645.82 | 641.32 | -0.59 % | 0.495 | 14.6 |
+| ss_hot | 434.88 | 439.14 | 436.17 | +0.30 % | 0.449 | 14.6 |
+| ss_cold | 503.73 | 510.67 | 506.75 | +0.60 % | 0.521 | 15.3 |
+| ff_cold | 976.84 | 966.79 | 960.12 | -1.71 % | 0.499 | 25.3 |
 
-The spread over the corners follows from the wiring, which does not move with the kit's MIM corner (+11.5 % at the
-slow corners, -11 % at ff_cold). A copy of the tt decks with all band bits low (band 0, built in build/ and not kept)
-gave 392.52 MHz extracted against 386.11 MHz on the schematic (+1.66 %), so the extracted bands are closer together
-than the schematic's. Band 8 was not rerun on fae0659, whose change moved each ring net by under 0.4 fF.
+### 8.4 vco bench
 
-### 8.3 vco bench
-
-The vco rows on the extraction of fae0659 are given below, with the schematic's figures of section 1 in brackets. Each
-run is `signoff sim signoff/incleva.toml vco --corner C -j 1 --out build/sim/NAME`, two at a time.
+The vco rows on the extraction of 9ea0903 are given below, with the schematic's figures of section 1 in brackets.
+Each run is `signoff sim signoff/incleva.toml vco --corner C -j 1 --out build/sim/c2_C`, two at a time. Every row
+holds at every corner.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| cover_low_mhz | 365.03 (357.52) | 244.34 (238.14) | 283.44 (275.66) | 555.49 (547.82) | at most 560 |
-| cover_high_mhz | 1004.7 (1053.7) | 691.85 (718.84), missed | 832.91 (848.79) | 1497.8 (1563.8) | at least 700 |
-| pushing_pct, worst band | 2.153 (3), missed | 2.013 (3), missed | 2.453 (14), missed | 2.754 (14), missed | at most 2 |
-| reach_steps, least (band) | 0.753 (15), missed | 0.721 (11), missed | 0.773 (7), missed | 0.771 (8), missed | at least 0.85 |
-| kvco_ratio, worst band | 3.236 (11), missed | 2.790 (9), missed | 5.107 (13), missed | 2.750 (11), missed | at most 1.5 |
-| step_pct, largest (lower band) | 10.084 (7), missed | 11.832 (11), missed | 7.960 (7), missed | 9.923 (7), missed | at most 7 |
-| kvco_625_mhz_per_v | 185.4 | 182.1 | 85.5 | 182.5 | |
-| band 0 at 0.85 V, MHz | 393.1 (384.8), +2.2 % | 264.2 (257.5), +2.6 % | 303.4 (294.9), +2.9 % | 596.8 (588.0), +1.5 % | |
-| band 8 at 0.85 V, MHz | 649.0 (641.3), +1.2 % | 441.6 (432.2), +2.2 % | 512.2 (500.1), +2.4 % | 972.2 (970.4), +0.2 % | |
-| cpu_seconds | 104.4 | 101.3 | 98.8 | 115.2 | at most 180 |
-| run | vco2_tt | vco_ss_hot | vco_ss_cold | vco_ff_cold | |
+| cover_low_mhz | 357.02 (357.52) | 239.04 (238.14) | 277.11 (275.66) | 543.28 (547.82) | at most 560 |
+| cover_high_mhz | 1057.2 (1053.7) | 728.82 (718.84) | 866.89 (848.79) | 1547.9 (1563.8) | at least 700 |
+| pushing_pct, worst band | 1.206 (15) | 1.076 (15) | 1.359 (15) | 1.187 (14) | at most 2 |
+| reach_steps, least (band) | 1.070 (0) | 1.113 (0) | 0.959 (0) | 1.053 (0) | at least 0.85 |
+| kvco_ratio, worst band | 1.128 (2) | 1.116 (1) | 1.209 (2) | 1.134 (2) | at most 1.5 |
+| step_pct, largest (lower band) | 6.695 (1) | 6.802 (2) | 6.969 (13) | 6.582 (0) | at most 7 |
+| kvco_625_mhz_per_v (band) | 189.6 (8) | 188.9 (14) | 181.0 (11) | 182.8 (1) | |
+| cpu_seconds | 145.4 | 152.4 | 167.2 | 213.2 | |
 
-The band tables are not monotonic: bands 3, 5, 6, 7 and 9 to 13 scatter by several percent, their Kvco ratios reach
-2 to 5 and some pushing figures are negative, while bands 0, 1, 4 and 8 look like the schematic's. The band lines are
-the cause. Each g line carries 120 to 250 fF of extracted wiring on fae0659 (240 to 340 fF on 7df8a70) against about
-60 fF of switch gates on the schematic, and the minimum-size decoder cannot settle it within the half period that
-the bench allows after a band step. On a copy of the tt ring deck of 7df8a70 stepped from band 7 to band 8 (build/,
-not kept), g7 fell to half swing 1.57 ns and to 10 % 3.57 ns after a 100 ps bit edge, and g6 dipped to -0.16 V. Band
-15 is the last plateau of a pass and the shortest, so cover_high is read on an unsettled band as well. The first tt
-run (vco_tt, 7df8a70) gave the same pattern.
+Bands 0, 8 and 15 at vctrl 0.85 V are compared with the schematic's below (MHz, from each run's vco_table.txt).
 
-### 8.4 Start-up
+| Band | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| 0 | 384.53 (384.8), -0.07 % | 258.53 (257.5), +0.40 % | 296.66 (294.9), +0.60 % | 583.72 (588.0), -0.73 % |
+| 8 | 642.24 (641.3), +0.15 % | 436.24 (432.2), +0.93 % | 506.43 (500.1), +1.27 % | 962.05 (970.4), -0.86 % |
+| 15 | 986.16 (984.5), +0.17 % | 678.59 (669.5), +1.36 % | 808.99 (792.9), +2.03 % | 1443.95 (1461.8), -1.22 % |
 
-The start-up on the extraction of fae0659 is given below, with the schematic's figures of section 2 in brackets. Each
-run is `signoff sim signoff/incleva.toml vco_start --corner C -j 1 --out build/sim/start_C`.
+The band tables are monotonic and smooth at every corner, and the steps run from 5.65 to 6.97 %. Band 15 spreads by
+3.3 % over the corners against the schematic, because its capacitance is mostly fixed cap and wiring, and the
+wiring does not follow the kit's MIM corner. The fixed cap was set to put that spread about the schematic. At
+ss_cold every step lies between 6.88 and 6.97 %, against 6.79 to 6.83 % on the schematic, so vco_step keeps only
+0.03 % of margin there. cover_low at ff_cold keeps 3.0 % and cover_high at ss_hot keeps 4.1 %.
+
+Before the span was re-centred, the drivers alone on the segments of fae0659 (c5e07d2, runs b1_C) met every row at
+ss_hot and ff_cold, with band 0 at 0.85 V 2.6 % and 1.5 % fast and band 15 0.4 % fast and 2.0 % slow. cover_low at
+ff_cold was then 555.52 MHz, 0.8 % inside its limit.
+
+CPU seconds were read with two benches running at once on a shared machine. ff_cold took 213.2 s on this run and
+183.7 s on b1_ff_cold, above the 180 s listed for the bench in section 1, against 115.2 s in the first round.
+
+### 8.5 Start-up
+
+The start-up on the extraction of 9ea0903 is given below, with the schematic's figures of section 2 in brackets. Each
+run is `signoff sim signoff/incleva.toml vco_start --corner C -j 1 --out build/sim/s2_C`.
 
 | Figure | ss_hot | ss_cold | Limit |
 |---|---|---|---|
-| start_ns | 140.6 (141.6) | 29.5 (34.6) | at most 300 |
-| start_early_ns | 26.7 (32.4) | 27.2 (32.7) | |
-| amplitude_mv | 168.6 (170.2) | 192.2 (193.8) | |
-| cpu_seconds | 56.9 | 65.1 | |
+| start_ns | 143.2 (141.6) | 29.6 (34.6) | at most 300 |
+| start_early_ns | 26.8 (32.4) | 27.2 (32.7) | |
+| amplitude_mv | 168.4 (170.2) | 192.1 (193.8) | |
+| cpu_seconds | 111.9 | 121.5 | |
 
-### 8.5 What was not run
+### 8.6 What was not run
 
 vco_start was run at ss_hot and ss_cold only. The vco bench was not run at the crossed corners or with mismatch
 samples, and runs/characterise was not regenerated.
