@@ -1,6 +1,7 @@
 # VCO benches on the bias cell and the lane's loads
 
-Every figure here is from the schematic (transistors with estimated wire loads, no layout). The final runs are one
+Every figure in sections 1 to 7 is from the schematic (transistors with estimated wire loads, no layout). Section 8
+is from the extracted layout. The final runs are one
 run per corner, one simulator at a time, with
 
     signoff sim signoff/incleva.toml vco --corner CORNER -j 1 --out build/sim/final_CORNER
@@ -305,3 +306,147 @@ The first-cut cell misses vco_cover_low at ff_cold on the real bias (564.8 MHz).
 coverage rows with less than 2 % of margin, and the committed cell widens that to about 3 %. The serpentine sweep's
 pushing figures are not valid, because the two ends of the step were measured after band steps in opposite
 directions (see the design notes, VCO section). CPU times of runs made two at a time on a shared machine vary by up to 40 %.
+
+## 8 Extracted ring
+
+The vco cell is simulated here as Magic's C-only extraction of layout/vco.py with the kit's poly head terms put back
+(`make pex`, build/pex/vco.spice). Two rounds re-centred the drawn cell on that netlist. The first cut the fixed caps
+and band segments for the ring wiring (7df8a70) and ended each band line at its own switch (fae0659). The second
+drives every band line from an inverter pair, doubles the decoder widths (c5e07d2), and puts the band segments back
+at their schematic sizes with fixed caps of 12.26 um (9ea0903). Every figure below is from the extraction of
+9ea0903 unless a column names another commit. DRC and LVS are clean on 9ea0903
+(`signoff run signoff/vco.toml --only drc,lvs,pex -v`, 455 devices and 13 ports matched).
+
+### 8.1 Area and wiring
+
+The area and total wiring from `signoff run signoff/vco.toml --only drc,lvs,pex` are given below.
+
+| Commit | vco.area_um2 | vco.wiring_fF |
+|---|---|---|
+| ef0687d (as drawn, XRvi in two pieces) | 38828 | 4573.7 |
+| 5891132 (XRvi straight) | 38191 | 4564.9 |
+| 7df8a70 (smaller fixed caps and segments) | 37404 | 4463.5 |
+| fae0659 (band lines cut at their switches) | 37404 | 3482.1 |
+| 9ea0903 (line drivers, segments at schematic size) | 38794 | 3848.4 |
+
+The wiring on each ring net (fF, `python3 -m incleva.extracted build/extracted/vco.spice`) is listed below, split by
+the other node. Segment nodes are the bottom plates of the net's own band segments, and tail nodes are the t*m and
+t*a nets. The rise of 1.5 fF on every net against fae0659 is the plate-to-plate term of the larger segments.
+
+| Net | fae0659 | 9ea0903 | vss | Segment nodes | Other ring nets | Tail nodes | Rest |
+|---|---|---|---|---|---|---|---|
+| outp | 105.6 | 107.1 | 31.3 | 41.8 | 18.0 | 14.9 | 0.7 |
+| outn | 108.5 | 110.0 | 29.5 | 41.8 | 20.8 | 16.4 | 1.0 |
+| s2p | 108.5 | 110.0 | 29.3 | 41.8 | 22.7 | 14.5 | 1.2 |
+| s2n | 108.6 | 110.0 | 30.0 | 41.8 | 20.8 | 16.1 | 0.8 |
+| qp | 108.8 | 110.3 | 29.0 | 41.8 | 22.6 | 14.8 | 1.7 |
+| qn | 108.0 | 109.5 | 30.3 | 41.8 | 20.9 | 15.5 | 0.5 |
+| s4p | 108.5 | 110.0 | 29.0 | 41.8 | 21.6 | 16.4 | 0.9 |
+| s4n | 105.5 | 107.0 | 32.5 | 41.8 | 17.2 | 14.7 | 0.4 |
+
+The wiring on each band line of 9ea0903 is given below in fF. Each g line runs from its driver down to a long track
+under the cell, across it, and up both edge columns of the stack to its eight switches. The driver input (gin) and
+the net between the two inverters (gmid) are short.
+
+| Band line | g (fF) | gin (fF) | gmid (fF) |
+|---|---|---|---|
+| 0 | 211.0 | 7.2 | 5.4 |
+| 1 | 282.1 | 6.3 | 5.4 |
+| 2 | 269.7 | 7.8 | 5.4 |
+| 3 | 257.8 | 5.5 | 5.4 |
+| 4 | 246.3 | 7.5 | 5.4 |
+| 5 | 235.0 | 6.8 | 5.4 |
+| 6 | 224.1 | 8.2 | 5.4 |
+| 7 | 213.5 | 4.8 | 5.4 |
+| 8 | 203.3 | 6.9 | 5.4 |
+| 9 | 193.2 | 6.4 | 5.4 |
+| 10 | 183.6 | 7.8 | 5.4 |
+| 11 | 174.2 | 5.9 | 5.4 |
+| 12 | 165.0 | 7.6 | 5.4 |
+| 13 | 156.2 | 7.1 | 5.4 |
+| 14 | 122.4 | 8.4 | 5.4 |
+
+### 8.2 Band step
+
+A scratch deck in build/ (not kept) ran the extraction of 9ea0903 at ss_hot with vctrl 0.85 V and stepped all four
+band bits at once with 50 ps edges, from code 0 to 15 and back. That is the worst case for the decoder's
+four-device stacks, and in the vco bench it occurs only at the step from band 15 to band 0. The slowest lines are
+given below. Delay is from the bit edge's half swing to the 90 % point of the line's own transition.
+
+| Line and edge | 10 to 90 % (ps) | Delay (ps) |
+|---|---|---|
+| g0 rising | 298 | 800 |
+| g2 rising | 215 | 578 |
+| g14 falling | 201 | 636 |
+| g13 falling | 132 | 500 |
+
+With the same deck, the minimum-size decoder of fae0659 behind the same pair gave 415 ps and 1124 ps on g0 rising,
+and 296 ps on g14 falling.
+
+### 8.3 Ring bench
+
+Band 8 at vctrl 0.85 V on the ring bench, at the low end of its supply step (1.75 V at tt, 1.71 V at the slow corners,
+1.79 V at ff_cold), is given below in MHz. The schematic column is the first round's `--schematic` run. Commands
+were `make pex && signoff sim signoff/vco.toml ring --corner C -j 1 --out build/sim/r2_C`, two at a time.
+
+| Corner | Schematic | Extracted, 7df8a70 | Extracted, 9ea0903 | Shift, 9ea0903 | ring_pushing, 9ea0903 (%/100 mV) | CPU s |
+|---|---|---|---|---|---|---|
+| tt | 645.11 | 645.82 | 641.32 | -0.59 % | 0.495 | 14.6 |
+| ss_hot | 434.88 | 439.14 | 436.17 | +0.30 % | 0.449 | 14.6 |
+| ss_cold | 503.73 | 510.67 | 506.75 | +0.60 % | 0.521 | 15.3 |
+| ff_cold | 976.84 | 966.79 | 960.12 | -1.71 % | 0.499 | 25.3 |
+
+### 8.4 vco bench
+
+The vco rows on the extraction of 9ea0903 are given below, with the schematic's figures of section 1 in brackets.
+Each run is `signoff sim signoff/incleva.toml vco --corner C -j 1 --out build/sim/c2_C`, two at a time. Every row
+holds at every corner.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
+|---|---|---|---|---|---|
+| cover_low_mhz | 357.02 (357.52) | 239.04 (238.14) | 277.11 (275.66) | 543.28 (547.82) | at most 560 |
+| cover_high_mhz | 1057.2 (1053.7) | 728.82 (718.84) | 866.89 (848.79) | 1547.9 (1563.8) | at least 700 |
+| pushing_pct, worst band | 1.206 (15) | 1.076 (15) | 1.359 (15) | 1.187 (14) | at most 2 |
+| reach_steps, least (band) | 1.070 (0) | 1.113 (0) | 0.959 (0) | 1.053 (0) | at least 0.85 |
+| kvco_ratio, worst band | 1.128 (2) | 1.116 (1) | 1.209 (2) | 1.134 (2) | at most 1.5 |
+| step_pct, largest (lower band) | 6.695 (1) | 6.802 (2) | 6.969 (13) | 6.582 (0) | at most 7 |
+| kvco_625_mhz_per_v (band) | 189.6 (8) | 188.9 (14) | 181.0 (11) | 182.8 (1) | |
+| cpu_seconds | 145.4 | 152.4 | 167.2 | 213.2 | |
+
+Bands 0, 8 and 15 at vctrl 0.85 V are compared with the schematic's below (MHz, from each run's vco_table.txt).
+
+| Band | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| 0 | 384.53 (384.8), -0.07 % | 258.53 (257.5), +0.40 % | 296.66 (294.9), +0.60 % | 583.72 (588.0), -0.73 % |
+| 8 | 642.24 (641.3), +0.15 % | 436.24 (432.2), +0.93 % | 506.43 (500.1), +1.27 % | 962.05 (970.4), -0.86 % |
+| 15 | 986.16 (984.5), +0.17 % | 678.59 (669.5), +1.36 % | 808.99 (792.9), +2.03 % | 1443.95 (1461.8), -1.22 % |
+
+The band tables are monotonic and smooth at every corner, and the steps run from 5.65 to 6.97 %. Band 15 spreads by
+3.3 % over the corners against the schematic, because its capacitance is mostly fixed cap and wiring, and the
+wiring does not follow the kit's MIM corner. The fixed cap was set to put that spread about the schematic. At
+ss_cold every step lies between 6.88 and 6.97 %, against 6.79 to 6.83 % on the schematic, so vco_step keeps only
+0.03 % of margin there. cover_low at ff_cold keeps 3.0 % and cover_high at ss_hot keeps 4.1 %.
+
+Before the span was re-centred, the drivers alone on the segments of fae0659 (c5e07d2, runs b1_C) met every row at
+ss_hot and ff_cold, with band 0 at 0.85 V 2.6 % and 1.5 % fast and band 15 0.4 % fast and 2.0 % slow. cover_low at
+ff_cold was then 555.52 MHz, 0.8 % inside its limit.
+
+CPU seconds were read with two benches running at once on a shared machine. ff_cold took 213.2 s on this run and
+183.7 s on b1_ff_cold, above the 180 s listed for the bench in section 1, against 115.2 s in the first round.
+
+### 8.5 Start-up
+
+The start-up on the extraction of 9ea0903 is given below, with the schematic's figures of section 2 in brackets. Each
+run is `signoff sim signoff/incleva.toml vco_start --corner C -j 1 --out build/sim/s2_C`.
+
+| Figure | ss_hot | ss_cold | Limit |
+|---|---|---|---|
+| start_ns | 143.2 (141.6) | 29.6 (34.6) | at most 300 |
+| start_early_ns | 26.8 (32.4) | 27.2 (32.7) | |
+| amplitude_mv | 168.4 (170.2) | 192.1 (193.8) | |
+| cpu_seconds | 111.9 | 121.5 | |
+
+### 8.6 What was not run
+
+vco_start was run at ss_hot and ss_cold only. The vco bench was not run at the crossed corners or with mismatch
+samples, and runs/characterise was not regenerated.
