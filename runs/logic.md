@@ -454,3 +454,24 @@ catches it. tests/faults/vco_band_cap_slip.patch was applied to another copy wit
 `signoff sim signoff/incleva.toml train --corner tt -j 1 --out build/sim/capslip_tt` (characterisation of
 the patched schematic and the model, 470 CPU s) gave lock_us = 150 with three targets unlocked, so
 lock_time_tt still misses there.
+
+## 13 Run on the characterisations of the extracted VCO
+
+The recorded characterisations were made again with the drawn VCO simulated as its extraction (build/pex/vco.spice,
+`make pex`), four corners in parallel with `signoff sim signoff/incleva.toml characterise --corner CORNER -j 1` and
+recorded with `python3 -m incleva.characterise record` (309 to 445 CPU s a corner of user and system time,
+ff_cold the most); the cases were then written again by tools/make_cases.py. Command:
+`signoff sim signoff/incleva.toml logic -j 1 --out build/sim/logic` (19.1 CPU s, model, reset figures from Icarus).
+
+| Figure | Value |
+|---|---|
+| cases, checks | 26, 246 |
+| failures | 6 (end_top_1p1 5, end_bottom_1p1 1) |
+| no_band_cases | 4 |
+| lock_case_failures | 0 |
+| reset_unknown_bits, reset_checked_bits | 0, 64 |
+
+Both misses are the premise check no_band_covers_target: on the tt characterisation band 15 spans 544.5 to
+626.2 MHz and band 0 spans 623.9 to 723.1 MHz between vwin's assert levels, so the 1.1-step targets are reachable.
+In end_top_1p1 the logic locks on the target, and in end_bottom_1p1, 1.1 MHz inside the band's reach, it still
+times out and raises no-band, so only the premise fails there. Every other case passes.
