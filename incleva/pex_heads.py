@@ -6,28 +6,14 @@ import re
 import sys
 from pathlib import Path
 
+from incleva.spice import logical_lines
+
 POLY_RESISTOR = "sky130_fd_pr__res_generic_po"
 TOLERANCE_UM  = 0.0051
 
 
 class HeadsError(ValueError):
     """An extraction whose poly resistors cannot be matched to the schematic's."""
-
-
-def logical_lines(text):
-    """SPICE lines with their + continuations joined, comments dropped."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split("$")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.lstrip().startswith("+"):
-            if not lines:
-                raise HeadsError(f"continuation with nothing before it: {raw!r}")
-            lines[-1] += " " + line.lstrip()[1:].strip()
-        else:
-            lines.append(line.strip())
-    return lines
 
 
 def parameters(line):
