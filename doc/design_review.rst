@@ -759,3 +759,51 @@ logic locks on them. They stay in as listed misses of logic_failures
 end band reaches at 0.6 or 1.1 V raise no-band with the pump off and lock
 low. The wake after an idle entered during the band search, open since
 section 6, now locks within 50 us (35.4 us on the model).
+
+8 Coverage with the VCO drawn
+=============================
+
+The VCO is now drawn, and every bench that holds it simulates its C-only
+extraction with the poly head terms put back. The findings whose coverage
+moved to the extracted ring are listed in the table below, with figures from
+Clean-clone CI run 6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 50 42
+
+   * - Case
+     - Bench, case or row
+     - State
+   * - R4
+     - vco bench at the four corners on the extracted ring (vco_cover_low,
+       vco_cover_high).
+     - Covered: 543.3 MHz at ff_cold against at most 560, and 728.8 MHz at
+       ss_hot against at least 700, after the fixed caps were re-sized for
+       the extraction (design notes 14.9 and 14.14).
+   * - F4
+     - vco_pushing on the real bias and loads, and ring_pushing of the drawn
+       ring alone (signoff/vco.toml, bench ring).
+     - Covered: vco_pushing 1.08 to 1.36 %/100 mV and ring_pushing 0.45 to
+       0.52 %/100 mV at the four corners, against 2.
+   * - G10
+     - The extraction's cost on the vco and lane benches.
+     - Measured: the vco bench costs 198 to 227 CPU s a corner against 115 to
+       138 s on the schematic, and the transistor lane 0.85 to 1.12 CPU s a
+       bit, no more than before. The whole CI took 112 CPU minutes and
+       1336 s on 8 cores. cpu_budget stays in signoff/pending.
+   * - M12
+     - The README marks every VCO and lane row with the extracted VCO as its
+       source and names each figure's run.
+     - Covered.
+   * - Layout fault
+     - tests/faults/vco_port_row_slip.patch, a repeated number in the layout's
+       table of port rows, run by signoff/vco.toml with `make gds`.
+     - Covered: lvs finds two ring nets shorted in every stage.
+
+Two faults of the drawing were found by the extracted benches and are not in
+the reviews: the band lines' wiring (122 to 282 fF) was too heavy for the
+minimum-size decoder, so the vco bench read bands while their segments still
+switched (each line now has its own inverter pair), and Magic's netlist drops
+the poly resistors' head terms (incleva/pex_heads.py puts them back). Both
+are in design notes section 14.

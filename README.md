@@ -8,7 +8,7 @@ odd bits, which CML-to-CMOS converters and two 1:4 demultiplexers hand to the lo
 even demultiplexer is clocked on the rising crossing of the 625 MHz clock and the odd one on the falling crossing,
 each from its own converter, so five converters sit on the clock, data and VCO lines. A window monitor (vwin)
 tells the logic when vctrl leaves 0.6 to 1.1 V. Every block of the data path is hand-written SPICE on the kit's
-devices. The SystemVerilog logic trains the lane against the 78.125 MHz reference (a binary band search with a
+devices, and the VCO is drawn (layout/vco.py) and simulated everywhere as its extraction. The SystemVerilog logic trains the lane against the 78.125 MHz reference (a binary band search with a
 fifth count, FLL bursts on the pump's own 16 uA legs to within 0.2 %, then the detector), keeps a lock that needs
 both the count within 0.1 % and vctrl inside the window, runs idle and wake with a refresh every 0.5 ms, checks
 PRBS7 and PRBS31, and hands out 16-bit words on a 78.125 MHz word clock with APB registers and sticky errors.
@@ -42,48 +42,52 @@ the characterisations recorded at the four corners (runs/characterise/).
 
 ## 3 Results
 
-Every figure below comes from the clean-clone CI run of 2026-12-21 at commit 0bcbe9a (`.ci/run`, whole
-`signoff run`, recorded in runs/ci_run_4.md), unless the row names another record. Figures marked model come from the
-bit-level model on parameters characterised from the schematic in the same bench run; every other figure comes from
-the schematic of every block (transistors, with estimated wire loads). Nothing is drawn yet, so the rows that the
-specification judges on the extracted VCO (the VCO and lane rows) are met on the schematic only. Limits are the
-specification's, in signoff/incleva.limits.toml, except the rows marked as the project's own. Error counts from the
-model are estimates, with the model's stated random jitter (1.5 ps rms), the corner's measured noise at the latch
-input and the lane's ripple assumed. Corners are given in the order tt, ss_hot, ss_cold, ff_cold.
+Every figure below comes from the clean-clone CI run of 2026-12-21 at commit 67bf524 (`.ci/run`, whole
+`signoff run` of both configurations, recorded in runs/ci_run_6.md), unless the row names another record. The VCO is
+drawn, and every bench that holds it simulates Magic's C-only extraction of the drawing with the kit's poly head
+terms put back (section 4); every other block is its schematic (transistors, with estimated wire loads). Source
+"extracted VCO" marks a figure of a bench that holds the drawn ring; "model" marks a figure of the bit-level model,
+whose parameters were characterised in the same bench run from the same circuits. signoff labels these rows "met on
+the schematic", because the benches also hold schematic blocks. Limits are the specification's, in
+signoff/incleva.limits.toml and signoff/vco.limits.toml, except the rows marked as the project's own. Error counts
+from the model are estimates, with the model's stated random jitter (1.5 ps rms), the corner's measured noise at the
+latch input and the lane's ripple assumed. Corners are given in the order tt, ss_hot, ss_cold, ff_cold.
 
 | Row | Figure | Limit | Corners | Source | State |
 |---|---|---|---|---|---|
-| lane_prbs_tt, lane_prbs | 0 errors in 128 compared bits at every corner, on the model's codes, from a 0.2 UI start | 0 | all four | schematic | met on the schematic |
-| lane_bits | 128 bits after 32 of settling | at least 127 | all four | schematic | met on the schematic |
-| eye_height | 609, 453, 588 and 502 mVppd | at least 60 | all four | schematic | met on the schematic |
-| eye_width | 0.901, 0.646, 0.894 and 0.773 UI | at least 0.55 | all four | schematic | met on the schematic |
-| energy | 20.9 pJ/bit | at most 47 | tt | schematic | met on the schematic |
-| model_eye | 6.5, 17.7, 8.5 and 11.0 % | at most 20 | all four | model and schematic | met on the schematic |
-| lane_phase_end (own) | 0.058, 0.073, 0.038 and 0.063 UI | within 0.1 | all four | schematic | met |
-| review_capture_slack (own) | 246, 77, 134 and 383 ps | at least 25 | all four | schematic | met |
-| lock_time | 40.0, 41.8, 42.4 and 41.6 us | at most 50 | all four | model | met |
-| lock_time_tt (own) | 40.0 us | at most 50 | tt | model | met |
+| lane_prbs_tt, lane_prbs | 0 errors in 128 compared bits at every corner, on the model's codes, from a 0.2 UI start | 0 | all four | extracted VCO | met |
+| lane_bits | 128 bits after 32 of settling | at least 127 | all four | extracted VCO | met |
+| eye_height | 608, 447, 587 and 502 mVppd | at least 60 | all four | extracted VCO | met |
+| eye_width | 0.897, 0.634, 0.890 and 0.774 UI | at least 0.55 | all four | extracted VCO | met |
+| energy | 20.9 pJ/bit | at most 47 | tt | extracted VCO | met |
+| model_eye | 5.0, 19.9, 8.8 and 9.6 % | at most 20 | all four | model and extracted VCO | met (0.08 % to spare at ss_hot) |
+| lane_phase_end (own) | 0.051, 0.070, 0.039 and 0.062 UI | within 0.1 | all four | extracted VCO | met |
+| review_capture_slack (own) | 251, 77, 132 and 384 ps | at least 25 | all four | extracted VCO | met |
+| lock_time | 43.2, 41.2, 41.9 and 42.1 us | at most 50 | all four | model | met |
+| lock_time_tt (own) | 43.2 us | at most 50 | tt | model | met |
 | relock_time | 1.70 us after idles of 0.5 to 10 ms and wakes before, through and after a refresh | at most 2 | all four | model | met |
 | relock_time_ff_hot_lowv (own) | 1.70 us | at most 2 | ff_cold's process and passives at 105 C, 1.71 V | model | met |
-| idle_refresh_drift (own) | 0.008, 0.031, 0.002 and 0.003 % | at most 0.1 | all four | model | met |
+| idle_refresh_drift (own) | 0.006, 0.032, 0.003 and 0.002 % | at most 0.1 | all four | model | met |
 | track_plus, track_minus | 0 errors in 1e6 bits at +300 and -300 ppm | 0 | all four | model estimate | met |
 | track_bits | 1e6 | at least 1e6 | all four | model | met |
-| jitter_tolerance (stretch) | 0.664, 0.712, 0.664 and 0.585 UIpp at 5 MHz | at least 0.4 | all four | model estimate | met |
-| jtf_bandwidth (own) | 11.3, 11.6, 10.8 and 10.8 MHz | 4 to 13 | all four | model | met |
-| jtf_peaking (own) | 0.38, 0.40, 0.38 and 0.51 dB | at most 1.1 | all four | model | met |
-| logic_failures | 10 failed checks of 246 in 26 cases | 0 | tt | model | pending |
+| jitter_tolerance (stretch) | 0.649, 0.712, 0.712 and 0.633 UIpp at 5 MHz | at least 0.4 | all four | model estimate | met |
+| jtf_bandwidth (own) | 11.7, 11.9, 11.0 and 11.0 MHz | 4 to 13 | all four | model | met |
+| jtf_peaking (own) | 0.44, 0.36, 0.35 and 0.51 dB | at most 1.1 | all four | model | met |
+| logic_failures | 6 failed checks of 246 in 26 cases | 0 | tt | model | pending |
 | logic_no_band | 4 cases raise no-band correctly | at least 1 | tt | model | met |
 | logic_lock_cases (own) | 0 failed checks in the four lock cases | 0 | tt | model | met |
 | reset_unknown, reset_checked | 0 unknown of 64 output bits checked | 0, at least 30 | tt | Icarus | met |
-| vco_cover_low | 547.8 MHz worst (ff_cold) | at most 560 | all four | schematic | met on the schematic |
-| vco_cover_high | 718.8 MHz worst (ss_hot) | at least 700 | all four | schematic | met on the schematic |
-| vco_pushing | 1.26 %/100 mV worst (ss_cold), on the real bias and loads | at most 2 | all four | schematic | met on the schematic |
-| vco_reach (own) | 1.06, 1.11, 0.96 and 1.04 steps | at least 0.85 | all four | schematic | met on the schematic |
-| vco_kvco_ratio (own) | 1.13, 1.12, 1.21 and 1.14 | at most 1.5 | all four | schematic | met on the schematic |
-| vco_step (own) | 6.69, 6.74, 6.83 and 6.59 % | at most 7 | all four | schematic | met on the schematic |
-| vco_start (own) | 89, 142, 35 and 63 ns from en, no initial condition | at most 300 | all four | schematic | met on the schematic |
-| idle_droop (own) | 0.025, 0.72, 0.009 and 0.008 mV/ms | at most 10 | all four | schematic | met |
-| idle_droop_ff_hot_lowv (own) | 0.36 mV/ms | at most 10 | ff_cold's process and passives at 105 C, 1.71 V | schematic | met |
+| vco_cover_low | 543.3 MHz worst (ff_cold) | at most 560 | all four | extracted VCO | met |
+| vco_cover_high | 728.8 MHz worst (ss_hot) | at least 700 | all four | extracted VCO | met |
+| vco_pushing | 1.36 %/100 mV worst (ss_cold), on the real bias and loads | at most 2 | all four | extracted VCO | met |
+| ring_pushing | 0.495, 0.449, 0.521 and 0.499 %/100 mV, the ring alone on a bias fixture | at most 2 | all four | extracted VCO | met |
+| vco_reach (own) | 1.07, 1.11, 0.96 and 1.05 steps | at least 0.85 | all four | extracted VCO | met |
+| vco_kvco_ratio (own) | 1.13, 1.12, 1.21 and 1.13 | at most 1.5 | all four | extracted VCO | met |
+| vco_step (own) | 6.70, 6.80, 6.97 and 6.58 % | at most 7 | all four | extracted VCO | met |
+| vco_start (own) | 90, 143, 30 and 63 ns from en, no initial condition | at most 300 | all four | extracted VCO | met |
+| VCO drc, lvs | no violation in the KLayout deck or Magic's full rules; layout and schematic match | zero, match | | drawn VCO | met |
+| idle_droop (own) | 0.025, 0.72, 0.009 and 0.008 mV/ms | at most 10 | all four | extracted VCO | met |
+| idle_droop_ff_hot_lowv (own) | 0.36 mV/ms | at most 10 | ff_cold's process and passives at 105 C, 1.71 V | extracted VCO | met |
 | vwin_low, vwin_high (own) | 0.601 to 0.608 V and 1.105 to 1.114 V | 0.575 to 0.625, 1.075 to 1.125 | all four | schematic | met |
 | vwin hysteresis and supply (own) | 12.5 to 14.2 mV, at most 8.9 uA | 5 to 30 mV, at most 50 uA | all four | schematic | met |
 | channel_loss | 6.153 dB at 625 MHz | 6.0 to 6.3 | tt | channel model | met |
@@ -100,31 +104,67 @@ input and the lane's ripple assumed. Corners are given in the order tt, ss_hot, 
 | demux_order (own) | words in order from all four wdiv states | 1 | tt | schematic | met |
 | demux_order_tt_hot_lowv (own) | words in order from all four wdiv states | 1 | tt at 105 C, 1.71 V | schematic | met |
 
-The ten failed logic checks are the two cases that put the target 1.1 step beyond an end band and expect no-band:
-the linear control stage now reaches more than 1.1 step beyond an end band inside vwin's window, so the target is
-reachable and the logic locks on it. They stay in as listed misses, and the cases 0.3 step beyond what an end band
-reaches at the window's ends raise no-band. The flow rows are not built. Both stand in signoff/pending with every
-other open item. The three planted faults (a pump cascode slip, a band-search comparison slip and a VCO band-capacitor
-slip) are each caught by their row.
+The six failed logic checks are in the two cases that put the target 1.1 step beyond an end band and expect
+no-band: on the extracted ring's characterisation the end bands reach the target inside vwin's window, so the case's
+premise fails, and at the top band the logic locks on the reachable target. They stay in as listed misses, and the
+cases 0.3 step beyond what an end band reaches at the window's ends raise no-band. model_eye at ss_hot meets its
+limit by 0.08 %: the model's eye is 19.9 % wider than the transistors' there, against 17.7 % with the schematic VCO.
+The flow rows are not built. They stand in signoff/pending with every other open item. The four planted faults (a
+pump cascode slip, a band-search comparison slip, a VCO band-capacitor slip that the layout redraws, and a slip in
+the VCO's drawing) are each caught, the last by lvs.
 
 Each block's shortest bench was also run at twelve crossed corners that mix process, passives, supply and
-temperature beyond the locked four (runs/crossed.md, runs/vwin.md, runs/idle.md). The VCO with its linear control
-stage holds every locked row there, and its band step misses the project's 7 % by 0.018 % at one crossing; the
-earlier blocks' figures there, vwin's thresholds at four crossings and the plan targets that miss are listed in
-signoff/pending.
+temperature beyond the locked four (runs/crossed.md, runs/vwin.md, runs/idle.md), on the schematic VCO before it
+was drawn; those runs were not repeated on the extraction. The VCO with its linear control stage held every locked
+row there, and its band step missed the project's 7 % by 0.018 % at one crossing; the earlier blocks' figures
+there, vwin's thresholds at four crossings and the plan targets that miss are listed in signoff/pending.
 
-The whole CI cost 108 CPU minutes and 1200 s of wall time on 8 cores (runs/ci_run_4.md). A corner of the lane costs
-527 to 608 CPU s and of the train bench 306 to 361 CPU s, against the plan's 420 and 180, because the
-characterisation now measures every band (signoff/pending, cpu_budget).
+The whole CI cost 112 CPU minutes and 1336 s of wall time on 8 cores (runs/ci_run_6.md). A corner of the lane costs
+505 to 635 CPU s and of the train bench 326 to 471 CPU s, against the plan's 420 and 180, because the
+characterisation measures every band, and the vco bench 198 to 227 CPU s against 180, because it simulates the
+extraction's 2059 capacitors (signoff/pending, cpu_budget).
 
-## 4 Use
+## 4 VCO layout
+
+layout/vco.py draws the VCO with gdstk on the kit's layers and writes build/gds/vco.gds (make gds). One stage cell is
+placed four times, stacked around eight met4 ring tracks in phase order, with its 21 tail units interdigitated in one
+row and its 15 band segments in a row on each side, each MIM over its own switch. The control stage and the decoder
+with its fifteen band-line drivers sit below the stack. signoff/vco.toml judges the drawn ring alone: DRC in the
+kit's KLayout deck and Magic's full rules, LVS in Magic and netgen, and the row ring_pushing on the bench `ring`.
+
+The plot below is made by tools/plot_layout.py from build/gds/vco.gds.
+
+![VCO layout](doc/img/vco_layout.png)
+
+Magic's C-only extraction gives every res_generic_po only its w and l, so the kit's head term r (29 ohm of each
+446 ohm load at tt) is lost; `make pex` puts it back from the schematic (incleva/pex_heads.py), and both
+configurations simulate that netlist (build/pex/vco.spice). The drawn ring's figures are given below, from
+signoff/vco.toml in runs/ci_run_6.md and from runs/vco.md section 8.
+
+| Figure | Value |
+|---|---|
+| area | 38,794 um2 |
+| wiring added by extraction, whole cell | 3848 fF |
+| wiring on each ring node | 107.0 to 110.3 fF (about 31 fF to vss, 42 fF to the node's own segment plates, 17 to 23 fF to other ring nodes, 15 to 16 fF to the tails), against the 6 fF wire loads that the schematic carried |
+| wiring on each band line | 122 to 282 fF |
+| band 0 at 0.85 V, extracted against schematic | -0.07, +0.40, +0.60 and -0.73 % |
+| band 8 at 0.85 V, extracted against schematic | +0.15, +0.93, +1.27 and -0.86 % |
+| band 15 at 0.85 V, extracted against schematic | +0.17, +1.36, +2.03 and -1.22 % |
+
+About half of each ring node's extracted capacitance is Magic's plate-to-plate term of the MIMs (about
+0.085 fF/um2 beside the device). The fixed caps were cut from 13.65 to 12.26 um for that term and the real wiring,
+which re-centres the bands; the spread of about 3 % over the corners remains because the wiring does not follow the
+kit's MIM corner. The band lines carry 122 to 282 fF each, so each is driven by its own inverter pair (design notes
+section 14).
+
+## 5 Use
 
 Two commands do all the set-up on a fresh machine with the tools below:
 
 | Command | What it does |
 |---|---|
 | `make lane` | the lane at tt on transistors, printing its figures and writing doc/img/eye_tt.png |
-| `make test` | what CI runs: the unit tests, `signoff run signoff/incleva.toml` whole, then signoff/pending |
+| `make test` | what CI runs: the unit tests, the drawn VCO and its extraction (make pex), `signoff run` of signoff/vco.toml and signoff/incleva.toml whole, then signoff/pending |
 
 `make model` builds the bit-level model (build/model/incleva_model) from rtl/ and model/ with Verilator and g++, and
 `build/model/incleva_model train runs/characterise/tt.params` runs the train figures on a recorded characterisation
@@ -138,12 +178,13 @@ runs the lane at the typical process at 105 C and 1.71 V and at 85 C and 1.80 V,
 under runs/.
 
 The project needs `signoff`, the sign-off command of this machine, which judges every figure against the locked
-limits in signoff/incleva.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF
-OPEN means that everything that failed stands in signoff/pending with its reason. The project also needs ngspice
-and the SKY130 kit under PDK_ROOT, Verilator, Icarus Verilog, Yosys and g++ for the logic and the model, and
-Python 3 with the packages of requirements.txt.
+limits in signoff/incleva.limits.toml and signoff/vco.limits.toml. Its last line is the verdict, and only SIGNOFF
+PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason. The
+project also needs ngspice and the SKY130 kit under PDK_ROOT, Magic, netgen and KLayout for the drawn VCO,
+Verilator, Icarus Verilog, Yosys and g++ for the logic and the model, and Python 3 with the packages of
+requirements.txt (gdstk draws the VCO).
 
-## 5 Layout of the repository
+## 6 Layout of the repository
 
 | Folder | Contents |
 |---|---|
