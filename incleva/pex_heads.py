@@ -17,14 +17,13 @@ class HeadsError(ValueError):
 
 
 def parameters(line):
-    """Parameters of an instance line as a dict of name to text, plus its words before them."""
-    words = re.sub(r"\s*=\s*", "=", line).split()
+    """Parameters of an instance line as a dict of lower-case name to text."""
     params = {}
-    for word in words:
+    for word in re.sub(r"\s*=\s*", "=", line).split():
         if "=" in word:
             name, value = word.split("=", 1)
             params[name.lower()] = value
-    return [word for word in words if "=" not in word], params
+    return params
 
 
 def size(params, name, line):
@@ -48,7 +47,7 @@ def schematic_heads(text, cell):
             continue
         if not inside or not lowered.startswith("x") or POLY_RESISTOR not in lowered:
             continue
-        _, params = parameters(line)
+        params = parameters(line)
         key = (size(params, "w", line), size(params, "l", line))
         expression = params.get("r")
         if expression is None:
@@ -71,7 +70,7 @@ def find(heads, w, l):
 
 # Magic's C-only extraction gives each res_generic_po only w and l, so the
 # contact heads that the kit's model adds through r are lost: 6 % of a ring
-# load at tt and 9 % at ss. Each extracted resistor gets back the head term of
+# load at tt and about 8 % at ss. Each extracted resistor gets back the head term of
 # the schematic's resistors of its size.
 def add_heads(extracted, heads):
     """The extracted netlist with each poly resistor given its schematic head term."""
@@ -80,7 +79,7 @@ def add_heads(extracted, heads):
     for raw in extracted.splitlines():
         line = raw.rstrip()
         if line.lstrip().lower().startswith("x") and POLY_RESISTOR in line.lower():
-            _, params = parameters(line)
+            params = parameters(line)
             if "r" in params:
                 raise HeadsError(f"extracted resistor already has a head term: {line!r}")
             w, l = size(params, "w", line), size(params, "l", line)

@@ -9,16 +9,17 @@ much as the stages after it in the lane.
 """
 
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from incleva.spice import SimulationError, run_deck  # noqa: E402
+
 RING_RUN = ROOT / "build/sim/ring_tt/spec/ring/tt"
 OUTPUT = ROOT / "build/sim/ring_load"
 TEST_FF = 50.0
 CHECK_LIMIT_PCT = 0.1
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 PERIOD = re.compile(r"^period_ns = (\S+)\s*$", re.M)
 
 
@@ -155,14 +156,7 @@ def equivalent_ff(bare_ns, test_ns, lane_ns, test_ff=TEST_FF):
 
 def simulate(folder, name, text):
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / f"{name}.sp").write_text(text)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0:
-        raise LoadError(f"{name}: ngspice exited with {result.returncode}")
-    return read_period(log)
+    return read_period(run_deck(folder, name, text).read_text())
 
 
 # ------------------------------------------------------------------------------
@@ -178,7 +172,7 @@ def main(argv):
         lane = simulate(output, "lane", deck(ring_run, "lane"))
         farads = equivalent_ff(bare, test, lane) * 1e-15
         check = simulate(output, "check", deck(ring_run, "caps", farads))
-    except (OSError, LoadError) as error:
+    except (OSError, LoadError, SimulationError) as error:
         print(f"ring_load: {error}", file=sys.stderr)
         return 1
 

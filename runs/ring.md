@@ -79,3 +79,12 @@ value of the first pass of section 2, so their frequencies sit about 0.01 % abov
 The step cap moves both frequencies by about 0.06 % and the pushing by under 0.1 % of its value. The ring has
 settled by 8 ns at both corners. A copy of the tt deck cut to 12 ns stopped with exit status 1 at the low end
 ("fewer than 8 periods after 8 ns") and printed no pushing.
+
+## 4 Next-stage load on the extracted ring
+
+tools/ring_load.py was run again on the ring bench's tt run of the extracted VCO
+(`signoff sim signoff/vco.toml ring --corner tt -j 1 --out build/sim/ring_tt`, then
+`python3 tools/ring_load.py build/sim/ring_tt/spec/ring/tt build/sim/ring_load`). It now runs its decks through
+incleva.spice.run_deck. The bare ring gave 1.535740 ns, 50 fF a side 1.559390 ns and the lane's stages
+1.555340 ns, so the equivalent load is 41.44 fF a side (check run 0.0058 % from the lane's period), against the
+41.5 fF that the bench carries, which was measured on the schematic ring.
