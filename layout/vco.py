@@ -6,6 +6,7 @@
 import math
 import re
 import sys
+from pathlib import Path
 
 import gdstk
 
@@ -1036,8 +1037,7 @@ def build(lib, devices):
 
 def main(argv):
     out = argv[1] if len(argv) > 1 else "build/gds/vco.gds"
-    root = __file__.rsplit("/layout/", 1)[0] if "/layout/" in __file__ else "."
-    devices = read_schematic(f"{root}/cells/vco.spice")
+    devices = read_schematic(Path(__file__).resolve().parents[1] / "cells" / "vco.spice")
     lib = gdstk.Library()
     build(lib, devices)
     lib.write_gds(out)
