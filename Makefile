@@ -52,14 +52,17 @@ pex: gds
 # rtl/files.f lists the logic in the order Verilator must read it. The train
 # bench calls this target itself under a lock, so a patched rtl/ rebuilds
 # before it runs.
-RTL_FILES  := $(shell cat rtl/files.f 2>/dev/null)
-MODEL_DIR  := build/model
-MODEL_CORE := model/params.cpp model/blocks.cpp model/lane_model.cpp model/scenarios.cpp model/lane_mode.cpp model/cases.cpp
-MODEL_MAIN := model/main.cpp model/verilated_logic.cpp
-MODEL_HDRS := $(wildcard model/*.h model/tests/*.h)
-MODEL_CXX  := g++ -std=c++17 -O2 -Wall -Wextra
-VERILATOR  ?= verilator
-VL_ROOT     = $(shell $(VERILATOR) --getenv VERILATOR_ROOT)
+RTL_FILES    := $(shell cat rtl/files.f 2>/dev/null)
+MODEL_DIR    := build/model
+MODEL_OBJ    := $(MODEL_DIR)/cxx
+MODEL_CORE   := params blocks stimulus lane_model
+MODEL_DRIVER := bench train transistor_lane logic_cases
+MODEL_HDRS   := $(wildcard model/*.h model/tests/*.h)
+MODEL_CXX    := g++ -std=c++17 -O2 -Wall -Wextra
+VERILATOR    ?= verilator
+VL_ROOT       = $(shell $(VERILATOR) --getenv VERILATOR_ROOT)
+
+objects = $(patsubst %,$(MODEL_OBJ)/%.o,$(1))
 
 model: $(MODEL_DIR)/incleva_model $(MODEL_DIR)/model_test
 
@@ -68,18 +71,28 @@ $(MODEL_DIR)/obj/Vincleva_logic__ALL.a: rtl/files.f $(RTL_FILES)
 	$(VERILATOR) --cc --build -O2 -Wno-fatal --top-module incleva_logic --Mdir $(MODEL_DIR)/obj \
 	  -CFLAGS "-std=c++17 -O2" -MAKEFLAGS "OPT_FAST=-O2 OPT_SLOW=-O2 OPT_GLOBAL=-O2" $(RTL_FILES)
 
-$(MODEL_DIR)/incleva_model: $(MODEL_CORE) $(MODEL_MAIN) $(MODEL_HDRS) $(MODEL_DIR)/obj/Vincleva_logic__ALL.a
-	$(MODEL_CXX) -I$(MODEL_DIR)/obj -isystem $(VL_ROOT)/include -isystem $(VL_ROOT)/include/vltstd \
-	  $(MODEL_CORE) $(MODEL_MAIN) $(MODEL_DIR)/obj/Vincleva_logic__ALL.a $(MODEL_DIR)/obj/libverilated.a \
-	  -pthread -o $@
+$(MODEL_OBJ)/%.o: model/%.cpp $(MODEL_HDRS)
+	mkdir -p $(MODEL_OBJ)
+	$(MODEL_CXX) -c $< -o $@
 
-$(MODEL_DIR)/model_test: $(MODEL_CORE) model/tests/test_model.cpp $(MODEL_HDRS)
-	mkdir -p $(MODEL_DIR)
-	$(MODEL_CXX) $(MODEL_CORE) model/tests/test_model.cpp -o $@
+$(MODEL_OBJ)/%.o: model/tests/%.cpp $(MODEL_HDRS)
+	mkdir -p $(MODEL_OBJ)
+	$(MODEL_CXX) -c $< -o $@
 
-$(MODEL_DIR)/cases_test: $(MODEL_CORE) model/tests/test_cases.cpp $(MODEL_HDRS)
-	mkdir -p $(MODEL_DIR)
-	$(MODEL_CXX) $(MODEL_CORE) model/tests/test_cases.cpp -o $@
+$(MODEL_OBJ)/verilated_logic.o: model/verilated_logic.cpp $(MODEL_HDRS) $(MODEL_DIR)/obj/Vincleva_logic__ALL.a
+	mkdir -p $(MODEL_OBJ)
+	$(MODEL_CXX) -I$(MODEL_DIR)/obj -isystem $(VL_ROOT)/include -isystem $(VL_ROOT)/include/vltstd -c $< -o $@
+
+$(MODEL_DIR)/incleva_model: $(call objects,$(MODEL_CORE) $(MODEL_DRIVER) main verilated_logic) \
+                            $(MODEL_DIR)/obj/Vincleva_logic__ALL.a
+	$(MODEL_CXX) $^ $(MODEL_DIR)/obj/libverilated.a -pthread -o $@
+
+# the unit tests run without Verilator
+$(MODEL_DIR)/model_test: $(call objects,$(MODEL_CORE) bench test_model)
+	$(MODEL_CXX) $^ -o $@
+
+$(MODEL_DIR)/cases_test: $(call objects,$(MODEL_CORE) bench logic_cases test_cases)
+	$(MODEL_CXX) $^ -o $@
 
 # ------------------------------------------------------------------------------
 # Single benches while designing

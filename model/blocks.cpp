@@ -6,75 +6,15 @@
 #include <algorithm>
 #include <cmath>
 #include <stdexcept>
+#include <string>
+
+#include "stimulus.h"
 
 namespace {
 
 double lerp(double a, double b, double fraction) { return a + (b - a) * fraction; }
 
-uint64_t splitmix(uint64_t& x) {
-    uint64_t z = (x += 0x9E3779B97F4A7C15ull);
-    z          = (z ^ (z >> 30)) * 0xBF58476D1CE4E5B9ull;
-    z          = (z ^ (z >> 27)) * 0x94D049BB133111EBull;
-    return z ^ (z >> 31);
-}
-
-uint64_t rotl(uint64_t x, int k) { return (x << k) | (x >> (64 - k)); }
-
 }  // namespace
-
-// ------------------------------------------------------------------------------
-// Random numbers
-// ------------------------------------------------------------------------------
-
-Rng::Rng(uint64_t seed) {
-    for (uint64_t& word : state_)
-        word = splitmix(seed);
-}
-
-uint64_t Rng::next() {
-    uint64_t result = rotl(state_[1] * 5, 7) * 9;
-    uint64_t t      = state_[1] << 17;
-    state_[2] ^= state_[0];
-    state_[3] ^= state_[1];
-    state_[1] ^= state_[2];
-    state_[0] ^= state_[3];
-    state_[2] ^= t;
-    state_[3] = rotl(state_[3], 45);
-    return result;
-}
-
-double Rng::uniform() { return static_cast<double>(next() >> 11) * 0x1.0p-53; }
-
-double Rng::gaussian() {
-    if (spare_ready_) {
-        spare_ready_ = false;
-        return spare_;
-    }
-    double radius = std::sqrt(-2.0 * std::log(1.0 - uniform()));
-    double angle  = 2.0 * M_PI * uniform();
-    spare_        = radius * std::sin(angle);
-    spare_ready_  = true;
-    return radius * std::cos(angle);
-}
-
-Prbs::Prbs(int order, uint64_t seed) {
-    switch (order) {
-    case 7:  tap_a_ = 7;  tap_b_ = 6;  break;
-    case 9:  tap_a_ = 9;  tap_b_ = 5;  break;
-    case 31: tap_a_ = 31; tap_b_ = 28; break;
-    default: throw std::invalid_argument("no PRBS" + std::to_string(order) + " polynomial");
-    }
-    mask_  = (uint64_t{1} << order) - 1;
-    state_ = seed ? (seed & mask_) : mask_;
-    if (state_ == 0)
-        throw std::invalid_argument("an all-zero LFSR state never leaves zero");
-}
-
-int Prbs::next() {
-    uint64_t bit = ((state_ >> (tap_a_ - 1)) ^ (state_ >> (tap_b_ - 1))) & 1;
-    state_       = ((state_ << 1) | bit) & mask_;
-    return static_cast<int>(bit);
-}
 
 // ------------------------------------------------------------------------------
 // Step response
@@ -127,46 +67,6 @@ double StepResponse::half_rise_s() const {
         if (h_v_[i] >= peak / 2)
             return (i - 1 + (peak / 2 - h_v_[i - 1]) / (h_v_[i] - h_v_[i - 1])) * step_s_;
     return 0;
-}
-
-// ------------------------------------------------------------------------------
-// Bit streams
-// ------------------------------------------------------------------------------
-
-BitStream::BitStream(double origin_s, double ui_s)
-    : levels_(kRing), edges_(kRing), origin_s_(origin_s), ui_s_(ui_s) {}
-
-long BitStream::index_at(double t) const {
-    return static_cast<long>(std::floor((t - origin_s_) / ui_s_));
-}
-
-void BitStream::extend(long k) {
-    if (k <= generated_)
-        return;
-    // after a long idle nothing behind the ring is wanted again
-    if (k - generated_ > kRing / 2)
-        generated_ = k - kRing / 4;
-    while (generated_ < k) {
-        ++generated_;
-        long   slot     = generated_ & (kRing - 1);
-        double nominal  = nominal_s(generated_);
-        levels_[slot]   = draw_level(generated_) ? 1 : -1;
-        edges_[slot]    = nominal + draw_offset_s(generated_, nominal);
-    }
-}
-
-int BitStream::level(long k) {
-    if (k < 0)
-        return 0;
-    extend(k);
-    if (k <= generated_ - kRing)
-        throw std::logic_error("bit " + std::to_string(k) + " has left the ring");
-    return levels_[k & (kRing - 1)];
-}
-
-double BitStream::edge_s(long k) {
-    level(k);
-    return edges_[k & (kRing - 1)];
 }
 
 // ------------------------------------------------------------------------------
@@ -292,7 +192,9 @@ double DetectorPump::charge_c(double phase_ui) const {
 }
 
 double fll_legs_a(const Params& p, bool fll_up, bool fll_dn) {
-    return (fll_up ? p.fll_up_a : 0.0) - (fll_dn ? p.fll_dn_a : 0.0);
+    double i_up = fll_up ? p.fll_up_a : 0.0;
+    double i_dn = fll_dn ? p.fll_dn_a : 0.0;
+    return i_up - i_dn;
 }
 
 double idle_droop_a(const Params& p) { return p.idle_droop_v_per_s * (p.filter_c1_f + p.filter_c2_f); }
@@ -307,12 +209,12 @@ LoopFilter::LoopFilter(double r_ohm, double c1_f, double c2_f)
 void LoopFilter::step(double dt_s, double i_a) {
     if (dt_s <= 0)
         return;
-    double charge     = c1_f_ * vc1_v_ + c2_f_ * vctrl_v_ + i_a * dt_s;
-    double across     = vctrl_v_ - vc1_v_;
-    double across_end = i_a * tau_s_ / c2_f_;
-    across            = across_end + (across - across_end) * std::exp(-dt_s / tau_s_);
-    vc1_v_            = (charge - c2_f_ * across) / (c1_f_ + c2_f_);
-    vctrl_v_          = vc1_v_ + across;
+    double q_c     = c1_f_ * vc1_v_ + c2_f_ * vctrl_v_ + i_a * dt_s;
+    double v_r     = vctrl_v_ - vc1_v_;
+    double v_r_end = i_a * tau_s_ / c2_f_;
+    v_r            = v_r_end + (v_r - v_r_end) * std::exp(-dt_s / tau_s_);
+    vc1_v_         = (q_c - c2_f_ * v_r) / (c1_f_ + c2_f_);
+    vctrl_v_       = vc1_v_ + v_r;
 }
 
 void LoopFilter::inject(double q_c) { vctrl_v_ += q_c / c2_f_; }

@@ -3,44 +3,14 @@
 // ==============================================================================
 #pragma once
 
-#include <cstdint>
 #include <optional>
 #include <vector>
 
 #include "params.h"
 
+class BitStream;
+
 constexpr double kPulseUi = 800e-12;   // bit width of the measured pulse responses
-constexpr double kXtalkUi = 0.37;      // aggressor bit start after the victim's, in UI
-
-// ------------------------------------------------------------------------------
-// Seeded random numbers and PRBS
-// ------------------------------------------------------------------------------
-
-class Rng {
-public:
-    explicit Rng(uint64_t seed);
-    double uniform();
-    double gaussian();
-
-private:
-    uint64_t next();
-    uint64_t state_[4];
-    bool     spare_ready_ = false;
-    double   spare_       = 0;
-};
-
-// Fibonacci LFSR x^a + x^b + 1 from all ones, the same sequence as incleva/prbs.py.
-class Prbs {
-public:
-    explicit Prbs(int order, uint64_t seed = 0);
-    int next();
-
-private:
-    int      tap_a_;
-    int      tap_b_;
-    uint64_t mask_;
-    uint64_t state_;
-};
 
 // ------------------------------------------------------------------------------
 // Front end: channel, pads, termination and CTLE to the latch input
@@ -61,36 +31,6 @@ private:
     double              step_s_;
     double              length_s_;
     double              settled_v_;
-};
-
-// Bits of one source with the times of their leading edges, kept in a ring.
-class BitStream {
-public:
-    BitStream(double origin_s, double ui_s);
-    virtual ~BitStream() = default;
-
-    double ui_s() const { return ui_s_; }
-    double nominal_s(long k) const { return origin_s_ + k * ui_s_; }
-    long   index_at(double t) const;   // the nominal bit holding time t
-
-    int    level(long k);             // +1 or -1, 0 before the first bit
-    double edge_s(long k);
-    long   drawn() const { return generated_; }
-
-protected:
-    // the level of bit k and its edge's offset from nominal, drawn once in order
-    virtual int    draw_level(long k)                   = 0;
-    virtual double draw_offset_s(long k, double nominal) = 0;
-
-private:
-    void extend(long k);
-
-    static constexpr long kRing = 1 << 14;
-    std::vector<int8_t>   levels_;
-    std::vector<double>   edges_;
-    long                  generated_ = -1;
-    double                origin_s_;
-    double                ui_s_;
 };
 
 class FrontEnd {

@@ -8,54 +8,6 @@
 #include <stdexcept>
 
 // ------------------------------------------------------------------------------
-// Sources
-// ------------------------------------------------------------------------------
-
-VictimStream::VictimStream(const Stimulus& s)
-    : BitStream(0.0, s.data_ui_s), prbs_(s.victim_prbs), jitter_(s.seed ^ 0x6A09E667F3BCC908ull), rj_s_rms_(s.rj_s_rms) {}
-
-void VictimStream::set_sinusoid(double amplitude_ui_pp, double freq_hz, double start_s) {
-    sj_amplitude_ui_pp_ = amplitude_ui_pp;
-    sj_freq_hz_         = freq_hz;
-    sj_start_s_         = start_s;
-}
-
-void VictimStream::set_pattern(long first, std::vector<int> bits, double shift_s) {
-    pattern_first_ = first;
-    pattern_       = std::move(bits);
-    shift_s_       = shift_s;
-}
-
-int VictimStream::draw_level(long k) {
-    if (pattern_first_ >= 0 && k >= pattern_first_ && k - pattern_first_ < static_cast<long>(pattern_.size()))
-        return pattern_[k - pattern_first_];
-    return prbs_.next();
-}
-
-double VictimStream::draw_offset_s(long k, double nominal) {
-    double offset = rj_s_rms_ * jitter_.gaussian();
-    if (sj_amplitude_ui_pp_ > 0 && nominal >= sj_start_s_)
-        offset += sj_amplitude_ui_pp_ / 2 * ui_s() * std::sin(2 * M_PI * sj_freq_hz_ * (nominal - sj_start_s_));
-    // a positive start phase moves the data earlier, so the clock samples late
-    if (pattern_first_ >= 0 && k >= pattern_first_)
-        offset -= shift_s_;
-    return offset;
-}
-
-AggressorStream::AggressorStream(double ui_s) : BitStream(kXtalkUi * ui_s, ui_s), prbs_(9, 0x1AB) {}
-
-void AggressorStream::set_pattern(long first, std::vector<int> bits) {
-    pattern_first_ = first;
-    pattern_       = std::move(bits);
-}
-
-int AggressorStream::draw_level(long k) {
-    if (pattern_first_ >= 0 && k >= pattern_first_ && k - pattern_first_ < static_cast<long>(pattern_.size()))
-        return pattern_[k - pattern_first_];
-    return prbs_.next();
-}
-
-// ------------------------------------------------------------------------------
 // Set-up and running
 // ------------------------------------------------------------------------------
 
@@ -144,14 +96,10 @@ long LaneModel::set_pattern(const std::vector<int>& victim, const std::vector<in
 // Time step
 // ------------------------------------------------------------------------------
 
-double LaneModel::supply_delta_v(double t) const {
-    return stimulus_.ripple_v_pp / 2 * std::sin(2 * M_PI * stimulus_.ripple_hz * t);
-}
-
 double LaneModel::ring_hz(const LoopFilter& filter, double t) const {
     if (ring_hz_at)
         return ring_hz_at(out_.band, filter.vctrl_v(), t);
-    return vco_.freq_hz(out_.band, filter.vctrl_v(), supply_delta_v(t));
+    return vco_.freq_hz(out_.band, filter.vctrl_v(), stimulus_.ripple_v(t));
 }
 
 void LaneModel::limit(LoopFilter& filter) const {
@@ -164,7 +112,7 @@ void LaneModel::integrate(LoopFilter& filter, double dt_s) const {
     if (dt_s <= 0)
         return;
     if (out_.park) {
-        filter.park(dt_s, kVparkV);
+        filter.park(dt_s, kParkV);
         limit(filter);
         return;
     }

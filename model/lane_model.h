@@ -12,74 +12,7 @@
 #include "blocks.h"
 #include "logic.h"
 #include "params.h"
-
-constexpr double kRefHz    = 78.125e6;
-constexpr double kUi       = 800e-12;
-constexpr double kVparkV   = kParkV;
-
-// Random jitter of the data edges, an assumption rather than a measurement:
-// the sampling budget allows 0.03 UI of it at 14 sigma, and 14 times this is
-// 21 ps, 0.026 UI. Every figure's printed assumptions read it from here.
-constexpr double kRandomJitterS = 1.5e-12;
-
-struct Stimulus {
-    double   ref_hz      = kRefHz;
-    double   data_ui_s   = kUi;
-    int      victim_prbs = 7;
-    double   rj_s_rms    = kRandomJitterS;
-    double   ripple_v_pp = 0.040;
-    double   ripple_hz   = 50e6;
-    bool     noise       = true;
-    uint64_t seed        = 20261219;
-};
-
-// ------------------------------------------------------------------------------
-// Sources
-// ------------------------------------------------------------------------------
-
-// PRBS data with seeded random jitter, optional sinusoidal jitter, and an
-// optional given pattern from one bit on, moved by a phase step.
-class VictimStream : public BitStream {
-public:
-    VictimStream(const Stimulus& s);
-
-    void set_sinusoid(double amplitude_ui_pp, double freq_hz, double start_s);
-    void set_pattern(long first, std::vector<int> bits, double shift_s);
-
-protected:
-    int    draw_level(long k) override;
-    double draw_offset_s(long k, double nominal) override;
-
-private:
-    Prbs             prbs_;
-    Rng              jitter_;
-    double           rj_s_rms_;
-    double           sj_amplitude_ui_pp_ = 0;
-    double           sj_freq_hz_         = 0;
-    double           sj_start_s_         = 0;
-    long             pattern_first_      = -1;
-    std::vector<int> pattern_;
-    double           shift_s_            = 0;
-};
-
-class AggressorStream : public BitStream {
-public:
-    AggressorStream(double ui_s);
-    void set_pattern(long first, std::vector<int> bits);
-
-protected:
-    int    draw_level(long k) override;
-    double draw_offset_s(long, double) override { return 0; }
-
-private:
-    Prbs             prbs_;
-    long             pattern_first_ = -1;
-    std::vector<int> pattern_;
-};
-
-// ------------------------------------------------------------------------------
-// Lane
-// ------------------------------------------------------------------------------
+#include "stimulus.h"
 
 struct ErrorCount {
     long compared = 0;
@@ -134,7 +67,6 @@ private:
     void   event(double limit_s);
     void   integrate(LoopFilter& filter, double dt_s) const;
     void   limit(LoopFilter& filter) const;
-    double supply_delta_v(double t) const;
     double ring_hz(const LoopFilter& filter, double t) const;
     void   ring_half();
     void   clock_crossing(double c);

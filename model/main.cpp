@@ -6,8 +6,9 @@
 #include <iostream>
 #include <string>
 
-#include "cases.h"
-#include "scenarios.h"
+#include "logic_cases.h"
+#include "train.h"
+#include "transistor_lane.h"
 #include "verilated_logic.h"
 
 namespace {
@@ -38,7 +39,7 @@ int main(int argc, char** argv) {
         if (mode == "train" && argc == 3)
             train(p, factory, report);
         else if (mode == "lane" && argc == 5)
-            lane(p, factory, argv[3], argv[4], report);
+            transistor_lane(p, factory, argv[3], argv[4], report);
         else
             return usage();
     } catch (const std::exception& error) {

@@ -57,8 +57,9 @@ struct Params {
     double              clock_delay_s = 0;
 };
 
-constexpr int    kBands  = 16;
-constexpr double kParkV  = 0.85;
+constexpr double kTargetHz = 625e6;
+constexpr int    kBands    = 16;
+constexpr double kParkV    = 0.85;
 
 // every band is measured at these, the ends and middle of vwin's window
 constexpr double kSweepV[] = {0.6, kParkV, 1.1};

@@ -7,8 +7,8 @@
 #include <string>
 #include <vector>
 
-#include "../blocks.h"
-#include "../cases.h"
+#include "../logic_cases.h"
+#include "../stimulus.h"
 #include "expect.h"
 
 namespace {

@@ -10,10 +10,11 @@
 #include <string>
 #include <vector>
 
+#include "../bench.h"
 #include "../blocks.h"
 #include "../lane_model.h"
 #include "../params.h"
-#include "../scenarios.h"
+#include "../stimulus.h"
 #include "standin_logic.h"
 #include "expect.h"
 
@@ -96,7 +97,7 @@ void vco_interpolation(const Params& p) {
     near(other.freq_hz(13, 1.1), vco.freq_hz(13, 1.1), 1e-6, "band 13 unmoved");
     near(other.pushing_pct_per_100mv(13), vco.pushing_pct_per_100mv(13), 1e-12, "band 13 keeps its pushing");
     near(vco.kvco_hz_per_v(8, 0.7), (640.5e6 - 611.7e6) / 0.25, 1e3, "Kvco on band 8");
-    expect(band_holding(vco, 625e6) == 8, "625 MHz is held by band 8");
+    expect(band_holding(vco, kTargetHz) == 8, "625 MHz is held by band 8");
 }
 
 // ------------------------------------------------------------------------------
@@ -256,7 +257,7 @@ ErrorCount track(const Params& p, double ppm, long bits, bool& locked) {
     Stimulus s;
     s.data_ui_s = kUi / (1 + ppm * 1e-6);
     LaneModel lane(p, std::make_unique<StandinLogic>(), s);
-    lane.reset(4 / kRefHz);
+    lane.reset(kResetHold);
     locked = lane.run_until([&] { return lane.outputs().lock; }, 60e-6);
     lane.start_count();
     lane.run_until([&] { return lane.count().compared >= bits; }, 2 * bits * kUi);
@@ -287,7 +288,7 @@ void harness(const Params& p) {
     // cycle, with Kpd the curve's slope at half the transitions and Z the
     // filter; the detector's charge comes about a UI after the data edge
     LaneModel loop(p, std::make_unique<StandinLogic>(), Stimulus());
-    loop.reset(4 / kRefHz);
+    loop.reset(kResetHold);
     expect(loop.run_until([&] { return loop.outputs().lock; }, 60e-6), "locks for the transfer");
     loop.run_for(5e-6);
     double kvco = Vco(p).kvco_hz_per_v(loop.outputs().band, loop.vctrl_v());
@@ -304,7 +305,7 @@ void harness(const Params& p) {
 
     // idle keeps vctrl within the droop, and wake relocks
     LaneModel lane(p, std::make_unique<StandinLogic>(), Stimulus());
-    lane.reset(4 / kRefHz);
+    lane.reset(kResetHold);
     expect(lane.run_until([&] { return lane.outputs().lock; }, 60e-6), "locks before idle");
     lane.run_for(5e-6);
     auto held = [&] { return (100e-12 * lane.vc1_v() + 2e-12 * lane.vctrl_v()) / 102e-12; };

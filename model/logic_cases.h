@@ -10,7 +10,7 @@
 #include <string>
 #include <vector>
 
-#include "scenarios.h"
+#include "bench.h"
 
 struct CaseError : std::runtime_error {
     using std::runtime_error::runtime_error;

@@ -1,42 +1,18 @@
 // ==============================================================================
-// lane_mode.cpp  -  trained state and waveform for the transistor lane
+// transistor_lane.cpp  -  trained state and waveform for the transistor lane
 // ==============================================================================
-//
-// PATTERN, one record a line, '#' starts a comment:
-//
-//   start_phase_ui  0.2            data phase at the pattern's start, from the detector's zero
-//   victim          0110 1011 ...  victim bits, oldest first; lines add up, spaces are ignored
-//   aggressor       1100 0101 ...  the same number of aggressor bits
-//
-// OUT, written after the pattern has run:
-//
-//   band            8              code at lock
-//   vctrl_v         0.7331         mean over the 2 us before the pattern
-//   lock_us         38.21          from reset release
-//   pd_zero_ui      -0.008
-//   data_phase_ui   0.003          mean data phase over those 2 us, from pd_zero_ui
-//   start_phase_ui  0.2
-//   ui_s            8e-10
-//   bits            190
-//   step_s          4e-11
-//   noise_v_rms     0.002          left out of the waveform below
-//   rj_ps_rms       (assumed)      random jitter of the data edges, in the waveform
-//   clock           1.2034e-09     one line a detector clock crossing
-//   wave            0 -0.2311      time and latch-input voltage, differential
-//
-// Times are from the start of the pattern's first victim bit at the far-end
-// source, with the start phase applied.
+#include "transistor_lane.h"
 
 #include <cmath>
 #include <cstdio>
 #include <fstream>
 #include <sstream>
 #include <stdexcept>
-
-#include "scenarios.h"
+#include <vector>
 
 namespace {
 
+// A pattern file holds one record a line, and '#' starts a comment.
 struct Pattern {
     double           start_phase_ui = 0;
     bool             has_phase      = false;
@@ -61,6 +37,7 @@ Pattern read_pattern(const std::string& path) {
             throw std::runtime_error(path + ":" + std::to_string(number) + ": " + what);
         };
         if (key == "start_phase_ui") {
+            // data phase at the pattern's start, from the detector's zero
             std::string value, extra;
             if (pattern.has_phase || !(words >> value) || (words >> extra))
                 fail("start_phase_ui takes one value, once");
@@ -71,6 +48,7 @@ Pattern read_pattern(const std::string& path) {
             pattern.start_phase_ui = phase;
             pattern.has_phase      = true;
         } else if (key == "victim" || key == "aggressor") {
+            // bits oldest first, in as many lines as needed, with spaces ignored
             auto& bits = key == "victim" ? pattern.victim : pattern.aggressor;
             for (std::string group; words >> group;)
                 for (char c : group) {
@@ -91,17 +69,16 @@ Pattern read_pattern(const std::string& path) {
 
 }  // namespace
 
-void lane(const Params& p, const LogicFactory& factory, const std::string& pattern_path, const std::string& out_path,
-          Report& report) {
+void transistor_lane(const Params& p, const LogicFactory& factory, const std::string& pattern_path,
+                     const std::string& out_path, Report& report) {
     Pattern    pattern = read_pattern(pattern_path);
     Stimulus   s;
     Session    session(p, factory, s);
     LaneModel& lane = *session.lane;
 
-    lane.reset(4 / kRefHz);
-    auto rise = await_stable_lock(lane, 150e-6, 30e-6);
+    auto rise = lock_from_reset(lane);
     if (!rise)
-        throw std::runtime_error("lane: no lock from reset within 150 us");
+        throw std::runtime_error(format("lane: no lock from reset within %.0f us", kLockTimeout * 1e6));
 
     // state over the last 2 us before the pattern
     double phase_sum = 0, vctrl_sum = 0;
@@ -115,8 +92,10 @@ void lane(const Params& p, const LogicFactory& factory, const std::string& patte
     int    band       = lane.outputs().band;
     double vctrl_v    = vctrl_sum / clocks;
     double data_phase = phase_sum / phases - p.pd_zero_ui;
+    double lock_us    = (*rise - lane.release_s()) * 1e6;
 
-    // the pattern, from a bit not yet drawn
+    // the pattern, from a bit not yet drawn; times are kept from its first
+    // victim bit at the far-end source, with the start phase applied
     double ui     = lane.ui_s();
     long   first  = lane.set_pattern(pattern.victim, pattern.aggressor, pattern.start_phase_ui);
     double origin = lane.victim().nominal_s(first) - pattern.start_phase_ui * ui;
@@ -140,15 +119,19 @@ void lane(const Params& p, const LogicFactory& factory, const std::string& patte
     out << "# written by incleva_model lane from " << pattern_path << "\n";
     put("band", band);
     put("vctrl_v", vctrl_v);
-    put("lock_us", (*rise - lane.release_s()) * 1e6);
+    put("lock_us", lock_us);
     put("pd_zero_ui", p.pd_zero_ui);
     put("data_phase_ui", data_phase);
     put("start_phase_ui", pattern.start_phase_ui);
     put("ui_s", ui);
     put("bits", static_cast<double>(pattern.victim.size()));
     put("step_s", p.pulse_step_s);
+
+    // the waveform below carries the random jitter but not the noise
     put("noise_v_rms", p.noise_v_rms);
     put("rj_ps_rms", s.rj_s_rms * 1e12);
+
+    // clock crossings, then time and differential latch input
     for (double c : instants)
         put("clock", c);
     for (double t = 0; origin + t <= stop; t += p.pulse_step_s) {
@@ -161,7 +144,7 @@ void lane(const Params& p, const LogicFactory& factory, const std::string& patte
 
     report.figure("band", band);
     report.figure("vctrl_v", vctrl_v);
-    report.figure("lock_us", (*rise - lane.release_s()) * 1e6);
+    report.figure("lock_us", lock_us);
     report.figure("data_phase_ui", data_phase);
     report.figure("pattern_bits", static_cast<double>(pattern.victim.size()));
     report.figure("clock_instants", static_cast<double>(instants.size()));

@@ -1,5 +1,5 @@
 // ==============================================================================
-// scenarios.h  -  training, tracking and jitter runs of the model
+// bench.h  -  report, session and lock steps of the model's drivers
 // ==============================================================================
 #pragma once
 
@@ -10,6 +10,10 @@
 #include <vector>
 
 #include "lane_model.h"
+
+constexpr double kResetHold   = 4 / kRefHz;
+constexpr double kLockTimeout = 150e-6;
+constexpr double kLockHold    = 30e-6;    // two 1024-cycle lock checks and margin
 
 class Report {
 public:
@@ -32,15 +36,20 @@ struct Session {
     std::unique_ptr<LaneModel> lane;
 };
 
-// time of the lock rise that then held for hold_s, or none within timeout_s
-std::optional<double> await_stable_lock(LaneModel& lane, double timeout_s, double hold_s);
+// printf of one number
+std::string format(const char* pattern, double value);
+
+// noise, jitter, ripple and seed as every figure's note prints them
+std::string assumptions(const Params& p, const Stimulus& s);
+
+// time of the lock rise that then held for kLockHold, or none within timeout_s
+std::optional<double> await_stable_lock(LaneModel& lane, double timeout_s);
+
+// reset, then the first lock that held
+std::optional<double> lock_from_reset(LaneModel& lane, double timeout_s = kLockTimeout);
 
 // band whose 0.6 to 1.1 V span holds freq_hz, nearest its park point
 int band_holding(const Vco& vco, double freq_hz);
 
 // recovered clock phase over data phase for a small sinusoid, from lock
 double transfer_gain(LaneModel& lane, double freq_hz, double amplitude_ui_pp, long& bits);
-
-void train(const Params& p, const LogicFactory& factory, Report& report);
-void lane(const Params& p, const LogicFactory& factory, const std::string& pattern_path,
-          const std::string& out_path, Report& report);

@@ -1,20 +1,17 @@
 // ==============================================================================
-// scenarios.cpp  -  training, tracking and jitter runs of the model
+// train.cpp  -  lock, relock, tracking and jitter runs of the model
 // ==============================================================================
-#include "scenarios.h"
+#include "train.h"
 
 #include <algorithm>
 #include <array>
 #include <cmath>
-#include <cstdio>
 #include <stdexcept>
+
+#include "bench.h"
 
 namespace {
 
-constexpr double kTargetHz     = 625e6;
-constexpr double kLockTimeout  = 150e-6;
-constexpr double kHold         = 30e-6;     // two 1024-cycle lock checks and margin
-constexpr double kResetHold    = 4 / kRefHz;
 constexpr double kWakeTimeout  = 50e-6;
 constexpr long   kTrackBits    = 1000000;
 constexpr double kPpm          = 300e-6;
@@ -33,18 +30,6 @@ constexpr double                kNoDriftPct    = 100;       // printed when no w
 constexpr std::array<double, 18> kJtfHz        = {0.1e6, 0.3e6, 0.6e6, 1e6, 1.5e6, 2e6, 3e6, 4e6, 5e6,
                                                   6e6,   7e6,   8e6,   10e6, 12e6, 15e6, 20e6, 25e6, 30e6};
 
-std::string format(const char* pattern, double value) {
-    char text[256];
-    std::snprintf(text, sizeof text, pattern, value);
-    return text;
-}
-
-std::string assumptions(const Params& p, const Stimulus& s) {
-    return format("noise %.2f mV rms", p.noise_v_rms * 1e3) + format(", random jitter %.2f ps rms", s.rj_s_rms * 1e12) +
-           format(", ripple %.0f mVpp", s.ripple_v_pp * 1e3) + format(" at %.0f MHz", s.ripple_hz / 1e6) +
-           format(", seed %.0f", static_cast<double>(s.seed));
-}
-
 struct Tally {
     long bits = 0;
     void add(const Session& session) { bits += session.lane->bits(); }
@@ -52,57 +37,6 @@ struct Tally {
 };
 
 bool locked(LaneModel& lane) { return lane.outputs().lock; }
-
-// ------------------------------------------------------------------------------
-// Least-squares fit of the clock phase for one jitter frequency
-// ------------------------------------------------------------------------------
-
-class SineFit {
-public:
-    explicit SineFit(double freq_hz) : freq_hz_(freq_hz) {}
-
-    void add(double t, double y) {
-        double w = 2 * M_PI * freq_hz_ * t;
-        double basis[4] = {1.0, t * freq_hz_, std::sin(w), std::cos(w)};
-        for (int i = 0; i < 4; ++i) {
-            for (int j = 0; j < 4; ++j)
-                normal_[i][j] += basis[i] * basis[j];
-            right_[i] += basis[i] * y;
-        }
-    }
-
-    // amplitude of the fitted sinusoid, with offset and drift removed
-    double amplitude() const {
-        double a[4][5];
-        for (int i = 0; i < 4; ++i) {
-            for (int j = 0; j < 4; ++j)
-                a[i][j] = normal_[i][j];
-            a[i][4] = right_[i];
-        }
-        for (int col = 0; col < 4; ++col) {
-            int pivot = col;
-            for (int row = col + 1; row < 4; ++row)
-                if (std::fabs(a[row][col]) > std::fabs(a[pivot][col]))
-                    pivot = row;
-            if (std::fabs(a[pivot][col]) < 1e-300)
-                throw std::runtime_error("jitter transfer: singular fit");
-            std::swap(a[col], a[pivot]);
-            for (int row = 0; row < 4; ++row) {
-                if (row == col)
-                    continue;
-                double factor = a[row][col] / a[col][col];
-                for (int k = col; k < 5; ++k)
-                    a[row][k] -= factor * a[col][k];
-            }
-        }
-        return std::hypot(a[2][4] / a[2][2], a[3][4] / a[3][3]);
-    }
-
-private:
-    double freq_hz_;
-    double normal_[4][4] = {};
-    double right_[4]     = {};
-};
 
 // ------------------------------------------------------------------------------
 // Lock from reset
@@ -133,8 +67,7 @@ void lock_times(const Params& p, const LogicFactory& factory, Report& report, Ta
         s.ref_hz    = target.hz / 8;
         s.data_ui_s = 1 / (2 * target.hz);
         Session session(p, factory, s);
-        session.lane->reset(kResetHold);
-        auto   rise = await_stable_lock(*session.lane, kLockTimeout, kHold);
+        auto   rise = lock_from_reset(*session.lane);
         double us   = rise ? (*rise - session.lane->release_s()) * 1e6 : kLockTimeout * 1e6;
         if (!rise) {
             ++unlocked;
@@ -149,7 +82,7 @@ void lock_times(const Params& p, const LogicFactory& factory, Report& report, Ta
     report.figure("lock_us", worst);
     report.figure("lock_targets", static_cast<double>(targets.size()));
     report.figure("unlocked_targets", unlocked);
-    report.note(format("lock: from reset release to a lock that held %.0f us, worst of the targets 625 MHz, 0.6, 0.85", kHold * 1e6) +
+    report.note(format("lock: from reset release to a lock that held %.0f us, worst of the targets 625 MHz, 0.6, 0.85", kLockHold * 1e6) +
                 format(" and 1.1 V of band %.0f and midway to its neighbours' park points, the reference at", band) +
                 " target/8 and the data at 16 times it, " + assumptions(p, Stimulus()) + tally.since(start) + ", model");
 }
@@ -176,8 +109,8 @@ Wake wake(LaneModel& lane, const Vco& vco, double vc1_before_v, Report& report) 
     lane.apb_write(reg::kCtrl, reg::kEnable);
     double requested = lane.now_s();
     double drift_v   = lane.vc1_v() - vc1_before_v;
-    double error_pct = (vco.freq_hz(lane.outputs().band, lane.vctrl_v()) / (8 * kRefHz) - 1) * 100;
-    auto   rise      = await_stable_lock(lane, kWakeTimeout, kHold);
+    double error_pct = (vco.freq_hz(lane.outputs().band, lane.vctrl_v()) / kTargetHz - 1) * 100;
+    auto   rise      = await_stable_lock(lane, kWakeTimeout);
     return {rise ? std::optional<double>(*rise - requested) : std::nullopt, drift_v, error_pct};
 }
 
@@ -218,8 +151,7 @@ void relock_times(const Params& p, const LogicFactory& factory, Report& report, 
     Session  session(p, factory, s);
     LaneModel& lane = *session.lane;
     Vco        vco(p);
-    lane.reset(kResetHold);
-    if (!await_stable_lock(lane, kLockTimeout, kHold)) {
+    if (!lock_from_reset(lane)) {
         report.note("relock: the lane did not lock from reset at 625 MHz, so no wake was run; its figures are the" +
                     format(" %.0f us bound of a wake", kWakeTimeout * 1e6) + format(" and a drift of %.0f %%", kNoDriftPct));
         report.figure("relock_us", kWakeTimeout * 1e6);
@@ -289,7 +221,7 @@ void relock_times(const Params& p, const LogicFactory& factory, Report& report, 
     report.figure("idle_drift_mv", drift * 1e3);
     report.figure("idle_drift_pct", error);
     tally.add(session);
-    report.note("relock: from the write that ends idle to a lock that held " + format("%.0f us", kHold * 1e6) +
+    report.note("relock: from the write that ends idle to a lock that held " + format("%.0f us", kLockHold * 1e6) +
                 ", longest over idles of 0.5, 1.5, 3 and 10 ms and wakes before, through and after a refresh; "
                 "idle_drift_pct is the ring's frequency error against the target at each wake request, largest, "
                 "from the VCO table at the band and vctrl then, " + assumptions(p, s) + tally.since(start) + ", model");
@@ -412,8 +344,7 @@ void jitter_transfer(const Params& p, const LogicFactory& factory, Report& repor
     Stimulus   s;
     Session    session(p, factory, s);
     LaneModel& lane = *session.lane;
-    lane.reset(kResetHold);
-    if (!await_stable_lock(lane, kLockTimeout, kHold)) {
+    if (!lock_from_reset(lane)) {
         report.note("jitter transfer: the lane did not lock from reset, so no transfer was measured");
         tally.add(session);
         return;
@@ -454,81 +385,8 @@ void jitter_transfer(const Params& p, const LogicFactory& factory, Report& repor
 }  // namespace
 
 // ------------------------------------------------------------------------------
-// Report
+// Train bench
 // ------------------------------------------------------------------------------
-
-void Report::figure(const std::string& name, double value) { lines_.push_back({true, name, value}); }
-
-void Report::note(const std::string& text) { lines_.push_back({false, text, 0}); }
-
-void Report::print(std::ostream& out) const {
-    for (const Line& line : lines_) {
-        bool whole = std::fabs(line.value) < 1e15 && line.value == std::floor(line.value);
-        if (line.is_figure)
-            out << line.name << " = " << format(whole ? "%.0f" : "%.6g", line.value) << "\n";
-        else
-            out << line.name << "\n";
-    }
-}
-
-// ------------------------------------------------------------------------------
-// Shared steps
-// ------------------------------------------------------------------------------
-
-// The recovered clock's phase is fitted with an offset, a drift and the
-// jitter's sinusoid over whole cycles, after at least 2 us of settling.
-double transfer_gain(LaneModel& lane, double freq_hz, double amplitude_ui_pp, long& bits) {
-    double ui = lane.ui_s();
-    lane.set_sinusoid(amplitude_ui_pp, freq_hz);
-    double start = lane.now_s();
-    lane.run_for(std::ceil(std::max(2.0, 2e-6 * freq_hz)) / freq_hz);
-
-    SineFit fit(freq_hz);
-    double  previous = 0;
-    bool    first    = true;
-    lane.on_clock    = [&](double c) {
-        double x = c / ui;
-        double y = first ? x - std::round(x) : x - std::round(x - previous);
-        first    = false;
-        previous = y;
-        fit.add(c - start, y);
-        ++bits;
-    };
-    lane.run_for(std::ceil(std::max(5.0, 5e-6 * freq_hz)) / freq_hz);
-    lane.on_clock = nullptr;
-    lane.set_sinusoid(0, freq_hz);
-    lane.run_for(2e-6);
-    return fit.amplitude() / (amplitude_ui_pp / 2);
-}
-
-std::optional<double> await_stable_lock(LaneModel& lane, double timeout_s, double hold_s) {
-    double deadline = lane.now_s() + timeout_s;
-    for (;;) {
-        if (!locked(lane) && !lane.run_until([&] { return locked(lane); }, deadline - lane.now_s()))
-            return std::nullopt;
-        double rise = lane.lock_rise_s();
-        if (!lane.run_until([&] { return !locked(lane); }, hold_s))
-            return rise;
-        if (lane.now_s() >= deadline)
-            return std::nullopt;
-    }
-}
-
-int band_holding(const Vco& vco, double freq_hz) {
-    int    best     = 0;
-    double distance = 1e300;
-    bool   inside   = false;
-    for (int band = 0; band < kBands; ++band) {
-        bool   holds = vco.freq_hz(band, 0.6) <= freq_hz && freq_hz <= vco.freq_hz(band, 1.1);
-        double d     = std::fabs(vco.freq_hz(band, kParkV) - freq_hz);
-        if ((holds && !inside) || (holds == inside && d < distance)) {
-            best     = band;
-            distance = d;
-            inside   = holds;
-        }
-    }
-    return best;
-}
 
 void train(const Params& p, const LogicFactory& factory, Report& report) {
     Tally tally;

@@ -1,19 +1,7 @@
 // ==============================================================================
-// cases.cpp  -  logic bench cases closed around the model
+// logic_cases.cpp  -  logic bench cases closed around the model
 // ==============================================================================
-//
-// CASEFILE, one record a line, '#' starts a comment:
-//
-//   case       lock_tt              name printed with the case's checks
-//   scenario   train                what is run; it sets the keys below that the file must give
-//   params     lock_tt.params       parameter file, beside the case file
-//   expect     lock                 train: lock or no_band
-//
-// Times are in microseconds and voltages in volts. Each check prints one line,
-// 'check NAME pass' or 'check NAME FAIL', and the run ends with checks,
-// failures and no_band_case.
-
-#include "cases.h"
+#include "logic_cases.h"
 
 #include <algorithm>
 #include <array>
@@ -26,12 +14,8 @@
 
 namespace {
 
-constexpr double kTargetHz   = 8 * kRefHz;
 constexpr double kRefCycle   = 1 / kRefHz;
-constexpr double kResetHold  = 4 * kRefCycle;
-constexpr double kHold       = 30e-6;   // two 1024-cycle lock checks and margin
 constexpr double kPoll       = 1e-6;
-constexpr double kLate       = 150e-6;  // wait for a missed lock, from its start
 constexpr long   kMinWords   = 200;
 constexpr int    kLockCounts = 2;       // 0.1 % of a 1024-cycle count
 
@@ -40,12 +24,6 @@ constexpr uint8_t kBand      = 0x08;
 constexpr uint8_t kFreqError = 0x0C;
 constexpr uint8_t kLockTime  = 0x14;
 }  // namespace addr
-
-std::string format(const char* pattern, double value) {
-    char text[160];
-    std::snprintf(text, sizeof text, pattern, value);
-    return text;
-}
 
 std::string us(double seconds) { return format("%.2f us", seconds * 1e6); }
 
@@ -234,34 +212,31 @@ struct Run {
     Monitor     monitor;
 };
 
-double ripple_v(const Stimulus& s, double t) { return s.ripple_v_pp / 2 * std::sin(2 * M_PI * s.ripple_hz * t); }
-
-// A missed lock is waited for up to kLate from its start, so that the miss
-// is printed with the time the lock did come.
+// A missed lock is waited for up to the lock timeout from its start, so that
+// the miss is printed with the time the lock did come.
 std::string late_lock(LaneModel& lane, double from_s) {
-    double left = from_s + kLate - lane.now_s();
-    auto   rise = left > 0 ? await_stable_lock(lane, left, kHold) : std::nullopt;
-    return rise ? "; a lock that held came " + us(*rise - from_s) : "; none that held within " + us(kLate);
+    double left = from_s + kLockTimeout - lane.now_s();
+    auto   rise = left > 0 ? await_stable_lock(lane, left) : std::nullopt;
+    return rise ? "; a lock that held came " + us(*rise - from_s) : "; none that held within " + us(kLockTimeout);
 }
 
 // the first lock from reset, which must come within bound_s and hold
 bool first_lock(Run& run, double bound_s, Checks& check) {
-    run.lane.reset(kResetHold);
+    auto   rise    = lock_from_reset(run.lane, bound_s);
     double release = run.lane.release_s();
-    auto   rise    = await_stable_lock(run.lane, bound_s, kHold);
     return check("lock_from_reset", rise.has_value(),
-                 rise ? "lock " + us(*rise - release) + " after reset release, held " + us(kHold) + ", bound " + us(bound_s)
-                      : "no lock that held " + us(kHold) + " within " + us(bound_s) + " of reset release" +
+                 rise ? "lock " + us(*rise - release) + " after reset release, held " + us(kLockHold) + ", bound " + us(bound_s)
+                      : "no lock that held " + us(kLockHold) + " within " + us(bound_s) + " of reset release" +
                             late_lock(run.lane, release));
 }
 
 // a lock after a request at request_s, within bound_s and held
 bool relock(Run& run, const std::string& name, double request_s, double bound_s, Checks& check) {
     double left = request_s + bound_s - run.lane.now_s();
-    auto   rise = left > 0 ? await_stable_lock(run.lane, left, kHold) : std::nullopt;
+    auto   rise = left > 0 ? await_stable_lock(run.lane, left) : std::nullopt;
     return check(name, rise.has_value(),
-                 rise ? "lock " + us(*rise - request_s) + " after the request, held " + us(kHold) + ", bound " + us(bound_s)
-                      : "no lock that held " + us(kHold) + " within " + us(bound_s) + " of the request" +
+                 rise ? "lock " + us(*rise - request_s) + " after the request, held " + us(kLockHold) + ", bound " + us(bound_s)
+                      : "no lock that held " + us(kLockHold) + " within " + us(bound_s) + " of the request" +
                             late_lock(run.lane, request_s));
 }
 
@@ -365,13 +340,13 @@ void train_case(const CaseFile& c, const LogicFactory& factory, Checks& check, R
               flagged ? "STATUS no_band set " + us(*flagged - run.lane.release_s()) + " after reset release, bound " + us(bound)
                       : "STATUS no_band not set within " + us(bound));
         double after = run.lane.now_s();
-        run.lane.run_for(kHold);
+        run.lane.run_for(kLockHold);
         const LogicOutputs& out    = run.lane.outputs();
         Status              status = read_status(run.lane);
         long                pumps  = count_between(run.monitor.cp_en_rises, after, run.lane.now_s());
         check("pump_off", flagged && !out.cp_en && !out.sel && pumps == 0,
               "cp_en " + std::to_string(out.cp_en) + ", sel " + std::to_string(out.sel) + ", " + std::to_string(pumps) +
-                  " cp_en rises in the " + us(kHold) + " after the flag");
+                  " cp_en rises in the " + us(kLockHold) + " after the flag");
         check("lock_never", run.monitor.lock_rises.empty() && run.monitor.valid_highs == 0 && !status.lock,
               std::to_string(run.monitor.lock_rises.size()) + " lock rises, " + std::to_string(run.monitor.valid_highs) +
                   " rx_valid rises; " + describe(status));
@@ -485,7 +460,7 @@ void drift_case(const CaseFile& c, const LogicFactory& factory, Checks& check, R
     double start = 1e300;
     run.lane.ring_hz_at = [&](int band, double vctrl_v, double t) {
         double x  = ramp(t, start, span);
-        double v  = supply[0] + (supply[1] - supply[0]) * x + ripple_v(run.s, t);
+        double v  = supply[0] + (supply[1] - supply[0]) * x + run.s.ripple_v(t);
         double fa = from.freq_hz(band, vctrl_v, v - p.vdd_v);
         double fb = to.freq_hz(band, vctrl_v, v - q.vdd_v);
         return fa * std::pow(fb / fa, x);
@@ -500,7 +475,7 @@ void drift_case(const CaseFile& c, const LogicFactory& factory, Checks& check, R
     }
     int first_band = run.lane.outputs().band;
     start          = run.lane.now_s();
-    run.lane.run_for(span + rebound + kHold);
+    run.lane.run_for(span + rebound + kLockHold);
     double end = run.lane.now_s();
 
     const Monitor& m     = run.monitor;
@@ -526,10 +501,10 @@ void drift_case(const CaseFile& c, const LogicFactory& factory, Checks& check, R
           falls >= 1 ? "longest relock " + us(worst) + " from a lock fall to the next rise, bound " + us(rebound)
                      : std::string("no lock fell, so no relock was timed"));
 
-    bool   held   = run.lane.outputs().lock && run.lane.lock_rise_s() <= end - kHold;
+    bool   held   = run.lane.outputs().lock && run.lane.lock_rise_s() <= end - kLockHold;
     Status status = read_status(run.lane);
     check("locked_at_end", held, "lock " + std::to_string(run.lane.outputs().lock) + ", last rise " +
-                                     us(run.lane.lock_rise_s() - start) + " into the drift, held " + us(kHold) + " at the end");
+                                     us(run.lane.lock_rise_s() - start) + " into the drift, held " + us(kLockHold) + " at the end");
     check("lost_lock_sticky", status.lost_lock && !status.no_band, describe(status));
     check("valid_fell_with_lock", count_between(m.valid_falls, start, end) >= falls,
           std::to_string(count_between(m.valid_falls, start, end)) + " rx_valid falls for " + std::to_string(falls) +
@@ -567,7 +542,7 @@ void pinned_case(const CaseFile& c, const LogicFactory& factory, Checks& check, 
     Vco    vco(p);
     int    band  = run.lane.outputs().band;
     double scale = kTargetHz / vco.freq_hz(band, pin_v);
-    run.lane.ring_hz_at = [&](int b, double vctrl_v, double t) { return scale * vco.freq_hz(b, vctrl_v, ripple_v(run.s, t)); };
+    run.lane.ring_hz_at = [&](int b, double vctrl_v, double t) { return scale * vco.freq_hz(b, vctrl_v, run.s.ripple_v(t)); };
     run.lane.vctrl_pin_v = pin_v;
     double pinned        = run.lane.now_s();
     long   words_before  = run.monitor.words.words;
@@ -665,13 +640,13 @@ void wake_in_refresh_case(const CaseFile& c, const LogicFactory& factory, Checks
         }
         lane.apb_write(reg::kCtrl, reg::kEnable);
         double request = lane.now_s();
-        auto   rise    = await_stable_lock(lane, rebound, kHold);
+        auto   rise    = await_stable_lock(lane, rebound);
         if (rise)
             worst = std::max(worst, *rise - request);
         check(name, rise.has_value(),
-              rise ? "lock " + us(*rise - request) + " after the wake request, held " + us(kHold) + ", bound " + us(rebound)
-                   : "no lock that held " + us(kHold) + " within " + us(rebound) + " of the wake request");
-        if (!rise && !await_stable_lock(lane, 60e-6, kHold))
+              rise ? "lock " + us(*rise - request) + " after the wake request, held " + us(kLockHold) + ", bound " + us(rebound)
+                   : "no lock that held " + us(kLockHold) + " within " + us(rebound) + " of the wake request");
+        if (!rise && !await_stable_lock(lane, 60e-6))
             break;
     }
     words_clean(run, check, kMinWords);
@@ -987,10 +962,10 @@ void window_ripple_case(const CaseFile& c, const LogicFactory& factory, Checks& 
     lane.vctrl_pin_v.reset();
     lane.ring_hz_at = nullptr;
     double released = lane.now_s();
-    lane.run_for(kHold);
+    lane.run_for(kLockHold);
     long falls = count_between(m.lock_falls, released, lane.now_s());
     check("lock_after_ripple", falls == 0 && lane.outputs().lock,
-          std::to_string(falls) + format(" lock falls in the %.0f us after vctrl was released", kHold * 1e6));
+          std::to_string(falls) + format(" lock falls in the %.0f us after vctrl was released", kLockHold * 1e6));
     words_clean(run, check, kMinWords);
     invariants(run, check);
     report.figure("bits", lane.bits());
@@ -1195,11 +1170,7 @@ int run_case(const CaseFile& c, const LogicFactory& factory, Report& report) {
     bool   no_band_case = false;
     Stimulus s;
     Params   p = read_params(c.file("params"));
-    report.note("case " + c.name() + ", scenario " + c.scenario() + ", model with " +
-                format("noise %.2f mV rms", p.noise_v_rms * 1e3) +
-                format(", random jitter %.2f ps rms", s.rj_s_rms * 1e12) +
-                format(", ripple %.0f mVpp", s.ripple_v_pp * 1e3) + format(" at %.0f MHz", s.ripple_hz / 1e6) +
-                format(", seed %.0f", static_cast<double>(s.seed)));
+    report.note("case " + c.name() + ", scenario " + c.scenario() + ", model with " + assumptions(p, s));
     scenarios().at(c.scenario()).run(c, factory, check, report, no_band_case);
     if (check.count() == 0)
         throw CaseError(c.path() + ": the case made no check");
