@@ -10,7 +10,6 @@
 #include <fstream>
 #include <functional>
 #include <set>
-#include <sstream>
 
 namespace {
 
@@ -220,24 +219,24 @@ std::string late_lock(LaneModel& lane, double from_s) {
     return rise ? "; a lock that held came " + us(*rise - from_s) : "; none that held within " + us(kLockTimeout);
 }
 
-// the first lock from reset, which must come within bound_s and hold
-bool first_lock(Run& run, double bound_s, Checks& check) {
-    auto   rise    = lock_from_reset(run.lane, bound_s);
-    double release = run.lane.release_s();
-    return check("lock_from_reset", rise.has_value(),
-                 rise ? "lock " + us(*rise - release) + " after reset release, held " + us(kLockHold) + ", bound " + us(bound_s)
-                      : "no lock that held " + us(kLockHold) + " within " + us(bound_s) + " of reset release" +
-                            late_lock(run.lane, release));
+// a lock that held, awaited from from_s (reset release or a request) within bound_s
+bool lock_check(Run& run, const std::string& name, std::optional<double> rise, double from_s, double bound_s,
+                const std::string& since, Checks& check) {
+    return check(name, rise.has_value(),
+                 rise ? "lock " + us(*rise - from_s) + " after " + since + ", held " + us(kLockHold) + ", bound " + us(bound_s)
+                      : "no lock that held " + us(kLockHold) + " within " + us(bound_s) + " of " + since +
+                            late_lock(run.lane, from_s));
 }
 
-// a lock after a request at request_s, within bound_s and held
+bool first_lock(Run& run, double bound_s, Checks& check) {
+    auto rise = lock_from_reset(run.lane, bound_s);
+    return lock_check(run, "lock_from_reset", rise, run.lane.release_s(), bound_s, "reset release", check);
+}
+
 bool relock(Run& run, const std::string& name, double request_s, double bound_s, Checks& check) {
     double left = request_s + bound_s - run.lane.now_s();
     auto   rise = left > 0 ? await_stable_lock(run.lane, left) : std::nullopt;
-    return check(name, rise.has_value(),
-                 rise ? "lock " + us(*rise - request_s) + " after the request, held " + us(kLockHold) + ", bound " + us(bound_s)
-                      : "no lock that held " + us(kLockHold) + " within " + us(bound_s) + " of the request" +
-                            late_lock(run.lane, request_s));
+    return lock_check(run, name, rise, request_s, bound_s, "the request", check);
 }
 
 void words_clean(Run& run, Checks& check, long at_least) {
@@ -253,6 +252,15 @@ void invariants(Run& run, Checks& check) {
     check("half_still_while_enabled", m.half_moves_enabled == 0,
           std::to_string(m.half_moves_enabled) + " of " + std::to_string(m.half_moves) +
               " changes of half_o came with en_o high");
+}
+
+// the first lock for a case that cannot go on without it; a miss ends the
+// case after its invariants are checked
+bool start_locked(Run& run, double bound_s, Checks& check) {
+    if (first_lock(run, bound_s, check))
+        return true;
+    invariants(run, check);
+    return false;
 }
 
 // the logic's own PRBS checker over a locked stretch
@@ -312,10 +320,9 @@ void locked_checks(Run& run, Checks& check) {
               " seen from reset release, within 0.1 us");
 }
 
-void train_case(const CaseFile& c, const LogicFactory& factory, Checks& check, Report& report, bool& no_band_case) {
-    Params      p      = read_params(c.file("params"));
+void train_case(const CaseFile& c, const Params& p, const LogicFactory& factory, Checks& check, Report& report, bool& no_band_case) {
     std::string expect = c.word("expect");
-    double      bound  = c.number("within_us") * 1e-6;
+    double      bound  = c.seconds("within_us");
     if (expect != "lock" && expect != "no_band")
         throw CaseError(c.path() + ": expect must be lock or no_band, not " + expect);
 
@@ -360,10 +367,9 @@ void train_case(const CaseFile& c, const LogicFactory& factory, Checks& check, R
 // FLL that times out on a band that covers the target
 // ------------------------------------------------------------------------------
 
-void fll_timeout_case(const CaseFile& c, const LogicFactory& factory, Checks& check, Report& report) {
-    Params p     = read_params(c.file("params"));
-    double bound = c.number("within_us") * 1e-6;
-    double span  = c.number("run_us") * 1e-6;
+void fll_timeout_case(const CaseFile& c, const Params& p, const LogicFactory& factory, Checks& check, Report& report) {
+    double bound = c.seconds("within_us");
+    double span  = c.seconds("run_us");
 
     std::vector<int> covering = covering_bands(p, kTargetHz);
     check("band_covers_target", !covering.empty(),
@@ -400,10 +406,9 @@ void fll_timeout_case(const CaseFile& c, const LogicFactory& factory, Checks& ch
 // No band reaches the target, and the bands either side of it are interior,
 // so no-band's end-band rule cannot apply and the failed-band rule must stop
 // training.
-void gap_case(const CaseFile& c, const LogicFactory& factory, Checks& check, Report& report, bool& no_band_case) {
-    Params p     = read_params(c.file("params"));
-    double bound = c.number("within_us") * 1e-6;
-    double hold  = c.number("hold_us") * 1e-6;
+void gap_case(const CaseFile& c, const Params& p, const LogicFactory& factory, Checks& check, Report& report, bool& no_band_case) {
+    double bound = c.seconds("within_us");
+    double hold  = c.seconds("hold_us");
     no_band_case = true;
 
     std::vector<int> covering = covering_bands(p, kTargetHz);
@@ -444,13 +449,12 @@ void gap_case(const CaseFile& c, const LogicFactory& factory, Checks& check, Rep
 
 double ramp(double t, double start_s, double span_s) { return std::clamp((t - start_s) / span_s, 0.0, 1.0); }
 
-void drift_case(const CaseFile& c, const LogicFactory& factory, Checks& check, Report& report) {
-    Params              p       = read_params(c.file("params"));
+void drift_case(const CaseFile& c, const Params& p, const LogicFactory& factory, Checks& check, Report& report) {
     Params              q       = read_params(c.file("drift_params"));
     std::vector<double> supply  = c.numbers("supply_v");
-    double              span    = c.number("ramp_us") * 1e-6;
-    double              bound   = c.number("lock_within_us") * 1e-6;
-    double              rebound = c.number("relock_within_us") * 1e-6;
+    double              span    = c.seconds("ramp_us");
+    double              bound   = c.seconds("lock_within_us");
+    double              rebound = c.seconds("relock_within_us");
     if (supply.size() != 2)
         throw CaseError(c.path() + ": supply_v takes a start and an end");
 
@@ -469,10 +473,8 @@ void drift_case(const CaseFile& c, const LogicFactory& factory, Checks& check, R
                 " over " + us(span) + "; before, " + covering_note(p, supply[0] - p.vdd_v) + "; after, " +
                 covering_note(q, supply[1] - q.vdd_v));
 
-    if (!first_lock(run, bound, check)) {
-        invariants(run, check);
+    if (!start_locked(run, bound, check))
         return;
-    }
     int first_band = run.lane.outputs().band;
     start          = run.lane.now_s();
     run.lane.run_for(span + rebound + kLockHold);
@@ -523,21 +525,17 @@ void drift_case(const CaseFile& c, const LogicFactory& factory, Checks& check, R
 // The ring is set to run at the reference rate with vctrl held, so the
 // counts stay in tolerance while the data, offset by data_ppm, slips past
 // the clock. Only the window monitor can clear lock.
-void pinned_case(const CaseFile& c, const LogicFactory& factory, Checks& check, Report& report) {
-    Params p       = read_params(c.file("params"));
+void pinned_case(const CaseFile& c, const Params& p, const LogicFactory& factory, Checks& check, Report& report) {
     double pin_v   = c.number("pin_v");
     double ppm     = c.number("data_ppm");
-    double clear   = c.number("clear_within_us") * 1e-6;
-    double bound   = c.number("lock_within_us") * 1e-6;
-    double rebound = c.number("relock_within_us") * 1e-6;
+    double clear   = c.seconds("clear_within_us");
+    double rebound = c.seconds("relock_within_us");
 
     Stimulus s;
     s.data_ui_s = kUi / (1 + ppm * 1e-6);
     Run run(p, factory, s);
-    if (!first_lock(run, bound, check)) {
-        invariants(run, check);
+    if (!start_locked(run, c.seconds("lock_within_us"), check))
         return;
-    }
 
     Vco    vco(p);
     int    band  = run.lane.outputs().band;
@@ -600,17 +598,13 @@ bool enter_idle(Run& run, double bound_s, uint32_t control = reg::kEnable | reg:
     return run_until_output(run, [](const LogicOutputs& out) { return !out.en; }, bound_s);
 }
 
-void wake_in_refresh_case(const CaseFile& c, const LogicFactory& factory, Checks& check, Report& report) {
-    Params              p         = read_params(c.file("params"));
+void wake_in_refresh_case(const CaseFile& c, const Params& p, const LogicFactory& factory, Checks& check, Report& report) {
     std::vector<double> fractions = c.numbers("wake_fractions");
-    double              bound     = c.number("lock_within_us") * 1e-6;
-    double              rebound   = c.number("relock_within_us") * 1e-6;
+    double              rebound   = c.seconds("relock_within_us");
 
     Run run(p, factory, Stimulus());
-    if (!first_lock(run, bound, check)) {
-        invariants(run, check);
+    if (!start_locked(run, c.seconds("lock_within_us"), check))
         return;
-    }
 
     // one whole refresh gives its length
     LaneModel& lane    = run.lane;
@@ -656,14 +650,47 @@ void wake_in_refresh_case(const CaseFile& c, const LogicFactory& factory, Checks
     report.figure("bits", lane.bits());
 }
 
-void idle_in_training_case(const CaseFile& c, const LogicFactory& factory, Checks& check, Report& report) {
-    Params                   p       = read_params(c.file("params"));
-    std::vector<std::string> phases  = c.words("idle_during");
-    double                   idle    = c.number("idle_us") * 1e-6;
-    double                   bound   = c.number("lock_within_us") * 1e-6;
-    long                     bits    = 0;
+using Pick = std::function<bool(const LogicOutputs&)>;
 
-    using Pick = std::function<bool(const LogicOutputs&)>;
+// idle requested in the training step that pick finds, then a wake that must lock
+void idle_in_step(Run& run, const std::string& phase, const Pick& pick, double idle, double bound, Checks& check) {
+    LaneModel& lane = run.lane;
+    lane.reset(kResetHold);
+    if (phase == "search")
+        lane.run_for(2e-6);
+    bool reached = run_until_output(run, pick, 60e-6);
+    lane.run_for(1e-6);
+    if (!check("idle_in_" + phase, reached && pick(lane.outputs()) && !lane.outputs().lock,
+               reached ? "idle requested " + us(lane.now_s() - lane.release_s()) + " after reset release"
+                       : "the training never reached its " + phase + " step"))
+        return;
+
+    double request = lane.now_s();
+    bool   down    = enter_idle(run, 1e-6);
+    double entered = lane.now_s();
+    lane.run_for(idle);
+    const Monitor& m     = run.monitor;
+    bool           quiet = count_between(m.cp_en_rises, entered, lane.now_s()) == 0 &&
+                 count_between(m.en_rises, entered, lane.now_s()) == 0 && !lane.outputs().lock;
+    check("idle_entered_from_" + phase, down && quiet,
+          down ? "en fell " + us(entered - request) + " after the request, then " + us(idle) +
+                     " with en, cp_en and lock low"
+               : "en still high 1 us after the idle request");
+
+    lane.apb_write(reg::kCtrl, reg::kEnable);
+    relock(run, "lock_after_wake_from_" + phase, lane.now_s(), bound, check);
+    Status status = read_status(lane);
+    check("no_band_clear_after_" + phase, !status.no_band, describe(status));
+    check("valid_words_after_" + phase, m.words.words >= kMinWords && m.words.wrong == 0, m.words_detail());
+    invariants(run, check);
+}
+
+void idle_in_training_case(const CaseFile& c, const Params& p, const LogicFactory& factory, Checks& check, Report& report) {
+    std::vector<std::string> phases = c.words("idle_during");
+    double                   idle   = c.seconds("idle_us");
+    double                   bound  = c.seconds("lock_within_us");
+    long                     bits   = 0;
+
     const std::map<std::string, Pick> picks = {
         {"search", [](const LogicOutputs& o) { return o.en && o.park; }},
         {"fll", [](const LogicOutputs& o) { return o.en && o.sel; }},
@@ -673,51 +700,17 @@ void idle_in_training_case(const CaseFile& c, const LogicFactory& factory, Check
         auto pick = picks.find(phase);
         if (pick == picks.end())
             throw CaseError(c.path() + ": idle_during: no training step " + phase);
-
-        Run        run(p, factory, Stimulus());
-        LaneModel& lane = run.lane;
-        lane.reset(kResetHold);
-        if (phase == "search")
-            lane.run_for(2e-6);
-        bool reached = run_until_output(run, pick->second, 60e-6);
-        lane.run_for(1e-6);
-        if (!check("idle_in_" + phase, reached && pick->second(lane.outputs()) && !lane.outputs().lock,
-                   reached ? "idle requested " + us(lane.now_s() - lane.release_s()) + " after reset release"
-                           : "the training never reached its " + phase + " step")) {
-            bits += lane.bits();
-            continue;
-        }
-
-        double request = lane.now_s();
-        bool   down    = enter_idle(run, 1e-6);
-        double entered = lane.now_s();
-        lane.run_for(idle);
-        const Monitor& m     = run.monitor;
-        bool           quiet = count_between(m.cp_en_rises, entered, lane.now_s()) == 0 &&
-                     count_between(m.en_rises, entered, lane.now_s()) == 0 && !lane.outputs().lock;
-        check("idle_entered_from_" + phase, down && quiet,
-              down ? "en fell " + us(entered - request) + " after the request, then " + us(idle) +
-                         " with en, cp_en and lock low"
-                   : "en still high 1 us after the idle request");
-
-        lane.apb_write(reg::kCtrl, reg::kEnable);
-        relock(run, "lock_after_wake_from_" + phase, lane.now_s(), bound, check);
-        Status status = read_status(lane);
-        check("no_band_clear_after_" + phase, !status.no_band, describe(status));
-        const Monitor& after = run.monitor;
-        check("valid_words_after_" + phase, after.words.words >= kMinWords && after.words.wrong == 0,
-              after.words_detail());
-        invariants(run, check);
-        bits += lane.bits();
+        Run run(p, factory, Stimulus());
+        idle_in_step(run, phase, pick->second, idle, bound, check);
+        bits += run.lane.bits();
     }
     report.figure("bits", bits);
 }
 
-void half_while_enabled_case(const CaseFile& c, const LogicFactory& factory, Checks& check, Report& report) {
-    Params p       = read_params(c.file("params"));
-    double idle    = c.number("idle_us") * 1e-6;
-    double bound   = c.number("lock_within_us") * 1e-6;
-    double rebound = c.number("relock_within_us") * 1e-6;
+void half_while_enabled_case(const CaseFile& c, const Params& p, const LogicFactory& factory, Checks& check, Report& report) {
+    double idle    = c.seconds("idle_us");
+    double bound   = c.seconds("lock_within_us");
+    double rebound = c.seconds("relock_within_us");
     constexpr uint32_t kHalf = 1u << 1;
 
     Run        run(p, factory, Stimulus());
@@ -751,18 +744,14 @@ void half_while_enabled_case(const CaseFile& c, const LogicFactory& factory, Che
     report.figure("bits", lane.bits());
 }
 
-void idle_entry_case(const CaseFile& c, const LogicFactory& factory, Checks& check, Report& report) {
-    Params p       = read_params(c.file("params"));
-    double idle    = c.number("idle_us") * 1e-6;
-    double bound   = c.number("lock_within_us") * 1e-6;
-    double rebound = c.number("relock_within_us") * 1e-6;
+void idle_entry_case(const CaseFile& c, const Params& p, const LogicFactory& factory, Checks& check, Report& report) {
+    double idle    = c.seconds("idle_us");
+    double rebound = c.seconds("relock_within_us");
 
     Run        run(p, factory, Stimulus());
     LaneModel& lane = run.lane;
-    if (!first_lock(run, bound, check)) {
-        invariants(run, check);
+    if (!start_locked(run, c.seconds("lock_within_us"), check))
         return;
-    }
     int    band    = lane.outputs().band;
     double request = lane.now_s();
     bool   down    = enter_idle(run, 2e-6);
@@ -801,53 +790,53 @@ void idle_entry_case(const CaseFile& c, const LogicFactory& factory, Checks& che
 // Idle entered during the first lock check, with data too far off to lock.
 // Only a lane that was locked at idle entry may be refreshed or skip
 // training at its wake, so lock must stay low whenever the wake comes.
-void idle_in_lock_check_case(const CaseFile& c, const LogicFactory& factory, Checks& check, Report& report) {
-    Params              p     = read_params(c.file("params"));
+void idle_in_first_check(Run& run, double ppm, double wake_us, double watch, Checks& check) {
+    std::string name     = format("after_%.0fus", wake_us);
+    LaneModel&  lane     = run.lane;
+    auto        in_check = [](const LogicOutputs& o) { return o.en && o.cp_en && !o.sel && !o.lock; };
+    lane.reset(kResetHold);
+
+    // the handover lasts 1 us, so 2 us later the lock check is counting
+    bool reached = run_until_output(run, in_check, 60e-6);
+    if (reached)
+        lane.run_for(2e-6);
+    if (!check("idle_in_first_check_" + name, reached && in_check(lane.outputs()),
+               reached ? "idle requested " + us(lane.now_s() - lane.release_s()) + " after reset release" +
+                             format(", data %+.0f ppm", ppm)
+                       : "the training never reached its lock check"))
+        return;
+
+    bool   down    = enter_idle(run, 1e-6);
+    double entered = lane.now_s();
+    lane.run_for(wake_us * 1e-6);
+    const Monitor& m         = run.monitor;
+    long           refreshes = count_between(m.en_rises, entered, lane.now_s());
+    check("no_refresh_" + name, down && refreshes == 0 && !lane.outputs().en,
+          std::to_string(refreshes) + " refreshes in " + us(lane.now_s() - entered) + " of idle");
+
+    lane.apb_write(reg::kCtrl, reg::kEnable);
+    double woke = lane.now_s();
+    lane.run_for(watch);
+    long   rises  = count_between(m.lock_rises, woke, lane.now_s());
+    Status status = read_status(lane);
+    check("lock_stays_low_" + name, rises == 0 && m.valid_highs == 0 && !status.lock,
+          std::to_string(rises) + " lock rises and " + std::to_string(m.valid_highs) + " rx_valid rises in the " +
+              us(watch) + " after the wake; " + describe(status));
+    invariants(run, check);
+}
+
+void idle_in_lock_check_case(const CaseFile& c, const Params& p, const LogicFactory& factory, Checks& check, Report& report) {
     double              ppm   = c.number("data_ppm");
     std::vector<double> wakes = c.numbers("wake_after_us");
-    double              watch = c.number("watch_us") * 1e-6;
+    double              watch = c.seconds("watch_us");
     long                bits  = 0;
 
     Stimulus s;
     s.data_ui_s = kUi / (1 + ppm * 1e-6);
-    auto in_check = [](const LogicOutputs& o) { return o.en && o.cp_en && !o.sel && !o.lock; };
-
     for (double wake_us : wakes) {
-        std::string name = format("after_%.0fus", wake_us);
-        Run         run(p, factory, s);
-        LaneModel&  lane = run.lane;
-        lane.reset(kResetHold);
-
-        // the handover lasts 1 us, so 2 us later the lock check is counting
-        bool reached = run_until_output(run, in_check, 60e-6);
-        if (reached)
-            lane.run_for(2e-6);
-        if (!check("idle_in_first_check_" + name, reached && in_check(lane.outputs()),
-                   reached ? "idle requested " + us(lane.now_s() - lane.release_s()) + " after reset release" +
-                                 format(", data %+.0f ppm", ppm)
-                           : "the training never reached its lock check")) {
-            bits += lane.bits();
-            continue;
-        }
-
-        bool   down    = enter_idle(run, 1e-6);
-        double entered = lane.now_s();
-        lane.run_for(wake_us * 1e-6);
-        const Monitor& m        = run.monitor;
-        long           refreshes = count_between(m.en_rises, entered, lane.now_s());
-        check("no_refresh_" + name, down && refreshes == 0 && !lane.outputs().en,
-              std::to_string(refreshes) + " refreshes in " + us(lane.now_s() - entered) + " of idle");
-
-        lane.apb_write(reg::kCtrl, reg::kEnable);
-        double woke = lane.now_s();
-        lane.run_for(watch);
-        long   rises  = count_between(m.lock_rises, woke, lane.now_s());
-        Status status = read_status(lane);
-        check("lock_stays_low_" + name, rises == 0 && m.valid_highs == 0 && !status.lock,
-              std::to_string(rises) + " lock rises and " + std::to_string(m.valid_highs) + " rx_valid rises in the " +
-                  us(watch) + " after the wake; " + describe(status));
-        invariants(run, check);
-        bits += lane.bits();
+        Run run(p, factory, s);
+        idle_in_first_check(run, ppm, wake_us, watch, check);
+        bits += run.lane.bits();
     }
     report.figure("bits", bits);
 }
@@ -856,18 +845,14 @@ void idle_in_lock_check_case(const CaseFile& c, const LogicFactory& factory, Che
 // Reference stopped while locked
 // ------------------------------------------------------------------------------
 
-void ref_stop_case(const CaseFile& c, const LogicFactory& factory, Checks& check, Report& report) {
-    Params p       = read_params(c.file("params"));
-    double stop    = c.number("stop_us") * 1e-6;
+void ref_stop_case(const CaseFile& c, const Params& p, const LogicFactory& factory, Checks& check, Report& report) {
+    double stop    = c.seconds("stop_us");
     double cycles  = c.number("valid_within_cycles");
-    double bound   = c.number("lock_within_us") * 1e-6;
-    double rebound = c.number("relock_within_us") * 1e-6;
+    double rebound = c.seconds("relock_within_us");
 
     Run run(p, factory, Stimulus());
-    if (!first_lock(run, bound, check)) {
-        invariants(run, check);
+    if (!start_locked(run, c.seconds("lock_within_us"), check))
         return;
-    }
     LaneModel&     lane  = run.lane;
     LogicProbe&    probe = *run.probe;
     const Monitor& m     = run.monitor;
@@ -911,19 +896,15 @@ void ref_stop_case(const CaseFile& c, const LogicFactory& factory, Checks& check
 // vctrl is held to a sinusoid about the middle of one of vwin's hysteresis
 // bands, while the ring runs at exactly the data rate, so only the window
 // monitor sees the ripple. Lock must hold through it.
-void window_ripple_case(const CaseFile& c, const LogicFactory& factory, Checks& check, Report& report) {
-    Params              p         = read_params(c.file("params"));
+void window_ripple_case(const CaseFile& c, const Params& p, const LogicFactory& factory, Checks& check, Report& report) {
     std::vector<double> swings    = c.numbers("ripple_mv_pp");
     double              ripple_hz = c.number("ripple_mhz") * 1e6;
-    double              hold      = c.number("hold_us") * 1e-6;
-    double              bound     = c.number("lock_within_us") * 1e-6;
+    double              hold      = c.seconds("hold_us");
     constexpr double    kStep     = 1e-9;
 
     Run run(p, factory, Stimulus());
-    if (!first_lock(run, bound, check)) {
-        invariants(run, check);
+    if (!start_locked(run, c.seconds("lock_within_us"), check))
         return;
-    }
     LaneModel&     lane     = run.lane;
     const Monitor& m        = run.monitor;
     double         locked_v = lane.vctrl_v();
@@ -975,7 +956,7 @@ void window_ripple_case(const CaseFile& c, const LogicFactory& factory, Checks& 
 // Scenario table
 // ------------------------------------------------------------------------------
 
-using Runner = std::function<void(const CaseFile&, const LogicFactory&, Checks&, Report&, bool&)>;
+using Runner = std::function<void(const CaseFile&, const Params&, const LogicFactory&, Checks&, Report&, bool&)>;
 
 struct Scenario {
     std::set<std::string> keys;
@@ -984,8 +965,8 @@ struct Scenario {
 
 template <typename F>
 Runner plain(F f) {
-    return [f](const CaseFile& c, const LogicFactory& factory, Checks& check, Report& report, bool&) {
-        f(c, factory, check, report);
+    return [f](const CaseFile& c, const Params& p, const LogicFactory& factory, Checks& check, Report& report, bool&) {
+        f(c, p, factory, check, report);
     };
 }
 
@@ -1085,18 +1066,10 @@ CaseFile CaseFile::parse(std::istream& text, const std::string& path) {
     c.path_         = path;
     size_t slash    = path.find_last_of('/');
     c.folder_       = slash == std::string::npos ? "" : path.substr(0, slash + 1);
-    std::string raw;
-    int         number = 0;
-    while (std::getline(text, raw)) {
-        ++number;
-        std::istringstream split(raw.substr(0, raw.find('#')));
-        std::string        key;
-        if (!(split >> key))
-            continue;
-        std::vector<std::string> values;
-        for (std::string word; split >> word;)
-            values.push_back(word);
-        std::string where = path + ":" + std::to_string(number) + ": " + key;
+    for (const Record& record : split_records(text)) {
+        const std::string&       key = record.words[0];
+        std::vector<std::string> values(record.words.begin() + 1, record.words.end());
+        std::string              where = path + ":" + std::to_string(record.line) + ": " + key;
         if (values.empty())
             throw CaseError(where + ": no value");
         if (!c.records_.emplace(key, values).second)
@@ -1161,6 +1134,8 @@ double CaseFile::number(const std::string& key) const {
     return v[0];
 }
 
+double CaseFile::seconds(const std::string& key) const { return number(key) * 1e-6; }
+
 // ------------------------------------------------------------------------------
 // Running a case
 // ------------------------------------------------------------------------------
@@ -1171,7 +1146,7 @@ int run_case(const CaseFile& c, const LogicFactory& factory, Report& report) {
     Stimulus s;
     Params   p = read_params(c.file("params"));
     report.note("case " + c.name() + ", scenario " + c.scenario() + ", model with " + assumptions(p, s));
-    scenarios().at(c.scenario()).run(c, factory, check, report, no_band_case);
+    scenarios().at(c.scenario()).run(c, p, factory, check, report, no_band_case);
     if (check.count() == 0)
         throw CaseError(c.path() + ": the case made no check");
     report.figure("checks", check.count());

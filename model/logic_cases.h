@@ -30,6 +30,7 @@ public:
     std::string         word(const std::string& key) const;
     std::string         file(const std::string& key) const;
     double              number(const std::string& key) const;
+    double              seconds(const std::string& key) const;   // given in microseconds
     std::vector<double> numbers(const std::string& key) const;
     std::vector<std::string> words(const std::string& key) const;
 

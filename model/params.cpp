@@ -137,6 +137,22 @@ void check_scalars(const Params& p, const std::string& name) {
 // Reader
 // ------------------------------------------------------------------------------
 
+std::vector<Record> split_records(std::istream& text) {
+    std::vector<Record> records;
+    std::string         raw;
+    int                 number = 0;
+    while (std::getline(text, raw)) {
+        ++number;
+        std::istringstream       split(raw.substr(0, raw.find('#')));
+        std::vector<std::string> words;
+        for (std::string word; split >> word;)
+            words.push_back(word);
+        if (!words.empty())
+            records.push_back({number, std::move(words)});
+    }
+    return records;
+}
+
 Params parse_params(std::istream& text, const std::string& name) {
     Params                p;
     std::set<std::string> found;
@@ -180,18 +196,8 @@ Params parse_params(std::istream& text, const std::string& name) {
         {"pd_charge", [&](const Line& l) { l.expect(2); p.pd_charge.push_back({l.number(0), l.number(1)}); }},
     };
 
-    std::string raw;
-    int         number = 0;
-    while (std::getline(text, raw)) {
-        ++number;
-        std::string        body = raw.substr(0, raw.find('#'));
-        std::istringstream split(body);
-        std::vector<std::string> words;
-        for (std::string w; split >> w;)
-            words.push_back(w);
-        if (words.empty())
-            continue;
-        Line line(name, number, words);
+    for (const Record& record : split_records(text)) {
+        Line line(name, record.line, record.words);
         if (auto it = once.find(line.key()); it != once.end()) {
             if (!found.insert(line.key()).second)
                 line.fail("given twice");

@@ -64,5 +64,14 @@ constexpr double kParkV    = 0.85;
 // every band is measured at these, the ends and middle of vwin's window
 constexpr double kSweepV[] = {0.6, kParkV, 1.1};
 
+// A record file holds one record a line, in words split at white space, and
+// '#' starts a comment. Parameter, case and pattern files share the form.
+struct Record {
+    int                      line;
+    std::vector<std::string> words;
+};
+
+std::vector<Record> split_records(std::istream& text);
+
 Params parse_params(std::istream& text, const std::string& name);
 Params read_params(const std::string& path);

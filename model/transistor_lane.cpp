@@ -6,7 +6,6 @@
 #include <cmath>
 #include <cstdio>
 #include <fstream>
-#include <sstream>
 #include <stdexcept>
 #include <vector>
 
@@ -24,25 +23,19 @@ Pattern read_pattern(const std::string& path) {
     std::ifstream file(path);
     if (!file)
         throw std::runtime_error(path + ": cannot be opened");
-    Pattern     pattern;
-    std::string raw;
-    int         number = 0;
-    while (std::getline(file, raw)) {
-        ++number;
-        std::istringstream words(raw.substr(0, raw.find('#')));
-        std::string        key;
-        if (!(words >> key))
-            continue;
+    Pattern pattern;
+    for (const Record& record : split_records(file)) {
+        const std::vector<std::string>& words = record.words;
+        const std::string&              key   = words[0];
         auto fail = [&](const std::string& what) {
-            throw std::runtime_error(path + ":" + std::to_string(number) + ": " + what);
+            throw std::runtime_error(path + ":" + std::to_string(record.line) + ": " + what);
         };
         if (key == "start_phase_ui") {
             // data phase at the pattern's start, from the detector's zero
-            std::string value, extra;
-            if (pattern.has_phase || !(words >> value) || (words >> extra))
+            if (pattern.has_phase || words.size() != 2)
                 fail("start_phase_ui takes one value, once");
             char*  end   = nullptr;
-            double phase = std::strtod(value.c_str(), &end);
+            double phase = std::strtod(words[1].c_str(), &end);
             if (*end != '\0' || !std::isfinite(phase) || std::fabs(phase) >= 0.5)
                 fail("start_phase_ui must be a number inside +-0.5");
             pattern.start_phase_ui = phase;
@@ -50,8 +43,8 @@ Pattern read_pattern(const std::string& path) {
         } else if (key == "victim" || key == "aggressor") {
             // bits oldest first, in as many lines as needed, with spaces ignored
             auto& bits = key == "victim" ? pattern.victim : pattern.aggressor;
-            for (std::string group; words >> group;)
-                for (char c : group) {
+            for (size_t i = 1; i < words.size(); ++i)
+                for (char c : words[i]) {
                     if (c != '0' && c != '1')
                         fail(std::string("'") + c + "' is not a bit");
                     bits.push_back(c - '0');
