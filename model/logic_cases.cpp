@@ -970,6 +970,7 @@ Runner plain(F f) {
     };
 }
 
+// each scenario's keys beside case, scenario and params
 const std::map<std::string, Scenario>& scenarios() {
     static const std::map<std::string, Scenario> table = {
         {"train", {{"expect", "within_us"}, train_case}},

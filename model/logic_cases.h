@@ -1,5 +1,5 @@
 // ==============================================================================
-// cases.h  -  logic bench cases closed around the model
+// logic_cases.h  -  logic bench cases closed around the model
 // ==============================================================================
 #pragma once
 
@@ -16,8 +16,10 @@ struct CaseError : std::runtime_error {
     using std::runtime_error::runtime_error;
 };
 
-// A case file: one record a line, '#' starts a comment, file names relative
-// to the case file's folder.
+// A case file is a record file in which every case gives the keys case,
+// scenario and params, and the scenario names the other keys it needs. File
+// names are taken beside the case file, times in microseconds and voltages
+// in volts.
 class CaseFile {
 public:
     static CaseFile read(const std::string& path);

@@ -119,14 +119,14 @@ protected:
     double draw_offset_s(long k, double nominal) override;
 
 private:
-    Prbs    prbs_;
-    Rng     jitter_;
-    double  rj_s_rms_;
-    double  sj_amplitude_ui_pp_ = 0;
-    double  sj_freq_hz_         = 0;
-    double  sj_start_s_         = 0;
+    Prbs       prbs_;
+    Rng        jitter_;
+    double     rj_s_rms_;
+    double     sj_amplitude_ui_pp_ = 0;
+    double     sj_freq_hz_         = 0;
+    double     sj_start_s_         = 0;
     BitPattern pattern_;
-    double  shift_s_            = 0;
+    double     shift_s_            = 0;
 };
 
 class AggressorStream : public BitStream {
@@ -139,6 +139,6 @@ protected:
     double draw_offset_s(long, double) override { return 0; }
 
 private:
-    Prbs    prbs_;
+    Prbs       prbs_;
     BitPattern pattern_;
 };

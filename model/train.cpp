@@ -238,9 +238,11 @@ void tracking(const Params& p, const LogicFactory& factory, Report& report, Tall
     for (int sign : {+1, -1}) {
         std::string name = sign > 0 ? "plus300ppm" : "minus300ppm";
         s.data_ui_s      = kUi / (1 + sign * kPpm);
-        s.victim_prbs = 31;
+        s.victim_prbs    = 31;
         Session    session(p, factory, s);
         LaneModel& lane = *session.lane;
+
+        // errors count from the first lock rise, so no held lock is awaited
         lane.reset(kResetHold);
         lane.apb_write(reg::kCtrl, reg::kEnable | reg::kPrbs31);
         if (!lane.run_until([&] { return locked(lane); }, kLockTimeout))

@@ -74,11 +74,11 @@ void filter_step_response() {
 
 void vco_interpolation(const Params& p) {
     Vco vco(p);
-    near(vco.freq_hz(8, 0.85), 640.5e6, 1, "band 8 at its park point");
+    near(vco.freq_hz(8, kParkV), 640.5e6, 1, "band 8 at its park point");
     near(vco.freq_hz(8, 0.725), (611.7e6 + 640.5e6) / 2, 1, "band 8 midway between 0.6 and 0.85 V");
     near(vco.freq_hz(8, 1.3), 680.0e6, 1, "band 8 held past 1.2 V");
     near(vco.freq_hz(8, 0.4), 599.2e6, 1, "band 8 held below 0.5 V");
-    near(vco.freq_hz(5, 0.85), 525.1e6, 1, "band 5 at its park point");
+    near(vco.freq_hz(5, kParkV), 525.1e6, 1, "band 5 at its park point");
     near(vco.freq_hz(5, 0.975), (525.1e6 + 548.7e6) / 2, 1, "band 5 midway along its own curve");
     near(vco.freq_hz(12, 0.6), 796.0e6, 1, "band 12 at its own 0.6 V point");
     near(vco.freq_hz(8, 0.85, 0.1), 640.5e6 * 1.01017, 1, "pushing for +100 mV");
