@@ -1,5 +1,5 @@
 // ==============================================================================
-// cases.h  -  logic bench cases closed around the model
+// logic_cases.h  -  logic bench cases closed around the model
 // ==============================================================================
 #pragma once
 
@@ -10,14 +10,16 @@
 #include <string>
 #include <vector>
 
-#include "scenarios.h"
+#include "bench.h"
 
 struct CaseError : std::runtime_error {
     using std::runtime_error::runtime_error;
 };
 
-// A case file: one record a line, '#' starts a comment, file names relative
-// to the case file's folder.
+// A case file is a record file in which every case gives the keys case,
+// scenario and params, and the scenario names the other keys it needs. File
+// names are taken beside the case file, times in microseconds and voltages
+// in volts.
 class CaseFile {
 public:
     static CaseFile read(const std::string& path);
@@ -30,6 +32,7 @@ public:
     std::string         word(const std::string& key) const;
     std::string         file(const std::string& key) const;
     double              number(const std::string& key) const;
+    double              seconds(const std::string& key) const;   // given in microseconds
     std::vector<double> numbers(const std::string& key) const;
     std::vector<std::string> words(const std::string& key) const;
 
