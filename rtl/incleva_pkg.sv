@@ -69,6 +69,42 @@ package incleva_pkg;
   localparam int unsigned LockFailLimit = 3;
   localparam int unsigned FllFailLimit  = 3;   // failed FLLs since reset or lost lock
 
+  // ----------------------------------------------------------------------------
+  // Register map
+  // ----------------------------------------------------------------------------
+
+  // tools/registers.py reads this section into model/registers.h. Fields are
+  // bit indices, and a field wider than one bit has a NameWidth beside it.
+
+  localparam int unsigned AddrWidth = 6;
+
+  localparam logic [AddrWidth-1:0] AddrCtrl       = 6'h00;
+  localparam logic [AddrWidth-1:0] AddrStatus     = 6'h04;
+  localparam logic [AddrWidth-1:0] AddrBand       = 6'h08;
+  localparam logic [AddrWidth-1:0] AddrFreqError  = 6'h0C;
+  localparam logic [AddrWidth-1:0] AddrPrbsErrors = 6'h10;
+  localparam logic [AddrWidth-1:0] AddrLockTime   = 6'h14;
+
+  // CTRL fields
+  localparam int unsigned CtrlEnable         = 0;
+  localparam int unsigned CtrlHalf           = 1;
+  localparam int unsigned CtrlIdle           = 2;
+  localparam int unsigned CtrlPrbs31         = 3;
+  localparam int unsigned CtrlRestart        = 4;
+  localparam int unsigned CtrlBandOverride   = 5;
+  localparam int unsigned CtrlBandValue      = 8;
+  localparam int unsigned CtrlBandValueWidth = 4;
+
+  // STATUS bits, of which NoBand, FllTimeout, LostLock, CalFail and RefLost are sticky
+  localparam int unsigned StatusLock       = 0;
+  localparam int unsigned StatusCalDone    = 1;
+  localparam int unsigned StatusNoBand     = 2;
+  localparam int unsigned StatusFllTimeout = 3;
+  localparam int unsigned StatusLostLock   = 4;
+  localparam int unsigned StatusPrbsSync   = 5;
+  localparam int unsigned StatusCalFail    = 6;
+  localparam int unsigned StatusRefLost    = 7;
+
   /* verilator lint_on UNUSEDPARAM */
 
   // ----------------------------------------------------------------------------

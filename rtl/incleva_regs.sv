@@ -10,7 +10,7 @@ module incleva_regs
   input  logic                       psel_i,
   input  logic                       penable_i,
   input  logic                       pwrite_i,
-  input  logic [5:0]                 paddr_i,
+  input  logic [AddrWidth-1:0]       paddr_i,
   input  logic [31:0]                pwdata_i,
   output logic [31:0]                prdata_o,
   output logic                       pready_o,
@@ -38,13 +38,6 @@ module incleva_regs
   input  logic [23:0]                lock_time_i
 );
 
-  localparam logic [5:0] AddrCtrl       = 6'h00;
-  localparam logic [5:0] AddrStatus     = 6'h04;
-  localparam logic [5:0] AddrBand       = 6'h08;
-  localparam logic [5:0] AddrFreqError  = 6'h0C;
-  localparam logic [5:0] AddrPrbsErrors = 6'h10;
-  localparam logic [5:0] AddrLockTime   = 6'h14;
-
   logic access;
   logic write;
   logic mapped;
@@ -66,13 +59,13 @@ module incleva_regs
   // Control
   // ----------------------------------------------------------------------------
 
-  logic       enable_q;
-  logic       half_q;
-  logic       idle_q;
-  logic       prbs_sel_q;
-  logic       restart_q;
-  logic       band_override_q;
-  logic [3:0] band_value_q;
+  logic                          enable_q;
+  logic                          half_q;
+  logic                          idle_q;
+  logic                          prbs_sel_q;
+  logic                          restart_q;
+  logic                          band_override_q;
+  logic [CtrlBandValueWidth-1:0] band_value_q;
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
@@ -86,13 +79,13 @@ module incleva_regs
     end else begin
       restart_q <= 1'b0;
       if (write && (paddr_i == AddrCtrl)) begin
-        enable_q        <= pwdata_i[0];
-        half_q          <= pwdata_i[1];
-        idle_q          <= pwdata_i[2];
-        prbs_sel_q      <= pwdata_i[3];
-        restart_q       <= pwdata_i[4];
-        band_override_q <= pwdata_i[5];
-        band_value_q    <= pwdata_i[11:8];
+        enable_q        <= pwdata_i[CtrlEnable];
+        half_q          <= pwdata_i[CtrlHalf];
+        idle_q          <= pwdata_i[CtrlIdle];
+        prbs_sel_q      <= pwdata_i[CtrlPrbs31];
+        restart_q       <= pwdata_i[CtrlRestart];
+        band_override_q <= pwdata_i[CtrlBandOverride];
+        band_value_q    <= pwdata_i[CtrlBandValue +: CtrlBandValueWidth];
       end
     end
   end
@@ -126,11 +119,11 @@ module incleva_regs
       cal_fail_q    <= 1'b0;
       ref_lost_q    <= 1'b0;
     end else begin
-      no_band_q     <= no_band_set_i     || (no_band_q     && !(status_write && pwdata_i[2]));
-      fll_timeout_q <= fll_timeout_set_i || (fll_timeout_q && !(status_write && pwdata_i[3]));
-      lost_lock_q   <= lost_lock_set_i   || (lost_lock_q   && !(status_write && pwdata_i[4]));
-      cal_fail_q    <= cal_fail_set_i    || (cal_fail_q    && !(status_write && pwdata_i[6]));
-      ref_lost_q    <= ref_lost_set_i    || (ref_lost_q    && !(status_write && pwdata_i[7]));
+      no_band_q     <= no_band_set_i     || (no_band_q     && !(status_write && pwdata_i[StatusNoBand]));
+      fll_timeout_q <= fll_timeout_set_i || (fll_timeout_q && !(status_write && pwdata_i[StatusFllTimeout]));
+      lost_lock_q   <= lost_lock_set_i   || (lost_lock_q   && !(status_write && pwdata_i[StatusLostLock]));
+      cal_fail_q    <= cal_fail_set_i    || (cal_fail_q    && !(status_write && pwdata_i[StatusCalFail]));
+      ref_lost_q    <= ref_lost_set_i    || (ref_lost_q    && !(status_write && pwdata_i[StatusRefLost]));
     end
   end
 
@@ -176,14 +169,36 @@ module incleva_regs
   // Read data
   // ----------------------------------------------------------------------------
 
+  // The words are declared inside the block because as module signals they
+  // changed the gates that ABC picks, though not the logic.
   always_comb begin
+    logic [31:0] ctrl_word;
+    logic [31:0] status_word;
+
+    // restart is a one-cycle pulse and reads back as 0
+    ctrl_word                                      = 32'd0;
+    ctrl_word[CtrlEnable]                          = enable_q;
+    ctrl_word[CtrlHalf]                            = half_q;
+    ctrl_word[CtrlIdle]                            = idle_q;
+    ctrl_word[CtrlPrbs31]                          = prbs_sel_q;
+    ctrl_word[CtrlBandOverride]                    = band_override_q;
+    ctrl_word[CtrlBandValue +: CtrlBandValueWidth] = band_value_q;
+
+    status_word                   = 32'd0;
+    status_word[StatusLock]       = lock_i;
+    status_word[StatusCalDone]    = cal_done_i;
+    status_word[StatusNoBand]     = no_band_q;
+    status_word[StatusFllTimeout] = fll_timeout_q;
+    status_word[StatusLostLock]   = lost_lock_q;
+    status_word[StatusPrbsSync]   = prbs_sync_i;
+    status_word[StatusCalFail]    = cal_fail_q;
+    status_word[StatusRefLost]    = ref_lost_q;
+
     prdata_o = 32'd0;
     if (psel_i) begin
       case (paddr_i)
-        AddrCtrl:       prdata_o = {20'd0, band_value_q, 2'b00, band_override_q, 1'b0,
-                                    prbs_sel_q, idle_q, half_q, enable_q};
-        AddrStatus:     prdata_o = {24'd0, ref_lost_q, cal_fail_q, prbs_sync_i, lost_lock_q,
-                                    fll_timeout_q, no_band_q, cal_done_i, lock_i};
+        AddrCtrl:       prdata_o = ctrl_word;
+        AddrStatus:     prdata_o = status_word;
         AddrBand:       prdata_o = {28'd0, band_i};
         AddrFreqError:  prdata_o = 32'(freq_error_q);
         AddrPrbsErrors: prdata_o = prbs_errors_q;
@@ -194,6 +209,6 @@ module incleva_regs
   end
 
   logic unused_pwdata;
-  assign unused_pwdata = ^{pwdata_i[31:12], pwdata_i[7:6]};
+  assign unused_pwdata = ^pwdata_i[31:CtrlBandValue+CtrlBandValueWidth];
 
 endmodule
