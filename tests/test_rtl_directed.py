@@ -9,7 +9,8 @@ import pytest
 
 from incleva import logic
 
-BENCH = logic.ROOT / "tests" / "rtl" / "train_tb.sv"
+BENCHES = logic.ROOT / "tests" / "rtl"
+CHECKS = BENCHES / "check_pkg.sv"
 
 # Each case brings up the logic on the testbench's behavioural ring and reports
 # its checks. A case that fails stays listed here, marked as a miss.
@@ -39,9 +40,6 @@ CASES = [
     "gap",
 ]
 
-
-FLL_BENCH = logic.ROOT / "tests" / "rtl" / "fll_tb.sv"
-
 # The FLL alone against set counts: its gain after a burst, and its time-out
 # during the last 512-cycle count.
 FLL_CASES = [
@@ -56,16 +54,25 @@ def checks_of(text):
     return re.findall(r"^check (\S+) = (PASS|FAIL)", text, re.MULTILINE)
 
 
+# each testbench is compiled once, on first use
 @pytest.fixture(scope="module")
 def image(tmp_path_factory):
-    path = tmp_path_factory.mktemp("train") / "train.vvp"
-    logic.compile_icarus(logic.rtl_sources() + [BENCH], path)
-    return path
+    folder = tmp_path_factory.mktemp("benches")
+    images = {}
+
+    def compiled(bench):
+        if bench not in images:
+            path = folder / f"{bench}.vvp"
+            logic.compile_icarus(logic.rtl_sources() + [CHECKS, BENCHES / f"{bench}_tb.sv"], path)
+            images[bench] = path
+        return images[bench]
+
+    return compiled
 
 
 @pytest.mark.parametrize("name", CASES)
 def test_case(image, name):
-    text = logic.run_vvp(image, f"+case={name}")
+    text = logic.run_vvp(image("train"), f"+case={name}")
     results = checks_of(text)
     failed = [check for check, verdict in results if verdict == "FAIL"]
     assert results, text
@@ -73,35 +80,22 @@ def test_case(image, name):
     assert re.search(r"^failures = 0$", text, re.MULTILINE), text
 
 
-@pytest.fixture(scope="module")
-def fll_image(tmp_path_factory):
-    path = tmp_path_factory.mktemp("fll") / "fll.vvp"
-    logic.compile_icarus(logic.rtl_sources() + [FLL_BENCH], path)
-    return path
-
-
 @pytest.mark.parametrize("name", FLL_CASES)
-def test_fll_case(fll_image, name):
-    text = logic.run_vvp(fll_image, f"+case={name}")
+def test_fll_case(image, name):
+    text = logic.run_vvp(image("fll"), f"+case={name}")
     results = checks_of(text)
     assert len(results) == 4, text
     assert all(verdict == "PASS" for _, verdict in results), text
 
 
-def test_fll_unknown_case_fails(fll_image):
+@pytest.mark.parametrize("bench", ["train", "fll"])
+def test_unknown_case_fails(image, bench):
     with pytest.raises(RuntimeError):
-        logic.run_vvp(fll_image, "+case=absent")
+        logic.run_vvp(image(bench), "+case=absent")
 
 
-def test_unknown_case_fails(image):
-    with pytest.raises(RuntimeError):
-        logic.run_vvp(image, "+case=absent")
-
-
-def test_meter_counts_fbclk_up_to_365_mhz(tmp_path):
-    image = tmp_path / "meter.vvp"
-    logic.compile_icarus(logic.rtl_sources() + [logic.ROOT / "tests" / "rtl" / "meter_tb.sv"], image)
-    text = logic.run_vvp(image)
+def test_meter_counts_fbclk_up_to_365_mhz(image):
+    text = logic.run_vvp(image("meter"))
     results = checks_of(text)
     assert len(results) == 7, text
     assert all(verdict == "PASS" for _, verdict in results), text
@@ -117,6 +111,6 @@ def test_band_search_slip_is_caught_by_the_train_case(tmp_path):
     assert result.returncode == 0, result.stdout + result.stderr
     sources = [tmp_path / "rtl" / path.name for path in logic.rtl_sources()]
     image = tmp_path / "train.vvp"
-    logic.compile_icarus(sources + [BENCH], image)
+    logic.compile_icarus(sources + [CHECKS, BENCHES / "train_tb.sv"], image)
     with pytest.raises(RuntimeError, match=r"check train\.band = FAIL"):
         logic.run_vvp(image, "+case=train")

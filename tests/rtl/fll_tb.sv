@@ -7,6 +7,7 @@
 module fll_tb;
 
   import incleva_pkg::*;
+  import check_pkg::*;
 
   localparam real RefPeriod = 12.8;
   localparam int  Window    = 1 << WindowFll;
@@ -51,7 +52,6 @@ module fll_tb;
   // cycles after its window ends, as incleva_freq_meter does. planned() gives
   // each result's count for the case.
 
-  string case_name;
   int    cycle     = 0;
   int    results   = 0;
   int    unplanned = 0;
@@ -133,15 +133,6 @@ module fll_tb;
   // Checks
   // ----------------------------------------------------------------------------
 
-  int checks   = 0;
-  int failures = 0;
-
-  task automatic check(input string name, input logic pass, input string detail);
-    checks++;
-    if (pass !== 1'b1) failures++;
-    $display("check %s.%s = %s  %s", case_name, name, (pass === 1'b1) ? "PASS" : "FAIL", detail);
-  endtask
-
   function automatic int burst_at(input int index);
     return (index < bursts.size()) ? bursts[index] : 0;
   endfunction
@@ -201,9 +192,7 @@ module fll_tb;
       $finish_and_return(2);
     end
     check("counts_as_planned", unplanned == 0, $sformatf("%0d counts beyond the plan, %0d in all", unplanned, results));
-    $display("checks = %0d", checks);
-    $display("failures = %0d", failures);
-    $finish_and_return(failures == 0 ? 0 : 1);
+    finish_checks();
   end
 
 endmodule

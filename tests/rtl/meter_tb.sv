@@ -7,6 +7,7 @@
 module meter_tb;
 
   import incleva_pkg::*;
+  import check_pkg::*;
 
   localparam real RefPeriod = 12.8;
 
@@ -71,9 +72,6 @@ module meter_tb;
   // Windows
   // ----------------------------------------------------------------------------
 
-  int checks   = 0;
-  int failures = 0;
-
   task automatic measure(input logic [WindowWidth-1:0] code, input real period, input int repeats);
     int   expected;
     int   count;
@@ -96,13 +94,12 @@ module meter_tb;
       expected = $rtoi(((1 << code) * RefPeriod / period) + 0.5);
       if ((count - expected > worst) || (expected - count > worst)) worst = (count > expected) ? count - expected : expected - count;
     end
-    checks++;
-    if (worst > 1) failures++;
-    $display("check meter.%0d_cycles_%.0f_mhz = %s  expected %0d, worst miss %0d counts",
-             1 << code, 1.0e3 / period, (worst <= 1) ? "PASS" : "FAIL", expected, worst);
+    check($sformatf("%0d_cycles_%.0f_mhz", 1 << code, 1.0e3 / period), worst <= 1,
+          $sformatf("expected %0d, worst miss %0d counts", expected, worst));
   endtask
 
   initial begin
+    case_name = "meter";
     #1.0 rst_n = 1'b0;
     repeat (4) @(posedge ref_clk);
     @(negedge ref_clk) rst_n = 1'b1;
@@ -112,13 +109,9 @@ module meter_tb;
     measure(WindowLock,   1.0e3 / 156.2344, 3);
     measure(WindowWake,   1.0e3 / 100.0, 8);
     measure(WindowFll,    1.0e3 / 50.0, 4);
-    checks++;
-    if ((gray_jumps != 0) || (gray_steps < 10000)) failures++;
-    $display("check meter.gray_one_bit_a_step = %s  %0d steps, %0d jumps",
-             (gray_jumps == 0 && gray_steps >= 10000) ? "PASS" : "FAIL", gray_steps, gray_jumps);
-    $display("checks = %0d", checks);
-    $display("failures = %0d", failures);
-    $finish_and_return(failures == 0 ? 0 : 1);
+    check("gray_one_bit_a_step", (gray_jumps == 0) && (gray_steps >= 10000),
+          $sformatf("%0d steps, %0d jumps", gray_steps, gray_jumps));
+    finish_checks();
   end
 
 endmodule

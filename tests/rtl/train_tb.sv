@@ -6,6 +6,9 @@
 
 module train_tb;
 
+  import incleva_pkg::*;
+  import check_pkg::*;
+
   // ----------------------------------------------------------------------------
   // Stand-in lane, testbench only
   // ----------------------------------------------------------------------------
@@ -232,21 +235,20 @@ module train_tb;
   // Registers
   // ----------------------------------------------------------------------------
 
-  localparam logic [5:0] AddrCtrl       = 6'h00;
-  localparam logic [5:0] AddrStatus     = 6'h04;
-  localparam logic [5:0] AddrBand       = 6'h08;
-  localparam logic [5:0] AddrFreqError  = 6'h0C;
-  localparam logic [5:0] AddrPrbsErrors = 6'h10;
-  localparam logic [5:0] AddrLockTime   = 6'h14;
+  // CTRL words, with the band field at its reset value of 8 unless overridden
+  localparam logic [31:0] WordRun             = (8 << CtrlBandValue) | (1 << CtrlEnable);
+  localparam logic [31:0] WordIdle            = WordRun | (1 << CtrlIdle);
+  localparam logic [31:0] WordHalf            = WordRun | (1 << CtrlHalf);
+  localparam logic [31:0] WordHalfIdle        = WordHalf | (1 << CtrlIdle);
+  localparam logic [31:0] WordPrbs31          = WordRun | (1 << CtrlPrbs31);
+  localparam logic [31:0] WordRestart         = WordRun | (1 << CtrlRestart);
+  localparam logic [31:0] WordOverride        = (7 << CtrlBandValue) | (1 << CtrlBandOverride);
+  localparam logic [31:0] WordOverrideRestart = WordOverride | (1 << CtrlRestart) | (1 << CtrlEnable);
 
-  localparam int StatusLock       = 0;
-  localparam int StatusCalDone    = 1;
-  localparam int StatusNoBand     = 2;
-  localparam int StatusFllTimeout = 3;
-  localparam int StatusLostLock   = 4;
-  localparam int StatusPrbsSync   = 5;
-  localparam int StatusCalFail    = 6;
-  localparam int StatusRefLost    = 7;
+  // STATUS bits 5 to 0 as the cases expect them
+  localparam logic [5:0] ExpectLocked   = 6'((1 << StatusPrbsSync) | (1 << StatusCalDone) | (1 << StatusLock));
+  localparam logic [5:0] ExpectRelocked = ExpectLocked | 6'(1 << StatusLostLock);
+  localparam logic [5:0] ExpectNoBand   = 6'((1 << StatusFllTimeout) | (1 << StatusNoBand));
 
   task automatic apb_write(input logic [5:0] address, input logic [31:0] data);
     @(posedge ref_clk);
@@ -278,16 +280,6 @@ module train_tb;
   // ----------------------------------------------------------------------------
   // Checks
   // ----------------------------------------------------------------------------
-
-  string case_name;
-  int    checks   = 0;
-  int    failures = 0;
-
-  task automatic check(input string name, input logic pass, input string detail);
-    checks++;
-    if (pass !== 1'b1) failures++;
-    $display("check %s.%s = %s  %s", case_name, name, (pass === 1'b1) ? "PASS" : "FAIL", detail);
-  endtask
 
   task automatic wait_cycles(input int count);
     repeat (count) @(posedge ref_clk);
@@ -359,7 +351,7 @@ module train_tb;
           $sformatf("LOCK_TIME %0d, seen %0d", value, cycles));
     wait_cycles(200);
     check("valid", rx_valid === 1'b1, "");
-    check_status("status", 6'b100011);
+    check_status("status", ExpectLocked);
     apb_read(AddrPrbsErrors, value);
     check("prbs_clean", value == 0, $sformatf("%0d errors", value));
     flips = 3;
@@ -384,7 +376,7 @@ module train_tb;
     check("lock_within_50us", cycles > 0, $sformatf("%0d cycles at %.0f ppm", cycles, offset));
     wait_cycles(3000);
     check("stays_locked", lock === 1'b1, "");
-    check_status("status", 6'b100011);
+    check_status("status", ExpectLocked);
     check_invariants();
   endtask
 
@@ -399,10 +391,10 @@ module train_tb;
             $sformatf("%0d cycles, band %0d", cycles, band));
       check("band", band == (top ? 4'd15 : 4'd0), $sformatf("band %0d", band));
       wait_cycles(200);
-      check_status("status", 6'b100011);
+      check_status("status", ExpectLocked);
     end else begin
       check("no_lock", cycles < 0, $sformatf("%0d", cycles));
-      check_status("status", 6'b001100);
+      check_status("status", ExpectNoBand);
       check("pump_off", (cp_en === 1'b0) && (sel === 1'b0), $sformatf("cp_en %b sel %b", cp_en, sel));
       check("band", band == (top ? 4'd15 : 4'd0), $sformatf("band %0d", band));
       wait_cycles(5000);
@@ -425,7 +417,7 @@ module train_tb;
     check("relock_within_50us", cycles > 0, $sformatf("%0d cycles, band %0d", cycles, band));
     check("new_band", band == 4'd9, $sformatf("band %0d", band));
     wait_cycles(200);
-    check_status("status", 6'b110011);
+    check_status("status", ExpectRelocked);
     check_invariants();
   endtask
 
@@ -439,14 +431,14 @@ module train_tb;
     wait_cycles(300);
     band_before = band;
     rises = en_rises;
-    apb_write(AddrCtrl, 32'h0000_0805);
+    apb_write(AddrCtrl, WordIdle);
     wait_cycles(20);
     check("idle_entered", (en === 1'b0) && (cp_en === 1'b0) && (lock === 1'b0) && (rx_valid === 1'b0),
           $sformatf("en %b cp_en %b lock %b valid %b", en, cp_en, lock, rx_valid));
     wait_cycles(idle_cycles);
-    check("refreshes", en_rises - rises == idle_cycles / 39063,
+    check("refreshes", en_rises - rises == idle_cycles / int'(RefreshCycles),
           $sformatf("%0d refreshes in %.1f us", en_rises - rises, micro(idle_cycles)));
-    apb_write(AddrCtrl, 32'h0000_0801);
+    apb_write(AddrCtrl, WordRun);
     wait_lock(WakeLimit, cycles);
     check("relock_within_2us", cycles > 0, $sformatf("%0d cycles, %.2f us", cycles, micro(cycles)));
     check("band_kept", band == band_before, $sformatf("band %0d, was %0d", band, band_before));
@@ -454,7 +446,7 @@ module train_tb;
     check("locked_after_check", lock === 1'b1, "");
     apb_read(AddrStatus, value);
     check("prbs_sync_again", value[StatusPrbsSync] === 1'b1, "");
-    check_status("status", 6'b100011);
+    check_status("status", ExpectLocked);
     check_invariants();
   endtask
 
@@ -465,7 +457,7 @@ module train_tb;
     reset_and_lock(LockLimit, cycles);
     check("first_lock", cycles > 0, $sformatf("%0d cycles", cycles));
     wait_cycles(300);
-    apb_write(AddrCtrl, 32'h0000_0805);
+    apb_write(AddrCtrl, WordIdle);
     cycles = 0;
     while (en && cycles < 50000) begin
       @(posedge ref_clk);
@@ -477,7 +469,7 @@ module train_tb;
     end
     check("refresh_started", en === 1'b1, $sformatf("%0d cycles of idle", cycles));
     wait_cycles(after_cycles);
-    apb_write(AddrCtrl, 32'h0000_0801);
+    apb_write(AddrCtrl, WordRun);
     legs_before = legs_active;
     wait_lock(WakeLimit, cycles);
     check("relock_within_2us", cycles > 0, $sformatf("%0d cycles, %.2f us", cycles, micro(cycles)));
@@ -485,7 +477,7 @@ module train_tb;
           $sformatf("%0d pulse cycles after the request", legs_active - legs_before));
     wait_cycles(1500);
     check("locked_after_check", lock === 1'b1, "");
-    check_status("status", 6'b100011);
+    check_status("status", ExpectLocked);
     check_invariants();
   endtask
 
@@ -497,10 +489,10 @@ module train_tb;
     check("first_lock", cycles > 0, $sformatf("%0d cycles", cycles));
     wait_cycles(300);
     droop = -300.0;
-    apb_write(AddrCtrl, 32'h0000_0805);
+    apb_write(AddrCtrl, WordIdle);
     wait_cycles(30000);
     droop = -10.0;
-    apb_write(AddrCtrl, 32'h0000_0801);
+    apb_write(AddrCtrl, WordRun);
     cycles   = 0;
     sel_seen = 0;
     while (!lock && cycles < LockLimit) begin
@@ -511,7 +503,7 @@ module train_tb;
     check("fll_rerun", sel_seen == 1, "");
     check("relock_within_50us", lock === 1'b1, $sformatf("%0d cycles, %.2f us", cycles, micro(cycles)));
     wait_cycles(200);
-    check_status("status", 6'b100011);
+    check_status("status", ExpectLocked);
     check_invariants();
   endtask
 
@@ -534,7 +526,7 @@ module train_tb;
     check("new_band", band == 4'd10, $sformatf("band %0d", band));
     wait_cycles(200);
     apb_read(AddrStatus, value);
-    check("no_timeout_no_band", value[5:0] == 6'b100011, $sformatf("STATUS %06b", value[5:0]));
+    check("no_timeout_no_band", value[5:0] == ExpectLocked, $sformatf("STATUS %06b", value[5:0]));
     check_invariants();
   endtask
 
@@ -545,16 +537,16 @@ module train_tb;
     reset_and_lock(LockLimit, cycles);
     check("first_lock", cycles > 0, $sformatf("%0d cycles", cycles));
     wait_cycles(300);
-    apb_write(AddrCtrl, 32'h0000_0805);
+    apb_write(AddrCtrl, WordIdle);
     wait_cycles(1000);
     scale = 0.88;
     wait_cycles(1000);
-    apb_write(AddrCtrl, 32'h0000_0801);
+    apb_write(AddrCtrl, WordRun);
     wait_lock(3 * LockLimit, cycles);
     check("relock", cycles > 0, $sformatf("%0d cycles, %.2f us, band %0d", cycles, micro(cycles), band));
     check("new_band", band == 4'd10, $sformatf("band %0d", band));
     wait_cycles(200);
-    check_status("status", 6'b100011);
+    check_status("status", ExpectLocked);
     check_invariants();
   endtask
 
@@ -566,7 +558,7 @@ module train_tb;
     check("first_lock", cycles > 0, $sformatf("%0d cycles", cycles));
     wait_cycles(300);
     droop = -100.0;
-    apb_write(AddrCtrl, 32'h0000_0805);
+    apb_write(AddrCtrl, WordIdle);
     cycles = 0;
     while (!(fll_up || fll_dn) && cycles < 50000) begin
       @(posedge ref_clk);
@@ -574,7 +566,7 @@ module train_tb;
     end
     check("refresh_bursts", fll_up === 1'b1, $sformatf("%0d cycles of idle", cycles));
     droop = -10.0;
-    apb_write(AddrCtrl, 32'h0000_0801);
+    apb_write(AddrCtrl, WordRun);
     legs_before = legs_active;
     wait_lock(WakeLimit, cycles);
     check("relock_within_2us", cycles > 0, $sformatf("%0d cycles, %.2f us", cycles, micro(cycles)));
@@ -582,7 +574,7 @@ module train_tb;
           $sformatf("%0d pulse cycles after the request", legs_active - legs_before));
     wait_cycles(1500);
     check("locked_after_check", lock === 1'b1, "");
-    check_status("status", 6'b100011);
+    check_status("status", ExpectLocked);
     check_invariants();
   endtask
 
@@ -604,10 +596,10 @@ module train_tb;
     check("reached_lock_check", lock === 1'b0 && cycles < LockLimit, $sformatf("%0d cycles", cycles));
     wait_cycles(200);
     rises = en_rises;
-    apb_write(AddrCtrl, 32'h0000_0805);
+    apb_write(AddrCtrl, WordIdle);
     wait_cycles(40000);
     check("no_refresh", en_rises == rises, $sformatf("%0d refreshes", en_rises - rises));
-    apb_write(AddrCtrl, 32'h0000_0801);
+    apb_write(AddrCtrl, WordRun);
     lock_rises = 0;
     repeat (5000) begin
       @(posedge ref_clk);
@@ -643,7 +635,7 @@ module train_tb;
     check("relock", (cycles > 0) && (cycles < 1300), $sformatf("%0d cycles", cycles));
     wait_cycles(200);
     check("valid_again", rx_valid === 1'b1, "");
-    apb_write(AddrStatus, 32'h0000_0080);
+    apb_write(AddrStatus, 1 << StatusRefLost);
     apb_read(AddrStatus, value);
     check("ref_lost_cleared", value[StatusRefLost] === 1'b0, $sformatf("STATUS %08b", value[7:0]));
     check_invariants();
@@ -668,17 +660,17 @@ module train_tb;
     int cycles;
     reset_and_lock(LockLimit, cycles);
     check("first_lock", cycles > 0, $sformatf("%0d cycles", cycles));
-    apb_write(AddrCtrl, 32'h0000_0803);
+    apb_write(AddrCtrl, WordHalf);
     wait_cycles(500);
     check("half_waits_for_en_low", half === 1'b0, "");
-    apb_write(AddrCtrl, 32'h0000_0807);
+    apb_write(AddrCtrl, WordHalfIdle);
     wait_cycles(40);
     check("half_taken_in_idle", half === 1'b1, "");
-    apb_write(AddrCtrl, 32'h0000_0803);
+    apb_write(AddrCtrl, WordHalf);
     wait_lock(WakeLimit, cycles);
     check("relock_within_2us", cycles > 0, $sformatf("%0d cycles", cycles));
     wait_cycles(1500);
-    check_status("status", 6'b100011);
+    check_status("status", ExpectLocked);
     check_invariants();
   endtask
 
@@ -687,16 +679,16 @@ module train_tb;
     logic [31:0] value;
     long_pattern = 1'b1;
     reset_and_lock(LockLimit, cycles);
-    apb_write(AddrCtrl, 32'h0000_0809);
+    apb_write(AddrCtrl, WordPrbs31);
     check("lock", cycles > 0, $sformatf("%0d cycles", cycles));
     wait_cycles(300);
-    check_status("status", 6'b100011);
+    check_status("status", ExpectLocked);
     apb_write(AddrPrbsErrors, 32'd0);
     flips = 5;
     wait_cycles(100);
     apb_read(AddrPrbsErrors, value);
     check("counts_errors", value == 5, $sformatf("%0d errors after 5 flips", value));
-    apb_write(AddrCtrl, 32'h0000_0801);
+    apb_write(AddrCtrl, WordRun);
     wait_cycles(100);
     apb_read(AddrStatus, value);
     check("prbs7_checker_loses_sync", value[StatusPrbsSync] === 1'b0, "");
@@ -708,13 +700,13 @@ module train_tb;
     rst_n = 1'b0;
     wait_cycles(8);
     @(negedge ref_clk) rst_n = 1'b1;
-    apb_write(AddrCtrl, 32'h0000_0720);
-    apb_write(AddrCtrl, 32'h0000_0731);
+    apb_write(AddrCtrl, WordOverride);
+    apb_write(AddrCtrl, WordOverrideRestart);
     wait_lock(LockLimit, cycles);
     check("lock", cycles > 0, $sformatf("%0d cycles", cycles));
     check("band", band == 4'd7, $sformatf("band %0d", band));
     wait_cycles(200);
-    check_status("status", 6'b100011);
+    check_status("status", ExpectLocked);
     check_invariants();
   endtask
 
@@ -723,14 +715,14 @@ module train_tb;
     scale = 0.5;
     reset_and_lock(3 * LockLimit, cycles);
     check("no_band_first", cycles < 0, "");
-    check_status("status", 6'b001100);
+    check_status("status", ExpectNoBand);
     scale = 1.0;
-    apb_write(AddrStatus, 32'h0000_001C);
-    apb_write(AddrCtrl, 32'h0000_0811);
+    apb_write(AddrStatus, (1 << StatusNoBand) | (1 << StatusFllTimeout) | (1 << StatusLostLock));
+    apb_write(AddrCtrl, WordRestart);
     wait_lock(LockLimit, cycles);
     check("lock_after_restart", cycles > 0, $sformatf("%0d cycles", cycles));
     wait_cycles(200);
-    check_status("status", 6'b100011);
+    check_status("status", ExpectLocked);
     check_invariants();
   endtask
 
@@ -779,9 +771,7 @@ module train_tb;
         check("within_cycle_limit", 1'b0, $sformatf("%0d cycles", CaseLimit));
       end
     join_any
-    $display("checks = %0d", checks);
-    $display("failures = %0d", failures);
-    $finish_and_return(failures == 0 ? 0 : 1);
+    finish_checks();
   end
 
 endmodule
