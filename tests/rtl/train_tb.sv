@@ -43,11 +43,11 @@ module train_tb;
   logic vhigh   = 1'b0;
   logic [7:0] rdata = 8'd0;
 
-  logic        psel    = 1'b0;
-  logic        penable = 1'b0;
-  logic        pwrite  = 1'b0;
-  logic [5:0]  paddr   = 6'd0;
-  logic [31:0] pwdata  = 32'd0;
+  logic                 psel    = 1'b0;
+  logic                 penable = 1'b0;
+  logic                 pwrite  = 1'b0;
+  logic [AddrWidth-1:0] paddr   = '0;
+  logic [31:0]          pwdata  = 32'd0;
 
   logic [3:0]  band;
   logic        half;
@@ -250,7 +250,7 @@ module train_tb;
   localparam logic [5:0] ExpectRelocked = ExpectLocked | 6'(1 << StatusLostLock);
   localparam logic [5:0] ExpectNoBand   = 6'((1 << StatusFllTimeout) | (1 << StatusNoBand));
 
-  task automatic apb_write(input logic [5:0] address, input logic [31:0] data);
+  task automatic apb_write(input logic [AddrWidth-1:0] address, input logic [31:0] data);
     @(posedge ref_clk);
     psel   <= 1'b1;
     pwrite <= 1'b1;
@@ -264,7 +264,7 @@ module train_tb;
     pwrite  <= 1'b0;
   endtask
 
-  task automatic apb_read(input logic [5:0] address, output logic [31:0] data);
+  task automatic apb_read(input logic [AddrWidth-1:0] address, output logic [31:0] data);
     @(posedge ref_clk);
     psel   <= 1'b1;
     pwrite <= 1'b0;
