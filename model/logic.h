@@ -7,6 +7,8 @@
 #include <functional>
 #include <memory>
 
+#include "registers.h"
+
 struct LogicInputs {
     bool     ref_clk = false;
     bool     rst_n   = false;
@@ -47,19 +49,3 @@ public:
 };
 
 using LogicFactory = std::function<std::unique_ptr<Logic>()>;
-
-// ------------------------------------------------------------------------------
-// Registers the model writes
-// ------------------------------------------------------------------------------
-
-namespace reg {
-constexpr uint8_t  kCtrl       = 0x00;
-constexpr uint8_t  kStatus     = 0x04;
-constexpr uint8_t  kPrbsErrors = 0x10;
-
-constexpr uint32_t kEnable     = 1u << 0;
-constexpr uint32_t kIdle       = 1u << 2;
-constexpr uint32_t kPrbs31     = 1u << 3;
-
-constexpr uint32_t kPrbsSync   = 1u << 5;
-}  // namespace reg

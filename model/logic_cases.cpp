@@ -18,12 +18,6 @@ constexpr double kPoll       = 1e-6;
 constexpr long   kMinWords   = 200;
 constexpr int    kLockCounts = 2;       // 0.1 % of a 1024-cycle count
 
-namespace addr {
-constexpr uint8_t kBand      = 0x08;
-constexpr uint8_t kFreqError = 0x0C;
-constexpr uint8_t kLockTime  = 0x14;
-}  // namespace addr
-
 std::string us(double seconds) { return format("%.2f us", seconds * 1e6); }
 
 // ------------------------------------------------------------------------------
@@ -58,9 +52,11 @@ struct Status {
 };
 
 Status read_status(LaneModel& lane) {
-    uint32_t word = lane.apb_read(reg::kStatus);
-    return {(word & 1u) != 0,  (word & 2u) != 0,  (word & 4u) != 0,  (word & 8u) != 0,
-            (word & 16u) != 0, (word & 32u) != 0, (word & 64u) != 0, (word & 128u) != 0};
+    uint32_t word = lane.apb_read(reg::kAddrStatus);
+    auto asserted = [word](uint32_t bit) { return (word & bit) != 0; };
+    return {asserted(reg::kStatusLock),      asserted(reg::kStatusCalDone),  asserted(reg::kStatusNoBand),
+            asserted(reg::kStatusFllTimeout), asserted(reg::kStatusLostLock), asserted(reg::kStatusPrbsSync),
+            asserted(reg::kStatusCalFail),    asserted(reg::kStatusRefLost)};
 }
 
 std::string describe(const Status& s) {
@@ -265,9 +261,9 @@ bool start_locked(Run& run, double bound_s, Checks& check) {
 
 // the logic's own PRBS checker over a locked stretch
 void logic_prbs(Run& run, double span_s, Checks& check) {
-    run.lane.apb_write(reg::kPrbsErrors, 0);
+    run.lane.apb_write(reg::kAddrPrbsErrors, 0);
     run.lane.run_for(span_s);
-    uint32_t errors = run.lane.apb_read(reg::kPrbsErrors);
+    uint32_t errors = run.lane.apb_read(reg::kAddrPrbsErrors);
     Status   status = read_status(run.lane);
     check("logic_prbs_checker", status.prbs_sync && errors == 0,
           "prbs_sync " + std::to_string(status.prbs_sync) + ", PRBS_ERRORS " + std::to_string(errors) + " over " +
@@ -304,7 +300,7 @@ void locked_checks(Run& run, Checks& check) {
     check("no_sticky_bit", !status.no_band && !status.fll_timeout && !status.lost_lock, describe(status));
 
     int      band          = lane.outputs().band;
-    uint32_t register_band = lane.apb_read(addr::kBand);
+    uint32_t register_band = lane.apb_read(reg::kAddrBand);
     check("band_register", register_band == static_cast<uint32_t>(band),
           "BAND " + std::to_string(register_band) + ", band_o " + std::to_string(band) + "; " + reach(run.p, band));
 
@@ -313,7 +309,7 @@ void locked_checks(Run& run, Checks& check) {
           format("vctrl %.3f V", v) + format(", window %.3f", run.p.vwin_low_assert_v) +
               format(" to %.3f V", run.p.vwin_high_assert_v));
 
-    uint32_t cycles   = lane.apb_read(addr::kLockTime);
+    uint32_t cycles   = lane.apb_read(reg::kAddrLockTime);
     double   measured = lane.lock_rise_s() - lane.release_s();
     check("lock_time_register", std::fabs(cycles * kRefCycle - measured) <= 0.1e-6,
           "LOCK_TIME " + std::to_string(cycles) + " cycles (" + us(cycles * kRefCycle) + ") against " + us(measured) +
@@ -558,7 +554,7 @@ void pinned_case(const CaseFile& c, const Params& p, const LogicFactory& factory
 
     // the search's first window ends well after this read, so FREQ_ERROR
     // still holds the lock check's last count
-    auto error = static_cast<int32_t>(run.lane.apb_read(addr::kFreqError));
+    auto error = static_cast<int32_t>(run.lane.apb_read(reg::kAddrFreqError));
     check("count_in_tolerance", cleared && std::abs(error) <= kLockCounts,
           "FREQ_ERROR " + std::to_string(error) + " counts of 2048 when lock fell, tolerance " +
               std::to_string(kLockCounts) + ", so the window monitor cleared lock");
@@ -593,8 +589,8 @@ void pinned_case(const CaseFile& c, const Params& p, const LogicFactory& factory
 // Idle and wake
 // ------------------------------------------------------------------------------
 
-bool enter_idle(Run& run, double bound_s, uint32_t control = reg::kEnable | reg::kIdle) {
-    run.lane.apb_write(reg::kCtrl, control);
+bool enter_idle(Run& run, double bound_s, uint32_t control = reg::kCtrlEnable | reg::kCtrlIdle) {
+    run.lane.apb_write(reg::kAddrCtrl, control);
     return run_until_output(run, [](const LogicOutputs& out) { return !out.en; }, bound_s);
 }
 
@@ -619,7 +615,7 @@ void wake_in_refresh_case(const CaseFile& c, const Params& p, const LogicFactory
         invariants(run, check);
         return;
     }
-    lane.apb_write(reg::kCtrl, reg::kEnable);
+    lane.apb_write(reg::kAddrCtrl, reg::kCtrlEnable);
     relock(run, "relock_after_refresh", lane.now_s(), rebound, check);
 
     double worst = 0;
@@ -632,7 +628,7 @@ void wake_in_refresh_case(const CaseFile& c, const Params& p, const LogicFactory
             check(name, false, "no refresh was running at the wake request");
             continue;
         }
-        lane.apb_write(reg::kCtrl, reg::kEnable);
+        lane.apb_write(reg::kAddrCtrl, reg::kCtrlEnable);
         double request = lane.now_s();
         auto   rise    = await_stable_lock(lane, rebound);
         if (rise)
@@ -677,7 +673,7 @@ void idle_in_step(Run& run, const std::string& phase, const Pick& pick, double i
                      " with en, cp_en and lock low"
                : "en still high 1 us after the idle request");
 
-    lane.apb_write(reg::kCtrl, reg::kEnable);
+    lane.apb_write(reg::kAddrCtrl, reg::kCtrlEnable);
     relock(run, "lock_after_wake_from_" + phase, lane.now_s(), bound, check);
     Status status = read_status(lane);
     check("no_band_clear_after_" + phase, !status.no_band, describe(status));
@@ -711,13 +707,12 @@ void half_while_enabled_case(const CaseFile& c, const Params& p, const LogicFact
     double idle    = c.seconds("idle_us");
     double bound   = c.seconds("lock_within_us");
     double rebound = c.seconds("relock_within_us");
-    constexpr uint32_t kHalf = 1u << 1;
 
     Run        run(p, factory, Stimulus());
     LaneModel& lane = run.lane;
     lane.reset(kResetHold);
     lane.run_for(3e-6);
-    lane.apb_write(reg::kCtrl, reg::kEnable | kHalf);
+    lane.apb_write(reg::kAddrCtrl, reg::kCtrlEnable | reg::kCtrlHalf);
     bool trained = relock(run, "lock_with_half_requested", lane.release_s(), bound, check);
     check("half_held_in_training", !lane.outputs().half && run.monitor.half_moves == 0,
           "half_o " + std::to_string(lane.outputs().half) + " with half requested from 3 us after reset release");
@@ -728,15 +723,15 @@ void half_while_enabled_case(const CaseFile& c, const Params& p, const LogicFact
         check("half_held_while_locked", steady, "half_o " + std::to_string(lane.outputs().half) + ", lock " +
                                                     std::to_string(lane.outputs().lock) + " with half still requested");
 
-        bool down = enter_idle(run, 2e-6, reg::kEnable | kHalf | reg::kIdle);
+        bool down = enter_idle(run, 2e-6, reg::kCtrlEnable | reg::kCtrlHalf | reg::kCtrlIdle);
         lane.run_for(idle);
         check("half_follows_in_idle", down && lane.outputs().half && !lane.outputs().en,
               "half_o " + std::to_string(lane.outputs().half) + " after " + us(idle) + " of idle");
-        lane.apb_write(reg::kCtrl, reg::kEnable | reg::kIdle);
+        lane.apb_write(reg::kAddrCtrl, reg::kCtrlEnable | reg::kCtrlIdle);
         lane.run_for(1e-6);
         check("half_returns_in_idle", !lane.outputs().half && !lane.outputs().en,
               "half_o " + std::to_string(lane.outputs().half) + " 1 us after half was cleared");
-        lane.apb_write(reg::kCtrl, reg::kEnable);
+        lane.apb_write(reg::kAddrCtrl, reg::kCtrlEnable);
         relock(run, "relock_at_full_rate", lane.now_s(), rebound, check);
         words_clean(run, check, kMinWords);
     }
@@ -780,7 +775,7 @@ void idle_entry_case(const CaseFile& c, const Params& p, const LogicFactory& fac
     lane.run_for(idle);
     check("band_held_in_idle", lane.outputs().band == band && !lane.outputs().en,
           "band " + std::to_string(band) + " before idle, " + std::to_string(lane.outputs().band) + " after " + us(idle));
-    lane.apb_write(reg::kCtrl, reg::kEnable);
+    lane.apb_write(reg::kAddrCtrl, reg::kCtrlEnable);
     relock(run, "relock_after_idle", lane.now_s(), rebound, check);
     words_clean(run, check, kMinWords);
     invariants(run, check);
@@ -814,7 +809,7 @@ void idle_in_first_check(Run& run, double ppm, double wake_us, double watch, Che
     check("no_refresh_" + name, down && refreshes == 0 && !lane.outputs().en,
           std::to_string(refreshes) + " refreshes in " + us(lane.now_s() - entered) + " of idle");
 
-    lane.apb_write(reg::kCtrl, reg::kEnable);
+    lane.apb_write(reg::kAddrCtrl, reg::kCtrlEnable);
     double woke = lane.now_s();
     lane.run_for(watch);
     long   rises  = count_between(m.lock_rises, woke, lane.now_s());

@@ -106,7 +106,7 @@ struct Refresh {
 Wake wake(LaneModel& lane, const Vco& vco, double vc1_before_v, Report& report) {
     if (locked(lane))
         report.note("relock: lock was still high at the wake request");
-    lane.apb_write(reg::kCtrl, reg::kEnable);
+    lane.apb_write(reg::kAddrCtrl, reg::kCtrlEnable);
     double requested = lane.now_s();
     double drift_v   = lane.vc1_v() - vc1_before_v;
     double error_pct = (vco.freq_hz(lane.outputs().band, lane.vctrl_v()) / kTargetHz - 1) * 100;
@@ -116,7 +116,7 @@ Wake wake(LaneModel& lane, const Vco& vco, double vc1_before_v, Report& report) 
 
 // Idle entry, then the time en falls; none if en stays high.
 std::optional<double> enter_idle(LaneModel& lane) {
-    lane.apb_write(reg::kCtrl, reg::kEnable | reg::kIdle);
+    lane.apb_write(reg::kAddrCtrl, reg::kCtrlEnable | reg::kCtrlIdle);
     if (!lane.run_until([&] { return !lane.outputs().en; }, 10e-6))
         return std::nullopt;
     return lane.now_s();
@@ -244,25 +244,25 @@ void tracking(const Params& p, const LogicFactory& factory, Report& report, Tall
 
         // errors count from the first lock rise, so no held lock is awaited
         lane.reset(kResetHold);
-        lane.apb_write(reg::kCtrl, reg::kEnable | reg::kPrbs31);
+        lane.apb_write(reg::kAddrCtrl, reg::kCtrlEnable | reg::kCtrlPrbs31);
         if (!lane.run_until([&] { return locked(lane); }, kLockTimeout))
             report.note("tracking " + name + ": no lock within " + format("%.0f us", kLockTimeout * 1e6) +
                         ", so the errors are counted from then");
 
         lane.start_count();
         long falls = lane.lock_falls();
-        lane.apb_write(reg::kPrbsErrors, 0);
+        lane.apb_write(reg::kAddrPrbsErrors, 0);
         lane.run_until([&] { return lane.count().compared >= kTrackBits; }, 2 * kTrackBits * s.data_ui_s);
         ErrorCount count = lane.count();
         lane.stop_count();
-        uint32_t logic_errors = lane.apb_read(reg::kPrbsErrors);
-        uint32_t status       = lane.apb_read(reg::kStatus);
+        uint32_t logic_errors = lane.apb_read(reg::kAddrPrbsErrors);
+        uint32_t status       = lane.apb_read(reg::kAddrStatus);
 
         report.figure("errors_" + name, count.errors);
         report.figure("slips_" + name, count.slips);
         report.figure("lock_falls_" + name, lane.lock_falls() - falls);
         report.figure("logic_prbs_errors_" + name, logic_errors);
-        report.figure("logic_prbs_sync_" + name, (status & reg::kPrbsSync) ? 1 : 0);
+        report.figure("logic_prbs_sync_" + name, (status & reg::kStatusPrbsSync) ? 1 : 0);
         tracked = std::min(tracked, count.compared);
         tally.add(session);
     }

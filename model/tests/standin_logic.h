@@ -27,8 +27,8 @@ public:
         if (!rising)
             return;
 
-        if (in.psel && in.penable && in.pwrite && in.paddr == reg::kCtrl)
-            idle_ = in.pwdata & reg::kIdle;
+        if (in.psel && in.penable && in.pwrite && in.paddr == reg::kAddrCtrl)
+            idle_ = in.pwdata & reg::kCtrlIdle;
         out.pready = true;
         out.prdata = 0;
         step(out);

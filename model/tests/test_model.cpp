@@ -309,12 +309,12 @@ void harness(const Params& p) {
     expect(lane.run_until([&] { return lane.outputs().lock; }, 60e-6), "locks before idle");
     lane.run_for(5e-6);
     auto held = [&] { return (100e-12 * lane.vc1_v() + 2e-12 * lane.vctrl_v()) / 102e-12; };
-    lane.apb_write(reg::kCtrl, reg::kEnable | reg::kIdle);
+    lane.apb_write(reg::kAddrCtrl, reg::kCtrlEnable | reg::kCtrlIdle);
     expect(!lane.outputs().en, "idle stops the tails");
     double before = held();
     lane.run_for(1e-3);
     near(held() - before, -0.5e-3, 0.01e-3, "vctrl droops 0.5 mV in 1 ms");
-    lane.apb_write(reg::kCtrl, reg::kEnable);
+    lane.apb_write(reg::kAddrCtrl, reg::kCtrlEnable);
     double woke = lane.now_s();
     expect(lane.run_until([&] { return lane.outputs().lock; }, 5e-6), "relocks after idle");
     near(lane.now_s() - woke, 64 / kRefHz, 2 / kRefHz, "wake takes the stand-in's 64 cycles");
