@@ -8,7 +8,7 @@ import numpy as np
 
 from incleva.decks import BAND_EDGE, MAX_STEP, controls, held_levels, initial_conditions, preamble, supply
 from incleva.prbs import pwl_function
-from incleva.spice import SimulationError, run_deck, subckt_nets
+from incleva.spice import SimulationError, control_block, run_deck, subckt_nets, tran_line, transient_control
 from incleva.waves import column, crossings, read_wrdata
 
 # ------------------------------------------------------------------------------
@@ -99,19 +99,8 @@ FEEDBACK_DIVIDER = "xfbdiv  vcocmos en fbclk vdd 0                              
 SAVED = "v(vcop)-v(vcon) v(ckp)-v(ckn)"
 
 
-def transient(stop, output, vectors):
-    return f"tran 2p {stop:.4e} 0 {MAX_STEP:g}\nwrdata {output} {SAVED} {vectors}\n"
-
-
-def control(body, options="klu"):
-    return f"""
-.option {options}
-.control
-set wr_singlescale
-set wr_vecnames
-{body}.endc
-.end
-"""
+def written(output, vectors):
+    return f"wrdata {output} {SAVED} {vectors}\n"
 
 
 def clock_deck(env, band, vctrl, stop, snapshot_nets=(), kick=None):
@@ -119,7 +108,8 @@ def clock_deck(env, band, vctrl, stop, snapshot_nets=(), kick=None):
     vectors = " ".join(f"v({net})" for net in snapshot_nets)
     start, begin = start_lines(kick)
     return preamble(env, f"* clock path, band {band}, vctrl {vctrl:.4f}") + supply(0) + controls(band, cp_enable=False) + \
-        f"Vctrl vctrl 0 {vctrl:.6f}" + CLOCK_PATH + start + control(begin + transient(stop, "clock.txt", vectors))
+        f"Vctrl vctrl 0 {vctrl:.6f}" + CLOCK_PATH + start + "\n" + \
+        transient_control("2p", stop, MAX_STEP, written("clock.txt", vectors), begin, "klu")
 
 
 def raised_supply(raise_name):
@@ -161,13 +151,13 @@ def level_deck(env, plateaus, conditions, logic_v, kick, edge=BAND_EDGE, vectors
         if index:
             body += f"alterparam level = {level:.6f}\nalterparam raise = {raise_v:g}\n"
             body += f"alterparam speed = {speed:.6f}\nreset\n"
-        body += begin + transient(sum(plateaus.durations) / speed, f"clock_{index}.txt", vectors)
+        body += begin + tran_line("2p", sum(plateaus.durations) / speed, MAX_STEP) + written(f"clock_{index}.txt", vectors)
     title = "* vco plateaus at vctrl and supply raise " + ", ".join(f"{level:g} {raise_v:+g}"
                                                                     for level, raise_v, _ in conditions)
     # 1 Tohm from every node gives fbdiv's keeper-less masters a DC path, so
     # the operating point needs no true gmin stepping at ff_cold
     return preamble(env, title) + raised_supply("raise") + controls(None, cp_enable=False) + "\n".join(lines) + \
-        CLOCK_PATH + FEEDBACK_DIVIDER + start + control(body, "klu rshunt=1e12")
+        CLOCK_PATH + FEEDBACK_DIVIDER + start + "\n" + control_block(body, "klu rshunt=1e12")
 
 
 def steady_hz(env, folder, band, vctrl):

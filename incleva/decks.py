@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from incleva.prbs import nrz_points, prbs, pwl_function, pwl_text
-from incleva.spice import subckt_nets
+from incleva.spice import subckt_nets, transient_control
 
 # ------------------------------------------------------------------------------
 # Link constants
@@ -32,6 +32,8 @@ LANE = ("xlane padp padn rdata0 rdata1 rdata2 rdata3 rdata4 rdata5 rdata6 rdata7
 RDATA = " ".join(f"v(rdata{k})" for k in range(8))
 CAPTURE = "v(xlane.xdmodd.dd) v(xlane.xdmodd.ckd) v(xlane.xdmeven.dd) v(xlane.xdmeven.ckd)"
 LANE_SAVED = f"v(xlane.dp) v(xlane.dn) v(xlane.ckp) v(xlane.ckn) {RDATA} v(rclk) v(vctrl) i(vboard) v(vboard) {CAPTURE}"
+LANE_WRITES = (f"wrdata lane.txt v(xlane.dp)-v(xlane.dn) v(xlane.ckp)-v(xlane.ckn) {RDATA} v(rclk) v(vctrl) i(vboard) "
+               f"v(vboard)\n+ {CAPTURE}\nrusage all\n")
 
 
 # ------------------------------------------------------------------------------
@@ -179,17 +181,7 @@ def lane_deck(env, band, vctrl, ring, victim_points, aggressor_points, noise, st
 * 1 Tohm from every node gives the nodes behind open band switches and the
 * keeper-less flip-flop masters a DC path, which halves the operating point at
 * ff_cold; 1 pA/V moves no node by a microvolt in a run
-.option klu rshunt=1e12
-.control
-set wr_singlescale
-set wr_vecnames
-tran 2p {stop:.4e} 0 {MAX_STEP:g}
-wrdata lane.txt v(xlane.dp)-v(xlane.dn) v(xlane.ckp)-v(xlane.ckn) {RDATA} v(rclk) v(vctrl) i(vboard) v(vboard)
-+ {CAPTURE}
-rusage all
-.endc
-.end
-"""
+""" + transient_control("2p", stop, MAX_STEP, LANE_WRITES, options="klu rshunt=1e12")
 
 
 # ------------------------------------------------------------------------------
@@ -258,14 +250,6 @@ def capture_deck(env, offsets=CAPTURE_OFFSETS):
         "Cw_ck  ck    0  15f",
         "Cw_d   d     0  6f",
         "xdm    d ck 0 q0 q1 q2 q3 vdd 0 demux",
-        ".option klu rshunt=1e12",
         f".save {CAPTURE_NODES}",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"tran 2p {stop:.4e} 0 10p",
-        f"wrdata capture.txt {CAPTURE_NODES}",
-        ".endc",
-        ".end",
         "",
-    ])
+    ]) + transient_control("2p", stop, "10p", f"wrdata capture.txt {CAPTURE_NODES}", options="klu rshunt=1e12")

@@ -10,7 +10,7 @@ import numpy as np
 
 from incleva import loop
 from incleva.decks import preamble, supply
-from incleva.spice import SimulationError, environment, run_deck
+from incleva.spice import SimulationError, environment, run_deck, transient_control
 from incleva.waves import WaveError, column, read_wrdata
 
 # ------------------------------------------------------------------------------
@@ -35,6 +35,7 @@ PARK_PROBE     = 5e-3               # V either side of vpark for the on-resistan
 IDLE_FILE      = "idle.txt"
 PARK_FILE      = "park_{}.txt"
 PROBE_FILE     = "park_probe.txt"
+PARK_NODES     = "v(vctrl) v(xlf.mid) v(vpark)"
 
 
 class DroopError(WaveError):
@@ -145,15 +146,7 @@ Rfdn   fll_dn 0 1
 {band_lines(PARK_BAND)}
 {loop.VCTRL_BLOCKS}
 .ic v(vctrl)={start_v:g} v(xlf.mid)={start_v:g}
-.control
-set wr_singlescale
-set wr_vecnames
-save v(vctrl) v(xlf.mid) v(vpark)
-tran 1n {PARK_STOP:.4e} 0 {PARK_STEP:g}
-wrdata {output} v(vctrl) v(xlf.mid) v(vpark)
-.endc
-.end
-"""
+""" + transient_control("1n", PARK_STOP, PARK_STEP, f"wrdata {output} {PARK_NODES}", f"save {PARK_NODES}")
 
 
 def probe_deck(env, levels):

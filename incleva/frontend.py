@@ -8,7 +8,7 @@ import numpy as np
 
 from incleva.decks import AGGRESSOR_LAG, EDGE, MAX_STEP, SWING, UI, channel_lines, preamble, source_points, supply
 from incleva.prbs import nrz_points
-from incleva.spice import SimulationError, run_deck
+from incleva.spice import SimulationError, control_block, run_deck, transient_control
 from incleva.waves import WaveError, column, crossings, read_wrdata
 
 # A 625 MHz CML source behind 500 ohm with 60 ps edges stands for the ring, and
@@ -50,6 +50,11 @@ Cw_ckcmosn  ckcmosn  0 10f
 """
 
 
+def latch_input_run(stop, output):
+    """A transient that writes the latch input, v(dp)-v(dn), to output."""
+    return transient_control("2p", stop, MAX_STEP, f"wrdata {output} v(dp)-v(dn)", options="klu")
+
+
 NOISE_FROM   = 10e6
 NOISE_TO     = 2.5e9
 NOISE_WIDE   = 20e9           # the CTLE's output noise is within 2 % of its total here
@@ -82,16 +87,7 @@ def data_run(env, folder, victim, aggressor, start):
     victim_points, aggressor_points = source_points(victim[:48], aggressor[:48], start)
     stop = start + 44 * UI
     deck = preamble(env, "* front-end data delay") + supply(0) + front_end(RING_CLOCK) + \
-        channel_lines(victim_points, aggressor_points) + f"""
-.option klu
-.control
-set wr_singlescale
-set wr_vecnames
-tran 2p {stop:.4e} 0 {MAX_STEP:g}
-wrdata frontend.txt v(dp)-v(dn)
-.endc
-.end
-"""
+        channel_lines(victim_points, aggressor_points) + "\n" + latch_input_run(stop, "frontend.txt")
     run_deck(folder, "frontend", deck, ["frontend.txt"])
     table = read_wrdata(Path(folder) / "frontend.txt")
     return table["time"], table[list(table)[1]]
@@ -126,15 +122,8 @@ Rsp srcp sp 50
 Rsn srcn sn 50
 Csp sp padp 1n
 Csn sn padn 1n
-.control
-set wr_singlescale
-set wr_vecnames
-noise v(dp,dn) vsrc dec 20 {NOISE_FROM / 1e6:g}meg {stop / 1e9:g}g
-setplot noise1
-wrdata noise.txt inoise_spectrum onoise_spectrum
-.endc
-.end
-"""
+""" + control_block(f"noise v(dp,dn) vsrc dec 20 {NOISE_FROM / 1e6:g}meg {stop / 1e9:g}g\n"
+                    "setplot noise1\nwrdata noise.txt inoise_spectrum onoise_spectrum\n")
     run_deck(folder, "noise", deck, ["noise.txt"])
     return read_wrdata(Path(folder) / "noise.txt")
 
@@ -186,16 +175,8 @@ def response_deck(env, victim, aggressor):
     victim_points = lone_bit_then_train(victim_at, PULSE_SCALE * SWING, victim, start)
     aggressor_points = lone_bit_then_train(aggressor_at, SWING, aggressor, start + AGGRESSOR_LAG * UI)
     return preamble(env, "* front-end single-bit responses and bit trains") + supply(0) + \
-        front_end(RING_HELD) + channel_lines(victim_points, aggressor_points) + f"""
-.option klu
-.control
-set wr_singlescale
-set wr_vecnames
-tran 2p {stop:.4e} 0 {MAX_STEP:g}
-wrdata response.txt v(dp)-v(dn)
-.endc
-.end
-"""
+        front_end(RING_HELD) + channel_lines(victim_points, aggressor_points) + "\n" + \
+        latch_input_run(stop, "response.txt")
 
 
 def single_bit(time, data, bit_start, scale, count=None, step=PULSE_STEP):

@@ -10,7 +10,7 @@ import numpy as np
 
 from incleva import pdgain_post
 from incleva.decks import ROOT, preamble, supply
-from incleva.spice import run_deck
+from incleva.spice import control_block, run_deck
 from incleva.waves import WaveError, column, read_wrdata
 
 # ------------------------------------------------------------------------------
@@ -118,18 +118,7 @@ Cvhigh vhigh  0 2f
 def points_control(runs, gather, count, scale, written, file):
     """The .control block that runs a deck's operating points and writes the gathered vectors."""
     declared = "\n".join(f"let {name} = vector({count})" for name in (scale, *(n for n in written if n != scale)))
-    return f""".control
-set wr_singlescale
-set wr_vecnames
-{runs}
-setplot new
-{declared}
-{gather}
-setscale {scale}
-wrdata {file} {' '.join(written)}
-.endc
-.end
-"""
+    return control_block(f"{runs}\nsetplot new\n{declared}\n{gather}\nsetscale {scale}\nwrdata {file} {' '.join(written)}")
 
 
 def vctrl_deck(env, held=VCTRL_HELD):
@@ -189,16 +178,7 @@ Vac   vctrl 0 dc {VCTRL_HELD} ac 1
 Vpark park  0 0
 Vpk   vpark 0 {VCTRL_HELD}
 xlf   vctrl park vpark 0 loop_filter
-.control
-set wr_singlescale
-set wr_vecnames
-ac dec 10 1k 100meg
-let yr = real(-i(vac))
-let yi = imag(-i(vac))
-wrdata filter.txt yr yi
-.endc
-.end
-"""
+""" + control_block("ac dec 10 1k 100meg\nlet yr = real(-i(vac))\nlet yi = imag(-i(vac))\nwrdata filter.txt yr yi")
 
 
 def filter_values(env, folder):

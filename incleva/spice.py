@@ -47,6 +47,45 @@ def run_deck(folder, name, text, outputs=()):
 
 
 # ------------------------------------------------------------------------------
+# Control blocks
+# ------------------------------------------------------------------------------
+
+def lines(text):
+    """text as whole lines: empty, or ending in a newline."""
+    return text if not text or text.endswith("\n") else text + "\n"
+
+
+def tran_line(step, stop, max_step=None):
+    """A transient analysis line; each value is a string as written or a number in seconds.
+
+    The stop time is written to five significant digits and the steps in %g,
+    as the decks have always given them.
+    """
+    def word(value, form):
+        return value if isinstance(value, str) else format(value, form)
+
+    words = ["tran", word(step, "g"), word(stop, ".4e")]
+    if max_step is not None:
+        words += ["0", word(max_step, "g")]
+    return " ".join(words) + "\n"
+
+
+def control_block(body, options=None, tables=True):
+    """The .option line, then a .control block that runs body and ends the deck.
+
+    tables sets the form of wrdata output that incleva.waves reads.
+    """
+    head = f".option {options}\n" if options else ""
+    sets = "set wr_singlescale\nset wr_vecnames\n" if tables else ""
+    return f"{head}.control\n{sets}{lines(body)}.endc\n.end\n"
+
+
+def transient_control(step, stop, max_step=None, writes="", setup="", options=None, tables=True):
+    """A control block of one transient: setup lines, the tran, then the writes or measures."""
+    return control_block(lines(setup) + tran_line(step, stop, max_step) + lines(writes), options, tables)
+
+
+# ------------------------------------------------------------------------------
 # Netlist reading
 # ------------------------------------------------------------------------------
 

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from incleva.spice import SimulationError, environment, run_deck
+from incleva.spice import SimulationError, environment, run_deck, transient_control
 from incleva.waves import WaveError, column, crossings, read_wrdata
 
 # ------------------------------------------------------------------------------
@@ -35,6 +35,14 @@ CAP_HZ        = 1e6
 
 SWEEP_FILE    = "vwin.txt"
 SCALAR_FILE   = "vwin_scalars.txt"
+
+# the monitor's load on vctrl from a small-signal run before the sweep
+CAPACITANCE   = f"""ac lin 1 {CAP_HZ:g} {CAP_HZ:g}
+let vctrl_cap_f = imag(i(vpin) / v(vctrl)) / (2 * pi * {CAP_HZ:g})
+echo "vctrl_cap_f = $&vctrl_cap_f" > {SCALAR_FILE}
+"""
+WRITES        = (f"wrdata {SWEEP_FILE} v(src) v(vctrl) v(vlow) v(vhigh) i(von) v(vlowoff) v(vhighoff) i(voff) "
+                 "v(vloww) v(vhighw)\n")
 
 Thresholds = namedtuple("Thresholds", "low_assert low_release high_assert high_release")
 
@@ -123,17 +131,7 @@ Chigho  vhighoff 0  {LOGIC_FARADS:g}
 Cloww   vloww    0  {LOGIC_FARADS:g}
 Chighw  vhighw   0  {LOGIC_FARADS:g}
 
-.control
-set wr_singlescale
-set wr_vecnames
-ac lin 1 {CAP_HZ:g} {CAP_HZ:g}
-let vctrl_cap_f = imag(i(vpin) / v(vctrl)) / (2 * pi * {CAP_HZ:g})
-echo "vctrl_cap_f = $&vctrl_cap_f" > {SCALAR_FILE}
-tran 10n {stop:.6e} 0 {MAX_STEP:g}
-wrdata {SWEEP_FILE} v(src) v(vctrl) v(vlow) v(vhigh) i(von) v(vlowoff) v(vhighoff) i(voff) v(vloww) v(vhighw)
-.endc
-.end
-"""
+""" + transient_control("10n", f"{stop:.6e}", MAX_STEP, WRITES, CAPACITANCE)
 
 
 # ------------------------------------------------------------------------------

@@ -14,7 +14,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from incleva.spice import SimulationError, run_deck  # noqa: E402
+from incleva.spice import SimulationError, run_deck, transient_control  # noqa: E402
 
 RING_RUN = ROOT / "build/sim/ring_tt/spec/ring/tt"
 OUTPUT = ROOT / "build/sim/ring_load"
@@ -84,14 +84,13 @@ Cnextp outp   0      {farads:.6g}
 Cnextn outn   0      {farads:.6g}
 """
 
-RUN = """
-.option noinit
+START = """
 .ic v(outp)={vdd-0.05} v(outn)={vdd-0.15} v(xvco.s2p)={vdd-0.065} v(xvco.s2n)={vdd-0.135}
 +   v(qp)={vdd-0.1} v(qn)={vdd-0.1} v(xvco.s4p)={vdd-0.135} v(xvco.s4n)={vdd-0.065}
 
-.control
-tran 20p 32n
-let vdiff = v(outp) - v(outn)
+"""
+
+MEASURES = """let vdiff = v(outp) - v(outn)
 let first = -1
 let final = -1
 meas tran first when vdiff=0 rise=1 td=8n
@@ -102,9 +101,9 @@ if final gt first
     echo "period_ns = $&period"
   end
 end
-.endc
-.end
 """
+
+RUN = START + transient_control("20p", "32n", writes=MEASURES, options="noinit", tables=False)
 
 
 def header(ring_run):
