@@ -4,14 +4,13 @@
 
 import hashlib
 import math
-import resource
 import shutil
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from incleva import clock, frontend, loop, pdgain_post, vwin
+from incleva import clock, cputime, frontend, loop, pdgain_post, vwin
 from incleva.decks import ROOT, TARGET_HZ, patterns
 from incleva.spice import SimulationError, environment
 from incleva.waves import WaveError
@@ -226,32 +225,33 @@ def characterise(env, folder, figures=None):
         "temp_c": float(env["SIGNOFF_TEMP"]),
     }
     kick = clock.ring_kick(vdd)
+    meter = cputime.Meter()
 
-    def timed(step, function, *args, **kwargs):
-        started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-        result = function(*args, **kwargs)
-        seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
-        figures[f"cpu_seconds_{step}"] = seconds
+    def took(step):
+        seconds = figures[f"cpu_seconds_{step}"] = meter.lap()
         print(f"characterise: {step}, {seconds:.1f} CPU s", file=sys.stderr)
-        return result
 
     # VCO: a probe sizes the plateaus, then every band at three levels and with the supply raised
-    (probed,), _, _ = timed("vco_probe", clock.run_levels, env, folder, "vco_probe", clock.probe_plateaus(),
-                            [(clock.VCTRL_PARK, 0.0, 1.0)], vdd, kick)
+    (probed,), _, _ = clock.run_levels(env, folder, "vco_probe", clock.probe_plateaus(), [(clock.VCTRL_PARK, 0.0, 1.0)],
+                                       vdd, kick)
+    took("vco_probe")
     slowest = {band: hz * clock.SLOW_SHARE for band, hz in clock.predicted_hz(probed[clock.PROBE_BAND]).items()}
     faster = 1 / clock.SLOW_SHARE
     conditions = [(clock.SWEEP_LEVELS[0], 0.0, 1.0)] + [(level, 0.0, faster) for level in clock.SWEEP_LEVELS[1:]]
     conditions.append((clock.VCTRL_PARK, PUSH_STEP, faster))
     sweep = clock.sweep_plateaus(slowest)
     try:
-        swept, _, _ = timed("vco_sweep", clock.run_levels, env, folder, "vco_sweep", sweep, conditions, vdd, kick)
+        swept, _, _ = clock.run_levels(env, folder, "vco_sweep", sweep, conditions, vdd, kick)
     except SimulationError as error:
         # a band far slower than equal steps from the probe outruns its
         # window, so the sweep runs again with room for it
+        took("vco_sweep")
         print(f"characterise: {error}; sweeping again with wider windows", file=sys.stderr)
         sweep = clock.sweep_plateaus(slowest, clock.WIDE_MARGIN)
-        swept, _, _ = timed("vco_sweep_wide", clock.run_levels, env, folder, "vco_sweep", sweep, conditions, vdd,
-                            kick)
+        swept, _, _ = clock.run_levels(env, folder, "vco_sweep", sweep, conditions, vdd, kick)
+        took("vco_sweep_wide")
+    else:
+        took("vco_sweep")
     *levels, raised = swept
     points = {(band, level): freq for level, measured in zip(clock.SWEEP_LEVELS, levels)
               for band, freq in measured.items()}
@@ -264,9 +264,9 @@ def characterise(env, folder, figures=None):
     estimate, _ = nearest_point(band_curve([(band, level, freq) for (band, level), freq in points.items()], holding))
     holding_levels = sorted(set(clock.SWEEP_LEVELS) | set(clock.curve_levels(estimate)))
     held = clock.holding_plateaus(holding, levels[0][holding])
-    measured, tables, windows = timed("vco_holding", clock.run_levels, env, folder, "vco_holding", held,
-                                      [(level, 0.0, 1.0) for level in holding_levels] + [(clock.VCTRL_PARK, PUSH_STEP,
-                                                                                        1.0)], vdd, kick)
+    held_conditions = [(level, 0.0, 1.0) for level in holding_levels] + [(clock.VCTRL_PARK, PUSH_STEP, 1.0)]
+    measured, tables, windows = clock.run_levels(env, folder, "vco_holding", held, held_conditions, vdd, kick)
+    took("vco_holding")
     *on_levels, on_raised = measured
     points |= {(holding, level): freq[holding] for level, freq in zip(holding_levels, on_levels)}
     pushed |= pushing({holding: points[(holding, clock.VCTRL_PARK)]}, on_raised)
@@ -281,31 +281,36 @@ def characterise(env, folder, figures=None):
                                                 1 / on_levels[nearest][holding])
 
     # detector and pump
-    phase, current = timed("pdgain", loop.pd_curve, env, folder)
+    phase, current = loop.pd_curve(env, folder)
+    took("pdgain")
     params["pd_charge"] = list(zip(phase, loop.charge_per_transition(current)))
     params["pd_zero_ui"] = pdgain_post.zero_phase(phase, current)
 
     # vctrl: FLL legs, idle leakage and the filter
-    currents = timed("vctrl", loop.vctrl_currents, env, folder)
+    currents = loop.vctrl_currents(env, folder)
+    took("vctrl")
     params["fll_up_a"], params["fll_dn_a"] = loop.fll_legs(currents)
-    r, c1, c2 = timed("filter", loop.filter_values, env, folder)
+    r, c1, c2 = loop.filter_values(env, folder)
+    took("filter")
     params["filter_r_ohm"], params["filter_c1_f"], params["filter_c2_f"] = r, c1, c2
     params["idle_droop_v_per_s"] = currents["idle"] / (c1 + c2)
 
     # front end at the latch input
     victim, aggressor = patterns(LIMIT_BITS)
-    pulse, xtalk, (time, data, trains) = timed("front_end", frontend.front_end_responses, env, folder,
-                                               victim, aggressor)
+    pulse, xtalk, (time, data, trains) = frontend.front_end_responses(env, folder, victim, aggressor)
+    took("front_end")
     params["pulse_step_s"] = frontend.PULSE_STEP
     params["pulse_v"], params["xtalk_v"] = list(pulse), list(xtalk)
     grid = np.arange(trains, time[-1], frontend.PULSE_STEP)
     linear = frontend.superpose(grid, victim, aggressor, trains, pulse, xtalk)
     params["limit_v"] = frontend.fit_limit(linear, np.interp(grid, time, data))
-    spectrum = timed("noise", frontend.noise_table, env, folder, stop=frontend.NOISE_WIDE)
+    spectrum = frontend.noise_table(env, folder, stop=frontend.NOISE_WIDE)
+    took("noise")
     params["noise_v_rms"] = frontend.output_rms(spectrum)
 
     # window monitor
-    window = timed("vwin", vwin.thresholds, env, folder)
+    window = vwin.thresholds(env, folder)
+    took("vwin")
     params["vwin_low_v"] = [(window.low_assert, window.low_release)]
     params["vwin_high_v"] = [(window.high_assert, window.high_release)]
     return params
@@ -369,12 +374,12 @@ def check(folder, points):
            "SIGNOFF_VDD": str(params["vdd_v"])}
     table = {(band, vctrl): freq for band, vctrl, freq in params["vco"]}
     print(f"{'band':>4} {'vctrl_v':>8} {'model_mhz':>11} {'steady_mhz':>11} {'ppm':>7} {'cpu_s':>6}")
+    meter = cputime.Meter()
     for band, vctrl in points:
         curve = band_curve(params["vco"], band)
         model = table.get((band, vctrl), float(np.interp(vctrl, *zip(*curve))))
-        started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
         steady = clock.steady_hz(env, folder, band, vctrl)
-        seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
+        seconds = meter.lap()
         print(f"{band:>4} {vctrl:>8.4f} {model / 1e6:>11.3f} {steady / 1e6:>11.3f} "
               f"{(model / steady - 1) * 1e6:>+7.0f} {seconds:>6.1f}")
 

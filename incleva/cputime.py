@@ -1,14 +1,46 @@
 # ==============================================================================
-# cputime.py  -  CPU seconds of the calling simulator
+# cputime.py  -  CPU seconds of benches and their simulators
 # ==============================================================================
 
 import os
+import resource
 import sys
 from pathlib import Path
 
 PROC = Path("/proc")
 MAX_DEPTH = 8
 
+
+# ------------------------------------------------------------------------------
+# Benches and their children
+# ------------------------------------------------------------------------------
+
+def used_seconds(who=resource.RUSAGE_CHILDREN):
+    """User plus system CPU seconds of every child waited for, or of this process itself with RUSAGE_SELF."""
+    usage = resource.getrusage(who)
+    return usage.ru_utime + usage.ru_stime
+
+
+class Meter:
+    """CPU seconds of the children since the meter was made, taken in laps."""
+
+    def __init__(self):
+        self.started = self.mark = used_seconds()
+
+    def lap(self):
+        """Seconds since the last lap, or since the start."""
+        now = used_seconds()
+        seconds, self.mark = now - self.mark, now
+        return seconds
+
+    def total(self, own=False):
+        """Seconds since the start, and with own every second of this process as well."""
+        return used_seconds() - self.started + (used_seconds(resource.RUSAGE_SELF) if own else 0.0)
+
+
+# ------------------------------------------------------------------------------
+# The simulator, from a shell command in its deck
+# ------------------------------------------------------------------------------
 
 def process_stat(pid, proc=PROC):
     """Command name, parent pid and CPU clock ticks (user plus system) of pid."""

@@ -2,13 +2,12 @@
 # droop.py  -  vctrl in idle and the park path
 # ==============================================================================
 
-import resource
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from incleva import loop
+from incleva import cputime, loop
 from incleva.decks import preamble, supply
 from incleva.spice import SimulationError, environment, run_deck, transient_control
 from incleva.waves import WaveError, column, read_wrdata
@@ -232,10 +231,9 @@ def main(argv):
         raise SimulationError(f"usage: droop.py [{'|'.join(MODES)}]")
     measure = MODES[argv[1] if len(argv) == 2 else "droop"]
     env = environment()
-    started = resource.getrusage(resource.RUSAGE_CHILDREN)
+    meter = cputime.Meter()
     figures = measure(env, Path(env["SIGNOFF_DIR"]))
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_seconds"] = (used.ru_utime - started.ru_utime) + (used.ru_stime - started.ru_stime)
+    figures["cpu_seconds"] = meter.total()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

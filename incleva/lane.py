@@ -2,14 +2,13 @@
 # lane.py  -  lane bench: model-trained codes on the transistor lane
 # ==============================================================================
 
-import resource
 import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from incleva import clock
+from incleva import clock, cputime
 from incleva.characterise import characterise, write_params
 from incleva.decks import TARGET_HZ, UI, capture_deck, lane_deck, patterns, source_points
 from incleva.frontend import data_delay, noise_density
@@ -87,27 +86,16 @@ def capture_timing(env, folder):
 # Bench
 # ------------------------------------------------------------------------------
 
-def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def main():
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
     vdd = float(env["SIGNOFF_VDD"])
+    meter = cputime.Meter()
     cpu = {}
-    mark = started = children_cpu()
-
-    def lap(part):
-        nonlocal mark
-        now = children_cpu()
-        cpu[f"cpu_seconds_{part}"] = now - mark
-        mark = now
 
     params = characterise(env, folder)
     write_params(folder / PARAMS, params)
-    lap("characterise")
+    cpu["cpu_seconds_characterise"] = meter.lap()
 
     # codes and latch-input waveform from the model's training
     victim, aggressor = patterns(SENT_BITS)
@@ -118,13 +106,13 @@ def main():
                                                                 folder)
     band, vctrl = int(model["band"]), model["vctrl_v"]
     model_eye = eye_figures(model_time, model_wave, model_clock, victim, params["pd_zero_ui"])
-    lap("model")
+    cpu["cpu_seconds_model"] = meter.lap()
 
     freq, ring, clock_edges = steady_ring(env, folder, band, vctrl)
-    lap("snapshot")
+    cpu["cpu_seconds_snapshot"] = meter.lap()
 
     setup, hold = capture_timing(env, folder)
-    lap("capture")
+    cpu["cpu_seconds_capture"] = meter.lap()
 
     # PRBS timed so the data crossings sit phase UI early of the detector's zero
     delay = data_delay(env, folder, victim, aggressor, start=2 * UI)
@@ -141,9 +129,8 @@ def main():
     table = read_wrdata(folder / "lane.txt")
     figures = analyse(table, victim, start, vdd, params["pd_zero_ui"])
     figures |= capture_figures(table, victim, start, vdd, setup, hold)
-    lap("lane")
+    cpu["cpu_seconds_lane"] = meter.lap()
 
-    own = resource.getrusage(resource.RUSAGE_SELF)
     figures |= {
         "model_eye_error_pct": model_eye_error(model_eye["eye_width_ui"], figures["eye_width_ui"]),
         "model_eye_width_ui": model_eye["eye_width_ui"],
@@ -157,7 +144,7 @@ def main():
         "noise_in_nv_rthz": density * 1e9,
     } | cpu | {
         "cpu_seconds_per_bit": cpu["cpu_seconds_lane"] / (stop / UI),
-        "cpu_seconds": children_cpu() - started + own.ru_utime + own.ru_stime,
+        "cpu_seconds": meter.total(own=True),
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")

@@ -4,12 +4,12 @@
 
 import os
 import re
-import resource
 import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from incleva import cputime
 from incleva.train import build_model
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -188,19 +188,11 @@ def summarise(results):
 # ------------------------------------------------------------------------------
 
 
-def cpu_seconds():
-    """CPU seconds of this process and every child it has waited for."""
-    total = 0.0
-    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
-        usage = resource.getrusage(who)
-        total += usage.ru_utime + usage.ru_stime
-    return total
-
-
 def main(argv):
     if len(argv) > 1:
         print("usage: python3 -m incleva.logic", file=sys.stderr)
         return 2
+    meter = cputime.Meter()
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic" / "bench"))
     try:
         figures = reset_test(folder / "reset")
@@ -223,7 +215,7 @@ def main(argv):
     for name, value in {**figures, **totals}.items():
         print(f"{name} = {value}")
     print("missed cases: " + (", ".join(missed) if missed else "none"))
-    print(f"cpu_seconds = {cpu_seconds():.2f}")
+    print(f"cpu_seconds = {meter.total(own=True):.2f}")
     crashed = [result.name for result in results if not result.ran]
     if crashed:
         print(f"logic bench: no result from {', '.join(crashed)}", file=sys.stderr)

@@ -5,11 +5,11 @@
 import fcntl
 import math
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
 
+from incleva import cputime
 from incleva.characterise import characterise, write_params
 from incleva.spice import SimulationError, environment
 
@@ -92,30 +92,24 @@ def parse_figures(text):
 # Bench
 # ------------------------------------------------------------------------------
 
-def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def main():
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
-    started = children_cpu()
+    meter = cputime.Meter()
 
     params = characterise(env, folder)
     write_params(folder / PARAMS, params)
-    measured = children_cpu()
+    characterised = meter.lap()
 
     binary = build_model(Path.cwd())
-    built = children_cpu()
+    built = meter.lap()
 
     output = run_model(binary, folder / PARAMS, folder)
     parse_figures(output)
     print(output, end="")
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    print(f"cpu_seconds_characterise = {measured - started:.2f}")
-    print(f"cpu_seconds_build = {built - measured:.2f}")
-    print(f"cpu_seconds = {children_cpu() - started + own.ru_utime + own.ru_stime:.2f}")
+    print(f"cpu_seconds_characterise = {characterised:.2f}")
+    print(f"cpu_seconds_build = {built:.2f}")
+    print(f"cpu_seconds = {meter.total(own=True):.2f}")
 
 
 if __name__ == "__main__":

@@ -2,13 +2,13 @@
 # vwin.py  -  window monitor bench: thresholds, hysteresis, current
 # ==============================================================================
 
-import resource
 import sys
 from collections import namedtuple
 from pathlib import Path
 
 import numpy as np
 
+from incleva import cputime
 from incleva.spice import SimulationError, environment, run_deck, transient_control
 from incleva.waves import WaveError, column, crossings, read_wrdata
 
@@ -260,9 +260,9 @@ def thresholds(env, folder):
 def main():
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
-    started = resource.getrusage(resource.RUSAGE_CHILDREN)
+    meter = cputime.Meter()
     found, figures = run(env, folder)
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = meter.total()
 
     printed = {
         "low_assert_v": found.low_assert,
@@ -272,7 +272,7 @@ def main():
         "low_hysteresis_mv": (found.low_release - found.low_assert) * 1e3,
         "high_hysteresis_mv": (found.high_assert - found.high_release) * 1e3,
     } | figures | {
-        "cpu_seconds": (used.ru_utime - started.ru_utime) + (used.ru_stime - started.ru_stime),
+        "cpu_seconds": seconds,
     }
     for name, value in printed.items():
         print(f"{name} = {value:.6g}")

@@ -1,6 +1,9 @@
 # ==============================================================================
-# test_cputime.py  -  simulator CPU time from the process table
+# test_cputime.py  -  CPU time of benches and of the simulator
 # ==============================================================================
+
+import subprocess
+import sys
 
 import pytest
 
@@ -60,3 +63,20 @@ def test_garbled_or_empty_cpu_time_raises(tmp_path, text):
 def test_missing_cpu_time_raises(tmp_path):
     with pytest.raises(ValueError):
         cputime.read_seconds(tmp_path)
+
+
+def burn(seconds):
+    """A child process that uses seconds of its own CPU time."""
+    script = f"import time\nwhile time.process_time() < {seconds}:\n    pass\n"
+    subprocess.run([sys.executable, "-c", script], check=True)
+
+
+def test_meter_counts_each_child_once():
+    meter = cputime.Meter()
+    burn(0.3)
+    first = meter.lap()
+    burn(0.3)
+    second = meter.lap()
+    assert 0.3 <= first < 0.55 and 0.3 <= second < 0.55
+    assert meter.total() == pytest.approx(first + second, abs=1e-6)
+    assert meter.total(own=True) > meter.total()
