@@ -2,6 +2,8 @@ pdgain bench: detector and charge pump net current against data phase
 * ==============================================================================
 * pdgain.sp  -  detector and pump net current against phase
 * ==============================================================================
+* Written by incleva/pdgain_deck.py, which also writes the characterisation's
+* sweep; edit that and run python3 -m incleva.pdgain_deck.
 
 .param ui       = 800p
 .param vlow     = {vdd - 0.2}
@@ -39,9 +41,9 @@ Xmux   ringp ringn ringp ringn off  ckp  ckn  en  vdd  vss  clk_mux
 * pattern is a function of x = (time - delay) modulo 6.4 ns, with no
 * breakpoints, so every phase step is timed by the 10 ps step limit alone and
 * no step depends on breakpoints left by an earlier analysis. The delay steps
-* through the nine source phases of the sweep, one every 17.4 ns, each step a
-* 1 ns ramp at the start of its window so the data never jumps. At phase 0
-* the data crosses midway between clock crossings; a positive phase moves the
+* through the source phases of the sweep, one every 17.4 ns, each step a 1 ns
+* ramp at the start of its window so the data never jumps. At phase 0 the
+* data crosses midway between clock crossings; a positive phase moves the
 * data earlier, so the clock samples late.
 * ngspice takes only literal points in a B-source pwl, so the delays are typed
 * out: 0.4 ns - phase * 0.8 ns, with windows of 17.4 ns.
@@ -83,8 +85,7 @@ Cw_ckcmosn  ckcmosn  vss   10f                  $ 100 um of met2, as in the lane
 Xcp    errp  errn  refp  refn  off  off  off  vctrl  en  vbn  vbp  vdd  vss  cp
 Vctl   vctrl 0    0.85
 
-.options klu
-
+.option klu
 .control
 set wr_singlescale
 set wr_vecnames
@@ -92,12 +93,12 @@ set wr_vecnames
 * ------------------------------------------------------------------------------
 * Phase sweep
 * ------------------------------------------------------------------------------
-* One transient of nine 17.4 ns windows. In window k the data phase ramps to
-* its step over the first 1 ns; the current is then averaged over one pattern
-* period (6.4 ns, four transitions) after 10 ns of settling, and over the
-* period before, whose difference shows what settling is left. The phase is
-* then referred to the detector pins. The clock reaches its pins about 0.12 UI
-* later than the data, so the source phases from -0.5 to 0.3 UI cover about
+* One transient of a 17.4 ns window for each phase. In window k the data phase
+* ramps to its step over the first 1 ns; the current is then averaged over one
+* pattern period (6.4 ns, four transitions) after 10 ns of settling, and over
+* the period before, whose difference shows what settling is left. The phase
+* is then referred to the detector pins. The clock reaches its pins about 0.12
+* UI later than the data, so the source phases from -0.5 to 0.3 UI cover about
 * -0.38 to 0.42 UI at the pins.
 set phases = ( -0.5 -0.4 -0.3 -0.2 -0.1 0 0.1 0.2 0.3 )
 save i(vctl) ckps ckns ckp ckn dps dns dp dn

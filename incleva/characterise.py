@@ -31,8 +31,10 @@ LEAST = {"pd_charge": 2, "pulse_v": 2, "xtalk_v": 2}
 TEXT = ("corner", "process")
 KEY_WIDTH = 19
 GENERATOR = "incleva/characterise.py"
-# the drawn VCO is simulated as its extraction, so its drawing script counts too
-CIRCUIT_SOURCES = ("cells/*.spice", "levels/*.spice", "layout/*.py", "benches/channel_ladder.spice", "benches/pdgain.sp")
+# the drawn VCO is simulated as its extraction, so its drawing script counts
+# too, and the detector's sweep deck is written by incleva/pdgain_deck.py
+CIRCUIT_SOURCES = ("cells/*.spice", "levels/*.spice", "layout/*.py", "benches/channel_ladder.spice",
+                   "incleva/pdgain_deck.py")
 
 
 class ParamsError(ValueError):

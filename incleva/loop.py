@@ -2,14 +2,13 @@
 # loop.py  -  detector, pump, FLL legs and filter around vctrl
 # ==============================================================================
 
-import re
 from collections import namedtuple
 from pathlib import Path
 
 import numpy as np
 
-from incleva import pdgain_post
-from incleva.decks import ROOT, preamble, supply
+from incleva import pdgain_deck, pdgain_post
+from incleva.decks import preamble, supply
 from incleva.spice import control_block, run_deck
 from incleva.waves import WaveError, column, read_wrdata
 
@@ -17,11 +16,7 @@ from incleva.waves import WaveError, column, read_wrdata
 # Constants
 # ------------------------------------------------------------------------------
 
-PDGAIN_DECK   = ROOT / "benches" / "pdgain.sp"
 PD_PHASES     = (-0.5, -0.3, -0.1, 0.1, 0.3)   # at the sources, as in the pdgain bench
-PD_WINDOW     = 17.4e-9
-PD_RAMP       = 1e-9
-PD_UI         = 800e-12
 PD_PATTERN    = 6.4e-9                         # four transitions a pattern
 PD_TRANSITIONS = 4
 
@@ -45,41 +40,9 @@ class LoopError(WaveError):
 # Detector and pump: charge per transition against phase
 # ------------------------------------------------------------------------------
 
-def pdgain_text(text, phases, env):
-    """The pdgain bench deck rewritten for its own phases and run on the corner's header.
-
-    Every piece that is replaced must appear exactly once, so a changed bench
-    deck fails here instead of running the wrong sweep.
-    """
-    count = len(phases)
-    delays = [0.5 * PD_UI - phase * PD_UI for phase in phases]
-    points = [f"0, {delays[0] * 1e12:.0f}p"]
-    for k in range(1, count):
-        begin = k * PD_WINDOW
-        points.append(f"{begin * 1e9:.4g}n, {delays[k - 1] * 1e12:.0f}p, "
-                      f"{(begin + PD_RAMP) * 1e9:.4g}n, {delays[k] * 1e12:.0f}p")
-    dly = ".func dly(t) {pwl(t, " + ",\n+ ".join(points) + ")}\n"
-    replacements = [
-        (r"(?ms)^\.func dly\(t\).*?\)\}\n", dly),
-        (r"(?m)^set phases = \(.*\)$", "set phases = ( " + " ".join(f"{p:g}" for p in phases) + " )"),
-        (r"(?m)^tran 10p \S+ 0 10p$", f"tran 10p {count * PD_WINDOW * 1e9:.4g}n 0 10p"),
-        (r"(?m)^let phase_ui = vector\(\d+\)$", f"let phase_ui = vector({count})"),
-        (r"(?m)^let i_net_ua = vector\(\d+\)$", f"let i_net_ua = vector({count})"),
-        (r"(?m)^\.include levels/detector\.spice$", f".include {ROOT / 'levels' / 'detector.spice'}"),
-        (r"(?m)^shell python3 .*cputime\.py.*$", ""),
-    ]
-    for pattern, new in replacements:
-        text, found = re.subn(pattern, lambda match: new, text)
-        if found != 1:
-            raise LoopError(f"the pdgain deck has {found} matches of {pattern!r}, not one")
-    title, rest = text.split("\n", 1)
-    return f"{title}\n.include {env['SIGNOFF_HEADER']}\n.include {env['SIGNOFF_NETLIST']}\n{rest}"
-
-
 def pd_curve(env, folder, phases=PD_PHASES):
     """Phase at the detector pins (UI) and net pump current (uA), sorted by phase."""
-    deck = pdgain_text(PDGAIN_DECK.read_text(), phases, env)
-    run_deck(folder, "pdgain", deck, ["pdgain.txt"])
+    run_deck(folder, "pdgain", pdgain_deck.deck(phases, env), ["pdgain.txt"])
     return pdgain_post.read_sweep(Path(folder) / "pdgain.txt")
 
 

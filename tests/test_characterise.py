@@ -151,7 +151,7 @@ def test_nearest_point_takes_the_end_nearer_the_target_either_way():
 def tree(folder, cells=None):
     for name, text in (cells or {"cells/vco.spice": "* ring\n", "cells/cp.spice": "* pump\n",
                                  "levels/lane.spice": "* lane\n", "benches/channel_ladder.spice": "* ladder\n",
-                                 "benches/pdgain.sp": "* gain\n"}).items():
+                                 "incleva/pdgain_deck.py": "# gain\n"}).items():
         path = folder / name
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(text)
@@ -161,7 +161,7 @@ def tree(folder, cells=None):
 def test_digest_follows_every_circuit_source(tmp_path):
     base = ch.circuit_digest(tree(tmp_path / "a"))
     assert base == ch.circuit_digest(tree(tmp_path / "b"))
-    for name in ("cells/vco.spice", "levels/lane.spice", "benches/channel_ladder.spice", "benches/pdgain.sp"):
+    for name in ("cells/vco.spice", "levels/lane.spice", "benches/channel_ladder.spice", "incleva/pdgain_deck.py"):
         changed = tree(tmp_path / name.replace("/", "_"))
         (changed / name).write_text("* changed\n")
         assert ch.circuit_digest(changed) != base, name
@@ -180,7 +180,7 @@ def test_digest_follows_every_circuit_source(tmp_path):
     renamed = tree(tmp_path / "renamed", {"cells/ring.spice": "* ring\n", "cells/cp.spice": "* pump\n",
                                           "levels/lane.spice": "* lane\n",
                                           "benches/channel_ladder.spice": "* ladder\n",
-                                          "benches/pdgain.sp": "* gain\n"})
+                                          "incleva/pdgain_deck.py": "# gain\n"})
     assert ch.circuit_digest(renamed) != base
 
 

@@ -11,28 +11,8 @@ ENV = {"SIGNOFF_HEADER": "/corner/header.spice", "SIGNOFF_NETLIST": "/corner/cel
 
 
 # ------------------------------------------------------------------------------
-# pdgain deck
+# Detector and pump
 # ------------------------------------------------------------------------------
-
-def test_pdgain_deck_takes_its_own_phases():
-    text = loop.pdgain_text(loop.PDGAIN_DECK.read_text(), (-0.3, 0.0, 0.3), ENV)
-    assert text.splitlines()[1] == ".include /corner/header.spice"
-    assert text.splitlines()[2] == ".include /corner/cells.spice"
-    assert "set phases = ( -0.3 0 0.3 )" in text
-    # delays are 0.4 ns minus the phase in UI, one window of 17.4 ns each
-    assert ".func dly(t) {pwl(t, 0, 640p,\n+ 17.4n, 640p, 18.4n, 400p,\n+ 34.8n, 400p, 35.8n, 160p)}" in text
-    assert "tran 10p 52.2n 0 10p" in text
-    assert text.count("vector(3)") == 2 and "vector(9)" not in text
-    assert "cputime.py" not in text and ".include levels/" not in text
-
-
-def test_pdgain_deck_that_changed_fails():
-    original = loop.PDGAIN_DECK.read_text()
-    with pytest.raises(loop.LoopError):
-        loop.pdgain_text(original.replace("set phases", "set angles"), (0.0, 0.1), ENV)
-    with pytest.raises(loop.LoopError):
-        loop.pdgain_text(original + "\ntran 10p 1n 0 10p\n", (0.0, 0.1), ENV)
-
 
 def test_charge_is_current_over_one_transition_interval():
     # 10 uA over a 6.4 ns pattern with four transitions is 16 fC each
