@@ -7,9 +7,9 @@ from pathlib import Path
 
 import numpy as np
 
+from incleva.lane_plan import TARGET_HZ
 from incleva.waves import WaveError, column, read_table, read_wrdata, run_post
 
-REPORT_HZ = 625e6
 FFT_STEP = 2e-12
 
 
@@ -123,8 +123,8 @@ def measure(folder):
     grid, expected = pulse_from_s21(frequency, s21, time, column(pulse, "emf"))
 
     return {
-        "loss_625m_db": loss_db(frequency, s21, REPORT_HZ),
-        "xtalk_625m_db": gain_db(next_frequency, coupling, REPORT_HZ),
+        "loss_625m_db": loss_db(frequency, s21, TARGET_HZ),
+        "xtalk_625m_db": gain_db(next_frequency, coupling, TARGET_HZ),
         "pulse_fft_error_pct": peak_deviation_pct(grid, expected, time, column(pulse, "vout")),
     }
 

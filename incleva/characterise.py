@@ -11,7 +11,8 @@ from pathlib import Path
 import numpy as np
 
 from incleva import clock, cputime, frontend, loop, pdgain_post, vwin
-from incleva.decks import ROOT, TARGET_HZ, patterns
+from incleva.decks import ROOT, patterns
+from incleva.lane_plan import BANDS, PARK_V, TARGET_HZ
 from incleva.spice import SimulationError, environment
 from incleva.waves import WaveError
 
@@ -98,10 +99,10 @@ def check_params(params):
         raise ParamsError("a vco point is given twice")
     for level in clock.SWEEP_LEVELS:
         held = {band for band, vctrl in points if abs(vctrl - level) < 1e-9}
-        if held != set(range(clock.BANDS)):
-            raise ParamsError(f"bands {sorted(set(range(clock.BANDS)) - held)} have no {level} V point")
+        if held != set(range(BANDS)):
+            raise ParamsError(f"bands {sorted(set(range(BANDS)) - held)} have no {level} V point")
     pushed = [record[0] for record in params["vco_pushing"]]
-    if sorted(pushed) != list(range(clock.BANDS)):
+    if sorted(pushed) != list(range(BANDS)):
         raise ParamsError(f"vco_pushing needs each band once, not {sorted(pushed)}")
 
 
@@ -164,7 +165,7 @@ def read_params(path):
 def curve_bands(sweep):
     """The band nearest 625 MHz at the park voltage and one band either side."""
     holding = min(sweep, key=lambda band: abs(sweep[band] - TARGET_HZ))
-    low = min(max(holding - 1, 0), clock.BANDS - 3)
+    low = min(max(holding - 1, 0), BANDS - 3)
     return holding, list(range(low, low + 3))
 
 
@@ -234,13 +235,13 @@ def characterise(env, folder, figures=None):
         print(f"characterise: {step}, {seconds:.1f} CPU s", file=sys.stderr)
 
     # VCO: a probe sizes the plateaus, then every band at three levels and with the supply raised
-    (probed,), _, _ = clock.run_levels(env, folder, "vco_probe", clock.probe_plateaus(), [(clock.VCTRL_PARK, 0.0, 1.0)],
+    (probed,), _, _ = clock.run_levels(env, folder, "vco_probe", clock.probe_plateaus(), [(PARK_V, 0.0, 1.0)],
                                        vdd, kick)
     took("vco_probe")
     slowest = {band: hz * clock.SLOW_SHARE for band, hz in clock.predicted_hz(probed[clock.PROBE_BAND]).items()}
     faster = 1 / clock.SLOW_SHARE
     conditions = [(clock.SWEEP_LEVELS[0], 0.0, 1.0)] + [(level, 0.0, faster) for level in clock.SWEEP_LEVELS[1:]]
-    conditions.append((clock.VCTRL_PARK, PUSH_STEP, faster))
+    conditions.append((PARK_V, PUSH_STEP, faster))
     sweep = clock.sweep_plateaus(slowest)
     try:
         swept, _, _ = clock.run_levels(env, folder, "vco_sweep", sweep, conditions, vdd, kick)
@@ -257,7 +258,7 @@ def characterise(env, folder, figures=None):
     *levels, raised = swept
     points = {(band, level): freq for level, measured in zip(clock.SWEEP_LEVELS, levels)
               for band, freq in measured.items()}
-    parked = {band: points[(band, clock.VCTRL_PARK)] for band in range(clock.BANDS)}
+    parked = {band: points[(band, PARK_V)] for band in range(BANDS)}
     pushed = pushing(parked, raised)
 
     # the band nearest 625 MHz again, alone at every level from its own operating point, with finer levels
@@ -266,12 +267,12 @@ def characterise(env, folder, figures=None):
     estimate, _ = nearest_point(band_curve([(band, level, freq) for (band, level), freq in points.items()], holding))
     holding_levels = sorted(set(clock.SWEEP_LEVELS) | set(clock.curve_levels(estimate)))
     held = clock.holding_plateaus(holding, levels[0][holding])
-    held_conditions = [(level, 0.0, 1.0) for level in holding_levels] + [(clock.VCTRL_PARK, PUSH_STEP, 1.0)]
+    held_conditions = [(level, 0.0, 1.0) for level in holding_levels] + [(PARK_V, PUSH_STEP, 1.0)]
     measured, tables, windows = clock.run_levels(env, folder, "vco_holding", held, held_conditions, vdd, kick)
     took("vco_holding")
     *on_levels, on_raised = measured
     points |= {(holding, level): freq[holding] for level, freq in zip(holding_levels, on_levels)}
-    pushed |= pushing({holding: points[(holding, clock.VCTRL_PARK)]}, on_raised)
+    pushed |= pushing({holding: points[(holding, PARK_V)]}, on_raised)
     params["vco"] = [(band, level, freq) for (band, level), freq in sorted(points.items())]
     params["vco_pushing"] = sorted(pushed.items())
 
@@ -323,7 +324,7 @@ def characterise(env, folder, figures=None):
 # ------------------------------------------------------------------------------
 
 def summary(params, figures):
-    sweep = {band: freq for band, vctrl, freq in params["vco"] if vctrl == clock.VCTRL_PARK}
+    sweep = {band: freq for band, vctrl, freq in params["vco"] if vctrl == PARK_V}
     holding, _ = curve_bands(sweep)
     vctrl, kvco = nearest_point(band_curve(params["vco"], holding))
     phase, charge = (np.array(column) for column in zip(*params["pd_charge"]))

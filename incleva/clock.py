@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from incleva.decks import BAND_EDGE, MAX_STEP, controls, held_levels, initial_conditions, preamble, supply
+from incleva.lane_plan import BANDS, PARK_V
 from incleva.prbs import pwl_function
 from incleva.spice import SimulationError, control_block, run_deck, subckt_nets, tran_line, transient_control
 from incleva.waves import column, crossings, read_wrdata
@@ -15,8 +16,6 @@ from incleva.waves import column, crossings, read_wrdata
 # Ring constants
 # ------------------------------------------------------------------------------
 
-VCTRL_PARK    = 0.85
-BANDS         = 16
 SNAPSHOT_RUN  = 12e-9
 SNAPSHOT_WAIT = 4e-9           # ring start-up from the kick
 STEADY_RUN    = 24e-9
@@ -218,7 +217,7 @@ WIDE_MARGIN     = 2.0          # the same for a table far from equal steps, in a
 SLOW_SHARE      = 0.9          # least frequency at 0.6 V against the park voltage
 UP_WAIT         = 1.5e-9       # after a band step up
 WINDOW          = 1.05         # periods measured, so at least one half period
-SWEEP_LEVELS    = (0.6, VCTRL_PARK, 1.1)
+SWEEP_LEVELS    = (0.6, PARK_V, 1.1)
 HOLD_LEAD       = 4.5          # periods of start-up on the holding band
 HOLD_WINDOW     = 1.6          # periods, so at least one whole period
 CURVE_OFFSETS   = (-0.05, 0.0, 0.05)   # about the holding band's 625 MHz point on its swept curve

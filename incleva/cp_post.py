@@ -8,11 +8,11 @@ from pathlib import Path
 import numpy as np
 
 from incleva import cputime
+from incleva.lane_plan import PARK_V
 from incleva.waves import WaveError, column, read_wrdata, run_post
 
 VCTRL_MIN = 0.5
 VCTRL_MAX = 1.2
-VCTRL_TYPICAL = 0.85
 HEADROOM_DEVICES = ("mpd", "mpt", "mpc", "mntu", "mpqo", "mno", "mnc", "mntd")
 
 BASELINE_WINDOW = (0.2e-9, 0.9e-9)
@@ -56,12 +56,12 @@ def static_figures(table):
     i_dn = column(table, "idn")[inside]
     figures = {
         "mismatch_pct": mismatch_pct(i_up, i_dn),
-        "iup_ua": at_vctrl(vctrl, i_up, VCTRL_TYPICAL) * 1e6,
-        "idn_ua": at_vctrl(vctrl, i_dn, VCTRL_TYPICAL) * 1e6,
-        "ifll_up_ua": at_vctrl(vctrl, column(table, "ifup")[inside], VCTRL_TYPICAL) * 1e6,
-        "ifll_dn_ua": at_vctrl(vctrl, column(table, "ifdn")[inside], VCTRL_TYPICAL) * 1e6,
-        "idd_ua": at_vctrl(vctrl, column(table, "idd")[inside], VCTRL_TYPICAL) * 1e6,
-        "iunit_ua": at_vctrl(vctrl, column(table, "iunit")[inside], VCTRL_TYPICAL) * 1e6,
+        "iup_ua": at_vctrl(vctrl, i_up, PARK_V) * 1e6,
+        "idn_ua": at_vctrl(vctrl, i_dn, PARK_V) * 1e6,
+        "ifll_up_ua": at_vctrl(vctrl, column(table, "ifup")[inside], PARK_V) * 1e6,
+        "ifll_dn_ua": at_vctrl(vctrl, column(table, "ifdn")[inside], PARK_V) * 1e6,
+        "idd_ua": at_vctrl(vctrl, column(table, "idd")[inside], PARK_V) * 1e6,
+        "iunit_ua": at_vctrl(vctrl, column(table, "iunit")[inside], PARK_V) * 1e6,
         "idd_off_ua": float(np.max(column(table, "iddoff")[inside])) * 1e6,
         "leak_off_na": float(np.max(np.abs(column(table, "ioff")[inside]))) * 1e9,
     }

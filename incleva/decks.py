@@ -14,7 +14,6 @@ from incleva.spice import subckt_nets, transient_control
 # ------------------------------------------------------------------------------
 
 UI            = 800e-12        # 1.25 Gb/s
-TARGET_HZ     = 625e6          # half-rate clock
 EDGE          = 80e-12         # driver 0-100 % edge
 SWING         = 0.4            # source EMF per side, V (800 mVppd into a matched load)
 AGGRESSOR_LAG = 0.37           # aggressor bits start this many UI after the victim's

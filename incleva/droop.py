@@ -9,6 +9,7 @@ import numpy as np
 
 from incleva import cputime, loop
 from incleva.decks import preamble, supply
+from incleva.lane_plan import PARK_V
 from incleva.spice import SimulationError, environment, run_deck, transient_control
 from incleva.waves import WaveError, column, read_wrdata
 
@@ -16,7 +17,7 @@ from incleva.waves import WaveError, column, read_wrdata
 # Constants
 # ------------------------------------------------------------------------------
 
-IDLE_LEVELS    = (0.85, 0.6, 1.1)   # V, park level first, then the window ends
+IDLE_LEVELS    = (PARK_V, 0.6, 1.1) # V, park level first, then the window ends
 LEVEL_MATCH    = 1e-4               # V, held level read back from the run
 KVCO_RANGE     = (150e6, 200e6)     # Hz/V on the band that holds 625 MHz
 

@@ -10,8 +10,9 @@ import numpy as np
 
 from incleva import clock, cputime
 from incleva.characterise import characterise, write_params
-from incleva.decks import TARGET_HZ, UI, capture_deck, lane_deck, patterns, source_points
+from incleva.decks import UI, capture_deck, lane_deck, patterns, source_points
 from incleva.frontend import data_delay, noise_density
+from incleva.lane_plan import TARGET_HZ
 from incleva.lane_analysis import analyse, capture_figures, eye_figures, flop_timing, model_eye_error, read_model_lane
 from incleva.prbs import noise_points
 from incleva.spice import SimulationError, environment, run_deck

@@ -9,6 +9,7 @@ import numpy as np
 
 from incleva import pdgain_deck, pdgain_post
 from incleva.decks import preamble, supply
+from incleva.lane_plan import PARK_V
 from incleva.spice import control_block, run_deck
 from incleva.waves import WaveError, column, read_wrdata
 
@@ -20,7 +21,6 @@ PD_PHASES     = (-0.5, -0.3, -0.1, 0.1, 0.3)   # at the sources, as in the pdgai
 PD_PATTERN    = 6.4e-9                         # four transitions a pattern
 PD_TRANSITIONS = 4
 
-VCTRL_HELD    = 0.85
 FILTER_FIT_TOLERANCE = 0.01                    # largest admittance error of the fitted R, C1, C2
 FIT_ITERATIONS = 30
 
@@ -84,7 +84,7 @@ def points_control(runs, gather, count, scale, written, file):
     return control_block(f"{runs}\nsetplot new\n{declared}\n{gather}\nsetscale {scale}\nwrdata {file} {' '.join(written)}")
 
 
-def vctrl_deck(env, held=VCTRL_HELD):
+def vctrl_deck(env, held=PARK_V):
     """Every block on vctrl, held by a source, one operating point a condition."""
     vdd = float(env["SIGNOFF_VDD"])
     runs = []
@@ -137,9 +137,9 @@ def fll_legs(currents):
 
 def filter_deck(env):
     return preamble(env, "* loop filter admittance") + f"""
-Vac   vctrl 0 dc {VCTRL_HELD} ac 1
+Vac   vctrl 0 dc {PARK_V} ac 1
 Vpark park  0 0
-Vpk   vpark 0 {VCTRL_HELD}
+Vpk   vpark 0 {PARK_V}
 xlf   vctrl park vpark 0 loop_filter
 """ + control_block("ac dec 10 1k 100meg\nlet yr = real(-i(vac))\nlet yi = imag(-i(vac))\nwrdata filter.txt yr yi")
 

@@ -9,11 +9,9 @@ from pathlib import Path
 import numpy as np
 
 from incleva import cputime, waves
+from incleva.lane_plan import BANDS, PARK_V, TARGET_HZ
 
-BANDS = 16
-TARGET_HZ = 625e6
-WINDOW_MID = 0.85
-LEVELS = (0.6, 0.725, 0.85, 0.975, 1.1)
+LEVELS = (0.6, 0.725, PARK_V, 0.975, 1.1)
 SUPPLY_STEP = 0.1
 STEP_TOLERANCE = 2e-3
 SETTLE_FRACTION = 0.3
@@ -173,14 +171,14 @@ def kvco_ratio(curves, levels=LEVELS):
     return worst, worst_code
 
 
-def largest_step_pct(curves, levels=LEVELS, park=WINDOW_MID):
+def largest_step_pct(curves, levels=LEVELS, park=PARK_V):
     """Largest change between the park frequencies of neighbouring bands, in percent, and the lower band."""
     mid = np.asarray(curves, dtype=float)[:, [round(level, 3) for level in levels].index(round(park, 3))]
     steps = np.abs(mid[1:] / mid[:-1] - 1) * 100
     return float(np.max(steps)), int(np.argmax(steps))
 
 
-def least_reach(curves, levels=LEVELS, park=WINDOW_MID):
+def least_reach(curves, levels=LEVELS, park=PARK_V):
     """Least reach, in steps, beyond the park frequency inside the window, on each side.
 
     A side's step is the distance to the neighbour's park frequency on that
@@ -231,7 +229,7 @@ def read_cpu(folder):
 
 
 def write_table(path, curves, at_mid, nominal_supply, supply_low, supply_high, pushing):
-    mid = curves[:, LEVELS.index(WINDOW_MID)]
+    mid = curves[:, LEVELS.index(PARK_V)]
     with open(path, "w") as table:
         table.write(f"# corner supply {nominal_supply:.3f} V, step {supply_low:.3f} to {supply_high:.3f} V\n")
         table.write("band" + "".join("  f_" + f"{level:.3f}".replace(".", "v") + "_mhz" for level in LEVELS)
@@ -252,21 +250,21 @@ def analyse(folder, vdd=None):
     if vdd is not None and abs(nominal_supply - vdd) > LEVEL_TOLERANCE:
         raise VcoError(f"sweep ran at {nominal_supply:.4f} V, not the corner's {vdd:.4f} V")
 
-    at_mid = {nominal_supply: [sweep[(code, WINDOW_MID)] for code in range(BANDS)]}
+    at_mid = {nominal_supply: [sweep[(code, PARK_V)] for code in range(BANDS)]}
     step_paths = sorted(folder.glob("vco_step_*"))
     if not step_paths:
         raise VcoError(f"{folder}: no supply-step run")
     for path in step_paths:
         points, supply = read_sweep(path)
-        expect_plateaus(path, points, (WINDOW_MID,))
+        expect_plateaus(path, points, (PARK_V,))
         if any(abs(supply - known) < LEVEL_TOLERANCE for known in at_mid):
             raise VcoError(f"{path}: supply {supply:.4f} V was already run")
-        at_mid[supply] = [points[(code, WINDOW_MID)] for code in range(BANDS)]
+        at_mid[supply] = [points[(code, PARK_V)] for code in range(BANDS)]
     supply_low, supply_high = supply_ends(nominal_supply, [s for s in at_mid if s != nominal_supply])
 
     # band curves over the window
     curves = np.array([[sweep[(code, level)] for level in LEVELS] for code in range(BANDS)])
-    low, mid, high = curves.min(axis=1), curves[:, LEVELS.index(WINDOW_MID)], curves.max(axis=1)
+    low, mid, high = curves.min(axis=1), curves[:, LEVELS.index(PARK_V)], curves.max(axis=1)
     pushing = pushing_pct(mid, at_mid[supply_high], at_mid[supply_low], supply_high - supply_low)
     write_table(folder / "vco_table.txt", curves, at_mid, nominal_supply, supply_low, supply_high, pushing)
 

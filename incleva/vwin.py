@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from incleva import cputime
+from incleva.lane_plan import PARK_V
 from incleva.spice import SimulationError, environment, run_deck, transient_control
 from incleva.waves import WaveError, column, crossings, read_wrdata
 
@@ -16,7 +17,6 @@ from incleva.waves import WaveError, column, crossings, read_wrdata
 # Sweep and bench constants
 # ------------------------------------------------------------------------------
 
-PARK          = 0.85           # V, start and end of the sweep
 BOTTOM        = 0.5            # pump compliance
 TOP           = 1.2
 LOW_SPAN      = (0.55, 0.67)   # crossed slowly, both ways
@@ -57,7 +57,7 @@ class Sweep(namedtuple("Sweep", "points holds slow")):
 
 def sweep():
     """vctrl from the park level down through the low edge, up through both, back."""
-    points = [(0.0, PARK), (FIRST_HOLD, PARK)]
+    points = [(0.0, PARK_V), (FIRST_HOLD, PARK_V)]
     holds, slow = [], []
 
     def ramp(target, rate):
@@ -85,7 +85,7 @@ def sweep():
 
     ramp(HIGH_SPAN[1], FAST)
     ramp(HIGH_SPAN[0], SLOW)
-    ramp(PARK, FAST)
+    ramp(PARK_V, FAST)
     hold()
     return Sweep(points, holds, slow)
 
@@ -111,7 +111,7 @@ Vwen    wenx    0       pwl(0 0 {WAKE_AT:.3e} 0 {WAKE_AT + 50e-9:.3e} {{vdd}})
 Rwen    wenx    enwake  1
 
 * vctrl through the loop filter's R and C2, with an ammeter at the cell pin
-Vsweep  src     0       dc {PARK} ac 1 pwl({pwl})
+Vsweep  src     0       dc {PARK_V} ac 1 pwl({pwl})
 Rsrc    src     vctrl   {SOURCE_OHMS:g}
 Csrc    vctrl   0       {SOURCE_FARADS:g}
 Vpin    vctrl   pin     0

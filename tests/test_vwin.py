@@ -151,7 +151,7 @@ def test_worst_in_both_orders():
 def test_sweep_crosses_each_span_slowly_both_ways():
     plan = vwin.sweep()
     times, levels = map(np.array, zip(*plan.points))
-    assert levels[0] == levels[-1] == vwin.PARK
+    assert levels[0] == levels[-1] == vwin.PARK_V
     assert levels.min() == vwin.BOTTOM and levels.max() == vwin.TOP
     crossed = []
     for start, end in plan.slow:
@@ -161,7 +161,7 @@ def test_sweep_crosses_each_span_slowly_both_ways():
     assert sorted(crossed) == sorted([(*vwin.LOW_SPAN, False), (*vwin.LOW_SPAN, True),
                                       (*vwin.HIGH_SPAN, True), (*vwin.HIGH_SPAN, False)])
     held = [float(np.interp(0.5 * (start + end), times, levels)) for start, end in plan.holds]
-    assert held == [vwin.BOTTOM, vwin.TOP, vwin.PARK]
+    assert held == [vwin.BOTTOM, vwin.TOP, vwin.PARK_V]
 
 
 def test_deck_uses_the_real_bias_and_the_corner_files():

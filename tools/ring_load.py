@@ -14,6 +14,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+from incleva.lane_plan import PARK_V  # noqa: E402
 from incleva.spice import SimulationError, run_deck, transient_control  # noqa: E402
 
 RING_RUN = ROOT / "build/sim/ring_tt/spec/ring/tt"
@@ -31,14 +32,14 @@ class LoadError(ValueError):
 # Deck text
 # ------------------------------------------------------------------------------
 
-RING = """
-Vsup   vdd    0      {vdd}
-Vctl   vctrl  0      0.85
-Ven    en     0      {vdd}
+RING = f"""
+Vsup   vdd    0      {{vdd}}
+Vctl   vctrl  0      {PARK_V}
+Ven    en     0      {{vdd}}
 Vb0    b0     0      0
 Vb1    b1     0      0
 Vb2    b2     0      0
-Vb3    b3     0      {vdd}
+Vb3    b3     0      {{vdd}}
 
 Bunit  vdd    vbn    i = 49.979e-6
 XMunit vbn    vbn    0     0    sky130_fd_pr__nfet_01v8  w=4  l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58
@@ -118,7 +119,7 @@ def header(ring_run):
 
 def deck(ring_run, load, farads=0.0):
     """One ring run with no load ("none"), capacitors ("caps") or the lane's stages ("lane")."""
-    title = f"ring at band 8 and vctrl 0.85 V, load {load}\n"
+    title = f"ring at band 8 and vctrl {PARK_V} V, load {load}\n"
     body = header(ring_run) + f'.include "{Path(ring_run).resolve()}/cells.spice"\n' + RING
     if load == "caps":
         body += CAPACITORS.format(farads=farads)
