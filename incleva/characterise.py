@@ -97,6 +97,9 @@ def check_params(params):
     points = [(band, vctrl) for band, vctrl, _ in params["vco"]]
     if len(set(points)) != len(points):
         raise ParamsError("a vco point is given twice")
+    outside = sorted({band for band, _ in points} - set(range(BANDS)))
+    if outside:
+        raise ParamsError(f"vco bands {outside} are not codes 0 to {BANDS - 1}")
     for level in clock.SWEEP_LEVELS:
         held = {band for band, vctrl in points if abs(vctrl - level) < 1e-9}
         if held != set(range(BANDS)):
@@ -106,13 +109,13 @@ def check_params(params):
         raise ParamsError(f"vco_pushing needs each band once, not {sorted(pushed)}")
 
 
-def write_params(path, params):
-    """The model's parameter file, one record a line, key first."""
+def param_lines(params):
+    """The records of a parameter file, one a line, key first, checked."""
     check_params(params)
-    lines = [header(params["corner"])]
     for key in TEXT:
         if not isinstance(params[key], str) or len(params[key].split()) != 1 or "#" in params[key]:
             raise ParamsError(f"{key} must be one word, not {params[key]!r}")
+    lines = []
     for key in SCALARS:
         value = params[key] if key in TEXT else number(params[key])
         lines.append(f"{key:<{KEY_WIDTH}}{value}")
@@ -121,7 +124,13 @@ def write_params(path, params):
             lines.append(f"{key:<{KEY_WIDTH}}" + " ".join(number(field) for field in record))
     for key in SERIES:
         lines.append(f"{key:<{KEY_WIDTH}}" + " ".join(number(value) for value in params[key]))
-    Path(path).write_text("\n".join(lines) + "\n")
+    return lines
+
+
+def write_params(path, params):
+    """The model's parameter file, headed by its generator and circuits."""
+    lines = param_lines(params)
+    Path(path).write_text("\n".join([header(params["corner"])] + lines) + "\n")
 
 
 def read_params(path):
@@ -144,6 +153,8 @@ def read_params(path):
                 value = [float(field) for field in fields]
             else:
                 raise ParamsError(f"{path}:{line_number}: unknown key or wrong field count: {raw!r}")
+        except ParamsError:
+            raise
         except ValueError as error:
             raise ParamsError(f"{path}:{line_number}: {error}") from None
         if key in params:
@@ -154,7 +165,10 @@ def read_params(path):
         if any(record[0] != int(record[0]) for record in records):
             raise ParamsError(f"{path}: a {key} band is not a whole number")
         params[key] = [(int(record[0]), *record[1:]) for record in records]
-    check_params(params)
+    try:
+        check_params(params)
+    except ParamsError as error:
+        raise ParamsError(f"{path}: {error}") from None
     return params
 
 

@@ -46,11 +46,17 @@ def written(tmp_path):
 
 
 def park(path, band):
-    return make_cases.park_table(make_cases.read_params(path))[band]
+    return make_cases.park_table(make_cases.load(path))[band]
 
 
 def fields(path):
-    return {key: " ".join(words) for key, words in make_cases.read_params(path)}
+    """The last value of every key in a written file, comments dropped."""
+    lines = [line.split("#", 1)[0].split(None, 1) for line in Path(path).read_text().splitlines()]
+    return {words[0]: words[1].strip() for words in lines if words}
+
+
+def curve(path, band):
+    return {vctrl: freq for code, vctrl, freq in make_cases.load(path)["vco"] if code == band}
 
 
 # ------------------------------------------------------------------------------
@@ -88,10 +94,9 @@ def test_beyond_cases_lie_past_the_window_ends(written):
     assert fields(out / "end_bottom_beyond.case")["expect"] == "no_band"
 
 
-def test_end_band_without_its_window_point_fails(tmp_path):
-    records = [("vco", ["15", "0.85", "6e8"])]
+def test_end_band_without_its_window_point_fails():
     with pytest.raises(CaseError, match="no 1.1 V point for band 15"):
-        make_cases.window_end(records, 15, 1.1)
+        make_cases.window_end({"vco": [(15, 0.85, 6e8)]}, 15, 1.1)
 
 
 def test_far_case_puts_the_top_band_three_steps_below(written):
@@ -102,10 +107,9 @@ def test_far_case_puts_the_top_band_three_steps_below(written):
 
 def test_scaling_keeps_the_curve_shape(written):
     out, _ = written
-    records = make_cases.read_params(out / "end_top_0p6.params")
-    curve = {float(words[1]): float(words[2]) for key, words in records if key == "vco" and words[0] == "8"}
-    assert curve[1.1] / curve[0.85] == pytest.approx(1.045, rel=1e-9)
-    assert curve[0.6] / curve[0.85] == pytest.approx(0.955, rel=1e-9)
+    band = curve(out / "end_top_0p6.params", 8)
+    assert band[1.1] / band[0.85] == pytest.approx(1.045, rel=1e-9)
+    assert band[0.6] / band[0.85] == pytest.approx(0.955, rel=1e-9)
 
 
 def test_weak_legs_are_a_hundredth(written):
@@ -122,9 +126,8 @@ def test_gap_scales_the_two_halves_of_the_table_apart(written):
     assert park(out / "gap.params", 8) == pytest.approx(1.1 * park_hz(8), rel=1e-9)
     assert park(out / "gap.params", 0) == pytest.approx(0.9 * park_hz(0), rel=1e-9)
     assert park(out / "gap.params", 15) == pytest.approx(1.1 * park_hz(15), rel=1e-9)
-    records = make_cases.read_params(out / "gap.params")
-    curve = {float(words[1]): float(words[2]) for key, words in records if key == "vco" and words[0] == "8"}
-    assert curve[1.1] / curve[0.85] == pytest.approx(1.045, rel=1e-9)
+    band = curve(out / "gap.params", 8)
+    assert band[1.1] / band[0.85] == pytest.approx(1.045, rel=1e-9)
     gap = fields(out / "gap_mid.case")
     assert gap["scenario"] == "gap" and gap["params"] == "gap.params"
 
@@ -211,14 +214,23 @@ def test_band_without_a_park_point_fails(tmp_path):
 @pytest.mark.parametrize("line", ["vco 3 0.85 4.1e8x", "vco 3 0.85", "vco 16 0.85 4e8", "vco 3 0.85 -4e8"])
 def test_garbled_vco_record_fails(tmp_path, line):
     path = synthetic(tmp_path)
-    path.write_text(path.read_text() + line + "\n")
+    text = path.read_text()
+    record = next(row for row in text.splitlines() if row.startswith("vco 3 0.85 "))
+    path.write_text(text.replace(record, line))
     with pytest.raises(CaseError):
-        make_cases.park_table(make_cases.read_params(path))
+        make_cases.park_table(make_cases.load(path))
+
+
+def test_unknown_key_fails(tmp_path):
+    path = synthetic(tmp_path)
+    path.write_text(path.read_text() + "vco_gain 3\n")
+    with pytest.raises(CaseError, match="vco_gain"):
+        make_cases.load(path)
 
 
 def test_missing_source_file_fails(tmp_path):
     with pytest.raises(CaseError):
-        make_cases.read_params(tmp_path / "absent.params")
+        make_cases.load(tmp_path / "absent.params")
 
 
 # ------------------------------------------------------------------------------

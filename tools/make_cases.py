@@ -10,11 +10,13 @@ import textwrap
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from incleva.characterise import ParamsError, param_lines, read_params  # noqa: E402
+from incleva.lane_plan import BANDS, PARK_V, TARGET_HZ  # noqa: E402
+
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 BASE = "tt"
-TARGET_HZ = 625e6
-PARK_V = 0.85
-BANDS = 16
+TARGET = f"{TARGET_HZ / 1e6:g} MHz"
 SUPPLY_V = (1.71, 1.89)
 LIST_NAME = "logic_cases.list"
 
@@ -57,56 +59,41 @@ class CaseError(Exception):
 # Parameter files
 # ------------------------------------------------------------------------------
 
-def read_params(path):
-    """Records of a parameter file as (key, [words]) in file order, comments dropped."""
-    path = Path(path)
-    if not path.is_file():
-        raise CaseError(f"{path}: no such parameter file")
-    records = []
-    for number, raw in enumerate(path.read_text().splitlines(), 1):
-        words = raw.split("#", 1)[0].split()
-        if not words:
-            continue
-        if len(words) < 2:
-            raise CaseError(f"{path}:{number}: {words[0]} has no value")
-        records.append((words[0], words[1:]))
-    return records
+def load(path):
+    """A characterisation's parameters, read and checked as the model reads them."""
+    try:
+        return read_params(path)
+    except (OSError, ParamsError) as error:
+        raise CaseError(str(error)) from None
 
 
-def park_table(records, source="parameters"):
-    """Frequency of every band at 0.85 V."""
+def park_table(params, source="parameters"):
+    """Frequency of every band at the park level."""
     table = {}
-    for key, words in records:
-        if key != "vco":
-            continue
-        try:
-            band, vctrl, freq = int(words[0]), float(words[1]), float(words[2])
-        except (ValueError, IndexError):
-            raise CaseError(f"{source}: unreadable vco record {' '.join(words)}") from None
-        if len(words) != 3 or not 0 <= band < BANDS or not math.isfinite(freq) or freq <= 0:
-            raise CaseError(f"{source}: bad vco record {' '.join(words)}")
+    for band, vctrl, freq in params["vco"]:
+        if not 0 <= band < BANDS or not math.isfinite(freq) or freq <= 0:
+            raise CaseError(f"{source}: bad vco record {band} {vctrl:g} {freq:g}")
         if abs(vctrl - PARK_V) < 1e-3:
             table[band] = freq
     missing = [band for band in range(BANDS) if band not in table]
     if missing:
-        raise CaseError(f"{source}: no 0.85 V point for bands {missing}")
+        raise CaseError(f"{source}: no {PARK_V:g} V point for bands {missing}")
     return table
 
 
-def scaled(records, vco_scale=1.0, leg_scale=1.0, band_scale=None):
-    """The records with every VCO frequency and both FLL legs scaled.
+def scaled(params, vco_scale=1.0, leg_scale=1.0, band_scale=None):
+    """The parameters with every VCO frequency and both FLL legs scaled.
 
     band_scale, where given, maps a band to a further scale of its own.
     """
-    out = []
-    for key, words in records:
-        if key == "vco":
-            scale = vco_scale * (band_scale(int(words[0])) if band_scale else 1.0)
-            words = [words[0], words[1], f"{float(words[2]) * scale:.10g}"]
-        elif key in ("fll_up_a", "fll_dn_a"):
-            words = [f"{float(words[0]) * leg_scale:.10g}"]
-        out.append((key, list(words)))
-    return out
+    def scale(band):
+        return vco_scale * (band_scale(band) if band_scale else 1.0)
+
+    return params | {
+        "vco": [(band, vctrl, freq * scale(band)) for band, vctrl, freq in params["vco"]],
+        "fll_up_a": params["fll_up_a"] * leg_scale,
+        "fll_dn_a": params["fll_dn_a"] * leg_scale,
+    }
 
 
 # ------------------------------------------------------------------------------
@@ -127,22 +114,22 @@ def end_scale(table, end, steps):
     raise CaseError(f"no end {end}")
 
 
-def window_end(records, band, vctrl, source="parameters"):
+def window_end(params, band, vctrl, source="parameters"):
     """Frequency of one band at one end of vwin's window, from its own record."""
-    for key, words in records:
-        if key == "vco" and int(words[0]) == band and abs(float(words[1]) - vctrl) < 1e-3:
-            return float(words[2])
+    for code, level, freq in params["vco"]:
+        if code == band and abs(level - vctrl) < 1e-3:
+            return freq
     raise CaseError(f"{source}: no {vctrl:g} V point for band {band}")
 
 
-def beyond_scale(table, records, end, steps):
+def beyond_scale(table, params, end, steps):
     """VCO scale that puts 625 MHz the given number of band steps past what an end band reaches inside the window."""
     if end == "top":
         step = table[BANDS - 1] / table[BANDS - 2]
-        return TARGET_HZ / (window_end(records, BANDS - 1, WINDOW_V[1]) * step ** steps)
+        return TARGET_HZ / (window_end(params, BANDS - 1, WINDOW_V[1]) * step ** steps)
     if end == "bottom":
         step = table[1] / table[0]
-        return TARGET_HZ * step ** steps / window_end(records, 0, WINDOW_V[0])
+        return TARGET_HZ * step ** steps / window_end(params, 0, WINDOW_V[0])
     raise CaseError(f"no end {end}")
 
 
@@ -162,8 +149,11 @@ def header(name, sources, lines):
     return "\n".join(text) + "\n\n"
 
 
-def write_params(folder, name, records, sources, notes):
-    body = "".join(f"{key:<18} {' '.join(words)}\n" for key, words in records)
+def write_params(folder, name, params, sources, notes):
+    try:
+        body = "".join(f"{line}\n" for line in param_lines(params))
+    except ParamsError as error:
+        raise CaseError(f"{name}: {error}") from None
     (folder / name).write_text(header(name, sources, notes) + body)
 
 
@@ -193,9 +183,9 @@ def make_cases(sources, folder, stand_ins=()):
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    records = {corner: read_params(sources[corner]) for corner in CORNERS}
+    params = {corner: load(sources[corner]) for corner in CORNERS}
     origin = {corner: relative(sources[corner]) for corner in CORNERS}
-    base, base_source = records[BASE], [origin[BASE]]
+    base, base_source = params[BASE], [origin[BASE]]
     table = park_table(base, origin[BASE])
     cases = []
 
@@ -203,10 +193,10 @@ def make_cases(sources, folder, stand_ins=()):
         return f"corner_{corner}.params"
 
     for corner in CORNERS:
-        park_table(records[corner], origin[corner])
+        park_table(params[corner], origin[corner])
         kind = (f"A stand-in for the {corner} characterisation, which is not recorded yet."
                 if corner in stand_ins else f"The {corner} characterisation, unchanged.")
-        write_params(folder, corner_params(corner), records[corner], [origin[corner]], [kind])
+        write_params(folder, corner_params(corner), params[corner], [origin[corner]], [kind])
         cases.append(write_case(folder, f"lock_{corner}", [
             ("scenario", "train"), ("params", corner_params(corner)), ("expect", "lock"),
             ("within_us", LOCK_US)], [origin[corner]],
@@ -215,11 +205,11 @@ def make_cases(sources, folder, stand_ins=()):
     # no band anywhere near the target
     far = end_scale(table, "top", FAR_STEPS)
     write_params(folder, "no_band_far.params", scaled(base, vco_scale=far), base_source,
-                 [f"Every VCO frequency times {far:.6f}, so band 15 parks {FAR_STEPS:g} steps below 625 MHz."])
+                 [f"Every VCO frequency times {far:.6f}, so band {BANDS - 1} parks {FAR_STEPS:g} steps below {TARGET}."])
     cases.append(write_case(folder, "no_band_far", [
         ("scenario", "train"), ("params", "no_band_far.params"), ("expect", "no_band"),
         ("within_us", NO_BAND_US)], base_source,
-        ["No band reaches 625 MHz: no-band must be raised with the pump off and lock low."]))
+        [f"No band reaches {TARGET}: no-band must be raised with the pump off and lock low."]))
 
     # targets beyond an end band
     for end, band in (("top", BANDS - 1), ("bottom", 0)):
@@ -228,7 +218,7 @@ def make_cases(sources, folder, stand_ins=()):
             scale = end_scale(table, end, steps)
             side = "above" if end == "top" else "below"
             write_params(folder, f"{name}.params", scaled(base, vco_scale=scale), base_source,
-                         [f"Every VCO frequency times {scale:.6f}, so 625 MHz lies {steps:g} step {side} band "
+                         [f"Every VCO frequency times {scale:.6f}, so {TARGET} lies {steps:g} step {side} band "
                           f"{band}'s park frequency."])
             expect = "lock" if steps < 1 else "no_band"
             within = LOCK_US if expect == "lock" else NO_BAND_US
@@ -245,7 +235,7 @@ def make_cases(sources, folder, stand_ins=()):
         scale = beyond_scale(table, base, end, BEYOND_STEPS)
         side, level = ("above", WINDOW_V[1]) if end == "top" else ("below", WINDOW_V[0])
         write_params(folder, f"{name}.params", scaled(base, vco_scale=scale), base_source,
-                     [f"Every VCO frequency times {scale:.6f}, so 625 MHz lies {BEYOND_STEPS:g} step {side} "
+                     [f"Every VCO frequency times {scale:.6f}, so {TARGET} lies {BEYOND_STEPS:g} step {side} "
                       f"band {band}'s frequency at {level:g} V."])
         cases.append(write_case(folder, name, [
             ("scenario", "train"), ("params", f"{name}.params"), ("expect", "no_band"),
@@ -266,7 +256,8 @@ def make_cases(sources, folder, stand_ins=()):
     low, high = GAP_SCALE
     write_params(folder, "gap.params",
                  scaled(base, band_scale=lambda band: low if band < BANDS // 2 else high), base_source,
-                 [f"Bands 0 to 7 times {low:g} and bands 8 to 15 times {high:g}, so 625 MHz falls between",
+                 [f"Bands 0 to {BANDS // 2 - 1} times {low:g} and bands {BANDS // 2} to {BANDS - 1} times {high:g}, "
+                  f"so {TARGET} falls between",
                   "two interior bands."])
     cases.append(write_case(folder, "gap_mid", [
         ("scenario", "gap"), ("params", "gap.params"), ("within_us", GAP_US), ("hold_us", IDLE_US)],
