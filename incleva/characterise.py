@@ -14,6 +14,7 @@ from incleva import clock, cputime, frontend, loop, pdgain_post, vwin
 from incleva.decks import ROOT, patterns
 from incleva.lane_plan import BANDS, PARK_V, TARGET_HZ
 from incleva.spice import SimulationError, environment
+from incleva.vco_post import VcoError, lock_point
 from incleva.waves import WaveError
 
 # ------------------------------------------------------------------------------
@@ -191,24 +192,18 @@ def band_curve(points, band):
     return curve
 
 
-def tuning_point(curve, target=TARGET_HZ):
-    """vctrl that gives target on a rising curve, and the slope there in Hz/V."""
-    for (v0, f0), (v1, f1) in zip(curve, curve[1:]):
-        if f0 <= target <= f1 and f1 > f0:
-            return v0 + (target - f0) * (v1 - v0) / (f1 - f0), (f1 - f0) / (v1 - v0)
-    raise SimulationError(f"the band's curve from {curve[0][1]:.4g} to {curve[-1][1]:.4g} Hz "
-                          f"does not rise through {target:.4g} Hz")
-
-
 def nearest_point(curve, target=TARGET_HZ):
-    """tuning_point, or the end of the curve nearest target where the band never reaches it.
+    """vctrl that gives target on a rising (vctrl, Hz) curve, and the slope there in Hz/V.
 
-    A VCO whose bands leave a gap at 625 MHz still gets a parameter file, so
-    the model shows the training that fails on it.
+    The crossing is the vco bench's lock point. A VCO whose bands leave a gap
+    at 625 MHz still gets a parameter file, from the end of the curve nearest
+    target, so the model shows the training that fails on it.
     """
+    levels, freqs = zip(*curve)
     try:
-        return tuning_point(curve, target)
-    except SimulationError:
+        vctrl, slope = lock_point(freqs, levels, target)
+        return float(vctrl), float(slope)
+    except VcoError:
         if abs(curve[0][1] - target) <= abs(curve[-1][1] - target):
             (v0, f0), (v1, f1) = curve[0], curve[1]
             end = v0

@@ -10,6 +10,8 @@ import re
 import sys
 from pathlib import Path
 
+from incleva.spice import numbered_lines
+
 RING_NETS = ("outp", "outn", "s2p", "s2n", "qp", "qn", "s4p", "s4n")
 
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3,
@@ -36,32 +38,20 @@ def farads(text):
     return value
 
 
-def logical_lines(text):
-    """Lines with their + continuations joined, each with the number of its first physical line."""
-    joined = []
-    for number, raw in enumerate(text.splitlines(), start=1):
-        line = raw.strip()
-        if line.startswith("+"):
-            if not joined:
-                raise ExtractedError(f"line {number}: continuation with nothing before it")
-            joined[-1][1] += " " + line[1:].strip()
-        else:
-            joined.append([number, line])
-    return [(number, line) for number, line in joined if line and not line.startswith("*")]
-
-
 def capacitors(text):
     """(node, node, farads) of every plain C element.
 
     Devices (X, M and the rest) are not capacitors and are skipped. Magic may
-    end a line with a **FLOATING note, and ngspice takes $ and ; as inline
-    comments.
+    end a line with a **FLOATING note, and ngspice takes ; as an inline
+    comment as well as $, which the reader drops.
     """
     found = []
-    for number, line in logical_lines(text):
+    for number, line in numbered_lines(text):
+        if line.startswith("+"):
+            raise ExtractedError(f"line {number}: continuation with nothing before it")
         if line[0] not in "cC":
             continue
-        line = re.split(r"\s\*\*|[$;]", line)[0]
+        line = re.split(r"\s\*\*|;", line)[0]
         fields = line.split()
         if len(fields) != 4:
             raise ExtractedError(f"line {number}: a capacitor needs a name, two nodes and a value: '{line}'")

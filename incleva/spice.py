@@ -89,18 +89,27 @@ def transient_control(step, stop, max_step=None, writes="", setup="", options=No
 # Netlist reading
 # ------------------------------------------------------------------------------
 
-def logical_lines(text):
-    """Lines with continuations joined and comments dropped."""
+def numbered_lines(text):
+    """(number, line) for each line with its continuations joined and comments dropped.
+
+    number is that of the line's first physical line. A continuation with no
+    line before it stays a line of its own, starting with +.
+    """
     lines = []
-    for raw in text.splitlines():
+    for number, raw in enumerate(text.splitlines(), start=1):
         line = raw.split("$")[0].rstrip()
         if not line.strip() or line.lstrip().startswith("*"):
             continue
         if line.lstrip().startswith("+") and lines:
-            lines[-1] += " " + line.lstrip()[1:]
+            lines[-1][1] += " " + line.lstrip()[1:]
         else:
-            lines.append(line.strip())
-    return lines
+            lines.append([number, line.strip()])
+    return [(number, line) for number, line in lines]
+
+
+def logical_lines(text):
+    """Lines with continuations joined and comments dropped."""
+    return [line for _, line in numbered_lines(text)]
 
 
 def subckt_nets(text, name):

@@ -198,14 +198,14 @@ def least_reach(curves, levels=LEVELS, park=PARK_V):
 
 
 def lock_point(curve, levels=LEVELS, target=TARGET_HZ):
-    """vctrl at which one band's curve crosses target, and the slope of that segment."""
+    """vctrl at which one band's curve first rises through target, and the slope of that segment."""
     curve = np.asarray(curve, dtype=float)
     for first in range(len(levels) - 1):
         low, high = curve[first], curve[first + 1]
-        if min(low, high) <= target <= max(low, high) and high != low:
+        if low <= target <= high and high > low:
             slope = (high - low) / (levels[first + 1] - levels[first])
             return levels[first] + (target - low) / slope, slope
-    raise VcoError(f"the band does not cross {target / 1e6:g} MHz inside the window")
+    raise VcoError(f"the band does not rise through {target / 1e6:g} MHz between {levels[0]:g} and {levels[-1]:g} V")
 
 
 def supply_ends(nominal_supply, step_supplies):

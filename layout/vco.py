@@ -10,7 +10,13 @@ from pathlib import Path
 
 import gdstk
 
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from incleva.lane_plan import BANDS  # noqa: E402
+from incleva.spice import logical_lines  # noqa: E402
+
 GRID = 0.005
+SEGMENTS = BANDS - 1           # band lines, each with its own capacitor segment and driver
 
 LAYER = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
@@ -304,8 +310,7 @@ def polyres(cv, x, y, w, l):
 
 def read_schematic(path):
     devices = {}
-    for line in open(path):
-        line = line.split("$")[0].strip()
+    for line in logical_lines(Path(path).read_text()):
         if not line.startswith("X"):
             continue
         words = line.split()
@@ -461,9 +466,9 @@ def half(cv, stage, side, rows):
     tab_fixed = (snap(x + 0.6), snap(y_fixed + fixed_side + 0.5))
     x = snap(x + fixed_side + 1.5)
     vss_y = 19.605
-    gate_y = [snap(6.0 + 0.45 * j) for j in range(15)]
+    gate_y = [snap(6.0 + 0.45 * j) for j in range(SEGMENTS)]
     switch_x = []
-    for j in range(15):
+    for j in range(SEGMENTS):
         cap = stage[f"c{side}{j}"]
         switch = stage[f"s{side}{j}"]
         side_j = snap(number(cap, "w"))
@@ -493,7 +498,7 @@ def half(cv, stage, side, rows):
     cv.box("met4", riser["op"] - 0.25, y_mim, riser["op"] + 0.25, op_row + 0.25)
 
     # edge column: g links on met1, vdd and vss straps on met3
-    for j in range(15):
+    for j in range(SEGMENTS):
         link = snap(edge + 0.5 * j)
         hwire(cv, "met2", gate_y[j], snap(switch_x[j] - 0.16), link)
         vwire(cv, "met1", link, 0, STAGE_H)
@@ -564,7 +569,7 @@ def decoder(cv, devices, link_ends):
     line driver's input.
     """
     groups = []
-    for j in range(15):
+    for j in range(SEGMENTS):
         members = [(name, device) for name, device in devices.items() if re.fullmatch(rf"XD[np]{j}_\d+", name)]
         groups.append(members)
 
@@ -713,17 +718,17 @@ def driver(cv, devices, j, high_y, ptap_y, ntap_y):
 
 
 def drivers(cv, devices):
-    """All fifteen drivers from x = 0, nfet row at y = 0. Returns the rows' tap centres and each driver's x."""
+    """Every band line driver from x = 0, nfet row at y = 0. Returns the rows' tap centres and each driver's x."""
     p_width = max(number(devices[f"XBp{j}_{k}"], "w") / number(devices[f"XBp{j}_{k}"], "nf", 1)
-                  for j in range(15) for k in (1, 2))
+                  for j in range(SEGMENTS) for k in (1, 2))
     n_width = max(number(devices[f"XBn{j}_{k}"], "w") / number(devices[f"XBn{j}_{k}"], "nf", 1)
-                  for j in range(15) for k in (1, 2))
+                  for j in range(SEGMENTS) for k in (1, 2))
     if n_width + 0.51 + 0.21 > DRIVE_P_Y - 0.53:
         raise ValueError(f"driver nfets of {n_width} um reach the pfet gate heads")
     high_y = snap(DRIVE_P_Y + p_width + 0.7)
     ptap_y = snap(DRIVE_LOW_Y - 0.7)
     ntap_y = snap(high_y + 0.5)
-    xs = [snap(DRIVE_PITCH * j) for j in range(15)]
+    xs = [snap(DRIVE_PITCH * j) for j in range(SEGMENTS)]
     for j, x in enumerate(xs):
         driver(cv.sub(x, 0), devices, j, high_y, ptap_y, ntap_y)
     width = snap(xs[-1] + DRIVE_X["end"] + 0.5)
@@ -929,13 +934,13 @@ def build(lib, devices):
     # line drivers under it, and their outputs on long tracks below everything
     x_dec = 5.0
     y_dec = snap(-9.0 - 8.3)
-    channel_y = [snap(y_dec - 3.6 - 0.45 * j) for j in range(15)]
+    channel_y = [snap(y_dec - 3.6 - 0.45 * j) for j in range(SEGMENTS)]
     dec = decoder(cv.sub(x_dec, y_dec), devices, [snap(y - y_dec) for y in channel_y])
     sizes = drivers(Canvas(gdstk.Library().new_cell("probe")), devices)
     y_drive = snap(channel_y[-1] - 0.6 - sizes["top"])
     drive = drivers(cv.sub(x_dec, y_drive), devices)
     g_top = min(y_ctl + ctl["bottom"] - 1.0, y_drive + drive["bottom"] - 0.6)
-    g_y = [snap(g_top - 0.45 * j) for j in range(15)]
+    g_y = [snap(g_top - 0.45 * j) for j in range(SEGMENTS)]
     inputs = [snap(x_dec + x + DRIVE_X["in"]) for x in drive["x"]]
     outputs = [snap(x_dec + x) for x in dec["outputs"]]
     for j, x in enumerate(inputs):
@@ -1037,7 +1042,7 @@ def build(lib, devices):
 
 def main(argv):
     out = argv[1] if len(argv) > 1 else "build/gds/vco.gds"
-    devices = read_schematic(Path(__file__).resolve().parents[1] / "cells" / "vco.spice")
+    devices = read_schematic(ROOT / "cells" / "vco.spice")
     lib = gdstk.Library()
     build(lib, devices)
     lib.write_gds(out)

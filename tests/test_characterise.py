@@ -6,8 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from incleva import characterise as ch
-from incleva.spice import SimulationError
+from incleva import characterise as ch, vco_post
 
 ROOT = Path(__file__).resolve().parents[1]
 RECORDED = ROOT / "runs" / "characterise"
@@ -111,14 +110,10 @@ def test_curve_bands_around_the_nearest_band():
     assert ch.curve_bands({band: 625e6 * 1.068 ** (band - 15) for band in range(16)}) == (15, [13, 14, 15])
 
 
-def test_tuning_point_on_a_rising_curve():
-    vctrl, slope = ch.tuning_point([(0.65, 616e6), (0.75, 627e6), (0.85, 640e6)])
+def test_nearest_point_on_a_rising_curve():
+    vctrl, slope = ch.nearest_point([(0.65, 616e6), (0.75, 627e6), (0.85, 640e6)])
     assert vctrl == pytest.approx(0.65 + 9 / 11 * 0.1)
     assert slope == pytest.approx(110e6)
-    with pytest.raises(SimulationError):
-        ch.tuning_point([(0.65, 640e6), (0.75, 660e6)])
-    with pytest.raises(SimulationError):
-        ch.tuning_point([(0.65, 640e6), (0.75, 610e6)])
 
 
 def test_pushing_is_signed_per_band():
@@ -130,9 +125,9 @@ def test_pushing_is_signed_per_band():
         ch.pushing(nominal, {7: 606e6})
 
 
-def test_nearest_point_inside_the_curve_is_the_tuning_point():
+def test_nearest_point_inside_the_curve_is_the_vco_lock_point():
     curve = [(0.65, 616e6), (0.75, 627e6), (0.85, 640e6)]
-    assert ch.nearest_point(curve) == ch.tuning_point(curve)
+    assert ch.nearest_point(curve) == vco_post.lock_point([616e6, 627e6, 640e6], (0.65, 0.75, 0.85))
 
 
 def test_nearest_point_takes_the_end_nearer_the_target_either_way():

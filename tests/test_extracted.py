@@ -48,6 +48,11 @@ def test_continuation_line_is_joined():
     assert totals["vss"] == pytest.approx(2.25e-15)
 
 
+def test_continuation_with_nothing_before_it_fails():
+    with pytest.raises(extracted.ExtractedError, match="line 2"):
+        extracted.net_capacitance("* netlist\n+ vss 2f\nC1 qn 0 1f\n", ["qn"])
+
+
 def test_devices_are_not_capacitors():
     text = "X1 outp vss sky130_fd_pr__cap_mim_m3_1 l=13.65 w=13.65\nM2 outp g 0 0 nch w=4\nC0 outp 0 1f\n"
     assert extracted.net_capacitance(text, ["outp"])["outp"] == pytest.approx(1e-15)

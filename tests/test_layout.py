@@ -77,6 +77,7 @@ def test_missing_schematic_fails(tmp_path):
 def run_on_changed_schematic(tmp_path, old, new):
     (tmp_path / "layout").mkdir()
     (tmp_path / "cells").mkdir()
+    (tmp_path / "incleva").symlink_to(ROOT / "incleva")
     (tmp_path / "layout" / "vco.py").write_text((ROOT / "layout" / "vco.py").read_text())
     text = (ROOT / "cells" / "vco.spice").read_text()
     assert old in text

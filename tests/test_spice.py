@@ -2,7 +2,7 @@
 # test_spice.py  -  control blocks and netlist reading
 # ==============================================================================
 
-from incleva.spice import control_block, logical_lines, tran_line, transient_control
+from incleva.spice import control_block, logical_lines, numbered_lines, tran_line, transient_control
 
 
 def test_tran_line_writes_numbers_and_keeps_strings():
@@ -25,3 +25,8 @@ def test_block_without_tables_or_options():
 def test_logical_lines_join_continuations_past_comments():
     text = "* title\nR1 a b 1k $ note\n+ tc=0\n* between\n+ m=2\n\nC1 a 0 1f\n"
     assert logical_lines(text) == ["R1 a b 1k  tc=0  m=2", "C1 a 0 1f"]
+
+
+def test_numbered_lines_carry_their_first_physical_line():
+    text = "* title\n\nC1 a\n+ 0 1f\n+ m=1\nC2 b 0 2f\n"
+    assert numbered_lines(text) == [(3, "C1 a  0 1f  m=1"), (6, "C2 b 0 2f")]

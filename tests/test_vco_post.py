@@ -259,9 +259,13 @@ def test_lock_point_on_a_rising_curve():
     assert slope == pytest.approx(120e6)
 
 
-def test_lock_point_outside_the_band_raises():
+def test_lock_point_outside_the_band_or_on_a_falling_curve_raises():
     with pytest.raises(vco_post.VcoError):
         vco_post.lock_point(curve(560e6, [100e6] * 4))
+    with pytest.raises(vco_post.VcoError):
+        vco_post.lock_point([640e6, 660e6], (0.65, 0.75))
+    with pytest.raises(vco_post.VcoError):
+        vco_post.lock_point([640e6, 610e6], (0.65, 0.75))
 
 
 # ------------------------------------------------------------------------------
