@@ -50,16 +50,15 @@ def run_deck(folder, name, text, outputs=()):
 # Control blocks
 # ------------------------------------------------------------------------------
 
-def lines(text):
-    """text as whole lines: empty, or ending in a newline."""
+def whole_lines(text):
+    """text empty or ending in a newline."""
     return text if not text or text.endswith("\n") else text + "\n"
 
 
 def tran_line(step, stop, max_step=None):
     """A transient analysis line; each value is a string as written or a number in seconds.
 
-    The stop time is written to five significant digits and the steps in %g,
-    as the decks have always given them.
+    A stop time is written to five significant digits and a step in %g.
     """
     def word(value, form):
         return value if isinstance(value, str) else format(value, form)
@@ -77,12 +76,12 @@ def control_block(body, options=None, tables=True):
     """
     head = f".option {options}\n" if options else ""
     sets = "set wr_singlescale\nset wr_vecnames\n" if tables else ""
-    return f"{head}.control\n{sets}{lines(body)}.endc\n.end\n"
+    return f"{head}.control\n{sets}{whole_lines(body)}.endc\n.end\n"
 
 
 def transient_control(step, stop, max_step=None, writes="", setup="", options=None, tables=True):
     """A control block of one transient: setup lines, the tran, then the writes or measures."""
-    return control_block(lines(setup) + tran_line(step, stop, max_step) + lines(writes), options, tables)
+    return control_block(whole_lines(setup) + tran_line(step, stop, max_step) + whole_lines(writes), options, tables)
 
 
 # ------------------------------------------------------------------------------
