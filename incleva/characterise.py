@@ -4,16 +4,17 @@
 
 import hashlib
 import math
-import resource
 import shutil
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from incleva import clock, frontend, loop, pdgain_post, vwin
-from incleva.decks import ROOT, TARGET_HZ, patterns
+from incleva import clock, cputime, frontend, loop, pdgain_post, vwin
+from incleva.decks import ROOT, patterns
+from incleva.lane_plan import BANDS, PARK_V, TARGET_HZ
 from incleva.spice import SimulationError, environment
+from incleva.vco_post import VcoError, lock_point
 from incleva.waves import WaveError
 
 # ------------------------------------------------------------------------------
@@ -32,8 +33,10 @@ LEAST = {"pd_charge": 2, "pulse_v": 2, "xtalk_v": 2}
 TEXT = ("corner", "process")
 KEY_WIDTH = 19
 GENERATOR = "incleva/characterise.py"
-# the drawn VCO is simulated as its extraction, so its drawing script counts too
-CIRCUIT_SOURCES = ("cells/*.spice", "levels/*.spice", "layout/*.py", "benches/channel_ladder.spice", "benches/pdgain.sp")
+# the drawn VCO is simulated as its extraction, so its drawing script counts
+# too, and the detector's sweep deck is written by incleva/pdgain_deck.py
+CIRCUIT_SOURCES = ("cells/*.spice", "levels/*.spice", "layout/*.py", "benches/channel_ladder.spice",
+                   "incleva/pdgain_deck.py")
 
 
 class ParamsError(ValueError):
@@ -95,22 +98,25 @@ def check_params(params):
     points = [(band, vctrl) for band, vctrl, _ in params["vco"]]
     if len(set(points)) != len(points):
         raise ParamsError("a vco point is given twice")
+    outside = sorted({band for band, _ in points} - set(range(BANDS)))
+    if outside:
+        raise ParamsError(f"vco bands {outside} are not codes 0 to {BANDS - 1}")
     for level in clock.SWEEP_LEVELS:
         held = {band for band, vctrl in points if abs(vctrl - level) < 1e-9}
-        if held != set(range(clock.BANDS)):
-            raise ParamsError(f"bands {sorted(set(range(clock.BANDS)) - held)} have no {level} V point")
+        if held != set(range(BANDS)):
+            raise ParamsError(f"bands {sorted(set(range(BANDS)) - held)} have no {level} V point")
     pushed = [record[0] for record in params["vco_pushing"]]
-    if sorted(pushed) != list(range(clock.BANDS)):
+    if sorted(pushed) != list(range(BANDS)):
         raise ParamsError(f"vco_pushing needs each band once, not {sorted(pushed)}")
 
 
-def write_params(path, params):
-    """The model's parameter file, one record a line, key first."""
+def param_lines(params):
+    """The records of a parameter file, one a line, key first, checked."""
     check_params(params)
-    lines = [header(params["corner"])]
     for key in TEXT:
         if not isinstance(params[key], str) or len(params[key].split()) != 1 or "#" in params[key]:
             raise ParamsError(f"{key} must be one word, not {params[key]!r}")
+    lines = []
     for key in SCALARS:
         value = params[key] if key in TEXT else number(params[key])
         lines.append(f"{key:<{KEY_WIDTH}}{value}")
@@ -119,7 +125,13 @@ def write_params(path, params):
             lines.append(f"{key:<{KEY_WIDTH}}" + " ".join(number(field) for field in record))
     for key in SERIES:
         lines.append(f"{key:<{KEY_WIDTH}}" + " ".join(number(value) for value in params[key]))
-    Path(path).write_text("\n".join(lines) + "\n")
+    return lines
+
+
+def write_params(path, params):
+    """The model's parameter file, headed by its generator and circuits."""
+    lines = param_lines(params)
+    Path(path).write_text("\n".join([header(params["corner"])] + lines) + "\n")
 
 
 def read_params(path):
@@ -142,6 +154,8 @@ def read_params(path):
                 value = [float(field) for field in fields]
             else:
                 raise ParamsError(f"{path}:{line_number}: unknown key or wrong field count: {raw!r}")
+        except ParamsError:
+            raise
         except ValueError as error:
             raise ParamsError(f"{path}:{line_number}: {error}") from None
         if key in params:
@@ -152,7 +166,10 @@ def read_params(path):
         if any(record[0] != int(record[0]) for record in records):
             raise ParamsError(f"{path}: a {key} band is not a whole number")
         params[key] = [(int(record[0]), *record[1:]) for record in records]
-    check_params(params)
+    try:
+        check_params(params)
+    except ParamsError as error:
+        raise ParamsError(f"{path}: {error}") from None
     return params
 
 
@@ -163,7 +180,7 @@ def read_params(path):
 def curve_bands(sweep):
     """The band nearest 625 MHz at the park voltage and one band either side."""
     holding = min(sweep, key=lambda band: abs(sweep[band] - TARGET_HZ))
-    low = min(max(holding - 1, 0), clock.BANDS - 3)
+    low = min(max(holding - 1, 0), BANDS - 3)
     return holding, list(range(low, low + 3))
 
 
@@ -175,24 +192,18 @@ def band_curve(points, band):
     return curve
 
 
-def tuning_point(curve, target=TARGET_HZ):
-    """vctrl that gives target on a rising curve, and the slope there in Hz/V."""
-    for (v0, f0), (v1, f1) in zip(curve, curve[1:]):
-        if f0 <= target <= f1 and f1 > f0:
-            return v0 + (target - f0) * (v1 - v0) / (f1 - f0), (f1 - f0) / (v1 - v0)
-    raise SimulationError(f"the band's curve from {curve[0][1]:.4g} to {curve[-1][1]:.4g} Hz "
-                          f"does not rise through {target:.4g} Hz")
-
-
 def nearest_point(curve, target=TARGET_HZ):
-    """tuning_point, or the end of the curve nearest target where the band never reaches it.
+    """vctrl that gives target on a rising (vctrl, Hz) curve, and the slope there in Hz/V.
 
-    A VCO whose bands leave a gap at 625 MHz still gets a parameter file, so
-    the model shows the training that fails on it.
+    The crossing is the vco bench's lock point. A VCO whose bands leave a gap
+    at 625 MHz still gets a parameter file, from the end of the curve nearest
+    target, so the model shows the training that fails on it.
     """
+    levels, freqs = zip(*curve)
     try:
-        return tuning_point(curve, target)
-    except SimulationError:
+        vctrl, slope = lock_point(freqs, levels, target)
+        return float(vctrl), float(slope)
+    except VcoError:
         if abs(curve[0][1] - target) <= abs(curve[-1][1] - target):
             (v0, f0), (v1, f1) = curve[0], curve[1]
             end = v0
@@ -226,36 +237,37 @@ def characterise(env, folder, figures=None):
         "temp_c": float(env["SIGNOFF_TEMP"]),
     }
     kick = clock.ring_kick(vdd)
+    meter = cputime.Meter()
 
-    def timed(step, function, *args, **kwargs):
-        started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-        result = function(*args, **kwargs)
-        seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
-        figures[f"cpu_seconds_{step}"] = seconds
+    def took(step):
+        seconds = figures[f"cpu_seconds_{step}"] = meter.lap()
         print(f"characterise: {step}, {seconds:.1f} CPU s", file=sys.stderr)
-        return result
 
     # VCO: a probe sizes the plateaus, then every band at three levels and with the supply raised
-    (probed,), _, _ = timed("vco_probe", clock.run_levels, env, folder, "vco_probe", clock.probe_plateaus(),
-                            [(clock.VCTRL_PARK, 0.0, 1.0)], vdd, kick)
+    (probed,), _, _ = clock.run_levels(env, folder, "vco_probe", clock.probe_plateaus(), [(PARK_V, 0.0, 1.0)],
+                                       vdd, kick)
+    took("vco_probe")
     slowest = {band: hz * clock.SLOW_SHARE for band, hz in clock.predicted_hz(probed[clock.PROBE_BAND]).items()}
     faster = 1 / clock.SLOW_SHARE
     conditions = [(clock.SWEEP_LEVELS[0], 0.0, 1.0)] + [(level, 0.0, faster) for level in clock.SWEEP_LEVELS[1:]]
-    conditions.append((clock.VCTRL_PARK, PUSH_STEP, faster))
+    conditions.append((PARK_V, PUSH_STEP, faster))
     sweep = clock.sweep_plateaus(slowest)
     try:
-        swept, _, _ = timed("vco_sweep", clock.run_levels, env, folder, "vco_sweep", sweep, conditions, vdd, kick)
+        swept, _, _ = clock.run_levels(env, folder, "vco_sweep", sweep, conditions, vdd, kick)
     except SimulationError as error:
         # a band far slower than equal steps from the probe outruns its
         # window, so the sweep runs again with room for it
+        took("vco_sweep")
         print(f"characterise: {error}; sweeping again with wider windows", file=sys.stderr)
         sweep = clock.sweep_plateaus(slowest, clock.WIDE_MARGIN)
-        swept, _, _ = timed("vco_sweep_wide", clock.run_levels, env, folder, "vco_sweep", sweep, conditions, vdd,
-                            kick)
+        swept, _, _ = clock.run_levels(env, folder, "vco_sweep", sweep, conditions, vdd, kick)
+        took("vco_sweep_wide")
+    else:
+        took("vco_sweep")
     *levels, raised = swept
     points = {(band, level): freq for level, measured in zip(clock.SWEEP_LEVELS, levels)
               for band, freq in measured.items()}
-    parked = {band: points[(band, clock.VCTRL_PARK)] for band in range(clock.BANDS)}
+    parked = {band: points[(band, PARK_V)] for band in range(BANDS)}
     pushed = pushing(parked, raised)
 
     # the band nearest 625 MHz again, alone at every level from its own operating point, with finer levels
@@ -264,12 +276,12 @@ def characterise(env, folder, figures=None):
     estimate, _ = nearest_point(band_curve([(band, level, freq) for (band, level), freq in points.items()], holding))
     holding_levels = sorted(set(clock.SWEEP_LEVELS) | set(clock.curve_levels(estimate)))
     held = clock.holding_plateaus(holding, levels[0][holding])
-    measured, tables, windows = timed("vco_holding", clock.run_levels, env, folder, "vco_holding", held,
-                                      [(level, 0.0, 1.0) for level in holding_levels] + [(clock.VCTRL_PARK, PUSH_STEP,
-                                                                                        1.0)], vdd, kick)
+    held_conditions = [(level, 0.0, 1.0) for level in holding_levels] + [(PARK_V, PUSH_STEP, 1.0)]
+    measured, tables, windows = clock.run_levels(env, folder, "vco_holding", held, held_conditions, vdd, kick)
+    took("vco_holding")
     *on_levels, on_raised = measured
     points |= {(holding, level): freq[holding] for level, freq in zip(holding_levels, on_levels)}
-    pushed |= pushing({holding: points[(holding, clock.VCTRL_PARK)]}, on_raised)
+    pushed |= pushing({holding: points[(holding, PARK_V)]}, on_raised)
     params["vco"] = [(band, level, freq) for (band, level), freq in sorted(points.items())]
     params["vco_pushing"] = sorted(pushed.items())
 
@@ -281,31 +293,36 @@ def characterise(env, folder, figures=None):
                                                 1 / on_levels[nearest][holding])
 
     # detector and pump
-    phase, current = timed("pdgain", loop.pd_curve, env, folder)
+    phase, current = loop.pd_curve(env, folder)
+    took("pdgain")
     params["pd_charge"] = list(zip(phase, loop.charge_per_transition(current)))
     params["pd_zero_ui"] = pdgain_post.zero_phase(phase, current)
 
     # vctrl: FLL legs, idle leakage and the filter
-    currents = timed("vctrl", loop.vctrl_currents, env, folder)
+    currents = loop.vctrl_currents(env, folder)
+    took("vctrl")
     params["fll_up_a"], params["fll_dn_a"] = loop.fll_legs(currents)
-    r, c1, c2 = timed("filter", loop.filter_values, env, folder)
+    r, c1, c2 = loop.filter_values(env, folder)
+    took("filter")
     params["filter_r_ohm"], params["filter_c1_f"], params["filter_c2_f"] = r, c1, c2
     params["idle_droop_v_per_s"] = currents["idle"] / (c1 + c2)
 
     # front end at the latch input
     victim, aggressor = patterns(LIMIT_BITS)
-    pulse, xtalk, (time, data, trains) = timed("front_end", frontend.front_end_responses, env, folder,
-                                               victim, aggressor)
+    pulse, xtalk, (time, data, trains) = frontend.front_end_responses(env, folder, victim, aggressor)
+    took("front_end")
     params["pulse_step_s"] = frontend.PULSE_STEP
     params["pulse_v"], params["xtalk_v"] = list(pulse), list(xtalk)
     grid = np.arange(trains, time[-1], frontend.PULSE_STEP)
     linear = frontend.superpose(grid, victim, aggressor, trains, pulse, xtalk)
     params["limit_v"] = frontend.fit_limit(linear, np.interp(grid, time, data))
-    spectrum = timed("noise", frontend.noise_table, env, folder, stop=frontend.NOISE_WIDE)
+    spectrum = frontend.noise_table(env, folder, stop=frontend.NOISE_WIDE)
+    took("noise")
     params["noise_v_rms"] = frontend.output_rms(spectrum)
 
     # window monitor
-    window = timed("vwin", vwin.thresholds, env, folder)
+    window = vwin.thresholds(env, folder)
+    took("vwin")
     params["vwin_low_v"] = [(window.low_assert, window.low_release)]
     params["vwin_high_v"] = [(window.high_assert, window.high_release)]
     return params
@@ -316,7 +333,7 @@ def characterise(env, folder, figures=None):
 # ------------------------------------------------------------------------------
 
 def summary(params, figures):
-    sweep = {band: freq for band, vctrl, freq in params["vco"] if vctrl == clock.VCTRL_PARK}
+    sweep = {band: freq for band, vctrl, freq in params["vco"] if vctrl == PARK_V}
     holding, _ = curve_bands(sweep)
     vctrl, kvco = nearest_point(band_curve(params["vco"], holding))
     phase, charge = (np.array(column) for column in zip(*params["pd_charge"]))
@@ -369,12 +386,12 @@ def check(folder, points):
            "SIGNOFF_VDD": str(params["vdd_v"])}
     table = {(band, vctrl): freq for band, vctrl, freq in params["vco"]}
     print(f"{'band':>4} {'vctrl_v':>8} {'model_mhz':>11} {'steady_mhz':>11} {'ppm':>7} {'cpu_s':>6}")
+    meter = cputime.Meter()
     for band, vctrl in points:
         curve = band_curve(params["vco"], band)
         model = table.get((band, vctrl), float(np.interp(vctrl, *zip(*curve))))
-        started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
         steady = clock.steady_hz(env, folder, band, vctrl)
-        seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
+        seconds = meter.lap()
         print(f"{band:>4} {vctrl:>8.4f} {model / 1e6:>11.3f} {steady / 1e6:>11.3f} "
               f"{(model / steady - 1) * 1e6:>+7.0f} {seconds:>6.1f}")
 

@@ -2,22 +2,22 @@
 # droop.py  -  vctrl in idle and the park path
 # ==============================================================================
 
-import resource
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from incleva import loop
+from incleva import cputime, loop
 from incleva.decks import preamble, supply
-from incleva.spice import SimulationError, environment, run_deck
+from incleva.lane_plan import PARK_V
+from incleva.spice import SimulationError, environment, run_deck, transient_control
 from incleva.waves import WaveError, column, read_wrdata
 
 # ------------------------------------------------------------------------------
 # Constants
 # ------------------------------------------------------------------------------
 
-IDLE_LEVELS    = (0.85, 0.6, 1.1)   # V, park level first, then the window ends
+IDLE_LEVELS    = (PARK_V, 0.6, 1.1) # V, park level first, then the window ends
 LEVEL_MATCH    = 1e-4               # V, held level read back from the run
 KVCO_RANGE     = (150e6, 200e6)     # Hz/V on the band that holds 625 MHz
 
@@ -35,6 +35,7 @@ PARK_PROBE     = 5e-3               # V either side of vpark for the on-resistan
 IDLE_FILE      = "idle.txt"
 PARK_FILE      = "park_{}.txt"
 PROBE_FILE     = "park_probe.txt"
+PARK_NODES     = "v(vctrl) v(xlf.mid) v(vpark)"
 
 
 class DroopError(WaveError):
@@ -145,15 +146,7 @@ Rfdn   fll_dn 0 1
 {band_lines(PARK_BAND)}
 {loop.VCTRL_BLOCKS}
 .ic v(vctrl)={start_v:g} v(xlf.mid)={start_v:g}
-.control
-set wr_singlescale
-set wr_vecnames
-save v(vctrl) v(xlf.mid) v(vpark)
-tran 1n {PARK_STOP:.4e} 0 {PARK_STEP:g}
-wrdata {output} v(vctrl) v(xlf.mid) v(vpark)
-.endc
-.end
-"""
+""" + transient_control("1n", PARK_STOP, PARK_STEP, f"wrdata {output} {PARK_NODES}", f"save {PARK_NODES}")
 
 
 def probe_deck(env, levels):
@@ -239,10 +232,9 @@ def main(argv):
         raise SimulationError(f"usage: droop.py [{'|'.join(MODES)}]")
     measure = MODES[argv[1] if len(argv) == 2 else "droop"]
     env = environment()
-    started = resource.getrusage(resource.RUSAGE_CHILDREN)
+    meter = cputime.Meter()
     figures = measure(env, Path(env["SIGNOFF_DIR"]))
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_seconds"] = (used.ru_utime - started.ru_utime) + (used.ru_stime - started.ru_stime)
+    figures["cpu_seconds"] = meter.total()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

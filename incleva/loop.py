@@ -2,30 +2,25 @@
 # loop.py  -  detector, pump, FLL legs and filter around vctrl
 # ==============================================================================
 
-import re
 from collections import namedtuple
 from pathlib import Path
 
 import numpy as np
 
-from incleva import pdgain_post
-from incleva.decks import ROOT, preamble, supply
-from incleva.spice import run_deck
+from incleva import pdgain_deck, pdgain_post
+from incleva.decks import preamble, supply
+from incleva.lane_plan import PARK_V
+from incleva.spice import control_block, run_deck
 from incleva.waves import WaveError, column, read_wrdata
 
 # ------------------------------------------------------------------------------
 # Constants
 # ------------------------------------------------------------------------------
 
-PDGAIN_DECK   = ROOT / "benches" / "pdgain.sp"
 PD_PHASES     = (-0.5, -0.3, -0.1, 0.1, 0.3)   # at the sources, as in the pdgain bench
-PD_WINDOW     = 17.4e-9
-PD_RAMP       = 1e-9
-PD_UI         = 800e-12
 PD_PATTERN    = 6.4e-9                         # four transitions a pattern
 PD_TRANSITIONS = 4
 
-VCTRL_HELD    = 0.85
 FILTER_FIT_TOLERANCE = 0.01                    # largest admittance error of the fitted R, C1, C2
 FIT_ITERATIONS = 30
 
@@ -45,41 +40,9 @@ class LoopError(WaveError):
 # Detector and pump: charge per transition against phase
 # ------------------------------------------------------------------------------
 
-def pdgain_text(text, phases, env):
-    """The pdgain bench deck rewritten for its own phases and run on the corner's header.
-
-    Every piece that is replaced must appear exactly once, so a changed bench
-    deck fails here instead of running the wrong sweep.
-    """
-    count = len(phases)
-    delays = [0.5 * PD_UI - phase * PD_UI for phase in phases]
-    points = [f"0, {delays[0] * 1e12:.0f}p"]
-    for k in range(1, count):
-        begin = k * PD_WINDOW
-        points.append(f"{begin * 1e9:.4g}n, {delays[k - 1] * 1e12:.0f}p, "
-                      f"{(begin + PD_RAMP) * 1e9:.4g}n, {delays[k] * 1e12:.0f}p")
-    dly = ".func dly(t) {pwl(t, " + ",\n+ ".join(points) + ")}\n"
-    replacements = [
-        (r"(?ms)^\.func dly\(t\).*?\)\}\n", dly),
-        (r"(?m)^set phases = \(.*\)$", "set phases = ( " + " ".join(f"{p:g}" for p in phases) + " )"),
-        (r"(?m)^tran 10p \S+ 0 10p$", f"tran 10p {count * PD_WINDOW * 1e9:.4g}n 0 10p"),
-        (r"(?m)^let phase_ui = vector\(\d+\)$", f"let phase_ui = vector({count})"),
-        (r"(?m)^let i_net_ua = vector\(\d+\)$", f"let i_net_ua = vector({count})"),
-        (r"(?m)^\.include levels/detector\.spice$", f".include {ROOT / 'levels' / 'detector.spice'}"),
-        (r"(?m)^shell python3 .*cputime\.py.*$", ""),
-    ]
-    for pattern, new in replacements:
-        text, found = re.subn(pattern, lambda match: new, text)
-        if found != 1:
-            raise LoopError(f"the pdgain deck has {found} matches of {pattern!r}, not one")
-    title, rest = text.split("\n", 1)
-    return f"{title}\n.include {env['SIGNOFF_HEADER']}\n.include {env['SIGNOFF_NETLIST']}\n{rest}"
-
-
 def pd_curve(env, folder, phases=PD_PHASES):
     """Phase at the detector pins (UI) and net pump current (uA), sorted by phase."""
-    deck = pdgain_text(PDGAIN_DECK.read_text(), phases, env)
-    run_deck(folder, "pdgain", deck, ["pdgain.txt"])
+    run_deck(folder, "pdgain", pdgain_deck.deck(phases, env), ["pdgain.txt"])
     return pdgain_post.read_sweep(Path(folder) / "pdgain.txt")
 
 
@@ -118,21 +81,10 @@ Cvhigh vhigh  0 2f
 def points_control(runs, gather, count, scale, written, file):
     """The .control block that runs a deck's operating points and writes the gathered vectors."""
     declared = "\n".join(f"let {name} = vector({count})" for name in (scale, *(n for n in written if n != scale)))
-    return f""".control
-set wr_singlescale
-set wr_vecnames
-{runs}
-setplot new
-{declared}
-{gather}
-setscale {scale}
-wrdata {file} {' '.join(written)}
-.endc
-.end
-"""
+    return control_block(f"{runs}\nsetplot new\n{declared}\n{gather}\nsetscale {scale}\nwrdata {file} {' '.join(written)}")
 
 
-def vctrl_deck(env, held=VCTRL_HELD):
+def vctrl_deck(env, held=PARK_V):
     """Every block on vctrl, held by a source, one operating point a condition."""
     vdd = float(env["SIGNOFF_VDD"])
     runs = []
@@ -185,20 +137,11 @@ def fll_legs(currents):
 
 def filter_deck(env):
     return preamble(env, "* loop filter admittance") + f"""
-Vac   vctrl 0 dc {VCTRL_HELD} ac 1
+Vac   vctrl 0 dc {PARK_V} ac 1
 Vpark park  0 0
-Vpk   vpark 0 {VCTRL_HELD}
+Vpk   vpark 0 {PARK_V}
 xlf   vctrl park vpark 0 loop_filter
-.control
-set wr_singlescale
-set wr_vecnames
-ac dec 10 1k 100meg
-let yr = real(-i(vac))
-let yi = imag(-i(vac))
-wrdata filter.txt yr yi
-.endc
-.end
-"""
+""" + control_block("ac dec 10 1k 100meg\nlet yr = real(-i(vac))\nlet yi = imag(-i(vac))\nwrdata filter.txt yr yi")
 
 
 def filter_values(env, folder):

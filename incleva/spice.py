@@ -47,21 +47,68 @@ def run_deck(folder, name, text, outputs=()):
 
 
 # ------------------------------------------------------------------------------
+# Control blocks
+# ------------------------------------------------------------------------------
+
+def whole_lines(text):
+    """text empty or ending in a newline."""
+    return text if not text or text.endswith("\n") else text + "\n"
+
+
+def tran_line(step, stop, max_step=None):
+    """A transient analysis line; each value is a string as written or a number in seconds.
+
+    A stop time is written to five significant digits and a step in %g.
+    """
+    def word(value, form):
+        return value if isinstance(value, str) else format(value, form)
+
+    words = ["tran", word(step, "g"), word(stop, ".4e")]
+    if max_step is not None:
+        words += ["0", word(max_step, "g")]
+    return " ".join(words) + "\n"
+
+
+def control_block(body, options=None, tables=True):
+    """The .option line, then a .control block that runs body and ends the deck.
+
+    tables sets the form of wrdata output that incleva.waves reads.
+    """
+    head = f".option {options}\n" if options else ""
+    sets = "set wr_singlescale\nset wr_vecnames\n" if tables else ""
+    return f"{head}.control\n{sets}{whole_lines(body)}.endc\n.end\n"
+
+
+def transient_control(step, stop, max_step=None, writes="", setup="", options=None, tables=True):
+    """A control block of one transient: setup lines, the tran, then the writes or measures."""
+    return control_block(whole_lines(setup) + tran_line(step, stop, max_step) + whole_lines(writes), options, tables)
+
+
+# ------------------------------------------------------------------------------
 # Netlist reading
 # ------------------------------------------------------------------------------
 
-def logical_lines(text):
-    """Lines with continuations joined and comments dropped."""
+def numbered_lines(text):
+    """(number, line) for each line with its continuations joined and comments dropped.
+
+    number is that of the line's first physical line. A continuation with no
+    line before it stays a line of its own, starting with +.
+    """
     lines = []
-    for raw in text.splitlines():
+    for number, raw in enumerate(text.splitlines(), start=1):
         line = raw.split("$")[0].rstrip()
         if not line.strip() or line.lstrip().startswith("*"):
             continue
         if line.lstrip().startswith("+") and lines:
-            lines[-1] += " " + line.lstrip()[1:]
+            lines[-1][1] += " " + line.lstrip()[1:]
         else:
-            lines.append(line.strip())
-    return lines
+            lines.append([number, line.strip()])
+    return [(number, line) for number, line in lines]
+
+
+def logical_lines(text):
+    """Lines with continuations joined and comments dropped."""
+    return [line for _, line in numbered_lines(text)]
 
 
 def subckt_nets(text, name):

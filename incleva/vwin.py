@@ -2,21 +2,21 @@
 # vwin.py  -  window monitor bench: thresholds, hysteresis, current
 # ==============================================================================
 
-import resource
 import sys
 from collections import namedtuple
 from pathlib import Path
 
 import numpy as np
 
-from incleva.spice import SimulationError, environment, run_deck
+from incleva import cputime
+from incleva.lane_plan import PARK_V
+from incleva.spice import SimulationError, environment, run_deck, transient_control
 from incleva.waves import WaveError, column, crossings, read_wrdata
 
 # ------------------------------------------------------------------------------
 # Sweep and bench constants
 # ------------------------------------------------------------------------------
 
-PARK          = 0.85           # V, start and end of the sweep
 BOTTOM        = 0.5            # pump compliance
 TOP           = 1.2
 LOW_SPAN      = (0.55, 0.67)   # crossed slowly, both ways
@@ -36,6 +36,14 @@ CAP_HZ        = 1e6
 SWEEP_FILE    = "vwin.txt"
 SCALAR_FILE   = "vwin_scalars.txt"
 
+# the monitor's load on vctrl from a small-signal run before the sweep
+CAPACITANCE   = f"""ac lin 1 {CAP_HZ:g} {CAP_HZ:g}
+let vctrl_cap_f = imag(i(vpin) / v(vctrl)) / (2 * pi * {CAP_HZ:g})
+echo "vctrl_cap_f = $&vctrl_cap_f" > {SCALAR_FILE}
+"""
+WRITES        = (f"wrdata {SWEEP_FILE} v(src) v(vctrl) v(vlow) v(vhigh) i(von) v(vlowoff) v(vhighoff) i(voff) "
+                 "v(vloww) v(vhighw)\n")
+
 Thresholds = namedtuple("Thresholds", "low_assert low_release high_assert high_release")
 
 
@@ -49,7 +57,7 @@ class Sweep(namedtuple("Sweep", "points holds slow")):
 
 def sweep():
     """vctrl from the park level down through the low edge, up through both, back."""
-    points = [(0.0, PARK), (FIRST_HOLD, PARK)]
+    points = [(0.0, PARK_V), (FIRST_HOLD, PARK_V)]
     holds, slow = [], []
 
     def ramp(target, rate):
@@ -77,7 +85,7 @@ def sweep():
 
     ramp(HIGH_SPAN[1], FAST)
     ramp(HIGH_SPAN[0], SLOW)
-    ramp(PARK, FAST)
+    ramp(PARK_V, FAST)
     hold()
     return Sweep(points, holds, slow)
 
@@ -103,7 +111,7 @@ Vwen    wenx    0       pwl(0 0 {WAKE_AT:.3e} 0 {WAKE_AT + 50e-9:.3e} {{vdd}})
 Rwen    wenx    enwake  1
 
 * vctrl through the loop filter's R and C2, with an ammeter at the cell pin
-Vsweep  src     0       dc {PARK} ac 1 pwl({pwl})
+Vsweep  src     0       dc {PARK_V} ac 1 pwl({pwl})
 Rsrc    src     vctrl   {SOURCE_OHMS:g}
 Csrc    vctrl   0       {SOURCE_FARADS:g}
 Vpin    vctrl   pin     0
@@ -123,17 +131,7 @@ Chigho  vhighoff 0  {LOGIC_FARADS:g}
 Cloww   vloww    0  {LOGIC_FARADS:g}
 Chighw  vhighw   0  {LOGIC_FARADS:g}
 
-.control
-set wr_singlescale
-set wr_vecnames
-ac lin 1 {CAP_HZ:g} {CAP_HZ:g}
-let vctrl_cap_f = imag(i(vpin) / v(vctrl)) / (2 * pi * {CAP_HZ:g})
-echo "vctrl_cap_f = $&vctrl_cap_f" > {SCALAR_FILE}
-tran 10n {stop:.6e} 0 {MAX_STEP:g}
-wrdata {SWEEP_FILE} v(src) v(vctrl) v(vlow) v(vhigh) i(von) v(vlowoff) v(vhighoff) i(voff) v(vloww) v(vhighw)
-.endc
-.end
-"""
+""" + transient_control("10n", f"{stop:.6e}", MAX_STEP, WRITES, CAPACITANCE)
 
 
 # ------------------------------------------------------------------------------
@@ -262,9 +260,9 @@ def thresholds(env, folder):
 def main():
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
-    started = resource.getrusage(resource.RUSAGE_CHILDREN)
+    meter = cputime.Meter()
     found, figures = run(env, folder)
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = meter.total()
 
     printed = {
         "low_assert_v": found.low_assert,
@@ -274,7 +272,7 @@ def main():
         "low_hysteresis_mv": (found.low_release - found.low_assert) * 1e3,
         "high_hysteresis_mv": (found.high_assert - found.high_release) * 1e3,
     } | figures | {
-        "cpu_seconds": (used.ru_utime - started.ru_utime) + (used.ru_stime - started.ru_stime),
+        "cpu_seconds": seconds,
     }
     for name, value in printed.items():
         print(f"{name} = {value:.6g}")

@@ -14,7 +14,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from incleva.spice import SimulationError, run_deck  # noqa: E402
+from incleva.lane_plan import PARK_V  # noqa: E402
+from incleva.spice import SimulationError, run_deck, transient_control  # noqa: E402
 
 RING_RUN = ROOT / "build/sim/ring_tt/spec/ring/tt"
 OUTPUT = ROOT / "build/sim/ring_load"
@@ -31,14 +32,14 @@ class LoadError(ValueError):
 # Deck text
 # ------------------------------------------------------------------------------
 
-RING = """
-Vsup   vdd    0      {vdd}
-Vctl   vctrl  0      0.85
-Ven    en     0      {vdd}
+RING = f"""
+Vsup   vdd    0      {{vdd}}
+Vctl   vctrl  0      {PARK_V}
+Ven    en     0      {{vdd}}
 Vb0    b0     0      0
 Vb1    b1     0      0
 Vb2    b2     0      0
-Vb3    b3     0      {vdd}
+Vb3    b3     0      {{vdd}}
 
 Bunit  vdd    vbn    i = 49.979e-6
 XMunit vbn    vbn    0     0    sky130_fd_pr__nfet_01v8  w=4  l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58
@@ -84,14 +85,13 @@ Cnextp outp   0      {farads:.6g}
 Cnextn outn   0      {farads:.6g}
 """
 
-RUN = """
-.option noinit
+START = """
 .ic v(outp)={vdd-0.05} v(outn)={vdd-0.15} v(xvco.s2p)={vdd-0.065} v(xvco.s2n)={vdd-0.135}
 +   v(qp)={vdd-0.1} v(qn)={vdd-0.1} v(xvco.s4p)={vdd-0.135} v(xvco.s4n)={vdd-0.065}
 
-.control
-tran 20p 32n
-let vdiff = v(outp) - v(outn)
+"""
+
+MEASURES = """let vdiff = v(outp) - v(outn)
 let first = -1
 let final = -1
 meas tran first when vdiff=0 rise=1 td=8n
@@ -102,9 +102,9 @@ if final gt first
     echo "period_ns = $&period"
   end
 end
-.endc
-.end
 """
+
+RUN = START + transient_control("20p", "32n", writes=MEASURES, options="noinit", tables=False)
 
 
 def header(ring_run):
@@ -119,7 +119,7 @@ def header(ring_run):
 
 def deck(ring_run, load, farads=0.0):
     """One ring run with no load ("none"), capacitors ("caps") or the lane's stages ("lane")."""
-    title = f"ring at band 8 and vctrl 0.85 V, load {load}\n"
+    title = f"ring at band 8 and vctrl {PARK_V} V, load {load}\n"
     body = header(ring_run) + f'.include "{Path(ring_run).resolve()}/cells.spice"\n' + RING
     if load == "caps":
         body += CAPACITORS.format(farads=farads)
