@@ -400,7 +400,12 @@ The pulses are now 40 ns apart and each is counted over 40 ns. The whole charge
 follows the unit current (24.8 and 27.7 fC at ss_hot and 44.7 and 46.8 fC at
 ff_cold, against 34.0 and 36.5 fC at tt). On the fixture at ss_hot 90 % of the
 Error charge arrived after 13.2 ns, so the real bias lengthens the pump delay
-that stands open in signoff/pending by about 4.5 ns.
+by about 4.5 ns.
+
+The mirrors delay the charge most at ss_hot. There half of a 400 ps Error
+pulse arrives 5.6 ns after its edge and 90 % after 17.7 ns (bench cp_pulse,
+runs/cp.md section 7.4). The model's jitter transfer is that of an undelayed
+pump, so the delay stands open in signoff/pending (review_pump_delay).
 
 4.19 Mismatch samples redrawn by the bias cell
 ----------------------------------------------
@@ -416,7 +421,9 @@ of the 30 figures (2.4, 2.5 and 3.1 %) agrees with the first-order sigma of
 design, and cp_mismatch_mc stays open. Seven of the 30 samples (ten on the ideal
 bias) still need true gmin stepping for their operating point, although their
 currents are in line with the other samples. The node that needs it was not
-found.
+found. The row stands in signoff/pending with its 6.32 % after the three
+recorded attempts of 4.15 (runs/cp.md section 7), and 5 % needs a down path
+with one fast mirror instead of two.
 
 5 VCO
 =====
@@ -462,6 +469,12 @@ converter on one supply, each supply value from its own operating point. The
 worst band gives 1.28 to 1.46 %/100 mV over the corners, within the
 specification's 2 % but above the plan's 1 %/100 mV. The ripple jitter of the
 sampling budget grows from 0.016 to about 0.023 UIpp with it.
+
+On the extracted ring the worst band's pushing is 1.21, 1.08, 1.36 and
+1.19 %/100 mV at tt, ss_hot, ss_cold and ff_cold (runs/vco.md section 8.4),
+and the schematic gave up to 1.27 %/100 mV at the crossed corners
+(runs/crossed.md section 3.12). The row's 2 % holds, and the plan's 1 %
+stands in signoff/pending (vco_plan_targets).
 
 5.6 Coverage on the real bias
 -----------------------------
@@ -644,7 +657,7 @@ A 650 ps delay on d put the even data 50 ps before the capture edge. About
 370 ps centres both streams.
 
 6.7 Detector latches transparent in both phases
-------------------------------------------------
+-----------------------------------------------
 
 In the first tt lane run both demultiplexers carried the same bits, the data
 delayed by about 0.45 ns. Every detector latch followed its input in both clock
@@ -658,7 +671,7 @@ input changes during hold), so the latch's hold gain is the next thing to
 raise.
 
 6.8 Converter duty cycle over its limit at ss_hot
---------------------------------------------------
+-------------------------------------------------
 
 The pulse set-reset latch of the converter set its output through one gate and
 reset it through two, so its duty cycle sat 3 to 6 % high: 53.9 % at tt and
@@ -933,9 +946,10 @@ pd_gain_ff_hot_lowv and pd_zero_phase_ff_hot_lowv.
 8.2 CTLE gain and peaking low when hot with low passives
 --------------------------------------------------------
 
-At ff, 1.71 V, 105 C with low passives the CTLE gives -0.39 dB at DC and
-4.7 dB of peaking, and with slow transistors at the same point 0.07 dB and
-4.7 dB, against targets of 0 to 2 dB and 5 to 7 dB. Both follow gm of the
+At ff, 1.71 V, 105 C with low passives (ff_hot_lowv) the CTLE gives -0.39 dB
+at DC and 4.66 dB of peaking, and with slow transistors at the same point
+(ss_hot_rclow) 0.07 dB and 4.72 dB, against the plan's 0 to 2 dB and 5 to 7 dB
+(runs/crossed.md section 3.2). Both follow gm of the
 input pair, which falls at 105 C, while the low-passive load and degeneration
 are not made up by the bias current. The cell was not changed. The lane at
 ff, 105 C, 1.71 V carries 128 bits with no error, but with a 221 mVppd eye,
@@ -973,7 +987,7 @@ phase stepped by breakpoint-free sources (3.7), and on the repaired latch its
 figures agree with points run alone within 0.4 uA.
 
 8.6 Converters start in the wrong state when hot or with low passives
---------------------------------------------------------------------
+---------------------------------------------------------------------
 
 The demux bench failed demux_order at tt, 1.71 V, 105 C, at ff, 1.71 V, 105 C
 and at ss, 1.71 V, -40 C with low passives. The first word of three divider
@@ -983,6 +997,29 @@ corners was low, and waited for the first input edge. The rebuilt converter
 (6.8, 6.10) follows its input level, and the demux bench gives every word in
 order at all three corners. The tt point is kept as the row
 demux_order_tt_hot_lowv.
+
+8.7 Latch swing with low passives
+---------------------------------
+
+The latch swings 374 to 384 mVppd at the four corners with low passives
+(ff_cold, ff_hot_lowv, ss_cold_rclow and ss_hot_rclow) against the plan's
+400 mVppd (runs/crossed.md section 3.3). Its 0.8 mA tail is fixed while the
+poly loads fall with the passives. The latch holds its state at every corner,
+and the miss stands in signoff/pending (crossed_latch_swing).
+
+8.8 VCO on the linear control stage
+-----------------------------------
+
+The VCO with its linear control stage holds every locked row at the twelve
+crossed corners (runs/crossed.md section 3.12). vco_step misses at
+ff_cold_rchigh by 0.018 % (7.018 % between bands 13 and 14), where the band
+segments are largest against the fast transistors' small fixed capacitance.
+Kvco on the band that holds 625 MHz reaches 211 MHz/V at ff_hot_rchigh and
+225 MHz/V at ff_hot_lowv, above the 150 to 200 MHz/V for which the filter was
+sized (13.2), and the jitter transfer was not run at the crossed corners.
+These runs were made on the schematic before the VCO was drawn and were not
+repeated on the extraction. Both misses stand in signoff/pending
+(crossed_vco).
 
 9 Window monitor
 ================
@@ -1049,6 +1086,16 @@ vwin row still holds at the four locked corners. A standard low comparator
 pair also passed the rows, but at vctrl = 0.6 V and ss_cold its tail kept
 14.5 mV of Vds and 91 nA of its 1 uA, so that pair stays lvt (65 mV and
 361 nA).
+
+9.8 Thresholds where the passives oppose the transistors
+--------------------------------------------------------
+
+Every threshold is a resistor ratio of vbn, and vbn follows the passives
+against the transistors. vhigh asserts at 1.155, 1.157, 1.054 and 1.064 V at
+ss_cold_rclow, ss_hot_rclow, ff_hot_rchigh and ff_cold_rchigh, outside the
+row's 1.075 to 1.125 V (runs/vwin.md section 7). The VCO's tuning no longer
+takes vbn as its reference (5.10), so the window does not move with the
+tuning range there. The miss stands in signoff/pending (crossed_vwin).
 
 10 Training logic
 =================
@@ -1287,6 +1334,17 @@ a sweep through the bands at ss_cold locked in 50.03 us (model, 587.80 MHz on
 band 10, with the reference at an eighth of it). The runs are recorded in the
 logic bench records, section 12.
 
+10.20 End-band cases on the extracted ring
+------------------------------------------
+
+On the characterisations of the extracted VCO the logic bench fails 6 of its
+246 checks in 26 cases, all in the listed misses end_top_1p1 (5) and
+end_bottom_1p1 (1) (runs/logic.md section 13). At tt band 15 reaches
+626.2 MHz and band 0 623.9 MHz inside vwin's window, so the premise of the
+1.1-step cases fails, and at the top band the logic locks on the reachable
+target. Targets 0.3 step beyond the window's ends raise no-band. The cases
+stand in signoff/pending (logic_failures).
+
 11 Characterisation for the model
 =================================
 
@@ -1359,7 +1417,7 @@ and takes the curve end nearest 625 MHz where no band reaches it. The model
 then shows the lane failing to train.
 
 11.9 Steady-ring reference slowed by its kick
---------------------------------------------
+---------------------------------------------
 
 The characterised points read 0.1 to 0.4 % fast against a steady ring at the
 same band and vctrl (tt band 8 at 0.75 V: 627.64 against 626.77 MHz). The
@@ -1408,7 +1466,7 @@ the ss_hot lock point (0.976 V) on a 150 mV chord, and the curve bends away
 from such a chord by up to 860 ppm (tt band 8 from 0.85 to 1.1 V).
 
 11.13 Relock at the fast process and 105 C
------------------------------------------
+------------------------------------------
 
 With fast transistors and low passives at 105 C and 1.71 V the characterisation
 measures 89.4 mV/ms of droop on vctrl in idle, against the plan's 10 mV/ms.
@@ -1418,6 +1476,19 @@ the edge of its 1 % count reruns the FLL, and the model relocks in up to
 park path of the loop filter, and no change of the refresh's count mends it.
 With the standard-threshold park path of 13.1 the droop there is 0.36 mV/ms
 and the model relocks in 1.70 us (Clean-clone CI run 4).
+
+11.14 CPU time with every band and the extraction
+-------------------------------------------------
+
+The characterisation measures every band at three levels and the band that
+holds 625 MHz at every level from its own operating point, and every bench
+that holds the VCO simulates its extraction (2059 capacitors). In the
+clean-clone CI of commit 67bf524 a corner of the train bench took 326 to
+471 CPU s against the plan's 180, the lane 505 to 635 s against 420 and the
+vco bench 198 to 227 s against 180. The whole CI took 112 CPU minutes and
+1336 s on 8 cores (runs/ci_run_6.md section 3). The CPU of a bench also
+varies by up to a factor of two between runs on this machine
+(runs/ci_run_3.md). The budget stands open in signoff/pending (cpu_budget).
 
 12 Lane on the model's codes
 ============================
@@ -1472,8 +1543,14 @@ the cause of the standing phase. The remaining candidates are a difference
 between the detector's zero in the pdgain bench and in the lane (clock edges
 from the ring rather than from the bench's source, the data through the
 channel rather than from a 50 ohm source), and the pump's delay at ss_hot
-(review_pump_delay), which the model's static charge curve leaves out. This
-stays open in signoff/pending (lane_standing_phase).
+(review_pump_delay), which the model's static charge curve leaves out.
+
+With the extracted VCO the lane's ring starts within 76 ppm of the model's
+point (0.9 ppm at ss_hot). The transistor lane ends 0.039 to 0.070 UI from the
+detector's zero over the four corners, where the model ends at -0.010 to
+0.016 UI, and at ss_hot the two are 0.070 and 0.015 UI (runs/ci_run_6.md).
+The row lane_phase_end (within 0.1 UI) holds. The cause is not found, and the
+difference stays open in signoff/pending (lane_standing_phase).
 
 13 Loop filter and idle
 =======================
@@ -1539,16 +1616,21 @@ a thirteenth of one at L = 0.15 um in 10 um fingers, but was no faster with the
 real bias (13.5).
 
 13.5 Park from above vpark limited by the park buffer
-------------------------------------------------------
+-----------------------------------------------------
 
 The park buffer in the bias cell sources current through its PMOS output but
 sinks only its unit current. From vctrl and C1 at 1.2 V the filter holds vpark
 near 0.87 V for the first 0.4 us at ss_cold, and vctrl comes within 2 mV of the
 final vpark after 1.65 us (the previous filter, 100 pF behind 4 kohm, took
 0.62 us). The old lvt switch on the new filter takes 1.25 us there, so the
-limit is the filter's 75 pC against the buffer's sink, not the switch. A
-stronger sink in the park buffer is needed for a park from the top of the
-range within the 1 us of power-up, and this stays open.
+limit is the filter's 75 pC against the buffer's sink, not the switch.
+
+Over the four corners and at ff, 105 C, 1.71 V, vctrl parked from 1.2 V takes
+1.03 to 2.10 us to come within 2 mV of vpark, and at ss_hot it is still 35 mV
+high 1.2 us after en. From 0 V it takes 0.55 to 0.96 us (runs/idle.md
+section 5). A stronger sink in the park buffer is needed for a park from the
+top of the range within the 1 us of power-up, and this stands open in
+signoff/pending (park_from_above).
 
 13.6 Pump leakage is now the largest idle current
 -------------------------------------------------
