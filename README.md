@@ -15,13 +15,26 @@ PRBS7 and PRBS31, and hands out 16-bit words on a 78.125 MHz word clock with APB
 
 ## 1 Block diagram
 
+The diagram below follows levels/lane.spice. The far-end driver, the channel and the pads belong to the lane bench.
+
 ```
- far end   coupled RLGC ladder   pads     term    CTLE      L1/L2,L3/L4 + XOR x2     pump   filter   VCO
- PRBS7 -50R-[ 6 dB @ 625 MHz ]-200fF-+-[2x50R]-[ RS||CS ]-+-[latches]-Error/Ref-->[CP]-->[R,C1,C2]-->[ring x4]-+
- PRBS  -50R-[ aggressor pair, -30 dB ]        VCM           |     ^ CK (625 / 312.5 MHz)                     |
-                                                            |     +--[clock mux]<-[div2]<--------------------+
-                              even, odd bits <--------------+                                                |
-   [CML->CMOS x4]-[demux 1:4 x2]-- rdata[7:0], rclk --> logic <-- ref 78.125 MHz      fbclk = VCO/4 <-------+
+ PRBS7 -50R-[ RLGC ladder, 6 dB at 625 MHz ]-+-200fF- padp, padn -+->[term 2x50R]<-- vcm
+ PRBS  -50R-[ aggressor pair, -30 dB       ]-+                    +->[CTLE]-- dp, dn -->[detector L1..L4, XOR x2]
+
+ detector -- Error, Reference -->[pump]-- vctrl --+-->[filter R, C1, C2]<-- park, vpark
+                                   ^              +-->[vwin]-------------------> vlow, vhigh
+          fll_up, fll_dn, sel, cp_en              +-->[ring x4, 16 bands]<----- b0..b3
+
+ ring ---- vco (625 MHz) ---+------------------------------->[clock mux]-- ckp, ckn --> detector
+                            +-->[div2]-- 312.5 MHz -------------^   ^ half
+                            +-->[CML->CMOS]-- vcocmos -->[fbdiv /4]--> fbclk
+
+ detector even bits -->[CML->CMOS]-- even -->[demux 1:4]--> rdata1, 3, 5, 7
+ detector odd bits  -->[CML->CMOS]-- odd  -->[demux 1:4]--> rdata0, 2, 4, 6
+ ckp, ckn           -->[CML->CMOS]-- ckcmos  --> even demux, [wdiv /4]--> load (both demuxes), rclk
+ ckn, ckp           -->[CML->CMOS]-- ckcmosn --> odd demux
+
+ [bias] --> vbn, vbp, vcm, vpark          logic <-- rdata[7:0], rclk, fbclk, vlow, vhigh, ref_clk 78.125 MHz
 ```
 
 ## 2 Verification of the lane
