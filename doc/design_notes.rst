@@ -1548,9 +1548,9 @@ channel rather than from a 50 ohm source), and the pump's delay at ss_hot
 With the extracted VCO the lane's ring starts within 76 ppm of the model's
 point (0.9 ppm at ss_hot). The transistor lane ends 0.039 to 0.070 UI from the
 detector's zero over the four corners, where the model ends at -0.010 to
-0.016 UI, and at ss_hot the two are 0.070 and 0.015 UI (runs/ci_run_6.md).
-The row lane_phase_end (within 0.1 UI) holds. The cause is not found, and the
-difference stays open in signoff/pending (lane_standing_phase).
+0.016 UI, and at ss_hot the two are 0.070 and 0.015 UI (runs/ci_run_6.md
+section 4). The row lane_phase_end (within 0.1 UI) holds. The cause is not
+found, and the difference stays open in signoff/pending (lane_standing_phase).
 
 13 Loop filter and idle
 =======================
