@@ -1826,3 +1826,30 @@ lies within 0.8 % of the schematic at every corner and band 15 within
 -1.2 to +2.0 %, a spread set by the wiring, which does not follow the kit's
 MIM corner. At ss_cold every band step is 6.88 to 6.97 %, so vco_step keeps
 only 0.03 % of margin there, and a smaller fixed cap would take it over.
+
+15 Sources
+==========
+
+15.1 Register words in the read block
+-------------------------------------
+
+When the register map moved into incleva_pkg.sv, the CTRL and STATUS read words
+were first built as module-level signals in incleva_regs.sv. Yosys then mapped
+4259 cells instead of 4237, and naming the old concatenation alone gave 4239.
+The gates before ABC were the same, so only ABC's mapping had moved. The two
+words are declared inside the read always_comb block, which gives the same
+netlist as before, byte for byte.
+
+15.2 Layout script outside the tree
+-----------------------------------
+
+layout/vco.py now reads the schematic through incleva.spice, so it imports the
+package. tests/test_layout.py runs a copy of the script in a temporary tree,
+which must therefore hold incleva/ beside layout/ and cells/.
+
+15.3 Parameter errors named the file twice
+-------------------------------------------
+
+read_params wrapped its own errors a second time, so a bad line was reported
+with the file's name twice. It now raises once, and tools/make_cases.py reads
+through it instead of its own copy of the keys.

@@ -6,7 +6,8 @@ their own runs. Every figure here is from the schematic of every block (transist
 layout), on the real bias cell and one board supply through the package. `make characterise` runs the bench at the
 four corners and records runs/characterise/CORNER.params and CORNER.txt. The first line of each recorded file names
 its generator, the corner and a SHA-256 digest of the circuit sources the characterisation reads (cells/*.spice,
-levels/*.spice, benches/channel_ladder.spice and benches/pdgain.sp). The unit test
+levels/*.spice, layout/*.py, benches/channel_ladder.spice and incleva/pdgain_deck.py, which writes the detector's
+sweep deck). The unit test
 test_recorded_characterisations_match_the_circuits fails when a recorded file carries another digest or none.
 
 The files now under runs/characterise are those of commit 150c0a2 (section 6). They carry no digest, measure only
@@ -216,3 +217,17 @@ It gave 0 errors in 128 bits, 578.39 mVppd and 0.810 UI, 20.665 pJ/bit, 0.105 UI
 0.733 V and 30.5 ppm of preload error, the figures of the vwin record's lane at tt (runs/vwin.md, section 6). Without
 vwin, CI gave 578.6 mVppd and 0.810 UI (runs/ci_run_2.md). The run cost 334 CPU s, 47 s of it the lane's own VCO
 search and 1.50 CPU s a bit. The command exits 1 because model_eye has no value yet, as before.
+
+## 7 Records of the source tidy
+
+The source tidy moved the pdgain deck into one writer (incleva/pdgain_deck.py, which also writes benches/pdgain.sp),
+gave cells/vco.spice its reasons once per group of devices and let layout/vco.py read the schematic through
+incleva.spice. The digest changed, so the four corners were characterised again at commit 7072721, in parallel, one
+thread each:
+
+    signoff sim signoff/incleva.toml characterise --corner CORNER -j 1 --out build/sim/characterise_CORNER
+    python3 -m incleva.characterise record CORNER ... runs/characterise
+
+Every line of the four parameter files after the first is the same as before, so every model parameter is
+unchanged. The printed figures are the same apart from the CPU seconds, which now hold user and system time (they
+held user time alone before). tools/make_cases.py then rewrote tests/cases with no change.
