@@ -184,6 +184,9 @@ Two commands do all the set-up on a fresh machine with the tools below:
 in about 15 CPU s. `make characterise` records the characterisation at the four corners under runs/characterise/, each file headed
 with the digest of the circuits it was made from, and `python3 tools/make_cases.py` then writes the logic bench's
 cases from it; a unit test fails while the records are older than the circuits.
+Two files are generated and committed with their generators, and a unit test fails when either is stale:
+model/registers.h from the register map in rtl/incleva_pkg.sv (`python3 tools/registers.py`), and benches/pdgain.sp
+from incleva/pdgain_deck.py (`python3 -m incleva.pdgain_deck`), which also writes the characterisation's sweep.
 `make bench BENCH=vco CORNER=ss_cold` runs one bench at one corner, and `make corners BENCH=vco` records a bench at
 every corner under runs/. `make crossed` runs each block's shortest bench at the twelve crossed corners of
 corners/crossed.toml and records them under runs/crossed/ (about 2 CPU hours; runs/crossed.md), and `make interior`
@@ -205,11 +208,11 @@ requirements.txt (gdstk draws the VCO).
 | levels/ | the detector and the lane top, levels above the cells |
 | benches/ | ngspice decks of the block benches, and the channel fixture |
 | rtl/ | the training logic, SystemVerilog, one module a file |
-| model/ | the bit-level C++ model around the Verilated logic |
+| model/ | the bit-level C++ model: its blocks, stimulus and lane core, and the drivers of the train, transistor-lane and logic benches |
 | incleva/ | measurement code, the characterisation, and the train, lane, vwin and logic benches |
 | layout/ | the VCO's layout generator (gdstk), run by make gds into build/gds |
 | tests/ | unit tests, testbenches of the logic, generated logic-bench cases and planted faults |
-| tools/ | plot generators and the crossed-corner sweep |
+| tools/ | plot generators, the logic cases' and register header's generators, and the crossed-corner sweep |
 | corners/ | the crossed corners, a configuration that includes the sign-off one |
 | doc/ | design review, design notes and plots |
 | signoff/ | sign-off configuration, locked limits and the pending list |
