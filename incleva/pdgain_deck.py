@@ -9,6 +9,7 @@ Writes the pdgain bench deck, benches/pdgain.sp by default.
 import sys
 from pathlib import Path
 
+from incleva.decks import UI
 from incleva.lane_plan import PARK_V
 from incleva.spice import transient_control
 
@@ -17,7 +18,6 @@ BENCH_DECK = ROOT / "benches" / "pdgain.sp"
 BENCH_PHASES = (-0.5, -0.4, -0.3, -0.2, -0.1, 0.0, 0.1, 0.2, 0.3)
 WINDOW = 17.4e-9
 RAMP = 1e-9
-UI = 800e-12
 
 TITLE = "pdgain bench: detector and charge pump net current against data phase\n"
 
@@ -132,11 +132,11 @@ let i_net_ua = vector({count})
 let failed   = 0
 let k        = 0
 foreach value $phases
-  let t0     = k * 17.4n
+  let t0     = k * {window}
   let tmeas  = t0 + 8n
   let tavg0  = t0 + 4.6n
   let tavg1  = t0 + 11n
-  let tavg2  = t0 + 17.4n
+  let tavg2  = t0 + {window}
   let tcksrc = -1
   let tckpin = -1
   let tdsrc  = -1
@@ -156,7 +156,7 @@ foreach value $phases
   let missing = (tcksrc lt 0) + (tckpin lt 0) + (tdsrc lt 0) + (tdpin lt 0) + (iavg eq 1) + (iprev eq 1)
   let failed  = failed + missing
 
-  let pinphase = $value + ((tckpin - tcksrc) - (tdpin - tdsrc)) / 800p
+  let pinphase = $value + ((tckpin - tcksrc) - (tdpin - tdsrc)) / {ui}
   let inet     = iavg * 1e6
   let drift    = (iavg - iprev) * 1e6
   let phase_ui[k] = pinphase
@@ -221,7 +221,7 @@ def deck(phases, env=None):
     setup = SWEEP + "set phases = ( " + " ".join(f"{phase:g}" for phase in phases) + " )\n" + \
         "save i(vctl) ckps ckns ckp ckn dps dns dp dn\n"
     stop = f"{count * WINDOW * 1e9:.4g}n"
-    return circuit + transient_control("10p", stop, "10p", MEASURES.format(count=count) + cpu, setup, "klu")
+    return circuit + transient_control("10p", stop, "10p", MEASURES.format(count=count, window=f"{WINDOW * 1e9:g}n", ui=f"{UI * 1e12:g}p") + cpu, setup, "klu")
 
 
 def main(argv):
