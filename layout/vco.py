@@ -717,8 +717,8 @@ def driver(cv, devices, j, high_y, ptap_y, ntap_y):
     tap(cv, 0.0, ntap_y, DRIVE_X["in"] - 0.45, ntap_y + 0.41, ptap=False)
 
 
-def drivers(cv, devices):
-    """Every band line driver from x = 0, nfet row at y = 0. Returns the rows' tap centres and each driver's x."""
+def driver_rows(devices):
+    """Heights of the driver rows from the nfet row at y = 0: output track, tap rows and extent."""
     p_width = max(number(devices[f"XBp{j}_{k}"], "w") / number(devices[f"XBp{j}_{k}"], "nf", 1)
                   for j in range(SEGMENTS) for k in (1, 2))
     n_width = max(number(devices[f"XBn{j}_{k}"], "w") / number(devices[f"XBn{j}_{k}"], "nf", 1)
@@ -728,13 +728,18 @@ def drivers(cv, devices):
     high_y = snap(DRIVE_P_Y + p_width + 0.7)
     ptap_y = snap(DRIVE_LOW_Y - 0.7)
     ntap_y = snap(high_y + 0.5)
+    return {"high": high_y, "ptap": ptap_y, "ntap": ntap_y, "top": snap(ntap_y + 0.41 + 0.3),
+            "bottom": snap(ptap_y - 0.3)}
+
+
+def drivers(cv, devices, rows):
+    """Every band line driver from x = 0 on the rows of driver_rows. Returns the tap centres and each driver's x."""
     xs = [snap(DRIVE_PITCH * j) for j in range(SEGMENTS)]
     for j, x in enumerate(xs):
-        driver(cv.sub(x, 0), devices, j, high_y, ptap_y, ntap_y)
+        driver(cv.sub(x, 0), devices, j, rows["high"], rows["ptap"], rows["ntap"])
     width = snap(xs[-1] + DRIVE_X["end"] + 0.5)
-    cv.box("nwell", -0.5, DRIVE_P_Y - 0.8, width, ntap_y + 0.41 + 0.3)
-    return {"ptap_y": snap(ptap_y + 0.205), "ntap_y": snap(ntap_y + 0.205), "x": xs,
-            "top": snap(ntap_y + 0.41 + 0.3), "bottom": snap(ptap_y - 0.3)}
+    cv.box("nwell", -0.5, DRIVE_P_Y - 0.8, width, rows["top"])
+    return {"ptap_y": snap(rows["ptap"] + 0.205), "ntap_y": snap(rows["ntap"] + 0.205), "x": xs}
 
 
 # ------------------------------------------------------------------------------
@@ -936,10 +941,10 @@ def build(lib, devices):
     y_dec = snap(-9.0 - 8.3)
     channel_y = [snap(y_dec - 3.6 - 0.45 * j) for j in range(SEGMENTS)]
     dec = decoder(cv.sub(x_dec, y_dec), devices, [snap(y - y_dec) for y in channel_y])
-    sizes = drivers(Canvas(gdstk.Library().new_cell("probe")), devices)
-    y_drive = snap(channel_y[-1] - 0.6 - sizes["top"])
-    drive = drivers(cv.sub(x_dec, y_drive), devices)
-    g_top = min(y_ctl + ctl["bottom"] - 1.0, y_drive + drive["bottom"] - 0.6)
+    rows = driver_rows(devices)
+    y_drive = snap(channel_y[-1] - 0.6 - rows["top"])
+    drive = drivers(cv.sub(x_dec, y_drive), devices, rows)
+    g_top = min(y_ctl + ctl["bottom"] - 1.0, y_drive + rows["bottom"] - 0.6)
     g_y = [snap(g_top - 0.45 * j) for j in range(SEGMENTS)]
     inputs = [snap(x_dec + x + DRIVE_X["in"]) for x in drive["x"]]
     outputs = [snap(x_dec + x) for x in dec["outputs"]]
