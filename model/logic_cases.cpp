@@ -88,7 +88,15 @@ std::string reach(const Params& p, int band) {
     Vco vco(p);
     return "band " + std::to_string(band) + format(" spans %.1f", vco.freq_hz(band, p.vwin_low_assert_v) / 1e6) +
            format(" to %.1f MHz", vco.freq_hz(band, p.vwin_high_assert_v) / 1e6) +
-           format(" between vwin's assert levels (%.1f MHz at 0.85 V)", vco.freq_hz(band, kParkV) / 1e6);
+           format(" between vwin's assert levels (%.1f MHz", vco.freq_hz(band, kParkV) / 1e6) +
+           format(" at %.2f V)", kParkV);
+}
+
+// the premise of a no-band case: no band spans the target inside vwin's window
+void no_band_covers_target(const Params& p, const std::vector<int>& covering, Checks& check) {
+    check("no_band_covers_target", covering.empty(),
+          covering.empty() ? "no band spans 625 MHz between vwin's assert levels"
+                           : std::to_string(covering.size()) + " bands span 625 MHz, the first " + reach(p, covering[0]));
 }
 
 // where each covering band meets the target, by bisection of its table
@@ -334,9 +342,7 @@ void train_case(const CaseFile& c, const Params& p, const LogicFactory& factory,
         }
     } else {
         no_band_case = true;
-        check("no_band_covers_target", covering.empty(),
-              covering.empty() ? "no band spans 625 MHz between vwin's assert levels"
-                               : std::to_string(covering.size()) + " bands span 625 MHz, the first " + reach(p, covering[0]));
+        no_band_covers_target(p, covering, check);
         run.lane.reset(kResetHold);
         auto flagged = poll_status(run, bound, [](const Status& s) { return s.no_band; });
         check("no_band_raised", flagged.has_value(),
@@ -409,9 +415,7 @@ void gap_case(const CaseFile& c, const Params& p, const LogicFactory& factory, C
 
     std::vector<int> covering = covering_bands(p, kTargetHz);
     report.note(reach(p, 7) + "; " + reach(p, 8));
-    check("no_band_covers_target", covering.empty(),
-          covering.empty() ? "no band spans 625 MHz between vwin's assert levels"
-                           : std::to_string(covering.size()) + " bands span 625 MHz, the first " + reach(p, covering[0]));
+    no_band_covers_target(p, covering, check);
 
     Run run(p, factory, Stimulus());
     run.lane.reset(kResetHold);
