@@ -231,3 +231,8 @@ thread each:
 Every line of the four parameter files after the first is the same as before, so every model parameter is
 unchanged. The printed figures are the same apart from the CPU seconds, which now hold user and system time (they
 held user time alone before). tools/make_cases.py then rewrote tests/cases with no change.
+
+The review of that change then moved the pdgain deck's window and UI into the writer's constants and the driver rows'
+heights into one function of layout/vco.py, with the same decks and the same GDS. Both files count in the digest, so
+the four corners were characterised again the same way at commit 2d845bf, and again every parameter line is the same
+and tests/cases did not change.
