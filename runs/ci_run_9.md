@@ -33,8 +33,9 @@ more CPU in this run (section 3), which is the run-to-run spread already recorde
 
 ## 2 Rows and faults
 
-Every one of the 187 values in the spec check's values.csv is the same as in run 8, and so the same as in Clean-clone
-CI run 6 (section 4 there). 49 of 58 spec items of signoff/incleva.toml passed. cp_mismatch_mc (6.32 %, tt sample 8),
+Every value in the spec check's values.csv other than the 30 mismatch samples was printed to five significant
+digits and is the same as in run 8 printed the same way, and the same as in Clean-clone CI run 6 (section 4 there);
+run 8's file itself was not kept, so the comparison is at those digits. The worst mismatch sample is again 6.32131 %. 49 of 58 spec items of signoff/incleva.toml passed. cp_mismatch_mc (6.32 %, tt sample 8),
 logic_failures (6) and the seven flow rows stand in signoff/pending. signoff/vco.toml passed drc, lvs, pex and
 ring_pushing. All four planted faults were caught: the layout's port-row slip by lvs, the pump cascode slip by
 cp_mismatch (318 to 333 %), the band-search slip by logic_lock_cases (4) and the band-capacitor slip by lock_time_tt
