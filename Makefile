@@ -40,10 +40,14 @@ gds: deps
 	mkdir -p build/gds
 	$(PYTHON) layout/vco.py build/gds/vco.gds
 
-# C-only extraction with the poly resistor heads that Magic leaves out
+# C-only extraction with the poly resistor heads that Magic leaves out. Magic
+# also puts met4-to-met3 overlap between the plates of every MIM, which the
+# kit's model already holds, so build/pex has it taken out. build/pex_magic
+# keeps it, for runs on Magic's own capacitance.
 pex: gds
-	$(SIGNOFF) extract signoff/vco.toml vco -D heads=
-	$(PYTHON) -m incleva.pex_heads vco cells/vco.spice build/extracted/vco.spice build/pex/vco.spice
+	$(SIGNOFF) extract signoff/vco.toml vco -D pex=
+	$(PYTHON) -m incleva.pex_heads vco cells/vco.spice build/extracted/vco.spice build/pex_magic/vco.spice
+	$(PYTHON) -m incleva.pex_mim build/pex_magic/vco.spice build/pex/vco.spice
 
 # ------------------------------------------------------------------------------
 # Bit-level model around the Verilated logic

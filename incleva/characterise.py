@@ -33,10 +33,11 @@ LEAST = {"pd_charge": 2, "pulse_v": 2, "xtalk_v": 2}
 TEXT = ("corner", "process")
 KEY_WIDTH = 19
 GENERATOR = "incleva/characterise.py"
-# the drawn VCO is simulated as its extraction, so its drawing script counts
-# too, and the detector's sweep deck is written by incleva/pdgain_deck.py
+# the drawn VCO is simulated as its extraction, so its drawing script and the
+# MIM step of make pex count too, and the detector's sweep deck is written by
+# incleva/pdgain_deck.py
 CIRCUIT_SOURCES = ("cells/*.spice", "levels/*.spice", "layout/*.py", "benches/channel_ladder.spice",
-                   "incleva/pdgain_deck.py")
+                   "incleva/pdgain_deck.py", "incleva/pex_mim.py")
 
 
 class ParamsError(ValueError):
