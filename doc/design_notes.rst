@@ -1702,6 +1702,7 @@ most of the segment column is that term on the segments, and about 13 fF of the
 vss column is that term on the fixed cap. The fixed caps (12.26 um) are sized
 for this extraction and the band segments keep their schematic sizes, as 14.9
 and 14.14 explain. runs/vco.md section 8 has the simulations of the extracted ring.
+14.15 takes the plate term out of the netlist that the benches simulate.
 
 14.2 Load resistors keep the schematic's length
 -----------------------------------------------
@@ -1826,6 +1827,30 @@ lies within 0.8 % of the schematic at every corner and band 15 within
 -1.2 to +2.0 %, a spread set by the wiring, which does not follow the kit's
 MIM corner. At ss_cold every band step is 6.88 to 6.97 %, so vco_step keeps
 only 0.03 % of margin there, and a smaller fixed cap would take it over.
+
+14.15 MIM plate term counted twice
+----------------------------------
+
+Magic's SKY130 technology puts capm on a plane of its own outside the metal
+stack, so in extraction capm shields nothing, and the met4 top plate of every
+MIM couples to its met3 bottom plate through the met4-over-met3 area rule
+(84.03 aF/um2 in the default style). On silicon capm, on the top plate's net,
+lies between the two, and the kit's cap_mim_m3_1 model already holds the
+structure. The term was therefore counted twice: 49.3 fF of each ring node's
+107 to 110 fF and 419.5 fF of the cell's 3848 fF. A lone 10 um MIM drawn by
+``mim()`` of layout/vco.py carried 8.84 fF between its plates, 4.3 % of the
+kit's 206.6 fF at tt.
+
+make pex now runs incleva/pex_mim.py after the heads. It reads the coefficient
+from Magic's technology file, sums w times l of the extracted MIMs per pair of
+plate nets, and subtracts the term from the one capacitor between that pair.
+It stops on an instance it cannot read, on a pair with no capacitor or two,
+and on a capacitor smaller than the term. The lone MIM then keeps 0.43 fF
+between its plates (tests/test_pex_mim.py). At tt the ring runs 2.4 to 3.6 %
+faster on the corrected netlist than on Magic's (runs/extraction.md). The
+fixed caps were cut from 13.65 to 12.26 um with the term in the load (14.9 and
+14.14), so the bands must be re-centred on the corrected netlist. Magic's own
+netlist stays available as build/pex_magic/vco.spice.
 
 15 Sources
 ==========

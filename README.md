@@ -149,10 +149,15 @@ The plot below is made by tools/plot_layout.py from build/gds/vco.gds.
 
 ![VCO layout](doc/img/vco_layout.png)
 
-Magic's C-only extraction gives every res_generic_po only its w and l, so the kit's head term r (29 ohm of each
-446 ohm load at tt) is lost; `make pex` puts it back from the schematic (incleva/pex_heads.py), and both
-configurations simulate that netlist (build/pex/vco.spice). The drawn ring's figures are given below, from
-signoff/vco.toml in runs/ci_run_6.md and from runs/vco.md section 8.
+`make pex` corrects Magic's C-only extraction in two ways before any bench sees it. Magic gives every
+res_generic_po only its w and l, so the kit's head term r (29 ohm of each 446 ohm load at tt) is put back from the
+schematic (incleva/pex_heads.py). Magic also puts the met4-over-met3 area term (84.03 aF/um2, read from the kit's
+Magic technology file) between the plates of every MIM, because capm lies on a plane of its own outside the metal
+stack, while the kit's cap_mim_m3_1 model already holds that structure. incleva/pex_mim.py takes it off the
+capacitor between each MIM's plates, which removes 419.5 fF from the cell and 49.3 fF from each ring node. Both
+configurations simulate the corrected netlist (build/pex/vco.spice), and `-D vco_pex=build/pex_magic/{cell}.spice`
+selects Magic's own, with its term kept. The figures below are from Magic's netlist before the MIM step
+(runs/ci_run_6.md and runs/vco.md section 8), and runs/extraction.md has the corrected netlist's.
 
 | Figure | Value |
 |---|---|
@@ -164,11 +169,9 @@ signoff/vco.toml in runs/ci_run_6.md and from runs/vco.md section 8.
 | band 8 at 0.85 V, extracted against schematic | +0.15, +0.93, +1.27 and -0.86 % |
 | band 15 at 0.85 V, extracted against schematic | +0.17, +1.36, +2.03 and -1.22 % |
 
-About half of each ring node's extracted capacitance is Magic's plate-to-plate term of the MIMs (about
-0.085 fF/um2 beside the device). The fixed caps were cut from 13.65 to 12.26 um for that term and the real wiring,
-which re-centres the bands; the spread of about 3 % over the corners remains because the wiring does not follow the
-kit's MIM corner. The band lines carry 122 to 282 fF each, so each is driven by its own inverter pair (design notes
-section 14).
+The fixed caps were cut from 13.65 to 12.26 um with Magic's MIM term still in the load. On the corrected netlist
+the ring runs 2.4 to 3.6 % faster at tt, so the bands must be re-centred on it (design notes section 14.15). The band
+lines carry 122 to 282 fF each, so each is driven by its own inverter pair (design notes section 14).
 
 ## 5 Use
 
