@@ -91,7 +91,6 @@ class Pair:
         self.met3 = met3
         self.count = 0
         self.area_um2 = 0.0
-        self.line = None
         self.before = None
         self.after = None
 
@@ -121,8 +120,8 @@ def mim_plates(number, line):
 
 
 def capacitor(number, line):
-    """(name, node, node, farads) of a C element, with a trailing Magic note dropped."""
-    fields = re.split(r"\s\*\*|;|\$", line)[0].split()
+    """(name, node, node, farads) of a C element."""
+    fields = line.split()
     if len(fields) != 4:
         raise MimError(f"line {number}: a capacitor needs a name, two nodes and a value: '{line}'")
     try:
@@ -145,6 +144,9 @@ def remove_overlap(text, af_per_um2):
         if line.startswith("+"):
             raise MimError(f"line {number}: continuation lines are not read: '{line}'")
         if not line or line.startswith("*") or line.startswith("."):
+            continue
+        line = re.split(r"\s\*\*|;|\$", line)[0].strip()
+        if not line:
             continue
         if line[0] in "xX" and MIM in line.lower():
             met4, met3, area = mim_plates(number, line)
@@ -172,7 +174,6 @@ def remove_overlap(text, af_per_um2):
         if value < removed:
             raise MimError(f"{name} between {pair.names()} holds {value * 1e15:.4g} fF, less than the "
                            f"{removed * 1e15:.4g} fF of plate overlap over {pair.area_um2:.4g} um2 of MIM")
-        pair.line = index + 1
         pair.before = value
         pair.after = value - removed
         lines[index] = f"{name} {a} {b} {pair.after:.6g}"

@@ -100,6 +100,12 @@ def test_both_plate_orders_give_the_same_answer(old, new):
         values_ff(pm.remove_overlap(extracted(), 100.0)[0])
 
 
+def test_trailing_notes_are_read_past():
+    text = extracted().replace("l=5 w=4", "l=5 w=4 $ segment")
+    text = text.replace("Cw0 c1p0 outp 2.5e-15", "Cw0 c1p0 outp 2.5e-15 **FLOATING")
+    assert values_ff(pm.remove_overlap(text, 100.0)[0]) == values_ff(pm.remove_overlap(extracted(), 100.0)[0])
+
+
 def test_orientation_is_taken_from_the_instance():
     pairs = pm.remove_overlap(extracted().replace("X3 outn c1n0", "X3 c1n0 outn"), 100.0)[1]
     assert (pairs[2].met4, pairs[2].met3) == ("c1n0", "outn")
