@@ -16,7 +16,8 @@ The two netlists compared below are written by the same `make pex`:
 | build/pex_magic/vco.spice | Magic's C-only extraction, poly heads restored, MIM plate term kept |
 
 Every figure here is from the extracted VCO, at commit 0fa75c7, on a machine shared with other work (load average
-about 3.5). CPU is the simulator's own user and system time, as printed by the bench.
+about 3.5). CPU is the simulator's own user and system time, as printed by the bench. Commit 053841e changes only how
+pex_mim.py reads trailing notes, and `make pex` there writes a build/pex/vco.spice byte-identical to 0fa75c7's.
 
 ## 1 Lone MIM
 
