@@ -34,10 +34,10 @@ TEXT = ("corner", "process")
 KEY_WIDTH = 19
 GENERATOR = "incleva/characterise.py"
 # the drawn VCO is simulated as its extraction, so its drawing script and the
-# MIM step of make pex count too, and the detector's sweep deck is written by
+# two steps of make pex count too, and the detector's sweep deck is written by
 # incleva/pdgain_deck.py
 CIRCUIT_SOURCES = ("cells/*.spice", "levels/*.spice", "layout/*.py", "benches/channel_ladder.spice",
-                   "incleva/pdgain_deck.py", "incleva/pex_mim.py")
+                   "incleva/pdgain_deck.py", "incleva/pex_heads.py", "incleva/pex_mim.py")
 
 
 class ParamsError(ValueError):
