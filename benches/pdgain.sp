@@ -55,7 +55,8 @@ Xmux   ringp ringn ringp ringn off  ckp  ckn  en  vdd  vss  clk_mux
 +                 87n, 480p, 88n, 400p,
 +                 104.4n, 400p, 105.4n, 320p,
 +                 121.8n, 320p, 122.8n, 240p,
-+                 139.2n, 240p, 140.2n, 160p)}
++                 139.2n, 240p, 140.2n, 160p,
++                 156.6n, 160p)}
 .func xpat(t) {(t - dly(t)) - 6.4n * floor((t - dly(t)) / 6.4n)}
 .func pat(x)  {pwl(x, 0, 0, 0.03n, 1, 2.37n, 1, 2.43n, -1, 3.17n, -1, 3.23n, 1,
 +                     3.97n, 1, 4.03n, -1, 6.37n, -1, 6.4n, 0)}
