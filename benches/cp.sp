@@ -76,10 +76,10 @@ save vc i(vm1) i(vm3) i(vm4) i(vm5) i(vm6) i(vs1) i(vs5) i(vs6) i(vun)
 + @m.x1.xmpt.msky130_fd_pr__pfet_01v8[vds] @m.x1.xmpt.msky130_fd_pr__pfet_01v8[vdsat]
 + @m.x1.xmpc.msky130_fd_pr__pfet_01v8[vds] @m.x1.xmpc.msky130_fd_pr__pfet_01v8[vdsat]
 + @m.x1.xmntu.msky130_fd_pr__nfet_01v8[vds] @m.x1.xmntu.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.x1.xmpqo.msky130_fd_pr__pfet_01v8[vds] @m.x1.xmpqo.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.x1.xmptd.msky130_fd_pr__pfet_01v8[vds] @m.x1.xmptd.msky130_fd_pr__pfet_01v8[vdsat]
 + @m.x1.xmno.msky130_fd_pr__nfet_01v8[vds] @m.x1.xmno.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.x1.xmnc.msky130_fd_pr__nfet_01v8[vds] @m.x1.xmnc.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.x1.xmntd.msky130_fd_pr__nfet_01v8[vds] @m.x1.xmntd.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.x1.xmptdc.msky130_fd_pr__pfet_01v8[vds] @m.x1.xmptdc.msky130_fd_pr__pfet_01v8[vdsat]
 tran 1n 1696n 0 2n
 let i1     = i(vm1)
 let ifup1  = i(vm3)
@@ -92,11 +92,11 @@ let mpd1  = abs(@m.x1.xmpd.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.x1.xmpd.msky1
 let mpt1  = abs(@m.x1.xmpt.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.x1.xmpt.msky130_fd_pr__pfet_01v8[vdsat])
 let mpc1  = abs(@m.x1.xmpc.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.x1.xmpc.msky130_fd_pr__pfet_01v8[vdsat])
 let mntu1 = @m.x1.xmntu.msky130_fd_pr__nfet_01v8[vds] - @m.x1.xmntu.msky130_fd_pr__nfet_01v8[vdsat]
-let mpqo1 = abs(@m.x1.xmpqo.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.x1.xmpqo.msky130_fd_pr__pfet_01v8[vdsat])
+let mptd1 = abs(@m.x1.xmptd.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.x1.xmptd.msky130_fd_pr__pfet_01v8[vdsat])
 let mno1  = @m.x1.xmno.msky130_fd_pr__nfet_01v8[vds] - @m.x1.xmno.msky130_fd_pr__nfet_01v8[vdsat]
 let mnc1  = @m.x1.xmnc.msky130_fd_pr__nfet_01v8[vds] - @m.x1.xmnc.msky130_fd_pr__nfet_01v8[vdsat]
-let mntd1 = @m.x1.xmntd.msky130_fd_pr__nfet_01v8[vds] - @m.x1.xmntd.msky130_fd_pr__nfet_01v8[vdsat]
-linearize vc i1 ifup1 ifdn1 ioff1 idd1 iddoff1 iunit1 mpd1 mpt1 mpc1 mntu1 mpqo1 mno1 mnc1 mntd1
+let mptdc1 = abs(@m.x1.xmptdc.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.x1.xmptdc.msky130_fd_pr__pfet_01v8[vdsat])
+linearize vc i1 ifup1 ifdn1 ioff1 idd1 iddoff1 iunit1 mpd1 mpt1 mpc1 mntu1 mptd1 mno1 mnc1 mptdc1
 
 * ------------------------------------------------------------------------------
 * Means over the last 24 ns of each step
@@ -106,7 +106,7 @@ linearize vc i1 ifup1 ifdn1 ioff1 idd1 iddoff1 iunit1 mpd1 mpt1 mpc1 mntu1 mpqo1
 * rising half, down-side figures from the falling half, listed here in rising
 * vctrl.
 let vctrl = vector(15)
-foreach name iup ifup ifdn ioff idd iddoff iunit mpd mpt mpc mntu idn mpqo mno mnc mntd
+foreach name iup ifup ifdn ioff idd iddoff iunit mpd mpt mpc mntu idn mptd mno mnc mptdc
   let $name = vector(15)
 end
 let k = 0
@@ -130,14 +130,14 @@ let k = 0
 foreach n 1695 1643 1591 1539 1487 1435 1383 1331 1279 1227 1175 1123 1071 1019 967
   let m = $n - 23
   let idn[k]  = -mean(i1[m, $n])
-  let mpqo[k] = mean(mpqo1[m, $n])
+  let mptd[k] = mean(mptd1[m, $n])
   let mno[k]  = mean(mno1[m, $n])
   let mnc[k]  = mean(mnc1[m, $n])
-  let mntd[k] = mean(mntd1[m, $n])
+  let mptdc[k] = mean(mptdc1[m, $n])
   let k = k + 1
 end
 setscale vctrl
-wrdata cp_dc.txt iup idn ifup ifdn ioff idd iddoff iunit mpd mpt mpc mntu mpqo mno mnc mntd
+wrdata cp_dc.txt iup idn ifup ifdn ioff idd iddoff iunit mpd mpt mpc mntu mptd mno mnc mptdc
 
 shell python3 $ROOT/incleva/cputime.py ngspice_cpu
 

@@ -56,10 +56,10 @@ XRD      vrd   vss              sky130_fd_pr__res_generic_po w=0.5   l=214      
 * ------------------------------------------------------------------------------
 XMNPR    pr    vbn   nm    vss  sky130_fd_pr__nfet_01v8     w=4     l=0.5  nf=1  ad=1.16   as=1.16   pd=8.58    ps=8.58    $ one bias unit
 XMNMS    nm    men   vss   vss  sky130_fd_pr__nfet_01v8     w=16    l=0.15 nf=2  ad=4.64   as=4.64   pd=33.16   ps=33.16   $ main legs follow en and not sel
-XMPRU    pr    men   vdd   vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58    ps=2.58    $ holds MPQ off
-XMPR     kr    pr    vdd   vdd  sky130_fd_pr__pfet_01v8     w=128   l=2    nf=4  ad=37.12  as=37.12  pd=258.32  ps=258.32  $ low density keeps Vdsat small at ss_cold, long for matching
+XMPRU    pr    men   vdd   vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58    ps=2.58    $ holds MPQ, MPTD and MPKD off
+XMPR     kr    pr    vdd   vdd  sky130_fd_pr__pfet_01v8     w=90    l=2.8  nf=4  ad=26.1   as=26.1   pd=182.32  ps=182.32  $ low density keeps Vdsat small at ss_cold, long for matching
 XMPRC    pr    vcu   kr    vdd  sky130_fd_pr__pfet_01v8     w=16    l=0.15 nf=8  ad=4.64   as=4.64   pd=36.64   ps=36.64   $ holds kr at the level of kq
-XMPQ     kq    pr    vdd   vdd  sky130_fd_pr__pfet_01v8     w=128   l=2    nf=4  ad=37.12  as=37.12  pd=258.32  ps=258.32  $ matched to MPR
+XMPQ     kq    pr    vdd   vdd  sky130_fd_pr__pfet_01v8     w=90    l=2.8  nf=4  ad=26.1   as=26.1   pd=182.32  ps=182.32  $ matched to MPR
 XMPQC    dg    vcu   kq    vdd  sky130_fd_pr__pfet_01v8     w=16    l=0.15 nf=8  ad=4.64   as=4.64   pd=36.64   ps=36.64
 XMNDC    dg    vcd   dd    vss  sky130_fd_pr__nfet_01v8     w=16    l=0.25 nf=1  ad=4.64   as=4.64   pd=32.58   ps=32.58   $ holds dd at the level of the tail cascode sources
 XMND     dd    dg    vss   vss  sky130_fd_pr__nfet_01v8     w=32    l=4    nf=4  ad=9.28   as=9.28   pd=66.32   ps=66.32   $ 12 uA a finger, long for matching
@@ -69,7 +69,8 @@ XMNDO    dg    menb  vss   vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15 nf=1 
 * Input amplifiers
 * ------------------------------------------------------------------------------
 * The detector pulses reach only 80 to 130 mV at ss_hot, too little to steer a tail
-* completely, so each input is amplified to a 0.42 V limited swing first.
+* completely, so each input is amplified to a limited swing first, 0.42 V for Error
+* and 0.65 V for Reference.
 XMNA1    an    errp  ta    vss  sky130_fd_pr__nfet_01v8     w=16    l=0.15 nf=2  ad=4.64   as=4.64   pd=33.16   ps=33.16   $ small-signal gain of 6 into 4.9 kohm
 XMNA2    ap    errn  ta    vss  sky130_fd_pr__nfet_01v8     w=16    l=0.15 nf=2  ad=4.64   as=4.64   pd=33.16   ps=33.16
 XRA1     vdd   ap               sky130_fd_pr__res_generic_po w=0.5   l=45                                                  $ 4.9 kohm without heads, 0.42 V swing from the 92 uA tail
@@ -77,39 +78,57 @@ XRA2     vdd   an               sky130_fd_pr__res_generic_po w=0.5   l=45
 XMNAT    ta    vbn   na    vss  sky130_fd_pr__nfet_01v8     w=8     l=0.5  nf=2  ad=2.32   as=2.32   pd=17.16   ps=17.16   $ 92 uA, two bias units
 XMNB1    bn    refp  tb    vss  sky130_fd_pr__nfet_01v8     w=16    l=0.15 nf=2  ad=4.64   as=4.64   pd=33.16   ps=33.16   $ copy of MNA1
 XMNB2    bp    refn  tb    vss  sky130_fd_pr__nfet_01v8     w=16    l=0.15 nf=2  ad=4.64   as=4.64   pd=33.16   ps=33.16
-XRB1     vdd   bp               sky130_fd_pr__res_generic_po w=0.5   l=45
-XRB2     vdd   bn               sky130_fd_pr__res_generic_po w=0.5   l=45
+XRB1     vdd   bp               sky130_fd_pr__res_generic_po w=0.5   l=70                                                  $ 7.6 kohm, 0.65 V swing, so the PMOS pair steers fully at 105 C
+XRB2     vdd   bn               sky130_fd_pr__res_generic_po w=0.5   l=70
 XMNBT    tb    vbn   na    vss  sky130_fd_pr__nfet_01v8     w=8     l=0.5  nf=2  ad=2.32   as=2.32   pd=17.16   ps=17.16   $ 92 uA, two bias units
 XMNAS    na    men   vss   vss  sky130_fd_pr__nfet_01v8     w=16    l=0.15 nf=2  ad=4.64   as=4.64   pd=33.16   ps=33.16   $ amplifiers follow the main legs
+
+* Reference level shift
+XMNFA    bpl   bp    vdd   vss  sky130_fd_pr__nfet_01v8     w=1     l=0.5  nf=1  ad=0.29   as=0.29   pd=2.58    ps=2.58    $ long, so bpl and bnl sit low enough for the pair
+XMNFB    bnl   bn    vdd   vss  sky130_fd_pr__nfet_01v8     w=1     l=0.5  nf=1  ad=0.29   as=0.29   pd=2.58    ps=2.58
+XMNFAT   bpl   vbn   na    vss  sky130_fd_pr__nfet_01v8     w=4     l=0.5  nf=1  ad=1.16   as=1.16   pd=8.58    ps=8.58    $ one bias unit, for the falling edges into the pair
+XMNFBT   bnl   vbn   na    vss  sky130_fd_pr__nfet_01v8     w=4     l=0.5  nf=1  ad=1.16   as=1.16   pd=8.58    ps=8.58
+XMPFA    bpl   men   vdd   vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58    ps=2.58    $ hold the pair off with the main legs
+XMPFB    bnl   men   vdd   vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58    ps=2.58
 
 * ------------------------------------------------------------------------------
 * Steered tails
 * ------------------------------------------------------------------------------
 * Both tails run at all times and only their destination changes, so the pulse edges
-* are set by the amplified pulses alone.
-XMNTU    tu    dg    vss   vss  sky130_fd_pr__nfet_01v8     w=64    l=4    nf=8  ad=18.56  as=18.56  pd=132.64  ps=132.64  $ 96 uA, twice MND
-XMNTUC   eu    vcd   tu    vss  sky130_fd_pr__nfet_01v8     w=32    l=0.25 nf=2  ad=9.28   as=9.28   pd=65.16   ps=65.16
-XMNE1    du    ap    eu    vss  sky130_fd_pr__nfet_01v8     w=16    l=0.15 nf=2  ad=4.64   as=4.64   pd=33.16   ps=33.16   $ switches fully on the 0.42 V swing
-XMNE2    vdd   an    eu    vss  sky130_fd_pr__nfet_01v8     w=16    l=0.15 nf=2  ad=4.64   as=4.64   pd=33.16   ps=33.16
-XMNTD    td    dg    vss   vss  sky130_fd_pr__nfet_01v8     w=32    l=4    nf=4  ad=9.28   as=9.28   pd=66.32   ps=66.32   $ 48 uA, copy of MND
-XMNTDC   ed    vcd   td    vss  sky130_fd_pr__nfet_01v8     w=16    l=0.25 nf=1  ad=4.64   as=4.64   pd=32.58   ps=32.58
-XMNR1    dx    bp    ed    vss  sky130_fd_pr__nfet_01v8     w=8     l=0.15 nf=1  ad=2.32   as=2.32   pd=16.58   ps=16.58   $ half of MNE1
-XMNR2    vdd   bn    ed    vss  sky130_fd_pr__nfet_01v8     w=8     l=0.15 nf=1  ad=2.32   as=2.32   pd=16.58   ps=16.58
+* are set by the amplified pulses alone. The up tail runs at three times the up
+* current because the up mirror divides by three (see below).
+XMNTU    tu    dg    vss   vss  sky130_fd_pr__nfet_01v8     w=192   l=4    nf=24 ad=55.68  as=55.68  pd=397.92  ps=397.92  $ 288 uA, six times MND
+XMNTUC   eu    vcd   tu    vss  sky130_fd_pr__nfet_01v8     w=96    l=0.25 nf=6  ad=27.84  as=27.84  pd=195.48  ps=195.48
+XMNE1    du    ap    eu    vss  sky130_fd_pr__nfet_01v8     w=24    l=0.15 nf=2  ad=6.96   as=6.96   pd=49.16   ps=49.16   $ switches fully on the 0.42 V swing
+XMNE2    vdd   an    eu    vss  sky130_fd_pr__nfet_01v8     w=24    l=0.15 nf=2  ad=6.96   as=6.96   pd=49.16   ps=49.16
+
+* The down tail is a copy of MPR that a PMOS pair steers straight into the diode of
+* the output mirror, so the down path holds a single mirror.
+XMPTD    kt    pr    vdd   vdd  sky130_fd_pr__pfet_01v8     w=90    l=2.8  nf=4  ad=26.1   as=26.1   pd=182.32  ps=182.32  $ 48 uA, matched to MPR
+XMPTDC   st    vcu   kt    vdd  sky130_fd_pr__pfet_01v8     w=20    l=0.15 nf=8  ad=5.8    as=5.8    pd=44.64   ps=44.64   $ wider than MPQC, because its Vds is smaller, so kt still sits at the level of kq
+XMPS1    fg    bnl   st    st   sky130_fd_pr__pfet_01v8     w=24    l=0.25 nf=2  ad=6.96   as=6.96   pd=49.16   ps=49.16   $ source in its own well, so st stays low enough for MPTDC
+XMPS2    dm    bpl   st    st   sky130_fd_pr__pfet_01v8     w=24    l=0.25 nf=2  ad=6.96   as=6.96   pd=49.16   ps=49.16
+XMPST    st    men   vdd   vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58    ps=2.58    $ holds the pair off with the main legs
+XMNDM    dm    dm    vss   vss  sky130_fd_pr__nfet_01v8     w=8     l=0.5  nf=1  ad=2.32   as=2.32   pd=16.58   ps=16.58   $ dump diode near the level of fg, so both pair devices see the same Vds
 
 * ------------------------------------------------------------------------------
-* Up mirror, 96 uA
+* Up mirror, 288 to 96 uA
 * ------------------------------------------------------------------------------
 * The mirror diode is level-shifted by MNLU so that its drain du sits above the pair
-* source, while the gate gu stays low enough for a pfet at ss_cold. The 12.3 uA of MNKU
+* source, while the gate gu stays low enough for a pfet at ss_cold. The 36 uA of MNKU
 * flows through the diode at all times and keeps the mirror biased. MNLU can only pull gu
 * up, so CCU carries the falling steps, which MNKU alone would slew far too slowly.
-XMPD     ku    gu    vdd   vdd  sky130_fd_pr__pfet_01v8     w=64    l=1    nf=2  ad=18.56  as=18.56  pd=129.16  ps=129.16  $ fast mirror input, 64 um2 for matching
-XMPDC    du    vcu   ku    vdd  sky130_fd_pr__pfet_01v8     w=100   l=0.15 nf=50 ad=29     as=29     pd=229     ps=229     $ wide, so ku reaches the level of su at its low Vds
-XMNLU    du    du    gu    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 nf=1  ad=4.64   as=4.64   pd=32.58   ps=32.58   $ level shift
-XMNKU    gu    dg    vss   vss  sky130_fd_pr__nfet_01v8     w=8     l=4    nf=1  ad=2.32   as=2.32   pd=16.58   ps=16.58   $ 12.3 uA, one finger of MND
-XCCU     du    gu               sky130_fd_pr__cap_mim_m3_1  w=22    l=22                                                   $ carries fast steps across the level shift
+* The diode is three times MPT and carries three times its current. At the same
+* matching a 1:1 mirror twice the former area doubled the pump's lag (4.3 ns at
+* ss_hot), while the 3:1 mirror, with three times the current on gu, keeps it.
+XMPD     ku    gu    vdd   vdd  sky130_fd_pr__pfet_01v8     w=264   l=1.08 nf=6  ad=76.56  as=76.56  pd=531.48  ps=531.48  $ 285 um2, three times MPT
+XMPDC    du    vcu   ku    vdd  sky130_fd_pr__pfet_01v8     w=226   l=0.15 nf=113 ad=65.54  as=65.54  pd=517.54  ps=517.54  $ wide, so ku reaches the level of su at its low Vds
+XMNLU    du    du    gu    vss  sky130_fd_pr__nfet_01v8_lvt w=48    l=0.15 nf=3  ad=13.92  as=13.92  pd=97.74   ps=97.74   $ level shift
+XMNKU    ju    dg    vss   vss  sky130_fd_pr__nfet_01v8     w=24    l=4    nf=3  ad=6.96   as=6.96   pd=49.74   ps=49.74   $ 36 uA, three fingers of MND
+XMNKUC   gu    vcd   ju    vss  sky130_fd_pr__nfet_01v8     w=12    l=0.25 nf=1  ad=3.48   as=3.48   pd=24.58   ps=24.58   $ holds ju at the level of dd, so MNKU matches MPKD three to one
+XCCU     du    gu               sky130_fd_pr__cap_mim_m3_1  w=31    l=31                                                   $ carries fast steps across the level shift, 1.9 pF
 XMPGU    gu    men   vdd   vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58    ps=2.58    $ holds the mirror off
-XMPT     su    gu    vdd   vdd  sky130_fd_pr__pfet_01v8     w=64    l=1    nf=2  ad=18.56  as=18.56  pd=129.16  ps=129.16  $ matched to MPD
+XMPT     su    gu    vdd   vdd  sky130_fd_pr__pfet_01v8     w=88    l=1.08 nf=2  ad=25.52  as=25.52  pd=177.16  ps=177.16  $ 95 um2 for matching
 XMPC     vctrl gcu   su    vdd  sky130_fd_pr__pfet_01v8     w=144   l=0.15 nf=3  ad=41.76  as=41.76  pd=289.74  ps=289.74  $ active cascode, wide for a low Vdsat at 1.2 V
 
 * ------------------------------------------------------------------------------
@@ -126,20 +145,16 @@ XCUC     gcu   u1               sky130_fd_pr__cap_mim_m3_1  w=5     l=5         
 XMPGC    gcu   men   vdd   vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58    ps=2.58    $ holds the cascode off with the main legs
 
 * ------------------------------------------------------------------------------
-* Down mirrors, 48 uA
+* Down mirror, 48 uA
 * ------------------------------------------------------------------------------
-XMPDD    kd    gd    vdd   vdd  sky130_fd_pr__pfet_01v8     w=32    l=1    nf=2  ad=9.28   as=9.28   pd=65.16   ps=65.16   $ half of MPD, 32 um2
-XMPDDC   dx    vcu   kd    vdd  sky130_fd_pr__pfet_01v8     w=50    l=0.15 nf=25 ad=14.5   as=14.5   pd=114.5   ps=114.5   $ half of MPDC
-XMNLD    dx    dx    gd    vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 nf=1  ad=4.64   as=4.64   pd=32.58   ps=32.58   $ copy of MNLU
-XMNKD    gd    dg    vss   vss  sky130_fd_pr__nfet_01v8     w=8     l=4    nf=1  ad=2.32   as=2.32   pd=16.58   ps=16.58   $ 12.3 uA, one finger of MND
-XCCD     dx    gd               sky130_fd_pr__cap_mim_m3_1  w=22    l=22                                                   $ copy of CCU
-XMPGD    gd    men   vdd   vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58    ps=2.58    $ holds the mirror off
-XMPQO    ko    gd    vdd   vdd  sky130_fd_pr__pfet_01v8     w=32    l=1    nf=2  ad=9.28   as=9.28   pd=65.16   ps=65.16   $ matched to MPDD
-XMPQOC   fg    vcu   ko    vdd  sky130_fd_pr__pfet_01v8     w=24    l=0.15 nf=12 ad=6.96   as=6.96   pd=54.96   ps=54.96   $ density of MPBU at 60 uA
-XMNMC    fg    vcd   fd    vss  sky130_fd_pr__nfet_01v8     w=20    l=0.25 nf=1  ad=5.8    as=5.8    pd=40.58   ps=40.58   $ holds fd at the level of bd at 60 uA
-XMNM     fd    fg    vss   vss  sky130_fd_pr__nfet_01v8     w=24    l=2    nf=1  ad=6.96   as=6.96   pd=48.58   ps=48.58   $ fast mirror input, 48 um2 at W/L 12 for matching
+* MPKD keeps 12 uA in the diode between pulses, so that MNC always carries current.
+* The up mirror passes a third of MNKU, and the two keep-alives cancel on vctrl.
+XMPKD    kk    pr    vdd   vdd  sky130_fd_pr__pfet_01v8     w=22.5  l=2.8  nf=1  ad=6.525  as=6.525  pd=45.58   ps=45.58   $ 12 uA, one finger of MPR
+XMPKDC   fg    vcu   kk    vdd  sky130_fd_pr__pfet_01v8     w=4     l=0.15 nf=2  ad=1.16   as=1.16   pd=9.16    ps=9.16    $ density of MPRC
+XMNMC    fg    vcd   fd    vss  sky130_fd_pr__nfet_01v8     w=16    l=0.25 nf=1  ad=4.64   as=4.64   pd=32.58   ps=32.58   $ density of MNBD at 60 uA, so fd sits at the level of bd
+XMNM     fd    fg    vss   vss  sky130_fd_pr__nfet_01v8     w=34    l=2.8  nf=1  ad=9.86   as=9.86   pd=68.58   ps=68.58   $ 95 um2 at W/L 12 for matching
 XMNGF    fg    menb  vss   vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58    ps=2.58    $ holds the mirror off
-XMNO     bd    fg    vss   vss  sky130_fd_pr__nfet_01v8     w=24    l=2    nf=1  ad=6.96   as=6.96   pd=48.58   ps=48.58   $ matched to MNM
+XMNO     bd    fg    vss   vss  sky130_fd_pr__nfet_01v8     w=34    l=2.8  nf=1  ad=9.86   as=9.86   pd=68.58   ps=68.58   $ matched to MNM
 XMNC     vctrl gcd   bd    vss  sky130_fd_pr__nfet_01v8     w=16    l=0.25 nf=1  ad=4.64   as=4.64   pd=32.58   ps=32.58   $ active cascode
 
 * ------------------------------------------------------------------------------
@@ -182,5 +197,7 @@ Cw_bp    bp    vss   2f                                                         
 Cw_bn    bn    vss   2f                                                                                                    $ 20 um of met1
 Cw_vctrl vctrl vss   5f                                                                                                    $ 50 um of met2 to the filter
 Cw_gu    gu    vss   2f                                                                                                    $ 20 um of met1 between the mirror halves
+Cw_bpl   bpl   vss   2f                                                                                                    $ 20 um of met1 to the steering pair
+Cw_bnl   bnl   vss   2f                                                                                                    $ 20 um of met1 to the steering pair
 Cw_fg    fg    vss   2f                                                                                                    $ 20 um of met1 between the mirror halves
 .ends

@@ -13,7 +13,7 @@ from incleva.waves import WaveError, column, read_wrdata, run_post
 
 VCTRL_MIN = 0.5
 VCTRL_MAX = 1.2
-HEADROOM_DEVICES = ("mpd", "mpt", "mpc", "mntu", "mpqo", "mno", "mnc", "mntd")
+HEADROOM_DEVICES = ("mpd", "mpt", "mpc", "mntu", "mptd", "mno", "mnc", "mptdc")
 
 BASELINE_WINDOW = (0.2e-9, 0.9e-9)
 ERROR_WINDOW = (0.8e-9, 40.8e-9)

@@ -9,7 +9,7 @@ from incleva import cp_post
 from incleva.waves import WaveError
 
 DC_COLUMNS = ["v-sweep", "iup", "idn", "ifup", "ifdn", "ioff", "idd", "iddoff", "iunit",
-              "mpd", "mpt", "mpc", "mntu", "mpqo", "mno", "mnc", "mntd"]
+              "mpd", "mpt", "mpc", "mntu", "mptd", "mno", "mnc", "mptdc"]
 PARK_COLUMNS = ["time", "v(lfa)", "v(lfb)", "v(vparka)", "v(vparkb)"]
 
 
@@ -85,7 +85,7 @@ def test_static_figures_from_table(tmp_path):
     assert figures["ifll_dn_ua"] == pytest.approx(11.5, rel=1e-6)
     assert figures["iunit_ua"] == pytest.approx(37.7, rel=1e-6)
     assert figures["headroom_mpt_mv"] == pytest.approx(200.0, rel=1e-6)
-    assert figures["headroom_mpqo_mv"] == pytest.approx(86.0, rel=1e-6)
+    assert figures["headroom_mptd_mv"] == pytest.approx(86.0, rel=1e-6)
     assert figures["headroom_mpd_mv"] == pytest.approx(120.0, rel=1e-6)
 
 
