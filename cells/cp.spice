@@ -99,8 +99,8 @@ XMPFB    bnl   men   vdd   vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1 
 * current because the up mirror divides by three (see below).
 XMNTU    tu    dg    vss   vss  sky130_fd_pr__nfet_01v8     w=192   l=4    nf=24 ad=55.68  as=55.68  pd=397.92  ps=397.92  $ 288 uA, six times MND
 XMNTUC   eu    vcd   tu    vss  sky130_fd_pr__nfet_01v8     w=96    l=0.25 nf=6  ad=27.84  as=27.84  pd=195.48  ps=195.48
-XMNE1    du    ap    eu    vss  sky130_fd_pr__nfet_01v8     w=24    l=0.15 nf=2  ad=6.96   as=6.96   pd=49.16   ps=49.16   $ switches fully on the 0.42 V swing
-XMNE2    vdd   an    eu    vss  sky130_fd_pr__nfet_01v8     w=24    l=0.15 nf=2  ad=6.96   as=6.96   pd=49.16   ps=49.16
+XMNE1    du    ap    eu    vss  sky130_fd_pr__nfet_01v8     w=16    l=0.15 nf=2  ad=4.64   as=4.64   pd=33.16   ps=33.16   $ switches fully on the 0.42 V swing, and no wider, since 24 um raised pd_gain at ff_cold to 68.7 uA/UI
+XMNE2    vdd   an    eu    vss  sky130_fd_pr__nfet_01v8     w=16    l=0.15 nf=2  ad=4.64   as=4.64   pd=33.16   ps=33.16
 
 * The down tail is a copy of MPR that a PMOS pair steers straight into the diode of
 * the output mirror, so the down path holds a single mirror.
