@@ -70,7 +70,7 @@ XMNDO    dg    menb  vss   vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15 nf=1 
 * ------------------------------------------------------------------------------
 * The detector pulses reach only 80 to 130 mV at ss_hot, too little to steer a tail
 * completely, so each input is amplified to a limited swing first, 0.42 V for Error
-* and 0.65 V for Reference.
+* and 0.6 V for Reference.
 XMNA1    an    errp  ta    vss  sky130_fd_pr__nfet_01v8     w=16    l=0.15 nf=2  ad=4.64   as=4.64   pd=33.16   ps=33.16   $ small-signal gain of 6 into 4.9 kohm
 XMNA2    ap    errn  ta    vss  sky130_fd_pr__nfet_01v8     w=16    l=0.15 nf=2  ad=4.64   as=4.64   pd=33.16   ps=33.16
 XRA1     vdd   ap               sky130_fd_pr__res_generic_po w=0.5   l=45                                                  $ 4.9 kohm without heads, 0.42 V swing from the 92 uA tail
@@ -78,7 +78,7 @@ XRA2     vdd   an               sky130_fd_pr__res_generic_po w=0.5   l=45
 XMNAT    ta    vbn   na    vss  sky130_fd_pr__nfet_01v8     w=8     l=0.5  nf=2  ad=2.32   as=2.32   pd=17.16   ps=17.16   $ 92 uA, two bias units
 XMNB1    bn    refp  tb    vss  sky130_fd_pr__nfet_01v8     w=16    l=0.15 nf=2  ad=4.64   as=4.64   pd=33.16   ps=33.16   $ copy of MNA1
 XMNB2    bp    refn  tb    vss  sky130_fd_pr__nfet_01v8     w=16    l=0.15 nf=2  ad=4.64   as=4.64   pd=33.16   ps=33.16
-XRB1     vdd   bp               sky130_fd_pr__res_generic_po w=0.5   l=70                                                  $ 7.6 kohm, 0.65 V swing, so the PMOS pair steers fully at 105 C
+XRB1     vdd   bp               sky130_fd_pr__res_generic_po w=0.5   l=70                                                  $ 7.6 kohm, 0.6 V swing, so the PMOS pair steers fully at 105 C
 XRB2     vdd   bn               sky130_fd_pr__res_generic_po w=0.5   l=70
 XMNBT    tb    vbn   na    vss  sky130_fd_pr__nfet_01v8     w=8     l=0.5  nf=2  ad=2.32   as=2.32   pd=17.16   ps=17.16   $ 92 uA, two bias units
 XMNAS    na    men   vss   vss  sky130_fd_pr__nfet_01v8     w=16    l=0.15 nf=2  ad=4.64   as=4.64   pd=33.16   ps=33.16   $ amplifiers follow the main legs
