@@ -425,6 +425,99 @@ found. The row stands in signoff/pending with its 6.32 % after the three
 recorded attempts of 4.15 (runs/cp.md section 7), and 5 % needs a down path
 with one fast mirror instead of two.
 
+4.20 Down path with one mirror
+------------------------------
+
+The down path had two fast mirrors in series, and its PMOS mirror carried half
+of the pump's mismatch variance (4.15). The Reference amplifier now drives a
+PMOS pair that steers a 48 uA PMOS tail, a copy of MPR on the pump's reference
+gate pr, straight into the diode of the NMOS output mirror. Source followers
+shift the amplifier's outputs down by one NMOS threshold so that the pair fits
+under the tail and its cascode. A 12 uA copy of MPR keeps the diode biased
+between pulses and cancels on vctrl against the up mirror's keep-alive. The up
+and down mirrors are at about twice their former area, and the up mirror now
+divides by three (4.21).
+
+The first-order sum of 4.15 at tt and 0.85 V (bench cp's pump on the bias
+cell, 1 mV on each threshold, times the kit's threshold coefficient over the
+square root of the gate area: 3.356 mV um for nfet_01v8 and 5.856 mV um for
+pfet_01v8) is given in the table below for the largest terms.
+
+==================================  ====================  ===================
+Devices                             Sigma, former cut     Sigma, now
+==================================  ====================  ===================
+up mirror MPD, MPT                  0.97, 0.99 % (64/1)   0.50, 0.88 %
+down PMOS mirror MPDD, MPQO         1.20, 1.20 % (32/1)   removed
+down NMOS mirror MNM, MNO           0.69, 0.70 % (24/2)   0.49, 0.50 % (34/2.8)
+up tail MNTU                        0.18 %                0.11 %
+down tail MNTD, now MPTD            0.26 %                0.32 %
+MPQ and MND                         cancel                0.45, 0.36 %
+keep-alives MNKU, MNKD, now MPKD    0.20, 0.20 %          0.11, 0.24 %
+whole pump                          2.46 %                1.45 %
+==================================  ====================  ===================
+
+The down tail now comes from pr and the up tail from MND, so the tail copies MPQ
+and MPTD no longer cancel, and they add about 0.6 % in quadrature. They run at
+W/L 32 and 2.8 um long for a lower gm/I than the former 128/2. An NMOS mirror
+of 48/4 instead of 34/2.8 gave 1.36 %, but it doubled the time of the
+Reference charge (90 % after 18.9 ns at tt against 8.8 ns) and was not kept.
+Both draws of 30 samples meet cp_mismatch_mc: 4.17 % worst at the default seed
+and 3.42 % at seed 2 (runs/cp.md section 8.3).
+
+4.21 Pump lag set by the up mirror
+----------------------------------
+
+The pdlag bench (runs/pdgain.md section 7.2) steps the data phase of one of two
+identical detector and pump chains on pdgain's lock-like pattern and fits a
+delay and one pole to the difference of their net currents. On the former cut
+the lag was 1.70, 2.46, 1.68 and 1.20 ns at tt, ss_hot, ss_cold and ff_cold.
+A step of phase moves only the Error pulses, because the Reference pulses run
+from clock edge to clock edge, so the lag is that of the up path. The down
+path's two mirrors set the Reference pulse's 5.6 ns half time of 4.18, which is
+not the loop's lag.
+
+The first cut with one down mirror kept the up mirror at 1:1 with twice the
+area (90/1.4) and gave 4.34 ns at ss_hot, against the plan's 2.75 ns. At a
+fixed overdrive the mirror's pole is its gate capacitance over the diode's gm,
+and its variance falls as the area grows, so a 1:1 mirror cannot halve its
+variance at the same lag. The diode MPD is now three times MPT and carries
+three times the current (a 288 uA tail and 36 uA of keep-alive), which halves
+the mirror's variance at about the former capacitance per unit of diode
+current. The lag is now 1.58, 2.32, 1.58 and 1.11 ns at the four corners. The
+pump draws 904 uA at tt against 640 uA, of which 192 uA is the larger up tail
+and 100 uA the followers. A wider Error steering pair (24 um) raised the
+detector gain at ff_cold to 68.7 uA/UI, against 70, so the pair stays at 16 um
+(65.8 uA/UI).
+
+4.22 Systematic offset of the new down path
+-------------------------------------------
+
+The first cut of the down path had 4.1 % of systematic mismatch at tt and 2.2 %
+at ss_cold. The off device of the PMOS pair still carried 1.5 uA at tt, because
+its drain sat at vss and the swing at its gate was only 0.35 V, and at 105 C the
+pair's subthreshold slope let 0.5 uA through even with the dump drain raised.
+MPTDC also ran at a smaller Vds than MPQC, so its threshold was higher, which
+put kt 36 mV above kq and MPTD 0.6 % below MPQ at ss_cold. The pair now dumps
+into a diode near the level of fg, the Reference amplifier's loads are 7.6 kohm
+for a 0.6 V swing, the pair is 0.25 um long, MPTDC is 20 um wide and MNMC
+16 um. The systematic figure is 0.74, 0.99, 1.19 and 1.28 % at the four corners,
+against 0.54, 1.21, 1.04 and 0.10 % before. The nominal run at tt now needs true
+gmin stepping for its operating point, which completes, and so do 5 of the 30
+samples of the default draw and 7 of seed 2.
+
+4.23 Last window of the phase sweep ran fast
+--------------------------------------------
+
+ngspice carries a B-source pwl on past its last point along the last segment's
+slope. The data delay of the pdgain deck ended with the ramp into its last
+window, so in that window the delay kept falling at 80 ps/ns and the data ran
+8 % faster than the clock. The characterisation's sweep of five phases ended
+with a ramp of 160 ps/ns, 16 % fast. The last point was therefore not at a fixed
+phase, which explains the 20 uA change between the last window's two periods in
+runs/pdgain.md section 4. It lay outside the gain fit, which takes the points
+within 0.2 UI of the zero. The writer now adds a point that holds the last
+delay to the end of the run.
+
 5 VCO
 =====
 
