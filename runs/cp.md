@@ -293,3 +293,116 @@ under /tmp with `patch -p1 < tests/faults/cp_cascode_slip.patch`, then
 `signoff sim signoff/incleva.toml cp --corner tt --samples 0 -j 1 --out build/sim/fault_cp_tt`, it gave
 mismatch_pct = 328.12 % (iup -678.9 uA, idn 774.4 uA), row cp_mismatch missed at tt, 8.2 CPU s. The fault check of
 `signoff run` was not run.
+
+## 8 Single-mirror down path
+
+The Reference pair steers a PMOS tail into the single NMOS output mirror, the up mirror divides by three, and the
+mirrors are at about twice their former area (design notes 4.20 to 4.22). Every figure below is from the schematic,
+run one bench at one corner at a time with `-j 1` on commit 319e57c, whose cell differs from the committed one only
+in comments. CPU is the user time of the command, on a machine shared with other designers. The commands are listed
+below.
+
+    signoff sim signoff/incleva.toml cp --corner CORNER --samples 0 -j 1 --out build/sim/pump_cp_CORNER
+    signoff sim signoff/incleva.toml cp --corner tt --samples 30 -j 1 --out build/sim/pump_cp_mc
+    signoff sim signoff/incleva.toml cp --corner tt --samples 30 --seed 2 -j 1 --out build/sim/pump_cp_mc_seed2
+    signoff sim signoff/incleva.toml cp_pulse --corner CORNER -j 1 --out build/sim/pump_pulse_CORNER
+
+### 8.1 First-order sum
+
+The first-order sum of design notes 4.15 was taken from a scratch operating-point deck
+(build/scratch_pump/sens.py), with the pump on the bias cell at tt, vctrl = 0.85 V, and one pump in each state.
+Each threshold was moved by 1 mV through a source in series with its gate, and the change of (I_up - 2 I_dn)/I_up was
+multiplied by the kit's threshold coefficient over the square root of W L (3.356 mV um for nfet_01v8, 5.856 mV um for
+pfet_01v8). The same deck on the former cell gave 2.46 %, as in design notes 4.19. The terms of the final cell are
+listed in the table below, down to 0.1 %.
+
+| Device | W/L, um | Sigma of Vt, mV | Sensitivity, %/mV | Term, % |
+|---|---|---|---|---|
+| MPT | 88/1.08 | 0.601 | -1.457 | 0.875 |
+| MPD | 264/1.08 | 0.347 | +1.435 | 0.498 |
+| MNO | 34/2.8 | 0.344 | -1.439 | 0.495 |
+| MNM | 34/2.8 | 0.344 | +1.423 | 0.489 |
+| MPQ | 90/2.8 | 0.369 | -1.220 | 0.450 |
+| MND | 32/4 | 0.297 | -1.205 | 0.358 |
+| MPTD | 90/2.8 | 0.369 | +0.872 | 0.322 |
+| MPKD | 22.5/2.8 | 0.738 | +0.330 | 0.244 |
+| MPBU, MDA1, MDA2, MNKU, MNTU | | | | 0.10 to 0.12 each |
+| whole pump | | | | 1.452 |
+
+Three states of the cell on the way, none of them committed, were summed the same way. The first cut, with a 1:1 up
+mirror of 90/1.4, MPQ and MPTD at 128/2 and an NMOS mirror of 34/2.8, gave 1.60 % (and 4.1 % of systematic mismatch,
+design notes 4.22). The 3:1 up mirror with MPQ and MPTD at 128/2 and an NMOS mirror of 48/4 gave 1.44 %, and the
+same with MPQ and MPTD at 90/2.8 gave 1.36 %.
+
+### 8.2 Static figures
+
+The static figures of bench cp are given in the table below, at vctrl = 0.85 V where no range is named. Headroom is
+the least Vds - Vdsat of the eight main-leg devices over 0.5 to 1.2 V. MPTD and MPTDC, the down tail and its
+cascode, take the places of MPQO and MNTD in the bench's list.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| mismatch_pct (row cp_mismatch, at most 5) | 0.739 | 0.994 | 1.192 | 1.285 |
+| iunit_ua | 49.98 | 37.71 | 42.20 | 65.01 |
+| iup_ua / idn_ua | 94.87 / 47.10 | 71.94 / 35.63 | 78.16 / 38.62 | 123.26 / 61.25 |
+| ifll_up_ua / ifll_dn_ua | 15.99 / 16.15 | 12.36 / 11.82 | 12.78 / 13.06 | 20.48 / 21.45 |
+| idd_ua | 904.3 | 679.6 | 741.0 | 1193.8 |
+| idd_off_ua | 0.0010 | 0.0094 | 0.0001 | 0.0003 |
+| leak_off_na | 0.0018 | 0.471 | 0.0016 | 0.0023 |
+| headroom mpd / mpt, mV | 110.6 / 121.6 | 92.6 / 93.1 | 97.4 / 119.7 | 130.6 / 147.2 |
+| headroom mpc / mntu, mV | 211.1 / 84.0 | 136.2 / 70.0 | 176.8 / 116.9 | 290.2 / 105.7 |
+| headroom mptd / mptdc, mV | 78.4 / 271.8 | 70.7 / 340.6 | 55.1 / 184.3 | 82.4 / 242.9 |
+| headroom mno / mnc, mV | 85.1 / 144.2 | 63.9 / 133.4 | 119.3 / 182.7 | 114.4 / 149.7 |
+| cpu_seconds | 14.0 | 17.5 | 15.4 | 49.2 |
+| command user time, s | 15.8 | 19.5 | 17.8 | 51.5 |
+
+The FLL legs read as in section 7.1 within 0.01 uA at every corner, and every main-leg device keeps at least 55 mV
+of Vds above Vdsat at ss_cold over 0.5 to 1.2 V. The supply current grew by 264 uA at tt (design notes 4.21). The
+nominal run at tt needed true gmin stepping for its operating point, which completed. The other three did not.
+
+### 8.3 Mismatch samples
+
+cp_mismatch_mc is met in both draws, as listed in the table below. The RMS includes the systematic 0.74 %.
+
+| Draw | Worst of 30 | Over 5 % | Median | RMS | Samples with true gmin stepping | Command user time |
+|---|---|---|---|---|---|---|
+| default seed | 4.17 % (sample 11) | 0 | 0.84 % | 1.64 % | 5 | 608 s for 31 runs |
+| seed 2 | 3.42 % (sample 20005) | 0 | 1.64 % | 1.76 % | 7 | 570 s for 31 runs |
+
+The 30 values of the default draw are 0.60 1.74 2.49 1.65 0.61 0.76 0.45 0.41 1.24 0.91 4.17 0.24 0.93 0.12 3.08
+1.33 0.33 0.29 1.46 0.75 1.44 0.99 0.32 1.90 3.61 0.58 3.36 0.77 0.36 0.32 (%), and those of seed 2 (samples 20001
+to 20030) are 1.16 1.40 0.05 1.25 3.42 0.92 0.68 2.48 2.30 1.64 1.64 1.67 3.11 1.56 1.83 1.17 1.66 2.25 0.71 2.62
+1.71 0.08 0.37 2.61 0.44 1.77 0.11 2.30 2.07 0.38 (%). The samples cost 10.7 to 35.2 CPU s each. The default draw
+on commit 17af054, with an Error steering pair of 24 um, gave 4.18 % (sample 11) and a median of 0.83 %.
+
+### 8.4 Pulses and park
+
+The pulse and park figures of bench cp_pulse are given in the table below, on the windows of section 7.4. The t50
+figures come from a scratch script over the same windows as incleva/cp_post.py (build/scratch_pump/t50.py).
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| Error charge, fC | 33.08 | 24.39 | 26.60 | 43.42 |
+| Error t50 / t90, ns | 2.94 / 5.15 | 5.32 / 8.84 | 2.91 / 4.98 | 1.81 / 3.49 |
+| Reference charge, fC | 35.47 | 25.61 | 28.33 | 44.16 |
+| Reference t50 / t90, ns | 3.66 / 8.78 | 5.18 / 13.39 | 3.74 / 9.25 | 2.81 / 6.12 |
+| standing_na | 4.8 | 12.3 | 14.9 | 31.7 |
+| vpark_v | 0.848 | 0.808 | 0.797 | 0.889 |
+| park_settle_ns | 1467.5 | 2261.1 | 2049.3 | 1062.1 |
+| cpu_seconds | 30.1 | 24.8 | 33.4 | 55.6 |
+| command user time, s | 33.0 | 27.5 | 36.1 | 58.0 |
+
+The Error pulse now reaches 90 % of its charge at ss_hot after 8.8 ns instead of 17.7 ns, and the Reference pulse
+after 13.4 ns instead of 12.3 ns. An NMOS mirror of 48/4 gave 18.9 ns at tt and 27.5 ns at ss_hot for the
+Reference pulse (a state of the cell that was not committed, build/sim/pump_n4_pulse_CORNER) and was not kept. The park figures do not come from the pump. The
+former cell on a copy of commit 03979ef gave the same 1468 ns at tt (build/sim/pump_base_pulse_tt, 24.7 CPU s),
+against the 544 ns of section 7.4, so the change lies in the park path and stands under park_from_above.
+
+### 8.5 Planted fault
+
+The slip now wires the gate of MNMC, the cascode above the diode of the single down mirror, to vrd. The patch was
+re-cut on the new cell and applies with `git apply --check`. On a copy of commit 319e57c under /tmp with
+`patch -p1 < tests/faults/cp_cascode_slip.patch`, then
+`signoff sim signoff/incleva.toml cp --corner tt --samples 0 -j 1 --out build/sim/pump_fault_cp_tt` (output under the
+worktree), it gave mismatch_pct = 392.96 % (iup -459.7 uA, idn 673.4 uA), row cp_mismatch missed at tt, 27.1 s of
+user time. The fault check of `signoff run` was not run.

@@ -139,3 +139,75 @@ Every figure is from the schematic.
 | tt, 105 C, 1.71 / 1.80 / 1.89 V | 49.81 / 53.67 / 56.91 | -0.003 / -0.008 / -0.013 | 55 to 70 s |
 
 The loads moved no figure by more than 0.05 uA/UI or 0.001 UI. The other corners run in CI.
+
+## 7 Pump with one down mirror, and the pump lag
+
+Every figure below is from the schematic. The cell is that of runs/cp.md section 8 (commit 319e57c, with comment
+changes only after it), and each run was made alone with `-j 1`. The machine was shared with other designers at a
+load average of 4 to 5, so the CPU figures of this section run about twice those of section 5.
+
+### 7.1 Detector and pump gain
+
+The commands are listed below. The tt run also runs, with the corner forced to tt, the points of the rows
+pd_gain_tt_range and pd_zero_phase_tt_range, and the other runs take their corner's own temperature and supply.
+
+    signoff sim signoff/incleva.toml pdgain --corner tt -j 1 --out build/sim/pump_pdgain_tt
+    signoff sim signoff/incleva.toml pdgain --corner ss_hot --at temp=105 --at vdd=1.71 -j 1 --out build/sim/pump_pdgain_ss_hot
+    signoff sim signoff/incleva.toml pdgain --corner ss_cold --at temp=-40 --at vdd=1.71 -j 1 --out build/sim/pump_pdgain_ss_cold
+    signoff sim signoff/incleva.toml pdgain --corner ff_cold --at temp=-40 --at vdd=1.89 -j 1 --out build/sim/pump_pdgain_ff_cold
+    signoff sim signoff/incleva.toml pdgain --corner ff_cold --at temp=105 --at vdd=1.71 -j 1 --out build/sim/pump_pdgain_ff_hot_lowv
+
+The figures are given in the table below, beside those of section 5 and, for ff_hot_lowv, of runs/crossed.md.
+
+| Point | pd_gain, uA/UI | pd_zero_phase, UI | Before, uA/UI and UI | cpu_seconds |
+|---|---|---|---|---|
+| tt | 55.80 | -0.018 | 54.67, -0.008 | 187 |
+| tt, -40 C, 1.71 / 1.80 / 1.89 V | 53.16 / 56.67 / 60.01 | -0.024 / -0.027 / -0.028 | 51.85 to 58.86, -0.007 to -0.013 | 241, 228, 284 |
+| tt, 105 C, 1.71 / 1.80 / 1.89 V | 48.77 / 53.60 / 57.46 | -0.003 / -0.009 / -0.014 | 49.81 to 56.91, -0.003 to -0.013 | 174, 269, 205 |
+| ss_hot | 49.90 | -0.021 | 51.2, -0.017 | 130 |
+| ss_cold | 50.63 | -0.038 | 49.5, -0.018 | 195 |
+| ff_cold | 65.76 | -0.015 | 65.0, -0.002 | 187 |
+| ff_hot_lowv (ff_cold's process and passives at 105 C, 1.71 V) | 45.63 | +0.047 | 47.9, +0.016 | 114 |
+
+Every point meets pd_gain (35 to 70 uA/UI) and pd_zero_phase (+-0.1 UI). The tt command took 1592 s of user time
+for seven runs. The zero moved by up to 0.031 UI, because the Reference pulses now pass through source followers and
+a PMOS pair instead of a second mirror. With an Error steering pair of 24 um (commit 17af054) ff_cold gave
+68.66 uA/UI and -0.005 UI (134 CPU s), 1.3 uA/UI inside the limit, so the pair went back to 16 um (design notes
+4.21).
+
+The deck's last window now holds its phase (design notes 4.23). Its current changes by at most 0.06 uA between the
+last two periods at every point above, where section 4 found 20 uA.
+
+### 7.2 Pump lag
+
+Bench pdlag is written by incleva/pdgain_deck.py beside the pdgain deck. It runs two copies of the detector and
+pump of bench pdgain, each with its own clock mux, data source, converter loads and held vctrl, on one supply and one
+bias cell. Both start at a source phase of -0.17 UI. After two patterns the stepped copy jumps to -0.07 UI in 20 ps,
+in the middle of the pattern's run of three ones, and the run goes on for four patterns more. The post script
+(incleva/pdlag_post.py) checks that the two copies agree before the step, pairs every data edge of the stepped copy
+at the detector pins with the held copy's, and integrates the difference of the two net currents from the step. It
+fits a delay and one pole to that charge, as a unit step at the middle of each pair of edges, scaled by least
+squares, and fails when the fit leaves more than 5 % of the final charge unexplained (rms). The command is
+`signoff sim signoff/incleva.toml pdlag --corner CORNER -j 1 --out build/sim/pump_lag_CORNER`.
+
+The figures are given in the table below. step_gain_ua_per_ui is the fitted charge per edge at four edges a
+pattern over the step, a check on pd_gain. The former cell ran on a copy of commit 03979ef with the deck, post
+script and configuration of this section, but with five patterns after the step, and its figures below come from
+the same post script on the first four (the fifth moved no lag by more than 0.01 ns).
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| delay_ns (row pump_delay, 0 to 2.75) | 1.062 | 1.486 | 1.137 | 0.694 |
+| pole_ns (row pump_pole, 0 to 2.75) | 0.517 | 0.838 | 0.446 | 0.412 |
+| lag_ns (row pump_lag, 0 to 2.75) | 1.579 | 2.323 | 1.583 | 1.106 |
+| step_gain_ua_per_ui | 54.6 | 49.4 | 49.4 | 64.6 |
+| fit_residual_pct | 0.85 | 0.81 | 0.92 | 0.77 |
+| cpu_seconds | 124.2 | 83.3 | 122.5 | 124.8 |
+| command user time, s | 128.4 | 86.5 | 127.1 | 130.5 |
+| former cell: delay / pole / lag, ns | 0.905 / 0.790 / 1.695 | 1.305 / 1.154 / 2.458 | 0.978 / 0.699 / 1.677 | 0.614 / 0.588 / 1.202 |
+| former cell: cpu_seconds, five patterns | 146.3 | 114.7 | 116.2 | 137.2 |
+
+The state of the cell with a 1:1 up mirror of 90/1.4 gave 4.34 ns at ss_hot (1.53 ns and 2.81 ns over five patterns,
+109 CPU s, build/sim/pump_v3_lag_ss_hot, not committed), and commit 17af054, with the 24 um Error pair, 1.64, 2.38, 1.64 and
+1.15 ns (92, 125, 85 and 105 CPU s). The plan gives 2.0 ns and a 0.75 ns pole at ss_hot for the former cell, where this
+bench reads 1.31 ns and 1.15 ns, 2.46 ns in all.
