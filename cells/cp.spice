@@ -57,7 +57,7 @@ XRD      vrd   vss              sky130_fd_pr__res_generic_po w=0.5   l=214      
 XMNPR    pr    vbn   nm    vss  sky130_fd_pr__nfet_01v8     w=4     l=0.5  nf=1  ad=1.16   as=1.16   pd=8.58    ps=8.58    $ one bias unit
 XMNMS    nm    men   vss   vss  sky130_fd_pr__nfet_01v8     w=16    l=0.15 nf=2  ad=4.64   as=4.64   pd=33.16   ps=33.16   $ main legs follow en and not sel
 XMPRU    pr    men   vdd   vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58    ps=2.58    $ holds MPQ, MPTD and MPKD off
-XMPR     kr    pr    vdd   vdd  sky130_fd_pr__pfet_01v8     w=90    l=2.8  nf=4  ad=26.1   as=26.1   pd=182.32  ps=182.32  $ low density keeps Vdsat small at ss_cold, long for matching
+XMPR     kr    pr    vdd   vdd  sky130_fd_pr__pfet_01v8     w=90    l=2.8  nf=4  ad=26.1   as=26.1   pd=182.32  ps=182.32  $ W/L 32 keeps Vdsat inside the drain budget at ss_cold, long for matching
 XMPRC    pr    vcu   kr    vdd  sky130_fd_pr__pfet_01v8     w=16    l=0.15 nf=8  ad=4.64   as=4.64   pd=36.64   ps=36.64   $ holds kr at the level of kq
 XMPQ     kq    pr    vdd   vdd  sky130_fd_pr__pfet_01v8     w=90    l=2.8  nf=4  ad=26.1   as=26.1   pd=182.32  ps=182.32  $ matched to MPR
 XMPQC    dg    vcu   kq    vdd  sky130_fd_pr__pfet_01v8     w=16    l=0.15 nf=8  ad=4.64   as=4.64   pd=36.64   ps=36.64
@@ -119,8 +119,8 @@ XMNDM    dm    dm    vss   vss  sky130_fd_pr__nfet_01v8     w=8     l=0.5  nf=1 
 * flows through the diode at all times and keeps the mirror biased. MNLU can only pull gu
 * up, so CCU carries the falling steps, which MNKU alone would slew far too slowly.
 * The diode is three times MPT and carries three times its current. At the same
-* matching a 1:1 mirror twice the former area doubled the pump's lag (4.3 ns at
-* ss_hot), while the 3:1 mirror, with three times the current on gu, keeps it.
+* matching a 1:1 mirror of twice the former area raised the pump's lag at ss_hot
+* from 2.5 to 4.3 ns, while the 3:1 mirror drives gu with three times the current.
 XMPD     ku    gu    vdd   vdd  sky130_fd_pr__pfet_01v8     w=264   l=1.08 nf=6  ad=76.56  as=76.56  pd=531.48  ps=531.48  $ 285 um2, three times MPT
 XMPDC    du    vcu   ku    vdd  sky130_fd_pr__pfet_01v8     w=226   l=0.15 nf=113 ad=65.54  as=65.54  pd=517.54  ps=517.54  $ wide, so ku reaches the level of su at its low Vds
 XMNLU    du    du    gu    vss  sky130_fd_pr__nfet_01v8_lvt w=48    l=0.15 nf=3  ad=13.92  as=13.92  pd=97.74   ps=97.74   $ level shift

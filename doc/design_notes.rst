@@ -484,8 +484,8 @@ variance at the same lag. The diode MPD is now three times MPT and carries
 three times the current (a 288 uA tail and 36 uA of keep-alive), which halves
 the mirror's variance at about the former capacitance per unit of diode
 current. The lag is now 1.58, 2.32, 1.58 and 1.11 ns at the four corners. The
-pump draws 904 uA at tt against 640 uA, of which 192 uA is the larger up tail
-and 100 uA the followers. A wider Error steering pair (24 um) raised the
+pump draws 904 uA at tt against 640 uA. The larger up tail and keep-alive add
+216 uA and the followers 86 uA, and the removed PMOS mirror saves about 60 uA. A wider Error steering pair (24 um) raised the
 detector gain at ff_cold to 68.7 uA/UI, against 70, so the pair stays at 16 um
 (65.8 uA/UI).
 
