@@ -3,9 +3,8 @@
 # ==============================================================================
 """Usage: python3 -m incleva.pdgain_deck [OUTPUT]
 
-Writes the pdgain bench deck, benches/pdgain.sp by default, and the pdlag
-bench deck, benches/pdlag.sp. With OUTPUT only the pdgain deck is written,
-there.
+Writes benches/pdgain.sp and benches/pdlag.sp, or the pdgain deck alone to
+OUTPUT.
 """
 
 import sys
