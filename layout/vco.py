@@ -825,7 +825,7 @@ def control(cv, devices):
         Item(d["XMven"], ["xe", "vss"]),
         Item(d["XMvi"], ["xs", "pma", "xs", "pma", "xs"]),
         Item(d["XMenbp"], ["enb", "vdd"]),
-        Item(d["XMpa"], ["vdd", "pma", "vdd"]),
+        Item(d["XMpa"], ["vdd", "pma"]),
         Item(d["XMpb"], ["vdd", "vba", "vdd", "vba", "vdd"]),
     ]
     sd_order = ["vbt", "vba", "pma", "enb", "xs", "xe", "vbn"]
@@ -848,24 +848,23 @@ def control(cv, devices):
         via1(cv, link, ys[("s", net)])
         hwire(cv, "met2", ys[("s", net)], reach[("s", net)][0], link + 0.16)
 
-    # decoupling caps left of the devices, bottom plates to the substrate taps
-    x = -1.9
+    # tail gate decoupling left of the devices, bottom plate to the substrate tap
+    side = snap(number(d["XCvbt"], "w"))
+    x0 = snap(-1.9 - side)
     y_mim = 1.2
-    for name, net in (("XCvba", "vba"), ("XCvbt", "vbt")):
-        side = snap(number(d[name], "w"))
-        x0 = snap(x - side)
-        tab_x, _ = mim(cv, x0, y_mim, side, tab_x=snap(x0 + 0.6))
-        cv.box("met3", tab_x - 0.3, tap_mid - 0.3, tab_x + 0.3, y_mim)
-        via2(cv, tab_x, tap_mid)
-        via1(cv, tab_x, tap_mid, pad=False)
-        land = snap(x0 + side - 0.6)
-        cv.box("met4", land - 0.25, ys[("s", net)] - 0.25, land + 0.25, y_mim + 1.0)
-        via3(cv, land, ys[("s", net)])
-        via2_wide(cv, land, ys[("s", net)])
-        hwire(cv, "met2", ys[("s", net)], land - 0.2, reach[("s", net)][0])
-        x = snap(x0 - 2.0)
-    left = snap(x + 0.5)
+    tab_x, _ = mim(cv, x0, y_mim, side, tab_x=snap(x0 + 0.6))
+    cv.box("met3", tab_x - 0.3, tap_mid - 0.3, tab_x + 0.3, y_mim)
+    via2(cv, tab_x, tap_mid)
+    via1(cv, tab_x, tap_mid, pad=False)
+    land = snap(x0 + side - 0.6)
+    cv.box("met4", land - 0.25, ys[("s", "vbt")] - 0.25, land + 0.25, y_mim + 1.0)
+    via3(cv, land, ys[("s", "vbt")])
+    via2_wide(cv, land, ys[("s", "vbt")])
+    hwire(cv, "met2", ys[("s", "vbt")], land - 0.2, reach[("s", "vbt")][0])
+    left = snap(x0 - 1.5)
     tap(cv, left, tap_mid - 0.205, -0.5, tap_mid + 0.205)
+    # one met1 strip across the joint with the row's own tap, which the rail vias may land on
+    cv.box("met1", -1.0, tap_mid - 0.145, 0.0, tap_mid + 0.145)
     return {"tracks": ys, "reach": reach, "tap": tap_mid, "ptap": (left, ptap_span[1]), "ntap": ntap_span,
             "links": links, "right": snap(links["xe"] + 0.5),
             "top": snap(ys[("g", gate_order[-1])] + 0.3), "bottom": snap(tap_mid - 0.8)}
@@ -901,15 +900,28 @@ def build(lib, devices):
         vwire(cv, "met4", x, 0, height)
         cv.label("met4", net, x, height - 2.0)
 
-    # aux bias diode under the first stage's tails, in their frame and unit
+    # aux bias diode under the first stage's tails, in their frame and unit,
+    # in two rows mirrored about the substrate tap they share
     diode = devices["XMda"]
     units = int(number(diode, "m"))
+    if units % 4:
+        raise ValueError(f"XMda has {units} units, not a multiple of four for two rows")
     y_diode = -7.3
-    fet = unit_row(cv, y_diode, number(diode, "w"), number(diode, "l"), ["vba"] * units,
-                   ["vba"] * (units // 2), {"vba": TM_X})
-    vwire(cv, "met2", TM_X, -7.6, snap(y_diode + fet.x1), width=0.3)
+    mirror = cv.sub(2 * VSS_X, 0, MIRROR_X)
+    for row in (cv, mirror):
+        fet = unit_row(row, y_diode, number(diode, "w"), number(diode, "l"), ["vba"] * (units // 2),
+                       ["vba"] * (units // 4), {"vba": TM_X})
+    top_diode = snap(y_diode + fet.x1)
+    vwire(cv, "met2", TM_X, -7.6, top_diode, width=0.3)
     via2(cv, TM_X, -7.6)
     hwire(cv, "met3", -7.6, VBA_X, TM_X)
+    vwire(mirror, "met2", TM_X, y_diode, top_diode, width=0.3)
+    vwire(mirror, "met2", VBA_X, y_diode, top_diode)
+    link_y = snap(y_diode + fet.x1 / 2)
+    for row in (cv, mirror):
+        via2(row, TM_X, link_y)
+    via2(mirror, VBA_X, link_y)
+    hwire(cv, "met3", link_y, TM_X, 2 * VSS_X - VBA_X)
 
     # bias lines down from the band
     vwire(cv, "met2", VBT_X, -8.4, 0)
