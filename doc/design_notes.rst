@@ -614,6 +614,34 @@ drops backslashes, so a sed pattern could not print "cpu_seconds = ". The
 CPU script now runs on a line of its own, and a Python one-liner prints the
 figure, with no space inside its quoted text.
 
+5.18 Control-stage pole
+-----------------------
+
+The control path from vctrl to the aux tail gates lagged by 20.5 degrees at
+12 MHz at ss_cold and vctrl 0.6 V, the lag of a single pole at
+32 MHz (bench vco_pole on the extraction). At the bottom of the window the
+control current is only 6.6 uA at ss_cold, and two nodes carry it. vba held
+XCvba (0.4 pF) and the gates of 36 tail and diode units on the diode's 1/gm,
+and pma held the gates of a PMOS mirror 120 um wide and the drain of XMvi.
+Removing XCvba alone reached only 50 MHz, because pma's pole stayed near
+100 MHz. XCvba is now gone, the mirror is 10 and 40 um wide at 0.2 um, and
+XMda has 16 units at four times the control current, so each tail still
+carries 7/4 of it. The tails' kickback needs no cap, because the four stages
+sit 45 degrees apart and their ripple on vba at two and four times the ring
+frequency cancels (0.22 mV peak to peak at tt, against 0.14 mV with the cap).
+Every band moves by less than 0.4 %, and every vco row holds with about its
+old margin.
+
+The least pole over the window is 130, 111, 81 and 151 MHz at tt, ss_hot,
+ss_cold and ff_cold, always at 0.6 V, and above 150 MHz from 0.725 V up at
+every corner. A mirror at 0.15 um reached 98 MHz at ss_cold, but its
+drain-induced barrier lowering raised the ring's pushing to 2.13 %/100 mV. A
+standing current large enough for 150 MHz at ss_cold would lift every band's
+low end by a large part of its span, and source-follower helpers on pma and
+vba reached 190 MHz only with up to 14 dB of peaking near 1 GHz. The row
+vco_control_pole therefore stands in signoff/pending, and runs/vco_pole.md
+holds the attempts.
+
 6 Clocking and demultiplexers
 =============================
 
