@@ -863,7 +863,7 @@ def control(cv, devices):
     hwire(cv, "met2", ys[("s", "vbt")], land - 0.2, reach[("s", "vbt")][0])
     left = snap(x0 - 1.5)
     tap(cv, left, tap_mid - 0.205, -0.5, tap_mid + 0.205)
-    # one met1 strip across the joint with the row's own tap, which the rail vias may land on
+    # bridge the met1 gap where this tap meets the row's own, since build() may put a rail via there
     cv.box("met1", -1.0, tap_mid - 0.145, 0.0, tap_mid + 0.145)
     return {"tracks": ys, "reach": reach, "tap": tap_mid, "ptap": (left, ptap_span[1]), "ntap": ntap_span,
             "links": links, "right": snap(links["xe"] + 0.5),
