@@ -57,7 +57,8 @@ DATA_EDGE     = 400e-12
 DATA_SWING    = 0.0634
 DATA_START    = CLOCK_START + 0.4e-9
 
-MAX_STEP      = 50e-12
+# a 50 ps cap read the ff_cold slack 13 ps low against 20 ps
+MAX_STEP      = 20e-12
 WAVES         = "floor.txt"
 
 
