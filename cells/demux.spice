@@ -7,13 +7,20 @@
 * ------------------------------------------------------------------------------
 * Data delay
 * ------------------------------------------------------------------------------
-* The data is delayed by about a quarter ck period before the first flop. Each
+* The data is delayed by about 340 ps at tt before the first flop. Each
 * demultiplexer is clocked by the edge opposite the one that launches its
-* stream, so it captures every bit near its middle.
-XMDL1n    dl1       d         vss       vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.57        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ slow stage, about 185 ps at tt
-XMDL1p    dl1       d         vdd       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.57        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ slow stage, about 185 ps at tt
-XMDL2n    dd        dl1       vss       vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.57        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ slow stage, about 185 ps at tt
-XMDL2p    dd        dl1       vdd       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.57        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ slow stage, about 185 ps at tt
+* stream, so it captures every bit near its middle. The long-channel stages set
+* the delay and the short ones give dd a sharp edge, because a slow edge there
+* let the flop's clock-to-output creep up from about 100 ps before its sampling
+* point at ss_hot, which costs that much setup.
+XMDL1n    dl1       d         vss       vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.52        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ slow stage, sets the delay with XMDL2
+XMDL1p    dl1       d         vdd       vdd  sky130_fd_pr__pfet_01v8      w=1.26  l=0.52        ad=0.3654 as=0.3654 pd=3.1    ps=3.1    $ three times the nfet, so both edges take the same time
+XMDL2n    dl2       dl1       vss       vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.52        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ slow stage
+XMDL2p    dl2       dl1       vdd       vdd  sky130_fd_pr__pfet_01v8      w=1.26  l=0.52        ad=0.3654 as=0.3654 pd=3.1    ps=3.1    $ three times the nfet
+XMDL3n    dl3       dl2       vss       vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ sharpens the slow stages' edge
+XMDL3p    dl3       dl2       vdd       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ sharpens the slow stages' edge
+XMDL4n    dd        dl3       vss       vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ drives the first master's pass gate quickly
+XMDL4p    dd        dl3       vdd       vdd  sky130_fd_pr__pfet_01v8      w=1.68  l=0.15        ad=0.4872 as=0.4872 pd=3.94   ps=3.94   $ drives the first master's pass gate quickly
 
 * ------------------------------------------------------------------------------
 * Clock buffer
