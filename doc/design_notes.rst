@@ -801,6 +801,34 @@ ss_cold    271 ps  12 ps   capture deck alone
 ff_cold    158 ps  -12 ps  capture deck alone
 =========  ======  ======  ==================
 
+6.16 Capture slack at the eye floor
+-----------------------------------
+
+With 60 mVppd at the latch input, the specification's eye floor, the capture
+bench found -102 ps of setup slack at ss_hot, where the lane at 447 mVppd has
+77 ps. The retiming latches regenerate more slowly from a small sample, so
+each bit leaves them about 100 ps later, and its slower edge costs the
+converter up to 80 ps more. The data then reached the first flop only 192 ps
+before its clock, against a setup of 294 ps, while more than 1.1 ns of hold
+slack was left.
+
+A plain buffer in place of the demultiplexer's delay line would centre the
+capture in the bit (380 ps of setup slack at ss_hot and 805 ps of hold slack at
+the floor), but the lane's capture sweep, which ends 100 ps after the clock at
+the sources, then no longer reaches past the flop's sampling point. At ff_cold
+the sweep left only about 20 ps for the data to move earlier. The delay was
+therefore kept, and most of the gain came from the flop's setup instead. The
+second long-channel inverter of the delay line drove dd with a slow edge. When
+the data changed within 300 ps of the clock, dd was still some 70 mV from the
+rail as the master closed, and the clock-to-output crept past its 10 % limit
+about 100 ps ahead of the sampling point. The delay line is now two
+long-channel inverters at l = 0.52 um, with pfets three times the nfets so both
+edges match, followed by two short-channel inverters. The flop's setup at
+ss_hot fell from 294 to 186 ps, and the slack at the floor is 249, 33, 221 and
+364 ps at tt, ss_hot, ss_cold and ff_cold. The lane's sweep still measures the
+flop at ff_cold, with three settled points on the hold side, which is the least
+it accepts (Capture bench records, section 4).
+
 7 Lane bench
 ============
 

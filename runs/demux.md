@@ -65,3 +65,26 @@ from the schematic in ngspice. CPU is the user time of the command.
 | CPU, s | 169 (both points) | 100 (alone) | 159 | 186 | 173 |
 
 Both rows are met, and the words are in order from every divider state at the other three corners.
+
+## 5 Data delay with a sharp last stage
+
+The data delay at the input of each demultiplexer is now two long-channel inverters followed by two short-channel
+ones (design notes, section 6.16), which adds four devices to each demultiplexer.
+
+Command: `signoff sim signoff/incleva.toml demux --corner C -j 1 --out build/sim/capture_demux_C` at commit b2dead7,
+one ngspice process at a time. Each command also runs demux_order_tt_hot_lowv's point at the corner's process,
+105 C and 1.71 V, and the row is judged at tt. Every figure is from the schematic in ngspice. CPU is the user time
+of the command, both points together. The table below gives the figures.
+
+| Figure | tt | tt, 105 C, 1.71 V | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| word_errors_s0 to s3 | 0 0 0 0 | 0 0 0 0 | 0 0 0 0 | 0 0 0 0 | 0 0 0 0 |
+| in_order_all | 1 (demux_order) | 1 (demux_order_tt_hot_lowv) | 1 | 1 | 1 |
+| words_checked | 20 | 20 | 20 | 20 | 20 |
+| failed_measures | 0 | 0 | 0 | 0 | 0 |
+| idd_demux_pair_ua | 161.9 | 159.7 | 156.9 | 146.8 | 166.8 |
+| idd_wdiv_ua | 56.4 | 56.2 | 55.8 | 52.0 | 55.9 |
+| CPU, s | 370 | (in the tt command) | 310 | 295 | 393 |
+
+Both rows are met, and the words are in order from every divider state at the other three corners and at their
+105 C, 1.71 V points. The pair of demultiplexers draws 2 to 5 uA more than in section 4.
