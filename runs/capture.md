@@ -131,3 +131,24 @@ The row is met at every corner, by 7.9 ps at ss_hot. Every captured word matched
 3.0 to 4.0 CPU minutes a corner on a loaded machine, against the one or two that were aimed at. The lane's flop sweep
 (its capture deck, 163 ns with a 10 ps step cap, 64,562 iterations at tt on the original cells) takes a third to a half of it, and the
 floor deck's time points are bound by the 20 ps cap.
+
+## 6 Lane at ss_hot on the new data delay
+
+Command: `signoff sim signoff/incleva.toml lane --corner ss_hot -j 1 --out build/sim/capture_lane_ss_hot` at commit
+b2dead7. The lane holds the extracted VCO and every other block as its schematic, and the model's figures come from
+the same run. Every lane row is met at ss_hot. The table below gives the figures.
+
+| Figure | Value |
+|---|---|
+| bit_errors, bits_compared | 0 of 128 |
+| eye_height_mv, eye_width_ui | 447.4, 0.634 |
+| capture_slack_ps (review_capture_slack) | 214.6, against 77.0 before (Lane bench records, section 9) |
+| capture_hold_slack_ps | 1074.0 |
+| capture_setup_ps, capture_hold_ps | 186.1, -39.4 |
+| phase_error_end_ui | 0.070 |
+| model_eye_error_pct | 19.94 |
+| band, vctrl_v | 14, 0.773 |
+| cpu_seconds (characterise, capture, lane) | 1114 (645, 39, 358) |
+
+The other three corners of the lane were not run. The bench's capture deck, which is the lane's, was run at all four
+corners in section 5 and measured the flop at each.

@@ -88,3 +88,20 @@ Every target is met at the four corners. Against section 1 (commit b774ccd, ligh
 loads) the mux's swing fell by 11 to 12 mVppd, and the detector clock's duty cycle moved towards 45 % by 1.9 % at
 ss_hot (48.14 to 46.20 %) and by 0.9 % at ss_cold. The cells also changed between the two records (the latch's hold
 pair, the mux), so the difference is not the loads' alone.
+
+## 5 After the demultiplexer's data delay changed
+
+The bench holds no demultiplexer, so the change to its data delay (design notes, section 6.16) cannot move these
+figures. It was run again at every corner as a check. Command: `signoff sim signoff/incleva.toml clocking --corner C
+-j 1 --out build/sim/capture_clocking_C` at commit b2dead7. Every figure equals that of section 4 to the digits
+printed there, and every target is met. The table below gives the main figures and the CPU, which is the user time
+of the command while the machine's load average was near 2.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| duty_pct, duty_pd_pct | 50.38, 50.41 | 46.69, 46.20 | 46.29, 46.38 | 51.78, 51.46 |
+| cml2cmos_delay_ps | 244 | 336 | 387 | 204 |
+| div2_ok, fbdiv_ok, wdiv_ok | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 |
+| ld_width_ns | 1.632 | 1.647 | 1.638 | 1.626 |
+| failed_measures | 0 | 0 | 0 | 0 |
+| CPU, s | 538 | 359 | 367 | 431 |
