@@ -90,9 +90,16 @@ meas tran iend find iramp at=3.9u
 let startup_ok = (t90 lt 2e-6) and (abs(iend / $iunit_ref - 1) lt 0.02)
 echo "startup_ok = $&startup_ok"
 
+* The reference overshoots on the way up, so the last sample above the 1 %
+* band counts as well as the last crossing into it from below.
 let tpark = 1
 let v99 = 0.99 * $vpark_ref
 meas tran tpark when v(vparkp) = $&v99 cross=last
+let v101 = 1.01 * $vpark_ref
+let tparkhi = vecmax(time * (v(vparkp) gt v101))
+if tparkhi gt tpark
+  let tpark = tparkhi
+end
 let vpend = 0
 meas tran vpend find v(vparkp) at=3.9u
 if abs(vpend / $vpark_ref - 1) gt 0.01
