@@ -31,10 +31,13 @@ PARK_TOLERANCE = 2e-3               # V, a sixth of a band-search count at 200 M
 PARK_CHECK     = 1.2e-6             # power-up and the first search step's settling
 PARK_FINAL     = 0.2e-6             # end of the run that gives vpark's final level
 PARK_PROBE     = 5e-3               # V either side of vpark for the on-resistance
+QUIET_STOP     = 2.0e-6             # park settles within 0.7 us from 1.2 V at every corner
+QUIET_STEP     = 5e-9               # the ring is off, and a 5 ns limit moved the settling by 0.05 us
 
 IDLE_FILE      = "idle.txt"
 PARK_FILE      = "park_{}.txt"
 PROBE_FILE     = "park_probe.txt"
+QUIET_FILE     = "park_quiet.txt"
 PARK_NODES     = "v(vctrl) v(xlf.mid) v(vpark)"
 
 
@@ -131,9 +134,21 @@ def band_lines(code):
     return "\n".join(f"Rb{k}    b{k}     {'vlogic' if (code >> k) & 1 else '0'} 1" for k in range(4))
 
 
-def park_deck(env, start_v, output):
-    """Power-up with vctrl and C1 at start_v: en and park rise together, the pump stays off."""
+def quiet_blocks():
+    """The blocks on vctrl with the VCO's enable held low, so the ring sets no time step."""
+    ring = "xvco   vctrl b0 b1 b2 b3 vcop vcon vcoqp vcoqn en vbn vdd 0"
+    if loop.VCTRL_BLOCKS.count(ring) != 1:
+        raise DroopError("the VCO's line in the vctrl blocks has changed")
+    return loop.VCTRL_BLOCKS.replace(ring, ring.replace(" en vbn ", " 0 vbn "))
+
+
+def park_deck(env, start_v, output, quiet=False):
+    """Power-up with vctrl and C1 at start_v: en and park rise together, the pump stays off.
+
+    quiet holds the ring off and lengthens the time step, for the characterisation.
+    """
     rise = f"pwl(0 0 {PARK_START:.4e} 0 {PARK_START + PARK_EDGE:.4e} {{vdd}})"
+    stop, step = (QUIET_STOP, QUIET_STEP) if quiet else (PARK_STOP, PARK_STEP)
     return preamble(env, f"* park settling from {start_v:g} V") + supply(0) + f"""
 * outputs of the logic at power-up
 Vctl   ctl    0 {rise}
@@ -144,9 +159,9 @@ Rsel   sel    0 1
 Rfup   fll_up 0 1
 Rfdn   fll_dn 0 1
 {band_lines(PARK_BAND)}
-{loop.VCTRL_BLOCKS}
+{quiet_blocks() if quiet else loop.VCTRL_BLOCKS}
 .ic v(vctrl)={start_v:g} v(xlf.mid)={start_v:g}
-""" + transient_control("1n", PARK_STOP, PARK_STEP, f"wrdata {output} {PARK_NODES}", f"save {PARK_NODES}")
+""" + transient_control("1n", stop, step, f"wrdata {output} {PARK_NODES}", f"save {PARK_NODES}")
 
 
 def probe_deck(env, levels):
@@ -178,15 +193,27 @@ def settle_time(time, value, target, tolerance, start):
     return float(time[outside[-1] + 1] - start)
 
 
-def park_figures(table, prefix=""):
+def park_slew(start_v, final_v, settle_s):
+    """Mean rate of vctrl from its start to within the tolerance of vpark, V/us.
+
+    The model moves vctrl at this rate, so it arrives when the transistors do.
+    """
+    if not settle_s > 0:
+        raise DroopError(f"no slew from a settling time of {settle_s!r} s")
+    return abs(start_v - final_v) / (settle_s * 1e6)
+
+
+def park_figures(table, prefix="", stop=PARK_STOP):
     time = column(table, "time")
     vctrl, c1_top, vpark = column(table, "v(vctrl)"), column(table, "v(xlf.mid)"), column(table, "v(vpark)")
-    if time[-1] < PARK_STOP * 0.999:
-        raise DroopError(f"the park run ends at {time[-1]:g} s, not {PARK_STOP:g} s")
+    if time[-1] < stop * 0.999:
+        raise DroopError(f"the park run ends at {time[-1]:g} s, not {stop:g} s")
     final = float(np.mean(vpark[time >= time[-1] - PARK_FINAL]))
+    settle = settle_time(time, vctrl, final, PARK_TOLERANCE, PARK_START)
     return {
         f"{prefix}vpark_v": final,
-        f"{prefix}settle_us": settle_time(time, vctrl, final, PARK_TOLERANCE, PARK_START) * 1e6,
+        f"{prefix}settle_us": settle * 1e6,
+        f"{prefix}slew_v_per_us": park_slew(float(np.interp(PARK_START, time, vctrl)), final, settle),
         f"{prefix}vctrl_error_mv": float(np.interp(PARK_START + PARK_CHECK, time, vctrl) - final) * 1e3,
         f"{prefix}c1_error_mv": float(np.interp(PARK_START + PARK_CHECK, time, c1_top) - final) * 1e3,
     }
@@ -218,6 +245,13 @@ def park(env, folder):
     run_deck(folder, "park_probe", probe_deck(env, levels), [PROBE_FILE])
     figures["park_ohms"] = on_resistance(read_wrdata(folder / PROBE_FILE))
     return figures
+
+
+def park_point(env, folder):
+    """vpark and the park slew from 1.2 V on the filter with the ring off, for the model."""
+    run_deck(folder, "park_quiet", park_deck(env, PARK_STARTS["down"], QUIET_FILE, quiet=True), [QUIET_FILE])
+    figures = park_figures(read_wrdata(Path(folder) / QUIET_FILE), stop=QUIET_STOP)
+    return figures["vpark_v"], figures["slew_v_per_us"]
 
 
 # ------------------------------------------------------------------------------

@@ -151,7 +151,59 @@ def test_park_deck_starts_from_its_level():
 
 def test_park_figures_carry_their_direction():
     figures = droop.park_figures(park_table(), "down_")
-    assert sorted(figures) == ["down_c1_error_mv", "down_settle_us", "down_vctrl_error_mv", "down_vpark_v"]
+    assert sorted(figures) == ["down_c1_error_mv", "down_settle_us", "down_slew_v_per_us", "down_vctrl_error_mv",
+                               "down_vpark_v"]
+
+
+def test_park_slew_is_the_mean_rate_to_the_band():
+    # 0.8 V up in 0.1 ln(400) us, and 0.4 V down in 0.1 ln(200) us
+    assert droop.park_figures(park_table(tau=100e-9))["slew_v_per_us"] == pytest.approx(8 / np.log(400), rel=3e-3)
+    table = park_table(tau=100e-9)
+    table["v(vctrl)"] = 1.2 - 0.5 * table["v(vctrl)"]
+    assert droop.park_figures(table)["slew_v_per_us"] == pytest.approx(4 / np.log(200), rel=3e-3)
+    assert droop.park_slew(1.2, 0.85, 0.5e-6) == pytest.approx(0.7)
+    assert droop.park_slew(0.0, 0.85, 0.25e-6) == pytest.approx(3.4)
+
+
+def test_park_slew_without_settling_fails():
+    with pytest.raises(WaveError):
+        droop.park_slew(1.2, 0.85, 0.0)
+    with pytest.raises(WaveError):
+        droop.park_slew(1.2, 0.85, float("nan"))
+
+
+def test_quiet_park_deck_holds_the_ring_off():
+    text = droop.park_deck(ENV, 1.2, "park_quiet.txt", quiet=True)
+    assert "vcoqp vcoqn 0 vbn vdd 0" in text and "vcoqp vcoqn en vbn" not in text
+    assert "tran 1n 2.0000e-06 0 5e-09" in text
+    loud = droop.park_deck(ENV, 1.2, "park_down.txt")
+    assert "vcoqp vcoqn en vbn vdd 0" in loud and "tran 1n 3.0000e-06 0 2e-10" in loud
+
+
+def test_park_point_reads_the_quiet_run(tmp_path, monkeypatch):
+    def fake_run(folder, name, text, outputs):
+        table = park_table(tau=100e-9, final=0.85, stop=droop.QUIET_STOP)
+        table["v(vctrl)"] = 1.2 - (1.2 - 0.85) / 0.85 * table["v(vctrl)"]
+        write_table(tmp_path / outputs[0], list(table), np.column_stack(list(table.values())))
+
+    monkeypatch.setattr(droop, "run_deck", fake_run)
+    level, slew = droop.park_point(ENV, tmp_path)
+    assert level == pytest.approx(0.85)
+    assert slew == pytest.approx(3.5 / np.log(175), rel=3e-3)
+
+
+def test_park_point_of_a_short_or_missing_run_fails(tmp_path, monkeypatch):
+    def short_run(folder, name, text, outputs):
+        table = park_table(stop=droop.QUIET_STOP / 2)
+        write_table(tmp_path / outputs[0], list(table), np.column_stack(list(table.values())))
+
+    monkeypatch.setattr(droop, "run_deck", short_run)
+    with pytest.raises(WaveError):
+        droop.park_point(ENV, tmp_path)
+    monkeypatch.setattr(droop, "run_deck", lambda *args: None)
+    (tmp_path / droop.QUIET_FILE).unlink()
+    with pytest.raises(WaveError):
+        droop.park_point(ENV, tmp_path)
 
 
 def test_probe_deck_turns_the_park_path_on():
