@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from incleva import clock, cputime, frontend, loop, pdgain_post, vwin
+from incleva import clock, cputime, droop, frontend, loop, pdgain_post, vwin
 from incleva.decks import ROOT, patterns
 from incleva.lane_plan import BANDS, PARK_V, TARGET_HZ
 from incleva.spice import SimulationError, environment
@@ -25,7 +25,8 @@ PUSH_STEP = 0.1                # supply raise of the pushing run, V
 LIMIT_BITS = 32
 
 SCALARS = ("corner", "process", "vdd_v", "temp_c", "pd_zero_ui", "fll_up_a", "fll_dn_a", "idle_droop_v_per_s",
-           "filter_r_ohm", "filter_c1_f", "filter_c2_f", "pulse_step_s", "limit_v", "noise_v_rms", "clock_delay_s")
+           "filter_r_ohm", "filter_c1_f", "filter_c2_f", "park_v", "park_slew_v_per_us", "pulse_step_s", "limit_v",
+           "noise_v_rms", "clock_delay_s")
 RECORDS = {"vco": 3, "vco_pushing": 2, "pd_charge": 2, "vwin_low_v": 2, "vwin_high_v": 2}
 SERIES = ("pulse_v", "xtalk_v")
 ONE_RECORD = ("vwin_low_v", "vwin_high_v")
@@ -108,6 +109,12 @@ def check_params(params):
     pushed = [record[0] for record in params["vco_pushing"]]
     if sorted(pushed) != list(range(BANDS)):
         raise ParamsError(f"vco_pushing needs each band once, not {sorted(pushed)}")
+    # a non-number is refused when the line is written
+    for key, low, high in (("park_v", clock.SWEEP_LEVELS[0], clock.SWEEP_LEVELS[-1]),
+                           ("park_slew_v_per_us", 0.0, math.inf)):
+        value = params[key]
+        if isinstance(value, (int, float, np.integer, np.floating)) and not low < value < high:
+            raise ParamsError(f"{key} {value!r} lies outside {low} to {high}")
 
 
 def param_lines(params):
@@ -307,6 +314,10 @@ def characterise(env, folder, figures=None):
     params["filter_r_ohm"], params["filter_c1_f"], params["filter_c2_f"] = r, c1, c2
     params["idle_droop_v_per_s"] = currents["idle"] / (c1 + c2)
 
+    # park level and the park buffer's slew, from 1.2 V on the filter
+    params["park_v"], params["park_slew_v_per_us"] = droop.park_point(env, folder)
+    took("park")
+
     # front end at the latch input
     victim, aggressor = patterns(LIMIT_BITS)
     pulse, xtalk, (time, data, trains) = frontend.front_end_responses(env, folder, victim, aggressor)
@@ -354,6 +365,8 @@ def summary(params, figures):
         "filter_r_kohm": params["filter_r_ohm"] / 1e3,
         "filter_c1_pf": params["filter_c1_f"] * 1e12,
         "filter_c2_pf": params["filter_c2_f"] * 1e12,
+        "park_v": params["park_v"],
+        "park_slew_v_per_us": params["park_slew_v_per_us"],
         "pulse_peak_mv": max(params["pulse_v"]) * 1e3,
         "xtalk_peak_mv": max(params["xtalk_v"], key=abs) * 1e3,
         "limit_mv": params["limit_v"] * 1e3,

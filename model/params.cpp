@@ -118,6 +118,8 @@ void check_scalars(const Params& p, const std::string& name) {
     check(p.temp_c >= -60 && p.temp_c <= 150, name, "temp_c outside -60 to 150 C");
     check(p.fll_up_a > 0 && p.fll_dn_a > 0, name, "an FLL leg current is not positive");
     check(p.filter_r_ohm > 0 && p.filter_c1_f > 0 && p.filter_c2_f > 0, name, "a filter value is not positive");
+    check(p.park_v > kSweepV[0] && p.park_v < kSweepV[2], name, "park_v outside 0.6 to 1.1 V");
+    check(p.park_slew_v_per_us > 0, name, "park_slew_v_per_us is not positive");
     check(p.vwin_low_release_v > p.vwin_low_assert_v, name, "vwin_low_v releases below its assert level");
     check(p.vwin_high_release_v < p.vwin_high_assert_v, name, "vwin_high_v releases above its assert level");
     check(p.vwin_low_release_v < p.vwin_high_release_v, name, "vwin_low_v lies above vwin_high_v");
@@ -175,6 +177,8 @@ Params parse_params(std::istream& text, const std::string& name) {
         {"filter_r_ohm", scalar(p.filter_r_ohm)},
         {"filter_c1_f", scalar(p.filter_c1_f)},
         {"filter_c2_f", scalar(p.filter_c2_f)},
+        {"park_v", scalar(p.park_v)},
+        {"park_slew_v_per_us", scalar(p.park_slew_v_per_us)},
         {"vwin_low_v", pair(p.vwin_low_assert_v, p.vwin_low_release_v)},
         {"vwin_high_v", pair(p.vwin_high_assert_v, p.vwin_high_release_v)},
         {"pulse_step_s", scalar(p.pulse_step_s)},

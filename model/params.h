@@ -44,6 +44,10 @@ struct Params {
     double filter_c1_f  = 0;
     double filter_c2_f  = 0;
 
+    // stored for the park model, not yet used
+    double park_v             = 0;
+    double park_slew_v_per_us = 0;
+
     double vwin_low_assert_v   = 0;
     double vwin_low_release_v  = 0;
     double vwin_high_assert_v  = 0;

@@ -23,6 +23,7 @@ def params():
         "pd_charge": [(-0.2, -1.5e-14), (0.0, 1e-16), (0.2, 1.6e-14)], "pd_zero_ui": -0.001,
         "fll_up_a": 16e-6, "fll_dn_a": 16.1e-6, "idle_droop_v_per_s": -0.62,
         "filter_r_ohm": 3997.3, "filter_c1_f": 99.8e-12, "filter_c2_f": 2.05e-12,
+        "park_v": 0.8469, "park_slew_v_per_us": 0.77,
         "pulse_step_s": 40e-12, "pulse_v": [0.0, 0.2, 0.46, 0.1], "xtalk_v": [0.0, -0.02, 0.01, 0.0],
         "limit_v": 0.39, "noise_v_rms": 2.6e-4, "clock_delay_s": 99.5e-12,
         "vwin_low_v": [(0.600, 0.613)], "vwin_high_v": [(1.100, 1.087)],
@@ -45,6 +46,8 @@ def test_file_lines_in_the_interface_format(tmp_path):
     assert "pulse_v            0 0.2 0.46 0.1" in lines
     assert "pd_charge          -0.2 -1.5e-14" in lines
     assert "vwin_high_v        1.1 1.087" in lines
+    assert "park_v             0.8469" in lines
+    assert "park_slew_v_per_us 0.77" in lines
 
 
 def test_file_reads_back_as_written(tmp_path):
@@ -57,6 +60,7 @@ def test_file_reads_back_as_written(tmp_path):
         assert got[:2] == sent[:2] and got[2] == pytest.approx(sent[2], rel=1e-9)
     assert back["vwin_high_v"] == [(1.08, 1.06)]
     assert back["pulse_v"] == written["pulse_v"]
+    assert back["park_v"] == 0.8469 and back["park_slew_v_per_us"] == 0.77
 
 
 @pytest.mark.parametrize("change", [
@@ -75,6 +79,14 @@ def test_file_reads_back_as_written(tmp_path):
     lambda p: p.pop("vwin_high_v"),
     lambda p: p.update(corner="ss hot"),
     lambda p: p.update(fll_up_a="16u"),
+    lambda p: p.pop("park_v"),
+    lambda p: p.pop("park_slew_v_per_us"),
+    lambda p: p.update(park_v=0.55),
+    lambda p: p.update(park_v=1.15),
+    lambda p: p.update(park_slew_v_per_us=0.0),
+    lambda p: p.update(park_slew_v_per_us=-0.77),
+    lambda p: p.update(park_slew_v_per_us=float("inf")),
+    lambda p: p.update(park_v="0.85 V"),
 ])
 def test_incomplete_or_garbled_parameters_fail(tmp_path, change):
     broken = params()
@@ -88,7 +100,8 @@ def test_garbled_file_fails(tmp_path):
     ch.write_params(path, params())
     text = path.read_text()
     for bad in (text + "gain_db 3\n", text + "limit_v 0.4\n", text.replace("vco                8 0.6 ", "vco 8.5 0.6 "),
-                text.replace("limit_v            0.39", "limit_v            0.39 V")):
+                text.replace("limit_v            0.39", "limit_v            0.39 V"),
+                text.replace("park_slew_v_per_us 0.77\n", ""), text.replace("park_v             0.8469", "park_v             0.47")):
         path.write_text(bad)
         with pytest.raises(ch.ParamsError):
             ch.read_params(path)

@@ -207,6 +207,7 @@ void window_and_prbs(const Params& p) {
 
 void garbled(const std::string& good) {
     expect(parse(good).vco.size() == 80, "the good file reads");
+    expect(parse(good).park_v == 0.851 && parse(good).park_slew_v_per_us == 1.3, "the park keys read as written");
     auto replace = [&](const std::string& from, const std::string& to) {
         std::string text = good;
         size_t      at   = text.find(from);
@@ -229,6 +230,11 @@ void garbled(const std::string& good) {
         {"negative resistance", replace("filter_r_ohm       4000", "filter_r_ohm       -4000")},
         {"missing value", replace("fll_up_a           16.0e-6", "fll_up_a")},
         {"window inverted", replace("vwin_low_v         0.600  0.612", "vwin_low_v         0.612  0.600")},
+        {"no park level", replace("park_v             0.851", "")},
+        {"no park slew", replace("park_slew_v_per_us 1.3", "")},
+        {"park level below the window", replace("park_v             0.851", "park_v             0.55")},
+        {"park level above the window", replace("park_v             0.851", "park_v             1.15")},
+        {"park slew not positive", replace("park_slew_v_per_us 1.3", "park_slew_v_per_us 0")},
         {"empty file", ""},
     };
     for (const auto& [name, text] : cases) {
