@@ -32,7 +32,7 @@ PARK_CHECK     = 1.2e-6             # power-up and the first search step's settl
 PARK_FINAL     = 0.2e-6             # end of the run that gives vpark's final level
 PARK_PROBE     = 5e-3               # V either side of vpark for the on-resistance
 QUIET_STOP     = 2.0e-6             # park settles within 0.7 us from 1.2 V at every corner
-QUIET_STEP     = 5e-9               # the ring is off, and a 5 ns limit moved the settling by 0.05 us
+QUIET_STEP     = 2e-9               # slew within 2.5 % of a run with the ring on at tt, where 5 ns gave 13 %
 
 IDLE_FILE      = "idle.txt"
 PARK_FILE      = "park_{}.txt"

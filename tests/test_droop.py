@@ -175,7 +175,7 @@ def test_park_slew_without_settling_fails():
 def test_quiet_park_deck_holds_the_ring_off():
     text = droop.park_deck(ENV, 1.2, "park_quiet.txt", quiet=True)
     assert "vcoqp vcoqn 0 vbn vdd 0" in text and "vcoqp vcoqn en vbn" not in text
-    assert "tran 1n 2.0000e-06 0 5e-09" in text
+    assert "tran 1n 2.0000e-06 0 2e-09" in text
     loud = droop.park_deck(ENV, 1.2, "park_down.txt")
     assert "vcoqp vcoqn en vbn vdd 0" in loud and "tran 1n 3.0000e-06 0 2e-10" in loud
 
