@@ -71,6 +71,74 @@ capacitor was too small, it had no output pole, and a 40 um pair gave gm/Id of
 only about 9. A 240 um lvt pair, 7.2 pF of degeneration and 0.3 pF across the
 outputs put the peak near 650 MHz at tt.
 
+2.5 Park level followed the supply
+----------------------------------
+
+The park buffer gained 4.25 on vref, which is a ninth of vdd, so vpark read
+0.848, 0.808, 0.797 and 0.889 V at tt, ss_hot, ss_cold and ff_cold. The model,
+the VCO's reach and step rows and the end-band cases all assume 0.85 V, and
+vwin's thresholds do not move with the supply. vref itself must stay a fraction
+of vdd, because IUNIT, the CML swing and vcm are built on it.
+
+vpark now has a reference of its own, a current-mode bandgap on the kit's
+parasitic pnp (one unit against eight). Each branch carries VBE/R1 plus
+dVBE/R0, and a resistor of the same poly turns that current into 0.85 V. A
+unity-gain follower drives vpark from it. The bias bench reads 0.8470 to
+0.8528 V at the four corners and at 1.71 and 1.89 V, and swept from -40 to
+105 C over the three processes and both supply ends the level stays within
+0.8467 to 0.8528 V (runs/bias.md sections 3 and 4). IUNIT, vbn, vbp, vcm and the
+swing did not move, and the cell draws 34 to 52 uA more. A copy of vwin's
+reference was the other candidate. It was not chosen, because that level rests
+on vbn, which follows IUNIT and so the supply, and vwin needs a correction
+current that still leaves about 9 mV on its lower taps.
+
+The amplifier's inputs sit at a quarter of VBE on taps of R1, because a PMOS
+pair at VBE has no headroom at ss_cold, where pfet_01v8 needs about 1.2 V of
+Vsg.
+
+2.6 Amplifier tail taken from the reference
+-------------------------------------------
+
+The first cut copied the reference amplifier's tail from the reference's own
+mirror, so that the amplifier's current followed the branch current rather
+than the supply. ngspice's gmin and source stepping then failed at several
+temperatures, and the transient operating point that followed returned
+unsettled levels (0.13 V for vpark at tt and 105 C). The tail now comes from
+vbp, and every operating point converges. The cost is 2.5 to 4 mV of vpark
+from 1.71 to 1.89 V, since the amplifier's load then follows IUNIT while its
+output device follows the reference.
+
+2.7 Reference stalled with both pnps off
+----------------------------------------
+
+Below about VBE/R1 in a branch both pnps are off, ta equals tb, and the
+amplifier has nothing to correct. A standing kick of about 1 uA on the mirror
+gate, with tb's tap 0.5 % low to break the tie, took about 2.5 us to start at
+ss_cold, because out3 had to climb 0.65 V on the amplifier's small imbalance. A
+comparator of ta against a copy of the branch current (sb, on 0.87 of the tap
+resistor) now feeds about 5 uA into out3 until Q1 takes an eighth of branch A,
+and en lifts out3 by about 0.45 V through 0.2 pF. On the bench's filter vpark
+is within 2 mV of its level 0.13 to 0.41 us after en, after an overshoot to at
+most 1.12 V (runs/bias.md section 6).
+
+2.8 Kick leakage into out3 at 105 C
+-----------------------------------
+
+The comparator's own output only reaches its tail node, about 0.45 V below vdd,
+so a short kick device held off there, and the short pull-down on out3, leaked
+about 9 nA into out3 at 105 C. vpark then read 7 mV high at tt and 18 mV high
+at the fast process at 105 C. An inverter now takes the kick's gate to vdd, and
+both devices on out3 are 1 um long, which keeps their leakage below 10 pA.
+
+2.9 Follower margin at unity gain
+---------------------------------
+
+The follower has no divider, so its loop gain is 4.25 times that of the old
+buffer, and with park low it had only 21 to 27 degrees of phase margin. A
+7.4 kohm resistor in series with the Miller capacitor gives 71 to 79 degrees
+unloaded and 52 to 83 degrees on the filter with park high (runs/bias.md
+section 5).
+
 3 Detector
 ==========
 
@@ -1639,6 +1707,31 @@ At ff, 105 C and 1.71 V the disabled pump pushes 0.40 nA into vctrl and the
 two park switches take 0.45 nA out, so the bench reads -0.05 nA (0.36 mV/ms).
 The switches alone would give 3.0 mV/ms and the pump alone 2.6 mV/ms, both
 inside the 10 mV/ms budget.
+
+13.7 Park sink
+--------------
+
+The park buffer of 13.5 sank only its unit current. The new follower (2.5)
+has a pull-down that stays off in regulation. A quarter of XM22's current is
+copied against an eighth of a unit, and once XM22 carries less than half of its
+standing current the difference drives XM54, which XM55 copies 80 times onto
+vpark (up to about 0.5 mA at tt). In regulation pdg sits below 0.12 V and XM55
+passes under 5 nA. vctrl parked from 1.2 V now comes within 2 mV of vpark in
+0.14 to 0.62 us over the four corners and at ff, 105 C, 1.71 V, and from 0 V in
+0.22 to 0.83 us (runs/idle.md section 9). Without the pull-down the same cell took
+1.81 us at ss_cold and 1.82 us at ss_hot. Idle droop is unchanged (0.36 mV/ms
+at ff, 105 C, 1.71 V), because vpark is held at 0 V with en low as before.
+park_from_above has left signoff/pending.
+
+Note that the switches, not the buffer, now limit a park from above. With an
+ideal 0.85 V in place of vpark, vctrl from 1.2 V took 1.49 us at ss_cold,
+because XMPK1 and XMPK2 keep only 0.86 V of Vgs there. The park meets 1 us only
+because vpark starts from 0 V at en and follows the reference as it starts, so
+the pull-down first drains the filter to 0.43 to 0.51 V and the park ends from
+below. A reference that started faster would lose this. A four times wider
+XMPK2 (40 um in 10 um fingers) brought the ideal case to 0.86 us at ss_cold, at
+about 0.15 nA more leakage at ff and 105 C, and is the remedy if the reference
+changes.
 
 14 VCO layout
 =============

@@ -28,6 +28,7 @@ either side of vpark with the park switches on. The printed figures are defined 
 | up_vctrl_error_mv, down_vctrl_error_mv | vctrl less that level 1.2 us after en |
 | up_c1_error_mv, down_c1_error_mv | the same for C1 |
 | park_ohms | DC resistance from vctrl to vpark with the switches on (XMPK1 beside R and XMPK2) |
+| up_slew_v_per_us, down_slew_v_per_us | the start's distance from that level over the settling time (since commit d6c5b50) |
 
 ## 2 Droop at the locked corners and at 105 C
 
@@ -167,8 +168,82 @@ Per micron at ff, 105 C, 1.71 V, nfet_01v8 leaks 5.0 pA in fingers of 7 um or mo
 to 5 um, and 17.7 pA at L = 0.18 um. nfet_01v8_lvt leaks 810 pA in 10 um fingers and 216 pA in 5 um fingers at
 L = 0.15 um, and 55 to 62 pA at L = 0.25 um.
 
-## 8 Not run
+## 8 Droop on the bandgap park reference
+
+Command: `signoff sim signoff/incleva.toml droop --corner C -j 1 --out build/sim/vpark_droop_C` at commit f4a4419,
+whose cells are those of 371c2f1 (vpark from the bias cell's bandgap, design notes section 2.5). Under --corner the
+bench also runs the point of idle_droop_ff_hot_lowv (105 C, 1.71 V) with that corner's process, and only ff_cold's
+counts for the row. With en low vpark is held at 0 V, as the old divider held it, and the figures are those of
+section 2 to within 0.4 pA. Both rows are met. The figures are given in the table below.
+
+| Corner | idle_current_na | droop_mv_per_ms | droop_window_mv_per_ms | cpu_seconds |
+|---|---|---|---|---|
+| tt | -0.0043 | 0.025 | 0.040 | 7.0 |
+| ss_hot | -0.1379 | 0.72 | 1.35 | 8.7 |
+| ss_cold | -0.0018 | 0.0095 | 0.017 | 10.5 |
+| ff_cold | -0.0012 | 0.0081 | 0.019 | 43.0 |
+| ff, 105 C, 1.71 V | -0.0538 | 0.36 | 0.95 | 8.8 |
+
+## 9 Park settling on the bandgap park reference
+
+Command: `signoff sim build/config/park.toml park --corner C -j 1 --out build/sim/vpark_park_C`, and `--corner
+ff_cold --at temp=105 --at vdd=1.71` for the last row, at commit d6c5b50 (cells of 371c2f1), one run after another.
+The bench is that of section 5, with the VCO running. The VCO in these runs is the extraction of that commit, with Magic's MIM plate term kept and the control
+stage before design notes section 5.18. The figures are given in the table below.
+
+| Corner | vpark, V | up_settle_us | up_slew_v_per_us | down_settle_us | down_slew_v_per_us | down_vctrl_error_mv | down_c1_error_mv | park_ohms | cpu_seconds |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.8512 | 0.320 | 2.66 | 0.222 | 1.57 | 0.0006 | 0.0005 | 57 | 1736 |
+| ss_hot | 0.8469 | 0.454 | 1.86 | 0.453 | 0.78 | -0.006 | 0.10 | 138 | 1501 |
+| ss_cold | 0.8479 | 0.834 | 1.02 | 0.620 | 0.57 | -0.30 | -2.1 | 416 | 1562 |
+| ff_cold | 0.8500 | 0.223 | 3.81 | 0.144 | 2.44 | 0.0004 | 0.0001 | 19 | 1318 |
+| ff, 105 C, 1.71 V | 0.8467 | 0.306 | 2.77 | 0.283 | 1.25 | 0.0003 | 0.0004 | 77 | 1099 |
+
+From 1.2 V vctrl now comes within 2 mV of vpark in 0.14 to 0.62 us, against 1.03 to 2.10 us in section 5, and from 0 V in
+0.22 to 0.83 us. The 1 us of power-up holds at every point. At ss_cold the park from 0 V is 0.28 us slower than before,
+because the reference starts about 0.2 us after en and vpark is 50 mV higher, which leaves the switches less Vgs. For
+the same reason park_ohms at ss_cold is 416 ohm against 155. The runs cost three to four times the CPU of section 5,
+because the ring is now the drawn VCO's extraction. A 0.4 us cut of the down deck at tt took 2031 time points and
+145 CPU s with the old bias cell and 2032 time points and 153 CPU s with the new one (scratch), so the new cell does
+not slow the run.
+
+## 10 Park attempts on the new reference (scratch)
+
+Each attempt ran a copy of the park deck on each corner header with the VCO's en held low and a 5 ns step limit, as
+in section 6, one run at a time (26 to 62 CPU s a run). The time from en until vctrl stays within 2 mV of the final
+vpark is given in the table below, in us, from 1.2 V and (after the slash) from 0 V where both were run.
+
+| Park path | tt | ss_hot | ss_cold | ff_cold | ff, 105 C, 1.71 V |
+|---|---|---|---|---|---|
+| ideal 0.85 V source in place of vpark, old cells | 0.172 | 0.550 | 1.493 | 0.029 | 0.218 |
+| ideal 0.85 V, XMPK2 40 um in 10 um fingers | | | 0.855 | | |
+| new bias cell without the pull-down (XM50 to XM55) | | 1.822 | 1.814 | | |
+| new bias cell (kept) | 0.252 / 0.324 | 0.454 / 0.458 | 0.618 / 0.835 | 0.156 / 0.235 | 0.278 / 0.307 |
+
+With an ideal source the filter's switches alone take 1.49 us at ss_cold, so a buffer that held vpark at 0.85 V from
+the first nanosecond could not meet 1 us there. The kept cell meets it because vpark starts from 0 V at en and follows
+the reference as it starts, so the pull-down first drains the filter and the park ends from below (design notes
+section 13.7). In the down runs of section 9 vctrl falls to 0.51, 0.43 and 0.46 V at tt, ss_hot and ss_cold before
+it rises to vpark, and on the way vpark reaches 1.15, 1.20 and 1.04 V as the reference overshoots. From 0 V vctrl
+stays below 0.95 V. A four times wider XMPK2 would bring the ideal case to 0.86 us.
+
+The characterisation's quiet run (incleva/droop.py park_point: from 1.2 V, ring off, 2 us) was compared at tt with the
+down run above, which gave 1.571 V/us. The table below gives its slew and CPU at three step limits.
+
+| Step limit | down_slew_v_per_us | CPU s |
+|---|---|---|
+| 5 ns | 1.365 | 47 |
+| 2 ns (kept, commit 6308e95) | 1.534 | 65 |
+| 1 ns | 1.566 | 106 |
+
+One characterisation at tt, `signoff sim signoff/incleva.toml characterise --corner tt -j 1 --out
+build/sim/vpark_char_tt` at commit 6308e95, wrote park_v 0.85124 V and park_slew_v_per_us 1.5336 into its
+model.params, which the model's reader took. Its park step cost 57 of the run's 1512 CPU s. The recorded
+characterisations under runs/characterise were not re-recorded.
+
+## 11 Not run
 
 The park bench has no row and is not run by signoff run. The lane, train and characterise benches were not run on
-the new filter, so jtf_bandwidth and jtf_peaking, which the train bench judges on the model, have no new figure here.
-No mismatch run was made on the park switches or the droop.
+the filter of section 4, so jtf_bandwidth and jtf_peaking, which the train bench judges on the model, have no new
+figure here. The train and lane benches were not run on the bandgap park reference. No mismatch run was made on the
+park switches, the droop or the park reference.
