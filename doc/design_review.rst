@@ -210,8 +210,12 @@ given in brackets.
      - Rows vco_reach, vco_kvco_ratio and vco_step, runs/vco.md section 8.4
    * - M5 The pump's mismatch has a topology cause
      - high
-     - One mirror in the down path (not built)
-     - Open (incleva:spec:cp_mismatch_mc). runs/cp.md section 7.3.
+     - The Reference pair steers a PMOS tail into the single NMOS down
+       mirror, with both mirrors at about twice their area (design notes
+       4.20 to 4.23)
+     - Row cp_mismatch_mc, worst of 30 samples 4.17 % and 3.42 % in two
+       draws, runs/cp.md section 8.3. Row cp_mismatch and the planted
+       cascode slip, runs/cp.md sections 8.2 and 8.5.
    * - M6 A wake raises lock on a lane that never passed its lock check
      - high
      - A flag set on entering the locked state decides whether a wake may
@@ -272,6 +276,59 @@ given in brackets.
      - low
      - The refresh counts 1024 cycles
      - Row idle_refresh_drift (model), runs/train.md section 7
+   * - N1 The jitter-transfer rows are judged on a loop with no lag, while
+       the pump lags a step of data phase and XCvba puts a pole at 50 to
+       69 MHz in the control path at 0.6 V
+     - high
+     - Circuit part: XCvba removed, a smaller PMOS mirror at 0.2 um and a
+       16-unit aux diode (design notes 5.18), and the pump of M5, whose
+       lag is set by its up mirror (design notes 4.21). The lags in the
+       model and the filter's re-sizing are not built yet.
+     - Row vco_control_pole (bench vco_pole), runs/vco_pole.md section 1,
+       open at 130, 111 and 81 MHz (incleva:spec:vco_control_pole). Rows
+       pump_delay, pump_pole and pump_lag (bench pdlag), runs/pdgain.md
+       section 7.2. The model part is open (review_pump_delay,
+       review_loop_lags).
+   * - N2 The ring is centred on a MIM plate term that Magic counts twice
+     - high
+     - make pex takes Magic's met4-over-met3 term off every MIM
+       (incleva/pex_mim.py, design notes 14.15), and the ring is
+       re-centred on the corrected extraction with 3 % of cover margin
+       (design notes 5.19)
+     - tests/test_pex_mim.py (a lone 10 x 10 um MIM drawn by the layout
+       script), runs/extraction.md. The vco rows on the corrected and on
+       Magic's netlist, runs/vco.md section 10.
+   * - N3 vpark follows the supply
+     - medium
+     - vpark from a current-mode bandgap on the parasitic pnp through a
+       unity-gain follower with a pull-down that is off in regulation
+       (design notes 2.5 to 2.9 and 13.7). vco_reach and vco_step are
+       taken about the corner's measured vpark, and the characterisation
+       records vpark and the park slew for the model.
+     - Rows vpark_level and vpark_supply, runs/bias.md sections 2 and 3.
+       Rows vco_reach and vco_step, runs/vco.md section 10. Park from
+       1.2 V and from 0 V at every corner, runs/idle.md section 9.
+   * - N4 The detector and pump are characterised on one repeating 8-bit
+       pattern
+     - medium
+     - Not built
+     - Open (lane_standing_phase, review_pd_pattern)
+   * - N5 Idle wins a race against a failed count or a stop
+     - high
+     - Not built
+     - Open (review_idle_race)
+   * - N6 The FLL can end outside the specification's 0.2 %
+     - high
+     - Not built
+     - Open (review_fll_error)
+   * - N7 The end-band cases sit within 12 mV of a vwin threshold
+     - medium
+     - Not built
+     - Open (incleva:spec:logic_failures, review_end_band_cases)
+   * - N8 A reference that stops in a burst leaves an FLL leg on
+     - medium
+     - Not built
+     - Open (review_ref_stop_burst)
    * - Slip in the layout's table of port rows (planted)
      - not rated
      - Caught by lvs, which finds two ring nets shorted in every stage
