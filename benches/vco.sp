@@ -175,7 +175,12 @@ let vdiff = v(vcop) - v(vcon)
 let control = v(vctrl)
 let supply = v(vdd)
 let band = (v(b0) + 2*v(b1) + 4*v(b2) + 8*v(b3)) / v(vdd)
-wrdata vco_sweep vdiff control band supply
+let park = v(vpark)
+wrdata vco_sweep vdiff control band supply park
+
+* reach and step are taken about the bias cell's park level at this supply
+let vpark_v = park[0]
+echo "vpark_v = $&vpark_v"
 
 * ring current on band 8 at vctrl 0.85 V, the third pass
 let start8 = 2*tpass + tlead + tslot*(ratio^16 - ratio^8)/(ratio - 1)

@@ -24,6 +24,7 @@ EARLY_LEVEL = 0.1
 STEADY_WINDOW = 30e-9
 STEADY_TOLERANCE = 0.02
 MIN_HALF_PERIODS = 10
+PARK_WINDOW = (0.7, 1.0)
 
 
 class VcoError(ValueError):
@@ -100,6 +101,15 @@ def read_sweep(path):
     return points, float(np.mean(supplies))
 
 
+def read_park(path):
+    """vpark at the operating point of the corner's supply, the first sample of the sweep's park column."""
+    park = waves.column(waves.read_wrdata(path), "park")
+    level = float(park[0])
+    if not PARK_WINDOW[0] <= level <= PARK_WINDOW[1]:
+        raise VcoError(f"{path}: vpark reads {level:.4f} V, outside {PARK_WINDOW[0]:g} to {PARK_WINDOW[1]:g} V")
+    return level
+
+
 def expect_plateaus(path, points, levels):
     expected = {(code, level) for code in range(BANDS) for level in levels}
     if set(points) != expected:
@@ -171,9 +181,18 @@ def kvco_ratio(curves, levels=LEVELS):
     return worst, worst_code
 
 
+def park_frequencies(curves, park=PARK_V, levels=LEVELS):
+    """Each band's frequency at vctrl = park, interpolated along its curve."""
+    curves = np.asarray(curves, dtype=float)
+    levels = np.asarray(levels, dtype=float)
+    if not levels[0] <= park <= levels[-1]:
+        raise VcoError(f"park level {park:g} V lies outside the swept {levels[0]:g} to {levels[-1]:g} V")
+    return np.array([np.interp(park, levels, curve) for curve in curves])
+
+
 def largest_step_pct(curves, levels=LEVELS, park=PARK_V):
     """Largest change between the park frequencies of neighbouring bands, in percent, and the lower band."""
-    mid = np.asarray(curves, dtype=float)[:, [round(level, 3) for level in levels].index(round(park, 3))]
+    mid = park_frequencies(curves, park, levels)
     steps = np.abs(mid[1:] / mid[:-1] - 1) * 100
     return float(np.max(steps)), int(np.argmax(steps))
 
@@ -186,8 +205,7 @@ def least_reach(curves, levels=LEVELS, park=PARK_V):
     {"below": (steps, band), "above": (steps, band)}.
     """
     curves = np.asarray(curves, dtype=float)
-    index = [round(level, 3) for level in levels].index(round(park, 3))
-    mid = curves[:, index]
+    mid = park_frequencies(curves, park, levels)
     steps = np.diff(mid)
     if np.min(steps) <= 0:
         code = int(np.argmin(steps))
@@ -228,18 +246,19 @@ def read_cpu(folder):
         raise VcoError(str(error)) from None
 
 
-def write_table(path, curves, at_mid, nominal_supply, supply_low, supply_high, pushing):
-    mid = curves[:, LEVELS.index(PARK_V)]
+def write_table(path, curves, park, at_mid, nominal_supply, supply_low, supply_high, pushing):
+    mid = park_frequencies(curves, park)
     with open(path, "w") as table:
-        table.write(f"# corner supply {nominal_supply:.3f} V, step {supply_low:.3f} to {supply_high:.3f} V\n")
+        table.write(f"# corner supply {nominal_supply:.3f} V, step {supply_low:.3f} to {supply_high:.3f} V, "
+                    f"vpark {park:.4f} V\n")
         table.write("band" + "".join("  f_" + f"{level:.3f}".replace(".", "v") + "_mhz" for level in LEVELS)
-                    + "  kvco_ratio  step_up_pct  f_low_mhz  f_high_mhz  pushing_pct\n")
+                    + "  f_park_mhz  kvco_ratio  step_up_pct  f_low_mhz  f_high_mhz  pushing_pct\n")
         for code in range(BANDS):
             slopes = segment_slopes(curves[code])
             ratio = slopes.max() / slopes.min() if slopes.min() > 0 else np.inf
             step_up = (mid[code + 1] / mid[code] - 1) * 100 if code + 1 < BANDS else np.nan
             table.write(f"{code:4d}" + "".join(f"  {value / 1e6:12.3f}" for value in curves[code])
-                        + f"  {ratio:10.3f}  {step_up:11.3f}  {at_mid[supply_low][code] / 1e6:9.3f}"
+                        + f"  {mid[code] / 1e6:10.3f}  {ratio:10.3f}  {step_up:11.3f}  {at_mid[supply_low][code] / 1e6:9.3f}"
                         f"  {at_mid[supply_high][code] / 1e6:10.3f}  {pushing[code]:11.3f}\n")
 
 
@@ -247,6 +266,7 @@ def analyse(folder, vdd=None):
     folder = Path(folder)
     sweep, nominal_supply = read_sweep(folder / "vco_sweep")
     expect_plateaus(folder / "vco_sweep", sweep, LEVELS)
+    park = read_park(folder / "vco_sweep")
     if vdd is not None and abs(nominal_supply - vdd) > LEVEL_TOLERANCE:
         raise VcoError(f"sweep ran at {nominal_supply:.4f} V, not the corner's {vdd:.4f} V")
 
@@ -262,16 +282,16 @@ def analyse(folder, vdd=None):
         at_mid[supply] = [points[(code, PARK_V)] for code in range(BANDS)]
     supply_low, supply_high = supply_ends(nominal_supply, [s for s in at_mid if s != nominal_supply])
 
-    # band curves over the window
+    # band curves over the window; pushing stays at the 0.85 V of the step runs
     curves = np.array([[sweep[(code, level)] for level in LEVELS] for code in range(BANDS)])
-    low, mid, high = curves.min(axis=1), curves[:, LEVELS.index(PARK_V)], curves.max(axis=1)
-    pushing = pushing_pct(mid, at_mid[supply_high], at_mid[supply_low], supply_high - supply_low)
-    write_table(folder / "vco_table.txt", curves, at_mid, nominal_supply, supply_low, supply_high, pushing)
+    low, mid, high = curves.min(axis=1), park_frequencies(curves, park), curves.max(axis=1)
+    pushing = pushing_pct(at_mid[nominal_supply], at_mid[supply_high], at_mid[supply_low], supply_high - supply_low)
+    write_table(folder / "vco_table.txt", curves, park, at_mid, nominal_supply, supply_low, supply_high, pushing)
 
     cover_low, cover_high = coverage(list(zip(low, high)))
     ratio, ratio_code = kvco_ratio(curves)
-    step, step_code = largest_step_pct(curves)
-    reach = least_reach(curves)
+    step, step_code = largest_step_pct(curves, park=park)
+    reach = least_reach(curves, park=park)
     reach_side = min(reach, key=lambda side: reach[side][0])
 
     # lock point, which a broken band table may not have

@@ -14,8 +14,8 @@ LEVELS = vco_post.LEVELS
 # Synthetic runs
 # ------------------------------------------------------------------------------
 
-def write_run(path, plateaus, supply, periods=14, points=24):
-    """A wrdata table of plateaus (band, vctrl, Hz), each a sine at its own frequency."""
+def write_run(path, plateaus, supply, periods=14, points=24, park=None):
+    """A wrdata table of plateaus (band, vctrl, Hz), each a sine at its own frequency, and a park column if given."""
     chunks = []
     time, phase = 0.0, 0.0
     for band, vctrl, frequency in plateaus:
@@ -28,7 +28,11 @@ def write_run(path, plateaus, supply, periods=14, points=24):
         time = times[-1] + step
         phase = phases[-1] + 2 * np.pi * frequency * step
     data = np.vstack(chunks)
-    lines = ["time vdiff control band supply"] + [" ".join(f"{value:.12e}" for value in row) for row in data]
+    names = "time vdiff control band supply"
+    if park is not None:
+        data = np.column_stack([data, np.full(len(data), park)])
+        names += " park"
+    lines = [names] + [" ".join(f"{value:.12e}" for value in row) for row in data]
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -37,10 +41,10 @@ def band_frequency(band, vctrl, supply=1.8, pushing=0.01):
     return 400e6 * 1.065 ** band * (1 + 0.28 * (vctrl - 0.85)) * (1 + pushing * (supply - 1.8) / 0.1)
 
 
-def write_folder(folder, supplies=(1.75, 1.85), nominal=1.8, pushing=lambda band: 0.01, cpu="123.4"):
+def write_folder(folder, supplies=(1.75, 1.85), nominal=1.8, pushing=lambda band: 0.01, cpu="123.4", park=0.85):
     sweep = [(band, level, band_frequency(band, level, nominal, pushing(band)))
              for level in LEVELS for band in range(vco_post.BANDS)]
-    write_run(folder / "vco_sweep", sweep, nominal)
+    write_run(folder / "vco_sweep", sweep, nominal, park=park)
     for index, supply in enumerate(supplies):
         step = [(band, 0.85, band_frequency(band, 0.85, supply, pushing(band))) for band in range(vco_post.BANDS)]
         write_run(folder / f"vco_step_{index}", step, supply)
@@ -250,6 +254,42 @@ def test_reach_of_bands_out_of_order_raises():
         vco_post.least_reach(curves)
 
 
+def test_park_frequencies_between_the_levels():
+    bent = curve(600e6, [100e6, 100e6, 200e6, 200e6])
+    assert vco_post.park_frequencies([bent], 0.85)[0] == pytest.approx(600e6)
+    assert vco_post.park_frequencies([bent], 0.80)[0] == pytest.approx(595e6)
+    assert vco_post.park_frequencies([bent], 0.90)[0] == pytest.approx(610e6)
+    assert vco_post.park_frequencies([bent], 0.6)[0] == pytest.approx(bent[0])
+    with pytest.raises(vco_post.VcoError):
+        vco_post.park_frequencies([bent], 1.15)
+
+
+def test_step_about_a_park_level_off_0p85():
+    # two bands 10 % apart at 0.85 V; the upper one tunes twice as steeply
+    low, high = curve(500e6, [100e6] * 4), curve(550e6, [200e6] * 4)
+    assert vco_post.largest_step_pct([low, high], park=0.80) == (pytest.approx(100 * (540 / 495 - 1)), 0)
+    assert vco_post.largest_step_pct([low, high], park=0.90) == (pytest.approx(100 * (560 / 505 - 1)), 0)
+
+
+def test_reach_about_a_park_level_below_and_above_0p85():
+    bands = [curve(500e6 * 1.065 ** code, [0.28 * 500e6 * 1.065 ** code] * 4) for code in range(4)]
+    below, above = vco_post.least_reach(bands, park=0.80), vco_post.least_reach(bands, park=0.90)
+    # 0.2 V below a park at 0.8 V and 0.3 V above it, against a step of 6.5 % of band 0's park frequency
+    assert below["below"] == (pytest.approx(0.28 * 0.2 / (0.986 * 0.065)), 0)
+    assert below["above"][0] == pytest.approx(0.28 * 0.3 / (0.986 * 0.065))
+    assert above["below"][0] == pytest.approx(0.28 * 0.3 / (1.014 * 0.065))
+    assert above["above"][0] == pytest.approx(0.28 * 0.2 / (1.014 * 0.065))
+
+
+def test_reach_about_a_park_level_in_both_orders_of_the_worst_band():
+    # a flat bottom segment costs reach below a low park level, a flat top one above a high one
+    for park, side, shape in ((0.80, "below", [40e6, 160e6, 160e6, 160e6]), (0.90, "above", [160e6, 160e6, 160e6, 40e6])):
+        for tight in (1, 2):
+            bands = [curve(500e6 + 30e6 * code, shape if code == tight else [160e6] * 4) for code in range(4)]
+            # 8 MHz at 160 MHz/V to the level next to 0.85 V, then 20 and 5 MHz, against 30 MHz steps
+            assert vco_post.least_reach(bands, park=park)[side] == (pytest.approx(17 / 30), tight)
+
+
 def test_lock_point_on_a_rising_curve():
     vctrl, slope = vco_post.lock_point(curve(600e6, [100e6, 100e6, 200e6, 200e6]))
     assert vctrl == pytest.approx(0.975)
@@ -297,10 +337,54 @@ def test_analyse_run_folder(tmp_path):
     assert len(table) == 1 + vco_post.BANDS
 
 
+@pytest.mark.parametrize("park, below, above", [(0.80, 0.28 * 0.2 / (0.986 * 0.065), 0.28 * 0.3 / (0.986 * 0.065)),
+                                                 (0.90, 0.28 * 0.3 / (1.014 * 0.065), 0.28 * 0.2 / (1.014 * 0.065))])
+def test_analyse_about_the_measured_park_level(tmp_path, park, below, above):
+    write_folder(tmp_path, park=park)
+    figures = vco_post.analyse(tmp_path, vdd=1.8)
+    assert figures["reach_below_steps"] == pytest.approx(below, rel=1e-3)
+    assert figures["reach_above_steps"] == pytest.approx(above, rel=1e-3)
+    assert figures["reach_steps"] == pytest.approx(min(below, above), rel=1e-3)
+    assert figures["step_pct"] == pytest.approx(6.5, rel=1e-3)
+    assert figures["pushing_pct"] == pytest.approx(1.0, rel=1e-3)
+    header = (tmp_path / "vco_table.txt").read_text().splitlines()[0]
+    assert f"vpark {park:.4f} V" in header
+
+
+def test_read_park_takes_the_operating_point(tmp_path):
+    write_run(tmp_path / "run", [(0, 0.6, 500e6), (1, 0.6, 530e6)], 1.8, park=0.8123)
+    assert vco_post.read_park(tmp_path / "run") == pytest.approx(0.8123)
+
+
+def test_sweep_without_a_park_column_raises(tmp_path, monkeypatch):
+    write_folder(tmp_path, park=None)
+    with pytest.raises(waves.WaveError):
+        vco_post.analyse(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert vco_post.main([]) == 1
+
+
+def test_garbled_park_column_raises(tmp_path):
+    write_folder(tmp_path, park=0.85)
+    path = tmp_path / "vco_sweep"
+    lines = path.read_text().splitlines()
+    lines[1] = lines[1].rsplit(" ", 1)[0] + " 0,85"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(waves.WaveError):
+        vco_post.analyse(tmp_path)
+
+
+@pytest.mark.parametrize("park", [0.0, 0.5, 1.8])
+def test_park_level_outside_the_window_raises(tmp_path, park):
+    write_folder(tmp_path, park=park)
+    with pytest.raises(vco_post.VcoError):
+        vco_post.analyse(tmp_path)
+
+
 def test_analyse_sweep_without_a_level_raises(tmp_path):
     write_folder(tmp_path)
     sweep = [(band, level, band_frequency(band, level)) for level in (0.6, 0.85, 1.1) for band in range(vco_post.BANDS)]
-    write_run(tmp_path / "vco_sweep", sweep, 1.8)
+    write_run(tmp_path / "vco_sweep", sweep, 1.8, park=0.85)
     with pytest.raises(vco_post.VcoError):
         vco_post.analyse(tmp_path)
 
@@ -308,7 +392,7 @@ def test_analyse_sweep_without_a_level_raises(tmp_path):
 def test_analyse_without_625_mhz_has_no_lock_point(tmp_path, monkeypatch, capsys):
     write_folder(tmp_path)
     sweep = [(band, level, 0.5 * band_frequency(band, level)) for level in LEVELS for band in range(vco_post.BANDS)]
-    write_run(tmp_path / "vco_sweep", sweep, 1.8)
+    write_run(tmp_path / "vco_sweep", sweep, 1.8, park=0.85)
     figures = vco_post.analyse(tmp_path)
     assert (figures["cover_low_mhz"], figures["cover_high_mhz"]) == (625, 625)
     assert figures["band_625"] == -1
