@@ -803,6 +803,27 @@ vba reached 190 MHz only with up to 14 dB of peaking near 1 GHz. The row
 vco_control_pole therefore stands in signoff/pending, and runs/vco_pole.md
 holds the attempts.
 
+5.19 Span re-centred on the corrected extraction
+-----------------------------------------------
+
+With Magic's MIM plate term taken out of the extraction, the ring ran 2.4 to
+3.6 % faster, most in the low bands, and band 0 at vctrl 0.6 V reached
+565.5 MHz at ff_cold against the 543 MHz that leaves 3 % to the 560 MHz
+limit. Moving every band down by the same 4 % would have left band 15 at
+1.1 V at ss_hot near 712 MHz, under the 721 MHz that leaves 3 % to 700 MHz,
+so the span had to widen by about 1.3 %. The band tables showed the steps at
+ss_cold already even at 6.78 to 6.88 %, so a fitted model of the band
+capacitances was used to size every segment for an even 6.94 % at ss_cold.
+XRvi was shortened from 156 to 148 um, which raises Kvco by about 3 %, and
+the fixed caps were then set to balance the two cover margins.
+
+The first cut (12.595 um fixed caps) gave 539.0 MHz at ff_cold and
+717.7 MHz at ss_hot, so the span was wide enough but sat 0.5 % low. Every
+segment was then made 0.2 % smaller and the fixed caps 0.5 % smaller
+(12.53 um). runs/vco.md section 9 has both attempts. The steps now stand
+within about 0.05 % of the 7 % limit at ss_cold, so any later change to the
+ring's wiring needs a new check of vco_step there.
+
 6 Clocking and demultiplexers
 =============================
 
