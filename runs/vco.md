@@ -450,3 +450,46 @@ run is `signoff sim signoff/incleva.toml vco_start --corner C -j 1 --out build/s
 
 vco_start was run at ss_hot and ss_cold only. The vco bench was not run at the crossed corners or with mismatch
 samples, and runs/characterise was not regenerated.
+
+## 9 Re-centring on the corrected extraction
+
+Every figure here is from the extracted VCO on the corrected netlist (build/pex/vco.spice, Magic's MIM plate term
+taken out), made by `make pex` at the commit named. Each run is
+
+    signoff sim signoff/incleva.toml vco --corner CORNER -j 1 --out build/sim/FOLDER
+
+with three benches at once on a shared machine. CPU is the simulator's own time.
+
+### 9.1 Attempts
+
+The two attempts are listed below. Attempt 1 ran before the bias cell's supply-independent vpark was merged, so its
+vpark was a fraction of vdd (0.808 V at ss_hot, 0.797 V at ss_cold) and its step and reach are read about that level.
+
+| Attempt | Commit | Cell | ff_cold cover_low (MHz) | ss_hot cover_high (MHz) | ss_cold step (%) | ss_cold reach | Folders |
+|---|---|---|---|---|---|---|---|
+| 1 | e8f7575 | segments for 6.94 % at ss_cold, fixed caps 12.595 um, XRvi 148 um | 538.96 | 717.69 | 6.949 | 0.780 | recentre_a1_CORNER |
+| 2 | e348091 | every segment 0.2 % and the fixed caps 0.5 % smaller (12.53 um) | 541.68 | 722.66 | 6.964 | 0.980 | recentre_final_vco_CORNER |
+
+### 9.2 Runs on the committed cell
+
+The cell of 6080dc7, run at e348091 (main merged, with the bias cell's bandgap vpark), gave the figures below.
+
+| Figure | ss_hot | ss_cold | ff_cold | Limit |
+|---|---|---|---|---|
+| cover_low_mhz | 235.94 | 273.68 | 541.68 | at most 560 (543 with 3 % margin) |
+| cover_high_mhz | 722.66 | 861.41 | 1544.7 | at least 700 (721 with 3 % margin) |
+| step_pct (lower band) | 6.810 (0) | 6.964 (13) | 6.571 (0) | at most 7 |
+| reach_steps (band) | 1.114 (0) | 0.980 (0) | 1.075 (0) | at least 0.85 |
+| kvco_ratio (band) | 1.119 (0) | 1.209 (1) | 1.136 (1) | at most 1.5 |
+| pushing_pct (band) | 1.011 (15) | 1.325 (15) | 1.149 (14) | at most 2 |
+| kvco_625_mhz_per_v (band) | 188.44 (14) | 186.31 (11) | 187.74 (1) | |
+| vpark_v | 0.84695 | 0.84793 | 0.85006 | |
+| cpu_seconds | 562.33 | 559.29 | 656.6 | |
+
+Attempt 1 at ff_cold, ss_hot and ss_cold took 445.7, 392.2 and 399.7 CPU s.
+
+### 9.3 What was not run
+
+The time allotted ran out before the rest of the final set. The vco bench was not run at tt on the committed cell,
+nor at any corner on Magic's netlist. vco_pole, vco_start and `signoff run signoff/vco.toml` whole were not run on the
+committed cell. `signoff run signoff/vco.toml --only drc,lvs` passed on 6080dc7 (vco.area_um2 = 39433).
