@@ -297,7 +297,7 @@ given in brackets.
        (design notes 5.19)
      - tests/test_pex_mim.py (a lone 10 x 10 um MIM drawn by the layout
        script), runs/extraction.md. The vco rows on the corrected and on
-       Magic's netlist, runs/vco.md section 10.
+       Magic's netlist, runs/vco.md section 9.
    * - N3 vpark follows the supply
      - medium
      - vpark from a current-mode bandgap on the parasitic pnp through a
@@ -306,7 +306,7 @@ given in brackets.
        taken about the corner's measured vpark, and the characterisation
        records vpark and the park slew for the model.
      - Rows vpark_level and vpark_supply, runs/bias.md sections 2 and 3.
-       Rows vco_reach and vco_step, runs/vco.md section 10. Park from
+       Rows vco_reach and vco_step, runs/vco.md section 9. Park from
        1.2 V and from 0 V at every corner, runs/idle.md section 9.
    * - N4 The detector and pump are characterised on one repeating 8-bit
        pattern

@@ -107,7 +107,11 @@ latch input and the lane's ripple assumed. Corners are given in the order tt, ss
 | channel_xtalk | -29.04 dB | -30 to -28 | tt | channel model | met |
 | channel_pulse | 0.107 % | at most 5 | tt | channel model | met |
 | cp_mismatch | 1.20 % worst (ss_hot), pump on the bias cell | at most 5 | all four | schematic | met |
-| cp_mismatch_mc | 6.32 % worst of 30 samples, after three recorded attempts | at most 5 | tt | schematic | pending |
+| cp_mismatch_mc | 4.17 % worst of 30 samples, and 3.42 % in a second draw (runs/cp.md section 8.3) | at most 5 | tt | schematic | met |
+| pump_delay, pump_pole, pump_lag (own) | lag 1.58, 2.32, 1.58 and 1.11 ns (delay 1.06 to 1.49 ns, pole 0.41 to 0.84 ns), runs/pdgain.md section 7.2 | 0 to 2.75 ns each | all four | schematic | met |
+| vpark_level, vpark_supply (own) | 0.8469 to 0.8528 V at the corners and at 1.71 and 1.89 V, runs/bias.md section 3 | 0.84 to 0.86 | all four | schematic | met |
+| capture_slack_floor (own) | 249, 33, 221 and 364 ps at 60 mVppd on the latch input, runs/capture.md section 5 | at least 25 | all four | schematic | met |
+| vco_control_pole (own) | 130, 111, 81 and 151 MHz, the least over 0.6 to 1.1 V, runs/vco_pole.md section 1 | at least 150 | all four | extracted VCO | pending |
 | pd_gain (own) | 49.5 to 65.0 uA/UI | 35 to 70 | all four | schematic | met |
 | pd_zero_phase (own) | -0.018 to -0.002 UI | -0.1 to 0.1 | all four | schematic | met |
 | pd_gain_tt_range (own) | 49.8 to 58.9 uA/UI | 35 to 70 | tt at -40 and 105 C, 1.71 to 1.89 V | schematic | met |
@@ -156,12 +160,13 @@ Magic technology file) between the plates of every MIM, because capm lies on a p
 stack, while the kit's cap_mim_m3_1 model already holds that structure. incleva/pex_mim.py takes it off the
 capacitor between each MIM's plates, which removes 419.5 fF from the cell and 49.3 fF from each ring node. Both
 configurations simulate the corrected netlist (build/pex/vco.spice), and `-D vco_pex=build/pex_magic/{cell}.spice`
-selects Magic's own, with its term kept. The figures below are from Magic's netlist before the MIM step
-(runs/ci_run_6.md and runs/vco.md section 8), and runs/extraction.md has the corrected netlist's.
+selects Magic's own, with its term kept. The area below is that of the re-centred cell, and the wiring and band
+figures are from Magic's netlist of the cell before the MIM step and the re-centring (runs/ci_run_6.md and
+runs/vco.md section 8). runs/extraction.md has the corrected netlist's.
 
 | Figure | Value |
 |---|---|
-| area | 38,794 um2 |
+| area | 39,433 um2 |
 | wiring added by extraction, whole cell | 3848 fF |
 | wiring on each ring node | 107.0 to 110.3 fF (about 31 fF to vss, 42 fF to the node's own segment plates, 17 to 23 fF to other ring nodes, 15 to 16 fF to the tails), against the 6 fF wire loads that the schematic carried |
 | wiring on each band line | 122 to 282 fF |
@@ -169,9 +174,11 @@ selects Magic's own, with its term kept. The figures below are from Magic's netl
 | band 8 at 0.85 V, extracted against schematic | +0.15, +0.93, +1.27 and -0.86 % |
 | band 15 at 0.85 V, extracted against schematic | +0.17, +1.36, +2.03 and -1.22 % |
 
-The fixed caps were cut from 13.65 to 12.26 um with Magic's MIM term still in the load. On the corrected netlist
-the ring runs 2.4 to 3.6 % faster at tt, so the bands must be re-centred on it (design notes section 14.15). The band
-lines carry 122 to 282 fF each, so each is driven by its own inverter pair (design notes section 14).
+The ring is centred on the corrected netlist (design notes section 5.19). Its 15 segments run from 6.835 down to
+4.375 um, sized for an even step at ss_cold, the fixed caps are 12.53 um and XRvi 148 um. cover_low at ff_cold and
+cover_high at ss_hot clear the 3 % margin on the specification's 560 and 700 MHz, and the worst step is 6.96 % at
+ss_cold (runs/vco.md section 9). The band lines carry 122 to 282 fF each, so each is driven by its own inverter pair
+(design notes section 14).
 
 ## 5 Use
 
