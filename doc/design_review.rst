@@ -297,7 +297,7 @@ given in brackets.
        (design notes 5.19)
      - tests/test_pex_mim.py (a lone 10 x 10 um MIM drawn by the layout
        script), runs/extraction.md. The vco rows on the corrected and on
-       Magic's netlist, runs/vco.md section 9.
+       Magic's netlist, runs/vco.md sections 9.2 and 9.3.
    * - N3 vpark follows the supply
      - medium
      - vpark from a current-mode bandgap on the parasitic pnp through a

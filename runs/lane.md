@@ -291,3 +291,21 @@ from the schematic; model_eye and the codes come from the model in the same run.
 
 The ring now starts within 16 ppm of the model's point, where it started 1200 to 3900 ppm slow before, but the
 lane still ends 0.073 UI from the detector's zero (design notes 12.3).
+
+## 10 ss_hot on the re-centred ring, the bandgap vpark and the single-mirror pump
+
+Command: `signoff sim signoff/incleva.toml lane --corner ss_hot -j 1 --out build/sim/final_lane_ss_hot` at commit
+b2a394e. The lane characterises and trains in the same run, and every figure below comes from the transistor lane
+with the extracted VCO, except model_eye, which compares it with the model.
+
+| Figure | ss_hot |
+|---|---|
+| bit errors, bits compared | 0, 128 |
+| eye height, eye width | 465.5 mVppd, 0.682 UI |
+| phase at the start and end | -0.219 UI, 0.085 UI |
+| model_eye | 10.80 % |
+| capture slack (review_capture_slack) | 215.8 ps |
+| energy | 15.44 pJ/bit |
+| CPU | 1456.6 s, on a machine running seven other simulations |
+
+Every row of the bench is met. model_eye falls from 19.94 % to 10.80 %.

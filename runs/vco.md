@@ -488,8 +488,29 @@ The cell of 6080dc7, run at e348091 (main merged, with the bias cell's bandgap v
 
 Attempt 1 at ff_cold, ss_hot and ss_cold took 445.7, 392.2 and 399.7 CPU s.
 
-### 9.3 What was not run
+### 9.3 Magic's netlist
 
-The time allotted ran out before the rest of the final set. The vco bench was not run at tt on the committed cell,
-nor at any corner on Magic's netlist. vco_pole, vco_start and `signoff run signoff/vco.toml` whole were not run on the
-committed cell. `signoff run signoff/vco.toml --only drc,lvs` passed on 6080dc7 (vco.area_um2 = 39433).
+The committed cell was also run on Magic's own extraction, with its met4-over-met3 term over every MIM kept, at
+commit b2a394e (the merge of this cell with the bandgap vpark), one command per corner:
+
+    signoff sim signoff/incleva.toml vco --corner CORNER -j 1 -D 'vco_pex=build/pex_magic/{cell}.spice' --out build/sim/magic_vco_CORNER
+
+The figures below come from the extracted VCO. Magic's netlist runs slower, as expected, and only its ss_cold step
+misses the project's 7 %, by 0.049 %. The corrected netlist, which every sign-off bench simulates, reads 6.964 %
+there (section 9.2).
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| cover_low_mhz | 341.67 | 228.71 | 265.16 | 520.35 |
+| cover_high_mhz | 1025.6 | 706.60 | 841.72 | 1504.3 |
+| pushing_pct | 1.170 | 0.994 | 1.315 | 1.275 |
+| reach_steps | 1.085 | 1.107 | 0.974 | 1.058 |
+| kvco_ratio | 1.131 | 1.122 | 1.211 | 1.134 |
+| step_pct | 6.769 | 6.862 | 7.049 | 6.670 |
+| vpark_v | 0.85126 | 0.84695 | 0.84793 | 0.85006 |
+| cpu_seconds | 565.9 | 569.8 | 541.9 | 673.5 |
+
+### 9.4 What was not run
+
+The vco bench at tt on the corrected netlist, vco_pole, vco_start and `signoff run signoff/vco.toml` whole were not
+run on the committed cell as single benches. They run in the clean-clone CI run 10. `signoff run signoff/vco.toml --only drc,lvs` passed on 6080dc7 (vco.area_um2 = 39433).
