@@ -134,18 +134,10 @@ def band_lines(code):
     return "\n".join(f"Rb{k}    b{k}     {'vlogic' if (code >> k) & 1 else '0'} 1" for k in range(4))
 
 
-def quiet_blocks():
-    """The blocks on vctrl with the VCO's enable held low, so the ring sets no time step."""
-    ring = "xvco   vctrl b0 b1 b2 b3 vcop vcon vcoqp vcoqn en vbn vdd 0"
-    if loop.VCTRL_BLOCKS.count(ring) != 1:
-        raise DroopError("the VCO's line in the vctrl blocks has changed")
-    return loop.VCTRL_BLOCKS.replace(ring, ring.replace(" en vbn ", " 0 vbn "))
-
-
 def park_deck(env, start_v, output, quiet=False):
     """Power-up with vctrl and C1 at start_v: en and park rise together, the pump stays off.
 
-    quiet holds the ring off and lengthens the time step, for the characterisation.
+    quiet holds the ring off, so it sets no time step, and lengthens the step, for the characterisation.
     """
     rise = f"pwl(0 0 {PARK_START:.4e} 0 {PARK_START + PARK_EDGE:.4e} {{vdd}})"
     stop, step = (QUIET_STOP, QUIET_STEP) if quiet else (PARK_STOP, PARK_STEP)
@@ -159,7 +151,7 @@ Rsel   sel    0 1
 Rfup   fll_up 0 1
 Rfdn   fll_dn 0 1
 {band_lines(PARK_BAND)}
-{quiet_blocks() if quiet else loop.VCTRL_BLOCKS}
+{loop.vctrl_blocks(ring_en="0" if quiet else "en")}
 .ic v(vctrl)={start_v:g} v(xlf.mid)={start_v:g}
 """ + transient_control("1n", stop, step, f"wrdata {output} {PARK_NODES}", f"save {PARK_NODES}")
 

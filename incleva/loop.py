@@ -62,20 +62,24 @@ VCTRL_CONDITIONS = (
     ("idle",   0, 0, 0, 0, 0),
 )
 
-# every block with a pin on vctrl, the detector feeding the pump
-VCTRL_BLOCKS = """Vdp    dp     0 {vdd-0.05}
-Vdn    dn     0 {vdd-0.25}
-Vckp   ckp    0 {vdd}
-Vckn   ckn    0 {vdd-0.2}
+def vctrl_blocks(ring_en="en"):
+    """Every block with a pin on vctrl, the detector feeding the pump; ring_en enables the VCO."""
+    return f"""Vdp    dp     0 {{vdd-0.05}}
+Vdn    dn     0 {{vdd-0.25}}
+Vckp   ckp    0 {{vdd}}
+Vckn   ckn    0 {{vdd-0.2}}
 xbias  en vbn vbp vcm vpark vdd 0                                     bias
 xpd    dp dn ckp ckn errp errn refp refn evp evn odp odn en vbn vdd 0 detector
 xcp    errp errn refp refn fll_up fll_dn sel vctrl cp_en vbn vbp vdd 0 cp
 xlf    vctrl park vpark 0                                             loop_filter
-xvco   vctrl b0 b1 b2 b3 vcop vcon vcoqp vcoqn en vbn vdd 0           vco
+xvco   vctrl b0 b1 b2 b3 vcop vcon vcoqp vcoqn {ring_en} vbn vdd 0{" " * (13 - len(ring_en))}vco
 xvwin  vctrl en vlow vhigh vbn vdd 0                                  vwin
 Cvlow  vlow   0 2f
 Cvhigh vhigh  0 2f
 """
+
+
+VCTRL_BLOCKS = vctrl_blocks()
 
 
 def points_control(runs, gather, count, scale, written, file):
