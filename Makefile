@@ -9,7 +9,7 @@ CORNER  ?= tt
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: deps model unit test gds pex lane interior bench corners characterise crossed clean
+.PHONY: deps model unit test gds pex lane interior bench corners characterise characterised crossed clean
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -26,7 +26,7 @@ unit: deps model
 	$(PYTHON) -m pytest -q tests
 
 # the drawn ring alone first, then the lane; both verdicts count
-test: unit pex
+test: unit pex characterised
 	$(SIGNOFF) run signoff/vco.toml; ring=$$?; \
 	$(SIGNOFF) run $(CONFIG); status=$$?; \
 	echo "==== signoff/pending ===="; cat signoff/pending; \
@@ -142,6 +142,19 @@ characterise: deps pex
 	    build/sim/characterise_$$corner/spec/characterise/$$corner/model.params \
 	    build/sim/characterise_$$corner.txt runs/characterise || exit 1; \
 	done
+
+# The model's parameters, made once a build by the characterise bench at every
+# corner of the train and lane benches (the row relock_time_ff_hot_lowv adds
+# ff at 105 C and 1.71 V), all at once, one thread each, into
+# build/characterised. Each file's second line names the digest of its inputs,
+# the netlists and models signoff handed the bench and the characterisation's
+# code; the train and lane benches read the file whose digest is their own and
+# characterise afresh where none is. CHARACTERISED=tt: makes one corner.
+CHARACTERISED ?= tt: ss_hot: ss_cold: ff_cold: ff_cold:105:1.71
+
+characterised: deps pex
+	rm -rf build/characterised build/sim/characterised && mkdir -p build/characterised build/sim/characterised
+	echo $(CHARACTERISED) | tr ' ' '\n' | xargs -P $$(nproc) -I POINT tools/characterised.sh POINT
 
 # ------------------------------------------------------------------------------
 # Crossed corners, recorded under runs/crossed

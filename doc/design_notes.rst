@@ -1728,6 +1728,38 @@ vco bench 198 to 227 s against 180. The whole CI took 112 CPU minutes and
 varies by up to a factor of two between runs on this machine
 (runs/ci_run_3.md). The budget stands open in signoff/pending (cpu_budget).
 
+11.15 The train and lane benches out of time on the repaired circuits
+------------------------------------------------------------------------
+
+In the clean-clone CI of commit 34a8415 the train bench at tt ran past its
+15 minutes and the lane at tt past its 30 (runs/ci_run_10.md). Both
+characterised the blocks afresh before their own work, and a characterisation
+at tt had grown from 561 to 890 CPU s between the commit of run 9 and 34a8415,
+measured side by side on the same idle machine with one thread each. Most of
+the growth is in operating points: with the bandgap park reference in the bias
+cell, ngspice's dynamic gmin stepping fails on every deck that holds the whole
+bias cell and falls back to true gmin stepping, about 5 CPU s more for each of
+the 33 operating points of a characterisation. On the bias cell alone (with
+the first Newton pass skipped) it fails too, and passes with the start-up's
+kick device taken out, so the start-up comparator's switch is one cause, and
+the park follower's loop another. Nodesets on the reference, finer gmin steps
+and gmin stepping of the older kind did not help, or ended in a failed source
+stepping; the operating point itself is the same to 1 uV either way. The
+machine also ran slower than in run 9: the vco bench at tt on the commit of
+run 9 took 367 CPU s against 199.
+
+Fix: make characterised runs the characterise bench under signoff at every
+corner of the train and lane benches once a build, before signoff run, all at
+once with one thread each. Each parameter file names the digest of its inputs
+(the netlists and models that signoff handed the bench, without comments, the
+characterisation's code and ngspice's version); the train and lane benches
+read the file whose digest is their own and characterise afresh where none
+is. The planted band-capacitor slip makes its own file at tt in its build.
+The block simulations stay those of the same build at the same corner, and a
+build characterises each corner once instead of twice. The operating point's
+convergence on the bias cell is not mended; cpu_budget stays in
+signoff/pending.
+
 12 Lane on the model's codes
 ============================
 

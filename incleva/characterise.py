@@ -2,9 +2,11 @@
 # characterise.py  -  block parameters of the bit-level model at a corner
 # ==============================================================================
 
+import ast
 import hashlib
 import math
 import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -13,7 +15,7 @@ import numpy as np
 from incleva import clock, cputime, droop, frontend, loop, pdgain_post, vwin
 from incleva.decks import ROOT, patterns
 from incleva.lane_plan import BANDS, PARK_V, TARGET_HZ
-from incleva.spice import SimulationError, environment
+from incleva.spice import SimulationError, environment, logical_lines
 from incleva.vco_post import VcoError, lock_point
 from incleva.waves import WaveError
 
@@ -41,6 +43,10 @@ CIRCUIT_SOURCES = ("cells/*.spice", "levels/*.spice", "layout/*.py", "benches/ch
                    "incleva/pdgain_deck.py", "incleva/pex_heads.py", "incleva/pex_mim.py")
 
 
+# made by make characterised, before signoff run, at every corner the train and lane benches run
+MADE = Path("build") / "characterised"
+
+
 class ParamsError(ValueError):
     """A parameter set that does not make a complete model parameter file."""
 
@@ -62,6 +68,65 @@ def circuit_digest(root=ROOT):
     digest = hashlib.sha256()
     for path in files:
         digest.update(path.relative_to(root).as_posix().encode() + b"\0" + path.read_bytes() + b"\0")
+    return digest.hexdigest()[:16]
+
+
+def characterisation_sources(root=ROOT):
+    """This module and every incleva module that it imports, directly or through another, from their import lines."""
+    package = Path(root) / "incleva"
+    found, todo = set(), ["characterise"]
+    while todo:
+        name = todo.pop()
+        if name in found:
+            continue
+        found.add(name)
+        tree = ast.parse((package / f"{name}.py").read_text())
+        for node in ast.walk(tree):
+            if isinstance(node, ast.ImportFrom) and node.module == "incleva":
+                todo += [alias.name for alias in node.names]
+            elif isinstance(node, ast.ImportFrom) and (node.module or "").startswith("incleva."):
+                todo.append(node.module.split(".")[1])
+            elif isinstance(node, ast.Import):
+                todo += [alias.name.split(".")[1] for alias in node.names if alias.name.startswith("incleva.")]
+    return sorted(package / f"{name}.py" for name in found)
+
+
+def ngspice_version():
+    """The line in which ngspice names its version."""
+    result = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
+    lines = [line.strip(" *") for line in result.stdout.splitlines() if "ngspice-" in line]
+    if result.returncode != 0 or not lines:
+        raise SimulationError(f"ngspice -v exit {result.returncode} named no version")
+    return lines[0]
+
+
+def code_digest(root=ROOT):
+    """SHA-256 of the characterisation's own code and the version of ngspice that runs it."""
+    root = Path(root)
+    digest = hashlib.sha256()
+    for path in characterisation_sources(root):
+        digest.update(path.relative_to(root).as_posix().encode() + b"\0" + path.read_bytes() + b"\0")
+    digest.update(ngspice_version().encode())
+    return digest.hexdigest()[:16]
+
+
+def inputs_digest(folder, root=ROOT):
+    """SHA-256 of all that a characterisation in a bench folder reads.
+
+    That is the corner's models and the cells that signoff hands the bench
+    (header.spice and cells.spice, each without its comments, so the bench's
+    name in the first line does not count) and the code digest. Two runs with
+    the same digest simulate the same decks on the same netlists, one thread
+    and fixed seeds, and so give the same parameters.
+    """
+    folder = Path(folder)
+    digest = hashlib.sha256()
+    for name in ("header.spice", "cells.spice"):
+        path = folder / name
+        if not path.is_file():
+            raise ParamsError(f"no {path}: the folder is not a bench folder of signoff")
+        digest.update(name.encode() + b"\0" + "\n".join(logical_lines(path.read_text())).encode() + b"\0")
+    digest.update(code_digest(root).encode())
     return digest.hexdigest()[:16]
 
 
@@ -136,10 +201,29 @@ def param_lines(params):
     return lines
 
 
-def write_params(path, params):
-    """The model's parameter file, headed by its generator and circuits."""
+INPUTS_NOTE = ("(header.spice and cells.spice of the bench folder and the code digest: incleva/characterise.py, "
+               "the modules it imports and the ngspice version)")
+
+
+def write_params(path, params, inputs=None):
+    """The model's parameter file, headed by its generator and circuits, and by the inputs digest if given."""
     lines = param_lines(params)
-    Path(path).write_text("\n".join([header(params["corner"])] + lines) + "\n")
+    heads = [header(params["corner"])]
+    if inputs:
+        heads.append(f"# inputs sha256 {inputs} code sha256 {code_digest()} {INPUTS_NOTE}")
+    Path(path).write_text("\n".join(heads + lines) + "\n")
+
+
+def recorded_inputs(path, kind="inputs"):
+    """The inputs or code digest in a parameter file's second line, or None where the line names none."""
+    lines = Path(path).read_text().splitlines()
+    words = lines[1].split() if len(lines) > 1 else []
+    if words[:3] != ["#", "inputs", "sha256"]:
+        return None
+    if len(words) < 7 or words[4:6] != ["code", "sha256"] or any(
+            len(word) != 16 or any(c not in "0123456789abcdef" for c in word) for word in (words[3], words[6])):
+        raise ParamsError(f"{path}: unreadable digests in {lines[1]!r}")
+    return words[3] if kind == "inputs" else words[6]
 
 
 def read_params(path):
@@ -340,6 +424,34 @@ def characterise(env, folder, figures=None):
     return params
 
 
+def characterisation(env, folder, made=MADE, figures=None):
+    """The model's parameters at the corner of env, and the file they were read from, if any.
+
+    make characterised runs the characterise bench at every corner of the
+    train and lane benches before signoff run, in the same build. A parameter
+    file there whose inputs digest is that of this bench folder holds what
+    this run would measure, so the train and lane benches read it instead of
+    simulating the blocks a second and third time. Any other netlist, corner,
+    code or ngspice, a planted fault included, characterises afresh.
+    """
+    folder = Path(folder)
+    inputs = inputs_digest(folder)
+    files = sorted((ROOT / made).glob("*.params"))
+    matches = [path for path in files if recorded_inputs(path) == inputs]
+    if not matches:
+        print(f"characterise: none of the {len(files)} parameter files in {made} has inputs sha256 {inputs}; "
+              "characterising", file=sys.stderr)
+        return characterise(env, folder, figures), None
+    params = read_params(matches[0])
+    asked = (env["SIGNOFF_CORNER"], float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_TEMP"]))
+    if (params["corner"], params["vdd_v"], params["temp_c"]) != asked:
+        raise ParamsError(f"{matches[0]} has this folder's inputs but was made at {params['corner']}, "
+                          f"{params['vdd_v']} V, {params['temp_c']} C, not {asked}")
+    print(f"characterise: {matches[0]} was made by the characterise bench from the same inputs "
+          f"(sha256 {inputs}); its parameters stand", file=sys.stderr)
+    return params, matches[0]
+
+
 # ------------------------------------------------------------------------------
 # Command bench
 # ------------------------------------------------------------------------------
@@ -386,6 +498,8 @@ def record(corner, params_path, printed_path, folder):
     folder = Path(folder)
     if recorded_digest(params_path) != circuit_digest():
         raise ParamsError(f"{params_path}: the circuits changed after this characterisation ran")
+    if recorded_inputs(params_path) is None or recorded_inputs(params_path, "code") != code_digest():
+        raise ParamsError(f"{params_path}: names no inputs digest, or the characterisation's code changed since")
     read_params(params_path)
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copyfile(params_path, folder / f"{corner}.params")
@@ -425,7 +539,7 @@ def main():
     folder = Path(env["SIGNOFF_DIR"])
     figures = {}
     params = characterise(env, folder, figures)
-    write_params(folder / "model.params", params)
+    write_params(folder / "model.params", params, inputs_digest(folder))
     for name, value in summary(params, figures).items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from incleva import clock, cputime
-from incleva.characterise import characterise, write_params
+from incleva.characterise import characterisation, inputs_digest, write_params
 from incleva.decks import UI, capture_deck, lane_deck, patterns, source_points
 from incleva.frontend import data_delay, noise_density
 from incleva.lane_plan import TARGET_HZ
@@ -94,8 +94,8 @@ def main():
     meter = cputime.Meter()
     cpu = {}
 
-    params = characterise(env, folder)
-    write_params(folder / PARAMS, params)
+    params, _ = characterisation(env, folder)
+    write_params(folder / PARAMS, params, inputs_digest(folder))
     cpu["cpu_seconds_characterise"] = meter.lap()
 
     # codes and latch-input waveform from the model's training

@@ -10,7 +10,7 @@ import sys
 from pathlib import Path
 
 from incleva import cputime
-from incleva.characterise import characterise, write_params
+from incleva.characterise import characterisation, inputs_digest, write_params
 from incleva.spice import SimulationError, environment
 
 PARAMS = "model.params"
@@ -97,8 +97,8 @@ def main():
     folder = Path(env["SIGNOFF_DIR"])
     meter = cputime.Meter()
 
-    params = characterise(env, folder)
-    write_params(folder / PARAMS, params)
+    params, _ = characterisation(env, folder)
+    write_params(folder / PARAMS, params, inputs_digest(folder))
     characterised = meter.lap()
 
     binary = build_model(Path.cwd())

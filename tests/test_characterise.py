@@ -219,6 +219,10 @@ def test_record_copies_with_the_header_and_refuses_a_stale_run(tmp_path):
     ch.write_params(source, params())
     printed = tmp_path / "printed.txt"
     printed.write_text("characterise ss_hot: band=13\n")
+    with pytest.raises(ch.ParamsError, match="no inputs digest"):
+        ch.record("ss_hot", source, printed, tmp_path / "runs")
+    ch.write_params(source, params(), "0123456789abcdef")
+    printed.write_text("characterise ss_hot: band=13\n")
     ch.record("ss_hot", source, printed, tmp_path / "runs")
     text = (tmp_path / "runs" / "ss_hot.txt").read_text().splitlines()
     assert ch.recorded_digest(tmp_path / "runs" / "ss_hot.txt") == ch.circuit_digest(ROOT)
@@ -244,3 +248,87 @@ def test_recorded_characterisations_match_the_circuits():
         except ch.ParamsError:
             stale.append(path.name)
     assert not stale, f"{stale} were made from other circuits than these ({digest}); run make characterise"
+
+
+# ------------------------------------------------------------------------------
+# Characterisations made earlier in the same build
+# ------------------------------------------------------------------------------
+
+HEADER = "* tt\n.include /opt/pdk/models.spice\n.temp 27\n.param vdd=1.8\n"
+CELLS = "* The cells of bench {bench}\n.subckt vco vctrl vdd vss\nR1 vctrl vss 1k $ a note\n.ends\n"
+
+
+def bench_folder(path, bench="train", header=HEADER, cells=CELLS):
+    path.mkdir()
+    (path / "header.spice").write_text(header)
+    (path / "cells.spice").write_text(cells.format(bench=bench))
+    return path
+
+
+def env(corner="ss_hot", vdd="1.71", temp="105"):
+    return {"SIGNOFF_CORNER": corner, "SIGNOFF_VDD": vdd, "SIGNOFF_TEMP": temp}
+
+
+def test_characterisation_sources_follow_the_imports():
+    names = {path.name for path in ch.characterisation_sources(ROOT)}
+    assert {"characterise.py", "clock.py", "spice.py", "waves.py", "pdgain_deck.py", "loop.py"} <= names
+    assert not names & {"train.py", "lane.py", "capture.py", "logic.py", "pex_mim.py"}
+
+
+def test_inputs_digest_follows_netlists_models_and_not_comments(tmp_path):
+    train = ch.inputs_digest(bench_folder(tmp_path / "train"), ROOT)
+    assert ch.inputs_digest(bench_folder(tmp_path / "lane", "lane"), ROOT) == train
+    other_cell = CELLS.replace("1k", "1.1k")
+    assert ch.inputs_digest(bench_folder(tmp_path / "cell", cells=other_cell), ROOT) != train
+    other_temp = HEADER.replace("27", "105")
+    assert ch.inputs_digest(bench_folder(tmp_path / "temp", header=other_temp), ROOT) != train
+    swapped = bench_folder(tmp_path / "swapped", header=CELLS.format(bench="x"), cells=HEADER)
+    assert ch.inputs_digest(swapped, ROOT) != train
+    (tmp_path / "train" / "cells.spice").unlink()
+    with pytest.raises(ch.ParamsError, match="cells.spice"):
+        ch.inputs_digest(tmp_path / "train", ROOT)
+
+
+def test_parameter_file_names_its_inputs(tmp_path):
+    path = tmp_path / "model.params"
+    ch.write_params(path, params(), "0123456789abcdef")
+    assert ch.recorded_inputs(path) == "0123456789abcdef"
+    assert ch.recorded_inputs(path, "code") == ch.code_digest()
+    assert ch.read_params(path) == ch.read_params(path)
+    ch.write_params(path, params())
+    assert ch.recorded_inputs(path) is None
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join([lines[0], "# inputs sha256 0123 code sha256 xyz"] + lines[1:]) + "\n")
+    with pytest.raises(ch.ParamsError, match="unreadable digests"):
+        ch.recorded_inputs(path)
+
+
+def test_a_file_with_the_same_inputs_stands_and_any_other_runs_afresh(tmp_path, monkeypatch):
+    folder = bench_folder(tmp_path / "train")
+    inputs = ch.inputs_digest(folder)
+    recorded = tmp_path / "runs"
+    recorded.mkdir()
+    ch.write_params(recorded / "ff_cold.params", params() | {"corner": "ff_cold"}, "f" * 16)
+    ch.write_params(recorded / "ss_hot.params", params(), inputs)
+    fresh = params() | {"limit_v": 0.5}
+
+    def measured(env, folder, figures=None):
+        return fresh
+
+    monkeypatch.setattr(ch, "characterise", measured)
+    got, source = ch.characterisation(env(), folder, recorded)
+    assert source == recorded / "ss_hot.params" and got["limit_v"] == 0.39
+    (folder / "cells.spice").write_text(CELLS.format(bench="train").replace("1k", "2k"))
+    got, source = ch.characterisation(env(), folder, recorded)
+    assert source is None and got is fresh
+
+
+def test_a_file_made_at_another_corner_is_refused(tmp_path, monkeypatch):
+    folder = bench_folder(tmp_path / "train")
+    recorded = tmp_path / "runs"
+    recorded.mkdir()
+    ch.write_params(recorded / "ss_hot.params", params(), ch.inputs_digest(folder))
+    monkeypatch.setattr(ch, "characterise", lambda *args, **kwargs: pytest.fail("characterised"))
+    for asked in (env(corner="tt"), env(vdd="1.8"), env(temp="27")):
+        with pytest.raises(ch.ParamsError, match="was made at"):
+            ch.characterisation(asked, folder, recorded)

@@ -112,8 +112,10 @@ def bench(tmp_path, monkeypatch, model_text, status=0):
     binary.write_text(f"#!/bin/sh\ncat {tmp_path / 'figures.txt'}\necho model ran >&2\nexit {status}\n")
     binary.chmod(0o755)
     written = {}
-    monkeypatch.setattr(train, "characterise", lambda env, where: {"corner": env["SIGNOFF_CORNER"]})
-    monkeypatch.setattr(train, "write_params", lambda path, params: written.update(path=path, params=params))
+    monkeypatch.setattr(train, "characterisation", lambda env, where: ({"corner": env["SIGNOFF_CORNER"]}, None))
+    monkeypatch.setattr(train, "inputs_digest", lambda where: "0123456789abcdef")
+    monkeypatch.setattr(train, "write_params",
+                        lambda path, params, inputs: written.update(path=path, params=params, inputs=inputs))
     monkeypatch.setattr(train, "build_model", lambda root: binary)
     return folder, written
 
@@ -122,7 +124,7 @@ def test_bench_prints_the_model_figures_and_its_cpu(tmp_path, monkeypatch, capsy
     folder, written = bench(tmp_path, monkeypatch, GOOD)
     train.main()
     printed = capsys.readouterr().out
-    assert written == {"path": folder / "model.params", "params": {"corner": "tt"}}
+    assert written == {"path": folder / "model.params", "params": {"corner": "tt"}, "inputs": "0123456789abcdef"}
     assert "errors_minus300ppm = 3" in printed
     assert "cpu_seconds = " in printed and "cpu_seconds_build = " in printed
     assert "model ran" in (folder / "model.log").read_text()

@@ -41,11 +41,14 @@ The diagram below follows levels/lane.spice. The far-end driver, the channel and
 
 The lane is verified in three layers. Block benches judge each block at the four corners. A bit-level C++ model
 (model/) steps one bit at a time around the Verilated training logic (rtl/), on parameters that incleva/characterise.py
-measures from the transistors at the same corner in the same run: the VCO's frequency over band and vctrl on the real
+measures from the transistors at the same corner in the same build: the VCO's frequency over band and vctrl on the real
 bias and loads with its pushing, the detector and pump as net charge per data transition against phase, the FLL
 legs, the filter, vwin's thresholds, vctrl's leakage in idle, and the front end's pulse and crosstalk responses,
 limiting and noise. The train bench trains the lane from reset on the model, wakes it from idle and tracks data
-300 ppm off. The lane bench characterises and trains again, takes the band and vctrl at which the logic locked on
+300 ppm off. `make characterised` runs the characterise bench under signoff at every corner of the two benches
+before `signoff run`, and the train and lane benches read the parameter file whose inputs digest (the netlists and
+models signoff hands the bench, the characterisation's code and ngspice's version) is their own, or characterise
+afresh where none is, as under a planted fault. The lane bench trains again, takes the band and vctrl at which the logic locked on
 the model, starts the transistor ring from a snapshot of its steady oscillation at those codes, and times the PRBS7
 source so that the data starts 0.2 UI from the detector's zero. The loop must pull that phase in during 32 bits of
 settling, and then 128 bits are compared at the demultiplexer outputs. The far-end driver, the aggressor pair,
@@ -60,7 +63,7 @@ Every figure below comes from the clean-clone CI run of 2026-12-21 at commit 67b
 drawn, and every bench that holds it simulates Magic's C-only extraction of the drawing with the kit's poly head
 terms put back (section 4); every other block is its schematic (transistors, with estimated wire loads). Source
 "extracted VCO" marks a figure of a bench that holds the drawn ring; "model" marks a figure of the bit-level model,
-whose parameters were characterised in the same bench run from the same circuits. signoff labels these rows "met on
+whose parameters were characterised in the same build from the same circuits. signoff labels these rows "met on
 the schematic", because the benches also hold schematic blocks. Limits are the specification's, in
 signoff/incleva.limits.toml and signoff/vco.limits.toml, except the rows marked as the project's own. Error counts
 from the model are estimates, with the model's stated random jitter (1.5 ps rms), the corner's measured noise at the
@@ -187,7 +190,7 @@ Two commands do all the set-up on a fresh machine with the tools below:
 | Command | What it does |
 |---|---|
 | `make lane` | the lane at tt on transistors, printing its figures and writing doc/img/eye_tt.png |
-| `make test` | what CI runs: the unit tests, the drawn VCO and its extraction (make pex), `signoff run` of signoff/vco.toml and signoff/incleva.toml whole, then signoff/pending |
+| `make test` | what CI runs: the unit tests, the drawn VCO and its extraction (make pex), the characterisations (make characterised), `signoff run` of signoff/vco.toml and signoff/incleva.toml whole, then signoff/pending |
 
 `make model` builds the bit-level model (build/model/incleva_model) from rtl/ and model/ with Verilator and g++, and
 `build/model/incleva_model train runs/characterise/tt.params` runs the train figures on a recorded characterisation
