@@ -34,4 +34,5 @@ if [ "$count" -ne 1 ]; then
 fi
 cp "$params" "build/characterised/$name.params"
 cp "$out.txt" "build/characterised/$name.txt"
-echo "characterised: $name, $(grep -h '^cpu_seconds = ' "$out.txt" | tail -1) CPU s"
+cpu=$(grep -h '^cpu_seconds = ' "$(dirname "$params")/command.log" | tail -1)
+echo "characterised: $name, ${cpu#cpu_seconds = } CPU s"
