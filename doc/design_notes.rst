@@ -1583,6 +1583,22 @@ end_bottom_1p1 (1) (runs/logic.md section 13). At tt band 15 reaches
 target. Targets 0.3 step beyond the window's ends raise no-band. The cases
 stand in signoff/pending (logic_failures).
 
+10.21 Drift case ending unlocked
+--------------------------------
+
+On the characterisations of the repaired circuits (the bandgap vpark, the
+single-mirror pump, the re-centred ring) the case drift_hot_to_cold fails 2 of
+its 9 checks (runs/ci_run_11.md). The lane follows the drift from band 14 to
+band 11 with three lock falls, but the third comes after the 1000 us ramp has
+ended, and the case stops 80 us after the ramp, before the lane has locked
+again and held lock for 30 us. On a copy of the case with 400 us after the
+ramp the lane locks again 1103.9 us into the drift, and no relock takes more
+than 38.0 us. Why lock falls once the supply and the ring have stopped moving
+is not yet found; the lock check's narrow window of 2 counts of 2048 (design
+review N6) is the first suspect.
+The case stays in unchanged as a listed miss (logic_drift_hot_to_cold in
+signoff/pending).
+
 11 Characterisation for the model
 =================================
 
@@ -1759,6 +1775,38 @@ The block simulations stay those of the same build at the same corner, and a
 build characterises each corner once instead of twice. The operating point's
 convergence on the bias cell is not mended; cpu_budget stays in
 signoff/pending.
+
+11.16 The lane's operating point at ff_cold
+-------------------------------------------
+
+In the clean-clone CI of commit 0278051 the lane at ff_cold ran past its 30
+minutes (runs/ci_run_11.md). On the whole lane at ff_cold ngspice's dynamic and
+true gmin stepping and its source stepping all fail, and the transient
+operating point that follows ran for more than half an hour without ending.
+Copies of that deck were solved for their operating point alone (without
+the ring's initial conditions) and then as the transient solves it. Alone,
+the lane solves in 15 s by dynamic gmin stepping with the bias cell of the
+first lane, with vbg from an ideal source in place of the bandgap, with vbg
+forced and the pnps taken out, or with pgr, the bandgap's mirror gate,
+forced. It fails as before with vbg alone forced, without the start-up
+comparator or its kick device, without the park follower's input device or
+the pull-down, with 1 or 10 Mohm from pgr to ground, with 100 Mohm from out3
+to ground or between the taps, with nodesets on every bias net, with gmin at
+1e-11, with 100 gmin steps, with 1000 first Newton iterations, with a 10 Gohm
+shunt or without KLU. As the transient solves it, with the ring's initial
+conditions, the lane fails as in CI, and solves in about 50 s with pgr or
+all 16 nets of the bandgap held by initial conditions. With nodesets on the
+same 16 nets dynamic gmin stepping still fails; that run was stopped in true
+gmin stepping. The bias cell alone solves at ff_cold by true gmin
+stepping.
+
+Fix: the lane bench solves the bias cell alone at the corner first (0.6 s) and
+holds pgr at that value by an initial condition while the lane's operating
+point is solved; the hold is released at the first time point. The lane at
+ff_cold then solves by dynamic gmin stepping in about 50 s. The bandgap's
+output only feeds the park buffer, which is off while the lane runs, and pgr
+is the circuit's own solution at the corner, so the run is that of the
+circuit. The cell itself is unchanged.
 
 12 Lane on the model's codes
 ============================

@@ -304,7 +304,9 @@ given in brackets.
        unity-gain follower with a pull-down that is off in regulation
        (design notes 2.5 to 2.9 and 13.7). vco_reach and vco_step are
        taken about the corner's measured vpark, and the characterisation
-       records vpark and the park slew for the model.
+       records vpark and the park slew for the model. The lane bench
+       solves its operating point with the bandgap's mirror gate held at
+       the cell's own solution (design notes 11.16).
      - Rows vpark_level and vpark_supply, runs/bias.md sections 2 and 3.
        Rows vco_reach and vco_step, runs/vco.md section 9. Park from
        1.2 V and from 0 V at every corner, runs/idle.md section 9.

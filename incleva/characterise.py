@@ -5,6 +5,7 @@
 import ast
 import hashlib
 import math
+import re
 import shutil
 import subprocess
 import sys
@@ -110,6 +111,18 @@ def code_digest(root=ROOT):
     return digest.hexdigest()[:16]
 
 
+NUMBER = re.compile(r"(?<![\w.])[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?(?![\w.])")
+
+
+def plain_numbers(line):
+    """line with every bare number written alike.
+
+    signoff writes a point's temperature as the row gives it (.temp 105) or as
+    the command line parses it (.temp 105.0).
+    """
+    return NUMBER.sub(lambda match: format(float(match.group()), ".12g"), line)
+
+
 def inputs_digest(folder, root=ROOT):
     """SHA-256 of all that a characterisation in a bench folder reads.
 
@@ -125,7 +138,10 @@ def inputs_digest(folder, root=ROOT):
         path = folder / name
         if not path.is_file():
             raise ParamsError(f"no {path}: the folder is not a bench folder of signoff")
-        digest.update(name.encode() + b"\0" + "\n".join(logical_lines(path.read_text())).encode() + b"\0")
+        lines = logical_lines(path.read_text())
+        if name == "header.spice":
+            lines = [plain_numbers(line) for line in lines]
+        digest.update(name.encode() + b"\0" + "\n".join(lines).encode() + b"\0")
     digest.update(code_digest(root).encode())
     return digest.hexdigest()[:16]
 

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from incleva.prbs import nrz_points, prbs, pwl_function, pwl_text
-from incleva.spice import subckt_nets, transient_control
+from incleva.spice import control_block, subckt_nets, transient_control
 
 # ------------------------------------------------------------------------------
 # Link constants
@@ -161,7 +161,7 @@ def channel_lines(victim_points, aggressor_points, noise=None):
 
 
 # ------------------------------------------------------------------------------
-# The lane
+# The lane's loop filter
 # ------------------------------------------------------------------------------
 
 def filter_nets(env):
@@ -170,11 +170,60 @@ def filter_nets(env):
     return ["vctrl"] + [f"xlane.xlf.{net}" for net in internal]
 
 
-def lane_deck(env, band, vctrl, ring, victim_points, aggressor_points, noise, start, stop):
+# ------------------------------------------------------------------------------
+# Park reference operating point
+# ------------------------------------------------------------------------------
+
+# gate of the park bandgap's pmos mirror in the bias cell
+REFERENCE_GATE = "pgr"
+
+
+def reference_deck(env):
+    """The bias cell alone, enabled at the corner's supply, printing the park reference's mirror gate."""
+    return "\n".join([
+        "* bias cell alone, enabled",
+        f".include {env['SIGNOFF_HEADER']}",
+        f".include {env['SIGNOFF_NETLIST']}",
+        "Vdd vdd 0 {vdd}",
+        "Ven en  0 {vdd}",
+        "xbias en vbn vbp vcm vpark vdd 0 bias",
+        "",
+    ]) + control_block(f"op\nprint v(xbias.{REFERENCE_GATE})\n", options="klu rshunt=1e12", tables=False)
+
+
+def read_reference(text):
+    """The mirror gate's voltage from the reference deck's log."""
+    name = f"v(xbias.{REFERENCE_GATE})"
+    values = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0].lower() == name and words[1] == "=":
+            try:
+                values.append(float(words[2]))
+            except ValueError:
+                raise ValueError(f"garbled line for {name}: {line.strip()}") from None
+    if len(values) != 1:
+        raise ValueError(f"expected one printed {name}, found {len(values)}")
+    if not 0.0 < values[0] < 2.0:
+        raise ValueError(f"{name} = {values[0]} lies outside the supply")
+    return values[0]
+
+
+# ------------------------------------------------------------------------------
+# The lane
+# ------------------------------------------------------------------------------
+
+def lane_deck(env, band, vctrl, ring, victim_points, aggressor_points, noise, start, stop, reference=None):
     held = {net: vctrl for net in filter_nets(env)}
+    if reference is not None:
+        held[f"xlane.xbias.{REFERENCE_GATE}"] = reference
     return preamble(env, f"* Incleva lane, band {band}, vctrl {vctrl:.4f}, start {start:.6e}") + supply(RIPPLE) + \
         controls(band, cp_enable=True) + channel_lines(victim_points, aggressor_points, noise) + f"""
 {LANE}
+* The park bandgap's mirror gate is held at the bias cell's own operating point
+* while the lane's is solved, and released at the first time point. Without it
+* ngspice's gmin and source stepping both fail on the whole lane at ff_cold, and
+* its transient operating point runs for more than half an hour.
 {initial_conditions(ring)}{initial_conditions(held)}* keeping only the written vectors saves memory and about a tenth of the time
 .save {LANE_SAVED}
 * 1 Tohm from every node gives the nodes behind open band switches and the

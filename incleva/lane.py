@@ -10,7 +10,7 @@ import numpy as np
 
 from incleva import clock, cputime
 from incleva.characterise import characterisation, inputs_digest, write_params
-from incleva.decks import UI, capture_deck, lane_deck, patterns, source_points
+from incleva.decks import UI, capture_deck, lane_deck, patterns, read_reference, reference_deck, source_points
 from incleva.frontend import data_delay, noise_density
 from incleva.lane_plan import TARGET_HZ
 from incleva.lane_analysis import analyse, capture_figures, eye_figures, flop_timing, model_eye_error, read_model_lane
@@ -125,8 +125,10 @@ def main():
     sigma = density / np.sqrt(2 * NOISE_STEP)
     noise = noise_points(sigma, NOISE_STEP, stop, seed=NOISE_SEED)
 
-    run_deck(folder, "lane", lane_deck(env, band, vctrl, ring, victim_points, aggressor_points, noise, start, stop),
-             ["lane.txt"])
+    log = run_deck(folder, "reference", reference_deck(env))
+    reference = read_reference(log.read_text())
+    run_deck(folder, "lane", lane_deck(env, band, vctrl, ring, victim_points, aggressor_points, noise, start, stop,
+                                       reference), ["lane.txt"])
     table = read_wrdata(folder / "lane.txt")
     figures = analyse(table, victim, start, vdd, params["pd_zero_ui"])
     figures |= capture_figures(table, victim, start, vdd, setup, hold)
@@ -143,6 +145,7 @@ def main():
         "start_phase_offset_ui": phase,
         "preload_error_ppm": (freq / TARGET_HZ - 1) * 1e6,
         "noise_in_nv_rthz": density * 1e9,
+        "reference_gate_v": reference,
     } | cpu | {
         "cpu_seconds_per_bit": cpu["cpu_seconds_lane"] / (stop / UI),
         "cpu_seconds": meter.total(own=True),

@@ -281,12 +281,24 @@ def test_inputs_digest_follows_netlists_models_and_not_comments(tmp_path):
     other_cell = CELLS.replace("1k", "1.1k")
     assert ch.inputs_digest(bench_folder(tmp_path / "cell", cells=other_cell), ROOT) != train
     other_temp = HEADER.replace("27", "105")
-    assert ch.inputs_digest(bench_folder(tmp_path / "temp", header=other_temp), ROOT) != train
+    hot = ch.inputs_digest(bench_folder(tmp_path / "temp", header=other_temp), ROOT)
+    assert hot != train
+    written_apart = HEADER.replace("27", "105.0").replace("1.8", "1.80")
+    assert ch.inputs_digest(bench_folder(tmp_path / "apart", header=written_apart), ROOT) == hot
     swapped = bench_folder(tmp_path / "swapped", header=CELLS.format(bench="x"), cells=HEADER)
     assert ch.inputs_digest(swapped, ROOT) != train
     (tmp_path / "train" / "cells.spice").unlink()
     with pytest.raises(ch.ParamsError, match="cells.spice"):
         ch.inputs_digest(tmp_path / "train", ROOT)
+
+
+def test_plain_numbers_leaves_names_and_paths():
+    assert ch.plain_numbers(".temp 105.0") == ".temp 105"
+    assert ch.plain_numbers(".param vdd=1.710") == ".param vdd=1.71"
+    assert ch.plain_numbers(".temp -40") == ".temp -40"
+    path = ".include /opt/pdk/sky130A/libs.tech/combined/corners/ff.spice"
+    assert ch.plain_numbers(path) == path
+    assert ch.plain_numbers(".temp 27") != ch.plain_numbers(".temp 72")
 
 
 def test_parameter_file_names_its_inputs(tmp_path):

@@ -6,7 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from incleva.decks import UI, controls, driver, initial_conditions, lane_deck, source_points, staircase, supply
+from incleva.decks import (UI, controls, driver, initial_conditions, lane_deck, read_reference, reference_deck,
+                           source_points, staircase, supply)
 
 
 def test_initial_conditions_one_line_in_order():
@@ -61,3 +62,37 @@ def test_lane_writes_both_capture_flops():
     deck = lane_deck(env, 8, 0.8, {}, [(0.0, 0.0), (1e-9, 0.4)], [(0.0, 0.0), (1e-9, 0.4)], None, 2e-9, 10e-9)
     for net in ("xlane.xdmodd.dd", "xlane.xdmodd.ckd", "xlane.xdmeven.dd", "xlane.xdmeven.ckd"):
         assert deck.count(f"v({net})") == 2
+
+
+def test_lane_holds_the_park_reference_only_when_given():
+    netlist = Path(__file__).resolve().parent.parent / "cells" / "loop_filter.spice"
+    env = {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": str(netlist)}
+    points = [(0.0, 0.0), (1e-9, 0.4)]
+    held = lane_deck(env, 8, 0.8, {}, points, points, None, 2e-9, 10e-9, reference=0.4548)
+    free = lane_deck(env, 8, 0.8, {}, points, points, None, 2e-9, 10e-9)
+    assert "v(xlane.xbias.pgr)=0.454800" in held
+    assert "xbias.pgr" not in free
+
+
+def test_reference_deck_prints_the_mirror_gate():
+    deck = reference_deck({"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice"})
+    assert "xbias en vbn vbp vcm vpark vdd 0 bias" in deck
+    assert "print v(xbias.pgr)" in deck and deck.rstrip().endswith(".end")
+
+
+def test_read_reference_known_value():
+    log = "Note: Starting true gmin stepping\nv(xbias.pgr) = 4.5482595776e-01\n"
+    assert read_reference(log) == pytest.approx(0.45482595776)
+    assert read_reference(log.replace("4.548", "9.096")) == pytest.approx(0.9096, rel=1e-3)
+
+
+@pytest.mark.parametrize("log", [
+    "",
+    "v(xbias.vbg) = 8.5e-01\n",
+    "v(xbias.pgr) = nan-ish\n",
+    "v(xbias.pgr) = 4.5e-01\nv(xbias.pgr) = 4.6e-01\n",
+    "v(xbias.pgr) = -1.0e-03\n",
+])
+def test_read_reference_fails_on_missing_or_garbled(log):
+    with pytest.raises(ValueError):
+        read_reference(log)

@@ -309,3 +309,24 @@ with the extracted VCO, except model_eye, which compares it with the model.
 | CPU | 1456.6 s, on a machine running seven other simulations |
 
 Every row of the bench is met. model_eye falls from 19.94 % to 10.80 %.
+
+## 11 ff_cold with the park reference held while the operating point is solved
+
+Command: `make characterised CHARACTERISED=ff_cold:`, then `signoff sim signoff/incleva.toml lane --corner ff_cold -j 1
+--out build/sim/lane_ff_cold`, on the working tree of commit 0278051 with the lane bench's hold on the bandgap's
+mirror gate (design notes 11.16). The bench read build/characterised/ff_cold.params, made in the same build. The
+lane's operating point solved by dynamic gmin stepping, with pgr held at 0.4548 V, the bias cell's own solution.
+
+| Figure | ff_cold |
+|---|---|
+| band, vctrl | 1, 0.8646 V |
+| preload error of the steady ring | -42 ppm |
+| bit errors, bits compared | 0, 128 |
+| eye height, eye width | 502.3 mVppd, 0.790 UI |
+| phase at the start and end | -0.193 UI, 0.063 UI |
+| model_eye | 9.40 % |
+| capture slack (review_capture_slack) | 406.1 ps |
+| energy | 29.33 pJ/bit |
+| CPU | 341.9 s (transistor lane 288.1 s, 1.54 s a bit) |
+
+Every row of the bench is met.
