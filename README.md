@@ -58,8 +58,8 @@ the characterisations recorded at the four corners (runs/characterise/).
 
 ## 3 Results
 
-Every figure below comes from the clean-clone CI run of 2026-12-21 at commit 67bf524 (`.ci/run`, whole
-`signoff run` of both configurations, recorded in runs/ci_run_6.md), unless the row names another record. The VCO is
+Every figure below comes from the clean-clone CI run of 2026-12-23 at commit a8cb00a (`.ci/run`, whole
+`signoff run` of both configurations, recorded in runs/ci_run_12.md), unless the row names another record. The VCO is
 drawn, and every bench that holds it simulates Magic's C-only extraction of the drawing with the kit's poly head
 terms put back (section 4); every other block is its schematic (transistors, with estimated wire loads). Source
 "extracted VCO" marks a figure of a bench that holds the drawn ring; "model" marks a figure of the bit-level model,
@@ -73,62 +73,64 @@ latch input and the lane's ripple assumed. Corners are given in the order tt, ss
 |---|---|---|---|---|---|
 | lane_prbs_tt, lane_prbs | 0 errors in 128 compared bits at every corner, on the model's codes, from a 0.2 UI start | 0 | all four | extracted VCO | met |
 | lane_bits | 128 bits after 32 of settling | at least 127 | all four | extracted VCO | met |
-| eye_height | 608, 447, 587 and 502 mVppd | at least 60 | all four | extracted VCO | met |
-| eye_width | 0.897, 0.634, 0.890 and 0.774 UI | at least 0.55 | all four | extracted VCO | met |
-| energy | 20.9 pJ/bit | at most 47 | tt | extracted VCO | met |
-| model_eye | 5.0, 19.9, 8.8 and 9.6 % | at most 20 | all four | model and extracted VCO | met (0.08 % to spare at ss_hot) |
-| lane_phase_end (own) | 0.051, 0.070, 0.039 and 0.062 UI | within 0.1 | all four | extracted VCO | met |
-| review_capture_slack (own) | 251, 77, 132 and 384 ps | at least 25 | all four | extracted VCO | met |
-| lock_time | 43.2, 41.2, 41.9 and 42.1 us | at most 50 | all four | model | met |
-| lock_time_tt (own) | 43.2 us | at most 50 | tt | model | met |
+| eye_height | 608, 465, 583 and 502 mVppd | at least 60 | all four | extracted VCO | met |
+| eye_width | 0.896, 0.681, 0.888 and 0.790 UI | at least 0.55 | all four | extracted VCO | met |
+| energy | 21.2 pJ/bit | at most 47 | tt | extracted VCO | met |
+| model_eye | 5.2, 10.9, 11.8 and 9.4 % | at most 20 | all four | model and extracted VCO | met |
+| lane_phase_end (own) | 0.059, 0.085, 0.046 and 0.063 UI | within 0.1 | all four | extracted VCO | met |
+| review_capture_slack (own) | 332, 216, 275 and 406 ps | at least 25 | all four | extracted VCO | met |
+| lock_time | 42.7, 40.9, 42.2 and 42.0 us | at most 50 | all four | model | met |
+| lock_time_tt (own) | 42.7 us | at most 50 | tt | model | met |
 | relock_time | 1.70 us after idles of 0.5 to 10 ms and wakes before, through and after a refresh | at most 2 | all four | model | met |
 | relock_time_ff_hot_lowv (own) | 1.70 us | at most 2 | ff_cold's process and passives at 105 C, 1.71 V | model | met |
-| idle_refresh_drift (own) | 0.006, 0.032, 0.003 and 0.002 % | at most 0.1 | all four | model | met |
+| idle_refresh_drift (own) | 0.009, 0.024, 0.002 and 0.003 % | at most 0.1 | all four | model | met |
 | track_plus, track_minus | 0 errors in 1e6 bits at +300 and -300 ppm | 0 | all four | model estimate | met |
 | track_bits | 1e6 | at least 1e6 | all four | model | met |
-| jitter_tolerance (stretch) | 0.649, 0.712, 0.712 and 0.633 UIpp at 5 MHz | at least 0.4 | all four | model estimate | met |
-| jtf_bandwidth (own) | 11.7, 11.9, 11.0 and 11.0 MHz | 4 to 13 | all four | model | met |
-| jtf_peaking (own) | 0.44, 0.36, 0.35 and 0.51 dB | at most 1.1 | all four | model | met |
-| logic_failures | 6 failed checks of 246 in 26 cases | 0 | tt | model | pending |
+| jitter_tolerance (stretch) | 0.831, 0.759, 0.712 and 0.831 UIpp at 5 MHz | at least 0.4 | all four | model estimate | met |
+| jtf_bandwidth (own) | 12.1, 11.3, 11.5 and 11.4 MHz | 4 to 13 | all four | model | met |
+| jtf_peaking (own) | 0.37, 0.38, 0.37 and 0.49 dB | at most 1.1 | all four | model | met |
+| logic_failures | 8 failed checks of 246 in 26 cases, all in the listed misses end_top_1p1, end_bottom_1p1 and drift_hot_to_cold | 0 | tt | model | pending |
 | logic_no_band | 4 cases raise no-band correctly | at least 1 | tt | model | met |
 | logic_lock_cases (own) | 0 failed checks in the four lock cases | 0 | tt | model | met |
 | reset_unknown, reset_checked | 0 unknown of 64 output bits checked | 0, at least 30 | tt | Icarus | met |
-| vco_cover_low | 543.3 MHz worst (ff_cold) | at most 560 | all four | extracted VCO | met |
-| vco_cover_high | 728.8 MHz worst (ss_hot) | at least 700 | all four | extracted VCO | met |
-| vco_pushing | 1.36 %/100 mV worst (ss_cold), on the real bias and loads | at most 2 | all four | extracted VCO | met |
-| ring_pushing | 0.495, 0.449, 0.521 and 0.499 %/100 mV, the ring alone on a bias fixture | at most 2 | all four | extracted VCO | met |
-| vco_reach (own) | 1.07, 1.11, 0.96 and 1.05 steps | at least 0.85 | all four | extracted VCO | met |
-| vco_kvco_ratio (own) | 1.13, 1.12, 1.21 and 1.13 | at most 1.5 | all four | extracted VCO | met |
-| vco_step (own) | 6.70, 6.80, 6.97 and 6.58 % | at most 7 | all four | extracted VCO | met |
-| vco_start (own) | 90, 143, 30 and 63 ns from en, no initial condition | at most 300 | all four | extracted VCO | met |
+| vco_cover_low | 541.7 MHz worst (ff_cold), on the extraction with each MIM counted once | at most 560 | all four | extracted VCO | met |
+| vco_cover_high | 722.7 MHz worst (ss_hot), on the extraction with each MIM counted once | at least 700 | all four | extracted VCO | met |
+| vco_pushing | 1.32 %/100 mV worst (ss_cold), on the real bias and loads | at most 2 | all four | extracted VCO | met |
+| ring_pushing | 0.472, 0.415, 0.495 and 0.506 %/100 mV, the ring alone on a bias fixture | at most 2 | all four | extracted VCO | met |
+| vco_reach (own) | 1.09, 1.11, 0.98 and 1.08 steps, about the corner's measured vpark | at least 0.85 | all four | extracted VCO | met |
+| vco_kvco_ratio (own) | 1.13, 1.12, 1.21 and 1.14 | at most 1.5 | all four | extracted VCO | met |
+| vco_step (own) | 6.71, 6.81, 6.96 and 6.57 % | at most 7 | all four | extracted VCO | met |
+| vco_start (own) | 21, 31, 31 and 14 ns from en, no initial condition | at most 300 | all four | extracted VCO | met |
 | VCO drc, lvs | no violation in the KLayout deck or Magic's full rules; layout and schematic match | zero, match | | drawn VCO | met |
-| idle_droop (own) | 0.025, 0.72, 0.009 and 0.008 mV/ms | at most 10 | all four | extracted VCO | met |
-| idle_droop_ff_hot_lowv (own) | 0.36 mV/ms | at most 10 | ff_cold's process and passives at 105 C, 1.71 V | extracted VCO | met |
+| idle_droop (own) | 0.025, 0.56, 0.009 and 0.008 mV/ms | at most 10 | all four | extracted VCO | met |
+| idle_droop_ff_hot_lowv (own) | 0.14 mV/ms | at most 10 | ff_cold's process and passives at 105 C, 1.71 V | extracted VCO | met |
 | vwin_low, vwin_high (own) | 0.601 to 0.608 V and 1.105 to 1.114 V | 0.575 to 0.625, 1.075 to 1.125 | all four | schematic | met |
 | vwin hysteresis and supply (own) | 12.5 to 14.2 mV, at most 8.9 uA | 5 to 30 mV, at most 50 uA | all four | schematic | met |
 | channel_loss | 6.153 dB at 625 MHz | 6.0 to 6.3 | tt | channel model | met |
 | channel_xtalk | -29.04 dB | -30 to -28 | tt | channel model | met |
 | channel_pulse | 0.107 % | at most 5 | tt | channel model | met |
-| cp_mismatch | 1.20 % worst (ss_hot), pump on the bias cell | at most 5 | all four | schematic | met |
-| cp_mismatch_mc | 4.17 % worst of 30 samples, and 3.42 % in a second draw (runs/cp.md section 8.3) | at most 5 | tt | schematic | met |
-| pump_delay, pump_pole, pump_lag (own) | lag 1.58, 2.32, 1.58 and 1.11 ns (delay 1.06 to 1.49 ns, pole 0.41 to 0.84 ns), runs/pdgain.md section 7.2 | 0 to 2.75 ns each | all four | schematic | met |
-| vpark_level, vpark_supply (own) | 0.8469 to 0.8528 V at the corners and at 1.71 and 1.89 V, runs/bias.md section 3 | 0.84 to 0.86 | all four | schematic | met |
-| capture_slack_floor (own) | 249, 33, 221 and 364 ps at 60 mVppd on the latch input, runs/capture.md section 5 | at least 25 | all four | schematic | met |
-| vco_control_pole (own) | 130, 111, 81 and 151 MHz, the least over 0.6 to 1.1 V, runs/vco_pole.md section 1 | at least 150 | all four | extracted VCO | pending |
-| pd_gain (own) | 49.5 to 65.0 uA/UI | 35 to 70 | all four | schematic | met |
-| pd_zero_phase (own) | -0.018 to -0.002 UI | -0.1 to 0.1 | all four | schematic | met |
-| pd_gain_tt_range (own) | 49.8 to 58.9 uA/UI | 35 to 70 | tt at -40 and 105 C, 1.71 to 1.89 V | schematic | met |
-| pd_zero_phase_tt_range (own) | -0.013 to -0.003 UI | -0.1 to 0.1 | as above | schematic | met |
-| pd_gain_ff_hot_lowv (own) | 47.9 uA/UI | 35 to 70 | ff_cold's process and passives at 105 C, 1.71 V | schematic | met |
-| pd_zero_phase_ff_hot_lowv (own) | +0.016 UI | -0.1 to 0.1 | as above | schematic | met |
+| cp_mismatch | 1.19 % worst (ss_cold), pump on the bias cell | at most 5 | all four | schematic | met |
+| cp_mismatch_mc | 3.86 % worst of 30 samples, and 4.17 % and 3.42 % in two draws of runs/cp.md section 8.3 | at most 5 | tt | schematic | met |
+| pump_delay, pump_pole, pump_lag (own) | lag 1.58, 2.32, 1.58 and 1.11 ns (delay 0.69 to 1.49 ns, pole 0.41 to 0.84 ns) | 0 to 2.75 ns each | all four | schematic | met |
+| vpark_level, vpark_supply (own) | 0.8470 to 0.8528 V at the corners and at 1.71 and 1.89 V | 0.84 to 0.86 | all four | schematic | met |
+| capture_slack_floor (own) | 249, 33, 221 and 364 ps at 60 mVppd on the latch input | at least 25 | all four | schematic | met |
+| vco_control_pole (own) | 134, 114, 84 and 155 MHz, the least over 0.6 to 1.1 V | at least 150 | all four | extracted VCO | pending |
+| pd_gain (own) | 49.9 to 65.8 uA/UI | 35 to 70 | all four | schematic | met |
+| pd_zero_phase (own) | -0.038 to -0.015 UI | -0.1 to 0.1 | all four | schematic | met |
+| pd_gain_tt_range (own) | 48.8 to 60.0 uA/UI | 35 to 70 | tt at -40 and 105 C, 1.71 to 1.89 V | schematic | met |
+| pd_zero_phase_tt_range (own) | -0.028 to -0.003 UI | -0.1 to 0.1 | as above | schematic | met |
+| pd_gain_ff_hot_lowv (own) | 45.6 uA/UI | 35 to 70 | ff_cold's process and passives at 105 C, 1.71 V | schematic | met |
+| pd_zero_phase_ff_hot_lowv (own) | +0.047 UI | -0.1 to 0.1 | as above | schematic | met |
 | demux_order (own) | words in order from all four wdiv states | 1 | tt | schematic | met |
 | demux_order_tt_hot_lowv (own) | words in order from all four wdiv states | 1 | tt at 105 C, 1.71 V | schematic | met |
 
-The six failed logic checks are in the two cases that put the target 1.1 step beyond an end band and expect
-no-band: on the extracted ring's characterisation the end bands reach the target inside vwin's window, so the case's
-premise fails, and at the top band the logic locks on the reachable target. They stay in as listed misses, and the
-cases 0.3 step beyond what an end band reaches at the window's ends raise no-band. model_eye at ss_hot meets its
-limit by 0.08 %: the model's eye is 19.9 % wider than the transistors' there, against 17.7 % with the schematic VCO.
+Six of the eight failed logic checks are in the two cases that put the target 1.1 step beyond an end band and
+expect no-band: on the extracted ring's characterisation the end bands reach the target inside vwin's window, so the
+case's premise fails, and at the top band the logic locks on the reachable target. The other two are in
+drift_hot_to_cold, whose lane loses lock a third time after the drift has ended and has not locked again when the
+case stops 80 us later (design notes 10.21). All three stay in unchanged as listed misses in signoff/pending
+(logic_failures, and drift_hot_to_cold under a row of its own), and the cases 0.3 step beyond what an end band reaches at the window's ends raise no-band. On the
+repaired circuits model_eye reads at most 11.8 % (ss_cold), against 19.9 % at ss_hot before the repairs.
 The flow rows are not built. They stand in signoff/pending with every other open item. The four planted faults (a
 pump cascode slip, a band-search comparison slip, a VCO band-capacitor slip that the layout redraws, and a slip in
 the VCO's drawing) are each caught, the last by lvs.
@@ -139,10 +141,14 @@ was drawn; those runs were not repeated on the extraction. The VCO with its line
 row there, and its band step missed the project's 7 % by 0.018 % at one crossing; the earlier blocks' figures
 there, vwin's thresholds at four crossings and the plan targets that miss are listed in signoff/pending.
 
-The whole CI cost 112 CPU minutes and 1336 s of wall time on 8 cores (runs/ci_run_6.md). A corner of the lane costs
-505 to 635 CPU s and of the train bench 326 to 471 CPU s, against the plan's 420 and 180, because the
-characterisation measures every band, and the vco bench 198 to 227 CPU s against 180, because it simulates the
-extraction's 2059 capacitors (signoff/pending, cpu_budget).
+The whole CI cost 129.1 CPU minutes and 1874 s of wall time on 8 cores (runs/ci_run_12.md), against the plan's
+110 CPU minutes and the specification's aim of 30 minutes. The characterisation is made once a build by
+`make characterised`, 315 to 599 CPU s a point at the five points of the train and lane benches, after which a
+corner of the train bench costs 13 to 17 CPU s and of the lane 292 to 403 CPU s (1.3 to 1.8 CPU s a transistor
+bit). The vco bench costs 210 to 259 CPU s a corner against 180, because it simulates the extraction's 2059
+capacitors. Most of the characterisation's time is in operating points, which fall back to true gmin stepping on the
+park bandgap (design notes 11.15); the lane holds the bandgap's mirror gate while its operating point is solved
+(design notes 11.16). cpu_budget stays in signoff/pending.
 
 ## 4 VCO layout
 
