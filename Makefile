@@ -9,7 +9,7 @@ CORNER  ?= tt
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: deps model unit test gds pex lane interior bench corners characterise characterised crossed clean
+.PHONY: deps model unit test gds pex lane interior bench corners characterise characterised crossed half_clock clean
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -182,6 +182,15 @@ crossed: deps pex
 	$(PYTHON) tools/crossed_table.py runs/crossed runs/crossed/figures.md; \
 	echo "crossed: $$failed runs exited non-zero, figures in runs/crossed/figures.md"; \
 	test $$failed -eq 0
+
+# The half-speed clock on the running ring at the locked corners and every
+# crossing, recorded under runs/crossed, one ngspice run a thread. CI runs it
+# at tt, 105 C and 1.71 V only.
+HALF_CLOCK_CORNERS ?= tt ss_hot ss_cold ff_cold $(CROSSED_CORNERS) ff_hot_highv
+
+half_clock: deps pex
+	echo $(HALF_CLOCK_CORNERS) | tr ' ' '\n' | xargs -P $$(nproc) -I CORNER tools/crossed.sh half_clock CORNER; \
+	status=$$?; $(PYTHON) tools/crossed_table.py runs/crossed runs/crossed/figures.md; exit $$status
 
 clean:
 	rm -rf build
