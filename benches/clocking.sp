@@ -4,7 +4,7 @@ Incleva clocking testbench
 * ==============================================================================
 
 .include levels/detector.spice
-.include benches/clock_loads.spice
+.include levels/clock_loads.spice
 
 * ------------------------------------------------------------------------------
 * Supplies and controls

@@ -4,7 +4,7 @@ half-speed detector clock from the running ring, its bias and the lane's loads
 * ==============================================================================
 
 .include levels/detector.spice
-.include benches/clock_loads.spice
+.include levels/clock_loads.spice
 
 * ------------------------------------------------------------------------------
 * Supply, control voltage, band, half and enable
