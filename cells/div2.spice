@@ -22,16 +22,16 @@ XMOFF     nbias     enb       vss       vss  sky130_fd_pr__nfet_01v8      w=0.42
 * The followers load the ring, so they stay as sized for the full-rate rows
 XMFP      vdd       ckp       cksp      vss  sky130_fd_pr__nfet_01v8_lvt  w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58   $ follower, low Vgs at 25 uA
 XMFN      vdd       ckn       cksn      vss  sky130_fd_pr__nfet_01v8_lvt  w=4     l=0.15        ad=1.16   as=1.16   pd=8.58   ps=8.58   $ matched to XMFP
-XMTFP     cksp      nbias     vss       vss  sky130_fd_pr__nfet_01v8      w=4     l=0.5         ad=1.16   as=1.16   pd=8.58   ps=8.58   $ one unit, 25 uA, keeps the limiter tail out of triode at ss_cold
+XMTFP     cksp      nbias     vss       vss  sky130_fd_pr__nfet_01v8      w=4     l=0.5         ad=1.16   as=1.16   pd=8.58   ps=8.58   $ one unit, 25 uA, lifts the limiter input
 XMTFN     cksn      nbias     vss       vss  sky130_fd_pr__nfet_01v8      w=4     l=0.5         ad=1.16   as=1.16   pd=8.58   ps=8.58   $ one unit, 25 uA
 
 * ------------------------------------------------------------------------------
 * Clock limiter
 * ------------------------------------------------------------------------------
-* The ring gives only 0.27 to 0.34 Vppd near a sine when hot, too little to
+* The ring gives only 0.28 to 0.34 Vppd near a sine when hot, too little to
 * steer the latch clock pairs. This stage squares it to about 0.6 V a side.
-* XRLC drops the common mode by 0.35 V, which sets the latch tails near 0.55 V.
-XMLA1     clkn      cksp      ltail     vss  sky130_fd_pr__nfet_01v8_lvt  w=32    l=0.15        ad=9.28   as=9.28   pd=64.58  ps=64.58  $ gain about 4 at ss_hot
+* XRLC drops the common mode by 0.35 V, which sets the latch tails near 0.5 V.
+XMLA1     clkn      cksp      ltail     vss  sky130_fd_pr__nfet_01v8_lvt  w=32    l=0.15        ad=9.28   as=9.28   pd=64.58  ps=64.58  $ wide for gain at a small clock
 XMLA2     clkp      cksn      ltail     vss  sky130_fd_pr__nfet_01v8_lvt  w=32    l=0.15        ad=9.28   as=9.28   pd=64.58  ps=64.58  $ matched to XMLA1
 XMLT      ltail     nbias     vss       vss  sky130_fd_pr__nfet_01v8      w=4     l=0.5   m=8   ad=1.16   as=1.16   pd=8.58   ps=8.58   $ eight units, 200 uA
 XRLC      vdd       lcm                      sky130_fd_pr__res_generic_po w=1     l=34    $ 1.75 kohm, 0.35 V common drop
@@ -41,7 +41,7 @@ XRLN      lcm       clkn                     sky130_fd_pr__res_generic_po w=1   
 * ------------------------------------------------------------------------------
 * Master latch, transparent while ckp is high
 * ------------------------------------------------------------------------------
-XMMC1     mtrk      clkp      mtail     vss  sky130_fd_pr__nfet_01v8_lvt  w=6     l=0.15        ad=1.74   as=1.74   pd=12.58  ps=12.58  $ clock pair, full steering at 250 mV
+XMMC1     mtrk      clkp      mtail     vss  sky130_fd_pr__nfet_01v8_lvt  w=6     l=0.15        ad=1.74   as=1.74   pd=12.58  ps=12.58  $ clock pair, steered by the limiter
 XMMC2     mhld      clkn      mtail     vss  sky130_fd_pr__nfet_01v8_lvt  w=6     l=0.15        ad=1.74   as=1.74   pd=12.58  ps=12.58  $ clock pair
 XMMD1     mn        on        mtrk      vss  sky130_fd_pr__nfet_01v8_lvt  w=6     l=0.15        ad=1.74   as=1.74   pd=12.58  ps=12.58  $ data pair
 XMMD2     mp        op        mtrk      vss  sky130_fd_pr__nfet_01v8_lvt  w=6     l=0.15        ad=1.74   as=1.74   pd=12.58  ps=12.58  $ data pair
@@ -56,7 +56,7 @@ XRMN      vdd       mn                       sky130_fd_pr__res_generic_po w=1   
 * ------------------------------------------------------------------------------
 * Slave latch, transparent while ckn is high
 * ------------------------------------------------------------------------------
-XMSC1     strk      clkn      stail     vss  sky130_fd_pr__nfet_01v8_lvt  w=6     l=0.15        ad=1.74   as=1.74   pd=12.58  ps=12.58  $ clock pair, full steering at 250 mV
+XMSC1     strk      clkn      stail     vss  sky130_fd_pr__nfet_01v8_lvt  w=6     l=0.15        ad=1.74   as=1.74   pd=12.58  ps=12.58  $ clock pair, steered by the limiter
 XMSC2     shld      clkp      stail     vss  sky130_fd_pr__nfet_01v8_lvt  w=6     l=0.15        ad=1.74   as=1.74   pd=12.58  ps=12.58  $ clock pair
 XMSD1     on        mp        strk      vss  sky130_fd_pr__nfet_01v8_lvt  w=6     l=0.15        ad=1.74   as=1.74   pd=12.58  ps=12.58  $ data pair
 XMSD2     op        mn        strk      vss  sky130_fd_pr__nfet_01v8_lvt  w=6     l=0.15        ad=1.74   as=1.74   pd=12.58  ps=12.58  $ data pair

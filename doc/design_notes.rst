@@ -1039,6 +1039,76 @@ ss_hot fell from 294 to 186 ps, and the slack at the floor is 249, 33, 221 and
 flop at ff_cold, with three settled points on the hold side, which is the least
 it accepts (Capture bench records, section 4).
 
+6.17 div2 did not divide the running ring
+-----------------------------------------
+
+The half-speed bench (benches/half_clock.sp) runs div2 on the drawn ring's
+extraction. At tt, 105 C, 1.71 V div2 settled at its balanced point (3.7 mVppd
+at the detector clock, period ratio 1.000) after dividing for the first 60 ns,
+while the ring's swing fell from its start-up peak. The ring then gives 0.28 to
+0.30 Vppd near a sine, each side between 1.48 and 1.62 V. The followers passed
+0.12 V a side to the w=4 lvt clock pairs, whose tails sat at 0.21 to 0.23 V and
+carried only 70 to 80 uA of their 100 uA. The clock pairs never steered fully,
+so both latches tracked and held at once, and the loop kept its balanced point
+(or free-ran at ff, 105 C, 1.89 V). The ideal 400 mVppd square of the clocking
+bench had hidden this.
+
+The followers are unchanged, because they load the ring. They feed an lvt
+limiter (W = 32 um, 200 uA, 3 kohm loads under a shared 1.75 kohm resistor) that
+squares the clock to 0.6 V a side, with its high level 0.35 V below vdd. That
+level puts the latch tails at 0.44 to 0.52 V on the running ring at tt, 105 C,
+1.71 V. The clock pairs are W = 6 um and the latch tails 150 uA into 3 kohm. The
+bias diode is two units, so every tail unit carries 25 uA, and the followers run
+on one unit each to lift the limiter's input. At ss_cold the limiter's tail
+still keeps only 0.11 V at the operating point, and div2 gives 751 mVppd there.
+In the clocking bench div2 draws 419 to 773 uA (ss_hot to ff_cold), against 213
+to 422 uA before, and with en low it leaks as before (164 nA at ff, 105 C, 1.89
+V). In a scratch copy of the half-speed deck driven by an ideal sine, div2
+divides down to 0.12 Vppd at the four locked corners and at eleven crossed ones,
+while the old cell failed at 0.15 Vppd at every 105 C corner tried.
+
+The half-speed figures with the new cell are given in the table below, from the
+extracted ring with every other block as its schematic (Half-speed clock
+records, section 2). The rows ask for a ratio of 1.99 to 2.01 and at least 400
+mVppd of clock.
+
+==============  ======  ============  ============
+Corner          Ratio   Clock, mVppd  div2, mVppd
+==============  ======  ============  ============
+tt              2.0000  759           875
+ss_hot          none    none          none
+ss_cold         2.0000  387           751
+ff_cold         2.0000  841           962
+tt_hot_lowv     2.0000  706           761
+tt_hot          2.0000  779           865
+tt_hot_highv    2.0000  850           959
+tt_cold_lowv    2.0000  653           772
+tt_cold         2.0000  741           857
+tt_cold_highv   2.0000  815           942
+ff_hot_lowv     2.0000  719           779
+ff_hot_highv    1.9999  872           956
+ff_hot_rchigh   2.0000  771           793
+ff_cold_rchigh  2.0000  889           1003
+ss_hot_rclow    1.9999  638           724
+ss_cold_rclow   2.0000  315           721
+ss_cold_highv   2.0000  787           920
+==============  ======  ============  ============
+
+The detector clock misses 400 mVppd at ss_cold and ss_cold_rclow, where div2
+gives more than 720 mVppd and the clock mux steers fully. The mux's b tail gate
+charges through its pass gate, which is nearly off at ss, -40 C, and in a
+scratch copy it rises from 0.77 V at 40 ns to 0.83 V at 360 ns against 0.848 V
+on the mux's own diode. The clock swing rises with it through the bench's window
+(391 to 479 mVppd at ss_cold). With the tail gate tied to the diode the same
+copy gives 640 mVppd. The old div2 gave 284 mVppd at ss_cold and 48 mVppd at
+ss_cold_rclow. The fix belongs to the clock mux, whose a tail is built the same
+way.
+
+At ss_hot the bench stops before the divider runs, because its probe finds the
+ring at 617 MHz on band 13 at both 0.85 and 0.95 V, with the old cell as well. A
+scratch copy of the deck on band 13 at 0.85 V (ring at 598 MHz) gives a period
+ratio of 2.0001 and 686 mVppd there, but the bench has no figure.
+
 7 Lane bench
 ============
 
