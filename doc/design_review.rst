@@ -345,3 +345,9 @@ given in brackets.
      - not rated
      - make pex puts every head term back (incleva/pex_heads.py)
      - tests/test_pex_heads.py::test_each_resistor_gets_the_head_of_its_size
+   * - div2 could not divide the running ring's 0.3 Vppd near-sine when hot
+     - high
+     - A clock limiter between div2's followers and its latches (design
+       notes 6.17)
+     - Rows half_clock_ratio_tt_hot_lowv and half_clock_swing_tt_hot_lowv,
+       runs/half_clock.md section 2

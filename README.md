@@ -123,6 +123,8 @@ latch input and the lane's ripple assumed. Corners are given in the order tt, ss
 | pd_zero_phase_ff_hot_lowv (own) | +0.047 UI | -0.1 to 0.1 | as above | schematic | met |
 | demux_order (own) | words in order from all four wdiv states | 1 | tt | schematic | met |
 | demux_order_tt_hot_lowv (own) | words in order from all four wdiv states | 1 | tt at 105 C, 1.71 V | schematic | met |
+| half_clock_ratio_tt_hot_lowv (own) | 2.000, detector clock period over the ring's in half-speed mode | 1.99 to 2.01 | tt at 105 C, 1.71 V | extracted VCO | met |
+| half_clock_swing_tt_hot_lowv (own) | 706 mVppd on the smallest half cycle | at least 400 | tt at 105 C, 1.71 V | extracted VCO | met |
 
 Six of the eight failed logic checks are in the two cases that put the target 1.1 step beyond an end band and
 expect no-band: on the extracted ring's characterisation the end bands reach the target inside vwin's window, so the
@@ -134,6 +136,12 @@ repaired circuits model_eye reads at most 11.8 % (ss_cold), against 19.9 % at ss
 The flow rows are not built. They stand in signoff/pending with every other open item. The four planted faults (a
 pump cascode slip, a band-search comparison slip, a VCO band-capacitor slip that the layout redraws, and a slip in
 the VCO's drawing) are each caught, the last by lvs.
+
+In half-speed mode div2 divides the running ring by exactly two (period ratio 1.9999 to 2.0000) at tt, ss_cold,
+ff_cold and all thirteen crossed corners of `make half_clock` (runs/half_clock.md section 2, extracted VCO). The
+half-speed detector clock swings only 387 mVppd at ss_cold and 315 mVppd at ss, -40 C, 1.71 V with low passives,
+below the 400 mVppd asked at the row's point, and the bench gives no figure at ss_hot, where its probe stops
+before div2 runs. Both stand in signoff/pending.
 
 Each block's shortest bench was also run at twelve crossed corners that mix process, passives, supply and
 temperature beyond the locked four (runs/crossed.md, runs/vwin.md, runs/idle.md), on the schematic VCO before it

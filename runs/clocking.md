@@ -105,3 +105,11 @@ of the command while the machine's load average was near 2.
 | ld_width_ns | 1.632 | 1.647 | 1.638 | 1.626 |
 | failed_measures | 0 | 0 | 0 | 0 |
 | CPU, s | 538 | 359 | 367 | 431 |
+
+## 6 div2 with its clock limiter
+
+The clocking bench drives div2 from an ideal square, which hid that div2 could not divide the running ring's
+0.3 Vppd near-sine when hot (design notes 6.17). With the limiter div2 of commit aa67b4a the bench gives div2_ok 1
+at the four locked corners, 761 to 975 mVppd out of div2 and 419 to 773 uA of div2 supply current (schematic,
+Half-speed clock records, section 3). div2 on the running ring is judged by the half_clock bench and recorded in
+runs/half_clock.md.
