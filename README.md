@@ -12,6 +12,11 @@ devices, and the VCO is drawn (layout/vco.py) and simulated everywhere as its ex
 fifth count, FLL bursts on the pump's own 16 uA legs to within 0.2 %, then the detector), keeps a lock that needs
 both the count within 0.1 % and vctrl inside the window, runs idle and wake with a refresh every 0.5 ms, checks
 PRBS7 and PRBS31, and hands out 16-bit words on a 78.125 MHz word clock with APB registers and sticky errors.
+The band is held after training, so a die temperature change of some tens of degrees can carry vctrl out of the
+window on that band; the lane then drops lock and rx_valid and trains again from the band search. CTRL's half bit
+is taken only while the lane is disabled: write half with enable low, then set enable. A half written together
+with enable, or while the lane is enabled, leaves the lane at its present rate until it is next disabled or idle,
+while CTRL reads back the written value.
 
 ## 1 Block diagram
 
@@ -95,7 +100,7 @@ latch input and the lane's ripple assumed. Corners are given in the order tt, ss
 | reset_unknown, reset_checked | 0 unknown of 64 output bits checked | 0, at least 30 | tt | Icarus | met |
 | vco_cover_low | 541.7 MHz worst (ff_cold), on the extraction with each MIM counted once | at most 560 | all four | extracted VCO | met |
 | vco_cover_high | 722.7 MHz worst (ss_hot), on the extraction with each MIM counted once | at least 700 | all four | extracted VCO | met |
-| vco_pushing | 1.32 %/100 mV worst (ss_cold), on the real bias and loads | at most 2 | all four | extracted VCO | met |
+| vco_pushing | 1.32 %/100 mV worst band at vctrl 0.85 V (ss_cold), on the real bias and loads | at most 2 | all four | extracted VCO | met |
 | ring_pushing | 0.472, 0.415, 0.495 and 0.506 %/100 mV, the ring alone on a bias fixture | at most 2 | all four | extracted VCO | met |
 | vco_reach (own) | 1.09, 1.11, 0.98 and 1.08 steps, about the corner's measured vpark | at least 0.85 | all four | extracted VCO | met |
 | vco_kvco_ratio (own) | 1.13, 1.12, 1.21 and 1.14 | at most 1.5 | all four | extracted VCO | met |
