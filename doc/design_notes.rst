@@ -1666,8 +1666,9 @@ ramp the lane locks again 1103.9 us into the drift, and no relock takes more
 than 38.0 us. Why lock falls once the supply and the ring have stopped moving
 is not yet found; the lock check's narrow window of 2 counts of 2048 (design
 review N6) is the first suspect.
-The case stays in unchanged as a listed miss (logic_drift_hot_to_cold in
-signoff/pending).
+On the characterisation re-recorded for the limiter div2 (commit fc5aeea) the
+case passes all 9 checks (runs/ci_run_15.md). The cause of the third lock fall
+was not found, so nothing here shows that it cannot return.
 
 11 Characterisation for the model
 =================================

@@ -94,7 +94,7 @@ latch input and the lane's ripple assumed. Corners are given in the order tt, ss
 | jitter_tolerance (stretch) | 0.831, 0.759, 0.712 and 0.831 UIpp at 5 MHz | at least 0.4 | all four | model estimate | met |
 | jtf_bandwidth (own) | 12.1, 11.3, 11.5 and 11.4 MHz | 4 to 13 | all four | model | met |
 | jtf_peaking (own) | 0.37, 0.38, 0.37 and 0.49 dB | at most 1.1 | all four | model | met |
-| logic_failures | 8 failed checks of 246 in 26 cases, all in the listed misses end_top_1p1, end_bottom_1p1 and drift_hot_to_cold | 0 | tt | model | pending |
+| logic_failures | 6 failed checks of 246 in 26 cases, all in the listed misses end_top_1p1 and end_bottom_1p1 (runs/ci_run_15.md) | 0 | tt | model | pending |
 | logic_no_band | 4 cases raise no-band correctly | at least 1 | tt | model | met |
 | logic_lock_cases (own) | 0 failed checks in the four lock cases | 0 | tt | model | met |
 | reset_unknown, reset_checked | 0 unknown of 64 output bits checked | 0, at least 30 | tt | Icarus | met |
@@ -131,12 +131,13 @@ latch input and the lane's ripple assumed. Corners are given in the order tt, ss
 | half_clock_ratio_tt_hot_lowv (own) | 2.000, detector clock period over the ring's in half-speed mode | 1.99 to 2.01 | tt at 105 C, 1.71 V | extracted VCO | met |
 | half_clock_swing_tt_hot_lowv (own) | 706 mVppd on the smallest half cycle | at least 400 | tt at 105 C, 1.71 V | extracted VCO | met |
 
-Six of the eight failed logic checks are in the two cases that put the target 1.1 step beyond an end band and
-expect no-band: on the extracted ring's characterisation the end bands reach the target inside vwin's window, so the
-case's premise fails, and at the top band the logic locks on the reachable target. The other two are in
-drift_hot_to_cold, whose lane loses lock a third time after the drift has ended and has not locked again when the
-case stops 80 us later (design notes 10.21). All three stay in unchanged as listed misses in signoff/pending
-(logic_failures, and drift_hot_to_cold under a row of its own), and the cases 0.3 step beyond what an end band reaches at the window's ends raise no-band. On the
+The six failed logic checks (runs/ci_run_15.md) are in the two cases that put the target 1.1 step beyond an end band
+and expect no-band: on the extracted ring's characterisation the end bands reach the target inside vwin's window, so
+the case's premise fails, and at the top band the logic locks on the reachable target. Both stay in unchanged as
+listed misses (logic_failures in signoff/pending), and the cases 0.3 step beyond what an end band reaches at the
+window's ends raise no-band. drift_hot_to_cold, which ended unlocked on the earlier characterisation, passes its 9
+checks on the one re-recorded for the limiter div2; why its lane lost lock a third time there was not found
+(design notes 10.21). On the
 repaired circuits model_eye reads at most 11.8 % (ss_cold), against 19.9 % at ss_hot before the repairs.
 The flow rows are not built. They stand in signoff/pending with every other open item. The four planted faults (a
 pump cascode slip, a band-search comparison slip, a VCO band-capacitor slip that the layout redraws, and a slip in
